@@ -1,0 +1,44 @@
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+STAMP := $(VENV)/.installed
+SIGNOFF ?= signoff
+
+.PHONY: libs test unit signoff pending function arcs clean
+
+$(STAMP): pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e .
+	touch $(STAMP)
+
+libs: $(STAMP)
+	$(VENV)/bin/egad libs
+
+function: $(STAMP)
+	$(VENV)/bin/egad function
+
+arcs: $(STAMP)
+	$(VENV)/bin/egad arcs
+
+unit: $(STAMP)
+	$(PY) -m pytest -q tests
+
+signoff: $(STAMP)
+	EGAD_PYTHON=$(abspath $(PY)) $(SIGNOFF) run signoff/egad.toml
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# each stage timed for the CI log
+test: $(STAMP)
+	@for stage in unit libs signoff; do \
+	    start=$$(date +%s); \
+	    $(MAKE) --no-print-directory $$stage || exit 1; \
+	    echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \
+	done
+	@$(MAKE) --no-print-directory pending
+
+clean:
+	rm -rf build

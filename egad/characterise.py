@@ -1,0 +1,224 @@
+from __future__ import annotations
+
+import json
+import multiprocessing
+import os
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from egad import measure
+from egad.ngspice import Session, SimulationError, deck_template, model_lines, prepare_run_folder
+from egad.rawfile import read_raw
+
+NS = 1e-9
+PF = 1e-12
+
+# Window rule: ramp plus a multiple of the expected tail, doubled at most three times.
+TAIL_FACTOR = 3.0
+TAIL_FLOOR = 10e-12
+MARGIN = 50e-12
+FIRST_TAIL = {"tt": 0.3e-9, "ss": 1.0e-9}
+STEPS_PER_WINDOW = 400
+DOUBLINGS = 3
+RELTOL = 1e-4
+
+
+class PointFailure(Exception):
+    pass
+
+
+@dataclass
+class TableJob:
+    cell: str
+    corner: str
+    process: str
+    vdd: float
+    temp: float
+    variant: str
+    netlist: str
+    ports: list
+    pin: str
+    output: str
+    state: dict
+    in_edge: str
+    out_edge: str
+    index_1: list                 # input transition, ns
+    index_2: list                 # load, pF
+    thresholds: dict
+    label: str = ""
+
+    def name(self) -> str:
+        side = " ".join(f"{pin}={value}" for pin, value in self.state.items()) or "no side input"
+        return f"{self.cell} {self.pin}->{self.output} {self.in_edge} ({side}) at {self.corner} ({self.variant})"
+
+
+@dataclass
+class TableResult:
+    job: TableJob
+    delay: list                   # ns, [slew][load]
+    slew: list                    # ns
+    capacitance: list             # pF, charge over swing at the switching input
+    windows: list = field(default_factory=list)
+
+
+# DECK
+
+def side_sources(job: TableJob) -> str:
+    lines = []
+    for pin, value in job.state.items():
+        level = job.vdd if value else 0.0
+        lines.append(f"vside_{pin.lower()} {pin.lower()} 0 {level:g}")
+    return "\n".join(lines)
+
+
+def write_deck(job: TableJob, folder: Path) -> Path:
+    v_start = 0.0 if job.in_edge == "rise" else job.vdd
+    text = deck_template("transition.sp").substitute(
+        cell=job.cell, pin=job.pin, output=job.output, edge=job.in_edge,
+        corner=job.corner, variant=job.variant, models=model_lines(job.process),
+        temp=f"{job.temp:g}", vdd=f"{job.vdd:g}", netlist=job.netlist,
+        ports=" ".join(port.lower() for port in job.ports),
+        side_sources=side_sources(job), pin_node=job.pin.lower(),
+        output_node=job.output.lower(), v_start=f"{v_start:g}", reltol=f"{RELTOL:g}")
+    deck = folder / "transition.sp"
+    deck.write_text(text)
+    return deck
+
+
+# POINT
+
+def ramp_points(job: TableJob, slew_ns: float, t0: float) -> list:
+    edge = job.in_edge
+    return measure.ramp(slew_ns * NS, job.thresholds["slew_derate_from_library"],
+                        job.thresholds[f"slew_lower_threshold_pct_{edge}"],
+                        job.thresholds[f"slew_upper_threshold_pct_{edge}"],
+                        job.vdd, edge, t0)
+
+
+def settle_threshold(job: TableJob) -> float:
+    edge = job.out_edge
+    far = "upper" if edge == "rise" else "lower"
+    return job.thresholds[f"slew_{far}_threshold_pct_{edge}"]
+
+
+def measure_point(job: TableJob, plot, ramp_end: float):
+    time = plot["time"]
+    vout = plot[f"v({job.output.lower()})"]
+    delay, slew = measure.measure_point(time, plot[f"v({job.pin.lower()})"], vout, job.vdd,
+                                        job.thresholds, job.in_edge, job.out_edge)
+    level = job.vdd * settle_threshold(job) / 100.0
+    settled = measure.last_crossing(time, vout, level, job.out_edge)
+    capacitance = measure.pin_capacitance(time, plot["i(vin)"], job.vdd, job.in_edge)
+    return delay, slew, capacitance, settled - ramp_end
+
+
+def simulate_point(session: Session, job: TableJob, folder: Path, slew_ns: float,
+                   load_pf: float, tail: float):
+    full = slew_ns * NS * job.thresholds["slew_derate_from_library"] * 100.0 / (
+        job.thresholds[f"slew_upper_threshold_pct_{job.in_edge}"]
+        - job.thresholds[f"slew_lower_threshold_pct_{job.in_edge}"])
+    t0 = 0.1 * full + 20e-12
+    points = ramp_points(job, slew_ns, t0)
+    pwl = " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
+    window = t0 + full + TAIL_FACTOR * max(tail, TAIL_FLOOR) + MARGIN
+    raw = folder / "point.raw"
+    nodes = [f"v({job.pin.lower()})", f"v({job.output.lower()})", "i(vin)"]
+    last_error = None
+    for _ in range(DOUBLINGS + 1):
+        if raw.exists():
+            raw.unlink()
+        session.run([
+            "destroy all",
+            f"alter @vin[pwl] = [ {pwl} 1 {points[-1][1]:.6g} ]",
+            f"alter cload = {load_pf * PF:.6e}",
+            f"tran {window / 1000:.4e} {window:.6e} 0 {window / STEPS_PER_WINDOW:.4e}",
+            f"write point.raw {' '.join(nodes)}",
+        ])
+        if not raw.exists():
+            raise SimulationError(f"{job.name()}: no raw file at slew {slew_ns} ns, load {load_pf} pF")
+        plot = read_raw(raw)[0]
+        raw.unlink()
+        try:
+            delay, slew, capacitance, tail_seen = measure_point(job, plot, t0 + full)
+            return delay / NS, slew / NS, capacitance / PF, tail_seen, window
+        except measure.NoCrossing as error:
+            last_error = error
+            window *= 2.0
+    raise PointFailure(f"{job.name()}: output does not cross at input transition {slew_ns} ns, "
+                       f"load {load_pf} pF after {DOUBLINGS} doublings of the window ({last_error})")
+
+
+def run_table(job: TableJob, folder: Path) -> TableResult:
+    prepare_run_folder(folder)
+    deck = write_deck(job, folder)
+    rows = len(job.index_1)
+    cols = len(job.index_2)
+    delay = np.full((rows, cols), np.nan)
+    slew = np.full((rows, cols), np.nan)
+    capacitance = np.full((rows, cols), np.nan)
+    windows = np.full((rows, cols), np.nan)
+    row_tail = FIRST_TAIL.get(job.process, FIRST_TAIL["ss"])
+    with Session(deck, folder) as session:
+        for i, slew_ns in enumerate(job.index_1):
+            tail = row_tail
+            previous_load = job.index_2[0]
+            for j, load_pf in enumerate(job.index_2):
+                scaled = tail * (load_pf + 0.002) / (previous_load + 0.002)
+                d, s, c, tail_seen, window = simulate_point(session, job, folder, slew_ns,
+                                                            load_pf, scaled)
+                delay[i, j], slew[i, j], capacitance[i, j], windows[i, j] = d, s, c, window
+                tail = max(tail_seen, TAIL_FLOOR)
+                previous_load = load_pf
+                if j == 0:
+                    row_tail = tail
+    return TableResult(job, delay.tolist(), slew.tolist(), capacitance.tolist(), windows.tolist())
+
+
+# POOL
+
+def _worker_folder(root: Path) -> Path:
+    identity = multiprocessing.current_process()._identity
+    index = identity[0] if identity else 0
+    return root / f"w{index}"
+
+
+def _pool_task(args):
+    job, root = args
+    return run_table(job, _worker_folder(Path(root)))
+
+
+def run_jobs(jobs: list, runs_root: Path, workers: int | None = None) -> list:
+    workers = workers or int(os.environ.get("EGAD_JOBS", os.cpu_count() or 1))
+    tasks = [(job, str(runs_root)) for job in jobs]
+    if workers <= 1 or len(jobs) <= 1:
+        return [run_table(job, runs_root / "w0") for job in jobs]
+    with multiprocessing.get_context("fork").Pool(min(workers, len(jobs))) as pool:
+        return pool.map(_pool_task, tasks, chunksize=1)
+
+
+# STATE SELECTION
+
+def slowest_state(delays: list, slews: list):
+    """Per point, the state with the largest delay, and that state's slew."""
+    if not delays or len(delays) != len(slews):
+        raise ValueError("slowest_state needs one slew table per delay table")
+    stack = np.array(delays, dtype=float)
+    slew_stack = np.array(slews, dtype=float)
+    if stack.shape != slew_stack.shape or stack.ndim != 3:
+        raise ValueError("delay and slew tables differ in shape")
+    if np.isnan(stack).any() or np.isnan(slew_stack).any():
+        raise ValueError("a table holds a point without a value")
+    pick = np.argmax(stack, axis=0)
+    rows, cols = np.indices(pick.shape)
+    return stack[pick, rows, cols], slew_stack[pick, rows, cols], pick
+
+
+def save_results(path: Path, payload: dict):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(payload, indent=1))
+
+
+def job_dict(job: TableJob) -> dict:
+    return asdict(job)

@@ -1,0 +1,37 @@
+# egad
+
+Egad characterises sky130_fd_sc_hd cells from their transistors. It reads the kit's SPICE netlists, works out each cell's function and timing arcs by switch-level evaluation, runs ngspice on the kit netlists with the kit's combined device models, and writes NLDM Liberty per corner. Later stages add the NBTI-aged libraries and derates for ten years at the kit's lowest supply (ss_n40C_1v28, 1.28 V).
+
+## Set-up and use
+
+On a fresh machine these two commands do all of the set-up:
+
+```
+make libs    # the main job: function and arcs reports, characterisation, Liberty under build/lib/
+make test    # unit tests, the main job, signoff, and the pending list
+```
+
+Both create `.venv` and install the package into it. The machine must provide ngspice, OpenSTA (`sta`), Yosys, the sky130A kit under `$PDK_ROOT` and the sign-off command `signoff`. The project needs `signoff` for its sign-off: `make test` runs `signoff run signoff/egad.toml` on the libraries it has just built. Only `SIGNOFF PASS`, the last line of that run, is signed off. `SIGNOFF OPEN` means that rows stand on `signoff/pending`.
+
+## Layout
+
+| path | what |
+|---|---|
+| `egad/` | the package: netlist, switchlevel, function, arcs, kitlib, rawfile, measure, interp, characterise, liberty, flow, cli |
+| `egad/grammars/` | Lark grammars for the kit SPICE and for Liberty function strings |
+| `decks/` | SPICE deck templates |
+| `config/cells.toml` | default cells and corners |
+| `signoff/` | `egad.toml` and `pending`, the one list of unmet items |
+| `tests/` | unit tests; `cases/` written here, `fixtures/` taken from elsewhere, `faults/` planted bugs |
+| `reports/` | function and arcs reports, written by `egad function` and `egad arcs` |
+| `libs/` | small committed Liberty samples |
+| `doc/` | method notes and the design review table |
+
+## Commands
+
+| command | writes |
+|---|---|
+| `egad function` | `reports/function.md`; exits non-zero on any vector that disagrees with the kit's function string |
+| `egad arcs` | `reports/arcs.md` |
+| `egad characterise [--corner C] [--cells ...]` | `build/lib/fresh/CORNER/egad.lib`, `build/manifest.json` |
+| `egad libs` | all of the above for the default cells and built corners |
