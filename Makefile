@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 SIGNOFF ?= signoff
 
-.PHONY: libs test unit signoff pending function arcs clean
+.PHONY: libs test unit signoff pending function arcs sample clean
 
 $(STAMP): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -21,11 +21,15 @@ function: $(STAMP)
 arcs: $(STAMP)
 	$(VENV)/bin/egad arcs
 
+# committed sample, compared with the fresh build by signoff's rebuilt check
+sample: libs
+	cp build/lib/fresh/tt_025C_1v80/egad.lib libs/egad_fresh_tt_025C_1v80.lib
+
 unit: $(STAMP)
 	$(PY) -m pytest -q tests
 
 signoff: $(STAMP)
-	EGAD_PYTHON=$(abspath $(PY)) $(SIGNOFF) run signoff/egad.toml
+	$(SIGNOFF) run signoff/egad.toml
 
 pending:
 	@echo "signoff/pending:"

@@ -3,7 +3,7 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from lark import Lark, Token, UnexpectedInput
+from lark import Lark, UnexpectedInput
 
 GRAMMAR = Path(__file__).with_name("grammars") / "spice.lark"
 RAILS = ("VPWR", "VGND")

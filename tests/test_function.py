@@ -18,11 +18,6 @@ def kit_liberty() -> Path:
 
 
 @pytest.fixture(scope="module")
-def kit():
-    return read_netlist(kit_spice())
-
-
-@pytest.fixture(scope="module")
 def shipped():
     functions, cell, pin = {}, None, None
     for line in kit_liberty().read_text().splitlines():

@@ -1,0 +1,96 @@
+from __future__ import annotations
+
+import argparse
+import json
+import sys
+import time
+
+from egad import flow, kitlib
+from egad.characterise import PointFailure
+from egad.netlist import NetlistError
+from egad.ngspice import SimulationError
+from egad.arcs import run_arcs
+from egad.function import run_function
+
+REPORTS = flow.ROOT / "reports"
+BUILD = flow.ROOT / "build"
+
+
+def shipped_functions(cells: list, corner: str) -> dict:
+    kit = kitlib.read_kit(corner, cells, cache_dir=BUILD / "kit")
+    return {cell: dict(kit["cells"][cell]["shipped_function"]) for cell in cells}
+
+
+def reference_corner(config: dict) -> str:
+    return next(iter(config["corners"]))
+
+
+def command_function(args, config, netlist) -> int:
+    cells = args.cells or config["cells"]
+    shipped = shipped_functions(cells, reference_corner(config))
+    status = run_function([netlist.cell(cell) for cell in cells], shipped,
+                          REPORTS / "function.md",
+                          liberty=str(kitlib.kit_liberty_path(reference_corner(config))))
+    print(f"function: {len(cells)} cells, report in reports/function.md"
+          + ("" if status == 0 else ", disagreements found"))
+    return status
+
+
+def command_arcs(args, config, netlist) -> int:
+    cells = args.cells or config["cells"]
+    status = run_arcs([netlist.cell(cell) for cell in cells], REPORTS / "arcs.md")
+    print(f"arcs: {len(cells)} cells, report in reports/arcs.md")
+    return status
+
+
+def command_characterise(args, config, netlist) -> int:
+    cells = args.cells or config["characterised"]
+    selected = [c for c in flow.corners(config) if (args.corner and c.name == args.corner)
+                or (not args.corner and c.build)]
+    if not selected:
+        print(f"egad: no corner {args.corner} in config/cells.toml", file=sys.stderr)
+        return 2
+    manifest = {"written": []}
+    for corner in selected:
+        start = time.time()
+        entry = flow.characterise_corner(netlist, cells, corner, "fresh", BUILD, args.jobs)
+        entry["wall_s"] = round(time.time() - start, 1)
+        manifest["written"].append(entry)
+        print(f"characterise: {corner.name} fresh, {len(cells)} cells, {entry['points']} points, "
+              f"{entry['wall_s']} s, {entry['library']}")
+    (BUILD / "manifest.json").write_text(json.dumps(manifest, indent=1) + "\n")
+    return 0
+
+
+def command_libs(args, config, netlist) -> int:
+    for step in (command_function, command_arcs, command_characterise):
+        status = step(args, config, netlist)
+        if status:
+            return status
+    return 0
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="egad")
+    sub = parser.add_subparsers(dest="command", required=True)
+    for name in ("function", "arcs", "characterise", "libs"):
+        item = sub.add_parser(name)
+        item.add_argument("--cells", nargs="*", default=None)
+        item.add_argument("--corner", default=None)
+        item.add_argument("--jobs", type=int, default=None)
+    args = parser.parse_args(argv)
+
+    handler = {"function": command_function, "arcs": command_arcs,
+               "characterise": command_characterise, "libs": command_libs}[args.command]
+    try:
+        config = flow.load_config()
+        netlist = flow.load_netlist()
+        return handler(args, config, netlist)
+    except (PointFailure, SimulationError, kitlib.KitError, NetlistError,
+            FileNotFoundError, KeyError) as error:
+        print(f"egad {args.command}: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,321 @@
+from __future__ import annotations
+
+import json
+import os
+import re
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+from liberty.types import EscapedString, Group, WithUnit
+
+KIT = "sky130A"
+LIBRARY = "sky130_fd_sc_hd"
+DEFAULT_PDK_ROOT = "/opt/pdk"
+CACHE_FORMAT = 2
+
+UNIT_KEYS = ("time_unit", "voltage_unit", "leakage_power_unit", "current_unit",
+             "pulling_resistance_unit")
+THRESHOLD_KEYS = (
+    "input_threshold_pct_rise", "input_threshold_pct_fall",
+    "output_threshold_pct_rise", "output_threshold_pct_fall",
+    "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+    "slew_derate_from_library",
+)
+NOMINAL_KEYS = ("nom_voltage", "nom_temperature", "nom_process")
+CONDITION_KEYS = ("voltage", "process", "temperature")
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+class KitError(Exception):
+    pass
+
+
+def pdk_root_path(pdk_root=None) -> Path:
+    return Path(pdk_root or os.environ.get("PDK_ROOT") or DEFAULT_PDK_ROOT)
+
+
+def kit_liberty_path(corner: str, pdk_root=None, kit: str = KIT) -> Path:
+    path = (pdk_root_path(pdk_root) / kit / "libs.ref" / LIBRARY / "lib"
+            / f"{LIBRARY}__{corner}.lib")
+    if not path.is_file():
+        raise KitError(f"kit Liberty for corner {corner!r} not found: {path}")
+    return path
+
+
+def kit_lef_path(pdk_root=None, kit: str = KIT) -> Path:
+    return pdk_root_path(pdk_root) / kit / "libs.ref" / LIBRARY / "lef" / f"{LIBRARY}.lef"
+
+
+# VALUE HELPERS
+
+def _text(value) -> str:
+    if isinstance(value, EscapedString):
+        return value.value
+    if isinstance(value, WithUnit):
+        return f"{value.value:g}{value.unit}"
+    return str(value)
+
+
+def _required(group: Group, key: str, where: str):
+    values = group.get_attributes(key)
+    if not values:
+        raise KitError(f"{where}: no {key}")
+    if len(values) > 1:
+        raise KitError(f"{where}: {key} given {len(values)} times")
+    return values[0]
+
+
+def _number(group: Group, key: str, where: str) -> float:
+    value = _required(group, key, where)
+    try:
+        return float(_text(value))
+    except ValueError:
+        raise KitError(f"{where}: {key} is not a number: {_text(value)!r}") from None
+
+
+def _index(table: Group, key: str, where: str) -> list:
+    raw = _required(table, key, where)
+    parts = raw if isinstance(raw, list) else [raw]
+    text = ",".join(_text(part) for part in parts).replace("\\\n", "")
+    try:
+        values = [float(item) for item in text.split(",") if item.strip()]
+    except ValueError:
+        raise KitError(f"{where}: {key} is not a list of numbers: {text!r}") from None
+    if not values or any(b <= a for a, b in zip(values, values[1:])):
+        raise KitError(f"{where}: {key} does not increase strictly: {values}")
+    return values
+
+
+# HEADER
+
+def _units(library: Group, where: str) -> dict:
+    units = {key: _text(_required(library, key, where)) for key in UNIT_KEYS}
+    load = _required(library, "capacitive_load_unit", where)
+    if not isinstance(load, list) or len(load) != 2:
+        raise KitError(f"{where}: capacitive_load_unit is not (value, unit): {load!r}")
+    try:
+        units["capacitive_load_unit"] = [float(_text(load[0])), _text(load[1])]
+    except ValueError:
+        raise KitError(f"{where}: capacitive_load_unit is not (value, unit): {load!r}") from None
+    return units
+
+
+def _operating_conditions(library: Group, where: str) -> dict:
+    name = _text(_required(library, "default_operating_conditions", where))
+    groups = [g for g in library.get_groups("operating_conditions")
+              if g.args and _text(g.args[0]) == name]
+    if len(groups) != 1:
+        raise KitError(f"{where}: default_operating_conditions {name!r} "
+                       f"matches {len(groups)} operating_conditions groups")
+    group = groups[0]
+    inner = f"{where}: operating_conditions {name}"
+    conditions = {"name": name}
+    conditions.update({key: _number(group, key, inner) for key in CONDITION_KEYS})
+    conditions["tree_type"] = _text(_required(group, "tree_type", inner))
+    return conditions
+
+
+def _voltage_map(library: Group, where: str) -> dict:
+    voltages = {}
+    for entry in library.get_attributes("voltage_map"):
+        if not isinstance(entry, list) or len(entry) != 2:
+            raise KitError(f"{where}: voltage_map entry is not (name, voltage): {entry!r}")
+        try:
+            voltages[_text(entry[0])] = float(_text(entry[1]))
+        except ValueError:
+            raise KitError(f"{where}: voltage_map entry is not (name, voltage): {entry!r}") from None
+    if not voltages:
+        raise KitError(f"{where}: no voltage_map")
+    return voltages
+
+
+# CELLS
+
+def _pin_names(pin: Group, where: str) -> list:
+    if not pin.args:
+        raise KitError(f"{where}: pin group without a name")
+    return [_text(arg) for arg in pin.args]
+
+
+def _cell(cell: Group, where: str) -> dict:
+    pins = {}
+    functions = {}
+    arcs = {}
+
+    for pin in cell.get_groups("pin"):
+        names = _pin_names(pin, where)
+        for name in names:
+            pins[name] = _text(_required(pin, "direction", f"{where} pin {name}"))
+            if "function" in pin:
+                functions[name] = _text(pin["function"])
+
+        for timing in pin.get_groups("timing"):
+            related = _text(_required(timing, "related_pin", f"{where} pin {names[0]}"))
+            for table in timing.groups:
+                if table.group_name not in DELAY_TABLES:
+                    continue
+                for output in names:
+                    for source in related.split():
+                        label = f"{where} arc {source}->{output} {table.group_name}"
+                        grid = (tuple(_index(table, "index_1", label)),
+                                tuple(_index(table, "index_2", label)))
+                        arcs.setdefault((source, output), set()).add(grid)
+
+    for (source, output), grids in arcs.items():
+        if len(grids) > 1:
+            raise KitError(f"{where}: arc {source}->{output} has {len(grids)} "
+                           f"different index sets among its delay tables")
+
+    distinct = {next(iter(grids)) for grids in arcs.values()}
+    entry = {"pins": pins, "shipped_function": functions, "grid": None, "arc_grids": {}}
+    if len(distinct) == 1:
+        index_1, index_2 = distinct.pop()
+        entry["grid"] = {"index_1": list(index_1), "index_2": list(index_2)}
+    else:
+        for (source, output), grids in sorted(arcs.items()):
+            index_1, index_2 = next(iter(grids))
+            entry["arc_grids"].setdefault(output, {})[source] = {
+                "index_1": list(index_1), "index_2": list(index_2)}
+    return entry
+
+
+def scan_kit_liberty(path, cells) -> dict:
+    """Header and per-cell pins, functions and grids of one kit Liberty file."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise KitError(f"cannot read kit Liberty {path}: {error}") from None
+
+    try:
+        library = parse_liberty(text)
+    except Exception as error:  # the parser raises assorted types on bad input
+        raise KitError(f"kit Liberty {path} does not parse: {error}") from None
+    if library.group_name != "library" or not library.args:
+        raise KitError(f"kit Liberty {path} does not hold a named library group")
+
+    where = str(path)
+    kit = {
+        "library": _text(library.args[0]),
+        "source": str(path),
+        "units": _units(library, where),
+        "thresholds": {key: _number(library, key, where) for key in THRESHOLD_KEYS},
+    }
+    kit.update({key: _number(library, key, where) for key in NOMINAL_KEYS})
+    kit["operating_conditions"] = _operating_conditions(library, where)
+    kit["voltage_map"] = _voltage_map(library, where)
+
+    groups = {}
+    for group in library.get_groups("cell"):
+        if group.args:
+            groups.setdefault(_text(group.args[0]), group)
+    kit["cells"] = {}
+    for name in cells:
+        if name not in groups:
+            raise KitError(f"cell {name} not in kit Liberty {path}")
+        kit["cells"][name] = _cell(groups[name], f"{path}: cell {name}")
+    return kit
+
+
+# CACHE
+
+def _load_cache(cache: Path, source: Path):
+    try:
+        kit = json.loads(cache.read_text())
+    except (OSError, ValueError):
+        return None
+    if not isinstance(kit, dict) or kit.get("format") != CACHE_FORMAT:
+        return None
+    if kit.get("source") != str(source) or not isinstance(kit.get("cells"), dict):
+        return None
+    return kit
+
+
+def _subset(kit: dict, cells) -> dict:
+    result = {key: value for key, value in kit.items() if key not in ("cells", "format")}
+    result["cells"] = {name: kit["cells"][name] for name in cells}
+    return result
+
+
+def read_kit(corner: str, cells, cache_dir="build/kit", pdk_root=None, kit: str = KIT) -> dict:
+    source = Path(os.path.abspath(kit_liberty_path(corner, pdk_root, kit)))
+    cells = list(dict.fromkeys(cells))
+    cache = Path(cache_dir) / f"{corner}.json"
+
+    cached = _load_cache(cache, source) if cache.is_file() else None
+    if cached is not None:
+        fresh = cache.stat().st_mtime > source.stat().st_mtime
+        if fresh and all(name in cached["cells"] for name in cells):
+            return _subset(cached, cells)
+
+    # Keep the cells of the old cache so that callers with other cell lists
+    # do not force another full parse of the kit file.
+    wanted = list(cached["cells"]) if cached is not None else []
+    wanted += [name for name in cells if name not in wanted]
+    scanned = scan_kit_liberty(source, wanted)
+    scanned["corner"] = corner
+    scanned["format"] = CACHE_FORMAT
+
+    cache.parent.mkdir(parents=True, exist_ok=True)
+    partial = cache.with_name(f".{cache.name}.{os.getpid()}")
+    partial.write_text(json.dumps(scanned, indent=1) + "\n")
+    os.replace(partial, cache)
+    return _subset(scanned, cells)
+
+
+def arc_grid(kit_cell: dict, related_pin: str, output: str) -> tuple:
+    """Kit index_1 and index_2 of one arc, from a cell entry of read_kit."""
+    if kit_cell["grid"] is not None:
+        grid = kit_cell["grid"]
+    else:
+        try:
+            grid = kit_cell["arc_grids"][output][related_pin]
+        except KeyError:
+            raise KitError(f"kit has no delay tables for arc {related_pin}->{output}") from None
+    return list(grid["index_1"]), list(grid["index_2"])
+
+
+# LEF
+
+_MACRO = re.compile(r"^\s*MACRO\s+(\S+)\s*$")
+_SIZE = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;\s*$")
+_END = re.compile(r"^\s*END\s+(\S+)\s*$")
+
+
+def lef_area(cells, lef_path=None) -> dict:
+    path = Path(lef_path) if lef_path is not None else kit_lef_path()
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise KitError(f"cannot read kit LEF {path}: {error}") from None
+
+    sizes = {}
+    macro = None
+    for number, line in enumerate(lines, start=1):
+        if macro is None:
+            match = _MACRO.match(line)
+            if match:
+                macro = match.group(1)
+            continue
+        match = _END.match(line)
+        if match and match.group(1) == macro:
+            macro = None
+            continue
+        if line.lstrip().startswith("SIZE") and macro not in sizes:
+            match = _SIZE.match(line)
+            if not match:
+                raise KitError(f"{path}:{number}: SIZE of {macro} is not 'SIZE W BY H ;'")
+            try:
+                sizes[macro] = (float(match.group(1)), float(match.group(2)))
+            except ValueError:
+                raise KitError(f"{path}:{number}: SIZE of {macro} is not numeric") from None
+
+    areas = {}
+    for name in cells:
+        if name not in sizes:
+            raise KitError(f"cell {name} has no MACRO with SIZE in kit LEF {path}")
+        width, height = sizes[name]
+        # LEF coordinates sit on a 1 nm grid, so six decimals hold the exact product.
+        areas[name] = round(width * height, 6)
+    return areas

@@ -1,0 +1,9 @@
+* one good cell, then a line the grammar does not know
+.subckt good_inv A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+.ends
+.subckt bad_inv A VGND VNB VPB VPWR Y
+X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+M1 Y A VPWR VPB pfet w=1u l=0.15u
+.ends

@@ -1,0 +1,109 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from egad import characterise
+from egad.characterise import (PointFailure, Session, TableJob, prepare_run_folder,
+                               simulate_point, slowest_state, write_deck)
+
+CASES = Path(__file__).parent / "cases"
+THRESHOLDS = {
+    "input_threshold_pct_rise": 50.0, "input_threshold_pct_fall": 50.0,
+    "output_threshold_pct_rise": 50.0, "output_threshold_pct_fall": 50.0,
+    "slew_lower_threshold_pct_rise": 20.0, "slew_lower_threshold_pct_fall": 20.0,
+    "slew_upper_threshold_pct_rise": 80.0, "slew_upper_threshold_pct_fall": 80.0,
+    "slew_derate_from_library": 1.0,
+}
+
+
+def rc_job(cell, index_2=(0.001,)):
+    return TableJob(cell, "tt_025C_1v80", "tt", 1.8, 25.0, "fresh",
+                    str((CASES / "characterise_rc.sp").resolve()),
+                    ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], "A", "Y", {}, "rise", "rise",
+                    [0.01], list(index_2), dict(THRESHOLDS))
+
+
+# SLOWEST STATE
+
+def test_slowest_state_either_order():
+    fast = [[1.0, 2.0], [3.0, 4.0]]
+    slow = [[1.5, 1.0], [3.5, 4.5]]
+    fast_slew = [[10.0, 20.0], [30.0, 40.0]]
+    slow_slew = [[15.0, 11.0], [35.0, 45.0]]
+    for order in ((0, 1), (1, 0)):
+        delays = [[fast, slow][k] for k in order]
+        slews = [[fast_slew, slow_slew][k] for k in order]
+        delay, slew, pick = slowest_state(delays, slews)
+        assert delay.tolist() == [[1.5, 2.0], [3.5, 4.5]]
+        # the slew is the chosen state's, not the largest slew
+        assert slew.tolist() == [[15.0, 20.0], [35.0, 45.0]]
+        assert [[order[k] for k in row] for row in pick.tolist()] == [[1, 0], [1, 1]]
+
+
+def test_slowest_state_refuses_gaps():
+    with pytest.raises(ValueError):
+        slowest_state([[[1.0, math.nan]]], [[[1.0, 1.0]]])
+    with pytest.raises(ValueError):
+        slowest_state([[[1.0, 2.0]]], [[[1.0]]])
+    with pytest.raises(ValueError):
+        slowest_state([], [])
+
+
+# WINDOW LIMIT
+
+def rc_crossing_window(tmp_path, tail):
+    """Run one point of the 1 Mohm follower into 1 pF (tau 1 us) with a given tail guess."""
+    job = rc_job("rc_slow", index_2=(1.0,))
+    folder = prepare_run_folder(tmp_path / "run")
+    deck = write_deck(job, folder)
+    with Session(deck, folder) as session:
+        return simulate_point(session, job, folder, 0.01, 1.0, tail)
+
+
+def test_window_doubling_last_allowed(tmp_path):
+    # The output must end within 10 % of the rail, so exp(-t/tau) < 0.1 needs t > 2.303 us.
+    # With a tail guess of 0.10 us the first window is 3 x 0.10 us plus about 0.1 ns, and
+    # the third doubling (2.4 us) is the first to hold it.
+    delay, slew, _, _, window = rc_crossing_window(tmp_path, 0.10e-6)
+    assert window == pytest.approx(8 * (3 * 0.10e-6 + 50e-12 + 20e-12 + 0.1 * 0.01e-9 / 0.6
+                                        + 0.01e-9 / 0.6), rel=1e-6)
+    # 50 % point of an RC: tau ln 2; 20-80 %: tau ln 4
+    assert delay * 1e-9 == pytest.approx(1e-6 * math.log(2), rel=0.02)
+    assert slew * 1e-9 == pytest.approx(1e-6 * math.log(4), rel=0.02)
+
+
+def test_window_doubling_past_limit(tmp_path):
+    # A tail guess of 0.09 us leaves even the third doubling (2.2 us) short of 2.303 us.
+    with pytest.raises(PointFailure) as failure:
+        rc_crossing_window(tmp_path, 0.09e-6)
+    text = str(failure.value)
+    assert "rc_slow A->Y rise" in text and "0.01 ns" in text and "1.0 pF" in text
+
+
+# FAILED POINTS
+
+def test_point_that_never_crosses_fails_named(tmp_path):
+    job = rc_job("rc_stuck")
+    with pytest.raises(PointFailure) as failure:
+        characterise.run_table(job, tmp_path / "run")
+    text = str(failure.value)
+    assert "rc_stuck" in text and "A->Y" in text
+    assert "0.01 ns" in text and "0.001 pF" in text
+
+
+def test_deck_holds_side_inputs_at_rails(tmp_path):
+    job = rc_job("rc_slow")
+    job.state = {"B": 1, "C": 0}
+    deck = write_deck(job, prepare_run_folder(tmp_path)).read_text()
+    assert "vside_b b 0 1.8" in deck
+    assert "vside_c c 0 0" in deck
+    assert "pwl(0 0 1 0)" in deck
+
+
+def test_failed_point_stops_the_pool(tmp_path):
+    jobs = [rc_job("rc_slow", index_2=(0.001,)), rc_job("rc_stuck")]
+    with pytest.raises(PointFailure) as failure:
+        characterise.run_jobs(jobs, tmp_path / "runs", workers=2)
+    assert "rc_stuck A->Y" in str(failure.value)
+    assert not list((tmp_path / "runs").rglob("*.raw"))

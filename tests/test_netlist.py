@@ -1,0 +1,82 @@
+from pathlib import Path
+
+import pytest
+
+from egad.netlist import NetlistError, parse_netlist, read_netlist, spice_number
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_whole_kit_file(kit):
+    text = Path(kit.path).read_text()
+    assert len(kit.subckts) == text.count(".subckt ")
+    instances = sum(1 for line in text.splitlines() if line.startswith("X"))
+    assert sum(len(cell.devices) for cell in kit.subckts.values()) == instances
+
+
+def test_kit_constructs(kit):
+    # diode with area and perimeter
+    diode = kit.cell("sky130_fd_sc_hd__diode_2").devices[0]
+    assert diode.model == "sky130_fd_pr__diode_pw2nd_05v5"
+    assert diode.nodes == ("VNB", "DIODE")
+    assert spice_number(diode.params["area"]) == pytest.approx(4.347e11)
+    # poly resistors
+    assert [d.kind for d in kit.cell("sky130_fd_sc_hd__conb_1").devices] == ["other", "other"]
+    # subcircuit instances with '/' in nets and continuation lines
+    spare = kit.cell("sky130_fd_sc_hd__macro_sparecell")
+    inverter = next(d for d in spare.devices if d.name == "Xsky130_fd_sc_hd__inv_2_0")
+    assert inverter.model == "sky130_fd_sc_hd__inv_2"
+    assert inverter.nodes[-1] == "sky130_fd_sc_hd__inv_2_0/Y"
+    # ports continued on a second line
+    assert kit.cell("sky130_fd_sc_hd__sdfbbn_1").ports[-2:] == ["Q", "Q_N"]
+
+
+def test_special_models_are_mos(kit):
+    kinds = {d.kind for cell in kit.subckts.values() for d in cell.devices
+             if "special_" in d.model}
+    assert kinds == {"nmos", "pmos"}
+
+
+def test_a21oi_devices(kit):
+    cell = kit.cell("sky130_fd_sc_hd__a21oi_1")
+    assert cell.ports == ["A1", "A2", "B1", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    pmos = {d.name: (d.drain, d.gate, d.source) for d in cell.devices if d.kind == "pmos"}
+    assert pmos == {"X1": ("a_113_297#", "A1", "VPWR"), "X2": ("Y", "B1", "a_113_297#"),
+                    "X4": ("VPWR", "A2", "a_113_297#")}
+    assert cell.devices[0].w / cell.devices[0].l == pytest.approx(0.65 / 0.15)
+
+
+def test_garbled_line_names_file_and_line():
+    path = CASES / "netlist_garbled.sp"
+    with pytest.raises(NetlistError) as error:
+        read_netlist(path)
+    assert error.value.line == 8
+    assert str(error.value).startswith(f"{path}:8:")
+    assert "M1 Y A VPWR" in str(error.value)
+
+
+@pytest.mark.parametrize("text, line", [
+    (".subckt a A Y\nX0 Y A 0 0 nfet w=1u\n", 1),           # no .ends
+    (".ends a\n", 1),                                      # .ends alone
+    (".subckt a A Y\n.subckt b B\n.ends\n.ends\n", 2),     # nested
+    (".subckt a A Y\nX0 Y A 0 0 nfet w=\n.ends\n", 2),     # value missing
+    ("X0 Y A 0 0 nfet\n", 1),                              # outside a subcircuit
+])
+def test_malformed_structure(text, line):
+    with pytest.raises(NetlistError) as error:
+        parse_netlist(text, "case.sp")
+    assert error.value.line == line
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        read_netlist(tmp_path / "none.spice")
+
+
+def test_spice_numbers():
+    assert spice_number("1e+06u") == pytest.approx(1.0)
+    assert spice_number("150000u") == pytest.approx(0.15)
+    assert spice_number("2.64e+06") == pytest.approx(2.64e6)
+    assert spice_number("10meg") == pytest.approx(1e7)
+    with pytest.raises(ValueError):
+        spice_number("abc")
