@@ -1,0 +1,92 @@
+Design review table
+===================
+
+The first review of the plan found R1 to R8. A second review of the plan added the cases C1 to C3. Each row gives the case that fails, its severity, the fix, and the test or run that covers it. Where the stage is not built yet, the row names the stage that will carry the fix and the row of ``signoff/pending`` that stands for it.
+
+Figures below come from these runs on the development machine (8 cores), on 2026-12-19:
+
+- **run A**: ``make test`` (``egad libs`` then ``signoff run signoff/egad.toml``), a21oi_1 and buf_8 at tt_025C_1v80.
+- **run B**: ``egad characterise --corner ss_n40C_1v28 --cells`` with the eight default cells, then ``signoff run signoff/trial_ss8.toml``.
+- **run C**: ``egad characterise --corner ss_n40C_1v28`` (a21oi_1 and buf_8), then ``signoff run signoff/trial_ss.toml``.
+- **run D**: ``doc/trials/derate_a21oi.py``, a21oi_1 A1 to Y at tt with a 25 mV gate offset on X1, X2 and X4.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Correct PMOS ageing speeds up slow-input fall arcs of a21oi_1 (0.952 at 12.3 mV), so a test that asks fall derates to stay at 1 fails on the clean copy.
+     - high
+     - The NMOS-stress fault is judged at the two fastest slews and two largest loads: rise arcs slow by more than 0.5 %, fall arcs move by less than a third of that. A second test checks the offset sources sit on X1, X2 and X4 only.
+     - Not built yet: aged netlist stage and its planted fault (``scope:aged-netlist``, ``scope:fault:nmos-stress``). Run D shows the effect on the built runner: A1 to Y fall moves by -0.06 % to -0.13 % at fast slews while rise slows by 4.1 %.
+   * - R2
+     - Aged over fresh is meaningless near zero and negative delays (a21oi_1 B1 fall at 1.5 ns reads 1.107 for an edge that arrives earlier).
+     - high
+     - The derate table gives aged minus fresh in ps everywhere and the ratio only where the fresh delay is at least max(2 ps, 10 % of the input slew), counts the points left out and flags sign changes.
+     - Not built yet: derate stage (``scope:derates``). The characteriser keeps signed delays (``measure.delay``, ``tests/test_measure.py::test_delay_negative``).
+   * - R3
+     - The ss kit median misses the 25 % bound and the fallback left later stages reading a library that does not exist.
+     - high
+     - One manifest of written parts feeds signoff, derates, mapping and paths. A corner that misses is held back with its aged twin and listed with its error.
+     - Partly built: ``build/manifest.json`` lists what ``egad characterise`` wrote. Run B measured 26.88 % at ss_n40C_1v28 over the eight cells (maj3_1 furthest at 36.5 %), so the corner stays off the written libraries (``scope:corner:ss_n40C_1v28/*``). See C1 and C3.
+   * - R4
+     - The netlist grammar stopped at diodes, poly resistors, ``/`` in net names and ``special_nfet`` devices.
+     - medium
+     - A Lark grammar for every line of the kit file. ``special_`` models count as MOS. A requested cell with another device is refused by name.
+     - ``tests/test_netlist.py::test_whole_kit_file``, ``::test_kit_constructs``, ``::test_special_models_are_mos``, ``::test_garbled_line_names_file_and_line``, ``tests/test_function.py::test_resistor_cell_refused``.
+   * - R5
+     - A fixed 10 ps step puts the main job at 115 to 145 minutes on 2 cores.
+     - medium
+     - The maximum step is the point's window over 400. The window is the input ramp plus three times the output tail seen at the previous point of the row, scaled by load, doubled at most three times. Raw files are read and deleted at once.
+     - ``egad/characterise.py``; ``tests/test_characterise.py::test_window_doubling_last_allowed`` and ``::test_window_doubling_past_limit``. Run A: 588 points in 9.6 s wall at tt; run B: 3,626 points in 49 s wall at ss. Against a run with 4,000 steps per window and reltol 1e-6, the delays of a21oi_1 A1 to Y fall differ by at most 0.4 % and the slews by 0.8 %.
+   * - R6
+     - α had no independent check.
+     - medium
+     - Hand figures for a21oi_1 and o2bb2a_2, and an ngspice operating point for every static vector.
+     - Not built yet: stress stage (``scope:stress-map``, ``scope:worst-alpha``).
+   * - R7
+     - Only the fresh tt library was mapped by Yosys.
+     - medium
+     - ``make test`` maps the path design with every written library and fails on any ABC error.
+     - Not built yet (``scope:mapping``). Signoff's liberty check already has Yosys read every written library (run A, 10 of 10 items).
+   * - R8
+     - A pass over edge midpoints alone misses table cell centres (a21oi_1 B1 rise centre at 0.68 of the bound).
+     - low
+     - The refinement run checks edge midpoints and cell centres.
+     - Not built yet (``scope:refine``). Run A: signoff's between-point items reach 4.04 % on a21oi_1 A1 to Y fall (slew 466.5 ps, load 4.368 fF) and 3.04 % on its slew, against 0.29 % and 0.47 % on grid points.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - The 1.28 V corner misses the 25 % kit median on plain netlists, and extracted netlists are put off to a later release where the gap still exceeds the 10 % bound, so no release can be cut.
+     - high
+     - Still open. Run B reproduces the miss: 26.88 % over the eight cells, while every one of its 195 arcs items agrees with ngspice. Run C gives 22.90 % for a21oi_1 and buf_8 alone, so the corner's verdict turns on the cell mix, as the median is taken over every entry of the corner. The cause sits in the kit's ss tables against the combined models, not in our measurement. Extracted netlists are the proposed cure and are not built.
+     - ``scope:corner:ss_n40C_1v28/*`` with run B's figure, and ``scope:magic-netlists``.
+   * - C2
+     - No proof checks the derates. A table within 5 % of ngspice can report half or twice the true shift.
+     - high
+     - Rule for the derate stage: per corner, one rise and one fall arc are simulated fresh and aged directly in ngspice, and the reported shift in ps must match the simulated difference within 20 % with the right sign. Run D shows why the table bound alone cannot serve: 25 mV on every PMOS of a21oi_1 slows A1 to Y rise by 4.1 %, less than the 5 % allowed per table.
+     - Not built yet (``scope:derate-proof``); the rule stands in ``doc/method.md``.
+   * - C3
+     - A corner held back from the written libraries drops out of signoff, so its error on the pending list goes stale and a later fix goes unseen.
+     - medium
+     - Rule for the flow: candidates of every required cell and corner are built on every run and judged by signoff in a configuration of their own. The manifest and the pending errors come from that result before the release configurations run.
+     - Not built yet (``scope:candidates``); the rule stands in ``doc/method.md``. Until then the ss figure on the pending list names run B, which made it.

@@ -1,0 +1,36 @@
+# Characterisation method
+
+Egad builds each library from the kit's transistor netlists and its own ngspice runs. The kit's Liberty of the same corner supplies only the thresholds, the slew derate, the units and each cell's index grids, and the function strings that the function stage compares with. No table or value of the shipped library reaches ours.
+
+## Stages
+
+| stage | module | reads | writes |
+|---|---|---|---|
+| netlist | `egad.netlist` | `sky130_fd_sc_hd.spice` (Lark grammar `egad/grammars/spice.lark`) | subcircuits with ports and devices |
+| function | `egad.switchlevel`, `egad.function` | cell graph, kit function strings | truth tables, `reports/function.md` |
+| arcs | `egad.arcs` | truth tables | arcs, senses, side states, `reports/arcs.md` |
+| kit header | `egad.kitlib` | kit Liberty and LEF | `build/kit/CORNER.json` |
+| characterise | `egad.characterise` | kit netlist of the cell, arcs, grids | delay, slew and pin capacitance per table |
+| liberty | `egad.liberty`, `egad.flow` | tables, arcs, header | `build/lib/fresh/CORNER/egad.lib`, `build/manifest.json` |
+
+## Switch level and arcs
+
+Devices are grouped into channel-connected components with the rails left out of the join, and the components are evaluated in gate order with values of strength S0, S1, W0, W1, Z and X. Every output must be S0 or S1 in every input vector. An arc from input p to output o is sensitised by a side state s where o(p=0, s) differs from o(p=1, s). A unate arc is written as one timing group holding, at each point, the slowest of its states. A non-unate arc gets one group per state with its `when` and `sdf_cond`.
+
+## Decks and points
+
+The deck template `decks/transition.sp` holds the cell, its rails, the side inputs at the rails through DC sources, the switching source and the load capacitor. The models come from `decks/models.sp`, which includes the files of `libs.tech/combined` for the corner's process directly. One ngspice process in pipe mode serves one table (cell, corner, variant, side state and edge) and runs its points row by row. Each point is one `tran` written to a binary raw file with three vectors, read by `egad.rawfile` and deleted.
+
+- The input is a straight ramp whose lower-to-upper threshold part equals the table's transition times the slew derate.
+- The window is the ramp plus three times the output tail (the time from the ramp's end to the output's far slew threshold) seen at the previous point of the row, scaled by load. The first point of a row takes the tail of the row above.
+- The maximum time step is the window over 400, with gear integration and reltol 1e-4.
+- Delay runs from the input's threshold crossing to the output's last crossing and is signed. Slew is the time between the output's slew thresholds divided by the slew derate. Crossings are interpolated linearly.
+- A point whose output does not end within 10 % of its rail is run again with the window doubled, at most three times, and then fails with the cell, arc and point named. The library is written only when every point has a value.
+- Pin capacitance is the charge through the switching source over the swing, at the fastest transition and the lightest load, averaged over the pin's side states for each edge.
+
+## Rules for stages not built yet
+
+These rules come from the second review of the plan (cases C2 and C3 of the design review table) and bind the stages when they are built.
+
+- **Derate proof.** Per corner, one rise and one fall arc are simulated directly in ngspice, fresh and aged. The shift in ps that the derate table reports must match the simulated difference within 20 %, with the right sign. The per-table bound of 5 % or 2 ps cannot stand in, because the ageing itself is of that size (4.1 % on a21oi_1 A1 to Y rise for 25 mV).
+- **Candidates.** Every run builds candidate libraries for every required cell and corner and has signoff judge them in a configuration of their own. The manifest of written parts and the errors on `signoff/pending` are taken from that result, so a corner that is held back is measured on every run and comes back as soon as it passes. The release configurations then run on the written parts only.
