@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 SIGNOFF ?= signoff
 
-.PHONY: libs test unit signoff pending function arcs sample clean
+.PHONY: libs test unit signoff pending function arcs refine sample clean
 
 $(STAMP): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -20,6 +20,10 @@ function: $(STAMP)
 
 arcs: $(STAMP)
 	$(VENV)/bin/egad arcs
+
+# renews config/grids; not run by CI
+refine: $(STAMP)
+	$(VENV)/bin/egad refine
 
 # committed sample, compared with the fresh build by signoff's rebuilt check
 sample: libs

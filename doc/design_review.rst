@@ -5,7 +5,8 @@ The first review of the plan found R1 to R8. A second review of the plan added t
 
 Figures below come from these runs on the development machine (8 cores), on 2026-12-19:
 
-- **run A**: ``make test`` (``egad libs`` then ``signoff run signoff/egad.toml``), a21oi_1 and buf_8 at tt_025C_1v80.
+- **run A**: ``make test`` (``egad libs`` then ``signoff run signoff/egad.toml``), a21oi_1 and buf_8 at tt_025C_1v80 on the refined grids.
+- **run R**: ``make refine`` at tt_025C_1v80, which wrote ``config/grids/tt_025C_1v80.toml``.
 - **run B**: ``egad characterise --corner ss_n40C_1v28 --cells`` with the eight default cells, then ``signoff run signoff/trial_ss8.toml``.
 - **run C**: ``egad characterise --corner ss_n40C_1v28`` (a21oi_1 and buf_8), then ``signoff run signoff/trial_ss.toml``.
 - **run D**: ``doc/trials/derate_a21oi.py``, a21oi_1 A1 to Y at tt with a 25 mV gate offset on X1, X2 and X4.
@@ -46,7 +47,7 @@ Findings of the first review
      - A fixed 10 ps step puts the main job at 115 to 145 minutes on 2 cores.
      - medium
      - The maximum step is the point's window over 400. The window is the input ramp plus three times the output tail seen at the previous point of the row, scaled by load, doubled at most three times. Raw files are read and deleted at once.
-     - ``egad/characterise.py``; ``tests/test_characterise.py::test_window_doubling_last_allowed`` and ``::test_window_doubling_past_limit``. Run A: 588 points in 9.6 s wall at tt; run B: 3,626 points in 49 s wall at ss. Against a run with 4,000 steps per window and reltol 1e-6, the delays of a21oi_1 A1 to Y fall differ by at most 0.4 % and the slews by 0.8 %.
+     - ``egad/characterise.py``; ``tests/test_characterise.py::test_window_doubling_last_allowed`` and ``::test_window_doubling_past_limit``. Run A: 2,028 points in 31 s wall at tt; run B: 3,626 points on the kit grids in 49 s wall at ss. Against a run with 4,000 steps per window and reltol 1e-6, the delays of a21oi_1 A1 to Y fall on the kit grid differ by at most 0.4 % and the slews by 0.8 %.
    * - R6
      - α had no independent check.
      - medium
@@ -60,8 +61,8 @@ Findings of the first review
    * - R8
      - A pass over edge midpoints alone misses table cell centres (a21oi_1 B1 rise centre at 0.68 of the bound).
      - low
-     - The refinement run checks edge midpoints and cell centres.
-     - Not built yet (``scope:refine``). Run A: signoff's between-point items reach 4.04 % on a21oi_1 A1 to Y fall (slew 466.5 ps, load 4.368 fF) and 3.04 % on its slew, against 0.29 % and 0.47 % on grid points.
+     - The refinement run checks edge midpoints and cell centres. A centre charges the axis whose neighbouring edge midpoints miss more. Each pass adds the midpoint of the worst interval per axis over half the bound, until none is over or six are added per axis.
+     - ``egad/refine.py`` (``make refine``), ``tests/test_refine.py``. Run R: on the kit grids the worst midpoint or centre missed bilinear interpolation by 2.53 times the bound (a21oi_1 B1 to Y fall) and 4.18 times (buf_8 A to X rise at 3.39 ns), while signoff's one sampled point per table passed. With six points added per axis the worst is 0.49 and 0.64 of the bound. Run A: signoff's worst between-point delay error is 1.20 % and slew error 0.97 %.
 
 Cases of the second review
 --------------------------

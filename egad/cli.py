@@ -62,6 +62,26 @@ def command_characterise(args, config, netlist) -> int:
     return 0
 
 
+def command_refine(args, config, netlist) -> int:
+    from egad.refine import refine
+
+    cells = args.cells or config["characterised"]
+    status = 0
+    for corner in flow.corners(config):
+        if (args.corner and corner.name != args.corner) or (not args.corner and not corner.build):
+            continue
+        grids = refine(netlist, cells, corner, BUILD, args.jobs)
+        for cell, entry in grids.items():
+            print(f"refine: {corner.name} {cell}: {len(entry['index_1'])} x {len(entry['index_2'])}, "
+                  f"added {entry['added']}, {entry['passes']} passes, worst between point "
+                  f"{entry['worst']:.2f} of the bound ({entry['where']})")
+            if entry["worst"] > 1.0:
+                print(f"egad refine: {cell} at {corner.name} misses the bound between grid points "
+                      "with every added point spent", file=sys.stderr)
+                status = 1
+    return status
+
+
 def command_libs(args, config, netlist) -> int:
     for step in (command_function, command_arcs, command_characterise):
         status = step(args, config, netlist)
@@ -73,7 +93,7 @@ def command_libs(args, config, netlist) -> int:
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="egad")
     sub = parser.add_subparsers(dest="command", required=True)
-    for name in ("function", "arcs", "characterise", "libs"):
+    for name in ("function", "arcs", "characterise", "refine", "libs"):
         item = sub.add_parser(name)
         item.add_argument("--cells", nargs="*", default=None)
         item.add_argument("--corner", default=None)
@@ -81,7 +101,8 @@ def main(argv=None) -> int:
     args = parser.parse_args(argv)
 
     handler = {"function": command_function, "arcs": command_arcs,
-               "characterise": command_characterise, "libs": command_libs}[args.command]
+               "characterise": command_characterise, "refine": command_refine,
+               "libs": command_libs}[args.command]
     try:
         config = flow.load_config()
         netlist = flow.load_netlist()

@@ -79,11 +79,11 @@ def edge_pairs(sense: str):
     raise ValueError(f"no edges for sense {sense}")
 
 
-def table_jobs(cell: str, arcs: list, kit_cell: dict, corner: Corner, variant: str,
+def table_jobs(cell: str, arcs: list, grid: tuple, corner: Corner, variant: str,
                netlist_path: Path, ports: list, thresholds: dict) -> list:
+    index_1, index_2 = grid
     jobs = []
     for arc in arcs:
-        index_1, index_2 = kitlib.arc_grid(kit_cell, arc.pin, arc.output)
         for number, (state, sense) in enumerate(zip(arc.states, arc.state_senses)):
             for in_edge, out_edge in edge_pairs(sense):
                 jobs.append(TableJob(
@@ -92,6 +92,45 @@ def table_jobs(cell: str, arcs: list, kit_cell: dict, corner: Corner, variant: s
                     in_edge, out_edge, list(index_1), list(index_2), dict(thresholds),
                     label=f"{arc.pin}-{arc.output}/{number}/{out_edge}"))
     return jobs
+
+
+# GRIDS
+
+def grid_file(corner: str) -> Path:
+    return ROOT / "config" / "grids" / f"{corner}.toml"
+
+
+def kit_grid(kit_cell: dict) -> tuple:
+    grids = {tuple(map(tuple, kitlib.arc_grid(kit_cell, pin, output)))
+             for output, pins in (kit_cell.get("arc_grids") or {}).items() for pin in pins}
+    if kit_cell.get("grid") is not None:
+        grids.add((tuple(kit_cell["grid"]["index_1"]), tuple(kit_cell["grid"]["index_2"])))
+    if len(grids) != 1:
+        raise kitlib.KitError(f"kit grids of the cell differ between arcs: {sorted(grids)}")
+    index_1, index_2 = grids.pop()
+    return list(index_1), list(index_2)
+
+
+def refined_grid(corner: str, cell: str, kit_cell: dict) -> tuple:
+    """The committed grid of a cell, which must hold every kit index value."""
+    path = grid_file(corner)
+    if not path.is_file():
+        raise FileNotFoundError(f"refined grids {path} not found; run make refine")
+    try:
+        grids = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise ValueError(f"{path}: {error}") from None
+    if cell not in grids:
+        raise KeyError(f"{path}: no grid for {cell}; run make refine")
+    entry = grids[cell]
+    grid = (list(map(float, entry["index_1"])), list(map(float, entry["index_2"])))
+    for name, axis, kit_axis in zip(("index_1", "index_2"), grid, kit_grid(kit_cell)):
+        if any(b <= a for a, b in zip(axis, axis[1:])):
+            raise ValueError(f"{path}: {cell} {name} does not increase")
+        missing = [x for x in kit_axis if not any(abs(x - y) <= 1e-9 * max(1.0, x) for y in axis)]
+        if missing:
+            raise ValueError(f"{path}: {cell} {name} lacks kit values {missing}")
+    return grid
 
 
 # ASSEMBLY
@@ -138,13 +177,19 @@ def pin_capacitances(pin: str, results: list) -> tuple:
     return float(np.mean(rise)), float(np.mean(fall))
 
 
-def cell_model(cell: str, subckt, arcs: list, results: list, area: float) -> CellModel:
-    table = truth_table(subckt)
+def timing_models(arcs: list, results: list) -> dict:
+    """Timing groups of every arc, keyed by (pin, output)."""
     by_arc = {}
     for result in results:
         arc_key = (result.job.pin, result.job.output)
         number = int(result.job.label.split("/")[1])
         by_arc.setdefault(arc_key, {})[(number, result.job.out_edge)] = result
+    return {(arc.pin, arc.output): timing_groups(arc, by_arc[(arc.pin, arc.output)]) for arc in arcs}
+
+
+def cell_model(cell: str, subckt, arcs: list, results: list, area: float) -> CellModel:
+    table = truth_table(subckt)
+    groups = timing_models(arcs, results)
 
     pins = []
     for pin in table.inputs:
@@ -155,7 +200,7 @@ def cell_model(cell: str, subckt, arcs: list, results: list, area: float) -> Cel
         timings = []
         for arc in arcs:
             if arc.output == output:
-                timings += timing_groups(arc, by_arc[(arc.pin, arc.output)])
+                timings += groups[(arc.pin, arc.output)]
         pins.append(PinModel(name=output, direction="output",
                              function=function_string(table.inputs, table.columns[output]),
                              timings=timings))
@@ -174,7 +219,8 @@ def characterise_corner(netlist: Netlist, cells: list, corner: Corner, variant: 
         subckt = netlist.cell(cell)
         arcs_of[cell] = find_arcs(subckt)
         path = write_cell_netlist(netlist, cell, build / "netlists" / variant / corner.name)
-        jobs += table_jobs(cell, arcs_of[cell], kit["cells"][cell], corner, variant, path,
+        grid = refined_grid(corner.name, cell, kit["cells"][cell])
+        jobs += table_jobs(cell, arcs_of[cell], grid, corner, variant, path,
                            subckt.ports, kit["thresholds"])
     results = run_jobs(jobs, build / "runs", workers)
 

@@ -21,6 +21,7 @@ Both create `.venv` and install the package into it. The machine must provide ng
 | `egad/grammars/` | Lark grammars for the kit SPICE and for Liberty function strings |
 | `decks/` | SPICE deck templates |
 | `config/cells.toml` | default cells and corners |
+| `config/grids/` | refined index grids per corner, written by `make refine` |
 | `signoff/` | `egad.toml` and `pending`, the one list of unmet items |
 | `tests/` | unit tests; `cases/` written here, `fixtures/` taken from elsewhere, `faults/` planted bugs |
 | `reports/` | function and arcs reports, written by `egad function` and `egad arcs` |
@@ -34,4 +35,5 @@ Both create `.venv` and install the package into it. The machine must provide ng
 | `egad function` | `reports/function.md`; exits non-zero on any vector that disagrees with the kit's function string |
 | `egad arcs` | `reports/arcs.md` |
 | `egad characterise [--corner C] [--cells ...]` | `build/lib/fresh/CORNER/egad.lib`, `build/manifest.json` |
-| `egad libs` | all of the above for the default cells and built corners |
+| `egad refine [--corner C] [--cells ...]` | `config/grids/CORNER.toml` (run by `make refine`, not by CI) |
+| `egad libs` | function, arcs and characterise for the default cells and built corners |

@@ -10,7 +10,8 @@ Egad builds each library from the kit's transistor netlists and its own ngspice 
 | function | `egad.switchlevel`, `egad.function` | cell graph, kit function strings | truth tables, `reports/function.md` |
 | arcs | `egad.arcs` | truth tables | arcs, senses, side states, `reports/arcs.md` |
 | kit header | `egad.kitlib` | kit Liberty and LEF | `build/kit/CORNER.json` |
-| characterise | `egad.characterise` | kit netlist of the cell, arcs, grids | delay, slew and pin capacitance per table |
+| refine | `egad.refine` | kit grids, arcs | `config/grids/CORNER.toml` (by `make refine` only) |
+| characterise | `egad.characterise` | kit netlist of the cell, arcs, committed grids | delay, slew and pin capacitance per table |
 | liberty | `egad.liberty`, `egad.flow` | tables, arcs, header | `build/lib/fresh/CORNER/egad.lib`, `build/manifest.json` |
 
 ## Switch level and arcs
@@ -27,6 +28,10 @@ The deck template `decks/transition.sp` holds the cell, its rails, the side inpu
 - Delay runs from the input's threshold crossing to the output's last crossing and is signed. Slew is the time between the output's slew thresholds divided by the slew derate. Crossings are interpolated linearly.
 - A point whose output does not end within 10 % of its rail is run again with the window doubled, at most three times, and then fails with the cell, arc and point named. The library is written only when every point has a value.
 - Pin capacitance is the charge through the switching source over the swing, at the fastest transition and the lightest load, averaged over the pin's side states for each edge.
+
+## Grids
+
+The kit's 7 by 7 grids are too coarse for the 5 % or 2 ps bound between points. `make refine` starts each cell from the kit's own index values and simulates every edge midpoint and cell centre of its tables. Where one misses bilinear interpolation of the grid by more than half the bound, the midpoint of the worst interval is added on that axis, one per axis and pass, until no interval is over or six points are added per axis. Points already simulated are kept between passes. An edge midpoint charges its own axis, and a centre charges the axis whose neighbouring edge midpoints miss more. The result is committed in `config/grids/CORNER.toml` and read by the main job and CI, which do not refine. A grid that lacks a kit index value is refused. `egad refine` exits non-zero when a cell still misses the full bound after the last pass.
 
 ## Rules for stages not built yet
 
