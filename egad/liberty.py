@@ -7,21 +7,13 @@ from pathlib import Path
 import numpy as np
 from liberty.types import Attribute, EscapedString, Group
 
+from egad.kitlib import NOMINAL_KEYS, THRESHOLD_KEYS, UNIT_KEYS
+
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 SENSES = ("positive_unate", "negative_unate", "non_unate")
 DIRECTIONS = ("input", "output", "inout", "internal")
 PG_PINS = (("VPWR", "primary_power"), ("VGND", "primary_ground"),
            ("VPB", "nwell"), ("VNB", "pwell"))
-UNIT_KEYS = ("time_unit", "voltage_unit", "leakage_power_unit", "current_unit",
-             "pulling_resistance_unit")
-THRESHOLD_KEYS = (
-    "input_threshold_pct_rise", "input_threshold_pct_fall",
-    "output_threshold_pct_rise", "output_threshold_pct_fall",
-    "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
-    "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
-    "slew_derate_from_library",
-)
-NOMINAL_KEYS = ("nom_process", "nom_temperature", "nom_voltage")
 SIGNIFICANT_DIGITS = 7
 
 
