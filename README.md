@@ -37,3 +37,4 @@ Both create `.venv` and install the package into it. The machine must provide ng
 | `egad characterise [--corner C] [--cells ...]` | `build/lib/fresh/CORNER/egad.lib`, `build/manifest.json` |
 | `egad refine [--corner C] [--cells ...]` | `config/grids/CORNER.toml` (run by `make refine`, not by CI) |
 | `egad libs` | function, arcs and characterise for the default cells and built corners |
+| `make sample` | `libs/egad_fresh_tt_025C_1v80.lib`, a copy of the built tt library; signoff's rebuilt check compares the two |
