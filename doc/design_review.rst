@@ -10,6 +10,7 @@ Figures below come from these runs on the development machine (8 cores), on 2026
 - **run B**: ``egad characterise --corner ss_n40C_1v28 --cells`` with the eight default cells, then ``signoff run signoff/trial_ss8.toml``.
 - **run C**: ``egad characterise --corner ss_n40C_1v28`` (a21oi_1 and buf_8), then ``signoff run signoff/trial_ss.toml``.
 - **run D**: ``doc/trials/derate_a21oi.py``, a21oi_1 A1 to Y at tt with a 25 mV gate offset on X1, X2 and X4.
+- **run S**: ``egad stress`` (part of ``make libs``), the stress map and the operating-point check of the eight default cells at both corners, which wrote ``reports/stress.md``.
 
 Findings of the first review
 ----------------------------
@@ -52,7 +53,7 @@ Findings of the first review
      - α had no independent check.
      - medium
      - Hand figures for a21oi_1 and o2bb2a_2, and an ngspice operating point for every static vector.
-     - Not built yet: stress stage (``scope:stress-map``, ``scope:worst-alpha``).
+     - Two checks, both run in full. Hand figures: ``tests/test_stress.py::test_a21oi_alpha`` (X1 and X4 0.5, X2 0.375), ``::test_o2bb2a_x12_alpha`` (X12 0.3125) and ``::test_a21oi_x2_weak_source`` (X2 with A1 = A2 = 1 and B1 = 0 has a weak-0 source and is not stressed). Second simulation: ``::test_operating_points_every_cell`` runs an ngspice operating point for all 52 static vectors of the eight default cells at both corners and fails on any mismatch. Run S: 284 PMOS states per corner, 262 agree, 22 listed with the Vgs that ngspice finds, no mismatch (``reports/stress.md``).
    * - R7
      - Only the fresh tt library was mapped by Yosys.
      - medium

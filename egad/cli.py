@@ -7,7 +7,10 @@ import time
 
 from egad import flow, kitlib
 from egad.characterise import PointFailure
+from egad.mission import MissionError
 from egad.netlist import NetlistError
+from egad.stress import StressError
+from egad.switchlevel import SwitchLevelError
 from egad.ngspice import SimulationError
 from egad.arcs import run_arcs
 from egad.function import run_function
@@ -41,6 +44,30 @@ def command_arcs(args, config, netlist) -> int:
     status = run_arcs([netlist.cell(cell) for cell in cells], REPORTS / "arcs.md")
     print(f"arcs: {len(cells)} cells, report in reports/arcs.md")
     return status
+
+
+def report_path(name: str, cells: list, config: dict):
+    """Committed reports come only from a run over the default cells."""
+    folder = REPORTS if list(cells) == list(config["cells"]) else BUILD / "reports"
+    return folder / name
+
+
+def command_stress(args, config, netlist) -> int:
+    from egad.mission import load_mission
+    from egad.stress import run_stress
+
+    cells = args.cells or config["cells"]
+    every = flow.corners(config)
+    mission = load_mission([corner.name for corner in every])
+    path = report_path("stress.md", cells, config)
+    run = run_stress(netlist, cells, mission, every, BUILD, path, flow.write_cell_netlist)
+    checked = len(run.ops)
+    print(f"stress: {len(cells)} cells, {checked} device states at {len(every)} corners, "
+          f"{len(run.mismatches)} mismatches, report in {path.relative_to(flow.ROOT)}")
+    for op in run.mismatches:
+        print(f"egad stress: {op.cell} {op.device} at {op.corner}, vector {op.index}: "
+              f"{op.state.status} but Vgs = {op.vgs:.4f} V", file=sys.stderr)
+    return 1 if run.mismatches else 0
 
 
 def command_characterise(args, config, netlist) -> int:
@@ -83,7 +110,7 @@ def command_refine(args, config, netlist) -> int:
 
 
 def command_libs(args, config, netlist) -> int:
-    for step in (command_function, command_arcs, command_characterise):
+    for step in (command_function, command_arcs, command_stress, command_characterise):
         status = step(args, config, netlist)
         if status:
             return status
@@ -93,7 +120,7 @@ def command_libs(args, config, netlist) -> int:
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="egad")
     sub = parser.add_subparsers(dest="command", required=True)
-    for name in ("function", "arcs", "characterise", "refine", "libs"):
+    for name in ("function", "arcs", "stress", "characterise", "refine", "libs"):
         item = sub.add_parser(name)
         item.add_argument("--cells", nargs="*", default=None)
         item.add_argument("--corner", default=None)
@@ -101,14 +128,14 @@ def main(argv=None) -> int:
     args = parser.parse_args(argv)
 
     handler = {"function": command_function, "arcs": command_arcs,
-               "characterise": command_characterise, "refine": command_refine,
+               "stress": command_stress, "characterise": command_characterise, "refine": command_refine,
                "libs": command_libs}[args.command]
     try:
         config = flow.load_config()
         netlist = flow.load_netlist()
         return handler(args, config, netlist)
-    except (PointFailure, SimulationError, kitlib.KitError, NetlistError,
-            FileNotFoundError, KeyError) as error:
+    except (PointFailure, SimulationError, kitlib.KitError, NetlistError, MissionError,
+            StressError, SwitchLevelError, FileNotFoundError, KeyError) as error:
         print(f"egad {args.command}: {error}", file=sys.stderr)
         return 1
 

@@ -1,0 +1,147 @@
+from __future__ import annotations
+
+import math
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+MISSION = ROOT / "config" / "mission.toml"
+DEFAULT_PROBABILITY = 0.5
+KIT_TEMP_RANGE = (-40.0, 125.0)
+
+
+class MissionError(Exception):
+    pass
+
+
+@dataclass
+class Profile:
+    name: str
+    probability: dict = field(default_factory=dict)  # cell -> {pin: p}
+    about: str = ""
+
+    def of(self, cell: str, pin: str) -> float:
+        return self.probability.get(cell, {}).get(pin, DEFAULT_PROBABILITY)
+
+    def pins(self, cell: str, inputs: list) -> dict:
+        return {pin: self.of(cell, pin) for pin in inputs}
+
+
+@dataclass
+class Mission:
+    path: str
+    lifetime_years: float
+    stress_temp_c: float
+    stress_vdd: dict  # corner -> V
+    profiles: list
+
+    @property
+    def lifetime_s(self) -> float:
+        return self.lifetime_years * 365.25 * 86400.0
+
+    @property
+    def extrapolated(self) -> bool:
+        return extrapolated(self.stress_temp_c)
+
+    def check_cells(self, inputs_of: dict):
+        """Every cell and pin a profile names must be a known cell and one of its inputs."""
+        for profile in self.profiles:
+            for cell, pins in profile.probability.items():
+                if cell not in inputs_of:
+                    raise MissionError(f"{self.path}: profile {profile.name} names unknown cell {cell}")
+                strangers = [pin for pin in pins if pin not in inputs_of[cell]]
+                if strangers:
+                    raise MissionError(
+                        f"{self.path}: profile {profile.name} names {', '.join(strangers)}, "
+                        f"not an input of {cell} (inputs {', '.join(inputs_of[cell])})")
+
+
+def extrapolated(temp_c: float) -> bool:
+    low, high = KIT_TEMP_RANGE
+    return not low <= temp_c <= high
+
+
+# READING
+
+def _number(where: str, value, positive: bool = False) -> float:
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise MissionError(f"{where} is {value!r}, not a number")
+    if positive and value <= 0:
+        raise MissionError(f"{where} is {value!r}, not above 0")
+    return float(value)
+
+
+def _probability(where: str, value) -> float:
+    p = _number(where, value)
+    if not 0.0 <= p <= 1.0:
+        raise MissionError(f"{where} is {value!r}, outside 0 to 1")
+    return p
+
+
+def _table(where: str, value) -> dict:
+    if not isinstance(value, dict):
+        raise MissionError(f"{where} is not a table")
+    return value
+
+
+def _strangers(where: str, table: dict, known: set):
+    unknown = sorted(set(table) - known)
+    if unknown:
+        raise MissionError(f"{where}: unknown key {', '.join(unknown)}")
+
+
+def parse_mission(text: str, path: str, corners: list) -> Mission:
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise MissionError(f"{path}: {error}") from None
+    _strangers(path, data, {"lifetime_years", "stress_temp_c", "stress_vdd", "profile"})
+    for key in ("lifetime_years", "stress_temp_c", "stress_vdd", "profile"):
+        if key not in data:
+            raise MissionError(f"{path}: no '{key}'")
+
+    lifetime = _number(f"{path}: lifetime_years", data["lifetime_years"], positive=True)
+    temp = _number(f"{path}: stress_temp_c", data["stress_temp_c"])
+    if temp <= -273.15:
+        raise MissionError(f"{path}: stress_temp_c is {temp}, below absolute zero")
+
+    supplies = _table(f"{path}: stress_vdd", data["stress_vdd"])
+    _strangers(f"{path}: stress_vdd", supplies, set(corners))
+    missing = [corner for corner in corners if corner not in supplies]
+    if missing:
+        raise MissionError(f"{path}: stress_vdd has no supply for {', '.join(missing)}")
+    stress_vdd = {corner: _number(f"{path}: stress_vdd.{corner}", supplies[corner], positive=True)
+                  for corner in corners}
+
+    entries = data["profile"]
+    if not isinstance(entries, list) or not entries:
+        raise MissionError(f"{path}: 'profile' must be one or more [[profile]] tables")
+    profiles = []
+    for number, entry in enumerate(entries, 1):
+        entry = _table(f"{path}: profile {number}", entry)
+        _strangers(f"{path}: profile {number}", entry, {"name", "about", "probability"})
+        name = entry.get("name")
+        if not isinstance(name, str) or not name.strip():
+            raise MissionError(f"{path}: profile {number} has no name")
+        if any(profile.name == name for profile in profiles):
+            raise MissionError(f"{path}: profile {name} given twice")
+        probability = {}
+        for cell, pins in _table(f"{path}: profile {name} probability",
+                                 entry.get("probability", {})).items():
+            pins = _table(f"{path}: profile {name} probability.{cell}", pins)
+            probability[cell] = {pin: _probability(f"{path}: profile {name} {cell} {pin}", value)
+                                 for pin, value in pins.items()}
+        about = entry.get("about", "")
+        if not isinstance(about, str):
+            raise MissionError(f"{path}: profile {name} about is not text")
+        profiles.append(Profile(name, probability, about))
+    return Mission(path, lifetime, temp, stress_vdd, profiles)
+
+
+def load_mission(corners: list, path: Path = MISSION) -> Mission:
+    path = Path(path)
+    if not path.is_file():
+        raise MissionError(f"mission profile {path} not found")
+    shown = path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+    return parse_mission(path.read_text(), str(shown), corners)

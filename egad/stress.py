@@ -1,0 +1,366 @@
+from __future__ import annotations
+
+import json
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from egad.function import vector_of, vector_text
+from egad.netlist import Subckt
+from egad.ngspice import Session, deck_template, model_lines, prepare_run_folder
+from egad.rawfile import read_raw
+from egad.switchlevel import Level, analyse
+
+STRESSED = "stressed"
+OFF = "off"
+WEAK_GATE = "weak gate"
+WEAK_SOURCE = "weak source"
+FLOATING_SOURCE = "floating source"
+LOW_SOURCE = "low source"
+
+MARKS = {STRESSED: "S", OFF: "", WEAK_GATE: "g", WEAK_SOURCE: "w", FLOATING_SOURCE: "z",
+         LOW_SOURCE: "0"}
+
+# Highest channel end first: for a PMOS that end is the source.
+SOURCE_ORDER = (Level.S1, Level.W1, Level.Z, Level.W0, Level.S0)
+STRONG = (Level.S0, Level.S1)
+
+VGS_BAND = 0.050  # V, flagged devices must sit this close to -VDD
+
+AGREES, MISMATCH, LISTED = "agrees", "mismatch", "listed"
+
+
+class StressError(Exception):
+    pass
+
+
+# STRESS MAP
+
+@dataclass(frozen=True)
+class DeviceState:
+    gate: Level
+    source: Level
+    status: str
+
+    @property
+    def stressed(self) -> bool:
+        return self.status == STRESSED
+
+    @property
+    def strong(self) -> bool:
+        return self.gate in STRONG and self.source in STRONG
+
+
+@dataclass
+class StressMap:
+    cell: str
+    inputs: list
+    devices: list                   # PMOS devices in netlist order
+    states: list                    # per vector index: device name -> DeviceState
+
+    def vector(self, index: int) -> dict:
+        return vector_of(self.inputs, index)
+
+    def device(self, name: str):
+        for device in self.devices:
+            if device.name == name:
+                return device
+        raise KeyError(f"{self.cell}: no PMOS {name}")
+
+
+def device_state(device, values: dict, cell: str = "", vector: dict | None = None) -> DeviceState:
+    gate = values[device.gate]
+    ends = (values[device.drain], values[device.source])
+    if gate in (Level.Z, Level.X) or Level.X in ends:
+        where = f" at {vector_text(vector)}" if vector is not None else ""
+        raise StressError(f"{cell}: {device.name} undecided{where}: gate {gate}, "
+                          f"channel {ends[0]} and {ends[1]}")
+    source = next(level for level in SOURCE_ORDER if level in ends)
+    if gate in (Level.S1, Level.W1):
+        status = OFF
+    elif gate == Level.W0:
+        status = WEAK_GATE
+    elif source == Level.S1:
+        status = STRESSED
+    elif source in (Level.W1, Level.W0):
+        status = WEAK_SOURCE
+    elif source == Level.Z:
+        status = FLOATING_SOURCE
+    else:
+        status = LOW_SOURCE
+    return DeviceState(gate, source, status)
+
+
+def stress_map(cell: Subckt) -> StressMap:
+    graph = analyse(cell)
+    pmos = [device for device in cell.devices if device.kind == "pmos"]
+    states = []
+    for index in range(1 << len(graph.inputs)):
+        vector = vector_of(graph.inputs, index)
+        values = graph.evaluate(vector)
+        states.append({device.name: device_state(device, values, cell.name, vector)
+                       for device in pmos})
+    return StressMap(cell.name, list(graph.inputs), pmos, states)
+
+
+# DUTY CYCLE
+
+def vector_probability(vector: dict, probability: dict) -> float:
+    share = 1.0
+    for pin, bit in vector.items():
+        if pin not in probability:
+            raise StressError(f"no signal probability for input {pin}")
+        share *= probability[pin] if bit else 1.0 - probability[pin]
+    return share
+
+
+def duty_cycles(smap: StressMap, probability: dict) -> dict:
+    """Alpha per PMOS: the summed probability of the vectors that stress it."""
+    strangers = sorted(set(probability) - set(smap.inputs))
+    if strangers:
+        raise StressError(f"{smap.cell}: probabilities for {', '.join(strangers)}, not inputs")
+    for pin, p in probability.items():
+        if not 0.0 <= p <= 1.0:
+            raise StressError(f"{smap.cell}: probability of {pin} is {p}, outside 0 to 1")
+    alpha = {device.name: 0.0 for device in smap.devices}
+    for index, states in enumerate(smap.states):
+        share = vector_probability(smap.vector(index), probability)
+        for name, state in states.items():
+            if state.stressed:
+                alpha[name] += share
+    return alpha
+
+
+def worst_alpha(per_profile: dict) -> dict:
+    """Largest alpha per device over the profiles, with the profile that gives it."""
+    if not per_profile:
+        raise StressError("no input profile to take alpha from")
+    devices = None
+    worst = {}
+    for profile, alphas in per_profile.items():
+        if devices is None:
+            devices = set(alphas)
+        elif set(alphas) != devices:
+            raise StressError(f"profile {profile} covers other devices than the first profile")
+        for name, alpha in alphas.items():
+            if name not in worst or alpha > worst[name][0]:
+                worst[name] = (alpha, profile)
+    return worst
+
+
+def cell_alphas(smap: StressMap, mission) -> tuple:
+    per_profile = {profile.name: duty_cycles(smap, profile.pins(smap.cell, smap.inputs))
+                   for profile in mission.profiles}
+    return per_profile, worst_alpha(per_profile)
+
+
+# OPERATING-POINT CHECK
+
+@dataclass
+class OpResult:
+    cell: str
+    corner: str
+    vdd: float
+    index: int
+    device: str
+    state: DeviceState
+    vgs: float
+    verdict: str
+
+
+def judge(state: DeviceState, vgs: float, vdd: float) -> str:
+    near = abs(vgs + vdd) <= VGS_BAND
+    if state.stressed:
+        return AGREES if near else MISMATCH
+    if state.strong:
+        return MISMATCH if near else AGREES
+    return LISTED
+
+
+def node_vector(net: str, ports: list) -> str:
+    return f"v({net.lower()})" if net in ports else f"v(xdut.{net.lower()})"
+
+
+def write_op_deck(cell: Subckt, netlist_path: Path, corner, inputs: list, folder: Path) -> Path:
+    sources = "\n".join(f"vin_{pin.lower()} {pin.lower()} 0 0" for pin in inputs)
+    text = deck_template("op.sp").substitute(
+        cell=cell.name, corner=corner.name, models=model_lines(corner.process),
+        temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}", netlist=str(netlist_path),
+        ports=" ".join(port.lower() for port in cell.ports), input_sources=sources)
+    deck = folder / "op.sp"
+    deck.write_text(text)
+    return deck
+
+
+def operating_points(cell: Subckt, smap: StressMap, netlist_path: Path, corner,
+                     folder: Path) -> list:
+    prepare_run_folder(folder)
+    deck = write_op_deck(cell, netlist_path, corner, smap.inputs, folder)
+    raw = folder / "op.raw"
+    results = []
+    with Session(deck, folder) as session:
+        for index, states in enumerate(smap.states):
+            vector = smap.vector(index)
+            if raw.exists():
+                raw.unlink()
+            session.run([f"alter vin_{pin.lower()} dc = {corner.vdd if bit else 0.0:g}"
+                         for pin, bit in vector.items()] + ["op", "write op.raw"])
+            if not raw.exists():
+                raise StressError(f"{cell.name} at {corner.name}: no operating point for "
+                                  f"{vector_text(vector)}")
+            plot = read_raw(raw)[0]
+            raw.unlink()
+            for device in smap.devices:
+                try:
+                    gate, drain, source = (float(plot[node_vector(net, cell.ports)][0])
+                                           for net in (device.gate, device.drain, device.source))
+                except KeyError as error:
+                    raise StressError(f"{cell.name} at {corner.name}: {error}") from None
+                vgs = gate - max(drain, source)
+                state = states[device.name]
+                results.append(OpResult(cell.name, corner.name, corner.vdd, index, device.name,
+                                        state, vgs, judge(state, vgs, corner.vdd)))
+    return results
+
+
+# REPORT
+
+ASSUMPTION = (
+    "Stress time is α times the lifetime. The model assumes no recovery between stress "
+    "phases, no dependence on switching rate, and independent inputs.")
+
+
+def _alpha(value: float) -> str:
+    return f"{value:.6g}"
+
+
+def stress_report(maps: list, alphas: dict, ops: list, mission, corners: list,
+                  spice: str | None = None) -> str:
+    profiles = [profile.name for profile in mission.profiles]
+    lines = ["# NBTI stress map", "", ASSUMPTION, "",
+             f"Generated by `egad stress` from `{spice or 'the kit netlist'}` and `{mission.path}`.",
+             "",
+             "A PMOS device is stressed in a static input vector when its gate is a strong 0 and "
+             "a channel end a strong 1, so that Vgs = -VDD. A device whose source is weak or "
+             "floating is not stressed. Its alpha is the summed probability of the vectors that "
+             "stress it. With several profiles each device takes its largest alpha.", "",
+             "| mark | gate | source (higher channel end) | stressed |", "|---|---|---|---|",
+             "| S | strong 0 | strong 1 | yes |",
+             "| w | strong 0 | weak 0 or 1 | no |",
+             "| z | strong 0 | floating | no |",
+             "| 0 | strong 0 | strong 0 | no |",
+             "| g | weak 0 | any | no |",
+             "| (blank) | 1 | any | no |", ""]
+
+    lines += ["## Operating-point check", "",
+              "An ngspice operating point of every static vector, on the kit netlist with the "
+              f"combined models. A stressed device must show Vgs within {VGS_BAND * 1000:g} mV "
+              "of -VDD, and an unstressed device with strong gate and source must not. The "
+              "others are listed with the Vgs that ngspice finds.", "",
+              "| corner | VDD (V) | vectors | device states | agree | listed | mismatches |",
+              "|---|---|---|---|---|---|---|"]
+    for corner in corners:
+        own = [op for op in ops if op.corner == corner.name]
+        vectors = len({(op.cell, op.index) for op in own})
+        lines.append(f"| {corner.name} | {corner.vdd:g} | {vectors} | {len(own)} "
+                     f"| {sum(op.verdict == AGREES for op in own)} "
+                     f"| {sum(op.verdict == LISTED for op in own)} "
+                     f"| {sum(op.verdict == MISMATCH for op in own)} |")
+    lines.append("")
+    mismatches = [op for op in ops if op.verdict == MISMATCH]
+    if mismatches:
+        lines += ["Mismatches:", "", "| cell | corner | vector | device | status | Vgs (V) |",
+                  "|---|---|---|---|---|---|"]
+        for op in mismatches:
+            smap = next(m for m in maps if m.cell == op.cell)
+            lines.append(f"| {op.cell} | {op.corner} | {vector_text(smap.vector(op.index))} "
+                         f"| {op.device} | {op.state.status} | {op.vgs:.4f} |")
+        lines.append("")
+
+    for smap in maps:
+        lines += [f"## {smap.cell}", ""]
+        names = [device.name for device in smap.devices]
+        header = smap.inputs + [f"{device.name} ({device.gate})" for device in smap.devices]
+        lines += ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+        for index, states in enumerate(smap.states):
+            bits = [str(bit) for bit in smap.vector(index).values()]
+            marks = [MARKS[states[name].status] for name in names]
+            lines.append("| " + " | ".join(bits + marks) + " |")
+        lines.append("")
+
+        per_profile, worst = alphas[smap.cell]
+        lines += ["| device | gate | channel | W/L (um) | "
+                  + " | ".join(f"α {name}" for name in profiles) + " | α used | from |",
+                  "|---|---|---|---|" + "---|" * len(profiles) + "---|---|"]
+        for device in smap.devices:
+            size = f"{device.w:g}/{device.l:g}"  # um, the models set scale=1u
+            values = " | ".join(_alpha(per_profile[name][device.name]) for name in profiles)
+            alpha, source = worst[device.name]
+            lines.append(f"| {device.name} | {device.gate} | {device.drain}, {device.source} "
+                         f"| {size} | {values} | {_alpha(alpha)} | {source} |")
+        lines.append("")
+
+        unsure = {}
+        for op in ops:
+            if op.cell == smap.cell and op.verdict == LISTED:
+                unsure.setdefault((op.index, op.device), {})[op.corner] = op
+        if unsure:
+            lines += ["Devices whose gate or source is not strong, with the Vgs that ngspice finds:",
+                      "", "| vector | device | status | gate | source | "
+                      + " | ".join(f"Vgs {corner.name} (V)" for corner in corners) + " |",
+                      "|---|---|---|---|---|" + "---|" * len(corners)]
+            for (index, name), by_corner in unsure.items():
+                state = next(iter(by_corner.values())).state
+                values = " | ".join(f"{by_corner[c.name].vgs:.4f}" if c.name in by_corner else "not run"
+                                    for c in corners)
+                lines.append(f"| {vector_text(smap.vector(index))} | {name} | {state.status} "
+                             f"| {state.gate} | {state.source} | {values} |")
+            lines.append("")
+    return "\n".join(lines)
+
+
+def alpha_json(maps: list, alphas: dict, mission) -> dict:
+    cells = {}
+    for smap in maps:
+        per_profile, worst = alphas[smap.cell]
+        cells[smap.cell] = {device.name: {
+            "gate": device.gate, "alpha": worst[device.name][0], "profile": worst[device.name][1],
+            "per_profile": {name: values[device.name] for name, values in per_profile.items()},
+        } for device in smap.devices}
+    return {"mission": mission.path, "profiles": [p.name for p in mission.profiles],
+            "cells": cells}
+
+
+# STAGE
+
+@dataclass
+class StressRun:
+    maps: list
+    alphas: dict
+    ops: list = field(default_factory=list)
+
+    @property
+    def mismatches(self) -> list:
+        return [op for op in self.ops if op.verdict == MISMATCH]
+
+
+def run_stress(netlist, cells: list, mission, corners: list, build: Path,
+               report_path: Path, write_cell_netlist) -> StressRun:
+    subckts = [netlist.cell(cell) for cell in cells]
+    maps = [stress_map(subckt) for subckt in subckts]
+    mission.check_cells({smap.cell: smap.inputs for smap in maps})
+    alphas = {smap.cell: cell_alphas(smap, mission) for smap in maps}
+
+    ops = []
+    folder = build / "runs" / "stress"
+    for subckt, smap in zip(subckts, maps):
+        path = write_cell_netlist(netlist, subckt.name, build / "netlists" / "kit")
+        for corner in corners:
+            ops += operating_points(subckt, smap, path, corner, folder)
+
+    out = build / "stress" / "alpha.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(alpha_json(maps, alphas, mission), indent=1) + "\n")
+    report_path.parent.mkdir(parents=True, exist_ok=True)
+    report_path.write_text(stress_report(maps, alphas, ops, mission, corners,
+                                         subckts[0].path if subckts else None))
+    return StressRun(maps, alphas, ops)

@@ -1,0 +1,89 @@
+from pathlib import Path
+
+import pytest
+
+from egad.mission import MISSION, MissionError, extrapolated, load_mission, parse_mission
+
+CASES = Path(__file__).parent / "cases"
+CORNERS = ["tt_025C_1v80", "ss_n40C_1v28"]
+
+HEAD = """
+lifetime_years = 10
+stress_temp_c = 125
+[stress_vdd]
+tt_025C_1v80 = 1.8
+ss_n40C_1v28 = 1.28
+"""
+
+
+def mission_with(profile: str, head: str = HEAD):
+    return parse_mission(head + profile, "case.toml", CORNERS)
+
+
+def test_committed_mission():
+    mission = load_mission(CORNERS, MISSION)
+    assert mission.lifetime_years == 10.0
+    assert mission.stress_temp_c == 125.0
+    assert mission.stress_vdd == {"tt_025C_1v80": 1.8, "ss_n40C_1v28": 1.28}
+    assert [profile.name for profile in mission.profiles] == ["uniform"]
+    assert mission.profiles[0].of("sky130_fd_sc_hd__a21oi_1", "A1") == 0.5
+    assert not mission.extrapolated
+
+
+def test_lifetime_in_seconds():
+    mission = load_mission(CORNERS, MISSION)
+    assert mission.lifetime_s == pytest.approx(3.15576e8)
+
+
+def test_probability_limits():
+    for value in ("0", "1", "0.0", "1.0"):
+        mission = mission_with(f'[[profile]]\nname = "p"\n'
+                               f'[profile.probability.sky130_fd_sc_hd__a21oi_1]\nA1 = {value}\n')
+        assert mission.profiles[0].of("sky130_fd_sc_hd__a21oi_1", "A1") == float(value)
+    for value in ("-0.001", "1.001", "true", '"0.5"', "nan"):
+        with pytest.raises(MissionError, match="A1"):
+            mission_with(f'[[profile]]\nname = "p"\n'
+                         f'[profile.probability.sky130_fd_sc_hd__a21oi_1]\nA1 = {value}\n')
+
+
+def test_unknown_pin_and_cell():
+    mission = mission_with('[[profile]]\nname = "p"\n'
+                           '[profile.probability.sky130_fd_sc_hd__a21oi_1]\nC1 = 0.5\n')
+    with pytest.raises(MissionError, match="C1, not an input of sky130_fd_sc_hd__a21oi_1"):
+        mission.check_cells({"sky130_fd_sc_hd__a21oi_1": ["A1", "A2", "B1"]})
+    mission = mission_with('[[profile]]\nname = "p"\n'
+                           '[profile.probability.sky130_fd_sc_hd__nokit_1]\nA = 0.5\n')
+    with pytest.raises(MissionError, match="unknown cell sky130_fd_sc_hd__nokit_1"):
+        mission.check_cells({"sky130_fd_sc_hd__a21oi_1": ["A1", "A2", "B1"]})
+
+
+def test_garbled_and_missing():
+    with pytest.raises(MissionError, match="mission_garbled.toml"):
+        load_mission(CORNERS, CASES / "mission_garbled.toml")
+    with pytest.raises(MissionError, match="not found"):
+        load_mission(CORNERS, CASES / "no_such_mission.toml")
+    with pytest.raises(MissionError, match="no 'profile'"):
+        mission_with("")
+    with pytest.raises(MissionError, match="unknown key colour"):
+        mission_with('colour = 1\n[[profile]]\nname = "p"\n')
+    with pytest.raises(MissionError, match="given twice"):
+        mission_with('[[profile]]\nname = "p"\n[[profile]]\nname = "p"\n')
+
+
+def test_supplies_per_corner():
+    head = HEAD.replace("ss_n40C_1v28 = 1.28\n", "")
+    with pytest.raises(MissionError, match="no supply for ss_n40C_1v28"):
+        mission_with('[[profile]]\nname = "p"\n', head)
+    head = HEAD + "nokit_corner = 1.0\n"
+    with pytest.raises(MissionError, match="unknown key nokit_corner"):
+        mission_with('[[profile]]\nname = "p"\n', head)
+    head = HEAD.replace("1.28", "0")
+    with pytest.raises(MissionError, match="not above 0"):
+        mission_with('[[profile]]\nname = "p"\n', head)
+
+
+def test_extrapolated_edges():
+    assert not extrapolated(-40.0)
+    assert extrapolated(-40.1)
+    assert not extrapolated(125.0)
+    assert extrapolated(125.1)

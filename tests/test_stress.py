@@ -1,0 +1,169 @@
+from pathlib import Path
+
+import pytest
+
+from egad import flow
+from egad.mission import load_mission
+from egad.netlist import Device
+from egad.ngspice import SimulationError
+from egad.stress import (AGREES, LISTED, MISMATCH, STRESSED, VGS_BAND, WEAK_SOURCE, DeviceState,
+                         StressError, cell_alphas, device_state, duty_cycles, operating_points,
+                         run_stress, stress_map, worst_alpha)
+from egad.switchlevel import Level
+
+CASES = Path(__file__).parent / "cases"
+CORNERS = ["tt_025C_1v80", "ss_n40C_1v28"]
+CELLS = ["a21oi_1", "o2bb2a_2", "mux2i_1", "xnor2_1", "maj3_1", "buf_8", "inv_1", "nand2_1"]
+
+
+def smap_of(kit, cell):
+    return stress_map(kit.cell(f"sky130_fd_sc_hd__{cell}"))
+
+
+def half(smap):
+    return {pin: 0.5 for pin in smap.inputs}
+
+
+# HAND FIGURES AT P = 0.5
+
+def test_a21oi_alpha(kit):
+    # X1 and X4 sit on VPWR: stressed whenever their own input is 0.
+    # X2 needs B1 = 0 and A1 or A2 at 0 above it: 0.5 * 0.75.
+    smap = smap_of(kit, "a21oi_1")
+    assert duty_cycles(smap, half(smap)) == {"X1": 0.5, "X2": 0.375, "X4": 0.5}
+
+
+def test_o2bb2a_x12_alpha(kit):
+    # X12 (gate B2) needs B2 = 0 and a strong 1 on either end: B1 = 0 through X11, or
+    # a_84_21# high through X9 when A1_N = A2_N = 1. 0.5 * (0.5 + 0.5 * 0.25).
+    smap = smap_of(kit, "o2bb2a_2")
+    assert duty_cycles(smap, half(smap))["X12"] == 0.3125
+
+
+def test_a21oi_x2_weak_source(kit):
+    smap = smap_of(kit, "a21oi_1")
+    index = smap.inputs.index
+    vector = 0
+    for pin, bit in {"A1": 1, "A2": 1, "B1": 0}.items():
+        vector |= bit << (len(smap.inputs) - 1 - index(pin))
+    state = smap.states[vector]["X2"]
+    assert state.gate == Level.S0
+    assert state.source == Level.W0
+    assert state.status == WEAK_SOURCE and not state.stressed
+
+
+def test_only_pmos_mapped(kit):
+    for cell in CELLS:
+        smap = smap_of(kit, cell)
+        assert smap.devices and all(device.kind == "pmos" for device in smap.devices)
+
+
+# PROBABILITY LIMITS
+
+def test_probability_zero_and_one(kit):
+    smap = smap_of(kit, "a21oi_1")
+    low = duty_cycles(smap, {"A1": 0.0, "A2": 0.5, "B1": 0.5})
+    high = duty_cycles(smap, {"A1": 1.0, "A2": 0.5, "B1": 0.5})
+    assert low["X1"] == 1.0 and high["X1"] == 0.0
+    # A1 always 0 leaves X2 stressed whenever B1 is 0
+    assert low["X2"] == 0.5
+    # A1 always 1 leaves X2 stressed when B1 = 0 and A2 = 0
+    assert high["X2"] == 0.25
+
+
+def test_probability_outside_refused(kit):
+    smap = smap_of(kit, "a21oi_1")
+    for value in (-0.001, 1.001):
+        with pytest.raises(StressError, match="outside 0 to 1"):
+            duty_cycles(smap, {"A1": value, "A2": 0.5, "B1": 0.5})
+    with pytest.raises(StressError, match="no signal probability for input B1"):
+        duty_cycles(smap, {"A1": 0.5, "A2": 0.5})
+    with pytest.raises(StressError, match="C1"):
+        duty_cycles(smap, {"A1": 0.5, "A2": 0.5, "B1": 0.5, "C1": 0.5})
+
+
+# WORST ALPHA
+
+def test_worst_alpha_either_order():
+    first = {"X1": 0.3, "X2": 0.6}
+    second = {"X1": 0.8, "X2": 0.1}
+    assert worst_alpha({"p": first, "q": second}) == {"X1": (0.8, "q"), "X2": (0.6, "p")}
+    assert worst_alpha({"q": second, "p": first}) == {"X1": (0.8, "q"), "X2": (0.6, "p")}
+
+
+def test_worst_alpha_refuses_gaps():
+    with pytest.raises(StressError):
+        worst_alpha({})
+    with pytest.raises(StressError, match="other devices"):
+        worst_alpha({"p": {"X1": 0.1}, "q": {"X2": 0.2}})
+
+
+def test_worst_alpha_over_profiles(kit):
+    mission = load_mission(CORNERS, CASES / "mission_two_profiles.toml")
+    smap = smap_of(kit, "a21oi_1")
+    per_profile, worst = cell_alphas(smap, mission)
+    assert per_profile["a1_low"]["X1"] == pytest.approx(0.8)
+    assert per_profile["a2_low"]["X1"] == pytest.approx(0.3)
+    assert worst["X1"] == (pytest.approx(0.8), "a1_low")
+    assert worst["X4"] == (pytest.approx(0.8), "a2_low")
+    mission.profiles.reverse()
+    _, worst = cell_alphas(smap, mission)
+    assert worst["X1"] == (pytest.approx(0.8), "a1_low")
+    assert worst["X4"] == (pytest.approx(0.8), "a2_low")
+
+
+# UNDECIDED STATES
+
+def test_undecided_gate_refused():
+    device = Device("X9", "sky130_fd_pr__pfet_01v8_hvt", ("n1", "g", "VPWR", "VPB"), {}, 1)
+    for gate, end in ((Level.Z, Level.S1), (Level.X, Level.S1), (Level.S0, Level.X)):
+        with pytest.raises(StressError, match="X9 undecided"):
+            device_state(device, {"g": gate, "n1": end, "VPWR": Level.S1}, "cell")
+
+
+# OPERATING-POINT JUDGEMENT
+
+def test_judge_band_edges():
+    from egad.stress import judge
+
+    stressed = DeviceState(Level.S0, Level.S1, STRESSED)
+    off = DeviceState(Level.S1, Level.S1, "off")
+    weak = DeviceState(Level.S0, Level.W0, WEAK_SOURCE)
+    vdd = 1.28
+    inside, outside = -vdd + VGS_BAND - 1e-4, -vdd + VGS_BAND + 1e-4
+    assert judge(stressed, inside, vdd) == AGREES
+    assert judge(stressed, outside, vdd) == MISMATCH
+    assert judge(stressed, -vdd - VGS_BAND - 1e-4, vdd) == MISMATCH
+    assert judge(off, inside, vdd) == MISMATCH
+    assert judge(off, outside, vdd) == AGREES
+    assert judge(weak, inside, vdd) == LISTED
+
+
+@pytest.mark.ngspice
+def test_operating_points_every_cell(kit, tmp_path):
+    config = flow.load_config()
+    corners = flow.corners(config)
+    mission = load_mission([corner.name for corner in corners])
+    report = tmp_path / "stress.md"
+    run = run_stress(kit, config["cells"], mission, corners, tmp_path, report,
+                     flow.write_cell_netlist)
+    assert run.ops
+    assert [op for op in run.ops if op.verdict == MISMATCH] == []
+    for corner in corners:
+        vectors = {(op.cell, op.index) for op in run.ops if op.corner == corner.name}
+        assert len(vectors) == 52
+    listed = {(op.cell, op.device, op.index, op.corner): op for op in run.ops}
+    weak = listed["sky130_fd_sc_hd__a21oi_1", "X2", 6, "tt_025C_1v80"]
+    assert weak.verdict == LISTED and -1.8 + VGS_BAND < weak.vgs < 0.0
+    text = report.read_text().splitlines()
+    assert text[2].startswith("Stress time is α times the lifetime")
+    assert "no recovery between stress phases" in text[2]
+    assert (tmp_path / "stress" / "alpha.json").is_file()
+
+
+@pytest.mark.ngspice
+def test_operating_point_without_netlist(kit, tmp_path):
+    corner = flow.corners(flow.load_config())[0]
+    cell = kit.cell("sky130_fd_sc_hd__inv_1")
+    with pytest.raises(SimulationError):
+        operating_points(cell, stress_map(cell), tmp_path / "missing.sp", corner, tmp_path / "run")

@@ -9,6 +9,7 @@ Egad builds each library from the kit's transistor netlists and its own ngspice 
 | netlist | `egad.netlist` | `sky130_fd_sc_hd.spice` (Lark grammar `egad/grammars/spice.lark`) | subcircuits with ports and devices |
 | function | `egad.switchlevel`, `egad.function` | cell graph, kit function strings | truth tables, `reports/function.md` |
 | arcs | `egad.arcs` | truth tables | arcs, senses, side states, `reports/arcs.md` |
+| stress | `egad.stress`, `egad.mission` | cell graph, `config/mission.toml` | stress map, α per PMOS, `reports/stress.md`, `build/stress/alpha.json` |
 | kit header | `egad.kitlib` | kit Liberty and LEF | `build/kit/CORNER.json` |
 | refine | `egad.refine` | kit grids, arcs | `config/grids/CORNER.toml` (by `make refine` only) |
 | characterise | `egad.characterise` | kit netlist of the cell, arcs, committed grids | delay, slew and pin capacitance per table |
@@ -17,6 +18,17 @@ Egad builds each library from the kit's transistor netlists and its own ngspice 
 ## Switch level and arcs
 
 Devices are grouped into channel-connected components with the rails left out of the join, and the components are evaluated in gate order with values of strength S0, S1, W0, W1, Z and X. Every output must be S0 or S1 in every input vector. An arc from input p to output o is sensitised by a side state s where o(p=0, s) differs from o(p=1, s). A unate arc is written as one timing group holding, at each point, the slowest of its states. A non-unate arc gets one group per state with its `when` and `sdf_cond`.
+
+## Stress map and duty cycle
+
+The stress stage works on the kit's schematic netlist, where devices and nets carry the kit's names. For every static input vector the switch-level values are known. A PMOS is stressed when its gate is a strong 0 and its higher channel end a strong 1, so that Vgs = -VDD. A device that is on with a weak or floating source is not stressed, and the report marks it. A gate or channel end at X or Z in a static vector stops the stage with the device named.
+
+- The duty cycle α of a device is the summed probability of the vectors that stress it, with independent inputs and each input's signal probability from the profile (0.5 unless given).
+- The stress time is α times the lifetime, with no recovery between stress phases and no dependence on switching rate.
+- Where `config/mission.toml` gives several profiles, each device takes its largest α over them.
+- A probability outside 0 to 1, an unknown cell or pin, a corner without a stress supply, an unknown key and a file that does not parse are refused with `MissionError`.
+
+The operating-point check runs `decks/op.sp` once per cell and corner and sets the inputs of each vector with `alter`. A stressed device must show Vgs within 50 mV of -VDD, where Vgs is taken against the higher channel end. An unstressed device whose gate and source are both strong must not. Every other device is listed in the report with the Vgs that ngspice finds, because leakage sets its voltage.
 
 ## Decks and points
 
