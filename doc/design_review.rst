@@ -28,7 +28,7 @@ Findings of the first review
      - Correct PMOS ageing speeds up slow-input fall arcs of a21oi_1 (0.952 at 12.3 mV), so a test that asks fall derates to stay at 1 fails on the clean copy.
      - high
      - The NMOS-stress fault is judged at the two fastest slews and two largest loads: rise arcs slow by more than 0.5 %, fall arcs move by less than a third of that. A second test checks the offset sources sit on X1, X2 and X4 only.
-     - Not built yet: aged netlist stage and its planted fault (``scope:aged-netlist``, ``scope:fault:nmos-stress``). Run D shows the effect on the built runner: A1 to Y fall moves by -0.06 % to -0.13 % at fast slews while rise slows by 4.1 %.
+     - Second part built on the kit netlist: ``tests/test_agednet.py::test_a21oi_sources_on_pmos_only`` checks that the offset sources of the aged a21oi_1 sit on X1, X2 and X4 and on no NMOS. The planted NMOS-stress fault and the derate test are not built yet (``scope:fault:nmos-stress``, ``scope:derates``). Run D shows the effect on the built runner: A1 to Y fall moves by -0.06 % to -0.13 % at fast slews while rise slows by 4.1 %.
    * - R2
      - Aged over fresh is meaningless near zero and negative delays (a21oi_1 B1 fall at 1.5 ns reads 1.107 for an edge that arrives earlier).
      - high

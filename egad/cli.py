@@ -7,7 +7,11 @@ import time
 
 from egad import flow, kitlib
 from egad.characterise import PointFailure
+from egad.agednet import AgedNetlistError
+from egad.idvg import IdVgError
 from egad.mission import MissionError
+from egad.nbti import NbtiError
+from egad.rawfile import RawFileError
 from egad.netlist import NetlistError
 from egad.stress import StressError
 from egad.switchlevel import SwitchLevelError
@@ -70,6 +74,40 @@ def command_stress(args, config, netlist) -> int:
     return 1 if run.mismatches else 0
 
 
+def command_shift(args, config, netlist) -> int:
+    from egad.ageing import run_shift
+    from egad.mission import load_mission
+
+    cells = args.cells or config["cells"]
+    every = flow.corners(config)
+    mission = load_mission([corner.name for corner in every])
+    path = report_path("shift.md", cells, config)
+    shifts = run_shift(netlist, cells, mission, every, BUILD, path)
+    for corner in every:
+        moved = [item.shift_v[corner.name] * 1e3 for item in shifts if item.alpha > 0]
+        print(f"shift: {corner.name}, {len(moved)} aged PMOS in {len(cells)} cells, "
+              f"{min(moved, default=0):.2f} to {max(moved, default=0):.2f} mV, "
+              f"netlists in build/aged/{corner.name}")
+    return 0
+
+
+def command_idvg(args, config, netlist) -> int:
+    from egad.ageing import run_idvg
+
+    cells = args.cells or config["cells"]
+    every = flow.corners(config)
+    path = report_path("idvg.md", cells, config)
+    results = run_idvg(cells, every, BUILD, path)
+    misses = [r for r in results if not r.passes]
+    worst = max((abs(r.error) for r in results), default=0.0)
+    print(f"idvg: {len(results)} aged devices at {len(every)} corners, worst error "
+          f"{worst * 1e3:.3f} mV, {len(misses)} misses, report in {path.relative_to(flow.ROOT)}")
+    for r in misses:
+        print(f"egad idvg: {r.cell} {r.device} at {r.corner}: measured {r.measured * 1e3:.3f} mV "
+              f"against {r.target * 1e3:.3f} mV", file=sys.stderr)
+    return 1 if misses or not results else 0
+
+
 def command_characterise(args, config, netlist) -> int:
     cells = args.cells or config["characterised"]
     selected = [c for c in flow.corners(config) if (args.corner and c.name == args.corner)
@@ -110,7 +148,8 @@ def command_refine(args, config, netlist) -> int:
 
 
 def command_libs(args, config, netlist) -> int:
-    for step in (command_function, command_arcs, command_stress, command_characterise):
+    for step in (command_function, command_arcs, command_stress, command_shift, command_idvg,
+                 command_characterise):
         status = step(args, config, netlist)
         if status:
             return status
@@ -120,7 +159,7 @@ def command_libs(args, config, netlist) -> int:
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="egad")
     sub = parser.add_subparsers(dest="command", required=True)
-    for name in ("function", "arcs", "stress", "characterise", "refine", "libs"):
+    for name in ("function", "arcs", "stress", "shift", "idvg", "characterise", "refine", "libs"):
         item = sub.add_parser(name)
         item.add_argument("--cells", nargs="*", default=None)
         item.add_argument("--corner", default=None)
@@ -128,14 +167,16 @@ def main(argv=None) -> int:
     args = parser.parse_args(argv)
 
     handler = {"function": command_function, "arcs": command_arcs,
-               "stress": command_stress, "characterise": command_characterise, "refine": command_refine,
+               "stress": command_stress, "shift": command_shift, "idvg": command_idvg,
+               "characterise": command_characterise, "refine": command_refine,
                "libs": command_libs}[args.command]
     try:
         config = flow.load_config()
         netlist = flow.load_netlist()
         return handler(args, config, netlist)
     except (PointFailure, SimulationError, kitlib.KitError, NetlistError, MissionError,
-            StressError, SwitchLevelError, FileNotFoundError, KeyError) as error:
+            StressError, SwitchLevelError, NbtiError, AgedNetlistError, IdVgError,
+            RawFileError, FileNotFoundError, KeyError) as error:
         print(f"egad {args.command}: {error}", file=sys.stderr)
         return 1
 

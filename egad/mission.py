@@ -35,6 +35,7 @@ class Mission:
     stress_temp_c: float
     stress_vdd: dict  # corner -> V
     profiles: list
+    nbti: str = "default"
 
     @property
     def lifetime_s(self) -> float:
@@ -96,11 +97,14 @@ def parse_mission(text: str, path: str, corners: list) -> Mission:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise MissionError(f"{path}: {error}") from None
-    _strangers(path, data, {"lifetime_years", "stress_temp_c", "stress_vdd", "profile"})
-    for key in ("lifetime_years", "stress_temp_c", "stress_vdd", "profile"):
+    _strangers(path, data, {"lifetime_years", "stress_temp_c", "stress_vdd", "profile", "nbti"})
+    for key in ("lifetime_years", "stress_temp_c", "stress_vdd", "profile", "nbti"):
         if key not in data:
             raise MissionError(f"{path}: no '{key}'")
 
+    nbti = data["nbti"]
+    if not isinstance(nbti, str) or not nbti.strip() or "/" in nbti:
+        raise MissionError(f"{path}: nbti is {nbti!r}, not the name of a set in config/nbti")
     lifetime = _number(f"{path}: lifetime_years", data["lifetime_years"], positive=True)
     temp = _number(f"{path}: stress_temp_c", data["stress_temp_c"])
     if temp <= -273.15:
@@ -136,7 +140,7 @@ def parse_mission(text: str, path: str, corners: list) -> Mission:
         if not isinstance(about, str):
             raise MissionError(f"{path}: profile {name} about is not text")
         profiles.append(Profile(name, probability, about))
-    return Mission(path, lifetime, temp, stress_vdd, profiles)
+    return Mission(path, lifetime, temp, stress_vdd, profiles, nbti)
 
 
 def load_mission(corners: list, path: Path = MISSION) -> Mission:

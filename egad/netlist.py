@@ -81,6 +81,15 @@ class Device:
         return spice_number(self.params["l"])
 
 
+@dataclass(frozen=True)
+class Element:
+    name: str
+    kind: str                       # "c" or "v"
+    nodes: tuple
+    value: float
+    line: int
+
+
 @dataclass
 class Subckt:
     name: str
@@ -88,12 +97,19 @@ class Subckt:
     devices: list = field(default_factory=list)
     line: int = 0
     path: str = ""
+    elements: list = field(default_factory=list)
 
     def nets(self) -> set:
         nets = set(self.ports)
         for device in self.devices:
             nets.update(device.nodes)
         return nets
+
+    def sources(self) -> list:
+        return [element for element in self.elements if element.kind == "v"]
+
+    def capacitors(self) -> list:
+        return [element for element in self.elements if element.kind == "c"]
 
     def mos(self) -> list:
         return [d for d in self.devices if d.is_mos]
@@ -154,6 +170,18 @@ def parse_netlist(text: str, path: str = "<string>") -> Netlist:
                 raise NetlistError(path, line, f"subcircuit {current.name} defined twice")
             subckts[current.name] = current
             current = None
+        elif kind in ("capacitor", "source"):
+            if current is None:
+                raise NetlistError(path, line, "element outside a subcircuit")
+            name = str(statement.children[0])
+            nodes = tuple(str(n.children[0]) for n in statement.children[1:3])
+            value = str(statement.children[-1])
+            try:
+                number = spice_number(value)
+            except ValueError:
+                raise NetlistError(path, line, f"{name}: value '{value}' is not a number") from None
+            current.elements.append(Element(name, {"capacitor": "c", "source": "v"}[kind], nodes,
+                                           number, line))
         else:
             if current is None:
                 raise NetlistError(path, line, "instance outside a subcircuit")

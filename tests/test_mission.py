@@ -10,6 +10,7 @@ CORNERS = ["tt_025C_1v80", "ss_n40C_1v28"]
 HEAD = """
 lifetime_years = 10
 stress_temp_c = 125
+nbti = "default"
 [stress_vdd]
 tt_025C_1v80 = 1.8
 ss_n40C_1v28 = 1.28

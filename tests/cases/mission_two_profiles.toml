@@ -1,6 +1,7 @@
 # Two profiles for the worst-alpha tests
 lifetime_years = 10
 stress_temp_c = 125
+nbti = "default"
 
 [stress_vdd]
 tt_025C_1v80 = 1.8

@@ -1,0 +1,186 @@
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from egad.netlist import read_netlist
+from egad.ngspice import Session, deck_template, model_lines, prepare_run_folder
+from egad.rawfile import read_raw
+
+VDS = 0.050                        # V, magnitude
+CURRENT_PER_SQUARE = 100e-9        # A, times W/L
+STEP = 0.5e-3                      # V, sweep step
+STEP_LIMIT = 1.0e-3                # V
+SWEEP_SPAN = 1.8                   # V of |Vgs|
+TOLERANCE = 2.0e-3                 # V
+
+
+class IdVgError(Exception):
+    pass
+
+
+# THRESHOLD
+
+def threshold(vgs_abs, id_abs, w_over_l: float) -> float:
+    """|Vgs| where |Id| first reaches 100 nA * W/L, interpolated in log |Id|."""
+    x = np.asarray(vgs_abs, dtype=float)
+    y = np.asarray(id_abs, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or len(x) < 2:
+        raise IdVgError(f"sweep of {x.shape} gate and {y.shape} current points")
+    if not (np.isfinite(x).all() and np.isfinite(y).all()):
+        raise IdVgError("sweep holds a value that is not finite")
+    steps = np.diff(x)
+    if (steps <= 0).any():
+        raise IdVgError("sweep |Vgs| does not increase")
+    if steps.max() > STEP_LIMIT * (1 + 1e-9):
+        raise IdVgError(f"sweep step {steps.max() * 1e3:.3f} mV over {STEP_LIMIT * 1e3:g} mV")
+    if not w_over_l > 0:
+        raise IdVgError(f"W/L {w_over_l} is not above 0")
+    level = CURRENT_PER_SQUARE * w_over_l
+    above = np.nonzero(y >= level)[0]
+    if len(above) == 0:
+        raise IdVgError(f"|Id| never reaches {level:.3e} A in the sweep")
+    k = above[0]
+    if k == 0:
+        raise IdVgError(f"|Id| is already {y[0]:.3e} A at the start of the sweep")
+    low, high = y[k - 1], y[k]
+    if low <= 0:
+        raise IdVgError(f"|Id| is {low} A next to the crossing, no log to take")
+    share = (np.log(level) - np.log(low)) / (np.log(high) - np.log(low))
+    return float(x[k - 1] + share * (x[k] - x[k - 1]))
+
+
+def within(target: float, measured: float) -> bool:
+    return abs(measured - target) <= TOLERANCE
+
+
+# BENCH
+
+@dataclass
+class IdVgResult:
+    cell: str
+    corner: str
+    device: str
+    target: float                  # V
+    fresh: float                   # |Vth|, V
+    aged: float
+
+    @property
+    def measured(self) -> float:
+        return self.aged - self.fresh
+
+    @property
+    def error(self) -> float:
+        return self.measured - self.target
+
+    @property
+    def passes(self) -> bool:
+        return within(self.target, self.measured)
+
+
+def _line(name: str, nodes: tuple, model: str, params: dict) -> str:
+    return " ".join([name, *nodes, model] + [f"{key}={value}" for key, value in params.items()])
+
+
+def aged_devices(aged_path: Path, cell: str, targets: dict) -> list:
+    """(device, offset source) pairs of the aged netlist, checked against the targets."""
+    subckt = read_netlist(aged_path).cell(cell)
+    sources = {element.nodes[0]: element for element in subckt.sources()}
+    pairs = []
+    for device in subckt.devices:
+        source = sources.pop(device.gate, None)
+        target = targets.get(device.name, 0.0)
+        if source is None:
+            if target > 0:
+                raise IdVgError(f"{aged_path}: {device.name} has a target of "
+                                f"{target * 1e3:.3f} mV but no offset source")
+            continue
+        if device.kind != "pmos":
+            raise IdVgError(f"{aged_path}: offset source {source.name} on {device.kind} {device.name}")
+        if target <= 0:
+            raise IdVgError(f"{aged_path}: {device.name} carries {source.name} but has no target")
+        pairs.append((device, source))
+    if sources:
+        raise IdVgError(f"{aged_path}: offset sources on no device: "
+                        f"{', '.join(element.name for element in sources.values())}")
+    return pairs
+
+
+def bench_lines(pairs: list, vdrain: float) -> str:
+    lines = []
+    for device, source in pairs:
+        tag = device.name.lower()
+        params = dict(device.params)
+        lines += [f"* {device.name}",
+                  f"vdf_{tag} df_{tag} 0 {vdrain:.6g}",
+                  f"vda_{tag} da_{tag} 0 {vdrain:.6g}",
+                  _line(f"{device.name}_fresh", (f"df_{tag}", "g", "s", "b"), device.model, params),
+                  _line(device.name, (f"da_{tag}", f"ga_{tag}", "s", "b"), device.model, params),
+                  f"{source.name} ga_{tag} g DC {source.value:.9e}"]
+    return "\n".join(lines)
+
+
+def check_cell(cell: str, aged_path: Path, targets: dict, corner, folder: Path) -> list:
+    pairs = aged_devices(aged_path, cell, targets)
+    if not pairs:
+        return []
+    prepare_run_folder(folder)
+    vsource = corner.vdd
+    text = deck_template("idvg.sp").substitute(
+        cell=cell, corner=corner.name, models=model_lines(corner.process),
+        temp=f"{corner.temp:g}", vsource=f"{vsource:g}",
+        benches=bench_lines(pairs, vsource - VDS))
+    deck = folder / "idvg.sp"
+    deck.write_text(text)
+    raw = folder / "idvg.raw"
+    if raw.exists():
+        raw.unlink()
+    with Session(deck, folder) as session:
+        session.run([f"dc vgate {vsource:.6g} {vsource - SWEEP_SPAN:.6g} {-STEP:.6g}",
+                     "write idvg.raw"])
+    if not raw.exists():
+        raise IdVgError(f"{cell} at {corner.name}: no sweep written")
+    plot = read_raw(raw)[0]
+    raw.unlink()
+
+    gate = vsource - np.asarray(plot["v(g)"])
+    order = np.argsort(gate)
+    results = []
+    for device, _ in pairs:
+        tag = device.name.lower()
+        ratio = device.w / device.l
+        try:
+            fresh = threshold(gate[order], np.abs(plot[f"i(vdf_{tag})"])[order], ratio)
+            aged = threshold(gate[order], np.abs(plot[f"i(vda_{tag})"])[order], ratio)
+        except (IdVgError, KeyError) as error:
+            raise IdVgError(f"{cell} {device.name} at {corner.name}: {error}") from None
+        results.append(IdVgResult(cell, corner.name, device.name, targets[device.name],
+                                  fresh, aged))
+    return results
+
+
+# REPORT
+
+def idvg_report(results: list, corners: list) -> str:
+    lines = ["# Id-Vg check of the aged devices", "",
+             "Generated by `egad idvg` from the aged netlists under `build/aged/`.", "",
+             f"Each aged PMOS is swept in a bench with its own instance line and offset source "
+             f"from the aged netlist, next to the same device without the source, at "
+             f"|Vds| = {VDS * 1e3:g} mV and a step of {STEP * 1e3:g} mV. |Vth| is taken where "
+             f"|Id| = {CURRENT_PER_SQUARE * 1e9:g} nA times W/L, interpolated in log |Id|. The "
+             f"measured shift must equal the target within {TOLERANCE * 1e3:g} mV.", "",
+             "| corner | devices | worst error (mV) | misses |", "|---|---|---|---|"]
+    for corner in corners:
+        own = [r for r in results if r.corner == corner]
+        worst = max((abs(r.error) for r in own), default=0.0)
+        lines.append(f"| {corner} | {len(own)} | {worst * 1e3:.4f} "
+                     f"| {sum(not r.passes for r in own)} |")
+    lines += ["", "| cell | corner | device | fresh abs(Vth) (V) | target (mV) | measured (mV) "
+              "| error (mV) | within bound |", "|---|---|---|---|---|---|---|---|"]
+    for r in results:
+        lines.append(f"| {r.cell} | {r.corner} | {r.device} | {r.fresh:.4f} | {r.target * 1e3:.3f} "
+                     f"| {r.measured * 1e3:.3f} | {r.error * 1e3:+.4f} | {'yes' if r.passes else 'no'} |")
+    lines.append("")
+    return "\n".join(lines)

@@ -1,0 +1,101 @@
+import math
+
+import numpy as np
+import pytest
+
+from egad import flow
+from egad.agednet import aged_cell_text, write_aged
+from egad.idvg import (CURRENT_PER_SQUARE, TOLERANCE, IdVgError, aged_devices, check_cell,
+                       threshold, within)
+
+A21OI = "sky130_fd_sc_hd__a21oi_1"
+SLOPE = 0.08  # V per e-fold
+
+
+def curve(vth, step=0.5e-3, ratio=1 / 0.15, span=1.8):
+    """Exponential subthreshold curve crossing 100 nA * W/L exactly at vth."""
+    x = np.arange(0.0, span + step / 2, step)
+    return x, CURRENT_PER_SQUARE * ratio * np.exp((x - vth) / SLOPE)
+
+
+# THRESHOLD
+
+def test_threshold_off_grid():
+    # log-linear interpolation is exact on an exponential curve
+    for vth in (0.90025, 0.9, 1.23456):
+        x, current = curve(vth)
+        assert threshold(x, current, 1 / 0.15) == pytest.approx(vth, abs=1e-9)
+
+
+def test_shift_bound_edges():
+    x, fresh = curve(0.9)
+    for offset, passes in ((1.9e-3, True), (2.1e-3, False), (-1.9e-3, True), (-2.1e-3, False)):
+        target = 0.0445
+        _, aged = curve(0.9 + target + offset)
+        measured = threshold(x, aged, 1 / 0.15) - threshold(x, fresh, 1 / 0.15)
+        assert within(target, measured) is passes, offset
+    assert TOLERANCE == 2e-3
+
+
+def test_step_limit():
+    x, current = curve(0.9, step=1.0e-3)
+    assert threshold(x, current, 1 / 0.15) == pytest.approx(0.9, abs=1e-9)
+    x, current = curve(0.9, step=1.01e-3)
+    with pytest.raises(IdVgError, match="step"):
+        threshold(x, current, 1 / 0.15)
+
+
+def test_garbled_and_empty_sweeps():
+    x, current = curve(0.9)
+    with pytest.raises(IdVgError):
+        threshold([], [], 1.0)
+    with pytest.raises(IdVgError):
+        threshold(x, current[:-1], 1.0)
+    broken = current.copy()
+    broken[10] = math.nan
+    with pytest.raises(IdVgError, match="not finite"):
+        threshold(x, broken, 1.0)
+    with pytest.raises(IdVgError, match="does not increase"):
+        threshold(x[::-1], current[::-1], 1.0)
+    with pytest.raises(IdVgError, match="never reaches"):
+        threshold(x, current * 1e-9, 1 / 0.15)
+    with pytest.raises(IdVgError, match="at the start"):
+        threshold(x, current * 1e9, 1 / 0.15)
+
+
+# AGED NETLIST AGAINST TARGETS
+
+def write_a21oi(kit, tmp_path, shifts):
+    text = aged_cell_text(flow.cell_text(kit, A21OI), kit.cell(A21OI), shifts)
+    return write_aged(tmp_path / f"{A21OI}.sp", text)
+
+
+def test_source_without_target_refused(kit, tmp_path):
+    path = write_a21oi(kit, tmp_path, {"X1": 0.04, "X2": 0.0, "X4": 0.04})
+    with pytest.raises(IdVgError, match="X2 has a target"):
+        aged_devices(path, A21OI, {"X1": 0.04, "X2": 0.03, "X4": 0.04})
+    with pytest.raises(IdVgError, match="X4 carries"):
+        aged_devices(path, A21OI, {"X1": 0.04})
+
+
+@pytest.mark.ngspice
+def test_a21oi_sweep_both_corners(kit, tmp_path):
+    shifts = {"X1": 0.0445, "X2": 0.0425, "X4": 0.0445}
+    path = write_a21oi(kit, tmp_path, shifts)
+    for corner in flow.corners(flow.load_config()):
+        results = check_cell(A21OI, path, shifts, corner, tmp_path / "run")
+        assert [r.device for r in results] == ["X1", "X2", "X4"]
+        for r in results:
+            assert r.passes and abs(r.error) < 0.05e-3
+            assert 0.3 < r.fresh < 1.3
+
+
+@pytest.mark.ngspice
+def test_wrong_offset_caught(kit, tmp_path):
+    # netlist written with 2.1 mV more on X2 than its target
+    path = write_a21oi(kit, tmp_path, {"X1": 0.0445, "X2": 0.0446, "X4": 0.0445})
+    corner = flow.corners(flow.load_config())[0]
+    results = check_cell(A21OI, path, {"X1": 0.0445, "X2": 0.0425, "X4": 0.0445}, corner,
+                         tmp_path / "run")
+    assert [r.passes for r in results] == [True, False, True]
+    assert results[1].error == pytest.approx(2.1e-3, abs=0.05e-3)

@@ -1,0 +1,96 @@
+from pathlib import Path
+
+import pytest
+
+from egad import nbti
+from egad.ageing import aged_comment
+from egad.mission import MISSION, load_mission, parse_mission
+from egad.nbti import NbtiError, Target, calibrate, load_nbti, parse_nbti, shift
+
+CASES = Path(__file__).parent / "cases"
+CORNERS = ["tt_025C_1v80", "ss_n40C_1v28"]
+TEN_YEARS = 10 * 365.25 * 86400
+
+
+@pytest.fixture(scope="module")
+def params():
+    return load_nbti("default")
+
+
+def test_shift_hand_calculation(params):
+    # alpha = 0.375 at 1.28 V and 125 C for ten years, with the default set:
+    #   kT = 8.617333e-5 eV/K * 398.15 K = 0.0343099 eV, exp(-0.1 / 0.0343099) = 0.054225
+    #   exp(1.33298 * 1.28) = exp(1.706214) = 5.50807
+    #   t = 0.375 * 3.15576e8 s = 1.18341e8 s, t^(1/6) = 22.1576
+    #   dVth = 3.20793e-3 * 0.054225 * 5.50807 * 22.1576 = 21.230 mV
+    assert shift(params, 0.375, 1.28, 125.0, TEN_YEARS) == pytest.approx(21.230e-3, abs=0.005e-3)
+
+
+def test_shift_hotter_is_larger(params):
+    hot = shift(params, 0.5, 1.8, 125.0, TEN_YEARS)
+    room = shift(params, 0.5, 1.8, 25.0, TEN_YEARS)
+    assert hot > room > 0
+    # exp(0.1 eV / k * (1 / 298.15 K - 1 / 398.15 K)) = exp(0.97759) = 2.6580
+    assert hot / room == pytest.approx(2.6580, rel=1e-4)
+
+
+def test_targets_reproduced(params):
+    # the calibration targets are assumptions of the set: 50 mV at 1.8 V, 25 mV at 1.28 V
+    assert shift(params, 1.0, 1.80, 125.0, TEN_YEARS) == pytest.approx(50e-3, rel=5e-5)
+    assert shift(params, 1.0, 1.28, 125.0, TEN_YEARS) == pytest.approx(25e-3, rel=5e-5)
+    a, gamma = calibrate(params.ea, params.n, *params.targets)
+    assert a == pytest.approx(params.a, rel=1e-5)
+    assert gamma == pytest.approx(params.gamma, rel=1e-5)
+
+
+def test_shift_limits(params):
+    assert shift(params, 0.0, 1.8, 125.0, TEN_YEARS) == 0.0
+    assert shift(params, 1.0, 1.8, 125.0, TEN_YEARS) > 0
+    for alpha in (-0.001, 1.001):
+        with pytest.raises(NbtiError, match="alpha"):
+            shift(params, alpha, 1.8, 125.0, TEN_YEARS)
+    with pytest.raises(NbtiError, match="absolute zero"):
+        shift(params, 0.5, 1.8, -274.0, TEN_YEARS)
+    # n = 1/6: a sixty-fourth of the stress time halves the shift
+    assert (shift(params, 1 / 64, 1.8, 125.0, TEN_YEARS)
+            == pytest.approx(shift(params, 1.0, 1.8, 125.0, TEN_YEARS) / 2, rel=1e-9))
+
+
+def test_calibrate_refuses_one_supply():
+    with pytest.raises(NbtiError):
+        calibrate(0.1, 1 / 6, Target(1.8, 125, 10, 50), Target(1.8, 125, 10, 25))
+    with pytest.raises(NbtiError):
+        calibrate(0.1, 1 / 6, Target(1.8, 125, 10, 50), Target(1.28, 25, 10, 25))
+
+
+def test_parameter_set_refusals():
+    good = (CASES.parent.parent / "config" / "nbti" / "default.toml").read_text()
+    with pytest.raises(NbtiError, match="no source"):
+        parse_nbti(good.replace('source = "typical activation energy', 'note = "typical'), "set.toml")
+    with pytest.raises(NbtiError, match="not a number"):
+        parse_nbti(good.replace("value = 0.1\n", 'value = "0.1"\n'), "set.toml")
+    with pytest.raises(NbtiError, match="set.toml"):
+        parse_nbti(good.replace("[ea]", "[ea"), "set.toml")
+    with pytest.raises(NbtiError, match="unknown key"):
+        parse_nbti("beta = 1\n" + good, "set.toml")
+    with pytest.raises(NbtiError, match="not found"):
+        load_nbti("nokit_set")
+
+
+def mission_at(temp: float):
+    text = MISSION.read_text().replace("stress_temp_c = 125.0", f"stress_temp_c = {temp}")
+    return parse_mission(text, "mission.toml", CORNERS)
+
+
+def test_extrapolated_temperatures(params):
+    for temp, outside in ((-40.0, False), (-40.1, True), (125.0, False), (125.1, True)):
+        mission = mission_at(temp)
+        report = nbti.shift_report([], params, mission, CORNERS)
+        comment = aged_comment("sky130_fd_sc_hd__a21oi_1", CORNERS[0], params, mission)
+        assert ("extrapolated" in report) == outside, temp
+        assert ("extrapolated" in comment) == outside, temp
+
+
+def test_committed_mission_names_set(params):
+    mission = load_mission(CORNERS)
+    assert mission.nbti == params.name == "default"

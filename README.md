@@ -17,17 +17,18 @@ Both create `.venv` and install the package into it. The machine must provide ng
 
 | path | what |
 |---|---|
-| `egad/` | the package: netlist, switchlevel, function, arcs, mission, stress, kitlib, rawfile, measure, interp, characterise, liberty, flow, cli |
+| `egad/` | the package: netlist, switchlevel, function, arcs, mission, stress, nbti, agednet, idvg, ageing, kitlib, rawfile, measure, interp, characterise, liberty, flow, cli |
 | `egad/grammars/` | Lark grammars for the kit SPICE and for Liberty function strings |
 | `decks/` | SPICE deck templates |
 | `config/cells.toml` | default cells and corners |
-| `config/mission.toml` | mission profile: lifetime, stress temperature, stress supply per corner, input profiles |
+| `config/mission.toml` | mission profile: lifetime, stress temperature, stress supply per corner, NBTI parameter set, input profiles |
+| `config/nbti/` | NBTI parameter sets for Eq. (2.1), each value with its source or stated assumption |
 | `config/grids/` | refined index grids per corner, written by `make refine` |
 | `signoff/` | `egad.toml` and `pending`, the one list of unmet items |
 | `tests/` | unit tests; `cases/` written here, `fixtures/` taken from elsewhere, `faults/` planted bugs |
-| `reports/` | function, arcs and stress reports, written by `egad function`, `egad arcs` and `egad stress` over the default cells |
+| `reports/` | function, arcs, stress, shift and Id-Vg reports, written by the commands below over the default cells |
 | `libs/` | small committed Liberty samples |
-| `doc/` | method notes and the design review table |
+| `doc/` | method notes, the NBTI parameter derivation and the design review table |
 
 ## Commands
 
@@ -36,7 +37,9 @@ Both create `.venv` and install the package into it. The machine must provide ng
 | `egad function` | `reports/function.md`; exits non-zero on any vector that disagrees with the kit's function string |
 | `egad arcs` | `reports/arcs.md` |
 | `egad stress [--cells ...]` | `reports/stress.md` and `build/stress/alpha.json`: stressed PMOS per static vector, α per device, and the operating-point check at every corner; exits non-zero on a mismatch |
+| `egad shift [--cells ...]` | `reports/shift.md`, `build/shift/CORNER.json` and the aged netlists `build/aged/CORNER/CELL.sp`: ΔVth per PMOS by Eq. (2.1) for the mission profile |
+| `egad idvg [--cells ...]` | `reports/idvg.md`: Id-Vg sweep of every aged device against its target; exits non-zero on a miss |
 | `egad characterise [--corner C] [--cells ...]` | `build/lib/fresh/CORNER/egad.lib`, `build/manifest.json` |
 | `egad refine [--corner C] [--cells ...]` | `config/grids/CORNER.toml` (run by `make refine`, not by CI) |
-| `egad libs` | function, arcs, stress and characterise for the default cells and built corners |
+| `egad libs` | function, arcs, stress, shift, Id-Vg and characterise for the default cells and built corners |
 | `make sample` | `libs/egad_fresh_tt_025C_1v80.lib`, a copy of the built tt library; signoff's rebuilt check compares the two |

@@ -10,6 +10,8 @@ Egad builds each library from the kit's transistor netlists and its own ngspice 
 | function | `egad.switchlevel`, `egad.function` | cell graph, kit function strings | truth tables, `reports/function.md` |
 | arcs | `egad.arcs` | truth tables | arcs, senses, side states, `reports/arcs.md` |
 | stress | `egad.stress`, `egad.mission` | cell graph, `config/mission.toml` | stress map, α per PMOS, `reports/stress.md`, `build/stress/alpha.json` |
+| shift | `egad.nbti`, `egad.agednet`, `egad.ageing` | α, `config/nbti/NAME.toml`, mission profile | ΔVth per device and corner, `reports/shift.md`, `build/aged/CORNER/CELL.sp` |
+| Id-Vg check | `egad.idvg` | aged netlists, shift tables | `reports/idvg.md` |
 | kit header | `egad.kitlib` | kit Liberty and LEF | `build/kit/CORNER.json` |
 | refine | `egad.refine` | kit grids, arcs | `config/grids/CORNER.toml` (by `make refine` only) |
 | characterise | `egad.characterise` | kit netlist of the cell, arcs, committed grids | delay, slew and pin capacitance per table |
@@ -29,6 +31,10 @@ The stress stage works on the kit's schematic netlist, where devices and nets ca
 - A probability outside 0 to 1, an unknown cell or pin, a corner without a stress supply, an unknown key and a file that does not parse are refused with `MissionError`.
 
 The operating-point check runs `decks/op.sp` once per cell and corner and sets the inputs of each vector with `alter`. A stressed device must show Vgs within 50 mV of -VDD, where Vgs is taken against the higher channel end. An unstressed device whose gate and source are both strong must not. Every other device is listed in the report with the Vgs that ngspice finds, because leakage sets its voltage.
+
+## Threshold shift and aged netlists
+
+The shift of each PMOS follows Eq. (2.1) with the parameter set and the calibration shown in `doc/nbti.md`. The aged netlist moves the gate of every PMOS with α above 0 to a new net and drives it from the original gate through a DC source of ΔVth. The cell keeps its name and port order, and every other line stays as the kit wrote it. The Id-Vg check (`decks/idvg.sp`) reads the aged netlist back, refuses a source on an NMOS, a source without a target and a target without a source, and sweeps each aged device against its fresh copy.
 
 ## Decks and points
 

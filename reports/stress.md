@@ -39,9 +39,9 @@ An ngspice operating point of every static vector, on the kit netlist with the c
 
 | device | gate | channel | W/L (um) | α uniform | α used | from |
 |---|---|---|---|---|---|---|
-| X1 | A1 | a_113_297#, VPWR | 1e+06/150000 | 0.5 | 0.5 | uniform |
-| X2 | B1 | Y, a_113_297# | 1e+06/150000 | 0.375 | 0.375 | uniform |
-| X4 | A2 | VPWR, a_113_297# | 1e+06/150000 | 0.5 | 0.5 | uniform |
+| X1 | A1 | a_113_297#, VPWR | 1/0.15 | 0.5 | 0.5 | uniform |
+| X2 | B1 | Y, a_113_297# | 1/0.15 | 0.375 | 0.375 | uniform |
+| X4 | A2 | VPWR, a_113_297# | 1/0.15 | 0.5 | 0.5 | uniform |
 
 Devices whose gate or source is not strong, with the Vgs that ngspice finds:
 
@@ -73,13 +73,13 @@ Devices whose gate or source is not strong, with the Vgs that ngspice finds:
 
 | device | gate | channel | W/L (um) | α uniform | α used | from |
 |---|---|---|---|---|---|---|
-| X0 | A1_N | VPWR, a_295_369# | 640000/150000 | 0.5 | 0.5 | uniform |
-| X1 | A2_N | a_295_369#, VPWR | 640000/150000 | 0.5 | 0.5 | uniform |
-| X6 | a_84_21# | X, VPWR | 1e+06/150000 | 0.5625 | 0.5625 | uniform |
-| X9 | a_295_369# | VPWR, a_84_21# | 640000/150000 | 0.25 | 0.25 | uniform |
-| X10 | a_84_21# | VPWR, X | 1e+06/150000 | 0.5625 | 0.5625 | uniform |
-| X11 | B1 | a_665_369#, VPWR | 640000/150000 | 0.5 | 0.5 | uniform |
-| X12 | B2 | a_84_21#, a_665_369# | 640000/150000 | 0.3125 | 0.3125 | uniform |
+| X0 | A1_N | VPWR, a_295_369# | 0.64/0.15 | 0.5 | 0.5 | uniform |
+| X1 | A2_N | a_295_369#, VPWR | 0.64/0.15 | 0.5 | 0.5 | uniform |
+| X6 | a_84_21# | X, VPWR | 1/0.15 | 0.5625 | 0.5625 | uniform |
+| X9 | a_295_369# | VPWR, a_84_21# | 0.64/0.15 | 0.25 | 0.25 | uniform |
+| X10 | a_84_21# | VPWR, X | 1/0.15 | 0.5625 | 0.5625 | uniform |
+| X11 | B1 | a_665_369#, VPWR | 0.64/0.15 | 0.5 | 0.5 | uniform |
+| X12 | B2 | a_84_21#, a_665_369# | 0.64/0.15 | 0.3125 | 0.3125 | uniform |
 
 Devices whose gate or source is not strong, with the Vgs that ngspice finds:
 
@@ -107,11 +107,11 @@ Devices whose gate or source is not strong, with the Vgs that ngspice finds:
 
 | device | gate | channel | W/L (um) | α uniform | α used | from |
 |---|---|---|---|---|---|---|
-| X0 | S | a_283_205#, VPWR | 1e+06/150000 | 0.5 | 0.5 | uniform |
-| X1 | S | VPWR, a_27_297# | 1e+06/150000 | 0.5 | 0.5 | uniform |
-| X2 | A0 | a_27_297#, Y | 1e+06/150000 | 0.375 | 0.375 | uniform |
-| X4 | a_283_205# | a_204_297#, VPWR | 1e+06/150000 | 0.5 | 0.5 | uniform |
-| X7 | A1 | Y, a_204_297# | 1e+06/150000 | 0.375 | 0.375 | uniform |
+| X0 | S | a_283_205#, VPWR | 1/0.15 | 0.5 | 0.5 | uniform |
+| X1 | S | VPWR, a_27_297# | 1/0.15 | 0.5 | 0.5 | uniform |
+| X2 | A0 | a_27_297#, Y | 1/0.15 | 0.375 | 0.375 | uniform |
+| X4 | a_283_205# | a_204_297#, VPWR | 1/0.15 | 0.5 | 0.5 | uniform |
+| X7 | A1 | Y, a_204_297# | 1/0.15 | 0.375 | 0.375 | uniform |
 
 Devices whose gate or source is not strong, with the Vgs that ngspice finds:
 
@@ -133,11 +133,11 @@ Devices whose gate or source is not strong, with the Vgs that ngspice finds:
 
 | device | gate | channel | W/L (um) | α uniform | α used | from |
 |---|---|---|---|---|---|---|
-| X0 | A | VPWR, a_377_297# | 1e+06/150000 | 0.5 | 0.5 | uniform |
-| X1 | B | a_377_297#, Y | 1e+06/150000 | 0.25 | 0.25 | uniform |
-| X2 | a_47_47# | Y, VPWR | 1e+06/150000 | 0.25 | 0.25 | uniform |
-| X6 | B | VPWR, a_47_47# | 1e+06/150000 | 0.5 | 0.5 | uniform |
-| X7 | A | a_47_47#, VPWR | 1e+06/150000 | 0.5 | 0.5 | uniform |
+| X0 | A | VPWR, a_377_297# | 1/0.15 | 0.5 | 0.5 | uniform |
+| X1 | B | a_377_297#, Y | 1/0.15 | 0.25 | 0.25 | uniform |
+| X2 | a_47_47# | Y, VPWR | 1/0.15 | 0.25 | 0.25 | uniform |
+| X6 | B | VPWR, a_47_47# | 1/0.15 | 0.5 | 0.5 | uniform |
+| X7 | A | a_47_47#, VPWR | 1/0.15 | 0.5 | 0.5 | uniform |
 
 Devices whose gate or source is not strong, with the Vgs that ngspice finds:
 
@@ -160,13 +160,13 @@ Devices whose gate or source is not strong, with the Vgs that ngspice finds:
 
 | device | gate | channel | W/L (um) | α uniform | α used | from |
 |---|---|---|---|---|---|---|
-| X0 | A | a_109_341#, VPWR | 420000/150000 | 0.5 | 0.5 | uniform |
-| X6 | B | a_27_47#, a_421_341# | 420000/150000 | 0.375 | 0.375 | uniform |
-| X7 | C | a_421_341#, VPWR | 420000/150000 | 0.5 | 0.5 | uniform |
-| X8 | a_27_47# | VPWR, X | 1e+06/150000 | 0.5 | 0.5 | uniform |
-| X11 | C | a_27_47#, a_109_341# | 420000/150000 | 0.375 | 0.375 | uniform |
-| X12 | A | VPWR, a_265_341# | 420000/150000 | 0.5 | 0.5 | uniform |
-| X13 | B | a_265_341#, a_27_47# | 420000/150000 | 0.375 | 0.375 | uniform |
+| X0 | A | a_109_341#, VPWR | 0.42/0.15 | 0.5 | 0.5 | uniform |
+| X6 | B | a_27_47#, a_421_341# | 0.42/0.15 | 0.375 | 0.375 | uniform |
+| X7 | C | a_421_341#, VPWR | 0.42/0.15 | 0.5 | 0.5 | uniform |
+| X8 | a_27_47# | VPWR, X | 1/0.15 | 0.5 | 0.5 | uniform |
+| X11 | C | a_27_47#, a_109_341# | 0.42/0.15 | 0.375 | 0.375 | uniform |
+| X12 | A | VPWR, a_265_341# | 0.42/0.15 | 0.5 | 0.5 | uniform |
+| X13 | B | a_265_341#, a_27_47# | 0.42/0.15 | 0.375 | 0.375 | uniform |
 
 Devices whose gate or source is not strong, with the Vgs that ngspice finds:
 
@@ -191,17 +191,17 @@ Devices whose gate or source is not strong, with the Vgs that ngspice finds:
 
 | device | gate | channel | W/L (um) | α uniform | α used | from |
 |---|---|---|---|---|---|---|
-| X2 | a_27_47# | X, VPWR | 1e+06/150000 | 0.5 | 0.5 | uniform |
-| X3 | a_27_47# | VPWR, X | 1e+06/150000 | 0.5 | 0.5 | uniform |
-| X4 | a_27_47# | VPWR, X | 1e+06/150000 | 0.5 | 0.5 | uniform |
-| X6 | a_27_47# | VPWR, X | 1e+06/150000 | 0.5 | 0.5 | uniform |
-| X8 | a_27_47# | X, VPWR | 1e+06/150000 | 0.5 | 0.5 | uniform |
-| X9 | a_27_47# | X, VPWR | 1e+06/150000 | 0.5 | 0.5 | uniform |
-| X15 | A | a_27_47#, VPWR | 1e+06/150000 | 0.5 | 0.5 | uniform |
-| X17 | a_27_47# | X, VPWR | 1e+06/150000 | 0.5 | 0.5 | uniform |
-| X18 | A | a_27_47#, VPWR | 1e+06/150000 | 0.5 | 0.5 | uniform |
-| X19 | A | VPWR, a_27_47# | 1e+06/150000 | 0.5 | 0.5 | uniform |
-| X21 | a_27_47# | VPWR, X | 1e+06/150000 | 0.5 | 0.5 | uniform |
+| X2 | a_27_47# | X, VPWR | 1/0.15 | 0.5 | 0.5 | uniform |
+| X3 | a_27_47# | VPWR, X | 1/0.15 | 0.5 | 0.5 | uniform |
+| X4 | a_27_47# | VPWR, X | 1/0.15 | 0.5 | 0.5 | uniform |
+| X6 | a_27_47# | VPWR, X | 1/0.15 | 0.5 | 0.5 | uniform |
+| X8 | a_27_47# | X, VPWR | 1/0.15 | 0.5 | 0.5 | uniform |
+| X9 | a_27_47# | X, VPWR | 1/0.15 | 0.5 | 0.5 | uniform |
+| X15 | A | a_27_47#, VPWR | 1/0.15 | 0.5 | 0.5 | uniform |
+| X17 | a_27_47# | X, VPWR | 1/0.15 | 0.5 | 0.5 | uniform |
+| X18 | A | a_27_47#, VPWR | 1/0.15 | 0.5 | 0.5 | uniform |
+| X19 | A | VPWR, a_27_47# | 1/0.15 | 0.5 | 0.5 | uniform |
+| X21 | a_27_47# | VPWR, X | 1/0.15 | 0.5 | 0.5 | uniform |
 
 ## sky130_fd_sc_hd__inv_1
 
@@ -212,7 +212,7 @@ Devices whose gate or source is not strong, with the Vgs that ngspice finds:
 
 | device | gate | channel | W/L (um) | α uniform | α used | from |
 |---|---|---|---|---|---|---|
-| X1 | A | VPWR, Y | 1e+06/150000 | 0.5 | 0.5 | uniform |
+| X1 | A | VPWR, Y | 1/0.15 | 0.5 | 0.5 | uniform |
 
 ## sky130_fd_sc_hd__nand2_1
 
@@ -225,5 +225,5 @@ Devices whose gate or source is not strong, with the Vgs that ngspice finds:
 
 | device | gate | channel | W/L (um) | α uniform | α used | from |
 |---|---|---|---|---|---|---|
-| X0 | A | Y, VPWR | 1e+06/150000 | 0.5 | 0.5 | uniform |
-| X1 | B | VPWR, Y | 1e+06/150000 | 0.5 | 0.5 | uniform |
+| X0 | A | Y, VPWR | 1/0.15 | 0.5 | 0.5 | uniform |
+| X1 | B | VPWR, Y | 1/0.15 | 0.5 | 0.5 | uniform |
