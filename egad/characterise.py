@@ -3,6 +3,9 @@ from __future__ import annotations
 import json
 import multiprocessing
 import os
+import signal
+import sys
+import time
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
@@ -10,7 +13,7 @@ import numpy as np
 
 from egad import measure
 from egad.ngspice import Session, SimulationError, deck_template, model_lines, prepare_run_folder
-from egad.rawfile import read_raw
+from egad.rawfile import RawFileError, read_raw
 
 NS = 1e-9
 PF = 1e-12
@@ -61,6 +64,7 @@ class TableResult:
     slew: list                    # ns
     capacitance: list             # pF, charge over swing at the switching input
     windows: list = field(default_factory=list)
+    seconds: float = 0.0
 
 
 # DECK
@@ -129,17 +133,21 @@ def simulate_point(session: Session, job: TableJob, folder: Path, slew_ns: float
     for _ in range(DOUBLINGS + 1):
         if raw.exists():
             raw.unlink()
-        session.run([
-            "destroy all",
-            f"alter @vin[pwl] = [ {pwl} 1 {points[-1][1]:.6g} ]",
-            f"alter cload = {load_pf * PF:.6e}",
-            f"tran {window / 1000:.4e} {window:.6e} 0 {window / STEPS_PER_WINDOW:.4e}",
-            f"write point.raw {' '.join(nodes)}",
-        ])
-        if not raw.exists():
-            raise SimulationError(f"{job.name()}: no raw file at slew {slew_ns} ns, load {load_pf} pF")
-        plot = read_raw(raw)[0]
-        raw.unlink()
+        try:
+            session.run([
+                "destroy all",
+                f"alter @vin[pwl] = [ {pwl} 1 {points[-1][1]:.6g} ]",
+                f"alter cload = {load_pf * PF:.6e}",
+                f"tran {window / 1000:.4e} {window:.6e} 0 {window / STEPS_PER_WINDOW:.4e}",
+                f"write point.raw {' '.join(nodes)}",
+            ])
+            if not raw.exists():
+                raise SimulationError("no raw file written")
+            plot = read_raw(raw)[0]
+            raw.unlink()
+        except (SimulationError, RawFileError) as error:
+            raise PointFailure(f"{job.name()}: input transition {slew_ns} ns, load {load_pf} pF: "
+                               f"{error}") from None
         try:
             delay, slew, capacitance, tail_seen = measure_point(job, plot, t0 + full)
             return delay / NS, slew / NS, capacitance / PF, tail_seen, window
@@ -160,7 +168,13 @@ def run_table(job: TableJob, folder: Path) -> TableResult:
     capacitance = np.full((rows, cols), np.nan)
     windows = np.full((rows, cols), np.nan)
     row_tail = FIRST_TAIL.get(job.process, FIRST_TAIL["ss"])
-    with Session(deck, folder) as session:
+    try:
+        session = Session(deck, folder)
+    except SimulationError as error:
+        raise PointFailure(f"{job.name()}: first point (input transition {job.index_1[0]} ns, "
+                           f"load {job.index_2[0]} pF) not run, the deck does not load: "
+                           f"{error}") from None
+    with session:
         for i, slew_ns in enumerate(job.index_1):
             tail = row_tail
             previous_load = job.index_2[0]
@@ -178,24 +192,101 @@ def run_table(job: TableJob, folder: Path) -> TableResult:
 
 # POOL
 
+class Progress:
+    """Tables done out of total on a terminal, and one line per finished cell anywhere."""
+
+    def __init__(self, jobs: list, title: str, stream=None):
+        self.stream = stream if stream is not None else sys.stderr
+        self.tty = bool(getattr(self.stream, "isatty", lambda: False)())
+        self.title = title
+        self.total = len(jobs)
+        self.count = 0
+        self.left = {}
+        for job in jobs:
+            self.left[job.cell] = self.left.get(job.cell, 0) + 1
+        self.slowest = {}
+        self.worst = None
+
+    def done(self, result):
+        self.count += 1
+        cell = result.job.cell
+        self.left[cell] -= 1
+        entry = (result.seconds, result.job.label)
+        if cell not in self.slowest or entry > self.slowest[cell]:
+            self.slowest[cell] = entry
+        if self.worst is None or entry[0] > self.worst[0]:
+            self.worst = (result.seconds, f"{cell} {result.job.label}")
+        if self.tty:
+            self.stream.write(f"\r{self.title}: {self.count}/{self.total} tables, slowest "
+                              f"{self.worst[0]:.1f} s ({self.worst[1]})\033[K")
+        if self.left[cell] == 0:
+            seconds, label = self.slowest[cell]
+            line = f"{self.title}: {cell} done, slowest table {seconds:.1f} s ({label})"
+            self.stream.write(f"\r{line}\033[K\n" if self.tty else line + "\n")
+        self.stream.flush()
+
+
+def worker_count(value=None) -> int:
+    """Workers from the argument, else EGAD_JOBS, else every core."""
+    source = "--jobs" if value is not None else "EGAD_JOBS"
+    if value is None:
+        value = os.environ.get("EGAD_JOBS")
+        if value is None:
+            return os.cpu_count() or 1
+    try:
+        count = int(str(value).strip())
+    except ValueError:
+        raise ValueError(f"{source} is {value!r}, not a whole number") from None
+    if count < 1:
+        raise ValueError(f"{source} is {value!r}, not 1 or more")
+    return count
+
+
 def _worker_folder(root: Path) -> Path:
     identity = multiprocessing.current_process()._identity
     index = identity[0] if identity else 0
     return root / f"w{index}"
 
 
+def _timed(job: TableJob, folder: Path) -> TableResult:
+    start = time.monotonic()
+    result = run_table(job, folder)
+    result.seconds = time.monotonic() - start
+    return result
+
+
 def _pool_task(args):
-    job, root = args
-    return run_table(job, _worker_folder(Path(root)))
+    index, job, root = args
+    return index, _timed(job, _worker_folder(Path(root)))
 
 
-def run_jobs(jobs: list, runs_root: Path, workers: int | None = None) -> list:
-    workers = workers or int(os.environ.get("EGAD_JOBS", os.cpu_count() or 1))
-    tasks = [(job, str(runs_root)) for job in jobs]
-    if workers <= 1 or len(jobs) <= 1:
-        return [run_table(job, runs_root / "w0") for job in jobs]
-    with multiprocessing.get_context("fork").Pool(min(workers, len(jobs))) as pool:
-        return pool.map(_pool_task, tasks, chunksize=1)
+def _quiet_worker():
+    # Ctrl-C goes to the whole group; the parent alone answers it and ends the pool.
+    signal.signal(signal.SIGINT, signal.SIG_IGN)
+
+
+def run_jobs(jobs: list, runs_root: Path, workers: int | None = None,
+             progress: Progress | None = None) -> list:
+    workers = worker_count(workers)
+    results = [None] * len(jobs)
+    try:
+        if workers <= 1 or len(jobs) <= 1:
+            for index, job in enumerate(jobs):
+                results[index] = _timed(job, runs_root / "w0")
+                if progress:
+                    progress.done(results[index])
+        else:
+            tasks = [(index, job, str(runs_root)) for index, job in enumerate(jobs)]
+            context = multiprocessing.get_context("fork")
+            with context.Pool(min(workers, len(jobs)), initializer=_quiet_worker) as pool:
+                for index, result in pool.imap_unordered(_pool_task, tasks, chunksize=1):
+                    results[index] = result
+                    if progress:
+                        progress.done(result)
+    finally:
+        for stale in Path(runs_root).glob("w*/*.raw"):
+            stale.unlink(missing_ok=True)
+    return results
 
 
 # STATE SELECTION

@@ -1,27 +1,53 @@
 from __future__ import annotations
 
 import argparse
+import fcntl
 import json
+import os
+import shutil
 import sys
 import time
+from contextlib import contextmanager
+from pathlib import Path
 
 from egad import flow, kitlib
-from egad.characterise import PointFailure
 from egad.agednet import AgedNetlistError
+from egad.arcs import run_arcs
+from egad.characterise import PointFailure, worker_count
+from egad.function import run_function
 from egad.idvg import IdVgError
 from egad.mission import MissionError
 from egad.nbti import NbtiError
-from egad.rawfile import RawFileError
 from egad.netlist import NetlistError
+from egad.ngspice import SimulationError
+from egad.rawfile import RawFileError
 from egad.stress import StressError
 from egad.switchlevel import SwitchLevelError
-from egad.ngspice import SimulationError
-from egad.arcs import run_arcs
-from egad.function import run_function
 
 REPORTS = flow.ROOT / "reports"
-BUILD = flow.ROOT / "build"
+BUILD = Path(os.environ.get("EGAD_BUILD") or flow.ROOT / "build").resolve()
 
+STAGE_ERRORS = (PointFailure, SimulationError, kitlib.KitError, NetlistError, MissionError,
+                StressError, SwitchLevelError, NbtiError, AgedNetlistError, IdVgError,
+                RawFileError, FileNotFoundError, KeyError)
+
+
+class UsageError(Exception):
+    pass
+
+
+def shown(path: Path) -> str:
+    path = Path(path)
+    return str(path.relative_to(flow.ROOT)) if path.is_relative_to(flow.ROOT) else str(path)
+
+
+def report_path(name: str, cells: list, config: dict) -> Path:
+    """Committed reports come only from a run over the default cells."""
+    folder = REPORTS if list(cells) == list(config["cells"]) else BUILD / "reports"
+    return folder / name
+
+
+# COMMANDS
 
 def shipped_functions(cells: list, corner: str) -> dict:
     kit = kitlib.read_kit(corner, cells, cache_dir=BUILD / "kit")
@@ -35,25 +61,20 @@ def reference_corner(config: dict) -> str:
 def command_function(args, config, netlist) -> int:
     cells = args.cells or config["cells"]
     shipped = shipped_functions(cells, reference_corner(config))
-    status = run_function([netlist.cell(cell) for cell in cells], shipped,
-                          REPORTS / "function.md",
+    path = report_path("function.md", cells, config)
+    status = run_function([netlist.cell(cell) for cell in cells], shipped, path,
                           liberty=str(kitlib.kit_liberty_path(reference_corner(config))))
-    print(f"function: {len(cells)} cells, report in reports/function.md"
-          + ("" if status == 0 else ", disagreements found"))
+    print(f"function: {len(cells)} cells, report in {shown(path)}"
+          + ("" if status == 0 else ", disagreements or refused cells found"))
     return status
 
 
 def command_arcs(args, config, netlist) -> int:
     cells = args.cells or config["cells"]
-    status = run_arcs([netlist.cell(cell) for cell in cells], REPORTS / "arcs.md")
-    print(f"arcs: {len(cells)} cells, report in reports/arcs.md")
+    path = report_path("arcs.md", cells, config)
+    status = run_arcs([netlist.cell(cell) for cell in cells], path)
+    print(f"arcs: {len(cells)} cells, report in {shown(path)}")
     return status
-
-
-def report_path(name: str, cells: list, config: dict):
-    """Committed reports come only from a run over the default cells."""
-    folder = REPORTS if list(cells) == list(config["cells"]) else BUILD / "reports"
-    return folder / name
 
 
 def command_stress(args, config, netlist) -> int:
@@ -65,9 +86,8 @@ def command_stress(args, config, netlist) -> int:
     mission = load_mission([corner.name for corner in every])
     path = report_path("stress.md", cells, config)
     run = run_stress(netlist, cells, mission, every, BUILD, path, flow.write_cell_netlist)
-    checked = len(run.ops)
-    print(f"stress: {len(cells)} cells, {checked} device states at {len(every)} corners, "
-          f"{len(run.mismatches)} mismatches, report in {path.relative_to(flow.ROOT)}")
+    print(f"stress: {len(cells)} cells, {len(run.ops)} device states at {len(every)} corners, "
+          f"{len(run.mismatches)} mismatches, report in {shown(path)}")
     for op in run.mismatches:
         print(f"egad stress: {op.cell} {op.device} at {op.corner}, vector {op.index}: "
               f"{op.state.status} but Vgs = {op.vgs:.4f} V", file=sys.stderr)
@@ -87,7 +107,7 @@ def command_shift(args, config, netlist) -> int:
         moved = [item.shift_v[corner.name] * 1e3 for item in shifts if item.alpha > 0]
         print(f"shift: {corner.name}, {len(moved)} aged PMOS in {len(cells)} cells, "
               f"{min(moved, default=0):.2f} to {max(moved, default=0):.2f} mV, "
-              f"netlists in build/aged/{corner.name}")
+              f"netlists in {shown(BUILD / 'aged' / corner.name)}")
     return 0
 
 
@@ -101,22 +121,22 @@ def command_idvg(args, config, netlist) -> int:
     misses = [r for r in results if not r.passes]
     worst = max((abs(r.error) for r in results), default=0.0)
     print(f"idvg: {len(results)} aged devices at {len(every)} corners, worst error "
-          f"{worst * 1e3:.3f} mV, {len(misses)} misses, report in {path.relative_to(flow.ROOT)}")
+          f"{worst * 1e3:.3f} mV, {len(misses)} misses, report in {shown(path)}")
     for r in misses:
         print(f"egad idvg: {r.cell} {r.device} at {r.corner}: measured {r.measured * 1e3:.3f} mV "
               f"against {r.target * 1e3:.3f} mV", file=sys.stderr)
     return 1 if misses or not results else 0
 
 
+def selected_corners(args, config) -> list:
+    return [corner for corner in flow.corners(config)
+            if (args.corner and corner.name == args.corner) or (not args.corner and corner.build)]
+
+
 def command_characterise(args, config, netlist) -> int:
     cells = args.cells or config["characterised"]
-    selected = [c for c in flow.corners(config) if (args.corner and c.name == args.corner)
-                or (not args.corner and c.build)]
-    if not selected:
-        print(f"egad: no corner {args.corner} in config/cells.toml", file=sys.stderr)
-        return 2
     manifest = {"written": []}
-    for corner in selected:
+    for corner in selected_corners(args, config):
         start = time.time()
         entry = flow.characterise_corner(netlist, cells, corner, "fresh", BUILD, args.jobs)
         entry["wall_s"] = round(time.time() - start, 1)
@@ -132,9 +152,7 @@ def command_refine(args, config, netlist) -> int:
 
     cells = args.cells or config["characterised"]
     status = 0
-    for corner in flow.corners(config):
-        if (args.corner and corner.name != args.corner) or (not args.corner and not corner.build):
-            continue
+    for corner in selected_corners(args, config):
         grids = refine(netlist, cells, corner, BUILD, args.jobs)
         for cell, entry in grids.items():
             print(f"refine: {corner.name} {cell}: {len(entry['index_1'])} x {len(entry['index_2'])}, "
@@ -148,37 +166,124 @@ def command_refine(args, config, netlist) -> int:
 
 
 def command_libs(args, config, netlist) -> int:
+    every = argparse.Namespace(cells=None, corner=None, jobs=args.jobs)
     for step in (command_function, command_arcs, command_stress, command_shift, command_idvg,
                  command_characterise):
-        status = step(args, config, netlist)
+        status = step(every, config, netlist)
         if status:
             return status
     return 0
 
 
-def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="egad")
-    sub = parser.add_subparsers(dest="command", required=True)
-    for name in ("function", "arcs", "stress", "shift", "idvg", "characterise", "refine", "libs"):
-        item = sub.add_parser(name)
-        item.add_argument("--cells", nargs="*", default=None)
-        item.add_argument("--corner", default=None)
-        item.add_argument("--jobs", type=int, default=None)
-    args = parser.parse_args(argv)
+# OPTIONS
 
-    handler = {"function": command_function, "arcs": command_arcs,
-               "stress": command_stress, "shift": command_shift, "idvg": command_idvg,
-               "characterise": command_characterise, "refine": command_refine,
-               "libs": command_libs}[args.command]
+CELLS_HELP = "cells to run, by full name (default: the {} cells of config/cells.toml)"
+CORNER_HELP = "one corner of config/cells.toml (default: every corner marked build)"
+JOBS_HELP = "worker processes (default: EGAD_JOBS, else every core)"
+
+COMMANDS = {
+    "function": (command_function, "derive each cell's function from its transistors and "
+                 "compare it with the kit's function strings", ("cells",)),
+    "arcs": (command_arcs, "find the timing arcs, their senses and sensitising side states",
+             ("cells",)),
+    "stress": (command_stress, "map the NBTI-stressed PMOS of every static input vector, "
+               "take alpha per device, and check the map with ngspice operating points",
+               ("cells",)),
+    "shift": (command_shift, "threshold shift per PMOS by Eq. (2.1) and the aged netlists",
+              ("cells",)),
+    "idvg": (command_idvg, "Id-Vg sweep of every aged device against its target shift",
+             ("cells",)),
+    "characterise": (command_characterise, "NLDM tables and Liberty on the committed grids",
+                     ("cells", "corner", "jobs")),
+    "refine": (command_refine, "renew config/grids by simulating midpoints and centres",
+               ("cells", "corner", "jobs")),
+    "libs": (command_libs, "the main job: every stage for the default cells", ("jobs",)),
+}
+NGSPICE = {"stress", "idvg", "characterise", "refine", "libs"}
+
+
+def parser() -> argparse.ArgumentParser:
+    top = argparse.ArgumentParser(
+        prog="egad", description="Fresh and NBTI-aged NLDM Liberty for sky130_fd_sc_hd cells, "
+        "from the cells' transistors and egad's own ngspice runs.")
+    sub = top.add_subparsers(dest="command", required=True, metavar="COMMAND")
+    for name, (_, text, options) in COMMANDS.items():
+        item = sub.add_parser(name, help=text, description=text)
+        if "cells" in options:
+            which = "characterised" if "corner" in options else "default"
+            item.add_argument("--cells", nargs="*", default=None, metavar="CELL",
+                              help=CELLS_HELP.format(which))
+        if "corner" in options:
+            item.add_argument("--corner", default=None, help=CORNER_HELP)
+        if "jobs" in options:
+            item.add_argument("--jobs", default=None, help=JOBS_HELP)
+    return top
+
+
+def check_usage(args, config):
+    """Everything that can be refused before any work is done."""
+    if getattr(args, "cells", None) == []:
+        raise UsageError("--cells is given an empty list; name one or more cells or leave it out")
+    if hasattr(args, "jobs"):
+        try:
+            args.jobs = worker_count(args.jobs)
+        except ValueError as error:
+            raise UsageError(str(error)) from None
+    if getattr(args, "corner", None) is not None:
+        names = [corner.name for corner in flow.corners(config)]
+        if args.corner not in names:
+            raise UsageError(f"unknown corner {args.corner}; config/cells.toml has {', '.join(names)}")
+    elif hasattr(args, "corner") and not selected_corners(args, config):
+        raise UsageError("no corner of config/cells.toml is marked build")
+    if args.command in NGSPICE and shutil.which("ngspice") is None:
+        raise UsageError("ngspice not found on PATH")
+
+
+@contextmanager
+def build_lock(build: Path):
+    """One egad run at a time per build folder."""
+    build.mkdir(parents=True, exist_ok=True)
+    path = build / ".lock"
+    handle = open(path, "a+")
+    try:
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            handle.seek(0)
+            holder = handle.read().strip() or "another process"
+            raise UsageError(f"{shown(build)} is in use by another egad run ({holder}); "
+                             "wait for it or set EGAD_BUILD to another folder") from None
+        handle.seek(0)
+        handle.truncate()
+        handle.write(f"pid {os.getpid()}\n")
+        handle.flush()
+        yield
+    finally:
+        handle.close()
+
+
+def main(argv=None) -> int:
+    args = parser().parse_args(argv)
+    handler = COMMANDS[args.command][0]
     try:
         config = flow.load_config()
-        netlist = flow.load_netlist()
-        return handler(args, config, netlist)
-    except (PointFailure, SimulationError, kitlib.KitError, NetlistError, MissionError,
-            StressError, SwitchLevelError, NbtiError, AgedNetlistError, IdVgError,
-            RawFileError, FileNotFoundError, KeyError) as error:
+        check_usage(args, config)
+    except (UsageError, FileNotFoundError, KeyError) as error:
+        print(f"egad {args.command}: {error}", file=sys.stderr)
+        return 2
+    try:
+        with build_lock(BUILD):
+            netlist = flow.load_netlist()
+            return handler(args, config, netlist)
+    except UsageError as error:
+        print(f"egad {args.command}: {error}", file=sys.stderr)
+        return 2
+    except STAGE_ERRORS as error:
         print(f"egad {args.command}: {error}", file=sys.stderr)
         return 1
+    except KeyboardInterrupt:
+        print(f"\negad {args.command}: interrupted", file=sys.stderr)
+        return 130
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ import numpy as np
 
 from egad import kitlib
 from egad.arcs import find_arcs
-from egad.characterise import TableJob, run_jobs, slowest_state
+from egad.characterise import Progress, TableJob, run_jobs, slowest_state
 from egad.function import function_string, truth_table
 from egad.liberty import CellModel, PinModel, TimingModel, write_library
 from egad.netlist import BODIES, RAILS, Netlist, kit_spice, read_netlist
@@ -222,7 +222,8 @@ def characterise_corner(netlist: Netlist, cells: list, corner: Corner, variant: 
         grid = refined_grid(corner.name, cell, kit["cells"][cell])
         jobs += table_jobs(cell, arcs_of[cell], grid, corner, variant, path,
                            subckt.ports, kit["thresholds"])
-    results = run_jobs(jobs, build / "runs", workers)
+    progress = Progress(jobs, f"characterise {corner.name} {variant}")
+    results = run_jobs(jobs, build / "runs", workers, progress)
 
     models = []
     for cell in cells:

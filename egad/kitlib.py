@@ -11,7 +11,7 @@ from liberty.types import EscapedString, Group, WithUnit
 KIT = "sky130A"
 LIBRARY = "sky130_fd_sc_hd"
 DEFAULT_PDK_ROOT = "/opt/pdk"
-CACHE_FORMAT = 2
+CACHE_FORMAT = 3
 
 UNIT_KEYS = ("time_unit", "voltage_unit", "leakage_power_unit", "current_unit",
              "pulling_resistance_unit")
@@ -74,7 +74,13 @@ def _number(group: Group, key: str, where: str) -> float:
         raise KitError(f"{where}: {key} is not a number: {_text(value)!r}") from None
 
 
-def _index(table: Group, key: str, where: str) -> list:
+def _index(table: Group, key: str, where: str, templates: dict | None = None) -> list:
+    """A table's own index, else its template's, as Liberty allows."""
+    if not table.get_attributes(key) and templates is not None and table.args:
+        name = _text(table.args[0])
+        if name not in templates:
+            raise KitError(f"{where}: no {key} and no lu_table_template {name!r}")
+        return _index(templates[name], key, f"{where} (template {name})")
     raw = _required(table, key, where)
     parts = raw if isinstance(raw, list) else [raw]
     text = ",".join(_text(part) for part in parts).replace("\\\n", "")
@@ -138,7 +144,12 @@ def _pin_names(pin: Group, where: str) -> list:
     return [_text(arg) for arg in pin.args]
 
 
-def _cell(cell: Group, where: str) -> dict:
+def _templates(library: Group) -> dict:
+    return {_text(group.args[0]): group for group in library.get_groups("lu_table_template")
+            if group.args}
+
+
+def _cell(cell: Group, where: str, templates: dict | None = None) -> dict:
     pins = {}
     functions = {}
     arcs = {}
@@ -155,11 +166,14 @@ def _cell(cell: Group, where: str) -> dict:
             for table in timing.groups:
                 if table.group_name not in DELAY_TABLES:
                     continue
+                # a scalar table (a three-state disable's transition) has no grid
+                if table.args and _text(table.args[0]) == "scalar":
+                    continue
                 for output in names:
                     for source in related.split():
                         label = f"{where} arc {source}->{output} {table.group_name}"
-                        grid = (tuple(_index(table, "index_1", label)),
-                                tuple(_index(table, "index_2", label)))
+                        grid = (tuple(_index(table, "index_1", label, templates)),
+                                tuple(_index(table, "index_2", label, templates)))
                         arcs.setdefault((source, output), set()).add(grid)
 
     for (source, output), grids in arcs.items():
@@ -211,10 +225,11 @@ def scan_kit_liberty(path, cells) -> dict:
         if group.args:
             groups.setdefault(_text(group.args[0]), group)
     kit["cells"] = {}
+    templates = _templates(library)
     for name in cells:
         if name not in groups:
             raise KitError(f"cell {name} not in kit Liberty {path}")
-        kit["cells"][name] = _cell(groups[name], f"{path}: cell {name}")
+        kit["cells"][name] = _cell(groups[name], f"{path}: cell {name}", templates)
     return kit
 
 

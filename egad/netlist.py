@@ -18,6 +18,10 @@ class NetlistError(Exception):
         super().__init__(f"{path}:{line}: {message}")
         self.path = path
         self.line = line
+        self.message = message
+
+    def __reduce__(self):
+        return type(self), (self.path, self.line, self.message)
 
 
 def spice_number(text: str) -> float:

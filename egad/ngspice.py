@@ -9,6 +9,7 @@ from string import Template
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 FAILURE = re.compile(r"error|too small|aborted|singular matrix|cannot|fatal", re.IGNORECASE)
+PROMPT = re.compile(r"y/n|\?\s*$|anyway|press|continue\?", re.IGNORECASE)
 
 
 class SimulationError(Exception):
@@ -38,7 +39,10 @@ def model_lines(process: str) -> str:
 
 
 def prepare_run_folder(folder: Path) -> Path:
+    """A run folder with the shared .spiceinit and no raw file of an earlier run."""
     folder.mkdir(parents=True, exist_ok=True)
+    for stale in folder.glob("*.raw"):
+        stale.unlink()
     shutil.copyfile(DECKS / "spiceinit", folder / ".spiceinit")
     return folder
 
@@ -53,41 +57,72 @@ class Session:
         self.deck = deck
         self.count = 0
         self.process = subprocess.Popen(
-            ["ngspice", "-p", deck.name], cwd=folder, text=True, bufsize=1,
+            ["ngspice", "-p", deck.name], cwd=folder, bufsize=0,
             stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
             env={**os.environ, "OMP_NUM_THREADS": "1"})
         self.run([])
 
+    def _fail(self, message: str, lines: list, context: int = 3):
+        self.kill()
+        tail = " | ".join(line.strip() for line in lines[-context:] if line.strip())
+        raise SimulationError(f"{self.deck}: {message}" + (f" (ngspice: {tail})" if tail else ""))
+
     def run(self, commands: list[str]) -> str:
+        """Send commands and read up to their marker, failing at the first error line.
+
+        A prompt that waits for an answer ends the process at once, so the session
+        never blocks on ngspice's standard input.
+        """
         self.count += 1
         marker = f"@@egad_{self.count}"
         try:
-            self.process.stdin.write("\n".join(commands + [f"echo {marker}"]) + "\n")
+            self.process.stdin.write(("\n".join(commands + [f"echo {marker}"]) + "\n").encode())
             self.process.stdin.flush()
-        except BrokenPipeError:
-            raise SimulationError(f"{self.deck}: ngspice exited") from None
-        lines = []
+        except (BrokenPipeError, ValueError):
+            self._fail("ngspice exited", [])
+        lines, pending = [], b""
+        stream = self.process.stdout.fileno()
         while True:
-            line = self.process.stdout.readline()
-            if not line:
-                raise SimulationError(f"{self.deck}: ngspice exited\n" + "".join(lines[-20:]))
-            if line.strip() == marker:
-                break
-            lines.append(line)
-        text = "".join(lines)
-        bad = [line for line in lines if FAILURE.search(line) and "echo" not in line]
-        if bad:
-            raise SimulationError(f"{self.deck}: {bad[0].strip()}")
-        return text
+            chunk = os.read(stream, 65536)
+            if not chunk:
+                self._fail("ngspice exited", lines + [pending.decode(errors="replace")], 10)
+            pending += chunk
+            *complete, pending = pending.split(b"\n")
+            for raw in complete:
+                line = raw.decode(errors="replace").rstrip("\r") + "\n"
+                if line.strip() == marker:
+                    return "".join(lines)
+                lines.append(line)
+                if PROMPT.search(line):
+                    self._fail(f"ngspice asks '{line.strip()}'", lines)
+                if FAILURE.search(line) and "echo" not in line:
+                    self._fail(line.strip(), lines)
+            if PROMPT.search(pending.decode(errors="replace")):
+                self._fail(f"ngspice asks '{pending.decode(errors='replace').strip()}'", lines)
+
+    def kill(self):
+        if self.process.poll() is None:
+            self.process.kill()
+        self.process.wait()
+        for stream in (self.process.stdin, self.process.stdout):
+            try:
+                stream.close()
+            except OSError:
+                pass
 
     def close(self):
         if self.process.poll() is None:
             try:
-                self.process.stdin.write("quit\n")
+                self.process.stdin.write(b"quit\n")
                 self.process.stdin.flush()
-            except BrokenPipeError:
+            except (BrokenPipeError, ValueError):
                 pass
             self.process.wait()
+        for stream in (self.process.stdin, self.process.stdout):
+            try:
+                stream.close()
+            except OSError:
+                pass
 
     def __enter__(self):
         return self

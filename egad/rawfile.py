@@ -14,6 +14,10 @@ class RawFileError(Exception):
     def __init__(self, path, message):
         super().__init__(f"{path}: {message}")
         self.path = path
+        self.message = message
+
+    def __reduce__(self):
+        return type(self), (self.path, self.message)
 
 
 @dataclass
@@ -25,16 +29,22 @@ class Plot:
     names: list
     types: list
     data: dict = field(repr=False)
+    source: str = ""
 
     def __post_init__(self):
         self._lower = {name.lower(): name for name in self.names}
 
     def __getitem__(self, name: str) -> np.ndarray:
         try:
-            return self.data[self._lower[name.lower()]]
+            vector = self.data[self._lower[name.lower()]]
         except KeyError:
             raise KeyError(f"no vector {name!r} in plot {self.plotname!r}; "
                            f"it holds {', '.join(self.names)}") from None
+        bad = np.nonzero(~np.isfinite(vector))[0]
+        if len(bad):
+            raise RawFileError(self.source, f"plot {self.plotname!r}: vector {name} is not "
+                                            f"finite at point {bad[0]}")
+        return vector
 
     def __contains__(self, name: str) -> bool:
         return name.lower() in self._lower
@@ -197,7 +207,18 @@ def _read_plot(path, blob, position, number):
         data[name] = vector
         kinds.append(kind)
 
+    # A corrupt payload of the right length still parses, so time must make sense.
+    scale = names[0]
+    if scale.lower() == "time":
+        time = data[scale].real if dtype == COMPLEX else data[scale]
+        if not np.isfinite(time).all():
+            raise RawFileError(path, f"plot {number}: time is not finite at point "
+                                     f"{np.nonzero(~np.isfinite(time))[0][0]}")
+        if len(time) > 1 and (np.diff(time) <= 0).any():
+            raise RawFileError(path, f"plot {number}: time does not increase strictly at point "
+                                     f"{np.nonzero(np.diff(time) <= 0)[0][0] + 1}")
+
     plot = Plot(title=header["title"], date=header.get("date", ""),
                 plotname=header["plotname"], flags=flags, names=list(data), types=kinds,
-                data=data)
+                data=data, source=str(path))
     return plot, position + size

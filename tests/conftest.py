@@ -1,8 +1,29 @@
 import pytest
 
+from egad.kitlib import read_kit
 from egad.netlist import kit_spice, read_netlist
+
+DEFAULT_CELLS = [f"sky130_fd_sc_hd__{cell}" for cell in
+                 ("a21oi_1", "o2bb2a_2", "mux2i_1", "xnor2_1", "maj3_1", "buf_8", "inv_1", "nand2_1")]
+THREE_STATE = ["sky130_fd_sc_hd__einvp_1", "sky130_fd_sc_hd__ebufn_1"]
 
 
 @pytest.fixture(scope="session")
 def kit():
     return read_netlist(kit_spice())
+
+
+# One parse of the tt Liberty serves every test that reads the kit at run time.
+@pytest.fixture(scope="session")
+def kit_cache(tmp_path_factory):
+    return tmp_path_factory.mktemp("kit")
+
+
+@pytest.fixture(scope="session")
+def tt(kit_cache):
+    return read_kit("tt_025C_1v80", DEFAULT_CELLS + THREE_STATE, cache_dir=kit_cache)
+
+
+@pytest.fixture(scope="session")
+def ss(kit_cache):
+    return read_kit("ss_n40C_1v28", DEFAULT_CELLS[:1] + DEFAULT_CELLS[5:6], cache_dir=kit_cache)

@@ -1,11 +1,12 @@
 import math
+import os
 from pathlib import Path
 
 import pytest
 
 from egad import characterise
-from egad.characterise import (PointFailure, Session, TableJob, prepare_run_folder,
-                               simulate_point, slowest_state, write_deck)
+from egad.characterise import (PointFailure, Session, SimulationError, TableJob,
+                               prepare_run_folder, simulate_point, slowest_state, write_deck)
 
 CASES = Path(__file__).parent / "cases"
 THRESHOLDS = {
@@ -107,3 +108,55 @@ def test_failed_point_stops_the_pool(tmp_path):
         characterise.run_jobs(jobs, tmp_path / "runs", workers=2)
     assert "rc_stuck A->Y" in str(failure.value)
     assert not list((tmp_path / "runs").rglob("*.raw"))
+
+
+# NGSPICE ERRORS AND PROMPTS
+
+def test_bad_value_fails_named(tmp_path):
+    job = rc_job("bad_inv")
+    job.netlist = str((CASES / "characterise_badvalue.sp").resolve())
+    with pytest.raises(PointFailure) as failure:
+        characterise.run_table(job, tmp_path / "run")
+    text = str(failure.value)
+    assert "bad_inv A->Y rise" in text and "0.01 ns" in text and "0.001 pF" in text
+    assert "abcu" in text
+
+
+def fake_ngspice(tmp_path, monkeypatch, script):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    tool = folder / "ngspice"
+    tool.write_text("#!/bin/sh\n" + script)
+    tool.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+
+
+@pytest.mark.parametrize("prompt", [
+    'echo "Numparam expansion errors: Run Spice anyway? y/n ?"',
+    'printf "Numparam expansion errors: Run Spice anyway? y/n ? "',
+    'printf "Unknown question, go on? "',
+])
+def test_prompt_fails_at_once(tmp_path, monkeypatch, prompt):
+    # the fake answers nothing until its input ends, as ngspice does at a prompt
+    fake_ngspice(tmp_path, monkeypatch, f"{prompt}\nwhile read line; do :; done\n")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* deck\n.end\n")
+    with pytest.raises(SimulationError, match="ngspice asks"):
+        Session(deck, tmp_path)
+
+
+def test_error_line_fails_at_once(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, 'echo "Error: no such vector v(q)"\n'
+                                        "while read line; do :; done\n")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* deck\n.end\n")
+    with pytest.raises(SimulationError, match="no such vector"):
+        Session(deck, tmp_path)
+
+
+def test_stale_raw_removed(tmp_path):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "point.raw").write_bytes(b"left by an interrupted run")
+    prepare_run_folder(folder)
+    assert not list(folder.glob("*.raw"))

@@ -27,21 +27,6 @@ UNITS = {
 
 # FIXTURES
 
-@pytest.fixture(scope="session")
-def kit_cache(tmp_path_factory):
-    return tmp_path_factory.mktemp("kit")
-
-
-@pytest.fixture(scope="session")
-def tt(kit_cache):
-    return read_kit("tt_025C_1v80", CELLS, cache_dir=kit_cache)
-
-
-@pytest.fixture(scope="session")
-def ss(kit_cache):
-    return read_kit("ss_n40C_1v28", CELLS, cache_dir=kit_cache)
-
-
 def fake_kit(root: Path, corner: str, source: Path) -> Path:
     path = root / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib" / f"sky130_fd_sc_hd__{corner}.lib"
     path.parent.mkdir(parents=True)
@@ -95,6 +80,26 @@ def test_tt_grid(tt, cell):
         values = entry["grid"][axis]
         assert len(values) == 7
         assert all(b > a for a, b in zip(values, values[1:]))
+
+
+@pytest.mark.parametrize("cell", ["sky130_fd_sc_hd__einvp_1", "sky130_fd_sc_hd__ebufn_1"])
+def test_three_state_grid_from_tables(tt, cell):
+    # the enable arcs' transitions are scalar, and every table with an index shares one grid
+    entry = tt["cells"][cell]
+    assert entry["arc_grids"] == {}
+    assert len(entry["grid"]["index_1"]) == len(entry["grid"]["index_2"]) == 7
+    assert "Z" in entry["shipped_function"]
+
+
+def test_index_from_template(small_kit, tmp_path):
+    kit = read_kit("small", ["demo_template"], cache_dir=tmp_path / "cache", pdk_root=small_kit)
+    assert kit["cells"]["demo_template"]["grid"] == {"index_1": [0.01, 0.1, 1.0],
+                                                     "index_2": [0.001, 0.01]}
+
+
+def test_unknown_template(small_kit, tmp_path):
+    with pytest.raises(KitError, match="no index_1 and no lu_table_template 'nokit_template'"):
+        read_kit("small", ["demo_no_template"], cache_dir=tmp_path / "cache", pdk_root=small_kit)
 
 
 def test_tt_pins_and_function(tt):

@@ -80,3 +80,35 @@ def test_spice_numbers():
     assert spice_number("10meg") == pytest.approx(1e7)
     with pytest.raises(ValueError):
         spice_number("abc")
+
+
+def test_bad_value_names_line():
+    text = (".subckt bad A VGND VNB VPB VPWR Y\n"
+            "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u\n"
+            "X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=abcu l=150000u\n.ends\n")
+    with pytest.raises(NetlistError) as error:
+        parse_netlist(text, "bad.sp")
+    assert error.value.line == 3 and str(error.value).startswith("bad.sp:3:")
+    for value in ("1e+06um", "1..5u", "u", "1e+u"):
+        with pytest.raises(NetlistError):
+            parse_netlist(text.replace("abcu", value), "bad.sp")
+    for value in ("1e+06u", "0.65", ".5u", "2meg", "-1.5e-3"):
+        parse_netlist(text.replace("abcu", value), "good.sp")
+
+
+def test_sources_and_capacitors():
+    text = (".subckt aged A B1 VPWR Y\n"
+            "X2 Y B1_nbti_X2 VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n"
+            "VX2_nbti B1_nbti_X2 B1 DC 4.245991e-02\n"
+            "vdc dc Y 1m\n"
+            "Cw0 A Y 9.123e-17\n.ends aged\n")
+    cell = parse_netlist(text, "aged.sp").cell("aged")
+    assert [(s.name, s.nodes, s.value) for s in cell.sources()] == [
+        ("VX2_nbti", ("B1_nbti_X2", "B1"), pytest.approx(0.04245991)),
+        ("vdc", ("dc", "Y"), pytest.approx(1e-3))]
+    assert [(c.name, c.nodes, c.value) for c in cell.capacitors()] == [
+        ("Cw0", ("A", "Y"), pytest.approx(9.123e-17))]
+    assert [d.name for d in cell.devices] == ["X2"]
+    with pytest.raises(NetlistError) as error:
+        parse_netlist(text.replace("9.123e-17", "9.1x"), "aged.sp")
+    assert error.value.line == 5

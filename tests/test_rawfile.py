@@ -185,3 +185,57 @@ def test_garbage_after_last_plot(rc_raw, tmp_path):
     path.write_bytes(rc_raw.read_bytes() + b"Tile: junk\n")
     with pytest.raises(RawFileError, match="plot 2: expected 'Title:'"):
         read_raw(path)
+
+
+# CORRUPT PAYLOAD OF THE RIGHT LENGTH
+
+def payload(blob):
+    return blob.index(b"Binary:\n") + len(b"Binary:\n")
+
+
+def test_time_not_finite(rc_raw, tmp_path):
+    blob = bytearray(rc_raw.read_bytes())
+    start = payload(blob)
+    blob[start:start + 8] = np.array([np.nan]).tobytes()
+    path = tmp_path / "nan.raw"
+    path.write_bytes(bytes(blob))
+    with pytest.raises(RawFileError, match="nan.raw: plot 1: time is not finite at point 0"):
+        read_raw(path)
+
+
+def test_time_not_increasing(rc_raw, tmp_path):
+    blob = bytearray(rc_raw.read_bytes())
+    start = payload(blob)
+    row = 4 * 8
+    # point 3 takes the time of point 1
+    blob[start + 3 * row:start + 3 * row + 8] = blob[start + row:start + row + 8]
+    path = tmp_path / "back.raw"
+    path.write_bytes(bytes(blob))
+    with pytest.raises(RawFileError, match="time does not increase strictly at point 3"):
+        read_raw(path)
+
+
+def test_vector_not_finite_when_read(rc_raw, tmp_path):
+    blob = bytearray(rc_raw.read_bytes())
+    start = payload(blob)
+    row = 4 * 8
+    # v(out) of point 5 becomes minus infinity
+    blob[start + 5 * row + 16:start + 5 * row + 24] = np.array([-np.inf]).tobytes()
+    path = tmp_path / "inf.raw"
+    path.write_bytes(bytes(blob))
+    [plot] = read_raw(path)
+    assert len(plot["v(in)"]) == len(plot["time"])
+    with pytest.raises(RawFileError, match=r"inf.raw: plot 'Transient Analysis': vector v\(out\) "
+                                           "is not finite at point 5"):
+        plot["v(out)"]
+
+
+def test_errors_cross_process_boundaries():
+    import pickle
+
+    from egad.netlist import NetlistError
+
+    error = pickle.loads(pickle.dumps(RawFileError("a.raw", "empty file")))
+    assert str(error) == "a.raw: empty file" and error.path == "a.raw"
+    error = pickle.loads(pickle.dumps(NetlistError("a.sp", 3, "bad")))
+    assert str(error) == "a.sp:3: bad" and error.line == 3

@@ -20,6 +20,12 @@ library ("demo_tt_025C_1v80") {
         index_1("1, 2, 3");
         index_2("1, 2");
     }
+    lu_table_template ("demo_3_2") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1("0.0100000000, 0.1000000000, 1.0000000000");
+        index_2("0.0010000000, 0.0100000000");
+    }
     voltage_map("VGND", 0.0000000000);
     voltage_map("VNB", 0.0000000000);
     voltage_map("VPB", 1.5000000000);
@@ -117,6 +123,49 @@ library ("demo_tt_025C_1v80") {
                 cell_rise ("del_1_3_2") {
                     index_1("0.0100000000, 0.2000000000, 1.0000000000");
                     index_2("0.0010000000, 0.0100000000");
+                    values("0.1, 0.2", "0.3, 0.4", "0.5, 0.6");
+                }
+                related_pin : "A";
+                timing_sense : "negative_unate";
+            }
+        }
+    }
+
+    cell ("demo_template") {
+        area : 1.0000000000;
+        pin ("A") {
+            direction : "input";
+        }
+        pin ("Y") {
+            direction : "output";
+            function : "!A";
+            timing () {
+                cell_fall ("demo_3_2") {
+                    values("0.1, 0.2", "0.3, 0.4", "0.5, 0.6");
+                }
+                cell_rise ("demo_3_2") {
+                    index_1("0.0100000000, 0.1000000000, 1.0000000000");
+                    values("0.1, 0.2", "0.3, 0.4", "0.5, 0.6");
+                }
+                fall_transition ("scalar") {
+                    values("0.1");
+                }
+                related_pin : "A";
+                timing_sense : "negative_unate";
+            }
+        }
+    }
+
+    cell ("demo_no_template") {
+        area : 1.0000000000;
+        pin ("A") {
+            direction : "input";
+        }
+        pin ("Y") {
+            direction : "output";
+            function : "!A";
+            timing () {
+                cell_fall ("nokit_template") {
                     values("0.1, 0.2", "0.3, 0.4", "0.5, 0.6");
                 }
                 related_pin : "A";

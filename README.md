@@ -13,6 +13,10 @@ make test    # unit tests, the main job, signoff, and the pending list
 
 Both create `.venv` and install the package into it. The machine must provide ngspice, OpenSTA (`sta`), Yosys, the sky130A kit under `$PDK_ROOT` and the sign-off command `signoff`. The project needs `signoff` for its sign-off: `make test` runs `signoff run signoff/egad.toml` on the libraries it has just built. Only `SIGNOFF PASS`, the last line of that run, is signed off. `SIGNOFF OPEN` means that rows stand on `signoff/pending`.
 
+`EGAD_JOBS` sets the number of worker processes, each running one ngspice at a time; the default is every core. `EGAD_BUILD` moves the build folder (default `build/`). Only one egad command runs at a time in one build folder, and a second is refused at once. `egad --help` and `egad COMMAND --help` describe each command and option. While tables run, `egad characterise` shows tables done out of the total on a terminal, and otherwise prints one line per finished cell.
+
+A command run with `--cells` on other than the default cells writes its report under `build/reports/`; the committed reports under `reports/` come only from runs over the default cells.
+
 ## Layout
 
 | path | what |
