@@ -21,8 +21,9 @@ function: $(STAMP)
 arcs: $(STAMP)
 	$(VENV)/bin/egad arcs
 
-# renews config/grids; not run by CI
+# renews config/grids on the extracted netlists; not run by CI
 refine: $(STAMP)
+	$(VENV)/bin/egad extract
 	$(VENV)/bin/egad refine
 
 # committed sample, compared with the fresh build by signoff's rebuilt check

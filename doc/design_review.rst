@@ -1,15 +1,19 @@
 Design review table
 ===================
 
-The first review of the plan found R1 to R8. A second review of the plan added the cases C1 to C3. Each row gives the case that fails, its severity, the fix, and the test or run that covers it. Where the stage is not built yet, the row names the stage that will carry the fix and the row of ``signoff/pending`` that stands for it.
+The first review of the plan found R1 to R8. A second review of the plan added the cases C1 to C3, and the review of the change to extracted netlists found E1 to E5. Each row gives the case that fails, its severity, the fix, and the test or run that covers it. Where the stage is not built yet, the row names the stage that will carry the fix and the row of ``signoff/pending`` that stands for it.
 
 Figures below come from these runs on the development machine (8 cores), on 2026-12-19:
+
+Runs A, R, B and C were made on the kit's schematic netlists, before extraction; the ss trial configurations they name are gone, because the candidates replace them.
 
 - **run A**: ``make test`` (``egad libs`` then ``signoff run signoff/egad.toml``), a21oi_1 and buf_8 at tt_025C_1v80 on the refined grids.
 - **run R**: ``make refine`` at tt_025C_1v80, which wrote ``config/grids/tt_025C_1v80.toml``.
 - **run B**: ``egad characterise --corner ss_n40C_1v28 --cells`` with the eight default cells, then ``signoff run signoff/trial_ss8.toml``.
 - **run C**: ``egad characterise --corner ss_n40C_1v28`` (a21oi_1 and buf_8), then ``signoff run signoff/trial_ss.toml``.
 - **run D**: ``doc/trials/derate_a21oi.py``, a21oi_1 A1 to Y at tt with a 25 mV gate offset on X1, X2 and X4.
+- **run R2**: ``make refine`` at both corners on the netlists of ``signoff extract``, which wrote both files under ``config/grids/``.
+- **run E**: ``egad extract``, ``egad characterise`` and ``egad release`` (the extract, characterise and release steps of ``make libs``) for the eight default cells at both corners on the grids of run R2, then ``signoff run signoff/egad.toml``.
 - **run S**: ``egad stress`` (part of ``make libs``), the stress map and the operating-point check of the eight default cells at both corners, which wrote ``reports/stress.md``.
 
 Findings of the first review
@@ -38,7 +42,7 @@ Findings of the first review
      - The ss kit median misses the 25 % bound and the fallback left later stages reading a library that does not exist.
      - high
      - One manifest of written parts feeds signoff, derates, mapping and paths. A corner that misses is held back with its aged twin and listed with its error.
-     - Partly built: ``build/manifest.json`` lists what ``egad characterise`` wrote. Run B measured 26.88 % at ss_n40C_1v28 over the eight cells (maj3_1 furthest at 36.5 %), so the corner stays off the written libraries (``scope:corner:ss_n40C_1v28/*``). See C1 and C3.
+     - ``egad release`` writes ``build/manifest.json`` with the written and the held-back parts (E1, E5). Run E measured 16.77 % at ss on extracted netlists. Earlier, run B measured 26.88 % at ss_n40C_1v28 over the eight cells (maj3_1 furthest at 36.5 %), which already kept the corner off the written libraries. The corner is held back (``egad*:liberty:ss_n40C_1v28/present``). See C1 and C3.
    * - R4
      - The netlist grammar stopped at diodes, poly resistors, ``/`` in net names and ``special_nfet`` devices.
      - medium
@@ -81,7 +85,7 @@ Cases of the second review
      - The 1.28 V corner misses the 25 % kit median on plain netlists, and extracted netlists are put off to a later release where the gap still exceeds the 10 % bound, so no release can be cut.
      - high
      - Still open. Run B reproduces the miss: 26.88 % over the eight cells, while every one of its 195 arcs items agrees with ngspice. Run C gives 22.90 % for a21oi_1 and buf_8 alone, so the corner's verdict turns on the cell mix, as the median is taken over every entry of the corner. The cause sits in the kit's ss tables against the combined models, not in our measurement. Extracted netlists are the proposed cure and are not built.
-     - ``scope:corner:ss_n40C_1v28/*`` with run B's figure, and ``scope:magic-netlists``.
+     - Extracted netlists are built (E1 to E5). Run E measures 16.77 % at ss_n40C_1v28 against the 10 % bound for extracted netlists, with 195 of 195 arcs items passing there, so the corner is held back and ``egad*:liberty:ss_n40C_1v28/present`` carries the figure.
    * - C2
      - No proof checks the derates. A table within 5 % of ngspice can report half or twice the true shift.
      - high
@@ -91,4 +95,43 @@ Cases of the second review
      - A corner held back from the written libraries drops out of signoff, so its error on the pending list goes stale and a later fix goes unseen.
      - medium
      - Rule for the flow: candidates of every required cell and corner are built on every run and judged by signoff in a configuration of their own. The manifest and the pending errors come from that result before the release configurations run.
-     - Not built yet (``scope:candidates``); the rule stands in ``doc/method.md``. Until then the ss figure on the pending list names run B, which made it.
+     - Built for the fresh libraries: ``egad release`` (E1, E5), measured on every run. The aged candidates follow with the aged tables (``scope:aged:*``).
+
+Findings of the review of the change to extracted netlists
+-----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - E1
+     - A candidates run ends in SIGNOFF FAIL with exit 1 when a corner misses the kit median, and no pending row can cover it, so CI would be red on every run.
+     - high
+     - ``egad release`` accepts exit 1 only when report.json exists, was made from the candidates just built, holds a reference item for every corner, and its failed items are exactly the reference items of the held-back corners.
+     - ``tests/test_release.py`` (held-back miss accepted; medians just under and just over the bound at either corner; an arcs miss on the held-back corner; exit codes 2, 3 and -9; exit code against the items; a missing report, corner or check; stale inputs; a crashed check). Run E: exit 1 with the one failed item ``reference:ss_n40C_1v28/extracted`` (16.77 % against 10 %), accepted.
+   * - E2
+     - One row ``egad:liberty:ss_n40C_1v28/present`` leaves the aged configuration at SIGNOFF FAIL.
+     - high
+     - The row is keyed ``egad*:liberty:ss_n40C_1v28/present`` and carries the measured median and its run. ``egad release`` fails when a held-back corner's candidate now meets its bound.
+     - ``signoff/pending``; ``tests/test_release.py::test_held_back_median_either_side_of_bound``. Run E: ``signoff run signoff/egad.toml`` ends in SIGNOFF OPEN with only that row open. The aged configuration is not built yet (``scope:aged:*``).
+   * - E3
+     - Matching extracted transistors to schematic devices by net name finds no partner for most devices, and the extracted X2 of a21oi_1 is the B1 NMOS.
+     - high
+     - The device map normalises net names as the extraction writes them and keys on kind, gate net, the unordered channel pair, W and L, with fingers as groups. The aged netlists and the Id-Vg check go through it.
+     - ``tests/test_extract.py`` (a21oi_1, buf_8 fingers, o2bb2a_2, mux2i_1; a garbled and a truncated file; an unmatched, an ambiguous and a missing transistor; port order), ``tests/test_agednet.py::test_a21oi_sources_on_pmos_only`` and ``tests/test_idvg.py`` on the extracted a21oi_1. ``reports/extract.md`` lists every group.
+   * - E4
+     - With ss held back and the candidates run limited to ``reference``, no ss table was ever compared with direct runs.
+     - high
+     - The candidates run takes ``--only reference,arcs``; the aged candidates get their own configuration with ``--only arcs``.
+     - Run E: 195 of 195 arcs items passed at each corner, ss included (``reports/corners.md``). The aged candidates configuration is not built yet (``scope:aged:*``).
+   * - E5
+     - The release stages need the candidates' signoff figures before they exist, and a stale report would be read on a working tree.
+     - medium
+     - Fixed order in ``egad libs``: characterise every corner, then ``egad release`` runs signoff on the candidates, checks that report.json names their sha256 among its inputs, and only then writes the manifest, the released libraries and ``reports/corners.md``. The report file is deleted before each run.
+     - ``egad/cli.py`` (``command_libs``, ``command_release``), ``tests/test_release.py::test_stale_inputs_fail``. Run E wrote the manifest from the report of its own candidates.
+

@@ -13,14 +13,17 @@ def offset_net(gate: str, instance: str) -> str:
     return f"{gate}_nbti_{instance}"
 
 
-def source_name(instance: str) -> str:
-    return f"V{instance}_nbti"
+def source_name(instance: str, schematic: str) -> str:
+    """The source carries the schematic device's name, then the instance it drives."""
+    return f"V{schematic}_nbti_{instance}"
 
 
-def aged_cell_text(cell_text: str, subckt: Subckt, shifts: dict, comment: str = "") -> str:
+def aged_cell_text(cell_text: str, subckt: Subckt, shifts: dict, labels: dict,
+                   comment: str = "") -> str:
     """The cell's own lines with each shifted PMOS gate moved behind a DC offset source.
 
-    shifts maps instance name to the threshold shift in V; instances at 0 stay as they are.
+    shifts maps instance name to the threshold shift in V, labels maps it to its schematic
+    device; instances at 0 stay as they are.
     """
     lines = cell_text.splitlines()
     by_name = {device.name: device for device in subckt.devices}
@@ -47,7 +50,7 @@ def aged_cell_text(cell_text: str, subckt: Subckt, shifts: dict, comment: str = 
         net = offset_net(device.gate, name)
         words[2] = net
         lines[row] = " ".join(words)
-        extra[row] = f"{source_name(name)} {net} {device.gate} DC {value:.6e}"
+        extra[row] = f"{source_name(name, labels[name])} {net} {device.gate} DC {value:.6e}"
 
     out = [f"* {line}" for line in comment.splitlines()] if comment else []
     for row, line in enumerate(lines):

@@ -131,6 +131,7 @@ class DeviceShift:
     alpha: float
     profile: str
     shift_v: dict                   # corner -> V
+    instances: list = field(default_factory=list)  # extracted transistors, through the map
 
 
 def cell_shifts(smap, worst: dict, params: NbtiSet, mission, corners: list) -> list:
@@ -171,13 +172,16 @@ def shift_report(shifts: list, params: NbtiSet, mission, corners: list) -> str:
     lines += [f"| stress supply at {corner} | {mission.stress_vdd[corner]:g} V |" for corner in corners]
     lines.append("")
 
-    head = "| cell | device | gate | α | profile | " + " | ".join(
+    lines += ["Devices carry their schematic names. The extracted transistors that the device map "
+              "matches to each, and that carry its offset source in the aged netlist, are listed "
+              "next to it.", ""]
+    head = "| cell | device | extracted | gate | α | profile | " + " | ".join(
         f"ΔVth {corner} (mV)" for corner in corners) + " |"
-    lines += [head, "|---|---|---|---|---|" + "---|" * len(corners)]
+    lines += [head, "|---|---|---|---|---|---|" + "---|" * len(corners)]
     for item in shifts:
         values = " | ".join(f"{item.shift_v[corner] * 1e3:.3f}" for corner in corners)
-        lines.append(f"| {item.cell} | {item.device} | {item.gate} | {item.alpha:.6g} "
-                     f"| {item.profile} | {values} |")
+        lines.append(f"| {item.cell} | {item.device} | {' '.join(item.instances)} | {item.gate} "
+                     f"| {item.alpha:.6g} | {item.profile} | {values} |")
     lines.append("")
     for corner in corners:
         moved = [item.shift_v[corner] for item in shifts if item.alpha > 0]
@@ -193,7 +197,7 @@ def shift_json(shifts: list, params: NbtiSet, mission, corner: str) -> dict:
     for item in shifts:
         cells.setdefault(item.cell, {})[item.device] = {
             "gate": item.gate, "alpha": item.alpha, "profile": item.profile,
-            "shift_v": item.shift_v[corner]}
+            "shift_v": item.shift_v[corner], "instances": item.instances}
     return {"corner": corner, "nbti": params.name, "mission": mission.path,
             "stress_vdd": mission.stress_vdd[corner], "stress_temp_c": mission.stress_temp_c,
             "extrapolated": mission.extrapolated, "cells": cells}

@@ -201,6 +201,17 @@ def parse_netlist(text: str, path: str = "<string>") -> Netlist:
     return Netlist(path, subckts)
 
 
+def subckt_text(subckt: Subckt) -> str:
+    """The file's own lines of one subcircuit, unchanged."""
+    lines = Path(subckt.path).read_text().splitlines()
+    body = []
+    for line in lines[subckt.line - 1:]:
+        body.append(line)
+        if line.lower().startswith(".ends"):
+            break
+    return "\n".join(body) + "\n"
+
+
 def read_netlist(path) -> Netlist:
     path = Path(path)
     if not path.is_file():

@@ -26,4 +26,14 @@ def tt(kit_cache):
 
 @pytest.fixture(scope="session")
 def ss(kit_cache):
-    return read_kit("ss_n40C_1v28", DEFAULT_CELLS[:1] + DEFAULT_CELLS[5:6], cache_dir=kit_cache)
+    return read_kit("ss_n40C_1v28", DEFAULT_CELLS, cache_dir=kit_cache)
+
+
+# The kit's layouts, extracted once by signoff extract for the whole session.
+@pytest.fixture(scope="session")
+def extracted(tmp_path_factory):
+    from egad.extract import run_extract
+
+    folder = tmp_path_factory.mktemp("extracted")
+    run_extract(DEFAULT_CELLS, folder, folder / "log")
+    return folder

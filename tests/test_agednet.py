@@ -1,51 +1,62 @@
 import pytest
 
-from egad import flow
 from egad.agednet import AgedNetlistError, aged_cell_text
-from egad.netlist import parse_netlist
+from egad.extract import device_map, read_extracted
+from egad.netlist import parse_netlist, subckt_text
 
 A21OI = "sky130_fd_sc_hd__a21oi_1"
 
 
-def aged(kit, cell, shifts):
-    text = aged_cell_text(flow.cell_text(kit, cell), kit.cell(cell), shifts, "aged for a test")
-    return text, parse_netlist(text, "aged.sp").cell(cell)
+def aged(kit, extracted, cell, shifts):
+    """Aged text of the extracted cell, shifts given per schematic device."""
+    subckt = read_extracted(extracted, cell)
+    dmap = device_map(kit.cell(cell), subckt)
+    by_instance = {instance: value for name, value in shifts.items()
+                   for instance in dmap.instances(name)}
+    text = aged_cell_text(subckt_text(subckt), subckt, by_instance, dmap.schematic_of,
+                          "aged for a test")
+    return text, parse_netlist(text, "aged.sp").cell(cell), dmap
 
 
-def offset_devices(subckt):
-    """Devices whose gate is driven through an offset source, with the source's value."""
+def offset_devices(subckt, dmap):
+    """Schematic devices whose extracted gates sit behind an offset source, with its value."""
     sources = {element.nodes[0]: element for element in subckt.sources()}
-    return {device.name: (device.kind, sources[device.gate].nodes[1], sources[device.gate].value)
+    return {dmap.schematic_of[device.name]: (device.kind, sources[device.gate].nodes[1],
+                                             sources[device.gate].value)
             for device in subckt.devices if device.gate in sources}
 
 
-def test_a21oi_sources_on_pmos_only(kit):
-    # design review R1, second part
-    _, subckt = aged(kit, A21OI, {"X1": 0.0445, "X2": 0.0425, "X4": 0.0445})
-    assert offset_devices(subckt) == {"X1": ("pmos", "A1", 0.0445), "X2": ("pmos", "B1", 0.0425),
-                                      "X4": ("pmos", "A2", 0.0445)}
-    assert all(device.kind == "pmos" for device in subckt.devices
-               if device.name in offset_devices(subckt))
+def test_a21oi_sources_on_pmos_only(kit, extracted):
+    # design review R1, second part, on the extracted netlist through the device map
+    _, subckt, dmap = aged(kit, extracted, A21OI, {"X1": 0.0445, "X2": 0.0425, "X4": 0.0445})
+    assert offset_devices(subckt, dmap) == {"X1": ("pmos", "A1", 0.0445),
+                                            "X2": ("pmos", "B1", 0.0425),
+                                            "X4": ("pmos", "A2", 0.0445)}
+    names = sorted(source.name for source in subckt.sources())
+    assert names == ["VX1_nbti_X3", "VX2_nbti_X4", "VX4_nbti_X1"]
 
 
-def test_name_ports_and_untouched_devices(kit):
-    text, subckt = aged(kit, A21OI, {"X1": 0.0445, "X2": 0.0, "X4": 0.0445})
-    fresh = kit.cell(A21OI)
+def test_name_ports_and_untouched_devices(kit, extracted):
+    text, subckt, dmap = aged(kit, extracted, A21OI, {"X1": 0.0445, "X2": 0.0, "X4": 0.0445})
+    fresh = read_extracted(extracted, A21OI)
     assert subckt.name == fresh.name and subckt.ports == fresh.ports
-    assert set(offset_devices(subckt)) == {"X1", "X4"}
-    kept = flow.cell_text(kit, A21OI).splitlines()
-    for name in ("X0", "X2", "X3", "X5"):
-        line = next(line for line in kept if line.startswith(name + " "))
-        assert line in text.splitlines()
+    assert set(offset_devices(subckt, dmap)) == {"X1", "X4"}
+    kept = subckt_text(fresh).splitlines()
+    untouched = [line for line in kept if line.startswith(("X0 ", "X2 ", "X4 ", "X5 ", "Cw"))]
+    assert untouched and all(line in text.splitlines() for line in untouched)
+    assert len(subckt.capacitors()) == len(fresh.capacitors())
     assert text.startswith("* aged for a test\n")
 
 
-def test_refusals(kit):
+def test_refusals(kit, extracted):
+    subckt = read_extracted(extracted, A21OI)
+    text = subckt_text(subckt)
+    labels = {name: name for name in ("X0", "X1", "X9")}
     with pytest.raises(AgedNetlistError, match="not PMOS"):
-        aged(kit, A21OI, {"X0": 0.01})
+        aged_cell_text(text, subckt, {"X0": 0.01}, labels)
     with pytest.raises(AgedNetlistError, match="no device X9"):
-        aged(kit, A21OI, {"X9": 0.01})
+        aged_cell_text(text, subckt, {"X9": 0.01}, labels)
     with pytest.raises(AgedNetlistError, match="not 0 or above"):
-        aged(kit, A21OI, {"X1": -0.01})
+        aged_cell_text(text, subckt, {"X1": -0.01}, labels)
     with pytest.raises(AgedNetlistError, match="not 0 or above"):
-        aged(kit, A21OI, {"X1": float("nan")})
+        aged_cell_text(text, subckt, {"X1": float("nan")}, labels)

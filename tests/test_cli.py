@@ -165,10 +165,12 @@ def test_progress_on_terminal():
 # INTERRUPT
 
 @pytest.mark.ngspice
-def test_interrupt_is_short_and_clean(build):
+def test_interrupt_is_short_and_clean(build, extracted):
+    shutil.copytree(extracted, build / "extracted")
     env = {**os.environ, "EGAD_BUILD": str(build), "EGAD_JOBS": "2"}
     egad = Path(sys.executable).parent / "egad"
-    run = subprocess.Popen([str(egad), "characterise", "--cells", A21OI], env=env,
+    run = subprocess.Popen([str(egad), "characterise", "--cells", A21OI, "--corner", "tt_025C_1v80"],
+                           env=env,
                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
                            start_new_session=True,
                            preexec_fn=lambda: signal.signal(signal.SIGINT, signal.SIG_DFL))

@@ -5,6 +5,8 @@ import pytest
 
 from egad import flow
 from egad.agednet import aged_cell_text, write_aged
+from egad.extract import device_map, read_extracted
+from egad.netlist import subckt_text
 from egad.idvg import (CURRENT_PER_SQUARE, TOLERANCE, IdVgError, aged_devices, check_cell,
                        threshold, within)
 
@@ -65,37 +67,49 @@ def test_garbled_and_empty_sweeps():
 
 # AGED NETLIST AGAINST TARGETS
 
-def write_a21oi(kit, tmp_path, shifts):
-    text = aged_cell_text(flow.cell_text(kit, A21OI), kit.cell(A21OI), shifts)
-    return write_aged(tmp_path / f"{A21OI}.sp", text)
+def write_a21oi(kit, extracted, tmp_path, shifts):
+    """Aged extracted a21oi_1, shifts per schematic device; returns path and targets per instance."""
+    subckt = read_extracted(extracted, A21OI)
+    dmap = device_map(kit.cell(A21OI), subckt)
+    by_instance = {dmap.instances(name)[0]: value for name, value in shifts.items()}
+    text = aged_cell_text(subckt_text(subckt), subckt, by_instance, dmap.schematic_of)
+    return write_aged(tmp_path / f"{A21OI}.sp", text), dmap
 
 
-def test_source_without_target_refused(kit, tmp_path):
-    path = write_a21oi(kit, tmp_path, {"X1": 0.04, "X2": 0.0, "X4": 0.04})
-    with pytest.raises(IdVgError, match="X2 has a target"):
-        aged_devices(path, A21OI, {"X1": 0.04, "X2": 0.03, "X4": 0.04})
-    with pytest.raises(IdVgError, match="X4 carries"):
-        aged_devices(path, A21OI, {"X1": 0.04})
+def targets(dmap, shifts):
+    return {dmap.instances(name)[0]: value for name, value in shifts.items()}
+
+
+def test_source_without_target_refused(kit, extracted, tmp_path):
+    path, dmap = write_a21oi(kit, extracted, tmp_path, {"X1": 0.04, "X2": 0.0, "X4": 0.04})
+    x2, x4 = dmap.instances("X2")[0], dmap.instances("X4")[0]
+    with pytest.raises(IdVgError, match=f"{x2} has a target"):
+        aged_devices(path, A21OI, targets(dmap, {"X1": 0.04, "X2": 0.03, "X4": 0.04}))
+    with pytest.raises(IdVgError, match=f"{x4} carries"):
+        aged_devices(path, A21OI, targets(dmap, {"X1": 0.04}))
 
 
 @pytest.mark.ngspice
-def test_a21oi_sweep_both_corners(kit, tmp_path):
+def test_a21oi_sweep_both_corners(kit, extracted, tmp_path):
     shifts = {"X1": 0.0445, "X2": 0.0425, "X4": 0.0445}
-    path = write_a21oi(kit, tmp_path, shifts)
+    path, dmap = write_a21oi(kit, extracted, tmp_path, shifts)
     for corner in flow.corners(flow.load_config()):
-        results = check_cell(A21OI, path, shifts, corner, tmp_path / "run")
-        assert [r.device for r in results] == ["X1", "X2", "X4"]
+        results = check_cell(A21OI, path, targets(dmap, shifts), corner, tmp_path / "run",
+                             dmap.schematic_of)
+        assert sorted(r.schematic for r in results) == ["X1", "X2", "X4"]
         for r in results:
             assert r.passes and abs(r.error) < 0.05e-3
             assert 0.3 < r.fresh < 1.3
 
 
 @pytest.mark.ngspice
-def test_wrong_offset_caught(kit, tmp_path):
+def test_wrong_offset_caught(kit, extracted, tmp_path):
     # netlist written with 2.1 mV more on X2 than its target
-    path = write_a21oi(kit, tmp_path, {"X1": 0.0445, "X2": 0.0446, "X4": 0.0445})
+    path, dmap = write_a21oi(kit, extracted, tmp_path, {"X1": 0.0445, "X2": 0.0446, "X4": 0.0445})
     corner = flow.corners(flow.load_config())[0]
-    results = check_cell(A21OI, path, {"X1": 0.0445, "X2": 0.0425, "X4": 0.0445}, corner,
-                         tmp_path / "run")
-    assert [r.passes for r in results] == [True, False, True]
-    assert results[1].error == pytest.approx(2.1e-3, abs=0.05e-3)
+    results = check_cell(A21OI, path, targets(dmap, {"X1": 0.0445, "X2": 0.0425, "X4": 0.0445}),
+                         corner, tmp_path / "run", dmap.schematic_of)
+    verdict = {r.schematic: r.passes for r in results}
+    assert verdict == {"X1": True, "X2": False, "X4": True}
+    wrong = next(r for r in results if r.schematic == "X2")
+    assert wrong.error == pytest.approx(2.1e-3, abs=0.05e-3)

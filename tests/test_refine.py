@@ -116,13 +116,10 @@ def test_refined_grid_refused(tmp_path, monkeypatch, text, error):
         flow.refined_grid("tt", "cellx", KIT_CELL)
 
 
-def test_committed_grids_hold_the_kit_values():
-    from egad.kitlib import read_kit
+def test_committed_grids_hold_the_kit_values(tt, ss):
     config = flow.load_config()
-    for corner in flow.corners(config):
-        if not corner.build:
-            continue
-        kit = read_kit(corner.name, config["characterised"], cache_dir=flow.ROOT / "build" / "kit")
-        for cell in config["characterised"]:
-            index_1, index_2 = flow.refined_grid(corner.name, cell, kit["cells"][cell])
+    for kit in (tt, ss):
+        corner = kit["corner"]
+        for cell in config["cells"]:
+            index_1, index_2 = flow.refined_grid(corner, cell, kit["cells"][cell])
             assert len(index_1) <= 7 + refine.MAX_ADDED and len(index_2) <= 7 + refine.MAX_ADDED

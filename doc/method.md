@@ -1,6 +1,6 @@
 # Characterisation method
 
-Egad builds each library from the kit's transistor netlists and its own ngspice runs. The kit's Liberty of the same corner supplies only the thresholds, the slew derate, the units and each cell's index grids, and the function strings that the function stage compares with. No table or value of the shipped library reaches ours.
+Egad builds each library from the kit's cells and its own ngspice runs. Timing is characterised on the netlists that `signoff extract` writes from the kit's layout (C only), while function, arcs and the stress map work on the kit's schematic netlist. The kit's Liberty of the same corner supplies only the thresholds, the slew derate, the units and each cell's index grids, and the function strings that the function stage compares with. No table or value of the shipped library reaches ours.
 
 ## Stages
 
@@ -12,10 +12,24 @@ Egad builds each library from the kit's transistor netlists and its own ngspice 
 | stress | `egad.stress`, `egad.mission` | cell graph, `config/mission.toml` | stress map, α per PMOS, `reports/stress.md`, `build/stress/alpha.json` |
 | shift | `egad.nbti`, `egad.agednet`, `egad.ageing` | α, `config/nbti/NAME.toml`, mission profile | ΔVth per device and corner, `reports/shift.md`, `build/aged/CORNER/CELL.sp` |
 | Id-Vg check | `egad.idvg` | aged netlists, shift tables | `reports/idvg.md` |
+| extract | `egad.extract` | kit layout through `signoff extract` | `build/extracted/CELL.spice`, device map, `reports/extract.md` |
 | kit header | `egad.kitlib` | kit Liberty and LEF | `build/kit/CORNER.json` |
 | refine | `egad.refine` | kit grids, arcs | `config/grids/CORNER.toml` (by `make refine` only) |
-| characterise | `egad.characterise` | kit netlist of the cell, arcs, committed grids | delay, slew and pin capacitance per table |
-| liberty | `egad.liberty`, `egad.flow` | tables, arcs, header | `build/lib/fresh/CORNER/egad.lib`, `build/manifest.json` |
+| characterise | `egad.characterise` | extracted netlist of the cell, arcs, committed grids | delay, slew and pin capacitance per table |
+| liberty | `egad.liberty`, `egad.flow` | tables, arcs, header | candidates `build/candidates/fresh/CORNER/egad.lib` |
+| release | `egad.release` | candidates, `signoff/candidates.toml` run | `build/manifest.json`, `build/lib/fresh/CORNER/egad.lib`, `reports/corners.md` |
+
+## Extracted netlists and the device map
+
+`egad extract` runs `signoff extract signoff/egad.toml` on the default cells and reads every netlist back with the kit grammar, which also takes the extraction's capacitors. A missing or unreadable netlist stops the stage with the cell named. The extracted netlist keeps the schematic's port order and renames internal nets (`#` dropped, `/` to `_`), and Magic numbers the transistors in its own order.
+
+The device map normalises the schematic's net names the same way and keys every transistor on both sides by kind, gate net, the unordered pair of channel nets, W and L. Fingers that share a key form one group, and a group must hold as many extracted as schematic transistors. An extracted transistor without a partner, a schematic device without one, a group of unequal counts and a different port order each stop the stage with the names. The aged netlists, the Id-Vg check and the tests that name devices all go through the map. `reports/extract.md` lists every group.
+
+## Candidates and the release
+
+Every run builds the fresh candidate library of every corner (`build/candidates/fresh/CORNER/egad.lib`). `egad release` then runs `signoff run signoff/candidates.toml --only reference,arcs` and reads its `report.json`. The run is accepted only when the report exists, was made from the candidates just built (their sha256 among its inputs), holds a reference item for every corner and items of both checks, and its failed items are exactly the reference items of the corners that `config/cells.toml` marks `held_back`. Exit 1 is accepted only in that case and exit 0 only with no failure; any other exit code, another failed item (an arcs miss on a held-back corner too), an item of unknown status or a check that failed without a failing item stops the release. A held-back corner whose median now passes also stops it, because its pending row must come off and its `lib` go back into `signoff/egad.toml` in the same change.
+
+Only after that are the manifest, the released libraries (`build/lib/fresh/CORNER/egad.lib`, not for held-back corners) and `reports/corners.md` written. The report takes signoff's kit median per corner and the worst arcs items, and draws its histograms and the signed breakdown from signoff's `models/reference.CORNER.csv`. The same histograms go to `build/reports/histogram_CORNER.png`. The release configuration `signoff/egad.toml` runs last, in `make test`.
 
 ## Switch level and arcs
 
@@ -38,7 +52,7 @@ The shift of each PMOS follows Eq. (2.1) with the parameter set and the calibrat
 
 ## Decks and points
 
-The deck template `decks/transition.sp` holds the cell, its rails, the side inputs at the rails through DC sources, the switching source and the load capacitor. The models come from `decks/models.sp`, which includes the files of `libs.tech/combined` for the corner's process directly. One ngspice process in pipe mode serves one table (cell, corner, variant, side state and edge) and runs its points row by row. Each point is one `tran` written to a binary raw file with three vectors, read by `egad.rawfile` and deleted.
+The deck template `decks/transition.sp` holds the extracted cell, its rails, the side inputs at the rails through DC sources, the switching source and the load capacitor. The models come from `decks/models.sp`, which includes the files of `libs.tech/combined` for the corner's process directly. One ngspice process in pipe mode serves one table (cell, corner, variant, side state and edge) and runs its points row by row. Each point is one `tran` written to a binary raw file with three vectors, read by `egad.rawfile` and deleted.
 
 - The input is a straight ramp whose lower-to-upper threshold part equals the table's transition times the slew derate.
 - The window is the ramp plus three times the output tail (the time from the ramp's end to the output's far slew threshold) seen at the previous point of the row, scaled by load. The first point of a row takes the tail of the row above.
@@ -49,11 +63,10 @@ The deck template `decks/transition.sp` holds the cell, its rails, the side inpu
 
 ## Grids
 
-The kit's 7 by 7 grids are too coarse for the 5 % or 2 ps bound between points. `make refine` starts each cell from the kit's own index values and simulates every edge midpoint and cell centre of its tables. Where one misses bilinear interpolation of the grid by more than half the bound, the midpoint of the worst interval is added on that axis, one per axis and pass, until no interval is over or six points are added per axis. Points already simulated are kept between passes. An edge midpoint charges its own axis, and a centre charges the axis whose neighbouring edge midpoints miss more. The result is committed in `config/grids/CORNER.toml` and read by the main job and CI, which do not refine. A grid that lacks a kit index value is refused. `egad refine` exits non-zero when a cell still misses the full bound after the last pass.
+The kit's 7 by 7 grids are too coarse for the 5 % or 2 ps bound between points. `make refine` starts each cell from the kit's own index values and simulates every edge midpoint and cell centre of its tables. Where one misses bilinear interpolation of the grid by more than half the bound, the midpoint of the worst interval is added on that axis, one per axis and pass, until no interval is over or six points are added per axis. Points already simulated are kept between passes. An edge midpoint charges its own axis, and a centre charges the axis whose neighbouring edge midpoints miss more. Refinement runs on the extracted netlists at both corners. The result is committed in `config/grids/CORNER.toml` and read by the main job and CI, which do not refine. A grid that lacks a kit index value is refused. `egad refine` exits non-zero when a cell still misses the full bound after the last pass.
 
 ## Rules for stages not built yet
 
-These rules come from the second review of the plan (cases C2 and C3 of the design review table) and bind the stages when they are built.
+This rule comes from the second review of the plan (case C2 of the design review table) and binds the derate stage when it is built.
 
 - **Derate proof.** Per corner, one rise and one fall arc are simulated directly in ngspice, fresh and aged. The shift in ps that the derate table reports must match the simulated difference within 20 %, with the right sign. The per-table bound of 5 % or 2 ps cannot stand in, because the ageing itself is of that size (4.1 % on a21oi_1 A1 to Y rise for 25 mV).
-- **Candidates.** Every run builds candidate libraries for every required cell and corner and has signoff judge them in a configuration of their own. The manifest of written parts and the errors on `signoff/pending` are taken from that result, so a corner that is held back is measured on every run and comes back as soon as it passes. The release configurations then run on the written parts only.
