@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 SIGNOFF ?= signoff
 
-.PHONY: libs test unit signoff pending function arcs refine sample clean
+.PHONY: libs test unit misses signoff pending function arcs refine sample clean
 
 $(STAMP): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -26,15 +26,21 @@ refine: $(STAMP)
 	$(VENV)/bin/egad extract
 	$(VENV)/bin/egad refine
 
-# committed sample, compared with the fresh build by signoff's rebuilt check
+# committed samples, compared with the build by signoff's rebuilt checks
 sample: libs
 	cp build/lib/fresh/tt_025C_1v80/egad.lib libs/egad_fresh_tt_025C_1v80.lib
+	cp build/lib/aged/tt_025C_1v80/egad.lib libs/egad_aged_tt_025C_1v80.lib
 
 unit: $(STAMP)
-	$(PY) -m pytest -q tests
+	$(PY) -m pytest -q -m "not listed_miss" tests
+
+# failing cases that stand on signoff/pending: each must still fail, and none may pass unlisted
+misses: $(STAMP)
+	$(PY) tests/misses.py
 
 signoff: $(STAMP)
 	$(SIGNOFF) run signoff/egad.toml
+	$(SIGNOFF) run signoff/egad_aged.toml
 
 pending:
 	@echo "signoff/pending:"
@@ -42,7 +48,7 @@ pending:
 
 # each stage timed for the CI log
 test: $(STAMP)
-	@for stage in unit libs signoff; do \
+	@for stage in unit misses libs signoff; do \
 	    start=$$(date +%s); \
 	    $(MAKE) --no-print-directory $$stage || exit 1; \
 	    echo "stage $$stage: $$(( $$(date +%s) - start )) s"; \

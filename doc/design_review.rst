@@ -14,6 +14,7 @@ Runs A, R, B and C were made on the kit's schematic netlists, before extraction;
 - **run D**: ``doc/trials/derate_a21oi.py``, a21oi_1 A1 to Y at tt with a 25 mV gate offset on X1, X2 and X4.
 - **run R2**: ``make refine`` at both corners on the netlists of ``signoff extract``, which wrote both files under ``config/grids/``.
 - **run E**: ``egad extract``, ``egad characterise`` and ``egad release`` (the extract, characterise and release steps of ``make libs``) for the eight default cells at both corners on the grids of run R2, then ``signoff run signoff/egad.toml``.
+- **run F**: ``egad libs`` with the aged tables, the aged candidates run and ``egad derates``, then ``signoff run`` of ``signoff/egad.toml`` and ``signoff/egad_aged.toml``.
 - **run S**: ``egad stress`` (part of ``make libs``), the stress map and the operating-point check of the eight default cells at both corners, which wrote ``reports/stress.md``.
 
 Findings of the first review
@@ -32,12 +33,12 @@ Findings of the first review
      - Correct PMOS ageing speeds up slow-input fall arcs of a21oi_1 (0.952 at 12.3 mV), so a test that asks fall derates to stay at 1 fails on the clean copy.
      - high
      - The NMOS-stress fault is judged at the two fastest slews and two largest loads: rise arcs slow by more than 0.5 %, fall arcs move by less than a third of that. A second test checks the offset sources sit on X1, X2 and X4 only.
-     - Second part built on the kit netlist: ``tests/test_agednet.py::test_a21oi_sources_on_pmos_only`` checks that the offset sources of the aged a21oi_1 sit on X1, X2 and X4 and on no NMOS. The planted NMOS-stress fault and the derate test are not built yet (``scope:fault:nmos-stress``, ``scope:derates``). Run D shows the effect on the built runner: A1 to Y fall moves by -0.06 % to -0.13 % at fast slews while rise slows by 4.1 %.
+     - ``tests/test_ageing.py`` runs the shift stage on the extracted a21oi_1 and splits the rule into three tests. ``::test_sources_on_pmos_through_the_map`` (sources on X1, X2 and X4 through the device map, none on an NMOS) and ``::test_rise_slows`` pass on the clean copy, and each catches the planted fault (``[[fault]]`` entries ``nmos_stress_sources`` and ``nmos_stress_rise`` in ``signoff/egad.toml``, ``tests/faults/nmos_stress.patch``). ``::test_fall_holds`` fails on the clean copy: with the default set's 42 to 45 mV on the extracted netlist, a21oi_1 A1 to Y fall moves by up to 0.275 % at the fastest slew and second-largest load, against the 0.167 % that the rule allows (it was set from run D's 25 mV). It stays in as a listed miss (``test:tests/test_ageing.py::test_fall_holds`` on ``signoff/pending``), run by ``tests/misses.py`` in ``make test``. Run D measured -0.06 % to -0.13 % at fast slews for 25 mV on the schematic netlist.
    * - R2
      - Aged over fresh is meaningless near zero and negative delays (a21oi_1 B1 fall at 1.5 ns reads 1.107 for an edge that arrives earlier).
      - high
      - The derate table gives aged minus fresh in ps everywhere and the ratio only where the fresh delay is at least max(2 ps, 10 % of the input slew), counts the points left out and flags sign changes.
-     - Not built yet: derate stage (``scope:derates``). The characteriser keeps signed delays (``measure.delay``, ``tests/test_measure.py::test_delay_negative``).
+     - ``egad/derate.py`` and ``egad derates`` (make libs); ``tests/test_derate.py::test_floor_edges``, ``::test_row_counts_ratios_and_signs``. Run F: ``reports/derates.md`` with 44 rows per corner; a21oi_1 B1 to Y fall at tt leaves 23 points out and shows one sign change. The characteriser keeps signed delays (``tests/test_measure.py::test_delay_negative``).
    * - R3
      - The ss kit median misses the 25 % bound and the fallback left later stages reading a library that does not exist.
      - high
@@ -90,12 +91,12 @@ Cases of the second review
      - No proof checks the derates. A table within 5 % of ngspice can report half or twice the true shift.
      - high
      - Rule for the derate stage: per corner, one rise and one fall arc are simulated fresh and aged directly in ngspice, and the reported shift in ps must match the simulated difference within 20 % with the right sign. Run D shows why the table bound alone cannot serve: 25 mV on every PMOS of a21oi_1 slows A1 to Y rise by 4.1 %, less than the 5 % allowed per table.
-     - Not built yet (``scope:derate-proof``); the rule stands in ``doc/method.md``.
+     - ``egad derates`` runs the proof on a21oi_1 A1 to Y at both corners; ``tests/test_derate.py::test_proof_bound_edges`` (just past 20 % both ways, wrong sign, zero) and ``::test_proof_point_choice``. Run F: tt rise +75.99 ps in the tables against +75.98 ps in ngspice at (0.01653 ns, 0.06368 pF), tt fall -8.72 against -8.68 ps at (1.394 ns, 0.8252 fF), ss rise +657.08 against +657.17 ps, ss fall -5.98 against -6.00 ps, all within 0.5 %.
    * - C3
      - A corner held back from the written libraries drops out of signoff, so its error on the pending list goes stale and a later fix goes unseen.
      - medium
      - Rule for the flow: candidates of every required cell and corner are built on every run and judged by signoff in a configuration of their own. The manifest and the pending errors come from that result before the release configurations run.
-     - Built for the fresh libraries: ``egad release`` (E1, E5), measured on every run. The aged candidates follow with the aged tables (``scope:aged:*``).
+     - ``egad release`` (E1, E5), measured on every run for the fresh and the aged candidates of both corners.
 
 Findings of the review of the change to extracted netlists
 -----------------------------------------------------------
@@ -118,7 +119,7 @@ Findings of the review of the change to extracted netlists
      - One row ``egad:liberty:ss_n40C_1v28/present`` leaves the aged configuration at SIGNOFF FAIL.
      - high
      - The row is keyed ``egad*:liberty:ss_n40C_1v28/present`` and carries the measured median and its run. ``egad release`` fails when a held-back corner's candidate now meets its bound.
-     - ``signoff/pending``; ``tests/test_release.py::test_held_back_median_either_side_of_bound``. Run E: ``signoff run signoff/egad.toml`` ends in SIGNOFF OPEN with only that row open. The aged configuration is not built yet (``scope:aged:*``).
+     - ``signoff/pending``; ``tests/test_release.py::test_held_back_median_either_side_of_bound``. Run F: ``signoff run signoff/egad.toml`` and ``signoff run signoff/egad_aged.toml`` each end in SIGNOFF OPEN with only that row open.
    * - E3
      - Matching extracted transistors to schematic devices by net name finds no partner for most devices, and the extracted X2 of a21oi_1 is the B1 NMOS.
      - high
@@ -128,7 +129,7 @@ Findings of the review of the change to extracted netlists
      - With ss held back and the candidates run limited to ``reference``, no ss table was ever compared with direct runs.
      - high
      - The candidates run takes ``--only reference,arcs``; the aged candidates get their own configuration with ``--only arcs``.
-     - Run E: 195 of 195 arcs items passed at each corner, ss included (``reports/corners.md``). The aged candidates configuration is not built yet (``scope:aged:*``).
+     - Run E: 195 of 195 arcs items passed at each corner, ss included (``reports/corners.md``). Run F: ``signoff/candidates_aged.toml`` with ``--only arcs`` passed every arcs item of the aged candidates at both corners, accepted only with exit 0 and no failed item (``tests/test_release.py::test_aged_candidates``).
    * - E5
      - The release stages need the candidates' signoff figures before they exist, and a stale report would be read on a working tree.
      - medium

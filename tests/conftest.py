@@ -1,4 +1,9 @@
+import sys
+from pathlib import Path
+
 import pytest
+
+sys.path.insert(0, str(Path(__file__).parent))
 
 from egad.kitlib import read_kit
 from egad.netlist import kit_spice, read_netlist

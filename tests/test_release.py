@@ -24,6 +24,8 @@ def report(tt=4.4, ss=15.9):
                           "items": [reference_item("tt_025C_1v80", tt),
                                     reference_item("ss_n40C_1v28", ss)]},
             "arcs": {"status": "pass", "items": [
+                {"name": "sky130_fd_sc_hd__a21oi_1/tt_025C_1v80/delay/A1-Y/rise", "status": "pass",
+                 "table_ps": 30.0, "ngspice_ps": [30.0, 30.0]},
                 {"name": "sky130_fd_sc_hd__a21oi_1/ss_n40C_1v28/delay/A1-Y/fall", "status": "pass",
                  "table_ps": 101.0, "ngspice_ps": [100.0, 100.5]},
                 {"name": "sky130_fd_sc_hd__a21oi_1/ss_n40C_1v28/delay/A1-Y/fall/between",
@@ -59,7 +61,7 @@ def test_released_corner_median_either_side_of_bound():
 
 def test_arcs_miss_on_held_back_corner_fails():
     data = report()
-    data["checks"]["arcs"]["items"][0]["status"] = "fail"
+    data["checks"]["arcs"]["items"][1]["status"] = "fail"
     result = judge(data, 1, [TT, SS], INPUTS)
     assert any("arcs:sky130_fd_sc_hd__a21oi_1/ss_n40C_1v28/delay/A1-Y/fall" in p
                for p in result.problems)
@@ -101,8 +103,26 @@ def test_crashed_check_fails():
     assert any("check arcs failed with no failing item" in p
                for p in judge(data, 1, [TT, SS], INPUTS).problems)
     data = report()
-    data["checks"]["arcs"]["items"][2]["status"] = "error"
+    data["checks"]["arcs"]["items"][3]["status"] = "error"
     assert any("has status 'error'" in p for p in judge(data, 1, [TT, SS], INPUTS).problems)
+
+
+def aged_report():
+    data = report()
+    del data["checks"]["reference"]
+    data["figures"] = {}
+    return data
+
+
+def test_aged_candidates():
+    assert judge(aged_report(), 0, [TT, SS], INPUTS, checks=("arcs",)).accepted
+    data = aged_report()
+    data["checks"]["arcs"]["items"][1]["status"] = "fail"
+    assert not judge(data, 1, [TT, SS], INPUTS, checks=("arcs",)).accepted
+    data = aged_report()
+    del data["checks"]["arcs"]["items"][0]
+    problems = judge(data, 0, [TT, SS], INPUTS, checks=("arcs",)).problems
+    assert problems == ["arcs check has no item at tt_025C_1v80"]
 
 
 # FIGURES

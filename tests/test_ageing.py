@@ -1,0 +1,81 @@
+import shutil
+
+import numpy as np
+import pytest
+
+from egad import flow
+from egad.ageing import aged_path, run_shift
+from egad.arcs import find_arcs
+from egad.characterise import run_jobs
+from egad.extract import device_map, extracted_path, read_extracted
+from egad.mission import load_mission
+from egad.netlist import read_netlist
+
+A21OI = "sky130_fd_sc_hd__a21oi_1"
+TT = "tt_025C_1v80"
+
+
+@pytest.fixture(scope="module")
+def aged_build(kit, extracted, tmp_path_factory):
+    """The shift stage run on a21oi_1 as the product runs it, into a build folder of its own."""
+    build = tmp_path_factory.mktemp("aged")
+    shutil.copytree(extracted, build / "extracted")
+    corners = flow.corners(flow.load_config())
+    mission = load_mission([corner.name for corner in corners])
+    run_shift(kit, [A21OI], mission, corners, build, build / "shift.md")
+    return build
+
+
+def test_sources_on_pmos_through_the_map(kit, aged_build):
+    # the offset sources of the aged a21oi_1 sit on X1, X2 and X4 and on no NMOS
+    for corner in flow.corners(flow.load_config()):
+        aged = read_netlist(aged_path(aged_build, corner.name, A21OI)).cell(A21OI)
+        dmap = device_map(kit.cell(A21OI), read_extracted(aged_build / "extracted", A21OI))
+        offset = {source.nodes[0] for source in aged.sources()}
+        carrying = [device for device in aged.devices if device.gate in offset]
+        assert sorted(dmap.schematic_of[device.name] for device in carrying) == ["X1", "X2", "X4"]
+        assert {device.kind for device in carrying} == {"pmos"}
+        assert len(offset) == len(aged.sources()) == 3
+
+
+@pytest.fixture(scope="module")
+def changes(kit, aged_build, tt):
+    """Relative delay change, aged against fresh, per table of a21oi_1 at tt.
+
+    Taken at the kit's two fastest slews and two largest loads, where the input ramp's
+    share of the delay is small (design review R1).
+    """
+    index_1, index_2 = flow.kit_grid(tt["cells"][A21OI])
+    grid = (index_1[:2], index_2[-2:])
+    corner = next(c for c in flow.corners(flow.load_config()) if c.name == TT)
+    subckt = kit.cell(A21OI)
+    arcs = find_arcs(subckt)
+    jobs = []
+    for variant, path in (("fresh", extracted_path(aged_build / "extracted", A21OI)),
+                          ("aged", aged_path(aged_build, TT, A21OI))):
+        jobs += flow.table_jobs(A21OI, arcs, grid, corner, variant, path.resolve(),
+                                subckt.ports, tt["thresholds"])
+    delay = {(r.job.variant, r.job.label): np.array(r.delay)
+             for r in run_jobs(jobs, aged_build / "runs")}
+    labels = sorted({label for _, label in delay})
+    assert len(labels) == 10
+    return {label: (delay["aged", label] - delay["fresh", label]) / delay["fresh", label]
+            for label in labels}
+
+
+@pytest.mark.ngspice
+def test_rise_slows(changes):
+    rises = {label: change for label, change in changes.items() if label.endswith("/rise")}
+    assert len(rises) == 5
+    for label, change in rises.items():
+        assert change.min() > 0.005, (label, change)
+
+
+@pytest.mark.ngspice
+@pytest.mark.listed_miss
+def test_fall_holds(changes):
+    # every fall arc must move by less than a third of the 0.5 % that rise arcs exceed
+    falls = {label: change for label, change in changes.items() if label.endswith("/fall")}
+    assert len(falls) == 5
+    for label, change in falls.items():
+        assert np.abs(change).max() < 0.005 / 3, (label, change)

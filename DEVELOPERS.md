@@ -10,9 +10,9 @@ Every check or measurement is product code and has short tests under `tests/`:
 - each interpolation off the grid in both axes and in the last interval, on a table whose corners all differ;
 - each kind of reported figure that signoff does not simulate again, compared at one point with a worked figure or a second simulation.
 
-A check that cannot run fails. A missing tool, file or report section, an unparsed line, a crash or an undecided result is never a pass, a zero or a silent skip. A test case that fails stays in and is listed on `signoff/pending`.
+A check that cannot run fails. A missing tool, file or report section, an unparsed line, a crash or an undecided result is never a pass, a zero or a silent skip. A test case that fails stays in and is listed on `signoff/pending`: it carries the `listed_miss` mark and a row `test:PATH::NAME` with its measured error, `make unit` leaves it out, and `tests/misses.py` (the `misses` stage of `make test`) runs it and fails when it passes, when it stops on anything but an assertion, or when mark and row disagree.
 
-Test inputs written here go in `tests/cases/`, files taken from elsewhere in `tests/fixtures/`. Planted bugs are patches under `tests/faults/` applied by signoff to a copy of the project (`[[fault]]` in `signoff/egad.toml`); the product holds no switch for them.
+Test inputs written here go in `tests/cases/`, files taken from elsewhere in `tests/fixtures/`. Planted bugs are patches under `tests/faults/` applied by signoff to a copy of the project (`[[fault]]` in `signoff/egad.toml`); the product holds no switch for them. The fixture `extracted` in `tests/conftest.py` runs `signoff extract` on the default cells once per session, so tests that name devices work on the extracted netlists through the device map.
 
 ## Runs
 

@@ -8,10 +8,10 @@ On a fresh machine these two commands do all of the set-up:
 
 ```
 make libs    # the main job: function and arcs reports, characterisation, Liberty under build/lib/
-make test    # unit tests, the main job, signoff, and the pending list
+make test    # unit tests, listed misses, the main job, both signoff runs, the pending list
 ```
 
-Both create `.venv` and install the package into it. The machine must provide ngspice, OpenSTA (`sta`), Yosys, the sky130A kit under `$PDK_ROOT` and the sign-off command `signoff`. The project needs `signoff` for its extraction (`signoff extract`) and for its sign-off: `make libs` has it judge the candidate libraries of every corner, and `make test` runs `signoff run signoff/egad.toml` on the libraries it has just released. Only `SIGNOFF PASS`, the last line of that run, is signed off. `SIGNOFF OPEN` means that rows stand on `signoff/pending`.
+Both create `.venv` and install the package into it. The machine must provide ngspice, OpenSTA (`sta`), Yosys, the sky130A kit under `$PDK_ROOT` and the sign-off command `signoff`. The project needs `signoff` for its extraction (`signoff extract`) and for its sign-off: `make libs` has it judge the candidate libraries of every corner, and `make test` runs `signoff run signoff/egad.toml` and `signoff run signoff/egad_aged.toml` on the libraries it has just released. Only `SIGNOFF PASS`, the last line of that run, is signed off. `SIGNOFF OPEN` means that rows stand on `signoff/pending`.
 
 `EGAD_JOBS` sets the number of worker processes, each running one ngspice at a time; the default is every core. `EGAD_BUILD` moves the build folder (default `build/`). Only one egad command runs at a time in one build folder, and a second is refused at once. `egad --help` and `egad COMMAND --help` describe each command and option. While tables run, `egad characterise` shows tables done out of the total on a terminal, and otherwise prints one line per finished cell.
 
@@ -21,14 +21,14 @@ A command run with `--cells` on other than the default cells writes its report u
 
 | path | what |
 |---|---|
-| `egad/` | the package: netlist, switchlevel, function, arcs, mission, stress, extract, nbti, agednet, idvg, ageing, release, kitlib, rawfile, measure, interp, characterise, liberty, flow, cli |
+| `egad/` | the package: netlist, switchlevel, function, arcs, mission, stress, extract, nbti, agednet, idvg, ageing, release, derate, derates, kitlib, rawfile, measure, interp, characterise, liberty, flow, cli |
 | `egad/grammars/` | Lark grammars for the kit SPICE and for Liberty function strings |
 | `decks/` | SPICE deck templates |
 | `config/cells.toml` | default cells and corners |
 | `config/mission.toml` | mission profile: lifetime, stress temperature, stress supply per corner, NBTI parameter set, input profiles |
 | `config/nbti/` | NBTI parameter sets for Eq. (2.1), each value with its source or stated assumption |
 | `config/grids/` | refined index grids per corner, written by `make refine` |
-| `signoff/` | `egad.toml` (release), `candidates.toml` (every corner, run by `egad release`) and `pending`, the one list of unmet items |
+| `signoff/` | `egad.toml` and `egad_aged.toml` (release), `candidates.toml` and `candidates_aged.toml` (every corner, run by `egad release`) and `pending`, the one list of unmet items |
 | `tests/` | unit tests; `cases/` written here, `fixtures/` taken from elsewhere, `faults/` planted bugs |
 | `reports/` | function, arcs, stress, shift and Id-Vg reports, written by the commands below over the default cells |
 | `libs/` | small committed Liberty samples |
@@ -44,8 +44,9 @@ A command run with `--cells` on other than the default cells writes its report u
 | `egad shift [--cells ...]` | `reports/shift.md`, `build/shift/CORNER.json` and the aged netlists `build/aged/CORNER/CELL.sp`: ΔVth per PMOS by Eq. (2.1) for the mission profile |
 | `egad idvg [--cells ...]` | `reports/idvg.md`: Id-Vg sweep of every aged device against its target; exits non-zero on a miss |
 | `egad extract [--cells ...]` | `build/extracted/CELL.spice` by `signoff extract` (C only), the device map, `reports/extract.md` |
-| `egad characterise [--corner C] [--cells ...]` | candidate libraries `build/candidates/fresh/CORNER/egad.lib` on the extracted netlists |
-| `egad release` | runs `signoff/candidates.toml` with `--only reference,arcs`, accepts it only when its failures are exactly the held-back corners' medians, then writes `build/manifest.json`, `build/lib/fresh/CORNER/egad.lib` for the released corners and `reports/corners.md` |
+| `egad characterise [--corner C] [--cells ...]` | candidate libraries `build/candidates/VARIANT/CORNER/egad.lib`, fresh on the extracted netlists and aged on the aged ones |
+| `egad release` | runs `signoff/candidates.toml` with `--only reference,arcs` and `signoff/candidates_aged.toml` with `--only arcs`, accepts them only when their failures are exactly the held-back corners' medians, then writes `build/manifest.json`, `build/lib/fresh/CORNER/egad.lib` and `build/lib/aged/CORNER/egad.lib` for the released corners, and `reports/corners.md` |
+| `egad derates` | `reports/derates.md` and `build/derates/CORNER.csv`: aged minus fresh per point and the ratio where it means something, per timing group and edge, and the derate proof of a21oi_1 against direct ngspice runs |
 | `egad refine [--corner C] [--cells ...]` | `config/grids/CORNER.toml` on the extracted netlists (run by `make refine`, not by CI) |
-| `egad libs` | function, arcs, stress, extract, shift, Id-Vg, characterise and release for the default cells and both corners |
-| `make sample` | `libs/egad_fresh_tt_025C_1v80.lib`, a copy of the built tt library; signoff's rebuilt check compares the two |
+| `egad libs` | function, arcs, stress, extract, shift, Id-Vg, characterise, release and derates for the default cells and both corners |
+| `make sample` | `libs/egad_fresh_tt_025C_1v80.lib` and `libs/egad_aged_tt_025C_1v80.lib`, copies of the released tt libraries; signoff's rebuilt checks compare them with the build |

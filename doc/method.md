@@ -17,7 +17,8 @@ Egad builds each library from the kit's cells and its own ngspice runs. Timing i
 | refine | `egad.refine` | kit grids, arcs | `config/grids/CORNER.toml` (by `make refine` only) |
 | characterise | `egad.characterise` | extracted netlist of the cell, arcs, committed grids | delay, slew and pin capacitance per table |
 | liberty | `egad.liberty`, `egad.flow` | tables, arcs, header | candidates `build/candidates/fresh/CORNER/egad.lib` |
-| release | `egad.release` | candidates, `signoff/candidates.toml` run | `build/manifest.json`, `build/lib/fresh/CORNER/egad.lib`, `reports/corners.md` |
+| release | `egad.release` | candidates, runs of `signoff/candidates.toml` and `signoff/candidates_aged.toml` | `build/manifest.json`, `build/lib/VARIANT/CORNER/egad.lib`, `reports/corners.md` |
+| derates | `egad.derate`, `egad.derates` | fresh and aged libraries of the manifest | `reports/derates.md`, `build/derates/CORNER.csv`, the derate proof |
 
 ## Extracted netlists and the device map
 
@@ -65,8 +66,10 @@ The deck template `decks/transition.sp` holds the extracted cell, its rails, the
 
 The kit's 7 by 7 grids are too coarse for the 5 % or 2 ps bound between points. `make refine` starts each cell from the kit's own index values and simulates every edge midpoint and cell centre of its tables. Where one misses bilinear interpolation of the grid by more than half the bound, the midpoint of the worst interval is added on that axis, one per axis and pass, until no interval is over or six points are added per axis. Points already simulated are kept between passes. An edge midpoint charges its own axis, and a centre charges the axis whose neighbouring edge midpoints miss more. Refinement runs on the extracted netlists at both corners. The result is committed in `config/grids/CORNER.toml` and read by the main job and CI, which do not refine. A grid that lacks a kit index value is refused. `egad refine` exits non-zero when a cell still misses the full bound after the last pass.
 
-## Rules for stages not built yet
+## Aged tables and derates
 
-This rule comes from the second review of the plan (case C2 of the design review table) and binds the derate stage when it is built.
+The aged candidates are characterised on the aged netlists with the same committed grids as the fresh ones. `signoff/candidates_aged.toml` names those netlists with its `netlist` key and sets `unlike_kit`, and `egad release` runs it with `--only arcs`. It is accepted only with exit 0, no failed item, arcs items at every corner and the aged candidates and netlists of this run among its inputs. An aged library is released where its fresh twin is, and `signoff/egad_aged.toml` judges it whole in `make test`.
 
-- **Derate proof.** Per corner, one rise and one fall arc are simulated directly in ngspice, fresh and aged. The shift in ps that the derate table reports must match the simulated difference within 20 %, with the right sign. The per-table bound of 5 % or 2 ps cannot stand in, because the ageing itself is of that size (4.1 % on a21oi_1 A1 to Y rise for 25 mV).
+`egad derates` reads the fresh and aged libraries from the manifest (the candidates, labelled so, where a corner is held back) and writes one row per timing group and output edge. The shift is aged minus fresh at every point. The ratio is taken only where the fresh delay is at least max(2 ps, 10 % of the input slew), and the row counts the points left out and the points where fresh and aged delays differ in sign. Minimum, median and maximum ratio are taken over the points that qualify, and the centre is the middle entry of the table.
+
+The derate proof (case C2 of the design review table) simulates a21oi_1 A1 to Y fresh and aged with the characterisation runner at one point per edge and corner. The point is the first interval midpoint in both axes, searched from the fastest slew and largest load for rise and from the slowest slew for fall, where the tables shift the arc by at least 1 ps. The table shift there must match the simulated one within 20 % and have its sign, or `egad derates` fails.
