@@ -15,6 +15,7 @@ Runs A, R, B and C were made on the kit's schematic netlists, before extraction;
 - **run R2**: ``make refine`` at both corners on the netlists of ``signoff extract``, which wrote both files under ``config/grids/``.
 - **run E**: ``egad extract``, ``egad characterise`` and ``egad release`` (the extract, characterise and release steps of ``make libs``) for the eight default cells at both corners on the grids of run R2, then ``signoff run signoff/egad.toml``.
 - **run F**: ``egad libs`` with the aged tables, the aged candidates run and ``egad derates``, then ``signoff run`` of ``signoff/egad.toml`` and ``signoff/egad_aged.toml``.
+- **run P**: ``egad paths`` (part of ``make libs``) on the libraries of run F.
 - **run S**: ``egad stress`` (part of ``make libs``), the stress map and the operating-point check of the eight default cells at both corners, which wrote ``reports/stress.md``.
 
 Findings of the first review
@@ -63,7 +64,7 @@ Findings of the first review
      - Only the fresh tt library was mapped by Yosys.
      - medium
      - ``make test`` maps the path design with every written library and fails on any ABC error.
-     - Not built yet (``scope:mapping``). Signoff's liberty check already has Yosys read every written library (run A, 10 of 10 items).
+     - ``egad paths`` maps the path design with every library of the manifest, written and held-back candidates, and fails on any Yosys or ABC error or foreign cell; ``tests/test_paths.py::test_library_without_floor_cells_fails`` removes inv_1 and nand2_1 from the committed sample and sees ABC fail. Run P: all four libraries map (3 a21oi_1, 2 inv_1, 4 maj3_1, 2 nand2_1, 8 xnor2_1) and all 56 paths lie within 10 % of their transistor-level runs (worst +3.5 %, ss aged candidate, ``reports/paths.md``).
    * - R8
      - A pass over edge midpoints alone misses table cell centres (a21oi_1 B1 rise centre at 0.68 of the bound).
      - low

@@ -22,6 +22,8 @@ from egad.nbti import NbtiError
 from egad.netlist import NetlistError
 from egad.ngspice import SimulationError
 from egad.rawfile import RawFileError
+from egad.derate import DerateError
+from egad.paths import PathError
 from egad.release import ReleaseError
 from egad.stress import StressError
 from egad.switchlevel import SwitchLevelError
@@ -31,7 +33,8 @@ BUILD = Path(os.environ.get("EGAD_BUILD") or flow.ROOT / "build").resolve()
 
 STAGE_ERRORS = (PointFailure, SimulationError, kitlib.KitError, NetlistError, MissionError,
                 StressError, SwitchLevelError, NbtiError, AgedNetlistError, IdVgError,
-                RawFileError, ExtractError, ReleaseError, FileNotFoundError, KeyError)
+                RawFileError, ExtractError, ReleaseError, DerateError, PathError,
+                FileNotFoundError, KeyError)
 
 
 class UsageError(Exception):
@@ -337,10 +340,28 @@ def command_derates(args, config, netlist) -> int:
     return 1 if result.problems else 0
 
 
+def command_paths(args, config, netlist) -> int:
+    from egad.paths import run_paths
+
+    manifest = BUILD / "manifest.json"
+    if not manifest.is_file():
+        raise FileNotFoundError(f"{shown(manifest)} not found; run egad release")
+    start = time.time()
+    run = run_paths(json.loads(manifest.read_text()), flow.corners(config), netlist, BUILD,
+                    REPORTS / "paths.md", args.jobs)
+    passed = sum(result.passes for result in run.results)
+    print(f"paths: {len(run.results)} paths over {len(run.mapped)} libraries, {passed} within the "
+          f"bound, {round(time.time() - start, 1)} s, report in {shown(REPORTS / 'paths.md')}")
+    for problem in run.problems:
+        print(f"egad paths: {problem}", file=sys.stderr)
+    return 1 if run.problems else 0
+
+
 def command_libs(args, config, netlist) -> int:
     every = argparse.Namespace(cells=None, corner=None, jobs=args.jobs)
     for step in (command_function, command_arcs, command_stress, command_extract, command_shift,
-                 command_idvg, command_characterise, command_release, command_derates):
+                 command_idvg, command_characterise, command_release, command_derates,
+                 command_paths):
         status = step(every, config, netlist)
         if status:
             return status
@@ -374,11 +395,13 @@ COMMANDS = {
                 "the released libraries and reports/corners.md", ()),
     "derates": (command_derates, "derate table per arc and corner from the fresh and aged "
                 "libraries, and the derate proof against direct ngspice runs", ("jobs",)),
+    "paths": (command_paths, "map the path design with every library, time it with OpenSTA and "
+              "compare each path with transistor-level runs", ("jobs",)),
     "refine": (command_refine, "renew config/grids by simulating midpoints and centres",
                ("cells", "corner", "jobs")),
     "libs": (command_libs, "the main job: every stage for the default cells", ("jobs",)),
 }
-NGSPICE = {"stress", "idvg", "characterise", "derates", "refine", "libs"}
+NGSPICE = {"stress", "idvg", "characterise", "derates", "paths", "refine", "libs"}
 SIGNOFF = {"extract", "release", "libs"}
 
 

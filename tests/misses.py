@@ -45,8 +45,8 @@ def verdicts(xml_text: str, listed: set) -> tuple:
 def main() -> int:
     REPORT.parent.mkdir(parents=True, exist_ok=True)
     REPORT.unlink(missing_ok=True)
-    subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-m",
-                    "listed_miss", f"--junitxml={REPORT}", "tests"], cwd=ROOT)
+    subprocess.run([sys.executable, "-m", "pytest", "-q", "--tb=no", "-p", "no:cacheprovider",
+                    "-m", "listed_miss", f"--junitxml={REPORT}", "tests"], cwd=ROOT)
     if not REPORT.is_file():
         print("misses: pytest wrote no report", file=sys.stderr)
         return 1

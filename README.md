@@ -21,15 +21,16 @@ A command run with `--cells` on other than the default cells writes its report u
 
 | path | what |
 |---|---|
-| `egad/` | the package: netlist, switchlevel, function, arcs, mission, stress, extract, nbti, agednet, idvg, ageing, release, derate, derates, kitlib, rawfile, measure, interp, characterise, liberty, flow, cli |
+| `egad/` | the package: netlist, switchlevel, function, arcs, mission, stress, extract, nbti, agednet, idvg, ageing, release, derate, derates, paths, kitlib, rawfile, measure, interp, characterise, liberty, flow, cli |
 | `egad/grammars/` | Lark grammars for the kit SPICE and for Liberty function strings |
 | `decks/` | SPICE deck templates |
+| `yosys/`, `sta/` | Yosys script and OpenSTA Tcl of the path study |
 | `config/cells.toml` | default cells and corners |
 | `config/mission.toml` | mission profile: lifetime, stress temperature, stress supply per corner, NBTI parameter set, input profiles |
 | `config/nbti/` | NBTI parameter sets for Eq. (2.1), each value with its source or stated assumption |
 | `config/grids/` | refined index grids per corner, written by `make refine` |
 | `signoff/` | `egad.toml` and `egad_aged.toml` (release), `candidates.toml` and `candidates_aged.toml` (every corner, run by `egad release`) and `pending`, the one list of unmet items |
-| `tests/` | unit tests; `cases/` written here, `fixtures/` taken from elsewhere, `faults/` planted bugs |
+| `tests/` | unit tests; `cases/` written here (the path design in `cases/paths/`), `fixtures/` taken from elsewhere, `faults/` planted bugs, `misses.py` for the listed misses |
 | `reports/` | function, arcs, stress, shift and Id-Vg reports, written by the commands below over the default cells |
 | `libs/` | small committed Liberty samples |
 | `doc/` | method notes, the NBTI parameter derivation and the design review table |
@@ -46,7 +47,8 @@ A command run with `--cells` on other than the default cells writes its report u
 | `egad extract [--cells ...]` | `build/extracted/CELL.spice` by `signoff extract` (C only), the device map, `reports/extract.md` |
 | `egad characterise [--corner C] [--cells ...]` | candidate libraries `build/candidates/VARIANT/CORNER/egad.lib`, fresh on the extracted netlists and aged on the aged ones |
 | `egad release` | runs `signoff/candidates.toml` with `--only reference,arcs` and `signoff/candidates_aged.toml` with `--only arcs`, accepts them only when their failures are exactly the held-back corners' medians, then writes `build/manifest.json`, `build/lib/fresh/CORNER/egad.lib` and `build/lib/aged/CORNER/egad.lib` for the released corners, and `reports/corners.md` |
+| `egad paths` | `reports/paths.md`: the path design mapped by Yosys onto every written library and held-back candidate, timed by OpenSTA (worst path to every output, both edges, SDF written and read back), and each path compared with transistor-level runs within 10 % |
 | `egad derates` | `reports/derates.md` and `build/derates/CORNER.csv`: aged minus fresh per point and the ratio where it means something, per timing group and edge, and the derate proof of a21oi_1 against direct ngspice runs |
 | `egad refine [--corner C] [--cells ...]` | `config/grids/CORNER.toml` on the extracted netlists (run by `make refine`, not by CI) |
-| `egad libs` | function, arcs, stress, extract, shift, Id-Vg, characterise, release and derates for the default cells and both corners |
+| `egad libs` | function, arcs, stress, extract, shift, Id-Vg, characterise, release, derates and paths for the default cells and both corners |
 | `make sample` | `libs/egad_fresh_tt_025C_1v80.lib` and `libs/egad_aged_tt_025C_1v80.lib`, copies of the released tt libraries; signoff's rebuilt checks compare them with the build |

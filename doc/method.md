@@ -18,6 +18,7 @@ Egad builds each library from the kit's cells and its own ngspice runs. Timing i
 | characterise | `egad.characterise` | extracted netlist of the cell, arcs, committed grids | delay, slew and pin capacitance per table |
 | liberty | `egad.liberty`, `egad.flow` | tables, arcs, header | candidates `build/candidates/fresh/CORNER/egad.lib` |
 | release | `egad.release` | candidates, runs of `signoff/candidates.toml` and `signoff/candidates_aged.toml` | `build/manifest.json`, `build/lib/VARIANT/CORNER/egad.lib`, `reports/corners.md` |
+| paths | `egad.paths`, `yosys/map.ys`, `sta/paths.tcl` | libraries of the manifest, `tests/cases/paths/paths.v` | `reports/paths.md` |
 | derates | `egad.derate`, `egad.derates` | fresh and aged libraries of the manifest | `reports/derates.md`, `build/derates/CORNER.csv`, the derate proof |
 
 ## Extracted netlists and the device map
@@ -73,3 +74,10 @@ The aged candidates are characterised on the aged netlists with the same committ
 `egad derates` reads the fresh and aged libraries from the manifest (the candidates, labelled so, where a corner is held back) and writes one row per timing group and output edge. The shift is aged minus fresh at every point. The ratio is taken only where the fresh delay is at least max(2 ps, 10 % of the input slew), and the row counts the points left out and the points where fresh and aged delays differ in sign. Minimum, median and maximum ratio are taken over the points that qualify, and the centre is the middle entry of the table.
 
 The derate proof (case C2 of the design review table) simulates a21oi_1 A1 to Y fresh and aged with the characterisation runner at one point per edge and corner. The point is the first interval midpoint in both axes, searched from the fastest slew and largest load for rise and from the slowest slew for fall, where the tables shift the arc by at least 1 ps. The table shift there must match the simulated one within 20 % and have its sign, or `egad derates` fails.
+
+## Timed paths
+
+`egad paths` maps `tests/cases/paths/paths.v` (a 4-bit adder, a select and and-or logic) with Yosys and ABC onto every library of the manifest, written or held-back candidate, and fails on any Yosys or ABC error and on any mapped cell outside the library. OpenSTA reads the library and the mapped netlist, takes an input transition of 0.1 ns and a 5 fF load on every output, reports the worst path to every output for both output edges, and writes SDF and reads it back. Any error or warning line, a missing SDF or an unreadable report line fails the stage.
+
+Each reported path is then simulated on the netlists that were characterised (extracted, or aged for the aged libraries). The bench holds the path's cells in a chain, driven by a ramp of the same transition, with every other gate that the mapped netlist hangs on a path net as real fanout (its other inputs grounded) and the output load. Each cell's side pins sit on DC sources set to a sensitising state of its arc, taken from the discovered functions, whose sense gives the edges STA reports. The combinations of those states are run in order, at most 16 per path, and STA's delay must lie within 10 % of the slowest simulated one. The side pins are set per cell, as STA assumes, rather than from primary inputs, because reconvergent logic can make STA's slowest state unreachable from the inputs.
+
