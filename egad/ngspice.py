@@ -103,12 +103,7 @@ class Session:
     def kill(self):
         if self.process.poll() is None:
             self.process.kill()
-        self.process.wait()
-        for stream in (self.process.stdin, self.process.stdout):
-            try:
-                stream.close()
-            except OSError:
-                pass
+        self._reap()
 
     def close(self):
         if self.process.poll() is None:
@@ -117,7 +112,10 @@ class Session:
                 self.process.stdin.flush()
             except (BrokenPipeError, ValueError):
                 pass
-            self.process.wait()
+        self._reap()
+
+    def _reap(self):
+        self.process.wait()
         for stream in (self.process.stdin, self.process.stdout):
             try:
                 stream.close()
