@@ -20,4 +20,4 @@ One run folder per worker under `build/runs/`, one thread per ngspice process (`
 
 ## Open items
 
-`signoff/pending` is the one list of unmet items. Rows whose key starts with `egad:` are signoff items. Rows starting with `scope:` are parts of the plan not built yet.
+`signoff/pending` is the one list of unmet items. Rows whose key starts with `egad` are signoff items (`egad*` covers both release configurations). Rows starting with `test:` are listed misses of our own tests, with their measured error. Rows starting with `scope:` are parts of the plan not built yet.
