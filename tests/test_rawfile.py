@@ -189,40 +189,43 @@ def test_garbage_after_last_plot(rc_raw, tmp_path):
 
 # CORRUPT PAYLOAD OF THE RIGHT LENGTH
 
-def payload(blob):
-    return blob.index(b"Binary:\n") + len(b"Binary:\n")
+def offset(blob, point, column):
+    """Byte of one entry of the RC raw file's four vectors."""
+    return blob.index(b"Binary:\n") + len(b"Binary:\n") + (point * 4 + column) * 8
+
+
+def patched(rc_raw, tmp_path, name, point, column, value):
+    """A copy of the RC raw file with one entry replaced."""
+    blob = bytearray(rc_raw.read_bytes())
+    start = offset(blob, point, column)
+    blob[start:start + 8] = value if isinstance(value, bytes) else np.array([value]).tobytes()
+    path = tmp_path / name
+    path.write_bytes(bytes(blob))
+    return path
+
+
+def entry(rc_raw, point, column):
+    blob = rc_raw.read_bytes()
+    start = offset(blob, point, column)
+    return blob[start:start + 8]
 
 
 def test_time_not_finite(rc_raw, tmp_path):
-    blob = bytearray(rc_raw.read_bytes())
-    start = payload(blob)
-    blob[start:start + 8] = np.array([np.nan]).tobytes()
-    path = tmp_path / "nan.raw"
-    path.write_bytes(bytes(blob))
+    path = patched(rc_raw, tmp_path, "nan.raw", 0, 0, np.nan)
     with pytest.raises(RawFileError, match="nan.raw: plot 1: time is not finite at point 0"):
         read_raw(path)
 
 
 def test_time_not_increasing(rc_raw, tmp_path):
-    blob = bytearray(rc_raw.read_bytes())
-    start = payload(blob)
-    row = 4 * 8
     # point 3 takes the time of point 1
-    blob[start + 3 * row:start + 3 * row + 8] = blob[start + row:start + row + 8]
-    path = tmp_path / "back.raw"
-    path.write_bytes(bytes(blob))
+    path = patched(rc_raw, tmp_path, "back.raw", 3, 0, entry(rc_raw, 1, 0))
     with pytest.raises(RawFileError, match="time does not increase strictly at point 3"):
         read_raw(path)
 
 
 def test_vector_not_finite_when_read(rc_raw, tmp_path):
-    blob = bytearray(rc_raw.read_bytes())
-    start = payload(blob)
-    row = 4 * 8
     # v(out) of point 5 becomes minus infinity
-    blob[start + 5 * row + 16:start + 5 * row + 24] = np.array([-np.inf]).tobytes()
-    path = tmp_path / "inf.raw"
-    path.write_bytes(bytes(blob))
+    path = patched(rc_raw, tmp_path, "inf.raw", 5, 2, -np.inf)
     [plot] = read_raw(path)
     assert len(plot["v(in)"]) == len(plot["time"])
     with pytest.raises(RawFileError, match=r"inf.raw: plot 'Transient Analysis': vector v\(out\) "
