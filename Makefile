@@ -12,8 +12,9 @@ $(STAMP): pyproject.toml
 	$(PY) -m pip install --quiet -e .
 	touch $(STAMP)
 
+# CELLS names a cell list of your own, run in the build folder that EGAD_BUILD names
 libs: $(STAMP)
-	$(VENV)/bin/egad libs
+	$(VENV)/bin/egad $(if $(CELLS),--cells-file $(CELLS)) libs
 
 function: $(STAMP)
 	$(VENV)/bin/egad function

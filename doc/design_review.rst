@@ -17,6 +17,8 @@ Runs A, R, B and C were made on the kit's schematic netlists, before extraction;
 - **run F**: ``egad libs`` with the aged tables, the aged candidates run and ``egad derates``, then ``signoff run`` of ``signoff/egad.toml`` and ``signoff/egad_aged.toml``.
 - **run P**: ``egad paths`` (part of ``make libs``) on the libraries of run F.
 - **run S**: ``egad stress`` (part of ``make libs``), the stress map and the operating-point check of the eight default cells at both corners, which wrote ``reports/stress.md``.
+- **run R3** (2026-12-20): ``egad refine`` at both corners on the timing groups per state, which wrote both files under ``config/grids/`` (mux2i_1 at tt and a21oi_1 at ss gained grid points; 4 min 39 s on 6 workers).
+- **run G** (2026-12-20): ``make test`` on a clean clone of the repairs change, on the grids of run R3.
 
 Findings of the first review
 ----------------------------
@@ -87,7 +89,7 @@ Cases of the second review
      - The 1.28 V corner misses the 25 % kit median on plain netlists, and extracted netlists are put off to a later release where the gap still exceeds the 10 % bound, so no release can be cut.
      - high
      - Still open. Run B reproduces the miss: 26.88 % over the eight cells, while every one of its 195 arcs items agrees with ngspice. Run C gives 22.90 % for a21oi_1 and buf_8 alone, so the corner's verdict turns on the cell mix, as the median is taken over every entry of the corner. The cause sits in the kit's ss tables against the combined models, not in our measurement. Extracted netlists are the proposed cure and are not built.
-     - Extracted netlists are built (E1 to E5). Run E measures 16.77 % at ss_n40C_1v28 against the 10 % bound for extracted netlists, with 195 of 195 arcs items passing there, so the corner is held back and ``egad*:liberty:ss_n40C_1v28/present`` carries the figure.
+     - Extracted netlists are built (E1 to E5). Run E measures 16.77 % at ss_n40C_1v28 against the 10 % bound for extracted netlists, with 195 of 195 arcs items passing there, so the corner is held back. With the timing groups per state, run G measures 15.67 %, and ``egad*:liberty:ss_n40C_1v28/present`` carries that figure.
    * - C2
      - No proof checks the derates. A table within 5 % of ngspice can report half or twice the true shift.
      - high

@@ -4,7 +4,7 @@ import json
 from pathlib import Path
 
 from egad import agednet, idvg, nbti
-from egad.extract import device_map, read_extracted
+from egad.extract import device_map, extracted_path, read_extracted
 from egad.netlist import subckt_text
 from egad.stress import cell_alphas, stress_map
 
@@ -26,21 +26,48 @@ def aged_comment(cell: str, corner: str, params, mission) -> str:
             f"{mission.stress_vdd[corner]:g} V")
 
 
-def run_shift(netlist, cells: list, mission, corners: list, build: Path, report: Path) -> list:
-    """Shift per schematic PMOS, and aged copies of the extracted netlists through the map."""
-    params = nbti.load_nbti(mission.nbti)
+def group_shifts(own: list, dmap) -> list:
+    """One shift per finger group of the device map, named after its first schematic device."""
+    by_device = {item.device: item for item in own}
+    grouped = []
+    for names, extracted, key in dmap.groups:
+        if key[0] != "pmos":
+            continue
+        members = [by_device[name] for name in names]
+        first = members[0]
+        if any(member.alpha != first.alpha for member in members):
+            raise nbti.NbtiError(f"{dmap.cell}: fingers {', '.join(names)} share gate and channel "
+                                 "but differ in alpha")
+        grouped.append(nbti.DeviceShift(first.cell, dmap.label(names), first.gate, first.alpha,
+                                        first.profile, dict(first.shift_v), list(extracted),
+                                        list(names)))
+    return grouped
+
+
+def merge_cells(path: Path, fresh: dict) -> dict:
+    """A shift table with this run's cells replaced and every other cell kept."""
+    if not path.is_file():
+        return fresh
+    kept = nbti.read_shift_json(path)
+    cells = dict(kept.get("cells") or {})
+    cells.update(fresh["cells"])
+    return {**fresh, "cells": cells}
+
+
+def run_shift(netlist, cells: list, mission, corners: list, build: Path, report: Path,
+              params) -> list:
+    """Shift per finger group of PMOS, and aged copies of the extracted netlists through the map."""
     names = [corner.name for corner in corners]
+    maps = {cell: stress_map(netlist.cell(cell)) for cell in cells}
+    mission.check_cells({cell: smap.inputs for cell, smap in maps.items()}, netlist.subckts)
     shifts = []
     for cell in cells:
         subckt = netlist.cell(cell)
-        smap = stress_map(subckt)
-        mission.check_cells({cell: smap.inputs})
+        smap = maps[cell]
         _, worst = cell_alphas(smap, mission)
-        own = nbti.cell_shifts(smap, worst, params, mission, names)
         extracted = read_extracted(build / "extracted", cell)
         dmap = device_map(subckt, extracted)
-        for item in own:
-            item.instances = dmap.instances(item.device)
+        own = group_shifts(nbti.cell_shifts(smap, worst, params, mission, names), dmap)
         shifts += own
         labels = dict(dmap.schematic_of)
         for corner in names:
@@ -52,17 +79,21 @@ def run_shift(netlist, cells: list, mission, corners: list, build: Path, report:
     for corner in names:
         path = shift_path(build, corner)
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(json.dumps(nbti.shift_json(shifts, params, mission, corner), indent=1) + "\n")
+        table = merge_cells(path, nbti.shift_json(shifts, params, mission, corner))
+        path.write_text(json.dumps(table, indent=1) + "\n")
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text(nbti.shift_report(shifts, params, mission, names))
     return shifts
 
 
 def instance_targets(table: dict, cell: str) -> tuple:
-    """Target shift and schematic name per extracted instance, from a shift table."""
+    """Target shift and finger group name per extracted instance, from a shift table."""
     targets, labels = {}, {}
     for device, entry in table["cells"][cell].items():
         for instance in entry["instances"]:
+            if instance in targets:
+                raise idvg.IdVgError(f"{cell}: extracted {instance} stands under two devices of "
+                                     "the shift table")
             targets[instance] = entry["shift_v"]
             labels[instance] = device
     return targets, labels
@@ -80,7 +111,8 @@ def run_idvg(cells: list, corners: list, build: Path, report: Path) -> list:
             path = aged_path(build, corner.name, cell)
             if not path.is_file():
                 raise idvg.IdVgError(f"aged netlist {path} not found; run egad shift")
-            results += idvg.check_cell(cell, path, targets, corner, build / "runs" / "idvg", labels)
+            results += idvg.check_cell(cell, path, extracted_path(build / "extracted", cell),
+                                       targets, corner, build / "runs" / "idvg", labels)
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text(idvg.idvg_report(results, [corner.name for corner in corners]))
     return results

@@ -90,9 +90,10 @@ def arcs_report(arcs: list, spice: str | None = None, errors: dict | None = None
         lines += [f"| {arc.pin} | {arc.output} | {arc.sense} | {_states_text(arc.states)} |" for arc in own]
         lines.append("")
 
-        split = [arc for arc in own if not arc.unate]
+        split = [arc for arc in own if len(arc.states) > 1]
         if split:
-            lines += ["Non-unate arcs are written with one timing group per state.", "",
+            lines += ["Arcs with several sensitising states are written with one timing group "
+                      "per state.", "",
                       "| input | output | sense | when | sdf_cond |", "|---|---|---|---|---|"]
             for arc in split:
                 for index, sense in enumerate(arc.state_senses):

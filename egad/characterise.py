@@ -1,12 +1,11 @@
 from __future__ import annotations
 
-import json
 import multiprocessing
 import os
 import signal
 import sys
 import time
-from dataclasses import asdict, dataclass, field
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -287,29 +286,3 @@ def run_jobs(jobs: list, runs_root: Path, workers: int | None = None,
         for stale in Path(runs_root).glob("w*/*.raw"):
             stale.unlink(missing_ok=True)
     return results
-
-
-# STATE SELECTION
-
-def slowest_state(delays: list, slews: list):
-    """Per point, the state with the largest delay, and that state's slew."""
-    if not delays or len(delays) != len(slews):
-        raise ValueError("slowest_state needs one slew table per delay table")
-    stack = np.array(delays, dtype=float)
-    slew_stack = np.array(slews, dtype=float)
-    if stack.shape != slew_stack.shape or stack.ndim != 3:
-        raise ValueError("delay and slew tables differ in shape")
-    if np.isnan(stack).any() or np.isnan(slew_stack).any():
-        raise ValueError("a table holds a point without a value")
-    pick = np.argmax(stack, axis=0)
-    rows, cols = np.indices(pick.shape)
-    return stack[pick, rows, cols], slew_stack[pick, rows, cols], pick
-
-
-def save_results(path: Path, payload: dict):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(payload, indent=1))
-
-
-def job_dict(job: TableJob) -> dict:
-    return asdict(job)

@@ -2,7 +2,6 @@ from __future__ import annotations
 
 import argparse
 import fcntl
-import json
 import os
 import shutil
 import sys
@@ -10,20 +9,21 @@ import time
 from contextlib import contextmanager
 from pathlib import Path
 
-from egad import flow, kitlib
+from egad import candidates, flow, kitlib
 from egad.agednet import AgedNetlistError
 from egad.arcs import run_arcs
+from egad.candidates import CandidateError
 from egad.characterise import PointFailure, worker_count
+from egad.derate import DerateError
 from egad.extract import ExtractError
 from egad.function import run_function
 from egad.idvg import IdVgError
-from egad.mission import MissionError
-from egad.nbti import NbtiError
+from egad.mission import MissionError, load_mission
+from egad.nbti import NbtiError, load_nbti
 from egad.netlist import NetlistError
 from egad.ngspice import SimulationError
-from egad.rawfile import RawFileError
-from egad.derate import DerateError
 from egad.paths import PathError
+from egad.rawfile import RawFileError
 from egad.release import ReleaseError
 from egad.stress import StressError
 from egad.switchlevel import SwitchLevelError
@@ -33,23 +33,35 @@ BUILD = Path(os.environ.get("EGAD_BUILD") or flow.ROOT / "build").resolve()
 
 STAGE_ERRORS = (PointFailure, SimulationError, kitlib.KitError, NetlistError, MissionError,
                 StressError, SwitchLevelError, NbtiError, AgedNetlistError, IdVgError,
-                RawFileError, ExtractError, ReleaseError, DerateError, PathError,
-                FileNotFoundError, KeyError)
+                RawFileError, ExtractError, ReleaseError, DerateError, PathError, CandidateError,
+                flow.ConfigError, flow.GridError, FileNotFoundError, KeyError)
 
 
 class UsageError(Exception):
     pass
 
 
-def shown(path: Path) -> str:
-    path = Path(path)
-    return str(path.relative_to(flow.ROOT)) if path.is_relative_to(flow.ROOT) else str(path)
+shown = flow.shown
 
 
-def report_path(name: str, cells: list, config: dict) -> Path:
-    """Committed reports come only from a run over the default cells."""
-    folder = REPORTS if list(cells) == list(config["cells"]) else BUILD / "reports"
-    return folder / name
+def own_list(cells: list, config) -> bool:
+    """A run over the project's own cell list, whose reports are committed."""
+    return config.committed and list(cells) == list(config.cells)
+
+
+def report_path(name: str, cells: list, config) -> Path:
+    return (REPORTS if own_list(cells, config) else BUILD / "reports") / name
+
+
+def hint(config, command: str, cells: list | None = None) -> str:
+    """The command that makes a missing input, as the user should type it."""
+    words = ["egad"]
+    if not config.committed:
+        words += ["--cells-file", shown(config.path)]
+    words.append(command)
+    if cells and list(cells) != list(config.cells):
+        words += ["--cells", *cells]
+    return " ".join(words)
 
 
 # COMMANDS
@@ -59,12 +71,12 @@ def shipped_functions(cells: list, corner: str) -> dict:
     return {cell: dict(kit["cells"][cell]["shipped_function"]) for cell in cells}
 
 
-def reference_corner(config: dict) -> str:
-    return next(iter(config["corners"]))
+def reference_corner(config) -> str:
+    return config.corners[0].name
 
 
 def command_function(args, config, netlist) -> int:
-    cells = args.cells or config["cells"]
+    cells = args.cells or config.cells
     shipped = shipped_functions(cells, reference_corner(config))
     path = report_path("function.md", cells, config)
     status = run_function([netlist.cell(cell) for cell in cells], shipped, path,
@@ -75,24 +87,26 @@ def command_function(args, config, netlist) -> int:
 
 
 def command_arcs(args, config, netlist) -> int:
-    cells = args.cells or config["cells"]
+    cells = args.cells or config.cells
     path = report_path("arcs.md", cells, config)
     status = run_arcs([netlist.cell(cell) for cell in cells], path)
     print(f"arcs: {len(cells)} cells, report in {shown(path)}")
     return status
 
 
+def mission_of(config):
+    return load_mission([corner.name for corner in config.corners], config.mission)
+
+
 def command_stress(args, config, netlist) -> int:
-    from egad.mission import load_mission
     from egad.stress import run_stress
 
-    cells = args.cells or config["cells"]
-    every = flow.corners(config)
-    mission = load_mission([corner.name for corner in every])
+    cells = args.cells or config.cells
+    mission = mission_of(config)
     path = report_path("stress.md", cells, config)
-    run = run_stress(netlist, cells, mission, every, BUILD, path, flow.write_cell_netlist)
-    print(f"stress: {len(cells)} cells, {len(run.ops)} device states at {len(every)} corners, "
-          f"{len(run.mismatches)} mismatches, report in {shown(path)}")
+    run = run_stress(netlist, cells, mission, config.corners, BUILD, path, flow.write_cell_netlist)
+    print(f"stress: {len(cells)} cells, {len(run.ops)} device states at {len(config.corners)} "
+          f"corners, {len(run.mismatches)} mismatches, report in {shown(path)}")
     for op in run.mismatches:
         print(f"egad stress: {op.cell} {op.device} at {op.corner}, vector {op.index}: "
               f"{op.state.status} but Vgs = {op.vgs:.4f} V", file=sys.stderr)
@@ -101,16 +115,16 @@ def command_stress(args, config, netlist) -> int:
 
 def command_shift(args, config, netlist) -> int:
     from egad.ageing import run_shift
-    from egad.mission import load_mission
 
-    cells = args.cells or config["cells"]
-    every = flow.corners(config)
-    mission = load_mission([corner.name for corner in every])
+    cells = args.cells or config.cells
+    mission = mission_of(config)
+    params = load_nbti(mission.nbti)
+    extracted_paths(cells, config)
     path = report_path("shift.md", cells, config)
-    shifts = run_shift(netlist, cells, mission, every, BUILD, path)
-    for corner in every:
+    shifts = run_shift(netlist, cells, mission, config.corners, BUILD, path, params)
+    for corner in config.corners:
         moved = [item.shift_v[corner.name] * 1e3 for item in shifts if item.alpha > 0]
-        print(f"shift: {corner.name}, {len(moved)} aged PMOS in {len(cells)} cells, "
+        print(f"shift: {corner.name}, {len(moved)} aged PMOS groups in {len(cells)} cells, "
               f"{min(moved, default=0):.2f} to {max(moved, default=0):.2f} mV, "
               f"netlists in {shown(BUILD / 'aged' / corner.name)}")
     return 0
@@ -119,13 +133,12 @@ def command_shift(args, config, netlist) -> int:
 def command_idvg(args, config, netlist) -> int:
     from egad.ageing import run_idvg
 
-    cells = args.cells or config["cells"]
-    every = flow.corners(config)
+    cells = args.cells or config.cells
     path = report_path("idvg.md", cells, config)
-    results = run_idvg(cells, every, BUILD, path)
+    results = run_idvg(cells, config.corners, BUILD, path)
     misses = [r for r in results if not r.passes]
     worst = max((abs(r.error) for r in results), default=0.0)
-    print(f"idvg: {len(results)} aged devices at {len(every)} corners, worst error "
+    print(f"idvg: {len(results)} aged devices at {len(config.corners)} corners, worst error "
           f"{worst * 1e3:.3f} mV, {len(misses)} misses, report in {shown(path)}")
     for r in misses:
         print(f"egad idvg: {r.cell} {r.device} at {r.corner}: measured {r.measured * 1e3:.3f} mV "
@@ -134,24 +147,25 @@ def command_idvg(args, config, netlist) -> int:
 
 
 def selected_corners(args, config) -> list:
-    return [corner for corner in flow.corners(config)
+    return [corner for corner in config.corners
             if not getattr(args, "corner", None) or corner.name == args.corner]
 
 
-def extracted_paths(cells: list) -> dict:
-    from egad.extract import ExtractError, extracted_path
+def extracted_paths(cells: list, config) -> dict:
+    from egad.extract import extracted_path
 
     paths = {cell: extracted_path(BUILD / "extracted", cell) for cell in cells}
     missing = [cell for cell, path in paths.items() if not path.is_file()]
     if missing:
-        raise ExtractError(f"no extracted netlist for {', '.join(missing)}; run egad extract")
+        raise ExtractError(f"no extracted netlist for {', '.join(missing)}; run "
+                           f"{hint(config, 'extract', missing)}")
     return paths
 
 
 def command_extract(args, config, netlist) -> int:
     from egad.extract import device_map, map_report, run_extract
 
-    cells = args.cells or config["cells"]
+    cells = args.cells or config.cells
     extracted = run_extract(cells, BUILD / "extracted", BUILD / "signoff" / "extract")
     maps = [device_map(netlist.cell(cell), extracted[cell]) for cell in cells]
     path = report_path("extract.md", cells, config)
@@ -162,7 +176,8 @@ def command_extract(args, config, netlist) -> int:
         f"written to `{shown(BUILD / 'extracted')}`.", "",
         "Each extracted transistor is matched to its schematic device by kind, gate net, the "
         "unordered pair of channel nets, W and L, with schematic net names normalised as the "
-        "extraction writes them. Fingers that share all four form one group.", "",
+        "extraction writes them. Fingers that share all four form one group, named after its "
+        "first schematic device.", "",
         *map_report(maps), ""]))
     capacitors = sum(len(subckt.capacitors()) for subckt in extracted.values())
     print(f"extract: {len(cells)} cells, {sum(len(m.groups) for m in maps)} device groups, "
@@ -170,13 +185,14 @@ def command_extract(args, config, netlist) -> int:
     return 0
 
 
-def aged_paths(cells: list, corner: str) -> dict:
+def aged_paths(cells: list, corner: str, config) -> dict:
     from egad.ageing import aged_path
 
     paths = {cell: aged_path(BUILD, corner, cell) for cell in cells}
     missing = [cell for cell, path in paths.items() if not path.is_file()]
     if missing:
-        raise AgedNetlistError(f"no aged netlist at {corner} for {', '.join(missing)}; run egad shift")
+        raise AgedNetlistError(f"no aged netlist at {corner} for {', '.join(missing)}; run "
+                               f"{hint(config, 'shift', missing)}")
     return paths
 
 
@@ -198,141 +214,91 @@ def library_comment(corner, variant: str, mission=None, params=None) -> str:
 
 
 def command_characterise(args, config, netlist) -> int:
-    from egad.mission import load_mission
-    from egad.nbti import load_nbti
-
-    cells = args.cells or config["cells"]
-    mission = load_mission([corner.name for corner in flow.corners(config)])
+    cells = args.cells or config.cells
+    mission = mission_of(config)
     params = load_nbti(mission.nbti)
-    fresh = extracted_paths(cells)
-    index = BUILD / "candidates" / "index.json"
-    built = json.loads(index.read_text()) if index.is_file() else {}
+    fresh = extracted_paths(cells, config)
+
+    # every input of every table, before the first table runs
+    plans = []
     for corner in selected_corners(args, config):
-        for variant in ("fresh", "aged"):
-            paths = fresh if variant == "fresh" else aged_paths(cells, corner.name)
-            start = time.time()
-            entry = flow.characterise_corner(netlist, cells, corner, variant, BUILD, paths,
-                                             library_comment(corner, variant, mission, params),
-                                             args.jobs)
-            entry["wall_s"] = round(time.time() - start, 1)
-            entry["netlists"] = {cell: str(Path(path).resolve()) for cell, path in paths.items()}
-            built[f"{variant}/{corner.name}"] = entry
-            print(f"characterise: {corner.name} {variant}, {len(cells)} cells, {entry['points']} "
-                  f"points, {entry['wall_s']} s, candidate {shown(entry['candidate'])}")
-    index.parent.mkdir(parents=True, exist_ok=True)
-    index.write_text(json.dumps(built, indent=1) + "\n")
+        plans.append(candidates.plan(netlist, config, cells, corner, "fresh", BUILD, fresh, []))
+        plans.append(candidates.plan(netlist, config, cells, corner, "aged", BUILD,
+                                     aged_paths(cells, corner.name, config),
+                                     [config.mission, params.file]))
+    index = candidates.read_index(BUILD)
+
+    for plan in plans:
+        done = candidates.run_plan(plan, BUILD, args.jobs)
+        comment = library_comment(plan.corner, plan.variant, mission, params)
+        where = []
+        if set(plan.cells) & set(config.cells):
+            path = flow.candidate_path(BUILD, plan.variant, plan.corner.name)
+            entry = candidates.write_cells_library(netlist, plan, config.cells, BUILD, path, comment)
+            if entry is None:
+                where.append(f"the cell list's library waits for the other cells' tables "
+                             f"({hint(config, 'characterise')})")
+            else:
+                index[f"{plan.variant}/{plan.corner.name}"] = entry
+                where.append(f"candidate {shown(path)}")
+        others = [cell for cell in plan.cells if cell not in config.cells]
+        if others:
+            tag = candidates.others_name(others)
+            path = BUILD / "candidates" / plan.variant / plan.corner.name / "cells" / f"{tag}.lib"
+            entry = candidates.write_cells_library(netlist, plan, others, BUILD, path, comment)
+            index[f"{plan.variant}/{plan.corner.name}/{tag}"] = entry
+            where.append(f"library of {', '.join(others)} in {shown(path)}")
+        candidates.write_index(BUILD, index)
+        print(f"characterise: {plan.corner.name} {plan.variant}, {len(plan.cells)} cells, "
+              f"{done['points']} points, {done['seconds']} s, {'; '.join(where)}")
     return 0
 
 
 def command_refine(args, config, netlist) -> int:
     from egad.refine import refine
 
-    cells = args.cells or config["cells"]
-    paths = extracted_paths(cells)
+    cells = args.cells or config.cells
+    paths = extracted_paths(cells, config)
     status = 0
     for corner in selected_corners(args, config):
-        grids = refine(netlist, cells, corner, BUILD, paths, args.jobs)
+        grids, kept = refine(netlist, config, cells, corner, BUILD, paths, args.jobs)
+        missed = []
         for cell, entry in grids.items():
             print(f"refine: {corner.name} {cell}: {len(entry['index_1'])} x {len(entry['index_2'])}, "
                   f"added {entry['added']}, {entry['passes']} passes, worst between point "
                   f"{entry['worst']:.2f} of the bound ({entry['where']})")
             if entry["worst"] > 1.0:
-                print(f"egad refine: {cell} at {corner.name} misses the bound between grid points "
-                      "with every added point spent", file=sys.stderr)
-                status = 1
+                missed.append(cell)
+        target = shown(flow.grid_file(config, corner.name))
+        print(f"refine: wrote the grids of {len(grids)} cells to {target}, {len(kept)} other "
+              f"entries kept as they were")
+        for cell in missed:
+            print(f"egad refine: {cell} at {corner.name} misses the bound between grid points "
+                  f"with every added point spent; its grid is written to {target} as refined",
+                  file=sys.stderr)
+            status = 1
     return status
-
-
-def candidate_inputs(built: dict, config: dict, variant: str) -> dict:
-    from egad import release
-
-    inputs = {}
-    for corner in flow.corners(config):
-        entry = built.get(f"{variant}/{corner.name}")
-        if entry is None or not Path(entry["candidate"]).is_file():
-            raise release.ReleaseError(f"no {variant} candidate for {corner.name}; run egad characterise")
-        if entry["cells"] != config["cells"]:
-            raise release.ReleaseError(f"the {variant} candidate for {corner.name} holds "
-                                       f"{', '.join(entry['cells'])}, not the default cells")
-        inputs[release.relative(entry["candidate"])] = release.sha256(entry["candidate"])
-        if variant == "aged":
-            for path in entry["netlists"].values():
-                inputs[release.relative(path)] = release.sha256(path)
-    return inputs
 
 
 def command_release(args, config, netlist) -> int:
     from egad import release
 
-    every = flow.corners(config)
-    index = BUILD / "candidates" / "index.json"
-    if BUILD != flow.ROOT / "build":
-        raise UsageError("the release reads signoff's report under build/, so EGAD_BUILD must not move it")
-    if not index.is_file():
-        raise release.ReleaseError(f"no candidates in {shown(index)}; run egad characterise")
-    built = json.loads(index.read_text())
-    inputs = {variant: candidate_inputs(built, config, variant) for variant in ("fresh", "aged")}
-
-    runs = {"fresh": (release.CANDIDATES, release.CHECKS),
-            "aged": (release.CANDIDATES_AGED, ("arcs",))}
-    judgements, reports, lines = {}, {}, {}
-    for variant, (configuration, checks) in runs.items():
-        code, report, last, _ = release.run_candidates(configuration, checks)
-        print(f"release: signoff run {configuration} --only {','.join(checks)}: {last}")
-        judgement = release.judge(report, code, every, inputs[variant], checks)
-        for problem in judgement.problems:
-            print(f"egad release: {variant} candidates: {problem}", file=sys.stderr)
-        judgements[variant], reports[variant], lines[variant] = judgement, report, (code, last)
-    if not all(judgement.accepted for judgement in judgements.values()):
-        return 1
-
-    manifest = {"candidates_runs": {variant: {"config": runs[variant][0], "exit": lines[variant][0],
-                                              "last_line": lines[variant][1]} for variant in runs},
-                "written": [], "held_back": []}
-    for corner in every:
-        for variant in ("fresh", "aged"):
-            entry = built[f"{variant}/{corner.name}"]
-            record = {"variant": variant, "corner": corner.name, "name": entry["name"],
-                      "cells": entry["cells"], "candidate": release.relative(entry["candidate"]),
-                      "kit_median_pct": judgements["fresh"].medians.get(corner.name)}
-            target = flow.released_path(BUILD, variant, corner.name)
-            if corner.held_back:
-                target.unlink(missing_ok=True)
-                manifest["held_back"].append({**record, "reason": corner.held_back})
-            else:
-                target.parent.mkdir(parents=True, exist_ok=True)
-                shutil.copyfile(entry["candidate"], target)
-                manifest["written"].append({**record, "library": release.relative(target)})
-    (BUILD / "manifest.json").write_text(json.dumps(manifest, indent=1) + "\n")
-
-    signoff_dir = BUILD / "signoff" / Path(release.CANDIDATES).stem
-    rows_of = {corner.name: release.read_reference(signoff_dir / "models" / f"reference.{corner.name}.csv")
-               for corner in every}
-    run = (f"`signoff run {release.CANDIDATES} --only {','.join(release.CHECKS)}` and "
-           f"`signoff run {release.CANDIDATES_AGED} --only arcs` on the candidates of this run")
-    text = release.corners_report(judgements["fresh"], reports["fresh"], rows_of,
-                                  release.senses(netlist, config["cells"]), every, run,
-                                  reports["aged"])
-    path = REPORTS / "corners.md"
-    path.write_text(text)
-    pictures = release.histogram_pictures(rows_of, BUILD / "reports")
-    for corner in every:
-        state = "held back with its aged twin" if corner.held_back else "released, fresh and aged"
-        print(f"release: {corner.name} kit median "
-              f"{judgements['fresh'].medians.get(corner.name, float('nan')):.2f} %, {state}")
-    print(f"release: manifest in {shown(BUILD / 'manifest.json')}, report in {shown(path)}, "
-          f"{len(pictures)} histograms in {shown(BUILD / 'reports')}")
-    return 0
+    path = report_path("corners.md", config.cells, config)
+    run = release.run_release(netlist, config, BUILD, path, BUILD / "reports")
+    for line in run.lines:
+        print(f"release: {line}")
+    for problem in run.problems:
+        print(f"egad release: {problem}", file=sys.stderr)
+    return 1 if run.problems else 0
 
 
 def command_derates(args, config, netlist) -> int:
     from egad.derates import run_derates
+    from egad.release import read_manifest
 
-    manifest = BUILD / "manifest.json"
-    if not manifest.is_file():
-        raise FileNotFoundError(f"{shown(manifest)} not found; run egad release")
-    result = run_derates(json.loads(manifest.read_text()), flow.corners(config), BUILD,
-                         REPORTS / "derates.md", args.jobs)
+    manifest = read_manifest(BUILD)
+    result = run_derates(manifest, config.corners, BUILD,
+                         report_path("derates.md", config.cells, config), args.jobs)
     for line in result.lines:
         print(f"derates: {line}")
     for problem in result.problems:
@@ -342,16 +308,18 @@ def command_derates(args, config, netlist) -> int:
 
 def command_paths(args, config, netlist) -> int:
     from egad.paths import run_paths
+    from egad.release import read_manifest
 
-    manifest = BUILD / "manifest.json"
-    if not manifest.is_file():
-        raise FileNotFoundError(f"{shown(manifest)} not found; run egad release")
+    if not config.committed:
+        raise UsageError(f"the path study maps its design onto the project's own cell list, "
+                         f"not onto {shown(config.path)}")
+    manifest = read_manifest(BUILD)
+    path = report_path("paths.md", config.cells, config)
     start = time.time()
-    run = run_paths(json.loads(manifest.read_text()), flow.corners(config), netlist, BUILD,
-                    REPORTS / "paths.md", args.jobs)
+    run = run_paths(manifest, config.corners, netlist, BUILD, path, args.jobs)
     passed = sum(result.passes for result in run.results)
     print(f"paths: {len(run.results)} paths over {len(run.mapped)} libraries, {passed} within the "
-          f"bound, {round(time.time() - start, 1)} s, report in {shown(REPORTS / 'paths.md')}")
+          f"bound, {round(time.time() - start, 1)} s, report in {shown(path)}")
     for problem in run.problems:
         print(f"egad paths: {problem}", file=sys.stderr)
     return 1 if run.problems else 0
@@ -359,20 +327,27 @@ def command_paths(args, config, netlist) -> int:
 
 def command_libs(args, config, netlist) -> int:
     every = argparse.Namespace(cells=None, corner=None, jobs=args.jobs)
-    for step in (command_function, command_arcs, command_stress, command_extract, command_shift,
-                 command_idvg, command_characterise, command_release, command_derates,
-                 command_paths):
+    steps = [command_function, command_arcs, command_stress, command_extract, command_shift,
+             command_idvg, command_characterise, command_release, command_derates]
+    if config.committed:
+        steps.append(command_paths)
+    for step in steps:
         status = step(every, config, netlist)
         if status:
             return status
+    if not config.committed:
+        print(f"libs: the path study is not run for {shown(config.path)}; it times the project's "
+              "own cell list")
     return 0
 
 
 # OPTIONS
 
-CELLS_HELP = "cells to run, by full name (default: the cells of config/cells.toml)"
-CORNER_HELP = "one corner of config/cells.toml (default: every corner)"
+CELLS_HELP = "cells to run, by full name (default: the cells of the cell list)"
+CORNER_HELP = "one corner of the cell list (default: every corner)"
 JOBS_HELP = "worker processes (default: EGAD_JOBS, else every core)"
+CELLS_FILE_HELP = ("cell list with its corners, and optionally its grid folder and mission "
+                   "profile (default: config/cells.toml)")
 
 COMMANDS = {
     "function": (command_function, "derive each cell's function from its transistors and "
@@ -392,14 +367,15 @@ COMMANDS = {
                      "netlists on the committed grids, written as candidate libraries",
                      ("cells", "corner", "jobs")),
     "release": (command_release, "judge the candidates with signoff, then write the manifest, "
-                "the released libraries and reports/corners.md", ()),
+                "the released libraries and the corners report", ()),
     "derates": (command_derates, "derate table per arc and corner from the fresh and aged "
                 "libraries, and the derate proof against direct ngspice runs", ("jobs",)),
     "paths": (command_paths, "map the path design with every library, time it with OpenSTA and "
-              "compare each path with transistor-level runs", ("jobs",)),
-    "refine": (command_refine, "renew config/grids by simulating midpoints and centres",
-               ("cells", "corner", "jobs")),
-    "libs": (command_libs, "the main job: every stage for the default cells", ("jobs",)),
+              "compare each path with transistor-level runs (project's own cell list only)",
+              ("jobs",)),
+    "refine": (command_refine, "renew the grid file of the cell list by simulating midpoints "
+               "and centres; other cells' entries are kept", ("cells", "corner", "jobs")),
+    "libs": (command_libs, "the main job: every stage for the cells of the cell list", ("jobs",)),
 }
 NGSPICE = {"stress", "idvg", "characterise", "derates", "paths", "refine", "libs"}
 SIGNOFF = {"extract", "release", "libs"}
@@ -409,6 +385,7 @@ def parser() -> argparse.ArgumentParser:
     top = argparse.ArgumentParser(
         prog="egad", description="Fresh and NBTI-aged NLDM Liberty for sky130_fd_sc_hd cells, "
         "from the cells' transistors and egad's own ngspice runs.")
+    top.add_argument("--cells-file", default=None, metavar="FILE", help=CELLS_FILE_HELP)
     sub = top.add_subparsers(dest="command", required=True, metavar="COMMAND")
     for name, (_, text, options) in COMMANDS.items():
         item = sub.add_parser(name, help=text, description=text)
@@ -425,19 +402,32 @@ def check_usage(args, config):
     """Everything that can be refused before any work is done."""
     if getattr(args, "cells", None) == []:
         raise UsageError("--cells is given an empty list; name one or more cells or leave it out")
+    if getattr(args, "cells", None):
+        twice = sorted({cell for cell in args.cells if args.cells.count(cell) > 1})
+        if twice:
+            raise UsageError(f"--cells names {', '.join(twice)} twice")
     if hasattr(args, "jobs"):
         try:
             args.jobs = worker_count(args.jobs)
         except ValueError as error:
             raise UsageError(str(error)) from None
     if getattr(args, "corner", None) is not None:
-        names = [corner.name for corner in flow.corners(config)]
+        names = [corner.name for corner in config.corners]
         if args.corner not in names:
-            raise UsageError(f"unknown corner {args.corner}; config/cells.toml has {', '.join(names)}")
+            raise UsageError(f"unknown corner {args.corner}; {shown(config.path)} has "
+                             f"{', '.join(names)}")
     if args.command in NGSPICE and shutil.which("ngspice") is None:
         raise UsageError("ngspice not found on PATH")
     if args.command in SIGNOFF and shutil.which("signoff") is None:
         raise UsageError("signoff not found on PATH")
+
+
+def check_cells(args, config, netlist):
+    """Every cell named must be a cell of the kit, before any stage work."""
+    named = list(config.cells) + list(getattr(args, "cells", None) or [])
+    unknown = [cell for cell in dict.fromkeys(named) if cell not in netlist.subckts]
+    if unknown:
+        raise UsageError(f"{', '.join(unknown)}: no such cell in the kit netlist {netlist.path}")
 
 
 @contextmanager
@@ -467,14 +457,15 @@ def main(argv=None) -> int:
     args = parser().parse_args(argv)
     handler = COMMANDS[args.command][0]
     try:
-        config = flow.load_config()
+        config = flow.load_config(Path(args.cells_file) if args.cells_file else flow.CONFIG)
         check_usage(args, config)
-    except (UsageError, FileNotFoundError, KeyError) as error:
+    except (UsageError, flow.ConfigError) as error:
         print(f"egad {args.command}: {error}", file=sys.stderr)
         return 2
     try:
         with build_lock(BUILD):
             netlist = flow.load_netlist()
+            check_cells(args, config, netlist)
             return handler(args, config, netlist)
     except UsageError as error:
         print(f"egad {args.command}: {error}", file=sys.stderr)

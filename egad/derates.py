@@ -65,11 +65,11 @@ def libraries(manifest: dict, corner: str) -> tuple:
     found, label = {}, "released"
     for entry in manifest.get("written", []):
         if entry["corner"] == corner:
-            found[entry["variant"]] = flow.ROOT / entry["library"]
+            found[entry["variant"]] = flow.from_record(entry["library"])
     if not found:
         for entry in manifest.get("held_back", []):
             if entry["corner"] == corner:
-                found[entry["variant"]] = flow.ROOT / entry["candidate"]
+                found[entry["variant"]] = flow.from_record(entry["candidate"])
                 label = "candidates, corner held back"
     if set(found) != {"fresh", "aged"}:
         raise derate.DerateError(f"manifest lists no fresh and aged library for {corner}")
@@ -88,6 +88,9 @@ def proof_jobs(corner, point: tuple, edge: str, thresholds: dict, build: Path) -
 
 def run_derates(manifest: dict, corners: list, build: Path, report: Path, workers=None) -> DerateRun:
     result = DerateRun()
+    if PROOF_CELL not in manifest.get("cells", []):
+        raise derate.DerateError(f"the derate proof runs on {PROOF_CELL}, which the released cell "
+                                 "list does not hold")
     labels, tables_of, jobs, points = {}, {}, [], {}
     for corner in corners:
         fresh_lib, aged_lib, labels[corner.name] = libraries(manifest, corner.name)

@@ -78,6 +78,7 @@ class DeviceMap:
         raise ExtractError(f"{self.cell}: schematic device {schematic} is not in the map")
 
     def label(self, schematic_names: list) -> str:
+        """A finger group is named after its first schematic device, in every file."""
         return schematic_names[0]
 
 
@@ -109,7 +110,7 @@ def device_map(schematic: Subckt, extracted: Subckt) -> DeviceMap:
                                "differ in count, so the match is ambiguous")
         result.groups.append((schematic_names, extracted_names, key))
         for name in extracted_names:
-            result.schematic_of[name] = schematic_names[0]
+            result.schematic_of[name] = result.label(schematic_names)
     unmatched = [names for key, names in ours.items() if key not in theirs]
     if unmatched:
         raise ExtractError(f"{schematic.name}: schematic {', '.join(unmatched[0])} "

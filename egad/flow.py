@@ -1,6 +1,8 @@
 from __future__ import annotations
 
-import json
+import math
+import os
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -8,15 +10,26 @@ from pathlib import Path
 import numpy as np
 
 from egad import kitlib
-from egad.arcs import find_arcs
-from egad.characterise import Progress, TableJob, run_jobs, slowest_state
+from egad.characterise import TableJob
 from egad.function import function_string, truth_table
-from egad.liberty import CellModel, PinModel, TimingModel, write_library
+from egad.liberty import CellModel, PinModel, TimingModel
 from egad.netlist import BODIES, RAILS, Netlist, kit_spice, read_netlist, subckt_text
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "config" / "cells.toml"
+GRIDS = ROOT / "config" / "grids"
+MISSION = ROOT / "config" / "mission.toml"
 OPPOSITE = {"rise": "fall", "fall": "rise"}
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+CORNER_NAME = re.compile(r"^(tt|ss|ff|sf|fs)_(n?)(\d+)C_(\d+)v(\d+)$")
+
+
+class ConfigError(Exception):
+    pass
+
+
+class GridError(Exception):
+    pass
 
 
 @dataclass
@@ -28,27 +41,130 @@ class Corner:
     held_back: str | None = None        # reason, when the release leaves the corner out
 
 
-def load_config(path: Path = CONFIG) -> dict:
+@dataclass
+class RunConfig:
+    """A cell list with its corners, and the grid folder and mission profile it runs with."""
+    path: Path
+    cells: list
+    corners: list
+    grids: Path = GRIDS
+    mission: Path = MISSION
+
+    @property
+    def committed(self) -> bool:
+        """The project's own list, whose products are the committed reports."""
+        return self.path.resolve() == CONFIG.resolve()
+
+    def corner(self, name: str) -> Corner:
+        for corner in self.corners:
+            if corner.name == name:
+                return corner
+        raise ConfigError(f"{shown(self.path)}: no corner {name}")
+
+
+def shown(path) -> str:
+    path = Path(path)
+    try:
+        return str(path.resolve().relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
+def stored(path) -> str:
+    """A path as the build's records keep it, relative to the project root."""
+    return os.path.relpath(Path(path).resolve(), ROOT)
+
+
+def from_record(text: str) -> Path:
+    return (ROOT / text).resolve()
+
+
+def _config_number(where: str, value) -> float:
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ConfigError(f"{where} is {value!r}, not a number")
+    return float(value)
+
+
+def name_conditions(name: str) -> tuple:
+    """Process, temperature and supply that a kit corner name spells, as tt_025C_1v80."""
+    match = CORNER_NAME.match(name)
+    if match is None:
+        raise ConfigError(f"corner {name} is not named as the kit names its corners "
+                          "(process_temperatureC_supply, as tt_025C_1v80)")
+    process, minus, degrees, volts, fraction = match.groups()
+    temp = -float(degrees) if minus else float(degrees)
+    return process, temp, float(f"{volts}.{fraction}")
+
+
+def _corner(path: str, name: str, entry) -> Corner:
+    where = f"{path}: corner {name}"
+    if not isinstance(entry, dict):
+        raise ConfigError(f"{where} is not a table")
+    strangers = sorted(set(entry) - {"process", "vdd", "temp", "held_back"})
+    if strangers:
+        raise ConfigError(f"{where}: unknown key {', '.join(strangers)}")
+    for key in ("process", "vdd", "temp"):
+        if key not in entry:
+            raise ConfigError(f"{where}: no '{key}'")
+    process = entry["process"]
+    if process not in PROCESSES:
+        raise ConfigError(f"{where}: process {process!r} is not one of {', '.join(PROCESSES)}")
+    vdd = _config_number(f"{where}: vdd", entry["vdd"])
+    temp = _config_number(f"{where}: temp", entry["temp"])
+    try:
+        kitlib.kit_liberty_path(name)
+    except kitlib.KitError:
+        raise ConfigError(f"{where}: the kit ships no Liberty of that corner") from None
+    try:
+        spelled = name_conditions(name)
+    except ConfigError as error:
+        raise ConfigError(f"{where}: {error}") from None
+    if spelled != (process, temp, vdd):
+        raise ConfigError(f"{where}: process {process}, {vdd:g} V and {temp:g} C differ from the "
+                          f"name's {spelled[0]}, {spelled[2]:g} V and {spelled[1]:g} C")
+    held_back = entry.get("held_back")
+    if held_back is not None and (not isinstance(held_back, str) or not held_back.strip()):
+        raise ConfigError(f"{where}: held_back must be the reason, as text")
+    return Corner(name, process, vdd, temp, held_back)
+
+
+def _config_path(path: Path, entry, key: str, default: Path) -> Path:
+    if entry is None:
+        return default
+    if not isinstance(entry, str) or not entry.strip():
+        raise ConfigError(f"{shown(path)}: {key} is {entry!r}, not a path")
+    found = Path(entry) if Path(entry).is_absolute() else (ROOT / entry)
+    return found.resolve()
+
+
+def load_config(path: Path = CONFIG) -> RunConfig:
+    """The cell list of a run, refused with the file and fault named."""
+    path = Path(path)
+    where = shown(path)
     if not path.is_file():
-        raise FileNotFoundError(f"cell list {path} not found")
-    config = tomllib.loads(path.read_text())
-    for key in ("cells", "corners"):
-        if key not in config:
-            raise KeyError(f"{path}: no '{key}'")
-    unknown = sorted(set(config) - {"cells", "corners"})
+        raise ConfigError(f"cell list {where} not found")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise ConfigError(f"{where}: {error}") from None
+    unknown = sorted(set(data) - {"cells", "corners", "grids", "mission"})
     if unknown:
-        raise KeyError(f"{path}: unknown key {', '.join(unknown)}")
-    for name, entry in config["corners"].items():
-        strangers = sorted(set(entry) - {"process", "vdd", "temp", "held_back"})
-        if strangers:
-            raise KeyError(f"{path}: corner {name}: unknown key {', '.join(strangers)}")
-    return config
-
-
-def corners(config: dict) -> list:
-    return [Corner(name, entry["process"], float(entry["vdd"]), float(entry["temp"]),
-                   entry.get("held_back"))
-            for name, entry in config["corners"].items()]
+        raise ConfigError(f"{where}: unknown key {', '.join(unknown)}")
+    for key in ("cells", "corners"):
+        if key not in data:
+            raise ConfigError(f"{where}: no '{key}'")
+    cells = data["cells"]
+    if not isinstance(cells, list) or not cells or not all(isinstance(c, str) and c for c in cells):
+        raise ConfigError(f"{where}: cells must be a list of one or more cell names")
+    twice = sorted({cell for cell in cells if cells.count(cell) > 1})
+    if twice:
+        raise ConfigError(f"{where}: {', '.join(twice)} listed twice")
+    if not isinstance(data["corners"], dict) or not data["corners"]:
+        raise ConfigError(f"{where}: corners must hold one or more [corners.NAME] tables")
+    corners = [_corner(where, name, entry) for name, entry in data["corners"].items()]
+    return RunConfig(path, list(cells), corners,
+                     _config_path(path, data.get("grids"), "grids", GRIDS),
+                     _config_path(path, data.get("mission"), "mission", MISSION))
 
 
 # NETLISTS
@@ -93,8 +209,11 @@ def table_jobs(cell: str, arcs: list, grid: tuple, corner: Corner, variant: str,
 
 # GRIDS
 
-def grid_file(corner: str) -> Path:
-    return ROOT / "config" / "grids" / f"{corner}.toml"
+GRID_KEYS = {"index_1", "index_2", "added", "kit_grid_worst_between", "worst_between"}
+
+
+def grid_file(config: RunConfig, corner: str) -> Path:
+    return config.grids / f"{corner}.toml"
 
 
 def kit_grid(kit_cell: dict) -> tuple:
@@ -108,60 +227,86 @@ def kit_grid(kit_cell: dict) -> tuple:
     return list(index_1), list(index_2)
 
 
-def refined_grid(corner: str, cell: str, kit_cell: dict) -> tuple:
-    """The committed grid of a cell, which must hold every kit index value."""
-    path = grid_file(corner)
-    if not path.is_file():
-        raise FileNotFoundError(f"refined grids {path} not found; run make refine")
+def _grid_axis(where: str, entry: dict, name: str) -> list:
+    if name not in entry:
+        raise GridError(f"{where}: no {name}")
+    axis = entry[name]
+    if not isinstance(axis, list) or len(axis) < 2:
+        raise GridError(f"{where}: {name} is not a list of two or more numbers")
+    for value in axis:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise GridError(f"{where}: {name} holds {value!r}, not a number")
+        if value <= 0:
+            raise GridError(f"{where}: {name} holds {value!r}, not above 0")
+    if any(b <= a for a, b in zip(axis, axis[1:])):
+        raise GridError(f"{where}: {name} does not increase")
+    return [float(value) for value in axis]
+
+
+def read_grids(path: Path) -> dict:
+    """Every grid of a grid file, each checked; a fault names the file and the cell."""
+    where = shown(path)
+    if not Path(path).is_file():
+        raise GridError(f"grid file {where} not found")
     try:
-        grids = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise ValueError(f"{path}: {error}") from None
+        data = tomllib.loads(Path(path).read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise GridError(f"{where}: {error}") from None
+    grids = {}
+    for cell, entry in data.items():
+        if not isinstance(entry, dict):
+            raise GridError(f"{where}: {cell} is not a [{cell}] table")
+        strangers = sorted(set(entry) - GRID_KEYS)
+        if strangers:
+            raise GridError(f"{where}: {cell}: unknown key {', '.join(strangers)}")
+        grids[cell] = tuple(_grid_axis(f"{where}: {cell}", entry, name)
+                            for name in ("index_1", "index_2"))
+    return grids
+
+
+def refine_hint(config: RunConfig, corner: str, cells: list) -> str:
+    option = "" if config.committed else f" --cells-file {shown(config.path)}"
+    return f"run egad{option} refine --corner {corner} --cells {' '.join(cells)}"
+
+
+def refined_grid(config: RunConfig, corner: str, cell: str, kit_cell: dict,
+                 grids: dict | None = None) -> tuple:
+    """The committed grid of a cell, which must hold every kit index value."""
+    path = grid_file(config, corner)
+    if not path.is_file():
+        raise GridError(f"grid file {shown(path)} not found; {refine_hint(config, corner, [cell])}")
+    grids = read_grids(path) if grids is None else grids
     if cell not in grids:
-        raise KeyError(f"{path}: no grid for {cell}; run make refine")
-    entry = grids[cell]
-    grid = (list(map(float, entry["index_1"])), list(map(float, entry["index_2"])))
+        raise GridError(f"{shown(path)}: no grid for {cell}; {refine_hint(config, corner, [cell])}")
+    grid = grids[cell]
     for name, axis, kit_axis in zip(("index_1", "index_2"), grid, kit_grid(kit_cell)):
-        if any(b <= a for a, b in zip(axis, axis[1:])):
-            raise ValueError(f"{path}: {cell} {name} does not increase")
         missing = [x for x in kit_axis if not any(abs(x - y) <= 1e-9 * max(1.0, x) for y in axis)]
         if missing:
-            raise ValueError(f"{path}: {cell} {name} lacks kit values {missing}")
+            raise GridError(f"{shown(path)}: {cell}: {name} lacks the kit values {missing}")
     return grid
 
 
 # ASSEMBLY
 
 def timing_groups(arc, results: dict) -> list:
-    """Timing groups of one arc from its table results, keyed (state number, output edge)."""
+    """Timing groups of one arc from its table results, keyed (state number, output edge).
+
+    An arc with one sensitising state is one group without a when. An arc with several
+    states, unate or not, is one group per state, so that no table mixes states.
+    """
     groups = []
-
-    def tables(entries):
-        out = {}
-        for out_edge, (index_1, index_2, delay, slew) in entries.items():
-            out["cell_" + out_edge] = (index_1, index_2, delay)
-            out[out_edge + "_transition"] = (index_1, index_2, slew)
-        return out
-
-    if arc.unate:
-        entries = {}
+    for number, sense in enumerate(arc.state_senses):
+        tables = {}
         for out_edge in ("rise", "fall"):
-            chosen = [results[(number, out_edge)] for number in range(len(arc.states))]
-            delay, slew, _ = slowest_state([r.delay for r in chosen], [r.slew for r in chosen])
-            entries[out_edge] = (chosen[0].job.index_1, chosen[0].job.index_2,
-                                 delay.tolist(), slew.tolist())
-        groups.append(TimingModel(related_pin=arc.pin, timing_sense=arc.sense,
-                                  tables=tables(entries)))
-    else:
-        for number, sense in enumerate(arc.state_senses):
-            entries = {}
-            for out_edge in ("rise", "fall"):
-                result = results[(number, out_edge)]
-                entries[out_edge] = (result.job.index_1, result.job.index_2,
-                                     result.delay, result.slew)
-            groups.append(TimingModel(related_pin=arc.pin, timing_sense=sense,
-                                      when=arc.when(number), sdf_cond=arc.sdf_cond(number),
-                                      tables=tables(entries)))
+            result = results[(number, out_edge)]
+            grid = (result.job.index_1, result.job.index_2)
+            tables["cell_" + out_edge] = (*grid, result.delay)
+            tables[out_edge + "_transition"] = (*grid, result.slew)
+        single = len(arc.states) == 1
+        groups.append(TimingModel(related_pin=arc.pin, timing_sense=sense,
+                                  when=None if single else arc.when(number),
+                                  sdf_cond=None if single else arc.sdf_cond(number),
+                                  tables=tables))
     return groups
 
 
@@ -216,45 +361,6 @@ def candidate_path(build: Path, variant: str, corner: str) -> Path:
 
 def released_path(build: Path, variant: str, corner: str) -> Path:
     return build / "lib" / variant / corner / "egad.lib"
-
-
-def characterise_corner(netlist: Netlist, cells: list, corner: Corner, variant: str,
-                        build: Path, paths: dict, comment: str, workers: int | None = None) -> dict:
-    """Tables of every cell on the netlists given per cell, written as a candidate library."""
-    kit = kitlib.read_kit(corner.name, cells, cache_dir=build / "kit")
-    areas = kitlib.lef_area(cells)
-    jobs = []
-    arcs_of = {}
-    for cell in cells:
-        subckt = netlist.cell(cell)
-        arcs_of[cell] = find_arcs(subckt)
-        grid = refined_grid(corner.name, cell, kit["cells"][cell])
-        jobs += table_jobs(cell, arcs_of[cell], grid, corner, variant, Path(paths[cell]).resolve(),
-                           subckt.ports, kit["thresholds"])
-    progress = Progress(jobs, f"characterise {corner.name} {variant}")
-    results = run_jobs(jobs, build / "runs", workers, progress)
-
-    models = []
-    for cell in cells:
-        own = [r for r in results if r.job.cell == cell]
-        models.append(cell_model(cell, netlist.cell(cell), arcs_of[cell], own, areas[cell]))
-
-    name = library_name(variant, corner.name)
-    lib = candidate_path(build, variant, corner.name)
-    lib.parent.mkdir(parents=True, exist_ok=True)
-    header = dict(kit)
-    header["voltage_map"] = {rail: kit["voltage_map"][rail] for rail in ("VPWR", "VGND", "VPB", "VNB")}
-    write_library(lib, name, header, models, comment=f"{name}: {comment}")
-
-    tables = build / "char" / variant / f"{corner.name}.json"
-    tables.parent.mkdir(parents=True, exist_ok=True)
-    tables.write_text(json.dumps([{
-        "cell": r.job.cell, "pin": r.job.pin, "output": r.job.output, "state": r.job.state,
-        "in_edge": r.job.in_edge, "out_edge": r.job.out_edge, "index_1": r.job.index_1,
-        "index_2": r.job.index_2, "delay": r.delay, "slew": r.slew, "capacitance": r.capacitance,
-    } for r in results], indent=0))
-    return {"candidate": str(lib), "name": name, "cells": cells, "corner": corner.name,
-            "variant": variant, "points": sum(len(r.delay) * len(r.delay[0]) for r in results)}
 
 
 def ports_without_rails(subckt) -> list:

@@ -5,7 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from egad.netlist import read_netlist
+from egad.agednet import offset_net
+from egad.netlist import NetlistError, read_netlist, subckt_text
 from egad.ngspice import Session, deck_template, model_lines, prepare_run_folder
 from egad.rawfile import read_raw
 
@@ -85,6 +86,42 @@ def _line(name: str, nodes: tuple, model: str, params: dict) -> str:
     return " ".join([name, *nodes, model] + [f"{key}={value}" for key, value in params.items()])
 
 
+def check_against_extracted(aged_path: Path, extracted_path: Path, cell: str):
+    """The aged netlist is its extracted netlist with moved gates and their offset sources only."""
+    try:
+        extracted = read_netlist(extracted_path).cell(cell)
+    except (NetlistError, FileNotFoundError, KeyError) as error:
+        raise IdVgError(f"extracted netlist of {cell}: {error}; run egad extract") from None
+    devices = {device.line: device for device in extracted.devices}
+    expected = subckt_text(extracted).splitlines()
+    aged = Path(aged_path).read_text().splitlines()
+    row = 0
+    while row < len(aged) and aged[row].startswith("*") and not expected[0].startswith("*"):
+        row += 1
+    for offset, line in enumerate(expected):
+        if row >= len(aged):
+            raise IdVgError(f"{aged_path}: ends before line {extracted.line + offset} of "
+                            f"{extracted_path} ('{line.strip()}')")
+        if aged[row] == line:
+            row += 1
+            continue
+        device = devices.get(extracted.line + offset)
+        words = line.split()
+        if device is not None and len(words) > 2:
+            net = offset_net(device.gate, device.name)
+            moved = words[:2] + [net] + words[3:]
+            source = aged[row + 1].split() if row + 1 < len(aged) else []
+            if (aged[row].split() == moved and len(source) == 5 and source[0].startswith("V")
+                    and source[1:3] == [net, device.gate] and source[3] == "DC"):
+                row += 2
+                continue
+        raise IdVgError(f"{aged_path}:{row + 1}: '{aged[row].strip()}' differs from line "
+                        f"{extracted.line + offset} of {extracted_path} ('{line.strip()}') by more "
+                        "than a moved gate and its offset source")
+    if row != len(aged):
+        raise IdVgError(f"{aged_path}:{row + 1}: '{aged[row].strip()}' follows the end of the cell")
+
+
 def aged_devices(aged_path: Path, cell: str, targets: dict) -> list:
     """(device, offset source) pairs of the aged netlist, checked against the targets."""
     subckt = read_netlist(aged_path).cell(cell)
@@ -123,8 +160,9 @@ def bench_lines(pairs: list, vdrain: float) -> str:
     return "\n".join(lines)
 
 
-def check_cell(cell: str, aged_path: Path, targets: dict, corner, folder: Path,
-               labels: dict | None = None) -> list:
+def check_cell(cell: str, aged_path: Path, extracted_path: Path, targets: dict, corner,
+               folder: Path, labels: dict | None = None) -> list:
+    check_against_extracted(aged_path, extracted_path, cell)
     pairs = aged_devices(aged_path, cell, targets)
     if not pairs:
         return []

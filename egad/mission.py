@@ -45,17 +45,27 @@ class Mission:
     def extrapolated(self) -> bool:
         return extrapolated(self.stress_temp_c)
 
-    def check_cells(self, inputs_of: dict):
-        """Every cell and pin a profile names must be a known cell and one of its inputs."""
+    def check_cells(self, inputs_of: dict, kit_cells):
+        """One check over the run's cells; a kit cell outside the run is left for its own run."""
         for profile in self.profiles:
             for cell, pins in profile.probability.items():
+                if cell not in kit_cells:
+                    raise MissionError(f"{self.path}: profile {profile.name} names {cell}, "
+                                       "which is not a cell of the kit")
                 if cell not in inputs_of:
-                    raise MissionError(f"{self.path}: profile {profile.name} names unknown cell {cell}")
+                    continue
                 strangers = [pin for pin in pins if pin not in inputs_of[cell]]
                 if strangers:
                     raise MissionError(
                         f"{self.path}: profile {profile.name} names {', '.join(strangers)}, "
                         f"not an input of {cell} (inputs {', '.join(inputs_of[cell])})")
+
+
+def kit_corners() -> list:
+    from egad.kitlib import LIBRARY, kit_liberty_path
+
+    folder = kit_liberty_path("tt_025C_1v80").parent
+    return [path.stem.removeprefix(f"{LIBRARY}__") for path in folder.glob(f"{LIBRARY}__*.lib")]
 
 
 def extrapolated(temp_c: float) -> bool:
@@ -111,7 +121,8 @@ def parse_mission(text: str, path: str, corners: list) -> Mission:
         raise MissionError(f"{path}: stress_temp_c is {temp}, below absolute zero")
 
     supplies = _table(f"{path}: stress_vdd", data["stress_vdd"])
-    _strangers(f"{path}: stress_vdd", supplies, set(corners))
+    # supplies of other kit corners serve other cell lists
+    _strangers(f"{path}: stress_vdd", supplies, set(corners) | set(kit_corners()))
     missing = [corner for corner in corners if corner not in supplies]
     if missing:
         raise MissionError(f"{path}: stress_vdd has no supply for {', '.join(missing)}")

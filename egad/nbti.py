@@ -35,6 +35,7 @@ class NbtiSet:
     n: float
     sources: dict = field(default_factory=dict)
     targets: list = field(default_factory=list)
+    file: Path | None = None
 
 
 # EQ. (2.1)
@@ -70,17 +71,52 @@ def calibrate(ea: float, n: float, first: Target, second: Target) -> tuple:
 
 # PARAMETER SETS
 
+VALUE_KEYS = {"value", "unit", "source"}
+TARGET_KEYS = ("vgs", "temp_c", "years", "shift_mv")
+TARGET_TOLERANCE = 1e-3             # share of the target that the stored set may miss
+
+
 def _value(path: str, data: dict, key: str) -> tuple:
     entry = data.get(key)
     if not isinstance(entry, dict):
         raise NbtiError(f"{path}: no [{key}] table")
+    strangers = sorted(set(entry) - VALUE_KEYS)
+    if strangers:
+        raise NbtiError(f"{path}: {key}: unknown key {', '.join(strangers)}")
     value = entry.get("value")
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise NbtiError(f"{path}: {key}.value is {value!r}, not a number")
+    if value <= 0:
+        raise NbtiError(f"{path}: {key} is {value!r}, not above 0")
     source = entry.get("source")
     if not isinstance(source, str) or not source.strip():
         raise NbtiError(f"{path}: {key} has no source or stated assumption")
     return float(value), source
+
+
+def _target(path: str, number: int, entry) -> Target:
+    where = f"{path}: target {number}"
+    if not isinstance(entry, dict):
+        raise NbtiError(f"{where} is not a [[target]] table")
+    strangers = sorted(set(entry) - set(TARGET_KEYS))
+    if strangers:
+        raise NbtiError(f"{where}: unknown key {', '.join(strangers)}")
+    values = []
+    for key in TARGET_KEYS:
+        value = entry.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise NbtiError(f"{where}: {key} is {value!r}, not a number")
+        values.append(float(value))
+    target = Target(*values)
+    if target.vgs <= 0 or target.years <= 0 or target.shift_mv <= 0:
+        raise NbtiError(f"{where}: vgs, years and shift_mv must be above 0")
+    return target
+
+
+def target_miss(params: NbtiSet, target: Target) -> float:
+    """Share by which the set misses one of its own calibration targets."""
+    made = shift(params, 1.0, target.vgs, target.temp_c, target.years * YEAR_S) * 1e3
+    return (made - target.shift_mv) / target.shift_mv
 
 
 def parse_nbti(text: str, path: str) -> NbtiSet:
@@ -97,17 +133,20 @@ def parse_nbti(text: str, path: str) -> NbtiSet:
     values, sources = {}, {}
     for key in ("a", "ea", "gamma", "n"):
         values[key], sources[key] = _value(path, data, key)
-    if values["a"] <= 0 or values["n"] <= 0:
-        raise NbtiError(f"{path}: a and n must be above 0")
-    targets = []
-    for entry in data.get("target", []):
-        try:
-            targets.append(Target(float(entry["vgs"]), float(entry["temp_c"]),
-                                  float(entry["years"]), float(entry["shift_mv"])))
-        except (KeyError, TypeError, ValueError):
-            raise NbtiError(f"{path}: target {entry!r} needs vgs, temp_c, years, shift_mv") from None
-    return NbtiSet(name, path, values["a"], values["ea"], values["gamma"], values["n"],
-                   sources, targets)
+    entries = data.get("target", [])
+    if not isinstance(entries, list):
+        raise NbtiError(f"{path}: target must be [[target]] tables")
+    targets = [_target(path, number, entry) for number, entry in enumerate(entries, 1)]
+    params = NbtiSet(name, path, values["a"], values["ea"], values["gamma"], values["n"],
+                     sources, targets)
+    for number, target in enumerate(targets, 1):
+        miss = target_miss(params, target)
+        if abs(miss) > TARGET_TOLERANCE:
+            raise NbtiError(f"{path}: a, ea, gamma and n give {target.shift_mv * (1 + miss):.4g} mV "
+                            f"for target {number} ({target.shift_mv:g} mV at {target.vgs:g} V, "
+                            f"{target.temp_c:g} C, {target.years:g} years), {miss * 100:+.2f} % "
+                            f"against the {TARGET_TOLERANCE * 100:g} % allowed")
+    return params
 
 
 def load_nbti(name: str, folder: Path = SETS) -> NbtiSet:
@@ -118,6 +157,7 @@ def load_nbti(name: str, folder: Path = SETS) -> NbtiSet:
     params = parse_nbti(path.read_text(), str(shown))
     if params.name != name:
         raise NbtiError(f"{shown}: names itself {params.name}, not {name}")
+    params.file = path
     return params
 
 
@@ -132,6 +172,7 @@ class DeviceShift:
     profile: str
     shift_v: dict                   # corner -> V
     instances: list = field(default_factory=list)  # extracted transistors, through the map
+    fingers: list = field(default_factory=list)    # schematic devices of the finger group
 
 
 def cell_shifts(smap, worst: dict, params: NbtiSet, mission, corners: list) -> list:
@@ -172,21 +213,23 @@ def shift_report(shifts: list, params: NbtiSet, mission, corners: list) -> str:
     lines += [f"| stress supply at {corner} | {mission.stress_vdd[corner]:g} V |" for corner in corners]
     lines.append("")
 
-    lines += ["Devices carry their schematic names. The extracted transistors that the device map "
-              "matches to each, and that carry its offset source in the aged netlist, are listed "
-              "next to it.", ""]
-    head = "| cell | device | extracted | gate | α | profile | " + " | ".join(
+    lines += ["Each row is one finger group of the device map: the schematic devices that share "
+              "kind, gate, channel, W and L, and the extracted transistors matched to them, which "
+              "carry the offset sources in the aged netlist. A group is named after its first "
+              "schematic device, here and in the aged netlists and the Id-Vg report.", ""]
+    head = "| cell | group | fingers | extracted | gate | α | profile | " + " | ".join(
         f"ΔVth {corner} (mV)" for corner in corners) + " |"
-    lines += [head, "|---|---|---|---|---|---|" + "---|" * len(corners)]
+    lines += [head, "|---|---|---|---|---|---|---|" + "---|" * len(corners)]
     for item in shifts:
         values = " | ".join(f"{item.shift_v[corner] * 1e3:.3f}" for corner in corners)
-        lines.append(f"| {item.cell} | {item.device} | {' '.join(item.instances)} | {item.gate} "
+        lines.append(f"| {item.cell} | {item.device} | {' '.join(item.fingers)} "
+                     f"| {' '.join(item.instances)} | {item.gate} "
                      f"| {item.alpha:.6g} | {item.profile} | {values} |")
     lines.append("")
     for corner in corners:
         moved = [item.shift_v[corner] for item in shifts if item.alpha > 0]
         if moved:
-            lines.append(f"At {corner}, {len(moved)} devices shift by {min(moved) * 1e3:.3f} "
+            lines.append(f"At {corner}, {len(moved)} groups shift by {min(moved) * 1e3:.3f} "
                          f"to {max(moved) * 1e3:.3f} mV.")
     lines.append("")
     return "\n".join(lines)
@@ -197,7 +240,8 @@ def shift_json(shifts: list, params: NbtiSet, mission, corner: str) -> dict:
     for item in shifts:
         cells.setdefault(item.cell, {})[item.device] = {
             "gate": item.gate, "alpha": item.alpha, "profile": item.profile,
-            "shift_v": item.shift_v[corner], "instances": item.instances}
+            "shift_v": item.shift_v[corner], "instances": item.instances,
+            "fingers": item.fingers}
     return {"corner": corner, "nbti": params.name, "mission": mission.path,
             "stress_vdd": mission.stress_vdd[corner], "stress_temp_c": mission.stress_temp_c,
             "extrapolated": mission.extrapolated, "cells": cells}
@@ -207,6 +251,15 @@ def read_shift_json(path: Path) -> dict:
     if not path.is_file():
         raise NbtiError(f"shift table {path} not found; run egad shift")
     try:
-        return json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise NbtiError(f"{path}: {error}") from None
+        table = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise NbtiError(f"{path}: {error}; run egad shift again") from None
+    cells = table.get("cells") if isinstance(table, dict) else None
+    if not isinstance(cells, dict):
+        raise NbtiError(f"{path}: no cells; run egad shift again")
+    for cell, devices in cells.items():
+        for device, entry in (devices or {}).items():
+            if not isinstance(entry, dict) or not {"shift_v", "instances"} <= set(entry):
+                raise NbtiError(f"{path}: {cell} {device} has no shift or instances; run egad "
+                                "shift again")
+    return table

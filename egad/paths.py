@@ -270,7 +270,7 @@ def bench_text(design: Design, path: StaPath, ports_of: dict, cell_paths: dict, 
     lines = [f".include \"{cell_paths[t]}\"" for t in types if t in cell_paths]
     if len(lines) != len(types):
         raise PathError(f"{path.name}: no netlist for {', '.join(t for t in types if t not in cell_paths)}")
-    lines += ["", f"vin p0 0 0"]
+    lines += ["", "vin p0 0 0"]
 
     on_path = set()
     for k, stage in enumerate(path.stages, 1):
@@ -406,8 +406,11 @@ class PathRun:
 
 def study_libraries(manifest: dict) -> list:
     """(corner, variant, library, label) of every written library and held-back candidate."""
-    found = [(e["corner"], e["variant"], ROOT / e["library"], "written") for e in manifest.get("written", [])]
-    found += [(e["corner"], e["variant"], ROOT / e["candidate"], "candidate, corner held back")
+    from egad.flow import from_record
+
+    found = [(e["corner"], e["variant"], from_record(e["library"]), "written")
+             for e in manifest.get("written", [])]
+    found += [(e["corner"], e["variant"], from_record(e["candidate"]), "candidate, corner held back")
               for e in manifest.get("held_back", [])]
     if not found:
         raise PathError("the manifest lists no library")

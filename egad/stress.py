@@ -347,7 +347,7 @@ def run_stress(netlist, cells: list, mission, corners: list, build: Path,
                report_path: Path, write_cell_netlist) -> StressRun:
     subckts = [netlist.cell(cell) for cell in cells]
     maps = [stress_map(subckt) for subckt in subckts]
-    mission.check_cells({smap.cell: smap.inputs for smap in maps})
+    mission.check_cells({smap.cell: smap.inputs for smap in maps}, netlist.subckts)
     alphas = {smap.cell: cell_alphas(smap, mission) for smap in maps}
 
     ops = []
@@ -359,7 +359,15 @@ def run_stress(netlist, cells: list, mission, corners: list, build: Path,
 
     out = build / "stress" / "alpha.json"
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps(alpha_json(maps, alphas, mission), indent=1) + "\n")
+    table = alpha_json(maps, alphas, mission)
+    if out.is_file():
+        try:
+            kept = json.loads(out.read_text())["cells"]
+        except (json.JSONDecodeError, UnicodeDecodeError, KeyError, TypeError) as error:
+            raise StressError(f"{out} does not read ({error}); remove it and run egad stress "
+                              "on every cell") from None
+        table["cells"] = {**kept, **table["cells"]}
+    out.write_text(json.dumps(table, indent=1) + "\n")
     report_path.parent.mkdir(parents=True, exist_ok=True)
     report_path.write_text(stress_report(maps, alphas, ops, mission, corners,
                                          subckts[0].path if subckts else None))

@@ -4,11 +4,12 @@ import numpy as np
 import pytest
 
 from egad import flow
-from egad.ageing import aged_path, run_shift
+from egad.ageing import aged_path, instance_targets, run_shift, shift_path
 from egad.arcs import find_arcs
 from egad.characterise import run_jobs
 from egad.extract import device_map, extracted_path, read_extracted
 from egad.mission import load_mission
+from egad.nbti import load_nbti, read_shift_json
 from egad.netlist import read_netlist
 
 A21OI = "sky130_fd_sc_hd__a21oi_1"
@@ -20,15 +21,15 @@ def aged_build(kit, extracted, tmp_path_factory):
     """The shift stage run on a21oi_1 as the product runs it, into a build folder of its own."""
     build = tmp_path_factory.mktemp("aged")
     shutil.copytree(extracted, build / "extracted")
-    corners = flow.corners(flow.load_config())
+    corners = flow.load_config().corners
     mission = load_mission([corner.name for corner in corners])
-    run_shift(kit, [A21OI], mission, corners, build, build / "shift.md")
+    run_shift(kit, [A21OI], mission, corners, build, build / "shift.md", load_nbti(mission.nbti))
     return build
 
 
 def test_sources_on_pmos_through_the_map(kit, aged_build):
     # the offset sources of the aged a21oi_1 sit on X1, X2 and X4 and on no NMOS
-    for corner in flow.corners(flow.load_config()):
+    for corner in flow.load_config().corners:
         aged = read_netlist(aged_path(aged_build, corner.name, A21OI)).cell(A21OI)
         dmap = device_map(kit.cell(A21OI), read_extracted(aged_build / "extracted", A21OI))
         offset = {source.nodes[0] for source in aged.sources()}
@@ -47,7 +48,7 @@ def changes(kit, aged_build, tt):
     """
     index_1, index_2 = flow.kit_grid(tt["cells"][A21OI])
     grid = (index_1[:2], index_2[-2:])
-    corner = next(c for c in flow.corners(flow.load_config()) if c.name == TT)
+    corner = next(c for c in flow.load_config().corners if c.name == TT)
     subckt = kit.cell(A21OI)
     arcs = find_arcs(subckt)
     jobs = []
@@ -79,3 +80,27 @@ def test_fall_holds(changes):
     assert len(falls) == 5
     for label, change in falls.items():
         assert np.abs(change).max() < 0.005 / 3, (label, change)
+
+
+# FINGER GROUPS
+
+def test_finger_group_named_once(kit, extracted, tmp_path):
+    # o2bb2a_2 X6 and X10 are fingers of one group: one name in the shift table, the aged
+    # netlist and the Id-Vg labels
+    cell = "sky130_fd_sc_hd__o2bb2a_2"
+    shutil.copytree(extracted, tmp_path / "extracted")
+    corners = flow.load_config().corners
+    mission = load_mission([corner.name for corner in corners])
+    run_shift(kit, [cell], mission, corners, tmp_path, tmp_path / "shift.md",
+              load_nbti(mission.nbti))
+    table = read_shift_json(shift_path(tmp_path, TT))
+    group = table["cells"][cell]["X6"]
+    assert group["fingers"] == ["X6", "X10"] and len(group["instances"]) == 2
+    assert "X10" not in table["cells"][cell]
+    _, labels = instance_targets(table, cell)
+    assert {labels[instance] for instance in group["instances"]} == {"X6"}
+    aged = read_netlist(aged_path(tmp_path, TT, cell)).cell(cell)
+    gates = {device.gate for device in aged.devices if device.name in group["instances"]}
+    names = sorted(source.name for source in aged.sources() if source.nodes[0] in gates)
+    assert names == sorted(f"VX6_nbti_{instance}" for instance in group["instances"])
+    assert "| X6 | X6 X10 |" in (tmp_path / "shift.md").read_text()

@@ -4,9 +4,10 @@ from pathlib import Path
 
 import pytest
 
-from egad import characterise
-from egad.characterise import (PointFailure, Session, SimulationError, TableJob,
-                               prepare_run_folder, simulate_point, slowest_state, write_deck)
+from egad import characterise, flow
+from egad.arcs import Arc
+from egad.characterise import (PointFailure, Session, SimulationError, TableJob, TableResult,
+                               prepare_run_folder, simulate_point, write_deck)
 
 CASES = Path(__file__).parent / "cases"
 THRESHOLDS = {
@@ -25,30 +26,44 @@ def rc_job(cell, index_2=(0.001,)):
                     [0.01], list(index_2), dict(THRESHOLDS))
 
 
-# SLOWEST STATE
+# TIMING GROUPS PER STATE
 
-def test_slowest_state_either_order():
-    fast = [[1.0, 2.0], [3.0, 4.0]]
-    slow = [[1.5, 1.0], [3.5, 4.5]]
-    fast_slew = [[10.0, 20.0], [30.0, 40.0]]
-    slow_slew = [[15.0, 11.0], [35.0, 45.0]]
+def state_results(tables: dict) -> dict:
+    """Fake table results of one arc, keyed (state number, output edge)."""
+    results = {}
+    for number, (delay, slew) in tables.items():
+        for out_edge in ("rise", "fall"):
+            job = TableJob("cellx", "tt", "tt", 1.8, 25.0, "fresh", "n.sp", [], "A", "X",
+                           {}, out_edge, out_edge, [0.01, 0.1], [0.001, 0.01], {})
+            results[(number, out_edge)] = TableResult(job, delay, slew, [[0.0] * 2] * 2)
+    return results
+
+
+def test_crossing_states_give_one_group_each():
+    # the two states' delays cross inside the table; each group keeps its own delay and slew
+    fast = ([[1.0, 2.0], [3.0, 4.0]], [[10.0, 20.0], [30.0, 40.0]])
+    slow = ([[1.5, 1.0], [3.5, 4.5]], [[15.0, 11.0], [35.0, 45.0]])
+    states = [{"B": 1, "C": 0}, {"B": 0, "C": 1}]
     for order in ((0, 1), (1, 0)):
-        delays = [[fast, slow][k] for k in order]
-        slews = [[fast_slew, slow_slew][k] for k in order]
-        delay, slew, pick = slowest_state(delays, slews)
-        assert delay.tolist() == [[1.5, 2.0], [3.5, 4.5]]
-        # the slew is the chosen state's, not the largest slew
-        assert slew.tolist() == [[15.0, 20.0], [35.0, 45.0]]
-        assert [[order[k] for k in row] for row in pick.tolist()] == [[1, 0], [1, 1]]
+        arc = Arc("cellx", "A", "X", "positive_unate", [states[k] for k in order],
+                  ["positive_unate"] * 2)
+        tables = [fast, slow]
+        groups = flow.timing_groups(arc, state_results({n: tables[k] for n, k in enumerate(order)}))
+        assert [group.when for group in groups] == [arc.when(0), arc.when(1)]
+        assert [group.sdf_cond for group in groups] == [arc.sdf_cond(0), arc.sdf_cond(1)]
+        for group, k in zip(groups, order):
+            assert group.timing_sense == "positive_unate"
+            assert group.tables["cell_rise"][2] == tables[k][0]
+            assert group.tables["rise_transition"][2] == tables[k][1]
+            assert group.tables["cell_fall"][2] == tables[k][0]
+    assert {groups[0].when, groups[1].when} == {"B&!C", "!B&C"}
 
 
-def test_slowest_state_refuses_gaps():
-    with pytest.raises(ValueError):
-        slowest_state([[[1.0, math.nan]]], [[[1.0, 1.0]]])
-    with pytest.raises(ValueError):
-        slowest_state([[[1.0, 2.0]]], [[[1.0]]])
-    with pytest.raises(ValueError):
-        slowest_state([], [])
+def test_one_state_gives_one_group_without_when():
+    arc = Arc("cellx", "A", "X", "negative_unate", [{}], ["negative_unate"])
+    groups = flow.timing_groups(arc, state_results({0: ([[1.0, 2.0], [3.0, 4.0]],
+                                                        [[1.0, 2.0], [3.0, 4.0]])}))
+    assert len(groups) == 1 and groups[0].when is None and groups[0].sdf_cond is None
 
 
 # WINDOW LIMIT

@@ -169,6 +169,8 @@ def test_interrupt_is_short_and_clean(build, extracted):
     shutil.copytree(extracted, build / "extracted")
     env = {**os.environ, "EGAD_BUILD": str(build), "EGAD_JOBS": "2"}
     egad = Path(sys.executable).parent / "egad"
+    subprocess.run([str(egad), "shift", "--cells", A21OI], env=env, check=True,
+                   capture_output=True)
     run = subprocess.Popen([str(egad), "characterise", "--cells", A21OI, "--corner", "tt_025C_1v80"],
                            env=env,
                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,

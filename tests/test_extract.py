@@ -1,5 +1,3 @@
-import shutil
-
 import pytest
 
 from egad.extract import ExtractError, device_map, normal_net, read_extracted

@@ -5,10 +5,10 @@ import pytest
 
 from egad import flow
 from egad.agednet import aged_cell_text, write_aged
-from egad.extract import device_map, read_extracted
+from egad.extract import device_map, extracted_path, read_extracted
 from egad.netlist import subckt_text
-from egad.idvg import (CURRENT_PER_SQUARE, TOLERANCE, IdVgError, aged_devices, check_cell,
-                       threshold, within)
+from egad.idvg import (CURRENT_PER_SQUARE, TOLERANCE, IdVgError, aged_devices,
+                       check_against_extracted, check_cell, threshold, within)
 
 A21OI = "sky130_fd_sc_hd__a21oi_1"
 SLOPE = 0.08  # V per e-fold
@@ -93,8 +93,9 @@ def test_source_without_target_refused(kit, extracted, tmp_path):
 def test_a21oi_sweep_both_corners(kit, extracted, tmp_path):
     shifts = {"X1": 0.0445, "X2": 0.0425, "X4": 0.0445}
     path, dmap = write_a21oi(kit, extracted, tmp_path, shifts)
-    for corner in flow.corners(flow.load_config()):
-        results = check_cell(A21OI, path, targets(dmap, shifts), corner, tmp_path / "run",
+    for corner in flow.load_config().corners:
+        results = check_cell(A21OI, path, extracted_path(extracted, A21OI), targets(dmap, shifts),
+                             corner, tmp_path / "run",
                              dmap.schematic_of)
         assert sorted(r.schematic for r in results) == ["X1", "X2", "X4"]
         for r in results:
@@ -106,10 +107,41 @@ def test_a21oi_sweep_both_corners(kit, extracted, tmp_path):
 def test_wrong_offset_caught(kit, extracted, tmp_path):
     # netlist written with 2.1 mV more on X2 than its target
     path, dmap = write_a21oi(kit, extracted, tmp_path, {"X1": 0.0445, "X2": 0.0446, "X4": 0.0445})
-    corner = flow.corners(flow.load_config())[0]
-    results = check_cell(A21OI, path, targets(dmap, {"X1": 0.0445, "X2": 0.0425, "X4": 0.0445}),
-                         corner, tmp_path / "run", dmap.schematic_of)
+    corner = flow.load_config().corners[0]
+    results = check_cell(A21OI, path, extracted_path(extracted, A21OI),
+                         targets(dmap, {"X1": 0.0445, "X2": 0.0425, "X4": 0.0445}), corner, tmp_path / "run", dmap.schematic_of)
     verdict = {r.schematic: r.passes for r in results}
     assert verdict == {"X1": True, "X2": False, "X4": True}
     wrong = next(r for r in results if r.schematic == "X2")
     assert wrong.error == pytest.approx(2.1e-3, abs=0.05e-3)
+
+
+# AGED NETLIST AGAINST ITS EXTRACTED NETLIST
+
+def rewired(source_line: str) -> str:
+    words = source_line.split()
+    words[2] = "VGND"
+    return " ".join(words)
+
+
+def test_aged_netlist_differs_only_by_its_sources(kit, extracted, tmp_path):
+    path, _ = write_a21oi(kit, extracted, tmp_path, {"X1": 0.04, "X2": 0.03, "X4": 0.04})
+    source = extracted_path(extracted, A21OI)
+    check_against_extracted(path, source, A21OI)
+    clean = path.read_text().splitlines()
+    nmos = next(d for d in read_extracted(extracted, A21OI).devices if d.kind == "nmos")
+    row = next(k for k, line in enumerate(clean) if line.split()[:1] == [nmos.name])
+    moved = next(k for k, line in enumerate(clean) if "_nbti_" in line and line.startswith("X"))
+
+    # one NMOS line deleted, a W changed, a gate source reconnected, a line added at the end
+    cases = [(clean[:row] + clean[row + 1:], row + 1),
+             (clean[:row] + [clean[row].replace(" w=", " w=2")] + clean[row + 1:], row + 1),
+             (clean[:moved + 1] + [rewired(clean[moved + 1])] + clean[moved + 2:], moved + 1),
+             (clean + ["R1 Y VGND 1"], len(clean) + 1)]
+    for lines, number in cases:
+        path.write_text("\n".join(lines) + "\n")
+        with pytest.raises(IdVgError, match=f"{A21OI}.sp:{number}: "):
+            check_against_extracted(path, source, A21OI)
+    path.write_text("\n".join(clean) + "\n")
+    with pytest.raises(IdVgError, match="extracted netlist of"):
+        check_against_extracted(path, tmp_path / "none.spice", A21OI)

@@ -47,15 +47,31 @@ def test_probability_limits():
                          f'[profile.probability.sky130_fd_sc_hd__a21oi_1]\nA1 = {value}\n')
 
 
+KIT_CELLS = {"sky130_fd_sc_hd__a21oi_1", "sky130_fd_sc_hd__inv_1"}
+
+
 def test_unknown_pin_and_cell():
     mission = mission_with('[[profile]]\nname = "p"\n'
                            '[profile.probability.sky130_fd_sc_hd__a21oi_1]\nC1 = 0.5\n')
     with pytest.raises(MissionError, match="C1, not an input of sky130_fd_sc_hd__a21oi_1"):
-        mission.check_cells({"sky130_fd_sc_hd__a21oi_1": ["A1", "A2", "B1"]})
+        mission.check_cells({"sky130_fd_sc_hd__a21oi_1": ["A1", "A2", "B1"]}, KIT_CELLS)
     mission = mission_with('[[profile]]\nname = "p"\n'
                            '[profile.probability.sky130_fd_sc_hd__nokit_1]\nA = 0.5\n')
-    with pytest.raises(MissionError, match="unknown cell sky130_fd_sc_hd__nokit_1"):
-        mission.check_cells({"sky130_fd_sc_hd__a21oi_1": ["A1", "A2", "B1"]})
+    with pytest.raises(MissionError, match="names sky130_fd_sc_hd__nokit_1, which is not a cell"):
+        mission.check_cells({"sky130_fd_sc_hd__a21oi_1": ["A1", "A2", "B1"]}, KIT_CELLS)
+
+
+def test_profile_checked_once_against_the_run():
+    # the example of the committed mission's own comment, in a run that holds a21oi_1 and in
+    # one that does not; a second profile names inv_1
+    mission = mission_with('[[profile]]\nname = "p"\n'
+                           '[profile.probability.sky130_fd_sc_hd__a21oi_1]\nB1 = 0.2\n'
+                           '[[profile]]\nname = "q"\n'
+                           '[profile.probability.sky130_fd_sc_hd__inv_1]\nA = 0.9\n')
+    both = {"sky130_fd_sc_hd__a21oi_1": ["A1", "A2", "B1"], "sky130_fd_sc_hd__inv_1": ["A"]}
+    mission.check_cells(both, KIT_CELLS)
+    mission.check_cells({"sky130_fd_sc_hd__inv_1": ["A"]}, KIT_CELLS)
+    mission.check_cells({"sky130_fd_sc_hd__a21oi_1": ["A1", "A2", "B1"]}, KIT_CELLS)
 
 
 def test_garbled_and_missing():
@@ -88,3 +104,9 @@ def test_extrapolated_edges():
     assert extrapolated(-40.1)
     assert not extrapolated(125.0)
     assert extrapolated(125.1)
+
+
+def test_supplies_of_other_kit_corners_serve_other_lists():
+    # the committed mission with a list of the tt corner alone
+    mission = load_mission(["tt_025C_1v80"], MISSION)
+    assert mission.stress_vdd == {"tt_025C_1v80": 1.8}

@@ -1,7 +1,10 @@
-import numpy as np
+import shutil
+from pathlib import Path
+
 import pytest
 
 from egad import flow, refine
+from egad.characterise import Progress, TableJob, TableResult
 from egad.refine import assess, dense, pick_intervals, ratio_to_bound, split
 
 GRID = ([0.0, 1.0, 3.0], [0.0, 2.0, 4.0])
@@ -92,34 +95,118 @@ def test_split_keeps_the_grid():
 # COMMITTED GRIDS
 
 KIT_CELL = {"grid": {"index_1": [0.01, 0.1], "index_2": [0.001, 0.01]}, "arc_grids": {}}
+TT = "tt_025C_1v80"
 
 
-def test_refined_grid_read(tmp_path, monkeypatch):
-    monkeypatch.setattr(flow, "grid_file", lambda corner: tmp_path / f"{corner}.toml")
-    (tmp_path / "tt.toml").write_text("[cellx]\nindex_1 = [0.01, 0.05, 0.1]\n"
-                                      "index_2 = [0.001, 0.01]\n")
-    assert flow.refined_grid("tt", "cellx", KIT_CELL) == ([0.01, 0.05, 0.1], [0.001, 0.01])
+def own_config(folder):
+    return flow.RunConfig(folder / "cells.toml", ["cellx"], [], grids=folder)
 
 
-@pytest.mark.parametrize("text, error", [
-    (None, FileNotFoundError),
-    ("[celly]\nindex_1 = [0.01, 0.1]\nindex_2 = [0.001, 0.01]\n", KeyError),
-    ("[cellx]\nindex_1 = [0.01, 0.05]\nindex_2 = [0.001, 0.01]\n", ValueError),
-    ("[cellx]\nindex_1 = [0.01, 0.1, 0.05]\nindex_2 = [0.001, 0.01]\n", ValueError),
-    ("[cellx\nindex_1 = [0.01, 0.1]\n", ValueError),
+def test_refined_grid_read(tmp_path):
+    (tmp_path / f"{TT}.toml").write_text("[cellx]\nindex_1 = [0.01, 0.05, 0.1]\n"
+                                         "index_2 = [0.001, 0.01]\n")
+    assert flow.refined_grid(own_config(tmp_path), TT, "cellx", KIT_CELL) == (
+        [0.01, 0.05, 0.1], [0.001, 0.01])
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "not found; run egad --cells-file"),
+    ("[celly]\nindex_1 = [0.01, 0.1]\nindex_2 = [0.001, 0.01]\n",
+     "no grid for cellx; run egad --cells-file"),
+    ("[cellx]\nindex_1 = [0.01, 0.05]\nindex_2 = [0.001, 0.01]\n",
+     "cellx: index_1 lacks the kit values [0.1]"),
+    ("[cellx]\nindex_1 = [0.01, 0.1, 0.05]\nindex_2 = [0.001, 0.01]\n",
+     "cellx: index_1 does not increase"),
+    ("[cellx\nindex_1 = [0.01, 0.1]\n", "line 1"),
+    ("[cellx]\nindex_1 = [0.01, \"x\", 0.1]\nindex_2 = [0.001, 0.01]\n",
+     "cellx: index_1 holds 'x', not a number"),
+    ("[cellx]\nindex_2 = [0.001, 0.01]\n", "cellx: no index_1"),
+    ("[cellx]\nindex_1 = [0.01, 0.1]\nindex_2 = [0.001, 0.01]\nstep = 2\n",
+     "cellx: unknown key step"),
 ])
-def test_refined_grid_refused(tmp_path, monkeypatch, text, error):
-    monkeypatch.setattr(flow, "grid_file", lambda corner: tmp_path / f"{corner}.toml")
+def test_refined_grid_refused(tmp_path, text, message):
+    # every fault is one line naming the file and, where it has one, the cell
     if text is not None:
-        (tmp_path / "tt.toml").write_text(text)
-    with pytest.raises(error):
-        flow.refined_grid("tt", "cellx", KIT_CELL)
+        (tmp_path / f"{TT}.toml").write_text(text)
+    with pytest.raises(flow.GridError) as error:
+        flow.refined_grid(own_config(tmp_path), TT, "cellx", KIT_CELL)
+    assert message in str(error.value)
+    assert f"{TT}.toml" in str(error.value) and "\n" not in str(error.value)
+
+
+def test_grid_hint_names_the_command():
+    config = flow.load_config()
+    assert flow.refine_hint(config, TT, ["sky130_fd_sc_hd__inv_1"]) == (
+        f"run egad refine --corner {TT} --cells sky130_fd_sc_hd__inv_1")
+
+
+def entry(worst):
+    return {"index_1": [0.01, 0.1], "index_2": [0.001, 0.01], "added": [0, 0], "passes": 1,
+            "worst": worst, "where": "x", "kit_worst": worst, "kit_where": "x"}
+
+
+def test_refine_merges_into_the_grid_file(tmp_path):
+    path = tmp_path / f"{TT}.toml"
+    kept = ("[cella]\nindex_1 = [0.01, 0.05, 0.1]\nindex_2 = [0.001, 0.01]\n"
+            "added = [1, 0]  # a comment of its own\n\n")
+    path.write_text("# old header\n" + kept + "[cellx]\nindex_1 = [0.01, 0.2]\n"
+                    "index_2 = [0.001, 0.01]\n")
+    assert refine.write_grids(path, TT, {"cellx": entry(0.3)}) == ["cella"]
+    text = path.read_text()
+    assert kept in text and "# old header" not in text
+    assert flow.read_grids(path) == {"cella": ([0.01, 0.05, 0.1], [0.001, 0.01]),
+                                     "cellx": ([0.01, 0.1], [0.001, 0.01])}
+
+
+def test_refine_refuses_a_garbled_grid_file(tmp_path):
+    path = tmp_path / f"{TT}.toml"
+    path.write_text("[cella\n")
+    with pytest.raises(flow.GridError):
+        refine.write_grids(path, TT, {"cellx": entry(0.3)})
+    assert path.read_text() == "[cella\n"
 
 
 def test_committed_grids_hold_the_kit_values(tt, ss):
     config = flow.load_config()
     for kit in (tt, ss):
         corner = kit["corner"]
-        for cell in config["cells"]:
-            index_1, index_2 = flow.refined_grid(corner, cell, kit["cells"][cell])
+        for cell in config.cells:
+            index_1, index_2 = flow.refined_grid(config, corner, cell, kit["cells"][cell])
             assert len(index_1) <= 7 + refine.MAX_ADDED and len(index_2) <= 7 + refine.MAX_ADDED
+
+
+# PROGRESS AND THE EXIT MESSAGE
+
+def test_refine_reports_progress(monkeypatch):
+    seen = []
+
+    def fake_run(jobs, root, workers=None, progress=None):
+        seen.append(progress)
+        return [TableResult(job, [[1.0] * len(job.index_2)] * len(job.index_1),
+                            [[1.0] * len(job.index_2)] * len(job.index_1),
+                            [[1.0] * len(job.index_2)] * len(job.index_1)) for job in jobs]
+
+    monkeypatch.setattr(refine, "run_jobs", fake_run)
+    job = TableJob("cellx", "tt", "tt", 1.8, 25.0, "fresh", "n.sp", [], "A", "Y", {}, "rise",
+                   "rise", [0.01, 0.1], [0.001], {}, label="A-Y/0/rise")
+    refine.cached_results([job], {}, Path("build"), 1, "refine tt pass 1")
+    assert isinstance(seen[0], Progress) and seen[0].title == "refine tt pass 1"
+    assert seen[0].total == 1
+
+
+def test_refine_says_what_it_wrote(monkeypatch, tmp_path, extracted, capsys):
+    from egad import cli
+
+    shutil.copytree(extracted, tmp_path / "extracted")
+    monkeypatch.setattr(cli, "BUILD", tmp_path)
+    monkeypatch.setattr(refine, "refine", lambda *args: (
+        {"sky130_fd_sc_hd__inv_1": entry(1.2), "sky130_fd_sc_hd__nand2_1": entry(0.3)},
+        ["sky130_fd_sc_hd__a21oi_1"]))
+    assert cli.main(["refine", "--corner", TT, "--cells", "sky130_fd_sc_hd__inv_1",
+                     "sky130_fd_sc_hd__nand2_1"]) == 1
+    out, err = capsys.readouterr()
+    assert (f"refine: wrote the grids of 2 cells to config/grids/{TT}.toml, 1 other entries "
+            "kept as they were") in out
+    assert (f"sky130_fd_sc_hd__inv_1 at {TT} misses the bound between grid points with every "
+            f"added point spent; its grid is written to config/grids/{TT}.toml as refined") in err
+    assert "nand2_1 at" not in err

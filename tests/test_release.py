@@ -159,3 +159,42 @@ def test_reference_table(tmp_path):
         read_reference(path)
     with pytest.raises(ReleaseError, match="not found"):
         read_reference(tmp_path / "none.csv")
+
+
+# CONFIGURATIONS OF A CELL LIST OF ONE'S OWN
+
+def test_committed_list_uses_committed_configurations():
+    from egad import flow, release
+
+    chosen = release.configurations(flow.load_config(), flow.ROOT / "build")
+    assert not chosen.generated
+    assert chosen.candidates == "signoff/candidates.toml"
+    assert chosen.out(flow.ROOT / "build", chosen.candidates) == (
+        flow.ROOT / "build" / "signoff" / "candidates")
+
+
+def test_generated_configuration_follows_the_list(tmp_path):
+    import subprocess
+    import tomllib
+
+    from egad import flow, release
+
+    config = flow.load_config(flow.ROOT / "tests" / "cases" / "own" / "cells.toml")
+    build = flow.ROOT / "build" / "own"
+    chosen = release.configurations(config, build)
+    assert chosen.generated and chosen.candidates_aged == "build/own/signoff/config/candidates_aged.toml"
+    libs = {"tt_025C_1v80": build / "candidates" / "aged" / "tt_025C_1v80" / "egad.lib"}
+    text = release.generated_text(release.RELEASE_AGED, config, build, libs)
+    data = tomllib.loads(text)
+    assert data["name"] == "user_egad_aged"
+    assert chosen.out(build, chosen.release_aged) == build / "signoff" / "user_egad_aged"
+    assert [corner["name"] for corner in data["corner"]] == ["tt_025C_1v80"]
+    assert data["corner"][0]["lib"] == ["build/own/candidates/aged/tt_025C_1v80/egad.lib"]
+    assert "tests/cases/own/mission.toml" in data["corner"][0]["unlike_kit"]
+    assert data["library"]["cells"] == config.cells
+    assert data["library"]["netlist"] == "build/own/aged/{corner}/{cell}.sp"
+    assert "fault" not in data and "rebuilt" not in data
+    path = tmp_path / "user.toml"
+    path.write_text(text)
+    check = subprocess.run(["signoff", "validate", str(path)], capture_output=True, text=True)
+    assert check.returncode == 0, check.stdout + check.stderr

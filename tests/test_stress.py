@@ -142,10 +142,10 @@ def test_judge_band_edges():
 @pytest.mark.ngspice
 def test_operating_points_every_cell(kit, tmp_path):
     config = flow.load_config()
-    corners = flow.corners(config)
+    corners = config.corners
     mission = load_mission([corner.name for corner in corners])
     report = tmp_path / "stress.md"
-    run = run_stress(kit, config["cells"], mission, corners, tmp_path, report,
+    run = run_stress(kit, config.cells, mission, corners, tmp_path, report,
                      flow.write_cell_netlist)
     assert run.ops
     assert [op for op in run.ops if op.verdict == MISMATCH] == []
@@ -163,7 +163,7 @@ def test_operating_points_every_cell(kit, tmp_path):
 
 @pytest.mark.ngspice
 def test_operating_point_without_netlist(kit, tmp_path):
-    corner = flow.corners(flow.load_config())[0]
+    corner = flow.load_config().corners[0]
     cell = kit.cell("sky130_fd_sc_hd__inv_1")
     with pytest.raises(SimulationError):
         operating_points(cell, stress_map(cell), tmp_path / "missing.sp", corner, tmp_path / "run")

@@ -1,0 +1,211 @@
+import json
+import shutil
+
+import pytest
+
+from egad import candidates, cli, flow, release
+from egad.candidates import CandidateError
+
+A21OI = "sky130_fd_sc_hd__a21oi_1"
+GOOD = flow.CONFIG.read_text()
+
+
+def cells_file(tmp_path, text):
+    path = tmp_path / "cells.toml"
+    path.write_text(text)
+    return path
+
+
+# CELL LIST
+
+def test_committed_list_reads():
+    config = flow.load_config()
+    assert config.committed and len(config.cells) == 8
+    assert [corner.name for corner in config.corners] == ["tt_025C_1v80", "ss_n40C_1v28"]
+    assert config.corner("ss_n40C_1v28").held_back
+    assert config.grids == flow.GRIDS and config.mission == flow.MISSION
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda t: t.replace("[corners.tt_025C_1v80]", "[corners.tt_025C_1v80"), "line 14"),
+    (lambda t: t.replace("vdd = 1.80", 'vdd = "1.8V"'),
+     "corner tt_025C_1v80: vdd is '1.8V', not a number"),
+    (lambda t: t.replace("temp = 25.0\n", ""), "corner tt_025C_1v80: no 'temp'"),
+    (lambda t: t.replace('    "sky130_fd_sc_hd__nand2_1",\n',
+                         '    "sky130_fd_sc_hd__nand2_1",\n    "sky130_fd_sc_hd__inv_1",\n'),
+     "sky130_fd_sc_hd__inv_1 listed twice"),
+    (lambda t: t + '\n[corners.tt_050C_1v80]\nprocess = "tt"\nvdd = 1.80\ntemp = 50.0\n',
+     "corner tt_050C_1v80: the kit ships no Liberty of that corner"),
+    (lambda t: t + '\n[corners.nokit]\nprocess = "tt"\nvdd = 1.80\ntemp = 25.0\n',
+     "corner nokit: the kit ships no Liberty"),
+    (lambda t: t.replace("vdd = 1.28", "vdd = 1.20"),
+     "corner ss_n40C_1v28: process ss, 1.2 V and -40 C differ from the name's ss, 1.28 V and -40 C"),
+    (lambda t: t.replace('process = "ss"', 'process = "slow"'), "process 'slow' is not one of"),
+    (lambda t: t.replace("temp = -40.0", "temp = -40.0\ncolour = 1"), "unknown key colour"),
+    (lambda t: t.replace("cells = [", "cell = ["), "unknown key cell"),
+    (lambda t: t + 'grids = 3\n', "unknown key"),
+])
+def test_faults_of_the_cell_list(tmp_path, capsys, change, message):
+    path = cells_file(tmp_path, change(GOOD))
+    with pytest.raises(flow.ConfigError) as error:
+        flow.load_config(path)
+    assert message in str(error.value) and "cells.toml" in str(error.value)
+    assert cli.main(["--cells-file", str(path), "arcs"]) == 2
+    err = capsys.readouterr().err
+    assert err.count("\n") == 1 and message in err
+
+
+def test_missing_cell_list(tmp_path, capsys):
+    assert cli.main(["--cells-file", str(tmp_path / "none.toml"), "arcs"]) == 2
+    assert "cell list" in capsys.readouterr().err
+
+
+def test_own_list_paths(tmp_path):
+    path = cells_file(tmp_path, '''cells = ["sky130_fd_sc_hd__a21oi_1"]
+grids = "tests/cases/own/grids"
+mission = "tests/cases/own/mission.toml"
+
+[corners.tt_025C_1v80]
+process = "tt"
+vdd = 1.80
+temp = 25.0
+''')
+    config = flow.load_config(path)
+    assert not config.committed
+    assert config.grids == flow.ROOT / "tests" / "cases" / "own" / "grids"
+    assert config.mission == flow.ROOT / "tests" / "cases" / "own" / "mission.toml"
+    assert flow.grid_file(config, "tt_025C_1v80").name == "tt_025C_1v80.toml"
+
+
+# MESSAGES THAT NAME THE RIGHT COMMAND
+
+@pytest.fixture
+def build(tmp_path, monkeypatch, kit_cache, tt):
+    folder = tmp_path / "build"
+    (folder / "kit").mkdir(parents=True)
+    shutil.copy(kit_cache / "tt_025C_1v80.json", folder / "kit" / "tt_025C_1v80.json")
+    monkeypatch.setattr(cli, "BUILD", folder)
+    monkeypatch.setattr(cli, "REPORTS", tmp_path / "reports")
+    return folder
+
+
+def test_unknown_cell_refused_before_work(build, capsys):
+    assert cli.main(["characterise", "--cells", "sky130_fd_sc_hd__nokit_1"]) == 2
+    err = capsys.readouterr().err
+    assert "sky130_fd_sc_hd__nokit_1: no such cell in the kit netlist" in err
+    assert not (build / "candidates").exists()
+
+
+def test_cell_named_twice_refused(build, capsys):
+    assert cli.main(["arcs", "--cells", A21OI, A21OI]) == 2
+    assert f"--cells names {A21OI} twice" in capsys.readouterr().err
+
+
+def test_missing_netlists_name_the_command(build, capsys):
+    nor2 = "sky130_fd_sc_hd__nor2_1"
+    assert cli.main(["characterise", "--cells", nor2]) == 1
+    assert (f"no extracted netlist for {nor2}; run egad extract --cells {nor2}"
+            in capsys.readouterr().err)
+    assert cli.main(["shift", "--cells", nor2]) == 1
+    assert f"run egad extract --cells {nor2}" in capsys.readouterr().err
+
+
+def test_missing_aged_netlist_names_shift(build, extracted, capsys):
+    shutil.copytree(extracted, build / "extracted")
+    assert cli.main(["characterise", "--cells", A21OI]) == 1
+    assert (f"no aged netlist at tt_025C_1v80 for {A21OI}; run egad shift --cells {A21OI}"
+            in capsys.readouterr().err)
+
+
+# DIGESTS OF THE INPUTS
+
+def index_entry(tmp_path, library_text="library () {}\n"):
+    library = tmp_path / "egad.lib"
+    library.write_text(library_text)
+    netlist = tmp_path / "cell.sp"
+    netlist.write_text("* netlist\n")
+    return library, netlist, {
+        "library": flow.stored(library), "name": "egad_fresh_tt_025C_1v80", "cells": [A21OI],
+        "corner": "tt_025C_1v80", "variant": "fresh",
+        "inputs": candidates.digests([netlist, flow.MISSION])}
+
+
+def test_inputs_recorded_relative_to_the_project(tmp_path):
+    _, netlist, entry = index_entry(tmp_path)
+    assert not entry["library"].startswith("/")
+    assert all(not name.startswith("/") for name in entry["inputs"])
+    assert "config/mission.toml" in entry["inputs"]
+    assert flow.from_record(flow.stored(netlist)) == netlist.resolve()
+
+
+def test_changed_input_refused_by_name(tmp_path):
+    _, netlist, entry = index_entry(tmp_path)
+    index = {"fresh/tt_025C_1v80": entry}
+    assert candidates.list_entry(index, "fresh", "tt_025C_1v80", [A21OI], tmp_path) == entry
+    netlist.write_text("* netlist, changed\n")
+    with pytest.raises(CandidateError, match=f"{flow.stored(netlist)}; run egad characterise"):
+        candidates.list_entry(index, "fresh", "tt_025C_1v80", [A21OI], tmp_path)
+    netlist.unlink()
+    with pytest.raises(CandidateError, match="gone or have changed"):
+        candidates.list_entry(index, "fresh", "tt_025C_1v80", [A21OI], tmp_path)
+
+
+def test_release_refuses_a_changed_mission(build, tmp_path, capsys):
+    # lifetime changed after characterise: the recorded digest of the mission no longer fits
+    _, _, entry = index_entry(tmp_path)
+    entry["inputs"]["config/mission.toml"] = "0" * 64
+    config = flow.load_config()
+    index = {f"{variant}/{corner.name}": {**entry, "cells": config.cells, "variant": variant,
+                                          "corner": corner.name}
+             for variant in ("fresh", "aged") for corner in config.corners}
+    (build / "candidates").mkdir()
+    (build / "candidates" / "index.json").write_text(json.dumps(index))
+    assert cli.main(["release"]) == 1
+    err = capsys.readouterr().err
+    assert "gone or have changed since: config/mission.toml; run egad characterise" in err
+
+
+def manifest_with(tmp_path, entry):
+    return {"cells": [A21OI], "written": [{**entry, "library": entry["library"]}], "held_back": []}
+
+
+def test_derates_and_paths_refuse_a_changed_library(build, tmp_path, capsys):
+    library, _, entry = index_entry(tmp_path)
+    entry["inputs"][flow.stored(library)] = candidates.sha256(library)
+    (build / "manifest.json").write_text(json.dumps(manifest_with(tmp_path, entry)))
+    assert release.read_manifest(build)["cells"] == [A21OI]
+    library.write_text("library () { }\n")
+    for command in ("derates", "paths"):
+        assert cli.main([command]) == 1
+        err = capsys.readouterr().err
+        assert f"{flow.stored(library)}; run egad characterise and egad release" in err
+
+
+def test_truncated_index_and_manifest(build, capsys):
+    (build / "candidates").mkdir()
+    (build / "candidates" / "index.json").write_text('{"fresh/tt_025C_1v80": {"libr')
+    assert cli.main(["release"]) == 1
+    err = capsys.readouterr().err
+    assert "index.json does not read" in err and err.count("\n") == 1
+    (build / "manifest.json").write_text('{"written": [')
+    assert cli.main(["derates"]) == 1
+    err = capsys.readouterr().err
+    assert "manifest.json does not read" in err and err.count("\n") == 1
+    (build / "manifest.json").write_text("[]")
+    assert cli.main(["paths"]) == 1
+    assert "lists no library" in capsys.readouterr().err
+
+
+# CHARACTERISE CHECKS EVERY INPUT FIRST
+
+def test_characterise_checks_every_corner_first(build, extracted, monkeypatch, capsys):
+    shutil.copytree(extracted, build / "extracted")
+    assert cli.main(["shift", "--cells", A21OI]) == 0
+    shutil.rmtree(build / "aged" / "ss_n40C_1v28")
+
+    def refuse(*args, **kwargs):
+        raise AssertionError("a table ran before every input was checked")
+
+    monkeypatch.setattr(candidates, "run_jobs", refuse)
+    assert cli.main(["characterise", "--cells", A21OI]) == 1
+    assert "no aged netlist at ss_n40C_1v28" in capsys.readouterr().err

@@ -15,17 +15,31 @@ Both create `.venv` and install the package into it. The machine must provide ng
 
 `EGAD_JOBS` sets the number of worker processes, each running one ngspice at a time; the default is every core. `EGAD_BUILD` moves the build folder (default `build/`). Only one egad command runs at a time in one build folder, and a second is refused at once. `egad --help` and `egad COMMAND --help` describe each command and option. While tables run, `egad characterise` shows tables done out of the total on a terminal, and otherwise prints one line per finished cell.
 
-A command run with `--cells` on other than the default cells writes its report under `build/reports/`; the committed reports under `reports/` come only from runs over the default cells.
+A command run with `--cells` on other than the default cells writes its report under `build/reports/`; the committed reports under `reports/` come only from runs over the default cells. Such a run adds to the build and never removes another cell's products: tables are kept per cell, the shift and stress tables are merged per cell, and the candidate library of the cell list is rewritten only from the tables of its own cells. Cells outside the list get a library of their own under `build/candidates/VARIANT/CORNER/cells/`.
+
+`egad characterise` records a digest of every netlist, the mission profile and the parameter set it used, and `egad release`, `egad derates` and `egad paths` refuse a candidate whose inputs have changed since, naming the file.
+
+## A cell list of your own
+
+A cell list of your own is a file in the form of `config/cells.toml`, with two optional keys: `grids`, the folder of its grid files (default `config/grids`), and `mission`, its mission profile (default `config/mission.toml`). It runs in a build folder of its own, so the committed defaults are never touched:
+
+```
+make libs CELLS=tests/cases/own/cells.toml EGAD_BUILD=build/own
+signoff run build/own/signoff/config/egad.toml --out build/own/signoff/user_egad
+signoff run build/own/signoff/config/egad_aged.toml --out build/own/signoff/user_egad_aged
+```
+
+`make libs CELLS=...` runs `egad --cells-file FILE libs`: every stage up to the derates, whose proof needs sky130_fd_sc_hd__a21oi_1 in the list. The path study times the project's own list only. Grids for new cells come from `egad --cells-file FILE refine`, which merges them into the list's grid folder. `egad release` writes the signoff configurations of the list into `EGAD_BUILD/signoff/config/`, made from the committed ones with the list's cells, corners and paths (named `user_*`, without the planted faults and the committed samples, and without a held-back corner). The build folder must lie inside the project, because signoff records only the inputs it finds there. `tests/cases/own/` holds such a list of two cells at one corner, which `tests/test_own_list.py` takes through both release configurations to `SIGNOFF PASS`.
 
 ## Layout
 
 | path | what |
 |---|---|
-| `egad/` | the package: netlist, switchlevel, function, arcs, mission, stress, extract, nbti, agednet, idvg, ageing, release, derate, derates, paths, kitlib, rawfile, measure, interp, characterise, liberty, flow, cli |
+| `egad/` | the package: netlist, switchlevel, function, arcs, mission, stress, extract, nbti, agednet, idvg, ageing, candidates, release, derate, derates, paths, kitlib, rawfile, measure, interp, characterise, liberty, flow, cli |
 | `egad/grammars/` | Lark grammars for the kit SPICE and for Liberty function strings |
 | `decks/` | SPICE deck templates |
 | `yosys/`, `sta/` | Yosys script and OpenSTA Tcl of the path study |
-| `config/cells.toml` | default cells and corners |
+| `config/cells.toml` | default cells and corners (the project's own cell list) |
 | `config/mission.toml` | mission profile: lifetime, stress temperature, stress supply per corner, NBTI parameter set, input profiles |
 | `config/nbti/` | NBTI parameter sets for Eq. (2.1), each value with its source or stated assumption |
 | `config/grids/` | refined index grids per corner, written by `make refine` |
@@ -45,10 +59,10 @@ A command run with `--cells` on other than the default cells writes its report u
 | `egad shift [--cells ...]` | `reports/shift.md`, `build/shift/CORNER.json` and the aged netlists `build/aged/CORNER/CELL.sp`: ΔVth per PMOS by Eq. (2.1) for the mission profile |
 | `egad idvg [--cells ...]` | `reports/idvg.md`: Id-Vg sweep of every aged device against its target; exits non-zero on a miss |
 | `egad extract [--cells ...]` | `build/extracted/CELL.spice` by `signoff extract` (C only), the device map, `reports/extract.md` |
-| `egad characterise [--corner C] [--cells ...]` | candidate libraries `build/candidates/VARIANT/CORNER/egad.lib`, fresh on the extracted netlists and aged on the aged ones |
+| `egad characterise [--corner C] [--cells ...]` | tables per cell under `build/char/`, and the candidate libraries `build/candidates/VARIANT/CORNER/egad.lib` of the cell list, fresh on the extracted netlists and aged on the aged ones; every input of every table is checked before the first table runs |
 | `egad release` | runs `signoff/candidates.toml` with `--only reference,arcs` and `signoff/candidates_aged.toml` with `--only arcs`, accepts them only when their failures are exactly the held-back corners' medians, then writes `build/manifest.json`, `build/lib/fresh/CORNER/egad.lib` and `build/lib/aged/CORNER/egad.lib` for the released corners, and `reports/corners.md` |
 | `egad paths` | `reports/paths.md`: the path design mapped by Yosys onto every written library and held-back candidate, timed by OpenSTA (worst path to every output, both edges, SDF written and read back), and each path compared with transistor-level runs within 10 % |
 | `egad derates` | `reports/derates.md` and `build/derates/CORNER.csv`: aged minus fresh per point and the ratio where it means something, per timing group and edge, and the derate proof of a21oi_1 against direct ngspice runs |
-| `egad refine [--corner C] [--cells ...]` | `config/grids/CORNER.toml` on the extracted netlists (run by `make refine`, not by CI) |
-| `egad libs` | function, arcs, stress, extract, shift, Id-Vg, characterise, release, derates and paths for the default cells and both corners |
+| `egad refine [--corner C] [--cells ...]` | the cells' grids merged into `config/grids/CORNER.toml` (or the list's own grid folder) on the extracted netlists; every other entry is kept (run by `make refine`, not by CI) |
+| `egad libs` | function, arcs, stress, extract, shift, Id-Vg, characterise, release, derates and paths for the default cells and both corners (paths only for the project's own list) |
 | `make sample` | `libs/egad_fresh_tt_025C_1v80.lib` and `libs/egad_aged_tt_025C_1v80.lib`, copies of the released tt libraries; signoff's rebuilt checks compare them with the build |

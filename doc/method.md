@@ -16,7 +16,7 @@ Egad builds each library from the kit's cells and its own ngspice runs. Timing i
 | kit header | `egad.kitlib` | kit Liberty and LEF | `build/kit/CORNER.json` |
 | refine | `egad.refine` | kit grids, arcs | `config/grids/CORNER.toml` (by `make refine` only) |
 | characterise | `egad.characterise` | extracted netlist of the cell, arcs, committed grids | delay, slew and pin capacitance per table |
-| liberty | `egad.liberty`, `egad.flow` | tables, arcs, header | candidates `build/candidates/fresh/CORNER/egad.lib` |
+| liberty | `egad.liberty`, `egad.flow`, `egad.candidates` | tables per cell, arcs, header | tables `build/char/VARIANT/CORNER/CELL.json`, candidates `build/candidates/VARIANT/CORNER/egad.lib`, `build/candidates/index.json` |
 | release | `egad.release` | candidates, runs of `signoff/candidates.toml` and `signoff/candidates_aged.toml` | `build/manifest.json`, `build/lib/VARIANT/CORNER/egad.lib`, `reports/corners.md` |
 | paths | `egad.paths`, `yosys/map.ys`, `sta/paths.tcl` | libraries of the manifest, `tests/cases/paths/paths.v` | `reports/paths.md` |
 | derates | `egad.derate`, `egad.derates` | fresh and aged libraries of the manifest | `reports/derates.md`, `build/derates/CORNER.csv`, the derate proof |
@@ -25,17 +25,21 @@ Egad builds each library from the kit's cells and its own ngspice runs. Timing i
 
 `egad extract` runs `signoff extract signoff/egad.toml` on the default cells and reads every netlist back with the kit grammar, which also takes the extraction's capacitors. A missing or unreadable netlist stops the stage with the cell named. The extracted netlist keeps the schematic's port order and renames internal nets (`#` dropped, `/` to `_`), and Magic numbers the transistors in its own order.
 
-The device map normalises the schematic's net names the same way and keys every transistor on both sides by kind, gate net, the unordered pair of channel nets, W and L. Fingers that share a key form one group, and a group must hold as many extracted as schematic transistors. An extracted transistor without a partner, a schematic device without one, a group of unequal counts and a different port order each stop the stage with the names. The aged netlists, the Id-Vg check and the tests that name devices all go through the map. `reports/extract.md` lists every group.
+The device map normalises the schematic's net names the same way and keys every transistor on both sides by kind, gate net, the unordered pair of channel nets, W and L. Fingers that share a key form one group, and a group must hold as many extracted as schematic transistors. A group is named after its first schematic device (X6 for the o2bb2a_2 fingers X6 and X10) in the shift table and report, in the offset sources of the aged netlists and in the Id-Vg report. An extracted transistor without a partner, a schematic device without one, a group of unequal counts and a different port order each stop the stage with the names. The aged netlists, the Id-Vg check and the tests that name devices all go through the map. `reports/extract.md` lists every group.
 
 ## Candidates and the release
 
-Every run builds the fresh candidate library of every corner (`build/candidates/fresh/CORNER/egad.lib`). `egad release` then runs `signoff run signoff/candidates.toml --only reference,arcs` and reads its `report.json`. The run is accepted only when the report exists, was made from the candidates just built (their sha256 among its inputs), holds a reference item for every corner and items of both checks, and its failed items are exactly the reference items of the corners that `config/cells.toml` marks `held_back`. Exit 1 is accepted only in that case and exit 0 only with no failure; any other exit code, another failed item (an arcs miss on a held-back corner too), an item of unknown status or a check that failed without a failing item stops the release. A held-back corner whose median now passes also stops it, because its pending row must come off and its `lib` go back into `signoff/egad.toml` in the same change.
+`egad characterise` first sets up every table of every corner and variant it was asked for: the netlists, the grids, the kit's header and the mission profile and parameter set are read and checked before the first table runs. The tables of each cell go to `build/char/VARIANT/CORNER/CELL.json` with a sha256 of every input they came from (the cell's netlist, and for the aged variant the mission profile and the parameter set). The candidate library of the cell list (`build/candidates/VARIANT/CORNER/egad.lib`) is then written from the stored tables of its cells, and `build/candidates/index.json` records it with the union of those digests. Every path in these records is relative to the project root, so a copied checkout reads its own files. A run on cells outside the list writes their tables and a library of their own under `build/candidates/VARIANT/CORNER/cells/` and leaves the list's library alone. The shift and stress tables are merged per cell in the same way.
+
+`egad release` refuses a candidate whose recorded inputs are gone or differ now, naming the files, and copies the digests into the manifest together with the digest of each library it lists; `egad derates` and `egad paths` refuse the manifest on the same test. Every run builds the fresh candidate library of every corner. `egad release` then runs `signoff run signoff/candidates.toml --only reference,arcs` and reads its `report.json`. The run is accepted only when the report exists, was made from the candidates just built (their sha256 among its inputs), holds a reference item for every corner and items of both checks, and its failed items are exactly the reference items of the corners that `config/cells.toml` marks `held_back`. Exit 1 is accepted only in that case and exit 0 only with no failure; any other exit code, another failed item (an arcs miss on a held-back corner too), an item of unknown status or a check that failed without a failing item stops the release. A held-back corner whose median now passes also stops it, because its pending row must come off and its `lib` go back into `signoff/egad.toml` in the same change.
 
 Only after that are the manifest, the released libraries (`build/lib/fresh/CORNER/egad.lib`, not for held-back corners) and `reports/corners.md` written. The report takes signoff's kit median per corner and the worst arcs items, and draws its histograms and the signed breakdown from signoff's `models/reference.CORNER.csv`. The same histograms go to `build/reports/histogram_CORNER.png`. The release configuration `signoff/egad.toml` runs last, in `make test`.
 
+A cell list other than `config/cells.toml` (`egad --cells-file FILE`), or a build folder other than `build/`, gets its own signoff configurations: `egad release` writes them into `EGAD_BUILD/signoff/config/` from the committed ones, with the list's cells and corners and the build's paths, and runs signoff with `--out` in the same build folder. They are named `user_candidates`, `user_candidates_aged`, `user_egad` and `user_egad_aged`, so no row of `signoff/pending` applies to them. The planted faults and the committed samples belong to the project's own list and are left out, and so is a held-back corner from the two release configurations. The build folder must lie inside the project, because signoff records only the inputs it finds there.
+
 ## Switch level and arcs
 
-Devices are grouped into channel-connected components with the rails left out of the join, and the components are evaluated in gate order with values of strength S0, S1, W0, W1, Z and X. Every output must be S0 or S1 in every input vector. An arc from input p to output o is sensitised by a side state s where o(p=0, s) differs from o(p=1, s). A unate arc is written as one timing group holding, at each point, the slowest of its states. A non-unate arc gets one group per state with its `when` and `sdf_cond`.
+Devices are grouped into channel-connected components with the rails left out of the join, and the components are evaluated in gate order with values of strength S0, S1, W0, W1, Z and X. Every output must be S0 or S1 in every input vector. An arc from input p to output o is sensitised by a side state s where o(p=0, s) differs from o(p=1, s). An arc with one sensitising state is written as one timing group without a `when`. An arc with several states, unate or not, gets one group per state with its `when` and `sdf_cond`, so that no table mixes states. A single group taking the slowest state at each point put a step into its slew table wherever two states' delays crossed (maj3_1's rise tables at tt switched state 8 to 14 times per table). With the groups per state and the grids refined again on them (run R3), the kit median moved from 4.37 to 4.71 % at tt and from 16.77 to 15.67 % at ss (run E against run G, `reports/corners.md`), and every arcs item of signoff passes.
 
 ## Stress map and duty cycle
 
@@ -50,7 +54,9 @@ The operating-point check runs `decks/op.sp` once per cell and corner and sets t
 
 ## Threshold shift and aged netlists
 
-The shift of each PMOS follows Eq. (2.1) with the parameter set and the calibration shown in `doc/nbti.md`. The aged netlist moves the gate of every PMOS with α above 0 to a new net and drives it from the original gate through a DC source of ΔVth. The cell keeps its name and port order, and every other line stays as the kit wrote it. The Id-Vg check (`decks/idvg.sp`) reads the aged netlist back, refuses a source on an NMOS, a source without a target and a target without a source, and sweeps each aged device against its fresh copy.
+The shift of each PMOS follows Eq. (2.1) with the parameter set and the calibration shown in `doc/nbti.md`. The aged netlist moves the gate of every PMOS with α above 0 to a new net and drives it from the original gate through a DC source of ΔVth. The cell keeps its name and port order, and every other line stays as the kit wrote it. The Id-Vg check (`decks/idvg.sp`) first compares the aged netlist with its extracted netlist line by line: the only differences allowed are a device line whose gate moved to its offset net and the offset source right after it, and any other difference fails with the line named. It then reads the aged netlist back, refuses a source on an NMOS, a source without a target and a target without a source, and sweeps each aged device against its fresh copy.
+
+A parameter set is checked when it is read. A, Ea, γ and n must be above 0, each value table may hold only `value`, `unit` and `source`, and each `[[target]]` must be reproduced by the stored A and γ within 0.1 %. Each refusal names the parameter.
 
 ## Decks and points
 
@@ -65,7 +71,7 @@ The deck template `decks/transition.sp` holds the extracted cell, its rails, the
 
 ## Grids
 
-The kit's 7 by 7 grids are too coarse for the 5 % or 2 ps bound between points. `make refine` starts each cell from the kit's own index values and simulates every edge midpoint and cell centre of its tables. Where one misses bilinear interpolation of the grid by more than half the bound, the midpoint of the worst interval is added on that axis, one per axis and pass, until no interval is over or six points are added per axis. Points already simulated are kept between passes. An edge midpoint charges its own axis, and a centre charges the axis whose neighbouring edge midpoints miss more. Refinement runs on the extracted netlists at both corners. The result is committed in `config/grids/CORNER.toml` and read by the main job and CI, which do not refine. A grid that lacks a kit index value is refused. `egad refine` exits non-zero when a cell still misses the full bound after the last pass.
+The kit's 7 by 7 grids are too coarse for the 5 % or 2 ps bound between points. `make refine` starts each cell from the kit's own index values and simulates every edge midpoint and cell centre of its tables. Where one misses bilinear interpolation of the grid by more than half the bound, the midpoint of the worst interval is added on that axis, one per axis and pass, until no interval is over or six points are added per axis. Points already simulated are kept between passes. An edge midpoint charges its own axis, and a centre charges the axis whose neighbouring edge midpoints miss more. Refinement runs on the extracted netlists at both corners. The result is committed in `config/grids/CORNER.toml` and read by the main job and CI, which do not refine. `egad refine --cells` merges its cells into the grid file and keeps every other entry as it stands. A grid file that does not parse, a grid without `index_1` or `index_2`, an axis that does not increase or holds something other than a number, and a grid that lacks a kit index value are refused with the file and cell named. `egad refine` shows progress as the characteriser does, says which file it wrote, and exits non-zero when a cell still misses the full bound after the last pass.
 
 ## Aged tables and derates
 

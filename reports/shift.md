@@ -21,51 +21,41 @@ The stress temperature 125 C lies inside the kit's -40 to 125 C.
 | stress supply at tt_025C_1v80 | 1.8 V |
 | stress supply at ss_n40C_1v28 | 1.28 V |
 
-Devices carry their schematic names. The extracted transistors that the device map matches to each, and that carry its offset source in the aged netlist, are listed next to it.
+Each row is one finger group of the device map: the schematic devices that share kind, gate, channel, W and L, and the extracted transistors matched to them, which carry the offset sources in the aged netlist. A group is named after its first schematic device, here and in the aged netlists and the Id-Vg report.
 
-| cell | device | extracted | gate | α | profile | ΔVth tt_025C_1v80 (mV) | ΔVth ss_n40C_1v28 (mV) |
-|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__a21oi_1 | X1 | X3 | A1 | 0.5 | uniform | 44.545 | 22.273 |
-| sky130_fd_sc_hd__a21oi_1 | X2 | X4 | B1 | 0.375 | uniform | 42.460 | 21.230 |
-| sky130_fd_sc_hd__a21oi_1 | X4 | X1 | A2 | 0.5 | uniform | 44.545 | 22.273 |
-| sky130_fd_sc_hd__o2bb2a_2 | X0 | X12 | A1_N | 0.5 | uniform | 44.545 | 22.273 |
-| sky130_fd_sc_hd__o2bb2a_2 | X1 | X1 | A2_N | 0.5 | uniform | 44.545 | 22.273 |
-| sky130_fd_sc_hd__o2bb2a_2 | X6 | X6 X10 | a_84_21# | 0.5625 | uniform | 45.428 | 22.714 |
-| sky130_fd_sc_hd__o2bb2a_2 | X9 | X11 | a_295_369# | 0.25 | uniform | 39.685 | 19.843 |
-| sky130_fd_sc_hd__o2bb2a_2 | X10 | X6 X10 | a_84_21# | 0.5625 | uniform | 45.428 | 22.714 |
-| sky130_fd_sc_hd__o2bb2a_2 | X11 | X2 | B1 | 0.5 | uniform | 44.545 | 22.273 |
-| sky130_fd_sc_hd__o2bb2a_2 | X12 | X7 | B2 | 0.3125 | uniform | 41.189 | 20.594 |
-| sky130_fd_sc_hd__mux2i_1 | X0 | X6 | S | 0.5 | uniform | 44.545 | 22.273 |
-| sky130_fd_sc_hd__mux2i_1 | X1 | X0 | S | 0.5 | uniform | 44.545 | 22.273 |
-| sky130_fd_sc_hd__mux2i_1 | X2 | X4 | A0 | 0.375 | uniform | 42.460 | 21.230 |
-| sky130_fd_sc_hd__mux2i_1 | X4 | X5 | a_283_205# | 0.5 | uniform | 44.545 | 22.273 |
-| sky130_fd_sc_hd__mux2i_1 | X7 | X2 | A1 | 0.375 | uniform | 42.460 | 21.230 |
-| sky130_fd_sc_hd__xnor2_1 | X0 | X0 | A | 0.5 | uniform | 44.545 | 22.273 |
-| sky130_fd_sc_hd__xnor2_1 | X1 | X8 | B | 0.25 | uniform | 39.685 | 19.843 |
-| sky130_fd_sc_hd__xnor2_1 | X2 | X7 | a_47_47# | 0.25 | uniform | 39.685 | 19.843 |
-| sky130_fd_sc_hd__xnor2_1 | X6 | X1 | B | 0.5 | uniform | 44.545 | 22.273 |
-| sky130_fd_sc_hd__xnor2_1 | X7 | X6 | A | 0.5 | uniform | 44.545 | 22.273 |
-| sky130_fd_sc_hd__maj3_1 | X0 | X6 | A | 0.5 | uniform | 44.545 | 22.273 |
-| sky130_fd_sc_hd__maj3_1 | X6 | X12 | B | 0.375 | uniform | 42.460 | 21.230 |
-| sky130_fd_sc_hd__maj3_1 | X7 | X11 | C | 0.5 | uniform | 44.545 | 22.273 |
-| sky130_fd_sc_hd__maj3_1 | X8 | X1 | a_27_47# | 0.5 | uniform | 44.545 | 22.273 |
-| sky130_fd_sc_hd__maj3_1 | X11 | X2 | C | 0.375 | uniform | 42.460 | 21.230 |
-| sky130_fd_sc_hd__maj3_1 | X12 | X5 | A | 0.5 | uniform | 44.545 | 22.273 |
-| sky130_fd_sc_hd__maj3_1 | X13 | X3 | B | 0.375 | uniform | 42.460 | 21.230 |
-| sky130_fd_sc_hd__buf_8 | X2 | X3 X4 X7 X9 X12 X13 X16 X19 | a_27_47# | 0.5 | uniform | 44.545 | 22.273 |
-| sky130_fd_sc_hd__buf_8 | X3 | X3 X4 X7 X9 X12 X13 X16 X19 | a_27_47# | 0.5 | uniform | 44.545 | 22.273 |
-| sky130_fd_sc_hd__buf_8 | X4 | X3 X4 X7 X9 X12 X13 X16 X19 | a_27_47# | 0.5 | uniform | 44.545 | 22.273 |
-| sky130_fd_sc_hd__buf_8 | X6 | X3 X4 X7 X9 X12 X13 X16 X19 | a_27_47# | 0.5 | uniform | 44.545 | 22.273 |
-| sky130_fd_sc_hd__buf_8 | X8 | X3 X4 X7 X9 X12 X13 X16 X19 | a_27_47# | 0.5 | uniform | 44.545 | 22.273 |
-| sky130_fd_sc_hd__buf_8 | X9 | X3 X4 X7 X9 X12 X13 X16 X19 | a_27_47# | 0.5 | uniform | 44.545 | 22.273 |
-| sky130_fd_sc_hd__buf_8 | X15 | X6 X8 X20 | A | 0.5 | uniform | 44.545 | 22.273 |
-| sky130_fd_sc_hd__buf_8 | X17 | X3 X4 X7 X9 X12 X13 X16 X19 | a_27_47# | 0.5 | uniform | 44.545 | 22.273 |
-| sky130_fd_sc_hd__buf_8 | X18 | X6 X8 X20 | A | 0.5 | uniform | 44.545 | 22.273 |
-| sky130_fd_sc_hd__buf_8 | X19 | X6 X8 X20 | A | 0.5 | uniform | 44.545 | 22.273 |
-| sky130_fd_sc_hd__buf_8 | X21 | X3 X4 X7 X9 X12 X13 X16 X19 | a_27_47# | 0.5 | uniform | 44.545 | 22.273 |
-| sky130_fd_sc_hd__inv_1 | X1 | X1 | A | 0.5 | uniform | 44.545 | 22.273 |
-| sky130_fd_sc_hd__nand2_1 | X0 | X0 | A | 0.5 | uniform | 44.545 | 22.273 |
-| sky130_fd_sc_hd__nand2_1 | X1 | X3 | B | 0.5 | uniform | 44.545 | 22.273 |
+| cell | group | fingers | extracted | gate | α | profile | ΔVth tt_025C_1v80 (mV) | ΔVth ss_n40C_1v28 (mV) |
+|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__a21oi_1 | X1 | X1 | X3 | A1 | 0.5 | uniform | 44.545 | 22.273 |
+| sky130_fd_sc_hd__a21oi_1 | X2 | X2 | X4 | B1 | 0.375 | uniform | 42.460 | 21.230 |
+| sky130_fd_sc_hd__a21oi_1 | X4 | X4 | X1 | A2 | 0.5 | uniform | 44.545 | 22.273 |
+| sky130_fd_sc_hd__o2bb2a_2 | X0 | X0 | X12 | A1_N | 0.5 | uniform | 44.545 | 22.273 |
+| sky130_fd_sc_hd__o2bb2a_2 | X1 | X1 | X1 | A2_N | 0.5 | uniform | 44.545 | 22.273 |
+| sky130_fd_sc_hd__o2bb2a_2 | X6 | X6 X10 | X6 X10 | a_84_21# | 0.5625 | uniform | 45.428 | 22.714 |
+| sky130_fd_sc_hd__o2bb2a_2 | X9 | X9 | X11 | a_295_369# | 0.25 | uniform | 39.685 | 19.843 |
+| sky130_fd_sc_hd__o2bb2a_2 | X11 | X11 | X2 | B1 | 0.5 | uniform | 44.545 | 22.273 |
+| sky130_fd_sc_hd__o2bb2a_2 | X12 | X12 | X7 | B2 | 0.3125 | uniform | 41.189 | 20.594 |
+| sky130_fd_sc_hd__mux2i_1 | X0 | X0 | X6 | S | 0.5 | uniform | 44.545 | 22.273 |
+| sky130_fd_sc_hd__mux2i_1 | X1 | X1 | X0 | S | 0.5 | uniform | 44.545 | 22.273 |
+| sky130_fd_sc_hd__mux2i_1 | X2 | X2 | X4 | A0 | 0.375 | uniform | 42.460 | 21.230 |
+| sky130_fd_sc_hd__mux2i_1 | X4 | X4 | X5 | a_283_205# | 0.5 | uniform | 44.545 | 22.273 |
+| sky130_fd_sc_hd__mux2i_1 | X7 | X7 | X2 | A1 | 0.375 | uniform | 42.460 | 21.230 |
+| sky130_fd_sc_hd__xnor2_1 | X0 | X0 | X0 | A | 0.5 | uniform | 44.545 | 22.273 |
+| sky130_fd_sc_hd__xnor2_1 | X1 | X1 | X8 | B | 0.25 | uniform | 39.685 | 19.843 |
+| sky130_fd_sc_hd__xnor2_1 | X2 | X2 | X7 | a_47_47# | 0.25 | uniform | 39.685 | 19.843 |
+| sky130_fd_sc_hd__xnor2_1 | X6 | X6 | X1 | B | 0.5 | uniform | 44.545 | 22.273 |
+| sky130_fd_sc_hd__xnor2_1 | X7 | X7 | X6 | A | 0.5 | uniform | 44.545 | 22.273 |
+| sky130_fd_sc_hd__maj3_1 | X0 | X0 | X6 | A | 0.5 | uniform | 44.545 | 22.273 |
+| sky130_fd_sc_hd__maj3_1 | X6 | X6 | X12 | B | 0.375 | uniform | 42.460 | 21.230 |
+| sky130_fd_sc_hd__maj3_1 | X7 | X7 | X11 | C | 0.5 | uniform | 44.545 | 22.273 |
+| sky130_fd_sc_hd__maj3_1 | X8 | X8 | X1 | a_27_47# | 0.5 | uniform | 44.545 | 22.273 |
+| sky130_fd_sc_hd__maj3_1 | X11 | X11 | X2 | C | 0.375 | uniform | 42.460 | 21.230 |
+| sky130_fd_sc_hd__maj3_1 | X12 | X12 | X5 | A | 0.5 | uniform | 44.545 | 22.273 |
+| sky130_fd_sc_hd__maj3_1 | X13 | X13 | X3 | B | 0.375 | uniform | 42.460 | 21.230 |
+| sky130_fd_sc_hd__buf_8 | X2 | X2 X3 X4 X6 X8 X9 X17 X21 | X3 X4 X7 X9 X12 X13 X16 X19 | a_27_47# | 0.5 | uniform | 44.545 | 22.273 |
+| sky130_fd_sc_hd__buf_8 | X15 | X15 X18 X19 | X6 X8 X20 | A | 0.5 | uniform | 44.545 | 22.273 |
+| sky130_fd_sc_hd__inv_1 | X1 | X1 | X1 | A | 0.5 | uniform | 44.545 | 22.273 |
+| sky130_fd_sc_hd__nand2_1 | X0 | X0 | X0 | A | 0.5 | uniform | 44.545 | 22.273 |
+| sky130_fd_sc_hd__nand2_1 | X1 | X1 | X3 | B | 0.5 | uniform | 44.545 | 22.273 |
 
-At tt_025C_1v80, 41 devices shift by 39.685 to 45.428 mV.
-At ss_n40C_1v28, 41 devices shift by 19.843 to 22.714 mV.
+At tt_025C_1v80, 31 groups shift by 39.685 to 45.428 mV.
+At ss_n40C_1v28, 31 groups shift by 19.843 to 22.714 mV.
