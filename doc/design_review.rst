@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The first review of the plan found R1 to R8. A second review of the plan added the cases C1 to C3, and the review of the change to extracted netlists found E1 to E5. Each row gives the case that fails, its severity, the fix, and the test or run that covers it. Where the stage is not built yet, the row names the stage that will carry the fix and the row of ``signoff/pending`` that stands for it.
+The first review of the plan found R1 to R8. A second review of the plan added the cases C1 to C3, the review of the change to extracted netlists found E1 to E5, and the review of the path and slew changes found P1 to P4. Each row gives the case that fails, its severity, the fix, and the test or run that covers it. Where the stage is not built yet, the row names the stage that will carry the fix and the row of ``signoff/pending`` that stands for it.
 
 Figures below come from these runs on the development machine (8 cores), on 2026-12-19:
 
@@ -19,6 +19,7 @@ Runs A, R, B and C were made on the kit's schematic netlists, before extraction;
 - **run S**: ``egad stress`` (part of ``make libs``), the stress map and the operating-point check of the eight default cells at both corners, which wrote ``reports/stress.md``.
 - **run R3** (2026-12-20): ``egad refine`` at both corners on the timing groups per state, which wrote both files under ``config/grids/`` (mux2i_1 at tt and a21oi_1 at ss gained grid points; 4 min 39 s on 6 workers).
 - **run G** (2026-12-20): ``make test`` on a clean clone of the repairs change, on the grids of run R3.
+- **run G2** (2026-12-20): ``make test`` on a clean clone of the change that adds the same-path figure and the chains to the path design.
 
 Findings of the first review
 ----------------------------
@@ -139,3 +140,36 @@ Findings of the review of the change to extracted netlists
      - Fixed order in ``egad libs``: characterise every corner, then ``egad release`` runs signoff on the candidates, checks that report.json names their sha256 among its inputs, and only then writes the manifest, the released libraries and ``reports/corners.md``. The report file is deleted before each run.
      - ``egad/cli.py`` (``command_libs``, ``command_release``), ``tests/test_release.py::test_stale_inputs_fail``. Run E wrote the manifest from the report of its own candidates.
 
+
+Findings of the review of the path and slew changes
+---------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - With the gate moved to the same-path figure, the xnor2_1 chain at ss passes at 0.9 and 1.4 % while the graph-based figure on the mapped design misses at 11.1 and 13.3 %, and that miss is neither gated nor listed.
+     - serious
+     - Both figures are gated: same-path 10 %, graph-based 10 %, or 20 % for the class of paths through two or more non-unate cells with the measured merged-slew share as its reason. The pruned copies are cut from the written library file, never rewritten from tables.
+     - ``egad/paths.py`` (``PathResult.misses``), ``egad/samepath.py`` (``pruned_cell``); ``tests/test_samepath.py::test_class_bound_edges`` (just past 20 % in the class and 10 % outside it, and the class bound lost when the same-path figure misses), ``::test_pruned_copy_keeps_one_group_as_written``, ``::test_same_path_on_the_sample``. Run G2: the parity chain of ``tests/cases/paths/paths.v`` at ss_n40C_1v28 reads +11.1 and +13.3 % graph-based and +0.9 and +1.4 % same-path (fresh), every path of all four libraries within its bounds (``reports/paths.md``).
+   * - P2
+     - The xnor2_1 group B to Y ``when !A`` sets the 1.03 ns merged slew on the chain and lies on no same-path run, so a 50 % slew error there would move only the graph-based figure.
+     - serious
+     - The graph-based gate stays (P1), and the report lists every timing group of a mapped cell that no same-path run reaches.
+     - ``egad/paths.py`` (``PathRun.unreached``), section "Timing groups that no same-path run reaches" of ``reports/paths.md`` for each library in run G2.
+   * - P3
+     - The greatest slew over the states of a unate arc pairs a delay and a slew that no run produces (four mux2i_1 A1 stages up to 3.4 % high at tt, mux2i_1 slews up to 60 % higher at ss).
+     - minor
+     - Every arc with several sensitising states is written as one timing group per state with ``when`` and ``sdf_cond``, so no table mixes states.
+     - Closed by the timing groups per state of the repairs change (``egad/flow.py``, ``timing_groups``); ``tests/test_characterise.py::test_crossing_states_give_one_group_each``. Run G: every arcs item of signoff passes on the groups per state at both corners.
+   * - P4
+     - The slew-step evidence came from mux2_1, a cell outside the project's list.
+     - minor
+     - The plan cites maj3_1's rise tables at tt (8 to 14 switches of the slowest state per table), and a test gives two crossing state tables in both orders.
+     - ``tests/test_characterise.py::test_crossing_states_give_one_group_each`` (two state tables whose delays cross, in both orders, each group keeps its own delay and slew).

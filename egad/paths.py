@@ -19,6 +19,8 @@ DESIGN = ROOT / "tests" / "cases" / "paths" / "paths.v"
 TOP = "paths"
 MAP_SCRIPT = ROOT / "yosys" / "map.ys"
 STA_SCRIPT = ROOT / "sta" / "paths.tcl"
+SAME_SCRIPT = ROOT / "sta" / "samepath.tcl"
+CONSTRAINTS = ROOT / "sta" / "constraints.tcl"
 
 TRANSITION_NS = 0.1               # input transition that STA is given and the bench drives
 LOAD_PF = 0.005                   # on every primary output
@@ -83,6 +85,7 @@ class Stage:
     in_pin: str
     out_pin: str
     out_edge: str
+    delay_ns: float = 0.0           # from the input pin to the output pin
 
 
 @dataclass
@@ -148,14 +151,25 @@ def parse_report(text: str) -> list:
         inner = points[1:-1]
         if len(inner) % 2:
             raise PathError(f"STA path {start} to {end}: pins do not pair into cells")
-        for (_, _, in_pin, cell), (_, edge, out_pin, out_cell) in zip(inner[::2], inner[1::2]):
+        for (at, _, in_pin, cell), (out_at, edge, out_pin, out_cell) in zip(inner[::2], inner[1::2]):
             instance, _, pin = in_pin.rpartition("/")
             out_instance, _, opin = out_pin.rpartition("/")
             if instance != out_instance or cell != out_cell:
                 raise PathError(f"STA path {start} to {end}: {in_pin} and {out_pin} are not one cell")
-            path.stages.append(Stage(instance, cell, pin, opin, edge))
+            path.stages.append(Stage(instance, cell, pin, opin, edge, out_at - at))
         paths.append(path)
     return paths
+
+
+def write_scripts(template: Path, folder: Path, **values) -> Path:
+    """The constraints and one STA script in the folder, filled in."""
+    folder.mkdir(parents=True, exist_ok=True)
+    common = {"top": TOP, "out": folder.resolve(), "transition": f"{TRANSITION_NS:g}",
+              "load": f"{LOAD_PF:g}"}
+    (folder / "constraints.tcl").write_text(Template(CONSTRAINTS.read_text()).substitute(common))
+    script = folder / template.name
+    script.write_text(Template(template.read_text()).substitute(common, **values))
+    return script
 
 
 def run_sta(liberty: Path, folder: Path) -> list:
@@ -163,10 +177,7 @@ def run_sta(liberty: Path, folder: Path) -> list:
         raise PathError("sta not found on PATH")
     sdf = folder / "paths.sdf"
     sdf.unlink(missing_ok=True)
-    script = folder / "paths.tcl"
-    script.write_text(Template(STA_SCRIPT.read_text()).substitute(
-        liberty=Path(liberty).resolve(), out=folder.resolve(), top=TOP,
-        transition=f"{TRANSITION_NS:g}", load=f"{LOAD_PF:g}"))
+    script = write_scripts(STA_SCRIPT, folder, liberty=Path(liberty).resolve())
     run = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True)
     text = run.stdout + run.stderr
     (folder / "sta.log").write_text(text)
@@ -248,8 +259,8 @@ def slowest(delays: list) -> tuple:
     return delays[index], index
 
 
-def within_bound(sta_ns: float, simulated_ns: float) -> bool:
-    return simulated_ns > 0 and abs(sta_ns - simulated_ns) <= BOUND * simulated_ns
+def within_bound(sta_ns: float, simulated_ns: float, bound: float = BOUND) -> bool:
+    return simulated_ns > 0 and abs(sta_ns - simulated_ns) <= bound * simulated_ns
 
 
 def node(label: str) -> str:
@@ -319,9 +330,19 @@ def bench_text(design: Design, path: StaPath, ports_of: dict, cell_paths: dict, 
         circuit="\n".join(lines))
 
 
+def stage_delays(plot, path: StaPath, vdd: float, thresholds: dict) -> list:
+    """Delay of each stage of the path in one run, from node to node, in s."""
+    edges = [path.start_edge] + [stage.out_edge for stage in path.stages]
+    return [measure.delay(plot["time"], plot[f"v(p{k - 1})"], plot[f"v(p{k})"], vdd,
+                          edges[k - 1], edges[k], thresholds[f"input_threshold_pct_{edges[k - 1]}"],
+                          thresholds[f"output_threshold_pct_{edges[k]}"])
+            for k in range(1, len(edges))]
+
+
 def simulate_path(design: Design, path: StaPath, vectors: list, ports_of: dict, cell_paths: dict,
                   corner, variant: str, thresholds: dict, folder: Path) -> list:
-    """Delay from the start port to the end of the path for each combination of side states, ns."""
+    """Delay from the start port to the end of the path for each combination of side states,
+    with the delay of each stage, in ns."""
     prepare_run_folder(folder)
     deck = folder / "path.sp"
     deck.write_text(bench_text(design, path, ports_of, cell_paths, corner, variant))
@@ -351,7 +372,7 @@ def simulate_path(design: Design, path: StaPath, vectors: list, ports_of: dict, 
                     session.run(["destroy all"] + commands + [
                         f"tran {window / STEPS_PER_WINDOW:.4e} {window:.6e} 0 "
                         f"{window / STEPS_PER_WINDOW:.4e}",
-                        f"write path.raw v(p0) v({end})"])
+                        "write path.raw " + " ".join(f"v(p{k})" for k in range(len(path.stages) + 1))])
                     plot = read_raw(raw)[0]
                 except (SimulationError, RawFileError) as error:
                     raise PathError(f"{path.name} at {corner.name} ({variant}): {error}") from None
@@ -361,7 +382,8 @@ def simulate_path(design: Design, path: StaPath, vectors: list, ports_of: dict, 
                                           path.start_edge, path.end_edge,
                                           thresholds[f"input_threshold_pct_{path.start_edge}"],
                                           thresholds[f"output_threshold_pct_{path.end_edge}"])
-                    delays.append(delay / NS)
+                    stages = stage_delays(plot, path, corner.vdd, thresholds)
+                    delays.append((delay / NS, [stage / NS for stage in stages]))
                     break
                 except measure.NoCrossing:
                     window *= 2.0
@@ -371,7 +393,79 @@ def simulate_path(design: Design, path: StaPath, vectors: list, ports_of: dict, 
     return delays
 
 
+# SAME PATH
+
+def same_path_copies(library_text: str, path: StaPath, whens: list) -> tuple:
+    """Pruned copies of the path's cells and the binding of each path instance to its copy."""
+    from egad.samepath import pruned_cell
+
+    copies, bindings = [], {}
+    for number, (stage, when) in enumerate(zip(path.stages, whens), 1):
+        copy = f"{stage.cell}__same{number}"
+        copies.append(pruned_cell(library_text, stage.cell, copy, stage.in_pin, stage.out_pin, when))
+        bindings[stage.instance] = (stage.cell, copy)
+    return copies, bindings
+
+
+def run_same_path(library: Path, mapped: Path, path: StaPath, whens: list, folder: Path) -> StaPath:
+    """OpenSTA on the mapped design with the path's instances bound to pruned copies."""
+    from egad.samepath import SamePathError, library_with_copies, rebind
+
+    if shutil.which("sta") is None:
+        raise PathError("sta not found on PATH")
+    folder.mkdir(parents=True, exist_ok=True)
+    text = Path(library).read_text()
+    try:
+        copies, bindings = same_path_copies(text, path, whens)
+        (folder / "same.lib").write_text(library_with_copies(text, copies))
+        (folder / "same.v").write_text(rebind(Path(mapped).read_text(), bindings))
+    except SamePathError as error:
+        raise PathError(f"{path.name} with {Path(library).name}: {error}") from None
+    through = " ".join(f"-through [get_pins {{{stage.instance}/{pin}}}]"
+                       for stage in path.stages for pin in (stage.in_pin, stage.out_pin))
+    script = write_scripts(SAME_SCRIPT, folder, liberty=(folder / "same.lib").resolve(),
+                           netlist=(folder / "same.v").resolve(), start=path.start,
+                           start_edge=path.start_edge, end=path.end, end_edge=path.end_edge,
+                           through=through)
+    run = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True)
+    log = run.stdout + run.stderr
+    (folder / "sta.log").write_text(log)
+    complaints = [line for line in log.splitlines() if re.match(r"\s*(Error|Warning)\b", line)]
+    if run.returncode != 0 or complaints:
+        raise PathError(f"same-path sta for {path.name}: exit {run.returncode}: "
+                        f"{complaints[0] if complaints else log[-300:]}")
+    found = parse_report(log)
+    if len(found) != 1 or [s.instance for s in found[0].stages] != [s.instance for s in path.stages]:
+        raise PathError(f"same-path sta for {path.name} did not report the path itself")
+    return found[0]
+
+
+def _same_task(args):
+    key, library, mapped, path, whens, folder = args
+    return key, run_same_path(library, mapped, path, whens, folder)
+
+
+def walk_stages(design: Design, path: StaPath, whens: list) -> list:
+    """The path's stages with the pins and the set load on each stage's output net."""
+    from egad.samepath import WalkStage
+
+    outputs = {bit for _, bit in design.outputs}
+    stages = []
+    for stage, when in zip(path.stages, whens):
+        net = design.cell(stage.instance)["connections"][stage.out_pin][0]
+        pins = [(design.cell(instance)["type"], pin) for instance, pin in design.loads.get(net, [])]
+        stages.append(WalkStage(stage.cell, stage.in_pin, stage.out_pin, when, stage.out_edge, pins,
+                                LOAD_PF if net in outputs else 0.0))
+    return stages
+
+
 # STAGE
+
+SAME_BOUND = 0.10                 # same-path STA against the slowest simulated delay
+CLASS_BOUND = 0.20                # graph-based STA on paths through CLASS_CELLS non-unate cells
+CLASS_CELLS = 2
+WALK_BOUND = 0.005                # table walk against the same-path figure
+
 
 @dataclass
 class PathResult:
@@ -379,28 +473,79 @@ class PathResult:
     corner: str
     variant: str
     label: str
-    path: StaPath
+    path: StaPath                 # graph-based
     cells: list
-    vectors: int
-    delays: list
+    vectors: list                 # side states per stage, per combination run
+    runs: list                    # (delay, stage delays) per combination, ns
+    non_unate: int                # stages whose arc is non-unate
+    whens: list = field(default_factory=list)
+    same: StaPath | None = None
+    walk: list = field(default_factory=list)        # (delay, slew, load) per stage
 
     @property
     def simulated_ns(self) -> float:
-        return slowest(self.delays)[0]
+        return slowest([delay for delay, _ in self.runs])[0]
+
+    @property
+    def slowest_vector(self) -> int:
+        return slowest([delay for delay, _ in self.runs])[1]
+
+    @property
+    def simulated_stages(self) -> list:
+        return self.runs[self.slowest_vector][1]
+
+    @property
+    def in_class(self) -> bool:
+        return self.non_unate >= CLASS_CELLS
+
+    @property
+    def graph_bound(self) -> float:
+        return CLASS_BOUND if self.in_class else BOUND
 
     @property
     def error(self) -> float:
         return (self.path.arrival_ns - self.simulated_ns) / self.simulated_ns
 
     @property
+    def same_error(self) -> float:
+        return (self.same.arrival_ns - self.simulated_ns) / self.simulated_ns
+
+    @property
+    def walk_ns(self) -> float:
+        return sum(delay for delay, _, _ in self.walk)
+
+    @property
+    def walk_error(self) -> float:
+        return (self.walk_ns - self.same.arrival_ns) / self.same.arrival_ns
+
+    @property
+    def merged_share(self) -> float:
+        """What graph-based timing adds over the path's own arcs, as a share of the simulation."""
+        return (self.path.arrival_ns - self.same.arrival_ns) / self.simulated_ns
+
+    def misses(self) -> list:
+        found = []
+        if not within_bound(self.path.arrival_ns, self.simulated_ns, self.graph_bound):
+            found.append(f"graph-based STA {self.path.arrival_ns:.4f} ns, {self.error * 100:+.1f} % "
+                         f"against {self.graph_bound * 100:g} %")
+        if not within_bound(self.same.arrival_ns, self.simulated_ns, SAME_BOUND):
+            found.append(f"same-path STA {self.same.arrival_ns:.4f} ns, "
+                         f"{self.same_error * 100:+.1f} % against {SAME_BOUND * 100:g} %")
+        if abs(self.walk_error) > WALK_BOUND:
+            found.append(f"table walk {self.walk_ns:.4f} ns, {self.walk_error * 100:+.2f} % from "
+                         f"the same-path figure against {WALK_BOUND * 100:g} %")
+        return found
+
+    @property
     def passes(self) -> bool:
-        return within_bound(self.path.arrival_ns, self.simulated_ns)
+        return not self.misses()
 
 
 @dataclass
 class PathRun:
     results: list = field(default_factory=list)
     mapped: dict = field(default_factory=dict)        # library -> cell counts
+    unreached: dict = field(default_factory=dict)     # library -> timing groups no same-path run uses
     problems: list = field(default_factory=list)
 
 
@@ -425,19 +570,33 @@ def _task(args):
                               thresholds, _worker_folder(Path(root)))
 
 
-def run_paths(manifest: dict, corners: list, kit_netlist, build: Path, report: Path,
-              workers: int | None = None) -> PathRun:
+def pooled(function, tasks: list, workers) -> dict:
     import multiprocessing
 
+    from egad.characterise import _quiet_worker, worker_count
+
+    count = min(worker_count(workers), len(tasks))
+    if count <= 1:
+        return dict(function(task) for task in tasks)
+    found = {}
+    context = multiprocessing.get_context("fork")
+    with context.Pool(count, initializer=_quiet_worker) as pool:
+        for key, value in pool.imap_unordered(function, tasks, chunksize=1):
+            found[key] = value
+    return found
+
+
+def run_paths(manifest: dict, corners: list, kit_netlist, build: Path, report: Path,
+              workers: int | None = None) -> PathRun:
     from egad import kitlib
     from egad.ageing import aged_path
-    from egad.characterise import _quiet_worker, worker_count
-    from egad.arcs import find_arcs
+    from egad.arcs import find_arcs, when_string
     from egad.extract import extracted_path
+    from egad.samepath import SamePathError, read_tables, walk
 
     run = PathRun()
     by_name = {corner.name: corner for corner in corners}
-    tasks, meta = [], {}
+    tasks, meta, studied = [], {}, {}
     for corner_name, variant, library, label in study_libraries(manifest):
         corner = by_name[corner_name]
         folder = build / "paths" / f"{variant}_{corner_name}"
@@ -447,12 +606,15 @@ def run_paths(manifest: dict, corners: list, kit_netlist, build: Path, report: P
         run.mapped[str(library)] = {t: sum(c["type"] == t for c in module["cells"].values()) for t in types}
         design = Design(module)
         arcs_of = {(t, arc.pin, arc.output): arc for t in types for arc in find_arcs(kit_netlist.cell(t))}
+        studied[str(library)] = (design, folder, arcs_of, types)
         on_paths = {stage.cell for path in paths for stage in path.stages}
         if set(types) - on_paths:
             run.problems.append(f"{library}: no reported path runs through "
                                 f"{', '.join(sorted(set(types) - on_paths))}")
-        if not on_paths & {"sky130_fd_sc_hd__xnor2_1", "sky130_fd_sc_hd__mux2i_1"}:
-            run.problems.append(f"{library}: no reported path holds a non-unate arc")
+        if not any(sum(not arcs_of[(s.cell, s.in_pin, s.out_pin)].unate for s in path.stages)
+                   >= CLASS_CELLS for path in paths):
+            run.problems.append(f"{library}: no reported path runs through {CLASS_CELLS} or more "
+                                "non-unate cells")
         cell_paths = {t: (extracted_path(build / "extracted", t) if variant == "fresh"
                           else aged_path(build, corner_name, t)).resolve() for t in types}
         ports_of = {t: kit_netlist.cell(t).ports for t in types}
@@ -460,32 +622,61 @@ def run_paths(manifest: dict, corners: list, kit_netlist, build: Path, report: P
         for number, path in enumerate(paths):
             vectors = side_vectors(stage_states(path, arcs_of))
             key = (str(library), number)
+            non_unate = sum(not arcs_of[(s.cell, s.in_pin, s.out_pin)].unate for s in path.stages)
             meta[key] = (corner_name, variant, label, path, sorted({s.cell for s in path.stages}),
-                         len(vectors))
+                         vectors, non_unate)
             tasks.append((key, design, path, vectors, ports_of, cell_paths, corner, variant,
                           thresholds, str(build / "runs")))
+    runs = pooled(_task, tasks, workers)
 
-    count = min(worker_count(workers), len(tasks))
-    delays = {}
-    if count <= 1:
-        delays = dict(_task(task) for task in tasks)
-    else:
-        context = multiprocessing.get_context("fork")
-        with context.Pool(count, initializer=_quiet_worker) as pool:
-            for key, value in pool.imap_unordered(_task, tasks, chunksize=1):
-                delays[key] = value
+    # the path's own arcs and states, those of its slowest simulated run
     order = {name: k for k, name in enumerate(by_name)}
+    same_tasks = []
     for key in sorted(meta, key=lambda k: (order[meta[k][0]], meta[k][1] != "fresh", k[1])):
-        corner_name, variant, label, path, cells, vectors = meta[key]
-        result = PathResult(key[0], corner_name, variant, label, path, cells, vectors, delays[key])
+        corner_name, variant, label, path, cells, vectors, non_unate = meta[key]
+        result = PathResult(key[0], corner_name, variant, label, path, cells, vectors, runs[key],
+                            non_unate)
+        design, folder, arcs_of, _ = studied[key[0]]
+        result.whens = ["" if len(arcs_of[(s.cell, s.in_pin, s.out_pin)].states) == 1
+                        else when_string(state)
+                        for s, state in zip(path.stages, vectors[result.slowest_vector])]
         run.results.append(result)
-        if not result.passes:
-            run.problems.append(f"{path.name} with {Path(key[0]).name} at {corner_name} ({variant}, "
-                                f"{label}): STA {path.arrival_ns:.4f} ns against {result.simulated_ns:.4f} "
-                                f"ns simulated, {result.error * 100:+.1f} %")
+        same_tasks.append((key, key[0], folder / "mapped.v", path, result.whens,
+                           folder / "same" / str(key[1])))
+    same = pooled(_same_task, same_tasks, workers)
+
+    tables_of = {}
+    for (key, *_), result in zip(same_tasks, run.results):
+        result.same = same[key]
+        design, _, _, _ = studied[result.library]
+        if result.library not in tables_of:
+            tables_of[result.library] = read_tables(Path(result.library))
+        try:
+            result.walk = walk(tables_of[result.library], walk_stages(design, result.path, result.whens),
+                               TRANSITION_NS)
+        except SamePathError as error:
+            raise PathError(f"{result.path.name} with {Path(result.library).name}: {error}") from None
+        for miss in result.misses():
+            run.problems.append(f"{result.path.name} with {Path(result.library).name} at "
+                                f"{result.corner} ({result.variant}, {result.label}): {miss}, "
+                                f"{result.simulated_ns:.4f} ns simulated")
+
+    for library, (_, _, _, types) in studied.items():
+        reached = {(s.cell, s.in_pin, s.out_pin, when) for result in run.results
+                   if result.library == library for s, when in zip(result.path.stages, result.whens)}
+        run.unreached[library] = sorted(key for key in tables_of[library].groups
+                                        if key[0] in types and key not in reached)
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text(paths_report(run))
     return run
+
+
+def _short(cell: str) -> str:
+    return cell.replace("sky130_fd_sc_hd__", "")
+
+
+def _pct(value: float) -> str:
+    return f"{value * 100:+.1f} %"
 
 
 def paths_report(run: PathRun) -> str:
@@ -499,31 +690,89 @@ def paths_report(run: PathRun) -> str:
              "with every other gate that the mapped netlist hangs on a path net as real fanout and "
              "the same output load. Each cell's side pins are set to a sensitising state of its arc, "
              "found from the discovered cell functions, that gives the edges STA reports; the "
-             f"combinations of those states are run in order, at most {VECTORS}, and STA's delay "
-             f"is compared with the slowest simulated one. The bound is {BOUND * 100:g} %.", ""]
+             f"combinations of those states are run in order, at most {VECTORS}, and the slowest "
+             "simulated run is the reference of every figure.", "",
+             "Every path is timed twice by OpenSTA. The graph-based figure is the path as OpenSTA "
+             "reports it on the mapped design with the library as written, where each pin carries "
+             "the worst slew over every timing group that ends there. The same-path figure binds "
+             "each instance on the path to a copy of its cell, cut from the library file with every "
+             "timing group deleted but the path's own arc and the state of the slowest simulated "
+             "run, and leaves the rest of the design as mapped. The table walk looks each stage up "
+             "in the written tables at the slew of the stage before it and the load on its own "
+             "output (the pin capacitances of the edge plus the set load), with the Liberty's "
+             "interpolation, and checks the pruned copies.", "",
+             "| figure | against | bound |", "|---|---|---|",
+             f"| graph-based STA | simulated | {BOUND * 100:g} %, or {CLASS_BOUND * 100:g} % for a path "
+             f"through {CLASS_CELLS} or more non-unate cells |",
+             f"| same-path STA | simulated | {SAME_BOUND * 100:g} % |",
+             f"| table walk | same-path STA | {WALK_BOUND * 100:g} % |", "",
+             "The wider graph-based bound holds for one class of paths, and only while the same-path "
+             "figure holds on the same path. Its reason is measured on every run and given below as "
+             "the merged-slew share: graph-based less same-path delay, over the simulated delay.", ""]
     lines += ["| library | corner | variant | status | cells mapped |", "|---|---|---|---|---|"]
     seen = set()
     for result in run.results:
         if result.library in seen:
             continue
         seen.add(result.library)
-        counts = ", ".join(f"{n} {t.replace('sky130_fd_sc_hd__', '')}"
-                           for t, n in run.mapped.get(result.library, {}).items())
+        counts = ", ".join(f"{n} {_short(t)}" for t, n in run.mapped.get(result.library, {}).items())
         lines.append(f"| `{Path(result.library).relative_to(ROOT) if Path(result.library).is_relative_to(ROOT) else result.library}` "
                      f"| {result.corner} | {result.variant} | {result.label} | {counts} |")
-    lines += ["", "| corner | variant | path | cells on the path | vectors | STA (ns) | simulated (ns) "
-              "| error | within bound |", "|---|---|---|---|---|---|---|---|---|"]
+    lines += ["", "| corner | variant | path | cells on the path | non-unate | vectors | graph-based "
+              "(ns) | same-path (ns) | walk (ns) | simulated (ns) | graph-based error (bound) | "
+              "same-path error | walk against same-path | merged-slew share | within |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for result in run.results:
-        cells = ", ".join(c.replace("sky130_fd_sc_hd__", "") for c in result.cells)
-        lines.append(f"| {result.corner} | {result.variant} | {result.path.name} | {cells} | "
-                     f"{result.vectors} | {result.path.arrival_ns:.4f} | {result.simulated_ns:.4f} | "
-                     f"{result.error * 100:+.1f} % | {'yes' if result.passes else 'no'} |")
+        cells = ", ".join(_short(c) for c in result.cells)
+        lines.append(f"| {result.corner} | {result.variant} | {result.path.name} | {cells} "
+                     f"| {result.non_unate} | {len(result.vectors)} | {result.path.arrival_ns:.4f} "
+                     f"| {result.same.arrival_ns:.4f} | {result.walk_ns:.4f} "
+                     f"| {result.simulated_ns:.4f} | {_pct(result.error)} ({result.graph_bound * 100:g} %) "
+                     f"| {_pct(result.same_error)} | {result.walk_error * 100:+.2f} % "
+                     f"| {_pct(result.merged_share)} | {'yes' if result.passes else 'no'} |")
     lines.append("")
-    for variant in ("fresh", "aged"):
-        own = [r for r in run.results if r.variant == variant]
-        if own:
-            worst = max(own, key=lambda r: abs(r.error))
-            lines.append(f"Worst {variant} path: {worst.path.name} at {worst.corner}, "
-                         f"{worst.error * 100:+.1f} %.")
+
+    lines += ["## Worst of each figure", "",
+              "| corner | variant | graph-based | same-path | walk against same-path | merged-slew "
+              "share in the class |", "|---|---|---|---|---|---|"]
+    for corner, variant in dict.fromkeys((r.corner, r.variant) for r in run.results):
+        own = [r for r in run.results if (r.corner, r.variant) == (corner, variant)]
+        graph = max(own, key=lambda r: abs(r.error))
+        same = max(own, key=lambda r: abs(r.same_error))
+        walked = max(own, key=lambda r: abs(r.walk_error))
+        members = [r for r in own if r.in_class]
+        share = (f"{min(r.merged_share for r in members) * 100:+.1f} to "
+                 f"{max(r.merged_share for r in members) * 100:+.1f} %" if members else "no path")
+        lines.append(f"| {corner} | {variant} | {_pct(graph.error)} ({graph.path.name}) "
+                     f"| {_pct(same.same_error)} ({same.path.name}) "
+                     f"| {walked.walk_error * 100:+.2f} % ({walked.path.name}) | {share} |")
+    lines.append("")
+
+    lines += ["## Stages of the paths through several non-unate cells", "",
+              "Delay of each stage in ps: same-path STA, table walk and the slowest simulated run, "
+              "with the input slew and load that the walk used.", "",
+              "| corner | variant | path | stage | state | slew in (ns) | load (fF) | same-path (ps) "
+              "| walk (ps) | simulated (ps) | same-path error |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for result in (r for r in run.results if r.in_class):
+        slew = TRANSITION_NS
+        for stage, same, when, (delay, out_slew, load), simulated in zip(
+                result.path.stages, result.same.stages, result.whens, result.walk,
+                result.simulated_stages):
+            lines.append(f"| {result.corner} | {result.variant} | {result.path.name} "
+                         f"| {stage.instance} {_short(stage.cell)} {stage.in_pin}->{stage.out_pin} "
+                         f"{stage.out_edge} | {when or 'any'} | {slew:.4f} | {load * 1e3:.3f} "
+                         f"| {same.delay_ns * 1e3:.1f} | {delay * 1e3:.1f} | {simulated * 1e3:.1f} "
+                         f"| {_pct((same.delay_ns - simulated) / simulated)} |")
+            slew = out_slew
+    lines.append("")
+
+    lines += ["## Timing groups that no same-path run reaches", "",
+              "Groups of the mapped cells that lie on no reported path in the state of its slowest "
+              "run. They reach the graph-based figure only through the merged slews.", ""]
+    for library, groups in run.unreached.items():
+        shown = (Path(library).relative_to(ROOT) if Path(library).is_relative_to(ROOT) else library)
+        text = ", ".join(f"{_short(cell)} {pin}->{output}" + (f" {when}" if when else "")
+                         for cell, pin, output, when in groups) or "none"
+        lines += [f"- `{shown}`: {len(groups)} groups: {text}"]
     lines.append("")
     return "\n".join(lines)

@@ -2,12 +2,7 @@
 read_liberty ${liberty}
 read_verilog ${out}/mapped.v
 link_design ${top}
-
-create_clock -name vclk -period 100
-set_input_delay 0 -clock vclk [all_inputs]
-set_output_delay 0 -clock vclk [all_outputs]
-set_input_transition ${transition} [all_inputs]
-set_load ${load} [all_outputs]
+source ${out}/constraints.tcl
 
 report_checks -path_delay max -rise_to [all_outputs] -group_path_count 100 -endpoint_path_count 1 -digits 6 -fields {slew input_pin}
 report_checks -path_delay max -fall_to [all_outputs] -group_path_count 100 -endpoint_path_count 1 -digits 6 -fields {slew input_pin}

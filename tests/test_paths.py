@@ -20,6 +20,7 @@ def test_report_read():
     assert first.arrival_ns == 0.15
     assert [(s.instance, s.in_pin, s.out_pin, s.out_edge) for s in first.stages] == [
         ("_1_", "A", "Y", "fall"), ("_2_", "B", "Y", "rise")]
+    assert [s.delay_ns for s in first.stages] == pytest.approx([0.04, 0.11])
     assert second.name == "b fall to y fall" and len(second.stages) == 1
 
 

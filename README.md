@@ -35,10 +35,10 @@ signoff run build/own/signoff/config/egad_aged.toml --out build/own/signoff/user
 
 | path | what |
 |---|---|
-| `egad/` | the package: netlist, switchlevel, function, arcs, mission, stress, extract, nbti, agednet, idvg, ageing, candidates, release, derate, derates, paths, kitlib, rawfile, measure, interp, characterise, liberty, flow, cli |
+| `egad/` | the package: netlist, switchlevel, function, arcs, mission, stress, extract, nbti, agednet, idvg, ageing, candidates, release, derate, derates, paths, samepath, kitlib, rawfile, measure, interp, characterise, liberty, flow, cli |
 | `egad/grammars/` | Lark grammars for the kit SPICE and for Liberty function strings |
 | `decks/` | SPICE deck templates |
-| `yosys/`, `sta/` | Yosys script and OpenSTA Tcl of the path study |
+| `yosys/`, `sta/` | Yosys script and OpenSTA Tcl of the path study (graph-based, same-path, shared constraints) |
 | `config/cells.toml` | default cells and corners (the project's own cell list) |
 | `config/mission.toml` | mission profile: lifetime, stress temperature, stress supply per corner, NBTI parameter set, input profiles |
 | `config/nbti/` | NBTI parameter sets for Eq. (2.1), each value with its source or stated assumption |
@@ -61,7 +61,7 @@ signoff run build/own/signoff/config/egad_aged.toml --out build/own/signoff/user
 | `egad extract [--cells ...]` | `build/extracted/CELL.spice` by `signoff extract` (C only), the device map, `reports/extract.md` |
 | `egad characterise [--corner C] [--cells ...]` | tables per cell under `build/char/`, and the candidate libraries `build/candidates/VARIANT/CORNER/egad.lib` of the cell list, fresh on the extracted netlists and aged on the aged ones; every input of every table is checked before the first table runs |
 | `egad release` | runs `signoff/candidates.toml` with `--only reference,arcs` and `signoff/candidates_aged.toml` with `--only arcs`, accepts them only when their failures are exactly the held-back corners' medians, then writes `build/manifest.json`, `build/lib/fresh/CORNER/egad.lib` and `build/lib/aged/CORNER/egad.lib` for the released corners, and `reports/corners.md` |
-| `egad paths` | `reports/paths.md`: the path design mapped by Yosys onto every written library and held-back candidate, timed by OpenSTA (worst path to every output, both edges, SDF written and read back), and each path compared with transistor-level runs within 10 % |
+| `egad paths` | `reports/paths.md`: the path design mapped by Yosys onto every written library and held-back candidate, timed by OpenSTA (worst path to every output, both edges, SDF written and read back), and each path timed again with only its own timing groups (cell copies cut from the library); both figures, and a walk of the written tables, against transistor-level runs (10 %, 20 % graph-based through two or more non-unate cells) |
 | `egad derates` | `reports/derates.md` and `build/derates/CORNER.csv`: aged minus fresh per point and the ratio where it means something, per timing group and edge, and the derate proof of a21oi_1 against direct ngspice runs |
 | `egad refine [--corner C] [--cells ...]` | the cells' grids merged into `config/grids/CORNER.toml` (or the list's own grid folder) on the extracted netlists; every other entry is kept (run by `make refine`, not by CI) |
 | `egad libs` | function, arcs, stress, extract, shift, Id-Vg, characterise, release, derates and paths for the default cells and both corners (paths only for the project's own list) |

@@ -83,7 +83,19 @@ The derate proof (case C2 of the design review table) simulates a21oi_1 A1 to Y 
 
 ## Timed paths
 
-`egad paths` maps `tests/cases/paths/paths.v` (a 4-bit adder, a select and and-or logic) with Yosys and ABC onto every library of the manifest, written or held-back candidate, and fails on any Yosys or ABC error and on any mapped cell outside the library. OpenSTA reads the library and the mapped netlist, takes an input transition of 0.1 ns and a 5 fF load on every output, reports the worst path to every output for both output edges, and writes SDF and reads it back. Any error or warning line, a missing SDF or an unreadable report line fails the stage.
+`egad paths` maps `tests/cases/paths/paths.v` (a 4-bit adder, a select, and-or logic, an 8-input parity tree and a select chain) with Yosys and ABC onto every library of the manifest, written or held-back candidate, and fails on any Yosys or ABC error and on any mapped cell outside the library. OpenSTA reads the library and the mapped netlist, takes an input transition of 0.1 ns and a 5 fF load on every output, reports the worst path to every output for both output edges, and writes SDF and reads it back. Any error or warning line, a missing SDF or an unreadable report line fails the stage.
 
-Each reported path is then simulated on the netlists that were characterised (extracted, or aged for the aged libraries). The bench holds the path's cells in a chain, driven by a ramp of the same transition, with every other gate that the mapped netlist hangs on a path net as real fanout (its other inputs grounded) and the output load. Each cell's side pins sit on DC sources set to a sensitising state of its arc, taken from the discovered functions, whose sense gives the edges STA reports. The combinations of those states are run in order, at most 16 per path, and STA's delay must lie within 10 % of the slowest simulated one. The side pins are set per cell, as STA assumes, rather than from primary inputs, because reconvergent logic can make STA's slowest state unreachable from the inputs.
+Each reported path is then simulated on the netlists that were characterised (extracted, or aged for the aged libraries). The bench holds the path's cells in a chain, driven by a ramp of the same transition, with every other gate that the mapped netlist hangs on a path net as real fanout (its other inputs grounded) and the output load. Each cell's side pins sit on DC sources set to a sensitising state of its arc, taken from the discovered functions, whose sense gives the edges STA reports. The combinations of those states are run in order, at most 16 per path, and the slowest simulated run is the reference. The side pins are set per cell, as STA assumes, rather than from primary inputs, because reconvergent logic can make STA's slowest state unreachable from the inputs.
+
+Every path is timed twice by OpenSTA, and both figures are gated on every library, fresh and aged, written or candidate.
+
+| figure | how it is made | against | bound |
+|---|---|---|---|
+| graph-based | the worst path as OpenSTA reports it on the mapped design with the library as written | slowest simulated run | 10 %; 20 % for a path through two or more non-unate cells |
+| same-path | OpenSTA on the same mapped design, with each instance on the path bound to a copy of its cell that keeps only the path's own timing group (its arc, in the state of the slowest simulated run); the copies are cut from the library file with every other timing group deleted and no value rewritten (`sta/samepath.tcl`, `-through` every pin of the path) | slowest simulated run | 10 % |
+| table walk | each stage looked up in the written tables at the slew of the stage before it (0.1 ns at the first) and the load on its output net, the rise or fall capacitance of every pin on it plus the 5 fF set on an output, with bilinear interpolation that extends the edge interval outside the grid | same-path figure | 0.5 % |
+
+OpenSTA keeps one rise and one fall slew per pin, the worst over every timing group that ends there, and times every path through the pin with it. On a chain of non-unate cells that slew belongs to another state than the path's. The parity tree maps to three xnor2_1 deep, and in run G2 at ss_n40C_1v28 its paths read +11.1 and +13.3 % graph-based where the same-path figure is +0.9 and +1.4 % (fresh; +11.4 and +13.9 % against +1.0 and +1.7 % aged). The merged slews add 10.2 to 12.2 % of the simulated delay there: the second xnor2_1 drives the third with a slew of 0.40 ns on the path's own edge, while the pin carries 1.03 ns from the other state. At tt the same paths read +6.2 to +6.3 % graph-based against +0.5 to +1.1 % same-path. That measured share is the reason for the one wider bound, 20 % for the class of paths through two or more non-unate cells, and it holds only while the same-path figure of the path holds 10 %. A longer chain adds about 0.29 ns per stage at ss and needs its share measured before it joins the class.
+
+The table walk gives the same-path figure to within 0.01 % on every path of run G2, so the pruned copies time the path as its own tables do. `reports/paths.md` gives every path with all four figures, the worst of each per corner and variant, the stages of every path in the class with their slews and loads, and each timing group of a mapped cell that no same-path run reaches. The first xnor2_1 of the chain is 7.5 % slow in STA at ss against its simulated stage (1,140 against 1,060 ps, fresh, run G2), while the second is 0.8 to 3.1 % fast and the third 4.2 to 6.0 % fast; the linear pin capacitance of the xnor2_1 input (4.04 fF) charges more slowly to 50 % than the real input does, and the capacitance is measured as it was.
 
