@@ -42,7 +42,7 @@ Findings of the first review
      - Aged over fresh is meaningless near zero and negative delays (a21oi_1 B1 fall at 1.5 ns reads 1.107 for an edge that arrives earlier).
      - high
      - The derate table gives aged minus fresh in ps everywhere and the ratio only where the fresh delay is at least max(2 ps, 10 % of the input slew), counts the points left out and flags sign changes.
-     - ``egad/derate.py`` and ``egad derates`` (make libs); ``tests/test_derate.py::test_floor_edges``, ``::test_row_counts_ratios_and_signs``. Run F: ``reports/derates.md`` with 44 rows per corner; a21oi_1 B1 to Y fall at tt leaves 23 points out and shows one sign change. The characteriser keeps signed delays (``tests/test_measure.py::test_delay_negative``).
+     - ``egad/timing/derate_table.py`` and ``egad derates`` (make libs); ``tests/test_derate.py::test_floor_edges``, ``::test_row_counts_ratios_and_signs``. Run F: ``reports/derates.md`` with 44 rows per corner; a21oi_1 B1 to Y fall at tt leaves 23 points out and shows one sign change. The characteriser keeps signed delays (``tests/test_measure.py::test_delay_negative``).
    * - R3
      - The ss kit median misses the 25 % bound and the fallback left later stages reading a library that does not exist.
      - high
@@ -57,7 +57,7 @@ Findings of the first review
      - A fixed 10 ps step puts the main job at 115 to 145 minutes on 2 cores.
      - medium
      - The maximum step is the point's window over 400. The window is the input ramp plus three times the output tail seen at the previous point of the row, scaled by load, doubled at most three times. Raw files are read and deleted at once.
-     - ``egad/characterise.py``; ``tests/test_characterise.py::test_window_doubling_last_allowed`` and ``::test_window_doubling_past_limit``. Run A: 2,028 points in 31 s wall at tt; run B: 3,626 points on the kit grids in 49 s wall at ss. Against a run with 4,000 steps per window and reltol 1e-6, the delays of a21oi_1 A1 to Y fall on the kit grid differ by at most 0.4 % and the slews by 0.8 %.
+     - ``egad/spice/characterise.py``; ``tests/test_characterise.py::test_window_doubling_last_allowed`` and ``::test_window_doubling_past_limit``. Run A: 2,028 points in 31 s wall at tt; run B: 3,626 points on the kit grids in 49 s wall at ss. Against a run with 4,000 steps per window and reltol 1e-6, the delays of a21oi_1 A1 to Y fall on the kit grid differ by at most 0.4 % and the slews by 0.8 %.
    * - R6
      - α had no independent check.
      - medium
@@ -72,7 +72,7 @@ Findings of the first review
      - A pass over edge midpoints alone misses table cell centres (a21oi_1 B1 rise centre at 0.68 of the bound).
      - low
      - The refinement run checks edge midpoints and cell centres. A centre charges the axis whose neighbouring edge midpoints miss more. Each pass adds the midpoint of the worst interval per axis over half the bound, until none is over or six are added per axis.
-     - ``egad/refine.py`` (``make refine``), ``tests/test_refine.py``. Run R: on the kit grids the worst midpoint or centre missed bilinear interpolation by 2.53 times the bound (a21oi_1 B1 to Y fall) and 4.18 times (buf_8 A to X rise at 3.39 ns), while signoff's one sampled point per table passed. With six points added per axis the worst is 0.49 and 0.64 of the bound. Run A: signoff's worst between-point delay error is 1.20 % and slew error 0.97 %.
+     - ``egad/timing/refine.py`` (``make refine``), ``tests/test_refine.py``. Run R: on the kit grids the worst midpoint or centre missed bilinear interpolation by 2.53 times the bound (a21oi_1 B1 to Y fall) and 4.18 times (buf_8 A to X rise at 3.39 ns), while signoff's one sampled point per table passed. With six points added per axis the worst is 0.49 and 0.64 of the bound. Run A: signoff's worst between-point delay error is 1.20 % and slew error 0.97 %.
 
 Cases of the second review
 --------------------------
@@ -157,17 +157,17 @@ Findings of the review of the path and slew changes
      - With the gate moved to the same-path figure, the xnor2_1 chain at ss passes at 0.9 and 1.4 % while the graph-based figure on the mapped design misses at 11.1 and 13.3 %, and that miss is neither gated nor listed.
      - serious
      - Both figures are gated: same-path 10 %, graph-based 10 %, or 20 % for the class of paths through two or more non-unate cells with the measured merged-slew share as its reason. The pruned copies are cut from the written library file, never rewritten from tables.
-     - ``egad/paths.py`` (``PathResult.misses``), ``egad/samepath.py`` (``pruned_cell``); ``tests/test_samepath.py::test_class_bound_edges`` (just past 20 % in the class and 10 % outside it, and the class bound lost when the same-path figure misses), ``::test_pruned_copy_keeps_one_group_as_written``, ``::test_same_path_on_the_sample``. Run G2: the parity chain of ``tests/cases/paths/paths.v`` at ss_n40C_1v28 reads +11.1 and +13.3 % graph-based and +0.9 and +1.4 % same-path (fresh), every path of all four libraries within its bounds (``reports/paths.md``).
+     - ``egad/timing/paths.py`` (``PathResult.misses``), ``egad/timing/samepath.py`` (``pruned_cell``); ``tests/test_samepath.py::test_class_bound_edges`` (just past 20 % in the class and 10 % outside it, and the class bound lost when the same-path figure misses), ``::test_pruned_copy_keeps_one_group_as_written``, ``::test_same_path_on_the_sample``. Run G2: the parity chain of ``tests/cases/paths/paths.v`` at ss_n40C_1v28 reads +11.1 and +13.3 % graph-based and +0.9 and +1.4 % same-path (fresh), every path of all four libraries within its bounds (``reports/paths.md``).
    * - P2
      - The xnor2_1 group B to Y ``when !A`` sets the 1.03 ns merged slew on the chain and lies on no same-path run, so a 50 % slew error there would move only the graph-based figure.
      - serious
      - The graph-based gate stays (P1), and the report lists every timing group of a mapped cell that no same-path run reaches.
-     - ``egad/paths.py`` (``PathRun.unreached``), section "Timing groups that no same-path run reaches" of ``reports/paths.md`` for each library in run G2.
+     - ``egad/timing/paths.py`` (``PathRun.unreached``), section "Timing groups that no same-path run reaches" of ``reports/paths.md`` for each library in run G2.
    * - P3
      - The greatest slew over the states of a unate arc pairs a delay and a slew that no run produces (four mux2i_1 A1 stages up to 3.4 % high at tt, mux2i_1 slews up to 60 % higher at ss).
      - minor
      - Every arc with several sensitising states is written as one timing group per state with ``when`` and ``sdf_cond``, so no table mixes states.
-     - Closed by the timing groups per state of the repairs change (``egad/flow.py``, ``timing_groups``); ``tests/test_characterise.py::test_crossing_states_give_one_group_each``. Run G: every arcs item of signoff passes on the groups per state at both corners.
+     - Closed by the timing groups per state of the repairs change (``egad/timing/cellmodel.py``, ``timing_groups``); ``tests/test_characterise.py::test_crossing_states_give_one_group_each``. Run G: every arcs item of signoff passes on the groups per state at both corners.
    * - P4
      - The slew-step evidence came from mux2_1, a cell outside the project's list.
      - minor

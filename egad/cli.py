@@ -9,24 +9,26 @@ import time
 from contextlib import contextmanager
 from pathlib import Path
 
-from egad import candidates, flow, kitlib
-from egad.agednet import AgedNetlistError
-from egad.arcs import run_arcs
-from egad.candidates import CandidateError
-from egad.characterise import PointFailure, worker_count
-from egad.derate import DerateError
-from egad.extract import ExtractError
-from egad.function import run_function
-from egad.idvg import IdVgError
-from egad.mission import MissionError, load_mission
-from egad.nbti import NbtiError, load_nbti
-from egad.netlist import NetlistError
-from egad.ngspice import SimulationError
-from egad.paths import PathError
-from egad.rawfile import RawFileError
-from egad.release import ReleaseError
-from egad.stress import StressError
-from egad.switchlevel import SwitchLevelError
+from egad import flow
+from egad.ageing.agednet import AgedNetlistError
+from egad.ageing.bti import NbtiError, load_nbti
+from egad.ageing.idvg import IdVgError
+from egad.ageing.mission import MissionError, load_mission
+from egad.ageing.stress import StressError
+from egad.kit import library as kitlib
+from egad.kit.extract import ExtractError
+from egad.kit.netlist import NetlistError
+from egad.logic.arcs import run_arcs
+from egad.logic.function import run_function
+from egad.logic.switchlevel import SwitchLevelError
+from egad.spice.characterise import PointFailure, worker_count
+from egad.spice.ngspice import SimulationError
+from egad.spice.rawfile import RawFileError
+from egad.timing import candidates
+from egad.timing.candidates import CandidateError
+from egad.timing.derate_table import DerateError
+from egad.timing.paths import PathError
+from egad.timing.release import ReleaseError
 
 REPORTS = flow.ROOT / "reports"
 BUILD = Path(os.environ.get("EGAD_BUILD") or flow.ROOT / "build").resolve()
@@ -99,7 +101,7 @@ def mission_of(config):
 
 
 def command_stress(args, config, netlist) -> int:
-    from egad.stress import run_stress
+    from egad.ageing.stress import run_stress
 
     cells = args.cells or config.cells
     mission = mission_of(config)
@@ -114,7 +116,7 @@ def command_stress(args, config, netlist) -> int:
 
 
 def command_shift(args, config, netlist) -> int:
-    from egad.ageing import run_shift
+    from egad.ageing.runner import run_shift
 
     cells = args.cells or config.cells
     mission = mission_of(config)
@@ -131,7 +133,7 @@ def command_shift(args, config, netlist) -> int:
 
 
 def command_idvg(args, config, netlist) -> int:
-    from egad.ageing import run_idvg
+    from egad.ageing.runner import run_idvg
 
     cells = args.cells or config.cells
     path = report_path("idvg.md", cells, config)
@@ -152,7 +154,7 @@ def selected_corners(args, config) -> list:
 
 
 def extracted_paths(cells: list, config) -> dict:
-    from egad.extract import extracted_path
+    from egad.kit.extract import extracted_path
 
     paths = {cell: extracted_path(BUILD / "extracted", cell) for cell in cells}
     missing = [cell for cell, path in paths.items() if not path.is_file()]
@@ -163,7 +165,7 @@ def extracted_paths(cells: list, config) -> dict:
 
 
 def command_extract(args, config, netlist) -> int:
-    from egad.extract import device_map, map_report, run_extract
+    from egad.kit.extract import device_map, map_report, run_extract
 
     cells = args.cells or config.cells
     extracted = run_extract(cells, BUILD / "extracted", BUILD / "signoff" / "extract")
@@ -186,7 +188,7 @@ def command_extract(args, config, netlist) -> int:
 
 
 def aged_paths(cells: list, corner: str, config) -> dict:
-    from egad.ageing import aged_path
+    from egad.ageing.runner import aged_path
 
     paths = {cell: aged_path(BUILD, corner, cell) for cell in cells}
     missing = [cell for cell, path in paths.items() if not path.is_file()]
@@ -255,7 +257,7 @@ def command_characterise(args, config, netlist) -> int:
 
 
 def command_refine(args, config, netlist) -> int:
-    from egad.refine import refine
+    from egad.timing.refine import refine
 
     cells = args.cells or config.cells
     paths = extracted_paths(cells, config)
@@ -281,7 +283,7 @@ def command_refine(args, config, netlist) -> int:
 
 
 def command_release(args, config, netlist) -> int:
-    from egad import release
+    from egad.timing import release
 
     path = report_path("corners.md", config.cells, config)
     run = release.run_release(netlist, config, BUILD, path, BUILD / "reports")
@@ -293,8 +295,8 @@ def command_release(args, config, netlist) -> int:
 
 
 def command_derates(args, config, netlist) -> int:
-    from egad.derates import run_derates
-    from egad.release import read_manifest
+    from egad.timing.derate_stage import run_derates
+    from egad.timing.release import read_manifest
 
     manifest = read_manifest(BUILD)
     result = run_derates(manifest, config.corners, BUILD,
@@ -307,8 +309,8 @@ def command_derates(args, config, netlist) -> int:
 
 
 def command_paths(args, config, netlist) -> int:
-    from egad.paths import run_paths
-    from egad.release import read_manifest
+    from egad.timing.paths import run_paths
+    from egad.timing.release import read_manifest
 
     if not config.committed:
         raise UsageError(f"the path study maps its design onto the project's own cell list, "

@@ -5,8 +5,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).parent))
 
-from egad.kitlib import read_kit
-from egad.netlist import kit_spice, read_netlist
+from egad.kit.library import read_kit
+from egad.kit.netlist import kit_spice, read_netlist
 
 DEFAULT_CELLS = [f"sky130_fd_sc_hd__{cell}" for cell in
                  ("a21oi_1", "o2bb2a_2", "mux2i_1", "xnor2_1", "maj3_1", "buf_8", "inv_1", "nand2_1")]
@@ -37,7 +37,7 @@ def ss(kit_cache):
 # The kit's layouts, extracted once by signoff extract for the whole session.
 @pytest.fixture(scope="session")
 def extracted(tmp_path_factory):
-    from egad.extract import run_extract
+    from egad.kit.extract import run_extract
 
     folder = tmp_path_factory.mktemp("extracted")
     run_extract(DEFAULT_CELLS, folder, folder / "log")

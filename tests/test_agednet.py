@@ -1,8 +1,8 @@
 import pytest
 
-from egad.agednet import AgedNetlistError, aged_cell_text
-from egad.extract import device_map, read_extracted
-from egad.netlist import parse_netlist, subckt_text
+from egad.ageing.agednet import AgedNetlistError, aged_cell_text
+from egad.kit.extract import device_map, read_extracted
+from egad.kit.netlist import parse_netlist, subckt_text
 
 A21OI = "sky130_fd_sc_hd__a21oi_1"
 

@@ -4,13 +4,14 @@ import numpy as np
 import pytest
 
 from egad import flow
-from egad.ageing import aged_path, instance_targets, run_shift, shift_path
-from egad.arcs import find_arcs
-from egad.characterise import run_jobs
-from egad.extract import device_map, extracted_path, read_extracted
-from egad.mission import load_mission
-from egad.nbti import load_nbti, read_shift_json
-from egad.netlist import read_netlist
+from egad.ageing.bti import load_nbti, read_shift_json
+from egad.ageing.mission import load_mission
+from egad.ageing.runner import aged_path, instance_targets, run_shift, shift_path
+from egad.kit.extract import device_map, extracted_path, read_extracted
+from egad.kit.netlist import read_netlist
+from egad.logic.arcs import find_arcs
+from egad.spice.characterise import run_jobs
+from egad.timing import cellmodel
 
 A21OI = "sky130_fd_sc_hd__a21oi_1"
 TT = "tt_025C_1v80"
@@ -54,7 +55,7 @@ def changes(kit, aged_build, tt):
     jobs = []
     for variant, path in (("fresh", extracted_path(aged_build / "extracted", A21OI)),
                           ("aged", aged_path(aged_build, TT, A21OI))):
-        jobs += flow.table_jobs(A21OI, arcs, grid, corner, variant, path.resolve(),
+        jobs += cellmodel.table_jobs(A21OI, arcs, grid, corner, variant, path.resolve(),
                                 subckt.ports, tt["thresholds"])
     delay = {(r.job.variant, r.job.label): np.array(r.delay)
              for r in run_jobs(jobs, aged_build / "runs")}

@@ -1,4 +1,4 @@
-from egad.arcs import find_arcs, run_arcs, sdf_cond_string, when_string
+from egad.logic.arcs import find_arcs, run_arcs, sdf_cond_string, when_string
 
 CELLS = ["a21oi_1", "o2bb2a_2", "mux2i_1", "xnor2_1", "maj3_1", "buf_8", "inv_1", "nand2_1"]
 NAMES = [f"sky130_fd_sc_hd__{cell}" for cell in CELLS]

@@ -4,10 +4,12 @@ from pathlib import Path
 
 import pytest
 
-from egad import characterise, flow
-from egad.arcs import Arc
-from egad.characterise import (PointFailure, Session, SimulationError, TableJob, TableResult,
-                               prepare_run_folder, simulate_point, write_deck)
+from egad import flow
+from egad.logic.arcs import Arc
+from egad.spice import characterise
+from egad.spice.characterise import (PointFailure, Session, SimulationError, TableJob, TableResult,
+                                     prepare_run_folder, simulate_point, write_deck)
+from egad.timing import cellmodel
 
 CASES = Path(__file__).parent / "cases"
 THRESHOLDS = {
@@ -48,7 +50,7 @@ def test_crossing_states_give_one_group_each():
         arc = Arc("cellx", "A", "X", "positive_unate", [states[k] for k in order],
                   ["positive_unate"] * 2)
         tables = [fast, slow]
-        groups = flow.timing_groups(arc, state_results({n: tables[k] for n, k in enumerate(order)}))
+        groups = cellmodel.timing_groups(arc, state_results({n: tables[k] for n, k in enumerate(order)}))
         assert [group.when for group in groups] == [arc.when(0), arc.when(1)]
         assert [group.sdf_cond for group in groups] == [arc.sdf_cond(0), arc.sdf_cond(1)]
         for group, k in zip(groups, order):
@@ -61,7 +63,7 @@ def test_crossing_states_give_one_group_each():
 
 def test_one_state_gives_one_group_without_when():
     arc = Arc("cellx", "A", "X", "negative_unate", [{}], ["negative_unate"])
-    groups = flow.timing_groups(arc, state_results({0: ([[1.0, 2.0], [3.0, 4.0]],
+    groups = cellmodel.timing_groups(arc, state_results({0: ([[1.0, 2.0], [3.0, 4.0]],
                                                         [[1.0, 2.0], [3.0, 4.0]])}))
     assert len(groups) == 1 and groups[0].when is None and groups[0].sdf_cond is None
 

@@ -10,8 +10,8 @@ from pathlib import Path
 import pytest
 
 from egad import cli, flow
-from egad.characterise import Progress, TableJob, TableResult, worker_count
-from egad.rawfile import RawFileError
+from egad.spice.characterise import Progress, TableJob, TableResult, worker_count
+from egad.spice.rawfile import RawFileError
 
 from conftest import THREE_STATE
 

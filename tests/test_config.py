@@ -3,8 +3,10 @@ import shutil
 
 import pytest
 
-from egad import candidates, cli, flow, release
-from egad.candidates import CandidateError
+from egad import cli, flow
+from egad.timing import candidates
+from egad.timing import release
+from egad.timing.candidates import CandidateError
 
 A21OI = "sky130_fd_sc_hd__a21oi_1"
 GOOD = flow.CONFIG.read_text()

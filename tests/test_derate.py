@@ -1,9 +1,9 @@
 import numpy as np
 import pytest
 
-from egad.derate import (DerateError, delay_tables, derate_row, derate_rows, proof_holds,
-                         proof_point, qualifies, table_shift_ps)
-from egad.liberty import TABLES, CellModel, PinModel, TimingModel, write_library
+from egad.timing.derate_table import (DerateError, delay_tables, derate_row, derate_rows,
+                                      proof_holds, proof_point, qualifies, table_shift_ps)
+from egad.timing.liberty import TABLES, CellModel, PinModel, TimingModel, write_library
 
 from test_liberty import HEADER
 

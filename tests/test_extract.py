@@ -1,6 +1,6 @@
 import pytest
 
-from egad.extract import ExtractError, device_map, normal_net, read_extracted
+from egad.kit.extract import ExtractError, device_map, normal_net, read_extracted
 
 A21OI = "sky130_fd_sc_hd__a21oi_1"
 BUF8 = "sky130_fd_sc_hd__buf_8"

@@ -3,10 +3,10 @@ from pathlib import Path
 
 import pytest
 
-from egad.function import (FunctionSyntaxError, FunctionError, function_string, parse_function,
-                           run_function, truth_table, vector_of)
-from egad.netlist import kit_spice, read_netlist
-from egad.switchlevel import Level, RefusedCell, SwitchLevelError, analyse, evaluate
+from egad.kit.netlist import kit_spice, read_netlist
+from egad.logic.function import (FunctionSyntaxError, FunctionError, function_string,
+                                 parse_function, run_function, truth_table, vector_of)
+from egad.logic.switchlevel import Level, RefusedCell, SwitchLevelError, analyse, evaluate
 
 CASES = Path(__file__).parent / "cases"
 CELLS = ["a21oi_1", "o2bb2a_2", "mux2i_1", "xnor2_1", "maj3_1", "buf_8", "inv_1", "nand2_1"]

@@ -4,11 +4,11 @@ import numpy as np
 import pytest
 
 from egad import flow
-from egad.agednet import aged_cell_text, write_aged
-from egad.extract import device_map, extracted_path, read_extracted
-from egad.netlist import subckt_text
-from egad.idvg import (CURRENT_PER_SQUARE, TOLERANCE, IdVgError, aged_devices,
-                       check_against_extracted, check_cell, threshold, within)
+from egad.ageing.agednet import aged_cell_text, write_aged
+from egad.ageing.idvg import (CURRENT_PER_SQUARE, TOLERANCE, IdVgError, aged_devices,
+                              check_against_extracted, check_cell, threshold, within)
+from egad.kit.extract import device_map, extracted_path, read_extracted
+from egad.kit.netlist import subckt_text
 
 A21OI = "sky130_fd_sc_hd__a21oi_1"
 SLOPE = 0.08  # V per e-fold

@@ -3,7 +3,7 @@ import itertools
 import numpy as np
 import pytest
 
-from egad.interp import Table, bilinear, interval
+from egad.timing.interp import Table, bilinear, interval
 
 # Corners of every cell differ and do not lie on a plane: in the last cell
 # 5 + 20 != 8 + 9, so a planar fit through three corners misses the fourth.

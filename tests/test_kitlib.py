@@ -6,8 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from egad import kitlib
-from egad.kitlib import KitError, arc_grid, kit_liberty_path, lef_area, read_kit
+from egad.kit import library as kitlib
+from egad.kit.library import KitError, arc_grid, kit_liberty_path, lef_area, read_kit
 
 CASES = Path(__file__).parent / "cases"
 CELLS = ["sky130_fd_sc_hd__a21oi_1", "sky130_fd_sc_hd__buf_8"]

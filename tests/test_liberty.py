@@ -6,8 +6,8 @@ import pytest
 from liberty.parser import parse_liberty
 from liberty.types import EscapedString
 
-from egad.liberty import (TABLES, CellModel, LibertyWriteError, PinModel, TimingModel,
-                          number, write_library)
+from egad.timing.liberty import (TABLES, CellModel, LibertyWriteError, PinModel, TimingModel,
+                                 number, write_library)
 
 HEADER = {
     "library": "demo_kit",

@@ -5,9 +5,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from egad.measure import (NoCrossing, crossing, crossings, delay, measure_point,
-                          pin_capacitance, ramp, slew)
-from egad.rawfile import read_raw
+from egad.spice.measure import (NoCrossing, crossing, crossings, delay, measure_point,
+                                pin_capacitance, ramp, slew)
+from egad.spice.rawfile import read_raw
 
 CASES = Path(__file__).parent / "cases"
 VDD = 1.8

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from egad.mission import MISSION, MissionError, extrapolated, load_mission, parse_mission
+from egad.ageing.mission import MISSION, MissionError, extrapolated, load_mission, parse_mission
 
 CASES = Path(__file__).parent / "cases"
 CORNERS = ["tt_025C_1v80", "ss_n40C_1v28"]

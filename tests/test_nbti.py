@@ -2,10 +2,10 @@ from pathlib import Path
 
 import pytest
 
-from egad import nbti
-from egad.ageing import aged_comment
-from egad.mission import MISSION, load_mission, parse_mission
-from egad.nbti import NbtiError, NbtiSet, Target, calibrate, load_nbti, parse_nbti, shift
+from egad.ageing import bti as nbti
+from egad.ageing.bti import NbtiError, NbtiSet, Target, calibrate, load_nbti, parse_nbti, shift
+from egad.ageing.mission import MISSION, load_mission, parse_mission
+from egad.ageing.runner import aged_comment
 
 CASES = Path(__file__).parent / "cases"
 CORNERS = ["tt_025C_1v80", "ss_n40C_1v28"]

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from egad.netlist import NetlistError, parse_netlist, read_netlist, spice_number
+from egad.kit.netlist import NetlistError, parse_netlist, read_netlist, spice_number
 
 CASES = Path(__file__).parent / "cases"
 

@@ -4,9 +4,10 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from egad.arcs import find_arcs
-from egad.paths import (BOUND, Design, PathError, StaPath, Stage, check_sta_log, map_design,
-                        parse_report, run_sta, side_vectors, slowest, stage_states, within_bound)
+from egad.logic.arcs import find_arcs
+from egad.timing.paths import (BOUND, Design, PathError, StaPath, Stage, check_sta_log, map_design,
+                               parse_report, run_sta, side_vectors, slowest, stage_states,
+                               within_bound)
 
 CASES = Path(__file__).parent / "cases" / "paths"
 SAMPLE = Path(__file__).parent.parent / "libs" / "egad_fresh_tt_025C_1v80.lib"

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 from spicelib import RawRead
 
-from egad.rawfile import RawFileError, read_raw
+from egad.spice.rawfile import RawFileError, read_raw
 
 CASES = Path(__file__).parent / "cases"
 
@@ -236,7 +236,7 @@ def test_vector_not_finite_when_read(rc_raw, tmp_path):
 def test_errors_cross_process_boundaries():
     import pickle
 
-    from egad.netlist import NetlistError
+    from egad.kit.netlist import NetlistError
 
     error = pickle.loads(pickle.dumps(RawFileError("a.raw", "empty file")))
     assert str(error) == "a.raw: empty file" and error.path == "a.raw"

@@ -3,9 +3,10 @@ from pathlib import Path
 
 import pytest
 
-from egad import flow, refine
-from egad.characterise import Progress, TableJob, TableResult
-from egad.refine import assess, dense, pick_intervals, ratio_to_bound, split
+from egad import flow
+from egad.spice.characterise import Progress, TableJob, TableResult
+from egad.timing import refine
+from egad.timing.refine import assess, dense, pick_intervals, ratio_to_bound, split
 
 GRID = ([0.0, 1.0, 3.0], [0.0, 2.0, 4.0])
 

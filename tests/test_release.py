@@ -1,7 +1,8 @@
 import pytest
 
 from egad.flow import Corner
-from egad.release import ReleaseError, arc_errors, bin_labels, histogram, judge, read_reference
+from egad.timing.release import (ReleaseError, arc_errors, bin_labels, histogram, judge,
+                                 read_reference)
 
 TT = Corner("tt_025C_1v80", "tt", 1.8, 25.0)
 SS = Corner("ss_n40C_1v28", "ss", 1.28, -40.0, held_back="kit median over the bound")
@@ -164,7 +165,8 @@ def test_reference_table(tmp_path):
 # CONFIGURATIONS OF A CELL LIST OF ONE'S OWN
 
 def test_committed_list_uses_committed_configurations():
-    from egad import flow, release
+    from egad import flow
+    from egad.timing import release
 
     chosen = release.configurations(flow.load_config(), flow.ROOT / "build")
     assert not chosen.generated
@@ -177,7 +179,8 @@ def test_generated_configuration_follows_the_list(tmp_path):
     import subprocess
     import tomllib
 
-    from egad import flow, release
+    from egad import flow
+    from egad.timing import release
 
     config = flow.load_config(flow.ROOT / "tests" / "cases" / "own" / "cells.toml")
     build = flow.ROOT / "build" / "own"

@@ -3,12 +3,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from egad.arcs import find_arcs, when_string
-from egad.paths import (BOUND, CLASS_BOUND, SAME_BOUND, WALK_BOUND, Design, PathError, PathResult,
-                        StaPath, Stage, map_design, run_same_path, run_sta, stage_states,
-                        walk_stages, within_bound)
-from egad.samepath import (LibraryTables, SamePathError, WalkStage, cell_span, library_with_copies,
-                           pruned_cell, read_tables, rebind, timing_spans, walk)
+from egad.logic.arcs import find_arcs, when_string
+from egad.timing.paths import (BOUND, CLASS_BOUND, SAME_BOUND, WALK_BOUND, Design, PathError,
+                               PathResult, StaPath, Stage, map_design, run_same_path, run_sta,
+                               stage_states, walk_stages, within_bound)
+from egad.timing.samepath import (LibraryTables, SamePathError, WalkStage, cell_span,
+                                  library_with_copies, pruned_cell, read_tables, rebind,
+                                  timing_spans, walk)
 
 SAMPLE = Path(__file__).parent.parent / "libs" / "egad_fresh_tt_025C_1v80.lib"
 XNOR2 = "sky130_fd_sc_hd__xnor2_1"

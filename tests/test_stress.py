@@ -3,13 +3,13 @@ from pathlib import Path
 import pytest
 
 from egad import flow
-from egad.mission import load_mission
-from egad.netlist import Device
-from egad.ngspice import SimulationError
-from egad.stress import (AGREES, LISTED, MISMATCH, STRESSED, VGS_BAND, WEAK_SOURCE, DeviceState,
-                         StressError, cell_alphas, device_state, duty_cycles, operating_points,
-                         run_stress, stress_map, worst_alpha)
-from egad.switchlevel import Level
+from egad.ageing.mission import load_mission
+from egad.ageing.stress import (AGREES, LISTED, MISMATCH, STRESSED, VGS_BAND, WEAK_SOURCE,
+                                DeviceState, StressError, cell_alphas, device_state, duty_cycles,
+                                operating_points, run_stress, stress_map, worst_alpha)
+from egad.kit.netlist import Device
+from egad.logic.switchlevel import Level
+from egad.spice.ngspice import SimulationError
 
 CASES = Path(__file__).parent / "cases"
 CORNERS = ["tt_025C_1v80", "ss_n40C_1v28"]
@@ -124,7 +124,7 @@ def test_undecided_gate_refused():
 # OPERATING-POINT JUDGEMENT
 
 def test_judge_band_edges():
-    from egad.stress import judge
+    from egad.ageing.stress import judge
 
     stressed = DeviceState(Level.S0, Level.S1, STRESSED)
     off = DeviceState(Level.S1, Level.S1, "off")

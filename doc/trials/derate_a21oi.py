@@ -7,8 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from egad.characterise import TableJob, run_table
-from egad.kitlib import read_kit
+from egad.kit.library import read_kit
+from egad.spice.characterise import TableJob, run_table
 
 CELL = "sky130_fd_sc_hd__a21oi_1"
 FRESH = Path("build/netlists/fresh/tt_025C_1v80") / f"{CELL}.sp"

@@ -5,7 +5,8 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+from egad import ROOT
+
 MISSION = ROOT / "config" / "mission.toml"
 DEFAULT_PROBABILITY = 0.5
 KIT_TEMP_RANGE = (-40.0, 125.0)
@@ -62,7 +63,7 @@ class Mission:
 
 
 def kit_corners() -> list:
-    from egad.kitlib import LIBRARY, kit_liberty_path
+    from egad.kit.library import LIBRARY, kit_liberty_path
 
     folder = kit_liberty_path("tt_025C_1v80").parent
     return [path.stem.removeprefix(f"{LIBRARY}__") for path in folder.glob(f"{LIBRARY}__*.lib")]

@@ -10,11 +10,12 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
 
-from egad import measure
-from egad.ngspice import Session, SimulationError, deck_template, model_lines, prepare_run_folder
-from egad.rawfile import RawFileError, read_raw
+from egad import ROOT
+from egad.spice import measure
+from egad.spice.ngspice import (Session, SimulationError, deck_template, model_lines,
+                                prepare_run_folder)
+from egad.spice.rawfile import RawFileError, read_raw
 
-ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "tests" / "cases" / "paths" / "paths.v"
 TOP = "paths"
 MAP_SCRIPT = ROOT / "yosys" / "map.ys"
@@ -229,7 +230,7 @@ class Design:
 
 def stage_states(path: StaPath, arcs_of: dict) -> list:
     """Per stage, the sensitising side states of its arc that give the edges STA reports."""
-    from egad.arcs import NEGATIVE, POSITIVE
+    from egad.logic.arcs import NEGATIVE, POSITIVE
 
     result, edge = [], path.start_edge
     for stage in path.stages:
@@ -397,7 +398,7 @@ def simulate_path(design: Design, path: StaPath, vectors: list, ports_of: dict, 
 
 def same_path_copies(library_text: str, path: StaPath, whens: list) -> tuple:
     """Pruned copies of the path's cells and the binding of each path instance to its copy."""
-    from egad.samepath import pruned_cell
+    from egad.timing.samepath import pruned_cell
 
     copies, bindings = [], {}
     for number, (stage, when) in enumerate(zip(path.stages, whens), 1):
@@ -409,7 +410,7 @@ def same_path_copies(library_text: str, path: StaPath, whens: list) -> tuple:
 
 def run_same_path(library: Path, mapped: Path, path: StaPath, whens: list, folder: Path) -> StaPath:
     """OpenSTA on the mapped design with the path's instances bound to pruned copies."""
-    from egad.samepath import SamePathError, library_with_copies, rebind
+    from egad.timing.samepath import SamePathError, library_with_copies, rebind
 
     if shutil.which("sta") is None:
         raise PathError("sta not found on PATH")
@@ -447,7 +448,7 @@ def _same_task(args):
 
 def walk_stages(design: Design, path: StaPath, whens: list) -> list:
     """The path's stages with the pins and the set load on each stage's output net."""
-    from egad.samepath import WalkStage
+    from egad.timing.samepath import WalkStage
 
     outputs = {bit for _, bit in design.outputs}
     stages = []
@@ -563,7 +564,7 @@ def study_libraries(manifest: dict) -> list:
 
 
 def _task(args):
-    from egad.characterise import _worker_folder
+    from egad.spice.characterise import _worker_folder
 
     key, design, path, vectors, ports_of, cell_paths, corner, variant, thresholds, root = args
     return key, simulate_path(design, path, vectors, ports_of, cell_paths, corner, variant,
@@ -573,7 +574,7 @@ def _task(args):
 def pooled(function, tasks: list, workers) -> dict:
     import multiprocessing
 
-    from egad.characterise import _quiet_worker, worker_count
+    from egad.spice.characterise import _quiet_worker, worker_count
 
     count = min(worker_count(workers), len(tasks))
     if count <= 1:
@@ -588,11 +589,11 @@ def pooled(function, tasks: list, workers) -> dict:
 
 def run_paths(manifest: dict, corners: list, kit_netlist, build: Path, report: Path,
               workers: int | None = None) -> PathRun:
-    from egad import kitlib
-    from egad.ageing import aged_path
-    from egad.arcs import find_arcs, when_string
-    from egad.extract import extracted_path
-    from egad.samepath import SamePathError, read_tables, walk
+    from egad.kit import library as kitlib
+    from egad.ageing.runner import aged_path
+    from egad.logic.arcs import find_arcs, when_string
+    from egad.kit.extract import extracted_path
+    from egad.timing.samepath import SamePathError, read_tables, walk
 
     run = PathRun()
     by_name = {corner.name: corner for corner in corners}

@@ -5,10 +5,10 @@ from pathlib import Path
 
 import numpy as np
 
-from egad.agednet import offset_net
-from egad.netlist import NetlistError, read_netlist, subckt_text
-from egad.ngspice import Session, deck_template, model_lines, prepare_run_folder
-from egad.rawfile import read_raw
+from egad.ageing.agednet import offset_net
+from egad.kit.netlist import NetlistError, read_netlist, subckt_text
+from egad.spice.ngspice import Session, deck_template, model_lines, prepare_run_folder
+from egad.spice.rawfile import read_raw
 
 VDS = 0.050                        # V, magnitude
 CURRENT_PER_SQUARE = 100e-9        # A, times W/L

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 from liberty.parser import parse_liberty
 
-from egad.interp import bilinear
+from egad.timing.interp import bilinear
 
 FLOOR_NS = 0.002                  # fresh delay below which no ratio is taken
 SLEW_SHARE = 0.10                 # nor below this share of the input slew

@@ -11,9 +11,9 @@ from pathlib import Path
 
 import numpy as np
 
+from egad import ROOT
 from egad import flow
 
-ROOT = Path(__file__).resolve().parent.parent
 CANDIDATES = "signoff/candidates.toml"
 CANDIDATES_AGED = "signoff/candidates_aged.toml"
 CHECKS = ("reference", "arcs")
@@ -286,7 +286,7 @@ def senses(netlist, cells: list) -> dict:
 
     An arc with one state is "A1-Y"; a state of an arc with several is "A-Y@!B".
     """
-    from egad.arcs import find_arcs
+    from egad.logic.arcs import find_arcs
 
     result = {}
     for cell in cells:
@@ -413,7 +413,7 @@ def histogram_pictures(rows_of: dict, folder: Path) -> list:
 
 def signoff_inputs(entry: dict, variant: str, build: Path) -> dict:
     """The files of a candidate that signoff reads: the library, and the aged netlists."""
-    from egad.ageing import aged_path
+    from egad.ageing.runner import aged_path
 
     library = flow.from_record(entry["library"])
     inputs = {relative(library): sha256(library)}
@@ -435,7 +435,7 @@ class ReleaseRun:
 
 
 def run_release(netlist, config, build: Path, report: Path, pictures: Path) -> ReleaseRun:
-    from egad import candidates
+    from egad.timing import candidates
 
     run = ReleaseRun()
     every = config.corners
@@ -531,7 +531,7 @@ def run_release(netlist, config, build: Path, report: Path, pictures: Path) -> R
 
 def read_manifest(build: Path) -> dict:
     """The manifest of the last release, every part of it still current."""
-    from egad import candidates
+    from egad.timing import candidates
 
     path = build / "manifest.json"
     if not path.is_file():

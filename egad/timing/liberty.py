@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 from liberty.types import Attribute, EscapedString, Group
 
-from egad.kitlib import NOMINAL_KEYS, THRESHOLD_KEYS, UNIT_KEYS
+from egad.kit.library import NOMINAL_KEYS, THRESHOLD_KEYS, UNIT_KEYS
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 SENSES = ("positive_unate", "negative_unate", "non_unate")

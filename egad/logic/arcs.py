@@ -3,9 +3,10 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from egad.function import FunctionError, TruthTable, index_of, truth_table, vector_of, vector_text
-from egad.netlist import Subckt
-from egad.switchlevel import SwitchLevelError
+from egad.kit.netlist import Subckt
+from egad.logic.function import (FunctionError, TruthTable, index_of, truth_table, vector_of,
+                                 vector_text)
+from egad.logic.switchlevel import SwitchLevelError
 
 POSITIVE, NEGATIVE, NON_UNATE = "positive_unate", "negative_unate", "non_unate"
 

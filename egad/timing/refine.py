@@ -6,10 +6,12 @@ from pathlib import Path
 
 import numpy as np
 
-from egad import flow, kitlib
-from egad.arcs import find_arcs
-from egad.characterise import Progress, TableResult, run_jobs
-from egad.interp import bilinear
+from egad import flow
+from egad.kit import library as kitlib
+from egad.logic.arcs import find_arcs
+from egad.spice.characterise import Progress, TableResult, run_jobs
+from egad.timing import cellmodel
+from egad.timing.interp import bilinear
 
 # Signoff's arcs bound, and the share of it that triggers a new row or column
 BOUND_PCT = 5.0
@@ -133,9 +135,9 @@ def refine_cell(netlist, cell: str, corner, kit: dict, build: Path, path: Path,
     first = None
     while True:
         passes += 1
-        jobs = flow.table_jobs(cell, arcs, (dense(grid[0]), dense(grid[1])), corner, "fresh",
+        jobs = cellmodel.table_jobs(cell, arcs, (dense(grid[0]), dense(grid[1])), corner, "fresh",
                                path, subckt.ports, kit["thresholds"])
-        groups = flow.timing_models(arcs, cached_results(
+        groups = cellmodel.timing_models(arcs, cached_results(
             jobs, cache, build, workers, f"refine {corner.name} pass {passes}"))
         result = Assessment()
         for (pin, output), models in groups.items():

@@ -7,7 +7,9 @@ import subprocess
 from pathlib import Path
 from string import Template
 
-DECKS = Path(__file__).resolve().parent.parent / "decks"
+from egad import ROOT
+
+DECKS = ROOT / "decks"
 FAILURE = re.compile(r"error|too small|aborted|singular matrix|cannot|fatal", re.IGNORECASE)
 PROMPT = re.compile(r"y/n|\?\s*$|anyway|press|continue\?", re.IGNORECASE)
 

@@ -3,10 +3,12 @@ from __future__ import annotations
 import json
 from pathlib import Path
 
-from egad import agednet, idvg, nbti
-from egad.extract import device_map, extracted_path, read_extracted
-from egad.netlist import subckt_text
-from egad.stress import cell_alphas, stress_map
+from egad.ageing import agednet
+from egad.ageing import idvg
+from egad.ageing import bti as nbti
+from egad.ageing.stress import cell_alphas, stress_map
+from egad.kit.extract import device_map, extracted_path, read_extracted
+from egad.kit.netlist import subckt_text
 
 
 def aged_path(build: Path, corner: str, cell: str) -> Path:

@@ -5,9 +5,9 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from egad.netlist import NetlistError, Subckt, read_netlist
+from egad import ROOT
+from egad.kit.netlist import NetlistError, Subckt, read_netlist
 
-ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/egad.toml"
 
 

@@ -5,10 +5,11 @@ from pathlib import Path
 
 from lark import Lark, UnexpectedInput
 
-from egad.netlist import Subckt
-from egad.switchlevel import Level, SwitchLevelError, analyse
+from egad import GRAMMARS
+from egad.kit.netlist import Subckt
+from egad.logic.switchlevel import Level, SwitchLevelError, analyse
 
-GRAMMAR = Path(__file__).with_name("grammars") / "libfunc.lark"
+GRAMMAR = GRAMMARS / "libfunc.lark"
 
 
 class FunctionSyntaxError(ValueError):

@@ -6,10 +6,12 @@ import time
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from egad import flow, kitlib
-from egad.arcs import find_arcs
-from egad.characterise import Progress, TableJob, TableResult, run_jobs
-from egad.liberty import write_library
+from egad import flow
+from egad.kit import library as kitlib
+from egad.logic.arcs import find_arcs
+from egad.spice.characterise import Progress, TableJob, TableResult, run_jobs
+from egad.timing import cellmodel
+from egad.timing.liberty import write_library
 
 
 class CandidateError(Exception):
@@ -154,7 +156,7 @@ def plan(netlist, config, cells: list, corner, variant: str, build: Path, netlis
         arcs_of[cell] = find_arcs(subckt)
         grid = flow.refined_grid(config, corner.name, cell, kit["cells"][cell], grids)
         path = Path(netlists[cell]).resolve()
-        jobs += flow.table_jobs(cell, arcs_of[cell], grid, corner, variant, path,
+        jobs += cellmodel.table_jobs(cell, arcs_of[cell], grid, corner, variant, path,
                                 subckt.ports, kit["thresholds"])
         inputs_of[cell] = digests([path, *shared_inputs])
     header = dict(kit)
@@ -195,7 +197,7 @@ def write_cells_library(netlist, plan: Plan, cells: list, build: Path, path: Pat
         results, own_inputs, own_points = stored
         inputs.update(own_inputs)
         points += own_points
-        models.append(flow.cell_model(cell, netlist.cell(cell), find_arcs(netlist.cell(cell)),
+        models.append(cellmodel.cell_model(cell, netlist.cell(cell), find_arcs(netlist.cell(cell)),
                                       results, areas[cell]))
     name = flow.library_name(plan.variant, plan.corner.name)
     path.parent.mkdir(parents=True, exist_ok=True)

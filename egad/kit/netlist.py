@@ -5,7 +5,9 @@ from pathlib import Path
 
 from lark import Lark, UnexpectedInput
 
-GRAMMAR = Path(__file__).with_name("grammars") / "spice.lark"
+from egad import GRAMMARS
+
+GRAMMAR = GRAMMARS / "spice.lark"
 RAILS = ("VPWR", "VGND")
 BODIES = ("VPB", "VNB")
 

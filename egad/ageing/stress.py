@@ -4,11 +4,11 @@ import json
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from egad.function import vector_of, vector_text
-from egad.netlist import Subckt
-from egad.ngspice import Session, deck_template, model_lines, prepare_run_folder
-from egad.rawfile import read_raw
-from egad.switchlevel import Level, analyse
+from egad.kit.netlist import Subckt
+from egad.logic.function import vector_of, vector_text
+from egad.logic.switchlevel import Level, analyse
+from egad.spice.ngspice import Session, deck_template, model_lines, prepare_run_folder
+from egad.spice.rawfile import read_raw
 
 STRESSED = "stressed"
 OFF = "off"

@@ -3,7 +3,7 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 from enum import StrEnum
 
-from egad.netlist import BODIES, RAILS, Subckt
+from egad.kit.netlist import BODIES, RAILS, Subckt
 
 POWER, GROUND = RAILS
 

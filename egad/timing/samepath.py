@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 from liberty.parser import parse_liberty
 
-from egad.interp import bilinear
+from egad.timing.interp import bilinear
 
 TIMING = re.compile(r"\btiming\s*\(\s*\)\s*\{")
 PIN = re.compile(r"\bpin\s*\(\s*\"?([\w\[\]]+)\"?\s*\)\s*\{")

@@ -6,7 +6,8 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
+from egad import ROOT
+
 SETS = ROOT / "config" / "nbti"
 BOLTZMANN_EV = 8.617333262e-5      # eV/K
 KELVIN = 273.15

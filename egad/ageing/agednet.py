@@ -2,7 +2,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from egad.netlist import Subckt
+from egad.kit.netlist import Subckt
 
 
 class AgedNetlistError(Exception):

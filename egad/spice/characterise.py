@@ -10,9 +10,10 @@ from pathlib import Path
 
 import numpy as np
 
-from egad import measure
-from egad.ngspice import Session, SimulationError, deck_template, model_lines, prepare_run_folder
-from egad.rawfile import RawFileError, read_raw
+from egad.spice import measure
+from egad.spice.ngspice import (Session, SimulationError, deck_template, model_lines,
+                                prepare_run_folder)
+from egad.spice.rawfile import RawFileError, read_raw
 
 NS = 1e-9
 PF = 1e-12

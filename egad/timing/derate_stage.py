@@ -3,10 +3,12 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from egad import derate, flow, kitlib
-from egad.ageing import aged_path
-from egad.characterise import TableJob, run_jobs
-from egad.extract import extracted_path
+from egad import flow
+from egad.ageing.runner import aged_path
+from egad.kit import library as kitlib
+from egad.kit.extract import extracted_path
+from egad.spice.characterise import TableJob, run_jobs
+from egad.timing import derate_table as derate
 
 PROOF_CELL = "sky130_fd_sc_hd__a21oi_1"
 PROOF_PIN, PROOF_OUTPUT = "A1", "Y"

@@ -35,7 +35,12 @@ signoff run build/own/signoff/config/egad_aged.toml --out build/own/signoff/user
 
 | path | what |
 |---|---|
-| `egad/` | the package: netlist, switchlevel, function, arcs, mission, stress, extract, nbti, agednet, idvg, ageing, candidates, release, derate, derates, paths, samepath, kitlib, rawfile, measure, interp, characterise, liberty, flow, cli |
+| `egad/` | the package: `cli` (the one entry point) and `flow` (cell lists, corners, grid files), and one subpackage per concern below |
+| `egad/kit/` | the kit netlist (`netlist`), Liberty and LEF (`library`) readers, and the extraction with its device map (`extract`) |
+| `egad/logic/` | switch level, function and arcs |
+| `egad/ageing/` | mission profile, stress map, BTI shifts, aged netlists, Id-Vg, and the stage runner |
+| `egad/spice/` | ngspice session, raw files, measurement and the characterisation runner |
+| `egad/timing/` | interpolation, cell models and the Liberty writer, candidates, release, derate tables (`derate_table`) and the derate stage (`derate_stage`), paths, same-path timing, refinement |
 | `egad/grammars/` | Lark grammars for the kit SPICE and for Liberty function strings |
 | `decks/` | SPICE deck templates |
 | `yosys/`, `sta/` | Yosys script and OpenSTA Tcl of the path study (graph-based, same-path, shared constraints) |

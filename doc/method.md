@@ -6,20 +6,20 @@ Egad builds each library from the kit's cells and its own ngspice runs. Timing i
 
 | stage | module | reads | writes |
 |---|---|---|---|
-| netlist | `egad.netlist` | `sky130_fd_sc_hd.spice` (Lark grammar `egad/grammars/spice.lark`) | subcircuits with ports and devices |
-| function | `egad.switchlevel`, `egad.function` | cell graph, kit function strings | truth tables, `reports/function.md` |
-| arcs | `egad.arcs` | truth tables | arcs, senses, side states, `reports/arcs.md` |
-| stress | `egad.stress`, `egad.mission` | cell graph, `config/mission.toml` | stress map, α per PMOS, `reports/stress.md`, `build/stress/alpha.json` |
-| shift | `egad.nbti`, `egad.agednet`, `egad.ageing` | α, `config/nbti/NAME.toml`, mission profile | ΔVth per device and corner, `reports/shift.md`, `build/aged/CORNER/CELL.sp` |
-| Id-Vg check | `egad.idvg` | aged netlists, shift tables | `reports/idvg.md` |
-| extract | `egad.extract` | kit layout through `signoff extract` | `build/extracted/CELL.spice`, device map, `reports/extract.md` |
-| kit header | `egad.kitlib` | kit Liberty and LEF | `build/kit/CORNER.json` |
-| refine | `egad.refine` | kit grids, arcs | `config/grids/CORNER.toml` (by `make refine` only) |
-| characterise | `egad.characterise` | extracted netlist of the cell, arcs, committed grids | delay, slew and pin capacitance per table |
-| liberty | `egad.liberty`, `egad.flow`, `egad.candidates` | tables per cell, arcs, header | tables `build/char/VARIANT/CORNER/CELL.json`, candidates `build/candidates/VARIANT/CORNER/egad.lib`, `build/candidates/index.json` |
-| release | `egad.release` | candidates, runs of `signoff/candidates.toml` and `signoff/candidates_aged.toml` | `build/manifest.json`, `build/lib/VARIANT/CORNER/egad.lib`, `reports/corners.md` |
-| paths | `egad.paths`, `yosys/map.ys`, `sta/paths.tcl` | libraries of the manifest, `tests/cases/paths/paths.v` | `reports/paths.md` |
-| derates | `egad.derate`, `egad.derates` | fresh and aged libraries of the manifest | `reports/derates.md`, `build/derates/CORNER.csv`, the derate proof |
+| netlist | `egad.kit.netlist` | `sky130_fd_sc_hd.spice` (Lark grammar `egad/grammars/spice.lark`) | subcircuits with ports and devices |
+| function | `egad.logic.switchlevel`, `egad.logic.function` | cell graph, kit function strings | truth tables, `reports/function.md` |
+| arcs | `egad.logic.arcs` | truth tables | arcs, senses, side states, `reports/arcs.md` |
+| stress | `egad.ageing.stress`, `egad.ageing.mission` | cell graph, `config/mission.toml` | stress map, α per PMOS, `reports/stress.md`, `build/stress/alpha.json` |
+| shift | `egad.ageing.bti`, `egad.ageing.agednet`, `egad.ageing.runner` | α, `config/nbti/NAME.toml`, mission profile | ΔVth per device and corner, `reports/shift.md`, `build/aged/CORNER/CELL.sp` |
+| Id-Vg check | `egad.ageing.idvg` | aged netlists, shift tables | `reports/idvg.md` |
+| extract | `egad.kit.extract` | kit layout through `signoff extract` | `build/extracted/CELL.spice`, device map, `reports/extract.md` |
+| kit header | `egad.kit.library` | kit Liberty and LEF | `build/kit/CORNER.json` |
+| refine | `egad.timing.refine` | kit grids, arcs | `config/grids/CORNER.toml` (by `make refine` only) |
+| characterise | `egad.spice.characterise` | extracted netlist of the cell, arcs, committed grids | delay, slew and pin capacitance per table |
+| liberty | `egad.timing.liberty`, `egad.timing.cellmodel`, `egad.timing.candidates` | tables per cell, arcs, header | tables `build/char/VARIANT/CORNER/CELL.json`, candidates `build/candidates/VARIANT/CORNER/egad.lib`, `build/candidates/index.json` |
+| release | `egad.timing.release` | candidates, runs of `signoff/candidates.toml` and `signoff/candidates_aged.toml` | `build/manifest.json`, `build/lib/VARIANT/CORNER/egad.lib`, `reports/corners.md` |
+| paths | `egad.timing.paths`, `yosys/map.ys`, `sta/paths.tcl` | libraries of the manifest, `tests/cases/paths/paths.v` | `reports/paths.md` |
+| derates | `egad.timing.derate_table`, `egad.timing.derate_stage` | fresh and aged libraries of the manifest | `reports/derates.md`, `build/derates/CORNER.csv`, the derate proof |
 
 ## Extracted netlists and the device map
 
@@ -60,7 +60,7 @@ A parameter set is checked when it is read. A, Ea, γ and n must be above 0, eac
 
 ## Decks and points
 
-The deck template `decks/transition.sp` holds the extracted cell, its rails, the side inputs at the rails through DC sources, the switching source and the load capacitor. The models come from `decks/models.sp`, which includes the files of `libs.tech/combined` for the corner's process directly. One ngspice process in pipe mode serves one table (cell, corner, variant, side state and edge) and runs its points row by row. Each point is one `tran` written to a binary raw file with three vectors, read by `egad.rawfile` and deleted.
+The deck template `decks/transition.sp` holds the extracted cell, its rails, the side inputs at the rails through DC sources, the switching source and the load capacitor. The models come from `decks/models.sp`, which includes the files of `libs.tech/combined` for the corner's process directly. One ngspice process in pipe mode serves one table (cell, corner, variant, side state and edge) and runs its points row by row. Each point is one `tran` written to a binary raw file with three vectors, read by `egad.spice.rawfile` and deleted.
 
 - The input is a straight ramp whose lower-to-upper threshold part equals the table's transition times the slew derate.
 - The window is the ramp plus three times the output tail (the time from the ramp's end to the output's far slew threshold) seen at the previous point of the row, scaled by load. The first point of a row takes the tail of the row above.

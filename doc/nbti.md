@@ -35,7 +35,7 @@ A then follows from the first target. With k = 8.617333e-5 eV/K, T = 398.15 K an
 | t^(1/6) | 26.0926 |
 | A = 0.050 V / (0.0542252 · 11.0161 · 26.0926) | 3.20793e-3 V s^-1/6 |
 
-`egad.nbti.calibrate` computes the same pair, and `tests/test_nbti.py::test_targets_reproduced` checks that the stored values put Eq. (2.1) through both targets within 0.005 %.
+`egad.ageing.bti.calibrate` computes the same pair, and `tests/test_nbti.py::test_targets_reproduced` checks that the stored values put Eq. (2.1) through both targets within 0.005 %.
 
 ## What the set gives
 
