@@ -7,6 +7,7 @@ ${models}
 vsrc s 0 ${vsource}
 vbody b 0 ${vsource}
 vgate g 0 ${vsource}
+egn gn 0 s g 1
 
 * DEVICES, FRESH AND AGED
 ${benches}

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The first review of the plan found R1 to R8. A second review of the plan added the cases C1 to C3, the review of the change to extracted netlists found E1 to E5, and the review of the path and slew changes found P1 to P4. Each row gives the case that fails, its severity, the fix, and the test or run that covers it. Where the stage is not built yet, the row names the stage that will carry the fix and the row of ``signoff/pending`` that stands for it.
+The first review of the plan found R1 to R8. A second review of the plan added the cases C1 to C3, the review of the change to extracted netlists found E1 to E5, the review of the path and slew changes found P1 to P4, and the review of the PBTI and HCI section found H1 to H5. Each row gives the case that fails, its severity, the fix, and the test or run that covers it. Where the stage is not built yet, the row names the stage that will carry the fix and the row of ``signoff/pending`` that stands for it.
 
 Figures below come from these runs on the development machine (8 cores), on 2026-12-19:
 
@@ -20,6 +20,7 @@ Runs A, R, B and C were made on the kit's schematic netlists, before extraction;
 - **run R3** (2026-12-20): ``egad refine`` at both corners on the timing groups per state, which wrote both files under ``config/grids/`` (mux2i_1 at tt and a21oi_1 at ss gained grid points; 4 min 39 s on 6 workers).
 - **run G** (2026-12-20): ``make test`` on a clean clone of the repairs change, on the grids of run R3.
 - **run G2** (2026-12-20): ``make test`` on a clean clone of the change that adds the same-path figure and the chains to the path design.
+- **run G3** (2026-12-20): ``make test`` on a clean clone of the change that adds PBTI on NMOS.
 
 Findings of the first review
 ----------------------------
@@ -173,3 +174,41 @@ Findings of the review of the path and slew changes
      - minor
      - The plan cites maj3_1's rise tables at tt (8 to 14 switches of the slowest state per table), and a test gives two crossing state tables in both orders.
      - ``tests/test_characterise.py::test_crossing_states_give_one_group_each`` (two state tables whose delays cross, in both orders, each group keeps its own delay and slew).
+
+Findings of the review of the PBTI and HCI section
+--------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - H1
+     - H was to be solved from the mission profile's own clock and activity, so clock and lifetime cancel and an activity of 0 makes H 0/0.
+     - moderate
+     - The HCI parameter set holds its calibration conditions as numbers and H is solved once from them; doubling the clock doubles every age, and activity 0 gives no shift.
+     - Open: HCI is not built in this change. The HCI issue builds it with these tests, and ``scope:hci`` stands on ``signoff/pending``.
+   * - H2
+     - With B1 tied low on a21oi_1 and the default activity, the B1 NMOS still got HCI from edges that never happen, and an impossible profile was accepted.
+     - moderate
+     - Activity above 2 · min(p, 1 - p) is refused with the input named; the default activity is 2 · p · (1 - p); the largest HCI age over several profiles per device.
+     - Open: HCI is not built in this change (the HCI issue, ``scope:hci``).
+   * - H3
+     - A device-map swap of the HCI age (the extracted X2 of a21oi_1, the B1 NMOS, onto the schematic X2, the B1 PMOS) or two side states exchanging probabilities would pass every planned check.
+     - moderate
+     - A hand check of the a21oi_1 B1 NMOS age from per-edge integrals of a deck that finds the device by its nets, under unequal probabilities in both orders; the sources test extended to HCI.
+     - Open: HCI is not built in this change (the HCI issue, ``scope:hci``).
+   * - H4
+     - PMOS HCI was added to NBTI as a further weakening, against section 3.1 of the dissertation (electron trapping in a p-channel device shortens the effective channel).
+     - minor
+     - PMOS HCI is left out of the default set, with the reason in the report.
+     - Answered in the plan (section "PBTI and HCI"). The mechanism list of this change knows NBTI and PBTI only, so no PMOS carries a hot-carrier shift; the HCI report that gives the reason comes with the HCI issue.
+   * - H5
+     - The additivity bound was 20 % of a signed sum that passes through zero on a21oi_1 A1 to Y fall, where NBTI speeds the arc and PBTI and HCI slow it.
+     - minor
+     - Fixed arcs and corners (A1 to Y rise and fall at the table centre, both corners), bound 20 % of the sum of magnitudes, floor 0.5 ps.
+     - The per-mechanism study of ``egad derates`` (``egad/timing/derate_stage.py``, ``StudyResult``), which fails the stage when the bound is missed; ``tests/test_derate.py::test_study_bound_edges`` (just inside and just past the bound on either side, a sum through zero and the 0.5 ps floor). Run G3: the table in ``reports/derates.md``.

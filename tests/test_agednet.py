@@ -33,7 +33,15 @@ def test_a21oi_sources_on_pmos_only(kit, extracted):
                                             "X2": ("pmos", "B1", 0.0425),
                                             "X4": ("pmos", "A2", 0.0445)}
     names = sorted(source.name for source in subckt.sources())
-    assert names == ["VX1_nbti_X3", "VX2_nbti_X4", "VX4_nbti_X1"]
+    assert names == ["VX1_aged_X3", "VX2_aged_X4", "VX4_aged_X1"]
+
+
+def test_nmos_gate_sits_below(kit, extracted):
+    # the offset source of an aged NMOS lowers its gate drive: the new gate net is below the
+    # original one, the opposite sign to a PMOS
+    _, subckt, dmap = aged(kit, extracted, A21OI, {"X1": 0.0445, "X3": 0.0085})
+    assert offset_devices(subckt, dmap) == {"X1": ("pmos", "A1", 0.0445),
+                                            "X3": ("nmos", "B1", -0.0085)}
 
 
 def test_name_ports_and_untouched_devices(kit, extracted):
@@ -52,8 +60,6 @@ def test_refusals(kit, extracted):
     subckt = read_extracted(extracted, A21OI)
     text = subckt_text(subckt)
     labels = {name: name for name in ("X0", "X1", "X9")}
-    with pytest.raises(AgedNetlistError, match="not PMOS"):
-        aged_cell_text(text, subckt, {"X0": 0.01}, labels)
     with pytest.raises(AgedNetlistError, match="no device X9"):
         aged_cell_text(text, subckt, {"X9": 0.01}, labels)
     with pytest.raises(AgedNetlistError, match="not 0 or above"):

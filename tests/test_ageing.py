@@ -1,10 +1,11 @@
 import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from egad import flow
-from egad.ageing.bti import load_nbti, read_shift_json
+from egad.ageing.bti import load_sets, read_shift_json
 from egad.ageing.mission import load_mission
 from egad.ageing.runner import aged_path, instance_targets, run_shift, shift_path
 from egad.kit.extract import device_map, extracted_path, read_extracted
@@ -15,6 +16,7 @@ from egad.timing import cellmodel
 
 A21OI = "sky130_fd_sc_hd__a21oi_1"
 TT = "tt_025C_1v80"
+CASES = Path(__file__).parent / "cases"
 
 
 @pytest.fixture(scope="module")
@@ -23,8 +25,9 @@ def aged_build(kit, extracted, tmp_path_factory):
     build = tmp_path_factory.mktemp("aged")
     shutil.copytree(extracted, build / "extracted")
     corners = flow.load_config().corners
-    mission = load_mission([corner.name for corner in corners])
-    run_shift(kit, [A21OI], mission, corners, build, build / "shift.md", load_nbti(mission.nbti))
+    # the NMOS-stress fault is a fault of NBTI, so these tests age by NBTI alone
+    mission = load_mission([corner.name for corner in corners], CASES / "mission_nbti.toml")
+    run_shift(kit, [A21OI], mission, corners, build, build / "shift.md", load_sets(mission))
     return build
 
 
@@ -92,8 +95,7 @@ def test_finger_group_named_once(kit, extracted, tmp_path):
     shutil.copytree(extracted, tmp_path / "extracted")
     corners = flow.load_config().corners
     mission = load_mission([corner.name for corner in corners])
-    run_shift(kit, [cell], mission, corners, tmp_path, tmp_path / "shift.md",
-              load_nbti(mission.nbti))
+    run_shift(kit, [cell], mission, corners, tmp_path, tmp_path / "shift.md", load_sets(mission))
     table = read_shift_json(shift_path(tmp_path, TT))
     group = table["cells"][cell]["X6"]
     assert group["fingers"] == ["X6", "X10"] and len(group["instances"]) == 2
@@ -103,5 +105,5 @@ def test_finger_group_named_once(kit, extracted, tmp_path):
     aged = read_netlist(aged_path(tmp_path, TT, cell)).cell(cell)
     gates = {device.gate for device in aged.devices if device.name in group["instances"]}
     names = sorted(source.name for source in aged.sources() if source.nodes[0] in gates)
-    assert names == sorted(f"VX6_nbti_{instance}" for instance in group["instances"])
-    assert "| X6 | X6 X10 |" in (tmp_path / "shift.md").read_text()
+    assert names == sorted(f"VX6_aged_{instance}" for instance in group["instances"])
+    assert "| X6 | PMOS | X6 X10 |" in (tmp_path / "shift.md").read_text()

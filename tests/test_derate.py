@@ -106,3 +106,25 @@ def test_proof_point_choice():
     assert proof_point(fresh, aged, "fall") == (pytest.approx(0.525), pytest.approx(0.0055))
     with pytest.raises(DerateError, match="no point off the grid"):
         proof_point(fresh, fresh, "rise")
+
+
+# PER-MECHANISM STUDY
+
+def study(nbti, pbti, both):
+    from egad.timing.derate_stage import StudyResult
+
+    return StudyResult("tt", "fall", 0.1, 0.001, 50.0, {"nbti": nbti, "pbti": pbti, "all": both})
+
+
+def test_study_bound_edges():
+    from egad.timing.derate_stage import STUDY_FLOOR_PS, STUDY_SHARE
+
+    assert (STUDY_SHARE, STUDY_FLOOR_PS) == (0.20, 0.5)
+    # 20 % of |10| + |5| = 3 ps, either side of the sum of 15 ps
+    assert study(10.0, 5.0, 17.99).holds and study(10.0, 5.0, 12.01).holds
+    assert not study(10.0, 5.0, 18.01).holds and not study(10.0, 5.0, 11.99).holds
+    # a sum through zero: NBTI speeds the fall arc, PBTI slows it; the bound is of magnitudes
+    assert study(-4.0, 4.0, 1.59).holds and not study(-4.0, 4.0, 1.61).holds
+    # small shifts take the floor
+    assert study(0.5, 0.5, 1.49).holds and not study(0.5, 0.5, 1.51).holds
+    assert study(5.0, 10.0, 15.0).summed_ps == 15.0 and study(-4.0, 4.0, 0.0).bound_ps == 1.6

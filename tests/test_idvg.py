@@ -104,6 +104,23 @@ def test_a21oi_sweep_both_corners(kit, extracted, tmp_path):
 
 
 @pytest.mark.ngspice
+def test_aged_nmos_sweep(kit, extracted, tmp_path):
+    # a21oi_1 X3 (the B1 NMOS) aged by 8.5 mV beside X1: the measured shift meets its target
+    # and the aged NMOS carries less current than the fresh one at Vgs = VDD
+    shifts = {"X1": 0.0445, "X3": 0.0085}
+    path, dmap = write_a21oi(kit, extracted, tmp_path, shifts)
+    for corner in flow.load_config().corners:
+        results = check_cell(A21OI, path, extracted_path(extracted, A21OI), targets(dmap, shifts),
+                             corner, tmp_path / "run", dmap.schematic_of)
+        nmos, = [r for r in results if r.kind == "nmos"]
+        assert nmos.schematic == "X3"
+        assert abs(nmos.error) < 0.05e-3, (corner.name, nmos.measured)
+        assert nmos.aged_on < nmos.fresh_on
+        pmos, = [r for r in results if r.kind == "pmos"]
+        assert pmos.aged_on < pmos.fresh_on
+
+
+@pytest.mark.ngspice
 def test_wrong_offset_caught(kit, extracted, tmp_path):
     # netlist written with 2.1 mV more on X2 than its target
     path, dmap = write_a21oi(kit, extracted, tmp_path, {"X1": 0.0445, "X2": 0.0446, "X4": 0.0445})
@@ -131,7 +148,7 @@ def test_aged_netlist_differs_only_by_its_sources(kit, extracted, tmp_path):
     clean = path.read_text().splitlines()
     nmos = next(d for d in read_extracted(extracted, A21OI).devices if d.kind == "nmos")
     row = next(k for k, line in enumerate(clean) if line.split()[:1] == [nmos.name])
-    moved = next(k for k, line in enumerate(clean) if "_nbti_" in line and line.startswith("X"))
+    moved = next(k for k, line in enumerate(clean) if "_aged_" in line and line.startswith("X"))
 
     # one NMOS line deleted, a W changed, a gate source reconnected, a line added at the end
     cases = [(clean[:row] + clean[row + 1:], row + 1),

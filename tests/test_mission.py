@@ -10,6 +10,7 @@ CORNERS = ["tt_025C_1v80", "ss_n40C_1v28"]
 HEAD = """
 lifetime_years = 10
 stress_temp_c = 125
+mechanisms = ["nbti"]
 nbti = "default"
 [stress_vdd]
 tt_025C_1v80 = 1.8
@@ -27,6 +28,9 @@ def test_committed_mission():
     assert mission.stress_temp_c == 125.0
     assert mission.stress_vdd == {"tt_025C_1v80": 1.8, "ss_n40C_1v28": 1.28}
     assert [profile.name for profile in mission.profiles] == ["uniform"]
+    assert mission.mechanisms == ["nbti", "pbti"]
+    assert mission.sets == {"nbti": "default", "pbti": "default"}
+    assert mission.stressed_kinds() == ["pmos", "nmos"]
     assert mission.profiles[0].of("sky130_fd_sc_hd__a21oi_1", "A1") == 0.5
     assert not mission.extrapolated
 
@@ -110,3 +114,30 @@ def test_supplies_of_other_kit_corners_serve_other_lists():
     # the committed mission with a list of the tt corner alone
     mission = load_mission(["tt_025C_1v80"], MISSION)
     assert mission.stress_vdd == {"tt_025C_1v80": 1.8}
+
+
+# MECHANISMS
+
+@pytest.mark.parametrize("line, message", [
+    ("mechanisms = []", "mechanisms is empty"),
+    ('mechanisms = ["nbti", "xbti"]', "unknown mechanism 'xbti'"),
+    ('mechanisms = ["nbti", "nbti"]', "mechanism nbti named twice"),
+    ('mechanisms = "nbti"', "mechanisms is 'nbti', not a list of names"),
+    ("mechanisms = [1]", "not a list of names"),
+    ('mechanisms = ["nbti"]\npbti = "default"', "pbti names a parameter set, but pbti is not among"),
+    ('mechanisms = ["nbti", "pbti"]', "pbti is None, not the name of a set in config/pbti"),
+    ("", "no 'mechanisms'"),
+])
+def test_mechanism_list_refused(line, message):
+    head = HEAD.replace('mechanisms = ["nbti"]', line)
+    with pytest.raises(MissionError, match=message):
+        mission_with('[[profile]]\nname = "p"\n', head)
+
+
+def test_mechanisms_in_order():
+    head = HEAD.replace('mechanisms = ["nbti"]', 'mechanisms = ["pbti", "nbti"]\npbti = "other"')
+    mission = mission_with('[[profile]]\nname = "p"\n', head)
+    assert mission.mechanisms == ["pbti", "nbti"]
+    assert mission.sets == {"nbti": "default", "pbti": "other"}
+    assert mission.stressed_kinds() == ["nmos", "pmos"]
+    assert mission.names() == "PBTI and NBTI"

@@ -98,13 +98,13 @@ def test_bad_value_names_line():
 
 def test_sources_and_capacitors():
     text = (".subckt aged A B1 VPWR Y\n"
-            "X2 Y B1_nbti_X2 VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n"
-            "VX2_nbti B1_nbti_X2 B1 DC 4.245991e-02\n"
+            "X2 Y B1_aged_X2 VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n"
+            "VX2_aged_X2 B1_aged_X2 B1 DC 4.245991e-02\n"
             "vdc dc Y 1m\n"
             "Cw0 A Y 9.123e-17\n.ends aged\n")
     cell = parse_netlist(text, "aged.sp").cell("aged")
     assert [(s.name, s.nodes, s.value) for s in cell.sources()] == [
-        ("VX2_nbti", ("B1_nbti_X2", "B1"), pytest.approx(0.04245991)),
+        ("VX2_aged_X2", ("B1_aged_X2", "B1"), pytest.approx(0.04245991)),
         ("vdc", ("dc", "Y"), pytest.approx(1e-3))]
     assert [(c.name, c.nodes, c.value) for c in cell.capacitors()] == [
         ("Cw0", ("A", "Y"), pytest.approx(9.123e-17))]

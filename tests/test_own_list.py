@@ -29,7 +29,7 @@ def seeded_build(folder: Path, kit_cache: Path) -> dict:
             "library": flow.stored(library), "name": "egad_fresh_" + TT, "cells": [A21OI],
             "inputs": {}}}),
         folder / "shift" / f"{TT}.json": json.dumps({"cells": {A21OI: {"X1": {
-            "shift_v": 0.04, "instances": ["X0"]}}}}),
+            "kind": "pmos", "shifts": {"nbti": 0.04}, "shift_v": 0.04, "instances": ["X0"]}}}}),
         folder / "stress" / "alpha.json": json.dumps({"cells": {A21OI: {"X1": {"alpha": 0.5}}}}),
     }
     for path, text in seeds.items():

@@ -180,6 +180,7 @@ def test_generated_configuration_follows_the_list(tmp_path):
     import tomllib
 
     from egad import flow
+    from egad.ageing.mission import load_mission
     from egad.timing import release
 
     config = flow.load_config(flow.ROOT / "tests" / "cases" / "own" / "cells.toml")
@@ -187,13 +188,15 @@ def test_generated_configuration_follows_the_list(tmp_path):
     chosen = release.configurations(config, build)
     assert chosen.generated and chosen.candidates_aged == "build/own/signoff/config/candidates_aged.toml"
     libs = {"tt_025C_1v80": build / "candidates" / "aged" / "tt_025C_1v80" / "egad.lib"}
-    text = release.generated_text(release.RELEASE_AGED, config, build, libs)
+    mission = load_mission(["tt_025C_1v80"], config.mission)
+    text = release.generated_text(release.RELEASE_AGED, config, build, libs, mission)
     data = tomllib.loads(text)
     assert data["name"] == "user_egad_aged"
     assert chosen.out(build, chosen.release_aged) == build / "signoff" / "user_egad_aged"
     assert [corner["name"] for corner in data["corner"]] == ["tt_025C_1v80"]
     assert data["corner"][0]["lib"] == ["build/own/candidates/aged/tt_025C_1v80/egad.lib"]
-    assert "tests/cases/own/mission.toml" in data["corner"][0]["unlike_kit"]
+    assert data["corner"][0]["unlike_kit"] == (
+        "aged by NBTI and PBTI for the mission profile in tests/cases/own/mission.toml")
     assert data["library"]["cells"] == config.cells
     assert data["library"]["netlist"] == "build/own/aged/{corner}/{cell}.sp"
     assert "fault" not in data and "rebuilt" not in data
@@ -201,3 +204,17 @@ def test_generated_configuration_follows_the_list(tmp_path):
     path.write_text(text)
     check = subprocess.run(["signoff", "validate", str(path)], capture_output=True, text=True)
     assert check.returncode == 0, check.stdout + check.stderr
+
+
+def test_committed_aged_reasons_name_the_mechanisms():
+    import tomllib
+
+    from egad import flow
+    from egad.ageing.mission import load_mission
+    from egad.timing import release
+
+    mission = load_mission([corner.name for corner in flow.load_config().corners])
+    wanted = release.aged_reason(mission, "config/mission.toml")
+    for name in ("candidates_aged", "egad_aged"):
+        data = tomllib.loads((flow.ROOT / "signoff" / f"{name}.toml").read_text())
+        assert [corner["unlike_kit"] for corner in data["corner"]] == [wanted] * 2

@@ -56,6 +56,35 @@ def test_only_pmos_mapped(kit):
     for cell in CELLS:
         smap = smap_of(kit, cell)
         assert smap.devices and all(device.kind == "pmos" for device in smap.devices)
+        nmos = stress_map(kit.cell(f"sky130_fd_sc_hd__{cell}"), "nmos")
+        assert nmos.devices and all(device.kind == "nmos" for device in nmos.devices)
+    with pytest.raises(StressError, match="kind diode"):
+        stress_map(kit.cell("sky130_fd_sc_hd__inv_1"), "diode")
+
+
+# NMOS HAND FIGURES AT P = 0.5
+
+def test_a21oi_nmos_alpha(kit):
+    # X0 (A2) and X3 (B1) sit on VGND: stressed whenever their own input is 1, 0.5 each.
+    # X5 (A1) sits above X0 and needs A1 = 1 with a strong 0 on a channel end: A2 = 1 (through
+    # X0) or B1 = 1 (Y low through X3). Vectors A1 A2 B1 = 110, 111, 101: 3 of 8, 0.375.
+    # With A1 = 1, A2 = 0, B1 = 0 the output is high and X5's lower end is a weak 1.
+    nmos = stress_map(kit.cell("sky130_fd_sc_hd__a21oi_1"), "nmos")
+    assert duty_cycles(nmos, half(nmos)) == {"X0": 0.5, "X3": 0.5, "X5": 0.375}
+    stressed = [index for index, states in enumerate(nmos.states) if states["X5"].stressed]
+    assert [nmos.vector(index) for index in stressed] == [
+        {"A1": 1, "A2": 0, "B1": 1}, {"A1": 1, "A2": 1, "B1": 0}, {"A1": 1, "A2": 1, "B1": 1}]
+    assert nmos.states[4]["X5"].status == WEAK_SOURCE
+
+
+def test_maj3_nmos_alpha(kit):
+    # The output NMOS X3 is stressed while the inner node a_27_47# is 1, that is while the
+    # majority is 0: 0.5. X4, X5 (A) and X9 (C) sit on VGND: 0.5 each. X1 (B) needs B = 1 with
+    # A = 1 (a_265_47# low) or C = 1 (a_27_47# low): 0.5 * 0.75; X2 (B) needs B = 1 with
+    # C = 1 or A = 1 likewise, and X10 (C) needs C = 1 with A = 1 or B = 1: 0.375 each.
+    nmos = stress_map(kit.cell("sky130_fd_sc_hd__maj3_1"), "nmos")
+    assert duty_cycles(nmos, half(nmos)) == {"X1": 0.375, "X2": 0.375, "X3": 0.5, "X4": 0.5,
+                                             "X5": 0.5, "X9": 0.5, "X10": 0.375}
 
 
 # PROBABILITY LIMITS
@@ -89,6 +118,19 @@ def test_worst_alpha_either_order():
     second = {"X1": 0.8, "X2": 0.1}
     assert worst_alpha({"p": first, "q": second}) == {"X1": (0.8, "q"), "X2": (0.6, "p")}
     assert worst_alpha({"q": second, "p": first}) == {"X1": (0.8, "q"), "X2": (0.6, "p")}
+
+
+def test_worst_alpha_nmos_either_order(kit):
+    # a21oi_1 X5 (A1 on top of the A2 stack): A1 high and A2 or B1 high
+    nmos = stress_map(kit.cell("sky130_fd_sc_hd__a21oi_1"), "nmos")
+    high = duty_cycles(nmos, {"A1": 0.9, "A2": 0.5, "B1": 0.5})
+    low = duty_cycles(nmos, {"A1": 0.2, "A2": 0.5, "B1": 0.5})
+    assert high["X5"] == pytest.approx(0.9 * 0.75) and low["X5"] == pytest.approx(0.2 * 0.75)
+    assert high["X0"] == low["X0"] == 0.5
+    for order in (("high", "low"), ("low", "high")):
+        profiles = {"high": high, "low": low}
+        worst = worst_alpha({name: profiles[name] for name in order})
+        assert worst["X5"] == (pytest.approx(0.675), "high")
 
 
 def test_worst_alpha_refuses_gaps():
@@ -139,6 +181,21 @@ def test_judge_band_edges():
     assert judge(weak, inside, vdd) == LISTED
 
 
+def test_judge_nmos_band_edges():
+    from egad.ageing.stress import NMOS, judge
+
+    stressed = DeviceState(Level.S1, Level.S0, STRESSED)
+    off = DeviceState(Level.S0, Level.S0, "off")
+    vdd = 1.8
+    inside, outside = vdd - VGS_BAND + 1e-4, vdd - VGS_BAND - 1e-4
+    assert judge(stressed, inside, vdd, NMOS) == AGREES
+    assert judge(stressed, outside, vdd, NMOS) == MISMATCH
+    assert judge(stressed, vdd + VGS_BAND + 1e-4, vdd, NMOS) == MISMATCH
+    assert judge(stressed, -vdd, vdd, NMOS) == MISMATCH
+    assert judge(off, inside, vdd, NMOS) == MISMATCH
+    assert judge(off, outside, vdd, NMOS) == AGREES
+
+
 @pytest.mark.ngspice
 def test_operating_points_every_cell(kit, tmp_path):
     config = flow.load_config()
@@ -149,9 +206,13 @@ def test_operating_points_every_cell(kit, tmp_path):
                      flow.write_cell_netlist)
     assert run.ops
     assert [op for op in run.ops if op.verdict == MISMATCH] == []
+    assert {op.kind for op in run.ops} == {"pmos", "nmos"}
     for corner in corners:
         vectors = {(op.cell, op.index) for op in run.ops if op.corner == corner.name}
         assert len(vectors) == 52
+    # every NMOS flagged under PBTI shows Vgs within 50 mV of +VDD
+    stressed = [op for op in run.ops if op.kind == "nmos" and op.state.stressed]
+    assert stressed and all(abs(op.vgs - op.vdd) <= VGS_BAND for op in stressed)
     listed = {(op.cell, op.device, op.index, op.corner): op for op in run.ops}
     weak = listed["sky130_fd_sc_hd__a21oi_1", "X2", 6, "tt_025C_1v80"]
     assert weak.verdict == LISTED and -1.8 + VGS_BAND < weak.vgs < 0.0
@@ -166,4 +227,4 @@ def test_operating_point_without_netlist(kit, tmp_path):
     corner = flow.load_config().corners[0]
     cell = kit.cell("sky130_fd_sc_hd__inv_1")
     with pytest.raises(SimulationError):
-        operating_points(cell, stress_map(cell), tmp_path / "missing.sp", corner, tmp_path / "run")
+        operating_points(cell, [stress_map(cell)], tmp_path / "missing.sp", corner, tmp_path / "run")

@@ -9,29 +9,38 @@ class AgedNetlistError(Exception):
     pass
 
 
+# A weaker device in either kind: the PMOS gate net rises by the shift, the NMOS one falls.
+SIGN = {"pmos": 1.0, "nmos": -1.0}
+
+
 def offset_net(gate: str, instance: str) -> str:
-    return f"{gate}_nbti_{instance}"
+    return f"{gate}_aged_{instance}"
 
 
 def source_name(instance: str, schematic: str) -> str:
-    """The source carries the schematic device's name, then the instance it drives."""
-    return f"V{schematic}_nbti_{instance}"
+    """The source carries the finger group's name, then the instance it drives."""
+    return f"V{schematic}_aged_{instance}"
+
+
+def offset(kind: str, shift: float) -> float:
+    """Voltage of the offset source, new gate net against the original one."""
+    return SIGN[kind] * shift
 
 
 def aged_cell_text(cell_text: str, subckt: Subckt, shifts: dict, labels: dict,
                    comment: str = "") -> str:
-    """The cell's own lines with each shifted PMOS gate moved behind a DC offset source.
+    """The cell's own lines with each shifted gate moved behind a DC offset source.
 
-    shifts maps instance name to the threshold shift in V, labels maps it to its schematic
-    device; instances at 0 stay as they are.
+    shifts maps instance name to the threshold shift in V (|Vth| grows by it), labels maps it
+    to its finger group; instances at 0 stay as they are.
     """
     lines = cell_text.splitlines()
     by_name = {device.name: device for device in subckt.devices}
     for name, value in shifts.items():
         if name not in by_name:
             raise AgedNetlistError(f"{subckt.name}: no device {name} to age")
-        if by_name[name].kind != "pmos":
-            raise AgedNetlistError(f"{subckt.name}: {name} is {by_name[name].kind}, not PMOS")
+        if by_name[name].kind not in SIGN:
+            raise AgedNetlistError(f"{subckt.name}: {name} is {by_name[name].kind}, not a MOS")
         if not value >= 0.0:
             raise AgedNetlistError(f"{subckt.name}: {name} shift {value} V is not 0 or above")
 
@@ -50,7 +59,8 @@ def aged_cell_text(cell_text: str, subckt: Subckt, shifts: dict, labels: dict,
         net = offset_net(device.gate, name)
         words[2] = net
         lines[row] = " ".join(words)
-        extra[row] = f"{source_name(name, labels[name])} {net} {device.gate} DC {value:.6e}"
+        extra[row] = (f"{source_name(name, labels[name])} {net} {device.gate} "
+                      f"DC {offset(device.kind, value):.6e}")
 
     out = [f"* {line}" for line in comment.splitlines()] if comment else []
     for row, line in enumerate(lines):

@@ -8,13 +8,13 @@ from pathlib import Path
 
 from egad import ROOT
 
-SETS = ROOT / "config" / "nbti"
+CONFIG = ROOT / "config"
 BOLTZMANN_EV = 8.617333262e-5      # eV/K
 KELVIN = 273.15
 YEAR_S = 365.25 * 86400.0
 
 
-class NbtiError(Exception):
+class BtiError(Exception):
     pass
 
 
@@ -27,7 +27,7 @@ class Target:
 
 
 @dataclass
-class NbtiSet:
+class BtiSet:
     name: str
     path: str
     a: float                        # V s^-n
@@ -37,19 +37,20 @@ class NbtiSet:
     sources: dict = field(default_factory=dict)
     targets: list = field(default_factory=list)
     file: Path | None = None
+    mechanism: str = ""
 
 
 # EQ. (2.1)
 
-def shift(params: NbtiSet, alpha: float, vgs: float, temp_c: float, lifetime_s: float) -> float:
+def shift(params: BtiSet, alpha: float, vgs: float, temp_c: float, lifetime_s: float) -> float:
     """Threshold shift in V after alpha * lifetime seconds of DC stress at |Vgs| and temp_c."""
     if not 0.0 <= alpha <= 1.0:
-        raise NbtiError(f"alpha {alpha} outside 0 to 1")
+        raise BtiError(f"alpha {alpha} outside 0 to 1")
     if lifetime_s <= 0.0:
-        raise NbtiError(f"lifetime {lifetime_s} s is not above 0")
+        raise BtiError(f"lifetime {lifetime_s} s is not above 0")
     kelvin = temp_c + KELVIN
     if kelvin <= 0.0:
-        raise NbtiError(f"stress temperature {temp_c} C is below absolute zero")
+        raise BtiError(f"stress temperature {temp_c} C is below absolute zero")
     if alpha == 0.0:
         return 0.0
     stress_s = alpha * lifetime_s
@@ -60,9 +61,9 @@ def shift(params: NbtiSet, alpha: float, vgs: float, temp_c: float, lifetime_s: 
 def calibrate(ea: float, n: float, first: Target, second: Target) -> tuple:
     """A and gamma that put Eq. (2.1) through two DC-stress targets at one temperature."""
     if first.temp_c != second.temp_c or first.years != second.years:
-        raise NbtiError("calibration targets must share temperature and time")
+        raise BtiError("calibration targets must share temperature and time")
     if first.vgs == second.vgs:
-        raise NbtiError("calibration targets must differ in Vgs")
+        raise BtiError("calibration targets must differ in Vgs")
     gamma = math.log(first.shift_mv / second.shift_mv) / (first.vgs - second.vgs)
     kelvin = first.temp_c + KELVIN
     a = (first.shift_mv * 1e-3 / (math.exp(-ea / (BOLTZMANN_EV * kelvin))
@@ -80,110 +81,149 @@ TARGET_TOLERANCE = 1e-3             # share of the target that the stored set ma
 def _value(path: str, data: dict, key: str) -> tuple:
     entry = data.get(key)
     if not isinstance(entry, dict):
-        raise NbtiError(f"{path}: no [{key}] table")
+        raise BtiError(f"{path}: no [{key}] table")
     strangers = sorted(set(entry) - VALUE_KEYS)
     if strangers:
-        raise NbtiError(f"{path}: {key}: unknown key {', '.join(strangers)}")
+        raise BtiError(f"{path}: {key}: unknown key {', '.join(strangers)}")
     value = entry.get("value")
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise NbtiError(f"{path}: {key}.value is {value!r}, not a number")
+        raise BtiError(f"{path}: {key}.value is {value!r}, not a number")
     if value <= 0:
-        raise NbtiError(f"{path}: {key} is {value!r}, not above 0")
+        raise BtiError(f"{path}: {key} is {value!r}, not above 0")
     source = entry.get("source")
     if not isinstance(source, str) or not source.strip():
-        raise NbtiError(f"{path}: {key} has no source or stated assumption")
+        raise BtiError(f"{path}: {key} has no source or stated assumption")
     return float(value), source
 
 
 def _target(path: str, number: int, entry) -> Target:
     where = f"{path}: target {number}"
     if not isinstance(entry, dict):
-        raise NbtiError(f"{where} is not a [[target]] table")
+        raise BtiError(f"{where} is not a [[target]] table")
     strangers = sorted(set(entry) - set(TARGET_KEYS))
     if strangers:
-        raise NbtiError(f"{where}: unknown key {', '.join(strangers)}")
+        raise BtiError(f"{where}: unknown key {', '.join(strangers)}")
     values = []
     for key in TARGET_KEYS:
         value = entry.get(key)
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise NbtiError(f"{where}: {key} is {value!r}, not a number")
+            raise BtiError(f"{where}: {key} is {value!r}, not a number")
         values.append(float(value))
     target = Target(*values)
     if target.vgs <= 0 or target.years <= 0 or target.shift_mv <= 0:
-        raise NbtiError(f"{where}: vgs, years and shift_mv must be above 0")
+        raise BtiError(f"{where}: vgs, years and shift_mv must be above 0")
     return target
 
 
-def target_miss(params: NbtiSet, target: Target) -> float:
+def target_miss(params: BtiSet, target: Target) -> float:
     """Share by which the set misses one of its own calibration targets."""
     made = shift(params, 1.0, target.vgs, target.temp_c, target.years * YEAR_S) * 1e3
     return (made - target.shift_mv) / target.shift_mv
 
 
-def parse_nbti(text: str, path: str) -> NbtiSet:
+def parse_set(text: str, path: str) -> BtiSet:
     try:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
-        raise NbtiError(f"{path}: {error}") from None
+        raise BtiError(f"{path}: {error}") from None
     unknown = sorted(set(data) - {"name", "a", "ea", "gamma", "n", "target"})
     if unknown:
-        raise NbtiError(f"{path}: unknown key {', '.join(unknown)}")
+        raise BtiError(f"{path}: unknown key {', '.join(unknown)}")
     name = data.get("name")
     if not isinstance(name, str) or not name:
-        raise NbtiError(f"{path}: no name")
+        raise BtiError(f"{path}: no name")
     values, sources = {}, {}
     for key in ("a", "ea", "gamma", "n"):
         values[key], sources[key] = _value(path, data, key)
     entries = data.get("target", [])
     if not isinstance(entries, list):
-        raise NbtiError(f"{path}: target must be [[target]] tables")
+        raise BtiError(f"{path}: target must be [[target]] tables")
     targets = [_target(path, number, entry) for number, entry in enumerate(entries, 1)]
-    params = NbtiSet(name, path, values["a"], values["ea"], values["gamma"], values["n"],
+    params = BtiSet(name, path, values["a"], values["ea"], values["gamma"], values["n"],
                      sources, targets)
     for number, target in enumerate(targets, 1):
         miss = target_miss(params, target)
         if abs(miss) > TARGET_TOLERANCE:
-            raise NbtiError(f"{path}: a, ea, gamma and n give {target.shift_mv * (1 + miss):.4g} mV "
+            raise BtiError(f"{path}: a, ea, gamma and n give {target.shift_mv * (1 + miss):.4g} mV "
                             f"for target {number} ({target.shift_mv:g} mV at {target.vgs:g} V, "
                             f"{target.temp_c:g} C, {target.years:g} years), {miss * 100:+.2f} % "
                             f"against the {TARGET_TOLERANCE * 100:g} % allowed")
     return params
 
 
-def load_nbti(name: str, folder: Path = SETS) -> NbtiSet:
-    path = Path(folder) / f"{name}.toml"
-    if not path.is_file():
-        raise NbtiError(f"NBTI parameter set {path} not found")
+def load_set(mechanism: str, name: str, folder: Path = CONFIG) -> BtiSet:
+    """The parameter set NAME of a mechanism, from config/MECHANISM/NAME.toml."""
+    path = Path(folder) / mechanism / f"{name}.toml"
     shown = path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
-    params = parse_nbti(path.read_text(), str(shown))
+    if not path.is_file():
+        raise BtiError(f"{mechanism.upper()} parameter set {shown} not found")
+    params = parse_set(path.read_text(), str(shown))
     if params.name != name:
-        raise NbtiError(f"{shown}: names itself {params.name}, not {name}")
+        raise BtiError(f"{shown}: names itself {params.name}, not {name}")
     params.file = path
+    params.mechanism = mechanism
     return params
+
+
+def load_sets(mission, folder: Path = CONFIG) -> dict:
+    """The parameter set of every mechanism of the mission profile."""
+    return {mechanism: load_set(mechanism, name, folder) for mechanism, name in mission.sets.items()}
 
 
 # SHIFT STAGE
 
 @dataclass
 class DeviceShift:
+    """Shifts of one device, or of one finger group, by every mechanism that ages it."""
     cell: str
     device: str
+    kind: str
     gate: str
-    alpha: float
-    profile: str
-    shift_v: dict                   # corner -> V
-    instances: list = field(default_factory=list)  # extracted transistors, through the map
-    fingers: list = field(default_factory=list)    # schematic devices of the finger group
+    alpha: dict = field(default_factory=dict)       # mechanism -> alpha
+    profile: dict = field(default_factory=dict)     # mechanism -> profile that gives it
+    shifts: dict = field(default_factory=dict)      # mechanism -> {corner: V}
+    instances: list = field(default_factory=list)   # extracted transistors, through the map
+    fingers: list = field(default_factory=list)     # schematic devices of the finger group
+
+    @property
+    def shift_v(self) -> dict:
+        """The sum over the mechanisms per corner: the shifts of one device add."""
+        corners = {corner for by_corner in self.shifts.values() for corner in by_corner}
+        return {corner: sum(by_corner.get(corner, 0.0) for by_corner in self.shifts.values())
+                for corner in corners}
+
+    @property
+    def aged(self) -> bool:
+        return any(value > 0 for value in self.shift_v.values())
 
 
-def cell_shifts(smap, worst: dict, params: NbtiSet, mission, corners: list) -> list:
+def cell_shifts(smap, worst: dict, params: BtiSet, mission, corners: list) -> list:
+    """The shift of every device of the map by the mechanism of the set."""
     shifts = []
     for device in smap.devices:
         alpha, profile = worst[device.name]
-        shifts.append(DeviceShift(smap.cell, device.name, device.gate, alpha, profile, {
-            corner: shift(params, alpha, mission.stress_vdd[corner], mission.stress_temp_c,
-                          mission.lifetime_s) for corner in corners}))
+        shifts.append(DeviceShift(smap.cell, device.name, smap.kind, device.gate,
+                                  {params.mechanism: alpha}, {params.mechanism: profile},
+                                  {params.mechanism: {
+                                      corner: shift(params, alpha, mission.stress_vdd[corner],
+                                                    mission.stress_temp_c, mission.lifetime_s)
+                                      for corner in corners}}))
     return shifts
+
+
+def add_shifts(parts: list) -> list:
+    """One entry per device, with the shifts of every mechanism that ages it."""
+    by_device = {}
+    for part in parts:
+        entry = by_device.setdefault((part.cell, part.device), DeviceShift(
+            part.cell, part.device, part.kind, part.gate))
+        for mechanism in part.shifts:
+            if mechanism in entry.shifts:
+                raise BtiError(f"{part.cell} {part.device}: {mechanism} given twice")
+            entry.alpha[mechanism] = part.alpha[mechanism]
+            entry.profile[mechanism] = part.profile[mechanism]
+            entry.shifts[mechanism] = dict(part.shifts[mechanism])
+    return list(by_device.values())
 
 
 def temperature_note(mission) -> str:
@@ -194,73 +234,93 @@ def temperature_note(mission) -> str:
     return f"The stress temperature {mission.stress_temp_c:g} C lies inside the kit's {low:g} to {high:g} C."
 
 
-def shift_report(shifts: list, params: NbtiSet, mission, corners: list) -> str:
-    lines = ["# NBTI threshold shift", "",
-             f"Generated by `egad shift` from `{mission.path}` and `{params.path}`.", "",
-             "Each PMOS shifts by Eq. (2.1) of Aging Assessment and Reliability Aware Computing "
+ADDED = ("The shifts of one device by several mechanisms are added, and the sum goes into its one "
+         "offset source. Adding them is an assumption of ours: the mechanisms may interact, and "
+         "no source we cite gives how.")
+
+
+def shift_report(shifts: list, sets: dict, mission, corners: list) -> str:
+    mechanisms = list(sets)
+    lines = ["# Threshold shift", "",
+             f"Generated by `egad shift` from `{mission.path}` and "
+             f"{', '.join(f'`{params.path}`' for params in sets.values())}.", "",
+             "Each device shifts by Eq. (2.1) of Aging Assessment and Reliability Aware Computing "
              "Platforms (section 2.2.1), ΔVth = A exp(-Ea/kT) exp(γ|Vgs|) t^n, with t = α times "
-             "the lifetime and |Vgs| the stress supply of the corner. The shift makes |Vth| "
-             "larger. Devices with α = 0 are not shifted.", "",
-             temperature_note(mission), "",
-             "| parameter | value | source |", "|---|---|---|",
-             f"| A | {params.a:.6g} V s^-n | {params.sources['a']} |",
-             f"| Ea | {params.ea:g} eV | {params.sources['ea']} |",
-             f"| γ | {params.gamma:.6g} 1/V | {params.sources['gamma']} |",
-             f"| n | {params.n:.6g} | {params.sources['n']} |", "",
-             "| mission | value |", "|---|---|",
-             f"| lifetime | {mission.lifetime_years:g} years |",
-             f"| stress temperature | {mission.stress_temp_c:g} C |",
-             f"| profiles | {', '.join(p.name for p in mission.profiles)} |"]
+             "the lifetime and |Vgs| the stress supply of the corner, and each mechanism has its "
+             "own parameter set: NBTI for PMOS under static stress at Vgs = -VDD, PBTI for NMOS at "
+             "Vgs = +VDD. The shift makes |Vth| larger. Devices with α = 0 are not shifted.", "",
+             ADDED, "", temperature_note(mission), "",
+             "| mechanism | A (V s^-n) | Ea (eV) | γ (1/V) | n | set |", "|---|---|---|---|---|---|"]
+    for mechanism, params in sets.items():
+        lines.append(f"| {mechanism.upper()} | {params.a:.6g} | {params.ea:g} | {params.gamma:.6g} "
+                     f"| {params.n:.6g} | `{params.path}` |")
+    lines += ["", "Sources and assumptions of each value are in the parameter set files.", "",
+              "| mission | value |", "|---|---|",
+              f"| mechanisms | {mission.names()} |",
+              f"| lifetime | {mission.lifetime_years:g} years |",
+              f"| stress temperature | {mission.stress_temp_c:g} C |",
+              f"| profiles | {', '.join(p.name for p in mission.profiles)} |"]
     lines += [f"| stress supply at {corner} | {mission.stress_vdd[corner]:g} V |" for corner in corners]
     lines.append("")
 
     lines += ["Each row is one finger group of the device map: the schematic devices that share "
               "kind, gate, channel, W and L, and the extracted transistors matched to them, which "
               "carry the offset sources in the aged netlist. A group is named after its first "
-              "schematic device, here and in the aged netlists and the Id-Vg report.", ""]
-    head = "| cell | group | fingers | extracted | gate | α | profile | " + " | ".join(
-        f"ΔVth {corner} (mV)" for corner in corners) + " |"
-    lines += [head, "|---|---|---|---|---|---|---|" + "---|" * len(corners)]
+              "schematic device, here and in the aged netlists and the Id-Vg report. Shifts are "
+              "in mV, per mechanism and summed.", ""]
+    columns = [f"{mechanism.upper()} {corner}" for corner in corners for mechanism in mechanisms] \
+        + [f"sum {corner}" for corner in corners]
+    lines += ["| cell | group | kind | fingers | extracted | gate | α | profile | "
+              + " | ".join(columns) + " |", "|---|---|---|---|---|---|---|---|" + "---|" * len(columns)]
     for item in shifts:
-        values = " | ".join(f"{item.shift_v[corner] * 1e3:.3f}" for corner in corners)
-        lines.append(f"| {item.cell} | {item.device} | {' '.join(item.fingers)} "
-                     f"| {' '.join(item.instances)} | {item.gate} "
-                     f"| {item.alpha:.6g} | {item.profile} | {values} |")
+        alphas = ", ".join(f"{m.upper()} {a:.6g}" for m, a in item.alpha.items())
+        profiles = ", ".join(item.profile.values())
+        values = [f"{item.shifts[m][corner] * 1e3:.3f}" if m in item.shifts else "-"
+                  for corner in corners for m in mechanisms]
+        values += [f"{item.shift_v[corner] * 1e3:.3f}" for corner in corners]
+        lines.append(f"| {item.cell} | {item.device} | {item.kind.upper()} | {' '.join(item.fingers)} "
+                     f"| {' '.join(item.instances)} | {item.gate} | {alphas} | {profiles} "
+                     f"| {' | '.join(values)} |")
     lines.append("")
     for corner in corners:
-        moved = [item.shift_v[corner] for item in shifts if item.alpha > 0]
-        if moved:
-            lines.append(f"At {corner}, {len(moved)} groups shift by {min(moved) * 1e3:.3f} "
-                         f"to {max(moved) * 1e3:.3f} mV.")
+        for mechanism in mechanisms:
+            moved = [item.shifts[mechanism][corner] for item in shifts
+                     if mechanism in item.shifts and item.shifts[mechanism][corner] > 0]
+            if moved:
+                lines.append(f"At {corner}, {mechanism.upper()} shifts {len(moved)} groups by "
+                             f"{min(moved) * 1e3:.3f} to {max(moved) * 1e3:.3f} mV.")
     lines.append("")
     return "\n".join(lines)
 
 
-def shift_json(shifts: list, params: NbtiSet, mission, corner: str) -> dict:
+def shift_json(shifts: list, sets: dict, mission, corner: str) -> dict:
     cells = {}
     for item in shifts:
         cells.setdefault(item.cell, {})[item.device] = {
-            "gate": item.gate, "alpha": item.alpha, "profile": item.profile,
+            "kind": item.kind, "gate": item.gate, "alpha": item.alpha, "profile": item.profile,
+            "shifts": {mechanism: by_corner[corner] for mechanism, by_corner in item.shifts.items()},
             "shift_v": item.shift_v[corner], "instances": item.instances,
             "fingers": item.fingers}
-    return {"corner": corner, "nbti": params.name, "mission": mission.path,
-            "stress_vdd": mission.stress_vdd[corner], "stress_temp_c": mission.stress_temp_c,
-            "extrapolated": mission.extrapolated, "cells": cells}
+    return {"corner": corner, "mechanisms": list(mission.mechanisms),
+            "sets": {mechanism: params.name for mechanism, params in sets.items()},
+            "mission": mission.path, "stress_vdd": mission.stress_vdd[corner],
+            "stress_temp_c": mission.stress_temp_c, "extrapolated": mission.extrapolated,
+            "cells": cells}
 
 
 def read_shift_json(path: Path) -> dict:
     if not path.is_file():
-        raise NbtiError(f"shift table {path} not found; run egad shift")
+        raise BtiError(f"shift table {path} not found; run egad shift")
     try:
         table = json.loads(path.read_text())
     except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise NbtiError(f"{path}: {error}; run egad shift again") from None
+        raise BtiError(f"{path}: {error}; run egad shift again") from None
     cells = table.get("cells") if isinstance(table, dict) else None
     if not isinstance(cells, dict):
-        raise NbtiError(f"{path}: no cells; run egad shift again")
+        raise BtiError(f"{path}: no cells; run egad shift again")
     for cell, devices in cells.items():
         for device, entry in (devices or {}).items():
-            if not isinstance(entry, dict) or not {"shift_v", "instances"} <= set(entry):
-                raise NbtiError(f"{path}: {cell} {device} has no shift or instances; run egad "
-                                "shift again")
+            if not isinstance(entry, dict) or not {"shift_v", "instances", "kind", "shifts"} <= set(entry):
+                raise BtiError(f"{path}: {cell} {device} has no kind, shifts or instances; run "
+                               "egad shift again")
     return table

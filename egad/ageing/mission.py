@@ -10,6 +10,8 @@ from egad import ROOT
 MISSION = ROOT / "config" / "mission.toml"
 DEFAULT_PROBABILITY = 0.5
 KIT_TEMP_RANGE = (-40.0, 125.0)
+BTI = {"nbti": "pmos", "pbti": "nmos"}    # mechanism -> the device kind its static stress ages
+MECHANISMS = tuple(BTI)
 
 
 class MissionError(Exception):
@@ -36,7 +38,15 @@ class Mission:
     stress_temp_c: float
     stress_vdd: dict  # corner -> V
     profiles: list
-    nbti: str = "default"
+    mechanisms: list
+    sets: dict                      # mechanism -> name of its parameter set
+
+    def stressed_kinds(self) -> list:
+        """Device kinds under static stress, in the order of the mechanisms."""
+        return [BTI[mechanism] for mechanism in self.mechanisms if mechanism in BTI]
+
+    def names(self) -> str:
+        return " and ".join(mechanism.upper() for mechanism in self.mechanisms)
 
     @property
     def lifetime_s(self) -> float:
@@ -108,14 +118,37 @@ def parse_mission(text: str, path: str, corners: list) -> Mission:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise MissionError(f"{path}: {error}") from None
-    _strangers(path, data, {"lifetime_years", "stress_temp_c", "stress_vdd", "profile", "nbti"})
-    for key in ("lifetime_years", "stress_temp_c", "stress_vdd", "profile", "nbti"):
+    _strangers(path, data, {"lifetime_years", "stress_temp_c", "stress_vdd", "profile",
+                            "mechanisms", *MECHANISMS})
+    for key in ("lifetime_years", "stress_temp_c", "stress_vdd", "profile", "mechanisms"):
         if key not in data:
             raise MissionError(f"{path}: no '{key}'")
 
-    nbti = data["nbti"]
-    if not isinstance(nbti, str) or not nbti.strip() or "/" in nbti:
-        raise MissionError(f"{path}: nbti is {nbti!r}, not the name of a set in config/nbti")
+    mechanisms = data["mechanisms"]
+    if not isinstance(mechanisms, list) or not all(isinstance(m, str) for m in mechanisms):
+        raise MissionError(f"{path}: mechanisms is {mechanisms!r}, not a list of names")
+    if not mechanisms:
+        raise MissionError(f"{path}: mechanisms is empty; name one or more of "
+                           f"{', '.join(MECHANISMS)}")
+    for mechanism in mechanisms:
+        if mechanism not in MECHANISMS:
+            raise MissionError(f"{path}: unknown mechanism {mechanism!r}; the known ones are "
+                               f"{', '.join(MECHANISMS)}")
+        if mechanisms.count(mechanism) > 1:
+            raise MissionError(f"{path}: mechanism {mechanism} named twice")
+    sets = {}
+    for mechanism in MECHANISMS:
+        name = data.get(mechanism)
+        if mechanism not in mechanisms:
+            if name is not None:
+                raise MissionError(f"{path}: {mechanism} names a parameter set, but {mechanism} "
+                                   "is not among the mechanisms")
+            continue
+        if not isinstance(name, str) or not name.strip() or "/" in name:
+            raise MissionError(f"{path}: {mechanism} is {name!r}, not the name of a set in "
+                               f"config/{mechanism}")
+        sets[mechanism] = name
+
     lifetime = _number(f"{path}: lifetime_years", data["lifetime_years"], positive=True)
     temp = _number(f"{path}: stress_temp_c", data["stress_temp_c"])
     if temp <= -273.15:
@@ -152,7 +185,7 @@ def parse_mission(text: str, path: str, corners: list) -> Mission:
         if not isinstance(about, str):
             raise MissionError(f"{path}: profile {name} about is not text")
         profiles.append(Profile(name, probability, about))
-    return Mission(path, lifetime, temp, stress_vdd, profiles, nbti)
+    return Mission(path, lifetime, temp, stress_vdd, profiles, list(mechanisms), sets)
 
 
 def load_mission(corners: list, path: Path = MISSION) -> Mission:

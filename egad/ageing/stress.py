@@ -16,21 +16,41 @@ WEAK_GATE = "weak gate"
 WEAK_SOURCE = "weak source"
 FLOATING_SOURCE = "floating source"
 LOW_SOURCE = "low source"
+HIGH_SOURCE = "high source"
 
 MARKS = {STRESSED: "S", OFF: "", WEAK_GATE: "g", WEAK_SOURCE: "w", FLOATING_SOURCE: "z",
-         LOW_SOURCE: "0"}
-
-# Highest channel end first: for a PMOS that end is the source.
-SOURCE_ORDER = (Level.S1, Level.W1, Level.Z, Level.W0, Level.S0)
+         LOW_SOURCE: "0", HIGH_SOURCE: "1"}
 STRONG = (Level.S0, Level.S1)
 
-VGS_BAND = 0.050  # V, flagged devices must sit this close to -VDD
+VGS_BAND = 0.050  # V, flagged devices must sit this close to -VDD (PMOS) or +VDD (NMOS)
 
 AGREES, MISMATCH, LISTED = "agrees", "mismatch", "listed"
 
 
 class StressError(Exception):
     pass
+
+
+# RAILS' ROLES
+
+@dataclass(frozen=True)
+class Role:
+    """What stress means for one device kind; the NMOS role is the PMOS one with the rails
+    swapped."""
+    kind: str
+    on: Level                       # gate level that turns the device fully on
+    weak_on: Level
+    ends: tuple                     # channel end taken as source, first found first
+    rail: Level                     # source level under stress
+    idle: str                       # status of a source at the gate's own level
+    sign: float                     # sign of Vgs under stress
+
+
+PMOS = Role("pmos", Level.S0, Level.W0, (Level.S1, Level.W1, Level.Z, Level.W0, Level.S0),
+            Level.S1, LOW_SOURCE, -1.0)
+NMOS = Role("nmos", Level.S1, Level.W1, (Level.S0, Level.W0, Level.Z, Level.W1, Level.S1),
+            Level.S0, HIGH_SOURCE, 1.0)
+ROLES = {"pmos": PMOS, "nmos": NMOS}
 
 
 # STRESS MAP
@@ -54,8 +74,9 @@ class DeviceState:
 class StressMap:
     cell: str
     inputs: list
-    devices: list                   # PMOS devices in netlist order
+    devices: list                   # devices of the map's kind in netlist order
     states: list                    # per vector index: device name -> DeviceState
+    kind: str = "pmos"
 
     def vector(self, index: int) -> dict:
         return vector_of(self.inputs, index)
@@ -64,42 +85,46 @@ class StressMap:
         for device in self.devices:
             if device.name == name:
                 return device
-        raise KeyError(f"{self.cell}: no PMOS {name}")
+        raise KeyError(f"{self.cell}: no {self.kind.upper()} {name}")
 
 
-def device_state(device, values: dict, cell: str = "", vector: dict | None = None) -> DeviceState:
+def device_state(device, values: dict, cell: str = "", vector: dict | None = None,
+                 role: Role = PMOS) -> DeviceState:
     gate = values[device.gate]
     ends = (values[device.drain], values[device.source])
     if gate in (Level.Z, Level.X) or Level.X in ends:
         where = f" at {vector_text(vector)}" if vector is not None else ""
         raise StressError(f"{cell}: {device.name} undecided{where}: gate {gate}, "
                           f"channel {ends[0]} and {ends[1]}")
-    source = next(level for level in SOURCE_ORDER if level in ends)
-    if gate in (Level.S1, Level.W1):
-        status = OFF
-    elif gate == Level.W0:
+    source = next(level for level in role.ends if level in ends)
+    if gate == role.weak_on:
         status = WEAK_GATE
-    elif source == Level.S1:
+    elif gate != role.on:
+        status = OFF
+    elif source == role.rail:
         status = STRESSED
     elif source in (Level.W1, Level.W0):
         status = WEAK_SOURCE
     elif source == Level.Z:
         status = FLOATING_SOURCE
     else:
-        status = LOW_SOURCE
+        status = role.idle
     return DeviceState(gate, source, status)
 
 
-def stress_map(cell: Subckt) -> StressMap:
+def stress_map(cell: Subckt, kind: str = "pmos") -> StressMap:
+    if kind not in ROLES:
+        raise StressError(f"no stress map for devices of kind {kind}")
+    role = ROLES[kind]
     graph = analyse(cell)
-    pmos = [device for device in cell.devices if device.kind == "pmos"]
+    devices = [device for device in cell.devices if device.kind == kind]
     states = []
     for index in range(1 << len(graph.inputs)):
         vector = vector_of(graph.inputs, index)
         values = graph.evaluate(vector)
-        states.append({device.name: device_state(device, values, cell.name, vector)
-                       for device in pmos})
-    return StressMap(cell.name, list(graph.inputs), pmos, states)
+        states.append({device.name: device_state(device, values, cell.name, vector, role)
+                       for device in devices})
+    return StressMap(cell.name, list(graph.inputs), devices, states, kind)
 
 
 # DUTY CYCLE
@@ -114,7 +139,7 @@ def vector_probability(vector: dict, probability: dict) -> float:
 
 
 def duty_cycles(smap: StressMap, probability: dict) -> dict:
-    """Alpha per PMOS: the summed probability of the vectors that stress it."""
+    """Alpha per device: the summed probability of the vectors that stress it."""
     strangers = sorted(set(probability) - set(smap.inputs))
     if strangers:
         raise StressError(f"{smap.cell}: probabilities for {', '.join(strangers)}, not inputs")
@@ -165,15 +190,22 @@ class OpResult:
     state: DeviceState
     vgs: float
     verdict: str
+    kind: str = "pmos"
 
 
-def judge(state: DeviceState, vgs: float, vdd: float) -> str:
-    near = abs(vgs + vdd) <= VGS_BAND
+def judge(state: DeviceState, vgs: float, vdd: float, role: Role = PMOS) -> str:
+    near = abs(vgs - role.sign * vdd) <= VGS_BAND
     if state.stressed:
         return AGREES if near else MISMATCH
     if state.strong:
         return MISMATCH if near else AGREES
     return LISTED
+
+
+def gate_source(role: Role, gate: float, drain: float, source: float) -> float:
+    """Vgs against the channel end that acts as source: the higher for a PMOS, the lower for
+    an NMOS."""
+    return gate - (max(drain, source) if role.sign < 0 else min(drain, source))
 
 
 def node_vector(net: str, ports: list) -> str:
@@ -191,15 +223,17 @@ def write_op_deck(cell: Subckt, netlist_path: Path, corner, inputs: list, folder
     return deck
 
 
-def operating_points(cell: Subckt, smap: StressMap, netlist_path: Path, corner,
+def operating_points(cell: Subckt, smaps: list, netlist_path: Path, corner,
                      folder: Path) -> list:
+    """One operating point per static vector, judged for every device of every map."""
     prepare_run_folder(folder)
-    deck = write_op_deck(cell, netlist_path, corner, smap.inputs, folder)
+    inputs = smaps[0].inputs
+    deck = write_op_deck(cell, netlist_path, corner, inputs, folder)
     raw = folder / "op.raw"
     results = []
     with Session(deck, folder) as session:
-        for index, states in enumerate(smap.states):
-            vector = smap.vector(index)
+        for index in range(1 << len(inputs)):
+            vector = vector_of(inputs, index)
             if raw.exists():
                 raw.unlink()
             session.run([f"alter vin_{pin.lower()} dc = {corner.vdd if bit else 0.0:g}"
@@ -209,16 +243,19 @@ def operating_points(cell: Subckt, smap: StressMap, netlist_path: Path, corner,
                                   f"{vector_text(vector)}")
             plot = read_raw(raw)[0]
             raw.unlink()
-            for device in smap.devices:
-                try:
-                    gate, drain, source = (float(plot[node_vector(net, cell.ports)][0])
-                                           for net in (device.gate, device.drain, device.source))
-                except KeyError as error:
-                    raise StressError(f"{cell.name} at {corner.name}: {error}") from None
-                vgs = gate - max(drain, source)
-                state = states[device.name]
-                results.append(OpResult(cell.name, corner.name, corner.vdd, index, device.name,
-                                        state, vgs, judge(state, vgs, corner.vdd)))
+            for smap in smaps:
+                role = ROLES[smap.kind]
+                for device in smap.devices:
+                    try:
+                        gate, drain, source = (float(plot[node_vector(net, cell.ports)][0])
+                                               for net in (device.gate, device.drain, device.source))
+                    except KeyError as error:
+                        raise StressError(f"{cell.name} at {corner.name}: {error}") from None
+                    vgs = gate_source(role, gate, drain, source)
+                    state = smap.states[index][device.name]
+                    results.append(OpResult(cell.name, corner.name, corner.vdd, index, device.name,
+                                            state, vgs, judge(state, vgs, corner.vdd, role),
+                                            smap.kind))
     return results
 
 
@@ -233,38 +270,51 @@ def _alpha(value: float) -> str:
     return f"{value:.6g}"
 
 
+MECHANISM_OF = {"pmos": "NBTI", "nmos": "PBTI"}
+LEGEND = {
+    "pmos": ["| mark | gate | source (higher channel end) | stressed |", "|---|---|---|---|",
+             "| S | strong 0 | strong 1 | yes |", "| w | strong 0 | weak 0 or 1 | no |",
+             "| z | strong 0 | floating | no |", "| 0 | strong 0 | strong 0 | no |",
+             "| g | weak 0 | any | no |", "| (blank) | 1 | any | no |"],
+    "nmos": ["| mark | gate | source (lower channel end) | stressed |", "|---|---|---|---|",
+             "| S | strong 1 | strong 0 | yes |", "| w | strong 1 | weak 0 or 1 | no |",
+             "| z | strong 1 | floating | no |", "| 1 | strong 1 | strong 1 | no |",
+             "| g | weak 1 | any | no |", "| (blank) | 0 | any | no |"],
+}
+
+
 def stress_report(maps: list, alphas: dict, ops: list, mission, corners: list,
                   spice: str | None = None) -> str:
     profiles = [profile.name for profile in mission.profiles]
-    lines = ["# NBTI stress map", "", ASSUMPTION, "",
+    kinds = list(dict.fromkeys(smap.kind for smap in maps))
+    lines = ["# Stress map", "", ASSUMPTION, "",
              f"Generated by `egad stress` from `{spice or 'the kit netlist'}` and `{mission.path}`.",
              "",
-             "A PMOS device is stressed in a static input vector when its gate is a strong 0 and "
-             "a channel end a strong 1, so that Vgs = -VDD. A device whose source is weak or "
-             "floating is not stressed. Its alpha is the summed probability of the vectors that "
-             "stress it. With several profiles each device takes its largest alpha.", "",
-             "| mark | gate | source (higher channel end) | stressed |", "|---|---|---|---|",
-             "| S | strong 0 | strong 1 | yes |",
-             "| w | strong 0 | weak 0 or 1 | no |",
-             "| z | strong 0 | floating | no |",
-             "| 0 | strong 0 | strong 0 | no |",
-             "| g | weak 0 | any | no |",
-             "| (blank) | 1 | any | no |", ""]
+             "A PMOS device is under NBTI stress in a static input vector when its gate is a "
+             "strong 0 and a channel end a strong 1, so that Vgs = -VDD. An NMOS device is under "
+             "PBTI stress when its gate is a strong 1 and a channel end a strong 0, so that "
+             "Vgs = +VDD: the same rule with the rails' roles swapped. A device whose source is "
+             "weak or floating is not stressed. Its alpha is the summed probability of the "
+             "vectors that stress it. With several profiles each device takes its largest alpha. "
+             f"The mission profile ages by {', '.join(m.upper() for m in mission.mechanisms)}.", ""]
+    for kind in kinds:
+        lines += [f"{kind.upper()} marks:", ""] + LEGEND[kind] + [""]
 
     lines += ["## Operating-point check", "",
               "An ngspice operating point of every static vector, on the kit netlist with the "
               f"combined models. A stressed device must show Vgs within {VGS_BAND * 1000:g} mV "
-              "of -VDD, and an unstressed device with strong gate and source must not. The "
-              "others are listed with the Vgs that ngspice finds.", "",
-              "| corner | VDD (V) | vectors | device states | agree | listed | mismatches |",
-              "|---|---|---|---|---|---|---|"]
+              "of -VDD (PMOS) or +VDD (NMOS), and an unstressed device with strong gate and "
+              "source must not. The others are listed with the Vgs that ngspice finds.", "",
+              "| corner | VDD (V) | kind | vectors | device states | agree | listed | mismatches |",
+              "|---|---|---|---|---|---|---|---|"]
     for corner in corners:
-        own = [op for op in ops if op.corner == corner.name]
-        vectors = len({(op.cell, op.index) for op in own})
-        lines.append(f"| {corner.name} | {corner.vdd:g} | {vectors} | {len(own)} "
-                     f"| {sum(op.verdict == AGREES for op in own)} "
-                     f"| {sum(op.verdict == LISTED for op in own)} "
-                     f"| {sum(op.verdict == MISMATCH for op in own)} |")
+        for kind in kinds:
+            own = [op for op in ops if op.corner == corner.name and op.kind == kind]
+            vectors = len({(op.cell, op.index) for op in own})
+            lines.append(f"| {corner.name} | {corner.vdd:g} | {kind.upper()} | {vectors} "
+                         f"| {len(own)} | {sum(op.verdict == AGREES for op in own)} "
+                         f"| {sum(op.verdict == LISTED for op in own)} "
+                         f"| {sum(op.verdict == MISMATCH for op in own)} |")
     lines.append("")
     mismatches = [op for op in ops if op.verdict == MISMATCH]
     if mismatches:
@@ -276,58 +326,61 @@ def stress_report(maps: list, alphas: dict, ops: list, mission, corners: list,
                          f"| {op.device} | {op.state.status} | {op.vgs:.4f} |")
         lines.append("")
 
-    for smap in maps:
-        lines += [f"## {smap.cell}", ""]
-        names = [device.name for device in smap.devices]
-        header = smap.inputs + [f"{device.name} ({device.gate})" for device in smap.devices]
-        lines += ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-        for index, states in enumerate(smap.states):
-            bits = [str(bit) for bit in smap.vector(index).values()]
-            marks = [MARKS[states[name].status] for name in names]
-            lines.append("| " + " | ".join(bits + marks) + " |")
-        lines.append("")
-
-        per_profile, worst = alphas[smap.cell]
-        lines += ["| device | gate | channel | W/L (um) | "
-                  + " | ".join(f"α {name}" for name in profiles) + " | α used | from |",
-                  "|---|---|---|---|" + "---|" * len(profiles) + "---|---|"]
-        for device in smap.devices:
-            size = f"{device.w:g}/{device.l:g}"  # um, the models set scale=1u
-            values = " | ".join(_alpha(per_profile[name][device.name]) for name in profiles)
-            alpha, source = worst[device.name]
-            lines.append(f"| {device.name} | {device.gate} | {device.drain}, {device.source} "
-                         f"| {size} | {values} | {_alpha(alpha)} | {source} |")
-        lines.append("")
-
-        unsure = {}
-        for op in ops:
-            if op.cell == smap.cell and op.verdict == LISTED:
-                unsure.setdefault((op.index, op.device), {})[op.corner] = op
-        if unsure:
-            lines += ["Devices whose gate or source is not strong, with the Vgs that ngspice finds:",
-                      "", "| vector | device | status | gate | source | "
-                      + " | ".join(f"Vgs {corner.name} (V)" for corner in corners) + " |",
-                      "|---|---|---|---|---|" + "---|" * len(corners)]
-            for (index, name), by_corner in unsure.items():
-                state = next(iter(by_corner.values())).state
-                values = " | ".join(f"{by_corner[c.name].vgs:.4f}" if c.name in by_corner else "not run"
-                                    for c in corners)
-                lines.append(f"| {vector_text(smap.vector(index))} | {name} | {state.status} "
-                             f"| {state.gate} | {state.source} | {values} |")
+    for cell in dict.fromkeys(smap.cell for smap in maps):
+        lines += [f"## {cell}", ""]
+        for smap in (m for m in maps if m.cell == cell):
+            lines += [f"### {smap.kind.upper()} under {MECHANISM_OF[smap.kind]}", ""]
+            names = [device.name for device in smap.devices]
+            header = smap.inputs + [f"{device.name} ({device.gate})" for device in smap.devices]
+            lines += ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+            for index, states in enumerate(smap.states):
+                bits = [str(bit) for bit in smap.vector(index).values()]
+                marks = [MARKS[states[name].status] for name in names]
+                lines.append("| " + " | ".join(bits + marks) + " |")
             lines.append("")
+
+            per_profile, worst = alphas[(smap.cell, smap.kind)]
+            lines += ["| device | gate | channel | W/L (um) | "
+                      + " | ".join(f"α {name}" for name in profiles) + " | α used | from |",
+                      "|---|---|---|---|" + "---|" * len(profiles) + "---|---|"]
+            for device in smap.devices:
+                size = f"{device.w:g}/{device.l:g}"  # um, the models set scale=1u
+                values = " | ".join(_alpha(per_profile[name][device.name]) for name in profiles)
+                alpha, source = worst[device.name]
+                lines.append(f"| {device.name} | {device.gate} | {device.drain}, {device.source} "
+                             f"| {size} | {values} | {_alpha(alpha)} | {source} |")
+            lines.append("")
+
+            unsure = {}
+            for op in ops:
+                if op.cell == smap.cell and op.kind == smap.kind and op.verdict == LISTED:
+                    unsure.setdefault((op.index, op.device), {})[op.corner] = op
+            if unsure:
+                lines += ["Devices whose gate or source is not strong, with the Vgs that ngspice "
+                          "finds:", "", "| vector | device | status | gate | source | "
+                          + " | ".join(f"Vgs {corner.name} (V)" for corner in corners) + " |",
+                          "|---|---|---|---|---|" + "---|" * len(corners)]
+                for (index, name), by_corner in unsure.items():
+                    state = next(iter(by_corner.values())).state
+                    values = " | ".join(f"{by_corner[c.name].vgs:.4f}" if c.name in by_corner
+                                        else "not run" for c in corners)
+                    lines.append(f"| {vector_text(smap.vector(index))} | {name} | {state.status} "
+                                 f"| {state.gate} | {state.source} | {values} |")
+                lines.append("")
     return "\n".join(lines)
 
 
 def alpha_json(maps: list, alphas: dict, mission) -> dict:
     cells = {}
     for smap in maps:
-        per_profile, worst = alphas[smap.cell]
-        cells[smap.cell] = {device.name: {
-            "gate": device.gate, "alpha": worst[device.name][0], "profile": worst[device.name][1],
+        per_profile, worst = alphas[(smap.cell, smap.kind)]
+        cells.setdefault(smap.cell, {}).update({device.name: {
+            "kind": smap.kind, "gate": device.gate, "alpha": worst[device.name][0],
+            "profile": worst[device.name][1],
             "per_profile": {name: values[device.name] for name, values in per_profile.items()},
-        } for device in smap.devices}
+        } for device in smap.devices})
     return {"mission": mission.path, "profiles": [p.name for p in mission.profiles],
-            "cells": cells}
+            "mechanisms": list(mission.mechanisms), "cells": cells}
 
 
 # STAGE
@@ -346,16 +399,18 @@ class StressRun:
 def run_stress(netlist, cells: list, mission, corners: list, build: Path,
                report_path: Path, write_cell_netlist) -> StressRun:
     subckts = [netlist.cell(cell) for cell in cells]
-    maps = [stress_map(subckt) for subckt in subckts]
+    kinds = mission.stressed_kinds()
+    maps = [stress_map(subckt, kind) for subckt in subckts for kind in kinds]
     mission.check_cells({smap.cell: smap.inputs for smap in maps}, netlist.subckts)
-    alphas = {smap.cell: cell_alphas(smap, mission) for smap in maps}
+    alphas = {(smap.cell, smap.kind): cell_alphas(smap, mission) for smap in maps}
 
     ops = []
     folder = build / "runs" / "stress"
-    for subckt, smap in zip(subckts, maps):
+    for subckt in subckts:
+        own = [smap for smap in maps if smap.cell == subckt.name]
         path = write_cell_netlist(netlist, subckt.name, build / "netlists" / "kit")
         for corner in corners:
-            ops += operating_points(subckt, smap, path, corner, folder)
+            ops += operating_points(subckt, own, path, corner, folder)
 
     out = build / "stress" / "alpha.json"
     out.parent.mkdir(parents=True, exist_ok=True)

@@ -4,9 +4,12 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from egad import flow
-from egad.ageing.runner import aged_path
+from egad.ageing.agednet import aged_cell_text, write_aged
+from egad.ageing.bti import read_shift_json
+from egad.ageing.runner import aged_path, shift_path
 from egad.kit import library as kitlib
-from egad.kit.extract import extracted_path
+from egad.kit.extract import extracted_path, read_extracted
+from egad.kit.netlist import subckt_text
 from egad.spice.characterise import TableJob, run_jobs
 from egad.timing import derate_table as derate
 
@@ -16,11 +19,23 @@ PROOF_STATE = {"A2": 1, "B1": 0}
 PROOF_PORTS = ["A1", "A2", "B1", "VGND", "VNB", "VPB", "VPWR", "Y"]
 IN_EDGE = {"rise": "fall", "fall": "rise"}          # negative unate arc
 
-FALL_NOTE = (
-    "No NMOS is aged, yet the fall arcs of a21oi_1 move. A weaker PMOS stack lowers the gate's "
-    "switching threshold, so with a slow input ramp the pull-down overcomes the pull-up earlier "
-    "and the output falls sooner. The fall shift is therefore negative and largest at slow "
-    "slews and small loads, while at fast slews it stays a small fraction of the rise shift.")
+NOTES = {
+    ("nbti",): (
+        "No NMOS is aged, yet the fall arcs of a21oi_1 move. A weaker PMOS stack lowers the "
+        "gate's switching threshold, so with a slow input ramp the pull-down overcomes the "
+        "pull-up earlier and the output falls sooner. The fall shift is therefore negative and "
+        "largest at slow slews and small loads, while at fast slews it stays a small fraction of "
+        "the rise shift."),
+    ("nbti", "pbti"): (
+        "Both kinds of device age. NBTI weakens the PMOS and slows the rise arcs; PBTI weakens "
+        "the NMOS and slows the fall arcs, by less, since its shifts are a fifth of the NBTI "
+        "ones. On a fall arc the weaker PMOS stack also lowers the gate's switching threshold, "
+        "which lets the pull-down win earlier, so the fall shift is the net of the two and can "
+        "change sign within a table. The per-mechanism study above separates them at the table "
+        "centre."),
+}
+STUDY_FLOOR_PS = 0.5              # the additivity bound never falls below this
+STUDY_SHARE = 0.20                # of the summed magnitudes of the single-mechanism shifts
 
 
 def fall_figures(rows: list) -> str:
@@ -55,9 +70,41 @@ class ProofResult:
 
 
 @dataclass
+class StudyResult:
+    """One arc and edge at the table centre: the shift of each mechanism alone and of all."""
+    corner: str
+    edge: str
+    slew_ns: float
+    load_pf: float
+    fresh_ps: float
+    shifts: dict                  # mechanism, or "all" -> shift in ps
+
+    @property
+    def singles(self) -> dict:
+        return {name: value for name, value in self.shifts.items() if name != ALL}
+
+    @property
+    def summed_ps(self) -> float:
+        return sum(self.singles.values())
+
+    @property
+    def bound_ps(self) -> float:
+        return max(STUDY_SHARE * sum(abs(value) for value in self.singles.values()), STUDY_FLOOR_PS)
+
+    @property
+    def holds(self) -> bool:
+        return abs(self.shifts[ALL] - self.summed_ps) <= self.bound_ps
+
+
+ALL = "all"
+
+
+@dataclass
 class DerateRun:
     rows: dict = field(default_factory=dict)           # corner -> rows
     proofs: list = field(default_factory=list)
+    study: list = field(default_factory=list)
+    mechanisms: list = field(default_factory=list)
     lines: list = field(default_factory=list)
     problems: list = field(default_factory=list)
 
@@ -78,14 +125,37 @@ def libraries(manifest: dict, corner: str) -> tuple:
     return found["fresh"], found["aged"], label
 
 
-def proof_jobs(corner, point: tuple, edge: str, thresholds: dict, build: Path) -> list:
+def point_jobs(corner, point: tuple, edge: str, thresholds: dict, variants: dict,
+               purpose: str) -> list:
+    """One direct run of the proof arc at one point for each netlist given."""
     slew, load = point
     return [TableJob(PROOF_CELL, corner.name, corner.process, corner.vdd, corner.temp, variant,
-                     str(path.resolve()), list(PROOF_PORTS), PROOF_PIN, PROOF_OUTPUT,
+                     str(Path(path).resolve()), list(PROOF_PORTS), PROOF_PIN, PROOF_OUTPUT,
                      dict(PROOF_STATE), IN_EDGE[edge], edge, [slew], [load], dict(thresholds),
-                     label=f"proof/{edge}/{variant}")
-            for variant, path in (("fresh", extracted_path(build / "extracted", PROOF_CELL)),
-                                  ("aged", aged_path(build, corner.name, PROOF_CELL)))]
+                     label=f"{purpose}/{edge}/{variant}")
+            for variant, path in variants.items()]
+
+
+def mechanism_netlists(build: Path, corner: str) -> tuple:
+    """The proof cell aged by each mechanism alone, beside the netlist aged by all of them."""
+    table = read_shift_json(shift_path(build, corner))
+    mechanisms = list(table.get("mechanisms") or [])
+    groups = (table["cells"] or {}).get(PROOF_CELL)
+    if not mechanisms or groups is None:
+        raise derate.DerateError(f"{shift_path(build, corner)} holds no mechanisms or no "
+                                 f"{PROOF_CELL}; run egad shift")
+    extracted = read_extracted(build / "extracted", PROOF_CELL)
+    labels = {instance: name for name, entry in groups.items() for instance in entry["instances"]}
+    paths = {ALL: aged_path(build, corner, PROOF_CELL)}
+    for mechanism in mechanisms:
+        shifts = {instance: entry["shifts"].get(mechanism, 0.0)
+                  for entry in groups.values() for instance in entry["instances"]}
+        text = aged_cell_text(subckt_text(extracted), extracted, shifts, labels,
+                              f"{PROOF_CELL} aged by {mechanism.upper()} alone for the "
+                              f"per-mechanism study at {corner}, written by egad derates")
+        paths[mechanism] = write_aged(build / "mechanisms" / corner / mechanism / f"{PROOF_CELL}.sp",
+                                      text)
+    return mechanisms, paths
 
 
 def run_derates(manifest: dict, corners: list, build: Path, report: Path, workers=None) -> DerateRun:
@@ -103,22 +173,31 @@ def run_derates(manifest: dict, corners: list, build: Path, report: Path, worker
         tables_of[corner.name] = (fresh, aged)
 
         kit = kitlib.read_kit(corner.name, [PROOF_CELL], cache_dir=build / "kit")
+        mechanisms, paths = mechanism_netlists(build, corner.name)
+        result.mechanisms = mechanisms
         for edge in ("rise", "fall"):
             key = (PROOF_CELL, PROOF_PIN, PROOF_OUTPUT, "", edge)
             point = derate.proof_point(fresh[key], aged[key], edge)
             points[(corner.name, edge)] = point
-            jobs += proof_jobs(corner, point, edge, kit["thresholds"], build)
+            fresh_netlist = extracted_path(build / "extracted", PROOF_CELL)
+            jobs += point_jobs(corner, point, edge, kit["thresholds"],
+                               {"fresh": fresh_netlist, "aged": paths[ALL]}, "proof")
+            index_1, index_2, _ = fresh[key]
+            centre = (float(index_1[len(index_1) // 2]), float(index_2[len(index_2) // 2]))
+            points[(corner.name, edge, "study")] = centre
+            jobs += point_jobs(corner, centre, edge, kit["thresholds"],
+                               {"fresh": fresh_netlist, **paths}, "study")
 
-    simulated = {(r.job.corner, r.job.out_edge, r.job.variant): r.delay[0][0] * 1e3
-                 for r in run_jobs(jobs, build / "runs", workers)}
+    simulated = {(r.job.corner, r.job.out_edge, r.job.variant, r.job.label.split("/")[0]):
+                 r.delay[0][0] * 1e3 for r in run_jobs(jobs, build / "runs", workers)}
     for corner in corners:
         fresh, aged = tables_of[corner.name]
         for edge in ("rise", "fall"):
             key = (PROOF_CELL, PROOF_PIN, PROOF_OUTPUT, "", edge)
             slew, load = points[(corner.name, edge)]
             proof = ProofResult(corner.name, edge, slew, load,
-                                simulated[(corner.name, edge, "fresh")],
-                                simulated[(corner.name, edge, "aged")],
+                                simulated[(corner.name, edge, "fresh", "proof")],
+                                simulated[(corner.name, edge, "aged", "proof")],
                                 derate.table_shift_ps(fresh[key], aged[key], slew, load))
             result.proofs.append(proof)
             result.lines.append(
@@ -129,6 +208,20 @@ def run_derates(manifest: dict, corners: list, build: Path, report: Path, worker
                 result.problems.append(
                     f"derate proof at {corner.name}, a21oi_1 A1->Y {edge}: the tables shift by "
                     f"{proof.table_ps:+.2f} ps where ngspice gives {proof.simulated_ps:+.2f} ps")
+            base = simulated[(corner.name, edge, "fresh", "study")]
+            study = StudyResult(corner.name, edge, *points[(corner.name, edge, "study")], base,
+                                {name: simulated[(corner.name, edge, name, "study")] - base
+                                 for name in [*result.mechanisms, ALL]})
+            result.study.append(study)
+            result.lines.append(
+                f"study {corner.name} A1->Y {edge}: " + ", ".join(
+                    f"{name} {value:+.2f} ps" for name, value in study.shifts.items())
+                + f", {'holds' if study.holds else 'fails'}")
+            if not study.holds:
+                result.problems.append(
+                    f"per-mechanism study at {corner.name}, a21oi_1 A1->Y {edge}: all mechanisms "
+                    f"shift by {study.shifts[ALL]:+.2f} ps where the single ones sum to "
+                    f"{study.summed_ps:+.2f} ps, over the {study.bound_ps:.2f} ps allowed")
         result.lines.append(f"{corner.name} ({labels[corner.name]}): {len(result.rows[corner.name])} "
                             f"rows in build/derates/{corner.name}.csv")
 
@@ -164,14 +257,39 @@ def derate_report(result: DerateRun, corners: list, labels: dict) -> str:
                      f"| {proof.fresh_ps:.2f} | {proof.aged_ps:.2f} | {proof.simulated_ps:+.2f} "
                      f"| {proof.table_ps:+.2f} | {error:+.1f} % | {'yes' if proof.holds else 'no'} |")
     lines.append("")
+    lines += study_lines(result)
     for corner in corners:
         rows = result.rows.get(corner.name, [])
         lines += [f"## {corner.name} ({labels.get(corner.name, '')})", ""]
         first = [row for row in rows if row.cell == PROOF_CELL]
         rest = [row for row in rows if row.cell != PROOF_CELL]
         if first:
-            lines += [f"### {PROOF_CELL}", "", f"{FALL_NOTE} {fall_figures(first)}".strip(), ""]
+            note = NOTES.get(tuple(result.mechanisms), "")
+            lines += [f"### {PROOF_CELL}", "", f"{note} {fall_figures(first)}".strip(), ""]
             lines += derate.summary_lines(first) + [""]
         if rest:
             lines += ["### Other cells", ""] + derate.summary_lines(rest) + [""]
     return "\n".join(lines)
+
+
+def study_lines(result: DerateRun) -> list:
+    names = [name.upper() for name in result.mechanisms]
+    lines = ["## Per-mechanism study", "",
+             f"a21oi_1 A1 to Y (A2 = 1, B1 = 0) at the centre of its table, simulated directly in "
+             f"ngspice on the fresh netlist, on netlists aged by {' and by '.join(names)} alone, "
+             "and on the aged netlist of every mechanism, each shift taken against the fresh run. "
+             "The shift of all mechanisms together must differ from the sum of the single ones by "
+             f"at most {STUDY_SHARE * 100:g} % of the sum of their magnitudes, or "
+             f"{STUDY_FLOOR_PS:g} ps.", "",
+             "| corner | edge | slew (ns) | load (pF) | fresh (ps) | "
+             + " | ".join(f"{name} alone (ps)" for name in names)
+             + " | sum (ps) | all (ps) | difference (ps) | allowed (ps) | holds |",
+             "|---|---|---|---|---|" + "---|" * len(names) + "---|---|---|---|---|"]
+    for study in result.study:
+        singles = " | ".join(f"{study.shifts[name]:+.2f}" for name in result.mechanisms)
+        lines.append(f"| {study.corner} | {study.edge} | {study.slew_ns:.4g} | {study.load_pf:.4g} "
+                     f"| {study.fresh_ps:.2f} | {singles} | {study.summed_ps:+.2f} "
+                     f"| {study.shifts[ALL]:+.2f} | {study.shifts[ALL] - study.summed_ps:+.2f} "
+                     f"| {study.bound_ps:.2f} | {'yes' if study.holds else 'no'} |")
+    lines.append("")
+    return lines

@@ -13,6 +13,7 @@ import numpy as np
 
 from egad import ROOT
 from egad import flow
+from egad.ageing.mission import load_mission
 
 CANDIDATES = "signoff/candidates.toml"
 CANDIDATES_AGED = "signoff/candidates_aged.toml"
@@ -76,7 +77,12 @@ def _toml(value) -> str:
     raise ReleaseError(f"no TOML form for {value!r}")
 
 
-def generated_text(committed: str, config, build: Path, libs: dict) -> str:
+def aged_reason(mission, path: str) -> str:
+    """The unlike_kit reason of an aged corner, naming the mechanisms of the mission profile."""
+    return f"aged by {mission.names()} for the mission profile in {path}"
+
+
+def generated_text(committed: str, config, build: Path, libs: dict, mission) -> str:
     """A configuration for the build's own cell list, made from a committed one.
 
     It holds the corners of the cell list that libs gives a library for. The planted faults
@@ -96,8 +102,7 @@ def generated_text(committed: str, config, build: Path, libs: dict) -> str:
                   f"vdd = {_toml(corner.vdd)}", f"temp = {_toml(corner.temp)}",
                   f"lib = {_toml([flow.stored(libs[corner.name])])}"]
         if "unlike_kit" in entry:
-            reason = entry["unlike_kit"].replace(flow.shown(flow.MISSION), flow.shown(config.mission))
-            lines.append(f"unlike_kit = {_toml(reason)}")
+            lines.append(f"unlike_kit = {_toml(aged_reason(mission, flow.shown(config.mission)))}")
         lines.append("")
     library = dict(data.get("library", {}))
     library["cells"] = list(config.cells)
@@ -455,12 +460,13 @@ def run_release(netlist, config, build: Path, report: Path, pictures: Path) -> R
 
     chosen = configurations(config, build)
     run.configurations = chosen
+    mission = load_mission([corner.name for corner in every], config.mission)
     runs = {"fresh": (chosen.candidates, CANDIDATES, CHECKS),
             "aged": (chosen.candidates_aged, CANDIDATES_AGED, ("arcs",))}
     if chosen.generated:
         for variant, (path, committed, _) in runs.items():
             libs = {corner.name: flow.candidate_path(build, variant, corner.name) for corner in every}
-            write_generated(path, generated_text(committed, config, build, libs))
+            write_generated(path, generated_text(committed, config, build, libs, mission))
 
     judgements, reports, lines = {}, {}, {}
     for variant, (configuration, _, checks) in runs.items():
@@ -503,7 +509,7 @@ def run_release(netlist, config, build: Path, report: Path, pictures: Path) -> R
                                          ("aged", chosen.release_aged, RELEASE_AGED)):
             libs = {corner.name: flow.released_path(build, variant, corner.name)
                     for corner in every if not corner.held_back}
-            write_generated(path, generated_text(committed, config, build, libs))
+            write_generated(path, generated_text(committed, config, build, libs, mission))
 
     folder = chosen.out(build, chosen.candidates)
     rows_of = {corner.name: read_reference(folder / "models" / f"reference.{corner.name}.csv")

@@ -1,7 +1,9 @@
 # Two profiles for the worst-alpha tests
 lifetime_years = 10
 stress_temp_c = 125
+mechanisms = ["nbti", "pbti"]
 nbti = "default"
+pbti = "default"
 
 [stress_vdd]
 tt_025C_1v80 = 1.8

@@ -3,7 +3,9 @@
 
 lifetime_years = 10.0
 stress_temp_c = 125.0
+mechanisms = ["nbti", "pbti"]
 nbti = "default"
+pbti = "default"
 
 [stress_vdd]
 tt_025C_1v80 = 1.80

@@ -2,8 +2,9 @@ from pathlib import Path
 
 import pytest
 
-from egad.ageing import bti as nbti
-from egad.ageing.bti import NbtiError, NbtiSet, Target, calibrate, load_nbti, parse_nbti, shift
+from egad.ageing import bti
+from egad.ageing.bti import (BtiError, BtiSet, Target, calibrate, load_set, load_sets, parse_set,
+                             shift)
 from egad.ageing.mission import MISSION, load_mission, parse_mission
 from egad.ageing.runner import aged_comment
 
@@ -14,7 +15,7 @@ TEN_YEARS = 10 * 365.25 * 86400
 
 @pytest.fixture(scope="module")
 def params():
-    return load_nbti("default")
+    return load_set("nbti", "default")
 
 
 def test_shift_hand_calculation():
@@ -25,7 +26,7 @@ def test_shift_hand_calculation():
     #   dVth = 3.20793e-3 * 0.054225 * 5.50807 * 22.1576 = 21.230 mV
     # The values are given here, not read, so that the set's own target check cannot stop
     # the file from loading first.
-    params = NbtiSet("default", "by value", a=3.20793e-3, ea=0.1, gamma=1.33298, n=1 / 6)
+    params = BtiSet("default", "by value", a=3.20793e-3, ea=0.1, gamma=1.33298, n=1 / 6)
     assert shift(params, 0.375, 1.28, 125.0, TEN_YEARS) == pytest.approx(21.230e-3, abs=0.005e-3)
 
 
@@ -55,9 +56,9 @@ def test_shift_limits(params):
     assert shift(params, 0.0, 1.8, 125.0, TEN_YEARS) == 0.0
     assert shift(params, 1.0, 1.8, 125.0, TEN_YEARS) > 0
     for alpha in (-0.001, 1.001):
-        with pytest.raises(NbtiError, match="alpha"):
+        with pytest.raises(BtiError, match="alpha"):
             shift(params, alpha, 1.8, 125.0, TEN_YEARS)
-    with pytest.raises(NbtiError, match="absolute zero"):
+    with pytest.raises(BtiError, match="absolute zero"):
         shift(params, 0.5, 1.8, -274.0, TEN_YEARS)
     # n = 1/6: a sixty-fourth of the stress time halves the shift
     assert (shift(params, 1 / 64, 1.8, 125.0, TEN_YEARS)
@@ -65,25 +66,25 @@ def test_shift_limits(params):
 
 
 def test_calibrate_refuses_one_supply():
-    with pytest.raises(NbtiError):
+    with pytest.raises(BtiError):
         calibrate(0.1, 1 / 6, Target(1.8, 125, 10, 50), Target(1.8, 125, 10, 25))
-    with pytest.raises(NbtiError):
+    with pytest.raises(BtiError):
         calibrate(0.1, 1 / 6, Target(1.8, 125, 10, 50), Target(1.28, 25, 10, 25))
 
 
 def test_parameter_set_refusals():
     good = (CASES.parent.parent / "config" / "nbti" / "default.toml").read_text()
-    with pytest.raises(NbtiError, match="ea has no source"):
-        parse_nbti(good.replace('source = "typical activation energy given with Eq. (2.1), '
+    with pytest.raises(BtiError, match="ea has no source"):
+        parse_set(good.replace('source = "typical activation energy given with Eq. (2.1), '
                                 'section 2.2.1"\n', ""), "set.toml")
-    with pytest.raises(NbtiError, match="not a number"):
-        parse_nbti(good.replace("value = 0.1\n", 'value = "0.1"\n'), "set.toml")
-    with pytest.raises(NbtiError, match="set.toml"):
-        parse_nbti(good.replace("[ea]", "[ea"), "set.toml")
-    with pytest.raises(NbtiError, match="unknown key"):
-        parse_nbti("beta = 1\n" + good, "set.toml")
-    with pytest.raises(NbtiError, match="not found"):
-        load_nbti("nokit_set")
+    with pytest.raises(BtiError, match="not a number"):
+        parse_set(good.replace("value = 0.1\n", 'value = "0.1"\n'), "set.toml")
+    with pytest.raises(BtiError, match="set.toml"):
+        parse_set(good.replace("[ea]", "[ea"), "set.toml")
+    with pytest.raises(BtiError, match="unknown key"):
+        parse_set("beta = 1\n" + good, "set.toml")
+    with pytest.raises(BtiError, match="not found"):
+        load_set("nbti", "nokit_set")
 
 
 def mission_at(temp: float):
@@ -94,15 +95,16 @@ def mission_at(temp: float):
 def test_extrapolated_temperatures(params):
     for temp, outside in ((-40.0, False), (-40.1, True), (125.0, False), (125.1, True)):
         mission = mission_at(temp)
-        report = nbti.shift_report([], params, mission, CORNERS)
-        comment = aged_comment("sky130_fd_sc_hd__a21oi_1", CORNERS[0], params, mission)
+        report = bti.shift_report([], {"nbti": params}, mission, CORNERS)
+        comment = aged_comment("sky130_fd_sc_hd__a21oi_1", CORNERS[0], {"nbti": params}, mission)
         assert ("extrapolated" in report) == outside, temp
         assert ("extrapolated" in comment) == outside, temp
 
 
 def test_committed_mission_names_set(params):
     mission = load_mission(CORNERS)
-    assert mission.nbti == params.name == "default"
+    assert mission.sets == {"nbti": "default", "pbti": "default"}
+    assert {m: params.name for m, params in load_sets(mission).items()} == mission.sets
 
 
 # CHECKS WHEN THE SET IS READ
@@ -122,27 +124,64 @@ DEFAULT = (CASES.parent.parent / "config" / "nbti" / "default.toml").read_text()
 ])
 def test_set_refused_by_parameter(old, new, message):
     assert old in DEFAULT
-    with pytest.raises(NbtiError) as error:
-        parse_nbti(DEFAULT.replace(old, new, 1), "set.toml")
+    with pytest.raises(BtiError) as error:
+        parse_set(DEFAULT.replace(old, new, 1), "set.toml")
     assert message in str(error.value)
 
 
 def test_target_tolerance_edges():
     # the stored A and gamma give 25.00016 mV at the second target: 25.02 mV is 0.08 % away
     # and passes, 25.03 mV is 0.12 % away and is refused
-    params = parse_nbti(DEFAULT.replace("shift_mv = 25.0", "shift_mv = 25.02"), "set.toml")
-    assert abs(nbti.target_miss(params, params.targets[1])) < nbti.TARGET_TOLERANCE
-    with pytest.raises(NbtiError, match=r"-0\.12 % against the 0\.1 % allowed"):
-        parse_nbti(DEFAULT.replace("shift_mv = 25.0", "shift_mv = 25.03"), "set.toml")
+    params = parse_set(DEFAULT.replace("shift_mv = 25.0", "shift_mv = 25.02"), "set.toml")
+    assert abs(bti.target_miss(params, params.targets[1])) < bti.TARGET_TOLERANCE
+    with pytest.raises(BtiError, match=r"-0\.12 % against the 0\.1 % allowed"):
+        parse_set(DEFAULT.replace("shift_mv = 25.0", "shift_mv = 25.03"), "set.toml")
 
 
 def test_shift_refuses_a_garbled_set(tmp_path, kit, capsys, monkeypatch):
-    folder = tmp_path / "sets"
-    folder.mkdir()
-    (folder / "default.toml").write_text(DEFAULT.replace("value = 0.1\n", "value = -0.1\n"))
-    monkeypatch.setattr(nbti, "SETS", folder)
-    monkeypatch.setattr(nbti.load_nbti, "__defaults__", (folder,))
+    folder = tmp_path / "config"
+    (folder / "nbti").mkdir(parents=True)
+    (folder / "pbti").mkdir()
+    (folder / "nbti" / "default.toml").write_text(DEFAULT.replace("value = 0.1\n", "value = -0.1\n"))
+    (folder / "pbti" / "default.toml").write_text(PBTI)
+    monkeypatch.setattr(bti.load_set, "__defaults__", (folder,))
+    monkeypatch.setattr(bti.load_sets, "__defaults__", (folder,))
     from egad import cli
     monkeypatch.setattr(cli, "BUILD", tmp_path / "build")
     assert cli.main(["shift", "--cells", "sky130_fd_sc_hd__a21oi_1"]) == 1
     assert "ea is -0.1, not above 0" in capsys.readouterr().err
+
+
+# PBTI
+
+PBTI = (CASES.parent.parent / "config" / "pbti" / "default.toml").read_text()
+
+
+def test_pbti_hand_calculation():
+    # alpha = 0.375 at 1.28 V and 125 C for ten years, with the values of the PBTI set: the
+    # NBTI figure of test_shift_hand_calculation with A a fifth as large,
+    #   dVth = 6.41586e-4 * 0.054225 * 5.50807 * 22.1576 = 4.2460 mV
+    params = BtiSet("default", "by value", a=6.41586e-4, ea=0.1, gamma=1.33298, n=1 / 6)
+    assert shift(params, 0.375, 1.28, 125.0, TEN_YEARS) == pytest.approx(4.2460e-3, abs=0.001e-3)
+
+
+def test_pbti_set_holds_its_targets():
+    params = load_set("pbti", "default")
+    assert params.mechanism == "pbti" and (params.a, params.ea, params.gamma) == (6.41586e-4, 0.1, 1.33298)
+    assert shift(params, 1.0, 1.80, 125.0, TEN_YEARS) == pytest.approx(10e-3, rel=5e-5)
+    assert shift(params, 1.0, 1.28, 125.0, TEN_YEARS) == pytest.approx(5e-3, rel=5e-5)
+    a, gamma = calibrate(params.ea, params.n, *params.targets)
+    assert a == pytest.approx(params.a, rel=1e-5) and gamma == pytest.approx(params.gamma, rel=1e-5)
+    assert "SiO2" in PBTI and "assumption" in PBTI
+
+
+def test_shifts_of_one_device_add():
+    parts = [bti.DeviceShift("c", "X1", "nmos", "A", {"pbti": 0.5}, {"pbti": "p"},
+                             {"pbti": {"tt": 0.004, "ss": 0.002}}),
+             bti.DeviceShift("c", "X1", "nmos", "A", {"hci": 1.0}, {"hci": "p"},
+                             {"hci": {"tt": 0.001, "ss": 0.0}})]
+    added, = bti.add_shifts(parts)
+    assert added.shift_v == pytest.approx({"tt": 0.005, "ss": 0.002})
+    assert set(added.shifts) == {"pbti", "hci"}
+    with pytest.raises(BtiError, match="given twice"):
+        bti.add_shifts(parts + parts[:1])

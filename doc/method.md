@@ -9,8 +9,8 @@ Egad builds each library from the kit's cells and its own ngspice runs. Timing i
 | netlist | `egad.kit.netlist` | `sky130_fd_sc_hd.spice` (Lark grammar `egad/grammars/spice.lark`) | subcircuits with ports and devices |
 | function | `egad.logic.switchlevel`, `egad.logic.function` | cell graph, kit function strings | truth tables, `reports/function.md` |
 | arcs | `egad.logic.arcs` | truth tables | arcs, senses, side states, `reports/arcs.md` |
-| stress | `egad.ageing.stress`, `egad.ageing.mission` | cell graph, `config/mission.toml` | stress map, α per PMOS, `reports/stress.md`, `build/stress/alpha.json` |
-| shift | `egad.ageing.bti`, `egad.ageing.agednet`, `egad.ageing.runner` | α, `config/nbti/NAME.toml`, mission profile | ΔVth per device and corner, `reports/shift.md`, `build/aged/CORNER/CELL.sp` |
+| stress | `egad.ageing.stress`, `egad.ageing.mission` | cell graph, `config/mission.toml` | stress map, α per PMOS (NBTI) and NMOS (PBTI), `reports/stress.md`, `build/stress/alpha.json` |
+| shift | `egad.ageing.bti`, `egad.ageing.agednet`, `egad.ageing.runner` | α, `config/MECHANISM/NAME.toml`, mission profile | ΔVth per device, mechanism and corner, summed per device, `reports/shift.md`, `build/aged/CORNER/CELL.sp` |
 | Id-Vg check | `egad.ageing.idvg` | aged netlists, shift tables | `reports/idvg.md` |
 | extract | `egad.kit.extract` | kit layout through `signoff extract` | `build/extracted/CELL.spice`, device map, `reports/extract.md` |
 | kit header | `egad.kit.library` | kit Liberty and LEF | `build/kit/CORNER.json` |
@@ -43,18 +43,18 @@ Devices are grouped into channel-connected components with the rails left out of
 
 ## Stress map and duty cycle
 
-The stress stage works on the kit's schematic netlist, where devices and nets carry the kit's names. For every static input vector the switch-level values are known. A PMOS is stressed when its gate is a strong 0 and its higher channel end a strong 1, so that Vgs = -VDD. A device that is on with a weak or floating source is not stressed, and the report marks it. A gate or channel end at X or Z in a static vector stops the stage with the device named.
+The stress stage works on the kit's schematic netlist, where devices and nets carry the kit's names. For every static input vector the switch-level values are known. A PMOS is under NBTI stress when its gate is a strong 0 and its higher channel end a strong 1, so that Vgs = -VDD. An NMOS is under PBTI stress when its gate is a strong 1 and its lower channel end a strong 0, so that Vgs = +VDD; the code is the PMOS code with the rails' roles swapped, and the mission profile's `mechanisms` decide which kinds are mapped. A device that is on with a weak or floating source is not stressed, and the report marks it. A gate or channel end at X or Z in a static vector stops the stage with the device named.
 
 - The duty cycle α of a device is the summed probability of the vectors that stress it, with independent inputs and each input's signal probability from the profile (0.5 unless given).
 - The stress time is α times the lifetime, with no recovery between stress phases and no dependence on switching rate.
 - Where `config/mission.toml` gives several profiles, each device takes its largest α over them.
 - A probability outside 0 to 1, an unknown cell or pin, a corner without a stress supply, an unknown key and a file that does not parse are refused with `MissionError`.
 
-The operating-point check runs `decks/op.sp` once per cell and corner and sets the inputs of each vector with `alter`. A stressed device must show Vgs within 50 mV of -VDD, where Vgs is taken against the higher channel end. An unstressed device whose gate and source are both strong must not. Every other device is listed in the report with the Vgs that ngspice finds, because leakage sets its voltage.
+The operating-point check runs `decks/op.sp` once per cell and corner and sets the inputs of each vector with `alter`. A stressed PMOS must show Vgs within 50 mV of -VDD, with Vgs taken against the higher channel end, and a stressed NMOS within 50 mV of +VDD against the lower end. An unstressed device whose gate and source are both strong must not. Every other device is listed in the report with the Vgs that ngspice finds, because leakage sets its voltage.
 
 ## Threshold shift and aged netlists
 
-The shift of each PMOS follows Eq. (2.1) with the parameter set and the calibration shown in `doc/nbti.md`. The aged netlist moves the gate of every PMOS with α above 0 to a new net and drives it from the original gate through a DC source of ΔVth. The cell keeps its name and port order, and every other line stays as the kit wrote it. The Id-Vg check (`decks/idvg.sp`) first compares the aged netlist with its extracted netlist line by line: the only differences allowed are a device line whose gate moved to its offset net and the offset source right after it, and any other difference fails with the line named. It then reads the aged netlist back, refuses a source on an NMOS, a source without a target and a target without a source, and sweeps each aged device against its fresh copy.
+The shift of each device follows Eq. (2.1) with the parameter set of each mechanism that ages it and the calibrations shown in `doc/bti.md`, and the shifts of one device add. The aged netlist moves the gate of every device with a shift above 0 to a new net and drives it from the original gate through one DC source of the summed shift: the new net sits ΔVth above the original gate of a PMOS and ΔVth below that of an NMOS, so that either kind gets weaker. The cell keeps its name and port order, and every other line stays as the kit wrote it. The Id-Vg check (`decks/idvg.sp`) first compares the aged netlist with its extracted netlist line by line: the only differences allowed are a device line whose gate moved to its offset net and the offset source right after it, and any other difference fails with the line named. It then reads the aged netlist back, refuses a source on anything but a transistor, a source without a target and a target without a source, and sweeps each aged device, PMOS or NMOS, against its fresh copy at the same |Vgs|.
 
 A parameter set is checked when it is read. A, Ea, γ and n must be above 0, each value table may hold only `value`, `unit` and `source`, and each `[[target]]` must be reproduced by the stored A and γ within 0.1 %. Each refusal names the parameter.
 
@@ -80,6 +80,8 @@ The aged candidates are characterised on the aged netlists with the same committ
 `egad derates` reads the fresh and aged libraries from the manifest (the candidates, labelled so, where a corner is held back) and writes one row per timing group and output edge. The shift is aged minus fresh at every point. The ratio is taken only where the fresh delay is at least max(2 ps, 10 % of the input slew), and the row counts the points left out and the points where fresh and aged delays differ in sign. Minimum, median and maximum ratio are taken over the points that qualify, and the centre is the middle entry of the table.
 
 The derate proof (case C2 of the design review table) simulates a21oi_1 A1 to Y fresh and aged with the characterisation runner at one point per edge and corner. The point is the first interval midpoint in both axes, searched from the fastest slew and largest load for rise and from the slowest slew for fall, where the tables shift the arc by at least 1 ps. The table shift there must match the simulated one within 20 % and have its sign, or `egad derates` fails.
+
+The per-mechanism study (design review H5) runs the same arc at the centre of its table at both corners, on the fresh netlist, on a netlist aged by each mechanism alone (written by the stage from the per-mechanism shifts of the shift table) and on the aged netlist of all mechanisms. The shift of all together must differ from the sum of the single shifts by at most 20 % of the sum of their magnitudes, or 0.5 ps, or `egad derates` fails. The bound is of magnitudes because the fall arc passes through zero: in run G3 NBTI alone moves a21oi_1 A1 to Y fall by -0.61 ps at tt and -1.14 ps at ss, PBTI alone by +2.42 and +2.80 ps, and both together by +1.80 and +1.68 ps, within 0.02 ps of the sums. `reports/derates.md` holds the table.
 
 ## Timed paths
 

@@ -10,183 +10,194 @@ a21oi_1 A1 to Y (A2 = 1, B1 = 0) is simulated directly in ngspice, fresh and age
 
 | corner | edge | slew (ns) | load (pF) | fresh (ps) | aged (ps) | simulated shift (ps) | table shift (ps) | error | holds |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | rise | 0.01653 | 0.06368 | 1038.06 | 1114.04 | +75.98 | +75.99 | +0.0 % | yes |
-| tt_025C_1v80 | fall | 1.394 | 0.0008252 | 105.82 | 97.14 | -8.68 | -8.72 | -0.5 % | yes |
-| ss_n40C_1v28 | rise | 0.01909 | 0.02512 | 3528.22 | 4185.39 | +657.17 | +657.08 | -0.0 % | yes |
-| ss_n40C_1v28 | fall | 4.194 | 0.000754 | 1353.10 | 1347.10 | -6.00 | -5.98 | +0.3 % | yes |
+| tt_025C_1v80 | rise | 0.01653 | 0.06368 | 1038.06 | 1113.97 | +75.92 | +75.93 | +0.0 % | yes |
+| tt_025C_1v80 | fall | 1.394 | 0.0008252 | 105.82 | 107.31 | +1.50 | +1.46 | -2.4 % | yes |
+| ss_n40C_1v28 | rise | 0.01909 | 0.02512 | 3528.22 | 4185.00 | +656.78 | +656.67 | -0.0 % | yes |
+| ss_n40C_1v28 | fall | 4.194 | 0.000754 | 1353.10 | 1370.90 | +17.80 | +17.81 | +0.1 % | yes |
+
+## Per-mechanism study
+
+a21oi_1 A1 to Y (A2 = 1, B1 = 0) at the centre of its table, simulated directly in ngspice on the fresh netlist, on netlists aged by NBTI and by PBTI alone, and on the aged netlist of every mechanism, each shift taken against the fresh run. The shift of all mechanisms together must differ from the sum of the single ones by at most 20 % of the sum of their magnitudes, or 0.5 ps.
+
+| corner | edge | slew (ns) | load (pF) | fresh (ps) | NBTI alone (ps) | PBTI alone (ps) | sum (ps) | all (ps) | difference (ps) | allowed (ps) | holds |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | rise | 0.2823 | 0.01005 | 329.46 | +22.23 | +0.03 | +22.27 | +22.27 | +0.00 | 4.45 | yes |
+| tt_025C_1v80 | fall | 0.2823 | 0.01005 | 175.02 | -0.61 | +2.42 | +1.80 | +1.80 | -0.00 | 0.61 | yes |
+| ss_n40C_1v28 | rise | 0.4268 | 0.004098 | 1220.55 | +172.20 | +0.21 | +172.41 | +172.44 | +0.04 | 34.48 | yes |
+| ss_n40C_1v28 | fall | 0.4268 | 0.004098 | 325.77 | -1.14 | +2.80 | +1.66 | +1.68 | +0.02 | 0.79 | yes |
 
 ## tt_025C_1v80 (released)
 
 ### sky130_fd_sc_hd__a21oi_1
 
-No NMOS is aged, yet the fall arcs of a21oi_1 move. A weaker PMOS stack lowers the gate's switching threshold, so with a slow input ramp the pull-down overcomes the pull-up earlier and the output falls sooner. The fall shift is therefore negative and largest at slow slews and small loads, while at fast slews it stays a small fraction of the rise shift. Here, at the smallest load, A1 to Y fall moves by -0.53 ps at the fastest slew (0.01 ns) and by -10.16 ps at the slowest (1.5 ns), where rise moves by +4.67 and +60.53 ps.
+Both kinds of device age. NBTI weakens the PMOS and slows the rise arcs; PBTI weakens the NMOS and slows the fall arcs, by less, since its shifts are a fifth of the NBTI ones. On a fall arc the weaker PMOS stack also lowers the gate's switching threshold, which lets the pull-down win earlier, so the fall shift is the net of the two and can change sign within a table. The per-mechanism study above separates them at the table centre. Here, at the smallest load, A1 to Y fall moves by -0.16 ps at the fastest slew (0.01 ns) and by +0.71 ps at the slowest (1.5 ns), where rise moves by +4.68 and +59.95 ps.
 
 | cell | arc | when | edge | shift (ps), least to greatest | least ratio | median ratio | greatest ratio | ratio at centre | points left out | sign changes |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__a21oi_1 | A1->Y | any | rise | +4.67 to +124.92 | 1.0576 | 1.0712 | 1.1528 | 1.0675 | 0 | none |
-| sky130_fd_sc_hd__a21oi_1 | A1->Y | any | fall | -10.16 to -0.39 | 0.9496 | 0.9945 | 0.9992 | 0.9965 | 6 | none |
-| sky130_fd_sc_hd__a21oi_1 | A2->Y | any | rise | +6.08 to +126.45 | 1.0613 | 1.0711 | 1.1351 | 1.0680 | 0 | none |
-| sky130_fd_sc_hd__a21oi_1 | A2->Y | any | fall | -6.50 to -0.45 | 0.9664 | 0.9950 | 0.9992 | 0.9967 | 5 | none |
-| sky130_fd_sc_hd__a21oi_1 | B1->Y | !A1&!A2 | rise | +2.49 to +84.64 | 1.0499 | 1.0661 | 1.1248 | 1.0538 | 0 | none |
-| sky130_fd_sc_hd__a21oi_1 | B1->Y | !A1&!A2 | fall | -9.45 to -0.02 | 0.9754 | 0.9992 | 0.9998 | 0.9994 | 24 | 1 |
-| sky130_fd_sc_hd__a21oi_1 | B1->Y | !A1&A2 | rise | +3.46 to +110.60 | 1.0520 | 1.0698 | 1.1164 | 1.0597 | 0 | none |
-| sky130_fd_sc_hd__a21oi_1 | B1->Y | !A1&A2 | fall | -8.76 to -0.04 | 0.9770 | 0.9988 | 0.9998 | 0.9993 | 24 | 1 |
-| sky130_fd_sc_hd__a21oi_1 | B1->Y | A1&!A2 | rise | +5.24 to +112.32 | 1.0540 | 1.0697 | 1.1080 | 1.0609 | 0 | none |
-| sky130_fd_sc_hd__a21oi_1 | B1->Y | A1&!A2 | fall | -8.59 to -0.04 | 0.9767 | 0.9988 | 0.9998 | 0.9993 | 23 | 1 |
+| sky130_fd_sc_hd__a21oi_1 | A1->Y | any | rise | +4.68 to +124.92 | 1.0581 | 1.0712 | 1.1513 | 1.0676 | 0 | none |
+| sky130_fd_sc_hd__a21oi_1 | A1->Y | any | fall | -0.16 to +11.75 | 0.9946 | 1.0099 | 1.0250 | 1.0103 | 6 | none |
+| sky130_fd_sc_hd__a21oi_1 | A2->Y | any | rise | +5.99 to +126.40 | 1.0607 | 1.0711 | 1.1337 | 1.0679 | 0 | none |
+| sky130_fd_sc_hd__a21oi_1 | A2->Y | any | fall | -0.15 to +13.36 | 0.9955 | 1.0124 | 1.0463 | 1.0131 | 5 | none |
+| sky130_fd_sc_hd__a21oi_1 | B1->Y | !A1&!A2 | rise | +2.52 to +84.49 | 1.0501 | 1.0661 | 1.1151 | 1.0538 | 0 | none |
+| sky130_fd_sc_hd__a21oi_1 | B1->Y | !A1&!A2 | fall | +0.09 to +11.89 | 1.0062 | 1.0142 | 1.0504 | 1.0180 | 24 | none |
+| sky130_fd_sc_hd__a21oi_1 | B1->Y | !A1&A2 | rise | +3.51 to +110.41 | 1.0523 | 1.0698 | 1.1070 | 1.0598 | 0 | none |
+| sky130_fd_sc_hd__a21oi_1 | B1->Y | !A1&A2 | fall | +0.08 to +11.90 | 1.0055 | 1.0141 | 1.0523 | 1.0177 | 24 | none |
+| sky130_fd_sc_hd__a21oi_1 | B1->Y | A1&!A2 | rise | +5.16 to +112.10 | 1.0535 | 1.0694 | 1.1018 | 1.0608 | 0 | none |
+| sky130_fd_sc_hd__a21oi_1 | B1->Y | A1&!A2 | fall | +0.08 to +11.79 | 1.0051 | 1.0137 | 1.0513 | 1.0174 | 23 | none |
 
 ### Other cells
 
 | cell | arc | when | edge | shift (ps), least to greatest | least ratio | median ratio | greatest ratio | ratio at centre | points left out | sign changes |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__o2bb2a_2 | A1_N->X | A2_N&!B1&B2 | rise | +7.50 to +127.36 | 1.0406 | 1.0573 | 1.0920 | 1.0475 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | A1_N->X | A2_N&!B1&B2 | fall | +2.35 to +6.94 | 1.0044 | 1.0195 | 1.0303 | 1.0227 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | A1_N->X | A2_N&B1&!B2 | rise | +7.14 to +126.95 | 1.0365 | 1.0548 | 1.0895 | 1.0450 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | A1_N->X | A2_N&B1&!B2 | fall | +2.19 to +6.86 | 1.0043 | 1.0182 | 1.0292 | 1.0200 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | A1_N->X | A2_N&B1&B2 | rise | +6.99 to +126.94 | 1.0411 | 1.0583 | 1.0935 | 1.0484 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | A1_N->X | A2_N&B1&B2 | fall | +2.33 to +6.90 | 1.0044 | 1.0194 | 1.0302 | 1.0226 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | A2_N->X | A1_N&!B1&B2 | rise | +6.96 to +126.03 | 1.0391 | 1.0595 | 1.0960 | 1.0489 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | A2_N->X | A1_N&!B1&B2 | fall | -0.41 to +6.84 | 0.9987 | 1.0178 | 1.0310 | 1.0221 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | A2_N->X | A1_N&B1&!B2 | rise | +6.61 to +125.63 | 1.0351 | 1.0569 | 1.0933 | 1.0462 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | A2_N->X | A1_N&B1&!B2 | fall | -0.59 to +6.79 | 0.9981 | 1.0168 | 1.0299 | 1.0194 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | A2_N->X | A1_N&B1&B2 | rise | +6.45 to +125.66 | 1.0397 | 1.0607 | 1.0977 | 1.0499 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | A2_N->X | A1_N&B1&B2 | fall | -0.42 to +6.77 | 0.9987 | 1.0177 | 1.0309 | 1.0220 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | B1->X | !A1_N&!A2_N&!B2 | rise | +2.71 to +73.97 | 1.0111 | 1.0236 | 1.0600 | 1.0219 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | B1->X | !A1_N&!A2_N&!B2 | fall | +13.25 to +64.79 | 1.0219 | 1.0547 | 1.0894 | 1.0547 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | B1->X | !A1_N&A2_N&!B2 | rise | +2.78 to +73.98 | 1.0111 | 1.0236 | 1.0600 | 1.0220 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | B1->X | !A1_N&A2_N&!B2 | fall | +13.24 to +64.79 | 1.0219 | 1.0546 | 1.0894 | 1.0547 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | B1->X | A1_N&!A2_N&!B2 | rise | +2.78 to +73.98 | 1.0111 | 1.0236 | 1.0600 | 1.0220 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | B1->X | A1_N&!A2_N&!B2 | fall | +13.24 to +64.79 | 1.0219 | 1.0546 | 1.0894 | 1.0547 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | B2->X | !A1_N&!A2_N&!B1 | rise | +2.96 to +74.69 | 1.0163 | 1.0267 | 1.0606 | 1.0250 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | B2->X | !A1_N&!A2_N&!B1 | fall | +13.17 to +55.02 | 1.0220 | 1.0494 | 1.0697 | 1.0470 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | B2->X | !A1_N&A2_N&!B1 | rise | +3.00 to +74.71 | 1.0163 | 1.0267 | 1.0605 | 1.0251 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | B2->X | !A1_N&A2_N&!B1 | fall | +13.15 to +55.02 | 1.0220 | 1.0494 | 1.0697 | 1.0470 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | B2->X | A1_N&!A2_N&!B1 | rise | +3.00 to +74.71 | 1.0163 | 1.0267 | 1.0605 | 1.0251 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | B2->X | A1_N&!A2_N&!B1 | fall | +13.15 to +55.02 | 1.0220 | 1.0494 | 1.0697 | 1.0470 | 0 | none |
-| sky130_fd_sc_hd__mux2i_1 | A0->Y | !A1&!S | rise | +3.43 to +104.27 | 1.0505 | 1.0685 | 1.1154 | 1.0588 | 0 | none |
-| sky130_fd_sc_hd__mux2i_1 | A0->Y | !A1&!S | fall | -9.53 to -0.39 | 0.9513 | 0.9949 | 0.9992 | 0.9965 | 4 | none |
-| sky130_fd_sc_hd__mux2i_1 | A0->Y | A1&!S | rise | +5.97 to +106.90 | 1.0534 | 1.0692 | 1.1065 | 1.0612 | 0 | none |
-| sky130_fd_sc_hd__mux2i_1 | A0->Y | A1&!S | fall | -9.78 to -0.06 | 0.9714 | 0.9987 | 0.9997 | 0.9992 | 10 | none |
-| sky130_fd_sc_hd__mux2i_1 | A1->Y | !A0&S | rise | +3.62 to +104.45 | 1.0519 | 1.0680 | 1.1151 | 1.0588 | 0 | none |
-| sky130_fd_sc_hd__mux2i_1 | A1->Y | !A0&S | fall | -9.50 to -0.48 | 0.9452 | 0.9940 | 0.9990 | 0.9959 | 2 | none |
-| sky130_fd_sc_hd__mux2i_1 | A1->Y | A0&S | rise | +6.15 to +107.06 | 1.0538 | 1.0692 | 1.1066 | 1.0612 | 0 | none |
-| sky130_fd_sc_hd__mux2i_1 | A1->Y | A0&S | fall | -9.77 to -0.04 | 0.9716 | 0.9989 | 0.9997 | 0.9993 | 10 | none |
-| sky130_fd_sc_hd__mux2i_1 | S->Y | !A0&A1 | rise | +6.25 to +120.46 | 1.0609 | 1.0707 | 1.1315 | 1.0678 | 0 | none |
-| sky130_fd_sc_hd__mux2i_1 | S->Y | !A0&A1 | fall | -6.12 to -0.44 | 0.9684 | 0.9951 | 0.9990 | 0.9964 | 2 | none |
-| sky130_fd_sc_hd__mux2i_1 | S->Y | A0&!A1 | rise | +2.32 to +83.73 | 1.0120 | 1.0565 | 1.0721 | 1.0549 | 0 | none |
-| sky130_fd_sc_hd__mux2i_1 | S->Y | A0&!A1 | fall | +2.50 to +49.73 | 1.0057 | 1.0331 | 1.1054 | 1.0416 | 0 | none |
-| sky130_fd_sc_hd__xnor2_1 | A->Y | !B | rise | +6.18 to +117.95 | 1.0634 | 1.0687 | 1.1277 | 1.0672 | 0 | none |
-| sky130_fd_sc_hd__xnor2_1 | A->Y | !B | fall | -5.12 to -0.30 | 0.9748 | 0.9971 | 0.9994 | 0.9979 | 2 | none |
-| sky130_fd_sc_hd__xnor2_1 | A->Y | B | rise | +0.60 to +31.51 | 1.0033 | 1.0290 | 1.0524 | 1.0301 | 0 | none |
-| sky130_fd_sc_hd__xnor2_1 | A->Y | B | fall | +3.59 to +53.13 | 1.0084 | 1.0425 | 1.1061 | 1.0425 | 0 | none |
-| sky130_fd_sc_hd__xnor2_1 | B->Y | !A | rise | +5.68 to +102.28 | 1.0514 | 1.0655 | 1.0986 | 1.0580 | 0 | none |
-| sky130_fd_sc_hd__xnor2_1 | B->Y | !A | fall | -4.36 to +0.04 | 0.9884 | 0.9996 | 1.0007 | 1.0000 | 6 | none |
-| sky130_fd_sc_hd__xnor2_1 | B->Y | A | rise | -2.03 to +31.32 | 0.9887 | 1.0284 | 1.0524 | 1.0295 | 0 | none |
-| sky130_fd_sc_hd__xnor2_1 | B->Y | A | fall | +3.02 to +51.58 | 1.0074 | 1.0431 | 1.1105 | 1.0433 | 0 | none |
-| sky130_fd_sc_hd__maj3_1 | A->X | !B&C | rise | +2.55 to +76.10 | 1.0104 | 1.0264 | 1.0596 | 1.0252 | 0 | none |
-| sky130_fd_sc_hd__maj3_1 | A->X | !B&C | fall | +17.04 to +66.28 | 1.0246 | 1.0544 | 1.0838 | 1.0523 | 0 | none |
-| sky130_fd_sc_hd__maj3_1 | A->X | B&!C | rise | +3.33 to +77.08 | 1.0172 | 1.0303 | 1.0600 | 1.0283 | 0 | none |
-| sky130_fd_sc_hd__maj3_1 | A->X | B&!C | fall | +19.69 to +69.19 | 1.0274 | 1.0586 | 1.0815 | 1.0574 | 0 | none |
-| sky130_fd_sc_hd__maj3_1 | B->X | !A&C | rise | +3.83 to +77.78 | 1.0188 | 1.0344 | 1.0604 | 1.0296 | 0 | none |
-| sky130_fd_sc_hd__maj3_1 | B->X | !A&C | fall | +18.30 to +58.25 | 1.0254 | 1.0489 | 1.0664 | 1.0474 | 0 | none |
-| sky130_fd_sc_hd__maj3_1 | B->X | A&!C | rise | +3.07 to +76.58 | 1.0105 | 1.0284 | 1.0599 | 1.0262 | 0 | none |
-| sky130_fd_sc_hd__maj3_1 | B->X | A&!C | fall | +15.41 to +55.01 | 1.0225 | 1.0460 | 1.0687 | 1.0413 | 0 | none |
-| sky130_fd_sc_hd__maj3_1 | C->X | !A&B | rise | +3.96 to +78.22 | 1.0219 | 1.0353 | 1.0604 | 1.0319 | 0 | none |
-| sky130_fd_sc_hd__maj3_1 | C->X | !A&B | fall | +21.11 to +59.70 | 1.0283 | 1.0511 | 1.0636 | 1.0516 | 0 | none |
-| sky130_fd_sc_hd__maj3_1 | C->X | A&!B | rise | +2.17 to +75.76 | 1.0067 | 1.0247 | 1.0595 | 1.0229 | 0 | none |
-| sky130_fd_sc_hd__maj3_1 | C->X | A&!B | fall | +15.04 to +63.96 | 1.0223 | 1.0518 | 1.0874 | 1.0487 | 0 | none |
-| sky130_fd_sc_hd__buf_8 | A->X | any | rise | -27.02 to +296.97 | 0.9934 | 1.0340 | 1.0636 | 1.0274 | 29 | none |
-| sky130_fd_sc_hd__buf_8 | A->X | any | fall | +3.81 to +147.57 | 1.0023 | 1.0527 | 1.1322 | 1.0608 | 0 | none |
-| sky130_fd_sc_hd__inv_1 | A->Y | any | rise | +1.37 to +114.87 | 1.0480 | 1.0617 | 1.1467 | 1.0532 | 0 | none |
-| sky130_fd_sc_hd__inv_1 | A->Y | any | fall | -11.54 to +0.00 | 0.9710 | 0.9995 | 1.0000 | 0.9993 | 19 | 2 |
-| sky130_fd_sc_hd__nand2_1 | A->Y | any | rise | +1.63 to +108.21 | 1.0478 | 1.0615 | 1.1472 | 1.0532 | 0 | none |
-| sky130_fd_sc_hd__nand2_1 | A->Y | any | fall | -12.10 to +0.02 | 0.9596 | 0.9994 | 1.0005 | 0.9995 | 13 | none |
-| sky130_fd_sc_hd__nand2_1 | B->Y | any | rise | +2.25 to +108.83 | 1.0496 | 1.0610 | 1.1337 | 1.0508 | 0 | none |
-| sky130_fd_sc_hd__nand2_1 | B->Y | any | fall | -7.65 to +0.04 | 0.9764 | 0.9996 | 1.0008 | 0.9999 | 11 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | A1_N->X | A2_N&!B1&B2 | rise | +8.53 to +127.60 | 1.0450 | 1.0599 | 1.0922 | 1.0507 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | A1_N->X | A2_N&!B1&B2 | fall | +6.44 to +20.53 | 1.0179 | 1.0358 | 1.0475 | 1.0347 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | A1_N->X | A2_N&B1&!B2 | rise | +8.29 to +127.30 | 1.0421 | 1.0578 | 1.0899 | 1.0484 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | A1_N->X | A2_N&B1&!B2 | fall | +6.33 to +20.57 | 1.0176 | 1.0344 | 1.0470 | 1.0325 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | A1_N->X | A2_N&B1&B2 | rise | +7.86 to +127.03 | 1.0451 | 1.0607 | 1.0935 | 1.0512 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | A1_N->X | A2_N&B1&B2 | fall | +6.43 to +20.52 | 1.0179 | 1.0357 | 1.0477 | 1.0347 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | A2_N->X | A1_N&!B1&B2 | rise | +8.06 to +126.53 | 1.0444 | 1.0614 | 1.0967 | 1.0525 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | A2_N->X | A1_N&!B1&B2 | fall | +6.49 to +16.29 | 1.0180 | 1.0329 | 1.0383 | 1.0329 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | A2_N->X | A1_N&B1&!B2 | rise | +7.82 to +126.24 | 1.0413 | 1.0601 | 1.0941 | 1.0501 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | A2_N->X | A1_N&B1&!B2 | fall | +6.37 to +16.34 | 1.0178 | 1.0315 | 1.0373 | 1.0307 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | A2_N->X | A1_N&B1&B2 | rise | +7.38 to +125.97 | 1.0444 | 1.0620 | 1.0982 | 1.0531 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | A2_N->X | A1_N&B1&B2 | fall | +6.47 to +16.28 | 1.0180 | 1.0330 | 1.0383 | 1.0329 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | B1->X | !A1_N&!A2_N&!B2 | rise | +3.70 to +85.56 | 1.0278 | 1.0403 | 1.0609 | 1.0325 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | B1->X | !A1_N&!A2_N&!B2 | fall | +14.62 to +70.03 | 1.0285 | 1.0596 | 1.0919 | 1.0581 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | B1->X | !A1_N&A2_N&!B2 | rise | +3.79 to +85.58 | 1.0282 | 1.0403 | 1.0609 | 1.0326 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | B1->X | !A1_N&A2_N&!B2 | fall | +14.62 to +70.03 | 1.0285 | 1.0596 | 1.0919 | 1.0582 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | B1->X | A1_N&!A2_N&!B2 | rise | +3.79 to +85.58 | 1.0282 | 1.0403 | 1.0609 | 1.0326 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | B1->X | A1_N&!A2_N&!B2 | fall | +14.62 to +70.03 | 1.0285 | 1.0596 | 1.0919 | 1.0582 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | B2->X | !A1_N&!A2_N&!B1 | rise | +3.88 to +86.45 | 1.0311 | 1.0440 | 1.0614 | 1.0357 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | B2->X | !A1_N&!A2_N&!B1 | fall | +14.55 to +59.70 | 1.0286 | 1.0528 | 1.0717 | 1.0504 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | B2->X | !A1_N&A2_N&!B1 | rise | +3.94 to +86.46 | 1.0314 | 1.0441 | 1.0614 | 1.0359 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | B2->X | !A1_N&A2_N&!B1 | fall | +14.55 to +59.70 | 1.0286 | 1.0528 | 1.0717 | 1.0504 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | B2->X | A1_N&!A2_N&!B1 | rise | +3.94 to +86.46 | 1.0314 | 1.0441 | 1.0614 | 1.0359 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | B2->X | A1_N&!A2_N&!B1 | fall | +14.55 to +59.70 | 1.0286 | 1.0528 | 1.0717 | 1.0504 | 0 | none |
+| sky130_fd_sc_hd__mux2i_1 | A0->Y | !A1&!S | rise | +3.46 to +104.09 | 1.0507 | 1.0684 | 1.1069 | 1.0588 | 0 | none |
+| sky130_fd_sc_hd__mux2i_1 | A0->Y | !A1&!S | fall | -0.14 to +11.72 | 0.9953 | 1.0097 | 1.0274 | 1.0107 | 4 | none |
+| sky130_fd_sc_hd__mux2i_1 | A0->Y | A1&!S | rise | +5.81 to +106.67 | 1.0527 | 1.0688 | 1.1013 | 1.0609 | 0 | none |
+| sky130_fd_sc_hd__mux2i_1 | A0->Y | A1&!S | fall | -0.23 to +11.98 | 1.0049 | 1.0107 | 1.0343 | 1.0141 | 10 | none |
+| sky130_fd_sc_hd__mux2i_1 | A1->Y | !A0&S | rise | +3.65 to +104.28 | 1.0522 | 1.0680 | 1.1068 | 1.0588 | 0 | none |
+| sky130_fd_sc_hd__mux2i_1 | A1->Y | !A0&S | fall | -0.22 to +11.58 | 0.9931 | 1.0093 | 1.0252 | 1.0098 | 2 | none |
+| sky130_fd_sc_hd__mux2i_1 | A1->Y | A0&S | rise | +6.00 to +106.83 | 1.0531 | 1.0688 | 1.1014 | 1.0609 | 0 | none |
+| sky130_fd_sc_hd__mux2i_1 | A1->Y | A0&S | fall | -0.24 to +12.00 | 1.0055 | 1.0109 | 1.0340 | 1.0142 | 10 | none |
+| sky130_fd_sc_hd__mux2i_1 | S->Y | !A0&A1 | rise | +6.10 to +120.39 | 1.0599 | 1.0706 | 1.1299 | 1.0676 | 0 | none |
+| sky130_fd_sc_hd__mux2i_1 | S->Y | !A0&A1 | fall | -0.14 to +13.09 | 0.9960 | 1.0111 | 1.0481 | 1.0128 | 2 | none |
+| sky130_fd_sc_hd__mux2i_1 | S->Y | A0&!A1 | rise | +6.70 to +90.03 | 1.0503 | 1.0652 | 1.0731 | 1.0617 | 0 | none |
+| sky130_fd_sc_hd__mux2i_1 | S->Y | A0&!A1 | fall | +3.11 to +53.57 | 1.0158 | 1.0393 | 1.1047 | 1.0464 | 0 | none |
+| sky130_fd_sc_hd__xnor2_1 | A->Y | !B | rise | +6.03 to +117.85 | 1.0623 | 1.0685 | 1.1253 | 1.0669 | 0 | none |
+| sky130_fd_sc_hd__xnor2_1 | A->Y | !B | fall | +0.02 to +13.53 | 1.0005 | 1.0134 | 1.0561 | 1.0143 | 2 | none |
+| sky130_fd_sc_hd__xnor2_1 | A->Y | B | rise | +2.52 to +40.09 | 1.0315 | 1.0474 | 1.0670 | 1.0416 | 0 | none |
+| sky130_fd_sc_hd__xnor2_1 | A->Y | B | fall | +4.01 to +56.80 | 1.0183 | 1.0462 | 1.1058 | 1.0462 | 0 | none |
+| sky130_fd_sc_hd__xnor2_1 | B->Y | !A | rise | +5.55 to +102.03 | 1.0506 | 1.0654 | 1.0929 | 1.0577 | 0 | none |
+| sky130_fd_sc_hd__xnor2_1 | B->Y | !A | fall | +0.17 to +13.82 | 1.0057 | 1.0154 | 1.0682 | 1.0172 | 6 | none |
+| sky130_fd_sc_hd__xnor2_1 | B->Y | A | rise | +2.55 to +36.14 | 1.0300 | 1.0412 | 1.0532 | 1.0397 | 0 | none |
+| sky130_fd_sc_hd__xnor2_1 | B->Y | A | fall | +3.58 to +55.45 | 1.0176 | 1.0476 | 1.1106 | 1.0477 | 0 | none |
+| sky130_fd_sc_hd__maj3_1 | A->X | !B&C | rise | +3.41 to +87.73 | 1.0275 | 1.0433 | 1.0603 | 1.0353 | 0 | none |
+| sky130_fd_sc_hd__maj3_1 | A->X | !B&C | fall | +18.87 to +72.56 | 1.0314 | 1.0600 | 1.0867 | 1.0572 | 0 | none |
+| sky130_fd_sc_hd__maj3_1 | A->X | B&!C | rise | +4.10 to +88.94 | 1.0325 | 1.0463 | 1.0607 | 1.0380 | 0 | none |
+| sky130_fd_sc_hd__maj3_1 | A->X | B&!C | fall | +21.53 to +74.90 | 1.0337 | 1.0632 | 1.0842 | 1.0610 | 0 | none |
+| sky130_fd_sc_hd__maj3_1 | B->X | !A&C | rise | +4.53 to +88.25 | 1.0333 | 1.0458 | 1.0610 | 1.0379 | 0 | none |
+| sky130_fd_sc_hd__maj3_1 | B->X | !A&C | fall | +20.18 to +63.46 | 1.0318 | 1.0524 | 1.0688 | 1.0520 | 0 | none |
+| sky130_fd_sc_hd__maj3_1 | B->X | A&!C | rise | +3.86 to +86.73 | 1.0284 | 1.0418 | 1.0606 | 1.0348 | 0 | none |
+| sky130_fd_sc_hd__maj3_1 | B->X | A&!C | fall | +17.33 to +61.21 | 1.0297 | 1.0513 | 1.0711 | 1.0472 | 0 | none |
+| sky130_fd_sc_hd__maj3_1 | C->X | !A&B | rise | +4.65 to +90.16 | 1.0372 | 1.0496 | 1.0662 | 1.0416 | 0 | none |
+| sky130_fd_sc_hd__maj3_1 | C->X | !A&B | fall | +22.88 to +64.82 | 1.0339 | 1.0548 | 1.0676 | 1.0552 | 0 | none |
+| sky130_fd_sc_hd__maj3_1 | C->X | A&!B | rise | +3.29 to +85.49 | 1.0243 | 1.0383 | 1.0602 | 1.0316 | 0 | none |
+| sky130_fd_sc_hd__maj3_1 | C->X | A&!B | fall | +16.83 to +70.75 | 1.0297 | 1.0582 | 1.0905 | 1.0547 | 0 | none |
+| sky130_fd_sc_hd__buf_8 | A->X | any | rise | +1.76 to +306.02 | 1.0261 | 1.0531 | 1.0703 | 1.0464 | 29 | none |
+| sky130_fd_sc_hd__buf_8 | A->X | any | fall | +4.32 to +158.62 | 1.0117 | 1.0557 | 1.1248 | 1.0631 | 0 | none |
+| sky130_fd_sc_hd__inv_1 | A->Y | any | rise | +1.40 to +114.82 | 1.0484 | 1.0616 | 1.1352 | 1.0532 | 0 | none |
+| sky130_fd_sc_hd__inv_1 | A->Y | any | fall | -1.27 to +12.18 | 1.0069 | 1.0113 | 1.0482 | 1.0188 | 19 | none |
+| sky130_fd_sc_hd__nand2_1 | A->Y | any | rise | +1.64 to +108.17 | 1.0482 | 1.0614 | 1.1386 | 1.0532 | 0 | none |
+| sky130_fd_sc_hd__nand2_1 | A->Y | any | fall | -2.89 to +14.42 | 1.0073 | 1.0109 | 1.0288 | 1.0142 | 13 | none |
+| sky130_fd_sc_hd__nand2_1 | B->Y | any | rise | +2.22 to +108.76 | 1.0492 | 1.0606 | 1.1272 | 1.0506 | 0 | none |
+| sky130_fd_sc_hd__nand2_1 | B->Y | any | fall | +0.17 to +17.32 | 1.0066 | 1.0138 | 1.0640 | 1.0178 | 11 | none |
 
 ## ss_n40C_1v28 (candidates, corner held back)
 
 ### sky130_fd_sc_hd__a21oi_1
 
-No NMOS is aged, yet the fall arcs of a21oi_1 move. A weaker PMOS stack lowers the gate's switching threshold, so with a slow input ramp the pull-down overcomes the pull-up earlier and the output falls sooner. The fall shift is therefore negative and largest at slow slews and small loads, while at fast slews it stays a small fraction of the rise shift. Here, at the smallest load, A1 to Y fall moves by -1.12 ps at the fastest slew (0.01 ns) and by -7.16 ps at the slowest (5 ns), where rise moves by +92.17 and +175.82 ps.
+Both kinds of device age. NBTI weakens the PMOS and slows the rise arcs; PBTI weakens the NMOS and slows the fall arcs, by less, since its shifts are a fifth of the NBTI ones. On a fall arc the weaker PMOS stack also lowers the gate's switching threshold, which lets the pull-down win earlier, so the fall shift is the net of the two and can change sign within a table. The per-mechanism study above separates them at the table centre. Here, at the smallest load, A1 to Y fall moves by -0.30 ps at the fastest slew (0.01 ns) and by +21.09 ps at the slowest (5 ns), where rise moves by +92.01 and +176.07 ps.
 
 | cell | arc | when | edge | shift (ps), least to greatest | least ratio | median ratio | greatest ratio | ratio at centre | points left out | sign changes |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__a21oi_1 | A1->Y | any | rise | +87.45 to +907.71 | 1.0454 | 1.1422 | 1.1869 | 1.1409 | 0 | none |
-| sky130_fd_sc_hd__a21oi_1 | A1->Y | any | fall | -7.16 to -0.94 | 0.9794 | 0.9960 | 0.9994 | 0.9965 | 0 | none |
-| sky130_fd_sc_hd__a21oi_1 | A2->Y | any | rise | +112.59 to +935.15 | 1.0463 | 1.1480 | 1.1872 | 1.1464 | 0 | none |
-| sky130_fd_sc_hd__a21oi_1 | A2->Y | any | fall | -6.96 to -0.97 | 0.9820 | 0.9965 | 0.9994 | 0.9966 | 0 | none |
-| sky130_fd_sc_hd__a21oi_1 | B1->Y | !A1&!A2 | rise | +46.91 to +604.25 | 1.0402 | 1.1262 | 1.1835 | 1.1242 | 0 | none |
-| sky130_fd_sc_hd__a21oi_1 | B1->Y | !A1&!A2 | fall | -0.13 to +1.12 | 0.9966 | 0.9999 | 1.0008 | 0.9999 | 0 | none |
-| sky130_fd_sc_hd__a21oi_1 | B1->Y | !A1&A2 | rise | +67.23 to +861.80 | 1.0436 | 1.1428 | 1.1878 | 1.1411 | 0 | none |
-| sky130_fd_sc_hd__a21oi_1 | B1->Y | !A1&A2 | fall | -0.14 to +1.15 | 0.9966 | 0.9998 | 1.0009 | 0.9998 | 0 | none |
-| sky130_fd_sc_hd__a21oi_1 | B1->Y | A1&!A2 | rise | +95.74 to +892.00 | 1.0437 | 1.1492 | 1.1885 | 1.1478 | 0 | none |
-| sky130_fd_sc_hd__a21oi_1 | B1->Y | A1&!A2 | fall | -0.14 to +1.14 | 0.9965 | 0.9998 | 1.0009 | 0.9998 | 0 | none |
+| sky130_fd_sc_hd__a21oi_1 | A1->Y | any | rise | +87.68 to +907.94 | 1.0455 | 1.1425 | 1.1868 | 1.1411 | 0 | none |
+| sky130_fd_sc_hd__a21oi_1 | A1->Y | any | fall | -0.30 to +28.31 | 0.9944 | 1.0079 | 1.0140 | 1.0051 | 0 | none |
+| sky130_fd_sc_hd__a21oi_1 | A2->Y | any | rise | +111.56 to +934.16 | 1.0460 | 1.1467 | 1.1869 | 1.1456 | 0 | none |
+| sky130_fd_sc_hd__a21oi_1 | A2->Y | any | fall | -0.23 to +30.07 | 0.9961 | 1.0086 | 1.0137 | 1.0061 | 0 | none |
+| sky130_fd_sc_hd__a21oi_1 | B1->Y | !A1&!A2 | rise | +47.12 to +604.47 | 1.0403 | 1.1263 | 1.1834 | 1.1245 | 0 | none |
+| sky130_fd_sc_hd__a21oi_1 | B1->Y | !A1&!A2 | fall | +0.24 to +30.31 | 1.0061 | 1.0101 | 1.0227 | 1.0090 | 0 | none |
+| sky130_fd_sc_hd__a21oi_1 | B1->Y | !A1&A2 | rise | +67.53 to +862.12 | 1.0437 | 1.1429 | 1.1877 | 1.1414 | 0 | none |
+| sky130_fd_sc_hd__a21oi_1 | B1->Y | !A1&A2 | fall | +0.23 to +30.33 | 1.0060 | 1.0101 | 1.0227 | 1.0089 | 0 | none |
+| sky130_fd_sc_hd__a21oi_1 | B1->Y | A1&!A2 | rise | +94.88 to +891.18 | 1.0434 | 1.1485 | 1.1877 | 1.1472 | 0 | none |
+| sky130_fd_sc_hd__a21oi_1 | B1->Y | A1&!A2 | fall | +0.21 to +30.29 | 1.0060 | 1.0101 | 1.0227 | 1.0089 | 0 | none |
 
 ### Other cells
 
 | cell | arc | when | edge | shift (ps), least to greatest | least ratio | median ratio | greatest ratio | ratio at centre | points left out | sign changes |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__o2bb2a_2 | A1_N->X | A2_N&!B1&B2 | rise | +111.36 to +855.84 | 1.0384 | 1.1156 | 1.1699 | 1.1135 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | A1_N->X | A2_N&!B1&B2 | fall | +94.90 to +122.34 | 1.0304 | 1.0768 | 1.1036 | 1.0918 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | A1_N->X | A2_N&B1&!B2 | rise | +110.48 to +856.56 | 1.0382 | 1.1134 | 1.1691 | 1.1115 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | A1_N->X | A2_N&B1&!B2 | fall | +94.76 to +123.48 | 1.0303 | 1.0762 | 1.1033 | 1.0911 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | A1_N->X | A2_N&B1&B2 | rise | +110.97 to +854.39 | 1.0385 | 1.1234 | 1.1726 | 1.1199 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | A1_N->X | A2_N&B1&B2 | fall | +94.67 to +122.23 | 1.0304 | 1.0768 | 1.1036 | 1.0916 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | A2_N->X | A1_N&!B1&B2 | rise | +103.85 to +854.98 | 1.0387 | 1.1127 | 1.1698 | 1.1111 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | A2_N->X | A1_N&!B1&B2 | fall | +95.20 to +123.92 | 1.0318 | 1.0772 | 1.1042 | 1.0926 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | A2_N->X | A1_N&B1&!B2 | rise | +103.00 to +855.12 | 1.0384 | 1.1105 | 1.1690 | 1.1092 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | A2_N->X | A1_N&B1&!B2 | fall | +95.07 to +124.83 | 1.0318 | 1.0766 | 1.1038 | 1.0919 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | A2_N->X | A1_N&B1&B2 | rise | +103.42 to +853.83 | 1.0388 | 1.1207 | 1.1724 | 1.1176 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | A2_N->X | A1_N&B1&B2 | fall | +94.89 to +123.82 | 1.0318 | 1.0773 | 1.1041 | 1.0925 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | B1->X | !A1_N&!A2_N&!B2 | rise | +23.36 to +711.57 | 1.0090 | 1.0661 | 1.1695 | 1.0773 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | B1->X | !A1_N&!A2_N&!B2 | fall | +285.07 to +416.33 | 1.0671 | 1.1296 | 1.1554 | 1.1430 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | B1->X | !A1_N&A2_N&!B2 | rise | +24.15 to +713.05 | 1.0091 | 1.0662 | 1.1692 | 1.0778 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | B1->X | !A1_N&A2_N&!B2 | fall | +285.13 to +416.38 | 1.0671 | 1.1296 | 1.1554 | 1.1430 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | B1->X | A1_N&!A2_N&!B2 | rise | +24.15 to +713.05 | 1.0091 | 1.0662 | 1.1692 | 1.0778 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | B1->X | A1_N&!A2_N&!B2 | fall | +285.13 to +416.38 | 1.0671 | 1.1296 | 1.1554 | 1.1430 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | B2->X | !A1_N&!A2_N&!B1 | rise | +23.92 to +712.31 | 1.0098 | 1.0669 | 1.1700 | 1.0785 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | B2->X | !A1_N&!A2_N&!B1 | fall | +282.66 to +384.53 | 1.0624 | 1.1306 | 1.1568 | 1.1446 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | B2->X | !A1_N&A2_N&!B1 | rise | +24.89 to +712.81 | 1.0100 | 1.0670 | 1.1697 | 1.0787 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | B2->X | !A1_N&A2_N&!B1 | fall | +282.65 to +384.57 | 1.0624 | 1.1306 | 1.1567 | 1.1446 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | B2->X | A1_N&!A2_N&!B1 | rise | +24.89 to +712.81 | 1.0100 | 1.0670 | 1.1697 | 1.0787 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | B2->X | A1_N&!A2_N&!B1 | fall | +282.65 to +384.57 | 1.0624 | 1.1306 | 1.1567 | 1.1446 | 0 | none |
-| sky130_fd_sc_hd__mux2i_1 | A0->Y | !A1&!S | rise | +67.05 to +669.06 | 1.0433 | 1.1389 | 1.1878 | 1.1228 | 0 | none |
-| sky130_fd_sc_hd__mux2i_1 | A0->Y | !A1&!S | fall | -5.61 to -0.83 | 0.9820 | 0.9967 | 0.9994 | 0.9971 | 0 | none |
-| sky130_fd_sc_hd__mux2i_1 | A0->Y | A1&!S | rise | +106.13 to +710.59 | 1.0437 | 1.1474 | 1.1904 | 1.1342 | 0 | none |
-| sky130_fd_sc_hd__mux2i_1 | A0->Y | A1&!S | fall | -0.36 to +0.99 | 0.9941 | 0.9998 | 1.0008 | 0.9999 | 0 | none |
-| sky130_fd_sc_hd__mux2i_1 | A1->Y | !A0&S | rise | +70.76 to +672.65 | 1.0440 | 1.1396 | 1.1876 | 1.1239 | 0 | none |
-| sky130_fd_sc_hd__mux2i_1 | A1->Y | !A0&S | fall | -7.14 to -1.04 | 0.9799 | 0.9958 | 0.9992 | 0.9963 | 0 | none |
-| sky130_fd_sc_hd__mux2i_1 | A1->Y | A0&S | rise | +109.50 to +713.62 | 1.0443 | 1.1477 | 1.1893 | 1.1348 | 0 | none |
-| sky130_fd_sc_hd__mux2i_1 | A1->Y | A0&S | fall | -0.29 to +1.21 | 0.9952 | 0.9998 | 1.0009 | 1.0000 | 0 | none |
-| sky130_fd_sc_hd__mux2i_1 | S->Y | !A0&A1 | rise | +114.23 to +746.75 | 1.0464 | 1.1443 | 1.1870 | 1.1314 | 0 | none |
-| sky130_fd_sc_hd__mux2i_1 | S->Y | !A0&A1 | fall | -6.60 to -0.81 | 0.9851 | 0.9966 | 0.9993 | 0.9971 | 0 | none |
-| sky130_fd_sc_hd__mux2i_1 | S->Y | A0&!A1 | rise | +117.66 to +690.17 | 1.0494 | 1.1467 | 1.1844 | 1.1357 | 0 | none |
-| sky130_fd_sc_hd__mux2i_1 | S->Y | A0&!A1 | fall | +59.46 to +143.27 | 1.0316 | 1.0730 | 1.1389 | 1.0717 | 0 | none |
-| sky130_fd_sc_hd__xnor2_1 | A->Y | !B | rise | +113.01 to +687.15 | 1.0462 | 1.1328 | 1.1798 | 1.1277 | 0 | none |
-| sky130_fd_sc_hd__xnor2_1 | A->Y | !B | fall | -4.25 to +0.41 | 0.9880 | 0.9983 | 1.0008 | 0.9987 | 0 | none |
-| sky130_fd_sc_hd__xnor2_1 | A->Y | B | rise | +25.14 to +208.49 | 1.0127 | 1.0703 | 1.1427 | 1.0634 | 0 | none |
-| sky130_fd_sc_hd__xnor2_1 | A->Y | B | fall | +71.78 to +144.27 | 1.0338 | 1.0809 | 1.1514 | 1.0830 | 0 | none |
-| sky130_fd_sc_hd__xnor2_1 | B->Y | !A | rise | +102.77 to +648.42 | 1.0419 | 1.1328 | 1.1820 | 1.1282 | 0 | none |
-| sky130_fd_sc_hd__xnor2_1 | B->Y | !A | fall | -0.65 to +0.78 | 0.9922 | 1.0003 | 1.0016 | 1.0004 | 0 | none |
-| sky130_fd_sc_hd__xnor2_1 | B->Y | A | rise | +25.05 to +209.58 | 1.0134 | 1.0712 | 1.1427 | 1.0633 | 0 | none |
-| sky130_fd_sc_hd__xnor2_1 | B->Y | A | fall | +65.80 to +145.17 | 1.0329 | 1.0757 | 1.1457 | 1.0777 | 0 | none |
-| sky130_fd_sc_hd__maj3_1 | A->X | !B&C | rise | +27.21 to +759.36 | 1.0104 | 1.0812 | 1.1688 | 1.0947 | 0 | none |
-| sky130_fd_sc_hd__maj3_1 | A->X | !B&C | fall | +361.64 to +494.96 | 1.0752 | 1.1377 | 1.1627 | 1.1504 | 0 | none |
-| sky130_fd_sc_hd__maj3_1 | A->X | B&!C | rise | +28.91 to +761.52 | 1.0115 | 1.0809 | 1.1684 | 1.0941 | 0 | none |
-| sky130_fd_sc_hd__maj3_1 | A->X | B&!C | fall | +400.54 to +539.13 | 1.0799 | 1.1413 | 1.1649 | 1.1536 | 0 | none |
-| sky130_fd_sc_hd__maj3_1 | B->X | !A&C | rise | +30.22 to +766.05 | 1.0136 | 1.0813 | 1.1683 | 1.0942 | 0 | none |
-| sky130_fd_sc_hd__maj3_1 | B->X | !A&C | fall | +367.48 to +471.92 | 1.0722 | 1.1404 | 1.1651 | 1.1534 | 0 | none |
-| sky130_fd_sc_hd__maj3_1 | B->X | A&!C | rise | +28.50 to +763.83 | 1.0125 | 1.0815 | 1.1687 | 1.0948 | 0 | none |
-| sky130_fd_sc_hd__maj3_1 | B->X | A&!C | fall | +327.99 to +426.70 | 1.0672 | 1.1362 | 1.1629 | 1.1494 | 0 | none |
-| sky130_fd_sc_hd__maj3_1 | C->X | !A&B | rise | +30.46 to +765.17 | 1.0130 | 1.0807 | 1.1681 | 1.0936 | 0 | none |
-| sky130_fd_sc_hd__maj3_1 | C->X | !A&B | fall | +410.68 to +519.12 | 1.0768 | 1.1437 | 1.1664 | 1.1558 | 0 | none |
-| sky130_fd_sc_hd__maj3_1 | C->X | A&!B | rise | +27.00 to +760.12 | 1.0108 | 1.0811 | 1.1688 | 1.0947 | 0 | none |
-| sky130_fd_sc_hd__maj3_1 | C->X | A&!B | fall | +328.48 to +454.62 | 1.0709 | 1.1344 | 1.1613 | 1.1481 | 0 | none |
-| sky130_fd_sc_hd__buf_8 | A->X | any | rise | +16.26 to +5533.89 | 1.0099 | 1.0920 | 1.1797 | 1.0859 | 0 | none |
-| sky130_fd_sc_hd__buf_8 | A->X | any | fall | +80.45 to +150.05 | 1.0176 | 1.0544 | 1.1551 | 1.0901 | 0 | none |
-| sky130_fd_sc_hd__inv_1 | A->Y | any | rise | +22.84 to +1116.68 | 1.0366 | 1.1297 | 1.1800 | 1.1298 | 0 | none |
-| sky130_fd_sc_hd__inv_1 | A->Y | any | fall | -0.15 to +1.06 | 0.9964 | 0.9999 | 1.0008 | 0.9999 | 0 | none |
-| sky130_fd_sc_hd__nand2_1 | A->Y | any | rise | +26.83 to +898.54 | 1.0361 | 1.1305 | 1.1799 | 1.1388 | 0 | none |
-| sky130_fd_sc_hd__nand2_1 | A->Y | any | fall | -0.27 to +1.17 | 0.9957 | 0.9999 | 1.0008 | 0.9997 | 0 | none |
-| sky130_fd_sc_hd__nand2_1 | B->Y | any | rise | +36.23 to +908.96 | 1.0361 | 1.1332 | 1.1800 | 1.1408 | 0 | none |
-| sky130_fd_sc_hd__nand2_1 | B->Y | any | fall | -0.27 to +0.49 | 0.9960 | 0.9998 | 1.0003 | 0.9996 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | A1_N->X | A2_N&!B1&B2 | rise | +116.93 to +861.46 | 1.0397 | 1.1208 | 1.1711 | 1.1179 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | A1_N->X | A2_N&!B1&B2 | fall | +101.39 to +161.51 | 1.0411 | 1.0840 | 1.1103 | 1.0982 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | A1_N->X | A2_N&B1&!B2 | rise | +116.30 to +862.52 | 1.0396 | 1.1189 | 1.1704 | 1.1161 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | A1_N->X | A2_N&B1&!B2 | fall | +101.32 to +163.45 | 1.0411 | 1.0828 | 1.1101 | 1.0977 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | A1_N->X | A2_N&B1&B2 | rise | +115.43 to +859.07 | 1.0396 | 1.1279 | 1.1735 | 1.1235 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | A1_N->X | A2_N&B1&B2 | fall | +101.32 to +161.40 | 1.0411 | 1.0841 | 1.1104 | 1.0981 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | A2_N->X | A1_N&!B1&B2 | rise | +109.96 to +861.38 | 1.0402 | 1.1188 | 1.1711 | 1.1161 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | A2_N->X | A1_N&!B1&B2 | fall | +101.94 to +159.96 | 1.0419 | 1.0844 | 1.1109 | 1.0987 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | A2_N->X | A1_N&B1&!B2 | rise | +109.34 to +861.86 | 1.0400 | 1.1165 | 1.1703 | 1.1143 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | A2_N->X | A1_N&B1&!B2 | fall | +101.87 to +161.66 | 1.0419 | 1.0830 | 1.1107 | 1.0982 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | A2_N->X | A1_N&B1&B2 | rise | +108.40 to +858.93 | 1.0400 | 1.1260 | 1.1734 | 1.1219 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | A2_N->X | A1_N&B1&B2 | fall | +101.73 to +159.85 | 1.0419 | 1.0846 | 1.1109 | 1.0987 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | B1->X | !A1_N&!A2_N&!B2 | rise | +28.70 to +741.50 | 1.0197 | 1.0741 | 1.1707 | 1.0849 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | B1->X | !A1_N&!A2_N&!B2 | fall | +290.97 to +426.20 | 1.0683 | 1.1331 | 1.1584 | 1.1458 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | B1->X | !A1_N&A2_N&!B2 | rise | +30.37 to +742.01 | 1.0199 | 1.0751 | 1.1705 | 1.0855 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | B1->X | !A1_N&A2_N&!B2 | fall | +291.03 to +426.24 | 1.0683 | 1.1331 | 1.1584 | 1.1458 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | B1->X | A1_N&!A2_N&!B2 | rise | +30.37 to +742.01 | 1.0199 | 1.0751 | 1.1705 | 1.0855 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | B1->X | A1_N&!A2_N&!B2 | fall | +291.03 to +426.24 | 1.0683 | 1.1331 | 1.1584 | 1.1458 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | B2->X | !A1_N&!A2_N&!B1 | rise | +28.86 to +743.12 | 1.0207 | 1.0754 | 1.1712 | 1.0859 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | B2->X | !A1_N&!A2_N&!B1 | fall | +288.80 to +394.69 | 1.0636 | 1.1340 | 1.1598 | 1.1476 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | B2->X | !A1_N&A2_N&!B1 | rise | +30.04 to +743.64 | 1.0208 | 1.0760 | 1.1710 | 1.0864 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | B2->X | !A1_N&A2_N&!B1 | fall | +288.80 to +394.74 | 1.0636 | 1.1340 | 1.1598 | 1.1476 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | B2->X | A1_N&!A2_N&!B1 | rise | +30.04 to +743.64 | 1.0208 | 1.0760 | 1.1710 | 1.0864 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | B2->X | A1_N&!A2_N&!B1 | fall | +288.80 to +394.74 | 1.0636 | 1.1340 | 1.1598 | 1.1476 | 0 | none |
+| sky130_fd_sc_hd__mux2i_1 | A0->Y | !A1&!S | rise | +67.30 to +669.31 | 1.0434 | 1.1391 | 1.1876 | 1.1231 | 0 | none |
+| sky130_fd_sc_hd__mux2i_1 | A0->Y | !A1&!S | fall | -0.18 to +28.09 | 0.9966 | 1.0084 | 1.0152 | 1.0066 | 0 | none |
+| sky130_fd_sc_hd__mux2i_1 | A0->Y | A1&!S | rise | +104.76 to +709.26 | 1.0434 | 1.1465 | 1.1878 | 1.1332 | 0 | none |
+| sky130_fd_sc_hd__mux2i_1 | A0->Y | A1&!S | fall | +0.35 to +29.66 | 1.0069 | 1.0108 | 1.0210 | 1.0096 | 0 | none |
+| sky130_fd_sc_hd__mux2i_1 | A1->Y | !A0&S | rise | +71.07 to +672.96 | 1.0441 | 1.1399 | 1.1875 | 1.1241 | 0 | none |
+| sky130_fd_sc_hd__mux2i_1 | A1->Y | !A0&S | fall | -0.29 to +27.62 | 0.9948 | 1.0078 | 1.0138 | 1.0058 | 0 | none |
+| sky130_fd_sc_hd__mux2i_1 | A1->Y | A0&S | rise | +108.22 to +712.39 | 1.0440 | 1.1469 | 1.1876 | 1.1339 | 0 | none |
+| sky130_fd_sc_hd__mux2i_1 | A1->Y | A0&S | fall | +0.44 to +29.70 | 1.0072 | 1.0110 | 1.0212 | 1.0097 | 0 | none |
+| sky130_fd_sc_hd__mux2i_1 | S->Y | !A0&A1 | rise | +112.77 to +745.33 | 1.0461 | 1.1435 | 1.1866 | 1.1304 | 0 | none |
+| sky130_fd_sc_hd__mux2i_1 | S->Y | !A0&A1 | fall | -0.09 to +29.23 | 0.9985 | 1.0087 | 1.0139 | 1.0071 | 0 | none |
+| sky130_fd_sc_hd__mux2i_1 | S->Y | A0&!A1 | rise | +118.09 to +717.65 | 1.0606 | 1.1479 | 1.1841 | 1.1373 | 0 | none |
+| sky130_fd_sc_hd__mux2i_1 | S->Y | A0&!A1 | fall | +61.87 to +150.55 | 1.0338 | 1.0763 | 1.1441 | 1.0750 | 0 | none |
+| sky130_fd_sc_hd__xnor2_1 | A->Y | !B | rise | +111.34 to +685.53 | 1.0458 | 1.1312 | 1.1792 | 1.1265 | 0 | none |
+| sky130_fd_sc_hd__xnor2_1 | A->Y | !B | fall | +0.15 to +30.22 | 1.0022 | 1.0104 | 1.0152 | 1.0088 | 0 | none |
+| sky130_fd_sc_hd__xnor2_1 | A->Y | B | rise | +27.00 to +238.41 | 1.0261 | 1.0766 | 1.1439 | 1.0690 | 0 | none |
+| sky130_fd_sc_hd__xnor2_1 | A->Y | B | fall | +73.64 to +150.30 | 1.0352 | 1.0836 | 1.1551 | 1.0854 | 0 | none |
+| sky130_fd_sc_hd__xnor2_1 | B->Y | !A | rise | +101.23 to +646.91 | 1.0415 | 1.1320 | 1.1799 | 1.1271 | 0 | none |
+| sky130_fd_sc_hd__xnor2_1 | B->Y | !A | fall | +0.32 to +31.44 | 1.0048 | 1.0117 | 1.0188 | 1.0106 | 0 | none |
+| sky130_fd_sc_hd__xnor2_1 | B->Y | A | rise | +27.06 to +236.44 | 1.0260 | 1.0769 | 1.1438 | 1.0683 | 0 | none |
+| sky130_fd_sc_hd__xnor2_1 | B->Y | A | fall | +68.28 to +152.01 | 1.0350 | 1.0792 | 1.1505 | 1.0808 | 0 | none |
+| sky130_fd_sc_hd__maj3_1 | A->X | !B&C | rise | +31.42 to +790.09 | 1.0213 | 1.0887 | 1.1698 | 1.1005 | 0 | none |
+| sky130_fd_sc_hd__maj3_1 | A->X | !B&C | fall | +370.49 to +509.92 | 1.0775 | 1.1411 | 1.1664 | 1.1540 | 0 | none |
+| sky130_fd_sc_hd__maj3_1 | A->X | B&!C | rise | +33.19 to +791.98 | 1.0222 | 1.0884 | 1.1694 | 1.0998 | 0 | none |
+| sky130_fd_sc_hd__maj3_1 | A->X | B&!C | fall | +407.67 to +550.28 | 1.0812 | 1.1440 | 1.1675 | 1.1562 | 0 | none |
+| sky130_fd_sc_hd__maj3_1 | B->X | !A&C | rise | +34.60 to +794.76 | 1.0240 | 1.0887 | 1.1692 | 1.0998 | 0 | none |
+| sky130_fd_sc_hd__maj3_1 | B->X | !A&C | fall | +376.71 to +486.43 | 1.0738 | 1.1439 | 1.1682 | 1.1570 | 0 | none |
+| sky130_fd_sc_hd__maj3_1 | B->X | A&!C | rise | +32.78 to +792.91 | 1.0231 | 1.0890 | 1.1696 | 1.1004 | 0 | none |
+| sky130_fd_sc_hd__maj3_1 | B->X | A&!C | fall | +338.92 to +444.98 | 1.0697 | 1.1407 | 1.1670 | 1.1541 | 0 | none |
+| sky130_fd_sc_hd__maj3_1 | C->X | !A&B | rise | +34.83 to +795.58 | 1.0238 | 1.0882 | 1.1691 | 1.0994 | 0 | none |
+| sky130_fd_sc_hd__maj3_1 | C->X | !A&B | fall | +418.43 to +530.70 | 1.0782 | 1.1464 | 1.1687 | 1.1584 | 0 | none |
+| sky130_fd_sc_hd__maj3_1 | C->X | A&!B | rise | +31.28 to +789.37 | 1.0214 | 1.0886 | 1.1697 | 1.1003 | 0 | none |
+| sky130_fd_sc_hd__maj3_1 | C->X | A&!B | fall | +339.28 to +472.85 | 1.0737 | 1.1388 | 1.1659 | 1.1527 | 0 | none |
+| sky130_fd_sc_hd__buf_8 | A->X | any | rise | +17.47 to +5562.59 | 1.0236 | 1.0980 | 1.1798 | 1.0902 | 0 | none |
+| sky130_fd_sc_hd__buf_8 | A->X | any | fall | +83.16 to +206.27 | 1.0250 | 1.0574 | 1.1600 | 1.0930 | 0 | none |
+| sky130_fd_sc_hd__inv_1 | A->Y | any | rise | +22.94 to +1116.78 | 1.0366 | 1.1297 | 1.1800 | 1.1299 | 0 | none |
+| sky130_fd_sc_hd__inv_1 | A->Y | any | fall | +0.22 to +30.30 | 1.0063 | 1.0103 | 1.0237 | 1.0072 | 0 | none |
+| sky130_fd_sc_hd__nand2_1 | A->Y | any | rise | +26.93 to +898.66 | 1.0362 | 1.1308 | 1.1799 | 1.1388 | 0 | none |
+| sky130_fd_sc_hd__nand2_1 | A->Y | any | fall | +0.43 to +30.73 | 1.0074 | 1.0107 | 1.0199 | 1.0091 | 0 | none |
+| sky130_fd_sc_hd__nand2_1 | B->Y | any | rise | +35.88 to +908.63 | 1.0359 | 1.1331 | 1.1799 | 1.1405 | 0 | none |
+| sky130_fd_sc_hd__nand2_1 | B->Y | any | fall | +0.47 to +36.45 | 1.0082 | 1.0112 | 1.0191 | 1.0101 | 0 | none |
