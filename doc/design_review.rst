@@ -21,6 +21,7 @@ Runs A, R, B and C were made on the kit's schematic netlists, before extraction;
 - **run G** (2026-12-20): ``make test`` on a clean clone of the repairs change, on the grids of run R3.
 - **run G2** (2026-12-20): ``make test`` on a clean clone of the change that adds the same-path figure and the chains to the path design.
 - **run G3** (2026-12-20): ``make test`` on a clean clone of the change that adds PBTI on NMOS.
+- **run G4** (2026-12-20): ``make test`` on a clean clone of the change that adds HCI on NMOS.
 
 Findings of the first review
 ----------------------------
@@ -191,22 +192,22 @@ Findings of the review of the PBTI and HCI section
      - H was to be solved from the mission profile's own clock and activity, so clock and lifetime cancel and an activity of 0 makes H 0/0.
      - moderate
      - The HCI parameter set holds its calibration conditions as numbers and H is solved once from them; doubling the clock doubles every age, and activity 0 gives no shift.
-     - Open: HCI is not built in this change. The HCI issue builds it with these tests, and ``scope:hci`` stands on ``signoff/pending``.
+     - ``config/hci/default.toml`` holds the calibration conditions as numbers and H solved by ``egad hci --solve-h``; every ``egad hci`` simulates the calibration device again and fails when H misses the target by more than 0.1 % (``egad/ageing/hci.py``, ``check_calibration``). ``tests/test_hci.py::test_doubling_the_clock_doubles_every_age`` (every age exactly doubles), ``::test_activity_zero_gives_no_shift``. Run G4: the calibration device at 20.0000 mV (``reports/hci.md``).
    * - H2
      - With B1 tied low on a21oi_1 and the default activity, the B1 NMOS still got HCI from edges that never happen, and an impossible profile was accepted.
      - moderate
      - Activity above 2 · min(p, 1 - p) is refused with the input named; the default activity is 2 · p · (1 - p); the largest HCI age over several profiles per device.
-     - Open: HCI is not built in this change (the HCI issue, ``scope:hci``).
+     - ``egad/ageing/mission.py`` (``activity_limit``, ``Profile.activity_of``), ``egad/ageing/hci.py`` (``largest_age``); ``tests/test_hci.py::test_activity_limit_edges`` (0.6 allowed and 0.6001 refused at p = 0.3, a negative activity, an input tied low that can make no edge), ``::test_largest_age_either_order``, ``::test_edge_count_by_hand``.
    * - H3
      - A device-map swap of the HCI age (the extracted X2 of a21oi_1, the B1 NMOS, onto the schematic X2, the B1 PMOS) or two side states exchanging probabilities would pass every planned check.
      - moderate
      - A hand check of the a21oi_1 B1 NMOS age from per-edge integrals of a deck that finds the device by its nets, under unequal probabilities in both orders; the sources test extended to HCI.
-     - Open: HCI is not built in this change (the HCI issue, ``scope:hci``).
+     - ``tests/test_hci.py::test_b1_nmos_age_by_hand`` rebuilds the age of the a21oi_1 B1 NMOS at tt from per-edge integrals of that device, found by its gate and channel nets, under a profile with A1 and B1 at 0.2 and 0.7 and then swapped, within 1 % of the stage's figure in both orders, and checks that the orders give different ages; ``tests/test_ageing.py::test_hci_sources_on_nmos_through_the_map`` (with HCI alone the offset sources sit on X0, X3 and X5 through the map, all NMOS). The planted faults ``hci_on_pmos`` (entries named after the extracted instance, so the extracted X2's age lands on the schematic X2, the B1 PMOS) and ``hci_ratio`` (the ratio inverted) are caught by those tests and by ``::test_age_of_a_pulse_by_hand``.
    * - H4
      - PMOS HCI was added to NBTI as a further weakening, against section 3.1 of the dissertation (electron trapping in a p-channel device shortens the effective channel).
      - minor
      - PMOS HCI is left out of the default set, with the reason in the report.
-     - Answered in the plan (section "PBTI and HCI"). The mechanism list of this change knows NBTI and PBTI only, so no PMOS carries a hot-carrier shift; the HCI report that gives the reason comes with the HCI issue.
+     - Answered in the plan (section "PBTI and HCI"). ``egad hci`` takes ages of NMOS devices only, and ``reports/hci.md`` gives the reason for leaving PMOS out.
    * - H5
      - The additivity bound was 20 % of a signed sum that passes through zero on a21oi_1 A1 to Y fall, where NBTI speeds the arc and PBTI and HCI slow it.
      - minor

@@ -12,6 +12,7 @@ from pathlib import Path
 from egad import flow
 from egad.ageing.agednet import AgedNetlistError
 from egad.ageing.bti import BtiError, load_sets
+from egad.ageing.hci import HciError
 from egad.ageing.idvg import IdVgError
 from egad.ageing.mission import MissionError, load_mission
 from egad.ageing.stress import StressError
@@ -36,7 +37,7 @@ BUILD = Path(os.environ.get("EGAD_BUILD") or flow.ROOT / "build").resolve()
 STAGE_ERRORS = (PointFailure, SimulationError, kitlib.KitError, NetlistError, MissionError,
                 StressError, SwitchLevelError, BtiError, AgedNetlistError, IdVgError,
                 RawFileError, ExtractError, ReleaseError, DerateError, PathError, CandidateError,
-                flow.ConfigError, flow.GridError, FileNotFoundError, KeyError)
+                HciError, flow.ConfigError, flow.GridError, FileNotFoundError, KeyError)
 
 
 class UsageError(Exception):
@@ -135,6 +136,49 @@ def command_shift(args, config, netlist) -> int:
     return 0
 
 
+def hci_set(mission):
+    from egad.ageing.hci import load_set
+
+    return load_set(mission.sets["hci"]) if "hci" in mission.mechanisms else None
+
+
+def set_files(mission) -> list:
+    """The parameter set files of every mechanism of the mission profile."""
+    params = hci_set(mission)
+    return [item.file for item in load_sets(mission).values()] + ([params.file] if params else [])
+
+
+def command_hci(args, config, netlist) -> int:
+    from egad.ageing.hci import calibration_bench, solve_h
+    from egad.ageing.runner import run_hci
+    from egad.kit.library import read_kit
+
+    cells = args.cells or config.cells
+    mission = mission_of(config)
+    params = hci_set(mission)
+    if params is None:
+        raise UsageError(f"{shown(config.mission)} lists no hci among its mechanisms")
+    extracted_paths(sorted({*cells, params.calibration.cell}), config)
+    if args.solve_h:
+        thresholds = read_kit(config.corners[0].name, [params.calibration.cell],
+                              cache_dir=BUILD / "kit")["thresholds"]
+        value = solve_h(params, calibration_bench(params, netlist, BUILD, thresholds),
+                        BUILD / "runs" / "hci")
+        print(f"hci: h = {value:.6e} A s/um puts {params.calibration.cell} "
+              f"{params.calibration.device} at {params.calibration.shift_mv:g} mV; write it into "
+              f"{params.path}")
+        return 0
+    path = report_path("hci.md", cells, config)
+    tables = run_hci(netlist, cells, mission, config.mission, config.corners, BUILD, path, params,
+                     args.jobs)
+    for corner, table in tables.items():
+        moved = [entry["shift_v"] * 1e3 for entries in table.values() for entry in entries.values()]
+        print(f"hci: {corner}, {len(moved)} NMOS in {len(cells)} cells, "
+              f"{min(moved, default=0):.4g} to {max(moved, default=0):.4g} mV")
+    print(f"hci: report in {shown(path)}")
+    return 0
+
+
 def command_idvg(args, config, netlist) -> int:
     from egad.ageing.runner import run_idvg
 
@@ -230,7 +274,7 @@ def command_characterise(args, config, netlist) -> int:
         plans.append(candidates.plan(netlist, config, cells, corner, "fresh", BUILD, fresh, []))
         plans.append(candidates.plan(netlist, config, cells, corner, "aged", BUILD,
                                      aged_paths(cells, corner.name, config),
-                                     [config.mission, *(params.file for params in sets.values())]))
+                                     [config.mission, *set_files(mission)]))
     index = candidates.read_index(BUILD)
 
     for plan in plans:
@@ -331,9 +375,11 @@ def command_paths(args, config, netlist) -> int:
 
 
 def command_libs(args, config, netlist) -> int:
-    every = argparse.Namespace(cells=None, corner=None, jobs=args.jobs)
-    steps = [command_function, command_arcs, command_stress, command_extract, command_shift,
-             command_idvg, command_characterise, command_release, command_derates]
+    every = argparse.Namespace(cells=None, corner=None, jobs=args.jobs, solve_h=False)
+    steps = [command_function, command_arcs, command_stress, command_extract]
+    if "hci" in mission_of(config).mechanisms:
+        steps.append(command_hci)
+    steps += [command_shift, command_idvg, command_characterise, command_release, command_derates]
     if config.committed:
         steps.append(command_paths)
     for step in steps:
@@ -368,6 +414,9 @@ COMMANDS = {
     "shift": (command_shift, "threshold shift per device by Eq. (2.1) for every mechanism of "
               "the mission profile, and the aged netlists",
               ("cells",)),
+    "hci": (command_hci, "hot-carrier age and shift of every NMOS from one transient per input "
+            "edge and side state, with the calibration of H checked (--solve-h solves H)",
+            ("cells", "jobs", "solve_h")),
     "idvg": (command_idvg, "Id-Vg sweep of every aged device against its target shift",
              ("cells",)),
     "characterise": (command_characterise, "NLDM tables of the extracted fresh and aged "
@@ -384,7 +433,7 @@ COMMANDS = {
                "and centres; other cells' entries are kept", ("cells", "corner", "jobs")),
     "libs": (command_libs, "the main job: every stage for the cells of the cell list", ("jobs",)),
 }
-NGSPICE = {"stress", "idvg", "characterise", "derates", "paths", "refine", "libs"}
+NGSPICE = {"stress", "hci", "idvg", "characterise", "derates", "paths", "refine", "libs"}
 SIGNOFF = {"extract", "release", "libs"}
 
 
@@ -402,6 +451,9 @@ def parser() -> argparse.ArgumentParser:
             item.add_argument("--corner", default=None, help=CORNER_HELP)
         if "jobs" in options:
             item.add_argument("--jobs", default=None, help=JOBS_HELP)
+        if "solve_h" in options:
+            item.add_argument("--solve-h", action="store_true",
+                              help="solve H of the HCI set from its calibration target and print it")
     return top
 
 

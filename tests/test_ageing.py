@@ -94,7 +94,7 @@ def test_finger_group_named_once(kit, extracted, tmp_path):
     cell = "sky130_fd_sc_hd__o2bb2a_2"
     shutil.copytree(extracted, tmp_path / "extracted")
     corners = flow.load_config().corners
-    mission = load_mission([corner.name for corner in corners])
+    mission = load_mission([corner.name for corner in corners], CASES / "mission_two_profiles.toml")
     run_shift(kit, [cell], mission, corners, tmp_path, tmp_path / "shift.md", load_sets(mission))
     table = read_shift_json(shift_path(tmp_path, TT))
     group = table["cells"][cell]["X6"]
@@ -107,3 +107,37 @@ def test_finger_group_named_once(kit, extracted, tmp_path):
     names = sorted(source.name for source in aged.sources() if source.nodes[0] in gates)
     assert names == sorted(f"VX6_aged_{instance}" for instance in group["instances"])
     assert "| X6 | PMOS | X6 X10 |" in (tmp_path / "shift.md").read_text()
+
+
+# HOT-CARRIER SOURCES
+
+@pytest.fixture(scope="module")
+def hci_build(kit, extracted, kit_cache, tt, ss, tmp_path_factory):
+    """egad hci and egad shift on a21oi_1 with HCI alone, as the product runs them."""
+    from egad.ageing import hci
+    from egad.ageing.runner import run_hci
+
+    build = tmp_path_factory.mktemp("hci")
+    shutil.copytree(extracted, build / "extracted")
+    (build / "kit").mkdir()
+    for corner in (TT, "ss_n40C_1v28"):
+        shutil.copy(kit_cache / f"{corner}.json", build / "kit" / f"{corner}.json")
+    corners = flow.load_config().corners
+    path = CASES / "mission_hci.toml"
+    mission = load_mission([corner.name for corner in corners], path)
+    run_hci(kit, [A21OI], mission, path, corners, build, build / "hci.md",
+            hci.load_set("default"), 4)
+    run_shift(kit, [A21OI], mission, corners, build, build / "shift.md", load_sets(mission))
+    return build
+
+
+def test_hci_sources_on_nmos_through_the_map(kit, hci_build):
+    # with HCI alone the offset sources of the aged a21oi_1 sit on its NMOS X0, X3 and X5
+    for corner in flow.load_config().corners:
+        aged = read_netlist(aged_path(hci_build, corner.name, A21OI)).cell(A21OI)
+        dmap = device_map(kit.cell(A21OI), read_extracted(hci_build / "extracted", A21OI))
+        offset = {source.nodes[0]: source for source in aged.sources()}
+        carrying = [device for device in aged.devices if device.gate in offset]
+        assert sorted(dmap.schematic_of[device.name] for device in carrying) == ["X0", "X3", "X5"]
+        assert {device.kind for device in carrying} == {"nmos"}
+        assert all(offset[device.gate].value < 0 for device in carrying)

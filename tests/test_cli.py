@@ -95,7 +95,7 @@ def test_help_describes_every_command_and_option():
         sub = cli.parser()._subparsers._group_actions[0].choices[name].format_help()
         assert " ".join(about.split()[:3]) in " ".join(sub.split())
         for option in options:
-            assert f"--{option}" in sub
+            assert f"--{option.replace('_', '-')}" in sub
 
 
 # REPORTS AND STAGE ERRORS
@@ -169,8 +169,9 @@ def test_interrupt_is_short_and_clean(build, extracted):
     shutil.copytree(extracted, build / "extracted")
     env = {**os.environ, "EGAD_BUILD": str(build), "EGAD_JOBS": "2"}
     egad = Path(sys.executable).parent / "egad"
-    subprocess.run([str(egad), "shift", "--cells", A21OI], env=env, check=True,
-                   capture_output=True)
+    for command in ("hci", "shift"):
+        subprocess.run([str(egad), command, "--cells", A21OI], env=env, check=True,
+                       capture_output=True)
     run = subprocess.Popen([str(egad), "characterise", "--cells", A21OI, "--corner", "tt_025C_1v80"],
                            env=env,
                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,

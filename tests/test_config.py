@@ -202,6 +202,7 @@ def test_truncated_index_and_manifest(build, capsys):
 
 def test_characterise_checks_every_corner_first(build, extracted, monkeypatch, capsys):
     shutil.copytree(extracted, build / "extracted")
+    assert cli.main(["hci", "--cells", A21OI]) == 0
     assert cli.main(["shift", "--cells", A21OI]) == 0
     shutil.rmtree(build / "aged" / "ss_n40C_1v28")
 

@@ -28,8 +28,9 @@ def test_committed_mission():
     assert mission.stress_temp_c == 125.0
     assert mission.stress_vdd == {"tt_025C_1v80": 1.8, "ss_n40C_1v28": 1.28}
     assert [profile.name for profile in mission.profiles] == ["uniform"]
-    assert mission.mechanisms == ["nbti", "pbti"]
-    assert mission.sets == {"nbti": "default", "pbti": "default"}
+    assert mission.mechanisms == ["nbti", "pbti", "hci"]
+    assert mission.sets == {"nbti": "default", "pbti": "default", "hci": "default"}
+    assert mission.clock_mhz == 10.0 and mission.edge == {"slew_ns": 0.1, "load_ff": 5.0}
     assert mission.stressed_kinds() == ["pmos", "nmos"]
     assert mission.profiles[0].of("sky130_fd_sc_hd__a21oi_1", "A1") == 0.5
     assert not mission.extrapolated
@@ -141,3 +142,5 @@ def test_mechanisms_in_order():
     assert mission.sets == {"nbti": "default", "pbti": "other"}
     assert mission.stressed_kinds() == ["nmos", "pmos"]
     assert mission.names() == "PBTI and NBTI"
+    head = HEAD.replace('mechanisms = ["nbti"]', 'mechanisms = ["nbti", "pbti", "hci"]\npbti = "a"\nhci = "b"')
+    assert mission_with('[[profile]]\nname = "p"\n', head).names() == "NBTI, PBTI and HCI"

@@ -49,7 +49,7 @@ def test_other_cells_keep_the_lists_products(tmp_path, kit_cache, tt, extracted,
     shutil.copytree(extracted, build / "extracted")
     monkeypatch.setattr(cli, "BUILD", build)
     argv = ["--cells-file", str(config)]
-    for command in ("stress", "shift", "characterise"):
+    for command in ("stress", "hci", "shift", "characterise"):
         assert cli.main(argv + [command, "--cells", INV]) == 0, capsys.readouterr().err
 
     library = build / "candidates" / "fresh" / TT / "egad.lib"
@@ -68,6 +68,7 @@ def test_other_cells_keep_the_lists_products(tmp_path, kit_cache, tt, extracted,
         assert not Path(entry["library"]).is_absolute()
         assert not any(Path(name).is_absolute() for name in entry["inputs"])
     assert "config/mission.toml" in own["inputs"] and "config/nbti/default.toml" in own["inputs"]
+    assert "config/hci/default.toml" in own["inputs"]
 
 
 @pytest.mark.ngspice

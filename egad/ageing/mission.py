@@ -11,11 +11,18 @@ MISSION = ROOT / "config" / "mission.toml"
 DEFAULT_PROBABILITY = 0.5
 KIT_TEMP_RANGE = (-40.0, 125.0)
 BTI = {"nbti": "pmos", "pbti": "nmos"}    # mechanism -> the device kind its static stress ages
-MECHANISMS = tuple(BTI)
+MECHANISMS = (*BTI, "hci")
+CLOCK_MHZ = 10.0
+EDGE = {"slew_ns": 0.1, "load_ff": 5.0}   # the HCI stress edge
 
 
 class MissionError(Exception):
     pass
+
+
+def activity_limit(p: float) -> float:
+    """Most toggles per cycle an input that is 1 with probability p can make."""
+    return 2.0 * min(p, 1.0 - p)
 
 
 @dataclass
@@ -23,12 +30,18 @@ class Profile:
     name: str
     probability: dict = field(default_factory=dict)  # cell -> {pin: p}
     about: str = ""
+    activity: dict = field(default_factory=dict)     # cell -> {pin: toggles per cycle}
 
     def of(self, cell: str, pin: str) -> float:
         return self.probability.get(cell, {}).get(pin, DEFAULT_PROBABILITY)
 
     def pins(self, cell: str, inputs: list) -> dict:
         return {pin: self.of(cell, pin) for pin in inputs}
+
+    def activity_of(self, cell: str, pin: str) -> float:
+        """Toggles per cycle: as given, else 2 p (1 - p), a value drawn afresh each cycle."""
+        p = self.of(cell, pin)
+        return self.activity.get(cell, {}).get(pin, 2.0 * p * (1.0 - p))
 
 
 @dataclass
@@ -40,13 +53,16 @@ class Mission:
     profiles: list
     mechanisms: list
     sets: dict                      # mechanism -> name of its parameter set
+    clock_mhz: float = CLOCK_MHZ
+    edge: dict = field(default_factory=lambda: dict(EDGE))
 
     def stressed_kinds(self) -> list:
         """Device kinds under static stress, in the order of the mechanisms."""
         return [BTI[mechanism] for mechanism in self.mechanisms if mechanism in BTI]
 
     def names(self) -> str:
-        return " and ".join(mechanism.upper() for mechanism in self.mechanisms)
+        names = [mechanism.upper() for mechanism in self.mechanisms]
+        return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
 
     @property
     def lifetime_s(self) -> float:
@@ -59,7 +75,9 @@ class Mission:
     def check_cells(self, inputs_of: dict, kit_cells):
         """One check over the run's cells; a kit cell outside the run is left for its own run."""
         for profile in self.profiles:
-            for cell, pins in profile.probability.items():
+            named = [(cell, pins) for table in (profile.probability, profile.activity)
+                     for cell, pins in table.items()]
+            for cell, pins in named:
                 if cell not in kit_cells:
                     raise MissionError(f"{self.path}: profile {profile.name} names {cell}, "
                                        "which is not a cell of the kit")
@@ -119,7 +137,7 @@ def parse_mission(text: str, path: str, corners: list) -> Mission:
     except tomllib.TOMLDecodeError as error:
         raise MissionError(f"{path}: {error}") from None
     _strangers(path, data, {"lifetime_years", "stress_temp_c", "stress_vdd", "profile",
-                            "mechanisms", *MECHANISMS})
+                            "mechanisms", "clock_mhz", "hci_edge", *MECHANISMS})
     for key in ("lifetime_years", "stress_temp_c", "stress_vdd", "profile", "mechanisms"):
         if key not in data:
             raise MissionError(f"{path}: no '{key}'")
@@ -149,6 +167,11 @@ def parse_mission(text: str, path: str, corners: list) -> Mission:
                                f"config/{mechanism}")
         sets[mechanism] = name
 
+    clock = _number(f"{path}: clock_mhz", data.get("clock_mhz", CLOCK_MHZ), positive=True)
+    given = _table(f"{path}: hci_edge", data.get("hci_edge", {}))
+    _strangers(f"{path}: hci_edge", given, set(EDGE))
+    edge = {key: _number(f"{path}: hci_edge.{key}", given.get(key, value), positive=True)
+            for key, value in EDGE.items()}
     lifetime = _number(f"{path}: lifetime_years", data["lifetime_years"], positive=True)
     temp = _number(f"{path}: stress_temp_c", data["stress_temp_c"])
     if temp <= -273.15:
@@ -169,7 +192,7 @@ def parse_mission(text: str, path: str, corners: list) -> Mission:
     profiles = []
     for number, entry in enumerate(entries, 1):
         entry = _table(f"{path}: profile {number}", entry)
-        _strangers(f"{path}: profile {number}", entry, {"name", "about", "probability"})
+        _strangers(f"{path}: profile {number}", entry, {"name", "about", "probability", "activity"})
         name = entry.get("name")
         if not isinstance(name, str) or not name.strip():
             raise MissionError(f"{path}: profile {number} has no name")
@@ -181,11 +204,25 @@ def parse_mission(text: str, path: str, corners: list) -> Mission:
             pins = _table(f"{path}: profile {name} probability.{cell}", pins)
             probability[cell] = {pin: _probability(f"{path}: profile {name} {cell} {pin}", value)
                                  for pin, value in pins.items()}
+        activity = {}
+        for cell, pins in _table(f"{path}: profile {name} activity",
+                                 entry.get("activity", {})).items():
+            pins = _table(f"{path}: profile {name} activity.{cell}", pins)
+            activity[cell] = {}
+            for pin, value in pins.items():
+                toggles = _number(f"{path}: profile {name} {cell} {pin} activity", value)
+                p = probability.get(cell, {}).get(pin, DEFAULT_PROBABILITY)
+                if toggles < 0 or toggles > activity_limit(p):
+                    raise MissionError(
+                        f"{path}: profile {name} gives {cell} {pin} an activity of {toggles:g} "
+                        f"toggles per cycle, outside 0 to 2 min(p, 1 - p) = "
+                        f"{activity_limit(p):g} for p = {p:g}")
+                activity[cell][pin] = toggles
         about = entry.get("about", "")
         if not isinstance(about, str):
             raise MissionError(f"{path}: profile {name} about is not text")
-        profiles.append(Profile(name, probability, about))
-    return Mission(path, lifetime, temp, stress_vdd, profiles, list(mechanisms), sets)
+        profiles.append(Profile(name, probability, about, activity))
+    return Mission(path, lifetime, temp, stress_vdd, profiles, list(mechanisms), sets, clock, edge)
 
 
 def load_mission(corners: list, path: Path = MISSION) -> Mission:

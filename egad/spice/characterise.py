@@ -242,7 +242,7 @@ def worker_count(value=None) -> int:
     return count
 
 
-def _worker_folder(root: Path) -> Path:
+def worker_folder(root: Path) -> Path:
     identity = multiprocessing.current_process()._identity
     index = identity[0] if identity else 0
     return root / f"w{index}"
@@ -257,12 +257,25 @@ def _timed(job: TableJob, folder: Path) -> TableResult:
 
 def _pool_task(args):
     index, job, root = args
-    return index, _timed(job, _worker_folder(Path(root)))
+    return index, _timed(job, worker_folder(Path(root)))
 
 
 def _quiet_worker():
     # Ctrl-C goes to the whole group; the parent alone answers it and ends the pool.
     signal.signal(signal.SIGINT, signal.SIG_IGN)
+
+
+def pooled(function, tasks: list, workers) -> dict:
+    """function over the tasks in a pool of workers; each task's key to its value."""
+    count = min(worker_count(workers), len(tasks))
+    if count <= 1:
+        return dict(function(task) for task in tasks)
+    found = {}
+    context = multiprocessing.get_context("fork")
+    with context.Pool(count, initializer=_quiet_worker) as pool:
+        for key, value in pool.imap_unordered(function, tasks, chunksize=1):
+            found[key] = value
+    return found
 
 
 def run_jobs(jobs: list, runs_root: Path, workers: int | None = None,

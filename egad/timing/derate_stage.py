@@ -19,21 +19,26 @@ PROOF_STATE = {"A2": 1, "B1": 0}
 PROOF_PORTS = ["A1", "A2", "B1", "VGND", "VNB", "VPB", "VPWR", "Y"]
 IN_EDGE = {"rise": "fall", "fall": "rise"}          # negative unate arc
 
-NOTES = {
-    ("nbti",): (
-        "No NMOS is aged, yet the fall arcs of a21oi_1 move. A weaker PMOS stack lowers the "
-        "gate's switching threshold, so with a slow input ramp the pull-down overcomes the "
-        "pull-up earlier and the output falls sooner. The fall shift is therefore negative and "
-        "largest at slow slews and small loads, while at fast slews it stays a small fraction of "
-        "the rise shift."),
-    ("nbti", "pbti"): (
-        "Both kinds of device age. NBTI weakens the PMOS and slows the rise arcs; PBTI weakens "
-        "the NMOS and slows the fall arcs, by less, since its shifts are a fifth of the NBTI "
-        "ones. On a fall arc the weaker PMOS stack also lowers the gate's switching threshold, "
-        "which lets the pull-down win earlier, so the fall shift is the net of the two and can "
-        "change sign within a table. The per-mechanism study above separates them at the table "
-        "centre."),
-}
+PMOS_ONLY_NOTE = (
+    "No NMOS is aged, yet the fall arcs of a21oi_1 move. A weaker PMOS stack lowers the gate's "
+    "switching threshold, so with a slow input ramp the pull-down overcomes the pull-up earlier "
+    "and the output falls sooner. The fall shift is therefore negative and largest at slow slews "
+    "and small loads, while at fast slews it stays a small fraction of the rise shift.")
+BOTH_KINDS_NOTE = (
+    "Both kinds of device age. NBTI weakens the PMOS and slows the rise arcs; {nmos} weakens the "
+    "NMOS and slows the fall arcs. On a fall arc the weaker PMOS stack also lowers the gate's "
+    "switching threshold, which lets the pull-down win earlier, so the fall shift is the net of "
+    "the two and can change sign within a table. The per-mechanism study above separates them at "
+    "the table centre.")
+
+
+def aged_note(mechanisms: list) -> str:
+    nmos = [name.upper() for name in mechanisms if name in ("pbti", "hci")]
+    if not nmos:
+        return PMOS_ONLY_NOTE
+    return BOTH_KINDS_NOTE.format(nmos=" with ".join(nmos))
+
+
 STUDY_FLOOR_PS = 0.5              # the additivity bound never falls below this
 STUDY_SHARE = 0.20                # of the summed magnitudes of the single-mechanism shifts
 
@@ -264,7 +269,7 @@ def derate_report(result: DerateRun, corners: list, labels: dict) -> str:
         first = [row for row in rows if row.cell == PROOF_CELL]
         rest = [row for row in rows if row.cell != PROOF_CELL]
         if first:
-            note = NOTES.get(tuple(result.mechanisms), "")
+            note = aged_note(result.mechanisms)
             lines += [f"### {PROOF_CELL}", "", f"{note} {fall_figures(first)}".strip(), ""]
             lines += derate.summary_lines(first) + [""]
         if rest:

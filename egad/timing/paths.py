@@ -12,6 +12,7 @@ from string import Template
 
 from egad import ROOT
 from egad.spice import measure
+from egad.spice.characterise import pooled
 from egad.spice.ngspice import (Session, SimulationError, deck_template, model_lines,
                                 prepare_run_folder)
 from egad.spice.rawfile import RawFileError, read_raw
@@ -564,27 +565,11 @@ def study_libraries(manifest: dict) -> list:
 
 
 def _task(args):
-    from egad.spice.characterise import _worker_folder
+    from egad.spice.characterise import worker_folder
 
     key, design, path, vectors, ports_of, cell_paths, corner, variant, thresholds, root = args
     return key, simulate_path(design, path, vectors, ports_of, cell_paths, corner, variant,
-                              thresholds, _worker_folder(Path(root)))
-
-
-def pooled(function, tasks: list, workers) -> dict:
-    import multiprocessing
-
-    from egad.spice.characterise import _quiet_worker, worker_count
-
-    count = min(worker_count(workers), len(tasks))
-    if count <= 1:
-        return dict(function(task) for task in tasks)
-    found = {}
-    context = multiprocessing.get_context("fork")
-    with context.Pool(count, initializer=_quiet_worker) as pool:
-        for key, value in pool.imap_unordered(function, tasks, chunksize=1):
-            found[key] = value
-    return found
+                              thresholds, worker_folder(Path(root)))
 
 
 def run_paths(manifest: dict, corners: list, kit_netlist, build: Path, report: Path,

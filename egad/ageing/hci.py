@@ -1,0 +1,473 @@
+from __future__ import annotations
+
+import itertools
+import json
+import math
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from egad import ROOT
+from egad.spice import measure
+from egad.spice.ngspice import Session, SimulationError, deck_template, model_lines, prepare_run_folder
+from egad.spice.rawfile import RawFileError, read_raw
+
+CONFIG = ROOT / "config"
+FLOOR_A = 1e-9                    # below this |Ids| the ratio is noise and the integrand 0
+STEPS_PER_WINDOW = 2000
+DOUBLINGS = 3
+FIRST_TAIL_S = {"tt": 1e-9, "ss": 4e-9}
+SETTLED = 0.10                    # share of the supply an output must end within of a rail
+TARGET_TOLERANCE = 1e-3
+YEAR_S = 365.25 * 86400.0
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+
+
+class HciError(Exception):
+    pass
+
+
+# PARAMETER SET
+
+@dataclass
+class Calibration:
+    """The conditions under which H puts one device at its target shift."""
+    cell: str
+    device: str                   # schematic name
+    process: str
+    vdd: float
+    temp_c: float
+    slew_ns: float
+    load_ff: float
+    clock_mhz: float
+    activity: float
+    years: float
+    shift_mv: float
+
+
+@dataclass
+class HciSet:
+    name: str
+    path: str
+    m: float
+    n: float
+    h: float                      # A s / um
+    calibration: Calibration
+    sources: dict = field(default_factory=dict)
+    file: Path | None = None
+
+
+VALUE_KEYS = {"value", "unit", "source"}
+CALIBRATION_KEYS = {"cell": str, "device": str, "process": str, "vdd": float, "temp_c": float,
+                    "slew_ns": float, "load_ff": float, "clock_mhz": float, "activity": float,
+                    "years": float, "shift_mv": float}
+
+
+def _value(path: str, data: dict, key: str) -> tuple:
+    entry = data.get(key)
+    if not isinstance(entry, dict):
+        raise HciError(f"{path}: no [{key}] table")
+    strangers = sorted(set(entry) - VALUE_KEYS)
+    if strangers:
+        raise HciError(f"{path}: {key}: unknown key {', '.join(strangers)}")
+    value = entry.get("value")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise HciError(f"{path}: {key}.value is {value!r}, not a number")
+    if value <= 0:
+        raise HciError(f"{path}: {key} is {value!r}, not above 0")
+    source = entry.get("source")
+    if not isinstance(source, str) or not source.strip():
+        raise HciError(f"{path}: {key} has no source or stated assumption")
+    return float(value), source
+
+
+def _calibration(path: str, entry) -> Calibration:
+    where = f"{path}: calibration"
+    if not isinstance(entry, dict):
+        raise HciError(f"{where} is not a table")
+    strangers = sorted(set(entry) - set(CALIBRATION_KEYS))
+    if strangers:
+        raise HciError(f"{where}: unknown key {', '.join(strangers)}")
+    values = {}
+    for key, kind in CALIBRATION_KEYS.items():
+        value = entry.get(key)
+        if kind is str:
+            if not isinstance(value, str) or not value:
+                raise HciError(f"{where}: {key} is {value!r}, not a name")
+        else:
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise HciError(f"{where}: {key} is {value!r}, not a number")
+            value = float(value)
+            if value <= 0 and key != "temp_c":
+                raise HciError(f"{where}: {key} is {value!r}, not above 0")
+        values[key] = value
+    if values["process"] not in PROCESSES:
+        raise HciError(f"{where}: process {values['process']!r} is not one of {', '.join(PROCESSES)}")
+    if values["activity"] > 1.0:
+        raise HciError(f"{where}: activity {values['activity']:g} is more than one toggle per cycle")
+    return Calibration(**values)
+
+
+def parse_set(text: str, path: str) -> HciSet:
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise HciError(f"{path}: {error}") from None
+    unknown = sorted(set(data) - {"name", "m", "n", "h", "calibration"})
+    if unknown:
+        raise HciError(f"{path}: unknown key {', '.join(unknown)}")
+    name = data.get("name")
+    if not isinstance(name, str) or not name:
+        raise HciError(f"{path}: no name")
+    values, sources = {}, {}
+    for key in ("m", "n", "h"):
+        values[key], sources[key] = _value(path, data, key)
+    return HciSet(name, path, values["m"], values["n"], values["h"],
+                  _calibration(path, data.get("calibration")), sources)
+
+
+def load_set(name: str, folder: Path = CONFIG) -> HciSet:
+    path = Path(folder) / "hci" / f"{name}.toml"
+    shown = path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+    if not path.is_file():
+        raise HciError(f"HCI parameter set {shown} not found")
+    params = parse_set(path.read_text(), str(shown))
+    if params.name != name:
+        raise HciError(f"{shown}: names itself {params.name}, not {name}")
+    params.file = path
+    return params
+
+
+# INTEGRAL
+
+def integrand(ids, isub, width_um: float, m: float) -> np.ndarray:
+    """(Ids / W) (Isub / Ids)^m of Eq. (3.10) without H, and 0 where |Ids| is below 1 nA."""
+    ids = np.abs(np.asarray(ids, dtype=float))
+    isub = np.abs(np.asarray(isub, dtype=float))
+    if not width_um > 0:
+        raise HciError(f"width {width_um} um is not above 0")
+    out = np.zeros_like(ids)
+    on = ids >= FLOOR_A
+    out[on] = ids[on] / width_um * (isub[on] / ids[on]) ** m
+    return out
+
+
+def edge_integral(time, ids, isub, width_um: float, m: float) -> float:
+    """The integral of one edge by the trapezoid rule over the simulated time points."""
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or len(time) < 2 or np.any(np.diff(time) <= 0):
+        raise HciError("time of the edge does not increase")
+    values = integrand(ids, isub, width_um, m)
+    if values.shape != time.shape:
+        raise HciError(f"{values.shape} current points for {time.shape} time points")
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(time)))
+
+
+# EDGES
+
+@dataclass(frozen=True)
+class Edge:
+    pin: str
+    edge: str                     # the input's edge, rise or fall
+    state: tuple                  # (pin, value) of the other inputs
+
+    def text(self) -> str:
+        side = " ".join(f"{pin}={value}" for pin, value in self.state) or "no side input"
+        return f"{self.pin} {self.edge} ({side})"
+
+
+def edges_of(inputs: list) -> list:
+    """Every input, both edges, every side state of the other inputs."""
+    found = []
+    for pin in inputs:
+        others = [other for other in inputs if other != pin]
+        for bits in itertools.product((0, 1), repeat=len(others)):
+            for edge in ("rise", "fall"):
+                found.append(Edge(pin, edge, tuple(zip(others, bits))))
+    return found
+
+
+def edge_count(edge: Edge, profile, cell: str, clock_hz: float, lifetime_s: float) -> float:
+    """How often the edge happens over the lifetime: the input's toggle rate times the side
+    state's probability times the lifetime, halved for each edge direction."""
+    share = 1.0
+    for pin, value in edge.state:
+        p = profile.of(cell, pin)
+        share *= p if value else 1.0 - p
+    return clock_hz * profile.activity_of(cell, edge.pin) * share * lifetime_s / 2.0
+
+
+def ages(integrals: dict, counts: dict, h: float) -> dict:
+    """Age per device: the integral of each edge times its count, over H (Eq. 3.10)."""
+    if not h > 0:
+        raise HciError(f"H is {h}, not above 0")
+    found = {}
+    for edge, by_device in integrals.items():
+        for device, integral in by_device.items():
+            found[device] = found.get(device, 0.0) + counts[edge] * integral / h
+    return found
+
+
+def largest_age(per_profile: dict) -> dict:
+    """Largest age per device over the profiles, with the profile that gives it."""
+    if not per_profile:
+        raise HciError("no input profile to take the age from")
+    worst = {}
+    for profile, by_device in per_profile.items():
+        for device, age in by_device.items():
+            if device not in worst or age > worst[device][0]:
+                worst[device] = (age, profile)
+    return worst
+
+
+def shift(age: float, n: float) -> float:
+    """D = Age^n (Eqs. 3.1 and 3.3), taken as the threshold shift in V."""
+    if age < 0:
+        raise HciError(f"age {age} is below 0")
+    return age ** n
+
+
+# TRANSIENTS
+
+def vector_name(instance: str, model: str, quantity: str) -> str:
+    """The BSIM4 device inside the kit's wrapper is M followed by the model name."""
+    return f"@m.xdut.{instance.lower()}.m{model.lower()}[{quantity}]"
+
+
+@dataclass
+class Bench:
+    cell: str
+    netlist: Path
+    ports: list
+    inputs: list
+    outputs: list
+    nmos: list                    # extracted NMOS devices
+    process: str
+    vdd: float
+    temp_c: float
+    slew_ns: float
+    load_ff: float
+    thresholds: dict
+
+
+def write_deck(bench: Bench, folder: Path) -> Path:
+    sources = "\n".join(f"vin_{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)" for pin in bench.inputs)
+    loads = "\n".join(f"cload_{pin.lower()} {pin.lower()} 0 {bench.load_ff * 1e-15:.6e}"
+                      for pin in bench.outputs)
+    text = deck_template("hci.sp").substitute(
+        cell=bench.cell, process=bench.process, models=model_lines(bench.process),
+        temp=f"{bench.temp_c:g}", vdd=f"{bench.vdd:g}", netlist=str(bench.netlist),
+        ports=" ".join(port.lower() for port in bench.ports), input_sources=sources, loads=loads)
+    deck = folder / "hci.sp"
+    deck.write_text(text)
+    return deck
+
+
+def edge_commands(bench: Bench, edge: Edge) -> tuple:
+    """Sources of one edge, and the time the input ramp ends."""
+    thresholds = bench.thresholds
+    lower = thresholds[f"slew_lower_threshold_pct_{edge.edge}"]
+    upper = thresholds[f"slew_upper_threshold_pct_{edge.edge}"]
+    derate = thresholds["slew_derate_from_library"]
+    full = bench.slew_ns * 1e-9 * derate * 100.0 / (upper - lower)
+    t0 = 0.1 * full + 20e-12
+    points = measure.ramp(bench.slew_ns * 1e-9, derate, lower, upper, bench.vdd, edge.edge, t0)
+    pwl = " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
+    commands = [f"alter @vin_{edge.pin.lower()}[pwl] = [ {pwl} 1 {points[-1][1]:.6g} ]"]
+    for pin, value in edge.state:
+        level = bench.vdd if value else 0.0
+        commands.append(f"alter @vin_{pin.lower()}[pwl] = [ 0 {level:g} 1 {level:g} ]")
+    return commands, t0 + full
+
+
+def settled(plot, bench: Bench) -> bool:
+    """Every output ends within 10 % of a rail."""
+    for pin in bench.outputs:
+        end = float(plot[f"v({pin.lower()})"][-1])
+        if min(abs(end), abs(end - bench.vdd)) > SETTLED * bench.vdd:
+            return False
+    return True
+
+
+def run_edges(bench: Bench, edges: list, m: float, folder: Path) -> dict:
+    """Integral of every NMOS over every edge, without H: {edge: {instance: value}}."""
+    prepare_run_folder(folder)
+    deck = write_deck(bench, folder)
+    raw = folder / "hci.raw"
+    names = [vector_name(d.name, d.model, q) for d in bench.nmos for q in ("id", "isub")]
+    found = {}
+    try:
+        session = Session(deck, folder)
+    except SimulationError as error:
+        raise HciError(f"{bench.cell}: the edge bench does not load: {error}") from None
+    with session:
+        session.run(["save " + " ".join([f"v({pin.lower()})" for pin in bench.outputs] + names)])
+        for edge in edges:
+            commands, ramp_end = edge_commands(bench, edge)
+            window = ramp_end + FIRST_TAIL_S.get(bench.process, FIRST_TAIL_S["ss"])
+            for _ in range(DOUBLINGS + 1):
+                raw.unlink(missing_ok=True)
+                step = window / STEPS_PER_WINDOW
+                try:
+                    session.run(["destroy all"] + commands
+                                + [f"tran {step:.4e} {window:.6e} 0 {step:.4e}", "write hci.raw"])
+                    plot = read_raw(raw)[0]
+                except (SimulationError, RawFileError) as error:
+                    raise HciError(f"{bench.cell} {edge.text()}, currents of "
+                                   f"{', '.join(d.name for d in bench.nmos)}: {error}") from None
+                raw.unlink(missing_ok=True)
+                if settled(plot, bench):
+                    break
+                window *= 2.0
+            else:
+                raise HciError(f"{bench.cell} {edge.text()}: an output has not settled after "
+                               f"{DOUBLINGS} doublings of the window")
+            found[edge] = integrals_of(plot, bench, m, edge)
+    return found
+
+
+def integrals_of(plot, bench: Bench, m: float, edge: Edge) -> dict:
+    values = {}
+    for device in bench.nmos:
+        try:
+            # ngspice writes a saved device current as i(@...)
+            ids = plot[f"i({vector_name(device.name, device.model, 'id')})"]
+            isub = plot[f"i({vector_name(device.name, device.model, 'isub')})"]
+        except (KeyError, RawFileError) as error:
+            raise HciError(f"{bench.cell} {device.name} at {edge.text()}: {error}") from None
+        values[device.name] = edge_integral(plot["time"], ids, isub, device.w, m)
+    return values
+
+
+# CALIBRATION
+
+def calibration_bench(params: HciSet, netlist, build: Path, thresholds: dict,
+                      temp_c: float | None = None) -> Bench:
+    from egad.kit.extract import device_map, read_extracted
+    from egad.logic.switchlevel import analyse
+
+    cal = params.calibration
+    extracted = read_extracted(build / "extracted", cal.cell)
+    dmap = device_map(netlist.cell(cal.cell), extracted)
+    devices = [d for d in extracted.devices if d.name in dmap.instances(cal.device)]
+    if not devices or any(d.kind != "nmos" for d in devices):
+        raise HciError(f"{params.path}: calibration device {cal.device} of {cal.cell} is no NMOS")
+    graph = analyse(netlist.cell(cal.cell))
+    return Bench(cal.cell, (build / "extracted" / f"{cal.cell}.spice").resolve(), extracted.ports,
+                 list(graph.inputs), list(graph.outputs), devices, cal.process, cal.vdd,
+                 cal.temp_c if temp_c is None else temp_c, cal.slew_ns, cal.load_ff, thresholds)
+
+
+def calibration_age_times_h(params: HciSet, bench: Bench, folder: Path) -> float:
+    """H times the age of the calibration device under its own conditions."""
+    cal = params.calibration
+    integrals = run_edges(bench, edges_of(bench.inputs), params.m, folder)
+    total = 0.0
+    for edge, by_device in integrals.items():
+        count = cal.clock_mhz * 1e6 * cal.activity * cal.years * YEAR_S / 2.0
+        total += count * max(by_device.values())
+    return total
+
+
+def solve_h(params: HciSet, bench: Bench, folder: Path) -> float:
+    """H that puts the calibration device at its target: Age = (target)^(1/n)."""
+    product = calibration_age_times_h(params, bench, folder)
+    return product / (params.calibration.shift_mv * 1e-3) ** (1.0 / params.n)
+
+
+def check_calibration(params: HciSet, bench: Bench, folder: Path) -> float:
+    """The calibration device's shift in mV with the stored H, which must meet the target."""
+    product = calibration_age_times_h(params, bench, folder)
+    made = shift(product / params.h, params.n) * 1e3
+    miss = (made - params.calibration.shift_mv) / params.calibration.shift_mv
+    if abs(miss) > TARGET_TOLERANCE:
+        raise HciError(f"{params.path}: h gives {made:.4g} mV for the calibration device, "
+                       f"{miss * 100:+.2f} % from its {params.calibration.shift_mv:g} mV against the "
+                       f"{TARGET_TOLERANCE * 100:g} % allowed; solve h again")
+    return made
+
+
+def check_cold(params: HciSet, bench: Bench, folder: Path) -> float:
+    """The calibration device's shift in mV at the bench's temperature, with the stored H."""
+    return shift(calibration_age_times_h(params, bench, folder) / params.h, params.n) * 1e3
+
+
+# REPORT
+
+PMOS_NOTE = (
+    "PMOS hot-carrier ageing is not in the default set. Eq. (3.11) of Study of Oxide Breakdown, "
+    "Hot Carrier and NBTI Effects on MOS Device and Circuit Reliability weights a gate-current "
+    "term, and the sky130 models give no gate current at these biases; the channel term of a "
+    "PMOS is under a millionth of the NMOS one; and section 3.1 of the same dissertation finds "
+    "hot-carrier damage in a p-channel device dominated by electron trapping, modelled as a "
+    "shorter effective channel, which would speed the device up rather than weaken it.")
+
+
+def hci_report(tables: dict, corners: list, mission, params: HciSet, calibrated_mv: float,
+               cold_mv: float) -> str:
+    cal = params.calibration
+    names = [corner.name for corner in corners]
+    lines = ["# Hot-carrier injection", "",
+             f"Generated by `egad hci` from `{mission.path}` and `{params.path}`.", "",
+             "The age of each NMOS follows the AC lifetime model of Study of Oxide Breakdown, Hot "
+             "Carrier and NBTI Effects on MOS Device and Circuit Reliability, section 3.2: "
+             "Age = Σ N · ∫ (Ids / (H W)) (Isub / Ids)^m dt over every edge (Eq. 3.10), and the "
+             "shift is Age^n (Eqs. 3.1 and 3.3), in V. Each input of each cell makes each edge in "
+             "each side state of the other inputs, in a transient of the extracted cell at the "
+             "corner's stress supply and the mission's stress temperature, and the integral is "
+             f"taken over the saved Ids and Isub of every NMOS, with the integrand 0 where |Ids| is "
+             f"below {FLOOR_A * 1e9:g} nA. N is the input's toggle rate (clock times activity) "
+             "times the side state's probability times the lifetime, halved for each edge "
+             "direction. Over several profiles each device takes its largest age. Toggles of two "
+             "inputs at once are not modelled.", "",
+             PMOS_NOTE, "",
+             "| parameter | value | source |", "|---|---|---|",
+             f"| m | {params.m:.6g} | {params.sources['m']} |",
+             f"| n | {params.n:g} | {params.sources['n']} |",
+             f"| H | {params.h:.6g} A s/um | {params.sources['h']} |", "",
+             "| mission | value |", "|---|---|",
+             f"| clock | {mission.clock_mhz:g} MHz (assumption) |",
+             f"| stress edge | {mission.edge['slew_ns']:g} ns, {mission.edge['load_ff']:g} fF "
+             "(assumption) |",
+             f"| activity | as the profiles give it, else 2 p (1 - p) toggles per cycle |",
+             f"| lifetime | {mission.lifetime_years:g} years |",
+             f"| stress temperature | {mission.stress_temp_c:g} C |", ""]
+    lines += ["## Calibration device", "",
+              f"H puts {cal.cell} {cal.device} at {cal.shift_mv:g} mV after {cal.years:g} years at "
+              f"{cal.vdd:g} V, {cal.temp_c:g} C, {cal.process} models, a {cal.slew_ns:g} ns edge, "
+              f"{cal.load_ff:g} fF, a {cal.clock_mhz:g} MHz clock and {cal.activity:g} toggles per "
+              "cycle; the mission profile does not enter. HCI is worse cold, and one stress "
+              "temperature for every mechanism understates it.", "",
+              "| temperature | shift (mV) |", "|---|---|",
+              f"| {cal.temp_c:g} C | {calibrated_mv:.4f} |",
+              f"| -40 C | {cold_mv:.4f} |", ""]
+    lines += ["## Devices", "",
+              "Fingers of one group carry one entry, named after the first schematic device. The "
+              "edge is the one that contributes most to the age at that corner.", "",
+              "| cell | group | instances | "
+              + " | ".join(f"age {n} | shift {n} (mV) | edge {n}" for n in names)
+              + " | shift ratio |", "|---|---|---|" + "---|---|---|" * len(names) + "---|"]
+    cells = list(dict.fromkeys(cell for table in tables.values() for cell in table))
+    for cell in cells:
+        groups = {}
+        for corner in names:
+            for entry in tables[corner][cell].values():
+                groups.setdefault(entry["group"], {})[corner] = entry
+        for group, by_corner in groups.items():
+            first = by_corner[names[0]]
+            values = " | ".join(f"{by_corner[n]['age']:.4g} | {by_corner[n]['shift_v'] * 1e3:.4f} "
+                                f"| {by_corner[n]['edge']}" for n in names)
+            shifts = [by_corner[n]["shift_v"] for n in names]
+            ratio = f"{shifts[0] / shifts[-1]:.4g}" if len(shifts) > 1 and shifts[-1] > 0 else "-"
+            lines.append(f"| {cell} | {group} | {' '.join(first['instances'])} | {values} | {ratio} |")
+    lines.append("")
+    for corner in names:
+        moved = [entry["shift_v"] for table in [tables[corner]] for cell in table.values()
+                 for entry in cell.values()]
+        if moved:
+            lines.append(f"At {corner}, the HCI shifts span {min(moved) * 1e3:.4g} to "
+                         f"{max(moved) * 1e3:.4g} mV.")
+    lines.append("")
+    return "\n".join(lines)

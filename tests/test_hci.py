@@ -1,0 +1,266 @@
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from egad import flow
+from egad.ageing import hci
+from egad.ageing.mission import MissionError, parse_mission
+from egad.ageing.runner import hci_path, read_hci_json, run_hci
+from egad.kit.extract import read_extracted
+from egad.logic.switchlevel import analyse
+from egad.spice.rawfile import RawFileError
+
+A21OI = "sky130_fd_sc_hd__a21oi_1"
+INV = "sky130_fd_sc_hd__inv_1"
+TT = "tt_025C_1v80"
+M = 2.846153846
+TEN_YEARS = 10 * 365.25 * 86400
+
+
+# HAND CALCULATION
+
+def test_age_of_a_pulse_by_hand():
+    # three points of a pulse on a device of W = 0.5 um, m = 2.846153846:
+    #   t = 0: Ids 0.5 nA is below 1 nA, so the integrand is 0
+    #   t = 0.1 ns: (2e-4 / 0.5) (4e-8 / 2e-4)^m = 4e-4 * 2.965940e-11 = 1.186376e-14
+    #   t = 0.3 ns: (1e-4 / 0.5) (1e-8 / 1e-4)^m = 2e-4 * 4.124626e-12 = 8.249253e-16
+    #   trapezoids: 0.05 ns * (0 + 1.186376e-14) + 0.1 ns * (1.186376e-14 + 8.249253e-16)
+    #             = 1.862056e-24
+    #   age for 1e14 such edges and H = 7.048137e-7: 1e14 * 1.862056e-24 / 7.048137e-7
+    #             = 2.641913e-4, shift = age^0.5 = 16.2540 mV
+    time = [0.0, 0.1e-9, 0.3e-9]
+    integral = hci.edge_integral(time, [0.5e-9, 2e-4, 1e-4], [1e-12, 4e-8, 1e-8], 0.5, M)
+    assert integral == pytest.approx(1.862056e-24, rel=1e-3)
+    edge = hci.Edge("A", "rise", ())
+    age = hci.ages({edge: {"X0": integral}}, {edge: 1e14}, 7.048137e-7)["X0"]
+    assert age == pytest.approx(2.641913e-4, rel=1e-3)
+    assert hci.shift(age, 0.5) == pytest.approx(16.2540e-3, rel=1e-3)
+
+
+def test_integrand_floor_and_refusals():
+    assert hci.integrand([0.999e-9, 1.001e-9], [1e-12, 1e-12], 1.0, M)[0] == 0.0
+    assert hci.integrand([0.999e-9, 1.001e-9], [1e-12, 1e-12], 1.0, M)[1] > 0.0
+    # currents count by magnitude
+    assert hci.integrand([-2e-4], [-4e-8], 0.5, M)[0] == pytest.approx(1.186376e-14, rel=1e-6)
+    with pytest.raises(hci.HciError, match="does not increase"):
+        hci.edge_integral([0.0, 0.0], [1e-4, 1e-4], [1e-8, 1e-8], 1.0, M)
+    with pytest.raises(hci.HciError, match="width"):
+        hci.integrand([1e-4], [1e-8], 0.0, M)
+    with pytest.raises(hci.HciError, match="H is 0"):
+        hci.ages({}, {}, 0.0)
+
+
+# EDGES, COUNTS AND PROFILES
+
+HEAD = """
+lifetime_years = 10
+stress_temp_c = 125
+mechanisms = ["hci"]
+hci = "default"
+clock_mhz = {clock}
+[stress_vdd]
+tt_025C_1v80 = 1.8
+"""
+
+
+def mission_of(profile: str, clock: float = 10.0):
+    return parse_mission(HEAD.format(clock=clock) + profile, "case.toml", [TT])
+
+
+def test_edges_of_every_input_and_state():
+    edges = hci.edges_of(["A1", "A2", "B1"])
+    assert len(edges) == 3 * 2 * 4
+    assert hci.Edge("B1", "fall", (("A1", 1), ("A2", 0))) in edges
+    # 156 per corner over the eight default cells
+    assert sum(len(hci.edges_of([f"i{k}" for k in range(n)]))
+               for n in (3, 4, 3, 2, 3, 1, 1, 2)) == 156
+
+
+def test_edge_count_by_hand():
+    # B1 at p = 0.4 toggles 2 * 0.4 * 0.6 = 0.48 times per cycle; A1 = 1 (p 0.2) and A2 = 0
+    # (p 0.7) hold with 0.2 * 0.3 = 0.06: 10 MHz * 0.48 * 0.06 * ten years / 2
+    mission = mission_of('[[profile]]\nname = "p"\n[profile.probability.sky130_fd_sc_hd__a21oi_1]\n'
+                         "A1 = 0.2\nA2 = 0.7\nB1 = 0.4\n")
+    edge = hci.Edge("B1", "rise", (("A1", 1), ("A2", 0)))
+    count = hci.edge_count(edge, mission.profiles[0], A21OI, 10e6, mission.lifetime_s)
+    assert count == pytest.approx(10e6 * 0.48 * 0.06 * TEN_YEARS / 2, rel=1e-12)
+
+
+def test_doubling_the_clock_doubles_every_age():
+    profile = '[[profile]]\nname = "p"\n[profile.probability.sky130_fd_sc_hd__a21oi_1]\nA1 = 0.3\n'
+    slow, fast = mission_of(profile, 10.0), mission_of(profile, 20.0)
+    edges = hci.edges_of(["A1", "A2", "B1"])
+    integrals = {edge: {"X0": 1e-24 * (k + 1), "X2": 3e-25} for k, edge in enumerate(edges)}
+    ages = []
+    for mission in (slow, fast):
+        counts = {edge: hci.edge_count(edge, mission.profiles[0], A21OI, mission.clock_mhz * 1e6,
+                                       mission.lifetime_s) for edge in edges}
+        ages.append(hci.ages(integrals, counts, 7e-7))
+    assert {device: ages[1][device] / ages[0][device] for device in ages[0]} == {"X0": 2.0, "X2": 2.0}
+
+
+def test_activity_zero_gives_no_shift():
+    mission = mission_of('[[profile]]\nname = "p"\n[profile.activity.sky130_fd_sc_hd__inv_1]\nA = 0\n')
+    edges = hci.edges_of(["A"])
+    counts = {edge: hci.edge_count(edge, mission.profiles[0], INV, 10e6, mission.lifetime_s)
+              for edge in edges}
+    assert hci.shift(hci.ages({edge: {"X0": 1e-24} for edge in edges}, counts, 7e-7)["X0"], 0.5) == 0.0
+
+
+def test_activity_limit_edges():
+    # p = 0.3 allows 2 * 0.3 = 0.6 toggles per cycle
+    base = '[[profile]]\nname = "p"\n[profile.probability.sky130_fd_sc_hd__a21oi_1]\nB1 = 0.3\n'
+    mission = mission_of(base + "[profile.activity.sky130_fd_sc_hd__a21oi_1]\nB1 = 0.6\n")
+    assert mission.profiles[0].activity_of(A21OI, "B1") == 0.6
+    assert mission.profiles[0].activity_of(A21OI, "A1") == 0.5
+    with pytest.raises(MissionError, match="sky130_fd_sc_hd__a21oi_1 B1 an activity of 0.6001"):
+        mission_of(base + "[profile.activity.sky130_fd_sc_hd__a21oi_1]\nB1 = 0.6001\n")
+    with pytest.raises(MissionError, match="A1 an activity of -0.1"):
+        mission_of(base + "[profile.activity.sky130_fd_sc_hd__a21oi_1]\nA1 = -0.1\n")
+    # an input tied low can make no edge at all
+    tied = '[[profile]]\nname = "p"\n[profile.probability.sky130_fd_sc_hd__a21oi_1]\nB1 = 0.0\n'
+    with pytest.raises(MissionError, match="B1 an activity of 1e-06"):
+        mission_of(tied + "[profile.activity.sky130_fd_sc_hd__a21oi_1]\nB1 = 0.000001\n")
+    assert mission_of(tied).profiles[0].activity_of(A21OI, "B1") == 0.0
+
+
+def test_largest_age_either_order():
+    first = {"X0": 3e-4, "X2": 1e-5}
+    second = {"X0": 1e-4, "X2": 6e-5}
+    for order in (("p", "q"), ("q", "p")):
+        profiles = {"p": first, "q": second}
+        worst = hci.largest_age({name: profiles[name] for name in order})
+        assert worst == {"X0": (3e-4, "p"), "X2": (6e-5, "q")}
+    with pytest.raises(hci.HciError):
+        hci.largest_age({})
+
+
+# RAW FILES
+
+class FakePlot(dict):
+    def __getitem__(self, name):
+        try:
+            return dict.__getitem__(self, name)
+        except KeyError:
+            raise KeyError(f"no vector {name!r}") from None
+
+
+def test_missing_isub_names_the_device(extracted):
+    subckt = read_extracted(extracted, INV)
+    nmos = [device for device in subckt.devices if device.kind == "nmos"]
+    bench = hci.Bench(INV, Path("x.sp"), subckt.ports, ["A"], ["Y"], nmos, "tt", 1.8, 125.0,
+                      0.1, 5.0, {})
+    name = hci.vector_name(nmos[0].name, nmos[0].model, "id")
+    plot = FakePlot({"time": np.array([0.0, 1e-10]), f"i({name})": np.array([1e-4, 1e-4])})
+    with pytest.raises(hci.HciError, match=f"{INV} {nmos[0].name} at A rise"):
+        hci.integrals_of(plot, bench, M, hci.Edge("A", "rise", ()))
+
+
+@pytest.mark.ngspice
+def test_garbled_raw_file_names_the_devices(extracted, tt, monkeypatch, tmp_path):
+    subckt = read_extracted(extracted, INV)
+    nmos = [device for device in subckt.devices if device.kind == "nmos"]
+    bench = hci.Bench(INV, (extracted / f"{INV}.spice").resolve(), subckt.ports, ["A"], ["Y"], nmos,
+                      "tt", 1.8, 125.0, 0.1, 5.0, tt["thresholds"])
+
+    def garbled(path):
+        raise RawFileError(str(path), "plot 1: time is not finite at point 3")
+
+    monkeypatch.setattr(hci, "read_raw", garbled)
+    with pytest.raises(hci.HciError, match=f"{INV} A rise .*{nmos[0].name}.*not finite"):
+        hci.run_edges(bench, hci.edges_of(["A"]), M, tmp_path)
+
+
+# SECOND SIMULATION
+
+def simpson(time, ids, isub, width_um, m):
+    from scipy.integrate import simpson as rule
+
+    return float(rule(hci.integrand(ids, isub, width_um, m), x=np.asarray(time, dtype=float)))
+
+
+@pytest.mark.ngspice
+def test_finer_step_and_another_rule(extracted, tt, monkeypatch, tmp_path):
+    # inv_1's NMOS over its rising input at tt: again with a step ten times finer, by Simpson
+    subckt = read_extracted(extracted, INV)
+    nmos = [device for device in subckt.devices if device.kind == "nmos"]
+    bench = hci.Bench(INV, (extracted / f"{INV}.spice").resolve(), subckt.ports, ["A"], ["Y"], nmos,
+                      "tt", 1.8, 125.0, 0.1, 5.0, tt["thresholds"])
+    edge = hci.Edge("A", "rise", ())
+    coarse = hci.run_edges(bench, [edge], M, tmp_path / "coarse")[edge][nmos[0].name]
+    monkeypatch.setattr(hci, "STEPS_PER_WINDOW", hci.STEPS_PER_WINDOW * 10)
+    monkeypatch.setattr(hci, "edge_integral", simpson)
+    fine = hci.run_edges(bench, [edge], M, tmp_path / "fine")[edge][nmos[0].name]
+    assert coarse > 0 and fine == pytest.approx(coarse, rel=0.05)
+
+
+# THE STAGE ON A21OI_1
+
+def profile_text(first: float, second: float) -> str:
+    # A1 and B1 swap their probabilities between the two orders; A2 stays at 0.5
+    return ('[[profile]]\nname = "p"\n[profile.probability.sky130_fd_sc_hd__a21oi_1]\n'
+            f"A1 = {first}\nA2 = 0.5\nB1 = {second}\n")
+
+
+@pytest.fixture(scope="module")
+def stage(kit, extracted, kit_cache, tt, tmp_path_factory):
+    """egad hci on a21oi_1 at tt under a profile with unequal probabilities, in both orders."""
+    corner = flow.load_config().corner(TT)
+    params = hci.load_set("default")
+    found = {}
+    for order in ((0.2, 0.7), (0.7, 0.2)):
+        build = tmp_path_factory.mktemp("hci")
+        shutil.copytree(extracted, build / "extracted")
+        (build / "kit").mkdir()
+        shutil.copy(kit_cache / f"{TT}.json", build / "kit" / f"{TT}.json")
+        text = HEAD.format(clock=10.0) + profile_text(*order)
+        (build / "mission.toml").write_text(text)
+        mission = parse_mission(text, "mission.toml", [TT])
+        run_hci(kit, [A21OI], mission, build / "mission.toml", [corner], build,
+                build / "hci.md", params, 4)
+        found[order] = build
+    return found
+
+
+def b1_nmos(subckt):
+    """The NMOS with gate B1 and channel Y to VGND, found by its nets alone."""
+    device, = [d for d in subckt.devices if d.kind == "nmos" and d.gate == "B1"
+               and {d.drain, d.source} == {"Y", "VGND"}]
+    return device
+
+
+@pytest.mark.ngspice
+def test_b1_nmos_age_by_hand(stage, kit, extracted, tt, tmp_path):
+    subckt = read_extracted(extracted, A21OI)
+    device = b1_nmos(subckt)
+    inputs = list(analyse(kit.cell(A21OI)).inputs)
+    bench = hci.Bench(A21OI, (extracted / f"{A21OI}.spice").resolve(), subckt.ports, inputs, ["Y"],
+                      [device], "tt", 1.8, 125.0, 0.1, 5.0, tt["thresholds"])
+    params = hci.load_set("default")
+    integrals = hci.run_edges(bench, hci.edges_of(inputs), params.m, tmp_path)
+    for (first, second), build in stage.items():
+        p = {"A1": first, "A2": 0.5, "B1": second}
+        age = 0.0
+        for edge, by_device in integrals.items():
+            share = np.prod([p[pin] if value else 1 - p[pin] for pin, value in edge.state])
+            toggles = 10e6 * 2 * p[edge.pin] * (1 - p[edge.pin])
+            age += toggles * share * TEN_YEARS / 2 * by_device[device.name] / params.h
+        table = read_hci_json(hci_path(build, TT))
+        entry = table["cells"][A21OI]["X3"]
+        assert entry["instances"] == [device.name]
+        assert entry["age"] == pytest.approx(age, rel=0.01), (first, second)
+    # the orders weigh the side states differently, so a swap would show
+    ages = [read_hci_json(hci_path(build, TT))["cells"][A21OI]["X3"]["age"] for build in stage.values()]
+    assert ages[0] != pytest.approx(ages[1], rel=0.05)
+
+
+@pytest.mark.ngspice
+def test_calibration_device_and_report(stage):
+    build = next(iter(stage.values()))
+    text = (build / "hci.md").read_text()
+    assert "| 125 C | 20.0000 |" in text and "| -40 C |" in text
+    assert "PMOS hot-carrier ageing is not in the default set" in text
+    table = read_hci_json(hci_path(build, TT))
+    assert set(table["cells"][A21OI]) == {"X0", "X3", "X5"}

@@ -1,6 +1,6 @@
 # egad
 
-Egad characterises sky130_fd_sc_hd cells from their transistors. It reads the kit's SPICE netlists, works out each cell's function and timing arcs by switch-level evaluation, runs ngspice on the netlists that `signoff extract` writes from the kit's layout with the kit's combined device models, and writes NLDM Liberty per corner. Later stages add libraries aged for ten years by NBTI on the PMOS and PBTI on the NMOS, and their derates, at the kit's lowest supply (ss_n40C_1v28, 1.28 V) as at the nominal corner.
+Egad characterises sky130_fd_sc_hd cells from their transistors. It reads the kit's SPICE netlists, works out each cell's function and timing arcs by switch-level evaluation, runs ngspice on the netlists that `signoff extract` writes from the kit's layout with the kit's combined device models, and writes NLDM Liberty per corner. Later stages add libraries aged for ten years by NBTI on the PMOS and by PBTI and hot-carrier injection on the NMOS, and their derates, at the kit's lowest supply (ss_n40C_1v28, 1.28 V) as at the nominal corner.
 
 ## Set-up and use
 
@@ -45,8 +45,8 @@ signoff run build/own/signoff/config/egad_aged.toml --out build/own/signoff/user
 | `decks/` | SPICE deck templates |
 | `yosys/`, `sta/` | Yosys script and OpenSTA Tcl of the path study (graph-based, same-path, shared constraints) |
 | `config/cells.toml` | default cells and corners (the project's own cell list) |
-| `config/mission.toml` | mission profile: mechanisms and their parameter sets, lifetime, stress temperature, stress supply per corner, input profiles |
-| `config/nbti/`, `config/pbti/` | NBTI and PBTI parameter sets for Eq. (2.1), each value with its source or stated assumption |
+| `config/mission.toml` | mission profile: mechanisms and their parameter sets, lifetime, stress temperature, stress supply per corner, clock and stress edge of HCI, input profiles with probabilities and activities |
+| `config/nbti/`, `config/pbti/`, `config/hci/` | NBTI and PBTI parameter sets for Eq. (2.1) and the HCI set with its calibration target, each value with its source or stated assumption |
 | `config/grids/` | refined index grids per corner, written by `make refine` |
 | `signoff/` | `egad.toml` and `egad_aged.toml` (release), `candidates.toml` and `candidates_aged.toml` (every corner, run by `egad release`) and `pending`, the one list of unmet items |
 | `tests/` | unit tests; `cases/` written here (the path design in `cases/paths/`), `fixtures/` taken from elsewhere, `faults/` planted bugs, `misses.py` for the listed misses |
@@ -62,6 +62,7 @@ signoff run build/own/signoff/config/egad_aged.toml --out build/own/signoff/user
 | `egad arcs` | `reports/arcs.md` |
 | `egad stress [--cells ...]` | `reports/stress.md` and `build/stress/alpha.json`: stressed PMOS (NBTI) and NMOS (PBTI) per static vector, α per device, and the operating-point check at every corner; exits non-zero on a mismatch |
 | `egad shift [--cells ...]` | `reports/shift.md`, `build/shift/CORNER.json` and the aged netlists `build/aged/CORNER/CELL.sp`: ΔVth per device by Eq. (2.1) for each mechanism of the mission profile, summed per device into one offset source |
+| `egad hci [--cells ...] [--solve-h]` | `reports/hci.md` and `build/hci/CORNER.json`: HCI age and shift of every NMOS from one transient per input, edge and side state, after the stored H of the HCI set is checked against its calibration target (`--solve-h` prints the H that meets it) |
 | `egad idvg [--cells ...]` | `reports/idvg.md`: Id-Vg sweep of every aged device, PMOS and NMOS, against its summed target; exits non-zero on a miss |
 | `egad extract [--cells ...]` | `build/extracted/CELL.spice` by `signoff extract` (C only), the device map, `reports/extract.md` |
 | `egad characterise [--corner C] [--cells ...]` | tables per cell under `build/char/`, and the candidate libraries `build/candidates/VARIANT/CORNER/egad.lib` of the cell list, fresh on the extracted netlists and aged on the aged ones; every input of every table is checked before the first table runs |
@@ -69,5 +70,5 @@ signoff run build/own/signoff/config/egad_aged.toml --out build/own/signoff/user
 | `egad paths` | `reports/paths.md`: the path design mapped by Yosys onto every written library and held-back candidate, timed by OpenSTA (worst path to every output, both edges, SDF written and read back), and each path timed again with only its own timing groups (cell copies cut from the library); both figures, and a walk of the written tables, against transistor-level runs (10 %, 20 % graph-based through two or more non-unate cells) |
 | `egad derates` | `reports/derates.md` and `build/derates/CORNER.csv`: aged minus fresh per point and the ratio where it means something, per timing group and edge, the per-mechanism study of a21oi_1 (each mechanism alone against all of them) and the derate proof of a21oi_1 against direct ngspice runs |
 | `egad refine [--corner C] [--cells ...]` | the cells' grids merged into `config/grids/CORNER.toml` (or the list's own grid folder) on the extracted netlists; every other entry is kept (run by `make refine`, not by CI) |
-| `egad libs` | function, arcs, stress, extract, shift, Id-Vg, characterise, release, derates and paths for the default cells and both corners (paths only for the project's own list) |
+| `egad libs` | function, arcs, stress, extract, hci (where the mission lists it), shift, Id-Vg, characterise, release, derates and paths for the default cells and both corners (paths only for the project's own list) |
 | `make sample` | `libs/egad_fresh_tt_025C_1v80.lib` and `libs/egad_aged_tt_025C_1v80.lib`, copies of the released tt libraries; signoff's rebuilt checks compare them with the build |

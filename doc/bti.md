@@ -64,6 +64,6 @@ A stress temperature outside -40 C to 125 C is marked as extrapolated in the shi
 
 ## Aged netlists and the Id-Vg check
 
-The shifts of one device by several mechanisms add, and the sum goes into its one offset source. Adding them is an assumption of ours, and the shift report says so. Each aged gate is moved to a new net and driven from the original gate net through a DC source: the new net sits ΔVth above the original gate of a PMOS and ΔVth below that of an NMOS (`build/aged/CORNER/CELL.sp`). This shifts the Id-Vg curve by exactly ΔVth for any model card, and makes either kind weaker. Devices with no shift stay as they are.
+The shifts of one device by several mechanisms add, hot-carrier injection included (`egad hci`, see the method note), and the sum goes into its one offset source. Adding them is an assumption of ours, and the shift report says so. Each aged gate is moved to a new net and driven from the original gate net through a DC source: the new net sits ΔVth above the original gate of a PMOS and ΔVth below that of an NMOS (`build/aged/CORNER/CELL.sp`). This shifts the Id-Vg curve by exactly ΔVth for any model card, and makes either kind weaker. Devices with no shift stay as they are.
 
 `egad idvg` sweeps every aged device, PMOS or NMOS, in its own bench against the same device without the source, at |Vds| = 50 mV with 0.5 mV steps and the same |Vgs| for both kinds, and takes |Vth| where |Id| = 100 nA · W/L, interpolated in log |Id|. Each measured shift must equal its summed target within 2 mV. `reports/idvg.md` lists kind, target, measured and error per device.

@@ -10,194 +10,194 @@ a21oi_1 A1 to Y (A2 = 1, B1 = 0) is simulated directly in ngspice, fresh and age
 
 | corner | edge | slew (ns) | load (pF) | fresh (ps) | aged (ps) | simulated shift (ps) | table shift (ps) | error | holds |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | rise | 0.01653 | 0.06368 | 1038.06 | 1113.97 | +75.92 | +75.93 | +0.0 % | yes |
-| tt_025C_1v80 | fall | 1.394 | 0.0008252 | 105.82 | 107.31 | +1.50 | +1.46 | -2.4 % | yes |
-| ss_n40C_1v28 | rise | 0.01909 | 0.02512 | 3528.22 | 4185.00 | +656.78 | +656.67 | -0.0 % | yes |
-| ss_n40C_1v28 | fall | 4.194 | 0.000754 | 1353.10 | 1370.90 | +17.80 | +17.81 | +0.1 % | yes |
+| tt_025C_1v80 | rise | 0.01653 | 0.06368 | 1038.06 | 1113.90 | +75.84 | +75.85 | +0.0 % | yes |
+| tt_025C_1v80 | fall | 1.394 | 0.0008252 | 105.82 | 117.80 | +11.99 | +11.93 | -0.4 % | yes |
+| ss_n40C_1v28 | rise | 0.01909 | 0.02512 | 3528.22 | 4184.99 | +656.77 | +656.66 | -0.0 % | yes |
+| ss_n40C_1v28 | fall | 4.194 | 0.000754 | 1353.10 | 1371.42 | +18.32 | +18.33 | +0.1 % | yes |
 
 ## Per-mechanism study
 
-a21oi_1 A1 to Y (A2 = 1, B1 = 0) at the centre of its table, simulated directly in ngspice on the fresh netlist, on netlists aged by NBTI and by PBTI alone, and on the aged netlist of every mechanism, each shift taken against the fresh run. The shift of all mechanisms together must differ from the sum of the single ones by at most 20 % of the sum of their magnitudes, or 0.5 ps.
+a21oi_1 A1 to Y (A2 = 1, B1 = 0) at the centre of its table, simulated directly in ngspice on the fresh netlist, on netlists aged by NBTI and by PBTI and by HCI alone, and on the aged netlist of every mechanism, each shift taken against the fresh run. The shift of all mechanisms together must differ from the sum of the single ones by at most 20 % of the sum of their magnitudes, or 0.5 ps.
 
-| corner | edge | slew (ns) | load (pF) | fresh (ps) | NBTI alone (ps) | PBTI alone (ps) | sum (ps) | all (ps) | difference (ps) | allowed (ps) | holds |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | rise | 0.2823 | 0.01005 | 329.46 | +22.23 | +0.03 | +22.27 | +22.27 | +0.00 | 4.45 | yes |
-| tt_025C_1v80 | fall | 0.2823 | 0.01005 | 175.02 | -0.61 | +2.42 | +1.80 | +1.80 | -0.00 | 0.61 | yes |
-| ss_n40C_1v28 | rise | 0.4268 | 0.004098 | 1220.55 | +172.20 | +0.21 | +172.41 | +172.44 | +0.04 | 34.48 | yes |
-| ss_n40C_1v28 | fall | 0.4268 | 0.004098 | 325.77 | -1.14 | +2.80 | +1.66 | +1.68 | +0.02 | 0.79 | yes |
+| corner | edge | slew (ns) | load (pF) | fresh (ps) | NBTI alone (ps) | PBTI alone (ps) | HCI alone (ps) | sum (ps) | all (ps) | difference (ps) | allowed (ps) | holds |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | rise | 0.2823 | 0.01005 | 329.46 | +22.23 | +0.03 | +0.03 | +22.30 | +22.31 | +0.01 | 4.46 | yes |
+| tt_025C_1v80 | fall | 0.2823 | 0.01005 | 175.02 | -0.61 | +2.42 | +2.33 | +4.14 | +4.15 | +0.01 | 1.07 | yes |
+| ss_n40C_1v28 | rise | 0.4268 | 0.004098 | 1220.55 | +172.20 | +0.21 | +0.00 | +172.41 | +172.45 | +0.04 | 34.48 | yes |
+| ss_n40C_1v28 | fall | 0.4268 | 0.004098 | 325.77 | -1.14 | +2.80 | +0.05 | +1.72 | +1.74 | +0.02 | 0.80 | yes |
 
 ## tt_025C_1v80 (released)
 
 ### sky130_fd_sc_hd__a21oi_1
 
-Both kinds of device age. NBTI weakens the PMOS and slows the rise arcs; PBTI weakens the NMOS and slows the fall arcs, by less, since its shifts are a fifth of the NBTI ones. On a fall arc the weaker PMOS stack also lowers the gate's switching threshold, which lets the pull-down win earlier, so the fall shift is the net of the two and can change sign within a table. The per-mechanism study above separates them at the table centre. Here, at the smallest load, A1 to Y fall moves by -0.16 ps at the fastest slew (0.01 ns) and by +0.71 ps at the slowest (1.5 ns), where rise moves by +4.68 and +59.95 ps.
+Both kinds of device age. NBTI weakens the PMOS and slows the rise arcs; PBTI with HCI weakens the NMOS and slows the fall arcs. On a fall arc the weaker PMOS stack also lowers the gate's switching threshold, which lets the pull-down win earlier, so the fall shift is the net of the two and can change sign within a table. The per-mechanism study above separates them at the table centre. Here, at the smallest load, A1 to Y fall moves by +0.15 ps at the fastest slew (0.01 ns) and by +11.83 ps at the slowest (1.5 ns), where rise moves by +4.67 and +59.43 ps.
 
 | cell | arc | when | edge | shift (ps), least to greatest | least ratio | median ratio | greatest ratio | ratio at centre | points left out | sign changes |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__a21oi_1 | A1->Y | any | rise | +4.68 to +124.92 | 1.0581 | 1.0712 | 1.1513 | 1.0676 | 0 | none |
-| sky130_fd_sc_hd__a21oi_1 | A1->Y | any | fall | -0.16 to +11.75 | 0.9946 | 1.0099 | 1.0250 | 1.0103 | 6 | none |
-| sky130_fd_sc_hd__a21oi_1 | A2->Y | any | rise | +5.99 to +126.40 | 1.0607 | 1.0711 | 1.1337 | 1.0679 | 0 | none |
-| sky130_fd_sc_hd__a21oi_1 | A2->Y | any | fall | -0.15 to +13.36 | 0.9955 | 1.0124 | 1.0463 | 1.0131 | 5 | none |
-| sky130_fd_sc_hd__a21oi_1 | B1->Y | !A1&!A2 | rise | +2.52 to +84.49 | 1.0501 | 1.0661 | 1.1151 | 1.0538 | 0 | none |
-| sky130_fd_sc_hd__a21oi_1 | B1->Y | !A1&!A2 | fall | +0.09 to +11.89 | 1.0062 | 1.0142 | 1.0504 | 1.0180 | 24 | none |
-| sky130_fd_sc_hd__a21oi_1 | B1->Y | !A1&A2 | rise | +3.51 to +110.41 | 1.0523 | 1.0698 | 1.1070 | 1.0598 | 0 | none |
-| sky130_fd_sc_hd__a21oi_1 | B1->Y | !A1&A2 | fall | +0.08 to +11.90 | 1.0055 | 1.0141 | 1.0523 | 1.0177 | 24 | none |
-| sky130_fd_sc_hd__a21oi_1 | B1->Y | A1&!A2 | rise | +5.16 to +112.10 | 1.0535 | 1.0694 | 1.1018 | 1.0608 | 0 | none |
-| sky130_fd_sc_hd__a21oi_1 | B1->Y | A1&!A2 | fall | +0.08 to +11.79 | 1.0051 | 1.0137 | 1.0513 | 1.0174 | 23 | none |
+| sky130_fd_sc_hd__a21oi_1 | A1->Y | any | rise | +4.67 to +124.93 | 1.0584 | 1.0712 | 1.1500 | 1.0677 | 0 | none |
+| sky130_fd_sc_hd__a21oi_1 | A1->Y | any | fall | +0.15 to +24.10 | 1.0048 | 1.0214 | 1.0963 | 1.0237 | 6 | none |
+| sky130_fd_sc_hd__a21oi_1 | A2->Y | any | rise | +5.88 to +126.35 | 1.0597 | 1.0708 | 1.1331 | 1.0677 | 0 | none |
+| sky130_fd_sc_hd__a21oi_1 | A2->Y | any | fall | +0.10 to +17.12 | 1.0030 | 1.0182 | 1.0608 | 1.0174 | 5 | none |
+| sky130_fd_sc_hd__a21oi_1 | B1->Y | !A1&!A2 | rise | +2.60 to +84.19 | 1.0507 | 1.0663 | 1.0976 | 1.0539 | 0 | none |
+| sky130_fd_sc_hd__a21oi_1 | B1->Y | !A1&!A2 | fall | +0.42 to +41.25 | 1.0277 | 1.0491 | 1.2299 | 1.0622 | 24 | 1 |
+| sky130_fd_sc_hd__a21oi_1 | B1->Y | !A1&A2 | rise | +3.62 to +110.04 | 1.0530 | 1.0701 | 1.0910 | 1.0599 | 0 | none |
+| sky130_fd_sc_hd__a21oi_1 | B1->Y | !A1&A2 | fall | +0.42 to +41.26 | 1.0273 | 1.0490 | 1.2326 | 1.0618 | 24 | 1 |
+| sky130_fd_sc_hd__a21oi_1 | B1->Y | A1&!A2 | rise | +5.12 to +111.69 | 1.0532 | 1.0689 | 1.0889 | 1.0607 | 0 | none |
+| sky130_fd_sc_hd__a21oi_1 | B1->Y | A1&!A2 | fall | +0.42 to +41.06 | 1.0274 | 1.0499 | 1.2331 | 1.0611 | 23 | 1 |
 
 ### Other cells
 
 | cell | arc | when | edge | shift (ps), least to greatest | least ratio | median ratio | greatest ratio | ratio at centre | points left out | sign changes |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__o2bb2a_2 | A1_N->X | A2_N&!B1&B2 | rise | +8.53 to +127.60 | 1.0450 | 1.0599 | 1.0922 | 1.0507 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | A1_N->X | A2_N&!B1&B2 | fall | +6.44 to +20.53 | 1.0179 | 1.0358 | 1.0475 | 1.0347 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | A1_N->X | A2_N&B1&!B2 | rise | +8.29 to +127.30 | 1.0421 | 1.0578 | 1.0899 | 1.0484 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | A1_N->X | A2_N&B1&!B2 | fall | +6.33 to +20.57 | 1.0176 | 1.0344 | 1.0470 | 1.0325 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | A1_N->X | A2_N&B1&B2 | rise | +7.86 to +127.03 | 1.0451 | 1.0607 | 1.0935 | 1.0512 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | A1_N->X | A2_N&B1&B2 | fall | +6.43 to +20.52 | 1.0179 | 1.0357 | 1.0477 | 1.0347 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | A2_N->X | A1_N&!B1&B2 | rise | +8.06 to +126.53 | 1.0444 | 1.0614 | 1.0967 | 1.0525 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | A2_N->X | A1_N&!B1&B2 | fall | +6.49 to +16.29 | 1.0180 | 1.0329 | 1.0383 | 1.0329 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | A2_N->X | A1_N&B1&!B2 | rise | +7.82 to +126.24 | 1.0413 | 1.0601 | 1.0941 | 1.0501 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | A2_N->X | A1_N&B1&!B2 | fall | +6.37 to +16.34 | 1.0178 | 1.0315 | 1.0373 | 1.0307 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | A2_N->X | A1_N&B1&B2 | rise | +7.38 to +125.97 | 1.0444 | 1.0620 | 1.0982 | 1.0531 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | A2_N->X | A1_N&B1&B2 | fall | +6.47 to +16.28 | 1.0180 | 1.0330 | 1.0383 | 1.0329 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | B1->X | !A1_N&!A2_N&!B2 | rise | +3.70 to +85.56 | 1.0278 | 1.0403 | 1.0609 | 1.0325 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | B1->X | !A1_N&!A2_N&!B2 | fall | +14.62 to +70.03 | 1.0285 | 1.0596 | 1.0919 | 1.0581 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | B1->X | !A1_N&A2_N&!B2 | rise | +3.79 to +85.58 | 1.0282 | 1.0403 | 1.0609 | 1.0326 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | B1->X | !A1_N&A2_N&!B2 | fall | +14.62 to +70.03 | 1.0285 | 1.0596 | 1.0919 | 1.0582 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | B1->X | A1_N&!A2_N&!B2 | rise | +3.79 to +85.58 | 1.0282 | 1.0403 | 1.0609 | 1.0326 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | B1->X | A1_N&!A2_N&!B2 | fall | +14.62 to +70.03 | 1.0285 | 1.0596 | 1.0919 | 1.0582 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | B2->X | !A1_N&!A2_N&!B1 | rise | +3.88 to +86.45 | 1.0311 | 1.0440 | 1.0614 | 1.0357 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | B2->X | !A1_N&!A2_N&!B1 | fall | +14.55 to +59.70 | 1.0286 | 1.0528 | 1.0717 | 1.0504 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | B2->X | !A1_N&A2_N&!B1 | rise | +3.94 to +86.46 | 1.0314 | 1.0441 | 1.0614 | 1.0359 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | B2->X | !A1_N&A2_N&!B1 | fall | +14.55 to +59.70 | 1.0286 | 1.0528 | 1.0717 | 1.0504 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | B2->X | A1_N&!A2_N&!B1 | rise | +3.94 to +86.46 | 1.0314 | 1.0441 | 1.0614 | 1.0359 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | B2->X | A1_N&!A2_N&!B1 | fall | +14.55 to +59.70 | 1.0286 | 1.0528 | 1.0717 | 1.0504 | 0 | none |
-| sky130_fd_sc_hd__mux2i_1 | A0->Y | !A1&!S | rise | +3.46 to +104.09 | 1.0507 | 1.0684 | 1.1069 | 1.0588 | 0 | none |
-| sky130_fd_sc_hd__mux2i_1 | A0->Y | !A1&!S | fall | -0.14 to +11.72 | 0.9953 | 1.0097 | 1.0274 | 1.0107 | 4 | none |
-| sky130_fd_sc_hd__mux2i_1 | A0->Y | A1&!S | rise | +5.81 to +106.67 | 1.0527 | 1.0688 | 1.1013 | 1.0609 | 0 | none |
-| sky130_fd_sc_hd__mux2i_1 | A0->Y | A1&!S | fall | -0.23 to +11.98 | 1.0049 | 1.0107 | 1.0343 | 1.0141 | 10 | none |
-| sky130_fd_sc_hd__mux2i_1 | A1->Y | !A0&S | rise | +3.65 to +104.28 | 1.0522 | 1.0680 | 1.1068 | 1.0588 | 0 | none |
-| sky130_fd_sc_hd__mux2i_1 | A1->Y | !A0&S | fall | -0.22 to +11.58 | 0.9931 | 1.0093 | 1.0252 | 1.0098 | 2 | none |
-| sky130_fd_sc_hd__mux2i_1 | A1->Y | A0&S | rise | +6.00 to +106.83 | 1.0531 | 1.0688 | 1.1014 | 1.0609 | 0 | none |
-| sky130_fd_sc_hd__mux2i_1 | A1->Y | A0&S | fall | -0.24 to +12.00 | 1.0055 | 1.0109 | 1.0340 | 1.0142 | 10 | none |
-| sky130_fd_sc_hd__mux2i_1 | S->Y | !A0&A1 | rise | +6.10 to +120.39 | 1.0599 | 1.0706 | 1.1299 | 1.0676 | 0 | none |
-| sky130_fd_sc_hd__mux2i_1 | S->Y | !A0&A1 | fall | -0.14 to +13.09 | 0.9960 | 1.0111 | 1.0481 | 1.0128 | 2 | none |
-| sky130_fd_sc_hd__mux2i_1 | S->Y | A0&!A1 | rise | +6.70 to +90.03 | 1.0503 | 1.0652 | 1.0731 | 1.0617 | 0 | none |
-| sky130_fd_sc_hd__mux2i_1 | S->Y | A0&!A1 | fall | +3.11 to +53.57 | 1.0158 | 1.0393 | 1.1047 | 1.0464 | 0 | none |
-| sky130_fd_sc_hd__xnor2_1 | A->Y | !B | rise | +6.03 to +117.85 | 1.0623 | 1.0685 | 1.1253 | 1.0669 | 0 | none |
-| sky130_fd_sc_hd__xnor2_1 | A->Y | !B | fall | +0.02 to +13.53 | 1.0005 | 1.0134 | 1.0561 | 1.0143 | 2 | none |
-| sky130_fd_sc_hd__xnor2_1 | A->Y | B | rise | +2.52 to +40.09 | 1.0315 | 1.0474 | 1.0670 | 1.0416 | 0 | none |
-| sky130_fd_sc_hd__xnor2_1 | A->Y | B | fall | +4.01 to +56.80 | 1.0183 | 1.0462 | 1.1058 | 1.0462 | 0 | none |
-| sky130_fd_sc_hd__xnor2_1 | B->Y | !A | rise | +5.55 to +102.03 | 1.0506 | 1.0654 | 1.0929 | 1.0577 | 0 | none |
-| sky130_fd_sc_hd__xnor2_1 | B->Y | !A | fall | +0.17 to +13.82 | 1.0057 | 1.0154 | 1.0682 | 1.0172 | 6 | none |
-| sky130_fd_sc_hd__xnor2_1 | B->Y | A | rise | +2.55 to +36.14 | 1.0300 | 1.0412 | 1.0532 | 1.0397 | 0 | none |
-| sky130_fd_sc_hd__xnor2_1 | B->Y | A | fall | +3.58 to +55.45 | 1.0176 | 1.0476 | 1.1106 | 1.0477 | 0 | none |
-| sky130_fd_sc_hd__maj3_1 | A->X | !B&C | rise | +3.41 to +87.73 | 1.0275 | 1.0433 | 1.0603 | 1.0353 | 0 | none |
-| sky130_fd_sc_hd__maj3_1 | A->X | !B&C | fall | +18.87 to +72.56 | 1.0314 | 1.0600 | 1.0867 | 1.0572 | 0 | none |
-| sky130_fd_sc_hd__maj3_1 | A->X | B&!C | rise | +4.10 to +88.94 | 1.0325 | 1.0463 | 1.0607 | 1.0380 | 0 | none |
-| sky130_fd_sc_hd__maj3_1 | A->X | B&!C | fall | +21.53 to +74.90 | 1.0337 | 1.0632 | 1.0842 | 1.0610 | 0 | none |
-| sky130_fd_sc_hd__maj3_1 | B->X | !A&C | rise | +4.53 to +88.25 | 1.0333 | 1.0458 | 1.0610 | 1.0379 | 0 | none |
-| sky130_fd_sc_hd__maj3_1 | B->X | !A&C | fall | +20.18 to +63.46 | 1.0318 | 1.0524 | 1.0688 | 1.0520 | 0 | none |
-| sky130_fd_sc_hd__maj3_1 | B->X | A&!C | rise | +3.86 to +86.73 | 1.0284 | 1.0418 | 1.0606 | 1.0348 | 0 | none |
-| sky130_fd_sc_hd__maj3_1 | B->X | A&!C | fall | +17.33 to +61.21 | 1.0297 | 1.0513 | 1.0711 | 1.0472 | 0 | none |
-| sky130_fd_sc_hd__maj3_1 | C->X | !A&B | rise | +4.65 to +90.16 | 1.0372 | 1.0496 | 1.0662 | 1.0416 | 0 | none |
-| sky130_fd_sc_hd__maj3_1 | C->X | !A&B | fall | +22.88 to +64.82 | 1.0339 | 1.0548 | 1.0676 | 1.0552 | 0 | none |
-| sky130_fd_sc_hd__maj3_1 | C->X | A&!B | rise | +3.29 to +85.49 | 1.0243 | 1.0383 | 1.0602 | 1.0316 | 0 | none |
-| sky130_fd_sc_hd__maj3_1 | C->X | A&!B | fall | +16.83 to +70.75 | 1.0297 | 1.0582 | 1.0905 | 1.0547 | 0 | none |
-| sky130_fd_sc_hd__buf_8 | A->X | any | rise | +1.76 to +306.02 | 1.0261 | 1.0531 | 1.0703 | 1.0464 | 29 | none |
-| sky130_fd_sc_hd__buf_8 | A->X | any | fall | +4.32 to +158.62 | 1.0117 | 1.0557 | 1.1248 | 1.0631 | 0 | none |
-| sky130_fd_sc_hd__inv_1 | A->Y | any | rise | +1.40 to +114.82 | 1.0484 | 1.0616 | 1.1352 | 1.0532 | 0 | none |
-| sky130_fd_sc_hd__inv_1 | A->Y | any | fall | -1.27 to +12.18 | 1.0069 | 1.0113 | 1.0482 | 1.0188 | 19 | none |
-| sky130_fd_sc_hd__nand2_1 | A->Y | any | rise | +1.64 to +108.17 | 1.0482 | 1.0614 | 1.1386 | 1.0532 | 0 | none |
-| sky130_fd_sc_hd__nand2_1 | A->Y | any | fall | -2.89 to +14.42 | 1.0073 | 1.0109 | 1.0288 | 1.0142 | 13 | none |
-| sky130_fd_sc_hd__nand2_1 | B->Y | any | rise | +2.22 to +108.76 | 1.0492 | 1.0606 | 1.1272 | 1.0506 | 0 | none |
-| sky130_fd_sc_hd__nand2_1 | B->Y | any | fall | +0.17 to +17.32 | 1.0066 | 1.0138 | 1.0640 | 1.0178 | 11 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | A1_N->X | A2_N&!B1&B2 | rise | +9.89 to +129.47 | 1.0506 | 1.0624 | 1.0952 | 1.0548 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | A1_N->X | A2_N&!B1&B2 | fall | +9.07 to +38.10 | 1.0401 | 1.0483 | 1.0619 | 1.0459 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | A1_N->X | A2_N&B1&!B2 | rise | +9.80 to +129.33 | 1.0481 | 1.0614 | 1.0931 | 1.0529 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | A1_N->X | A2_N&B1&!B2 | fall | +9.08 to +38.40 | 1.0399 | 1.0479 | 1.0618 | 1.0455 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | A1_N->X | A2_N&B1&B2 | rise | +9.12 to +128.81 | 1.0508 | 1.0628 | 1.0965 | 1.0553 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | A1_N->X | A2_N&B1&B2 | fall | +9.07 to +38.09 | 1.0402 | 1.0483 | 1.0620 | 1.0459 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | A2_N->X | A1_N&!B1&B2 | rise | +9.54 to +126.87 | 1.0509 | 1.0626 | 1.0973 | 1.0573 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | A2_N->X | A1_N&!B1&B2 | fall | +9.23 to +49.25 | 1.0411 | 1.0538 | 1.0976 | 1.0550 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | A2_N->X | A1_N&B1&!B2 | rise | +9.45 to +126.75 | 1.0483 | 1.0620 | 1.0949 | 1.0552 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | A2_N->X | A1_N&B1&!B2 | fall | +9.24 to +49.59 | 1.0409 | 1.0535 | 1.0974 | 1.0544 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | A2_N->X | A1_N&B1&B2 | rise | +8.77 to +126.25 | 1.0511 | 1.0631 | 1.0988 | 1.0579 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | A2_N->X | A1_N&B1&B2 | fall | +9.22 to +49.25 | 1.0411 | 1.0539 | 1.0977 | 1.0551 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | B1->X | !A1_N&!A2_N&!B2 | rise | +4.74 to +86.83 | 1.0318 | 1.0427 | 1.0618 | 1.0354 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | B1->X | !A1_N&!A2_N&!B2 | fall | +18.66 to +86.76 | 1.0485 | 1.0725 | 1.1004 | 1.0684 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | B1->X | !A1_N&A2_N&!B2 | rise | +4.88 to +86.85 | 1.0322 | 1.0430 | 1.0618 | 1.0357 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | B1->X | !A1_N&A2_N&!B2 | fall | +18.71 to +86.77 | 1.0485 | 1.0726 | 1.1005 | 1.0685 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | B1->X | A1_N&!A2_N&!B2 | rise | +4.88 to +86.85 | 1.0322 | 1.0430 | 1.0618 | 1.0357 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | B1->X | A1_N&!A2_N&!B2 | fall | +18.71 to +86.77 | 1.0485 | 1.0726 | 1.1005 | 1.0685 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | B2->X | !A1_N&!A2_N&!B1 | rise | +4.82 to +87.69 | 1.0357 | 1.0469 | 1.0622 | 1.0384 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | B2->X | !A1_N&!A2_N&!B1 | fall | +18.59 to +76.54 | 1.0463 | 1.0635 | 1.0813 | 1.0608 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | B2->X | !A1_N&A2_N&!B1 | rise | +4.92 to +87.71 | 1.0361 | 1.0472 | 1.0622 | 1.0387 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | B2->X | !A1_N&A2_N&!B1 | fall | +18.63 to +76.55 | 1.0463 | 1.0636 | 1.0813 | 1.0609 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | B2->X | A1_N&!A2_N&!B1 | rise | +4.92 to +87.71 | 1.0361 | 1.0472 | 1.0622 | 1.0387 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | B2->X | A1_N&!A2_N&!B1 | fall | +18.63 to +76.55 | 1.0463 | 1.0636 | 1.0813 | 1.0609 | 0 | none |
+| sky130_fd_sc_hd__mux2i_1 | A0->Y | !A1&!S | rise | +3.48 to +103.82 | 1.0510 | 1.0685 | 1.0940 | 1.0589 | 0 | none |
+| sky130_fd_sc_hd__mux2i_1 | A0->Y | !A1&!S | fall | +0.32 to +31.48 | 1.0110 | 1.0261 | 1.1415 | 1.0326 | 4 | none |
+| sky130_fd_sc_hd__mux2i_1 | A0->Y | A1&!S | rise | +5.50 to +106.29 | 1.0512 | 1.0678 | 1.0929 | 1.0604 | 0 | none |
+| sky130_fd_sc_hd__mux2i_1 | A0->Y | A1&!S | fall | +0.42 to +31.48 | 1.0188 | 1.0286 | 1.1392 | 1.0374 | 10 | none |
+| sky130_fd_sc_hd__mux2i_1 | A1->Y | !A0&S | rise | +3.68 to +104.03 | 1.0526 | 1.0679 | 1.0939 | 1.0589 | 0 | none |
+| sky130_fd_sc_hd__mux2i_1 | A1->Y | !A0&S | fall | +0.32 to +31.85 | 1.0100 | 1.0260 | 1.1418 | 1.0317 | 2 | none |
+| sky130_fd_sc_hd__mux2i_1 | A1->Y | A0&S | rise | +5.71 to +106.47 | 1.0518 | 1.0678 | 1.0930 | 1.0605 | 0 | none |
+| sky130_fd_sc_hd__mux2i_1 | A1->Y | A0&S | fall | +0.46 to +32.00 | 1.0196 | 1.0291 | 1.1410 | 1.0380 | 10 | none |
+| sky130_fd_sc_hd__mux2i_1 | S->Y | !A0&A1 | rise | +5.84 to +120.28 | 1.0577 | 1.0703 | 1.1284 | 1.0670 | 0 | none |
+| sky130_fd_sc_hd__mux2i_1 | S->Y | !A0&A1 | fall | +0.25 to +17.00 | 1.0074 | 1.0203 | 1.0676 | 1.0175 | 2 | none |
+| sky130_fd_sc_hd__mux2i_1 | S->Y | A0&!A1 | rise | +7.07 to +116.99 | 1.0578 | 1.0748 | 1.2077 | 1.0787 | 0 | none |
+| sky130_fd_sc_hd__mux2i_1 | S->Y | A0&!A1 | fall | +3.46 to +54.82 | 1.0276 | 1.0447 | 1.0962 | 1.0498 | 0 | none |
+| sky130_fd_sc_hd__xnor2_1 | A->Y | !B | rise | +5.80 to +117.73 | 1.0604 | 1.0684 | 1.1241 | 1.0664 | 0 | none |
+| sky130_fd_sc_hd__xnor2_1 | A->Y | !B | fall | +0.32 to +17.18 | 1.0088 | 1.0206 | 1.0682 | 1.0187 | 2 | none |
+| sky130_fd_sc_hd__xnor2_1 | A->Y | B | rise | +3.10 to +43.23 | 1.0365 | 1.0499 | 1.0841 | 1.0452 | 0 | none |
+| sky130_fd_sc_hd__xnor2_1 | A->Y | B | fall | +4.50 to +61.94 | 1.0290 | 1.0512 | 1.1086 | 1.0505 | 0 | none |
+| sky130_fd_sc_hd__xnor2_1 | B->Y | !A | rise | +5.33 to +101.90 | 1.0493 | 1.0644 | 1.0912 | 1.0572 | 0 | none |
+| sky130_fd_sc_hd__xnor2_1 | B->Y | !A | fall | +0.35 to +17.65 | 1.0119 | 1.0217 | 1.0816 | 1.0217 | 6 | none |
+| sky130_fd_sc_hd__xnor2_1 | B->Y | A | rise | +3.27 to +55.76 | 1.0425 | 1.0591 | 1.1540 | 1.0591 | 0 | none |
+| sky130_fd_sc_hd__xnor2_1 | B->Y | A | fall | +4.29 to +59.05 | 1.0288 | 1.0532 | 1.1090 | 1.0532 | 0 | none |
+| sky130_fd_sc_hd__maj3_1 | A->X | !B&C | rise | +4.38 to +89.95 | 1.0330 | 1.0472 | 1.0610 | 1.0383 | 0 | none |
+| sky130_fd_sc_hd__maj3_1 | A->X | !B&C | fall | +24.62 to +93.56 | 1.0533 | 1.0749 | 1.0969 | 1.0724 | 0 | none |
+| sky130_fd_sc_hd__maj3_1 | A->X | B&!C | rise | +5.08 to +90.87 | 1.0373 | 1.0492 | 1.0637 | 1.0408 | 0 | none |
+| sky130_fd_sc_hd__maj3_1 | A->X | B&!C | fall | +27.17 to +94.14 | 1.0539 | 1.0739 | 1.0935 | 1.0723 | 0 | none |
+| sky130_fd_sc_hd__maj3_1 | B->X | !A&C | rise | +5.70 to +112.25 | 1.0473 | 1.0616 | 1.1375 | 1.0545 | 0 | none |
+| sky130_fd_sc_hd__maj3_1 | B->X | !A&C | fall | +25.50 to +82.91 | 1.0494 | 1.0668 | 1.0855 | 1.0668 | 0 | none |
+| sky130_fd_sc_hd__maj3_1 | B->X | A&!C | rise | +5.04 to +108.91 | 1.0419 | 1.0595 | 1.1217 | 1.0504 | 0 | none |
+| sky130_fd_sc_hd__maj3_1 | B->X | A&!C | fall | +22.77 to +82.09 | 1.0493 | 1.0663 | 1.0860 | 1.0654 | 0 | none |
+| sky130_fd_sc_hd__maj3_1 | C->X | !A&B | rise | +5.64 to +92.06 | 1.0426 | 1.0518 | 1.0726 | 1.0444 | 0 | none |
+| sky130_fd_sc_hd__maj3_1 | C->X | !A&B | fall | +28.25 to +83.83 | 1.0495 | 1.0649 | 1.0834 | 1.0658 | 0 | none |
+| sky130_fd_sc_hd__maj3_1 | C->X | A&!B | rise | +4.41 to +103.78 | 1.0361 | 1.0556 | 1.0977 | 1.0444 | 0 | none |
+| sky130_fd_sc_hd__maj3_1 | C->X | A&!B | fall | +22.43 to +92.68 | 1.0530 | 1.0774 | 1.1008 | 1.0734 | 0 | none |
+| sky130_fd_sc_hd__buf_8 | A->X | any | rise | +2.64 to +379.60 | 1.0450 | 1.0668 | 1.2397 | 1.0905 | 29 | none |
+| sky130_fd_sc_hd__buf_8 | A->X | any | fall | +5.53 to +189.31 | 1.0345 | 1.0640 | 1.1121 | 1.0689 | 0 | none |
+| sky130_fd_sc_hd__inv_1 | A->Y | any | rise | +1.45 to +114.74 | 1.0493 | 1.0615 | 1.1147 | 1.0532 | 0 | none |
+| sky130_fd_sc_hd__inv_1 | A->Y | any | fall | +0.38 to +39.91 | 1.0280 | 1.0371 | 1.2227 | 1.0625 | 19 | none |
+| sky130_fd_sc_hd__nand2_1 | A->Y | any | rise | +1.65 to +108.11 | 1.0488 | 1.0613 | 1.1248 | 1.0532 | 0 | none |
+| sky130_fd_sc_hd__nand2_1 | A->Y | any | fall | +0.48 to +36.48 | 1.0213 | 1.0280 | 1.1408 | 1.0376 | 13 | none |
+| sky130_fd_sc_hd__nand2_1 | B->Y | any | rise | +2.14 to +108.72 | 1.0481 | 1.0603 | 1.1249 | 1.0503 | 0 | none |
+| sky130_fd_sc_hd__nand2_1 | B->Y | any | fall | +0.41 to +28.59 | 1.0154 | 1.0231 | 1.0862 | 1.0243 | 11 | none |
 
 ## ss_n40C_1v28 (candidates, corner held back)
 
 ### sky130_fd_sc_hd__a21oi_1
 
-Both kinds of device age. NBTI weakens the PMOS and slows the rise arcs; PBTI weakens the NMOS and slows the fall arcs, by less, since its shifts are a fifth of the NBTI ones. On a fall arc the weaker PMOS stack also lowers the gate's switching threshold, which lets the pull-down win earlier, so the fall shift is the net of the two and can change sign within a table. The per-mechanism study above separates them at the table centre. Here, at the smallest load, A1 to Y fall moves by -0.30 ps at the fastest slew (0.01 ns) and by +21.09 ps at the slowest (5 ns), where rise moves by +92.01 and +176.07 ps.
+Both kinds of device age. NBTI weakens the PMOS and slows the rise arcs; PBTI with HCI weakens the NMOS and slows the fall arcs. On a fall arc the weaker PMOS stack also lowers the gate's switching threshold, which lets the pull-down win earlier, so the fall shift is the net of the two and can change sign within a table. The per-mechanism study above separates them at the table centre. Here, at the smallest load, A1 to Y fall moves by -0.29 ps at the fastest slew (0.01 ns) and by +21.70 ps at the slowest (5 ns), where rise moves by +92.00 and +176.08 ps.
 
 | cell | arc | when | edge | shift (ps), least to greatest | least ratio | median ratio | greatest ratio | ratio at centre | points left out | sign changes |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__a21oi_1 | A1->Y | any | rise | +87.68 to +907.94 | 1.0455 | 1.1425 | 1.1868 | 1.1411 | 0 | none |
-| sky130_fd_sc_hd__a21oi_1 | A1->Y | any | fall | -0.30 to +28.31 | 0.9944 | 1.0079 | 1.0140 | 1.0051 | 0 | none |
-| sky130_fd_sc_hd__a21oi_1 | A2->Y | any | rise | +111.56 to +934.16 | 1.0460 | 1.1467 | 1.1869 | 1.1456 | 0 | none |
-| sky130_fd_sc_hd__a21oi_1 | A2->Y | any | fall | -0.23 to +30.07 | 0.9961 | 1.0086 | 1.0137 | 1.0061 | 0 | none |
-| sky130_fd_sc_hd__a21oi_1 | B1->Y | !A1&!A2 | rise | +47.12 to +604.47 | 1.0403 | 1.1263 | 1.1834 | 1.1245 | 0 | none |
-| sky130_fd_sc_hd__a21oi_1 | B1->Y | !A1&!A2 | fall | +0.24 to +30.31 | 1.0061 | 1.0101 | 1.0227 | 1.0090 | 0 | none |
-| sky130_fd_sc_hd__a21oi_1 | B1->Y | !A1&A2 | rise | +67.53 to +862.12 | 1.0437 | 1.1429 | 1.1877 | 1.1414 | 0 | none |
-| sky130_fd_sc_hd__a21oi_1 | B1->Y | !A1&A2 | fall | +0.23 to +30.33 | 1.0060 | 1.0101 | 1.0227 | 1.0089 | 0 | none |
+| sky130_fd_sc_hd__a21oi_1 | A1->Y | any | rise | +87.69 to +907.95 | 1.0455 | 1.1425 | 1.1868 | 1.1411 | 0 | none |
+| sky130_fd_sc_hd__a21oi_1 | A1->Y | any | fall | -0.29 to +28.93 | 0.9946 | 1.0081 | 1.0144 | 1.0052 | 0 | none |
+| sky130_fd_sc_hd__a21oi_1 | A2->Y | any | rise | +111.53 to +934.13 | 1.0460 | 1.1467 | 1.1869 | 1.1456 | 0 | none |
+| sky130_fd_sc_hd__a21oi_1 | A2->Y | any | fall | -0.22 to +30.16 | 0.9963 | 1.0087 | 1.0138 | 1.0062 | 0 | none |
+| sky130_fd_sc_hd__a21oi_1 | B1->Y | !A1&!A2 | rise | +47.14 to +604.49 | 1.0403 | 1.1263 | 1.1834 | 1.1245 | 0 | none |
+| sky130_fd_sc_hd__a21oi_1 | B1->Y | !A1&!A2 | fall | +0.27 to +32.56 | 1.0067 | 1.0110 | 1.0244 | 1.0098 | 0 | none |
+| sky130_fd_sc_hd__a21oi_1 | B1->Y | !A1&A2 | rise | +67.56 to +862.15 | 1.0438 | 1.1429 | 1.1877 | 1.1414 | 0 | none |
+| sky130_fd_sc_hd__a21oi_1 | B1->Y | !A1&A2 | fall | +0.25 to +32.58 | 1.0065 | 1.0110 | 1.0244 | 1.0096 | 0 | none |
 | sky130_fd_sc_hd__a21oi_1 | B1->Y | A1&!A2 | rise | +94.88 to +891.18 | 1.0434 | 1.1485 | 1.1877 | 1.1472 | 0 | none |
-| sky130_fd_sc_hd__a21oi_1 | B1->Y | A1&!A2 | fall | +0.21 to +30.29 | 1.0060 | 1.0101 | 1.0227 | 1.0089 | 0 | none |
+| sky130_fd_sc_hd__a21oi_1 | B1->Y | A1&!A2 | fall | +0.23 to +32.53 | 1.0065 | 1.0109 | 1.0244 | 1.0096 | 0 | none |
 
 ### Other cells
 
 | cell | arc | when | edge | shift (ps), least to greatest | least ratio | median ratio | greatest ratio | ratio at centre | points left out | sign changes |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__o2bb2a_2 | A1_N->X | A2_N&!B1&B2 | rise | +116.93 to +861.46 | 1.0397 | 1.1208 | 1.1711 | 1.1179 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | A1_N->X | A2_N&!B1&B2 | fall | +101.39 to +161.51 | 1.0411 | 1.0840 | 1.1103 | 1.0982 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | A1_N->X | A2_N&B1&!B2 | rise | +116.30 to +862.52 | 1.0396 | 1.1189 | 1.1704 | 1.1161 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | A1_N->X | A2_N&B1&!B2 | fall | +101.32 to +163.45 | 1.0411 | 1.0828 | 1.1101 | 1.0977 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | A1_N->X | A2_N&B1&B2 | rise | +115.43 to +859.07 | 1.0396 | 1.1279 | 1.1735 | 1.1235 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | A1_N->X | A2_N&B1&B2 | fall | +101.32 to +161.40 | 1.0411 | 1.0841 | 1.1104 | 1.0981 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | A2_N->X | A1_N&!B1&B2 | rise | +109.96 to +861.38 | 1.0402 | 1.1188 | 1.1711 | 1.1161 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | A2_N->X | A1_N&!B1&B2 | fall | +101.94 to +159.96 | 1.0419 | 1.0844 | 1.1109 | 1.0987 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | A2_N->X | A1_N&B1&!B2 | rise | +109.34 to +861.86 | 1.0400 | 1.1165 | 1.1703 | 1.1143 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | A2_N->X | A1_N&B1&!B2 | fall | +101.87 to +161.66 | 1.0419 | 1.0830 | 1.1107 | 1.0982 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | A2_N->X | A1_N&B1&B2 | rise | +108.40 to +858.93 | 1.0400 | 1.1260 | 1.1734 | 1.1219 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | A2_N->X | A1_N&B1&B2 | fall | +101.73 to +159.85 | 1.0419 | 1.0846 | 1.1109 | 1.0987 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | B1->X | !A1_N&!A2_N&!B2 | rise | +28.70 to +741.50 | 1.0197 | 1.0741 | 1.1707 | 1.0849 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | B1->X | !A1_N&!A2_N&!B2 | fall | +290.97 to +426.20 | 1.0683 | 1.1331 | 1.1584 | 1.1458 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | B1->X | !A1_N&A2_N&!B2 | rise | +30.37 to +742.01 | 1.0199 | 1.0751 | 1.1705 | 1.0855 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | B1->X | !A1_N&A2_N&!B2 | fall | +291.03 to +426.24 | 1.0683 | 1.1331 | 1.1584 | 1.1458 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | B1->X | A1_N&!A2_N&!B2 | rise | +30.37 to +742.01 | 1.0199 | 1.0751 | 1.1705 | 1.0855 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | B1->X | A1_N&!A2_N&!B2 | fall | +291.03 to +426.24 | 1.0683 | 1.1331 | 1.1584 | 1.1458 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | B2->X | !A1_N&!A2_N&!B1 | rise | +28.86 to +743.12 | 1.0207 | 1.0754 | 1.1712 | 1.0859 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | B2->X | !A1_N&!A2_N&!B1 | fall | +288.80 to +394.69 | 1.0636 | 1.1340 | 1.1598 | 1.1476 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | B2->X | !A1_N&A2_N&!B1 | rise | +30.04 to +743.64 | 1.0208 | 1.0760 | 1.1710 | 1.0864 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | B2->X | !A1_N&A2_N&!B1 | fall | +288.80 to +394.74 | 1.0636 | 1.1340 | 1.1598 | 1.1476 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | B2->X | A1_N&!A2_N&!B1 | rise | +30.04 to +743.64 | 1.0208 | 1.0760 | 1.1710 | 1.0864 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | B2->X | A1_N&!A2_N&!B1 | fall | +288.80 to +394.74 | 1.0636 | 1.1340 | 1.1598 | 1.1476 | 0 | none |
-| sky130_fd_sc_hd__mux2i_1 | A0->Y | !A1&!S | rise | +67.30 to +669.31 | 1.0434 | 1.1391 | 1.1876 | 1.1231 | 0 | none |
-| sky130_fd_sc_hd__mux2i_1 | A0->Y | !A1&!S | fall | -0.18 to +28.09 | 0.9966 | 1.0084 | 1.0152 | 1.0066 | 0 | none |
-| sky130_fd_sc_hd__mux2i_1 | A0->Y | A1&!S | rise | +104.76 to +709.26 | 1.0434 | 1.1465 | 1.1878 | 1.1332 | 0 | none |
-| sky130_fd_sc_hd__mux2i_1 | A0->Y | A1&!S | fall | +0.35 to +29.66 | 1.0069 | 1.0108 | 1.0210 | 1.0096 | 0 | none |
-| sky130_fd_sc_hd__mux2i_1 | A1->Y | !A0&S | rise | +71.07 to +672.96 | 1.0441 | 1.1399 | 1.1875 | 1.1241 | 0 | none |
-| sky130_fd_sc_hd__mux2i_1 | A1->Y | !A0&S | fall | -0.29 to +27.62 | 0.9948 | 1.0078 | 1.0138 | 1.0058 | 0 | none |
-| sky130_fd_sc_hd__mux2i_1 | A1->Y | A0&S | rise | +108.22 to +712.39 | 1.0440 | 1.1469 | 1.1876 | 1.1339 | 0 | none |
-| sky130_fd_sc_hd__mux2i_1 | A1->Y | A0&S | fall | +0.44 to +29.70 | 1.0072 | 1.0110 | 1.0212 | 1.0097 | 0 | none |
-| sky130_fd_sc_hd__mux2i_1 | S->Y | !A0&A1 | rise | +112.77 to +745.33 | 1.0461 | 1.1435 | 1.1866 | 1.1304 | 0 | none |
-| sky130_fd_sc_hd__mux2i_1 | S->Y | !A0&A1 | fall | -0.09 to +29.23 | 0.9985 | 1.0087 | 1.0139 | 1.0071 | 0 | none |
-| sky130_fd_sc_hd__mux2i_1 | S->Y | A0&!A1 | rise | +118.09 to +717.65 | 1.0606 | 1.1479 | 1.1841 | 1.1373 | 0 | none |
-| sky130_fd_sc_hd__mux2i_1 | S->Y | A0&!A1 | fall | +61.87 to +150.55 | 1.0338 | 1.0763 | 1.1441 | 1.0750 | 0 | none |
-| sky130_fd_sc_hd__xnor2_1 | A->Y | !B | rise | +111.34 to +685.53 | 1.0458 | 1.1312 | 1.1792 | 1.1265 | 0 | none |
-| sky130_fd_sc_hd__xnor2_1 | A->Y | !B | fall | +0.15 to +30.22 | 1.0022 | 1.0104 | 1.0152 | 1.0088 | 0 | none |
-| sky130_fd_sc_hd__xnor2_1 | A->Y | B | rise | +27.00 to +238.41 | 1.0261 | 1.0766 | 1.1439 | 1.0690 | 0 | none |
-| sky130_fd_sc_hd__xnor2_1 | A->Y | B | fall | +73.64 to +150.30 | 1.0352 | 1.0836 | 1.1551 | 1.0854 | 0 | none |
-| sky130_fd_sc_hd__xnor2_1 | B->Y | !A | rise | +101.23 to +646.91 | 1.0415 | 1.1320 | 1.1799 | 1.1271 | 0 | none |
-| sky130_fd_sc_hd__xnor2_1 | B->Y | !A | fall | +0.32 to +31.44 | 1.0048 | 1.0117 | 1.0188 | 1.0106 | 0 | none |
-| sky130_fd_sc_hd__xnor2_1 | B->Y | A | rise | +27.06 to +236.44 | 1.0260 | 1.0769 | 1.1438 | 1.0683 | 0 | none |
-| sky130_fd_sc_hd__xnor2_1 | B->Y | A | fall | +68.28 to +152.01 | 1.0350 | 1.0792 | 1.1505 | 1.0808 | 0 | none |
-| sky130_fd_sc_hd__maj3_1 | A->X | !B&C | rise | +31.42 to +790.09 | 1.0213 | 1.0887 | 1.1698 | 1.1005 | 0 | none |
-| sky130_fd_sc_hd__maj3_1 | A->X | !B&C | fall | +370.49 to +509.92 | 1.0775 | 1.1411 | 1.1664 | 1.1540 | 0 | none |
-| sky130_fd_sc_hd__maj3_1 | A->X | B&!C | rise | +33.19 to +791.98 | 1.0222 | 1.0884 | 1.1694 | 1.0998 | 0 | none |
-| sky130_fd_sc_hd__maj3_1 | A->X | B&!C | fall | +407.67 to +550.28 | 1.0812 | 1.1440 | 1.1675 | 1.1562 | 0 | none |
-| sky130_fd_sc_hd__maj3_1 | B->X | !A&C | rise | +34.60 to +794.76 | 1.0240 | 1.0887 | 1.1692 | 1.0998 | 0 | none |
-| sky130_fd_sc_hd__maj3_1 | B->X | !A&C | fall | +376.71 to +486.43 | 1.0738 | 1.1439 | 1.1682 | 1.1570 | 0 | none |
-| sky130_fd_sc_hd__maj3_1 | B->X | A&!C | rise | +32.78 to +792.91 | 1.0231 | 1.0890 | 1.1696 | 1.1004 | 0 | none |
-| sky130_fd_sc_hd__maj3_1 | B->X | A&!C | fall | +338.92 to +444.98 | 1.0697 | 1.1407 | 1.1670 | 1.1541 | 0 | none |
-| sky130_fd_sc_hd__maj3_1 | C->X | !A&B | rise | +34.83 to +795.58 | 1.0238 | 1.0882 | 1.1691 | 1.0994 | 0 | none |
-| sky130_fd_sc_hd__maj3_1 | C->X | !A&B | fall | +418.43 to +530.70 | 1.0782 | 1.1464 | 1.1687 | 1.1584 | 0 | none |
-| sky130_fd_sc_hd__maj3_1 | C->X | A&!B | rise | +31.28 to +789.37 | 1.0214 | 1.0886 | 1.1697 | 1.1003 | 0 | none |
-| sky130_fd_sc_hd__maj3_1 | C->X | A&!B | fall | +339.28 to +472.85 | 1.0737 | 1.1388 | 1.1659 | 1.1527 | 0 | none |
-| sky130_fd_sc_hd__buf_8 | A->X | any | rise | +17.47 to +5562.59 | 1.0236 | 1.0980 | 1.1798 | 1.0902 | 0 | none |
-| sky130_fd_sc_hd__buf_8 | A->X | any | fall | +83.16 to +206.27 | 1.0250 | 1.0574 | 1.1600 | 1.0930 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | A1_N->X | A2_N&!B1&B2 | rise | +116.93 to +861.44 | 1.0397 | 1.1208 | 1.1711 | 1.1179 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | A1_N->X | A2_N&!B1&B2 | fall | +101.82 to +162.55 | 1.0413 | 1.0847 | 1.1108 | 1.0986 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | A1_N->X | A2_N&B1&!B2 | rise | +116.29 to +862.51 | 1.0396 | 1.1189 | 1.1704 | 1.1161 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | A1_N->X | A2_N&B1&!B2 | fall | +101.75 to +164.58 | 1.0412 | 1.0834 | 1.1106 | 1.0981 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | A1_N->X | A2_N&B1&B2 | rise | +115.43 to +859.05 | 1.0396 | 1.1279 | 1.1735 | 1.1235 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | A1_N->X | A2_N&B1&B2 | fall | +101.75 to +162.43 | 1.0412 | 1.0847 | 1.1108 | 1.0985 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | A2_N->X | A1_N&!B1&B2 | rise | +109.96 to +861.36 | 1.0402 | 1.1188 | 1.1711 | 1.1161 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | A2_N->X | A1_N&!B1&B2 | fall | +102.37 to +161.00 | 1.0420 | 1.0851 | 1.1114 | 1.0991 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | A2_N->X | A1_N&B1&!B2 | rise | +109.34 to +861.85 | 1.0400 | 1.1165 | 1.1703 | 1.1143 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | A2_N->X | A1_N&B1&!B2 | fall | +102.30 to +162.79 | 1.0420 | 1.0837 | 1.1111 | 1.0986 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | A2_N->X | A1_N&B1&B2 | rise | +108.40 to +858.89 | 1.0400 | 1.1260 | 1.1734 | 1.1219 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | A2_N->X | A1_N&B1&B2 | fall | +102.16 to +160.89 | 1.0420 | 1.0852 | 1.1114 | 1.0991 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | B1->X | !A1_N&!A2_N&!B2 | rise | +28.70 to +741.47 | 1.0197 | 1.0741 | 1.1707 | 1.0849 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | B1->X | !A1_N&!A2_N&!B2 | fall | +291.89 to +427.58 | 1.0684 | 1.1336 | 1.1589 | 1.1463 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | B1->X | !A1_N&A2_N&!B2 | rise | +30.37 to +741.98 | 1.0198 | 1.0751 | 1.1705 | 1.0855 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | B1->X | !A1_N&A2_N&!B2 | fall | +291.96 to +427.66 | 1.0684 | 1.1336 | 1.1589 | 1.1463 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | B1->X | A1_N&!A2_N&!B2 | rise | +30.37 to +741.98 | 1.0198 | 1.0751 | 1.1705 | 1.0855 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | B1->X | A1_N&!A2_N&!B2 | fall | +291.96 to +427.66 | 1.0684 | 1.1336 | 1.1589 | 1.1463 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | B2->X | !A1_N&!A2_N&!B1 | rise | +28.86 to +743.09 | 1.0206 | 1.0754 | 1.1712 | 1.0859 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | B2->X | !A1_N&!A2_N&!B1 | fall | +289.72 to +396.09 | 1.0638 | 1.1345 | 1.1603 | 1.1481 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | B2->X | !A1_N&A2_N&!B1 | rise | +30.04 to +743.61 | 1.0208 | 1.0760 | 1.1710 | 1.0864 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | B2->X | !A1_N&A2_N&!B1 | fall | +289.72 to +396.12 | 1.0638 | 1.1345 | 1.1603 | 1.1481 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | B2->X | A1_N&!A2_N&!B1 | rise | +30.04 to +743.61 | 1.0208 | 1.0760 | 1.1710 | 1.0864 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | B2->X | A1_N&!A2_N&!B1 | fall | +289.73 to +396.12 | 1.0638 | 1.1345 | 1.1603 | 1.1481 | 0 | none |
+| sky130_fd_sc_hd__mux2i_1 | A0->Y | !A1&!S | rise | +67.31 to +669.32 | 1.0434 | 1.1391 | 1.1876 | 1.1231 | 0 | none |
+| sky130_fd_sc_hd__mux2i_1 | A0->Y | !A1&!S | fall | -0.15 to +29.29 | 0.9971 | 1.0087 | 1.0160 | 1.0069 | 0 | none |
+| sky130_fd_sc_hd__mux2i_1 | A0->Y | A1&!S | rise | +104.70 to +709.20 | 1.0434 | 1.1464 | 1.1877 | 1.1332 | 0 | none |
+| sky130_fd_sc_hd__mux2i_1 | A0->Y | A1&!S | fall | +0.37 to +30.85 | 1.0072 | 1.0112 | 1.0219 | 1.0100 | 0 | none |
+| sky130_fd_sc_hd__mux2i_1 | A1->Y | !A0&S | rise | +71.09 to +672.98 | 1.0441 | 1.1399 | 1.1875 | 1.1242 | 0 | none |
+| sky130_fd_sc_hd__mux2i_1 | A1->Y | !A0&S | fall | -0.26 to +28.96 | 0.9953 | 1.0082 | 1.0147 | 1.0062 | 0 | none |
+| sky130_fd_sc_hd__mux2i_1 | A1->Y | A0&S | rise | +108.17 to +712.33 | 1.0440 | 1.1468 | 1.1876 | 1.1338 | 0 | none |
+| sky130_fd_sc_hd__mux2i_1 | A1->Y | A0&S | fall | +0.46 to +31.03 | 1.0076 | 1.0115 | 1.0221 | 1.0102 | 0 | none |
+| sky130_fd_sc_hd__mux2i_1 | S->Y | !A0&A1 | rise | +112.69 to +745.24 | 1.0461 | 1.1435 | 1.1866 | 1.1303 | 0 | none |
+| sky130_fd_sc_hd__mux2i_1 | S->Y | !A0&A1 | fall | -0.07 to +29.35 | 0.9989 | 1.0088 | 1.0141 | 1.0072 | 0 | none |
+| sky130_fd_sc_hd__mux2i_1 | S->Y | A0&!A1 | rise | +118.21 to +721.75 | 1.0623 | 1.1483 | 1.1841 | 1.1376 | 0 | none |
+| sky130_fd_sc_hd__mux2i_1 | S->Y | A0&!A1 | fall | +61.90 to +150.71 | 1.0339 | 1.0764 | 1.1441 | 1.0750 | 0 | none |
+| sky130_fd_sc_hd__xnor2_1 | A->Y | !B | rise | +111.25 to +685.44 | 1.0457 | 1.1312 | 1.1792 | 1.1264 | 0 | none |
+| sky130_fd_sc_hd__xnor2_1 | A->Y | !B | fall | +0.17 to +30.34 | 1.0025 | 1.0104 | 1.0152 | 1.0089 | 0 | none |
+| sky130_fd_sc_hd__xnor2_1 | A->Y | B | rise | +27.11 to +238.57 | 1.0262 | 1.0766 | 1.1440 | 1.0691 | 0 | none |
+| sky130_fd_sc_hd__xnor2_1 | A->Y | B | fall | +73.70 to +150.49 | 1.0353 | 1.0837 | 1.1552 | 1.0854 | 0 | none |
+| sky130_fd_sc_hd__xnor2_1 | B->Y | !A | rise | +101.14 to +646.82 | 1.0415 | 1.1319 | 1.1799 | 1.1270 | 0 | none |
+| sky130_fd_sc_hd__xnor2_1 | B->Y | !A | fall | +0.33 to +31.57 | 1.0050 | 1.0117 | 1.0188 | 1.0107 | 0 | none |
+| sky130_fd_sc_hd__xnor2_1 | B->Y | A | rise | +27.18 to +239.32 | 1.0274 | 1.0773 | 1.1439 | 1.0688 | 0 | none |
+| sky130_fd_sc_hd__xnor2_1 | B->Y | A | fall | +68.41 to +152.28 | 1.0351 | 1.0793 | 1.1507 | 1.0809 | 0 | none |
+| sky130_fd_sc_hd__maj3_1 | A->X | !B&C | rise | +31.43 to +790.08 | 1.0213 | 1.0888 | 1.1698 | 1.1005 | 0 | none |
+| sky130_fd_sc_hd__maj3_1 | A->X | !B&C | fall | +371.50 to +511.53 | 1.0777 | 1.1415 | 1.1668 | 1.1544 | 0 | none |
+| sky130_fd_sc_hd__maj3_1 | A->X | B&!C | rise | +33.20 to +791.98 | 1.0222 | 1.0884 | 1.1694 | 1.0998 | 0 | none |
+| sky130_fd_sc_hd__maj3_1 | A->X | B&!C | fall | +408.68 to +551.68 | 1.0813 | 1.1444 | 1.1679 | 1.1565 | 0 | none |
+| sky130_fd_sc_hd__maj3_1 | B->X | !A&C | rise | +34.61 to +794.75 | 1.0240 | 1.0887 | 1.1692 | 1.0998 | 0 | none |
+| sky130_fd_sc_hd__maj3_1 | B->X | !A&C | fall | +377.70 to +487.97 | 1.0740 | 1.1443 | 1.1686 | 1.1574 | 0 | none |
+| sky130_fd_sc_hd__maj3_1 | B->X | A&!C | rise | +32.79 to +792.90 | 1.0231 | 1.0890 | 1.1696 | 1.1004 | 0 | none |
+| sky130_fd_sc_hd__maj3_1 | B->X | A&!C | fall | +339.91 to +446.73 | 1.0699 | 1.1411 | 1.1675 | 1.1545 | 0 | none |
+| sky130_fd_sc_hd__maj3_1 | C->X | !A&B | rise | +34.83 to +795.56 | 1.0238 | 1.0882 | 1.1691 | 1.0994 | 0 | none |
+| sky130_fd_sc_hd__maj3_1 | C->X | !A&B | fall | +419.44 to +532.11 | 1.0784 | 1.1467 | 1.1691 | 1.1588 | 0 | none |
+| sky130_fd_sc_hd__maj3_1 | C->X | A&!B | rise | +31.28 to +789.36 | 1.0214 | 1.0886 | 1.1697 | 1.1003 | 0 | none |
+| sky130_fd_sc_hd__maj3_1 | C->X | A&!B | fall | +340.27 to +474.60 | 1.0740 | 1.1392 | 1.1663 | 1.1531 | 0 | none |
+| sky130_fd_sc_hd__buf_8 | A->X | any | rise | +17.58 to +5565.02 | 1.0248 | 1.0986 | 1.1798 | 1.0906 | 0 | none |
+| sky130_fd_sc_hd__buf_8 | A->X | any | fall | +83.62 to +215.95 | 1.0262 | 1.0577 | 1.1609 | 1.0935 | 0 | none |
 | sky130_fd_sc_hd__inv_1 | A->Y | any | rise | +22.94 to +1116.78 | 1.0366 | 1.1297 | 1.1800 | 1.1299 | 0 | none |
-| sky130_fd_sc_hd__inv_1 | A->Y | any | fall | +0.22 to +30.30 | 1.0063 | 1.0103 | 1.0237 | 1.0072 | 0 | none |
-| sky130_fd_sc_hd__nand2_1 | A->Y | any | rise | +26.93 to +898.66 | 1.0362 | 1.1308 | 1.1799 | 1.1388 | 0 | none |
-| sky130_fd_sc_hd__nand2_1 | A->Y | any | fall | +0.43 to +30.73 | 1.0074 | 1.0107 | 1.0199 | 1.0091 | 0 | none |
-| sky130_fd_sc_hd__nand2_1 | B->Y | any | rise | +35.88 to +908.63 | 1.0359 | 1.1331 | 1.1799 | 1.1405 | 0 | none |
-| sky130_fd_sc_hd__nand2_1 | B->Y | any | fall | +0.47 to +36.45 | 1.0082 | 1.0112 | 1.0191 | 1.0101 | 0 | none |
+| sky130_fd_sc_hd__inv_1 | A->Y | any | fall | +0.24 to +32.46 | 1.0069 | 1.0111 | 1.0254 | 1.0077 | 0 | none |
+| sky130_fd_sc_hd__nand2_1 | A->Y | any | rise | +26.94 to +898.66 | 1.0362 | 1.1308 | 1.1799 | 1.1388 | 0 | none |
+| sky130_fd_sc_hd__nand2_1 | A->Y | any | fall | +0.45 to +31.95 | 1.0077 | 1.0111 | 1.0208 | 1.0094 | 0 | none |
+| sky130_fd_sc_hd__nand2_1 | B->Y | any | rise | +35.86 to +908.61 | 1.0359 | 1.1331 | 1.1799 | 1.1405 | 0 | none |
+| sky130_fd_sc_hd__nand2_1 | B->Y | any | fall | +0.48 to +36.86 | 1.0084 | 1.0114 | 1.0192 | 1.0103 | 0 | none |

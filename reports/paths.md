@@ -39,24 +39,24 @@ The wider graph-based bound holds for one class of paths, and only while the sam
 | tt_025C_1v80 | fresh | a[0] fall to y fall | a21oi_1, inv_1, nand2_1 | 0 | 3 | 0.3277 | 0.3253 | 0.3253 | 0.3222 | +1.7 % (10 %) | +1.0 % | -0.00 % | +0.7 % | yes |
 | tt_025C_1v80 | fresh | a[0] fall to s[0] fall | xnor2_1 | 2 | 1 | 0.2900 | 0.2900 | 0.2900 | 0.2930 | -1.0 % (20 %) | -1.0 % | -0.00 % | +0.0 % | yes |
 | tt_025C_1v80 | fresh | b[2] rise to z fall | a21oi_1 | 0 | 1 | 0.0883 | 0.0883 | 0.0883 | 0.0884 | -0.1 % (10 %) | -0.1 % | -0.00 % | +0.0 % | yes |
-| tt_025C_1v80 | aged | cin fall to s[3] rise | maj3_1, xnor2_1 | 1 | 8 | 1.5755 | 1.5660 | 1.5660 | 1.5446 | +2.0 % (10 %) | +1.4 % | -0.00 % | +0.6 % | yes |
-| tt_025C_1v80 | aged | cin fall to s[2] rise | maj3_1, xnor2_1 | 1 | 4 | 1.1216 | 1.1150 | 1.1150 | 1.0995 | +2.0 % (10 %) | +1.4 % | +0.00 % | +0.6 % | yes |
-| tt_025C_1v80 | aged | b[0] rise to cout rise | maj3_1 | 0 | 16 | 0.8602 | 0.8580 | 0.8580 | 0.8754 | -1.7 % (10 %) | -2.0 % | +0.00 % | +0.3 % | yes |
-| tt_025C_1v80 | aged | cin fall to s[1] rise | maj3_1, xnor2_1 | 1 | 2 | 0.6677 | 0.6639 | 0.6639 | 0.6544 | +2.0 % (10 %) | +1.5 % | +0.00 % | +0.6 % | yes |
-| tt_025C_1v80 | aged | e[6] fall to p rise | xnor2_1 | 3 | 1 | 0.5274 | 0.5013 | 0.5013 | 0.4959 | +6.3 % (20 %) | +1.1 % | -0.00 % | +5.3 % | yes |
-| tt_025C_1v80 | aged | m[0] fall to q rise | inv_1, mux2i_1 | 1 | 4 | 0.4513 | 0.4388 | 0.4388 | 0.4436 | +1.7 % (10 %) | -1.1 % | +0.00 % | +2.8 % | yes |
-| tt_025C_1v80 | aged | a[0] fall to s[0] rise | xnor2_1 | 2 | 1 | 0.3684 | 0.3684 | 0.3684 | 0.3621 | +1.7 % (20 %) | +1.7 % | -0.00 % | +0.0 % | yes |
-| tt_025C_1v80 | aged | a[0] rise to y rise | a21oi_1, inv_1, nand2_1 | 0 | 3 | 0.3400 | 0.3357 | 0.3357 | 0.3350 | +1.5 % (10 %) | +0.2 % | +0.00 % | +1.3 % | yes |
-| tt_025C_1v80 | aged | a[1] fall to z rise | a21oi_1 | 0 | 1 | 0.2137 | 0.2137 | 0.2137 | 0.2138 | -0.0 % (10 %) | -0.0 % | -0.00 % | +0.0 % | yes |
-| tt_025C_1v80 | aged | cin fall to cout fall | maj3_1 | 0 | 16 | 1.7934 | 1.7847 | 1.7847 | 1.7680 | +1.4 % (10 %) | +0.9 % | -0.00 % | +0.5 % | yes |
-| tt_025C_1v80 | aged | cin fall to s[3] fall | maj3_1, xnor2_1 | 1 | 8 | 1.5250 | 1.5150 | 1.5150 | 1.4949 | +2.0 % (10 %) | +1.3 % | -0.00 % | +0.7 % | yes |
-| tt_025C_1v80 | aged | cin fall to s[2] fall | maj3_1, xnor2_1 | 1 | 4 | 1.0711 | 1.0640 | 1.0640 | 1.0498 | +2.0 % (10 %) | +1.3 % | -0.00 % | +0.7 % | yes |
-| tt_025C_1v80 | aged | cin fall to s[1] fall | maj3_1, xnor2_1 | 1 | 2 | 0.6172 | 0.6129 | 0.6129 | 0.6047 | +2.1 % (10 %) | +1.4 % | -0.00 % | +0.7 % | yes |
-| tt_025C_1v80 | aged | m[0] rise to q fall | inv_1, mux2i_1 | 1 | 4 | 0.4854 | 0.4729 | 0.4729 | 0.4593 | +5.7 % (10 %) | +3.0 % | -0.00 % | +2.7 % | yes |
-| tt_025C_1v80 | aged | e[2] fall to p fall | xnor2_1 | 3 | 1 | 0.4727 | 0.4470 | 0.4470 | 0.4442 | +6.4 % (20 %) | +0.6 % | -0.00 % | +5.8 % | yes |
-| tt_025C_1v80 | aged | a[0] fall to y fall | a21oi_1, inv_1, nand2_1 | 0 | 3 | 0.3423 | 0.3400 | 0.3400 | 0.3368 | +1.6 % (10 %) | +1.0 % | +0.00 % | +0.7 % | yes |
-| tt_025C_1v80 | aged | a[0] fall to s[0] fall | xnor2_1 | 2 | 1 | 0.3056 | 0.3056 | 0.3056 | 0.3082 | -0.8 % (20 %) | -0.8 % | -0.00 % | +0.0 % | yes |
-| tt_025C_1v80 | aged | b[2] rise to z fall | a21oi_1 | 0 | 1 | 0.0888 | 0.0888 | 0.0888 | 0.0889 | -0.1 % (10 %) | -0.1 % | +0.00 % | +0.0 % | yes |
+| tt_025C_1v80 | aged | cin fall to s[3] rise | maj3_1, xnor2_1 | 1 | 8 | 1.5937 | 1.5820 | 1.5820 | 1.5613 | +2.1 % (10 %) | +1.3 % | +0.00 % | +0.7 % | yes |
+| tt_025C_1v80 | aged | cin fall to s[2] rise | maj3_1, xnor2_1 | 1 | 4 | 1.1337 | 1.1256 | 1.1256 | 1.1105 | +2.1 % (10 %) | +1.4 % | -0.00 % | +0.7 % | yes |
+| tt_025C_1v80 | aged | b[0] rise to cout rise | maj3_1 | 0 | 16 | 0.8675 | 0.8652 | 0.8652 | 0.8837 | -1.8 % (10 %) | -2.1 % | +0.00 % | +0.3 % | yes |
+| tt_025C_1v80 | aged | cin fall to s[1] rise | maj3_1, xnor2_1 | 1 | 2 | 0.6737 | 0.6692 | 0.6692 | 0.6598 | +2.1 % (10 %) | +1.4 % | +0.00 % | +0.7 % | yes |
+| tt_025C_1v80 | aged | e[6] fall to p rise | xnor2_1 | 3 | 1 | 0.5319 | 0.5047 | 0.5047 | 0.4994 | +6.5 % (20 %) | +1.1 % | +0.00 % | +5.4 % | yes |
+| tt_025C_1v80 | aged | m[0] fall to q rise | inv_1, mux2i_1 | 1 | 4 | 0.4524 | 0.4404 | 0.4404 | 0.4451 | +1.6 % (10 %) | -1.1 % | +0.00 % | +2.7 % | yes |
+| tt_025C_1v80 | aged | a[0] fall to s[0] rise | xnor2_1 | 2 | 1 | 0.3705 | 0.3705 | 0.3705 | 0.3641 | +1.8 % (20 %) | +1.8 % | -0.00 % | +0.0 % | yes |
+| tt_025C_1v80 | aged | a[0] rise to y rise | a21oi_1, inv_1, nand2_1 | 0 | 3 | 0.3424 | 0.3380 | 0.3380 | 0.3374 | +1.5 % (10 %) | +0.2 % | -0.00 % | +1.3 % | yes |
+| tt_025C_1v80 | aged | a[1] fall to z rise | a21oi_1 | 0 | 1 | 0.2136 | 0.2136 | 0.2136 | 0.2137 | -0.0 % (10 %) | -0.0 % | -0.00 % | +0.0 % | yes |
+| tt_025C_1v80 | aged | cin fall to cout fall | maj3_1 | 0 | 16 | 1.8168 | 1.8061 | 1.8061 | 1.7902 | +1.5 % (10 %) | +0.9 % | -0.00 % | +0.6 % | yes |
+| tt_025C_1v80 | aged | cin fall to s[3] fall | maj3_1, xnor2_1 | 1 | 8 | 1.5443 | 1.5320 | 1.5320 | 1.5127 | +2.1 % (10 %) | +1.3 % | +0.00 % | +0.8 % | yes |
+| tt_025C_1v80 | aged | cin fall to s[2] fall | maj3_1, xnor2_1 | 1 | 4 | 1.0843 | 1.0756 | 1.0756 | 1.0619 | +2.1 % (10 %) | +1.3 % | -0.00 % | +0.8 % | yes |
+| tt_025C_1v80 | aged | cin fall to s[1] fall | maj3_1, xnor2_1 | 1 | 2 | 0.6244 | 0.6191 | 0.6191 | 0.6111 | +2.2 % (10 %) | +1.3 % | +0.00 % | +0.9 % | yes |
+| tt_025C_1v80 | aged | m[0] rise to q fall | inv_1, mux2i_1 | 1 | 4 | 0.4916 | 0.4780 | 0.4780 | 0.4644 | +5.8 % (10 %) | +2.9 % | +0.00 % | +2.9 % | yes |
+| tt_025C_1v80 | aged | e[2] fall to p fall | xnor2_1 | 3 | 1 | 0.4752 | 0.4497 | 0.4497 | 0.4468 | +6.4 % (20 %) | +0.6 % | +0.00 % | +5.7 % | yes |
+| tt_025C_1v80 | aged | a[0] fall to y fall | a21oi_1, inv_1, nand2_1 | 0 | 3 | 0.3445 | 0.3423 | 0.3423 | 0.3389 | +1.6 % (10 %) | +1.0 % | -0.00 % | +0.7 % | yes |
+| tt_025C_1v80 | aged | a[0] fall to s[0] fall | xnor2_1 | 2 | 1 | 0.3057 | 0.3057 | 0.3057 | 0.3083 | -0.8 % (20 %) | -0.8 % | -0.00 % | +0.0 % | yes |
+| tt_025C_1v80 | aged | b[2] rise to z fall | a21oi_1 | 0 | 1 | 0.0897 | 0.0897 | 0.0897 | 0.0898 | -0.1 % (10 %) | -0.1 % | +0.00 % | +0.0 % | yes |
 | ss_n40C_1v28 | fresh | cin fall to s[3] rise | maj3_1, xnor2_1 | 1 | 8 | 10.0171 | 10.0159 | 10.0159 | 9.9078 | +1.1 % (10 %) | +1.1 % | -0.00 % | +0.0 % | yes |
 | ss_n40C_1v28 | fresh | cin fall to s[2] rise | maj3_1, xnor2_1 | 1 | 4 | 7.1128 | 7.1120 | 7.1120 | 7.0433 | +1.0 % (10 %) | +1.0 % | +0.00 % | +0.0 % | yes |
 | ss_n40C_1v28 | fresh | cin fall to s[1] rise | maj3_1, xnor2_1 | 1 | 2 | 4.2085 | 4.2081 | 4.2081 | 4.1791 | +0.7 % (10 %) | +0.7 % | -0.00 % | +0.0 % | yes |
@@ -75,23 +75,23 @@ The wider graph-based bound holds for one class of paths, and only while the sam
 | ss_n40C_1v28 | fresh | a[0] fall to s[0] fall | xnor2_1 | 2 | 1 | 1.7610 | 1.7610 | 1.7610 | 1.7090 | +3.0 % (20 %) | +3.0 % | +0.00 % | +0.0 % | yes |
 | ss_n40C_1v28 | fresh | a[0] fall to y fall | a21oi_1, inv_1, nand2_1 | 0 | 3 | 1.7165 | 1.7165 | 1.7165 | 1.6763 | +2.4 % (10 %) | +2.4 % | +0.00 % | +0.0 % | yes |
 | ss_n40C_1v28 | fresh | a[1] rise to z fall | a21oi_1 | 0 | 1 | 0.1711 | 0.1711 | 0.1711 | 0.1713 | -0.1 % (10 %) | -0.1 % | -0.00 % | +0.0 % | yes |
-| ss_n40C_1v28 | aged | cin fall to s[3] rise | maj3_1, xnor2_1 | 1 | 8 | 11.6612 | 11.6612 | 11.6612 | 11.5337 | +1.1 % (10 %) | +1.1 % | +0.00 % | +0.0 % | yes |
-| ss_n40C_1v28 | aged | cin fall to s[2] rise | maj3_1, xnor2_1 | 1 | 4 | 8.2840 | 8.2840 | 8.2840 | 8.2038 | +1.0 % (10 %) | +1.0 % | +0.00 % | +0.0 % | yes |
-| ss_n40C_1v28 | aged | cin fall to s[1] rise | maj3_1, xnor2_1 | 1 | 2 | 4.9068 | 4.9068 | 4.9068 | 4.8739 | +0.7 % (10 %) | +0.7 % | +0.00 % | +0.0 % | yes |
+| ss_n40C_1v28 | aged | cin fall to s[3] rise | maj3_1, xnor2_1 | 1 | 8 | 11.6642 | 11.6642 | 11.6642 | 11.5367 | +1.1 % (10 %) | +1.1 % | +0.00 % | +0.0 % | yes |
+| ss_n40C_1v28 | aged | cin fall to s[2] rise | maj3_1, xnor2_1 | 1 | 4 | 8.2860 | 8.2860 | 8.2860 | 8.2058 | +1.0 % (10 %) | +1.0 % | -0.00 % | +0.0 % | yes |
+| ss_n40C_1v28 | aged | cin fall to s[1] rise | maj3_1, xnor2_1 | 1 | 2 | 4.9078 | 4.9078 | 4.9078 | 4.8749 | +0.7 % (10 %) | +0.7 % | -0.00 % | +0.0 % | yes |
 | ss_n40C_1v28 | aged | cin rise to cout rise | maj3_1 | 0 | 16 | 4.5877 | 4.5839 | 4.5839 | 4.6187 | -0.7 % (10 %) | -0.8 % | +0.00 % | +0.1 % | yes |
-| ss_n40C_1v28 | aged | e[6] fall to p rise | xnor2_1 | 3 | 1 | 3.6072 | 3.2678 | 3.2678 | 3.2356 | +11.5 % (20 %) | +1.0 % | +0.00 % | +10.5 % | yes |
-| ss_n40C_1v28 | aged | m[0] fall to q rise | inv_1, mux2i_1 | 1 | 4 | 2.5575 | 2.5456 | 2.5456 | 2.6047 | -1.8 % (10 %) | -2.3 % | +0.00 % | +0.5 % | yes |
-| ss_n40C_1v28 | aged | a[0] fall to s[0] rise | xnor2_1 | 2 | 1 | 2.4963 | 2.4963 | 2.4963 | 2.4501 | +1.9 % (20 %) | +1.9 % | -0.00 % | +0.0 % | yes |
-| ss_n40C_1v28 | aged | a[0] rise to y rise | a21oi_1, inv_1, nand2_1 | 0 | 3 | 2.0646 | 2.0643 | 2.0643 | 2.0598 | +0.2 % (10 %) | +0.2 % | -0.00 % | +0.0 % | yes |
-| ss_n40C_1v28 | aged | a[1] fall to z rise | a21oi_1 | 0 | 1 | 1.4549 | 1.4549 | 1.4549 | 1.4564 | -0.1 % (10 %) | -0.1 % | +0.00 % | +0.0 % | yes |
-| ss_n40C_1v28 | aged | cin fall to cout fall | maj3_1 | 0 | 16 | 13.3220 | 13.3220 | 13.3220 | 13.1824 | +1.1 % (10 %) | +1.1 % | +0.00 % | +0.0 % | yes |
-| ss_n40C_1v28 | aged | cin fall to s[3] fall | maj3_1, xnor2_1 | 1 | 8 | 10.8848 | 10.8848 | 10.8848 | 10.7630 | +1.1 % (10 %) | +1.1 % | +0.00 % | +0.0 % | yes |
-| ss_n40C_1v28 | aged | cin fall to s[2] fall | maj3_1, xnor2_1 | 1 | 4 | 7.5076 | 7.5076 | 7.5076 | 7.4329 | +1.0 % (10 %) | +1.0 % | -0.00 % | +0.0 % | yes |
-| ss_n40C_1v28 | aged | cin fall to s[1] fall | maj3_1, xnor2_1 | 1 | 2 | 4.1304 | 4.1304 | 4.1304 | 4.1033 | +0.7 % (10 %) | +0.7 % | -0.00 % | +0.0 % | yes |
-| ss_n40C_1v28 | aged | e[6] fall to p fall | xnor2_1 | 3 | 1 | 3.1494 | 2.8092 | 2.8092 | 2.7645 | +13.9 % (20 %) | +1.6 % | +0.00 % | +12.3 % | yes |
-| ss_n40C_1v28 | aged | m[0] rise to q fall | inv_1, mux2i_1 | 1 | 4 | 3.1198 | 3.1198 | 3.1198 | 2.9528 | +5.7 % (10 %) | +5.7 % | -0.00 % | +0.0 % | yes |
-| ss_n40C_1v28 | aged | a[0] fall to s[0] fall | xnor2_1 | 2 | 1 | 2.0385 | 2.0385 | 2.0385 | 1.9705 | +3.5 % (20 %) | +3.5 % | -0.00 % | +0.0 % | yes |
-| ss_n40C_1v28 | aged | a[0] fall to y fall | a21oi_1, inv_1, nand2_1 | 0 | 3 | 1.9807 | 1.9806 | 1.9806 | 1.9290 | +2.7 % (10 %) | +2.7 % | -0.00 % | +0.0 % | yes |
+| ss_n40C_1v28 | aged | e[6] fall to p rise | xnor2_1 | 3 | 1 | 3.6084 | 3.2686 | 3.2686 | 3.2366 | +11.5 % (20 %) | +1.0 % | -0.00 % | +10.5 % | yes |
+| ss_n40C_1v28 | aged | m[0] fall to q rise | inv_1, mux2i_1 | 1 | 4 | 2.5576 | 2.5457 | 2.5457 | 2.6048 | -1.8 % (10 %) | -2.3 % | -0.00 % | +0.5 % | yes |
+| ss_n40C_1v28 | aged | a[0] fall to s[0] rise | xnor2_1 | 2 | 1 | 2.4969 | 2.4969 | 2.4969 | 2.4506 | +1.9 % (20 %) | +1.9 % | -0.00 % | +0.0 % | yes |
+| ss_n40C_1v28 | aged | a[0] rise to y rise | a21oi_1, inv_1, nand2_1 | 0 | 3 | 2.0649 | 2.0647 | 2.0647 | 2.0602 | +0.2 % (10 %) | +0.2 % | -0.00 % | +0.0 % | yes |
+| ss_n40C_1v28 | aged | a[1] fall to z rise | a21oi_1 | 0 | 1 | 1.4548 | 1.4548 | 1.4548 | 1.4564 | -0.1 % (10 %) | -0.1 % | +0.00 % | +0.0 % | yes |
+| ss_n40C_1v28 | aged | cin fall to cout fall | maj3_1 | 0 | 16 | 13.3262 | 13.3262 | 13.3262 | 13.1865 | +1.1 % (10 %) | +1.1 % | +0.00 % | +0.0 % | yes |
+| ss_n40C_1v28 | aged | cin fall to s[3] fall | maj3_1, xnor2_1 | 1 | 8 | 10.8880 | 10.8880 | 10.8880 | 10.7663 | +1.1 % (10 %) | +1.1 % | +0.00 % | +0.0 % | yes |
+| ss_n40C_1v28 | aged | cin fall to s[2] fall | maj3_1, xnor2_1 | 1 | 4 | 7.5098 | 7.5098 | 7.5098 | 7.4351 | +1.0 % (10 %) | +1.0 % | -0.00 % | +0.0 % | yes |
+| ss_n40C_1v28 | aged | cin fall to s[1] fall | maj3_1, xnor2_1 | 1 | 2 | 4.1315 | 4.1315 | 4.1315 | 4.1045 | +0.7 % (10 %) | +0.7 % | -0.00 % | +0.0 % | yes |
+| ss_n40C_1v28 | aged | e[6] fall to p fall | xnor2_1 | 3 | 1 | 3.1499 | 2.8098 | 2.8098 | 2.7651 | +13.9 % (20 %) | +1.6 % | +0.00 % | +12.3 % | yes |
+| ss_n40C_1v28 | aged | m[0] rise to q fall | inv_1, mux2i_1 | 1 | 4 | 3.1203 | 3.1203 | 3.1203 | 2.9533 | +5.7 % (10 %) | +5.7 % | +0.00 % | +0.0 % | yes |
+| ss_n40C_1v28 | aged | a[0] fall to s[0] fall | xnor2_1 | 2 | 1 | 2.0384 | 2.0384 | 2.0384 | 1.9704 | +3.4 % (20 %) | +3.4 % | -0.00 % | +0.0 % | yes |
+| ss_n40C_1v28 | aged | a[0] fall to y fall | a21oi_1, inv_1, nand2_1 | 0 | 3 | 1.9809 | 1.9809 | 1.9809 | 1.9292 | +2.7 % (10 %) | +2.7 % | -0.00 % | +0.0 % | yes |
 | ss_n40C_1v28 | aged | a[1] rise to z fall | a21oi_1 | 0 | 1 | 0.1720 | 0.1720 | 0.1720 | 0.1722 | -0.1 % (10 %) | -0.1 % | -0.00 % | +0.0 % | yes |
 
 ## Worst of each figure
@@ -99,7 +99,7 @@ The wider graph-based bound holds for one class of paths, and only while the sam
 | corner | variant | graph-based | same-path | walk against same-path | merged-slew share in the class |
 |---|---|---|---|---|---|
 | tt_025C_1v80 | fresh | +6.2 % (e[6] fall to p rise) | +2.7 % (m[0] rise to q fall) | -0.00 % (b[2] rise to z fall) | +0.0 to +5.6 % |
-| tt_025C_1v80 | aged | +6.4 % (e[2] fall to p fall) | +3.0 % (m[0] rise to q fall) | +0.00 % (b[2] rise to z fall) | +0.0 to +5.8 % |
+| tt_025C_1v80 | aged | +6.5 % (e[6] fall to p rise) | +2.9 % (m[0] rise to q fall) | +0.00 % (b[2] rise to z fall) | +0.0 to +5.7 % |
 | ss_n40C_1v28 | fresh | +13.3 % (e[6] fall to p fall) | +5.6 % (m[0] rise to q fall) | -0.00 % (a[1] rise to z fall) | +0.0 to +11.9 % |
 | ss_n40C_1v28 | aged | +13.9 % (e[6] fall to p fall) | +5.7 % (m[0] rise to q fall) | -0.00 % (a[1] rise to z fall) | +0.0 to +12.3 % |
 
@@ -119,16 +119,16 @@ Delay of each stage in ps: same-path STA, table walk and the slowest simulated r
 | tt_025C_1v80 | fresh | e[2] fall to p fall | _42_ xnor2_1 A->Y fall | !B | 0.0693 | 5.000 | 81.8 | 81.8 | 85.6 | -4.5 % |
 | tt_025C_1v80 | fresh | a[0] fall to s[0] fall | _24_ xnor2_1 A->Y rise | !B | 0.1000 | 4.525 | 193.0 | 193.0 | 195.5 | -1.3 % |
 | tt_025C_1v80 | fresh | a[0] fall to s[0] fall | _35_ xnor2_1 B->Y fall | !A | 0.1602 | 5.000 | 97.0 | 97.0 | 97.5 | -0.5 % |
-| tt_025C_1v80 | aged | e[6] fall to p rise | _40_ xnor2_1 A->Y rise | !B | 0.1000 | 4.498 | 205.1 | 205.1 | 196.1 | +4.6 % |
-| tt_025C_1v80 | aged | e[6] fall to p rise | _41_ xnor2_1 B->Y rise | A | 0.1689 | 4.498 | 159.0 | 159.0 | 156.1 | +1.9 % |
-| tt_025C_1v80 | aged | e[6] fall to p rise | _42_ xnor2_1 B->Y rise | A | 0.0729 | 5.000 | 137.2 | 137.2 | 143.7 | -4.5 % |
-| tt_025C_1v80 | aged | a[0] fall to s[0] rise | _24_ xnor2_1 A->Y rise | !B | 0.1000 | 4.498 | 205.1 | 205.1 | 196.1 | +4.6 % |
-| tt_025C_1v80 | aged | a[0] fall to s[0] rise | _35_ xnor2_1 B->Y rise | A | 0.1689 | 5.000 | 163.2 | 163.2 | 165.9 | -1.6 % |
-| tt_025C_1v80 | aged | e[2] fall to p fall | _37_ xnor2_1 A->Y rise | !B | 0.1000 | 4.498 | 205.1 | 205.1 | 196.1 | +4.6 % |
-| tt_025C_1v80 | aged | e[2] fall to p fall | _38_ xnor2_1 B->Y rise | A | 0.1689 | 4.439 | 158.5 | 158.5 | 160.9 | -1.5 % |
-| tt_025C_1v80 | aged | e[2] fall to p fall | _42_ xnor2_1 A->Y fall | !B | 0.0722 | 5.000 | 83.3 | 83.3 | 87.1 | -4.4 % |
-| tt_025C_1v80 | aged | a[0] fall to s[0] fall | _24_ xnor2_1 A->Y rise | !B | 0.1000 | 4.498 | 205.1 | 205.1 | 207.9 | -1.3 % |
-| tt_025C_1v80 | aged | a[0] fall to s[0] fall | _35_ xnor2_1 B->Y fall | !A | 0.1689 | 5.000 | 100.5 | 100.5 | 100.3 | +0.2 % |
+| tt_025C_1v80 | aged | e[6] fall to p rise | _40_ xnor2_1 A->Y rise | !B | 0.1000 | 4.497 | 204.9 | 204.9 | 195.7 | +4.7 % |
+| tt_025C_1v80 | aged | e[6] fall to p rise | _41_ xnor2_1 B->Y rise | A | 0.1684 | 4.497 | 161.4 | 161.4 | 158.6 | +1.8 % |
+| tt_025C_1v80 | aged | e[6] fall to p rise | _42_ xnor2_1 B->Y rise | A | 0.0728 | 5.000 | 138.4 | 138.4 | 145.1 | -4.7 % |
+| tt_025C_1v80 | aged | a[0] fall to s[0] rise | _24_ xnor2_1 A->Y rise | !B | 0.1000 | 4.497 | 204.9 | 204.9 | 195.7 | +4.7 % |
+| tt_025C_1v80 | aged | a[0] fall to s[0] rise | _35_ xnor2_1 B->Y rise | A | 0.1684 | 5.000 | 165.6 | 165.6 | 168.5 | -1.7 % |
+| tt_025C_1v80 | aged | e[2] fall to p fall | _37_ xnor2_1 A->Y rise | !B | 0.1000 | 4.497 | 204.9 | 204.9 | 195.7 | +4.7 % |
+| tt_025C_1v80 | aged | e[2] fall to p fall | _38_ xnor2_1 B->Y rise | A | 0.1684 | 4.437 | 160.9 | 160.9 | 163.4 | -1.6 % |
+| tt_025C_1v80 | aged | e[2] fall to p fall | _42_ xnor2_1 A->Y fall | !B | 0.0722 | 5.000 | 83.9 | 83.9 | 87.7 | -4.4 % |
+| tt_025C_1v80 | aged | a[0] fall to s[0] fall | _24_ xnor2_1 A->Y rise | !B | 0.1000 | 4.497 | 204.9 | 204.9 | 207.7 | -1.3 % |
+| tt_025C_1v80 | aged | a[0] fall to s[0] fall | _35_ xnor2_1 B->Y fall | !A | 0.1684 | 5.000 | 100.8 | 100.8 | 100.6 | +0.2 % |
 | ss_n40C_1v28 | fresh | e[6] fall to p rise | _40_ xnor2_1 A->Y rise | !B | 0.1000 | 4.039 | 1139.8 | 1139.8 | 1059.9 | +7.5 % |
 | ss_n40C_1v28 | fresh | e[6] fall to p rise | _41_ xnor2_1 B->Y rise | A | 1.0297 | 4.039 | 971.7 | 971.7 | 979.6 | -0.8 % |
 | ss_n40C_1v28 | fresh | e[6] fall to p rise | _42_ xnor2_1 B->Y rise | A | 0.4013 | 5.000 | 731.8 | 731.8 | 778.7 | -6.0 % |
@@ -139,16 +139,16 @@ Delay of each stage in ps: same-path STA, table walk and the slowest simulated r
 | ss_n40C_1v28 | fresh | e[6] fall to p fall | _42_ xnor2_1 B->Y fall | !A | 0.4013 | 5.000 | 334.0 | 334.0 | 348.6 | -4.2 % |
 | ss_n40C_1v28 | fresh | a[0] fall to s[0] fall | _24_ xnor2_1 A->Y rise | !B | 0.1000 | 4.039 | 1139.8 | 1139.8 | 1114.9 | +2.2 % |
 | ss_n40C_1v28 | fresh | a[0] fall to s[0] fall | _35_ xnor2_1 B->Y fall | !A | 1.0297 | 5.000 | 621.1 | 621.1 | 594.2 | +4.5 % |
-| ss_n40C_1v28 | aged | e[6] fall to p rise | _40_ xnor2_1 A->Y rise | !B | 0.1000 | 4.024 | 1329.2 | 1329.2 | 1233.7 | +7.7 % |
-| ss_n40C_1v28 | aged | e[6] fall to p rise | _41_ xnor2_1 B->Y rise | A | 1.2133 | 4.024 | 1110.9 | 1110.9 | 1120.1 | -0.8 % |
-| ss_n40C_1v28 | aged | e[6] fall to p rise | _42_ xnor2_1 B->Y rise | A | 0.4646 | 5.000 | 827.8 | 827.8 | 881.8 | -6.1 % |
-| ss_n40C_1v28 | aged | a[0] fall to s[0] rise | _24_ xnor2_1 A->Y rise | !B | 0.1000 | 4.024 | 1329.2 | 1329.2 | 1234.0 | +7.7 % |
-| ss_n40C_1v28 | aged | a[0] fall to s[0] rise | _35_ xnor2_1 B->Y rise | A | 1.2133 | 5.000 | 1167.2 | 1167.2 | 1216.1 | -4.0 % |
-| ss_n40C_1v28 | aged | e[6] fall to p fall | _40_ xnor2_1 A->Y rise | !B | 0.1000 | 4.024 | 1329.2 | 1329.2 | 1233.8 | +7.7 % |
-| ss_n40C_1v28 | aged | e[6] fall to p fall | _41_ xnor2_1 B->Y rise | A | 1.2133 | 4.024 | 1110.9 | 1110.9 | 1145.1 | -3.0 % |
+| ss_n40C_1v28 | aged | e[6] fall to p rise | _40_ xnor2_1 A->Y rise | !B | 0.1000 | 4.024 | 1329.1 | 1329.1 | 1233.6 | +7.7 % |
+| ss_n40C_1v28 | aged | e[6] fall to p rise | _41_ xnor2_1 B->Y rise | A | 1.2132 | 4.024 | 1111.5 | 1111.5 | 1120.8 | -0.8 % |
+| ss_n40C_1v28 | aged | e[6] fall to p rise | _42_ xnor2_1 B->Y rise | A | 0.4646 | 5.000 | 828.1 | 828.1 | 882.2 | -6.1 % |
+| ss_n40C_1v28 | aged | a[0] fall to s[0] rise | _24_ xnor2_1 A->Y rise | !B | 0.1000 | 4.024 | 1329.1 | 1329.1 | 1233.9 | +7.7 % |
+| ss_n40C_1v28 | aged | a[0] fall to s[0] rise | _35_ xnor2_1 B->Y rise | A | 1.2132 | 5.000 | 1167.8 | 1167.8 | 1216.8 | -4.0 % |
+| ss_n40C_1v28 | aged | e[6] fall to p fall | _40_ xnor2_1 A->Y rise | !B | 0.1000 | 4.024 | 1329.1 | 1329.1 | 1233.7 | +7.7 % |
+| ss_n40C_1v28 | aged | e[6] fall to p fall | _41_ xnor2_1 B->Y rise | A | 1.2132 | 4.024 | 1111.5 | 1111.5 | 1145.8 | -3.0 % |
 | ss_n40C_1v28 | aged | e[6] fall to p fall | _42_ xnor2_1 B->Y fall | !A | 0.4646 | 5.000 | 369.2 | 369.2 | 385.6 | -4.2 % |
-| ss_n40C_1v28 | aged | a[0] fall to s[0] fall | _24_ xnor2_1 A->Y rise | !B | 0.1000 | 4.024 | 1329.2 | 1329.2 | 1295.1 | +2.6 % |
-| ss_n40C_1v28 | aged | a[0] fall to s[0] fall | _35_ xnor2_1 B->Y fall | !A | 1.2133 | 5.000 | 709.3 | 709.3 | 675.4 | +5.0 % |
+| ss_n40C_1v28 | aged | a[0] fall to s[0] fall | _24_ xnor2_1 A->Y rise | !B | 0.1000 | 4.024 | 1329.1 | 1329.1 | 1295.0 | +2.6 % |
+| ss_n40C_1v28 | aged | a[0] fall to s[0] fall | _35_ xnor2_1 B->Y fall | !A | 1.2132 | 5.000 | 709.3 | 709.3 | 675.4 | +5.0 % |
 
 ## Timing groups that no same-path run reaches
 
