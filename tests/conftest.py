@@ -1,3 +1,4 @@
+import shutil
 import sys
 from pathlib import Path
 
@@ -41,4 +42,17 @@ def extracted(tmp_path_factory):
 
     folder = tmp_path_factory.mktemp("extracted")
     run_extract(DEFAULT_CELLS, folder, folder / "log")
+    return folder
+
+
+# A build folder of the command line's own, seeded with the session's parse of the tt Liberty.
+@pytest.fixture
+def build(tmp_path, monkeypatch, kit_cache, tt):
+    from egad import cli
+
+    folder = tmp_path / "build"
+    (folder / "kit").mkdir(parents=True)
+    shutil.copy(kit_cache / "tt_025C_1v80.json", folder / "kit" / "tt_025C_1v80.json")
+    monkeypatch.setattr(cli, "BUILD", folder)
+    monkeypatch.setattr(cli, "REPORTS", tmp_path / "reports")
     return folder

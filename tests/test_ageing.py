@@ -31,16 +31,22 @@ def aged_build(kit, extracted, tmp_path_factory):
     return build
 
 
+def carriers(kit, build, corner: str) -> dict:
+    """Schematic device, kind and source value of every aged a21oi_1 gate, through the map."""
+    aged = read_netlist(aged_path(build, corner, A21OI)).cell(A21OI)
+    dmap = device_map(kit.cell(A21OI), read_extracted(build / "extracted", A21OI))
+    offset = {source.nodes[0]: source for source in aged.sources()}
+    assert len(offset) == len(aged.sources())
+    return {dmap.schematic_of[device.name]: (device.kind, offset[device.gate].value)
+            for device in aged.devices if device.gate in offset}
+
+
 def test_sources_on_pmos_through_the_map(kit, aged_build):
     # the offset sources of the aged a21oi_1 sit on X1, X2 and X4 and on no NMOS
     for corner in flow.load_config().corners:
-        aged = read_netlist(aged_path(aged_build, corner.name, A21OI)).cell(A21OI)
-        dmap = device_map(kit.cell(A21OI), read_extracted(aged_build / "extracted", A21OI))
-        offset = {source.nodes[0] for source in aged.sources()}
-        carrying = [device for device in aged.devices if device.gate in offset]
-        assert sorted(dmap.schematic_of[device.name] for device in carrying) == ["X1", "X2", "X4"]
-        assert {device.kind for device in carrying} == {"pmos"}
-        assert len(offset) == len(aged.sources()) == 3
+        found = carriers(kit, aged_build, corner.name)
+        assert sorted(found) == ["X1", "X2", "X4"]
+        assert {kind for kind, _ in found.values()} == {"pmos"}
 
 
 @pytest.fixture(scope="module")
@@ -134,10 +140,7 @@ def hci_build(kit, extracted, kit_cache, tt, ss, tmp_path_factory):
 def test_hci_sources_on_nmos_through_the_map(kit, hci_build):
     # with HCI alone the offset sources of the aged a21oi_1 sit on its NMOS X0, X3 and X5
     for corner in flow.load_config().corners:
-        aged = read_netlist(aged_path(hci_build, corner.name, A21OI)).cell(A21OI)
-        dmap = device_map(kit.cell(A21OI), read_extracted(hci_build / "extracted", A21OI))
-        offset = {source.nodes[0]: source for source in aged.sources()}
-        carrying = [device for device in aged.devices if device.gate in offset]
-        assert sorted(dmap.schematic_of[device.name] for device in carrying) == ["X0", "X3", "X5"]
-        assert {device.kind for device in carrying} == {"nmos"}
-        assert all(offset[device.gate].value < 0 for device in carrying)
+        found = carriers(kit, hci_build, corner.name)
+        assert sorted(found) == ["X0", "X3", "X5"]
+        assert {kind for kind, _ in found.values()} == {"nmos"}
+        assert all(value < 0 for _, value in found.values())

@@ -19,17 +19,6 @@ A21OI = "sky130_fd_sc_hd__a21oi_1"
 
 
 @pytest.fixture
-def build(tmp_path, monkeypatch, kit_cache, tt):
-    """A build folder of its own, seeded with the session's parse of the tt Liberty."""
-    folder = tmp_path / "build"
-    (folder / "kit").mkdir(parents=True)
-    shutil.copy(kit_cache / "tt_025C_1v80.json", folder / "kit" / "tt_025C_1v80.json")
-    monkeypatch.setattr(cli, "BUILD", folder)
-    monkeypatch.setattr(cli, "REPORTS", tmp_path / "reports")
-    return folder
-
-
-@pytest.fixture
 def no_work(monkeypatch):
     def refuse():
         raise AssertionError("the kit netlist was read before the options were checked")

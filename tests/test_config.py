@@ -81,16 +81,6 @@ temp = 25.0
 
 # MESSAGES THAT NAME THE RIGHT COMMAND
 
-@pytest.fixture
-def build(tmp_path, monkeypatch, kit_cache, tt):
-    folder = tmp_path / "build"
-    (folder / "kit").mkdir(parents=True)
-    shutil.copy(kit_cache / "tt_025C_1v80.json", folder / "kit" / "tt_025C_1v80.json")
-    monkeypatch.setattr(cli, "BUILD", folder)
-    monkeypatch.setattr(cli, "REPORTS", tmp_path / "reports")
-    return folder
-
-
 def test_unknown_cell_refused_before_work(build, capsys):
     assert cli.main(["characterise", "--cells", "sky130_fd_sc_hd__nokit_1"]) == 2
     err = capsys.readouterr().err

@@ -147,11 +147,16 @@ class FakePlot(dict):
             raise KeyError(f"no vector {name!r}") from None
 
 
-def test_missing_isub_names_the_device(extracted):
+def inv_bench(extracted, thresholds: dict) -> tuple:
+    """inv_1 under the calibration conditions, and its NMOS."""
     subckt = read_extracted(extracted, INV)
     nmos = [device for device in subckt.devices if device.kind == "nmos"]
-    bench = hci.Bench(INV, Path("x.sp"), subckt.ports, ["A"], ["Y"], nmos, "tt", 1.8, 125.0,
-                      0.1, 5.0, {})
+    return hci.Bench(INV, (extracted / f"{INV}.spice").resolve(), subckt.ports, ["A"], ["Y"],
+                     nmos, "tt", 1.8, 125.0, 0.1, 5.0, thresholds), nmos
+
+
+def test_missing_isub_names_the_device(extracted):
+    bench, nmos = inv_bench(extracted, {})
     name = hci.vector_name(nmos[0].name, nmos[0].model, "id")
     plot = FakePlot({"time": np.array([0.0, 1e-10]), f"i({name})": np.array([1e-4, 1e-4])})
     with pytest.raises(hci.HciError, match=f"{INV} {nmos[0].name} at A rise"):
@@ -160,10 +165,7 @@ def test_missing_isub_names_the_device(extracted):
 
 @pytest.mark.ngspice
 def test_garbled_raw_file_names_the_devices(extracted, tt, monkeypatch, tmp_path):
-    subckt = read_extracted(extracted, INV)
-    nmos = [device for device in subckt.devices if device.kind == "nmos"]
-    bench = hci.Bench(INV, (extracted / f"{INV}.spice").resolve(), subckt.ports, ["A"], ["Y"], nmos,
-                      "tt", 1.8, 125.0, 0.1, 5.0, tt["thresholds"])
+    bench, nmos = inv_bench(extracted, tt["thresholds"])
 
     def garbled(path):
         raise RawFileError(str(path), "plot 1: time is not finite at point 3")
@@ -184,10 +186,7 @@ def simpson(time, ids, isub, width_um, m):
 @pytest.mark.ngspice
 def test_finer_step_and_another_rule(extracted, tt, monkeypatch, tmp_path):
     # inv_1's NMOS over its rising input at tt: again with a step ten times finer, by Simpson
-    subckt = read_extracted(extracted, INV)
-    nmos = [device for device in subckt.devices if device.kind == "nmos"]
-    bench = hci.Bench(INV, (extracted / f"{INV}.spice").resolve(), subckt.ports, ["A"], ["Y"], nmos,
-                      "tt", 1.8, 125.0, 0.1, 5.0, tt["thresholds"])
+    bench, nmos = inv_bench(extracted, tt["thresholds"])
     edge = hci.Edge("A", "rise", ())
     coarse = hci.run_edges(bench, [edge], M, tmp_path / "coarse")[edge][nmos[0].name]
     monkeypatch.setattr(hci, "STEPS_PER_WINDOW", hci.STEPS_PER_WINDOW * 10)

@@ -2,11 +2,11 @@ from __future__ import annotations
 
 import json
 import math
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from egad import ROOT
+from egad.ageing import paramfile
 from egad.ageing.mission import BTI
 
 CONFIG = ROOT / "config"
@@ -74,27 +74,8 @@ def calibrate(ea: float, n: float, first: Target, second: Target) -> tuple:
 
 # PARAMETER SETS
 
-VALUE_KEYS = {"value", "unit", "source"}
 TARGET_KEYS = ("vgs", "temp_c", "years", "shift_mv")
 TARGET_TOLERANCE = 1e-3             # share of the target that the stored set may miss
-
-
-def _value(path: str, data: dict, key: str) -> tuple:
-    entry = data.get(key)
-    if not isinstance(entry, dict):
-        raise BtiError(f"{path}: no [{key}] table")
-    strangers = sorted(set(entry) - VALUE_KEYS)
-    if strangers:
-        raise BtiError(f"{path}: {key}: unknown key {', '.join(strangers)}")
-    value = entry.get("value")
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise BtiError(f"{path}: {key}.value is {value!r}, not a number")
-    if value <= 0:
-        raise BtiError(f"{path}: {key} is {value!r}, not above 0")
-    source = entry.get("source")
-    if not isinstance(source, str) or not source.strip():
-        raise BtiError(f"{path}: {key} has no source or stated assumption")
-    return float(value), source
 
 
 def _target(path: str, number: int, entry) -> Target:
@@ -123,19 +104,11 @@ def target_miss(params: BtiSet, target: Target) -> float:
 
 
 def parse_set(text: str, path: str) -> BtiSet:
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise BtiError(f"{path}: {error}") from None
-    unknown = sorted(set(data) - {"name", "a", "ea", "gamma", "n", "target"})
-    if unknown:
-        raise BtiError(f"{path}: unknown key {', '.join(unknown)}")
-    name = data.get("name")
-    if not isinstance(name, str) or not name:
-        raise BtiError(f"{path}: no name")
+    data = paramfile.parse_table(text, path, {"a", "ea", "gamma", "n", "target"}, BtiError)
+    name = data["name"]
     values, sources = {}, {}
     for key in ("a", "ea", "gamma", "n"):
-        values[key], sources[key] = _value(path, data, key)
+        values[key], sources[key] = paramfile.value(path, data, key, BtiError)
     entries = data.get("target", [])
     if not isinstance(entries, list):
         raise BtiError(f"{path}: target must be [[target]] tables")
@@ -154,14 +127,9 @@ def parse_set(text: str, path: str) -> BtiSet:
 
 def load_set(mechanism: str, name: str, folder: Path = CONFIG) -> BtiSet:
     """The parameter set NAME of a mechanism, from config/MECHANISM/NAME.toml."""
-    path = Path(folder) / mechanism / f"{name}.toml"
-    shown = path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
-    if not path.is_file():
-        raise BtiError(f"{mechanism.upper()} parameter set {shown} not found")
-    params = parse_set(path.read_text(), str(shown))
-    if params.name != name:
-        raise BtiError(f"{shown}: names itself {params.name}, not {name}")
-    params.file = path
+    path, shown = paramfile.read_set(folder, mechanism, name, BtiError)
+    params = parse_set(path.read_text(), shown)
+    paramfile.check_name(params, name, shown, path, BtiError)
     params.mechanism = mechanism
     return params
 

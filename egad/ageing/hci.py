@@ -3,15 +3,16 @@ from __future__ import annotations
 import itertools
 import json
 import math
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
 from egad import ROOT
+from egad.ageing import paramfile
 from egad.spice import measure
-from egad.spice.ngspice import Session, SimulationError, deck_template, model_lines, prepare_run_folder
+from egad.spice.ngspice import (Session, SimulationError, deck_template, model_lines,
+                                prepare_run_folder)
 from egad.spice.rawfile import RawFileError, read_raw
 
 CONFIG = ROOT / "config"
@@ -59,28 +60,9 @@ class HciSet:
     file: Path | None = None
 
 
-VALUE_KEYS = {"value", "unit", "source"}
 CALIBRATION_KEYS = {"cell": str, "device": str, "process": str, "vdd": float, "temp_c": float,
                     "slew_ns": float, "load_ff": float, "clock_mhz": float, "activity": float,
                     "years": float, "shift_mv": float}
-
-
-def _value(path: str, data: dict, key: str) -> tuple:
-    entry = data.get(key)
-    if not isinstance(entry, dict):
-        raise HciError(f"{path}: no [{key}] table")
-    strangers = sorted(set(entry) - VALUE_KEYS)
-    if strangers:
-        raise HciError(f"{path}: {key}: unknown key {', '.join(strangers)}")
-    value = entry.get("value")
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        raise HciError(f"{path}: {key}.value is {value!r}, not a number")
-    if value <= 0:
-        raise HciError(f"{path}: {key} is {value!r}, not above 0")
-    source = entry.get("source")
-    if not isinstance(source, str) or not source.strip():
-        raise HciError(f"{path}: {key} has no source or stated assumption")
-    return float(value), source
 
 
 def _calibration(path: str, entry) -> Calibration:
@@ -111,32 +93,18 @@ def _calibration(path: str, entry) -> Calibration:
 
 
 def parse_set(text: str, path: str) -> HciSet:
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise HciError(f"{path}: {error}") from None
-    unknown = sorted(set(data) - {"name", "m", "n", "h", "calibration"})
-    if unknown:
-        raise HciError(f"{path}: unknown key {', '.join(unknown)}")
-    name = data.get("name")
-    if not isinstance(name, str) or not name:
-        raise HciError(f"{path}: no name")
+    data = paramfile.parse_table(text, path, {"m", "n", "h", "calibration"}, HciError)
     values, sources = {}, {}
     for key in ("m", "n", "h"):
-        values[key], sources[key] = _value(path, data, key)
-    return HciSet(name, path, values["m"], values["n"], values["h"],
+        values[key], sources[key] = paramfile.value(path, data, key, HciError)
+    return HciSet(data["name"], path, values["m"], values["n"], values["h"],
                   _calibration(path, data.get("calibration")), sources)
 
 
 def load_set(name: str, folder: Path = CONFIG) -> HciSet:
-    path = Path(folder) / "hci" / f"{name}.toml"
-    shown = path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
-    if not path.is_file():
-        raise HciError(f"HCI parameter set {shown} not found")
-    params = parse_set(path.read_text(), str(shown))
-    if params.name != name:
-        raise HciError(f"{shown}: names itself {params.name}, not {name}")
-    params.file = path
+    path, shown = paramfile.read_set(folder, "hci", name, HciError)
+    params = parse_set(path.read_text(), shown)
+    paramfile.check_name(params, name, shown, path, HciError)
     return params
 
 
