@@ -263,3 +263,33 @@ def test_calibration_device_and_report(stage):
     assert "PMOS hot-carrier ageing is not in the default set" in text
     table = read_hci_json(hci_path(build, TT))
     assert set(table["cells"][A21OI]) == {"X0", "X3", "X5"}
+
+
+# PARAMETER SET
+
+SET = (flow.ROOT / "config" / "hci" / "default.toml").read_text()
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("value = 0.5\n", "value = -0.5\n", "n is -0.5, not above 0"),
+    ('unit = "A s / um"\n', 'unit = "A s / um"\nscale = 1\n', "h: unknown key scale"),
+    ('process = "tt"', 'process = "slow"', "process 'slow' is not one of"),
+    ("activity = 0.5\n", "activity = 1.5\n", "more than one toggle per cycle"),
+    ("shift_mv = 20.0\n", "", "calibration: shift_mv is None, not a number"),
+    ("load_ff = 5.0\n", "load_ff = 5.0\nwire = 1\n", "calibration: unknown key wire"),
+    ("[m]", "[m", "line"),
+])
+def test_set_refused_by_parameter(old, new, message):
+    assert old in SET
+    with pytest.raises(hci.HciError) as error:
+        hci.parse_set(SET.replace(old, new, 1), "set.toml")
+    assert message in str(error.value) and "set.toml" in str(error.value)
+
+
+def test_committed_set():
+    params = hci.load_set("default")
+    assert params.m == pytest.approx(3.7 / 1.3, rel=1e-8) and params.n == 0.5
+    assert (params.calibration.cell, params.calibration.device) == (INV, "X0")
+    assert params.calibration.shift_mv == 20.0 and params.calibration.clock_mhz == 10.0
+    with pytest.raises(hci.HciError, match="not found"):
+        hci.load_set("nokit_set")

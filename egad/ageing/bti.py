@@ -80,18 +80,8 @@ TARGET_TOLERANCE = 1e-3             # share of the target that the stored set ma
 
 def _target(path: str, number: int, entry) -> Target:
     where = f"{path}: target {number}"
-    if not isinstance(entry, dict):
-        raise BtiError(f"{where} is not a [[target]] table")
-    strangers = sorted(set(entry) - set(TARGET_KEYS))
-    if strangers:
-        raise BtiError(f"{where}: unknown key {', '.join(strangers)}")
-    values = []
-    for key in TARGET_KEYS:
-        value = entry.get(key)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise BtiError(f"{where}: {key} is {value!r}, not a number")
-        values.append(float(value))
-    target = Target(*values)
+    entry = paramfile.table(where, entry, TARGET_KEYS, BtiError, "a [[target]] table")
+    target = Target(*(paramfile.number(where, key, entry.get(key), BtiError) for key in TARGET_KEYS))
     if target.vgs <= 0 or target.years <= 0 or target.shift_mv <= 0:
         raise BtiError(f"{where}: vgs, years and shift_mv must be above 0")
     return target

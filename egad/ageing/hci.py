@@ -2,7 +2,6 @@ from __future__ import annotations
 
 import itertools
 import json
-import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -67,11 +66,7 @@ CALIBRATION_KEYS = {"cell": str, "device": str, "process": str, "vdd": float, "t
 
 def _calibration(path: str, entry) -> Calibration:
     where = f"{path}: calibration"
-    if not isinstance(entry, dict):
-        raise HciError(f"{where} is not a table")
-    strangers = sorted(set(entry) - set(CALIBRATION_KEYS))
-    if strangers:
-        raise HciError(f"{where}: unknown key {', '.join(strangers)}")
+    entry = paramfile.table(where, entry, CALIBRATION_KEYS, HciError)
     values = {}
     for key, kind in CALIBRATION_KEYS.items():
         value = entry.get(key)
@@ -79,9 +74,7 @@ def _calibration(path: str, entry) -> Calibration:
             if not isinstance(value, str) or not value:
                 raise HciError(f"{where}: {key} is {value!r}, not a name")
         else:
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise HciError(f"{where}: {key} is {value!r}, not a number")
-            value = float(value)
+            value = paramfile.number(where, key, value, HciError)
             if value <= 0 and key != "temp_c":
                 raise HciError(f"{where}: {key} is {value!r}, not above 0")
         values[key] = value

@@ -56,3 +56,19 @@ def check_name(params, name: str, shown: str, path: Path, error):
     if params.name != name:
         raise error(f"{shown}: names itself {params.name}, not {name}")
     params.file = path
+
+
+def table(where: str, entry, keys, error, kind: str = "a table") -> dict:
+    """A subtable of a set, with no unknown key."""
+    if not isinstance(entry, dict):
+        raise error(f"{where} is not {kind}")
+    strangers = sorted(set(entry) - set(keys))
+    if strangers:
+        raise error(f"{where}: unknown key {', '.join(strangers)}")
+    return entry
+
+
+def number(where: str, key: str, value, error) -> float:
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise error(f"{where}: {key} is {value!r}, not a number")
+    return float(value)
