@@ -58,13 +58,10 @@ def report_path(name: str, cells: list, config) -> Path:
 
 def hint(config, command: str, cells: list | None = None) -> str:
     """The command that makes a missing input, as the user should type it."""
-    words = ["egad"]
-    if not config.committed:
-        words += ["--cells-file", shown(config.path)]
-    words.append(command)
+    words = [command]
     if cells and list(cells) != list(config.cells):
         words += ["--cells", *cells]
-    return " ".join(words)
+    return flow.command(*words)
 
 
 # COMMANDS
@@ -82,18 +79,25 @@ def command_function(args, config, netlist) -> int:
     cells = args.cells or config.cells
     shipped = shipped_functions(cells, reference_corner(config))
     path = report_path("function.md", cells, config)
+    problems = []
     status = run_function([netlist.cell(cell) for cell in cells], shipped, path,
-                          liberty=str(kitlib.kit_liberty_path(reference_corner(config))))
+                          liberty=str(kitlib.kit_liberty_path(reference_corner(config))),
+                          problems=problems)
     print(f"function: {len(cells)} cells, report in {shown(path)}"
           + ("" if status == 0 else ", disagreements or refused cells found"))
+    for problem in problems:
+        print(f"egad function: {problem}", file=sys.stderr)
     return status
 
 
 def command_arcs(args, config, netlist) -> int:
     cells = args.cells or config.cells
     path = report_path("arcs.md", cells, config)
-    status = run_arcs([netlist.cell(cell) for cell in cells], path)
+    problems = []
+    status = run_arcs([netlist.cell(cell) for cell in cells], path, problems)
     print(f"arcs: {len(cells)} cells, report in {shown(path)}")
+    for problem in problems:
+        print(f"egad arcs: {problem}", file=sys.stderr)
     return status
 
 
@@ -124,7 +128,8 @@ def command_shift(args, config, netlist) -> int:
     sets = load_sets(mission)
     extracted_paths(cells, config)
     path = report_path("shift.md", cells, config)
-    shifts = run_shift(netlist, cells, mission, config.corners, BUILD, path, sets)
+    shifts = run_shift(netlist, cells, mission, config.corners, BUILD, path, sets, config.mission,
+                       hci_set(mission))
     for corner in config.corners:
         for kind in ("pmos", "nmos"):
             moved = [item.shift_v[corner.name] * 1e3 for item in shifts
@@ -149,7 +154,7 @@ def set_files(mission) -> list:
 
 
 def command_hci(args, config, netlist) -> int:
-    from egad.ageing.hci import calibration_bench, solve_h
+    from egad.ageing.hci import calibration_bench, check_calibration_cell, solve_h
     from egad.ageing.runner import run_hci
     from egad.kit.library import read_kit
 
@@ -158,7 +163,10 @@ def command_hci(args, config, netlist) -> int:
     params = hci_set(mission)
     if params is None:
         raise UsageError(f"{shown(config.mission)} lists no hci among its mechanisms")
-    extracted_paths(sorted({*cells, params.calibration.cell}), config)
+    check_calibration_cell(params, netlist)
+    if not args.solve_h:
+        extracted_paths(cells, config)
+    ensure_extracted([params.calibration.cell], config, netlist, "hci")
     if args.solve_h:
         thresholds = read_kit(config.corners[0].name, [params.calibration.cell],
                               cache_dir=BUILD / "kit")["thresholds"]
@@ -200,10 +208,14 @@ def selected_corners(args, config) -> list:
             if not getattr(args, "corner", None) or corner.name == args.corner]
 
 
-def extracted_paths(cells: list, config) -> dict:
+def extracted_path_of(cell: str) -> Path:
     from egad.kit.extract import extracted_path
 
-    paths = {cell: extracted_path(BUILD / "extracted", cell) for cell in cells}
+    return extracted_path(BUILD / "extracted", cell)
+
+
+def extracted_paths(cells: list, config) -> dict:
+    paths = {cell: extracted_path_of(cell) for cell in cells}
     missing = [cell for cell, path in paths.items() if not path.is_file()]
     if missing:
         raise ExtractError(f"no extracted netlist for {', '.join(missing)}; run "
@@ -211,23 +223,49 @@ def extracted_paths(cells: list, config) -> dict:
     return paths
 
 
-def command_extract(args, config, netlist) -> int:
-    from egad.kit.extract import device_map, map_report, run_extract
+def write_extract_report(cells: list, config, netlist) -> Path:
+    """The extract report of the run, holding every extracted cell of the list as well."""
+    from egad.kit.extract import device_map, map_report, read_extracted
 
-    cells = args.cells or config.cells
-    extracted = run_extract(cells, BUILD / "extracted", BUILD / "signoff" / "extract")
-    maps = [device_map(netlist.cell(cell), extracted[cell]) for cell in cells]
+    folder = BUILD / "extracted"
+    listed = [cell for cell in config.cells if extracted_path_of(cell).is_file()]
+    shown_cells = list(dict.fromkeys([*listed, *cells]))
+    maps = [device_map(netlist.cell(cell), read_extracted(folder, cell)) for cell in shown_cells]
     path = report_path("extract.md", cells, config)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join([
         "# Extracted netlists and the device map", "",
         f"Generated by `egad extract` from `signoff extract` (C only) of the kit's layout, "
-        f"written to `{shown(BUILD / 'extracted')}`.", "",
+        f"written to `{shown(folder)}`.", "",
         "Each extracted transistor is matched to its schematic device by kind, gate net, the "
         "unordered pair of channel nets, W and L, with schematic net names normalised as the "
         "extraction writes them. Fingers that share all four form one group, named after its "
         "first schematic device.", "",
         *map_report(maps), ""]))
+    return path
+
+
+def extract_cells(cells: list, config, netlist) -> tuple:
+    """signoff extract of the cells, checked through the device map, and the merged report."""
+    from egad.kit.extract import device_map, run_extract
+
+    extracted = run_extract(cells, BUILD / "extracted", BUILD / "signoff" / "extract")
+    maps = [device_map(netlist.cell(cell), extracted[cell]) for cell in cells]
+    return extracted, maps, write_extract_report(cells, config, netlist)
+
+
+def ensure_extracted(cells: list, config, netlist, stage: str):
+    """Extract the cells that a stage needs and the build does not hold yet."""
+    missing = [cell for cell in cells if not extracted_path_of(cell).is_file()]
+    if missing:
+        _, _, path = extract_cells(missing, config, netlist)
+        print(f"{stage}: extracted {', '.join(missing)} into {shown(BUILD / 'extracted')}, "
+              f"report in {shown(path)}")
+
+
+def command_extract(args, config, netlist) -> int:
+    cells = args.cells or config.cells
+    extracted, maps, path = extract_cells(cells, config, netlist)
     capacitors = sum(len(subckt.capacitors()) for subckt in extracted.values())
     print(f"extract: {len(cells)} cells, {sum(len(m.groups) for m in maps)} device groups, "
           f"{capacitors} capacitors, report in {shown(path)}")
@@ -235,13 +273,18 @@ def command_extract(args, config, netlist) -> int:
 
 
 def aged_paths(cells: list, corner: str, config) -> dict:
-    from egad.ageing.runner import aged_path
+    """The aged netlists, each made from the current mission, sets and HCI entry."""
+    from egad.ageing.runner import aged_inputs, aged_path, check_aged
 
     paths = {cell: aged_path(BUILD, corner, cell) for cell in cells}
     missing = [cell for cell, path in paths.items() if not path.is_file()]
     if missing:
         raise AgedNetlistError(f"no aged netlist at {corner} for {', '.join(missing)}; run "
                                f"{hint(config, 'shift', missing)}")
+    mission = mission_of(config)
+    sets, params = load_sets(mission), hci_set(mission)
+    for cell, path in paths.items():
+        check_aged(path, cell, aged_inputs(BUILD, corner, cell, config.mission, sets, params))
     return paths
 
 
@@ -258,7 +301,8 @@ def library_comment(corner, variant: str, mission=None, sets=None) -> str:
     if corner.held_back:
         text += f" Candidate only: the fresh corner is held back ({corner.held_back})."
     else:
-        text += " Written as a candidate; `egad release` copies it to build/lib once signoff accepts it."
+        text += (f" Written as a candidate; `egad release` copies it to {shown(BUILD / 'lib')} once "
+                 "signoff accepts it.")
     return text
 
 
@@ -266,11 +310,15 @@ def command_characterise(args, config, netlist) -> int:
     cells = args.cells or config.cells
     mission = mission_of(config)
     sets = load_sets(mission)
-    fresh = extracted_paths(cells, config)
 
     # every input of every table, before the first table runs
+    corners = selected_corners(args, config)
+    flow.check_grids(config, cells, {corner.name: kitlib.read_kit(corner.name, cells,
+                                                                 cache_dir=BUILD / "kit")["cells"]
+                                     for corner in corners})
+    fresh = extracted_paths(cells, config)
     plans = []
-    for corner in selected_corners(args, config):
+    for corner in corners:
         plans.append(candidates.plan(netlist, config, cells, corner, "fresh", BUILD, fresh, []))
         plans.append(candidates.plan(netlist, config, cells, corner, "aged", BUILD,
                                      aged_paths(cells, corner.name, config),
@@ -307,6 +355,7 @@ def command_refine(args, config, netlist) -> int:
     from egad.timing.refine import refine
 
     cells = args.cells or config.cells
+    ensure_extracted(cells, config, netlist, "refine")
     paths = extracted_paths(cells, config)
     status = 0
     for corner in selected_corners(args, config):
@@ -343,9 +392,10 @@ def command_release(args, config, netlist) -> int:
 
 def command_derates(args, config, netlist) -> int:
     from egad.timing.derate_stage import run_derates
-    from egad.timing.release import read_manifest
+    from egad.timing.release import check_manifest, read_manifest
 
     manifest = read_manifest(BUILD)
+    check_manifest(manifest, config, BUILD)
     result = run_derates(manifest, config.corners, BUILD,
                          report_path("derates.md", config.cells, config), args.jobs)
     for line in result.lines:
@@ -357,12 +407,13 @@ def command_derates(args, config, netlist) -> int:
 
 def command_paths(args, config, netlist) -> int:
     from egad.timing.paths import run_paths
-    from egad.timing.release import read_manifest
+    from egad.timing.release import check_manifest, read_manifest
 
     if not config.committed:
         raise UsageError(f"the path study maps its design onto the project's own cell list, "
                          f"not onto {shown(config.path)}")
     manifest = read_manifest(BUILD)
+    check_manifest(manifest, config, BUILD)
     path = report_path("paths.md", config.cells, config)
     start = time.time()
     run = run_paths(manifest, config.corners, netlist, BUILD, path, args.jobs)
@@ -434,7 +485,8 @@ COMMANDS = {
     "libs": (command_libs, "the main job: every stage for the cells of the cell list", ("jobs",)),
 }
 NGSPICE = {"stress", "hci", "idvg", "characterise", "derates", "paths", "refine", "libs"}
-SIGNOFF = {"extract", "release", "libs"}
+SIGNOFF = {"extract", "hci", "refine", "release", "libs"}
+RELEASING = {"release", "libs"}
 
 
 def parser() -> argparse.ArgumentParser:
@@ -479,6 +531,10 @@ def check_usage(args, config):
         raise UsageError("ngspice not found on PATH")
     if args.command in SIGNOFF and shutil.which("signoff") is None:
         raise UsageError("signoff not found on PATH")
+    if args.command in RELEASING and not BUILD.resolve().is_relative_to(flow.ROOT):
+        raise UsageError(f"signoff records only inputs inside the project, so the build folder "
+                         f"{BUILD} must lie inside {flow.ROOT} for egad {args.command}; set "
+                         "EGAD_BUILD to a folder under it")
 
 
 def check_cells(args, config, netlist):
@@ -521,6 +577,7 @@ def main(argv=None) -> int:
     except (UsageError, flow.ConfigError) as error:
         print(f"egad {args.command}: {error}", file=sys.stderr)
         return 2
+    flow.INVOCATION = flow.Invocation(config.path, BUILD)
     try:
         with build_lock(BUILD):
             netlist = flow.load_netlist()
@@ -535,6 +592,8 @@ def main(argv=None) -> int:
     except KeyboardInterrupt:
         print(f"\negad {args.command}: interrupted", file=sys.stderr)
         return 130
+    finally:
+        flow.INVOCATION = flow.Invocation()
 
 
 if __name__ == "__main__":

@@ -56,6 +56,31 @@ class RunConfig:
         raise ConfigError(f"{shown(self.path)}: no corner {name}")
 
 
+# INVOCATION
+
+@dataclass
+class Invocation:
+    """The cell list and build folder of the running command, for the hints it prints."""
+    cells_file: Path | None = None
+    build: Path | None = None
+
+
+INVOCATION = Invocation()
+
+
+def command(*words) -> str:
+    """An egad command line as the user of this run must type it."""
+    line = []
+    build = INVOCATION.build
+    if build is not None and Path(build).resolve() != (ROOT / "build").resolve():
+        line.append(f"EGAD_BUILD={shown(build)}")
+    line.append("egad")
+    cells_file = INVOCATION.cells_file
+    if cells_file is not None and Path(cells_file).resolve() != CONFIG.resolve():
+        line += ["--cells-file", shown(cells_file)]
+    return " ".join(line + [str(word) for word in words])
+
+
 def shown(path) -> str:
     path = Path(path)
     try:
@@ -232,9 +257,8 @@ def read_grids(path: Path) -> dict:
     return grids
 
 
-def refine_hint(config: RunConfig, corner: str, cells: list) -> str:
-    option = "" if config.committed else f" --cells-file {shown(config.path)}"
-    return f"run egad{option} refine --corner {corner} --cells {' '.join(cells)}"
+def refine_hint(corner: str, cells: list) -> str:
+    return f"run {command('refine', '--corner', corner, '--cells', *cells)}"
 
 
 def refined_grid(config: RunConfig, corner: str, cell: str, kit_cell: dict,
@@ -242,16 +266,50 @@ def refined_grid(config: RunConfig, corner: str, cell: str, kit_cell: dict,
     """The committed grid of a cell, which must hold every kit index value."""
     path = grid_file(config, corner)
     if not path.is_file():
-        raise GridError(f"grid file {shown(path)} not found; {refine_hint(config, corner, [cell])}")
+        raise GridError(f"grid file {shown(path)} not found; {refine_hint(corner, [cell])}")
     grids = read_grids(path) if grids is None else grids
     if cell not in grids:
-        raise GridError(f"{shown(path)}: no grid for {cell}; {refine_hint(config, corner, [cell])}")
+        raise GridError(f"{shown(path)}: no grid for {cell}; {refine_hint(corner, [cell])}")
     grid = grids[cell]
     for name, axis, kit_axis in zip(("index_1", "index_2"), grid, kit_grid(kit_cell)):
         missing = [x for x in kit_axis if not any(abs(x - y) <= 1e-9 * max(1.0, x) for y in axis)]
         if missing:
             raise GridError(f"{shown(path)}: {cell}: {name} lacks the kit values {missing}")
     return grid
+
+
+def check_grids(config: RunConfig, cells: list, kit_cells: dict):
+    """Every grid of the run's cells at every corner, each fault named in one message.
+
+    kit_cells maps each corner to the kit's cell entries of read_kit.
+    """
+    faults, missing = [], {}
+    for corner, kit in kit_cells.items():
+        path = grid_file(config, corner)
+        if not path.is_file():
+            faults.append(f"grid file {shown(path)} not found")
+            missing[corner] = list(cells)
+            continue
+        grids = read_grids(path)
+        absent = [cell for cell in cells if cell not in grids]
+        if absent:
+            faults.append(f"{shown(path)}: no grid for {', '.join(absent)}")
+            missing[corner] = absent
+        for cell in cells:
+            if cell in grids:
+                try:
+                    refined_grid(config, corner, cell, kit[cell], grids)
+                except GridError as error:
+                    faults.append(str(error))
+                    missing.setdefault(corner, []).append(cell)
+    if not faults:
+        return
+    lists = {tuple(absent) for absent in missing.values()}
+    if len(lists) == 1 and len(missing) == len(kit_cells) == len(config.corners):
+        hints = [f"run {command('refine', '--cells', *missing[next(iter(missing))])}"]
+    else:
+        hints = [refine_hint(corner, absent) for corner, absent in missing.items()]
+    raise GridError(f"{'; '.join(faults)}; {' and '.join(hints)}")
 
 
 # MAIN JOB

@@ -1,3 +1,4 @@
+import os
 import shutil
 import sys
 from pathlib import Path
@@ -45,14 +46,31 @@ def extracted(tmp_path_factory):
     return folder
 
 
-# A build folder of the command line's own, seeded with the session's parse of the tt Liberty.
+# A build folder of the command line's own, seeded with the session's parses of the kit's Liberty.
 @pytest.fixture
-def build(tmp_path, monkeypatch, kit_cache, tt):
+def build(tmp_path, monkeypatch, kit_cache, tt, ss):
     from egad import cli
 
     folder = tmp_path / "build"
     (folder / "kit").mkdir(parents=True)
-    shutil.copy(kit_cache / "tt_025C_1v80.json", folder / "kit" / "tt_025C_1v80.json")
+    for corner in ("tt_025C_1v80", "ss_n40C_1v28"):
+        shutil.copy(kit_cache / f"{corner}.json", folder / "kit" / f"{corner}.json")
     monkeypatch.setattr(cli, "BUILD", folder)
     monkeypatch.setattr(cli, "REPORTS", tmp_path / "reports")
     return folder
+
+
+# The same inside the project, for the commands that hand the build to signoff.
+@pytest.fixture
+def project_build(request, monkeypatch, kit_cache, tt, ss):
+    from egad import cli, flow
+
+    folder = flow.ROOT / "build" / "tests" / f"{request.node.name[:40]}_{os.getpid()}"
+    shutil.rmtree(folder, ignore_errors=True)
+    (folder / "kit").mkdir(parents=True)
+    for corner in ("tt_025C_1v80", "ss_n40C_1v28"):
+        shutil.copy(kit_cache / f"{corner}.json", folder / "kit" / f"{corner}.json")
+    monkeypatch.setattr(cli, "BUILD", folder)
+    monkeypatch.setattr(cli, "REPORTS", folder / "committed_reports")
+    yield folder
+    shutil.rmtree(folder, ignore_errors=True)

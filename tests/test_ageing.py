@@ -27,7 +27,8 @@ def aged_build(kit, extracted, tmp_path_factory):
     corners = flow.load_config().corners
     # the NMOS-stress fault is a fault of NBTI, so these tests age by NBTI alone
     mission = load_mission([corner.name for corner in corners], CASES / "mission_nbti.toml")
-    run_shift(kit, [A21OI], mission, corners, build, build / "shift.md", load_sets(mission))
+    run_shift(kit, [A21OI], mission, corners, build, build / "shift.md", load_sets(mission),
+              CASES / "mission_nbti.toml")
     return build
 
 
@@ -101,7 +102,8 @@ def test_finger_group_named_once(kit, extracted, tmp_path):
     shutil.copytree(extracted, tmp_path / "extracted")
     corners = flow.load_config().corners
     mission = load_mission([corner.name for corner in corners], CASES / "mission_two_profiles.toml")
-    run_shift(kit, [cell], mission, corners, tmp_path, tmp_path / "shift.md", load_sets(mission))
+    run_shift(kit, [cell], mission, corners, tmp_path, tmp_path / "shift.md", load_sets(mission),
+              CASES / "mission_two_profiles.toml")
     table = read_shift_json(shift_path(tmp_path, TT))
     group = table["cells"][cell]["X6"]
     assert group["fingers"] == ["X6", "X10"] and len(group["instances"]) == 2
@@ -133,7 +135,8 @@ def hci_build(kit, extracted, kit_cache, tt, ss, tmp_path_factory):
     mission = load_mission([corner.name for corner in corners], path)
     run_hci(kit, [A21OI], mission, path, corners, build, build / "hci.md",
             hci.load_set("default"), 4)
-    run_shift(kit, [A21OI], mission, corners, build, build / "shift.md", load_sets(mission))
+    run_shift(kit, [A21OI], mission, corners, build, build / "shift.md", load_sets(mission), path,
+              hci.load_set("default"))
     return build
 
 
@@ -144,3 +147,131 @@ def test_hci_sources_on_nmos_through_the_map(kit, hci_build):
         assert sorted(found) == ["X0", "X3", "X5"]
         assert {kind for kind, _ in found.values()} == {"nmos"}
         assert all(value < 0 for _, value in found.values())
+
+
+# INPUTS OF THE AGEING PRODUCTS
+
+NAND2 = "sky130_fd_sc_hd__nand2_1"
+INV = "sky130_fd_sc_hd__inv_1"
+
+
+def hci_mission(folder: Path, clock: float) -> Path:
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "mission.toml"
+    path.write_text((CASES / "mission_hci.toml").read_text()
+                    .replace("clock_mhz = 10.0", f"clock_mhz = {clock:g}"))
+    return path
+
+
+@pytest.mark.ngspice
+def test_hci_entry_of_other_inputs_refused(kit, extracted, kit_cache, tt, tmp_path):
+    # nand2_1 aged at 10 MHz, then the clock moved to 100 MHz and inv_1 aged alone: the shift
+    # stage must refuse nand2_1's entry, which a table-wide record of inputs let through
+    from egad.ageing import hci
+    from egad.ageing.runner import run_hci
+
+    build = tmp_path / "build"
+    shutil.copytree(extracted, build / "extracted")
+    (build / "kit").mkdir()
+    shutil.copy(kit_cache / f"{TT}.json", build / "kit" / f"{TT}.json")
+    corners = [flow.load_config().corner(TT)]
+    params = hci.load_set("default")
+    path = hci_mission(tmp_path, 10.0)
+    run_hci(kit, [NAND2], load_mission([TT], path), path, corners, build, build / "hci.md", params, 2)
+    path = hci_mission(tmp_path, 100.0)
+    mission = load_mission([TT], path)
+    run_hci(kit, [INV], mission, path, corners, build, build / "hci.md", params, 2)
+    run_shift(kit, [INV], mission, corners, build, build / "shift.md", {}, path, params)
+    with pytest.raises(hci.HciError) as error:
+        run_shift(kit, [NAND2], mission, corners, build, build / "shift.md", {}, path, params)
+    text = str(error.value)
+    assert f"the HCI entry of {NAND2} was made from other inputs" in text
+    assert f"hci/{TT}.json" in text and "mission.toml" in text
+
+    # an own list's profile, another file, makes inv_1's entry in the same build
+    own = hci_mission(tmp_path / "own", 100.0)
+    run_hci(kit, [INV], load_mission([TT], own), own, corners, build, build / "hci.md", params, 2)
+    with pytest.raises(hci.HciError, match=f"the HCI entry of {INV} was made from other inputs"):
+        run_shift(kit, [INV], mission, corners, build, build / "shift.md", {}, path, params)
+
+
+def test_aged_netlist_records_what_made_it(kit, hci_build):
+    from egad.ageing import hci
+    from egad.ageing.agednet import AgedNetlistError
+    from egad.ageing.runner import aged_inputs, check_aged, hci_path, recorded_inputs
+
+    path = aged_path(hci_build, TT, A21OI)
+    header = [line for line in path.read_text().splitlines() if line.startswith("*")]
+    assert "aged by HCI" in header[0] and "hci default (config/hci/default.toml)" in header[0]
+    assert set(recorded_inputs(path)) == {
+        "tests/cases/mission_hci.toml", "config/hci/default.toml",
+        flow.stored(extracted_path(hci_build / "extracted", A21OI)),
+        f"{flow.stored(hci_path(hci_build, TT))}:{A21OI}"}
+    params = hci.load_set("default")
+    check_aged(path, A21OI, aged_inputs(hci_build, TT, A21OI, CASES / "mission_hci.toml", {},
+                                        params))
+
+    # the mission now ages by NBTI alone, so the HCI shifts in the netlist are stale
+    nbti = CASES / "mission_nbti.toml"
+    current = aged_inputs(hci_build, TT, A21OI, nbti, load_sets(load_mission([TT], nbti)))
+    with pytest.raises(AgedNetlistError) as error:
+        check_aged(path, A21OI, current)
+    assert flow.shown(path) in str(error.value) and "mission_nbti.toml" in str(error.value)
+
+    # a garbled record fails by name
+    garbled = path.parent / "garbled.sp"
+    garbled.write_text(path.read_text().replace(" sha256 ", " sha1 ", 1))
+    with pytest.raises(AgedNetlistError, match="garbled input record"):
+        recorded_inputs(garbled)
+
+
+def test_characterise_refuses_an_aged_netlist_of_another_mission(build, extracted, tmp_path,
+                                                                 capsys):
+    from egad import cli
+
+    shutil.copytree(extracted, build / "extracted")
+    mission = tmp_path / "mission.toml"
+    mission.write_text((CASES / "mission_nbti.toml").read_text())
+    cells = tmp_path / "cells.toml"
+    cells.write_text(f'cells = ["{A21OI}"]\nmission = "{mission}"\n\n[corners.{TT}]\n'
+                     'process = "tt"\nvdd = 1.80\ntemp = 25.0\n')
+    argv = ["--cells-file", str(cells)]
+    assert cli.main(argv + ["shift"]) == 0, capsys.readouterr().err
+    capsys.readouterr()
+    mission.write_text(mission.read_text().replace("lifetime_years = 10.0", "lifetime_years = 20.0"))
+    assert cli.main(argv + ["characterise"]) == 1
+    err = capsys.readouterr().err
+    assert f"aged netlist {flow.shown(build / 'aged' / TT / f'{A21OI}.sp')} was made from other " \
+           "inputs" in err
+    assert flow.stored(mission) in err and f"--cells-file {cells} shift --cells {A21OI}" in err
+
+
+@pytest.mark.ngspice
+def test_hci_shift_at_the_stress_supply_refused(kit, extracted, kit_cache, tt, tmp_path):
+    # inv_1's HCI shift grows as the square root of the lifetime; lifetimes that put it just
+    # under and just over the 1.8 V stress supply
+    from egad.ageing import hci
+    from egad.ageing.runner import hci_path, read_hci_json, run_hci
+
+    build = tmp_path / "build"
+    shutil.copytree(extracted, build / "extracted")
+    (build / "kit").mkdir()
+    shutil.copy(kit_cache / f"{TT}.json", build / "kit" / f"{TT}.json")
+    corners = [flow.load_config().corner(TT)]
+    params = hci.load_set("default")
+
+    def run(years: float):
+        path = hci_mission(tmp_path / f"{years:.6g}", 10.0)
+        path.write_text(path.read_text().replace("lifetime_years = 10.0",
+                                                 f"lifetime_years = {years!r}"))
+        run_hci(kit, [INV], load_mission([TT], path), path, corners, build, build / "hci.md",
+                params, 2)
+        return max(entry["shift_v"] for entry in
+                   read_hci_json(hci_path(build, TT))["cells"][INV].values())
+
+    ten = run(10.0)
+    assert 0 < ten < 0.1
+    assert run(10.0 * (0.999 * 1.8 / ten) ** 2) == pytest.approx(0.999 * 1.8, rel=1e-6)
+    with pytest.raises(hci.HciError) as error:
+        run(10.0 * (1.001 * 1.8 / ten) ** 2)
+    assert f"{INV} X" in str(error.value) and "not below the stress supply of 1.8 V" in str(error.value)

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -186,3 +187,106 @@ def test_shifts_of_one_device_add():
     assert set(added.shifts) == {"pbti", "hci"}
     with pytest.raises(BtiError, match="given twice"):
         bti.add_shifts(parts + parts[:1])
+
+
+# BOUNDS OF A SET
+
+N_TEXT = "value = 0.16666666666666666         # 1/6\n"
+
+
+def with_n(text: str, n: float) -> str:
+    """A set with time exponent n and its A solved afresh, so that its targets still hold."""
+    params = parse_set(text, "set.toml")
+    a, _ = calibrate(params.ea, n, *params.targets)
+    text = text.replace(N_TEXT, f"value = {n!r}\n")
+    return re.sub(r"\[a\]\nvalue = \S+", f"[a]\nvalue = {a!r}", text)
+
+
+@pytest.mark.parametrize("text", [DEFAULT, PBTI], ids=["nbti", "pbti"])
+def test_time_exponent_inside_zero_to_one(text):
+    params = parse_set(with_n(text, 0.999), "set.toml")
+    assert params.n == 0.999
+    for target in params.targets:
+        assert abs(bti.target_miss(params, target)) < bti.TARGET_TOLERANCE
+
+
+@pytest.mark.parametrize("n, message", [
+    (1.0, "set.toml: n is 1.0, not below 1"),
+    (3.0, "set.toml: n is 3.0, not below 1"),
+    (0.0, "set.toml: n is 0.0, not above 0"),
+])
+@pytest.mark.parametrize("text", [DEFAULT, PBTI], ids=["nbti", "pbti"])
+def test_time_exponent_outside_zero_to_one_refused(text, n, message):
+    # A is solved afresh for n = 1 and 3, so the targets alone would let the set pass
+    changed = with_n(text, n) if n > 0 else text.replace(N_TEXT, f"value = {n!r}\n")
+    with pytest.raises(BtiError) as error:
+        parse_set(changed, "set.toml")
+    assert message in str(error.value)
+
+
+TARGETS = "# CALIBRATION TARGETS (ASSUMED)\n"
+
+
+@pytest.mark.parametrize("text", [DEFAULT, PBTI], ids=["nbti", "pbti"])
+def test_set_without_targets_refused(text):
+    assert TARGETS in text
+    bare = text.split(TARGETS)[0]
+    for tail, message in (("", "set.toml: no [[target]]"),
+                          ("target = []\n", "set.toml: no [[target]]"),
+                          ("target = 3\n", "set.toml: target must be [[target]] tables")):
+        with pytest.raises(BtiError) as error:
+            parse_set(bare.replace('name = "default"\n', f'name = "default"\n{tail}'), "set.toml")
+        assert message in str(error.value), tail
+    # the case of the issue: no targets and n = 3
+    with pytest.raises(BtiError, match="set.toml: n is 3.0, not below 1"):
+        parse_set(bare.replace(N_TEXT, "value = 3.0\n"), "set.toml")
+    one = text.split("[[target]]")
+    assert len(parse_set("[[target]]".join(one[:2]), "set.toml").targets) == 1
+
+
+@pytest.mark.parametrize("temp, message", [
+    (-300.0, "set.toml: target 1: temp_c is -300.0 C, not above absolute zero (-273.15 C)"),
+    (-273.15, "set.toml: target 1: temp_c is -273.15 C, not above absolute zero"),
+    ('"hot"', "set.toml: target 1: temp_c is 'hot', not a number"),
+])
+def test_target_temperature_refused(temp, message):
+    text = PBTI.replace("temp_c = 125.0", f"temp_c = {temp}", 1)
+    with pytest.raises(BtiError) as error:
+        parse_set(text, "set.toml")
+    assert message in str(error.value)
+
+
+def test_target_temperature_just_above_absolute_zero():
+    entry = {"vgs": 1.8, "temp_c": -273.14, "years": 10.0, "shift_mv": 10.0}
+    assert bti._target("set.toml", 1, entry).temp_c == -273.14
+
+
+# SHIFT AGAINST THE STRESS SUPPLY
+
+def supply_case(share: float) -> tuple:
+    """One NMOS under full PBTI stress whose shift at tt is share times the 1.8 V supply."""
+    from types import SimpleNamespace
+
+    mission = mission_at(125.0)
+    unit = BtiSet("unit", "unit.toml", a=1.0, ea=0.1, gamma=1.33298, n=1 / 6, mechanism="pbti")
+    made = shift(unit, 1.0, 1.8, 125.0, mission.lifetime_s)
+    params = BtiSet("large", "large.toml", a=1.8 * share / made, ea=0.1, gamma=1.33298, n=1 / 6,
+                    mechanism="pbti")
+    smap = SimpleNamespace(cell="sky130_fd_sc_hd__inv_1", kind="nmos",
+                           devices=[SimpleNamespace(name="X0", gate="A")])
+    return smap, {"X0": (1.0, "uniform")}, params, mission
+
+
+def test_shift_just_below_the_supply():
+    found, = bti.cell_shifts(*supply_case(1 - 1e-6), CORNERS)
+    assert found.shifts["pbti"]["tt_025C_1v80"] == pytest.approx(1.8, rel=1e-5)
+    assert found.shifts["pbti"]["tt_025C_1v80"] < 1.8
+
+
+def test_shift_above_the_supply_refused():
+    with pytest.raises(BtiError) as error:
+        bti.cell_shifts(*supply_case(1 + 1e-6), CORNERS)
+    text = str(error.value)
+    assert "sky130_fd_sc_hd__inv_1 X0: PBTI shift of 1800" in text
+    assert ("at tt_025C_1v80 is not below the 1.8 V stress supply of that corner "
+            "(set large.toml)") in text

@@ -16,6 +16,9 @@ from egad.spice.rawfile import RawFileError
 from conftest import THREE_STATE
 
 A21OI = "sky130_fd_sc_hd__a21oi_1"
+INV = "sky130_fd_sc_hd__inv_1"
+NAND2 = "sky130_fd_sc_hd__nand2_1"
+OWN = flow.ROOT / "tests" / "cases" / "own" / "cells.toml"
 
 
 @pytest.fixture
@@ -85,6 +88,103 @@ def test_help_describes_every_command_and_option():
         assert " ".join(about.split()[:3]) in " ".join(sub.split())
         for option in options:
             assert f"--{option.replace('_', '-')}" in sub
+
+
+def test_build_outside_the_project_refused_before_any_stage(build, no_work, capsys):
+    # egad libs of an own list would otherwise run every stage up to release first
+    assert cli.main(["--cells-file", str(OWN), "libs"]) == 2
+    err = capsys.readouterr().err
+    assert f"the build folder {build} must lie inside {flow.ROOT}" in err
+    assert not (build / "reports").exists()
+
+
+# HINTS AND MESSAGES
+
+
+def test_hints_carry_the_build_and_the_cell_list(project_build, capsys):
+    assert cli.main(["--cells-file", str(OWN), "shift"]) == 1
+    err = capsys.readouterr().err
+    assert (f"run EGAD_BUILD={flow.shown(project_build)} egad --cells-file "
+            "tests/cases/own/cells.toml extract" in err)
+
+
+@pytest.mark.ngspice
+def test_hci_extracts_its_calibration_cell(project_build, extracted, tmp_path, capsys):
+    # a list without inv_1, the calibration cell, under a mission with HCI
+    build = project_build
+    (build / "extracted").mkdir()
+    shutil.copy(extracted / f"{NAND2}.spice", build / "extracted")
+    cells = tmp_path / "cells.toml"
+    cells.write_text(f'cells = ["{NAND2}"]\nmission = "tests/cases/mission_hci.toml"\n\n'
+                     '[corners.tt_025C_1v80]\nprocess = "tt"\nvdd = 1.80\ntemp = 25.0\n')
+    assert cli.main(["--cells-file", str(cells), "hci", "--jobs", "2"]) == 0, \
+        capsys.readouterr().err
+    out = capsys.readouterr().out
+    assert (build / "extracted" / f"{INV}.spice").is_file()
+    assert f"hci: extracted {INV} into {flow.shown(build / 'extracted')}" in out
+
+
+def copying_extract(source: Path, calls: list):
+    """signoff extract stood in for by copies of the session's extraction."""
+    def run(cells, folder, log_folder, signoff="signoff"):
+        from egad.kit.extract import read_extracted
+
+        calls.append(list(cells))
+        folder.mkdir(parents=True, exist_ok=True)
+        for cell in cells:
+            shutil.copy(source / f"{cell}.spice", folder)
+        return {cell: read_extracted(folder, cell) for cell in cells}
+    return run
+
+
+def test_refine_extracts_what_it_needs(build, extracted, monkeypatch, tmp_path, capsys):
+    from egad.kit import extract
+    from egad.timing import refine
+
+    calls, seen = [], []
+    monkeypatch.setattr(extract, "run_extract", copying_extract(extracted, calls))
+
+    def refined(netlist, config, cells, corner, build, paths, jobs):
+        seen.append(sorted(Path(path).name for path in paths.values()))
+        return {}, []
+    monkeypatch.setattr(refine, "refine", refined)
+    cells = tmp_path / "cells.toml"
+    cells.write_text(f'cells = ["{INV}"]\ngrids = "{tmp_path}"\n\n'
+                     '[corners.tt_025C_1v80]\nprocess = "tt"\nvdd = 1.80\ntemp = 25.0\n')
+    assert cli.main(["--cells-file", str(cells), "refine"]) == 0, capsys.readouterr().err
+    assert calls == [[INV]] and seen == [[f"{INV}.spice"]]
+    assert "refine: extracted sky130_fd_sc_hd__inv_1" in capsys.readouterr().out
+
+
+def test_extract_of_part_of_a_list_merges_its_report(build, extracted, monkeypatch, tmp_path,
+                                                    capsys):
+    from egad.kit import extract
+
+    monkeypatch.setattr(extract, "run_extract", copying_extract(extracted, []))
+    cells = tmp_path / "cells.toml"
+    cells.write_text(f'cells = ["{A21OI}", "{INV}"]\n\n'
+                     '[corners.tt_025C_1v80]\nprocess = "tt"\nvdd = 1.80\ntemp = 25.0\n')
+    argv = ["--cells-file", str(cells), "extract"]
+    assert cli.main(argv) == 0
+    report = build / "reports" / "extract.md"
+    whole = report.read_text()
+    assert cli.main(argv + ["--cells", INV]) == 0
+    assert report.read_text() == whole
+    assert f"| {A21OI} | X1 |" in whole and f"| {INV} | X0 |" in whole
+    # a cell outside the list joins the list's report
+    assert cli.main(argv + ["--cells", NAND2]) == 0
+    text = report.read_text()
+    assert f"| {A21OI} | X1 |" in text and f"| {NAND2} |" in text
+
+
+def test_refused_cells_give_their_reason_on_screen(build, capsys):
+    assert cli.main(["function", "--cells", THREE_STATE[1]]) == 1
+    err = capsys.readouterr().err
+    assert f"egad function: {THREE_STATE[1]}: output not strong 0 or 1" in err
+    assert "not compared" in err
+    assert cli.main(["arcs", "--cells", "sky130_fd_sc_hd__dfxtp_1"]) == 1
+    err = capsys.readouterr().err
+    assert "egad arcs: sky130_fd_sc_hd__dfxtp_1: " in err and "gate loop" in err
 
 
 # REPORTS AND STAGE ERRORS

@@ -94,18 +94,62 @@ def test_cell_named_twice_refused(build, capsys):
 
 
 def test_missing_netlists_name_the_command(build, capsys):
+    # characterise asks for the grid first, because refine extracts what it needs
     nor2 = "sky130_fd_sc_hd__nor2_1"
     assert cli.main(["characterise", "--cells", nor2]) == 1
-    assert (f"no extracted netlist for {nor2}; run egad extract --cells {nor2}"
+    assert (f"config/grids/tt_025C_1v80.toml: no grid for {nor2}; config/grids/ss_n40C_1v28.toml: "
+            f"no grid for {nor2}; run EGAD_BUILD={build} egad refine --cells {nor2}"
             in capsys.readouterr().err)
     assert cli.main(["shift", "--cells", nor2]) == 1
-    assert f"run egad extract --cells {nor2}" in capsys.readouterr().err
+    assert f"no extracted netlist for {nor2}; run EGAD_BUILD={build} egad extract --cells {nor2}" in \
+        capsys.readouterr().err
+
+
+def test_every_missing_grid_in_one_message(build, capsys, tmp_path):
+    # three cells of a list of one's own lack grids at its one corner
+    grids = tmp_path / "grids"
+    grids.mkdir()
+    (grids / "tt_025C_1v80.toml").write_text("")
+    named = ["sky130_fd_sc_hd__a21oi_1", "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1"]
+    path = cells_file(tmp_path, f"cells = {json.dumps(named)}\ngrids = \"{grids}\"\n\n"
+                      "[corners.tt_025C_1v80]\nprocess = \"tt\"\nvdd = 1.80\ntemp = 25.0\n")
+    assert cli.main(["--cells-file", str(path), "characterise"]) == 1
+    err = capsys.readouterr().err
+    assert err.count("\n") == 1
+    assert f"tt_025C_1v80.toml: no grid for {', '.join(named)}" in err
+    assert f"run EGAD_BUILD={build} egad --cells-file {path} refine --cells {' '.join(named)}" in err
+
+
+KIT_CELL = {"grid": {"index_1": [0.01, 0.5], "index_2": [0.001, 0.01]}, "arc_grids": {}}
+
+
+def test_grid_faults_of_two_corners(tmp_path):
+    config = flow.load_config()
+    config.grids = tmp_path / "grids"
+    config.grids.mkdir()
+    (config.grids / "tt_025C_1v80.toml").write_text(
+        "[cella]\nindex_1 = [0.01, 0.1]\nindex_2 = [0.001, 0.01]\n")
+    kit = {"cella": KIT_CELL, "cellb": KIT_CELL}
+    with pytest.raises(flow.GridError) as error:
+        flow.check_grids(config, ["cella", "cellb"], {"tt_025C_1v80": kit, "ss_n40C_1v28": kit})
+    text = str(error.value)
+    assert "tt_025C_1v80.toml: no grid for cellb" in text
+    assert "ss_n40C_1v28.toml not found" in text
+    assert "cella: index_1 lacks the kit values [0.5]" in text
+    # the corners lack different cells, so each gets its own command
+    assert "refine --corner tt_025C_1v80 --cells cellb cella" in text
+    assert "refine --corner ss_n40C_1v28 --cells cella cellb" in text
+    (config.grids / "tt_025C_1v80.toml").write_text(
+        "[cella]\nindex_1 = [0.01, 0.5]\nindex_2 = [0.001, 0.01]\n"
+        "[cellb]\nindex_1 = [0.01, 0.5]\nindex_2 = [0.001, 0.01]\n")
+    flow.check_grids(config, ["cella", "cellb"], {"tt_025C_1v80": kit})
 
 
 def test_missing_aged_netlist_names_shift(build, extracted, capsys):
     shutil.copytree(extracted, build / "extracted")
     assert cli.main(["characterise", "--cells", A21OI]) == 1
-    assert (f"no aged netlist at tt_025C_1v80 for {A21OI}; run egad shift --cells {A21OI}"
+    assert (f"no aged netlist at tt_025C_1v80 for {A21OI}; run EGAD_BUILD={build} egad shift "
+            f"--cells {A21OI}"
             in capsys.readouterr().err)
 
 
@@ -142,7 +186,8 @@ def test_changed_input_refused_by_name(tmp_path):
         candidates.list_entry(index, "fresh", "tt_025C_1v80", [A21OI], tmp_path)
 
 
-def test_release_refuses_a_changed_mission(build, tmp_path, capsys):
+def test_release_refuses_a_changed_mission(project_build, tmp_path, capsys):
+    build = project_build
     # lifetime changed after characterise: the recorded digest of the mission no longer fits
     _, _, entry = index_entry(tmp_path)
     entry["inputs"]["config/mission.toml"] = "0" * 64
@@ -154,7 +199,8 @@ def test_release_refuses_a_changed_mission(build, tmp_path, capsys):
     (build / "candidates" / "index.json").write_text(json.dumps(index))
     assert cli.main(["release"]) == 1
     err = capsys.readouterr().err
-    assert "gone or have changed since: config/mission.toml; run egad characterise" in err
+    assert f"gone or have changed since: config/mission.toml; run EGAD_BUILD={flow.shown(build)} " \
+           "egad characterise" in err
 
 
 def manifest_with(tmp_path, entry):
@@ -170,10 +216,67 @@ def test_derates_and_paths_refuse_a_changed_library(build, tmp_path, capsys):
     for command in ("derates", "paths"):
         assert cli.main([command]) == 1
         err = capsys.readouterr().err
-        assert f"{flow.stored(library)}; run egad characterise and egad release" in err
+        assert f"{flow.stored(library)}; run EGAD_BUILD={build} egad characterise and " \
+               f"EGAD_BUILD={build} egad release" in err
 
 
-def test_truncated_index_and_manifest(build, capsys):
+def manifest_of(config, tmp_path) -> dict:
+    """A manifest as egad release writes it for the cell list."""
+    library, _, entry = index_entry(tmp_path)
+    entry["inputs"][flow.stored(library)] = candidates.sha256(library)
+    manifest = {"cells": list(config.cells), "config": flow.stored(config.path), "written": [],
+                "held_back": []}
+    for corner in config.corners:
+        for variant in ("fresh", "aged"):
+            manifest["held_back" if corner.held_back else "written"].append(
+                {**entry, "variant": variant, "corner": corner.name, "cells": list(config.cells)})
+    return manifest
+
+
+XNOR2 = "sky130_fd_sc_hd__xnor2_1"
+WITHOUT_XNOR2 = GOOD.replace(f'    "{XNOR2}",\n', "")
+
+
+@pytest.mark.parametrize("text, message", [
+    (WITHOUT_XNOR2, f"it holds {XNOR2}, which config/cells.toml does not list"),
+    (GOOD.replace('"sky130_fd_sc_hd__inv_1",', '"sky130_fd_sc_hd__inv_1",\n    "sky130_fd_sc_hd__nor2_1",'),
+     "config/cells.toml lists sky130_fd_sc_hd__nor2_1, which it does not hold"),
+    (GOOD.replace('    "sky130_fd_sc_hd__inv_1",\n    "sky130_fd_sc_hd__nand2_1",',
+                  '    "sky130_fd_sc_hd__nand2_1",\n    "sky130_fd_sc_hd__inv_1",'),
+     "its cells stand in another order"),
+    (GOOD.split("held_back")[0],
+     "it does not release ss_n40C_1v28, which config/cells.toml releases; it holds back "
+     "ss_n40C_1v28, which config/cells.toml does not hold back"),
+    (GOOD.split("# Built and measured")[0],
+     "it holds back ss_n40C_1v28, which config/cells.toml does not hold back"),
+])
+def test_manifest_against_the_cell_list(tmp_path, monkeypatch, text, message):
+    manifest = manifest_of(flow.load_config(), tmp_path)
+    release.check_manifest(manifest, flow.load_config(), tmp_path)
+    changed = tmp_path / "config" / "cells.toml"
+    changed.parent.mkdir()
+    changed.write_text(text)
+    monkeypatch.setattr(flow, "ROOT", tmp_path)
+    with pytest.raises(release.ReleaseError) as error:
+        release.check_manifest(manifest, flow.load_config(changed), tmp_path)
+    assert message in str(error.value) and "manifest.json does not fit" in str(error.value)
+
+
+def test_paths_and_derates_refuse_a_manifest_of_another_list(build, tmp_path, monkeypatch,
+                                                             capsys):
+    # xnor2_1 taken off the committed list after the release
+    (build / "manifest.json").write_text(json.dumps(manifest_of(flow.load_config(), tmp_path)))
+    fewer = tmp_path / "cells.toml"
+    fewer.write_text(WITHOUT_XNOR2)
+    monkeypatch.setattr(flow, "CONFIG", fewer)
+    for command in ("derates", "paths"):
+        assert cli.main([command]) == 1
+        err = capsys.readouterr().err
+        assert f"it holds {XNOR2}, which" in err and err.count("\n") == 1
+
+
+def test_truncated_index_and_manifest(project_build, capsys):
+    build = project_build
     (build / "candidates").mkdir()
     (build / "candidates" / "index.json").write_text('{"fresh/tt_025C_1v80": {"libr')
     assert cli.main(["release"]) == 1

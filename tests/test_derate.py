@@ -128,3 +128,16 @@ def test_study_bound_edges():
     # small shifts take the floor
     assert study(0.5, 0.5, 1.49).holds and not study(0.5, 0.5, 1.51).holds
     assert study(5.0, 10.0, 15.0).summed_ps == 15.0 and study(-4.0, 4.0, 0.0).bound_ps == 1.6
+
+
+# REPORT
+
+def test_report_names_the_build_it_read(tmp_path):
+    # an own list in a build folder of its own: the report names that folder's files
+    from egad import flow
+    from egad.timing.derate_stage import DerateRun, derate_report
+
+    build = flow.ROOT / "build" / "heldout"
+    text = derate_report(DerateRun(), [], {}, build)
+    assert "`build/heldout/manifest.json`" in text and "`build/heldout/derates/CORNER.csv`" in text
+    assert "`build/derates" not in text

@@ -147,12 +147,12 @@ class FakePlot(dict):
             raise KeyError(f"no vector {name!r}") from None
 
 
-def inv_bench(extracted, thresholds: dict) -> tuple:
+def inv_bench(extracted, thresholds: dict, period_s: float = 100e-9) -> tuple:
     """inv_1 under the calibration conditions, and its NMOS."""
     subckt = read_extracted(extracted, INV)
     nmos = [device for device in subckt.devices if device.kind == "nmos"]
     return hci.Bench(INV, (extracted / f"{INV}.spice").resolve(), subckt.ports, ["A"], ["Y"],
-                     nmos, "tt", 1.8, 125.0, 0.1, 5.0, thresholds), nmos
+                     nmos, "tt", 1.8, 125.0, 0.1, 5.0, thresholds, period_s), nmos
 
 
 def test_missing_isub_names_the_device(extracted):
@@ -236,7 +236,7 @@ def test_b1_nmos_age_by_hand(stage, kit, extracted, tt, tmp_path):
     device = b1_nmos(subckt)
     inputs = list(analyse(kit.cell(A21OI)).inputs)
     bench = hci.Bench(A21OI, (extracted / f"{A21OI}.spice").resolve(), subckt.ports, inputs, ["Y"],
-                      [device], "tt", 1.8, 125.0, 0.1, 5.0, tt["thresholds"])
+                      [device], "tt", 1.8, 125.0, 0.1, 5.0, tt["thresholds"], 100e-9)
     params = hci.load_set("default")
     integrals = hci.run_edges(bench, hci.edges_of(inputs), params.m, tmp_path)
     for (first, second), build in stage.items():
@@ -278,6 +278,21 @@ SET = (flow.ROOT / "config" / "hci" / "default.toml").read_text()
     ("shift_mv = 20.0\n", "", "calibration: shift_mv is None, not a number"),
     ("load_ff = 5.0\n", "load_ff = 5.0\nwire = 1\n", "calibration: unknown key wire"),
     ("[m]", "[m", "line"),
+    ("value = 0.5\n", "value = 1.0\n", "set.toml: n is 1.0, not below 1"),
+    ("value = 0.5\n", "value = 0.0\n", "set.toml: n is 0.0, not above 0"),
+    ("value = 0.5\n", "", "set.toml: n.value is None, not a number"),
+    ("slew_ns = 0.1\n", "slew_ns = 60.0\n", "set.toml: calibration.slew_ns 60 ns ramps fully in "
+     "100 ns, which does not fit in the 100 ns cycle of calibration.clock_mhz = 10"),
+    ("clock_mhz = 10.0\n", "clock_mhz = 1e6\n", "cycle of calibration.clock_mhz = 1e+06"),
+    ("temp_c = 125.0\n", "temp_c = -300.0\n", "set.toml: calibration.temp_c is -300 C, outside "
+     "the -40 to 125 C in which the kit's models are characterised"),
+    ("temp_c = 125.0\n", "temp_c = 2000.0\n", "calibration.temp_c is 2000 C, outside"),
+    ("temp_c = 125.0\n", "temp_c = -40.1\n", "calibration.temp_c is -40.1 C, outside"),
+    ("temp_c = 125.0\n", "temp_c = 125.1\n", "calibration.temp_c is 125.1 C, outside"),
+    ("temp_c = 125.0\n", 'temp_c = "cold"\n', "calibration: temp_c is 'cold', not a number"),
+    ("shift_mv = 20.0\n", "shift_mv = 5000.0\n", "set.toml: calibration.shift_mv is 5000 mV, not "
+     "below the 1.8 V calibration supply (calibration.vdd)"),
+    ("shift_mv = 20.0\n", "shift_mv = 1800.0\n", "calibration.shift_mv is 1800 mV, not below"),
 ])
 def test_set_refused_by_parameter(old, new, message):
     assert old in SET
@@ -293,3 +308,92 @@ def test_committed_set():
     assert params.calibration.shift_mv == 20.0 and params.calibration.clock_mhz == 10.0
     with pytest.raises(hci.HciError, match="not found"):
         hci.load_set("nokit_set")
+
+
+@pytest.mark.parametrize("old, new", [
+    ("value = 0.5\n", "value = 0.999\n"),
+    ("slew_ns = 0.1\n", "slew_ns = 59.99\n"),
+    ("temp_c = 125.0\n", "temp_c = -40.0\n"),
+    ("temp_c = 125.0\n", "temp_c = 125\n"),
+    ("shift_mv = 20.0\n", "shift_mv = 1799.9\n"),
+])
+def test_set_just_inside_its_bounds(old, new):
+    assert old in SET
+    params = hci.parse_set(SET.replace(old, new, 1), "set.toml")
+    assert params.calibration.period_s == pytest.approx(100e-9, rel=1e-12)
+
+
+# CALIBRATION CELL AGAINST THE KIT
+
+def set_with(old: str, new: str) -> hci.HciSet:
+    assert old in SET
+    return hci.parse_set(SET.replace(old, new, 1), "set.toml")
+
+
+def test_calibration_cell_of_the_kit(kit):
+    hci.check_calibration_cell(hci.load_set("default"), kit)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('device = "X0"', 'device = "X9"', "set.toml: calibration.device X9 is not a device of "
+     "sky130_fd_sc_hd__inv_1, whose NMOS are X0"),
+    ('device = "X0"', 'device = "X1"', "set.toml: calibration.device X1 is a PMOS of "
+     "sky130_fd_sc_hd__inv_1, not an NMOS; its NMOS are X0"),
+    ('cell = "sky130_fd_sc_hd__inv_1"', 'cell = "sky130_fd_sc_hd__nokit_1"',
+     "set.toml: calibration.cell sky130_fd_sc_hd__nokit_1 is not a cell of the kit"),
+])
+def test_calibration_cell_refused(kit, tmp_path, old, new, message):
+    params = set_with(old, new)
+    with pytest.raises(hci.HciError) as error:
+        hci.check_calibration_cell(params, kit)
+    assert message in str(error.value)
+    # the bench refuses it before it reads any extracted netlist
+    with pytest.raises(hci.HciError) as error:
+        hci.calibration_bench(params, kit, tmp_path, {})
+    assert message in str(error.value)
+
+
+def test_calibration_bench_takes_its_own_clock(kit, extracted, tmp_path):
+    (tmp_path / "extracted").symlink_to(extracted)
+    params = set_with("clock_mhz = 10.0\n", "clock_mhz = 25.0\n")
+    bench = hci.calibration_bench(params, kit, tmp_path, {})
+    assert bench.cell == INV and bench.period_s == pytest.approx(40e-9, rel=1e-12)
+
+
+# WINDOW AGAINST THE CLOCK CYCLE
+
+def first_window(bench, edge) -> float:
+    return hci.edge_commands(bench, edge)[1] + hci.FIRST_TAIL_S["tt"]
+
+
+@pytest.mark.ngspice
+def test_window_just_inside_the_cycle(extracted, tt, tmp_path):
+    edge = hci.Edge("A", "rise", ())
+    bench, nmos = inv_bench(extracted, tt["thresholds"])
+    bench.period_s = first_window(bench, edge) * 1.001
+    assert hci.run_edges(bench, [edge], M, tmp_path)[edge][nmos[0].name] > 0
+
+
+@pytest.mark.ngspice
+def test_window_past_the_cycle_refused(extracted, tt, tmp_path):
+    # 0.1 ns over 0.6, a tenth more and 20 ps before it, then the 1 ns tail: 1.203 ns
+    edge = hci.Edge("A", "rise", ())
+    bench, _ = inv_bench(extracted, tt["thresholds"])
+    window = first_window(bench, edge)
+    assert window == pytest.approx(1.20333e-9, rel=1e-5)
+    bench.period_s = window * 0.999
+    with pytest.raises(hci.HciError, match=f"{INV} A rise \\(no side input\\): the 1.203 ns "
+                                           "transient window does not fit in the 1.202 ns clock "
+                                           "cycle"):
+        hci.run_edges(bench, [edge], M, tmp_path)
+
+
+@pytest.mark.ngspice
+def test_doubled_window_past_the_cycle_refused(extracted, tt, tmp_path, monkeypatch):
+    # the first window fits in 2 ns and is taken as unsettled; its double does not fit
+    edge = hci.Edge("A", "rise", ())
+    bench, _ = inv_bench(extracted, tt["thresholds"], 2e-9)
+    monkeypatch.setattr(hci, "settled", lambda plot, bench: False)
+    with pytest.raises(hci.HciError, match="the 2.407 ns transient window does not fit in the "
+                                           "2 ns clock cycle"):
+        hci.run_edges(bench, [edge], M, tmp_path)

@@ -144,3 +144,40 @@ def test_mechanisms_in_order():
     assert mission.names() == "PBTI and NBTI"
     head = HEAD.replace('mechanisms = ["nbti"]', 'mechanisms = ["nbti", "pbti", "hci"]\npbti = "a"\nhci = "b"')
     assert mission_with('[[profile]]\nname = "p"\n', head).names() == "NBTI, PBTI and HCI"
+
+
+# HCI STRESS EDGE AGAINST THE CLOCK
+
+def mission_clocked(clock, slew):
+    head = HEAD.replace("[stress_vdd]", f"clock_mhz = {clock}\n[hci_edge]\nslew_ns = {slew}\n"
+                                        "[stress_vdd]")
+    return mission_with('[[profile]]\nname = "p"\n', head)
+
+
+@pytest.mark.parametrize("clock, slew", [(10.0, 59.99), (5999.0, 0.1), (10.0, 0.1)])
+def test_stress_edge_inside_a_cycle(clock, slew):
+    # 59.99 ns over 0.6 is a 99.98 ns ramp in the 100 ns cycle of 10 MHz; at 5999 MHz the
+    # 0.1 ns edge ramps in 166.67 ps of a 166.69 ps cycle
+    mission = mission_clocked(clock, slew)
+    assert mission.edge["slew_ns"] == slew
+    assert mission.period_s == pytest.approx(1e-6 / clock, rel=1e-12)
+
+
+@pytest.mark.parametrize("clock, slew, message", [
+    (10.0, 60.0, "case.toml: hci_edge.slew_ns 60 ns ramps fully in 100 ns, which does not fit "
+                 "in the 100 ns cycle of clock_mhz = 10"),
+    (10.0, 1e4, "hci_edge.slew_ns 10000 ns ramps fully in 1.667e+04 ns"),
+    (6001.0, 0.1, "0.1667 ns, which does not fit in the 0.1666 ns cycle of clock_mhz = 6001"),
+    (1e6, 0.1, "cycle of clock_mhz = 1e+06"),
+    ('"fast"', 0.1, "case.toml: clock_mhz is 'fast', not a number"),
+    (10.0, '"slow"', "case.toml: hci_edge.slew_ns is 'slow', not a number"),
+    (0, 0.1, "case.toml: clock_mhz is 0, not above 0"),
+])
+def test_stress_edge_past_a_cycle_refused(clock, slew, message):
+    with pytest.raises(MissionError) as error:
+        mission_clocked(clock, slew)
+    assert message in str(error.value)
+
+
+def test_committed_mission_period():
+    assert load_mission(CORNERS, MISSION).period_s == pytest.approx(100e-9, rel=1e-12)

@@ -100,6 +100,9 @@ def test_own_cell_list_to_signed_off_libraries(kit_cache, tt):
     assert [(part["variant"], part["corner"]) for part in manifest["written"]] == [
         ("fresh", TT), ("aged", TT)]
     assert (build / "reports" / "derates.md").is_file()
+    # every printed path is the one written
+    assert f"rows in {flow.stored(build / 'derates' / f'{TT}.csv')}" in run.stdout
+    assert f"--out {flow.stored(build / 'signoff' / 'user_egad_aged')}`" in run.stdout
     for name in ("egad", "egad_aged"):
         configuration = build / "signoff" / "config" / f"{name}.toml"
         text = configuration.read_text()

@@ -111,9 +111,9 @@ def test_refined_grid_read(tmp_path):
 
 
 @pytest.mark.parametrize("text, message", [
-    (None, "not found; run egad --cells-file"),
+    (None, "not found; run egad refine --corner"),
     ("[celly]\nindex_1 = [0.01, 0.1]\nindex_2 = [0.001, 0.01]\n",
-     "no grid for cellx; run egad --cells-file"),
+     "no grid for cellx; run egad refine --corner"),
     ("[cellx]\nindex_1 = [0.01, 0.05]\nindex_2 = [0.001, 0.01]\n",
      "cellx: index_1 lacks the kit values [0.1]"),
     ("[cellx]\nindex_1 = [0.01, 0.1, 0.05]\nindex_2 = [0.001, 0.01]\n",
@@ -135,10 +135,15 @@ def test_refined_grid_refused(tmp_path, text, message):
     assert f"{TT}.toml" in str(error.value) and "\n" not in str(error.value)
 
 
-def test_grid_hint_names_the_command():
-    config = flow.load_config()
-    assert flow.refine_hint(config, TT, ["sky130_fd_sc_hd__inv_1"]) == (
+def test_grid_hint_names_the_command(monkeypatch):
+    assert flow.refine_hint(TT, ["sky130_fd_sc_hd__inv_1"]) == (
         f"run egad refine --corner {TT} --cells sky130_fd_sc_hd__inv_1")
+    # an own list in a build folder of its own: the hint carries both
+    monkeypatch.setattr(flow, "INVOCATION", flow.Invocation(
+        flow.ROOT / "tests/cases/own/cells.toml", flow.ROOT / "build" / "own"))
+    assert flow.refine_hint(TT, ["sky130_fd_sc_hd__inv_1"]) == (
+        "run EGAD_BUILD=build/own egad --cells-file tests/cases/own/cells.toml refine "
+        f"--corner {TT} --cells sky130_fd_sc_hd__inv_1")
 
 
 def entry(worst):

@@ -206,6 +206,23 @@ def test_generated_configuration_follows_the_list(tmp_path):
     assert check.returncode == 0, check.stdout + check.stderr
 
 
+def test_release_hint_names_the_out_folders():
+    # the commands as the README gives them for tests/cases/own in build/own
+    from egad import flow
+    from egad.timing import release
+
+    config = flow.load_config(flow.ROOT / "tests" / "cases" / "own" / "cells.toml")
+    build = flow.ROOT / "build" / "own"
+    text = release.judge_hint(release.configurations(config, build), build)
+    assert ("`signoff run build/own/signoff/config/egad.toml --out build/own/signoff/user_egad`"
+            in text)
+    assert ("`signoff run build/own/signoff/config/egad_aged.toml --out "
+            "build/own/signoff/user_egad_aged`" in text)
+    readme = (flow.ROOT / "README.md").read_text()
+    for command in text.split("`")[1::2]:
+        assert command in readme
+
+
 def test_committed_aged_reasons_name_the_mechanisms():
     import tomllib
 

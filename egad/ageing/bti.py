@@ -5,7 +5,7 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from egad import ROOT
+from egad import ROOT, flow
 from egad.ageing import paramfile
 from egad.ageing.mission import BTI
 
@@ -84,6 +84,9 @@ def _target(path: str, number: int, entry) -> Target:
     target = Target(*(paramfile.number(where, key, entry.get(key), BtiError) for key in TARGET_KEYS))
     if target.vgs <= 0 or target.years <= 0 or target.shift_mv <= 0:
         raise BtiError(f"{where}: vgs, years and shift_mv must be above 0")
+    if target.temp_c + KELVIN <= 0:
+        raise BtiError(f"{where}: temp_c is {target.temp_c!r} C, not above absolute zero "
+                       f"({-KELVIN:g} C)")
     return target
 
 
@@ -97,11 +100,15 @@ def parse_set(text: str, path: str) -> BtiSet:
     data = paramfile.parse_table(text, path, {"a", "ea", "gamma", "n", "target"}, BtiError)
     name = data["name"]
     values, sources = {}, {}
-    for key in ("a", "ea", "gamma", "n"):
+    for key in ("a", "ea", "gamma"):
         values[key], sources[key] = paramfile.value(path, data, key, BtiError)
+    values["n"], sources["n"] = paramfile.exponent(path, data, "n", BtiError)
     entries = data.get("target", [])
     if not isinstance(entries, list):
         raise BtiError(f"{path}: target must be [[target]] tables")
+    if not entries:
+        raise BtiError(f"{path}: no [[target]]; a set must hold the calibration targets that fix "
+                       "its a and gamma")
     targets = [_target(path, number, entry) for number, entry in enumerate(entries, 1)]
     params = BtiSet(name, path, values["a"], values["ea"], values["gamma"], values["n"],
                      sources, targets)
@@ -162,12 +169,18 @@ def cell_shifts(smap, worst: dict, params: BtiSet, mission, corners: list) -> li
     shifts = []
     for device in smap.devices:
         alpha, profile = worst[device.name]
+        by_corner = {}
+        for corner in corners:
+            supply = mission.stress_vdd[corner]
+            by_corner[corner] = shift(params, alpha, supply, mission.stress_temp_c,
+                                      mission.lifetime_s)
+            if by_corner[corner] >= supply:
+                raise BtiError(f"{smap.cell} {device.name}: {params.mechanism.upper()} shift of "
+                               f"{by_corner[corner] * 1e3:.6g} mV at {corner} is not below the "
+                               f"{supply:g} V stress supply of that corner (set {params.path})")
         shifts.append(DeviceShift(smap.cell, device.name, smap.kind, device.gate,
                                   {params.mechanism: alpha}, {params.mechanism: profile},
-                                  {params.mechanism: {
-                                      corner: shift(params, alpha, mission.stress_vdd[corner],
-                                                    mission.stress_temp_c, mission.lifetime_s)
-                                      for corner in corners}}))
+                                  {params.mechanism: by_corner}))
     return shifts
 
 
@@ -273,14 +286,14 @@ def shift_json(shifts: list, sets: dict, mission, corner: str) -> dict:
 
 def read_shift_json(path: Path) -> dict:
     if not path.is_file():
-        raise BtiError(f"shift table {path} not found; run egad shift")
+        raise BtiError(f"shift table {flow.shown(path)} not found; run {flow.command('shift')}")
     try:
         table = json.loads(path.read_text())
     except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise BtiError(f"{path}: {error}; run egad shift again") from None
+        raise BtiError(f"{flow.shown(path)}: {error}; run {flow.command('shift')} again") from None
     cells = table.get("cells") if isinstance(table, dict) else None
     if not isinstance(cells, dict):
-        raise BtiError(f"{path}: no cells; run egad shift again")
+        raise BtiError(f"{flow.shown(path)}: no cells; run {flow.command('shift')} again")
     for cell, devices in cells.items():
         for device, entry in (devices or {}).items():
             if not isinstance(entry, dict) or not {"shift_v", "instances", "kind", "shifts"} <= set(entry):

@@ -9,6 +9,7 @@ import numpy as np
 
 from egad import ROOT
 from egad.ageing import paramfile
+from egad.ageing.mission import KIT_TEMP_RANGE, edge_fault
 from egad.spice import measure
 from egad.spice.ngspice import (Session, SimulationError, deck_template, model_lines,
                                 prepare_run_folder)
@@ -46,6 +47,10 @@ class Calibration:
     years: float
     shift_mv: float
 
+    @property
+    def period_s(self) -> float:
+        return 1e-6 / self.clock_mhz
+
 
 @dataclass
 class HciSet:
@@ -82,14 +87,28 @@ def _calibration(path: str, entry) -> Calibration:
         raise HciError(f"{where}: process {values['process']!r} is not one of {', '.join(PROCESSES)}")
     if values["activity"] > 1.0:
         raise HciError(f"{where}: activity {values['activity']:g} is more than one toggle per cycle")
+    fault = edge_fault("calibration.slew_ns", values["slew_ns"], "calibration.clock_mhz",
+                       values["clock_mhz"])
+    if fault:
+        raise HciError(f"{path}: {fault}")
+
+    # ngspice gives up on the kit's models far outside their range with no hint of the cause
+    low, high = KIT_TEMP_RANGE
+    if not low <= values["temp_c"] <= high:
+        raise HciError(f"{path}: calibration.temp_c is {values['temp_c']:g} C, outside the "
+                       f"{low:g} to {high:g} C in which the kit's models are characterised")
+    if values["shift_mv"] * 1e-3 >= values["vdd"]:
+        raise HciError(f"{path}: calibration.shift_mv is {values['shift_mv']:g} mV, not below the "
+                       f"{values['vdd']:g} V calibration supply (calibration.vdd)")
     return Calibration(**values)
 
 
 def parse_set(text: str, path: str) -> HciSet:
     data = paramfile.parse_table(text, path, {"m", "n", "h", "calibration"}, HciError)
     values, sources = {}, {}
-    for key in ("m", "n", "h"):
+    for key in ("m", "h"):
         values[key], sources[key] = paramfile.value(path, data, key, HciError)
+    values["n"], sources["n"] = paramfile.exponent(path, data, "n", HciError)
     return HciSet(data["name"], path, values["m"], values["n"], values["h"],
                   _calibration(path, data.get("calibration")), sources)
 
@@ -211,6 +230,7 @@ class Bench:
     slew_ns: float
     load_ff: float
     thresholds: dict
+    period_s: float               # clock cycle that every edge window must fit in
 
 
 def write_deck(bench: Bench, folder: Path) -> Path:
@@ -254,6 +274,9 @@ def settled(plot, bench: Bench) -> bool:
 
 def run_edges(bench: Bench, edges: list, m: float, folder: Path) -> dict:
     """Integral of every NMOS over every edge, without H: {edge: {instance: value}}."""
+    period = bench.period_s
+    if isinstance(period, bool) or not isinstance(period, (int, float)) or not period > 0:
+        raise HciError(f"{bench.cell}: clock period {period!r} s is not above 0")
     prepare_run_folder(folder)
     deck = write_deck(bench, folder)
     raw = folder / "hci.raw"
@@ -269,6 +292,10 @@ def run_edges(bench: Bench, edges: list, m: float, folder: Path) -> dict:
             commands, ramp_end = edge_commands(bench, edge)
             window = ramp_end + FIRST_TAIL_S.get(bench.process, FIRST_TAIL_S["ss"])
             for _ in range(DOUBLINGS + 1):
+                if window > period:
+                    raise HciError(f"{bench.cell} {edge.text()}: the {window * 1e9:.4g} ns "
+                                   f"transient window does not fit in the {period * 1e9:.4g} ns "
+                                   "clock cycle")
                 raw.unlink(missing_ok=True)
                 step = window / STEPS_PER_WINDOW
                 try:
@@ -304,11 +331,29 @@ def integrals_of(plot, bench: Bench, m: float, edge: Edge) -> dict:
 
 # CALIBRATION
 
+def check_calibration_cell(params: HciSet, netlist):
+    """The calibration cell must be a kit cell, and its device an NMOS of the schematic."""
+    cal = params.calibration
+    if cal.cell not in netlist.subckts:
+        raise HciError(f"{params.path}: calibration.cell {cal.cell} is not a cell of the kit")
+    devices = netlist.cell(cal.cell).devices
+    nmos = ", ".join(device.name for device in devices if device.kind == "nmos") or "none"
+    kinds = {device.name: device.kind for device in devices}
+    if cal.device not in kinds:
+        raise HciError(f"{params.path}: calibration.device {cal.device} is not a device of "
+                       f"{cal.cell}, whose NMOS are {nmos}")
+    if kinds[cal.device] != "nmos":
+        raise HciError(f"{params.path}: calibration.device {cal.device} is a "
+                       f"{kinds[cal.device].upper()} of {cal.cell}, not an NMOS; its NMOS are "
+                       f"{nmos}")
+
+
 def calibration_bench(params: HciSet, netlist, build: Path, thresholds: dict,
                       temp_c: float | None = None) -> Bench:
     from egad.kit.extract import device_map, read_extracted
     from egad.logic.switchlevel import analyse
 
+    check_calibration_cell(params, netlist)
     cal = params.calibration
     extracted = read_extracted(build / "extracted", cal.cell)
     dmap = device_map(netlist.cell(cal.cell), extracted)
@@ -318,7 +363,8 @@ def calibration_bench(params: HciSet, netlist, build: Path, thresholds: dict,
     graph = analyse(netlist.cell(cal.cell))
     return Bench(cal.cell, (build / "extracted" / f"{cal.cell}.spice").resolve(), extracted.ports,
                  list(graph.inputs), list(graph.outputs), devices, cal.process, cal.vdd,
-                 cal.temp_c if temp_c is None else temp_c, cal.slew_ns, cal.load_ff, thresholds)
+                 cal.temp_c if temp_c is None else temp_c, cal.slew_ns, cal.load_ff, thresholds,
+                 cal.period_s)
 
 
 def calibration_age_times_h(params: HciSet, bench: Bench, folder: Path) -> float:

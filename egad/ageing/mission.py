@@ -14,10 +14,25 @@ BTI = {"nbti": "pmos", "pbti": "nmos"}    # mechanism -> the device kind its sta
 MECHANISMS = (*BTI, "hci")
 CLOCK_MHZ = 10.0
 EDGE = {"slew_ns": 0.1, "load_ff": 5.0}   # the HCI stress edge
+SLEW_SHARE = 0.6                          # the kit's slew runs from 20 % to 80 % of the swing
 
 
 class MissionError(Exception):
     pass
+
+
+def full_ramp_ns(slew_ns: float) -> float:
+    """Time of the 0 to 100 % ramp of an edge of the kit's slew."""
+    return slew_ns / SLEW_SHARE
+
+
+def edge_fault(slew_key: str, slew_ns: float, clock_key: str, clock_mhz: float) -> str | None:
+    """Why an edge does not fit in one clock cycle, or None where it does."""
+    full, cycle = full_ramp_ns(slew_ns), 1e3 / clock_mhz
+    if full < cycle:
+        return None
+    return (f"{slew_key} {slew_ns:g} ns ramps fully in {full:.4g} ns, which does not fit in the "
+            f"{cycle:.4g} ns cycle of {clock_key} = {clock_mhz:g}")
 
 
 def activity_limit(p: float) -> float:
@@ -71,6 +86,10 @@ class Mission:
     @property
     def extrapolated(self) -> bool:
         return extrapolated(self.stress_temp_c)
+
+    @property
+    def period_s(self) -> float:
+        return 1e-6 / self.clock_mhz
 
     def check_cells(self, inputs_of: dict, kit_cells):
         """One check over the run's cells; a kit cell outside the run is left for its own run."""
@@ -172,6 +191,9 @@ def parse_mission(text: str, path: str, corners: list) -> Mission:
     _strangers(f"{path}: hci_edge", given, set(EDGE))
     edge = {key: _number(f"{path}: hci_edge.{key}", given.get(key, value), positive=True)
             for key, value in EDGE.items()}
+    fault = edge_fault("hci_edge.slew_ns", edge["slew_ns"], "clock_mhz", clock)
+    if fault:
+        raise MissionError(f"{path}: {fault}")
     lifetime = _number(f"{path}: lifetime_years", data["lifetime_years"], positive=True)
     temp = _number(f"{path}: stress_temp_c", data["stress_temp_c"])
     if temp <= -273.15:

@@ -52,6 +52,14 @@ def value(path: str, data: dict, key: str, error) -> tuple:
     return float(number), source
 
 
+def exponent(path: str, data: dict, key: str, error) -> tuple:
+    """A time exponent, strictly between 0 and 1, with its source."""
+    number, source = value(path, data, key, error)
+    if number >= 1:
+        raise error(f"{path}: {key} is {number!r}, not below 1")
+    return number, source
+
+
 def check_name(params, name: str, shown: str, path: Path, error):
     if params.name != name:
         raise error(f"{shown}: names itself {params.name}, not {name}")

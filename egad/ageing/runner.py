@@ -1,8 +1,10 @@
 from __future__ import annotations
 
+import hashlib
 import json
 from pathlib import Path
 
+from egad import flow
 from egad.ageing import agednet, bti, hci, idvg
 from egad.ageing.mission import BTI
 from egad.ageing.stress import cell_alphas, stress_map
@@ -18,14 +20,89 @@ def shift_path(build: Path, corner: str) -> Path:
     return build / "shift" / f"{corner}.json"
 
 
-def aged_comment(cell: str, corner: str, sets: dict, mission) -> str:
+def aged_comment(cell: str, corner: str, sets: dict, mission, hci_params=None) -> str:
     extrapolated = ", extrapolated" if mission.extrapolated else ""
+    applied = {**sets, **({"hci": hci_params} if hci_params is not None else {})}
     return (f"{cell} aged by {mission.names()} for {corner}, written by egad shift on the "
             f"netlist of signoff extract: parameter sets "
-            f"{', '.join(f'{m} {params.name}' for m, params in sets.items())}, profiles "
-            f"{', '.join(p.name for p in mission.profiles)} of {mission.path}, "
+            f"{', '.join(f'{m} {params.name} ({params.path})' for m, params in applied.items())}, "
+            f"profiles {', '.join(p.name for p in mission.profiles)} of {mission.path}, "
             f"{mission.lifetime_years:g} years at {mission.stress_temp_c:g} C{extrapolated} and "
             f"{mission.stress_vdd[corner]:g} V")
+
+
+# INPUT RECORDS
+
+RECORD = "* input "
+
+
+def hci_entry_key(build: Path, corner: str, cell: str) -> str:
+    return f"{flow.stored(hci_path(build, corner))}:{cell}"
+
+
+def hci_entry_digest(table: dict, cell: str) -> str:
+    """Digest of one cell's HCI entry with the inputs it was made from."""
+    part = {"inputs": (table.get("inputs") or {}).get(cell), "devices": table["cells"][cell]}
+    return hashlib.sha256(json.dumps(part, sort_keys=True).encode()).hexdigest()
+
+
+def aged_inputs(build: Path, corner: str, cell: str, mission_file: Path, sets: dict,
+                hci_params=None) -> dict:
+    """What the aged netlist of a cell is made from, as digests of the current files."""
+    from egad.timing.candidates import digests
+
+    files = [mission_file, *(params.file for params in sets.values())]
+    if hci_params is not None:
+        files.append(hci_params.file)
+    found = digests([*files, extracted_path(build / "extracted", cell)])
+    if hci_params is not None:
+        path = hci_path(build, corner)
+        table = read_hci_json(path)
+        if cell not in table["cells"]:
+            raise hci.HciError(f"{flow.shown(path)}: no HCI ages for {cell}; run "
+                               f"{flow.command('hci', '--cells', cell)}")
+        found[hci_entry_key(build, corner, cell)] = hci_entry_digest(table, cell)
+    return found
+
+
+def record_lines(inputs: dict) -> str:
+    return "\n".join(f"{RECORD[2:]}{name} sha256 {digest}" for name, digest in inputs.items())
+
+
+def recorded_inputs(path: Path) -> dict:
+    """The inputs an aged netlist records in its header."""
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        if not line.startswith("*"):
+            break
+        if line.startswith(RECORD):
+            words = line[len(RECORD):].split()
+            if len(words) != 3 or words[1] != "sha256":
+                raise agednet.AgedNetlistError(f"{flow.shown(path)}: garbled input record "
+                                               f"'{line}'")
+            found[words[0]] = words[2]
+    return found
+
+
+def differences(recorded: dict, current: dict) -> list:
+    return sorted(name for name in {*recorded, *current}
+                  if recorded.get(name) != current.get(name))
+
+
+def check_aged(path: Path, cell: str, current: dict):
+    """Refuse an aged netlist made from other inputs than the current ones."""
+    if not Path(path).is_file():
+        raise agednet.AgedNetlistError(f"aged netlist {flow.shown(path)} not found; run "
+                                       f"{flow.command('shift', '--cells', cell)}")
+    recorded = recorded_inputs(path)
+    if not recorded:
+        raise agednet.AgedNetlistError(f"aged netlist {flow.shown(path)} records no inputs; run "
+                                       f"{flow.command('shift', '--cells', cell)}")
+    moved = differences(recorded, current)
+    if moved:
+        raise agednet.AgedNetlistError(
+            f"aged netlist {flow.shown(path)} was made from other inputs than the current ones "
+            f"({', '.join(moved)}); run {flow.command('shift', '--cells', cell)}")
 
 
 def group_shifts(own: list, dmap) -> list:
@@ -59,23 +136,29 @@ def merge_cells(path: Path, fresh: dict) -> dict:
     return {**fresh, "cells": cells}
 
 
-def device_shifts(subckt, mission, sets: dict, corners: list, build: Path) -> list:
-    """Every device's shift by each mechanism of the mission, added per device."""
+def device_shifts(subckt, mission, sets: dict, corners: list, build: Path,
+                  hci_expected: dict | None = None) -> list:
+    """Every device's shift by each mechanism of the mission, added per device.
+
+    hci_expected gives the inputs the cell's HCI entry must have been made from.
+    """
     parts = []
     for mechanism, params in sets.items():
         smap = stress_map(subckt, BTI[mechanism])
         _, worst = cell_alphas(smap, mission)
         parts += bti.cell_shifts(smap, worst, params, mission, corners)
     if "hci" in mission.mechanisms:
+        if hci_expected is None:
+            raise hci.HciError(f"{subckt.name}: the mission lists HCI, but no HCI set is given")
         gates = {device.name: device.gate for device in subckt.devices}
-        for name, by_corner in hci_shifts(build, subckt.name, corners).items():
+        for name, by_corner in hci_shifts(build, subckt.name, corners, hci_expected).items():
             parts.append(bti.DeviceShift(subckt.name, name, "nmos", gates[name],
                                          shifts={"hci": by_corner}))
     return bti.add_shifts(parts)
 
 
 def run_shift(netlist, cells: list, mission, corners: list, build: Path, report: Path,
-              sets: dict) -> list:
+              sets: dict, mission_file: Path, hci_params=None) -> list:
     """Shift per finger group, and aged copies of the extracted netlists through the map."""
     names = [corner.name for corner in corners]
     inputs = {cell: stress_map(netlist.cell(cell)).inputs for cell in cells}
@@ -85,13 +168,19 @@ def run_shift(netlist, cells: list, mission, corners: list, build: Path, report:
         subckt = netlist.cell(cell)
         extracted = read_extracted(build / "extracted", cell)
         dmap = device_map(subckt, extracted)
-        own = group_shifts(device_shifts(subckt, mission, sets, names, build), dmap)
+        expected = None
+        if hci_params is not None:
+            expected = hci_inputs(mission_file, hci_params, extracted_path(build / "extracted", cell))
+        own = group_shifts(device_shifts(subckt, mission, sets, names, build, expected), dmap)
         shifts += own
         labels = dict(dmap.schematic_of)
         for corner in names:
             by_instance = {instance: item.shift_v[corner] for item in own for instance in item.instances}
+            record = aged_inputs(build, corner, cell, mission_file, sets, hci_params)
+            comment = (aged_comment(cell, corner, sets, mission, hci_params) + "\n"
+                       + record_lines(record))
             text = agednet.aged_cell_text(subckt_text(extracted), extracted, by_instance, labels,
-                                          aged_comment(cell, corner, sets, mission))
+                                          comment)
             agednet.write_aged(aged_path(build, corner, cell), text)
 
     for corner in names:
@@ -123,16 +212,18 @@ def run_idvg(cells: list, corners: list, build: Path, report: Path) -> list:
         table = bti.read_shift_json(shift_path(build, corner.name))
         for cell in cells:
             if cell not in table["cells"]:
-                raise idvg.IdVgError(f"{shift_path(build, corner.name)}: no shifts for {cell}; "
-                                     "run egad shift")
+                raise idvg.IdVgError(f"{flow.shown(shift_path(build, corner.name))}: no shifts "
+                                     f"for {cell}; run {flow.command('shift', '--cells', cell)}")
             targets, labels = instance_targets(table, cell)
             path = aged_path(build, corner.name, cell)
             if not path.is_file():
-                raise idvg.IdVgError(f"aged netlist {path} not found; run egad shift")
+                raise idvg.IdVgError(f"aged netlist {flow.shown(path)} not found; run "
+                                     f"{flow.command('shift', '--cells', cell)}")
             results += idvg.check_cell(cell, path, extracted_path(build / "extracted", cell),
                                        targets, corner, build / "runs" / "idvg", labels)
     report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text(idvg.idvg_report(results, [corner.name for corner in corners]))
+    report.write_text(idvg.idvg_report(results, [corner.name for corner in corners],
+                                       flow.shown(build / "aged")))
     return results
 
 
@@ -149,10 +240,11 @@ def _hci_task(args):
     return key, hci.run_edges(bench, edges, m, worker_folder(Path(root)))
 
 
-def hci_inputs(mission_file: Path, params, netlists: list) -> dict:
+def hci_inputs(mission_file: Path, params, netlist: Path) -> dict:
+    """The files one cell's HCI entry is made from: mission, HCI set, extracted netlist."""
     from egad.timing.candidates import digests
 
-    return digests([mission_file, params.file, *netlists])
+    return digests([mission_file, params.file, netlist])
 
 
 def run_hci(netlist, cells: list, mission, mission_file: Path, corners: list, build: Path,
@@ -185,7 +277,8 @@ def run_hci(netlist, cells: list, mission, mission_file: Path, corners: list, bu
                               extracted.ports, list(graph.inputs), list(graph.outputs), nmos,
                               corner.process, mission.stress_vdd[corner.name],
                               mission.stress_temp_c, mission.edge["slew_ns"],
-                              mission.edge["load_ff"], thresholds[corner.name])
+                              mission.edge["load_ff"], thresholds[corner.name],
+                              mission.period_s)
             tasks.append(((cell, corner.name), bench, hci.edges_of(list(graph.inputs)), params.m,
                           str(build / "runs")))
     integrals = pooled(_hci_task, tasks, workers)
@@ -206,28 +299,35 @@ def run_hci(netlist, cells: list, mission, mission_file: Path, corners: list, bu
                 if key[0] != "nmos":
                     continue
                 age, source = max(worst[instance] for instance in instances)
+                moved = hci.shift(age, params.n)
+                if moved >= mission.stress_vdd[corner.name]:
+                    raise hci.HciError(
+                        f"{cell} {maps[cell].label(names)} at {corner.name}: HCI shift of "
+                        f"{moved * 1e3:.4g} mV is not below the stress supply of "
+                        f"{mission.stress_vdd[corner.name]:g} V; check clock_mhz, hci_edge and "
+                        f"the activities in {mission.path}")
                 counts = {edge: hci.edge_count(edge, profile_of[source], cell, clock_hz,
                                                mission.lifetime_s) for edge in found}
                 top = max(found, key=lambda edge: counts[edge] * max(found[edge][i] for i in instances))
                 entry = {"group": maps[cell].label(names), "instances": list(instances),
-                         "age": age, "profile": source, "shift_v": hci.shift(age, params.n),
+                         "age": age, "profile": source, "shift_v": moved,
                          "edge": top.text() if age > 0 else "none"}
                 for name in names:
                     entries[name] = entry
             table[cell] = entries
         tables[corner.name] = table
 
-    netlists = [extracted_path(build / "extracted", cell) for cell in cells]
-    digests = hci_inputs(mission_file, params, netlists)
+    # each cell keeps the inputs of its own run, so a merged table never passes for another's
+    made_from = {cell: hci_inputs(mission_file, params, extracted_path(build / "extracted", cell))
+                 for cell in cells}
     for corner in corners:
         path = hci_path(build, corner.name)
         path.parent.mkdir(parents=True, exist_ok=True)
-        fresh = {"corner": corner.name, "set": params.name, "mission": mission.path,
-                 "inputs": digests, "cells": tables[corner.name]}
+        fresh = {"corner": corner.name, "cells": tables[corner.name], "inputs": made_from}
         if path.is_file():
             kept = read_hci_json(path)
             fresh["cells"] = {**kept["cells"], **fresh["cells"]}
-            fresh["inputs"] = {**kept.get("inputs", {}), **digests}
+            fresh["inputs"] = {**kept["inputs"], **made_from}
         path.write_text(json.dumps(fresh, indent=1) + "\n")
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text(hci.hci_report(tables, corners, mission, params, calibrated, cold))
@@ -236,30 +336,40 @@ def run_hci(netlist, cells: list, mission, mission_file: Path, corners: list, bu
 
 def read_hci_json(path: Path) -> dict:
     if not path.is_file():
-        raise hci.HciError(f"HCI table {path} not found; run egad hci")
+        raise hci.HciError(f"HCI table {flow.shown(path)} not found; run {flow.command('hci')}")
     try:
         table = json.loads(path.read_text())
     except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise hci.HciError(f"{path}: {error}; run egad hci again") from None
-    if not isinstance(table, dict) or not isinstance(table.get("cells"), dict):
-        raise hci.HciError(f"{path}: no cells; run egad hci again")
+        raise hci.HciError(f"{flow.shown(path)}: {error}; run {flow.command('hci')} "
+                           "again") from None
+    if (not isinstance(table, dict) or not isinstance(table.get("cells"), dict)
+            or not isinstance(table.get("inputs"), dict)):
+        raise hci.HciError(f"{flow.shown(path)}: no cells or no inputs per cell; run "
+                           f"{flow.command('hci')} again")
     return table
 
 
-def hci_shifts(build: Path, cell: str, corners: list) -> list:
-    """The HCI shift of every NMOS of the cell at every corner, from the HCI tables."""
-    from egad.timing.candidates import changed
+def hci_shifts(build: Path, cell: str, corners: list, expected: dict) -> dict:
+    """The HCI shift of every NMOS of the cell at every corner, from the HCI tables.
 
+    The cell's entry must have been made from exactly the inputs expected now.
+    """
     per_device = {}
     for corner in corners:
         path = hci_path(build, corner)
         table = read_hci_json(path)
-        moved = changed(table.get("inputs") or {})
-        if moved:
-            raise hci.HciError(f"{path} was made from inputs that have changed since: "
-                               f"{', '.join(moved)}; run egad hci")
         if cell not in table["cells"]:
-            raise hci.HciError(f"{path}: no HCI ages for {cell}; run egad hci --cells {cell}")
+            raise hci.HciError(f"{flow.shown(path)}: no HCI ages for {cell}; run "
+                               f"{flow.command('hci', '--cells', cell)}")
+        recorded = table["inputs"].get(cell)
+        if not isinstance(recorded, dict):
+            raise hci.HciError(f"{flow.shown(path)}: the HCI entry of {cell} records no inputs; "
+                               f"run {flow.command('hci', '--cells', cell)}")
+        moved = differences(recorded, expected)
+        if moved:
+            raise hci.HciError(f"{flow.shown(path)}: the HCI entry of {cell} was made from other "
+                               f"inputs than this run's ({', '.join(moved)}); run "
+                               f"{flow.command('hci', '--cells', cell)}")
         for name, entry in table["cells"][cell].items():
             per_device.setdefault(name, {})[corner] = entry["shift_v"]
     return per_device

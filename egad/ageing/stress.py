@@ -4,6 +4,7 @@ import json
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from egad import flow
 from egad.kit.netlist import Subckt
 from egad.logic.function import vector_of, vector_text
 from egad.logic.switchlevel import Level, analyse
@@ -419,8 +420,8 @@ def run_stress(netlist, cells: list, mission, corners: list, build: Path,
         try:
             kept = json.loads(out.read_text())["cells"]
         except (json.JSONDecodeError, UnicodeDecodeError, KeyError, TypeError) as error:
-            raise StressError(f"{out} does not read ({error}); remove it and run egad stress "
-                              "on every cell") from None
+            raise StressError(f"{flow.shown(out)} does not read ({error}); remove it and run "
+                              f"{flow.command('stress')} on every cell") from None
         table["cells"] = {**kept, **table["cells"]}
     out.write_text(json.dumps(table, indent=1) + "\n")
     report_path.parent.mkdir(parents=True, exist_ok=True)

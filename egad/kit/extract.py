@@ -5,7 +5,7 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from egad import ROOT
+from egad import ROOT, flow
 from egad.kit.netlist import NetlistError, Subckt, read_netlist
 
 CONFIG = "signoff/egad.toml"
@@ -42,7 +42,8 @@ def run_extract(cells: list, folder: Path, log_folder: Path, signoff: str = "sig
 def read_extracted(folder: Path, cell: str) -> Subckt:
     path = extracted_path(folder, cell)
     if not path.is_file():
-        raise ExtractError(f"{cell}: extracted netlist {path} not found; run the extract stage")
+        raise ExtractError(f"{cell}: extracted netlist {flow.shown(path)} not found; run "
+                           f"{flow.command('extract', '--cells', cell)}")
     try:
         netlist = read_netlist(path)
     except NetlistError as error:

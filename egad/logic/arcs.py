@@ -104,7 +104,7 @@ def arcs_report(arcs: list, spice: str | None = None, errors: dict | None = None
     return "\n".join(lines)
 
 
-def run_arcs(cells, report_path) -> int:
+def run_arcs(cells, report_path, problems: list | None = None) -> int:
     cells = list(cells)
     arcs, errors = [], {}
     for cell in cells:
@@ -112,6 +112,9 @@ def run_arcs(cells, report_path) -> int:
             arcs += find_arcs(cell)
         except (SwitchLevelError, FunctionError) as error:
             errors[cell.name] = str(error)
+    if problems is not None:
+        problems += [error if error.startswith(f"{cell}:") else f"{cell}: {error}"
+                     for cell, error in errors.items()]
     spice = cells[0].path if cells and cells[0].path else None
     path = Path(report_path)
     path.parent.mkdir(parents=True, exist_ok=True)

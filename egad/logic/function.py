@@ -293,9 +293,31 @@ def function_report(results: list, spice: str | None = None, liberty: str | None
     return "\n".join(lines)
 
 
-def run_function(cells, shipped: dict, report_path, liberty: str | None = None) -> int:
+def named(cell: str, error: str) -> str:
+    return error if error.startswith(f"{cell}:") else f"{cell}: {error}"
+
+
+def complaints(results: list) -> list:
+    """One line per cell that was refused or disagrees, as the report gives it."""
+    lines = []
+    for result in results:
+        if result.error:
+            lines.append(named(result.cell, result.error) + "; not compared")
+        for check in result.outputs:
+            if check.error:
+                lines.append(f"{result.cell} {check.output}: {check.error}; not compared")
+            elif check.mismatches:
+                lines.append(f"{result.cell} {check.output} disagrees with the kit in "
+                             f"{len(check.mismatches)} vectors")
+    return lines
+
+
+def run_function(cells, shipped: dict, report_path, liberty: str | None = None,
+                 problems: list | None = None) -> int:
     cells = list(cells)
     results = [check_cell(cell, shipped.get(cell.name)) for cell in cells]
+    if problems is not None:
+        problems += complaints(results)
     spice = cells[0].path if cells and cells[0].path else None
     path = Path(report_path)
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -40,8 +40,9 @@ def changed(recorded: dict) -> list:
             if not flow.from_record(name).is_file() or sha256(flow.from_record(name)) != digest]
 
 
-def check_current(entry: dict, what: str, remedy: str = "egad characterise"):
+def check_current(entry: dict, what: str, remedy: str | None = None):
     """Refuse a part whose inputs changed after it was made."""
+    remedy = remedy or flow.command("characterise")
     if not entry.get("inputs"):
         raise CandidateError(f"{what} records no inputs; run {remedy}")
     moved = changed(entry["inputs"])
@@ -63,11 +64,11 @@ def read_index(build: Path) -> dict:
     try:
         index = json.loads(path.read_text())
     except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise CandidateError(f"{flow.shown(path)} does not read: {error}; run egad characterise "
-                             "again") from None
+        raise CandidateError(f"{flow.shown(path)} does not read: {error}; run "
+                             f"{flow.command('characterise')} again") from None
     if not isinstance(index, dict) or not all(isinstance(v, dict) for v in index.values()):
-        raise CandidateError(f"{flow.shown(path)} is not an index of candidates; run egad "
-                             "characterise again")
+        raise CandidateError(f"{flow.shown(path)} is not an index of candidates; run "
+                             f"{flow.command('characterise')} again")
     return index
 
 
@@ -83,13 +84,14 @@ def list_entry(index: dict, variant: str, corner: str, cells: list, build: Path)
     entry = index.get(f"{variant}/{corner}")
     if entry is None:
         raise CandidateError(f"no {variant} candidate for {corner} in "
-                             f"{flow.shown(index_path(build))}; run egad characterise")
+                             f"{flow.shown(index_path(build))}; run {flow.command('characterise')}")
     for key in ("library", "name", "cells", "inputs"):
         if key not in entry:
             raise CandidateError(f"{flow.shown(index_path(build))}: {what} has no '{key}'; "
-                                 "run egad characterise again")
+                                 f"run {flow.command('characterise')} again")
     if not flow.from_record(entry["library"]).is_file():
-        raise CandidateError(f"{what}, {entry['library']}, not found; run egad characterise")
+        raise CandidateError(f"{what}, {entry['library']}, not found; run "
+                             f"{flow.command('characterise')}")
     if entry["cells"] != list(cells):
         raise CandidateError(f"{what} holds {', '.join(entry['cells'])}, not the cells of the "
                              "cell list")
@@ -124,8 +126,8 @@ def load_cell(build: Path, variant: str, corner: str, cell: str) -> tuple:
                                item["capacitance"]) for item in record["results"]]
         inputs = dict(record["inputs"])
     except (json.JSONDecodeError, UnicodeDecodeError, KeyError, TypeError) as error:
-        raise CandidateError(f"{flow.shown(path)} does not read: {error}; run egad characterise "
-                             f"--cells {cell}") from None
+        raise CandidateError(f"{flow.shown(path)} does not read: {error}; run "
+                             f"{flow.command('characterise', '--cells', cell)}") from None
     return results, inputs, record.get("points", 0)
 
 

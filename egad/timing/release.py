@@ -426,7 +426,8 @@ def signoff_inputs(entry: dict, variant: str, build: Path) -> dict:
         for cell in entry["cells"]:
             path = aged_path(build, entry["corner"], cell)
             if not path.is_file():
-                raise ReleaseError(f"aged netlist {flow.shown(path)} not found; run egad shift")
+                raise ReleaseError(f"aged netlist {flow.shown(path)} not found; run "
+                                   f"{flow.command('shift', '--cells', cell)}")
             inputs[relative(path)] = sha256(path)
     return inputs
 
@@ -529,10 +530,16 @@ def run_release(netlist, config, build: Path, report: Path, pictures: Path) -> R
     run.lines.append(f"manifest in {flow.shown(build / 'manifest.json')}, report in "
                      f"{flow.shown(report)}, {len(drawn)} histograms in {flow.shown(pictures)}")
     if chosen.generated:
-        run.lines.append(f"release configurations {chosen.release} and {chosen.release_aged}; "
-                         f"judge the released libraries with `signoff run {chosen.release}` and "
-                         f"`signoff run {chosen.release_aged}`")
+        run.lines.append(judge_hint(chosen, build))
     return run
+
+
+def judge_hint(chosen: Configurations, build: Path) -> str:
+    """The signoff commands that judge the released libraries of a generated configuration."""
+    commands = [f"`signoff run {configuration} --out {flow.stored(chosen.out(build, configuration))}`"
+                for configuration in (chosen.release, chosen.release_aged)]
+    return (f"release configurations {chosen.release} and {chosen.release_aged}; judge the "
+            f"released libraries with {commands[0]} and {commands[1]}")
 
 
 def read_manifest(build: Path) -> dict:
@@ -541,21 +548,56 @@ def read_manifest(build: Path) -> dict:
 
     path = build / "manifest.json"
     if not path.is_file():
-        raise ReleaseError(f"{flow.shown(path)} not found; run egad release")
+        raise ReleaseError(f"{flow.shown(path)} not found; run {flow.command('release')}")
     try:
         manifest = json.loads(path.read_text())
     except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise ReleaseError(f"{flow.shown(path)} does not read: {error}; run egad release "
-                           "again") from None
+        raise ReleaseError(f"{flow.shown(path)} does not read: {error}; run "
+                           f"{flow.command('release')} again") from None
     parts = manifest.get("written", []) + manifest.get("held_back", []) \
         if isinstance(manifest, dict) else None
     if not parts or not all(isinstance(part, dict) for part in parts):
-        raise ReleaseError(f"{flow.shown(path)} lists no library; run egad release again")
+        raise ReleaseError(f"{flow.shown(path)} lists no library; run {flow.command('release')} "
+                           "again")
     for part in parts:
         try:
             candidates.check_current(part, f"the {part.get('variant')} library for "
                                            f"{part.get('corner')} in {flow.shown(path)}",
-                                     "egad characterise and egad release")
+                                     f"{flow.command('characterise')} and "
+                                     f"{flow.command('release')}")
         except candidates.CandidateError as error:
             raise ReleaseError(str(error)) from None
     return manifest
+
+
+def check_manifest(manifest: dict, config, build: Path):
+    """The manifest must hold the cells and corners of the current cell list, as release wrote them."""
+    path = flow.shown(build / "manifest.json")
+    listed = flow.shown(config.path)
+    cells = list(manifest.get("cells") or [])
+    faults = []
+    if manifest.get("config") != flow.stored(config.path):
+        faults.append(f"it was released for {manifest.get('config')}, not {listed}")
+    gone = [cell for cell in cells if cell not in config.cells]
+    new = [cell for cell in config.cells if cell not in cells]
+    if gone:
+        faults.append(f"it holds {', '.join(gone)}, which {listed} does not list")
+    if new:
+        faults.append(f"{listed} lists {', '.join(new)}, which it does not hold")
+    if not gone and not new and cells != list(config.cells):
+        faults.append(f"its cells stand in another order than in {listed}")
+    parts = {"written": {entry.get("corner") for entry in manifest.get("written", [])},
+             "held_back": {entry.get("corner") for entry in manifest.get("held_back", [])}}
+    wanted = {"written": {corner.name for corner in config.corners if not corner.held_back},
+              "held_back": {corner.name for corner in config.corners if corner.held_back}}
+    for part, does, verb in (("written", "releases", "release"),
+                             ("held_back", "holds back", "hold back")):
+        strangers = sorted(parts[part] - wanted[part])
+        missing = sorted(wanted[part] - parts[part])
+        if strangers:
+            faults.append(f"it {does} {', '.join(strangers)}, which {listed} does not {verb}")
+        if missing:
+            faults.append(f"it does not {verb} {', '.join(missing)}, which {listed} {does}")
+    if faults:
+        raise ReleaseError(f"{path} does not fit the current cell list: {'; '.join(faults)}; run "
+                           f"{flow.command('characterise')} and {flow.command('release')}")

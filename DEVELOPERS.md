@@ -12,7 +12,7 @@ Every check or measurement is product code and has short tests under `tests/`:
 
 A check that cannot run fails. A missing tool, file or report section, an unparsed line, a crash or an undecided result is never a pass, a zero or a silent skip. A test case that fails stays in and is listed on `signoff/pending`: it carries the `listed_miss` mark and a row `test:PATH::NAME` with its measured error, `make unit` leaves it out, and `tests/misses.py` (the `misses` stage of `make test`) runs it and fails when it passes, when it stops on anything but an assertion, or when mark and row disagree.
 
-Test inputs written here go in `tests/cases/`, files taken from elsewhere in `tests/fixtures/`. Planted bugs are patches under `tests/faults/` applied by signoff to a copy of the project (`[[fault]]` in `signoff/egad.toml`); the product holds no switch for them. The fixture `extracted` in `tests/conftest.py` runs `signoff extract` on the default cells once per session, so tests that name devices work on the extracted netlists through the device map.
+Test inputs written here go in `tests/cases/`, files taken from elsewhere in `tests/fixtures/`. Planted bugs are patches under `tests/faults/` applied by signoff to a copy of the project (`[[fault]]` in `signoff/egad.toml`); the product holds no switch for them. The fixture `extracted` in `tests/conftest.py` runs `signoff extract` on the default cells once per session, so tests that name devices work on the extracted netlists through the device map. The fixture `build` gives a command-line run a build folder under the test's own temporary folder; `project_build` gives one inside the project, for the commands that refuse a build folder outside it (`egad release`, `egad libs`), and removes it afterwards.
 
 ## Runs
 

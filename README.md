@@ -17,7 +17,16 @@ Both create `.venv` and install the package into it. The machine must provide ng
 
 A command run with `--cells` on other than the default cells writes its report under `build/reports/`; the committed reports under `reports/` come only from runs over the default cells. Such a run adds to the build and never removes another cell's products: tables are kept per cell, the shift and stress tables are merged per cell, and the candidate library of the cell list is rewritten only from the tables of its own cells. Cells outside the list get a library of their own under `build/candidates/VARIANT/CORNER/cells/`.
 
-`egad characterise` records a digest of every netlist, the mission profile and the parameter set it used, and `egad release`, `egad derates` and `egad paths` refuse a candidate whose inputs have changed since, naming the file.
+Every product records what it was made from, and the stage that reads it refuses one made from other inputs than the current ones, naming the file:
+
+| product | records | refused by |
+|---|---|---|
+| HCI entry of a cell in `build/hci/CORNER.json` | digests of the mission profile, the HCI set and the cell's extracted netlist | `egad shift` |
+| aged netlist `build/aged/CORNER/CELL.sp` | in its header: the mechanisms and parameter sets applied, and digests of the mission profile, every parameter set, the extracted netlist and the cell's HCI entry | `egad characterise` |
+| candidate library | digests of every netlist, the mission profile and the parameter sets | `egad release`, `egad derates`, `egad paths` |
+| `build/manifest.json` | the cell list, its cells and its released and held-back corners | `egad derates`, `egad paths` |
+
+A message that names a command to run gives it with the `EGAD_BUILD` and `--cells-file` of the run that printed it.
 
 ## A cell list of your own
 
@@ -29,7 +38,7 @@ signoff run build/own/signoff/config/egad.toml --out build/own/signoff/user_egad
 signoff run build/own/signoff/config/egad_aged.toml --out build/own/signoff/user_egad_aged
 ```
 
-`make libs CELLS=...` runs `egad --cells-file FILE libs`: every stage up to the derates, whose proof needs sky130_fd_sc_hd__a21oi_1 in the list. The path study times the project's own list only. Grids for new cells come from `egad --cells-file FILE refine`, which merges them into the list's grid folder. `egad release` writes the signoff configurations of the list into `EGAD_BUILD/signoff/config/`, made from the committed ones with the list's cells, corners and paths (named `user_*`, without the planted faults and the committed samples, and without a held-back corner). The build folder must lie inside the project, because signoff records only the inputs it finds there. `tests/cases/own/` holds such a list of two cells at one corner, which `tests/test_own_list.py` takes through both release configurations to `SIGNOFF PASS`.
+`make libs CELLS=...` runs `egad --cells-file FILE libs`: every stage up to the derates, whose proof needs sky130_fd_sc_hd__a21oi_1 in the list. The path study times the project's own list only. Grids for new cells come from `egad --cells-file FILE refine`, which extracts the cells it needs and merges their grids into the list's grid folder; `characterise` names every cell and corner without a grid in one message. `egad hci` extracts the calibration cell of the HCI set into the list's build folder when the list does not hold it. An `egad extract` on part of a list merges its cells into the list's extract report. `egad release` writes the signoff configurations of the list into `EGAD_BUILD/signoff/config/`, made from the committed ones with the list's cells, corners and paths (named `user_*`, without the planted faults and the committed samples, and without a held-back corner). The build folder must lie inside the project, because signoff records only the inputs it finds there; `egad libs` and `egad release` refuse one outside it before the first stage. `tests/cases/own/` holds such a list of two cells at one corner, which `tests/test_own_list.py` takes through both release configurations to `SIGNOFF PASS`.
 
 ## Layout
 
@@ -62,13 +71,13 @@ signoff run build/own/signoff/config/egad_aged.toml --out build/own/signoff/user
 | `egad arcs` | `reports/arcs.md` |
 | `egad stress [--cells ...]` | `reports/stress.md` and `build/stress/alpha.json`: stressed PMOS (NBTI) and NMOS (PBTI) per static vector, α per device, and the operating-point check at every corner; exits non-zero on a mismatch |
 | `egad shift [--cells ...]` | `reports/shift.md`, `build/shift/CORNER.json` and the aged netlists `build/aged/CORNER/CELL.sp`: ΔVth per device by Eq. (2.1) for each mechanism of the mission profile, summed per device into one offset source |
-| `egad hci [--cells ...] [--solve-h]` | `reports/hci.md` and `build/hci/CORNER.json`: HCI age and shift of every NMOS from one transient per input, edge and side state, after the stored H of the HCI set is checked against its calibration target (`--solve-h` prints the H that meets it) |
+| `egad hci [--cells ...] [--solve-h]` | `reports/hci.md` and `build/hci/CORNER.json`: HCI age and shift of every NMOS from one transient per input, edge and side state, after the stored H of the HCI set is checked against its calibration target (`--solve-h` prints the H that meets it); the calibration cell is extracted first where the build lacks it |
 | `egad idvg [--cells ...]` | `reports/idvg.md`: Id-Vg sweep of every aged device, PMOS and NMOS, against its summed target; exits non-zero on a miss |
 | `egad extract [--cells ...]` | `build/extracted/CELL.spice` by `signoff extract` (C only), the device map, `reports/extract.md` |
 | `egad characterise [--corner C] [--cells ...]` | tables per cell under `build/char/`, and the candidate libraries `build/candidates/VARIANT/CORNER/egad.lib` of the cell list, fresh on the extracted netlists and aged on the aged ones; every input of every table is checked before the first table runs |
 | `egad release` | runs `signoff/candidates.toml` with `--only reference,arcs` and `signoff/candidates_aged.toml` with `--only arcs`, accepts them only when their failures are exactly the held-back corners' medians, then writes `build/manifest.json`, `build/lib/fresh/CORNER/egad.lib` and `build/lib/aged/CORNER/egad.lib` for the released corners, and `reports/corners.md` |
 | `egad paths` | `reports/paths.md`: the path design mapped by Yosys onto every written library and held-back candidate, timed by OpenSTA (worst path to every output, both edges, SDF written and read back), and each path timed again with only its own timing groups (cell copies cut from the library); both figures, and a walk of the written tables, against transistor-level runs (10 %, 20 % graph-based through two or more non-unate cells) |
 | `egad derates` | `reports/derates.md` and `build/derates/CORNER.csv`: aged minus fresh per point and the ratio where it means something, per timing group and edge, the per-mechanism study of a21oi_1 (each mechanism alone against all of them) and the derate proof of a21oi_1 against direct ngspice runs |
-| `egad refine [--corner C] [--cells ...]` | the cells' grids merged into `config/grids/CORNER.toml` (or the list's own grid folder) on the extracted netlists; every other entry is kept (run by `make refine`, not by CI) |
+| `egad refine [--corner C] [--cells ...]` | the cells' grids merged into `config/grids/CORNER.toml` (or the list's own grid folder) on the extracted netlists, extracting the cells the build lacks; every other entry is kept (run by `make refine`, not by CI) |
 | `egad libs` | function, arcs, stress, extract, hci (where the mission lists it), shift, Id-Vg, characterise, release, derates and paths for the default cells and both corners (paths only for the project's own list) |
 | `make sample` | `libs/egad_fresh_tt_025C_1v80.lib` and `libs/egad_aged_tt_025C_1v80.lib`, copies of the released tt libraries; signoff's rebuilt checks compare them with the build |

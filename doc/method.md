@@ -57,7 +57,9 @@ The operating-point check runs `decks/op.sp` once per cell and corner and sets t
 
 The shift of each device follows Eq. (2.1) with the parameter set of each mechanism that ages it and the calibrations shown in `doc/bti.md`, and the shifts of one device add. The aged netlist moves the gate of every device with a shift above 0 to a new net and drives it from the original gate through one DC source of the summed shift: the new net sits ΔVth above the original gate of a PMOS and ΔVth below that of an NMOS, so that either kind gets weaker. The cell keeps its name and port order, and every other line stays as the kit wrote it. The Id-Vg check (`decks/idvg.sp`) first compares the aged netlist with its extracted netlist line by line: the only differences allowed are a device line whose gate moved to its offset net and the offset source right after it, and any other difference fails with the line named. It then reads the aged netlist back, refuses a source on anything but a transistor, a source without a target and a target without a source, and sweeps each aged device, PMOS or NMOS, against its fresh copy at the same |Vgs|.
 
-A parameter set is checked when it is read. A, Ea, γ and n must be above 0, each value table may hold only `value`, `unit` and `source`, and each `[[target]]` must be reproduced by the stored A and γ within 0.1 %. Each refusal names the parameter.
+The header of an aged netlist names every mechanism and parameter set applied, and records the digests of the mission profile, every parameter set, the extracted netlist and the cell's HCI entry at that corner (`* input NAME sha256 DIGEST`, the HCI entry as `build/hci/CORNER.json:CELL`). `egad characterise` computes the same digests from the current files and refuses an aged netlist whose record differs, so a mission changed after `egad shift` (HCI taken off, another lifetime) cannot reach a library.
+
+A parameter set is checked when it is read. A, Ea and γ must be above 0, n must lie between 0 and 1, each value table may hold only `value`, `unit` and `source`, the set must hold one or more `[[target]]`, each above absolute zero, and each must be reproduced by the stored A and γ within 0.1 %. Each refusal names the parameter. A shift that reaches the stress supply of its corner is refused with the cell, device and mechanism named, for BTI and HCI alike.
 
 ## Hot-carrier injection
 
@@ -69,7 +71,9 @@ A parameter set is checked when it is read. A, Ea, γ and n must be above 0, eac
 - The parameter set `config/hci/default.toml` holds m = 2.846 (3.7 eV over 1.3 eV, the energies given with Eq. (2.2) in section 2.2.2 of Aging Assessment and Reliability Aware Computing Platforms), n = 0.5, and H, solved once by `egad hci --solve-h` from one assumed target with its conditions as numbers: 20 mV after ten years for the inv_1 NMOS at 1.80 V, 125 C, tt models, a 0.1 ns edge, 5 fF, a 10 MHz clock and 0.5 toggles per cycle. Every `egad hci` simulates the calibration device again and fails when the stored H misses the target by more than 0.1 %. The mission profile never enters the calibration, so doubling its clock doubles every age.
 - PMOS HCI is left out; `reports/hci.md` gives the reason (no gate current in the sky130 models at these biases, a channel term under a millionth of the NMOS one, and electron trapping in a p-channel device, after section 3.1 of the dissertation).
 
-`build/hci/CORNER.json` records the digests of the mission profile, the set and the extracted netlists, and `egad shift` refuses it once one of them has changed. `egad shift` adds the HCI shift of each NMOS to its BTI shifts in its one offset source.
+Each cell's entry in `build/hci/CORNER.json` records the digests of the mission profile, the HCI set and the cell's extracted netlist it was made from. `egad shift` computes the same digests for the run and refuses an entry that differs, naming the cell and the file, so an entry of another clock, or of an own list's mission in the same build, never passes for the current one. `egad shift` adds the HCI shift of each NMOS to its BTI shifts in its one offset source.
+
+The mission's stress edge must fit within one clock cycle (its full ramp, slew / 0.6, under the period), and each transient window, doublings included, too; the calibration's edge and clock are held to the same rule, its temperature to the kit's -40 to 125 C and its target below its supply.
 
 ## Decks and points
 
