@@ -283,8 +283,8 @@ def aged_paths(cells: list, corner: str, config) -> dict:
                                f"{hint(config, 'shift', missing)}")
     mission = mission_of(config)
     sets, params = load_sets(mission), hci_set(mission)
-    for cell, path in paths.items():
-        check_aged(path, cell, aged_inputs(BUILD, corner, cell, config.mission, sets, params))
+    check_aged(paths, {cell: aged_inputs(BUILD, corner, cell, config.mission, sets, params)
+                       for cell in cells})
     return paths
 
 

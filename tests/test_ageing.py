@@ -184,15 +184,29 @@ def test_hci_entry_of_other_inputs_refused(kit, extracted, kit_cache, tt, tmp_pa
     run_shift(kit, [INV], mission, corners, build, build / "shift.md", {}, path, params)
     with pytest.raises(hci.HciError) as error:
         run_shift(kit, [NAND2], mission, corners, build, build / "shift.md", {}, path, params)
-    text = str(error.value)
-    assert f"the HCI entry of {NAND2} was made from other inputs" in text
-    assert f"hci/{TT}.json" in text and "mission.toml" in text
+    table = flow.shown(build / "hci" / f"{TT}.json")
+    assert str(error.value) == (
+        f"HCI entries of {NAND2} in {table} were made from other inputs than this run's "
+        f"({flow.stored(path)}); run egad hci --cells {NAND2}")
 
     # an own list's profile, another file, makes inv_1's entry in the same build
     own = hci_mission(tmp_path / "own", 100.0)
     run_hci(kit, [INV], load_mission([TT], own), own, corners, build, build / "hci.md", params, 2)
-    with pytest.raises(hci.HciError, match=f"the HCI entry of {INV} was made from other inputs"):
+    with pytest.raises(hci.HciError) as error:
         run_shift(kit, [INV], mission, corners, build, build / "shift.md", {}, path, params)
+    assert f"HCI entries of {INV} in {table} were made from other inputs than this run's (" \
+        in str(error.value)
+    assert flow.stored(own) in str(error.value) and flow.stored(path) in str(error.value)
+
+    # two stale cells, each from other inputs, and one without an entry, in one message
+    with pytest.raises(hci.HciError) as error:
+        run_shift(kit, [NAND2, INV, A21OI], mission, corners, build, build / "shift.md", {}, path,
+                  params)
+    text = str(error.value)
+    assert f"HCI entries of {NAND2} in {table} were made from other inputs" in text
+    assert f"; of {INV} in {table} were made from other inputs" in text
+    assert f"; of {A21OI} in {table} have no HCI ages" in text
+    assert text.endswith(f"run egad hci --cells {NAND2} {INV} {A21OI}")
 
 
 def test_aged_netlist_records_what_made_it(kit, hci_build):
@@ -208,15 +222,24 @@ def test_aged_netlist_records_what_made_it(kit, hci_build):
         flow.stored(extracted_path(hci_build / "extracted", A21OI)),
         f"{flow.stored(hci_path(hci_build, TT))}:{A21OI}"}
     params = hci.load_set("default")
-    check_aged(path, A21OI, aged_inputs(hci_build, TT, A21OI, CASES / "mission_hci.toml", {},
-                                        params))
+    check_aged({A21OI: path}, {A21OI: aged_inputs(hci_build, TT, A21OI,
+                                                  CASES / "mission_hci.toml", {}, params)})
 
     # the mission now ages by NBTI alone, so the HCI shifts in the netlist are stale
     nbti = CASES / "mission_nbti.toml"
     current = aged_inputs(hci_build, TT, A21OI, nbti, load_sets(load_mission([TT], nbti)))
     with pytest.raises(AgedNetlistError) as error:
-        check_aged(path, A21OI, current)
+        check_aged({A21OI: path}, {A21OI: current})
     assert flow.shown(path) in str(error.value) and "mission_nbti.toml" in str(error.value)
+
+    # a second stale cell and a missing netlist join the one message
+    other = path.parent / "other.sp"
+    other.write_text(path.read_text())
+    with pytest.raises(AgedNetlistError) as error:
+        check_aged({A21OI: path, "other": other, "gone": path.parent / "gone.sp"},
+                   {A21OI: current, "other": current, "gone": current})
+    assert str(error.value).endswith("; the aged netlists of other, gone do not fit the current "
+                                     f"inputs either; run egad shift --cells {A21OI} other gone")
 
     # a garbled record fails by name
     garbled = path.parent / "garbled.sp"

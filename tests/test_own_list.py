@@ -85,6 +85,9 @@ def test_own_cell_list_to_signed_off_libraries(kit_cache, tt):
                          capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
     assert "the path study is not run" in run.stdout
+    # the HCI calibration cell, outside the list, is extracted into the list's own build
+    assert f"hci: extracted {INV} into {flow.stored(build / 'extracted')}" in run.stdout
+    assert (build / "extracted" / f"{INV}.spice").is_file()
 
     alpha = json.loads((build / "stress" / "alpha.json").read_text())["cells"]
     assert set(alpha) == {A21OI, NOR2}

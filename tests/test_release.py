@@ -196,7 +196,7 @@ def test_generated_configuration_follows_the_list(tmp_path):
     assert [corner["name"] for corner in data["corner"]] == ["tt_025C_1v80"]
     assert data["corner"][0]["lib"] == ["build/own/candidates/aged/tt_025C_1v80/egad.lib"]
     assert data["corner"][0]["unlike_kit"] == (
-        "aged by NBTI and PBTI for the mission profile in tests/cases/own/mission.toml")
+        "aged by NBTI, PBTI and HCI for the mission profile in tests/cases/own/mission.toml")
     assert data["library"]["cells"] == config.cells
     assert data["library"]["netlist"] == "build/own/aged/{corner}/{cell}.sp"
     assert "fault" not in data and "rebuilt" not in data

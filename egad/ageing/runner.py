@@ -89,20 +89,33 @@ def differences(recorded: dict, current: dict) -> list:
                   if recorded.get(name) != current.get(name))
 
 
-def check_aged(path: Path, cell: str, current: dict):
-    """Refuse an aged netlist made from other inputs than the current ones."""
+def aged_fault(path: Path, current: dict) -> str | None:
+    """Why an aged netlist does not fit the current inputs, or None where it does."""
     if not Path(path).is_file():
-        raise agednet.AgedNetlistError(f"aged netlist {flow.shown(path)} not found; run "
-                                       f"{flow.command('shift', '--cells', cell)}")
+        return "not found"
     recorded = recorded_inputs(path)
     if not recorded:
-        raise agednet.AgedNetlistError(f"aged netlist {flow.shown(path)} records no inputs; run "
-                                       f"{flow.command('shift', '--cells', cell)}")
+        return "records no inputs"
     moved = differences(recorded, current)
     if moved:
-        raise agednet.AgedNetlistError(
-            f"aged netlist {flow.shown(path)} was made from other inputs than the current ones "
-            f"({', '.join(moved)}); run {flow.command('shift', '--cells', cell)}")
+        return f"was made from other inputs than the current ones ({', '.join(moved)})"
+    return None
+
+
+def check_aged(paths: dict, current_of: dict):
+    """Refuse aged netlists made from other inputs than the current ones, all in one message.
+
+    paths and current_of are keyed by cell: the aged netlist and the digests of its inputs now.
+    """
+    faults = {cell: aged_fault(path, current_of[cell]) for cell, path in paths.items()}
+    stale = [cell for cell, fault in faults.items() if fault]
+    if not stale:
+        return
+    first = stale[0]
+    others = (f"; the aged netlists of {', '.join(stale[1:])} do not fit the current inputs "
+              "either" if len(stale) > 1 else "")
+    raise agednet.AgedNetlistError(f"aged netlist {flow.shown(paths[first])} {faults[first]}"
+                                   f"{others}; run {flow.command('shift', '--cells', *stale)}")
 
 
 def group_shifts(own: list, dmap) -> list:
@@ -163,15 +176,17 @@ def run_shift(netlist, cells: list, mission, corners: list, build: Path, report:
     names = [corner.name for corner in corners]
     inputs = {cell: stress_map(netlist.cell(cell)).inputs for cell in cells}
     mission.check_cells(inputs, netlist.subckts)
+    expected = {cell: None for cell in cells}
+    if hci_params is not None:
+        expected = {cell: hci_inputs(mission_file, hci_params,
+                                     extracted_path(build / "extracted", cell)) for cell in cells}
+        check_hci_entries(build, cells, names, expected)
     shifts = []
     for cell in cells:
         subckt = netlist.cell(cell)
         extracted = read_extracted(build / "extracted", cell)
         dmap = device_map(subckt, extracted)
-        expected = None
-        if hci_params is not None:
-            expected = hci_inputs(mission_file, hci_params, extracted_path(build / "extracted", cell))
-        own = group_shifts(device_shifts(subckt, mission, sets, names, build, expected), dmap)
+        own = group_shifts(device_shifts(subckt, mission, sets, names, build, expected[cell]), dmap)
         shifts += own
         labels = dict(dmap.schematic_of)
         for corner in names:
@@ -349,27 +364,49 @@ def read_hci_json(path: Path) -> dict:
     return table
 
 
+def hci_fault(table: dict, cell: str, expected: dict) -> tuple | None:
+    """Why the cell's HCI entry does not serve this run, or None where it does."""
+    if cell not in table["cells"]:
+        return ("have no HCI ages", "")
+    recorded = table["inputs"].get(cell)
+    if not isinstance(recorded, dict):
+        return ("record no inputs", "")
+    moved = differences(recorded, expected)
+    if moved:
+        return ("were made from other inputs than this run's", f" ({', '.join(moved)})")
+    return None
+
+
+def check_hci_entries(build: Path, cells: list, corners: list, expected_of: dict):
+    """Every cell's HCI entry at every corner; the stale ones named in one message."""
+    groups = {}
+    for corner in corners:
+        path = hci_path(build, corner)
+        table = read_hci_json(path)
+        for cell in cells:
+            fault = hci_fault(table, cell, expected_of[cell])
+            if fault:
+                entry = groups.setdefault(fault, ([], []))
+                for items, item in ((entry[0], cell), (entry[1], flow.shown(path))):
+                    if item not in items:
+                        items.append(item)
+    if not groups:
+        return
+    stale = list(dict.fromkeys(cell for named, _ in groups.values() for cell in named))
+    texts = [f"{', '.join(named)} in {' and '.join(files)} {what}{detail}"
+             for (what, detail), (named, files) in groups.items()]
+    raise hci.HciError(f"HCI entries of {'; of '.join(texts)}; run "
+                       f"{flow.command('hci', '--cells', *stale)}")
+
+
 def hci_shifts(build: Path, cell: str, corners: list, expected: dict) -> dict:
     """The HCI shift of every NMOS of the cell at every corner, from the HCI tables.
 
     The cell's entry must have been made from exactly the inputs expected now.
     """
+    check_hci_entries(build, [cell], corners, {cell: expected})
     per_device = {}
     for corner in corners:
-        path = hci_path(build, corner)
-        table = read_hci_json(path)
-        if cell not in table["cells"]:
-            raise hci.HciError(f"{flow.shown(path)}: no HCI ages for {cell}; run "
-                               f"{flow.command('hci', '--cells', cell)}")
-        recorded = table["inputs"].get(cell)
-        if not isinstance(recorded, dict):
-            raise hci.HciError(f"{flow.shown(path)}: the HCI entry of {cell} records no inputs; "
-                               f"run {flow.command('hci', '--cells', cell)}")
-        moved = differences(recorded, expected)
-        if moved:
-            raise hci.HciError(f"{flow.shown(path)}: the HCI entry of {cell} was made from other "
-                               f"inputs than this run's ({', '.join(moved)}); run "
-                               f"{flow.command('hci', '--cells', cell)}")
-        for name, entry in table["cells"][cell].items():
+        for name, entry in read_hci_json(hci_path(build, corner))["cells"][cell].items():
             per_device.setdefault(name, {})[corner] = entry["shift_v"]
     return per_device

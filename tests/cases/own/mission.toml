@@ -1,11 +1,13 @@
 # Mission profile of the own cell list: two profiles with probabilities of their own, and a
-# cell outside the list, which its runs leave alone
+# cell outside the list, which its runs leave alone. HCI is on, and the list does not hold
+# the HCI set's calibration cell, so its build extracts that cell for itself.
 
 lifetime_years = 10.0
 stress_temp_c = 125.0
-mechanisms = ["nbti", "pbti"]
+mechanisms = ["nbti", "pbti", "hci"]
 nbti = "default"
 pbti = "default"
+hci = "default"
 
 [stress_vdd]
 tt_025C_1v80 = 1.80
