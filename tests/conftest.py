@@ -46,15 +46,20 @@ def extracted(tmp_path_factory):
     return folder
 
 
-# A build folder of the command line's own, seeded with the session's parses of the kit's Liberty.
+def seed_kit(folder: Path, kit_cache: Path, corners=("tt_025C_1v80", "ss_n40C_1v28")) -> Path:
+    """A build folder holding the session's parses of the kit's Liberty."""
+    (folder / "kit").mkdir(parents=True)
+    for corner in corners:
+        shutil.copy(kit_cache / f"{corner}.json", folder / "kit" / f"{corner}.json")
+    return folder
+
+
+# A build folder of the command line's own.
 @pytest.fixture
 def build(tmp_path, monkeypatch, kit_cache, tt, ss):
     from egad import cli
 
-    folder = tmp_path / "build"
-    (folder / "kit").mkdir(parents=True)
-    for corner in ("tt_025C_1v80", "ss_n40C_1v28"):
-        shutil.copy(kit_cache / f"{corner}.json", folder / "kit" / f"{corner}.json")
+    folder = seed_kit(tmp_path / "build", kit_cache)
     monkeypatch.setattr(cli, "BUILD", folder)
     monkeypatch.setattr(cli, "REPORTS", tmp_path / "reports")
     return folder
@@ -67,9 +72,7 @@ def project_build(request, monkeypatch, kit_cache, tt, ss):
 
     folder = flow.ROOT / "build" / "tests" / f"{request.node.name[:40]}_{os.getpid()}"
     shutil.rmtree(folder, ignore_errors=True)
-    (folder / "kit").mkdir(parents=True)
-    for corner in ("tt_025C_1v80", "ss_n40C_1v28"):
-        shutil.copy(kit_cache / f"{corner}.json", folder / "kit" / f"{corner}.json")
+    seed_kit(folder, kit_cache)
     monkeypatch.setattr(cli, "BUILD", folder)
     monkeypatch.setattr(cli, "REPORTS", folder / "committed_reports")
     yield folder

@@ -163,6 +163,14 @@ def hci_mission(folder: Path, clock: float) -> Path:
     return path
 
 
+def tt_build(folder: Path, extracted: Path, kit_cache: Path) -> Path:
+    from conftest import seed_kit
+
+    seed_kit(folder, kit_cache, [TT])
+    shutil.copytree(extracted, folder / "extracted")
+    return folder
+
+
 @pytest.mark.ngspice
 def test_hci_entry_of_other_inputs_refused(kit, extracted, kit_cache, tt, tmp_path):
     # nand2_1 aged at 10 MHz, then the clock moved to 100 MHz and inv_1 aged alone: the shift
@@ -170,10 +178,7 @@ def test_hci_entry_of_other_inputs_refused(kit, extracted, kit_cache, tt, tmp_pa
     from egad.ageing import hci
     from egad.ageing.runner import run_hci
 
-    build = tmp_path / "build"
-    shutil.copytree(extracted, build / "extracted")
-    (build / "kit").mkdir()
-    shutil.copy(kit_cache / f"{TT}.json", build / "kit" / f"{TT}.json")
+    build = tt_build(tmp_path / "build", extracted, kit_cache)
     corners = [flow.load_config().corner(TT)]
     params = hci.load_set("default")
     path = hci_mission(tmp_path, 10.0)
@@ -276,10 +281,7 @@ def test_hci_shift_at_the_stress_supply_refused(kit, extracted, kit_cache, tt, t
     from egad.ageing import hci
     from egad.ageing.runner import hci_path, read_hci_json, run_hci
 
-    build = tmp_path / "build"
-    shutil.copytree(extracted, build / "extracted")
-    (build / "kit").mkdir()
-    shutil.copy(kit_cache / f"{TT}.json", build / "kit" / f"{TT}.json")
+    build = tt_build(tmp_path / "build", extracted, kit_cache)
     corners = [flow.load_config().corner(TT)]
     params = hci.load_set("default")
 
