@@ -191,6 +191,8 @@ def command_idvg(args, config, netlist) -> int:
     from egad.ageing.runner import run_idvg
 
     cells = args.cells or config.cells
+    for corner in config.corners:
+        aged_paths(cells, corner.name, config)
     path = report_path("idvg.md", cells, config)
     results = run_idvg(cells, config.corners, BUILD, path)
     misses = [r for r in results if not r.passes]
@@ -224,14 +226,17 @@ def extracted_paths(cells: list, config) -> dict:
 
 
 def write_extract_report(cells: list, config, netlist) -> Path:
-    """The extract report of the run, holding every extracted cell of the list as well."""
-    from egad.kit.extract import device_map, map_report, read_extracted
+    """The extract report of the run, keeping every cell of the list or of the report before it
+    whose netlist is still in the build, as the HCI calibration cell of a list without it."""
+    from egad.kit.extract import device_map, map_report, mapped_cells, read_extracted
 
     folder = BUILD / "extracted"
-    listed = [cell for cell in config.cells if extracted_path_of(cell).is_file()]
-    shown_cells = list(dict.fromkeys([*listed, *cells]))
-    maps = [device_map(netlist.cell(cell), read_extracted(folder, cell)) for cell in shown_cells]
     path = report_path("extract.md", cells, config)
+    earlier = mapped_cells(path.read_text()) if path.is_file() else []
+    kept = [cell for cell in dict.fromkeys([*config.cells, *earlier])
+            if cell in netlist.subckts and extracted_path_of(cell).is_file()]
+    shown_cells = list(dict.fromkeys([*kept, *cells]))
+    maps = [device_map(netlist.cell(cell), read_extracted(folder, cell)) for cell in shown_cells]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join([
         "# Extracted netlists and the device map", "",

@@ -253,8 +253,8 @@ def test_aged_netlist_records_what_made_it(kit, hci_build):
         recorded_inputs(garbled)
 
 
-def test_characterise_refuses_an_aged_netlist_of_another_mission(build, extracted, tmp_path,
-                                                                 capsys):
+def test_characterise_and_idvg_refuse_an_aged_netlist_of_another_mission(build, extracted,
+                                                                          tmp_path, capsys):
     from egad import cli
 
     shutil.copytree(extracted, build / "extracted")
@@ -272,6 +272,10 @@ def test_characterise_refuses_an_aged_netlist_of_another_mission(build, extracte
     assert f"aged netlist {flow.shown(build / 'aged' / TT / f'{A21OI}.sp')} was made from other " \
            "inputs" in err
     assert flow.stored(mission) in err and f"--cells-file {cells} shift --cells {A21OI}" in err
+    # the Id-Vg sweep refuses it too, before any sweep runs
+    assert cli.main(argv + ["idvg"]) == 1
+    assert capsys.readouterr().err == err.replace("egad characterise:", "egad idvg:")
+    assert not (build / "runs" / "idvg").exists()
 
 
 @pytest.mark.ngspice
@@ -300,3 +304,6 @@ def test_hci_shift_at_the_stress_supply_refused(kit, extracted, kit_cache, tt, t
     with pytest.raises(hci.HciError) as error:
         run(10.0 * (1.001 * 1.8 / ten) ** 2)
     assert f"{INV} X" in str(error.value) and "not below the stress supply of 1.8 V" in str(error.value)
+    # the lifetime scales every age, so the hint names it with the rates
+    assert "V; check lifetime_years, clock_mhz, hci_edge and the activities in " in str(error.value)
+    assert str(error.value).endswith("/mission.toml")

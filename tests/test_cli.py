@@ -175,6 +175,13 @@ def test_extract_of_part_of_a_list_merges_its_report(build, extracted, monkeypat
     assert cli.main(argv + ["--cells", NAND2]) == 0
     text = report.read_text()
     assert f"| {A21OI} | X1 |" in text and f"| {NAND2} |" in text
+    # and stays through a later run on part of the list, as the HCI calibration cell must
+    assert cli.main(argv + ["--cells", INV]) == 0
+    assert report.read_text() == text
+    # until its netlist leaves the build
+    (build / "extracted" / f"{NAND2}.spice").unlink()
+    assert cli.main(argv + ["--cells", INV]) == 0
+    assert report.read_text() == whole
 
 
 def test_refused_cells_give_their_reason_on_screen(build, capsys):

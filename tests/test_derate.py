@@ -141,3 +141,29 @@ def test_report_names_the_build_it_read(tmp_path):
     text = derate_report(DerateRun(), [], {}, build)
     assert "`build/heldout/manifest.json`" in text and "`build/heldout/derates/CORNER.csv`" in text
     assert "`build/derates" not in text
+
+
+def test_each_corner_names_its_own_file(tmp_path):
+    # two corners with tables of their own; each line names its corner's file and row count
+    from egad import flow
+    from egad.timing.derate_stage import DerateRun, write_tables
+
+    corners = [flow.Corner("tt_025C_1v80", "tt", 1.8, 25.0),
+               flow.Corner("ss_n40C_1v28", "ss", 1.28, -40.0)]
+    manifest = {"written": []}
+    for corner, scale in zip(corners, (1.0, 3.0)):
+        for variant, aged in (("fresh", 1.0), ("aged", 1.1)):
+            path = written(tmp_path / f"{variant}_{corner.name}.lib", scale * aged)
+            manifest["written"].append({"corner": corner.name, "variant": variant,
+                                        "library": str(path)})
+    result = DerateRun()
+    tables, labels = write_tables(manifest, corners, tmp_path / "build", result)
+    assert result.lines == [f"{corner.name} (released): 2 rows in "
+                            f"{tmp_path / 'build' / 'derates' / corner.name}.csv"
+                            for corner in corners]
+    assert labels == {corner.name: "released" for corner in corners}
+    fresh_tt, fresh_ss = tables["tt_025C_1v80"][0], tables["ss_n40C_1v28"][0]
+    key = ("demo_inv_1", "A", "Y", "", "rise")
+    assert np.allclose(fresh_ss[key][2], 3.0 * fresh_tt[key][2])
+    for corner in corners:
+        assert (tmp_path / "build" / "derates" / f"{corner.name}.csv").is_file()

@@ -293,6 +293,12 @@ SET = (flow.ROOT / "config" / "hci" / "default.toml").read_text()
     ("shift_mv = 20.0\n", "shift_mv = 5000.0\n", "set.toml: calibration.shift_mv is 5000 mV, not "
      "below the 1.8 V calibration supply (calibration.vdd)"),
     ("shift_mv = 20.0\n", "shift_mv = 1800.0\n", "calibration.shift_mv is 1800 mV, not below"),
+    ("vdd = 1.80\n", "vdd = 5.0\n", "set.toml: calibration.vdd is 5 V, above 1.95 V, the highest "
+     "supply of the kit's corners of sky130_fd_sc_hd (ff_100C_1v95); the library ships no corner "
+     "beyond it"),
+    ("vdd = 1.80\n", "vdd = 1.951\n", "calibration.vdd is 1.951 V, above 1.95 V"),
+    ("vdd = 1.80\n", "vdd = 0.0\n", "calibration: vdd is 0.0, not above 0"),
+    ("vdd = 1.80\n", "vdd = -1.8\n", "calibration: vdd is -1.8, not above 0"),
 ])
 def test_set_refused_by_parameter(old, new, message):
     assert old in SET
@@ -316,6 +322,7 @@ def test_committed_set():
     ("temp_c = 125.0\n", "temp_c = -40.0\n"),
     ("temp_c = 125.0\n", "temp_c = 125\n"),
     ("shift_mv = 20.0\n", "shift_mv = 1799.9\n"),
+    ("vdd = 1.80\n", "vdd = 1.95\n"),
 ])
 def test_set_just_inside_its_bounds(old, new):
     assert old in SET

@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from egad.ageing.mission import MISSION, MissionError, extrapolated, load_mission, parse_mission
+from egad.ageing.mission import (MISSION, MissionError, extrapolated, highest_supply, load_mission,
+                                 parse_mission)
 
 CASES = Path(__file__).parent / "cases"
 CORNERS = ["tt_025C_1v80", "ss_n40C_1v28"]
@@ -102,6 +103,29 @@ def test_supplies_per_corner():
     head = HEAD.replace("1.28", "0")
     with pytest.raises(MissionError, match="not above 0"):
         mission_with('[[profile]]\nname = "p"\n', head)
+
+
+def test_stress_supply_within_the_kit_corners():
+    # 1.95 V is the highest supply of the kit's corners (ff_100C_1v95, ff_n40C_1v95)
+    assert mission_with('[[profile]]\nname = "p"\n',
+                        HEAD.replace("1.8\n", "1.95\n")).stress_vdd["tt_025C_1v80"] == 1.95
+    for value in ("1.951", "5.0"):
+        with pytest.raises(MissionError) as error:
+            mission_with('[[profile]]\nname = "p"\n', HEAD.replace("1.8\n", f"{value}\n"))
+        assert str(error.value) == (
+            f"case.toml: stress_vdd.tt_025C_1v80 is {float(value):g} V, above 1.95 V, the highest "
+            "supply of the kit's corners of sky130_fd_sc_hd (ff_100C_1v95); the library ships no "
+            "corner beyond it")
+
+
+def test_highest_supply_either_order():
+    names = ["ss_n40C_1v28", "ff_n40C_1v95_ccsnoise", "ff_n40C_1v76", "ff_100C_1v95"]
+    for order in (names, names[::-1]):
+        assert highest_supply(order) == (1.95, "ff_100C_1v95")
+    assert highest_supply(["tt_025C_1v80", "ss_n40C_1v28"]) == (1.8, "tt_025C_1v80")
+    assert highest_supply(["ss_n40C_1v28", "tt_025C_1v80"]) == (1.8, "tt_025C_1v80")
+    with pytest.raises(MissionError, match="no corner of the kit spells its supply"):
+        highest_supply(["ff_n40C_1v95_ccsnoise"])
 
 
 def test_extrapolated_edges():

@@ -9,7 +9,7 @@ import numpy as np
 
 from egad import ROOT
 from egad.ageing import paramfile
-from egad.ageing.mission import KIT_TEMP_RANGE, edge_fault
+from egad.ageing.mission import KIT_TEMP_RANGE, edge_fault, supply_fault
 from egad.spice import measure
 from egad.spice.ngspice import (Session, SimulationError, deck_template, model_lines,
                                 prepare_run_folder)
@@ -88,7 +88,7 @@ def _calibration(path: str, entry) -> Calibration:
     if values["activity"] > 1.0:
         raise HciError(f"{where}: activity {values['activity']:g} is more than one toggle per cycle")
     fault = edge_fault("calibration.slew_ns", values["slew_ns"], "calibration.clock_mhz",
-                       values["clock_mhz"])
+                       values["clock_mhz"]) or supply_fault("calibration.vdd", values["vdd"])
     if fault:
         raise HciError(f"{path}: {fault}")
 

@@ -116,6 +116,38 @@ def kit_corners() -> list:
     return [path.stem.removeprefix(f"{LIBRARY}__") for path in folder.glob(f"{LIBRARY}__*.lib")]
 
 
+def highest_supply(corners: list) -> tuple:
+    """The highest supply that the kit's corner names spell, and the first corner of it by name.
+
+    A name that spells no corner, as a noise variant's file, is left out.
+    """
+    from egad.flow import ConfigError, name_conditions
+
+    supplies = {}
+    for name in corners:
+        try:
+            supplies[name] = name_conditions(name)[2]
+        except ConfigError:
+            continue
+    if not supplies:
+        raise MissionError(f"no corner of the kit spells its supply: {', '.join(corners) or 'none'}")
+    highest = max(supplies.values())
+    return highest, min(name for name, volts in supplies.items() if volts == highest)
+
+
+def supply_fault(key: str, volts: float) -> str | None:
+    """Why a supply lies outside the kit's shipped corners, or None where it lies inside."""
+    from egad.kit.library import LIBRARY
+
+    highest, corner = highest_supply(kit_corners())
+    if volts <= 0.0:
+        return f"{key} is {volts:g} V, not above 0"
+    if volts > highest:
+        return (f"{key} is {volts:g} V, above {highest:g} V, the highest supply of the kit's "
+                f"corners of {LIBRARY} ({corner}); the library ships no corner beyond it")
+    return None
+
+
 def extrapolated(temp_c: float) -> bool:
     low, high = KIT_TEMP_RANGE
     return not low <= temp_c <= high
@@ -207,6 +239,10 @@ def parse_mission(text: str, path: str, corners: list) -> Mission:
         raise MissionError(f"{path}: stress_vdd has no supply for {', '.join(missing)}")
     stress_vdd = {corner: _number(f"{path}: stress_vdd.{corner}", supplies[corner], positive=True)
                   for corner in corners}
+    for corner, volts in stress_vdd.items():
+        fault = supply_fault(f"stress_vdd.{corner}", volts)
+        if fault:
+            raise MissionError(f"{path}: {fault}")
 
     entries = data["profile"]
     if not isinstance(entries, list) or not entries:

@@ -319,8 +319,8 @@ def run_hci(netlist, cells: list, mission, mission_file: Path, corners: list, bu
                     raise hci.HciError(
                         f"{cell} {maps[cell].label(names)} at {corner.name}: HCI shift of "
                         f"{moved * 1e3:.4g} mV is not below the stress supply of "
-                        f"{mission.stress_vdd[corner.name]:g} V; check clock_mhz, hci_edge and "
-                        f"the activities in {mission.path}")
+                        f"{mission.stress_vdd[corner.name]:g} V; check lifetime_years, clock_mhz, "
+                        f"hci_edge and the activities in {mission.path}")
                 counts = {edge: hci.edge_count(edge, profile_of[source], cell, clock_hz,
                                                mission.lifetime_s) for edge in found}
                 top = max(found, key=lambda edge: counts[edge] * max(found[edge][i] for i in instances))

@@ -131,8 +131,24 @@ def _text(key: tuple) -> str:
     return f"{kind}, gate {gate}, channel {channel[0]} and {channel[1]}, W {w:g}, L {l:g}"
 
 
+MAP_HEADER = "| cell | schematic | extracted |"
+
+
+def mapped_cells(text: str) -> list:
+    """The cells that a device map table names, in the order of its rows."""
+    cells, inside = [], False
+    for line in text.splitlines():
+        if line.startswith(MAP_HEADER):
+            inside = True
+        elif inside and line.startswith("| "):
+            cells.append(line.split("|")[1].strip())
+        elif inside and not line.startswith("|"):
+            inside = False
+    return list(dict.fromkeys(cells))
+
+
 def map_report(maps: list) -> list:
-    lines = ["| cell | schematic | extracted | kind | gate | channel | W/L (um) |",
+    lines = [f"{MAP_HEADER} kind | gate | channel | W/L (um) |",
              "|---|---|---|---|---|---|---|"]
     for dmap in maps:
         for schematic_names, extracted_names, (kind, gate, channel, w, l) in dmap.groups:

@@ -163,21 +163,35 @@ def mechanism_netlists(build: Path, corner: str) -> tuple:
     return mechanisms, paths
 
 
-def run_derates(manifest: dict, corners: list, build: Path, report: Path, workers=None) -> DerateRun:
-    result = DerateRun()
-    if PROOF_CELL not in manifest.get("cells", []):
-        raise derate.DerateError(f"the derate proof runs on {PROOF_CELL}, which the released cell "
-                                 "list does not hold")
-    labels, tables_of, jobs, points = {}, {}, [], {}
+def table_path(build: Path, corner: str) -> Path:
+    return build / "derates" / f"{corner}.csv"
+
+
+def write_tables(manifest: dict, corners: list, build: Path, result: DerateRun) -> tuple:
+    """Every point of every corner's tables, one file per corner, each named in its own line."""
+    tables_of, labels = {}, {}
     for corner in corners:
         fresh_lib, aged_lib, labels[corner.name] = libraries(manifest, corner.name)
         fresh, aged = derate.delay_tables(fresh_lib), derate.delay_tables(aged_lib)
         rows = derate.derate_rows(fresh, aged)
         result.rows[corner.name] = rows
-        table_path = build / "derates" / f"{corner.name}.csv"
-        derate.write_full(rows, table_path)
+        path = table_path(build, corner.name)
+        derate.write_full(rows, path)
         tables_of[corner.name] = (fresh, aged)
+        result.lines.append(f"{corner.name} ({labels[corner.name]}): {len(rows)} rows in "
+                            f"{flow.shown(path)}")
+    return tables_of, labels
 
+
+def run_derates(manifest: dict, corners: list, build: Path, report: Path, workers=None) -> DerateRun:
+    result = DerateRun()
+    if PROOF_CELL not in manifest.get("cells", []):
+        raise derate.DerateError(f"the derate proof runs on {PROOF_CELL}, which the released cell "
+                                 "list does not hold")
+    tables_of, labels = write_tables(manifest, corners, build, result)
+    jobs, points = [], {}
+    for corner in corners:
+        fresh, aged = tables_of[corner.name]
         kit = kitlib.read_kit(corner.name, [PROOF_CELL], cache_dir=build / "kit")
         mechanisms, paths = mechanism_netlists(build, corner.name)
         result.mechanisms = mechanisms
@@ -228,8 +242,6 @@ def run_derates(manifest: dict, corners: list, build: Path, report: Path, worker
                     f"per-mechanism study at {corner.name}, a21oi_1 A1->Y {edge}: all mechanisms "
                     f"shift by {study.shifts[ALL]:+.2f} ps where the single ones sum to "
                     f"{study.summed_ps:+.2f} ps, over the {study.bound_ps:.2f} ps allowed")
-        result.lines.append(f"{corner.name} ({labels[corner.name]}): {len(result.rows[corner.name])} "
-                            f"rows in {flow.shown(table_path)}")
 
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text(derate_report(result, corners, labels, build))

@@ -22,7 +22,7 @@ Every product records what it was made from, and the stage that reads it refuses
 | product | records | refused by |
 |---|---|---|
 | HCI entry of a cell in `build/hci/CORNER.json` | digests of the mission profile, the HCI set and the cell's extracted netlist | `egad shift` |
-| aged netlist `build/aged/CORNER/CELL.sp` | in its header: the mechanisms and parameter sets applied, and digests of the mission profile, every parameter set, the extracted netlist and the cell's HCI entry | `egad characterise` |
+| aged netlist `build/aged/CORNER/CELL.sp` | in its header: the mechanisms and parameter sets applied, and digests of the mission profile, every parameter set, the extracted netlist and the cell's HCI entry | `egad characterise`, `egad idvg` |
 | candidate library | digests of every netlist, the mission profile and the parameter sets | `egad release`, `egad derates`, `egad paths` |
 | `build/manifest.json` | the cell list, its cells and its released and held-back corners | `egad derates`, `egad paths` |
 
@@ -38,7 +38,7 @@ signoff run build/own/signoff/config/egad.toml --out build/own/signoff/user_egad
 signoff run build/own/signoff/config/egad_aged.toml --out build/own/signoff/user_egad_aged
 ```
 
-`make libs CELLS=...` runs `egad --cells-file FILE libs`: every stage up to the derates, whose proof needs sky130_fd_sc_hd__a21oi_1 in the list. The path study times the project's own list only. Grids for new cells come from `egad --cells-file FILE refine`, which extracts the cells it needs and merges their grids into the list's grid folder; `characterise` names every cell and corner without a grid in one message. `egad hci` extracts the calibration cell of the HCI set into the list's build folder when the list does not hold it. An `egad extract` on part of a list merges its cells into the list's extract report. `egad release` writes the signoff configurations of the list into `EGAD_BUILD/signoff/config/`, made from the committed ones with the list's cells, corners and paths (named `user_*`, without the planted faults and the committed samples, and without a held-back corner). The build folder must lie inside the project, because signoff records only the inputs it finds there; `egad libs` and `egad release` refuse one outside it before the first stage. `tests/cases/own/` holds such a list of two cells at one corner, aged by all three mechanisms without the HCI calibration cell in the list, which `tests/test_own_list.py` takes through both release configurations to `SIGNOFF PASS`.
+`make libs CELLS=...` runs `egad --cells-file FILE libs`: every stage up to the derates, whose proof needs sky130_fd_sc_hd__a21oi_1 in the list. The path study times the project's own list only. Grids for new cells come from `egad --cells-file FILE refine`, which extracts the cells it needs and merges their grids into the list's grid folder; `characterise` names every cell and corner without a grid in one message. `egad hci` extracts the calibration cell of the HCI set into the list's build folder when the list does not hold it. An `egad extract` on part of a list merges its cells into the list's extract report, which keeps every row whose netlist is still in the build folder, the calibration cell's among them. `egad release` writes the signoff configurations of the list into `EGAD_BUILD/signoff/config/`, made from the committed ones with the list's cells, corners and paths (named `user_*`, without the planted faults and the committed samples, and without a held-back corner). The build folder must lie inside the project, because signoff records only the inputs it finds there; `egad libs` and `egad release` refuse one outside it before the first stage. `tests/cases/own/` holds such a list of two cells at one corner, aged by all three mechanisms without the HCI calibration cell in the list, which `tests/test_own_list.py` takes through both release configurations to `SIGNOFF PASS`.
 
 ## Layout
 

@@ -49,7 +49,7 @@ The stress stage works on the kit's schematic netlist, where devices and nets ca
 - The duty cycle α of a device is the summed probability of the vectors that stress it, with independent inputs and each input's signal probability from the profile (0.5 unless given).
 - The stress time is α times the lifetime, with no recovery between stress phases and no dependence on switching rate.
 - Where `config/mission.toml` gives several profiles, each device takes its largest α over them.
-- A probability outside 0 to 1, an unknown cell or pin, a corner without a stress supply, an unknown key and a file that does not parse are refused with `MissionError`.
+- A probability outside 0 to 1, an unknown cell or pin, a corner without a stress supply, a stress supply at or below 0 or above 1.95 V (the highest supply among the kit's corners of the library, ff_100C_1v95, beyond which no corner is shipped), an unknown key and a file that does not parse are refused with `MissionError`.
 
 The operating-point check runs `decks/op.sp` once per cell and corner and sets the inputs of each vector with `alter`. A stressed PMOS must show Vgs within 50 mV of -VDD, with Vgs taken against the higher channel end, and a stressed NMOS within 50 mV of +VDD against the lower end. An unstressed device whose gate and source are both strong must not. Every other device is listed in the report with the Vgs that ngspice finds, because leakage sets its voltage.
 
@@ -57,7 +57,7 @@ The operating-point check runs `decks/op.sp` once per cell and corner and sets t
 
 The shift of each device follows Eq. (2.1) with the parameter set of each mechanism that ages it and the calibrations shown in `doc/bti.md`, and the shifts of one device add. The aged netlist moves the gate of every device with a shift above 0 to a new net and drives it from the original gate through one DC source of the summed shift: the new net sits ΔVth above the original gate of a PMOS and ΔVth below that of an NMOS, so that either kind gets weaker. The cell keeps its name and port order, and every other line stays as the kit wrote it. The Id-Vg check (`decks/idvg.sp`) first compares the aged netlist with its extracted netlist line by line: the only differences allowed are a device line whose gate moved to its offset net and the offset source right after it, and any other difference fails with the line named. It then reads the aged netlist back, refuses a source on anything but a transistor, a source without a target and a target without a source, and sweeps each aged device, PMOS or NMOS, against its fresh copy at the same |Vgs|.
 
-The header of an aged netlist names every mechanism and parameter set applied, and records the digests of the mission profile, every parameter set, the extracted netlist and the cell's HCI entry at that corner (`* input NAME sha256 DIGEST`, the HCI entry as `build/hci/CORNER.json:CELL`). `egad characterise` computes the same digests from the current files and refuses an aged netlist whose record differs, so a mission changed after `egad shift` (HCI taken off, another lifetime) cannot reach a library.
+The header of an aged netlist names every mechanism and parameter set applied, and records the digests of the mission profile, every parameter set, the extracted netlist and the cell's HCI entry at that corner (`* input NAME sha256 DIGEST`, the HCI entry as `build/hci/CORNER.json:CELL`). `egad characterise` and `egad idvg` compute the same digests from the current files and refuse an aged netlist whose record differs, before any run, so a mission changed after `egad shift` (HCI taken off, another lifetime, another clock) can neither reach a library nor pass the Id-Vg check.
 
 A parameter set is checked when it is read. A, Ea and γ must be above 0, n must lie between 0 and 1, each value table may hold only `value`, `unit` and `source`, the set must hold one or more `[[target]]`, each above absolute zero, and each must be reproduced by the stored A and γ within 0.1 %. Each refusal names the parameter. A shift that reaches the stress supply of its corner is refused with the cell, device and mechanism named, for BTI and HCI alike.
 
@@ -73,7 +73,7 @@ A parameter set is checked when it is read. A, Ea and γ must be above 0, n must
 
 Each cell's entry in `build/hci/CORNER.json` records the digests of the mission profile, the HCI set and the cell's extracted netlist it was made from. `egad shift` computes the same digests for the run and refuses an entry that differs, naming the cell and the file, so an entry of another clock, or of an own list's mission in the same build, never passes for the current one. `egad shift` adds the HCI shift of each NMOS to its BTI shifts in its one offset source.
 
-The mission's stress edge must fit within one clock cycle (its full ramp, slew / 0.6, under the period), and each transient window, doublings included, too; the calibration's edge and clock are held to the same rule, its temperature to the kit's -40 to 125 C and its target below its supply.
+The mission's stress edge must fit within one clock cycle (its full ramp, slew / 0.6, under the period), and each transient window, doublings included, too; the calibration's edge and clock are held to the same rule, its temperature to the kit's -40 to 125 C, its supply to above 0 and at most 1.95 V, as the mission's stress supplies, and its target below its supply.
 
 ## Decks and points
 
