@@ -136,16 +136,14 @@ def highest_supply(corners: list) -> tuple:
 
 
 def supply_fault(key: str, volts: float) -> str | None:
-    """Why a supply lies outside the kit's shipped corners, or None where it lies inside."""
+    """Why a supply above 0 lies beyond the kit's shipped corners, or None where it does not."""
     from egad.kit.library import LIBRARY
 
     highest, corner = highest_supply(kit_corners())
-    if volts <= 0.0:
-        return f"{key} is {volts:g} V, not above 0"
-    if volts > highest:
-        return (f"{key} is {volts:g} V, above {highest:g} V, the highest supply of the kit's "
-                f"corners of {LIBRARY} ({corner}); the library ships no corner beyond it")
-    return None
+    if volts <= highest:
+        return None
+    return (f"{key} is {volts:g} V, above {highest:g} V, the highest supply of the kit's corners "
+            f"of {LIBRARY} ({corner}); the library ships no corner beyond it")
 
 
 def extrapolated(temp_c: float) -> bool:
