@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The first review of the plan found R1 to R8. A second review of the plan added the cases C1 to C3, the review of the change to extracted netlists found E1 to E5, the review of the path and slew changes found P1 to P4, and the review of the PBTI and HCI section found H1 to H5. Each row gives the case that fails, its severity, the fix, and the test or run that covers it. Where the stage is not built yet, the row names the stage that will carry the fix and the row of ``signoff/pending`` that stands for it.
+The first review of the plan found R1 to R8. A second review of the plan added the cases C1 to C3, the review of the change to extracted netlists found E1 to E5, the review of the path and slew changes found P1 to P4, the review of the PBTI and HCI section found H1 to H5, and the review of the sequential cells and the merged-slew class found S1 to S5 and P5. P5 stands below with the path findings; S1 to S5 join the table with the sequential stages, for which ``scope:sequential`` stands in ``signoff/pending``. Each row gives the case that fails, its severity, the fix, and the test or run that covers it. Where the stage is not built yet, the row names the stage that will carry the fix and the row of ``signoff/pending`` that stands for it.
 
 Figures below come from these runs on the development machine (8 cores), on 2026-12-19:
 
@@ -22,6 +22,7 @@ Runs A, R, B and C were made on the kit's schematic netlists, before extraction;
 - **run G2** (2026-12-20): ``make test`` on a clean clone of the change that adds the same-path figure and the chains to the path design.
 - **run G3** (2026-12-20): ``make test`` on a clean clone of the change that adds PBTI on NMOS.
 - **run G4** (2026-12-20): ``make test`` on a clean clone of the change that adds HCI on NMOS.
+- **run G5** (2026-12-20): ``make test`` on a clean clone of the change that decides the class by the measured merged slew, adds ``egad paths --design`` and the HCI coupling marks.
 
 Findings of the first review
 ----------------------------
@@ -175,6 +176,11 @@ Findings of the review of the path and slew changes
      - minor
      - The plan cites maj3_1's rise tables at tt (8 to 14 switches of the slowest state per table), and a test gives two crossing state tables in both orders.
      - ``tests/test_characterise.py::test_crossing_states_give_one_group_each`` (two state tables whose delays cross, in both orders, each group keeps its own delay and slew).
+   * - P5
+     - A held-out design passed one xnor2_1 whose state slews lie 2.7 times apart into an a21oi_1 A2 input and read +13.5 % graph-based at ss against -0.3 % same-path, outside the class of two or more non-unate cells, so its 10 % bound failed on a known mechanism.
+     - serious
+     - The class is decided per path by the measured merged slew: a stage whose graph-based input slew exceeds the same-path one by more than 5 % puts its path in the 20 % class, which holds only while the same-path figure holds 10 %. The report gives the merged stages, both slews of every stage and the merged-slew share. The path design gains one xnor2_1 between two a21oi_1, and the stage checks on every library that a path through a single non-unate cell is in the class.
+     - ``egad/timing/paths.py`` (``merged``, ``PathResult.merged_stages``, ``coverage_problems``); ``tests/test_samepath.py::test_merged_stage_just_under_and_over`` (5 % less and more by 0.0001 ns), ``::test_merged_stage_first_and_last``, ``::test_merged_stage_needs_both_runs``, ``::test_coverage_of_the_path_design``, ``::test_same_path_on_the_sample`` (the same-path slews against the table walk); ``tests/test_paths.py::test_report_read`` and ``::test_garbled_report`` (a stage without its slew). Run G5: gate_w timed at 0.7025 against 0.2618 ns at ss, +10.7 % graph-based and +0.7 % same-path fresh, +11.2 and +1.0 % aged, in the class on every library (``reports/paths.md``); the count of non-unate cells failed that path at 10 % on the same libraries.
 
 Findings of the review of the PBTI and HCI section
 --------------------------------------------------

@@ -3,6 +3,7 @@ from __future__ import annotations
 import argparse
 import fcntl
 import os
+import re
 import shutil
 import sys
 import time
@@ -180,9 +181,12 @@ def command_hci(args, config, netlist) -> int:
     tables = run_hci(netlist, cells, mission, config.mission, config.corners, BUILD, path, params,
                      args.jobs)
     for corner, table in tables.items():
-        moved = [entry["shift_v"] * 1e3 for entries in table.values() for entry in entries.values()]
-        print(f"hci: {corner}, {len(moved)} NMOS in {len(cells)} cells, "
-              f"{min(moved, default=0):.4g} to {max(moved, default=0):.4g} mV")
+        entries = [entry for entries in table.values() for entry in entries.values()]
+        moved = [entry["shift_v"] * 1e3 for entry in entries if not entry["no_isub"]]
+        span = (f"{min(moved):.4g} to {max(moved):.4g} mV" if moved else "no shift known")
+        blank = len(entries) - len(moved)
+        print(f"hci: {corner}, {len(entries)} NMOS in {len(cells)} cells, {span}"
+              + (f", {blank} without substrate current from their model bin" if blank else ""))
     print(f"hci: report in {shown(path)}")
     return 0
 
@@ -411,17 +415,23 @@ def command_derates(args, config, netlist) -> int:
 
 
 def command_paths(args, config, netlist) -> int:
-    from egad.timing.paths import run_paths
+    from egad.timing.paths import DESIGN, TOP, run_paths
     from egad.timing.release import check_manifest, read_manifest
 
-    if not config.committed:
-        raise UsageError(f"the path study maps its design onto the project's own cell list, "
-                         f"not onto {shown(config.path)}")
+    design = getattr(args, "design", None)
+    if design is None and not config.committed:
+        raise UsageError(f"the path design maps onto the project's own cell list, not onto "
+                         f"{shown(config.path)}; give a design of yours with --design FILE --top NAME")
     manifest = read_manifest(BUILD)
     check_manifest(manifest, config, BUILD)
-    path = report_path("paths.md", config.cells, config)
+    if design is None:
+        path = report_path("paths.md", config.cells, config)
+        design, top = DESIGN, TOP
+    else:
+        top = args.top
+        path = BUILD / "reports" / f"paths_{top}.md"
     start = time.time()
-    run = run_paths(manifest, config.corners, netlist, BUILD, path, args.jobs)
+    run = run_paths(manifest, config.corners, netlist, BUILD, path, args.jobs, design, top)
     passed = sum(result.passes for result in run.results)
     print(f"paths: {len(run.results)} paths over {len(run.mapped)} libraries, {passed} within the "
           f"bound, {round(time.time() - start, 1)} s, report in {shown(path)}")
@@ -482,9 +492,9 @@ COMMANDS = {
                 "the released libraries and the corners report", ()),
     "derates": (command_derates, "derate table per arc and corner from the fresh and aged "
                 "libraries, and the derate proof against direct ngspice runs", ("jobs",)),
-    "paths": (command_paths, "map the path design with every library, time it with OpenSTA and "
-              "compare each path with transistor-level runs (project's own cell list only)",
-              ("jobs",)),
+    "paths": (command_paths, "map the path design, or a design of yours with --design and --top, "
+              "with every library, time it with OpenSTA and compare each path with transistor-level "
+              "runs", ("jobs", "design")),
     "refine": (command_refine, "renew the grid file of the cell list by simulating midpoints "
                "and centres; other cells' entries are kept", ("cells", "corner", "jobs")),
     "libs": (command_libs, "the main job: every stage for the cells of the cell list", ("jobs",)),
@@ -508,6 +518,12 @@ def parser() -> argparse.ArgumentParser:
             item.add_argument("--corner", default=None, help=CORNER_HELP)
         if "jobs" in options:
             item.add_argument("--jobs", default=None, help=JOBS_HELP)
+        if "design" in options:
+            item.add_argument("--design", default=None, metavar="FILE",
+                              help="Verilog of a design of yours, mapped onto the cell list's "
+                              "libraries (default: the path design of the project)")
+            item.add_argument("--top", default=None, metavar="NAME",
+                              help="top module of --design")
         if "solve_h" in options:
             item.add_argument("--solve-h", action="store_true",
                               help="solve H of the HCI set from its calibration target and print it")
@@ -527,6 +543,16 @@ def check_usage(args, config):
             args.jobs = worker_count(args.jobs)
         except ValueError as error:
             raise UsageError(str(error)) from None
+    if getattr(args, "top", None) is not None and getattr(args, "design", None) is None:
+        raise UsageError("--top names the top module of --design; give --design FILE too")
+    if getattr(args, "design", None) is not None:
+        if not args.top:
+            raise UsageError(f"--design {args.design} needs --top NAME, its top module")
+        if not re.fullmatch(r"[A-Za-z_][\w$]*", args.top):
+            raise UsageError(f"--top {args.top} is not a Verilog module name")
+        if not Path(args.design).is_file():
+            raise UsageError(f"--design {args.design}: no such file")
+        args.design = Path(args.design).resolve()
     if getattr(args, "corner", None) is not None:
         names = [corner.name for corner in config.corners]
         if args.corner not in names:

@@ -98,6 +98,55 @@ def test_build_outside_the_project_refused_before_any_stage(build, no_work, caps
     assert not (build / "reports").exists()
 
 
+DESIGNS = flow.ROOT / "tests" / "cases" / "design"
+SAMPLE = flow.ROOT / "libs" / "egad_fresh_tt_025C_1v80.lib"
+
+
+@pytest.mark.parametrize("argv, message", [
+    (["paths", "--top", "trim_select"], "give --design FILE too"),
+    (["paths", "--design", str(DESIGNS / "trim_select.v")], "needs --top NAME"),
+    (["paths", "--design", str(DESIGNS / "nokit.v"), "--top", "trim_select"], "no such file"),
+    (["paths", "--design", str(DESIGNS / "trim_select.v"), "--top", "1trim"], "not a Verilog module"),
+])
+def test_design_options_refused(build, no_work, capsys, argv, message):
+    assert cli.main(argv) == 2
+    assert message in capsys.readouterr().err
+
+
+def test_path_design_refused_on_an_own_list(build, capsys):
+    assert cli.main(["--cells-file", str(OWN), "paths"]) == 2
+    assert "give a design of yours with --design FILE --top NAME" in capsys.readouterr().err
+
+
+@pytest.mark.ngspice
+def test_paths_on_a_design_of_the_user(build, extracted, monkeypatch, capsys):
+    from egad.timing import release
+
+    shutil.copytree(extracted, build / "extracted")
+    manifest = {"written": [{"corner": "tt_025C_1v80", "variant": "fresh",
+                             "library": flow.stored(SAMPLE)}]}
+    monkeypatch.setattr(release, "read_manifest", lambda folder: manifest)
+    monkeypatch.setattr(release, "check_manifest", lambda *args: None)
+    argv = ["paths", "--design", str(DESIGNS / "trim_select.v"), "--top", "trim_select", "--jobs", "2"]
+    assert cli.main(argv) == 0
+    assert "4 paths over 1 libraries, 4 within the bound" in capsys.readouterr().out
+    text = (build / "reports" / "paths_trim_select.md").read_text()
+    assert "`egad paths --design tests/cases/design/trim_select.v --top trim_select`" in text
+    rows = [line for line in text.splitlines() if line.startswith("| tt_025C_1v80 | fresh | ")]
+    assert {row.split(" | ")[2] for row in rows[:4]} == {
+        "code[0] fall to trim rise", "code[0] fall to trim fall", "hold fall to ready rise",
+        "hold rise to ready fall"}
+    assert not (build / "paths" / "fresh_tt_025C_1v80").exists()
+
+    # a kit cell outside the list is refused by name
+    argv = ["paths", "--design", str(DESIGNS / "outside_cell.v"), "--top", "outside_cell"]
+    assert cli.main(argv) == 1
+    assert "instantiates sky130_fd_sc_hd__nor2_1, not a cell of" in capsys.readouterr().err
+    argv = ["paths", "--design", str(DESIGNS / "with_flop.v"), "--top", "with_flop"]
+    assert cli.main(argv) == 1
+    assert "holds cells outside" in capsys.readouterr().err
+
+
 # HINTS AND MESSAGES
 
 

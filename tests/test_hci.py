@@ -1,3 +1,4 @@
+import itertools
 import shutil
 from pathlib import Path
 
@@ -10,11 +11,15 @@ from egad.ageing.mission import MissionError, parse_mission
 from egad.ageing.runner import hci_path, read_hci_json, run_hci
 from egad.kit.extract import read_extracted
 from egad.logic.switchlevel import analyse
-from egad.spice.rawfile import RawFileError
+from egad.spice.ngspice import Session, model_lines, prepare_run_folder
+from egad.spice.rawfile import RawFileError, read_raw
 
 A21OI = "sky130_fd_sc_hd__a21oi_1"
 INV = "sky130_fd_sc_hd__inv_1"
+XNOR2 = "sky130_fd_sc_hd__xnor2_1"
+MAJ3 = "sky130_fd_sc_hd__maj3_1"
 TT = "tt_025C_1v80"
+SS = "ss_n40C_1v28"
 M = 2.846153846
 TEN_YEARS = 10 * 365.25 * 86400
 
@@ -50,6 +55,118 @@ def test_integrand_floor_and_refusals():
         hci.integrand([1e-4], [1e-8], 0.0, M)
     with pytest.raises(hci.HciError, match="H is 0"):
         hci.ages({}, {}, 0.0)
+
+
+# ONE DEVICE OVER ONE EDGE
+
+def run_of(gate, ids=(2e-4, 2e-4, 2e-4), isub=(4e-8, 4e-8, 4e-8), vds=(1.8, 1.8, 1.8)):
+    return hci.edge_run([0.0, 1e-10, 2e-10], ids, isub, vds, gate, 0.5, M, 1.8, "A1")
+
+
+def test_gate_held_within_a_tenth_of_the_supply():
+    # 10 % of 1.8 V is 0.18 V either side of a rail
+    assert run_of([0.179, 0.9, -0.179]).gate_held
+    assert run_of([1.621, 0.0, 1.8]).gate_held
+    assert not run_of([0.0, 0.9, 1.621]).gate_held
+    assert not run_of([1.8, 0.9, 0.0]).gate_held
+    for gate, text in (([0.181, 0.0, 0.0], "0.181 V before"), ([0.0, 0.0, 1.619], "1.619 V after"),
+                       ([0.0, 0.0, -0.181], "-0.181 V after")):
+        with pytest.raises(hci.HciError, match=f"gate A1 at .*{text}.*10 % of a rail of 1.8 V"):
+            run_of(gate)
+
+
+def test_largest_vds_of_the_samples_that_carry_the_age():
+    # the 2.5 V sample carries 0.999 nA, under the floor, so it carries no age
+    ids = (1.001e-9, 2e-4, 0.999e-9)
+    for vds, largest in (((2.1, 1.9, 2.5), 2.1), ((1.9, 2.1, 2.5), 2.1), ((-2.1, 1.9, -2.5), 2.1)):
+        assert run_of([0.0, 0.0, 0.0], ids, vds=vds).vds_max == largest
+    assert run_of([0.0, 0.0, 0.0], (0.999e-9,) * 3, vds=(2.5,) * 3).vds_max == 0.0
+    with pytest.raises(hci.HciError, match="for \\(2,\\) Vds"):
+        run_of([0.0, 0.0, 0.0], vds=(1.8, 1.8))
+
+
+def test_substrate_current_seen_on_one_sample():
+    assert not run_of([0.0, 0.0, 0.0], isub=(0.0, 0.0, 0.0)).isub
+    assert run_of([0.0, 0.0, 0.0], isub=(0.0, 1e-30, 0.0)).isub
+    assert run_of([0.0, 0.0, 0.0], isub=(0.0, -1e-30, 0.0)).isub
+
+
+def edge_runs(*items) -> dict:
+    """{edge: {instance: EdgeRun}} from (edge, instance, integral, vds, isub, held) items."""
+    found = {}
+    for edge, instance, integral, vds, isub, held in items:
+        found.setdefault(edge, {})[instance] = hci.EdgeRun(integral, vds, isub, held)
+    return found
+
+
+def test_coupling_share_and_vds_by_hand():
+    # X0 over three edges, 1e14 times each but the third never, H = 1e-6:
+    #   held gate: 2e-24 * 1e14 / 1e-6 = 2e-4, switched gate: 6e-4, so 8e-4 and a share of 0.25
+    #   |Vds| 2.2 V on the held edge beats 1.9 V; the 3.0 V edge never happens
+    held, switched, never = (hci.Edge(pin, "fall", ()) for pin in ("A1", "A2", "B1"))
+    items = [(held, "X0", 2e-24, 2.2, True, True), (switched, "X0", 6e-24, 1.9, True, False),
+             (never, "X0", 5e-24, 3.0, True, True)]
+    counts = {held: 1e14, switched: 1e14, never: 0.0}
+    for order in (items, items[::-1]):
+        figures = hci.device_figures(edge_runs(*order), counts, 1e-6, "X0")
+        assert figures["age"] == pytest.approx(8e-4, rel=1e-12)
+        assert figures["coupling_share"] == pytest.approx(0.25, rel=1e-12)
+        assert figures["vds_max_v"] == 2.2
+    items[1] = (switched, "X0", 6e-24, 2.3, True, False)
+    for order in (items, items[::-1]):
+        assert hci.device_figures(edge_runs(*order), counts, 1e-6, "X0")["vds_max_v"] == 2.3
+    none = hci.device_figures(edge_runs((held, "X0", 0.0, 0.0, True, True)), {held: 1e14}, 1e-6,
+                              "X0")
+    assert none == {"age": 0.0, "coupling_share": None, "vds_max_v": None}
+
+
+def test_no_substrate_current_on_any_edge_of_any_finger():
+    rise, fall = hci.Edge("A", "rise", ()), hci.Edge("A", "fall", ())
+    quiet = edge_runs((rise, "X0", 0.0, 0.0, False, False), (rise, "X1", 0.0, 0.0, False, False),
+                      (fall, "X0", 0.0, 0.0, False, False), (fall, "X1", 0.0, 0.0, False, False))
+    assert hci.without_isub(quiet, ["X0", "X1"])
+    quiet[fall]["X1"] = hci.EdgeRun(0.0, 0.0, True, False)
+    assert not hci.without_isub(quiet, ["X0", "X1"])
+    assert hci.without_isub(quiet, ["X0"])
+    with pytest.raises(hci.HciError, match="no edge"):
+        hci.without_isub({}, ["X0"])
+
+
+# REPORT FIGURES
+
+def group_entry(shift_mv: float, share=None, vds=None, no_isub=False) -> dict:
+    return {"age": (shift_mv * 1e-3) ** 2, "shift_v": shift_mv * 1e-3, "coupling_share": share,
+            "vds_max_v": vds, "no_isub": no_isub, "edge": "A rise (B=0)" if shift_mv else "none"}
+
+
+def test_corner_summary_counts_the_groups_without_substrate_current():
+    entries = [("c", "X0", group_entry(2.0, 0.1, 1.9)), ("c", "X1", group_entry(0.0, no_isub=True)),
+               ("c", "X2", group_entry(0.5, 0.0, 1.7)), ("d", "X0", group_entry(0.0, no_isub=True))]
+    text = hci.corner_summary(SS, entries)
+    assert text.startswith(f"At {SS}, the HCI shifts of the 2 device groups with substrate current "
+                           "span 0.5 to 2 mV. The other 2 of the 4 groups get none from their "
+                           "model bin (no Isub), so their HCI shift is unknown rather than 0.")
+    assert "every group" not in hci.corner_summary(SS, entries[:2])
+    assert "every group gets substrate current" in hci.corner_summary(TT, entries[::2])
+    assert hci.corner_summary(SS, entries[1:2] + entries[3:]) == (
+        f"At {SS}, none of the 2 device groups gets substrate current from its model bin, so no "
+        "HCI shift is known there.")
+    with pytest.raises(hci.HciError, match="no device group"):
+        hci.corner_summary(TT, [])
+
+
+def test_group_without_substrate_current_left_blank():
+    assert hci.device_cells(group_entry(0.0, no_isub=True)) == "- | - | no Isub (model bin)"
+    assert hci.device_cells(group_entry(2.0, 0.1, 1.9)) == "4e-06 | 2.0000 | A rise (B=0)"
+
+
+def test_corner_summary_takes_the_largest_coupling_age_either_order():
+    # X0 holds 0.5 of 4e-4, X1 0.9 of 1e-4: X0 has the larger age from coupling edges
+    entries = [("c", "X0", group_entry(20.0, 0.5, 2.0)), ("c", "X1", group_entry(10.0, 0.9, 2.2))]
+    for order in (entries, entries[::-1]):
+        assert hci.corner_summary(TT, order).endswith(
+            "The largest age from coupling edges is that of c X0, 50.0 % of the age behind its "
+            "20 mV, with |Vds| up to 2.0000 V.")
 
 
 # EDGES, COUNTS AND PROFILES
@@ -155,12 +272,29 @@ def inv_bench(extracted, thresholds: dict, period_s: float = 100e-9) -> tuple:
                      nmos, "tt", 1.8, 125.0, 0.1, 5.0, thresholds, period_s), nmos
 
 
-def test_missing_isub_names_the_device(extracted):
+def inv_plot(nmos, without: str | None = None) -> FakePlot:
+    """Every vector the inv_1 bench reads over a 0.1 ns edge, less one."""
+    device = nmos[0]
+    vectors = {"time": [0.0, 1e-10], "v(a)": [0.0, 1.8],
+               f"i({hci.vector_name(device.name, device.model, 'id')})": [1e-4, 1e-4],
+               f"i({hci.vector_name(device.name, device.model, 'isub')})": [1e-8, 1e-8],
+               f"v({hci.vector_name(device.name, device.model, 'vds')})": [1.8, 0.1]}
+    assert without is None or without in vectors
+    return FakePlot({name: np.array(value) for name, value in vectors.items() if name != without})
+
+
+def test_missing_vector_names_the_device(extracted):
     bench, nmos = inv_bench(extracted, {})
-    name = hci.vector_name(nmos[0].name, nmos[0].model, "id")
-    plot = FakePlot({"time": np.array([0.0, 1e-10]), f"i({name})": np.array([1e-4, 1e-4])})
-    with pytest.raises(hci.HciError, match=f"{INV} {nmos[0].name} at A rise"):
-        hci.integrals_of(plot, bench, M, hci.Edge("A", "rise", ()))
+    edge = hci.Edge("A", "rise", ())
+    run = hci.runs_of(inv_plot(nmos), bench, M, edge)[nmos[0].name]
+    assert run.integral > 0 and run.isub and not run.gate_held and run.vds_max == 1.8
+    for quantity in ("id", "isub", "vds"):
+        kind = "v" if quantity == "vds" else "i"
+        missing = f"{kind}({hci.vector_name(nmos[0].name, nmos[0].model, quantity)})"
+        with pytest.raises(hci.HciError, match=f"{INV} {nmos[0].name} at A rise.*{quantity}"):
+            hci.runs_of(inv_plot(nmos, missing), bench, M, edge)
+    with pytest.raises(hci.HciError, match=f"{INV} {nmos[0].name} at A rise.*no vector 'v\\(a\\)'"):
+        hci.runs_of(inv_plot(nmos, "v(a)"), bench, M, edge)
 
 
 @pytest.mark.ngspice
@@ -188,10 +322,10 @@ def test_finer_step_and_another_rule(extracted, tt, monkeypatch, tmp_path):
     # inv_1's NMOS over its rising input at tt: again with a step ten times finer, by Simpson
     bench, nmos = inv_bench(extracted, tt["thresholds"])
     edge = hci.Edge("A", "rise", ())
-    coarse = hci.run_edges(bench, [edge], M, tmp_path / "coarse")[edge][nmos[0].name]
+    coarse = hci.run_edges(bench, [edge], M, tmp_path / "coarse")[edge][nmos[0].name].integral
     monkeypatch.setattr(hci, "STEPS_PER_WINDOW", hci.STEPS_PER_WINDOW * 10)
     monkeypatch.setattr(hci, "edge_integral", simpson)
-    fine = hci.run_edges(bench, [edge], M, tmp_path / "fine")[edge][nmos[0].name]
+    fine = hci.run_edges(bench, [edge], M, tmp_path / "fine")[edge][nmos[0].name].integral
     assert coarse > 0 and fine == pytest.approx(coarse, rel=0.05)
 
 
@@ -203,24 +337,24 @@ def profile_text(first: float, second: float) -> str:
             f"A1 = {first}\nA2 = 0.5\nB1 = {second}\n")
 
 
+def run_stage(kit, extracted, kit_cache, build: Path, cell: str, text: str) -> Path:
+    """egad hci on one cell at tt under the mission text, in a build folder of its own."""
+    shutil.copytree(extracted, build / "extracted")
+    (build / "kit").mkdir()
+    shutil.copy(kit_cache / f"{TT}.json", build / "kit" / f"{TT}.json")
+    (build / "mission.toml").write_text(text)
+    mission = parse_mission(text, "mission.toml", [TT])
+    run_hci(kit, [cell], mission, build / "mission.toml", [flow.load_config().corner(TT)], build,
+            build / "hci.md", hci.load_set("default"), 2)
+    return build
+
+
 @pytest.fixture(scope="module")
 def stage(kit, extracted, kit_cache, tt, tmp_path_factory):
     """egad hci on a21oi_1 at tt under a profile with unequal probabilities, in both orders."""
-    corner = flow.load_config().corner(TT)
-    params = hci.load_set("default")
-    found = {}
-    for order in ((0.2, 0.7), (0.7, 0.2)):
-        build = tmp_path_factory.mktemp("hci")
-        shutil.copytree(extracted, build / "extracted")
-        (build / "kit").mkdir()
-        shutil.copy(kit_cache / f"{TT}.json", build / "kit" / f"{TT}.json")
-        text = HEAD.format(clock=10.0) + profile_text(*order)
-        (build / "mission.toml").write_text(text)
-        mission = parse_mission(text, "mission.toml", [TT])
-        run_hci(kit, [A21OI], mission, build / "mission.toml", [corner], build,
-                build / "hci.md", params, 4)
-        found[order] = build
-    return found
+    return {order: run_stage(kit, extracted, kit_cache, tmp_path_factory.mktemp("hci"), A21OI,
+                             HEAD.format(clock=10.0) + profile_text(*order))
+            for order in ((0.2, 0.7), (0.7, 0.2))}
 
 
 def b1_nmos(subckt):
@@ -245,7 +379,7 @@ def test_b1_nmos_age_by_hand(stage, kit, extracted, tt, tmp_path):
         for edge, by_device in integrals.items():
             share = np.prod([p[pin] if value else 1 - p[pin] for pin, value in edge.state])
             toggles = 10e6 * 2 * p[edge.pin] * (1 - p[edge.pin])
-            age += toggles * share * TEN_YEARS / 2 * by_device[device.name] / params.h
+            age += toggles * share * TEN_YEARS / 2 * by_device[device.name].integral / params.h
         table = read_hci_json(hci_path(build, TT))
         entry = table["cells"][A21OI]["X3"]
         assert entry["instances"] == [device.name]
@@ -263,6 +397,175 @@ def test_calibration_device_and_report(stage):
     assert "PMOS hot-carrier ageing is not in the default set" in text
     table = read_hci_json(hci_path(build, TT))
     assert set(table["cells"][A21OI]) == {"X0", "X3", "X5"}
+    assert "## Coupling edges" in text and "no Isub" not in text.split("## Coupling edges")[1]
+    assert f"At {TT}, the HCI shifts of the 3 device groups span " in text
+    assert "every group gets substrate current from its model bin" in text
+    for entry in table["cells"][A21OI].values():
+        assert entry["no_isub"] is False and 0.0 <= entry["coupling_share"] <= 1.0
+        assert entry["vds_max_v"] > 1.0
+
+
+# COUPLING EDGE OF XNOR2_1
+
+def stacked_nmos(subckt) -> tuple:
+    """The node between two NMOS in series whose lower one ends at VGND, found by its nets: the
+    node, the upper and the lower NMOS."""
+    mos = [d for d in subckt.devices if d.is_mos]
+    found = []
+    for net in sorted({n for d in mos for n in (d.drain, d.source)} - set(subckt.ports)):
+        pair = [d for d in mos if net in (d.drain, d.source)]
+        if len(pair) != 2 or {d.kind for d in pair} != {"nmos"} or any(d.gate == net for d in mos):
+            continue
+        lower = [d for d in pair if "VGND" in (d.drain, d.source)]
+        if len(lower) == 1:
+            upper, = [d for d in pair if d is not lower[0]]
+            found.append((net, upper, lower[0]))
+    if len(found) != 1:
+        pytest.fail(f"{subckt.name}: {len(found)} such stacks, not one")
+    return found[0]
+
+
+def probe(net: str, ports: list) -> str:
+    return f"v({net.lower()})" if net in ports else f"v(xdut.{net.lower()})"
+
+
+def edge_deck(subckt, netlist: Path, inputs: list, outputs: list, pin: str, edge: str,
+              side: dict, thresholds: dict) -> tuple:
+    """A deck of one edge at tt, 125 C, 1.8 V, 0.1 ns and 5 fF, and the time its ramp ends,
+    after a lead of a tenth of the full ramp and 20 ps."""
+    lower = thresholds[f"slew_lower_threshold_pct_{edge}"]
+    upper = thresholds[f"slew_upper_threshold_pct_{edge}"]
+    full = 0.1e-9 * thresholds["slew_derate_from_library"] * 100.0 / (upper - lower)
+    start = 0.1 * full + 20e-12
+    first, last = (0.0, 1.8) if edge == "rise" else (1.8, 0.0)
+    rails = {"VGND": 0.0, "VNB": 0.0, "VPWR": 1.8, "VPB": 1.8}
+    lines = [f"* coupling check {subckt.name} {pin} {edge}", model_lines("tt"), ".temp 125",
+             f'.include "{netlist}"',
+             f"xdut {' '.join(port.lower() for port in subckt.ports)} {subckt.name}",
+             *(f"v{rail.lower()} {rail.lower()} 0 {volts}" for rail, volts in rails.items()),
+             f"vin {pin.lower()} 0 pwl(0 {first} {start:.6e} {first} {start + full:.6e} {last})",
+             *(f"v{name.lower()} {name.lower()} 0 {1.8 * value}" for name, value in side.items()),
+             *(f"c{out.lower()} {out.lower()} 0 5f" for out in outputs),
+             ".option method=gear reltol=1e-4 abstol=1e-12 vntol=1e-7 chgtol=1e-16", ".end"]
+    assert set(side) | {pin} == set(inputs)
+    return "\n".join(lines) + "\n", start + full
+
+
+@pytest.fixture(scope="module")
+def coupling_stage(kit, extracted, kit_cache, tt, tmp_path_factory):
+    """egad hci on xnor2_1 at tt under the committed mission."""
+    text = (flow.ROOT / "config" / "mission.toml").read_text()
+    return run_stage(kit, extracted, kit_cache, tmp_path_factory.mktemp("coupling"), XNOR2, text)
+
+
+def coupling_by_nets(kit, extracted, tt, folder: Path, window, step: str) -> dict:
+    """Age, coupling age and largest |Vds| of the upper NMOS of xnor2_1's stack over every edge,
+    from decks of its own, and the lowest voltage of the node below it per edge. The window is
+    a function of the time the ramp ends."""
+    subckt = read_extracted(extracted, XNOR2)
+    node, device, lower = stacked_nmos(subckt)
+    graph = analyse(kit.cell(XNOR2))
+    inputs, outputs = list(graph.inputs), list(graph.outputs)
+    assert device.gate in inputs and lower.gate in inputs
+    mission = parse_mission((flow.ROOT / "config" / "mission.toml").read_text(), "mission.toml",
+                            [TT])
+    profile, = mission.profiles
+    assert (mission.clock_mhz, mission.lifetime_years, mission.stress_temp_c) == (10.0, 10.0, 125.0)
+    assert mission.stress_vdd[TT] == 1.8 and mission.edge == {"slew_ns": 0.1, "load_ff": 5.0}
+    params = hci.load_set("default")
+    channel = [probe(net, subckt.ports) for net in (device.drain, device.source)]
+    currents = [f"@m.xdut.{device.name.lower()}.m{device.model.lower()}[{quantity}]"
+                for quantity in ("id", "isub")]
+    p = {name: profile.of(XNOR2, name) for name in inputs}
+    found = {"device": device, "lower": lower, "age": 0.0, "coupling": 0.0, "vds": 0.0, "lowest": {}}
+    for pin in inputs:
+        others = [other for other in inputs if other != pin]
+        for bits in itertools.product((0, 1), repeat=len(others)):
+            for edge in ("rise", "fall"):
+                side = dict(zip(others, bits))
+                text, ramp_end = edge_deck(subckt, (extracted / f"{XNOR2}.spice").resolve(), inputs,
+                                           outputs, pin, edge, side, tt["thresholds"])
+                run = prepare_run_folder(folder / f"{pin}_{edge}_{''.join(map(str, bits))}")
+                (run / "edge.sp").write_text(text)
+                with Session(run / "edge.sp", run) as session:
+                    session.run([f"save {' '.join(channel + [probe(node, subckt.ports)])} "
+                                 f"{' '.join(probe(out, subckt.ports) for out in outputs)} "
+                                 + " ".join(currents),
+                                 f"tran {step} {window(ramp_end):.6e} 0 {step}", "write edge.raw"])
+                plot = read_raw(run / "edge.raw")[0]
+                for out in outputs:
+                    end = plot[probe(out, subckt.ports)][-1]
+                    assert min(abs(end), abs(end - 1.8)) <= 0.18, (pin, edge, side, out, end)
+                ids = np.abs(plot[f"i({currents[0]})"])
+                isub = np.abs(plot[f"i({currents[1]})"])
+                on = ids >= 1e-9
+                values = np.zeros_like(ids)
+                values[on] = ids[on] / device.w * (isub[on] / ids[on]) ** params.m
+                integral = float(np.sum(np.diff(plot["time"]) * (values[1:] + values[:-1]) / 2))
+                state = np.prod([p[name] if value else 1 - p[name] for name, value in side.items()])
+                count = 10e6 * 2 * p[pin] * (1 - p[pin]) * state * TEN_YEARS / 2
+                found["age"] += count * integral / params.h
+                if pin != device.gate:
+                    found["coupling"] += count * integral / params.h
+                if count * integral > 0:
+                    span = np.abs(plot[channel[0]] - plot[channel[1]])
+                    found["vds"] = max(found["vds"], float(span[values > 0].max()))
+                found["lowest"][(pin, edge, tuple(bits))] = float(plot[probe(node, subckt.ports)].min())
+    return found
+
+
+def stage_entry(stage: Path, device) -> dict:
+    entry, = [item for item in read_hci_json(hci_path(stage, TT))["cells"][XNOR2].values()
+              if item["instances"] == [device.name]]
+    return entry
+
+
+@pytest.mark.ngspice
+def test_coupling_edge_by_its_nets(coupling_stage, kit, extracted, tt, tmp_path):
+    # xnor2_1 X2 (gate B) above X5 (gate A) takes the largest age from coupling edges of the
+    # default cells; every edge again from decks of its own in the stage's window, 0.25 ps steps
+    found = coupling_by_nets(kit, extracted, tt, tmp_path, lambda ramp_end: ramp_end + 1e-9, "0.25p")
+
+    # the lower gate falls while the device's own gate stays at 0
+    below = found["lowest"][(found["lower"].gate, "fall", (0,))]
+    assert below < 0.0, found["lowest"]
+    entry = stage_entry(coupling_stage, found["device"])
+    assert entry["age"] == pytest.approx(found["age"], rel=0.05)
+    assert entry["coupling_share"] == pytest.approx(found["coupling"] / found["age"], rel=0.05)
+    assert entry["vds_max_v"] == pytest.approx(found["vds"], rel=0.01)
+
+    # the supply over the node below ground
+    assert entry["vds_max_v"] > 1.8 - below - 0.01
+
+
+@pytest.mark.ngspice
+@pytest.mark.listed_miss
+def test_coupling_age_within_the_clock_cycle(coupling_stage, kit, extracted, tt, tmp_path):
+    # the same device over the whole 100 ns cycle of the mission clock: its current stays above
+    # the 1 nA floor for about 20 ns after the lower gate falls, past the stage's window
+    found = coupling_by_nets(kit, extracted, tt, tmp_path, lambda ramp_end: 100e-9, "2p")
+    entry = stage_entry(coupling_stage, found["device"])
+    assert entry["age"] == pytest.approx(found["age"], rel=0.05), (
+        f"stage {entry['age']:.4g} against {found['age']:.4g} over the cycle, "
+        f"{found['age'] / entry['age']:.3g} times")
+
+
+@pytest.mark.ngspice
+def test_model_bin_without_substrate_current_at_ss(extracted, tt, ss, tmp_path):
+    # maj3_1 A rise with B = 1 and C = 0: its 0.42 um NMOS get Isub = 0 exactly at ss, not at tt
+    subckt = read_extracted(extracted, MAJ3)
+    nmos = [device for device in subckt.devices if device.kind == "nmos"]
+    narrow = {device.name for device in nmos if device.w == 0.42}
+    assert narrow and len(narrow) < len(nmos)
+    edge = hci.Edge("A", "rise", (("B", 1), ("C", 0)))
+    found = {}
+    for process, vdd, header in (("tt", 1.8, tt), ("ss", 1.28, ss)):
+        bench = hci.Bench(MAJ3, (extracted / f"{MAJ3}.spice").resolve(), subckt.ports,
+                          ["A", "B", "C"], ["X"], nmos, process, vdd, 125.0, 0.1, 5.0,
+                          header["thresholds"], 100e-9)
+        found[process] = hci.run_edges(bench, [edge], M, tmp_path / process)[edge]
+    assert {name for name, run in found["ss"].items() if not run.isub} == narrow
+    assert all(run.isub for run in found["tt"].values())
 
 
 # PARAMETER SET
@@ -378,7 +681,7 @@ def test_window_just_inside_the_cycle(extracted, tt, tmp_path):
     edge = hci.Edge("A", "rise", ())
     bench, nmos = inv_bench(extracted, tt["thresholds"])
     bench.period_s = first_window(bench, edge) * 1.001
-    assert hci.run_edges(bench, [edge], M, tmp_path)[edge][nmos[0].name] > 0
+    assert hci.run_edges(bench, [edge], M, tmp_path)[edge][nmos[0].name].integral > 0
 
 
 @pytest.mark.ngspice

@@ -103,6 +103,15 @@ def test_own_cell_list_to_signed_off_libraries(kit_cache, tt):
     assert [(part["variant"], part["corner"]) for part in manifest["written"]] == [
         ("fresh", TT), ("aged", TT)]
     assert (build / "reports" / "derates.md").is_file()
+    # a design of the user's, placed on the list's two cells, in the path study
+    design = Path("tests") / "cases" / "own" / "bias_enable.v"
+    timed = subprocess.run([str(egad), "--cells-file", str(OWN), "paths", "--design", str(design),
+                            "--top", "bias_enable", "--jobs", "2"], cwd=flow.ROOT, env=env,
+                           capture_output=True, text=True)
+    assert timed.returncode == 0, timed.stdout + timed.stderr
+    assert "4 paths over 2 libraries, 4 within the bound" in timed.stdout
+    report = (build / "reports" / "paths_bias_enable.md").read_text()
+    assert "| tt_025C_1v80 | aged | sleep rise to enable rise | a21oi_1, nor2_1 |" in report
     # every printed path is the one written
     assert f"rows in {flow.stored(build / 'derates' / f'{TT}.csv')}" in run.stdout
     assert f"--out {flow.stored(build / 'signoff' / 'user_egad_aged')}`" in run.stdout

@@ -22,11 +22,14 @@ def test_report_read():
     assert [(s.instance, s.in_pin, s.out_pin, s.out_edge) for s in first.stages] == [
         ("_1_", "A", "Y", "fall"), ("_2_", "B", "Y", "rise")]
     assert [s.delay_ns for s in first.stages] == pytest.approx([0.04, 0.11])
+    assert [s.in_slew_ns for s in first.stages] == pytest.approx([0.1, 0.05])
     assert second.name == "b fall to y fall" and len(second.stages) == 1
 
 
 @pytest.mark.parametrize("old, new, message", [
     ("0.110000    0.150000 ^ _2_/Y", "0.110000    0.15O000 ^ _2_/Y", "unreadable STA line"),
+    ("   0.050000    0.000000    0.040000 v _2_/B", "               0.000000    0.040000 v _2_/B",
+     "unreadable STA line"),
     ("                           0.150000   data arrival time\n", "", "unreadable STA line .*required"),
     ("0.150000   data arrival time", "0.160000   data arrival time", "differs from its last point"),
     ("^ _2_/Y (sky130_fd_sc_hd__xnor2_1)", "^ _3_/Y (sky130_fd_sc_hd__xnor2_1)", "not one cell"),

@@ -4,9 +4,9 @@ import numpy as np
 import pytest
 
 from egad.logic.arcs import find_arcs, when_string
-from egad.timing.paths import (BOUND, CLASS_BOUND, SAME_BOUND, WALK_BOUND, Design, PathError,
-                               PathResult, StaPath, Stage, map_design, run_same_path, run_sta,
-                               stage_states, walk_stages, within_bound)
+from egad.timing.paths import (BOUND, CLASS_BOUND, MERGED, SAME_BOUND, WALK_BOUND, Design,
+                               PathError, PathResult, StaPath, Stage, coverage_problems, map_design, merged,
+                               run_same_path, run_sta, stage_states, walk_stages, within_bound)
 from egad.timing.samepath import (LibraryTables, SamePathError, WalkStage, cell_span,
                                   library_with_copies, pruned_cell, read_tables, rebind,
                                   timing_spans, walk)
@@ -129,32 +129,89 @@ def test_written_tables_read_back(tmp_path):
 
 # BOUNDS
 
-def result(graph, same, simulated, non_unate, walked=None):
-    path = StaPath("a", "rise", "y", "rise", graph, [Stage("_1_", "c", "A", "Y", "rise")])
+def result(graph, same, simulated, merged_slew=False, walked=None):
+    # one stage, its input slew 2 times the path's own in the graph-based run when merged
+    path = StaPath("a", "rise", "y", "rise", graph,
+                   [Stage("_1_", "c", "A", "Y", "rise", graph, 0.2 if merged_slew else 0.1)])
     found = PathResult("lib", "tt", "fresh", "written", path, ["c"], [[{}]], [(simulated, [simulated])],
-                       non_unate)
-    found.same = StaPath("a", "rise", "y", "rise", same, [Stage("_1_", "c", "A", "Y", "rise", same)])
+                       1)
+    found.same = StaPath("a", "rise", "y", "rise", same, [Stage("_1_", "c", "A", "Y", "rise", same, 0.1)])
     found.walk = [(same if walked is None else walked, 0.1, 0.001)]
     return found
 
 
 def test_class_bound_edges():
-    assert (BOUND, CLASS_BOUND, SAME_BOUND, WALK_BOUND) == (0.10, 0.20, 0.10, 0.005)
-    assert result(1.1999, 1.05, 1.0, 2).passes
-    assert not result(1.2001, 1.05, 1.0, 2).passes
-    assert not result(1.1001, 1.05, 1.0, 1).passes
-    assert result(1.0999, 1.05, 1.0, 1).passes
+    assert (BOUND, CLASS_BOUND, SAME_BOUND, WALK_BOUND, MERGED) == (0.10, 0.20, 0.10, 0.005, 0.05)
+    assert result(1.1999, 1.05, 1.0, True).passes
+    assert not result(1.2001, 1.05, 1.0, True).passes
+    assert not result(1.1001, 1.05, 1.0).passes
+    assert result(1.0999, 1.05, 1.0).passes
     # the wider bound holds only while the same-path figure holds
-    assert "same-path" in result(1.15, 1.1001, 1.0, 3).misses()[0]
+    assert "same-path" in result(1.15, 1.1001, 1.0, True).misses()[0]
     assert within_bound(0.8001, 1.0, CLASS_BOUND) and not within_bound(0.7999, 1.0, CLASS_BOUND)
 
 
+def chain(graph_slews, same_slews):
+    stages = [Stage(f"_{k}_", "c", "A", "Y", "rise", 0.1, slew) for k, slew in enumerate(graph_slews)]
+    found = PathResult("lib", "tt", "fresh", "written", StaPath("a", "rise", "y", "rise", 0.3, stages),
+                       ["c"], [[{}] * len(stages)], [(0.3, [0.1] * len(stages))], 0)
+    found.same = StaPath("a", "rise", "y", "rise", 0.3,
+                         [Stage(f"_{k}_", "c", "A", "Y", "rise", 0.1, slew)
+                          for k, slew in enumerate(same_slews)])
+    return found
+
+
+def test_merged_stage_just_under_and_over():
+    assert not merged(0.2099, 0.2) and merged(0.2101, 0.2)
+    assert chain([0.1, 0.2099], [0.1, 0.2]).merged_stages == []
+    assert not chain([0.1, 0.2099], [0.1, 0.2]).in_class
+    assert chain([0.1, 0.2101], [0.1, 0.2]).merged_stages == [1]
+    # a graph-based slew below the path's own is not merged
+    assert chain([0.1, 0.1], [0.1, 0.2]).merged_stages == []
+
+
+def test_merged_stage_first_and_last():
+    first = chain([0.3, 0.2, 0.2], [0.1, 0.2, 0.2])
+    last = chain([0.1, 0.2, 0.5], [0.1, 0.2, 0.2])
+    assert first.merged_stages == [0] and first.in_class and first.graph_bound == CLASS_BOUND
+    assert last.merged_stages == [2] and last.in_class and last.graph_bound == CLASS_BOUND
+    assert chain([0.1, 0.2, 0.2], [0.1, 0.2, 0.2]).graph_bound == BOUND
+
+
+def test_merged_stage_needs_both_runs():
+    missing = chain([0.1, 0.2], [0.1, 0.2])
+    missing.same.stages.pop()
+    with pytest.raises(PathError, match="no same-path run of every stage"):
+        missing.merged_stages
+    missing.same = None
+    with pytest.raises(PathError, match="no same-path run"):
+        missing.in_class
+    with pytest.raises(PathError, match="not above 0"):
+        merged(0.2, 0.0)
+
+
+def test_coverage_of_the_path_design():
+    single = chain([0.1, 0.3], [0.1, 0.2])
+    single.non_unate = 1
+    three = chain([0.1, 0.2, 0.2], [0.1, 0.2, 0.2])
+    three.non_unate = 3
+    assert coverage_problems("lib", [single, three]) == []
+    assert coverage_problems("lib", [three, single]) == []
+    assert "3 or more non-unate" in " ".join(coverage_problems("lib", [single]))
+    # the single non-unate cell must feed a stage at a merged slew
+    assert "single non-unate cell" in " ".join(coverage_problems("lib", [three]))
+    two = chain([0.1, 0.3], [0.1, 0.2])
+    two.non_unate = 2
+    assert "single non-unate cell" in " ".join(coverage_problems("lib", [two, three]))
+    assert len(coverage_problems("lib", [])) == 2
+
+
 def test_walk_bound_and_share_by_hand():
-    assert result(1.15, 1.0, 1.0, 2, walked=1.00499).passes
-    assert "table walk" in result(1.15, 1.0, 1.0, 2, walked=1.00501).misses()[0]
-    assert "table walk" in result(1.15, 1.0, 1.0, 2, walked=0.99499).misses()[0]
+    assert result(1.15, 1.0, 1.0, True, walked=1.00499).passes
+    assert "table walk" in result(1.15, 1.0, 1.0, True, walked=1.00501).misses()[0]
+    assert "table walk" in result(1.15, 1.0, 1.0, True, walked=0.99499).misses()[0]
     # graph 3.1311, same 2.8433, simulated 2.8182: (3.1311 - 2.8433) / 2.8182 = 10.21 %
-    assert result(3.1311, 2.8433, 2.8182, 3).merged_share == pytest.approx(0.1021, abs=1e-4)
+    assert result(3.1311, 2.8433, 2.8182, True).merged_share == pytest.approx(0.1021, abs=1e-4)
 
 
 # ONE PATH IN OPENSTA
@@ -171,6 +228,10 @@ def test_same_path_on_the_sample(tmp_path, kit):
     walked = walk(read_tables(SAMPLE), walk_stages(Design(module), chain, whens), 0.1)
     total = sum(delay for delay, _, _ in walked)
     assert total == pytest.approx(same.arrival_ns, rel=WALK_BOUND)
+    # the same-path slews that decide the class, against the walk's own slews
+    assert [stage.in_slew_ns for stage in same.stages[1:]] == pytest.approx(
+        [slew for _, slew, _ in walked[:-1]], rel=WALK_BOUND)
+    assert same.stages[0].in_slew_ns == pytest.approx(0.1)
     assert same.arrival_ns <= chain.arrival_ns
     with pytest.raises(PathError, match="0 timing groups"):
         run_same_path(SAMPLE, tmp_path / "mapped.v", chain, ["!A&B"] * 3, tmp_path / "wrong")

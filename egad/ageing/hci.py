@@ -145,6 +145,73 @@ def edge_integral(time, ids, isub, width_um: float, m: float) -> float:
     return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(time)))
 
 
+# ONE DEVICE OVER ONE EDGE
+
+@dataclass(frozen=True)
+class EdgeRun:
+    integral: float
+    vds_max: float                # largest |Vds| where the integrand is above 0, else 0
+    isub: bool                    # Isub other than 0 on some sample
+    gate_held: bool               # gate ends the edge at the rail it started at
+
+
+def rail(voltage: float, vdd: float) -> int | None:
+    """0 or 1 for a voltage within 10 % of the supply of a rail, else None."""
+    if abs(voltage) <= SETTLED * vdd:
+        return 0
+    if abs(voltage - vdd) <= SETTLED * vdd:
+        return 1
+    return None
+
+
+def edge_run(time, ids, isub, vds, gate, width_um: float, m: float, vdd: float,
+             gate_net: str = "") -> EdgeRun:
+    """Integral, largest |Vds| of the samples that carry it, Isub seen, and the gate held."""
+    values = integrand(ids, isub, width_um, m)
+    vds = np.abs(np.asarray(vds, dtype=float))
+    gate = np.asarray(gate, dtype=float)
+    if vds.shape != values.shape or gate.shape != values.shape:
+        raise HciError(f"{values.shape} current points for {vds.shape} Vds and {gate.shape} gate "
+                       "points")
+    ends = [rail(gate[0], vdd), rail(gate[-1], vdd)]
+    if None in ends:
+        raise HciError(f"gate {gate_net} at {gate[0]:.4g} V before and {gate[-1]:.4g} V after "
+                       f"the edge, not both within {SETTLED * 100:g} % of a rail of {vdd:g} V")
+    carrying = values > 0
+    return EdgeRun(edge_integral(time, ids, isub, width_um, m),
+                   float(vds[carrying].max()) if carrying.any() else 0.0,
+                   bool(np.any(np.asarray(isub, dtype=float) != 0.0)), ends[0] == ends[1])
+
+
+def integrals(runs: dict) -> dict:
+    """{edge: {instance: integral}} of the runs of run_edges."""
+    return {edge: {name: run.integral for name, run in by_device.items()}
+            for edge, by_device in runs.items()}
+
+
+def device_figures(runs: dict, counts: dict, h: float, instance: str) -> dict:
+    """Age of one instance, the share of it from edges that hold its gate, and the largest
+    |Vds| of the samples that carry it."""
+    age = coupling = vds = 0.0
+    for edge, by_device in runs.items():
+        run = by_device[instance]
+        part = counts[edge] * run.integral / h
+        age += part
+        if run.gate_held:
+            coupling += part
+        if part > 0:
+            vds = max(vds, run.vds_max)
+    return {"age": age, "coupling_share": coupling / age if age > 0 else None,
+            "vds_max_v": vds if age > 0 else None}
+
+
+def without_isub(runs: dict, instances: list) -> bool:
+    """The model bin gives these instances Isub = 0 on every sample of every edge."""
+    if not runs:
+        raise HciError("no edge to look for substrate current in")
+    return not any(by_device[name].isub for by_device in runs.values() for name in instances)
+
+
 # EDGES
 
 @dataclass(frozen=True)
@@ -216,6 +283,11 @@ def vector_name(instance: str, model: str, quantity: str) -> str:
     return f"@m.xdut.{instance.lower()}.m{model.lower()}[{quantity}]"
 
 
+def net_vector(net: str, ports: list) -> str:
+    """A port of the cell is a net of the deck, any other net lies inside xdut."""
+    return f"v({net.lower()})" if net in ports else f"v(xdut.{net.lower()})"
+
+
 @dataclass
 class Bench:
     cell: str
@@ -273,21 +345,23 @@ def settled(plot, bench: Bench) -> bool:
 
 
 def run_edges(bench: Bench, edges: list, m: float, folder: Path) -> dict:
-    """Integral of every NMOS over every edge, without H: {edge: {instance: value}}."""
+    """Every NMOS over every edge, without H: {edge: {instance: EdgeRun}}."""
     period = bench.period_s
     if isinstance(period, bool) or not isinstance(period, (int, float)) or not period > 0:
         raise HciError(f"{bench.cell}: clock period {period!r} s is not above 0")
     prepare_run_folder(folder)
     deck = write_deck(bench, folder)
     raw = folder / "hci.raw"
-    names = [vector_name(d.name, d.model, q) for d in bench.nmos for q in ("id", "isub")]
+    names = [vector_name(d.name, d.model, q) for d in bench.nmos for q in ("id", "isub", "vds")]
+    gates = list(dict.fromkeys(net_vector(d.gate, bench.ports) for d in bench.nmos))
     found = {}
     try:
         session = Session(deck, folder)
     except SimulationError as error:
         raise HciError(f"{bench.cell}: the edge bench does not load: {error}") from None
     with session:
-        session.run(["save " + " ".join([f"v({pin.lower()})" for pin in bench.outputs] + names)])
+        outputs = [f"v({pin.lower()})" for pin in bench.outputs]
+        session.run(["save " + " ".join(list(dict.fromkeys(outputs + gates)) + names)])
         for edge in edges:
             commands, ramp_end = edge_commands(bench, edge)
             window = ramp_end + FIRST_TAIL_S.get(bench.process, FIRST_TAIL_S["ss"])
@@ -312,20 +386,27 @@ def run_edges(bench: Bench, edges: list, m: float, folder: Path) -> dict:
             else:
                 raise HciError(f"{bench.cell} {edge.text()}: an output has not settled after "
                                f"{DOUBLINGS} doublings of the window")
-            found[edge] = integrals_of(plot, bench, m, edge)
+            found[edge] = runs_of(plot, bench, m, edge)
     return found
 
 
-def integrals_of(plot, bench: Bench, m: float, edge: Edge) -> dict:
+def runs_of(plot, bench: Bench, m: float, edge: Edge) -> dict:
     values = {}
     for device in bench.nmos:
+        where = f"{bench.cell} {device.name} at {edge.text()}"
         try:
-            # ngspice writes a saved device current as i(@...)
+            # ngspice writes a saved device current as i(@...) and a voltage as v(@...)
             ids = plot[f"i({vector_name(device.name, device.model, 'id')})"]
             isub = plot[f"i({vector_name(device.name, device.model, 'isub')})"]
+            vds = plot[f"v({vector_name(device.name, device.model, 'vds')})"]
+            gate = plot[net_vector(device.gate, bench.ports)]
         except (KeyError, RawFileError) as error:
-            raise HciError(f"{bench.cell} {device.name} at {edge.text()}: {error}") from None
-        values[device.name] = edge_integral(plot["time"], ids, isub, device.w, m)
+            raise HciError(f"{where}: {error}") from None
+        try:
+            values[device.name] = edge_run(plot["time"], ids, isub, vds, gate, device.w, m,
+                                           bench.vdd, device.gate)
+        except HciError as error:
+            raise HciError(f"{where}: {error}") from None
     return values
 
 
@@ -370,9 +451,9 @@ def calibration_bench(params: HciSet, netlist, build: Path, thresholds: dict,
 def calibration_age_times_h(params: HciSet, bench: Bench, folder: Path) -> float:
     """H times the age of the calibration device under its own conditions."""
     cal = params.calibration
-    integrals = run_edges(bench, edges_of(bench.inputs), params.m, folder)
+    found = integrals(run_edges(bench, edges_of(bench.inputs), params.m, folder))
     total = 0.0
-    for edge, by_device in integrals.items():
+    for edge, by_device in found.items():
         count = cal.clock_mhz * 1e6 * cal.activity * cal.years * YEAR_S / 2.0
         total += count * max(by_device.values())
     return total
@@ -450,31 +531,102 @@ def hci_report(tables: dict, corners: list, mission, params: HciSet, calibrated_
               "| temperature | shift (mV) |", "|---|---|",
               f"| {cal.temp_c:g} C | {calibrated_mv:.4f} |",
               f"| -40 C | {cold_mv:.4f} |", ""]
-    lines += ["## Devices", "",
-              "Fingers of one group carry one entry, named after the first schematic device. The "
-              "edge is the one that contributes most to the age at that corner.", "",
-              "| cell | group | instances | "
-              + " | ".join(f"age {n} | shift {n} (mV) | edge {n}" for n in names)
-              + " | shift ratio |", "|---|---|---|" + "---|---|---|" * len(names) + "---|"]
     cells = list(dict.fromkeys(cell for table in tables.values() for cell in table))
+    rows = []
     for cell in cells:
         groups = {}
         for corner in names:
             for entry in tables[corner][cell].values():
                 groups.setdefault(entry["group"], {})[corner] = entry
-        for group, by_corner in groups.items():
-            first = by_corner[names[0]]
-            values = " | ".join(f"{by_corner[n]['age']:.4g} | {by_corner[n]['shift_v'] * 1e3:.4f} "
-                                f"| {by_corner[n]['edge']}" for n in names)
-            shifts = [by_corner[n]["shift_v"] for n in names]
-            ratio = f"{shifts[0] / shifts[-1]:.4g}" if len(shifts) > 1 and shifts[-1] > 0 else "-"
-            lines.append(f"| {cell} | {group} | {' '.join(first['instances'])} | {values} | {ratio} |")
+        rows += [(cell, group, by_corner) for group, by_corner in groups.items()]
+
+    lines += ["## Devices", "",
+              "Fingers of one group carry one entry, named after the first schematic device. The "
+              "edge is the one that contributes most to the age at that corner. A group marked "
+              "no Isub gets a substrate current of exactly 0 from its model bin on every sample "
+              "of every edge, so Eq. (3.10) gives it no age at that corner. Its age and shift are "
+              "left blank because they are unknown, not 0, although egad shift applies no HCI "
+              "shift to it.", "",
+              "| cell | group | instances | "
+              + " | ".join(f"age {n} | shift {n} (mV) | edge {n}" for n in names)
+              + " | shift ratio |", "|---|---|---|" + "---|---|---|" * len(names) + "---|"]
+    for cell, group, by_corner in rows:
+        first = by_corner[names[0]]
+        values = " | ".join(device_cells(by_corner[n]) for n in names)
+        shifts = [by_corner[n]["shift_v"] for n in names]
+        ratio = f"{shifts[0] / shifts[-1]:.4g}" if len(shifts) > 1 and shifts[-1] > 0 else "-"
+        lines.append(f"| {cell} | {group} | {' '.join(first['instances'])} | {values} | {ratio} |")
     lines.append("")
+
+    lines += ["## Coupling edges", "",
+              "An edge is a coupling edge of a device when it leaves the device's own gate "
+              "unchanged: the simulated voltage of the gate net lies within "
+              f"{SETTLED * 100:g} % of the supply of the same rail at the start of the transient "
+              "(the operating point before the edge) and at its end. Such an edge can still age "
+              "the device where a neighbour in its stack turns off, injects its channel charge "
+              "into the node they share and drives it below ground. The share is the part of the "
+              "age that comes from coupling edges, under the profile that gives the age. The "
+              "largest |Vds| is taken over the samples that carry the age (integrand above 0, on "
+              "an edge that occurs), and is also given above the corner's stress supply "
+              f"({', '.join(f'{mission.stress_vdd[n]:g} V at {n}' for n in names)}). The "
+              "integral of an edge ends with its window, and a coupling current can outlast it "
+              "(Characterisation method, section Hot-carrier injection).", "",
+              "| cell | group | "
+              + " | ".join(f"coupling share {n} (%) | largest abs(Vds) {n} (V) | above supply {n} "
+                           "(mV)" for n in names)
+              + " |", "|---|---|" + "---|---|---|" * len(names)]
+    for cell, group, by_corner in rows:
+        values = []
+        for n in names:
+            entry = by_corner[n]
+            if entry["no_isub"]:
+                values.append("no Isub | - | -")
+            elif entry["coupling_share"] is None:
+                values.append("- | - | -")
+            else:
+                vds = entry["vds_max_v"]
+                values.append(f"{entry['coupling_share'] * 100:.1f} | {vds:.4f} | "
+                              f"{(vds - mission.stress_vdd[n]) * 1e3:+.1f}")
+        lines.append(f"| {cell} | {group} | {' | '.join(values)} |")
+    lines.append("")
+
     for corner in names:
-        moved = [entry["shift_v"] for table in [tables[corner]] for cell in table.values()
-                 for entry in cell.values()]
-        if moved:
-            lines.append(f"At {corner}, the HCI shifts span {min(moved) * 1e3:.4g} to "
-                         f"{max(moved) * 1e3:.4g} mV.")
-    lines.append("")
+        entries = [(cell, group, by_corner[corner]) for cell, group, by_corner in rows]
+        lines += [corner_summary(corner, entries), ""]
     return "\n".join(lines)
+
+
+def device_cells(entry: dict) -> str:
+    """Age, shift and edge of one group at one corner, as table cells."""
+    if entry["no_isub"]:
+        return "- | - | no Isub (model bin)"
+    return f"{entry['age']:.4g} | {entry['shift_v'] * 1e3:.4f} | {entry['edge']}"
+
+
+def corner_summary(corner: str, entries: list) -> str:
+    """Span of the shifts, the groups without substrate current, the largest coupling age."""
+    if not entries:
+        raise HciError(f"{corner}: no device group to sum up")
+    counted = [entry for _, _, entry in entries if not entry["no_isub"]]
+    missing = len(entries) - len(counted)
+    moved = [entry["shift_v"] * 1e3 for entry in counted]
+    if not counted:
+        text = (f"At {corner}, none of the {len(entries)} device groups gets substrate current "
+                "from its model bin, so no HCI shift is known there.")
+    elif not missing:
+        text = (f"At {corner}, the HCI shifts of the {len(entries)} device groups span "
+                f"{min(moved):.4g} to {max(moved):.4g} mV, and every group gets substrate "
+                "current from its model bin.")
+    else:
+        text = (f"At {corner}, the HCI shifts of the {len(counted)} device groups with substrate "
+                f"current span {min(moved):.4g} to {max(moved):.4g} mV. The other {missing} of the "
+                f"{len(entries)} groups get none from their model bin (no Isub), so their HCI "
+                "shift is unknown rather than 0.")
+    coupled = [(entry["age"] * entry["coupling_share"], cell, group, entry)
+               for cell, group, entry in entries if entry["coupling_share"]]
+    if coupled:
+        _, cell, group, entry = max(coupled, key=lambda item: item[0])
+        text += (f" The largest age from coupling edges is that of {cell} {group}, "
+                 f"{entry['coupling_share'] * 100:.1f} % of the age behind its "
+                 f"{entry['shift_v'] * 1e3:.4g} mV, with |Vds| up to {entry['vds_max_v']:.4f} V.")
+    return text

@@ -299,21 +299,24 @@ def run_hci(netlist, cells: list, mission, mission_file: Path, corners: list, bu
     integrals = pooled(_hci_task, tasks, workers)
 
     clock_hz = mission.clock_mhz * 1e6
+    profile_of = {profile.name: profile for profile in mission.profiles}
     tables = {}
     for corner in corners:
         table = {}
         for cell in cells:
-            found = integrals[(cell, corner.name)]
-            per_profile = {profile.name: hci.ages(found, {
-                edge: hci.edge_count(edge, profile, cell, clock_hz, mission.lifetime_s)
-                for edge in found}, params.h) for profile in mission.profiles}
-            worst = hci.largest_age(per_profile)
-            profile_of = {profile.name: profile for profile in mission.profiles}
+            runs = integrals[(cell, corner.name)]
+            found = hci.integrals(runs)
+            counts_of = {name: {edge: hci.edge_count(edge, profile, cell, clock_hz,
+                                                     mission.lifetime_s) for edge in found}
+                         for name, profile in profile_of.items()}
+            worst = hci.largest_age({name: hci.ages(found, counts, params.h)
+                                     for name, counts in counts_of.items()})
             entries = {}
             for names, instances, key in maps[cell].groups:
                 if key[0] != "nmos":
                     continue
-                age, source = max(worst[instance] for instance in instances)
+                instance = max(instances, key=lambda name: worst[name][0])
+                age, source = worst[instance]
                 moved = hci.shift(age, params.n)
                 if moved >= mission.stress_vdd[corner.name]:
                     raise hci.HciError(
@@ -321,12 +324,15 @@ def run_hci(netlist, cells: list, mission, mission_file: Path, corners: list, bu
                         f"{moved * 1e3:.4g} mV is not below the stress supply of "
                         f"{mission.stress_vdd[corner.name]:g} V; check lifetime_years, clock_mhz, "
                         f"hci_edge and the activities in {mission.path}")
-                counts = {edge: hci.edge_count(edge, profile_of[source], cell, clock_hz,
-                                               mission.lifetime_s) for edge in found}
+                counts = counts_of[source]
+                figures = hci.device_figures(runs, counts, params.h, instance)
                 top = max(found, key=lambda edge: counts[edge] * max(found[edge][i] for i in instances))
                 entry = {"group": maps[cell].label(names), "instances": list(instances),
                          "age": age, "profile": source, "shift_v": moved,
-                         "edge": top.text() if age > 0 else "none"}
+                         "edge": top.text() if age > 0 else "none",
+                         "coupling_share": figures["coupling_share"],
+                         "vds_max_v": figures["vds_max_v"],
+                         "no_isub": hci.without_isub(runs, instances)}
                 for name in names:
                     entries[name] = entry
             table[cell] = entries

@@ -47,7 +47,7 @@ def library_cells(liberty: Path) -> list:
     return cells
 
 
-def map_design(liberty: Path, folder: Path, design: Path = DESIGN) -> dict:
+def map_design(liberty: Path, folder: Path, design: Path = DESIGN, top: str = TOP) -> dict:
     """Yosys and ABC map the design onto the library; the module of write_json."""
     if shutil.which("yosys") is None:
         raise PathError("yosys not found on PATH")
@@ -56,7 +56,8 @@ def map_design(liberty: Path, folder: Path, design: Path = DESIGN) -> dict:
         (folder / stale).unlink(missing_ok=True)
     script = folder / "map.ys"
     script.write_text(Template(MAP_SCRIPT.read_text()).substitute(
-        design=design, top=TOP, liberty=Path(liberty).resolve(), out=folder.resolve()))
+        design=Path(design).resolve(), top=top, liberty=Path(liberty).resolve(),
+        out=folder.resolve()))
     # ABC can hang on a long TMPDIR
     env = {**os.environ, "TMPDIR": "/tmp"}
     run = subprocess.run(["yosys", "-q", "-l", str(folder / "yosys.log"), "-s", str(script)],
@@ -64,17 +65,24 @@ def map_design(liberty: Path, folder: Path, design: Path = DESIGN) -> dict:
     log = (folder / "yosys.log").read_text() if (folder / "yosys.log").is_file() else ""
     errors = [line for line in (log + run.stderr).splitlines()
               if re.search(r"\bERROR\b|ABC: Error|abc failed", line, re.IGNORECASE)]
+    missing = sorted({match.group(1) for line in errors
+                      for match in [re.search(r"Module `\\?([\w$]+)' referenced in module", line)]
+                      if match})
+    if missing:
+        raise PathError(f"{design} instantiates {', '.join(missing)}, not a cell of {liberty}; "
+                        "the study maps only onto the cells of the cell list")
     if run.returncode != 0 or errors:
         raise PathError(f"yosys on {liberty}: exit {run.returncode}: "
                         f"{errors[0] if errors else run.stderr.strip()[-300:]}")
     try:
-        module = json.loads((folder / "mapped.json").read_text())["modules"][TOP]
+        module = json.loads((folder / "mapped.json").read_text())["modules"][top]
     except (OSError, KeyError, json.JSONDecodeError) as error:
-        raise PathError(f"yosys wrote no mapped netlist of {TOP}: {error}") from None
+        raise PathError(f"yosys wrote no mapped netlist of {top}: {error}") from None
     known = set(library_cells(liberty))
     strangers = sorted({cell["type"] for cell in module["cells"].values()} - known)
     if strangers:
-        raise PathError(f"mapped netlist holds cells outside {liberty}: {', '.join(strangers)}")
+        raise PathError(f"mapped netlist of {design} holds cells outside {liberty}: "
+                        f"{', '.join(strangers)}")
     return module
 
 
@@ -88,6 +96,7 @@ class Stage:
     out_pin: str
     out_edge: str
     delay_ns: float = 0.0           # from the input pin to the output pin
+    in_slew_ns: float = 0.0         # at the input pin
 
 
 @dataclass
@@ -104,7 +113,7 @@ class StaPath:
         return f"{self.start} {self.start_edge} to {self.end} {self.end_edge}"
 
 
-POINT = re.compile(r"^\s*(?:-?[\d.]+\s+)?(-?[\d.]+)\s+(-?[\d.]+)\s+([v^])\s+(\S+)\s+\((\S+)\)\s*$")
+POINT = re.compile(r"^\s*(-?[\d.]+)\s+(-?[\d.]+)\s+(-?[\d.]+)\s+([v^])\s+(\S+)\s+\((\S+)\)\s*$")
 ARRIVAL = re.compile(r"^\s*(-?[\d.]+)\s+data arrival time\s*$")
 EDGE = {"^": "rise", "v": "fall"}
 
@@ -141,7 +150,8 @@ def parse_report(text: str) -> list:
             match = POINT.match(line)
             if match is None:
                 raise PathError(f"unreadable STA line '{line.strip()}'")
-            points.append((float(match.group(2)), EDGE[match.group(3)], match.group(4), match.group(5)))
+            points.append((float(match.group(3)), EDGE[match.group(4)], match.group(5),
+                           match.group(6), float(match.group(1))))
         if arrival is None or len(points) < 2:
             raise PathError(f"STA path {start} to {end} has no arrival time or no points")
         first, last = points[0], points[-1]
@@ -153,20 +163,21 @@ def parse_report(text: str) -> list:
         inner = points[1:-1]
         if len(inner) % 2:
             raise PathError(f"STA path {start} to {end}: pins do not pair into cells")
-        for (at, _, in_pin, cell), (out_at, edge, out_pin, out_cell) in zip(inner[::2], inner[1::2]):
+        for (at, _, in_pin, cell, slew), (out_at, edge, out_pin, out_cell, _) in zip(inner[::2],
+                                                                                   inner[1::2]):
             instance, _, pin = in_pin.rpartition("/")
             out_instance, _, opin = out_pin.rpartition("/")
             if instance != out_instance or cell != out_cell:
                 raise PathError(f"STA path {start} to {end}: {in_pin} and {out_pin} are not one cell")
-            path.stages.append(Stage(instance, cell, pin, opin, edge, out_at - at))
+            path.stages.append(Stage(instance, cell, pin, opin, edge, out_at - at, slew))
         paths.append(path)
     return paths
 
 
-def write_scripts(template: Path, folder: Path, **values) -> Path:
+def write_scripts(template: Path, folder: Path, top: str = TOP, **values) -> Path:
     """The constraints and one STA script in the folder, filled in."""
     folder.mkdir(parents=True, exist_ok=True)
-    common = {"top": TOP, "out": folder.resolve(), "transition": f"{TRANSITION_NS:g}",
+    common = {"top": top, "out": folder.resolve(), "transition": f"{TRANSITION_NS:g}",
               "load": f"{LOAD_PF:g}"}
     (folder / "constraints.tcl").write_text(Template(CONSTRAINTS.read_text()).substitute(common))
     script = folder / template.name
@@ -174,12 +185,12 @@ def write_scripts(template: Path, folder: Path, **values) -> Path:
     return script
 
 
-def run_sta(liberty: Path, folder: Path) -> list:
+def run_sta(liberty: Path, folder: Path, top: str = TOP) -> list:
     if shutil.which("sta") is None:
         raise PathError("sta not found on PATH")
     sdf = folder / "paths.sdf"
     sdf.unlink(missing_ok=True)
-    script = write_scripts(STA_SCRIPT, folder, liberty=Path(liberty).resolve())
+    script = write_scripts(STA_SCRIPT, folder, top, liberty=Path(liberty).resolve())
     run = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True)
     text = run.stdout + run.stderr
     (folder / "sta.log").write_text(text)
@@ -203,6 +214,7 @@ def check_sta_log(text: str, code: int, sdf: Path):
 class Design:
     """Connectivity of the mapped netlist: ports and, per net, the cell pins it drives."""
     module: dict
+    top: str = TOP
 
     def __post_init__(self):
         self.inputs, self.outputs = [], []
@@ -327,7 +339,7 @@ def bench_text(design: Design, path: StaPath, ports_of: dict, cell_paths: dict, 
         if bit in outputs:
             lines.append(f"cload_{node_of[bit]} {node_of[bit]} 0 {LOAD_PF * 1e-12:.6e}")
     return deck_template("path.sp").substitute(
-        top=TOP, path=path.name, corner=corner.name, variant=variant,
+        top=design.top, path=path.name, corner=corner.name, variant=variant,
         models=model_lines(corner.process), temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}",
         circuit="\n".join(lines))
 
@@ -409,7 +421,8 @@ def same_path_copies(library_text: str, path: StaPath, whens: list) -> tuple:
     return copies, bindings
 
 
-def run_same_path(library: Path, mapped: Path, path: StaPath, whens: list, folder: Path) -> StaPath:
+def run_same_path(library: Path, mapped: Path, path: StaPath, whens: list, folder: Path,
+                  top: str = TOP) -> StaPath:
     """OpenSTA on the mapped design with the path's instances bound to pruned copies."""
     from egad.timing.samepath import SamePathError, library_with_copies, rebind
 
@@ -425,7 +438,7 @@ def run_same_path(library: Path, mapped: Path, path: StaPath, whens: list, folde
         raise PathError(f"{path.name} with {Path(library).name}: {error}") from None
     through = " ".join(f"-through [get_pins {{{stage.instance}/{pin}}}]"
                        for stage in path.stages for pin in (stage.in_pin, stage.out_pin))
-    script = write_scripts(SAME_SCRIPT, folder, liberty=(folder / "same.lib").resolve(),
+    script = write_scripts(SAME_SCRIPT, folder, top, liberty=(folder / "same.lib").resolve(),
                            netlist=(folder / "same.v").resolve(), start=path.start,
                            start_edge=path.start_edge, end=path.end, end_edge=path.end_edge,
                            through=through)
@@ -443,8 +456,8 @@ def run_same_path(library: Path, mapped: Path, path: StaPath, whens: list, folde
 
 
 def _same_task(args):
-    key, library, mapped, path, whens, folder = args
-    return key, run_same_path(library, mapped, path, whens, folder)
+    key, library, mapped, path, whens, folder, top = args
+    return key, run_same_path(library, mapped, path, whens, folder, top)
 
 
 def walk_stages(design: Design, path: StaPath, whens: list) -> list:
@@ -464,9 +477,16 @@ def walk_stages(design: Design, path: StaPath, whens: list) -> list:
 # STAGE
 
 SAME_BOUND = 0.10                 # same-path STA against the slowest simulated delay
-CLASS_BOUND = 0.20                # graph-based STA on paths through CLASS_CELLS non-unate cells
-CLASS_CELLS = 2
+CLASS_BOUND = 0.20                # graph-based STA on paths with a stage at a merged slew
+MERGED = 0.05                     # graph-based input slew over the same-path one
+CHAIN = 3                         # non-unate cells in a row the path design must hold
 WALK_BOUND = 0.005                # table walk against the same-path figure
+
+
+def merged(graph_slew_ns: float, same_slew_ns: float) -> bool:
+    if not same_slew_ns > 0:
+        raise PathError(f"same-path input slew {same_slew_ns} ns is not above 0")
+    return graph_slew_ns > (1.0 + MERGED) * same_slew_ns
 
 
 @dataclass
@@ -497,8 +517,16 @@ class PathResult:
         return self.runs[self.slowest_vector][1]
 
     @property
+    def merged_stages(self) -> list:
+        """Stages that OpenSTA times at a slew more than 5 % above the path's own."""
+        if self.same is None or len(self.same.stages) != len(self.path.stages):
+            raise PathError(f"{self.path.name}: no same-path run of every stage to compare slews with")
+        return [k for k, (graph, same) in enumerate(zip(self.path.stages, self.same.stages))
+                if merged(graph.in_slew_ns, same.in_slew_ns)]
+
+    @property
     def in_class(self) -> bool:
-        return self.non_unate >= CLASS_CELLS
+        return bool(self.merged_stages)
 
     @property
     def graph_bound(self) -> float:
@@ -543,12 +571,31 @@ class PathResult:
         return not self.misses()
 
 
+def coverage_problems(library: str, results: list) -> list:
+    """What the path design must exercise on every library: a chain of non-unate cells, and a
+    stage timed at a merged slew behind a single non-unate cell."""
+    found = []
+    if not any(result.non_unate >= CHAIN for result in results):
+        found.append(f"{library}: no reported path runs through {CHAIN} or more non-unate cells")
+    if not any(result.non_unate == 1 and result.in_class for result in results):
+        found.append(f"{library}: no reported path through a single non-unate cell has a stage "
+                     "timed at a merged slew")
+    return found
+
+
 @dataclass
 class PathRun:
     results: list = field(default_factory=list)
     mapped: dict = field(default_factory=dict)        # library -> cell counts
     unreached: dict = field(default_factory=dict)     # library -> timing groups no same-path run uses
     problems: list = field(default_factory=list)
+    design: Path = DESIGN
+    top: str = TOP
+
+    @property
+    def own_design(self) -> bool:
+        """The project's path design, which must exercise every figure."""
+        return Path(self.design).resolve() == DESIGN.resolve()
 
 
 def study_libraries(manifest: dict) -> list:
@@ -573,34 +620,31 @@ def _task(args):
 
 
 def run_paths(manifest: dict, corners: list, kit_netlist, build: Path, report: Path,
-              workers: int | None = None) -> PathRun:
+              workers: int | None = None, design: Path = DESIGN, top: str = TOP) -> PathRun:
     from egad.kit import library as kitlib
     from egad.ageing.runner import aged_path
     from egad.logic.arcs import find_arcs, when_string
     from egad.kit.extract import extracted_path
     from egad.timing.samepath import SamePathError, read_tables, walk
 
-    run = PathRun()
+    run = PathRun(design=Path(design), top=top)
     by_name = {corner.name: corner for corner in corners}
     tasks, meta, studied = [], {}, {}
+    home = build / "paths" if run.own_design else build / "paths" / top
     for corner_name, variant, library, label in study_libraries(manifest):
         corner = by_name[corner_name]
-        folder = build / "paths" / f"{variant}_{corner_name}"
-        module = map_design(library, folder)
-        paths = run_sta(library, folder)
+        folder = home / f"{variant}_{corner_name}"
+        module = map_design(library, folder, design, top)
+        paths = run_sta(library, folder, top)
         types = sorted({cell["type"] for cell in module["cells"].values()})
         run.mapped[str(library)] = {t: sum(c["type"] == t for c in module["cells"].values()) for t in types}
-        design = Design(module)
+        mapped = Design(module, top)
         arcs_of = {(t, arc.pin, arc.output): arc for t in types for arc in find_arcs(kit_netlist.cell(t))}
-        studied[str(library)] = (design, folder, arcs_of, types)
+        studied[str(library)] = (mapped, folder, arcs_of, types)
         on_paths = {stage.cell for path in paths for stage in path.stages}
-        if set(types) - on_paths:
+        if run.own_design and set(types) - on_paths:
             run.problems.append(f"{library}: no reported path runs through "
                                 f"{', '.join(sorted(set(types) - on_paths))}")
-        if not any(sum(not arcs_of[(s.cell, s.in_pin, s.out_pin)].unate for s in path.stages)
-                   >= CLASS_CELLS for path in paths):
-            run.problems.append(f"{library}: no reported path runs through {CLASS_CELLS} or more "
-                                "non-unate cells")
         cell_paths = {t: (extracted_path(build / "extracted", t) if variant == "fresh"
                           else aged_path(build, corner_name, t)).resolve() for t in types}
         ports_of = {t: kit_netlist.cell(t).ports for t in types}
@@ -611,7 +655,7 @@ def run_paths(manifest: dict, corners: list, kit_netlist, build: Path, report: P
             non_unate = sum(not arcs_of[(s.cell, s.in_pin, s.out_pin)].unate for s in path.stages)
             meta[key] = (corner_name, variant, label, path, sorted({s.cell for s in path.stages}),
                          vectors, non_unate)
-            tasks.append((key, design, path, vectors, ports_of, cell_paths, corner, variant,
+            tasks.append((key, mapped, path, vectors, ports_of, cell_paths, corner, variant,
                           thresholds, str(build / "runs")))
     runs = pooled(_task, tasks, workers)
 
@@ -622,23 +666,23 @@ def run_paths(manifest: dict, corners: list, kit_netlist, build: Path, report: P
         corner_name, variant, label, path, cells, vectors, non_unate = meta[key]
         result = PathResult(key[0], corner_name, variant, label, path, cells, vectors, runs[key],
                             non_unate)
-        design, folder, arcs_of, _ = studied[key[0]]
+        _, folder, arcs_of, _ = studied[key[0]]
         result.whens = ["" if len(arcs_of[(s.cell, s.in_pin, s.out_pin)].states) == 1
                         else when_string(state)
                         for s, state in zip(path.stages, vectors[result.slowest_vector])]
         run.results.append(result)
         same_tasks.append((key, key[0], folder / "mapped.v", path, result.whens,
-                           folder / "same" / str(key[1])))
+                           folder / "same" / str(key[1]), top))
     same = pooled(_same_task, same_tasks, workers)
 
     tables_of = {}
     for (key, *_), result in zip(same_tasks, run.results):
         result.same = same[key]
-        design, _, _, _ = studied[result.library]
+        mapped, _, _, _ = studied[result.library]
         if result.library not in tables_of:
             tables_of[result.library] = read_tables(Path(result.library))
         try:
-            result.walk = walk(tables_of[result.library], walk_stages(design, result.path, result.whens),
+            result.walk = walk(tables_of[result.library], walk_stages(mapped, result.path, result.whens),
                                TRANSITION_NS)
         except SamePathError as error:
             raise PathError(f"{result.path.name} with {Path(result.library).name}: {error}") from None
@@ -648,6 +692,8 @@ def run_paths(manifest: dict, corners: list, kit_netlist, build: Path, report: P
                                 f"{result.simulated_ns:.4f} ns simulated")
 
     for library, (_, _, _, types) in studied.items():
+        if run.own_design:
+            run.problems += coverage_problems(library, [r for r in run.results if r.library == library])
         reached = {(s.cell, s.in_pin, s.out_pin, when) for result in run.results
                    if result.library == library for s, when in zip(result.path.stages, result.whens)}
         run.unreached[library] = sorted(key for key in tables_of[library].groups
@@ -666,8 +712,11 @@ def _pct(value: float) -> str:
 
 
 def paths_report(run: PathRun, manifest: str = "build/manifest.json") -> str:
+    design = flow.shown(run.design)
+    command = ("`egad paths` (make libs)" if run.own_design
+               else f"`egad paths --design {design} --top {run.top}`")
     lines = ["# Timed paths", "",
-             f"Generated by `egad paths` (make libs). Yosys maps `tests/cases/paths/paths.v` onto every "
+             f"Generated by {command}. Yosys maps module `{run.top}` of `{design}` onto every "
              f"library that `{manifest}` lists, written or held-back candidate, and OpenSTA "
              "reports the worst path to every output for both output edges with an input transition "
              f"of {TRANSITION_NS:g} ns and a load of {LOAD_PF * 1e3:g} fF on every output. Each "
@@ -689,12 +738,15 @@ def paths_report(run: PathRun, manifest: str = "build/manifest.json") -> str:
              "interpolation, and checks the pruned copies.", "",
              "| figure | against | bound |", "|---|---|---|",
              f"| graph-based STA | simulated | {BOUND * 100:g} %, or {CLASS_BOUND * 100:g} % for a path "
-             f"through {CLASS_CELLS} or more non-unate cells |",
+             "with a stage timed at a merged slew |",
              f"| same-path STA | simulated | {SAME_BOUND * 100:g} % |",
              f"| table walk | same-path STA | {WALK_BOUND * 100:g} % |", "",
-             "The wider graph-based bound holds for one class of paths, and only while the same-path "
-             "figure holds on the same path. Its reason is measured on every run and given below as "
-             "the merged-slew share: graph-based less same-path delay, over the simulated delay.", ""]
+             "A stage is timed at a merged slew when the input slew that OpenSTA reports for it in "
+             f"the graph-based run exceeds the one in the same-path run by more than {MERGED * 100:g} "
+             "%, and a path with such a stage belongs to the class of the wider bound. The bound "
+             "holds only while the same-path figure holds on the same path. Its reason is measured "
+             "on every run and given below as the merged-slew share: graph-based less same-path "
+             "delay, over the simulated delay.", ""]
     lines += ["| library | corner | variant | status | cells mapped |", "|---|---|---|---|---|"]
     seen = set()
     for result in run.results:
@@ -702,25 +754,27 @@ def paths_report(run: PathRun, manifest: str = "build/manifest.json") -> str:
             continue
         seen.add(result.library)
         counts = ", ".join(f"{n} {_short(t)}" for t, n in run.mapped.get(result.library, {}).items())
-        lines.append(f"| `{Path(result.library).relative_to(ROOT) if Path(result.library).is_relative_to(ROOT) else result.library}` "
-                     f"| {result.corner} | {result.variant} | {result.label} | {counts} |")
+        lines.append(f"| `{flow.shown(result.library)}` | {result.corner} | {result.variant} "
+                     f"| {result.label} | {counts} |")
     lines += ["", "| corner | variant | path | cells on the path | non-unate | vectors | graph-based "
               "(ns) | same-path (ns) | walk (ns) | simulated (ns) | graph-based error (bound) | "
-              "same-path error | walk against same-path | merged-slew share | within |",
-              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+              "same-path error | walk against same-path | stages at a merged slew | merged-slew "
+              "share | within |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for result in run.results:
         cells = ", ".join(_short(c) for c in result.cells)
+        stages = ", ".join(_stage_name(result.path.stages[k]) for k in result.merged_stages) or "none"
         lines.append(f"| {result.corner} | {result.variant} | {result.path.name} | {cells} "
                      f"| {result.non_unate} | {len(result.vectors)} | {result.path.arrival_ns:.4f} "
                      f"| {result.same.arrival_ns:.4f} | {result.walk_ns:.4f} "
                      f"| {result.simulated_ns:.4f} | {_pct(result.error)} ({result.graph_bound * 100:g} %) "
-                     f"| {_pct(result.same_error)} | {result.walk_error * 100:+.2f} % "
+                     f"| {_pct(result.same_error)} | {result.walk_error * 100:+.2f} % | {stages} "
                      f"| {_pct(result.merged_share)} | {'yes' if result.passes else 'no'} |")
     lines.append("")
 
     lines += ["## Worst of each figure", "",
-              "| corner | variant | graph-based | same-path | walk against same-path | merged-slew "
-              "share in the class |", "|---|---|---|---|---|---|"]
+              "| corner | variant | graph-based | same-path | walk against same-path | paths in the "
+              "class | merged-slew share in the class |", "|---|---|---|---|---|---|---|"]
     for corner, variant in dict.fromkeys((r.corner, r.variant) for r in run.results):
         own = [r for r in run.results if (r.corner, r.variant) == (corner, variant)]
         graph = max(own, key=lambda r: abs(r.error))
@@ -731,34 +785,40 @@ def paths_report(run: PathRun, manifest: str = "build/manifest.json") -> str:
                  f"{max(r.merged_share for r in members) * 100:+.1f} %" if members else "no path")
         lines.append(f"| {corner} | {variant} | {_pct(graph.error)} ({graph.path.name}) "
                      f"| {_pct(same.same_error)} ({same.path.name}) "
-                     f"| {walked.walk_error * 100:+.2f} % ({walked.path.name}) | {share} |")
+                     f"| {walked.walk_error * 100:+.2f} % ({walked.path.name}) "
+                     f"| {len(members)} of {len(own)} | {share} |")
     lines.append("")
 
-    lines += ["## Stages of the paths through several non-unate cells", "",
-              "Delay of each stage in ps: same-path STA, table walk and the slowest simulated run, "
-              "with the input slew and load that the walk used.", "",
-              "| corner | variant | path | stage | state | slew in (ns) | load (fF) | same-path (ps) "
-              "| walk (ps) | simulated (ps) | same-path error |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+    lines += ["## Stages of the paths in the class", "",
+              "Input slew of each stage in the graph-based and the same-path run of OpenSTA, and "
+              "the stage's delay in ps: same-path STA, table walk and the slowest simulated run, "
+              "with the load that the walk used.", "",
+              "| corner | variant | path | stage | state | graph-based slew in (ns) | same-path slew "
+              "in (ns) | merged | load (fF) | same-path (ps) | walk (ps) | simulated (ps) "
+              "| same-path error |", "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for result in (r for r in run.results if r.in_class):
-        slew = TRANSITION_NS
-        for stage, same, when, (delay, out_slew, load), simulated in zip(
+        marked = set(result.merged_stages)
+        for k, (stage, same, when, (delay, _, load), simulated) in enumerate(zip(
                 result.path.stages, result.same.stages, result.whens, result.walk,
-                result.simulated_stages):
+                result.simulated_stages)):
             lines.append(f"| {result.corner} | {result.variant} | {result.path.name} "
-                         f"| {stage.instance} {_short(stage.cell)} {stage.in_pin}->{stage.out_pin} "
-                         f"{stage.out_edge} | {when or 'any'} | {slew:.4f} | {load * 1e3:.3f} "
+                         f"| {_stage_name(stage)} {stage.in_pin}->{stage.out_pin} {stage.out_edge} "
+                         f"| {when or 'any'} | {stage.in_slew_ns:.4f} | {same.in_slew_ns:.4f} "
+                         f"| {'yes' if k in marked else 'no'} | {load * 1e3:.3f} "
                          f"| {same.delay_ns * 1e3:.1f} | {delay * 1e3:.1f} | {simulated * 1e3:.1f} "
                          f"| {_pct((same.delay_ns - simulated) / simulated)} |")
-            slew = out_slew
     lines.append("")
 
     lines += ["## Timing groups that no same-path run reaches", "",
               "Groups of the mapped cells that lie on no reported path in the state of its slowest "
               "run. They reach the graph-based figure only through the merged slews.", ""]
     for library, groups in run.unreached.items():
-        shown = (Path(library).relative_to(ROOT) if Path(library).is_relative_to(ROOT) else library)
         text = ", ".join(f"{_short(cell)} {pin}->{output}" + (f" {when}" if when else "")
                          for cell, pin, output, when in groups) or "none"
-        lines += [f"- `{shown}`: {len(groups)} groups: {text}"]
+        lines += [f"- `{flow.shown(library)}`: {len(groups)} groups: {text}"]
     lines.append("")
     return "\n".join(lines)
+
+
+def _stage_name(stage: Stage) -> str:
+    return f"{stage.instance} {_short(stage.cell)}"

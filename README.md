@@ -38,7 +38,7 @@ signoff run build/own/signoff/config/egad.toml --out build/own/signoff/user_egad
 signoff run build/own/signoff/config/egad_aged.toml --out build/own/signoff/user_egad_aged
 ```
 
-`make libs CELLS=...` runs `egad --cells-file FILE libs`: every stage up to the derates, whose proof needs sky130_fd_sc_hd__a21oi_1 in the list. The path study times the project's own list only. Grids for new cells come from `egad --cells-file FILE refine`, which extracts the cells it needs and merges their grids into the list's grid folder; `characterise` names every cell and corner without a grid in one message. `egad hci` extracts the calibration cell of the HCI set into the list's build folder when the list does not hold it. An `egad extract` on part of a list merges its cells into the list's extract report, which keeps every row whose netlist is still in the build folder, the calibration cell's among them. `egad release` writes the signoff configurations of the list into `EGAD_BUILD/signoff/config/`, made from the committed ones with the list's cells, corners and paths (named `user_*`, without the planted faults and the committed samples, and without a held-back corner). The build folder must lie inside the project, because signoff records only the inputs it finds there; `egad libs` and `egad release` refuse one outside it before the first stage. `tests/cases/own/` holds such a list of two cells at one corner, aged by all three mechanisms without the HCI calibration cell in the list, which `tests/test_own_list.py` takes through both release configurations to `SIGNOFF PASS`.
+`make libs CELLS=...` runs `egad --cells-file FILE libs`: every stage up to the derates, whose proof needs sky130_fd_sc_hd__a21oi_1 in the list. The path design times the project's own list only; a design of yours runs on any list with `egad paths --design FILE --top NAME` (below). Grids for new cells come from `egad --cells-file FILE refine`, which extracts the cells it needs and merges their grids into the list's grid folder; `characterise` names every cell and corner without a grid in one message. `egad hci` extracts the calibration cell of the HCI set into the list's build folder when the list does not hold it. An `egad extract` on part of a list merges its cells into the list's extract report, which keeps every row whose netlist is still in the build folder, the calibration cell's among them. `egad release` writes the signoff configurations of the list into `EGAD_BUILD/signoff/config/`, made from the committed ones with the list's cells, corners and paths (named `user_*`, without the planted faults and the committed samples, and without a held-back corner). The build folder must lie inside the project, because signoff records only the inputs it finds there; `egad libs` and `egad release` refuse one outside it before the first stage. `tests/cases/own/` holds such a list of two cells at one corner, aged by all three mechanisms without the HCI calibration cell in the list, which `tests/test_own_list.py` takes through both release configurations to `SIGNOFF PASS` and through `egad paths --design` on `bias_enable.v`, a design placed by hand on its two cells.
 
 ## Layout
 
@@ -71,12 +71,13 @@ signoff run build/own/signoff/config/egad_aged.toml --out build/own/signoff/user
 | `egad arcs` | `reports/arcs.md` |
 | `egad stress [--cells ...]` | `reports/stress.md` and `build/stress/alpha.json`: stressed PMOS (NBTI) and NMOS (PBTI) per static vector, α per device, and the operating-point check at every corner; exits non-zero on a mismatch |
 | `egad shift [--cells ...]` | `reports/shift.md`, `build/shift/CORNER.json` and the aged netlists `build/aged/CORNER/CELL.sp`: ΔVth per device by Eq. (2.1) for each mechanism of the mission profile, summed per device into one offset source |
-| `egad hci [--cells ...] [--solve-h]` | `reports/hci.md` and `build/hci/CORNER.json`: HCI age and shift of every NMOS from one transient per input, edge and side state, after the stored H of the HCI set is checked against its calibration target (`--solve-h` prints the H that meets it); the calibration cell is extracted first where the build lacks it |
+| `egad hci [--cells ...] [--solve-h]` | `reports/hci.md` and `build/hci/CORNER.json`: HCI age and shift of every NMOS from one transient per input, edge and side state, with the share of each age from coupling edges (its own gate unchanged), the largest |Vds| of the samples that carry it, and a mark on every device group whose model bin gives no substrate current, after the stored H of the HCI set is checked against its calibration target (`--solve-h` prints the H that meets it); the calibration cell is extracted first where the build lacks it |
 | `egad idvg [--cells ...]` | `reports/idvg.md`: Id-Vg sweep of every aged device, PMOS and NMOS, against its summed target; exits non-zero on a miss |
 | `egad extract [--cells ...]` | `build/extracted/CELL.spice` by `signoff extract` (C only), the device map, `reports/extract.md` |
 | `egad characterise [--corner C] [--cells ...]` | tables per cell under `build/char/`, and the candidate libraries `build/candidates/VARIANT/CORNER/egad.lib` of the cell list, fresh on the extracted netlists and aged on the aged ones; every input of every table is checked before the first table runs |
 | `egad release` | runs `signoff/candidates.toml` with `--only reference,arcs` and `signoff/candidates_aged.toml` with `--only arcs`, accepts them only when their failures are exactly the held-back corners' medians, then writes `build/manifest.json`, `build/lib/fresh/CORNER/egad.lib` and `build/lib/aged/CORNER/egad.lib` for the released corners, and `reports/corners.md` |
-| `egad paths` | `reports/paths.md`: the path design mapped by Yosys onto every written library and held-back candidate, timed by OpenSTA (worst path to every output, both edges, SDF written and read back), and each path timed again with only its own timing groups (cell copies cut from the library); both figures, and a walk of the written tables, against transistor-level runs (10 %, 20 % graph-based through two or more non-unate cells) |
+| `egad paths` | `reports/paths.md`: the path design mapped by Yosys onto every written library and held-back candidate, timed by OpenSTA (worst path to every output, both edges, SDF written and read back), and each path timed again with only its own timing groups (cell copies cut from the library); both figures, and a walk of the written tables, against transistor-level runs (10 %, 20 % graph-based on a path with a stage timed at a merged slew, its graph-based input slew more than 5 % above the same-path one) |
+| `egad paths --design FILE --top NAME` | `EGAD_BUILD/reports/paths_NAME.md`: the same study on a design of yours, mapped onto the written libraries of the cell list (own lists too); a design that places a kit cell outside the list, or maps to a cell outside it (a register), is refused with the cell named |
 | `egad derates` | `reports/derates.md` and `build/derates/CORNER.csv`: aged minus fresh per point and the ratio where it means something, per timing group and edge, the per-mechanism study of a21oi_1 (each mechanism alone against all of them) and the derate proof of a21oi_1 against direct ngspice runs |
 | `egad refine [--corner C] [--cells ...]` | the cells' grids merged into `config/grids/CORNER.toml` (or the list's own grid folder) on the extracted netlists, extracting the cells the build lacks; every other entry is kept (run by `make refine`, not by CI) |
 | `egad libs` | function, arcs, stress, extract, hci (where the mission lists it), shift, Id-Vg, characterise, release, derates and paths for the default cells and both corners (paths only for the project's own list) |

@@ -63,7 +63,7 @@ A parameter set is checked when it is read. A, Ea and γ must be above 0, n must
 
 ## Hot-carrier injection
 
-`egad hci` takes the HCI age of every NMOS by the AC lifetime model of Study of Oxide Breakdown, Hot Carrier and NBTI Effects on MOS Device and Circuit Reliability, section 3.2 (Eq. 3.10), and its shift as Age^n in volts (Eqs. 3.1 and 3.3). The deck template `decks/hci.sp` holds the extracted cell with a 5 fF load on each output. One ngspice session per cell and corner runs every input, both edges and every side state of the other inputs (156 transients per corner for the default cells), at the corner's process and stress supply and the mission's stress temperature, and saves `@m.xdut.INSTANCE.mMODEL[id]` and `[isub]` of every NMOS. The model name follows the device, and the instance comes from the extracted netlist. A window whose outputs have not settled within 10 % of a rail is doubled, at most three times, and then fails with the cell and edge named.
+`egad hci` takes the HCI age of every NMOS by the AC lifetime model of Study of Oxide Breakdown, Hot Carrier and NBTI Effects on MOS Device and Circuit Reliability, section 3.2 (Eq. 3.10), and its shift as Age^n in volts (Eqs. 3.1 and 3.3). The deck template `decks/hci.sp` holds the extracted cell with a 5 fF load on each output. One ngspice session per cell and corner runs every input, both edges and every side state of the other inputs (156 transients per corner for the default cells), at the corner's process and stress supply and the mission's stress temperature, and saves `@m.xdut.INSTANCE.mMODEL[id]`, `[isub]` and `[vds]` of every NMOS and the voltage of its gate net. The model name follows the device, and the instance comes from the extracted netlist. The first window is the full input ramp, after a lead of a tenth of it and 20 ps, and then 1 ns at tt or 4 ns at ss. A window whose outputs have not settled within 10 % of a rail is doubled, at most three times, and then fails with the cell and edge named.
 
 - Per NMOS and edge the integral of (|Ids| / W) (|Isub| / |Ids|)^m over the simulated points is taken by the trapezoid rule, with W in um and the integrand 0 where |Ids| is below 1 nA.
 - Each edge counts clock times the input's activity, times the side state's probability, times the lifetime, over 2. The activity is the profile's, in toggles per cycle, else 2 p (1 - p); an activity above 2 min(p, 1 - p) is refused with the cell and input named.
@@ -74,6 +74,35 @@ A parameter set is checked when it is read. A, Ea and γ must be above 0, n must
 Each cell's entry in `build/hci/CORNER.json` records the digests of the mission profile, the HCI set and the cell's extracted netlist it was made from. `egad shift` computes the same digests for the run and refuses an entry that differs, naming the cell and the file, so an entry of another clock, or of an own list's mission in the same build, never passes for the current one. `egad shift` adds the HCI shift of each NMOS to its BTI shifts in its one offset source.
 
 The mission's stress edge must fit within one clock cycle (its full ramp, slew / 0.6, under the period), and each transient window, doublings included, too; the calibration's edge and clock are held to the same rule, its temperature to the kit's -40 to 125 C, its supply to above 0 and at most 1.95 V, as the mission's stress supplies, and its target below its supply.
+
+### Coupling edges
+
+An edge is a coupling edge of a device when it leaves the device's own gate unchanged. We decide this from the simulated gate voltage: the gate net must lie within 10 % of the supply of the same rail at the first sample (the operating point before the edge) and at the last. A gate near neither rail at either end fails the stage with the cell, edge, device and net named. For a gate on an input pin this is the switch-level answer, and it covers gates on internal nets as well.
+
+A coupling edge ages a device through the node below it in a stack. When the lower NMOS turns off, its channel charge goes into the node it shares with the upper one, which floats and goes below ground. The upper NMOS then conducts with its gate at 0, a positive Vgs against that node and a Vds above the supply. In xnor2_1 the B NMOS (extracted X2, group X5) sits on the A NMOS (extracted X5) through net `a_129_47`, and a falling A with B = 0 takes that node to -0.206 V at tt.
+
+For every device group and corner, `reports/hci.md` gives:
+
+- the share of the age that comes from coupling edges, under the profile that gives the age;
+- the largest |Vds| among the samples that carry the age (integrand above 0, on an edge whose count is above 0), and how far it lies above the corner's stress supply.
+
+`build/hci/CORNER.json` holds the same figures per entry as `coupling_share`, `vds_max_v` and `no_isub`.
+
+In run G5 (`make libs` of this change) the largest age from coupling edges of the default cells is that of xnor2_1 X5, with 20.4 % of its age from coupling edges and |Vds| up to 2.0225 V at tt (223 mV above the stress supply), and 3.9 % and 1.4782 V at ss (198 mV above). a21oi_1 X5 (20.7 %) and nand2_1 X3 (20.4 %) have the same stack. maj3_1 X10, X1 and X2, o2bb2a_2 X4 and mux2i_1 X9 take 4.0 to 11.2 % at tt, and every other group less than a millionth. At ss every group but xnor2_1 X5 takes less than a millionth. `test_coupling_edge_by_its_nets` finds the node and the device from the connectivity of the extracted netlist, runs every edge of xnor2_1 again from decks of its own, and requires the node below ground, and the age, share and |Vds| within 5, 5 and 1 % of the stage's. They agree within 0.02 %.
+
+Note that the window cuts the coupling current short. The current of xnor2_1 X2 stays above the 1 nA floor for about 20 ns after A falls, long after the output has settled. Separate ngspice runs of every edge over the whole 100 ns cycle, in 1 ps steps at tt, give the three stacked devices 2.4 to 2.8 times the age of the stage, with 67 to 72 % of it from coupling edges:
+
+| group | stage (mV) | whole cycle (mV) |
+|---|---|---|
+| xnor2_1 X5 | 16.01 | 24.84 |
+| nand2_1 X3 | 13.50 | 22.08 |
+| a21oi_1 X5 | 8.81 | 14.76 |
+
+The stage's figures for the devices with coupling shares are low by that much until the window follows the device currents. `test_coupling_age_within_the_clock_cycle` runs the xnor2_1 device over the whole cycle in 2 ps steps and reads an age of 6.161e-4 against the stage's 2.562e-4, 2.40 times. It stands on `signoff/pending` as a listed miss. We have not moved the window to the end of the cycle, because it would then also take in the leakage of every off device above the 1 nA floor, and the rule that tells a coupling tail from leakage is not decided.
+
+### Devices without substrate current
+
+At ss the model bin of the 0.42 um NMOS gives Isub = 0 exactly, so Eq. (3.10) gives those devices no age. A group whose Isub is exactly 0 on every sample of every edge is marked `no Isub` in the report, and the summary line of the corner counts such groups. Its shift is unknown rather than 0, so the report leaves its age and shift blank and does not take it as unstressed. In run G5 this holds for 11 groups at ss (o2bb2a_2 X2, X4, X5, X7 and X13, and maj3_1 X1, X2, X4, X5, X9 and X10) and none at tt, where the same groups reach 0.67 to 18.65 mV. Their aged netlists at ss carry no HCI shift. `test_model_bin_without_substrate_current_at_ss` runs one edge of maj3_1 at both corners and requires Isub = 0 exactly on every sample for the 0.42 um NMOS at ss only.
 
 ## Decks and points
 
@@ -102,7 +131,7 @@ The per-mechanism study (design review H5) runs the same arc at the centre of it
 
 ## Timed paths
 
-`egad paths` maps `tests/cases/paths/paths.v` (a 4-bit adder, a select, and-or logic, an 8-input parity tree and a select chain) with Yosys and ABC onto every library of the manifest, written or held-back candidate, and fails on any Yosys or ABC error and on any mapped cell outside the library. OpenSTA reads the library and the mapped netlist, takes an input transition of 0.1 ns and a 5 fF load on every output, reports the worst path to every output for both output edges, and writes SDF and reads it back. Any error or warning line, a missing SDF or an unreadable report line fails the stage.
+`egad paths` maps `tests/cases/paths/paths.v` (a 4-bit adder, a select, and-or logic, an 8-input parity tree, a select chain, and one xnor2_1 between two a21oi_1) with Yosys and ABC onto every library of the manifest, written or held-back candidate, and fails on any Yosys or ABC error and on any mapped cell outside the library. OpenSTA reads the library and the mapped netlist, takes an input transition of 0.1 ns and a 5 fF load on every output, reports the worst path to every output for both output edges, and writes SDF and reads it back. Any error or warning line, a missing SDF or an unreadable report line fails the stage.
 
 Each reported path is then simulated on the netlists that were characterised (extracted, or aged for the aged libraries). The bench holds the path's cells in a chain, driven by a ramp of the same transition, with every other gate that the mapped netlist hangs on a path net as real fanout (its other inputs grounded) and the output load. Each cell's side pins sit on DC sources set to a sensitising state of its arc, taken from the discovered functions, whose sense gives the edges STA reports. The combinations of those states are run in order, at most 16 per path, and the slowest simulated run is the reference. The side pins are set per cell, as STA assumes, rather than from primary inputs, because reconvergent logic can make STA's slowest state unreachable from the inputs.
 
@@ -110,11 +139,17 @@ Every path is timed twice by OpenSTA, and both figures are gated on every librar
 
 | figure | how it is made | against | bound |
 |---|---|---|---|
-| graph-based | the worst path as OpenSTA reports it on the mapped design with the library as written | slowest simulated run | 10 %; 20 % for a path through two or more non-unate cells |
+| graph-based | the worst path as OpenSTA reports it on the mapped design with the library as written | slowest simulated run | 10 %; 20 % for a path with a stage timed at a merged slew |
 | same-path | OpenSTA on the same mapped design, with each instance on the path bound to a copy of its cell that keeps only the path's own timing group (its arc, in the state of the slowest simulated run); the copies are cut from the library file with every other timing group deleted and no value rewritten (`sta/samepath.tcl`, `-through` every pin of the path) | slowest simulated run | 10 % |
 | table walk | each stage looked up in the written tables at the slew of the stage before it (0.1 ns at the first) and the load on its output net, the rise or fall capacitance of every pin on it plus the 5 fF set on an output, with bilinear interpolation that extends the edge interval outside the grid | same-path figure | 0.5 % |
 
-OpenSTA keeps one rise and one fall slew per pin, the worst over every timing group that ends there, and times every path through the pin with it. On a chain of non-unate cells that slew belongs to another state than the path's. The parity tree maps to three xnor2_1 deep, and in run G2 at ss_n40C_1v28 its paths read +11.1 and +13.3 % graph-based where the same-path figure is +0.9 and +1.4 % (fresh; +11.4 and +13.9 % against +1.0 and +1.7 % aged). The merged slews add 10.2 to 12.2 % of the simulated delay there: the second xnor2_1 drives the third with a slew of 0.40 ns on the path's own edge, while the pin carries 1.03 ns from the other state. At tt the same paths read +6.2 to +6.3 % graph-based against +0.5 to +1.1 % same-path. That measured share is the reason for the one wider bound, 20 % for the class of paths through two or more non-unate cells, and it holds only while the same-path figure of the path holds 10 %. A longer chain adds about 0.29 ns per stage at ss and needs its share measured before it joins the class.
+OpenSTA keeps one rise and one fall slew per pin, the worst over every timing group that ends there, and times every path through the pin with it. Where the groups of a pin belong to other states or other input edges than the path's, that slew is not the path's own. We call a stage timed at a merged slew when the input slew that OpenSTA reports for it in the graph-based run exceeds the one in the same-path run by more than 5 %, and a path with such a stage belongs to the class of the wider bound, 20 %. The bound holds only while the same-path figure of the path holds 10 %. The report gives, per path, the merged stages, each stage's two slews and the merged-slew share (graph-based less same-path delay, over the simulated delay).
+
+The class used to be the paths through two or more non-unate cells. That count misses a single non-unate cell whose states' slews lie far apart, so the path design now holds one: gate_n (a21oi_1) drives the A input of gate_x (xnor2_1), which drives the A2 input of gate_w (a21oi_1). The three cells are placed by hand, because ABC would otherwise fold them into other gates. The slow rise of gate_n makes the worst path to a falling w pass gate_x on A rising with B high, the state with the fast rise slew, while the pin carries the slew of A falling with B low. In run G5 at ss_n40C_1v28, gate_w is timed at 0.7025 ns against the path's own 0.2618 ns (fresh), and the path reads +10.7 % graph-based against +0.7 % same-path (+11.2 % against +1.0 % aged). Counted by non-unate cells, that path would have missed its 10 % bound. The parity tree maps to three xnor2_1 deep. Its third stage is timed at 1.0297 ns against 0.4013 ns, and its paths read +11.1 and +13.3 % graph-based against +0.9 and +1.4 % same-path (fresh; +11.5 and +13.9 % against +1.0 and +1.6 % aged). The merged slews add 10.1 to 12.3 % of the simulated delay over those paths at ss. At tt every stage difference is smaller, so 14 of the 20 paths of each tt library fall in the class with shares of +0.6 to +5.7 %, against 3 of 20 at ss.
+
+For the path design, the stage also checks on every library that some path runs through three or more non-unate cells and that some path through a single non-unate cell has a stage timed at a merged slew, so that the class is exercised on every run.
+
+`egad paths --design FILE --top NAME` runs the same study on a design of the user's, mapped onto the written libraries of the cell list (own lists too), with the same figures and bounds. Its report goes to `EGAD_BUILD/reports/paths_NAME.md` and its work to `build/paths/NAME/`. A design that places a kit cell the list does not hold is refused with the cell named, and so is one that maps to a cell outside the library (a register, as `$_DFF_P_`). `tests/test_cli.py::test_paths_on_a_design_of_the_user` runs it on `tests/cases/design/trim_select.v` with the committed tt sample.
 
 The table walk gives the same-path figure to within 0.01 % on every path of run G2, so the pruned copies time the path as its own tables do. `reports/paths.md` gives every path with all four figures, the worst of each per corner and variant, the stages of every path in the class with their slews and loads, and each timing group of a mapped cell that no same-path run reaches. The first xnor2_1 of the chain is 7.5 % slow in STA at ss against its simulated stage (1,140 against 1,060 ps, fresh, run G2), while the second is 0.8 to 3.1 % fast and the third 4.2 to 6.0 % fast; the linear pin capacitance of the xnor2_1 input (4.04 fF) charges more slowly to 50 % than the real input does, and the capacitance is measured as it was.
 

@@ -31,19 +31,19 @@ H puts sky130_fd_sc_hd__inv_1 X0 at 20 mV after 10 years at 1.8 V, 125 C, tt mod
 
 ## Devices
 
-Fingers of one group carry one entry, named after the first schematic device. The edge is the one that contributes most to the age at that corner.
+Fingers of one group carry one entry, named after the first schematic device. The edge is the one that contributes most to the age at that corner. A group marked no Isub gets a substrate current of exactly 0 from its model bin on every sample of every edge, so Eq. (3.10) gives it no age at that corner. Its age and shift are left blank because they are unknown, not 0, although egad shift applies no HCI shift to it.
 
 | cell | group | instances | age tt_025C_1v80 | shift tt_025C_1v80 (mV) | edge tt_025C_1v80 | age ss_n40C_1v28 | shift ss_n40C_1v28 (mV) | edge ss_n40C_1v28 | shift ratio |
 |---|---|---|---|---|---|---|---|---|---|
 | sky130_fd_sc_hd__a21oi_1 | X0 | X5 | 1.688e-06 | 1.2992 | A2 rise (A1=1 B1=0) | 2.434e-11 | 0.0049 | A2 rise (A1=1 B1=0) | 263.3 |
 | sky130_fd_sc_hd__a21oi_1 | X3 | X2 | 0.0004506 | 21.2278 | B1 rise (A1=1 A2=0) | 1.184e-07 | 0.3441 | B1 rise (A1=1 A2=0) | 61.69 |
 | sky130_fd_sc_hd__a21oi_1 | X5 | X0 | 7.769e-05 | 8.8140 | A1 rise (A2=1 B1=0) | 8.936e-09 | 0.0945 | A1 rise (A2=1 B1=0) | 93.24 |
-| sky130_fd_sc_hd__o2bb2a_2 | X2 | X8 | 5.521e-07 | 0.7430 | B2 rise (A1_N=1 A2_N=0 B1=0) | 0 | 0.0000 | none | - |
+| sky130_fd_sc_hd__o2bb2a_2 | X2 | X8 | 5.521e-07 | 0.7430 | B2 rise (A1_N=1 A2_N=0 B1=0) | - | - | no Isub (model bin) | - |
 | sky130_fd_sc_hd__o2bb2a_2 | X3 | X3 X4 | 0.0006234 | 24.9672 | A2_N rise (A1_N=1 B1=1 B2=0) | 2.624e-07 | 0.5123 | A2_N rise (A1_N=1 B1=1 B2=0) | 48.74 |
-| sky130_fd_sc_hd__o2bb2a_2 | X4 | X9 | 0.000207 | 14.3889 | A2_N rise (A1_N=1 B1=0 B2=0) | 0 | 0.0000 | none | - |
-| sky130_fd_sc_hd__o2bb2a_2 | X5 | X0 | 2.179e-06 | 1.4762 | A1_N rise (A2_N=1 B1=0 B2=0) | 0 | 0.0000 | none | - |
-| sky130_fd_sc_hd__o2bb2a_2 | X7 | X5 | 0.0002198 | 14.8248 | A2_N fall (A1_N=1 B1=1 B2=1) | 0 | 0.0000 | none | - |
-| sky130_fd_sc_hd__o2bb2a_2 | X13 | X13 | 4.483e-07 | 0.6695 | B1 rise (A1_N=1 A2_N=0 B2=0) | 0 | 0.0000 | none | - |
+| sky130_fd_sc_hd__o2bb2a_2 | X4 | X9 | 0.000207 | 14.3889 | A2_N rise (A1_N=1 B1=0 B2=0) | - | - | no Isub (model bin) | - |
+| sky130_fd_sc_hd__o2bb2a_2 | X5 | X0 | 2.179e-06 | 1.4762 | A1_N rise (A2_N=1 B1=0 B2=0) | - | - | no Isub (model bin) | - |
+| sky130_fd_sc_hd__o2bb2a_2 | X7 | X5 | 0.0002198 | 14.8248 | A2_N fall (A1_N=1 B1=1 B2=1) | - | - | no Isub (model bin) | - |
+| sky130_fd_sc_hd__o2bb2a_2 | X13 | X13 | 4.483e-07 | 0.6695 | B1 rise (A1_N=1 A2_N=0 B2=0) | - | - | no Isub (model bin) | - |
 | sky130_fd_sc_hd__mux2i_1 | X3 | X8 | 4.878e-07 | 0.6984 | S rise (A0=0 A1=1) | 1.32e-12 | 0.0011 | S rise (A0=0 A1=1) | 607.9 |
 | sky130_fd_sc_hd__mux2i_1 | X5 | X7 | 2.916e-07 | 0.5400 | S fall (A0=1 A1=0) | 5.077e-13 | 0.0007 | S fall (A0=1 A1=0) | 757.9 |
 | sky130_fd_sc_hd__mux2i_1 | X6 | X1 | 0.0004586 | 21.4160 | S rise (A0=1 A1=0) | 4.064e-07 | 0.6375 | S rise (A0=1 A1=0) | 33.59 |
@@ -54,18 +54,57 @@ Fingers of one group carry one entry, named after the first schematic device. Th
 | sky130_fd_sc_hd__xnor2_1 | X5 | X2 | 0.0002562 | 16.0058 | B rise (A=1) | 1.948e-07 | 0.4413 | B rise (A=1) | 36.27 |
 | sky130_fd_sc_hd__xnor2_1 | X8 | X9 | 6.608e-07 | 0.8129 | A rise (B=0) | 1.338e-12 | 0.0012 | A rise (B=0) | 702.7 |
 | sky130_fd_sc_hd__xnor2_1 | X9 | X4 | 0.0001492 | 12.2139 | A fall (B=1) | 4.839e-08 | 0.2200 | A fall (B=1) | 55.52 |
-| sky130_fd_sc_hd__maj3_1 | X1 | X10 | 0.0002877 | 16.9616 | B rise (A=1 C=0) | 0 | 0.0000 | none | - |
-| sky130_fd_sc_hd__maj3_1 | X2 | X7 | 0.0003478 | 18.6482 | B rise (A=0 C=1) | 0 | 0.0000 | none | - |
+| sky130_fd_sc_hd__maj3_1 | X1 | X10 | 0.0002877 | 16.9616 | B rise (A=1 C=0) | - | - | no Isub (model bin) | - |
+| sky130_fd_sc_hd__maj3_1 | X2 | X7 | 0.0003478 | 18.6482 | B rise (A=0 C=1) | - | - | no Isub (model bin) | - |
 | sky130_fd_sc_hd__maj3_1 | X3 | X0 | 0.0007395 | 27.1944 | C fall (A=0 B=1) | 1.938e-07 | 0.4402 | B fall (A=1 C=0) | 61.78 |
-| sky130_fd_sc_hd__maj3_1 | X4 | X8 | 1.602e-06 | 1.2659 | A rise (B=1 C=0) | 0 | 0.0000 | none | - |
-| sky130_fd_sc_hd__maj3_1 | X5 | X4 | 1.601e-06 | 1.2654 | A rise (B=0 C=1) | 0 | 0.0000 | none | - |
-| sky130_fd_sc_hd__maj3_1 | X9 | X9 | 1.631e-06 | 1.2770 | C rise (A=0 B=1) | 0 | 0.0000 | none | - |
-| sky130_fd_sc_hd__maj3_1 | X10 | X13 | 0.0001933 | 13.9030 | C rise (A=1 B=0) | 0 | 0.0000 | none | - |
+| sky130_fd_sc_hd__maj3_1 | X4 | X8 | 1.602e-06 | 1.2659 | A rise (B=1 C=0) | - | - | no Isub (model bin) | - |
+| sky130_fd_sc_hd__maj3_1 | X5 | X4 | 1.601e-06 | 1.2654 | A rise (B=0 C=1) | - | - | no Isub (model bin) | - |
+| sky130_fd_sc_hd__maj3_1 | X9 | X9 | 1.631e-06 | 1.2770 | C rise (A=0 B=1) | - | - | no Isub (model bin) | - |
+| sky130_fd_sc_hd__maj3_1 | X10 | X13 | 0.0001933 | 13.9030 | C rise (A=1 B=0) | - | - | no Isub (model bin) | - |
 | sky130_fd_sc_hd__buf_8 | X0 | X0 X1 X2 X5 X11 X15 X17 X18 | 0.0004307 | 20.7541 | A fall (no side input) | 5.853e-07 | 0.7651 | A fall (no side input) | 27.13 |
 | sky130_fd_sc_hd__buf_8 | X13 | X10 X14 X21 | 0.0004281 | 20.6898 | A rise (no side input) | 1.468e-07 | 0.3831 | A rise (no side input) | 54 |
 | sky130_fd_sc_hd__inv_1 | X0 | X0 | 0.0004 | 20.0000 | A rise (no side input) | 1.064e-07 | 0.3262 | A rise (no side input) | 61.31 |
 | sky130_fd_sc_hd__nand2_1 | X2 | X2 | 3.752e-06 | 1.9370 | B rise (A=1) | 6.37e-11 | 0.0080 | B rise (A=1) | 242.7 |
 | sky130_fd_sc_hd__nand2_1 | X3 | X1 | 0.0001823 | 13.5031 | A rise (B=1) | 3.362e-08 | 0.1834 | A rise (B=1) | 73.64 |
 
-At tt_025C_1v80, the HCI shifts span 0.54 to 27.19 mV.
-At ss_n40C_1v28, the HCI shifts span 0 to 0.7651 mV.
+## Coupling edges
+
+An edge is a coupling edge of a device when it leaves the device's own gate unchanged: the simulated voltage of the gate net lies within 10 % of the supply of the same rail at the start of the transient (the operating point before the edge) and at its end. Such an edge can still age the device where a neighbour in its stack turns off, injects its channel charge into the node they share and drives it below ground. The share is the part of the age that comes from coupling edges, under the profile that gives the age. The largest |Vds| is taken over the samples that carry the age (integrand above 0, on an edge that occurs), and is also given above the corner's stress supply (1.8 V at tt_025C_1v80, 1.28 V at ss_n40C_1v28). The integral of an edge ends with its window, and a coupling current can outlast it (Characterisation method, section Hot-carrier injection).
+
+| cell | group | coupling share tt_025C_1v80 (%) | largest abs(Vds) tt_025C_1v80 (V) | above supply tt_025C_1v80 (mV) | coupling share ss_n40C_1v28 (%) | largest abs(Vds) ss_n40C_1v28 (V) | above supply ss_n40C_1v28 (mV) |
+|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__a21oi_1 | X0 | 0.0 | 1.6552 | -144.8 | 0.0 | 1.1492 | -130.8 |
+| sky130_fd_sc_hd__a21oi_1 | X3 | 0.0 | 1.8705 | +70.5 | 0.0 | 1.3576 | +77.6 |
+| sky130_fd_sc_hd__a21oi_1 | X5 | 20.7 | 1.9923 | +192.3 | 0.0 | 1.3093 | +29.3 |
+| sky130_fd_sc_hd__o2bb2a_2 | X2 | 0.0 | 1.5572 | -242.8 | no Isub | - | - |
+| sky130_fd_sc_hd__o2bb2a_2 | X3 | 0.0 | 1.8632 | +63.2 | 0.0 | 1.3500 | +70.0 |
+| sky130_fd_sc_hd__o2bb2a_2 | X4 | 10.0 | 1.9862 | +186.2 | no Isub | - | - |
+| sky130_fd_sc_hd__o2bb2a_2 | X5 | 0.0 | 1.6294 | -170.6 | no Isub | - | - |
+| sky130_fd_sc_hd__o2bb2a_2 | X7 | 0.0 | 1.8608 | +60.8 | no Isub | - | - |
+| sky130_fd_sc_hd__o2bb2a_2 | X13 | 0.0 | 1.5476 | -252.4 | no Isub | - | - |
+| sky130_fd_sc_hd__mux2i_1 | X3 | 0.0 | 1.5796 | -220.4 | 0.0 | 1.0763 | -203.7 |
+| sky130_fd_sc_hd__mux2i_1 | X5 | 0.0 | 1.5727 | -227.3 | 0.0 | 1.0577 | -222.3 |
+| sky130_fd_sc_hd__mux2i_1 | X6 | 0.0 | 1.8630 | +63.0 | 0.0 | 1.3948 | +114.8 |
+| sky130_fd_sc_hd__mux2i_1 | X8 | 0.0 | 1.8596 | +59.6 | 0.0 | 1.3436 | +63.6 |
+| sky130_fd_sc_hd__mux2i_1 | X9 | 4.0 | 1.9738 | +173.8 | 0.0 | 1.3368 | +56.8 |
+| sky130_fd_sc_hd__xnor2_1 | X3 | 0.0 | 1.6724 | -127.6 | 0.0 | 1.1702 | -109.8 |
+| sky130_fd_sc_hd__xnor2_1 | X4 | 0.0 | 1.5752 | -224.8 | 0.0 | 1.0784 | -201.6 |
+| sky130_fd_sc_hd__xnor2_1 | X5 | 20.4 | 2.0225 | +222.5 | 3.9 | 1.4782 | +198.2 |
+| sky130_fd_sc_hd__xnor2_1 | X8 | 0.0 | 1.5573 | -242.7 | 0.0 | 1.0604 | -219.6 |
+| sky130_fd_sc_hd__xnor2_1 | X9 | 0.0 | 1.8472 | +47.2 | 0.0 | 1.3351 | +55.1 |
+| sky130_fd_sc_hd__maj3_1 | X1 | 7.4 | 2.0283 | +228.3 | no Isub | - | - |
+| sky130_fd_sc_hd__maj3_1 | X2 | 6.1 | 2.0307 | +230.7 | no Isub | - | - |
+| sky130_fd_sc_hd__maj3_1 | X3 | 0.0 | 1.8301 | +30.1 | 0.0 | 1.3060 | +26.0 |
+| sky130_fd_sc_hd__maj3_1 | X4 | 0.0 | 1.6522 | -147.8 | no Isub | - | - |
+| sky130_fd_sc_hd__maj3_1 | X5 | 0.0 | 1.6522 | -147.8 | no Isub | - | - |
+| sky130_fd_sc_hd__maj3_1 | X9 | 0.0 | 1.6532 | -146.8 | no Isub | - | - |
+| sky130_fd_sc_hd__maj3_1 | X10 | 11.2 | 2.0213 | +221.3 | no Isub | - | - |
+| sky130_fd_sc_hd__buf_8 | X0 | 0.0 | 1.8851 | +85.1 | 0.0 | 1.4015 | +121.5 |
+| sky130_fd_sc_hd__buf_8 | X13 | 0.0 | 1.8493 | +49.3 | 0.0 | 1.3544 | +74.4 |
+| sky130_fd_sc_hd__inv_1 | X0 | 0.0 | 1.8439 | +43.9 | 0.0 | 1.3429 | +62.9 |
+| sky130_fd_sc_hd__nand2_1 | X2 | 0.0 | 1.6616 | -138.4 | 0.0 | 1.1564 | -123.6 |
+| sky130_fd_sc_hd__nand2_1 | X3 | 20.4 | 1.9969 | +196.9 | 0.0 | 1.3300 | +50.0 |
+
+At tt_025C_1v80, the HCI shifts of the 31 device groups span 0.54 to 27.19 mV, and every group gets substrate current from its model bin. The largest age from coupling edges is that of sky130_fd_sc_hd__xnor2_1 X5, 20.4 % of the age behind its 16.01 mV, with |Vds| up to 2.0225 V.
+
+At ss_n40C_1v28, the HCI shifts of the 20 device groups with substrate current span 0.0007126 to 0.7651 mV. The other 11 of the 31 groups get none from their model bin (no Isub), so their HCI shift is unknown rather than 0. The largest age from coupling edges is that of sky130_fd_sc_hd__xnor2_1 X5, 3.9 % of the age behind its 0.4413 mV, with |Vds| up to 1.4782 V.
