@@ -177,7 +177,7 @@ Findings of the review of the path and slew changes
      - The plan cites maj3_1's rise tables at tt (8 to 14 switches of the slowest state per table), and a test gives two crossing state tables in both orders.
      - ``tests/test_characterise.py::test_crossing_states_give_one_group_each`` (two state tables whose delays cross, in both orders, each group keeps its own delay and slew).
    * - P5
-     - A held-out design passed one xnor2_1 whose state slews lie 2.7 times apart into an a21oi_1 A2 input and read +13.5 % graph-based at ss against -0.3 % same-path, outside the class of two or more non-unate cells, so its 10 % bound failed on a known mechanism.
+     - A design outside the project's test cases passed one xnor2_1 whose state slews lie 2.7 times apart into an a21oi_1 A2 input and read +13.5 % graph-based at ss against -0.3 % same-path, outside the class of two or more non-unate cells, so its 10 % bound failed on a known mechanism.
      - serious
      - The class is decided per path by the measured merged slew: a stage whose graph-based input slew exceeds the same-path one by more than 5 % puts its path in the 20 % class, which holds only while the same-path figure holds 10 %. The report gives the merged stages, both slews of every stage and the merged-slew share. The path design gains one xnor2_1 between two a21oi_1, and the stage checks on every library that a path through a single non-unate cell is in the class.
      - ``egad/timing/paths.py`` (``merged``, ``PathResult.merged_stages``, ``coverage_problems``); ``tests/test_samepath.py::test_merged_stage_just_under_and_over`` (5 % less and more by 0.0001 ns), ``::test_merged_stage_first_and_last``, ``::test_merged_stage_needs_both_runs``, ``::test_coverage_of_the_path_design``, ``::test_same_path_on_the_sample`` (the same-path slews against the table walk); ``tests/test_paths.py::test_report_read`` and ``::test_garbled_report`` (a stage without its slew). Run G5: gate_w timed at 0.7025 against 0.2618 ns at ss, +10.7 % graph-based and +0.7 % same-path fresh, +11.2 and +1.0 % aged, in the class on every library (``reports/paths.md``); the count of non-unate cells failed that path at 10 % on the same libraries.

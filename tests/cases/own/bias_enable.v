@@ -1,4 +1,4 @@
-// Bias enable of a sensor front end, placed by hand on the two cells of the own list.
+// Bias enable of a sensor front end, instantiated directly on the two cells of the own list.
 module bias_enable (
     input  request,
     input  ready,

@@ -31,8 +31,9 @@ module paths (
     // mux2i_1 after mux2i_1
     assign q = m[2] ? (m[1] ? (m[0] ? f[0] : f[1]) : f[2]) : f[3];
 
-    // One xnor2_1 between two a21oi_1, placed by hand so that ABC keeps the structure. The slow
-    // rise of gn makes the worst path to a falling w pass the xnor2_1 in its fast-slew state.
+    // One xnor2_1 between two a21oi_1, instantiated directly so that ABC keeps the structure.
+    // The slow rise of gn makes the worst path to a falling w pass the xnor2_1 in its fast-slew
+    // state.
     wire gn, x;
     sky130_fd_sc_hd__a21oi_1 gate_n (.A1(g[0]), .A2(g[1]), .B1(g[2]), .Y(gn));
     sky130_fd_sc_hd__xnor2_1 gate_x (.A(gn), .B(g[3]), .Y(x));

@@ -38,7 +38,7 @@ signoff run build/own/signoff/config/egad.toml --out build/own/signoff/user_egad
 signoff run build/own/signoff/config/egad_aged.toml --out build/own/signoff/user_egad_aged
 ```
 
-`make libs CELLS=...` runs `egad --cells-file FILE libs`: every stage up to the derates, whose proof needs sky130_fd_sc_hd__a21oi_1 in the list. The path design times the project's own list only; a design of yours runs on any list with `egad paths --design FILE --top NAME` (below). Grids for new cells come from `egad --cells-file FILE refine`, which extracts the cells it needs and merges their grids into the list's grid folder; `characterise` names every cell and corner without a grid in one message. `egad hci` extracts the calibration cell of the HCI set into the list's build folder when the list does not hold it. An `egad extract` on part of a list merges its cells into the list's extract report, which keeps every row whose netlist is still in the build folder, the calibration cell's among them. `egad release` writes the signoff configurations of the list into `EGAD_BUILD/signoff/config/`, made from the committed ones with the list's cells, corners and paths (named `user_*`, without the planted faults and the committed samples, and without a held-back corner). The build folder must lie inside the project, because signoff records only the inputs it finds there; `egad libs` and `egad release` refuse one outside it before the first stage. `tests/cases/own/` holds such a list of two cells at one corner, aged by all three mechanisms without the HCI calibration cell in the list, which `tests/test_own_list.py` takes through both release configurations to `SIGNOFF PASS` and through `egad paths --design` on `bias_enable.v`, a design placed by hand on its two cells.
+`make libs CELLS=...` runs `egad --cells-file FILE libs`: every stage up to the derates, whose proof needs sky130_fd_sc_hd__a21oi_1 in the list. The path design times the project's own list only; a design of yours runs on any list with `egad paths --design FILE --top NAME` (below). Grids for new cells come from `egad --cells-file FILE refine`, which extracts the cells it needs and merges their grids into the list's grid folder; `characterise` names every cell and corner without a grid in one message. `egad hci` extracts the calibration cell of the HCI set into the list's build folder when the list does not hold it. An `egad extract` on part of a list merges its cells into the list's extract report, which keeps every row whose netlist is still in the build folder, the calibration cell's among them. `egad release` writes the signoff configurations of the list into `EGAD_BUILD/signoff/config/`, made from the committed ones with the list's cells, corners and paths (named `user_*`, without the planted faults and the committed samples, and without a held-back corner). The build folder must lie inside the project, because signoff records only the inputs it finds there; `egad libs` and `egad release` refuse one outside it before the first stage. `tests/cases/own/` holds such a list of two cells at one corner, aged by all three mechanisms without the HCI calibration cell in the list, which `tests/test_own_list.py` takes through both release configurations to `SIGNOFF PASS` and through `egad paths --design` on `bias_enable.v`, a design that instantiates its two cells directly.
 
 ## Layout
 

@@ -145,7 +145,7 @@ Every path is timed twice by OpenSTA, and both figures are gated on every librar
 
 OpenSTA keeps one rise and one fall slew per pin, the worst over every timing group that ends there, and times every path through the pin with it. Where the groups of a pin belong to other states or other input edges than the path's, that slew is not the path's own. We call a stage timed at a merged slew when the input slew that OpenSTA reports for it in the graph-based run exceeds the one in the same-path run by more than 5 %, and a path with such a stage belongs to the class of the wider bound, 20 %. The bound holds only while the same-path figure of the path holds 10 %. The report gives, per path, the merged stages, each stage's two slews and the merged-slew share (graph-based less same-path delay, over the simulated delay).
 
-The class used to be the paths through two or more non-unate cells. That count misses a single non-unate cell whose states' slews lie far apart, so the path design now holds one: gate_n (a21oi_1) drives the A input of gate_x (xnor2_1), which drives the A2 input of gate_w (a21oi_1). The three cells are placed by hand, because ABC would otherwise fold them into other gates. The slow rise of gate_n makes the worst path to a falling w pass gate_x on A rising with B high, the state with the fast rise slew, while the pin carries the slew of A falling with B low. In run G5 at ss_n40C_1v28, gate_w is timed at 0.7025 ns against the path's own 0.2618 ns (fresh), and the path reads +10.7 % graph-based against +0.7 % same-path (+11.2 % against +1.0 % aged). Counted by non-unate cells, that path would have missed its 10 % bound. The parity tree maps to three xnor2_1 deep. Its third stage is timed at 1.0297 ns against 0.4013 ns, and its paths read +11.1 and +13.3 % graph-based against +0.9 and +1.4 % same-path (fresh; +11.5 and +13.9 % against +1.0 and +1.6 % aged). The merged slews add 10.1 to 12.3 % of the simulated delay over those paths at ss. At tt every stage difference is smaller, so 14 of the 20 paths of each tt library fall in the class with shares of +0.6 to +5.7 %, against 3 of 20 at ss.
+The class used to be the paths through two or more non-unate cells. That count misses a single non-unate cell whose states' slews lie far apart, so the path design now holds one: gate_n (a21oi_1) drives the A input of gate_x (xnor2_1), which drives the A2 input of gate_w (a21oi_1). The three cells are instantiated directly in the Verilog, because ABC would otherwise fold them into other gates. The slow rise of gate_n makes the worst path to a falling w pass gate_x on A rising with B high, the state with the fast rise slew, while the pin carries the slew of A falling with B low. In run G5 at ss_n40C_1v28, gate_w is timed at 0.7025 ns against the path's own 0.2618 ns (fresh), and the path reads +10.7 % graph-based against +0.7 % same-path (+11.2 % against +1.0 % aged). Counted by non-unate cells, that path would have missed its 10 % bound. The parity tree maps to three xnor2_1 deep. Its third stage is timed at 1.0297 ns against 0.4013 ns, and its paths read +11.1 and +13.3 % graph-based against +0.9 and +1.4 % same-path (fresh; +11.5 and +13.9 % against +1.0 and +1.6 % aged). The merged slews add 10.1 to 12.3 % of the simulated delay over those paths at ss. At tt every stage difference is smaller, so 14 of the 20 paths of each tt library fall in the class with shares of +0.6 to +5.7 %, against 3 of 20 at ss.
 
 For the path design, the stage also checks on every library that some path runs through three or more non-unate cells and that some path through a single non-unate cell has a stage timed at a merged slew, so that the class is exercised on every run.
 
