@@ -338,8 +338,7 @@ def edge_commands(bench: Bench, edge: Edge) -> tuple:
 def settled(plot, bench: Bench) -> bool:
     """Every output ends within 10 % of a rail."""
     for pin in bench.outputs:
-        end = float(plot[f"v({pin.lower()})"][-1])
-        if min(abs(end), abs(end - bench.vdd)) > SETTLED * bench.vdd:
+        if rail(float(plot[f"v({pin.lower()})"][-1]), bench.vdd) is None:
             return False
     return True
 

@@ -90,7 +90,7 @@ For every device group and corner, `reports/hci.md` gives:
 
 In run G5 (`make libs` of this change) the largest age from coupling edges of the default cells is that of xnor2_1 X5, with 20.4 % of its age from coupling edges and |Vds| up to 2.0225 V at tt (223 mV above the stress supply), and 3.9 % and 1.4782 V at ss (198 mV above). a21oi_1 X5 (20.7 %) and nand2_1 X3 (20.4 %) have the same stack. maj3_1 X10, X1 and X2, o2bb2a_2 X4 and mux2i_1 X9 take 4.0 to 11.2 % at tt, and every other group less than a millionth. At ss every group but xnor2_1 X5 takes less than a millionth. `test_coupling_edge_by_its_nets` finds the node and the device from the connectivity of the extracted netlist, runs every edge of xnor2_1 again from decks of its own, and requires the node below ground, and the age, share and |Vds| within 5, 5 and 1 % of the stage's. They agree within 0.02 %.
 
-Note that the window cuts the coupling current short. The current of xnor2_1 X2 stays above the 1 nA floor for about 20 ns after A falls, long after the output has settled. Separate ngspice runs of every edge over the whole 100 ns cycle, in 1 ps steps at tt, give the three stacked devices 2.4 to 2.8 times the age of the stage, with 67 to 72 % of it from coupling edges:
+Note that the window cuts the coupling current short. The current of xnor2_1 X2 stays above the 1 nA floor for about 20 ns after A falls, long after the output has settled. One-off ngspice runs made while building this change (not committed, so not rerun by CI), of every edge over the whole 100 ns cycle in 1 ps steps at tt, give the three stacked devices 2.4 to 2.8 times the age of the stage, with 67 to 72 % of it from coupling edges:
 
 | group | stage (mV) | whole cycle (mV) |
 |---|---|---|
