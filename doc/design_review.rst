@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The first review of the plan found R1 to R8. A second review of the plan added the cases C1 to C3, the review of the change to extracted netlists found E1 to E5, the review of the path and slew changes found P1 to P4, the review of the PBTI and HCI section found H1 to H5, and the review of the sequential cells and the merged-slew class found S1 to S5 and P5. P5 stands below with the path findings; S1 to S5 join the table with the sequential stages, for which ``scope:sequential`` stands in ``signoff/pending``. Each row gives the case that fails, its severity, the fix, and the test or run that covers it. Where the stage is not built yet, the row names the stage that will carry the fix and the row of ``signoff/pending`` that stands for it.
+The first review of the plan found R1 to R8. A second review of the plan added the cases C1 to C3, the review of the change to extracted netlists found E1 to E5, the review of the path and slew changes found P1 to P4, the review of the PBTI and HCI section found H1 to H5, and the review of the sequential cells and the merged-slew class found S1 to S5 and P5. P5 stands below with the path findings, and S1 to S5 have their own table at the end. Each row gives the case that fails, its severity, the fix, and the test or run that covers it. Where the stage is not built yet, the row names the stage that will carry the fix and the row of ``signoff/pending`` that stands for it.
 
 Figures below come from these runs on the development machine (8 cores), on 2026-12-19:
 
@@ -23,6 +23,7 @@ Runs A, R, B and C were made on the kit's schematic netlists, before extraction;
 - **run G3** (2026-12-20): ``make test`` on a clean clone of the change that adds PBTI on NMOS.
 - **run G4** (2026-12-20): ``make test`` on a clean clone of the change that adds HCI on NMOS.
 - **run G5** (2026-12-20): ``make test`` on a clean clone of the change that decides the class by the measured merged slew, adds ``egad paths --design`` and the HCI coupling marks.
+- **run G6** (2026-12-20): ``make test`` on a clean clone of the change that adds the switch level with state, the recognised ff and latch models, the kit coverage check and the sequential arcs.
 
 Findings of the first review
 ----------------------------
@@ -219,3 +220,43 @@ Findings of the review of the PBTI and HCI section
      - minor
      - Fixed arcs and corners (A1 to Y rise and fall at the table centre, both corners), bound 20 % of the sum of magnitudes, floor 0.5 ps.
      - The per-mechanism study of ``egad derates`` (``egad/timing/derate_stage.py``, ``StudyResult``), which fails the stage when the bound is missed; ``tests/test_derate.py::test_study_bound_edges`` (just inside and just past the bound on either side, a sum through zero and the 0.5 ps floor). Run G3: the table in ``reports/derates.md``.
+
+Findings of the review of the sequential cells
+----------------------------------------------
+
+S1 to S4 concern the benches and criteria of the sequential tables, which are not built yet; each stays open until the sequential characterisation stage carries its fix, and ``scope:sequential/tables`` in ``signoff/pending`` stands for them. S5 is closed by the function stage's rails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - One criterion, the clock-to-output push-out, for every constraint: dlxtp_1 setup against the closing edge has no clock-to-output event, and dfrtp_1 removal passes only where Q never moves, so the bisection finds no pass and both cells drop out.
+     - serious
+     - A criterion per kind of constraint, as the plan's table in "Characterisation of sequential arcs" gives it, each with its own second-method test.
+     - Open: the sequential characterisation stage (``scope:sequential/tables``). The arcs it will time are found now: setup and hold on the closing edge of dlxtp_1, recovery and removal of dfrtp_1 (``reports/arcs.md``).
+   * - S2
+     - The kit's dfxtp_1 pulse widths above the smallest slew are exactly slew / 0.6, two full ramps; such a pulse always writes, so a full-swing bracket has no failing width and a triangle value is not disturbed 30 % short.
+     - serious
+     - Pulses built from ramps at the table's slope and cut at the peak; the corners report says why ours lie under the kit's.
+     - Open: the sequential characterisation stage (``scope:sequential/tables``).
+   * - S3
+     - A bracket scaled from the two slews at (0.01, 0.01) ns is tens of ps wide, while the 10 % setup of dfxtp_1 is 70.3 and 114.3 ps at tt and 498 to 1,248 ps at ss, so the first point of every setup table fails at both corners.
+     - serious
+     - A bracket of plus and minus the sum of both full ramps and the reference delay, one end passing and one failing, doubled at most four times, then the point fails by name.
+     - Open: the sequential characterisation stage (``scope:sequential/tables``).
+   * - S4
+     - With the constraint kit median at 10 %, dfxtp_1 misses at tt (median 11.2 % over its 36 setup and hold entries, decided by entries near zero), so it would be left out at the only released corner.
+     - moderate
+     - The constraint tables are one class of arcs held to 20 %, twice the specification's, with this measured reason; their exact bound is a second method against our own tables at 5 % or 2 ps.
+     - Open: the sequential characterisation stage (``scope:sequential/tables``), with the goal ``kit_median_error_CORNER_constraints_pct`` of signoff.
+   * - S5
+     - The coverage check over 416 kit cells took VPWR and VGND as the rails; 18 cells with a function draw from KAPWR, VPWRIN or LOWLVPWR (clkinvkapwr_1 pulls Y up from KAPWR alone, so Y reads Z at A = 0 against ``!A``), and "none may disagree" would fail on them.
+     - moderate
+     - Rails from each cell's ``pg_pin`` groups in the kit's Liberty; a cell with a second supply is refused by name with the pin named.
+     - Closed. ``egad/logic/function.py`` (``rails_of``); ``tests/test_sequential.py::test_second_supply_refused_with_its_pin`` (KAPWR and VPWRIN named, no primary_power refused, rails named otherwise) and ``::test_kit_coverage`` (18 cells refused for a second supply, none disagree). Run G6: ``reports/kit_function.md``.

@@ -1,6 +1,7 @@
 from __future__ import annotations
 
 import argparse
+import dataclasses
 import fcntl
 import os
 import re
@@ -38,7 +39,8 @@ BUILD = Path(os.environ.get("EGAD_BUILD") or flow.ROOT / "build").resolve()
 STAGE_ERRORS = (PointFailure, SimulationError, kitlib.KitError, NetlistError, MissionError,
                 StressError, SwitchLevelError, BtiError, AgedNetlistError, IdVgError,
                 RawFileError, ExtractError, ReleaseError, DerateError, PathError, CandidateError,
-                HciError, flow.ConfigError, flow.GridError, FileNotFoundError, KeyError)
+                HciError, flow.ConfigError, flow.GridError, flow.NothingToBuild,
+                FileNotFoundError, KeyError)
 
 
 class UsageError(Exception):
@@ -65,11 +67,32 @@ def hint(config, command: str, cells: list | None = None) -> str:
     return flow.command(*words)
 
 
+def combinational(stage: str, missing: str, cells: list | None, config, netlist) -> tuple:
+    """The cells a stage after arcs runs on, and the cell list without its flip-flops and latches.
+
+    Those go through function and arcs only so far, so every later stage names them and goes on
+    with the rest; its reports, libraries and manifest hold the combinational cells.
+    """
+    listed, _ = flow.split_cells(config.cells, netlist)
+    cells, sequential = flow.split_cells(cells or config.cells, netlist)
+    if sequential:
+        print(f"{stage}: not yet {missing}: {', '.join(sequential)} (flip-flops and latches)")
+    if not cells:
+        raise flow.NothingToBuild(f"every cell given holds state, so {stage} has nothing to "
+                                  "build yet")
+    return cells, dataclasses.replace(config, cells=listed)
+
+
 # COMMANDS
 
-def shipped_functions(cells: list, corner: str) -> dict:
-    kit = kitlib.read_kit(corner, cells, cache_dir=BUILD / "kit")
-    return {cell: dict(kit["cells"][cell]["shipped_function"]) for cell in cells}
+def kit_models(config) -> dict:
+    return kitlib.read_kit_models(reference_corner(config), cache_dir=BUILD / "kit")
+
+
+def shipped_functions(cells: list, models: dict) -> dict:
+    return {cell: {pin: data["function"] for pin, data in models["cells"][cell]["pins"].items()
+                   if data.get("function") is not None and data["direction"] != "internal"}
+            for cell in cells if cell in models["cells"]}
 
 
 def reference_corner(config) -> str:
@@ -77,13 +100,16 @@ def reference_corner(config) -> str:
 
 
 def command_function(args, config, netlist) -> int:
+    if getattr(args, "kit", False):
+        return command_kit_function(args, config, netlist)
     cells = args.cells or config.cells
-    shipped = shipped_functions(cells, reference_corner(config))
+    models = kit_models(config)
     path = report_path("function.md", cells, config)
     problems = []
-    status = run_function([netlist.cell(cell) for cell in cells], shipped, path,
+    status = run_function([netlist.cell(cell) for cell in cells],
+                          shipped_functions(cells, models), path,
                           liberty=str(kitlib.kit_liberty_path(reference_corner(config))),
-                          problems=problems)
+                          problems=problems, kit_cells=models["cells"])
     print(f"function: {len(cells)} cells, report in {shown(path)}"
           + ("" if status == 0 else ", disagreements or refused cells found"))
     for problem in problems:
@@ -91,11 +117,49 @@ def command_function(args, config, netlist) -> int:
     return status
 
 
+def command_kit_function(args, config, netlist) -> int:
+    from egad.logic.kitcheck import AGREE, DISAGREE, REFUSED, check_kit, write_kit_function
+
+    models = kit_models(config)
+    results = check_kit(netlist, models)
+    path = (REPORTS if config.committed else BUILD / "reports") / "kit_function.md"
+    problems = []
+    status = write_kit_function(results, path, netlist.path, models["source"], problems)
+    counts = {verdict: sum(result.verdict == verdict for result in results)
+              for verdict in (AGREE, DISAGREE, REFUSED)}
+    print(f"function --kit: {len(results)} kit cells, {counts[AGREE]} agree, "
+          f"{counts[REFUSED]} refused by name, {counts[DISAGREE]} disagree, "
+          f"report in {shown(path)}")
+    for problem in problems:
+        print(f"egad function: {problem}", file=sys.stderr)
+    return status
+
+
+def recognised_models(cells: list, netlist, models: dict) -> dict:
+    """Recognised ff and latch models of the cells that hold state."""
+    from egad.logic.function import rails_of
+    from egad.logic.sequential import holds_state, recognise_cell
+    from egad.logic.switchlevel import analyse
+
+    found = {}
+    for cell in cells:
+        entry = models["cells"].get(cell)
+        rails = rails_of(cell, entry["pg_pins"]) if entry else None
+        subckt = netlist.cell(cell)
+        if holds_state(subckt, rails):
+            found[cell] = recognise_cell(analyse(subckt, rails))
+    return found
+
+
 def command_arcs(args, config, netlist) -> int:
     cells = args.cells or config.cells
     path = report_path("arcs.md", cells, config)
     problems = []
-    status = run_arcs([netlist.cell(cell) for cell in cells], path, problems)
+    models = kit_models(config)
+    sequential = recognised_models(cells, netlist, models)
+    kit_timing = {cell: models["cells"][cell]["timing"] for cell in sequential}
+    status = run_arcs([netlist.cell(cell) for cell in cells], path, problems,
+                      models=sequential, kit_timing=kit_timing)
     print(f"arcs: {len(cells)} cells, report in {shown(path)}")
     for problem in problems:
         print(f"egad arcs: {problem}", file=sys.stderr)
@@ -109,7 +173,7 @@ def mission_of(config):
 def command_stress(args, config, netlist) -> int:
     from egad.ageing.stress import run_stress
 
-    cells = args.cells or config.cells
+    cells, config = combinational("stress", "mapped", args.cells, config, netlist)
     mission = mission_of(config)
     path = report_path("stress.md", cells, config)
     run = run_stress(netlist, cells, mission, config.corners, BUILD, path, flow.write_cell_netlist)
@@ -124,7 +188,7 @@ def command_stress(args, config, netlist) -> int:
 def command_shift(args, config, netlist) -> int:
     from egad.ageing.runner import run_shift
 
-    cells = args.cells or config.cells
+    cells, config = combinational("shift", "aged", args.cells, config, netlist)
     mission = mission_of(config)
     sets = load_sets(mission)
     extracted_paths(cells, config)
@@ -159,13 +223,13 @@ def command_hci(args, config, netlist) -> int:
     from egad.ageing.runner import run_hci
     from egad.kit.library import read_kit
 
-    cells = args.cells or config.cells
     mission = mission_of(config)
     params = hci_set(mission)
     if params is None:
         raise UsageError(f"{shown(config.mission)} lists no hci among its mechanisms")
     check_calibration_cell(params, netlist)
     if not args.solve_h:
+        cells, config = combinational("hci", "aged by HCI", args.cells, config, netlist)
         extracted_paths(cells, config)
     ensure_extracted([params.calibration.cell], config, netlist, "hci")
     if args.solve_h:
@@ -194,7 +258,7 @@ def command_hci(args, config, netlist) -> int:
 def command_idvg(args, config, netlist) -> int:
     from egad.ageing.runner import run_idvg
 
-    cells = args.cells or config.cells
+    cells, config = combinational("idvg", "aged", args.cells, config, netlist)
     for corner in config.corners:
         aged_paths(cells, corner.name, config)
     path = report_path("idvg.md", cells, config)
@@ -273,7 +337,7 @@ def ensure_extracted(cells: list, config, netlist, stage: str):
 
 
 def command_extract(args, config, netlist) -> int:
-    cells = args.cells or config.cells
+    cells, config = combinational("extract", "extracted", args.cells, config, netlist)
     extracted, maps, path = extract_cells(cells, config, netlist)
     capacitors = sum(len(subckt.capacitors()) for subckt in extracted.values())
     print(f"extract: {len(cells)} cells, {sum(len(m.groups) for m in maps)} device groups, "
@@ -316,7 +380,7 @@ def library_comment(corner, variant: str, mission=None, sets=None) -> str:
 
 
 def command_characterise(args, config, netlist) -> int:
-    cells = args.cells or config.cells
+    cells, config = combinational("characterise", "characterised", args.cells, config, netlist)
     mission = mission_of(config)
     sets = load_sets(mission)
 
@@ -363,7 +427,7 @@ def command_characterise(args, config, netlist) -> int:
 def command_refine(args, config, netlist) -> int:
     from egad.timing.refine import refine
 
-    cells = args.cells or config.cells
+    cells, config = combinational("refine", "refined", args.cells, config, netlist)
     ensure_extracted(cells, config, netlist, "refine")
     paths = extracted_paths(cells, config)
     status = 0
@@ -390,6 +454,7 @@ def command_refine(args, config, netlist) -> int:
 def command_release(args, config, netlist) -> int:
     from egad.timing import release
 
+    _, config = combinational("release", "released", None, config, netlist)
     path = report_path("corners.md", config.cells, config)
     run = release.run_release(netlist, config, BUILD, path, BUILD / "reports")
     for line in run.lines:
@@ -403,6 +468,7 @@ def command_derates(args, config, netlist) -> int:
     from egad.timing.derate_stage import run_derates
     from egad.timing.release import check_manifest, read_manifest
 
+    _, config = combinational("derates", "derated", None, config, netlist)
     manifest = read_manifest(BUILD)
     check_manifest(manifest, config, BUILD)
     result = run_derates(manifest, config.corners, BUILD,
@@ -422,6 +488,7 @@ def command_paths(args, config, netlist) -> int:
     if design is None and not config.committed:
         raise UsageError(f"the path design maps onto the project's own cell list, not onto "
                          f"{shown(config.path)}; give a design of yours with --design FILE --top NAME")
+    _, config = combinational("paths", "timed", None, config, netlist)
     manifest = read_manifest(BUILD)
     check_manifest(manifest, config, BUILD)
     if design is None:
@@ -442,7 +509,8 @@ def command_paths(args, config, netlist) -> int:
 
 def command_libs(args, config, netlist) -> int:
     every = argparse.Namespace(cells=None, corner=None, jobs=args.jobs, solve_h=False)
-    steps = [command_function, command_arcs, command_stress, command_extract]
+    steps = [command_function, command_kit_function, command_arcs, command_stress,
+             command_extract]
     if "hci" in mission_of(config).mechanisms:
         steps.append(command_hci)
     steps += [command_shift, command_idvg, command_characterise, command_release, command_derates]
@@ -467,8 +535,8 @@ CELLS_FILE_HELP = ("cell list with its corners, and optionally its grid folder a
                    "profile (default: config/cells.toml)")
 
 COMMANDS = {
-    "function": (command_function, "derive each cell's function from its transistors and "
-                 "compare it with the kit's function strings", ("cells",)),
+    "function": (command_function, "derive each cell's function, or its ff or latch model, from "
+                 "its transistors and compare it with the kit's", ("cells", "kit")),
     "arcs": (command_arcs, "find the timing arcs, their senses and sensitising side states",
              ("cells",)),
     "stress": (command_stress, "map the stressed devices of every static input vector (PMOS "
@@ -524,6 +592,10 @@ def parser() -> argparse.ArgumentParser:
                               "libraries (default: the path design of the project)")
             item.add_argument("--top", default=None, metavar="NAME",
                               help="top module of --design")
+        if "kit" in options:
+            item.add_argument("--kit", action="store_true",
+                              help="every cell of the kit's Liberty with a function or a state "
+                              "group, as a coverage check (report kit_function.md)")
         if "solve_h" in options:
             item.add_argument("--solve-h", action="store_true",
                               help="solve H of the HCI set from its calibration target and print it")
@@ -532,6 +604,8 @@ def parser() -> argparse.ArgumentParser:
 
 def check_usage(args, config):
     """Everything that can be refused before any work is done."""
+    if getattr(args, "kit", False) and getattr(args, "cells", None) is not None:
+        raise UsageError("--kit runs every cell of the kit; leave --cells out")
     if getattr(args, "cells", None) == []:
         raise UsageError("--cells is given an empty list; name one or more cells or leave it out")
     if getattr(args, "cells", None):

@@ -26,6 +26,10 @@ class GridError(Exception):
     pass
 
 
+class NothingToBuild(Exception):
+    pass
+
+
 @dataclass
 class Corner:
     name: str
@@ -191,6 +195,16 @@ def load_config(path: Path = CONFIG) -> RunConfig:
 def cell_text(netlist: Netlist, cell: str) -> str:
     """The kit's own lines of one subcircuit, unchanged."""
     return subckt_text(netlist.cell(cell))
+
+
+def split_cells(cells: list, netlist: Netlist) -> tuple:
+    """The combinational and the sequential cells of a list, each in list order."""
+    from egad.logic.sequential import holds_state
+
+    combinational, sequential = [], []
+    for cell in cells:
+        (sequential if holds_state(netlist.cell(cell)) else combinational).append(cell)
+    return combinational, sequential
 
 
 def write_cell_netlist(netlist: Netlist, cell: str, folder: Path) -> Path:

@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).parent))
 
-from egad.kit.library import read_kit
+from egad.kit.library import read_kit, read_kit_models
 from egad.kit.netlist import kit_spice, read_netlist
 
 DEFAULT_CELLS = [f"sky130_fd_sc_hd__{cell}" for cell in
@@ -36,6 +36,12 @@ def ss(kit_cache):
     return read_kit("ss_n40C_1v28", DEFAULT_CELLS, cache_dir=kit_cache)
 
 
+# One parse of the whole tt Liberty for the logic models of every kit cell.
+@pytest.fixture(scope="session")
+def kit_models(kit_cache):
+    return read_kit_models("tt_025C_1v80", cache_dir=kit_cache)
+
+
 # The kit's layouts, extracted once by signoff extract for the whole session.
 @pytest.fixture(scope="session")
 def extracted(tmp_path_factory):
@@ -51,12 +57,15 @@ def seed_kit(folder: Path, kit_cache: Path, corners=("tt_025C_1v80", "ss_n40C_1v
     (folder / "kit").mkdir(parents=True)
     for corner in corners:
         shutil.copy(kit_cache / f"{corner}.json", folder / "kit" / f"{corner}.json")
+        models = kit_cache / f"models_{corner}.json"
+        if models.is_file():
+            shutil.copy(models, folder / "kit" / models.name)
     return folder
 
 
 # A build folder of the command line's own.
 @pytest.fixture
-def build(tmp_path, monkeypatch, kit_cache, tt, ss):
+def build(tmp_path, monkeypatch, kit_cache, tt, ss, kit_models):
     from egad import cli
 
     folder = seed_kit(tmp_path / "build", kit_cache)
@@ -67,7 +76,7 @@ def build(tmp_path, monkeypatch, kit_cache, tt, ss):
 
 # The same inside the project, for the commands that hand the build to signoff.
 @pytest.fixture
-def project_build(request, monkeypatch, kit_cache, tt, ss):
+def project_build(request, monkeypatch, kit_cache, tt, ss, kit_models):
     from egad import cli, flow
 
     folder = flow.ROOT / "build" / "tests" / f"{request.node.name[:40]}_{os.getpid()}"

@@ -1,4 +1,6 @@
-from egad.logic.arcs import find_arcs, run_arcs, sdf_cond_string, when_string
+from egad.logic.arcs import (compare_with_kit, find_arcs, run_arcs, sdf_cond_string, sequential_arcs,
+                             when_string)
+from egad.logic.sequential import FF, LATCH, SequentialModel
 
 CELLS = ["a21oi_1", "o2bb2a_2", "mux2i_1", "xnor2_1", "maj3_1", "buf_8", "inv_1", "nand2_1"]
 NAMES = [f"sky130_fd_sc_hd__{cell}" for cell in CELLS]
@@ -75,3 +77,218 @@ def test_arcs_refused_cell(kit, tmp_path):
     report = tmp_path / "arcs.md"
     assert run_arcs([kit.cell("sky130_fd_sc_hd__conb_1")], report) != 0
     assert "XR0" in report.read_text()
+
+
+# SEQUENTIAL CELLS
+
+PREFIX = "sky130_fd_sc_hd__"
+
+MODELS = {
+    "dfxtp_1": SequentialModel(f"{PREFIX}dfxtp_1", FF, ["CLK", "D"], ["Q"], "CLK", 1, ["D"], "D",
+                               output_functions={"Q": "IQ"}),
+    "dfrtp_1": SequentialModel(f"{PREFIX}dfrtp_1", FF, ["CLK", "D", "RESET_B"], ["Q"], "CLK", 1, ["D"], "D",
+                               clear=("RESET_B", 0), output_functions={"Q": "IQ"}),
+    "dlxtp_1": SequentialModel(f"{PREFIX}dlxtp_1", LATCH, ["D", "GATE"], ["Q"], "GATE", 1, ["D"], "D",
+                               output_functions={"Q": "IQ"}),
+    "dlxtn_1": SequentialModel(f"{PREFIX}dlxtn_1", LATCH, ["D", "GATE_N"], ["Q"], "GATE_N", 0, ["D"], "D",
+                               output_functions={"Q": "IQ"}),
+    "dfrtn_1": SequentialModel(f"{PREFIX}dfrtn_1", FF, ["CLK_N", "D", "RESET_B"], ["Q"], "CLK_N", 0, ["D"],
+                               "D", clear=("RESET_B", 0), output_functions={"Q": "IQ"}),
+    "edfxtp_1": SequentialModel(f"{PREFIX}edfxtp_1", FF, ["CLK", "D", "DE"], ["Q"], "CLK", 1, ["D", "DE"],
+                                "(D&DE) | (IQ&!DE)", output_functions={"Q": "IQ"}),
+    "sdfxtp_1": SequentialModel(f"{PREFIX}sdfxtp_1", FF, ["CLK", "D", "SCD", "SCE"], ["Q"], "CLK", 1,
+                                ["D", "SCD", "SCE"], "(D&!SCE) | (SCD&SCE)", output_functions={"Q": "IQ"}),
+    "dfbbn_1": SequentialModel(f"{PREFIX}dfbbn_1", FF, ["CLK_N", "D", "RESET_B", "SET_B"], ["Q", "Q_N"],
+                               "CLK_N", 0, ["D"], "D", clear=("RESET_B", 0), preset=("SET_B", 0),
+                               clear_preset_var1="H", clear_preset_var2="L",
+                               output_functions={"Q": "IQ", "Q_N": "IQ_N"}),
+}
+
+# Timing groups of the kit's tt Liberty, one "pin related_pin timing_type [timing_sense]" a line.
+KIT_GROUPS = {
+    "dfxtp_1": """
+        CLK CLK min_pulse_width
+        D CLK setup_rising
+        D CLK hold_rising
+        Q CLK rising_edge non_unate""",
+    "dfrtp_1": """
+        CLK CLK min_pulse_width
+        D CLK setup_rising
+        D CLK hold_rising
+        Q CLK rising_edge non_unate
+        Q RESET_B clear positive_unate
+        RESET_B CLK recovery_rising
+        RESET_B CLK removal_rising
+        RESET_B RESET_B min_pulse_width""",
+    "dlxtp_1": """
+        D GATE setup_falling
+        D GATE hold_falling
+        GATE GATE min_pulse_width
+        Q D combinational positive_unate
+        Q GATE rising_edge non_unate""",
+    "dfbbn_1": """
+        CLK_N CLK_N min_pulse_width
+        D CLK_N setup_falling
+        D CLK_N hold_falling
+        Q CLK_N falling_edge non_unate
+        Q RESET_B clear positive_unate
+        Q SET_B preset negative_unate
+        Q_N CLK_N falling_edge non_unate
+        Q_N RESET_B preset negative_unate
+        Q_N SET_B clear positive_unate
+        RESET_B CLK_N recovery_falling
+        RESET_B CLK_N removal_falling
+        RESET_B RESET_B min_pulse_width
+        RESET_B SET_B non_seq_setup_rising
+        RESET_B SET_B non_seq_hold_rising
+        SET_B CLK_N recovery_falling
+        SET_B CLK_N removal_falling
+        SET_B RESET_B non_seq_setup_rising
+        SET_B SET_B min_pulse_width
+        SET_B RESET_B non_seq_hold_rising""",
+}
+
+
+def kit_timing(cell):
+    groups = []
+    for line in KIT_GROUPS[cell].split("\n"):
+        if line.strip():
+            pin, related_pin, timing_type, *sense = line.split()
+            groups.append({"pin": pin, "related_pin": related_pin, "timing_type": timing_type,
+                           "timing_sense": sense[0] if sense else None, "when": None})
+    return groups
+
+
+def triples(arcs):
+    return [(arc.pin, arc.related_pin, arc.timing_type) for arc in arcs]
+
+
+def constraints(cell, pin, timing_type):
+    return [arc for arc in sequential_arcs(MODELS[cell])
+            if arc.pin == pin and arc.timing_type == timing_type]
+
+
+def test_sequential_arcs_match_kit():
+    for cell in ("dfxtp_1", "dfrtp_1", "dlxtp_1"):
+        arcs = sequential_arcs(MODELS[cell])
+        kit = kit_timing(cell)
+        assert sorted(triples(arcs)) == sorted((g["pin"], g["related_pin"], g["timing_type"]) for g in kit)
+        assert compare_with_kit(arcs, kit) == []
+
+
+def test_dfxtp_arc_details():
+    arcs = {arc.key: arc for arc in sequential_arcs(MODELS["dfxtp_1"])}
+    assert arcs["D", "CLK", "setup_rising"].when is None
+    assert arcs["D", "CLK", "setup_rising"].timing_sense is None
+    assert arcs["Q", "CLK", "rising_edge"].timing_sense == "non_unate"
+    assert arcs["CLK", "CLK", "min_pulse_width"].pulse_levels == ("high", "low")
+
+
+def test_dfrtp_clear_and_reset_pulse():
+    arcs = {arc.key: arc for arc in sequential_arcs(MODELS["dfrtp_1"])}
+    assert arcs["Q", "RESET_B", "clear"].timing_sense == "positive_unate"
+    assert arcs["RESET_B", "RESET_B", "min_pulse_width"].pulse_levels == ("low",)
+
+
+def test_dlxtp_data_arc():
+    arcs = {arc.key: arc for arc in sequential_arcs(MODELS["dlxtp_1"])}
+    data = arcs["Q", "D", "combinational"]
+    assert (data.timing_sense, data.when, data.sdf_cond) == ("positive_unate", "GATE", "GATE == 1'b1")
+
+
+def test_dfbbn_lacks_only_non_seq():
+    differences = compare_with_kit(sequential_arcs(MODELS["dfbbn_1"]), kit_timing("dfbbn_1"))
+    assert len(differences) == 4
+    assert all("missing from our arcs" in line for line in differences)
+    assert sorted(line.split(": ")[1].split()[0] for line in differences) == [
+        "non_seq_hold_rising", "non_seq_hold_rising", "non_seq_setup_rising", "non_seq_setup_rising"]
+    assert ("sky130_fd_sc_hd__dfbbn_1: non_seq_setup_rising group on pin RESET_B related to SET_B "
+            "is in the kit and missing from our arcs") in differences
+
+
+def test_planted_differences():
+    arcs = sequential_arcs(MODELS["dfrtp_1"])
+    kit = [group for group in kit_timing("dfrtp_1") if group["timing_type"] != "removal_rising"]
+    assert compare_with_kit(arcs, kit) == [
+        "sky130_fd_sc_hd__dfrtp_1: removal_rising group on pin RESET_B related to CLK "
+        "is in our arcs and missing from the kit"]
+
+    ours = [arc for arc in arcs if arc.timing_type != "hold_rising"]
+    assert compare_with_kit(ours, kit_timing("dfrtp_1")) == [
+        "sky130_fd_sc_hd__dfrtp_1: hold_rising group on pin D related to CLK "
+        "is in the kit and missing from our arcs"]
+
+    kit = kit_timing("dfrtp_1")
+    next(group for group in kit if group["timing_type"] == "clear")["timing_sense"] = "negative_unate"
+    assert compare_with_kit(arcs, kit) == [
+        "sky130_fd_sc_hd__dfrtp_1: clear group on pin Q related to RESET_B has timing_sense "
+        "positive_unate in our arcs and negative_unate in the kit"]
+
+
+def test_negative_latch_and_flip_flop():
+    latch = set(triples(sequential_arcs(MODELS["dlxtn_1"])))
+    assert {("Q", "GATE_N", "falling_edge"), ("D", "GATE_N", "setup_rising"),
+            ("D", "GATE_N", "hold_rising")} <= latch
+    assert not any(timing_type.endswith("_falling") for _, _, timing_type in latch)
+
+    flop = set(triples(sequential_arcs(MODELS["dfrtn_1"])))
+    assert {("Q", "CLK_N", "falling_edge"), ("D", "CLK_N", "setup_falling"),
+            ("RESET_B", "CLK_N", "recovery_falling"), ("RESET_B", "CLK_N", "removal_falling")} <= flop
+    assert not any("rising" in timing_type for _, _, timing_type in flop)
+
+
+def test_enable_flip_flop_states():
+    data = constraints("edfxtp_1", "D", "setup_rising")
+    assert [(arc.state, arc.when, arc.sdf_cond) for arc in data] == [({"DE": 1}, "DE", "DE == 1'b1")]
+    enable = constraints("edfxtp_1", "DE", "hold_rising")
+    assert [(arc.state, arc.when) for arc in enable] == [({"D": 0}, "!D"), ({"D": 1}, "D")]
+
+
+def test_scan_flip_flop_states():
+    data = constraints("sdfxtp_1", "D", "setup_rising")
+    assert [arc.state for arc in data] == [{"SCD": 0, "SCE": 0}, {"SCD": 1, "SCE": 0}]
+    assert [arc.when for arc in data] == ["!SCD&!SCE", "SCD&!SCE"]
+    assert len(constraints("sdfxtp_1", "D", "hold_rising")) == 2
+    assert [arc.state for arc in constraints("sdfxtp_1", "SCD", "setup_rising")] == [
+        {"D": 0, "SCE": 1}, {"D": 1, "SCE": 1}]
+    assert [arc.state for arc in constraints("sdfxtp_1", "SCE", "setup_rising")] == [
+        {"D": 0, "SCD": 1}, {"D": 1, "SCD": 0}]
+
+
+def test_sequential_report(kit, tmp_path):
+    report = tmp_path / "arcs.md"
+    names = ["nand2_1", "dfrtp_1"]
+    models = {MODELS["dfrtp_1"].cell: MODELS["dfrtp_1"]}
+    timing = {MODELS["dfrtp_1"].cell: kit_timing("dfrtp_1")}
+    problems = []
+    assert run_arcs([kit.cell(PREFIX + name) for name in names], report, problems, models, timing) == 0
+    assert problems == []
+    text = report.read_text()
+    assert "2 arcs over 1 cells hold 2 sensitising states." in text
+    assert "1 sequential cell holds 8 timing groups, listed after the combinational cells." in text
+    section = text[text.index(f"## {PREFIX}dfrtp_1"):]
+    assert section == "\n".join([
+        f"## {PREFIX}dfrtp_1", "",
+        "The cell is a flip-flop clocked on the rising edge of CLK.", "",
+        "| pin | related pin | timing type | sense | when |",
+        "|---|---|---|---|---|",
+        "| Q | CLK | rising_edge | non_unate |  |",
+        "| D | CLK | setup_rising |  |  |",
+        "| D | CLK | hold_rising |  |  |",
+        "| Q | RESET_B | clear | positive_unate |  |",
+        "| RESET_B | CLK | recovery_rising |  |  |",
+        "| RESET_B | CLK | removal_rising |  |  |",
+        "| CLK | CLK | min_pulse_width (high, low) |  |  |",
+        "| RESET_B | RESET_B | min_pulse_width (low) |  |  |", "",
+        "Differences against the kit's timing groups: none.", ""])
+
+
+def test_sequential_difference_fails(kit, tmp_path):
+    report = tmp_path / "arcs.md"
+    cell = MODELS["dfxtp_1"].cell
+    timing = {cell: [group for group in kit_timing("dfxtp_1") if group["timing_type"] != "hold_rising"]}
+    problems = []
+    assert run_arcs([kit.cell(cell)], report, problems, {cell: MODELS["dfxtp_1"]}, timing) == 1
+    assert problems == [f"{cell}: hold_rising group on pin D related to CLK is in our arcs and missing "
+                        "from the kit"]
+    assert f"- {problems[0]}" in report.read_text()

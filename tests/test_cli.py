@@ -234,13 +234,67 @@ def test_extract_of_part_of_a_list_merges_its_report(build, extracted, monkeypat
 
 
 def test_refused_cells_give_their_reason_on_screen(build, capsys):
-    assert cli.main(["function", "--cells", THREE_STATE[1]]) == 1
+    kapwr = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1"
+    assert cli.main(["function", "--cells", kapwr]) == 1
     err = capsys.readouterr().err
-    assert f"egad function: {THREE_STATE[1]}: output not strong 0 or 1" in err
+    assert f"egad function: {kapwr}: draws from a second supply, pin KAPWR" in err
     assert "not compared" in err
-    assert cli.main(["arcs", "--cells", "sky130_fd_sc_hd__dfxtp_1"]) == 1
+    # three_state agrees with the kit, but no later stage takes the cell yet
+    assert cli.main(["function", "--cells", THREE_STATE[1]]) == 0
+    assert cli.main(["arcs", "--cells", THREE_STATE[1]]) == 1
     err = capsys.readouterr().err
-    assert "egad arcs: sky130_fd_sc_hd__dfxtp_1: " in err and "gate loop" in err
+    assert f"egad arcs: {THREE_STATE[1]}: output not strong 0 or 1" in err
+
+
+# FLIP-FLOPS AND LATCHES AFTER ARCS
+
+DFXTP = "sky130_fd_sc_hd__dfxtp_1"
+
+
+def test_characterise_names_a_flip_flop_and_goes_on(build, capsys):
+    # a21oi_1 passes its grid check and is then refused for want of its own netlist alone
+    assert cli.main(["characterise", "--cells", DFXTP, A21OI]) == 1
+    out, err = capsys.readouterr()
+    assert out == f"characterise: not yet characterised: {DFXTP} (flip-flops and latches)\n"
+    assert err == (f"egad characterise: no extracted netlist for {A21OI}; run EGAD_BUILD={build} "
+                   f"egad extract --cells {A21OI}\n")
+
+
+def test_extract_leaves_a_flip_flop_out(build, extracted, monkeypatch, capsys):
+    from egad.kit import extract
+
+    calls = []
+    monkeypatch.setattr(extract, "run_extract", copying_extract(extracted, calls))
+    assert cli.main(["extract", "--cells", A21OI, DFXTP]) == 0
+    out = capsys.readouterr().out.splitlines()
+    assert out[0] == f"extract: not yet extracted: {DFXTP} (flip-flops and latches)"
+    assert out[1].startswith("extract: 1 cells") and calls == [[A21OI]]
+    assert DFXTP not in (build / "reports" / "extract.md").read_text()
+
+
+@pytest.mark.parametrize("argv, line", [
+    (["stress"], "stress: not yet mapped"),
+    (["extract"], "extract: not yet extracted"),
+    (["hci"], "hci: not yet aged by HCI"),
+    (["shift"], "shift: not yet aged"),
+    (["idvg"], "idvg: not yet aged"),
+    (["characterise"], "characterise: not yet characterised"),
+    (["refine"], "refine: not yet refined"),
+    (["release"], "release: not yet released"),
+    (["derates"], "derates: not yet derated"),
+    (["paths", "--design", str(DESIGNS / "trim_select.v"), "--top", "trim_select"],
+     "paths: not yet timed"),
+])
+def test_a_list_of_flip_flops_only_builds_nothing(project_build, tmp_path, capsys, argv, line):
+    cells = tmp_path / "cells.toml"
+    cells.write_text(f'cells = ["{DFXTP}"]\n\n'
+                     '[corners.tt_025C_1v80]\nprocess = "tt"\nvdd = 1.80\ntemp = 25.0\n')
+    assert cli.main(["--cells-file", str(cells), *argv]) == 1
+    out, err = capsys.readouterr()
+    assert out == f"{line}: {DFXTP} (flip-flops and latches)\n"
+    assert err == (f"egad {argv[0]}: every cell given holds state, so {argv[0]} has nothing to "
+                   "build yet\n")
+    assert not (project_build / "reports").exists()
 
 
 # REPORTS AND STAGE ERRORS
@@ -251,15 +305,40 @@ def test_subset_reports_go_to_build(build, capsys):
     assert not (cli.REPORTS / "arcs.md").exists()
 
 
-def test_three_state_cells_refused_by_name(build, capsys):
-    # einvp_1 and ebufn_1 as the kit holds them: the kit reader takes their grids, and the
-    # function stage refuses them by name while a21oi_1 is still compared
-    assert cli.main(["function", "--cells", *THREE_STATE, A21OI]) == 1
+def test_three_state_cells_compared_then_refused_by_arcs(build, capsys):
+    # einvp_1 and ebufn_1 as the kit holds them: the function stage compares their function
+    # and three_state with the kit's, and arcs refuses them by name while a21oi_1 goes on
+    assert cli.main(["function", "--cells", *THREE_STATE, A21OI]) == 0
     text = (build / "reports" / "function.md").read_text()
     for cell in THREE_STATE:
         section = text.split(f"## {cell}")[1].split("## ")[0]
-        assert "The cell was not compared" in section and "Z" in section
-    assert "1 of 3 cells agree" in text
+        assert "three_state" in section and "The cell was not compared" not in section
+    assert "3 of 3 cells agree" in text
+    assert cli.main(["arcs", "--cells", *THREE_STATE, A21OI]) == 1
+    text = (build / "reports" / "arcs.md").read_text()
+    for cell in THREE_STATE:
+        assert f"`{cell}: output not strong 0 or 1: Z=Z" in text
+
+
+def test_kit_coverage_command(build, capsys):
+    assert cli.main(["function", "--kit"]) == 0
+    out = capsys.readouterr().out
+    assert "function --kit: 416 kit cells, 389 agree, 27 refused by name, 0 disagree" in out
+    assert (cli.REPORTS / "kit_function.md").is_file()
+    assert cli.main(["function", "--kit", "--cells", A21OI]) == 2
+    assert "--kit runs every cell of the kit; leave --cells out" in capsys.readouterr().err
+
+
+def test_kit_coverage_command_fails_on_a_planted_disagreement(build, monkeypatch, capsys):
+    from egad.kit.library import scan_kit_models
+
+    planted = scan_kit_models(Path(__file__).parent / "cases" / "kit_function_planted.lib")
+    monkeypatch.setattr(cli, "kit_models", lambda config: planted)
+    assert cli.main(["function", "--kit"]) == 1
+    captured = capsys.readouterr()
+    assert "3 kit cells, 2 agree, 0 refused by name, 1 disagree" in captured.out
+    assert "egad function: sky130_fd_sc_hd__nand2_1 Y disagrees with the kit in 2 vectors" \
+        in captured.err
 
 
 def test_raw_error_is_one_line(build, monkeypatch, capsys):

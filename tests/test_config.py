@@ -1,5 +1,7 @@
+import dataclasses
 import json
 import shutil
+import tomllib
 
 import pytest
 
@@ -9,6 +11,8 @@ from egad.timing import release
 from egad.timing.candidates import CandidateError
 
 A21OI = "sky130_fd_sc_hd__a21oi_1"
+DFXTP = "sky130_fd_sc_hd__dfxtp_1"
+SEQUENTIAL = [DFXTP, "sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dlxtp_1"]
 GOOD = flow.CONFIG.read_text()
 
 
@@ -20,16 +24,31 @@ def cells_file(tmp_path, text):
 
 # CELL LIST
 
-def test_committed_list_reads():
+def library_list(config, netlist):
+    """The cell list as the stages after arcs see it."""
+    return dataclasses.replace(config, cells=flow.split_cells(config.cells, netlist)[0])
+
+
+def test_committed_list_reads(kit):
     config = flow.load_config()
-    assert config.committed and len(config.cells) == 8
+    combinational, sequential = flow.split_cells(config.cells, kit)
+    assert config.committed and sequential == SEQUENTIAL
+    # the libraries hold the combinational cells of the list, in its order
+    for name in ("egad", "egad_aged", "candidates", "candidates_aged"):
+        data = tomllib.loads((flow.ROOT / "signoff" / f"{name}.toml").read_text())
+        assert data["library"]["cells"] == combinational
     assert [corner.name for corner in config.corners] == ["tt_025C_1v80", "ss_n40C_1v28"]
     assert config.corner("ss_n40C_1v28").held_back
     assert config.grids == flow.GRIDS and config.mission == flow.MISSION
 
 
+@pytest.mark.parametrize("cells", [[DFXTP, A21OI], [A21OI, DFXTP]])
+def test_split_cells(kit, cells):
+    assert flow.split_cells(cells, kit) == ([A21OI], [DFXTP])
+
+
 @pytest.mark.parametrize("change, message", [
-    (lambda t: t.replace("[corners.tt_025C_1v80]", "[corners.tt_025C_1v80"), "line 14"),
+    (lambda t: t.replace("[corners.tt_025C_1v80]", "[corners.tt_025C_1v80"), "line 18"),
     (lambda t: t.replace("vdd = 1.80", 'vdd = "1.8V"'),
      "corner tt_025C_1v80: vdd is '1.8V', not a number"),
     (lambda t: t.replace("temp = 25.0\n", ""), "corner tt_025C_1v80: no 'temp'"),
@@ -186,12 +205,12 @@ def test_changed_input_refused_by_name(tmp_path):
         candidates.list_entry(index, "fresh", "tt_025C_1v80", [A21OI], tmp_path)
 
 
-def test_release_refuses_a_changed_mission(project_build, tmp_path, capsys):
+def test_release_refuses_a_changed_mission(project_build, kit, tmp_path, capsys):
     build = project_build
     # lifetime changed after characterise: the recorded digest of the mission no longer fits
     _, _, entry = index_entry(tmp_path)
     entry["inputs"]["config/mission.toml"] = "0" * 64
-    config = flow.load_config()
+    config = library_list(flow.load_config(), kit)
     index = {f"{variant}/{corner.name}": {**entry, "cells": config.cells, "variant": variant,
                                           "corner": corner.name}
              for variant in ("fresh", "aged") for corner in config.corners}
@@ -250,22 +269,23 @@ WITHOUT_XNOR2 = GOOD.replace(f'    "{XNOR2}",\n', "")
     (GOOD.split("# Built and measured")[0],
      "it holds back ss_n40C_1v28, which config/cells.toml does not hold back"),
 ])
-def test_manifest_against_the_cell_list(tmp_path, monkeypatch, text, message):
-    manifest = manifest_of(flow.load_config(), tmp_path)
-    release.check_manifest(manifest, flow.load_config(), tmp_path)
+def test_manifest_against_the_cell_list(tmp_path, monkeypatch, kit, text, message):
+    manifest = manifest_of(library_list(flow.load_config(), kit), tmp_path)
+    release.check_manifest(manifest, library_list(flow.load_config(), kit), tmp_path)
     changed = tmp_path / "config" / "cells.toml"
     changed.parent.mkdir()
     changed.write_text(text)
     monkeypatch.setattr(flow, "ROOT", tmp_path)
     with pytest.raises(release.ReleaseError) as error:
-        release.check_manifest(manifest, flow.load_config(changed), tmp_path)
+        release.check_manifest(manifest, library_list(flow.load_config(changed), kit), tmp_path)
     assert message in str(error.value) and "manifest.json does not fit" in str(error.value)
 
 
-def test_paths_and_derates_refuse_a_manifest_of_another_list(build, tmp_path, monkeypatch,
+def test_paths_and_derates_refuse_a_manifest_of_another_list(build, kit, tmp_path, monkeypatch,
                                                              capsys):
     # xnor2_1 taken off the committed list after the release
-    (build / "manifest.json").write_text(json.dumps(manifest_of(flow.load_config(), tmp_path)))
+    manifest = manifest_of(library_list(flow.load_config(), kit), tmp_path)
+    (build / "manifest.json").write_text(json.dumps(manifest))
     fewer = tmp_path / "cells.toml"
     fewer.write_text(WITHOUT_XNOR2)
     monkeypatch.setattr(flow, "CONFIG", fewer)

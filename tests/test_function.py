@@ -143,9 +143,9 @@ def test_resistor_cell_refused(kit, tmp_path):
     assert "XR0" in report.read_text()
 
 
-def test_latch_refused(cases):
+def test_latch_has_no_truth_table(cases):
     for name in ("latch_keeper", "latch_sr"):
-        with pytest.raises(RefusedCell, match=f"{name}: gate loop .* sequential or ratioed cell"):
+        with pytest.raises(FunctionError, match=f"{name}: output not strong 0 or 1: Q=X"):
             truth_table(cases.cell(name))
 
 

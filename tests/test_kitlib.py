@@ -1,5 +1,6 @@
 import json
 import os
+import re
 import shutil
 import time
 from pathlib import Path
@@ -7,7 +8,8 @@ from pathlib import Path
 import pytest
 
 from egad.kit import library as kitlib
-from egad.kit.library import KitError, arc_grid, kit_liberty_path, lef_area, read_kit
+from egad.kit.library import (KitError, arc_grid, kit_liberty_path, lef_area, read_kit,
+                               read_kit_models, scan_kit_models, supplies)
 
 CASES = Path(__file__).parent / "cases"
 CELLS = ["sky130_fd_sc_hd__a21oi_1", "sky130_fd_sc_hd__buf_8"]
@@ -222,3 +224,243 @@ def test_lef_area_missing_cell():
 def test_lef_missing(tmp_path):
     with pytest.raises(KitError, match="nokit.lef"):
         lef_area(CELLS, tmp_path / "nokit.lef")
+
+
+# LOGIC MODELS
+
+TT = "tt_025C_1v80"
+HD = "sky130_fd_sc_hd__"
+NO_MODEL = {f"{HD}{name}" for name in (
+    "decap_3", "decap_4", "decap_6", "decap_8", "decap_12", "diode_2", "lpflow_bleeder_1",
+    "lpflow_decapkapwr_3", "lpflow_decapkapwr_4", "lpflow_decapkapwr_6",
+    "lpflow_decapkapwr_8", "lpflow_decapkapwr_12")}
+
+
+@pytest.fixture(scope="module")
+def models_cache(kit_cache):
+    return kit_cache
+
+
+@pytest.fixture(scope="module")
+def models(kit_models):
+    return kit_models
+
+
+def state(models, cell):
+    return models["cells"][HD + cell]["state"]
+
+
+def arcs(entry):
+    return {(arc["pin"], arc["related_pin"], arc["timing_type"]) for arc in entry["timing"]}
+
+
+def test_models_every_cell(models):
+    cells = models["cells"]
+    assert models["library"] == "sky130_fd_sc_hd__tt_025C_1v80"
+    assert models["source"] == os.path.abspath(kit_liberty_path(TT))
+    assert len(cells) == 428
+
+    modelled = {name for name, entry in cells.items() if entry["state"] is not None
+                or any(pin["function"] for pin in entry["pins"].values())}
+    assert len(modelled) == 416
+    assert set(cells) - modelled == NO_MODEL
+
+
+def test_models_state_kinds(models):
+    # The file holds 69 ff groups, but 24 of them are the test_cell copies of the scan flops.
+    kinds = [entry["state"]["kind"] for entry in models["cells"].values() if entry["state"]]
+    assert {kind: kinds.count(kind) for kind in set(kinds)} == {"ff": 45, "latch": 18, "statetable": 6}
+    assert state(models, "sdfxtp_1")["attributes"]["next_state"] == "(D&!SCE) | (SCD&SCE)"
+
+
+def test_models_state_groups(models):
+    assert state(models, "dfxtp_1") == {
+        "kind": "ff", "names": ["IQ", "IQ_N"],
+        "attributes": {"clocked_on": "CLK", "next_state": "D"}}
+    assert state(models, "dfrtp_1") == {
+        "kind": "ff", "names": ["IQ", "IQ_N"],
+        "attributes": {"clear": "!RESET_B", "clocked_on": "CLK", "next_state": "D"}}
+    assert state(models, "dlxtp_1") == {
+        "kind": "latch", "names": ["IQ", "IQ_N"],
+        "attributes": {"data_in": "D", "enable": "GATE"}}
+    assert state(models, "edfxtp_1") == {
+        "kind": "ff", "names": ["IQ", "IQ_N"],
+        "attributes": {"clocked_on": "CLK", "next_state": "(D&DE) | (IQ&!DE)"}}
+    assert state(models, "dlclkp_1") == {
+        "kind": "statetable", "names": ["CLK GATE", "M0"],
+        "attributes": {"table": "L L : - : L,L H : - : H,H - : - : N"}}
+
+    attributes = state(models, "dfbbn_1")["attributes"]
+    assert (attributes["clear_preset_var1"], attributes["clear_preset_var2"]) == ("H", "L")
+
+
+def test_models_pins(models):
+    cells = models["cells"]
+    assert list(cells[HD + "dfrtp_1"]["pins"]) == ["CLK", "D", "Q", "RESET_B"]
+    assert cells[HD + "dfrtp_1"]["pins"]["CLK"]["clock"] is True
+    assert cells[HD + "dfrtp_1"]["pins"]["Q"] == {
+        "direction": "output", "function": "IQ", "state_function": None,
+        "three_state": None, "clock": False}
+    assert cells[HD + "ebufn_1"]["pins"]["Z"]["three_state"] == "(TE_B)"
+    assert cells[HD + "dlclkp_1"]["pins"]["GCLK"]["state_function"] == "(CLK*M0)"
+    assert cells[HD + "dlclkp_1"]["pins"]["M0"]["direction"] == "internal"
+
+
+def test_models_timing(models):
+    cells = models["cells"]
+    assert arcs(cells[HD + "dfrtp_1"]) == {
+        ("CLK", "CLK", "min_pulse_width"),
+        ("D", "CLK", "setup_rising"), ("D", "CLK", "hold_rising"),
+        ("Q", "CLK", "rising_edge"), ("Q", "RESET_B", "clear"),
+        ("RESET_B", "CLK", "recovery_rising"), ("RESET_B", "CLK", "removal_rising"),
+        ("RESET_B", "RESET_B", "min_pulse_width")}
+    assert arcs(cells[HD + "dfxtp_1"]) == {
+        ("CLK", "CLK", "min_pulse_width"),
+        ("D", "CLK", "setup_rising"), ("D", "CLK", "hold_rising"),
+        ("Q", "CLK", "rising_edge")}
+    assert [arc for arc in cells[HD + "dlxtp_1"]["timing"] if arc["pin"] == "Q"] == [
+        {"pin": "Q", "related_pin": "D", "timing_type": "combinational",
+         "timing_sense": "positive_unate", "when": None},
+        {"pin": "Q", "related_pin": "GATE", "timing_type": "rising_edge",
+         "timing_sense": "non_unate", "when": None}]
+
+
+def test_models_supplies(models):
+    cells = models["cells"]
+    kinds = {kind for entry in cells.values() for kind in entry["pg_pins"].values()}
+    assert kinds == {"primary_power", "primary_ground", "nwell", "pwell", "backup_power"}
+
+    kapwr = cells[HD + "lpflow_clkinvkapwr_1"]
+    assert kapwr["pg_pins"]["KAPWR"] == "backup_power"
+    assert supplies(kapwr) == {
+        "backup_power": ["KAPWR"], "primary_ground": ["VGND"], "pwell": ["VNB"],
+        "nwell": ["VPB"], "primary_power": ["VPWR"]}
+    assert supplies(cells[HD + "inv_1"]) == {
+        "primary_ground": ["VGND"], "pwell": ["VNB"], "nwell": ["VPB"], "primary_power": ["VPWR"]}
+    assert supplies(cells[HD + "lpflow_lsbuf_lh_hl_isowell_tap_1"])["primary_power"] == ["VPWR", "VPWRIN"]
+
+
+def test_models_cache_reused(models, models_cache, monkeypatch):
+    cache = models_cache / f"models_{TT}.json"
+    stamp = cache.stat().st_mtime_ns
+
+    def no_parse(*args):
+        raise AssertionError("kit Liberty parsed again")
+
+    monkeypatch.setattr(kitlib, "scan_kit_models", no_parse)
+    again = read_kit_models(TT, cache_dir=models_cache)
+    assert cache.stat().st_mtime_ns == stamp
+    assert again == models
+
+
+def test_models_small():
+    models = scan_kit_models(CASES / "kitlib_models.lib")
+    cells = models["cells"]
+    assert models["library"] == "demo_models_tt_025C_1v80"
+    assert list(cells) == ["demo_nand", "demo_ebuf_kapwr", "demo_dff", "demo_latch", "demo_icg",
+                           "demo_fill"]
+
+    assert list(cells["demo_nand"]["pins"]) == ["A", "B", "Y"]
+    assert cells["demo_nand"]["pins"]["A"] == cells["demo_nand"]["pins"]["B"]
+    assert cells["demo_nand"]["timing"] == [
+        {"pin": "Y", "related_pin": source, "timing_type": "combinational",
+         "timing_sense": "negative_unate", "when": None} for source in ("A", "B")]
+    assert cells["demo_ebuf_kapwr"]["timing"][0]["when"] == "!TE_B"
+    assert supplies(cells["demo_ebuf_kapwr"]) == {
+        "backup_power": ["KAPWR"], "primary_ground": ["VGND"], "primary_power": ["VPWR"]}
+    assert cells["demo_dff"]["state"]["attributes"]["preset"] == "!SET_B"
+    assert cells["demo_latch"]["state"]["kind"] == "latch"
+    assert cells["demo_icg"]["state"]["names"] == ["CLK GATE", "M0"]
+    assert cells["demo_fill"] == {"pins": {}, "pg_pins": {"VGND": "primary_ground",
+                                  "VPWR": "primary_power"}, "state": None, "timing": []}
+
+
+DFF = 'ff ("IQ","IQ_N") {'
+LATCH = 'latch ("IQ","IQ_N") {'
+
+
+@pytest.mark.parametrize("old, new, match", [
+    ('            next_state : "D";\n', "", r"demo_dff ff \(IQ, IQ_N\): no next_state"),
+    ('            clocked_on : "CLK";\n', "", r"demo_dff ff \(IQ, IQ_N\): no clocked_on"),
+    (DFF, 'ff ("IQ") {', r"demo_dff ff \(IQ\): 1 names where exactly 2"),
+    (LATCH, 'latch ("IQ","IQ_N","IQ_X") {', r"demo_latch latch .*: 3 names"),
+    ('            enable : "GATE";\n', "", r"demo_latch latch .*: no enable"),
+    ('            data_in : "D";\n', "", r"demo_latch latch .*: no data_in"),
+    ('clear_preset_var1 : "H"', 'clear_preset_var1 : "Q"', r"demo_dff .*clear_preset_var1 \'Q\'"),
+    ('clear_preset_var2 : "L"', 'clear_preset_var2 : "0"', r"demo_dff .*clear_preset_var2 \'0\'"),
+    ('            preset : "!SET_B";\n', "", r"demo_dff .*clear_preset_var1 given without both"),
+    ('            table : "L L', '            tables : "L L', r"demo_icg statetable .*: no table"),
+    ('        pin ("RESET_B") {\n            direction : "input";\n', '        pin ("RESET_B") {\n',
+     r"demo_dff pin RESET_B: no direction"),
+    ('direction : "internal"', 'direction : "buried"', r"demo_icg pin M0: direction \'buried\'"),
+    ('clock : "true";\n            direction : "input";\n        }\n        pin ("D")',
+     'clock : "yes";\n            direction : "input";\n        }\n        pin ("D")',
+     r"demo_dff pin CLK: clock \'yes\'"),
+    ('            pg_type : "backup_power";\n', "", r"demo_ebuf_kapwr pg_pin KAPWR: no pg_type"),
+    (DFF, 'latch ("IQ","IQ_N") {\n            enable : "CLK";\n            data_in : "D";\n        }\n        ' + DFF,
+     r"demo_dff: 2 state groups \(latch, ff\)"),
+    (DFF, 'ff_bank ("IQ","IQ_N", 2) {', r"demo_dff: ff_bank"),
+    ('                related_pin : "CLK";\n                timing_type : "setup_rising";\n',
+     '                timing_type : "setup_rising";\n', r"demo_dff pin D: no related_pin"),
+])
+def test_models_faults(tmp_path, old, new, match):
+    text = (CASES / "kitlib_models.lib").read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "faulty.lib"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(KitError, match=f"{re.escape(str(path))}: cell {match}"):
+        scan_kit_models(path)
+
+
+@pytest.fixture
+def models_kit(tmp_path):
+    root = tmp_path / "pdk"
+    fake_kit(root, "models", CASES / "kitlib_models.lib")
+    return root
+
+
+def counted_scans(monkeypatch):
+    scans = []
+    original = kitlib.scan_kit_models
+    monkeypatch.setattr(kitlib, "scan_kit_models", lambda path: scans.append(path) or original(path))
+    return scans
+
+
+def test_models_cache_small(models_kit, tmp_path, monkeypatch):
+    cache_dir = tmp_path / "cache"
+    scans = counted_scans(monkeypatch)
+    first = read_kit_models("models", cache_dir=cache_dir, pdk_root=models_kit)
+    again = read_kit_models("models", cache_dir=cache_dir, pdk_root=models_kit)
+    assert len(scans) == 1
+    assert again == first == scan_kit_models(kit_liberty_path("models", models_kit))
+    assert sorted(path.name for path in cache_dir.iterdir()) == ["models_models.json"]
+    assert json.loads((cache_dir / "models_models.json").read_text())["format"] == kitlib.MODELS_FORMAT
+
+
+def test_models_cache_renewed_for_newer_liberty(models_kit, tmp_path, monkeypatch):
+    cache_dir = tmp_path / "cache"
+    read_kit_models("models", cache_dir=cache_dir, pdk_root=models_kit)
+
+    source = kit_liberty_path("models", models_kit)
+    later = (cache_dir / "models_models.json").stat().st_mtime + 10
+    os.utime(source, (later, later))
+    scans = counted_scans(monkeypatch)
+    read_kit_models("models", cache_dir=cache_dir, pdk_root=models_kit)
+    assert len(scans) == 1
+
+
+@pytest.mark.parametrize("key, value", [("format", kitlib.MODELS_FORMAT + 1),
+                                        ("source", "/nokit/models.lib")])
+def test_models_cache_renewed_for_other_content(models_kit, tmp_path, monkeypatch, key, value):
+    cache_dir = tmp_path / "cache"
+    cache = cache_dir / "models_models.json"
+    read_kit_models("models", cache_dir=cache_dir, pdk_root=models_kit)
+    stale = json.loads(cache.read_text())
+    stale[key] = value
+    cache.write_text(json.dumps(stale))
+
+    scans = counted_scans(monkeypatch)
+    models = read_kit_models("models", cache_dir=cache_dir, pdk_root=models_kit)
+    assert len(scans) == 1
+    assert models["source"] == str(kit_liberty_path("models", models_kit))
+    assert json.loads(cache.read_text())["format"] == kitlib.MODELS_FORMAT

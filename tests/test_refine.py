@@ -172,12 +172,14 @@ def test_refine_refuses_a_garbled_grid_file(tmp_path):
     assert path.read_text() == "[cella\n"
 
 
-def test_committed_grids_hold_the_kit_values(tt, ss):
+def test_committed_grids_hold_the_kit_values(kit, tt, ss):
+    # every combinational cell of the list has its grid
     config = flow.load_config()
-    for kit in (tt, ss):
-        corner = kit["corner"]
-        for cell in config.cells:
-            index_1, index_2 = flow.refined_grid(config, corner, cell, kit["cells"][cell])
+    combinational, _ = flow.split_cells(config.cells, kit)
+    for liberty in (tt, ss):
+        corner = liberty["corner"]
+        for cell in combinational:
+            index_1, index_2 = flow.refined_grid(config, corner, cell, liberty["cells"][cell])
             assert len(index_1) <= 7 + refine.MAX_ADDED and len(index_2) <= 7 + refine.MAX_ADDED
 
 

@@ -202,7 +202,8 @@ def test_operating_points_every_cell(kit, tmp_path):
     corners = config.corners
     mission = load_mission([corner.name for corner in corners])
     report = tmp_path / "stress.md"
-    run = run_stress(kit, config.cells, mission, corners, tmp_path, report,
+    combinational, _ = flow.split_cells(config.cells, kit)
+    run = run_stress(kit, combinational, mission, corners, tmp_path, report,
                      flow.write_cell_netlist)
     assert run.ops
     assert [op for op in run.ops if op.verdict == MISMATCH] == []

@@ -26,6 +26,17 @@ NOMINAL_KEYS = ("nom_voltage", "nom_temperature", "nom_process")
 CONDITION_KEYS = ("voltage", "process", "temperature")
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
+MODELS_FORMAT = 1
+DIRECTIONS = ("input", "output", "inout", "internal")
+STATE_KEYS = {
+    "ff": ("clocked_on", "next_state"),
+    "latch": ("enable", "data_in"),
+    "statetable": ("table",),
+}
+STATE_GROUPS = tuple(STATE_KEYS)
+BANK_GROUPS = ("ff_bank", "latch_bank")
+CLEAR_PRESET_VALUES = ("L", "H", "N", "T", "X")
+
 
 class KitError(Exception):
     pass
@@ -194,9 +205,7 @@ def _cell(cell: Group, where: str, templates: dict | None = None) -> dict:
     return entry
 
 
-def scan_kit_liberty(path, cells) -> dict:
-    """Header and per-cell pins, functions and grids of one kit Liberty file."""
-    path = Path(path)
+def _parse(path: Path) -> Group:
     try:
         text = path.read_text()
     except (OSError, UnicodeDecodeError) as error:
@@ -208,6 +217,13 @@ def scan_kit_liberty(path, cells) -> dict:
         raise KitError(f"kit Liberty {path} does not parse: {error}") from None
     if library.group_name != "library" or not library.args:
         raise KitError(f"kit Liberty {path} does not hold a named library group")
+    return library
+
+
+def scan_kit_liberty(path, cells) -> dict:
+    """Header and per-cell pins, functions and grids of one kit Liberty file."""
+    path = Path(path)
+    library = _parse(path)
 
     where = str(path)
     kit = {
@@ -289,6 +305,153 @@ def arc_grid(kit_cell: dict, related_pin: str, output: str) -> tuple:
         except KeyError:
             raise KitError(f"kit has no delay tables for arc {related_pin}->{output}") from None
     return list(grid["index_1"]), list(grid["index_2"])
+
+
+# LOGIC MODELS
+
+def _optional(group: Group, key: str, where: str):
+    values = group.get_attributes(key)
+    if len(values) > 1:
+        raise KitError(f"{where}: {key} given {len(values)} times")
+    return _text(values[0]) if values else None
+
+
+def _choice(group: Group, key: str, where: str, allowed, default=None):
+    value = _optional(group, key, where)
+    if value is None:
+        if default is None:
+            raise KitError(f"{where}: no {key}")
+        return default
+    if value not in allowed:
+        raise KitError(f"{where}: {key} {value!r} is not one of {', '.join(allowed)}")
+    return value
+
+
+def _state(cell: Group, where: str):
+    for kind in BANK_GROUPS:
+        if cell.get_groups(kind):
+            raise KitError(f"{where}: {kind} groups are not supported")
+    # Only the cell's own groups are read. The scan flops repeat their ff inside
+    # test_cell, and that copy describes the same state.
+    groups = [group for group in cell.groups if group.group_name in STATE_GROUPS]
+    if not groups:
+        return None
+    if len(groups) > 1:
+        kinds = ", ".join(group.group_name for group in groups)
+        raise KitError(f"{where}: {len(groups)} state groups ({kinds})")
+
+    group = groups[0]
+    kind = group.group_name
+    names = [_text(arg) for arg in group.args]
+    inner = f"{where} {kind} ({', '.join(names)})"
+    attributes = {}
+    for attribute in group.attributes:
+        if attribute.name in attributes:
+            raise KitError(f"{inner}: {attribute.name} given more than once")
+        attributes[attribute.name] = _text(attribute.value)
+
+    if len(names) != 2:
+        raise KitError(f"{inner}: {len(names)} names where exactly 2 are needed")
+    for key in STATE_KEYS[kind]:
+        if key not in attributes:
+            raise KitError(f"{inner}: no {key}")
+    for key in ("clear_preset_var1", "clear_preset_var2"):
+        if key not in attributes:
+            continue
+        if attributes[key] not in CLEAR_PRESET_VALUES:
+            raise KitError(f"{inner}: {key} {attributes[key]!r} is not one of "
+                           f"{', '.join(CLEAR_PRESET_VALUES)}")
+        # The value only applies while clear and preset are both asserted.
+        if "clear" not in attributes or "preset" not in attributes:
+            raise KitError(f"{inner}: {key} given without both clear and preset")
+    return {"kind": kind, "names": names, "attributes": attributes}
+
+
+def _model(cell: Group, where: str) -> dict:
+    pins = {}
+    timing = []
+    for pin in cell.get_groups("pin"):
+        names = _pin_names(pin, where)
+        inner = f"{where} pin {names[0]}"
+        entry = {
+            "direction": _choice(pin, "direction", inner, DIRECTIONS),
+            "function": _optional(pin, "function", inner),
+            "state_function": _optional(pin, "state_function", inner),
+            "three_state": _optional(pin, "three_state", inner),
+            "clock": _choice(pin, "clock", inner, ("true", "false"), default="false") == "true",
+        }
+        for name in names:
+            if name in pins:
+                raise KitError(f"{where}: pin {name} given twice")
+            pins[name] = dict(entry)
+
+        for group in pin.get_groups("timing"):
+            related = _text(_required(group, "related_pin", inner)).split()
+            if not related:
+                raise KitError(f"{inner}: empty related_pin")
+            arc = {
+                "timing_type": _optional(group, "timing_type", inner) or "combinational",
+                "timing_sense": _optional(group, "timing_sense", inner),
+                "when": _optional(group, "when", inner),
+            }
+            for name in names:
+                for source in related:
+                    timing.append({"pin": name, "related_pin": source, **arc})
+
+    pg_pins = {}
+    for pin in cell.get_groups("pg_pin"):
+        for name in _pin_names(pin, where):
+            if name in pg_pins:
+                raise KitError(f"{where}: pg_pin {name} given twice")
+            pg_pins[name] = _text(_required(pin, "pg_type", f"{where} pg_pin {name}"))
+
+    return {"pins": pins, "pg_pins": pg_pins, "state": _state(cell, where), "timing": timing}
+
+
+def scan_kit_models(path) -> dict:
+    """Pins, supplies, state and timing arcs of every cell in one kit Liberty file."""
+    path = Path(path)
+    library = _parse(path)
+
+    cells = {}
+    for group in library.get_groups("cell"):
+        if not group.args:
+            raise KitError(f"{path}: cell group without a name")
+        name = _text(group.args[0])
+        if name in cells:
+            raise KitError(f"{path}: cell {name} given twice")
+        cells[name] = _model(group, f"{path}: cell {name}")
+    return {"source": str(path), "library": _text(library.args[0]), "cells": cells}
+
+
+def read_kit_models(corner: str, cache_dir="build/kit", pdk_root=None, kit: str = KIT) -> dict:
+    source = Path(os.path.abspath(kit_liberty_path(corner, pdk_root, kit)))
+    cache = Path(cache_dir) / f"models_{corner}.json"
+
+    if cache.is_file() and cache.stat().st_mtime > source.stat().st_mtime:
+        try:
+            cached = json.loads(cache.read_text())
+        except (OSError, ValueError):
+            cached = None
+        if (isinstance(cached, dict) and cached.get("format") == MODELS_FORMAT
+                and cached.get("source") == str(source) and isinstance(cached.get("cells"), dict)):
+            del cached["format"]
+            return cached
+
+    models = scan_kit_models(source)
+    cache.parent.mkdir(parents=True, exist_ok=True)
+    partial = cache.with_name(f".{cache.name}.{os.getpid()}")
+    partial.write_text(json.dumps({**models, "format": MODELS_FORMAT}) + "\n")
+    os.replace(partial, cache)
+    return models
+
+
+def supplies(entry: dict) -> dict:
+    """pg_pin names of one cell entry of read_kit_models, by pg_type."""
+    result = {}
+    for name, kind in entry["pg_pins"].items():
+        result.setdefault(kind, []).append(name)
+    return result
 
 
 # LEF

@@ -7,7 +7,7 @@ from lark import Lark, UnexpectedInput
 
 from egad import GRAMMARS
 from egad.kit.netlist import Subckt
-from egad.logic.switchlevel import Level, SwitchLevelError, analyse
+from egad.logic.switchlevel import Level, RefusedCell, Rails, SwitchLevelError, analyse
 
 GRAMMAR = GRAMMARS / "libfunc.lark"
 
@@ -189,6 +189,9 @@ def function_string(inputs: list, table: list) -> str:
 
 # COMPARISON WITH THE KIT
 
+KINDS = ("combinational", "ff", "latch", "three-state", "other")
+
+
 @dataclass
 class OutputCheck:
     output: str
@@ -208,23 +211,219 @@ class CellCheck:
     outputs: list = field(default_factory=list)
     error: str | None = None
     table: TruthTable | None = None
+    model: object = None            # SequentialModel of a cell that holds state
+    refused: bool = False           # error is a refusal by name, not a failed comparison
+    kind: str = "combinational"     # as our transistors show it
 
     @property
     def agrees(self) -> bool:
         return self.error is None and bool(self.outputs) and all(o.agrees for o in self.outputs)
 
 
-def check_cell(cell: Subckt, shipped: dict | None) -> CellCheck:
+def rails_of(cell: str, pg_pins: dict) -> Rails:
+    """Rails of a cell from its pg_pin groups, pg_pin name to pg_type."""
+    by_type = {}
+    for name, kind in pg_pins.items():
+        by_type.setdefault(kind, []).append(name)
+    power, ground = by_type.get("primary_power", []), by_type.get("primary_ground", [])
+    extra = {kind: names for kind, names in by_type.items()
+             if kind not in ("primary_power", "primary_ground", "nwell", "pwell")}
+    if len(power) > 1 or len(ground) > 1 or extra:
+        named = [f"{name} ({kind})" for kind, names in extra.items() for name in names]
+        if len(power) > 1:
+            named.append(f"{', '.join(power[1:])} (a second primary_power)")
+        if len(ground) > 1:
+            named.append(f"{', '.join(ground[1:])} (a second primary_ground)")
+        raise RefusedCell(f"{cell}: draws from a second supply, pin {'; '.join(named)}; "
+                          "cell refused in this release")
+    if not power or not ground:
+        raise RefusedCell(f"{cell}: no primary_power or primary_ground pg_pin in the kit")
+    bodies = (by_type.get("nwell", ["VPB"])[0], by_type.get("pwell", ["VNB"])[0])
+    return Rails(power[0], ground[0], bodies)
+
+
+def _compare(check: OutputCheck, ours, kit, variables: list, vectors: list):
+    """Truth tables of two Liberty functions over the given vectors."""
+    try:
+        theirs = parse_function(kit)
+        strangers = [pin for pin in theirs.pins if pin not in variables]
+        if strangers:
+            raise FunctionError(f"shipped function names {', '.join(strangers)}, "
+                                "not inputs of the cell")
+        for vector in vectors:
+            mine, their = ours(vector), theirs(vector)
+            if mine != their:
+                check.mismatches.append((vector, mine, their))
+    except (FunctionSyntaxError, FunctionError) as error:
+        check.error = str(error)
+
+
+def _all_vectors(names: list) -> list:
+    return [vector_of(names, index) for index in range(1 << len(names))]
+
+
+def _sequential_checks(model, state: dict | None, shipped: dict) -> list:
+    from egad.logic.sequential import FF
+
+    checks = []
+    if state is None or state.get("kind") not in ("ff", "latch"):
+        kit_kind = state.get("kind") if state else "no state group"
+        check = OutputCheck(model.kind, f"{model.kind} group", None)
+        check.error = f"the transistors hold state as an {model.kind}; the kit has {kit_kind}"
+        return [check]
+    names = list(state.get("names", []))
+    if len(names) != 2:
+        check = OutputCheck(model.kind, "", None)
+        check.error = f"kit {state['kind']} group names {names}, not two"
+        return [check]
+    attributes = dict(state.get("attributes", {}))
+    if state["kind"] != model.kind:
+        check = OutputCheck(model.kind, f"{model.kind} group", f"{state['kind']} group")
+        check.error = f"the transistors make an {model.kind}, the kit models an {state['kind']}"
+        checks.append(check)
+        return checks
+
+    # our IQ and IQ_N stand for the kit's own names
+    def ours_of(text):
+        function = parse_function(text)
+        return lambda vector: function({**vector, "IQ": vector[names[0]],
+                                        "IQ_N": vector[names[1]]})
+
+    variables = list(model.inputs) + names
+    consistent = [vector for vector in _all_vectors(variables)
+                  if vector[names[0]] != vector[names[1]]]
+    clock, data = ("clocked_on", "next_state") if model.kind == FF else ("enable", "data_in")
+    own = {clock: model.clock_function, data: model.next_state,
+           "clear": model.clear_function, "preset": model.preset_function}
+    for name, text in own.items():
+        kit = attributes.get(name)
+        check = OutputCheck(name, text or "", kit)
+        checks.append(check)
+        if text is None and kit is None:
+            check.shipped = ""
+            continue
+        if text is None or kit is None:
+            check.error = (f"{name} is {text or 'absent'} from the transistors and "
+                           f"{kit or 'absent'} in the kit")
+            continue
+        _compare(check, ours_of(text), kit, variables, consistent)
+    for name in ("clear_preset_var1", "clear_preset_var2"):
+        text = getattr(model, name)
+        kit = attributes.get(name)
+        check = OutputCheck(name, text or "", kit)
+        checks.append(check)
+        if text is None and kit is None:
+            check.shipped = ""
+        elif text != kit:
+            check.error = f"{name} is {text or 'absent'} from the transistors and " \
+                          f"{kit or 'absent'} in the kit"
+    for output in model.outputs:
+        text = model.output_functions[output]
+        check = OutputCheck(output, text, shipped.get(output))
+        checks.append(check)
+        if check.shipped is None:
+            check.error = f"no shipped function for pin {output}"
+            continue
+        _compare(check, ours_of(text), check.shipped, variables, _all_vectors(variables))
+    return checks
+
+
+def _three_state_checks(graph, levels: list, shipped: dict, three_state: dict) -> list:
+    checks = []
+    vectors = _all_vectors(graph.inputs)
+    for output in graph.outputs:
+        function, condition = shipped.get(output), three_state.get(output)
+        if condition is None:
+            check = OutputCheck(output, "", function)
+            check.error = (f"output {output} is not strong 0 or 1 in every vector and the kit "
+                           "gives it no three_state")
+            checks.append(check)
+            continue
+        released = [1 if levels[index][output] == Level.Z else 0 for index in range(len(vectors))]
+        driven = [1 if levels[index][output] == Level.S1 else 0 for index in range(len(vectors))]
+        check = OutputCheck(output, function_string(graph.inputs, driven), function)
+        hold = OutputCheck(f"{output} three_state", function_string(graph.inputs, released),
+                           condition)
+        checks += [check, hold]
+        for item in (check, hold):
+            if item.shipped is None:
+                item.error = f"no shipped function for pin {output}"
+        if check.error or hold.error:
+            continue
+        try:
+            kit_function, kit_condition = parse_function(function), parse_function(condition)
+            strangers = [pin for pin in kit_function.pins + kit_condition.pins
+                         if pin not in graph.inputs]
+            if strangers:
+                raise FunctionError(f"shipped function names {', '.join(strangers)}, "
+                                    "not inputs of the cell")
+        except (FunctionSyntaxError, FunctionError) as error:
+            check.error = str(error)
+            continue
+        for index, vector in enumerate(vectors):
+            level = levels[index][output]
+            off = kit_condition(vector)
+            if (level == Level.Z) != bool(off):
+                hold.mismatches.append((vector, released[index], off))
+            elif not off and level not in (Level.S0, Level.S1):
+                check.mismatches.append((vector, str(level), kit_function(vector)))
+            elif not off and driven[index] != kit_function(vector):
+                check.mismatches.append((vector, driven[index], kit_function(vector)))
+    return checks
+
+
+def check_cell(cell: Subckt, shipped: dict | None, state: dict | None = None,
+               pg_pins: dict | None = None, three_state: dict | None = None) -> CellCheck:
+    """Our function of one cell against the kit's: output functions, and the ff or latch
+    group and three_state conditions where the kit gives them."""
+    from egad.logic.sequential import recognise_cell
+
     result = CellCheck(cell.name)
     try:
-        table = truth_table(cell)
+        rails = rails_of(cell.name, pg_pins) if pg_pins is not None else None
+        graph = analyse(cell, rails)
+        if not graph.outputs:
+            raise FunctionError(f"{cell.name}: no output port reaches a transistor channel")
+        levels = [graph.evaluate(vector_of(graph.inputs, index))
+                  for index in range(1 << len(graph.inputs))]
+        settled = all(level[output] in (Level.S0, Level.S1) for level in levels
+                      for output in graph.outputs)
+        unknown = any(level[output] == Level.X for level in levels for output in graph.outputs)
+        if not settled and unknown:
+            result.model = recognise_cell(graph)
+            result.kind = result.model.kind
+    except RefusedCell as error:
+        result.error, result.refused = str(error), True
+        return result
     except (SwitchLevelError, FunctionError) as error:
         result.error = str(error)
         return result
-    result.table = table
+
     if shipped is None:
         result.error = f"{cell.name}: no shipped functions given"
         shipped = {}
+    if result.model is not None:
+        result.outputs = _sequential_checks(result.model, state, shipped)
+        return result
+    if not settled:
+        result.kind = "three-state"
+        if not three_state:
+            faults = [f"{output}={level[output]} at {vector_text(vector_of(graph.inputs, index))}"
+                      for index, level in enumerate(levels) for output in graph.outputs
+                      if level[output] not in (Level.S0, Level.S1)]
+            result.error = f"{cell.name}: output not strong 0 or 1: {', '.join(faults)}"
+            return result
+        result.outputs = _three_state_checks(graph, levels, shipped, three_state)
+        return result
+
+    table = TruthTable(cell.name, graph.inputs, graph.outputs,
+                       {output: [1 if level[output] == Level.S1 else 0 for level in levels]
+                        for output in graph.outputs})
+    result.table = table
+    if state is not None:
+        check = OutputCheck(state.get("kind", "state"), "none", f"{state.get('kind')} group")
+        check.error = f"the kit models a {state.get('kind')}; the transistors hold no state"
+        result.outputs.append(check)
 
     for output in table.outputs:
         column = table.columns[output]
@@ -268,11 +467,16 @@ def function_report(results: list, spice: str | None = None, liberty: str | None
         lines += [f"## {result.cell}", ""]
         if result.error:
             lines += [f"The cell was not compared. The stage reported `{result.error}`.", ""]
+        if result.model is not None:
+            lines += [describe(result.model), ""]
         if not result.outputs:
             continue
         lines += ["| output | discovered | shipped | disagreeing vectors |", "|---|---|---|---|"]
         for check in result.outputs:
-            shipped = f"`{_cell(check.shipped)}`" if check.shipped is not None else "missing"
+            if check.shipped:
+                shipped = f"`{_cell(check.shipped)}`"
+            else:
+                shipped = "none" if check.shipped == "" else "missing"
             discovered = f"`{_cell(check.discovered)}`" if check.discovered else "none"
             if check.error:
                 count = "not compared"
@@ -291,6 +495,23 @@ def function_report(results: list, spice: str | None = None, liberty: str | None
                           for vector, ours, kit in check.mismatches]
                 lines.append("")
     return "\n".join(lines)
+
+
+def describe(model) -> str:
+    """One sentence on a recognised ff or latch."""
+    from egad.logic.sequential import FF
+
+    if model.kind == FF:
+        text = (f"The transistors hold state as an ff clocked on the "
+                f"{'rising' if model.active else 'falling'} edge of {model.clock}")
+    else:
+        text = (f"The transistors hold state as a latch open while {model.clock} is "
+                f"{'high' if model.active else 'low'}")
+    asynchronous = [f"{name} `{function}`" for name, function in
+                    (("clear", model.clear_function), ("preset", model.preset_function)) if function]
+    if asynchronous:
+        text += ", with " + " and ".join(asynchronous)
+    return text + ". The rows below compare the recognised group and output functions with the kit's."
 
 
 def named(cell: str, error: str) -> str:
@@ -313,9 +534,22 @@ def complaints(results: list) -> list:
 
 
 def run_function(cells, shipped: dict, report_path, liberty: str | None = None,
-                 problems: list | None = None) -> int:
+                 problems: list | None = None, kit_cells: dict | None = None) -> int:
+    """kit_cells holds the read_kit_models entries that give state groups and rails."""
     cells = list(cells)
-    results = [check_cell(cell, shipped.get(cell.name)) for cell in cells]
+    results = []
+    for cell in cells:
+        entry = (kit_cells or {}).get(cell.name)
+        if kit_cells is not None and entry is None:
+            result = CellCheck(cell.name)
+            result.error = f"{cell.name}: not a cell of the kit's Liberty"
+            results.append(result)
+            continue
+        three_state = {pin: data["three_state"] for pin, data in entry["pins"].items()
+                       if data.get("three_state")} if entry else {}
+        results.append(check_cell(cell, shipped.get(cell.name),
+                                  entry["state"] if entry else None,
+                                  entry["pg_pins"] if entry else None, three_state or None))
     if problems is not None:
         problems += complaints(results)
     spice = cells[0].path if cells and cells[0].path else None

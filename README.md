@@ -2,6 +2,8 @@
 
 Egad characterises sky130_fd_sc_hd cells from their transistors. It reads the kit's SPICE netlists, works out each cell's function and timing arcs by switch-level evaluation, runs ngspice on the netlists that `signoff extract` writes from the kit's layout with the kit's combined device models, and writes NLDM Liberty per corner. Later stages add libraries aged for ten years by NBTI on the PMOS and by PBTI and hot-carrier injection on the NMOS, and their derates, at the kit's lowest supply (ss_n40C_1v28, 1.28 V) as at the nominal corner.
 
+The default cell list holds eight combinational cells and three flip-flops and latches (dfxtp_1, dfrtp_1 and dlxtp_1). The flip-flops and latches run through function and arcs, and every later stage names them as not yet built and goes on with the combinational cells, so the libraries hold the eight combinational cells.
+
 ## Set-up and use
 
 On a fresh machine these two commands do all of the set-up:
@@ -46,7 +48,7 @@ signoff run build/own/signoff/config/egad_aged.toml --out build/own/signoff/user
 |---|---|
 | `egad/` | the package: `cli` (the one entry point) and `flow` (cell lists, corners, grid files), and one subpackage per concern below |
 | `egad/kit/` | the kit netlist (`netlist`), Liberty and LEF (`library`) readers, and the extraction with its device map (`extract`) |
-| `egad/logic/` | switch level, function and arcs |
+| `egad/logic/` | switch level with state, function, recognised ff and latch models, the kit coverage check, arcs |
 | `egad/ageing/` | mission profile, stress map, BTI shifts, aged netlists, Id-Vg, and the stage runner |
 | `egad/spice/` | ngspice session, raw files, measurement and the characterisation runner |
 | `egad/timing/` | interpolation, cell models and the Liberty writer, candidates, release, derate tables (`derate_table`) and the derate stage (`derate_stage`), paths, same-path timing, refinement |
@@ -67,8 +69,9 @@ signoff run build/own/signoff/config/egad_aged.toml --out build/own/signoff/user
 
 | command | writes |
 |---|---|
-| `egad function` | `reports/function.md`; exits non-zero on any vector that disagrees with the kit's function string |
-| `egad arcs` | `reports/arcs.md` |
+| `egad function` | `reports/function.md`; derives each cell's function, or the `ff` or `latch` group of a flip-flop or latch, from its transistors and exits non-zero on any vector that disagrees with the kit |
+| `egad function --kit` | `reports/kit_function.md`; the same over every cell of the kit's Liberty with a function or a state group (416 of 428), each agreeing, disagreeing or refused by name, with counts by kind; exits non-zero on any disagreement |
+| `egad arcs` | `reports/arcs.md`, with the sequential arcs of the flip-flops and latches compared with the kit's timing groups; exits non-zero on any difference |
 | `egad stress [--cells ...]` | `reports/stress.md` and `build/stress/alpha.json`: stressed PMOS (NBTI) and NMOS (PBTI) per static vector, α per device, and the operating-point check at every corner; exits non-zero on a mismatch |
 | `egad shift [--cells ...]` | `reports/shift.md`, `build/shift/CORNER.json` and the aged netlists `build/aged/CORNER/CELL.sp`: ΔVth per device by Eq. (2.1) for each mechanism of the mission profile, summed per device into one offset source |
 | `egad hci [--cells ...] [--solve-h]` | `reports/hci.md` and `build/hci/CORNER.json`: HCI age and shift of every NMOS from one transient per input, edge and side state, with the share of each age from coupling edges (its own gate unchanged), the largest |Vds| of the samples that carry it, and a mark on every device group whose model bin gives no substrate current, after the stored H of the HCI set is checked against its calibration target (`--solve-h` prints the H that meets it); the calibration cell is extracted first where the build lacks it |
@@ -80,5 +83,5 @@ signoff run build/own/signoff/config/egad_aged.toml --out build/own/signoff/user
 | `egad paths --design FILE --top NAME` | `EGAD_BUILD/reports/paths_NAME.md`: the same study on a design of yours, mapped onto the written libraries of the cell list (own lists too); a design that places a kit cell outside the list, or maps to a cell outside it (a register), is refused with the cell named |
 | `egad derates` | `reports/derates.md` and `build/derates/CORNER.csv`: aged minus fresh per point and the ratio where it means something, per timing group and edge, the per-mechanism study of a21oi_1 (each mechanism alone against all of them) and the derate proof of a21oi_1 against direct ngspice runs |
 | `egad refine [--corner C] [--cells ...]` | the cells' grids merged into `config/grids/CORNER.toml` (or the list's own grid folder) on the extracted netlists, extracting the cells the build lacks; every other entry is kept (run by `make refine`, not by CI) |
-| `egad libs` | function, arcs, stress, extract, hci (where the mission lists it), shift, Id-Vg, characterise, release, derates and paths for the default cells and both corners (paths only for the project's own list) |
+| `egad libs` | function, the kit coverage check, arcs, stress, extract, hci (where the mission lists it), shift, Id-Vg, characterise, release, derates and paths for the default cells and both corners (paths only for the project's own list) |
 | `make sample` | `libs/egad_fresh_tt_025C_1v80.lib` and `libs/egad_aged_tt_025C_1v80.lib`, copies of the released tt libraries; signoff's rebuilt checks compare them with the build |

@@ -2,13 +2,16 @@
 
 Egad builds each library from the kit's cells and its own ngspice runs. Timing is characterised on the netlists that `signoff extract` writes from the kit's layout (C only), while function, arcs and the stress map work on the kit's schematic netlist. The kit's Liberty of the same corner supplies only the thresholds, the slew derate, the units and each cell's index grids, and the function strings that the function stage compares with. No table or value of the shipped library reaches ours.
 
+Besides its eight combinational cells, the default cell list holds three flip-flops and latches (dfxtp_1, dfrtp_1 and dlxtp_1). They run through function and arcs, and every later stage names them as not yet built and goes on with the combinational cells. Extraction leaves them out too, because no stage reads their netlists yet, although `signoff extract` takes all three in under two seconds and their device maps match.
+
 ## Stages
 
 | stage | module | reads | writes |
 |---|---|---|---|
 | netlist | `egad.kit.netlist` | `sky130_fd_sc_hd.spice` (Lark grammar `egad/grammars/spice.lark`) | subcircuits with ports and devices |
-| function | `egad.logic.switchlevel`, `egad.logic.function` | cell graph, kit function strings | truth tables, `reports/function.md` |
-| arcs | `egad.logic.arcs` | truth tables | arcs, senses, side states, `reports/arcs.md` |
+| function | `egad.logic.switchlevel`, `egad.logic.sequential`, `egad.logic.function` | cell graph, kit function strings, ff and latch groups, pg_pins | truth tables, recognised models, `reports/function.md` |
+| kit coverage | `egad.logic.kitcheck` | every kit cell with a function or a state group | `reports/kit_function.md` |
+| arcs | `egad.logic.arcs` | truth tables, recognised models, kit timing groups | arcs, senses, side states, `reports/arcs.md` |
 | stress | `egad.ageing.stress`, `egad.ageing.mission` | cell graph, `config/mission.toml` | stress map, α per PMOS (NBTI) and NMOS (PBTI), `reports/stress.md`, `build/stress/alpha.json` |
 | hci | `egad.ageing.hci`, `egad.ageing.runner` | extracted netlists, device map, `config/hci/NAME.toml`, mission profile | HCI age and shift per NMOS and corner, `reports/hci.md`, `build/hci/CORNER.json` |
 | shift | `egad.ageing.bti`, `egad.ageing.agednet`, `egad.ageing.runner` | α, `config/MECHANISM/NAME.toml`, mission profile | ΔVth per device, mechanism and corner, summed per device, `reports/shift.md`, `build/aged/CORNER/CELL.sp` |
@@ -24,7 +27,7 @@ Egad builds each library from the kit's cells and its own ngspice runs. Timing i
 
 ## Extracted netlists and the device map
 
-`egad extract` runs `signoff extract signoff/egad.toml` on the default cells and reads every netlist back with the kit grammar, which also takes the extraction's capacitors. A missing or unreadable netlist stops the stage with the cell named. The extracted netlist keeps the schematic's port order and renames internal nets (`#` dropped, `/` to `_`), and Magic numbers the transistors in its own order.
+`egad extract` runs `signoff extract signoff/egad.toml` on the combinational cells of the list and reads every netlist back with the kit grammar, which also takes the extraction's capacitors. A missing or unreadable netlist stops the stage with the cell named. The extracted netlist keeps the schematic's port order and renames internal nets (`#` dropped, `/` to `_`), and Magic numbers the transistors in its own order.
 
 The device map normalises the schematic's net names the same way and keys every transistor on both sides by kind, gate net, the unordered pair of channel nets, W and L. Fingers that share a key form one group, and a group must hold as many extracted as schematic transistors. A group is named after its first schematic device (X6 for the o2bb2a_2 fingers X6 and X10) in the shift table and report, in the offset sources of the aged netlists and in the Id-Vg report. An extracted transistor without a partner, a schematic device without one, a group of unequal counts and a different port order each stop the stage with the names. The aged netlists, the Id-Vg check and the tests that name devices all go through the map. `reports/extract.md` lists every group.
 
@@ -40,7 +43,25 @@ A cell list other than `config/cells.toml` (`egad --cells-file FILE`), or a buil
 
 ## Switch level and arcs
 
-Devices are grouped into channel-connected components with the rails left out of the join, and the components are evaluated in gate order with values of strength S0, S1, W0, W1, Z and X. Every output must be S0 or S1 in every input vector. An arc from input p to output o is sensitised by a side state s where o(p=0, s) differs from o(p=1, s). An arc with one sensitising state is written as one timing group without a `when`. An arc with several states, unate or not, gets one group per state with its `when` and `sdf_cond`, so that no table mixes states. A single group taking the slowest state at each point put a step into its slew table wherever two states' delays crossed (maj3_1's rise tables at tt switched state 8 to 14 times per table). With the groups per state and the grids refined again on them (run R3), the kit median moved from 4.37 to 4.71 % at tt and from 16.77 to 15.67 % at ss (run E against run G, `reports/corners.md`), and every arcs item of signoff passes.
+Devices are grouped into channel-connected components with the rails left out of the join. The rails are the cell's `pg_pin` groups in the kit's Liberty (primary_power, primary_ground, nwell, pwell); a cell with a second supply (KAPWR, VPWRIN, LOWLVPWR) is refused with the pin named, because with one rail clkinvkapwr_1 would read Z where the kit says `!A`.
+
+The evaluator is a relaxation. Every net holds a value (0, 1 or X) and a strength: strong from a rail through devices of the right kind, weak through one of the wrong kind, and charge where no conducting path reaches a rail. A net that drives a gate or a port holds more charge than a node inside a stack and wins a charge share against it. Each component is solved from its gate values and its nets' charges: a net takes a value where its surest path to that value is stronger than every path that could give the other value, else X. Each vector is applied to the state the previous one left, and the components are solved in passes, in gate order with the loops after the gates that feed them, until no net changes. A pass solves each waiting component once, so a clock's buffers have switched before the storage loops see the clock. The limit is 200 passes by count; passing it fails with the cell, the vector and the nets still moving. From an all-X start, a cell whose outputs are S0 or S1 in every vector is combinational, and every output must then be S0 or S1. The pass-gate xor3_1 and xnor3_1 come out combinational this way and agree with the kit. An arc from input p to output o is sensitised by a side state s where o(p=0, s) differs from o(p=1, s). An arc with one sensitising state is written as one timing group without a `when`. An arc with several states, unate or not, gets one group per state with its `when` and `sdf_cond`, so that no table mixes states. A single group taking the slowest state at each point put a step into its slew table wherever two states' delays crossed (maj3_1's rise tables at tt switched state 8 to 14 times per table). With the groups per state and the grids refined again on them (run R3), the kit median moved from 4.37 to 4.71 % at tt and from 16.77 to 15.67 % at ss (run E against run G, `reports/corners.md`), and every arcs item of signoff passes.
+
+### Flip-flops and latches
+
+A cell with an output left X from the all-X start in some vector holds state. Its state graph is explored: from the all-X start of every vector, every single input change is applied to each settled state reached, up to 20,000 settled states by count. IQ is what the first output in name order that takes both values shows, and the model is read from the graph in this order.
+
+- Clear and preset: an input level that forces IQ in every state reached with it, whatever the other inputs; with both found, the states where both are asserted give `clear_preset_var1` (IQ) and `clear_preset_var2` (the output that shows IQ_N).
+- With every clear and preset released, the input changes that change IQ: a single input in a single direction is the clock of an ff and its active edge, and `next_state` is IQ after every such edge as a function of the other synchronous inputs and IQ before it, which every assignment must reach. Otherwise the input and level under which IQ follows the other inputs, and under the other level no change of them moves IQ, is the enable of a latch, and `data_in` is what IQ follows.
+- Each output is IQ, IQ_N or a constant over the states reached.
+
+A graph that fits neither form is refused by name with up to six of the states or changes that did not fit. The recognised group and output functions are compared with the kit's `ff` or `latch` group by truth table, over every input vector with IQ_N = !IQ for the group and over all four values of IQ and IQ_N for the outputs. dfxtp_1, dfrtp_1 and dlxtp_1 agree, and so do the test cases dlxtn_1, dfrtn_1 and edfxtp_1 (`next_state` with IQ).
+
+The sequential arcs follow from the model as the plan's table gives them: clock to output on the active edge (a latch's opening edge), setup and hold of every input `next_state` or `data_in` depends on against the active or closing edge, clear and preset on each output with their sense, recovery and removal of each clear or preset against the clock, `min_pulse_width` of the clock (high and low) and of each asserted clear or preset, and a latch's data arc while open with `when`. A constraint of an input that matters in several states of the other synchronous inputs gets one group per state. The arc list of each sequential cell is compared with the kit's timing groups by pin, related pin and timing type, with the sense where both give one, and every difference fails the arcs stage. The three default cells have none (`reports/arcs.md`). The kit's `non_seq_setup_rising` and `non_seq_hold_rising` groups between the two asynchronous inputs of dfbbn_1 are not built and would show as differences.
+
+### The kit coverage check
+
+`egad function --kit` runs the function stage over every cell of the kit's tt Liberty with a function or a state group (416 of 428) and writes `reports/kit_function.md`: each cell agrees, disagrees or is refused by name, with counts by kind. Three-state cells are compared with the kit's `three_state` condition as well (Z exactly where it holds). A disagreement, or a comparison that cannot run, fails it; it runs in `make libs` and as a unit test, and takes about ten seconds with the kit's models cached in `build/kit/models_CORNER.json`. The refused cells are the statetable clock gates (dlclkp, sdlclkp), the cells with a second supply, conb_1 (resistors), macro_sparecell (instances of cells) and fah_1, whose outputs follow its inputs in every state reached but stay X from the all-X start, a loop of pass gates that X does not settle.
 
 ## Stress map and duty cycle
 
