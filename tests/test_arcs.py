@@ -1,3 +1,5 @@
+from dataclasses import replace
+
 from egad.logic.arcs import (compare_with_kit, find_arcs, run_arcs, sdf_cond_string, sequential_arcs,
                              when_string)
 from egad.logic.sequential import FF, LATCH, SequentialModel
@@ -196,14 +198,18 @@ def test_dlxtp_data_arc():
     assert (data.timing_sense, data.when, data.sdf_cond) == ("positive_unate", "GATE", "GATE == 1'b1")
 
 
-def test_dfbbn_lacks_only_non_seq():
-    differences = compare_with_kit(sequential_arcs(MODELS["dfbbn_1"]), kit_timing("dfbbn_1"))
-    assert len(differences) == 4
-    assert all("missing from our arcs" in line for line in differences)
-    assert sorted(line.split(": ")[1].split()[0] for line in differences) == [
-        "non_seq_hold_rising", "non_seq_hold_rising", "non_seq_setup_rising", "non_seq_setup_rising"]
-    assert ("sky130_fd_sc_hd__dfbbn_1: non_seq_setup_rising group on pin RESET_B related to SET_B "
-            "is in the kit and missing from our arcs") in differences
+def test_dfbbn_clear_against_preset():
+    arcs = sequential_arcs(MODELS["dfbbn_1"])
+    assert compare_with_kit(arcs, kit_timing("dfbbn_1")) == []
+    assert [arc.key for arc in arcs if arc.timing_type.startswith("non_seq")] == [
+        ("RESET_B", "SET_B", "non_seq_setup_rising"), ("RESET_B", "SET_B", "non_seq_hold_rising"),
+        ("SET_B", "RESET_B", "non_seq_setup_rising"), ("SET_B", "RESET_B", "non_seq_hold_rising")]
+    # a clear asserted high is released on its falling edge
+    model = replace(MODELS["dfbbn_1"], clear=("RESET", 1),
+                    inputs=["CLK_N", "D", "RESET", "SET_B"])
+    keys = [arc.key for arc in sequential_arcs(model) if arc.timing_type.startswith("non_seq")]
+    assert ("SET_B", "RESET", "non_seq_setup_falling") in keys
+    assert ("RESET", "SET_B", "non_seq_setup_rising") in keys
 
 
 def test_planted_differences():

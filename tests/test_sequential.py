@@ -5,6 +5,7 @@ import pytest
 from egad.kit.library import scan_kit_models
 from egad.kit.netlist import parse_netlist, read_netlist, subckt_text
 from egad.logic import sequential
+from egad.logic.arcs import compare_with_kit, sequential_arcs
 from egad.logic.function import check_cell, parse_function, rails_of, vector_of
 from egad.logic.kitcheck import (AGREE, DISAGREE, REFUSED, check_kit, check_kit_cell,
                                  run_kit_function)
@@ -196,7 +197,7 @@ def test_node_limit_by_count(kit):
         explore(graph, node_limit=count - 1)
 
 
-def test_refusal_names_six_states_and_counts_the_rest(loops, monkeypatch):
+def test_refusal_names_six_states_and_counts_the_rest():
     with pytest.raises(RefusedCell) as error:
         sequential._refuse("cell", "why", [f"state {n}" for n in range(8)])
     assert "state 5" in str(error.value) and "state 6" not in str(error.value)
@@ -233,7 +234,7 @@ def test_flip_flop_starts_unknown(kit):
     assert not holds_state(kit.cell(PREFIX + "xor3_1"))
 
 
-def test_floating_storage_node_keeps_its_charge(loops):
+def test_floating_storage_node_keeps_its_charge():
     # strength_float's n1 keeps the 0 its pull-down left after A falls
     netlist = read_netlist(CASES / "function_strength.sp")
     graph = analyse(netlist.cell("strength_float"))
@@ -256,6 +257,17 @@ def test_kit_coverage(kit, models):
     assert counts[("other", REFUSED)] == 6
     refused = {result.cell: result.reason for result in results if result.verdict == REFUSED}
     assert sum("second supply" in reason for reason in refused.values()) == 18
+
+
+def test_sequential_arcs_of_every_kit_flip_flop_and_latch(kit, models):
+    checked, differences = 0, []
+    for name, entry in models["cells"].items():
+        if entry["state"] is None or entry["state"]["kind"] not in (FF, LATCH):
+            continue
+        graph = analyse(kit.cell(name), rails_of(name, entry["pg_pins"]))
+        differences += compare_with_kit(sequential_arcs(recognise_cell(graph)), entry["timing"], name)
+        checked += 1
+    assert (checked, differences) == (63, [])
 
 
 def test_statetable_refused_by_name(kit, models):

@@ -176,6 +176,13 @@ def sequential_arcs(model) -> list:
         for kind in ("recovery", "removal"):
             arcs.append(SequentialArc(cell, pin, clock, f"{kind}_{sampling}"))
 
+    # clear against preset: each released against the other's release edge
+    if model.clear and model.preset:
+        for (pin, _), (other, asserted) in ((model.clear, model.preset),
+                                            (model.preset, model.clear)):
+            for kind in ("setup", "hold"):
+                arcs.append(SequentialArc(cell, pin, other, f"non_seq_{kind}_{_edge(1 - asserted)}"))
+
     # pulse width
     arcs.append(SequentialArc(cell, clock, clock, MIN_PULSE_WIDTH, pulse_levels=(HIGH, LOW)))
     for pin, asserted in (entry for entry in (model.clear, model.preset) if entry):

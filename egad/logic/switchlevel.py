@@ -1,6 +1,5 @@
 from __future__ import annotations
 
-from collections import deque
 from dataclasses import dataclass, field
 from enum import StrEnum
 
@@ -11,7 +10,6 @@ POWER, GROUND = RAILS
 # A net that drives a gate or a port stores more charge than a node inside a stack, and
 # wins a charge share against it, as node sizes do in a switch-level simulator.
 NONE, SMALL, LARGE, WEAK, STRONG = 0, 1, 2, 3, 4
-CHARGE = SMALL
 ZERO, ONE, UNKNOWN = 0, 1, 2
 
 PASS_LIMIT = 200  # relaxation passes a vector may take
@@ -95,10 +93,6 @@ class CellGraph:
             component.adjacent = _adjacent(component)
             component.sizes = tuple(LARGE if net in gated or net in self.cell.ports else SMALL
                                     for net in component.nets)
-        self.owner = {}
-        for component in self.components:
-            for net in component.nets:
-                self.owner[self.number[net]] = component.index
         self.fanout = {}
         for component in self.components:
             for *_, gate in component.links:
@@ -118,12 +112,12 @@ class CellGraph:
             raise SwitchLevelError(
                 f"{self.cell.name}: vector {vector} does not match inputs {self.inputs}")
         for pin in self.inputs:
-            if vector[pin] not in (0, 1, "X"):
+            if vector[pin] not in (0, 1):
                 raise SwitchLevelError(
                     f"{self.cell.name}: input {pin} set to {vector[pin]!r}, not 0 or 1")
 
     def unknown_state(self) -> State:
-        values = [(UNKNOWN, CHARGE)] * len(self.nets)
+        values = [(UNKNOWN, SMALL)] * len(self.nets)
         for net, value in ((self.rails.power, ONE), (self.rails.ground, ZERO)):
             if net in self.number:
                 values[self.number[net]] = (value, STRONG)
@@ -133,16 +127,12 @@ class CellGraph:
         return State(values)
 
     def apply(self, state: State, vector: dict, everything: bool = False) -> State:
-        """Settle the components after the inputs take the vector's values.
-
-        Each pass solves the components queued by the last one from the values the last one
-        left, so every component is one unit of delay, and a clock's two phases overlap for
-        a pass as they do in the cell."""
+        """Settle the components after the inputs take the vector's values."""
         self.check_vector(vector)
         values = list(state)
         changed = set()
         for pin in self.inputs:
-            level = (UNKNOWN if vector[pin] == "X" else vector[pin], STRONG)
+            level = (vector[pin], STRONG)
             number = self.number[pin]
             if values[number] != level:
                 values[number] = level
@@ -197,9 +187,6 @@ class CellGraph:
 
     def evaluate(self, vector: dict) -> dict:
         """Levels of every net for one vector from the all-X start."""
-        self.check_vector(vector)
-        if "X" in vector.values():
-            raise SwitchLevelError(f"{self.cell.name}: input set to X in {vector}, not 0 or 1")
         return self.levels(self.settle(vector))
 
     def settle(self, vector: dict) -> State:
@@ -281,19 +268,6 @@ def _order(components: list) -> list:
             ordered.append(component)
             placed.add(component.index)
     return ordered
-
-
-def loops(graph: CellGraph) -> list:
-    """Nets of components that take part in a gate loop."""
-    placed = set()
-    changed = True
-    while changed:
-        changed = False
-        for c in graph.components:
-            if c.index not in placed and c.drivers <= placed and c.index not in c.drivers:
-                placed.add(c.index)
-                changed = True
-    return [net for c in graph.components if c.index not in placed for net in c.nets]
 
 
 # COMPONENT SOLVER

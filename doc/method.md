@@ -57,11 +57,11 @@ A cell with an output left X from the all-X start in some vector holds state. It
 
 A graph that fits neither form is refused by name with up to six of the states or changes that did not fit. The recognised group and output functions are compared with the kit's `ff` or `latch` group by truth table, over every input vector with IQ_N = !IQ for the group and over all four values of IQ and IQ_N for the outputs. dfxtp_1, dfrtp_1 and dlxtp_1 agree, and so do the test cases dlxtn_1, dfrtn_1 and edfxtp_1 (`next_state` with IQ).
 
-The sequential arcs follow from the model as the plan's table gives them: clock to output on the active edge (a latch's opening edge), setup and hold of every input `next_state` or `data_in` depends on against the active or closing edge, clear and preset on each output with their sense, recovery and removal of each clear or preset against the clock, `min_pulse_width` of the clock (high and low) and of each asserted clear or preset, and a latch's data arc while open with `when`. A constraint of an input that matters in several states of the other synchronous inputs gets one group per state. The arc list of each sequential cell is compared with the kit's timing groups by pin, related pin and timing type, with the sense where both give one, and every difference fails the arcs stage. The three default cells have none (`reports/arcs.md`). The kit's `non_seq_setup_rising` and `non_seq_hold_rising` groups between the two asynchronous inputs of dfbbn_1 are not built and would show as differences.
+The sequential arcs follow from the model as the plan's table gives them: clock to output on the active edge (a latch's opening edge), setup and hold of every input `next_state` or `data_in` depends on against the active or closing edge, clear and preset on each output with their sense, recovery and removal of each clear or preset against the clock, `min_pulse_width` of the clock (high and low) and of each asserted clear or preset, and a latch's data arc while open with `when`. A constraint of an input that matters in several states of the other synchronous inputs gets one group per state. The arc list of each sequential cell is compared with the kit's timing groups by pin, related pin and timing type, with the sense where both give one, and every difference fails the arcs stage. A cell with both a clear and a preset also gets `non_seq_setup` and `non_seq_hold` of each against the other's release edge. The three default cells have no difference (`reports/arcs.md`), and neither has any of the kit's 63 flip-flops and latches (`tests/test_sequential.py::test_sequential_arcs_of_every_kit_flip_flop_and_latch`).
 
 ### The kit coverage check
 
-`egad function --kit` runs the function stage over every cell of the kit's tt Liberty with a function or a state group (416 of 428) and writes `reports/kit_function.md`: each cell agrees, disagrees or is refused by name, with counts by kind. Three-state cells are compared with the kit's `three_state` condition as well (Z exactly where it holds). A disagreement, or a comparison that cannot run, fails it; it runs in `make libs` and as a unit test, and takes about ten seconds with the kit's models cached in `build/kit/models_CORNER.json`. The refused cells are the statetable clock gates (dlclkp, sdlclkp), the cells with a second supply, conb_1 (resistors), macro_sparecell (instances of cells) and fah_1, whose outputs follow its inputs in every state reached but stay X from the all-X start, a loop of pass gates that X does not settle.
+`egad function --kit` runs the function stage over every cell of the kit's tt Liberty with a function or a state group (416 of 428) and writes `reports/kit_function.md`: each cell agrees, disagrees or is refused by name, with counts by kind. Three-state cells are compared with the kit's `three_state` condition as well (Z exactly where it holds). A disagreement, or a comparison that cannot run, fails it; it runs in `make libs` and as a unit test, and takes about 12 s with the kit's models cached in `build/kit/models_CORNER.json` (the first parse of the kit's Liberty adds about 5 s). The refused cells are the statetable clock gates (dlclkp, sdlclkp), the cells with a second supply, conb_1 (resistors), macro_sparecell (instances of cells) and fah_1, whose outputs follow its inputs in every state reached but stay X from the all-X start, a loop of pass gates that X does not settle.
 
 ## Stress map and duty cycle
 
