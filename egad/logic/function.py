@@ -222,9 +222,9 @@ class CellCheck:
 
 def rails_of(cell: str, pg_pins: dict) -> Rails:
     """Rails of a cell from its pg_pin groups, pg_pin name to pg_type."""
-    by_type = {}
-    for name, kind in pg_pins.items():
-        by_type.setdefault(kind, []).append(name)
+    from egad.kit.library import supplies
+
+    by_type = supplies({"pg_pins": pg_pins})
     power, ground = by_type.get("primary_power", []), by_type.get("primary_ground", [])
     extra = {kind: names for kind, names in by_type.items()
              if kind not in ("primary_power", "primary_ground", "nwell", "pwell")}
