@@ -61,7 +61,7 @@ The sequential arcs follow from the model as the plan's table gives them: clock 
 
 ### The kit coverage check
 
-`egad function --kit` runs the function stage over every cell of the kit's tt Liberty with a function or a state group (416 of 428) and writes `reports/kit_function.md`: each cell agrees, disagrees or is refused by name, with counts by kind. Three-state cells are compared with the kit's `three_state` condition as well (Z exactly where it holds). A disagreement, or a comparison that cannot run, fails it; it runs in `make libs` and as a unit test, and takes about 12 s with the kit's models cached in `build/kit/models_CORNER.json` (the first parse of the kit's Liberty adds about 5 s). The refused cells are the statetable clock gates (dlclkp, sdlclkp), the cells with a second supply, conb_1 (resistors), macro_sparecell (instances of cells) and fah_1, whose outputs follow its inputs in every state reached but stay X from the all-X start, a loop of pass gates that X does not settle.
+`egad function --kit` runs the function stage over every cell of the kit's tt Liberty with a function or a state group (416 of 428) and writes `reports/kit_function.md`: each cell agrees, disagrees or is refused by name, with counts by kind. Three-state cells are compared with the kit's `three_state` condition as well (Z exactly where it holds). A disagreement, or a comparison that cannot run, fails it; it runs in `make libs` and as a unit test, and took 12.0 s with the kit's models cached in `build/kit/models_CORNER.json`, and 5.3 s more for the first parse of the kit's Liberty by `read_kit_models` (both timed on the development machine on 2026-12-20, after run G6). The refused cells are the statetable clock gates (dlclkp, sdlclkp), the cells with a second supply, conb_1 (resistors), macro_sparecell (instances of cells) and fah_1, whose outputs follow its inputs in every state reached but stay X from the all-X start, a loop of pass gates that X does not settle.
 
 ## Stress map and duty cycle
 
