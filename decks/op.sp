@@ -10,6 +10,7 @@ vvgnd vgnd 0 0
 vvnb vnb 0 0
 vvpb vpb 0 ${vdd}
 vvpwr vpwr 0 ${vdd}
+${supply_sources}
 
 * INPUTS, SET PER VECTOR BY ALTER
 ${input_sources}

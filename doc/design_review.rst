@@ -24,6 +24,7 @@ Runs A, R, B and C were made on the kit's schematic netlists, before extraction;
 - **run G4** (2026-12-20): ``make test`` on a clean clone of the change that adds HCI on NMOS.
 - **run G5** (2026-12-20): ``make test`` on a clean clone of the change that decides the class by the measured merged slew, adds ``egad paths --design`` and the HCI coupling marks.
 - **run G6** (2026-12-20): ``make test`` on a clean clone of the change that adds the switch level with state, the recognised ff and latch models, the kit coverage check and the sequential arcs.
+- **run G7** (2026-12-20): ``make test`` on a clean clone of the repairs from the fourth bad-input probe (stale report marks, second supplies refused after arcs, the unknown HCI part, user designs in the path study).
 
 Findings of the first review
 ----------------------------

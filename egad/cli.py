@@ -34,7 +34,8 @@ from egad.timing.paths import PathError
 from egad.timing.release import ReleaseError
 
 REPORTS = flow.ROOT / "reports"
-BUILD = Path(os.environ.get("EGAD_BUILD") or flow.ROOT / "build").resolve()
+DEFAULT_BUILD = flow.ROOT / "build"
+BUILD = Path(os.environ.get("EGAD_BUILD") or DEFAULT_BUILD).resolve()
 
 STAGE_ERRORS = (PointFailure, SimulationError, kitlib.KitError, NetlistError, MissionError,
                 StressError, SwitchLevelError, BtiError, AgedNetlistError, IdVgError,
@@ -50,13 +51,20 @@ class UsageError(Exception):
 shown = flow.shown
 
 
-def own_list(cells: list, config) -> bool:
-    """A run over the project's own cell list, whose reports are committed."""
-    return config.committed and list(cells) == list(config.cells)
+def committed_reports(config) -> bool:
+    """The project's own list in the default build folder, whose reports are committed."""
+    return config.committed and BUILD.resolve() == DEFAULT_BUILD.resolve()
 
 
-def report_path(name: str, cells: list, config) -> Path:
-    return (REPORTS if own_list(cells, config) else BUILD / "reports") / name
+def own_list(args, config) -> bool:
+    """A run over the whole of the project's own cell list in the default build folder."""
+    cells = getattr(args, "cells", None)
+    return committed_reports(config) and (cells is None or list(cells) == list(config.cells))
+
+
+def report_path(name: str, args) -> Path:
+    """Committed reports come only from a run of the project's whole list in the default build."""
+    return (REPORTS if args.own_list else BUILD / "reports") / name
 
 
 def hint(config, command: str, cells: list | None = None) -> str:
@@ -104,7 +112,7 @@ def command_function(args, config, netlist) -> int:
         return command_kit_function(args, config, netlist)
     cells = args.cells or config.cells
     models = kit_models(config)
-    path = report_path("function.md", cells, config)
+    path = report_path("function.md", args)
     problems = []
     status = run_function([netlist.cell(cell) for cell in cells],
                           shipped_functions(cells, models), path,
@@ -122,7 +130,7 @@ def command_kit_function(args, config, netlist) -> int:
 
     models = kit_models(config)
     results = check_kit(netlist, models)
-    path = (REPORTS if config.committed else BUILD / "reports") / "kit_function.md"
+    path = (REPORTS if committed_reports(config) else BUILD / "reports") / "kit_function.md"
     problems = []
     status = write_kit_function(results, path, netlist.path, models["source"], problems)
     counts = {verdict: sum(result.verdict == verdict for result in results)
@@ -144,7 +152,7 @@ def recognised_models(cells: list, netlist, models: dict) -> dict:
     found = {}
     for cell in cells:
         entry = models["cells"].get(cell)
-        rails = rails_of(cell, entry["pg_pins"]) if entry else None
+        rails = rails_of(cell, entry["pg_pins"], entry["pins"]) if entry else None
         subckt = netlist.cell(cell)
         if holds_state(subckt, rails):
             found[cell] = recognise_cell(analyse(subckt, rails))
@@ -153,7 +161,7 @@ def recognised_models(cells: list, netlist, models: dict) -> dict:
 
 def command_arcs(args, config, netlist) -> int:
     cells = args.cells or config.cells
-    path = report_path("arcs.md", cells, config)
+    path = report_path("arcs.md", args)
     problems = []
     models = kit_models(config)
     sequential = recognised_models(cells, netlist, models)
@@ -175,8 +183,10 @@ def command_stress(args, config, netlist) -> int:
 
     cells, config = combinational("stress", "mapped", args.cells, config, netlist)
     mission = mission_of(config)
-    path = report_path("stress.md", cells, config)
-    run = run_stress(netlist, cells, mission, config.corners, BUILD, path, flow.write_cell_netlist)
+    path = report_path("stress.md", args)
+    models = kit_models(config)["cells"]
+    run = run_stress(netlist, cells, mission, config.corners, BUILD, path, flow.write_cell_netlist,
+                     {cell: models[cell]["pg_pins"] for cell in cells})
     print(f"stress: {len(cells)} cells, {len(run.ops)} device states at {len(config.corners)} "
           f"corners, {len(run.mismatches)} mismatches, report in {shown(path)}")
     for op in run.mismatches:
@@ -192,16 +202,20 @@ def command_shift(args, config, netlist) -> int:
     mission = mission_of(config)
     sets = load_sets(mission)
     extracted_paths(cells, config)
-    path = report_path("shift.md", cells, config)
+    path = report_path("shift.md", args)
     shifts = run_shift(netlist, cells, mission, config.corners, BUILD, path, sets, config.mission,
                        hci_set(mission))
     for corner in config.corners:
         for kind in ("pmos", "nmos"):
             moved = [item.shift_v[corner.name] * 1e3 for item in shifts
                      if item.kind == kind and item.aged]
+            unknown = sum(corner.name in item.hci_unknown for item in shifts
+                          if item.kind == kind and item.aged)
             if moved:
                 print(f"shift: {corner.name}, {len(moved)} aged {kind.upper()} groups in "
-                      f"{len(cells)} cells, {min(moved):.2f} to {max(moved):.2f} mV")
+                      f"{len(cells)} cells, {min(moved):.2f} to {max(moved):.2f} mV"
+                      + (f", HCI part unknown for {unknown} (no Isub from the model bin)"
+                         if unknown else ""))
     print(f"shift: {mission.names()}, netlists in {shown(BUILD / 'aged')}")
     return 0
 
@@ -241,9 +255,9 @@ def command_hci(args, config, netlist) -> int:
               f"{params.calibration.device} at {params.calibration.shift_mv:g} mV; write it into "
               f"{params.path}")
         return 0
-    path = report_path("hci.md", cells, config)
+    path = report_path("hci.md", args)
     tables = run_hci(netlist, cells, mission, config.mission, config.corners, BUILD, path, params,
-                     args.jobs)
+                     args.jobs, listed=config.cells)
     for corner, table in tables.items():
         entries = [entry for entries in table.values() for entry in entries.values()]
         moved = [entry["shift_v"] * 1e3 for entry in entries if not entry["no_isub"]]
@@ -261,7 +275,7 @@ def command_idvg(args, config, netlist) -> int:
     cells, config = combinational("idvg", "aged", args.cells, config, netlist)
     for corner in config.corners:
         aged_paths(cells, corner.name, config)
-    path = report_path("idvg.md", cells, config)
+    path = report_path("idvg.md", args)
     results = run_idvg(cells, config.corners, BUILD, path)
     misses = [r for r in results if not r.passes]
     worst = max((abs(r.error) for r in results), default=0.0)
@@ -293,13 +307,12 @@ def extracted_paths(cells: list, config) -> dict:
     return paths
 
 
-def write_extract_report(cells: list, config, netlist) -> Path:
+def write_extract_report(cells: list, config, netlist, path: Path) -> Path:
     """The extract report of the run, keeping every cell of the list or of the report before it
     whose netlist is still in the build, as the HCI calibration cell of a list without it."""
     from egad.kit.extract import device_map, map_report, mapped_cells, read_extracted
 
     folder = BUILD / "extracted"
-    path = report_path("extract.md", cells, config)
     earlier = mapped_cells(path.read_text()) if path.is_file() else []
     kept = [cell for cell in dict.fromkeys([*config.cells, *earlier])
             if cell in netlist.subckts and extracted_path_of(cell).is_file()]
@@ -318,27 +331,30 @@ def write_extract_report(cells: list, config, netlist) -> Path:
     return path
 
 
-def extract_cells(cells: list, config, netlist) -> tuple:
+def extract_cells(cells: list, config, netlist, report: Path) -> tuple:
     """signoff extract of the cells, checked through the device map, and the merged report."""
     from egad.kit.extract import device_map, run_extract
 
     extracted = run_extract(cells, BUILD / "extracted", BUILD / "signoff" / "extract")
     maps = [device_map(netlist.cell(cell), extracted[cell]) for cell in cells]
-    return extracted, maps, write_extract_report(cells, config, netlist)
+    return extracted, maps, write_extract_report(cells, config, netlist, report)
 
 
 def ensure_extracted(cells: list, config, netlist, stage: str):
     """Extract the cells that a stage needs and the build does not hold yet."""
     missing = [cell for cell in cells if not extracted_path_of(cell).is_file()]
     if missing:
-        _, _, path = extract_cells(missing, config, netlist)
+        report = report_path("extract.md", argparse.Namespace(
+            own_list=committed_reports(config) and list(missing) == list(config.cells)))
+        _, _, path = extract_cells(missing, config, netlist, report)
         print(f"{stage}: extracted {', '.join(missing)} into {shown(BUILD / 'extracted')}, "
               f"report in {shown(path)}")
 
 
 def command_extract(args, config, netlist) -> int:
     cells, config = combinational("extract", "extracted", args.cells, config, netlist)
-    extracted, maps, path = extract_cells(cells, config, netlist)
+    extracted, maps, path = extract_cells(cells, config, netlist,
+                                          report_path("extract.md", args))
     capacitors = sum(len(subckt.capacitors()) for subckt in extracted.values())
     print(f"extract: {len(cells)} cells, {sum(len(m.groups) for m in maps)} device groups, "
           f"{capacitors} capacitors, report in {shown(path)}")
@@ -455,8 +471,8 @@ def command_release(args, config, netlist) -> int:
     from egad.timing import release
 
     _, config = combinational("release", "released", None, config, netlist)
-    path = report_path("corners.md", config.cells, config)
-    run = release.run_release(netlist, config, BUILD, path, BUILD / "reports")
+    path = report_path("corners.md", args)
+    run = release.run_release(netlist, config, BUILD, path, BUILD / "reports", remake_hint(config))
     for line in run.lines:
         print(f"release: {line}")
     for problem in run.problems:
@@ -464,15 +480,29 @@ def command_release(args, config, netlist) -> int:
     return 1 if run.problems else 0
 
 
+def remake_hint(config):
+    """The stages that remake a library from the inputs that changed: characterise and release
+    for the library file alone, and from the ageing stages on for a netlist, the mission or a
+    parameter set."""
+    stages = (["hci"] if "hci" in mission_of(config).mechanisms else []) + [
+        "shift", "characterise", "release"]
+
+    def remedy(moved: list) -> str:
+        chain = stages[-2:] if moved and all(name.endswith(".lib") for name in moved) else stages
+        return (", ".join(hint(config, stage) for stage in chain[:-1])
+                + f" and {hint(config, chain[-1])}")
+    return remedy
+
+
 def command_derates(args, config, netlist) -> int:
     from egad.timing.derate_stage import run_derates
     from egad.timing.release import check_manifest, read_manifest
 
     _, config = combinational("derates", "derated", None, config, netlist)
-    manifest = read_manifest(BUILD)
+    manifest = read_manifest(BUILD, remake_hint(config))
     check_manifest(manifest, config, BUILD)
     result = run_derates(manifest, config.corners, BUILD,
-                         report_path("derates.md", config.cells, config), args.jobs)
+                         report_path("derates.md", args), args.jobs)
     for line in result.lines:
         print(f"derates: {line}")
     for problem in result.problems:
@@ -489,10 +519,10 @@ def command_paths(args, config, netlist) -> int:
         raise UsageError(f"the path design maps onto the project's own cell list, not onto "
                          f"{shown(config.path)}; give a design of yours with --design FILE --top NAME")
     _, config = combinational("paths", "timed", None, config, netlist)
-    manifest = read_manifest(BUILD)
+    manifest = read_manifest(BUILD, remake_hint(config))
     check_manifest(manifest, config, BUILD)
     if design is None:
-        path = report_path("paths.md", config.cells, config)
+        path = report_path("paths.md", args)
         design, top = DESIGN, TOP
     else:
         top = args.top
@@ -502,13 +532,17 @@ def command_paths(args, config, netlist) -> int:
     passed = sum(result.passes for result in run.results)
     print(f"paths: {len(run.results)} paths over {len(run.mapped)} libraries, {passed} within the "
           f"bound, {round(time.time() - start, 1)} s, report in {shown(path)}")
+    idle = {(port, direction) for ports in run.left_out.values() for port, direction, _ in ports}
+    if idle and not run.own_design:
+        print(f"paths: {len(idle)} ports on no timed path, named in the report")
     for problem in run.problems:
         print(f"egad paths: {problem}", file=sys.stderr)
     return 1 if run.problems else 0
 
 
 def command_libs(args, config, netlist) -> int:
-    every = argparse.Namespace(cells=None, corner=None, jobs=args.jobs, solve_h=False)
+    every = argparse.Namespace(cells=None, corner=None, jobs=args.jobs, solve_h=False,
+                               own_list=args.own_list)
     steps = [command_function, command_kit_function, command_arcs, command_stress,
              command_extract]
     if "hci" in mission_of(config).mechanisms:
@@ -567,6 +601,8 @@ COMMANDS = {
                "and centres; other cells' entries are kept", ("cells", "corner", "jobs")),
     "libs": (command_libs, "the main job: every stage for the cells of the cell list", ("jobs",)),
 }
+AFTER_ARCS = {"stress", "extract", "hci", "shift", "idvg", "characterise", "refine", "release",
+              "derates", "paths", "libs"}
 NGSPICE = {"stress", "hci", "idvg", "characterise", "derates", "paths", "refine", "libs"}
 SIGNOFF = {"extract", "hci", "refine", "release", "libs"}
 RELEASING = {"release", "libs"}
@@ -603,7 +639,7 @@ def parser() -> argparse.ArgumentParser:
 
 
 def check_usage(args, config):
-    """Everything that can be refused before any work is done."""
+    """The command line itself, refused before the build folder is touched."""
     if getattr(args, "kit", False) and getattr(args, "cells", None) is not None:
         raise UsageError("--kit runs every cell of the kit; leave --cells out")
     if getattr(args, "cells", None) == []:
@@ -622,16 +658,26 @@ def check_usage(args, config):
     if getattr(args, "design", None) is not None:
         if not args.top:
             raise UsageError(f"--design {args.design} needs --top NAME, its top module")
-        if not re.fullmatch(r"[A-Za-z_][\w$]*", args.top):
-            raise UsageError(f"--top {args.top} is not a Verilog module name")
-        if not Path(args.design).is_file():
-            raise UsageError(f"--design {args.design}: no such file")
+        # plain identifiers only, because the name reaches Tcl and file names
+        if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", args.top):
+            raise UsageError(f"--top {args.top} is not a plain Verilog identifier (letters, "
+                             "digits and _, not starting with a digit)")
         args.design = Path(args.design).resolve()
     if getattr(args, "corner", None) is not None:
         names = [corner.name for corner in config.corners]
         if args.corner not in names:
             raise UsageError(f"unknown corner {args.corner}; {shown(config.path)} has "
                              f"{', '.join(names)}")
+
+
+def check_inputs(args, config):
+    """The files and tools the command needs, checked after its reports are marked stale."""
+    design = getattr(args, "design", None)
+    if design is not None:
+        if design.is_dir():
+            raise UsageError(f"--design {shown(design)} is a directory, not a Verilog file")
+        if not design.is_file():
+            raise UsageError(f"--design {shown(design)}: no such file")
     if args.command in NGSPICE and shutil.which("ngspice") is None:
         raise UsageError("ngspice not found on PATH")
     if args.command in SIGNOFF and shutil.which("signoff") is None:
@@ -648,6 +694,78 @@ def check_cells(args, config, netlist):
     unknown = [cell for cell in dict.fromkeys(named) if cell not in netlist.subckts]
     if unknown:
         raise UsageError(f"{', '.join(unknown)}: no such cell in the kit netlist {netlist.path}")
+
+
+def check_supplies(args, config):
+    """A stage after arcs takes no cell with a second supply, by the rule of function and arcs."""
+    from egad.logic.function import rails_of
+
+    models = kit_models(config)["cells"]
+    named = list(config.cells) + list(getattr(args, "cells", None) or [])
+    for cell in dict.fromkeys(named):
+        if cell in models:
+            rails_of(cell, models[cell]["pg_pins"], models[cell]["pins"])
+
+
+# STALE REPORTS
+
+STALE = "> **Stale:**"
+REPORTS_OF = {
+    "function": ["function.md"], "arcs": ["arcs.md"], "stress": ["stress.md"],
+    "extract": ["extract.md"], "hci": ["hci.md"], "shift": ["shift.md"], "idvg": ["idvg.md"],
+    "release": ["corners.md"], "derates": ["derates.md"],
+    "libs": ["function.md", "kit_function.md", "arcs.md", "stress.md", "extract.md", "hci.md",
+             "shift.md", "idvg.md", "corners.md", "derates.md"],
+}
+
+
+def planned_reports(args, config) -> list:
+    """Every report the command would rewrite, known from its command line alone."""
+    names = list(REPORTS_OF.get(args.command, []))
+    if args.command == "function" and args.kit:
+        names = ["kit_function.md"]
+    if args.command == "hci" and args.solve_h:
+        names = []
+    if args.command == "libs" and config.committed:
+        names.append("paths.md")
+    found = [report_path(name, args) for name in names]
+    if args.command == "paths":
+        found.append(report_path("paths.md", args) if args.design is None
+                     else BUILD / "reports" / f"paths_{args.top}.md")
+    return found
+
+
+def mark_stale(paths: list, reason: str):
+    """A mark at the top of each report that exists, in place of an earlier mark."""
+    reason = " ".join(reason.split())
+    for path in paths:
+        if not path.is_file():
+            continue
+        text = path.read_text()
+        if text.startswith(STALE):
+            text = text.partition("\n\n")[2]
+        path.write_text(f"{STALE} {reason} The figures below are those of an earlier run.\n\n"
+                        f"{text}")
+
+
+def stale_products(args, config) -> list:
+    """Mark the reports of the run stale and clear a design's work folder, before any refusal."""
+    reports = planned_reports(args, config)
+    mark_stale(reports, f"egad {args.command} started on this report and has not ended.")
+    if args.command == "paths" and args.design is not None:
+        from egad.timing.paths import study_folder
+
+        # the project's design shares build/paths with the designs of users
+        folder = study_folder(BUILD, args.design, args.top)
+        if folder != BUILD / "paths":
+            shutil.rmtree(folder, ignore_errors=True)
+    return reports
+
+
+def mark_unwritten(paths: list, outcome: str):
+    """Reports the run did not rewrite keep their mark, now with the run's outcome."""
+    mark_stale([path for path in paths if path.is_file() and path.read_text().startswith(STALE)],
+               f"{outcome.rstrip('.')}, and this report was not rewritten.")
 
 
 @contextmanager
@@ -683,21 +801,33 @@ def main(argv=None) -> int:
         print(f"egad {args.command}: {error}", file=sys.stderr)
         return 2
     flow.INVOCATION = flow.Invocation(config.path, BUILD)
+    args.own_list = own_list(args, config)
+    planned, outcome = [], "ended"
     try:
         with build_lock(BUILD):
+            planned = stale_products(args, config)
+            check_inputs(args, config)
             netlist = flow.load_netlist()
             check_cells(args, config, netlist)
-            return handler(args, config, netlist)
+            if args.command in AFTER_ARCS:
+                check_supplies(args, config)
+            status = handler(args, config, netlist)
+            outcome = "ended" if status == 0 else f"ended with exit {status}"
+            return status
     except UsageError as error:
+        outcome = f"was refused: {error}"
         print(f"egad {args.command}: {error}", file=sys.stderr)
         return 2
     except STAGE_ERRORS as error:
+        outcome = f"was refused: {error}"
         print(f"egad {args.command}: {error}", file=sys.stderr)
         return 1
     except KeyboardInterrupt:
+        outcome = "was interrupted"
         print(f"\negad {args.command}: interrupted", file=sys.stderr)
         return 130
     finally:
+        mark_unwritten(planned, f"egad {args.command} {outcome}")
         flow.INVOCATION = flow.Invocation()
 
 

@@ -1,3 +1,4 @@
+import json
 import shutil
 from pathlib import Path
 
@@ -134,7 +135,7 @@ def hci_build(kit, extracted, kit_cache, tt, ss, tmp_path_factory):
     path = CASES / "mission_hci.toml"
     mission = load_mission([corner.name for corner in corners], path)
     run_hci(kit, [A21OI], mission, path, corners, build, build / "hci.md",
-            hci.load_set("default"), 4)
+            hci.load_set("default"), 2)
     run_shift(kit, [A21OI], mission, corners, build, build / "shift.md", load_sets(mission), path,
               hci.load_set("default"))
     return build
@@ -212,6 +213,86 @@ def test_hci_entry_of_other_inputs_refused(kit, extracted, kit_cache, tt, tmp_pa
     assert f"; of {INV} in {table} were made from other inputs" in text
     assert f"; of {A21OI} in {table} have no HCI ages" in text
     assert text.endswith(f"run egad hci --cells {NAND2} {INV} {A21OI}")
+
+
+MAJ3 = "sky130_fd_sc_hd__maj3_1"
+SS = "ss_n40C_1v28"
+WITHOUT_ISUB = ["X1", "X2", "X4", "X5", "X9", "X10"]
+
+
+def maj3_hci_tables(kit, build: Path, mission_file: Path, params) -> dict:
+    """maj3_1's HCI tables as egad hci leaves them: every NMOS group 1 mV at tt, and at ss the
+    groups of 0.42 um without substrate current and the others 0.5 mV."""
+    from egad.ageing.runner import hci_inputs, hci_path
+
+    dmap = device_map(kit.cell(MAJ3), read_extracted(build / "extracted", MAJ3))
+    made = {MAJ3: hci_inputs(mission_file, params, extracted_path(build / "extracted", MAJ3))}
+    paths = {}
+    for corner in (TT, SS):
+        entries = {}
+        for names, instances, key in dmap.groups:
+            if key[0] != "nmos":
+                continue
+            blank = corner == SS and dmap.label(names) in WITHOUT_ISUB
+            shift_v = 0.0 if blank else (1e-3 if corner == TT else 0.5e-3)
+            entry = {"group": dmap.label(names), "instances": list(instances), "age": shift_v ** 2,
+                     "profile": "uniform", "shift_v": shift_v, "edge": "none" if blank else "A rise",
+                     "coupling_share": None if blank else 0.0,
+                     "vds_max_v": None if blank else 1.2, "no_isub": blank}
+            entries.update({name: dict(entry) for name in names})
+        paths[corner] = hci_path(build, corner)
+        paths[corner].parent.mkdir(parents=True, exist_ok=True)
+        paths[corner].write_text(json.dumps({"corner": corner, "cells": {MAJ3: entries},
+                                             "inputs": made}, indent=1) + "\n")
+    return paths
+
+
+def test_unknown_hci_part_marked_in_shift_report_and_aged_netlist(kit, extracted, tmp_path):
+    # six NMOS groups of maj3_1 get no substrate current from their model bin at ss
+    from egad.ageing import hci
+    from egad.ageing.runner import read_hci_json
+
+    build = tmp_path / "build"
+    shutil.copytree(extracted, build / "extracted")
+    corners = flow.load_config().corners
+    mission_file = flow.ROOT / "config" / "mission.toml"
+    mission = load_mission([corner.name for corner in corners], mission_file)
+    params = hci.load_set("default")
+    paths = maj3_hci_tables(kit, build, mission_file, params)
+    run_shift(kit, [MAJ3], mission, corners, build, build / "shift.md", load_sets(mission),
+              mission_file, params)
+
+    header = [line for line in aged_path(build, SS, MAJ3).read_text().splitlines()
+              if line.startswith("*")]
+    assert (f"* HCI part unknown at {SS} for {', '.join(WITHOUT_ISUB)}: no Isub (model bin), "
+            "whose substrate current is 0 on every sample, so their offset sources hold the "
+            "other mechanisms alone") in header
+    assert "HCI part unknown" not in aged_path(build, TT, MAJ3).read_text()
+
+    report = (build / "shift.md").read_text()
+    rows = {line.split(" | ")[1]: line for line in report.splitlines()
+            if line.startswith(f"| {MAJ3} | ")}
+    # PBTI at alpha 0.5 gives 8.909 and 4.455 mV, at 0.375 8.492 and 4.246 mV
+    sums = {"X1": (9.492, 4.246), "X2": (9.492, 4.246), "X4": (9.909, 4.455),
+            "X5": (9.909, 4.455), "X9": (9.909, 4.455), "X10": (9.492, 4.246)}
+    for group, (hot, cold) in sums.items():
+        assert rows[group].endswith(f" | 1.000 | - | {cold:.3f} | no Isub (model bin) | {hot:.3f} "
+                                    f"| {cold:.3f} + HCI unknown |"), rows[group]
+    assert rows["X3"].endswith(" | 0.500 | 9.909 | 4.955 |")
+    assert f"At {SS}, the HCI shift is unknown for 6 of the 7 NMOS groups" in report
+    table = read_shift_json(shift_path(build, SS))
+    assert {name for name, entry in table["cells"][MAJ3].items() if entry["hci_unknown"]} \
+        == set(WITHOUT_ISUB)
+
+    # an entry that does not say whether it has substrate current fails by name
+    garbled = read_hci_json(paths[SS])
+    del garbled["cells"][MAJ3]["X3"]["no_isub"]
+    paths[SS].write_text(json.dumps(garbled))
+    with pytest.raises(hci.HciError) as error:
+        run_shift(kit, [MAJ3], mission, corners, build, build / "shift.md", load_sets(mission),
+                  mission_file, params)
+    assert str(error.value).startswith(f"{flow.shown(paths[SS])}: {MAJ3} X3 does not say whether "
+                                       "its model bin gives substrate current (no_isub)")
 
 
 def test_aged_netlist_records_what_made_it(kit, hci_build):

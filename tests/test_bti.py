@@ -189,6 +189,44 @@ def test_shifts_of_one_device_add():
         bti.add_shifts(parts + parts[:1])
 
 
+def test_shift_report_marks_an_unknown_hci_part():
+    # maj3_1 X1 at ss: PBTI 4.246 mV and no substrate current from its model bin, so its HCI
+    # part is unknown and must not read as 0.000 mV, in the table or the sum
+    tt, ss = CORNERS
+    mission = load_mission(CORNERS)
+    sets = load_sets(mission)
+    known = bti.DeviceShift("c", "X3", "nmos", "A", {"pbti": 0.5}, {"pbti": "uniform"},
+                            {"pbti": {tt: 0.008909, ss: 0.004455}, "hci": {tt: 0.027194, ss: 0.00044}},
+                            ["X0"], ["X3"])
+    blank = bti.DeviceShift("c", "X1", "nmos", "B", {"pbti": 0.375}, {"pbti": "uniform"},
+                            {"pbti": {tt: 0.008492, ss: 0.004246}, "hci": {tt: 0.016962, ss: 0.0}},
+                            ["X10"], ["X1"], [ss])
+    for order in ([known, blank], [blank, known]):
+        lines = bti.shift_report(order, sets, mission, CORNERS).splitlines()
+        assert "| c | X1 | NMOS | X1 | X10 | B | PBTI 0.375 | uniform | - | 8.492 | 16.962 | - | 4.246 | " \
+            "no Isub (model bin) | 25.454 | 4.246 + HCI unknown |" in lines
+        assert "| c | X3 | NMOS | X3 | X0 | A | PBTI 0.5 | uniform | - | 8.909 | 27.194 | - | 4.455 | " \
+            "0.440 | 36.103 | 4.895 |" in lines
+        assert f"At {ss}, the HCI shift is unknown for 1 of the 2 NMOS groups, whose model bin " \
+            "gives no substrate current; their sums hold the other mechanisms alone." in lines
+        assert f"At {ss}, HCI shifts 1 groups by 0.440 to 0.440 mV." in lines
+        assert not any(line.startswith(f"At {tt}, the HCI shift is unknown") for line in lines)
+    assert bti.shift_json([known, blank], sets, mission, ss)["cells"]["c"]["X1"]["hci_unknown"]
+    assert not bti.shift_json([known, blank], sets, mission, tt)["cells"]["c"]["X1"]["hci_unknown"]
+    # a report without such a group explains no mark
+    assert "+ HCI unknown" not in bti.shift_report([known], sets, mission, CORNERS)
+
+
+def test_unknown_hci_part_carried_when_shifts_add():
+    pbti = bti.DeviceShift("c", "X1", "nmos", "A", {"pbti": 0.5}, {"pbti": "p"},
+                           {"pbti": {"tt": 0.004, "ss": 0.002}})
+    hot = bti.DeviceShift("c", "X1", "nmos", "A", shifts={"hci": {"tt": 0.001, "ss": 0.0}},
+                          hci_unknown=["ss"])
+    for order in ([pbti, hot], [hot, pbti]):
+        added, = bti.add_shifts(order)
+        assert added.hci_unknown == ["ss"] and added.shift_v == pytest.approx({"tt": 0.005, "ss": 0.002})
+
+
 # BOUNDS OF A SET
 
 N_TEXT = "value = 0.16666666666666666         # 1/6\n"

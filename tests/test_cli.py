@@ -106,11 +106,142 @@ SAMPLE = flow.ROOT / "libs" / "egad_fresh_tt_025C_1v80.lib"
     (["paths", "--top", "trim_select"], "give --design FILE too"),
     (["paths", "--design", str(DESIGNS / "trim_select.v")], "needs --top NAME"),
     (["paths", "--design", str(DESIGNS / "nokit.v"), "--top", "trim_select"], "no such file"),
-    (["paths", "--design", str(DESIGNS / "trim_select.v"), "--top", "1trim"], "not a Verilog module"),
+    (["paths", "--design", str(DESIGNS / "trim_select.v"), "--top", "1trim"],
+     "--top 1trim is not a plain Verilog identifier"),
+    (["paths", "--design", str(DESIGNS / "trim_select.v"), "--top", "a$b"],
+     "--top a$b is not a plain Verilog identifier"),
+    (["paths", "--design", str(DESIGNS), "--top", "trim_select"],
+     "--design tests/cases/design is a directory, not a Verilog file"),
 ])
 def test_design_options_refused(build, no_work, capsys, argv, message):
     assert cli.main(argv) == 2
     assert message in capsys.readouterr().err
+
+
+# STALE REPORTS
+
+KAPWR = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1"
+MARK = "> **Stale:** "
+EARLIER = " and this report was not rewritten. The figures below are those of an earlier run."
+
+
+def one_corner_list(path: Path, cells: list) -> Path:
+    path.write_text("cells = [" + ", ".join(f'"{cell}"' for cell in cells) + "]\n\n"
+                    '[corners.tt_025C_1v80]\nprocess = "tt"\nvdd = 1.80\ntemp = 25.0\n')
+    return path
+
+
+def test_refused_arcs_mark_the_earlier_report(build, tmp_path, capsys):
+    cells = one_corner_list(tmp_path / "cells.toml", [NAND2])
+    argv = ["--cells-file", str(cells), "arcs"]
+    assert cli.main(argv) == 0
+    report = build / "reports" / "arcs.md"
+    earlier = report.read_text()
+    assert "| A | Y | negative_unate | {B=1} |" in earlier
+
+    one_corner_list(cells, [KAPWR, NAND2])
+    assert cli.main(argv) == 1
+    text = report.read_text()
+    mark, _, rest = text.partition("\n\n")
+    assert mark.startswith(f"{MARK}egad arcs was refused: {KAPWR}: draws from a second supply, "
+                           "pin KAPWR (backup_power)")
+    assert mark.endswith(EARLIER) and rest == earlier
+    # one mark however often refused, and none once a run passes
+    assert cli.main(argv) == 1
+    assert report.read_text() == text
+    one_corner_list(cells, [NAND2])
+    assert cli.main(argv) == 0
+    assert report.read_text() == earlier
+
+
+def test_refused_design_run_marks_its_report_and_clears_its_work(build, capsys):
+    report = build / "reports" / "paths_trim_select.md"
+    report.parent.mkdir()
+    report.write_text("# Timed paths\n\n| tt_025C_1v80 | fresh | en rise to trim rise | yes |\n")
+    work = build / "paths" / "trim_select" / "fresh_tt_025C_1v80"
+    work.mkdir(parents=True)
+    (work / "mapped.v").write_text("module trim_select; endmodule\n")
+    argv = ["paths", "--design", str(DESIGNS / "trim_select.v"), "--top", "trim_select"]
+
+    # a command line that does not parse touches nothing
+    assert cli.main(argv + ["--jobs", "0"]) == 2
+    assert report.read_text().startswith("# Timed paths") and work.is_dir()
+
+    assert cli.main(argv) == 1
+    assert "manifest.json not found" in capsys.readouterr().err
+    mark = report.read_text().partition("\n\n")[0]
+    assert mark.startswith(f"{MARK}egad paths was refused: build/") or \
+        mark.startswith(f"{MARK}egad paths was refused: {build}")
+    assert "manifest.json not found" in mark and mark.endswith(EARLIER)
+    assert not (build / "paths" / "trim_select").exists()
+    # refused for its design file, the mark takes the new refusal
+    assert cli.main(["paths", "--design", str(DESIGNS), "--top", "trim_select"]) == 2
+    mark = report.read_text().partition("\n\n")[0]
+    assert mark.startswith(f"{MARK}egad paths was refused: --design tests/cases/design is a "
+                           "directory")
+    assert report.read_text().count(MARK) == 1
+
+
+def test_every_report_of_libs_marked_when_it_stops_early(project_build, tmp_path, capsys):
+    build = project_build
+    cells = one_corner_list(tmp_path / "cells.toml", [KAPWR, NAND2])
+    (build / "reports").mkdir()
+    for name in ("function.md", "stress.md", "corners.md", "notes.md"):
+        (build / "reports" / name).write_text(f"# {name}\n")
+    assert cli.main(["--cells-file", str(cells), "libs"]) == 1
+    for name in ("function.md", "stress.md", "corners.md"):
+        text = (build / "reports" / name).read_text()
+        assert text.startswith(f"{MARK}egad libs was refused: {KAPWR}: draws from a second "
+                               "supply"), text
+        assert text.endswith(f"\n\n# {name}\n")
+    assert (build / "reports" / "notes.md").read_text() == "# notes.md\n"
+
+
+def test_mark_states_an_interrupted_or_failed_run(tmp_path):
+    report = tmp_path / "stress.md"
+    report.write_text("# Stress map\n")
+    cli.mark_stale([report, tmp_path / "none.md"], "egad stress started on this report and has "
+                   "not ended.")
+    assert report.read_text().startswith(f"{MARK}egad stress started on this report and has not "
+                                         "ended. The figures below")
+    assert not (tmp_path / "none.md").exists()
+    cli.mark_unwritten([report], "egad stress was interrupted")
+    assert report.read_text() == (f"{MARK}egad stress was interrupted,{EARLIER}\n\n# Stress map\n")
+    # a report the run rewrote keeps no mark
+    report.write_text("# Stress map, new\n")
+    cli.mark_unwritten([report], "egad stress ended")
+    assert report.read_text() == "# Stress map, new\n"
+
+
+# SECOND SUPPLIES
+
+@pytest.mark.parametrize("argv", [
+    ["stress"], ["extract"], ["hci"], ["shift"], ["idvg"], ["characterise"], ["refine"],
+    ["release"], ["derates"], ["libs"],
+    ["paths", "--design", str(DESIGNS / "trim_select.v"), "--top", "trim_select"],
+])
+def test_second_supply_refused_by_every_stage_after_arcs(project_build, tmp_path, capsys, argv):
+    # KAPWR would be taken as an ordinary net, its PMOS as floating sources
+    cells = one_corner_list(tmp_path / "cells.toml", [KAPWR, NAND2])
+    assert cli.main(["--cells-file", str(cells), *argv]) == 1
+    out, err = capsys.readouterr()
+    assert out == ""
+    assert err == (f"egad {argv[0]}: {KAPWR}: draws from a second supply, pin KAPWR "
+                   "(backup_power); cell refused in this release\n")
+    assert sorted(path.name for path in project_build.iterdir()) == [".lock", "kit"]
+
+
+# REPORTS OF OTHER BUILD FOLDERS
+
+def test_committed_reports_only_from_the_default_build(build, monkeypatch, capsys):
+    # the project's own list run in another build folder keeps its report there
+    assert cli.main(["arcs"]) == 0
+    assert (build / "reports" / "arcs.md").is_file()
+    assert not (cli.REPORTS / "arcs.md").exists()
+    assert "report in" in capsys.readouterr().out
+    monkeypatch.setattr(cli, "DEFAULT_BUILD", build)
+    assert cli.main(["arcs"]) == 0
+    assert (cli.REPORTS / "arcs.md").is_file()
 
 
 def test_path_design_refused_on_an_own_list(build, capsys):
@@ -119,13 +250,13 @@ def test_path_design_refused_on_an_own_list(build, capsys):
 
 
 @pytest.mark.ngspice
-def test_paths_on_a_design_of_the_user(build, extracted, monkeypatch, capsys):
+def test_paths_on_a_design_of_the_user(build, extracted, monkeypatch, tmp_path, capsys):
     from egad.timing import release
 
     shutil.copytree(extracted, build / "extracted")
     manifest = {"written": [{"corner": "tt_025C_1v80", "variant": "fresh",
                              "library": flow.stored(SAMPLE)}]}
-    monkeypatch.setattr(release, "read_manifest", lambda folder: manifest)
+    monkeypatch.setattr(release, "read_manifest", lambda folder, remedy=None: manifest)
     monkeypatch.setattr(release, "check_manifest", lambda *args: None)
     argv = ["paths", "--design", str(DESIGNS / "trim_select.v"), "--top", "trim_select", "--jobs", "2"]
     assert cli.main(argv) == 0
@@ -137,6 +268,19 @@ def test_paths_on_a_design_of_the_user(build, extracted, monkeypatch, capsys):
         "code[0] fall to trim rise", "code[0] fall to trim fall", "hold fall to ready rise",
         "hold rise to ready fall"}
     assert not (build / "paths" / "fresh_tt_025C_1v80").exists()
+
+    # the same top with a register: the refusal marks the report and clears its work
+    assert list((build / "paths" / "trim_select").rglob("sta.log"))
+    registered = tmp_path / "trim_select.v"
+    registered.write_text((DESIGNS / "trim_select.v").read_text().replace(
+        "    assign ready = ~(en & hold);",
+        "    reg held;\n    always @(posedge hold) held <= en;\n    assign ready = ~(en & held);"))
+    assert cli.main(["paths", "--design", str(registered), "--top", "trim_select"]) == 1
+    assert "holds cells outside" in capsys.readouterr().err
+    mark, _, rest = (build / "reports" / "paths_trim_select.md").read_text().partition("\n\n")
+    assert mark.startswith(f"{MARK}egad paths was refused: ") and "holds cells outside" in mark
+    assert rest == text
+    assert not list((build / "paths" / "trim_select").rglob("sta.log"))
 
     # a kit cell outside the list is refused by name
     argv = ["paths", "--design", str(DESIGNS / "outside_cell.v"), "--top", "outside_cell"]
@@ -320,7 +464,8 @@ def test_three_state_cells_compared_then_refused_by_arcs(build, capsys):
         assert f"`{cell}: output not strong 0 or 1: Z=Z" in text
 
 
-def test_kit_coverage_command(build, capsys):
+def test_kit_coverage_command(build, monkeypatch, capsys):
+    monkeypatch.setattr(cli, "DEFAULT_BUILD", build)
     assert cli.main(["function", "--kit"]) == 0
     out = capsys.readouterr().out
     assert "function --kit: 416 kit cells, 389 agree, 27 refused by name, 0 disagree" in out

@@ -218,8 +218,10 @@ def test_release_refuses_a_changed_mission(project_build, kit, tmp_path, capsys)
     (build / "candidates" / "index.json").write_text(json.dumps(index))
     assert cli.main(["release"]) == 1
     err = capsys.readouterr().err
-    assert f"gone or have changed since: config/mission.toml; run EGAD_BUILD={flow.shown(build)} " \
-           "egad characterise" in err
+    # the aged netlists and HCI entries record the mission, so the hint starts at hci
+    run = f"EGAD_BUILD={flow.shown(build)} egad"
+    assert (f"gone or have changed since: config/mission.toml; run {run} hci, {run} shift, "
+            f"{run} characterise and {run} release") in err
 
 
 def manifest_with(tmp_path, entry):
@@ -237,6 +239,18 @@ def test_derates_and_paths_refuse_a_changed_library(build, tmp_path, capsys):
         err = capsys.readouterr().err
         assert f"{flow.stored(library)}; run EGAD_BUILD={build} egad characterise and " \
                f"EGAD_BUILD={build} egad release" in err
+
+
+def test_derates_and_paths_hint_the_ageing_stages_after_a_mission_edit(build, tmp_path, capsys):
+    # the aged netlists and HCI entries record the mission, so hci and shift must run first
+    library, _, entry = index_entry(tmp_path)
+    entry["inputs"]["config/mission.toml"] = "0" * 64
+    (build / "manifest.json").write_text(json.dumps(manifest_with(tmp_path, entry)))
+    run = f"EGAD_BUILD={build} egad"
+    for command in ("derates", "paths"):
+        assert cli.main([command]) == 1
+        assert (f"since: config/mission.toml; run {run} hci, {run} shift, {run} characterise and "
+                f"{run} release") in capsys.readouterr().err
 
 
 def manifest_of(config, tmp_path) -> dict:

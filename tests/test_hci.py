@@ -1,4 +1,5 @@
 import itertools
+import json
 import shutil
 from pathlib import Path
 
@@ -167,6 +168,103 @@ def test_corner_summary_takes_the_largest_coupling_age_either_order():
         assert hci.corner_summary(TT, order).endswith(
             "The largest age from coupling edges is that of c X0, 50.0 % of the age behind its "
             "20 mV, with |Vds| up to 2.0000 V.")
+
+
+def test_corner_summary_without_coupling_age_says_so():
+    # shares of 1e-30 and 0.049 % show as 0.0 in the table, so the sentence names no group
+    tiny = [("c", "X0", group_entry(20.0, 1e-30, 1.9)), ("c", "X1", group_entry(1.0, 0.00049, 1.8)),
+            ("c", "X2", group_entry(0.0, no_isub=True))]
+    for order in (tiny, tiny[::-1]):
+        text = hci.corner_summary(SS, order)
+        assert "0.0 %" not in text and "largest age from coupling edges" not in text
+        assert text.endswith(" No group takes as much as 0.05 % of its age from coupling edges.")
+    # 0.051 % shows as 0.1, so its group is named however the groups are ordered
+    past = tiny[:1] + [("c", "X1", group_entry(1.0, 0.00051, 1.8))]
+    for order in (past, past[::-1]):
+        assert hci.corner_summary(SS, order).endswith(
+            "The largest age from coupling edges is that of c X1, 0.1 % of the age behind its "
+            "1 mV, with |Vds| up to 1.8000 V.")
+    none = [("c", "X0", group_entry(2.0, 0.0, 1.9)), ("c", "X1", group_entry(0.0))]
+    assert hci.corner_summary(TT, none).endswith(" No group ages from coupling edges.")
+
+
+# REPORT OF A PARTIAL RUN
+
+NAND2 = "sky130_fd_sc_hd__nand2_1"
+
+
+def stored_entries(kit, extracted, cell: str, shift_mv: float) -> dict:
+    """Entries of every NMOS group of the cell as egad hci stores them, one figure for all."""
+    from egad.kit.extract import device_map
+
+    dmap = device_map(kit.cell(cell), read_extracted(extracted, cell))
+    entries = {}
+    for names, instances, key in dmap.groups:
+        if key[0] == "nmos":
+            entry = {**group_entry(shift_mv, 0.25, 1.9), "group": dmap.label(names),
+                     "instances": list(instances), "profile": "uniform"}
+            entries.update({name: dict(entry) for name in names})
+    return entries
+
+
+@pytest.fixture
+def partial_build(kit, extracted, tmp_path):
+    """A build whose HCI table at tt holds a21oi_1 from the current inputs, nand2_1 from another
+    mission and xnor2_1 not at all, after a run on inv_1 alone; maj3_1 is not extracted."""
+    from egad.ageing.runner import hci_inputs
+
+    build = tmp_path / "build"
+    (build / "extracted").mkdir(parents=True)
+    for cell in (A21OI, INV, NAND2, XNOR2):
+        shutil.copy(extracted / f"{cell}.spice", build / "extracted" / f"{cell}.spice")
+    mission_file = tmp_path / "mission.toml"
+    mission_file.write_text(HEAD.format(clock=10.0) + '[[profile]]\nname = "uniform"\n')
+    other = tmp_path / "other.toml"
+    other.write_text(HEAD.format(clock=20.0) + '[[profile]]\nname = "uniform"\n')
+    params = hci.load_set("default")
+    made = {cell: hci_inputs(mission_file, params, build / "extracted" / f"{cell}.spice")
+            for cell in (A21OI, INV)}
+    made[NAND2] = hci_inputs(other, params, build / "extracted" / f"{NAND2}.spice")
+    table = {"corner": TT, "inputs": made,
+             "cells": {cell: stored_entries(kit, extracted, cell, shift_mv)
+                       for cell, shift_mv in ((A21OI, 3.0), (INV, 2.0), (NAND2, 4.0))}}
+    hci_path(build, TT).parent.mkdir()
+    hci_path(build, TT).write_text(json.dumps(table, indent=1) + "\n")
+    fresh = {TT: {INV: table["cells"][INV]}}
+    return build, mission_file, params, fresh
+
+
+def test_partial_run_report_keeps_the_current_listed_cells(partial_build):
+    from egad.ageing.runner import report_tables
+
+    build, mission_file, params, fresh = partial_build
+    other = mission_file.parent / "other.toml"
+    listed = [A21OI, NAND2, XNOR2, MAJ3, INV]
+    tables, note = report_tables(build, [TT], [INV], fresh, listed, mission_file, params)
+    assert list(tables[TT]) == [A21OI, INV]
+    assert tables[TT][A21OI] == read_hci_json(hci_path(build, TT))["cells"][A21OI]
+    assert tables[TT][INV] is fresh[TT][INV]
+    shown = flow.shown(build)
+    assert note.startswith(f"This run aged {INV}. The entries of {A21OI} are taken from the HCI "
+                           f"tables in `{shown}/hci`")
+    assert "The report covers part of the cell list." in note
+    assert f"No extracted netlist in `{shown}/extracted` for {MAJ3}." in note
+    assert f"{NAND2} in {shown}/hci/{TT}.json were made from other inputs than this run's (" in note
+    assert flow.stored(mission_file) in note and flow.stored(other) in note
+    assert f"{XNOR2} in {shown}/hci/{TT}.json have no HCI ages" in note
+    assert note.endswith(f"Run `egad hci --cells {NAND2} {XNOR2} {MAJ3}` to add them.")
+
+    mission = parse_mission(mission_file.read_text(), "mission.toml", [TT])
+    corners = [flow.load_config().corner(TT)]
+    text = hci.hci_report(tables, corners, mission, params, 20.0, 31.8, note)
+    assert text.split("\n")[4] == note
+    assert f"| {A21OI} | X3 | " in text and f"| {INV} | X0 | " in text and NAND2 not in text.split(
+        "## Devices")[1]
+
+    # a run of the whole list shows its own cells alone, and a cell outside the list comes last
+    assert report_tables(build, [TT], [INV], fresh, [INV], mission_file, params) == (fresh, "")
+    tables, note = report_tables(build, [TT], [INV], fresh, [A21OI], mission_file, params)
+    assert list(tables[TT]) == [A21OI, INV] and "part of the cell list" not in note
 
 
 # EDGES, COUNTS AND PROFILES

@@ -300,7 +300,8 @@ def test_models_pins(models):
     assert cells[HD + "dfrtp_1"]["pins"]["CLK"]["clock"] is True
     assert cells[HD + "dfrtp_1"]["pins"]["Q"] == {
         "direction": "output", "function": "IQ", "state_function": None,
-        "three_state": None, "clock": False}
+        "three_state": None, "clock": False, "related_power_pin": "VPWR",
+        "related_ground_pin": "VGND"}
     assert cells[HD + "ebufn_1"]["pins"]["Z"]["three_state"] == "(TE_B)"
     assert cells[HD + "dlclkp_1"]["pins"]["GCLK"]["state_function"] == "(CLK*M0)"
     assert cells[HD + "dlclkp_1"]["pins"]["M0"]["direction"] == "internal"

@@ -104,7 +104,8 @@ def kit_check(kit, models, name, state=None):
     entry = models["cells"][PREFIX + name]
     shipped = {pin: data["function"] for pin, data in entry["pins"].items() if data["function"]}
     return check_cell(kit.cell(PREFIX + name), shipped,
-                      entry["state"] if state is None else state, entry["pg_pins"])
+                      entry["state"] if state is None else state, entry["pg_pins"],
+                      pins=entry["pins"])
 
 
 @pytest.mark.parametrize("name", sorted(HAND))
@@ -160,10 +161,28 @@ def test_second_supply_refused_with_its_pin(kit, models):
                       ("lpflow_lsbuf_lh_hl_isowell_tap_1", "VPWRIN")):
         check = kit_check(kit, models, name)
         assert check.refused and f"second supply, pin {pin}" in check.error, check.error
+    # two primary_power pins: the one the outputs do not relate to is the extra rail
+    check = kit_check(kit, models, "lpflow_lsbuf_lh_isowell_tap_1")
+    assert "second supply, pin LOWLVPWR (primary_power, beside VPWR of the outputs)" in check.error
     with pytest.raises(RefusedCell, match="no primary_power"):
         rails_of("cell", {"VGND": "primary_ground"})
     rails = rails_of("cell", {"VDD": "primary_power", "VSS": "primary_ground", "VB": "nwell"})
     assert (rails.power, rails.ground, rails.bodies) == ("VDD", "VSS", ("VB", "VNB"))
+
+
+def test_extra_rail_named_in_either_order():
+    def pins(rail):
+        return {"A": {"direction": "input", "related_power_pin": "VA"},
+                "Y": {"direction": "output", "related_power_pin": rail}}
+    pg_pins = {"VA": "primary_power", "VY": "primary_power", "VGND": "primary_ground"}
+    for rail, extra in (("VY", "VA"), ("VA", "VY")):
+        with pytest.raises(RefusedCell, match=f"pin {extra} \\(primary_power, beside {rail} "):
+            rails_of("cell", pg_pins, pins(rail))
+    # outputs on both rails, or no pins given: both named
+    both = {**pins("VY"), "Z": {"direction": "output", "related_power_pin": "VA"}}
+    for given in (both, None):
+        with pytest.raises(RefusedCell, match=r"pin VA and VY \(each primary_power\)"):
+            rails_of("cell", pg_pins, given)
 
 
 # REFUSED LOOPS AND LIMITS

@@ -4,9 +4,11 @@ import pytest
 
 from egad import flow
 from egad.ageing.mission import load_mission
-from egad.ageing.stress import (AGREES, LISTED, MISMATCH, STRESSED, VGS_BAND, WEAK_SOURCE,
-                                DeviceState, StressError, cell_alphas, device_state, duty_cycles,
-                                operating_points, run_stress, stress_map, worst_alpha)
+from egad.ageing.stress import (AGREES, FLOATING_SOURCE, LISTED, MISMATCH, NMOS, OFF, STRESSED,
+                                VGS_BAND, WEAK_GATE, WEAK_SOURCE, DeviceState, OpResult,
+                                StressError, cell_alphas, device_state, duty_cycles, judge,
+                                operating_points, run_stress, stress_map, stress_report,
+                                supply_sources, worst_alpha)
 from egad.kit.netlist import Device
 from egad.logic.switchlevel import Level
 from egad.spice.ngspice import SimulationError
@@ -166,8 +168,6 @@ def test_undecided_gate_refused():
 # OPERATING-POINT JUDGEMENT
 
 def test_judge_band_edges():
-    from egad.ageing.stress import judge
-
     stressed = DeviceState(Level.S0, Level.S1, STRESSED)
     off = DeviceState(Level.S1, Level.S1, "off")
     weak = DeviceState(Level.S0, Level.W0, WEAK_SOURCE)
@@ -178,12 +178,11 @@ def test_judge_band_edges():
     assert judge(stressed, -vdd - VGS_BAND - 1e-4, vdd) == MISMATCH
     assert judge(off, inside, vdd) == MISMATCH
     assert judge(off, outside, vdd) == AGREES
-    assert judge(weak, inside, vdd) == LISTED
+    assert judge(weak, inside, vdd) == MISMATCH
+    assert judge(weak, outside, vdd) == LISTED
 
 
 def test_judge_nmos_band_edges():
-    from egad.ageing.stress import NMOS, judge
-
     stressed = DeviceState(Level.S1, Level.S0, STRESSED)
     off = DeviceState(Level.S0, Level.S0, "off")
     vdd = 1.8
@@ -194,6 +193,88 @@ def test_judge_nmos_band_edges():
     assert judge(stressed, -vdd, vdd, NMOS) == MISMATCH
     assert judge(off, inside, vdd, NMOS) == MISMATCH
     assert judge(off, outside, vdd, NMOS) == AGREES
+
+
+# Unflagged states that ngspice stresses all the same
+PMOS_UNFLAGGED = [DeviceState(Level.S0, Level.W0, WEAK_SOURCE),
+                  DeviceState(Level.S0, Level.Z, FLOATING_SOURCE),
+                  DeviceState(Level.W0, Level.S1, WEAK_GATE),
+                  DeviceState(Level.S1, Level.Z, OFF)]
+NMOS_UNFLAGGED = [DeviceState(Level.S1, Level.W1, WEAK_SOURCE),
+                  DeviceState(Level.S1, Level.Z, FLOATING_SOURCE),
+                  DeviceState(Level.W1, Level.S0, WEAK_GATE),
+                  DeviceState(Level.S0, Level.Z, OFF)]
+
+
+def test_judge_unflagged_pmos_band_edges():
+    vdd = 1.8
+    for state in PMOS_UNFLAGGED:
+        assert judge(state, -vdd + VGS_BAND - 1e-4, vdd) == MISMATCH, state
+        assert judge(state, -vdd + VGS_BAND + 1e-4, vdd) == LISTED, state
+        assert judge(state, -vdd - VGS_BAND - 1e-4, vdd) == MISMATCH, state
+        assert judge(state, 0.0, vdd) == LISTED, state
+
+
+def test_judge_unflagged_nmos_band_edges():
+    vdd = 1.28
+    for state in NMOS_UNFLAGGED:
+        assert judge(state, vdd - VGS_BAND + 1e-4, vdd, NMOS) == MISMATCH, state
+        assert judge(state, vdd - VGS_BAND - 1e-4, vdd, NMOS) == LISTED, state
+        assert judge(state, vdd + VGS_BAND + 1e-4, vdd, NMOS) == MISMATCH, state
+        assert judge(state, 0.0, vdd, NMOS) == LISTED, state
+
+
+def test_judge_strong_unflagged_past_the_rail():
+    assert judge(DeviceState(Level.S1, Level.S1, OFF), -1.8 - VGS_BAND - 1e-4, 1.8) == MISMATCH
+    assert judge(DeviceState(Level.S0, Level.S0, OFF), 1.8 + VGS_BAND + 1e-4, 1.8,
+                 NMOS) == MISMATCH
+
+
+def test_report_names_weak_source_mismatch(kit):
+    # a21oi_1 X2 at A1 = A2 = 1, B1 = 0 reads a weak source; a Vgs at the rail must show up
+    # as a mismatch with its status, and the rule must be the one judge applies
+    config = flow.load_config()
+    corner = config.corner("tt_025C_1v80")
+    mission = load_mission([corner.name])
+    smap = smap_of(kit, "a21oi_1")
+    state = smap.states[6]["X2"]
+    ops = [OpResult(smap.cell, corner.name, corner.vdd, 6, "X2", state, vgs,
+                    judge(state, vgs, corner.vdd)) for vgs in (-1.78, -0.49)]
+    assert [op.verdict for op in ops] == [MISMATCH, LISTED]
+    text = stress_report([smap], {(smap.cell, "pmos"): cell_alphas(smap, mission)}, ops, mission,
+                         [corner])
+    assert "Every other device is a mismatch when ngspice puts its Vgs within that band" in text
+    assert "The others are listed with the Vgs that ngspice finds." not in text
+    assert ("| sky130_fd_sc_hd__a21oi_1 | tt_025C_1v80 | A1=1 A2=1 B1=0 | X2 | weak source "
+            "| -1.7800 |") in text
+    assert "| tt_025C_1v80 | 1.8 | PMOS | 1 | 2 | 0 | 1 | 1 |" in text
+
+
+# The switch level takes KAPWR as an ordinary net, so X0 and X2 read a floating source at
+# A = 0 and get no stress, while the deck holds KAPWR at its rail as the kit's pg_pin says.
+@pytest.mark.ngspice
+def test_kapwr_pull_up_fails(kit, kit_models, tmp_path):
+    corner = flow.load_config().corner("tt_025C_1v80")
+    cell = kit.cell("sky130_fd_sc_hd__lpflow_clkinvkapwr_1")
+    path = flow.write_cell_netlist(kit, cell.name, tmp_path / "netlists")
+    supplies = kit_models["cells"][cell.name]["pg_pins"]
+    ops = operating_points(cell, [stress_map(cell)], path, corner, tmp_path / "run", supplies)
+    failed = {op.device: op for op in ops if op.index == 0 and op.verdict == MISMATCH}
+    assert set(failed) == {"X0", "X2"}
+    assert all(op.state.status == "floating source" and op.vgs == pytest.approx(-1.8, abs=0.01)
+               for op in failed.values())
+
+
+def test_supply_sources_beyond_the_deck_rails(kit):
+    cell = kit.cell("sky130_fd_sc_hd__lpflow_clkinvkapwr_1")
+    pins = {"KAPWR": "backup_power", "VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell",
+            "VPWR": "primary_power"}
+    assert supply_sources(cell, pins, 1.28) == "vsupply_kapwr kapwr 0 1.28"
+    assert supply_sources(cell, {**pins, "KAPWR": "primary_ground"}, 1.28) == \
+        "vsupply_kapwr kapwr 0 0"
+    assert supply_sources(kit.cell("sky130_fd_sc_hd__inv_1"), pins, 1.8) == ""
+    with pytest.raises(StressError, match="supply pin KAPWR of pg_type nokit_power has no rail"):
+        supply_sources(cell, {**pins, "KAPWR": "nokit_power"}, 1.8)
 
 
 @pytest.mark.ngspice

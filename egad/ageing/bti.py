@@ -151,6 +151,7 @@ class DeviceShift:
     shifts: dict = field(default_factory=dict)      # mechanism -> {corner: V}
     instances: list = field(default_factory=list)   # extracted transistors, through the map
     fingers: list = field(default_factory=list)     # schematic devices of the finger group
+    hci_unknown: list = field(default_factory=list)  # corners whose model bin gives no Isub
 
     @property
     def shift_v(self) -> dict:
@@ -197,6 +198,8 @@ def add_shifts(parts: list) -> list:
                 entry.alpha[mechanism] = part.alpha[mechanism]
                 entry.profile[mechanism] = part.profile[mechanism]
             entry.shifts[mechanism] = dict(part.shifts[mechanism])
+        entry.hci_unknown += [corner for corner in part.hci_unknown
+                              if corner not in entry.hci_unknown]
     return list(by_device.values())
 
 
@@ -244,6 +247,13 @@ def shift_report(shifts: list, sets: dict, mission, corners: list) -> str:
               "carry the offset sources in the aged netlist. A group is named after its first "
               "schematic device, here and in the aged netlists and the Id-Vg report. Shifts are "
               "in mV, per mechanism and summed.", ""]
+    if any(item.hci_unknown for item in shifts):
+        lines += [f"A group marked {NO_ISUB} gets a substrate current of exactly 0 from its model "
+                  "bin on every sample of every edge at that corner (`egad hci`), so its HCI shift "
+                  f"is unknown, not 0. Its sum, marked {HCI_UNKNOWN}, holds the other mechanisms "
+                  "alone, and the offset source of its aged netlist carries that sum because there "
+                  "is no model figure for the HCI part. The header of the aged netlist names these "
+                  "groups too.", ""]
     columns = [f"{mechanism.upper()} {corner}" for corner in corners for mechanism in mechanisms] \
         + [f"sum {corner}" for corner in corners]
     lines += ["| cell | group | kind | fingers | extracted | gate | α | profile | "
@@ -251,9 +261,8 @@ def shift_report(shifts: list, sets: dict, mission, corners: list) -> str:
     for item in shifts:
         alphas = ", ".join(f"{m.upper()} {a:.6g}" for m, a in item.alpha.items())
         profiles = ", ".join(item.profile.values())
-        values = [f"{item.shifts[m][corner] * 1e3:.3f}" if m in item.shifts else "-"
-                  for corner in corners for m in mechanisms]
-        values += [f"{item.shift_v[corner] * 1e3:.3f}" for corner in corners]
+        values = [mechanism_cell(item, m, corner) for corner in corners for m in mechanisms]
+        values += [sum_cell(item, corner) for corner in corners]
         lines.append(f"| {item.cell} | {item.device} | {item.kind.upper()} | {' '.join(item.fingers)} "
                      f"| {' '.join(item.instances)} | {item.gate} | {alphas} | {profiles} "
                      f"| {' | '.join(values)} |")
@@ -265,8 +274,32 @@ def shift_report(shifts: list, sets: dict, mission, corners: list) -> str:
             if moved:
                 lines.append(f"At {corner}, {mechanism.upper()} shifts {len(moved)} groups by "
                              f"{min(moved) * 1e3:.3f} to {max(moved) * 1e3:.3f} mV.")
+        unknown = [item for item in shifts if corner in item.hci_unknown]
+        if unknown:
+            aged = [item for item in shifts if "hci" in item.shifts]
+            lines.append(f"At {corner}, the HCI shift is unknown for {len(unknown)} of the "
+                         f"{len(aged)} NMOS groups, whose model bin gives no substrate current; "
+                         "their sums hold the other mechanisms alone.")
     lines.append("")
     return "\n".join(lines)
+
+
+NO_ISUB = "no Isub (model bin)"
+HCI_UNKNOWN = "+ HCI unknown"
+
+
+def mechanism_cell(item: DeviceShift, mechanism: str, corner: str) -> str:
+    if mechanism not in item.shifts:
+        return "-"
+    if mechanism == "hci" and corner in item.hci_unknown:
+        return NO_ISUB
+    return f"{item.shifts[mechanism][corner] * 1e3:.3f}"
+
+
+def sum_cell(item: DeviceShift, corner: str) -> str:
+    """The summed shift, marked where its HCI part is unknown and left out."""
+    text = f"{item.shift_v[corner] * 1e3:.3f}"
+    return f"{text} {HCI_UNKNOWN}" if corner in item.hci_unknown else text
 
 
 def shift_json(shifts: list, sets: dict, mission, corner: str) -> dict:
@@ -276,7 +309,7 @@ def shift_json(shifts: list, sets: dict, mission, corner: str) -> dict:
             "kind": item.kind, "gate": item.gate, "alpha": item.alpha, "profile": item.profile,
             "shifts": {mechanism: by_corner[corner] for mechanism, by_corner in item.shifts.items()},
             "shift_v": item.shift_v[corner], "instances": item.instances,
-            "fingers": item.fingers}
+            "fingers": item.fingers, "hci_unknown": corner in item.hci_unknown}
     return {"corner": corner, "mechanisms": list(mission.mechanisms),
             "sets": {mechanism: params.name for mechanism, params in sets.items()},
             "mission": mission.path, "stress_vdd": mission.stress_vdd[corner],

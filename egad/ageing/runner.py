@@ -31,6 +31,16 @@ def aged_comment(cell: str, corner: str, sets: dict, mission, hci_params=None) -
             f"{mission.stress_vdd[corner]:g} V")
 
 
+def unknown_lines(own: list, corner: str) -> list:
+    """A header line naming the groups whose HCI part is unknown at the corner, if any."""
+    groups = [item.device for item in own if corner in item.hci_unknown]
+    if not groups:
+        return []
+    return [f"HCI part unknown at {corner} for {', '.join(groups)}: {bti.NO_ISUB}, whose "
+            "substrate current is 0 on every sample, so their offset sources hold the other "
+            "mechanisms alone"]
+
+
 # INPUT RECORDS
 
 RECORD = "* input "
@@ -132,10 +142,13 @@ def group_shifts(own: list, dmap) -> list:
         if any((member.alpha, member.shifts) != (first.alpha, first.shifts) for member in members):
             raise bti.BtiError(f"{dmap.cell}: fingers {', '.join(names)} share gate and channel "
                                "but differ in alpha")
+        if any(set(member.hci_unknown) != set(first.hci_unknown) for member in members):
+            raise bti.BtiError(f"{dmap.cell}: fingers {', '.join(names)} share gate and channel "
+                               "but differ in substrate current")
         grouped.append(bti.DeviceShift(first.cell, dmap.label(names), first.kind, first.gate,
                                        dict(first.alpha), dict(first.profile),
                                        {m: dict(v) for m, v in first.shifts.items()},
-                                       list(extracted), list(names)))
+                                       list(extracted), list(names), list(first.hci_unknown)))
     return grouped
 
 
@@ -164,9 +177,10 @@ def device_shifts(subckt, mission, sets: dict, corners: list, build: Path,
         if hci_expected is None:
             raise hci.HciError(f"{subckt.name}: the mission lists HCI, but no HCI set is given")
         gates = {device.name: device.gate for device in subckt.devices}
-        for name, by_corner in hci_shifts(build, subckt.name, corners, hci_expected).items():
+        for name, (by_corner, unknown) in hci_shifts(build, subckt.name, corners,
+                                                      hci_expected).items():
             parts.append(bti.DeviceShift(subckt.name, name, "nmos", gates[name],
-                                         shifts={"hci": by_corner}))
+                                         shifts={"hci": by_corner}, hci_unknown=unknown))
     return bti.add_shifts(parts)
 
 
@@ -192,8 +206,8 @@ def run_shift(netlist, cells: list, mission, corners: list, build: Path, report:
         for corner in names:
             by_instance = {instance: item.shift_v[corner] for item in own for instance in item.instances}
             record = aged_inputs(build, corner, cell, mission_file, sets, hci_params)
-            comment = (aged_comment(cell, corner, sets, mission, hci_params) + "\n"
-                       + record_lines(record))
+            comment = "\n".join([aged_comment(cell, corner, sets, mission, hci_params),
+                                 *unknown_lines(own, corner), record_lines(record)])
             text = agednet.aged_cell_text(subckt_text(extracted), extracted, by_instance, labels,
                                           comment)
             agednet.write_aged(aged_path(build, corner, cell), text)
@@ -263,8 +277,12 @@ def hci_inputs(mission_file: Path, params, netlist: Path) -> dict:
 
 
 def run_hci(netlist, cells: list, mission, mission_file: Path, corners: list, build: Path,
-            report: Path, params, workers=None) -> dict:
-    """HCI age and shift of every NMOS, from one transient per input edge and side state."""
+            report: Path, params, workers=None, listed: list | None = None) -> dict:
+    """HCI age and shift of every NMOS, from one transient per input edge and side state.
+
+    listed is the cell list in its order; the report holds its cells whose entries are still
+    current besides the run's. None stands for the run's cells alone.
+    """
     from egad.kit.library import read_kit
     from egad.logic.switchlevel import analyse
     from egad.spice.characterise import pooled
@@ -350,8 +368,11 @@ def run_hci(netlist, cells: list, mission, mission_file: Path, corners: list, bu
             fresh["cells"] = {**kept["cells"], **fresh["cells"]}
             fresh["inputs"] = {**kept["inputs"], **made_from}
         path.write_text(json.dumps(fresh, indent=1) + "\n")
+    shown_tables, note = report_tables(build, [corner.name for corner in corners], cells, tables,
+                                       cells if listed is None else listed, mission_file, params)
     report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text(hci.hci_report(tables, corners, mission, params, calibrated, cold))
+    report.write_text(hci.hci_report(shown_tables, corners, mission, params, calibrated, cold,
+                                     note))
     return tables
 
 
@@ -383,8 +404,8 @@ def hci_fault(table: dict, cell: str, expected: dict) -> tuple | None:
     return None
 
 
-def check_hci_entries(build: Path, cells: list, corners: list, expected_of: dict):
-    """Every cell's HCI entry at every corner; the stale ones named in one message."""
+def hci_faults(build: Path, cells: list, corners: list, expected_of: dict) -> tuple:
+    """The cells whose HCI entry at some corner does not serve, and the faults, one text each."""
     groups = {}
     for corner in corners:
         path = hci_path(build, corner)
@@ -396,23 +417,67 @@ def check_hci_entries(build: Path, cells: list, corners: list, expected_of: dict
                 for items, item in ((entry[0], cell), (entry[1], flow.shown(path))):
                     if item not in items:
                         items.append(item)
-    if not groups:
-        return
     stale = list(dict.fromkeys(cell for named, _ in groups.values() for cell in named))
     texts = [f"{', '.join(named)} in {' and '.join(files)} {what}{detail}"
              for (what, detail), (named, files) in groups.items()]
-    raise hci.HciError(f"HCI entries of {'; of '.join(texts)}; run "
-                       f"{flow.command('hci', '--cells', *stale)}")
+    return stale, texts
+
+
+def check_hci_entries(build: Path, cells: list, corners: list, expected_of: dict):
+    """Every cell's HCI entry at every corner; the stale ones named in one message."""
+    stale, texts = hci_faults(build, cells, corners, expected_of)
+    if stale:
+        raise hci.HciError(f"HCI entries of {'; of '.join(texts)}; run "
+                           f"{flow.command('hci', '--cells', *stale)}")
+
+
+def report_tables(build: Path, corners: list, cells: list, tables: dict, listed: list,
+                  mission_file: Path, params) -> tuple:
+    """The tables the HCI report shows, and a note on where they come from.
+
+    They hold this run's cells and every other cell of the list whose entries at every corner
+    were made from the inputs this run would use; the note names the cells taken from earlier
+    runs and the listed cells left out, with the reason.
+    """
+    others = [cell for cell in dict.fromkeys(listed) if cell not in cells]
+    unextracted = [cell for cell in others
+                   if not extracted_path(build / "extracted", cell).is_file()]
+    checked = [cell for cell in others if cell not in unextracted]
+    expected = {cell: hci_inputs(mission_file, params, extracted_path(build / "extracted", cell))
+                for cell in checked}
+    stale, faults = hci_faults(build, checked, corners, expected)
+    kept = [cell for cell in checked if cell not in stale]
+
+    shown_cells = [cell for cell in dict.fromkeys([*listed, *cells])
+                   if cell in cells or cell in kept]
+    merged = {}
+    for corner in corners:
+        stored = read_hci_json(hci_path(build, corner))["cells"] if kept else {}
+        merged[corner] = {cell: tables[corner][cell] if cell in cells else stored[cell]
+                          for cell in shown_cells}
+    left_out = [cell for cell in others if cell not in kept]
+    note = hci.coverage_note(cells, kept, unextracted, faults, flow.shown(build),
+                             flow.command("hci", "--cells", *left_out) if left_out else "")
+    return merged, note
 
 
 def hci_shifts(build: Path, cell: str, corners: list, expected: dict) -> dict:
-    """The HCI shift of every NMOS of the cell at every corner, from the HCI tables.
+    """The HCI shift of every NMOS of the cell at every corner, from the HCI tables, with the
+    corners at which its model bin gives no substrate current: {device: ({corner: V}, [corner])}.
 
     The cell's entry must have been made from exactly the inputs expected now.
     """
     check_hci_entries(build, [cell], corners, {cell: expected})
     per_device = {}
     for corner in corners:
-        for name, entry in read_hci_json(hci_path(build, corner))["cells"][cell].items():
-            per_device.setdefault(name, {})[corner] = entry["shift_v"]
+        path = hci_path(build, corner)
+        for name, entry in read_hci_json(path)["cells"][cell].items():
+            if not isinstance(entry.get("no_isub"), bool):
+                raise hci.HciError(f"{flow.shown(path)}: {cell} {name} does not say whether its "
+                                   "model bin gives substrate current (no_isub); run "
+                                   f"{flow.command('hci', '--cells', cell)} again")
+            shifts, unknown = per_device.setdefault(name, ({}, []))
+            shifts[corner] = entry["shift_v"]
+            if entry["no_isub"]:
+                unknown.append(corner)
     return per_device

@@ -195,12 +195,14 @@ class OpResult:
 
 
 def judge(state: DeviceState, vgs: float, vdd: float, role: Role = PMOS) -> str:
-    near = abs(vgs - role.sign * vdd) <= VGS_BAND
     if state.stressed:
-        return AGREES if near else MISMATCH
-    if state.strong:
-        return MISMATCH if near else AGREES
-    return LISTED
+        return AGREES if abs(vgs - role.sign * vdd) <= VGS_BAND else MISMATCH
+
+    # an unflagged device that ngspice takes to the band or past the rail fails whatever its
+    # gate and source read, because its alpha leaves out stress that the simulation shows
+    if role.sign * vgs >= vdd - VGS_BAND:
+        return MISMATCH
+    return AGREES if state.strong else LISTED
 
 
 def gate_source(role: Role, gate: float, drain: float, source: float) -> float:
@@ -213,23 +215,44 @@ def node_vector(net: str, ports: list) -> str:
     return f"v({net.lower()})" if net in ports else f"v(xdut.{net.lower()})"
 
 
-def write_op_deck(cell: Subckt, netlist_path: Path, corner, inputs: list, folder: Path) -> Path:
+DECK_RAILS = ("VGND", "VNB", "VPB", "VPWR")
+HIGH_SUPPLIES = ("primary_power", "backup_power", "internal_power", "nwell")
+LOW_SUPPLIES = ("primary_ground", "pwell")
+
+
+def supply_sources(cell: Subckt, supplies: dict | None, vdd: float) -> str:
+    """A source on every supply port of the cell beyond the deck's own rails, at its rail."""
+    lines = []
+    for pin, kind in (supplies or {}).items():
+        if pin in DECK_RAILS or pin not in cell.ports:
+            continue
+        if kind not in HIGH_SUPPLIES + LOW_SUPPLIES:
+            raise StressError(f"{cell.name}: supply pin {pin} of pg_type {kind} has no rail in "
+                              "the operating-point deck")
+        lines.append(f"vsupply_{pin.lower()} {pin.lower()} 0 {vdd if kind in HIGH_SUPPLIES else 0:g}")
+    return "\n".join(lines)
+
+
+def write_op_deck(cell: Subckt, netlist_path: Path, corner, inputs: list, folder: Path,
+                  supplies: dict | None = None) -> Path:
     sources = "\n".join(f"vin_{pin.lower()} {pin.lower()} 0 0" for pin in inputs)
     text = deck_template("op.sp").substitute(
         cell=cell.name, corner=corner.name, models=model_lines(corner.process),
         temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}", netlist=str(netlist_path),
-        ports=" ".join(port.lower() for port in cell.ports), input_sources=sources)
+        ports=" ".join(port.lower() for port in cell.ports), input_sources=sources,
+        supply_sources=supply_sources(cell, supplies, corner.vdd))
     deck = folder / "op.sp"
     deck.write_text(text)
     return deck
 
 
 def operating_points(cell: Subckt, smaps: list, netlist_path: Path, corner,
-                     folder: Path) -> list:
-    """One operating point per static vector, judged for every device of every map."""
+                     folder: Path, supplies: dict | None = None) -> list:
+    """One operating point per static vector, judged for every device of every map; supplies
+    holds the cell's pg_pins, pin to pg_type, from the kit's Liberty."""
     prepare_run_folder(folder)
     inputs = smaps[0].inputs
-    deck = write_op_deck(cell, netlist_path, corner, inputs, folder)
+    deck = write_op_deck(cell, netlist_path, corner, inputs, folder, supplies)
     raw = folder / "op.raw"
     results = []
     with Session(deck, folder) as session:
@@ -304,8 +327,12 @@ def stress_report(maps: list, alphas: dict, ops: list, mission, corners: list,
     lines += ["## Operating-point check", "",
               "An ngspice operating point of every static vector, on the kit netlist with the "
               f"combined models. A stressed device must show Vgs within {VGS_BAND * 1000:g} mV "
-              "of -VDD (PMOS) or +VDD (NMOS), and an unstressed device with strong gate and "
-              "source must not. The others are listed with the Vgs that ngspice finds.", "",
+              "of -VDD (PMOS) or +VDD (NMOS). Every other device is a mismatch when ngspice puts "
+              "its Vgs within that band or past the rail, whatever its gate and source read at "
+              "switch level, because its α would leave out stress that ngspice shows. Short of "
+              "the band, a device with strong gate and source agrees, and the others are listed "
+              "with the Vgs that ngspice finds, since a threshold drop or leakage sets their "
+              "voltage. α counts none of the partial stress of a listed device.", "",
               "| corner | VDD (V) | kind | vectors | device states | agree | listed | mismatches |",
               "|---|---|---|---|---|---|---|---|"]
     for corner in corners:
@@ -398,7 +425,8 @@ class StressRun:
 
 
 def run_stress(netlist, cells: list, mission, corners: list, build: Path,
-               report_path: Path, write_cell_netlist) -> StressRun:
+               report_path: Path, write_cell_netlist, supplies: dict | None = None) -> StressRun:
+    """supplies maps each cell to its pg_pins, pin to pg_type, from the kit's Liberty."""
     subckts = [netlist.cell(cell) for cell in cells]
     kinds = mission.stressed_kinds()
     maps = [stress_map(subckt, kind) for subckt in subckts for kind in kinds]
@@ -411,7 +439,8 @@ def run_stress(netlist, cells: list, mission, corners: list, build: Path,
         own = [smap for smap in maps if smap.cell == subckt.name]
         path = write_cell_netlist(netlist, subckt.name, build / "netlists" / "kit")
         for corner in corners:
-            ops += operating_points(subckt, own, path, corner, folder)
+            ops += operating_points(subckt, own, path, corner, folder,
+                                    (supplies or {}).get(subckt.name))
 
     out = build / "stress" / "alpha.json"
     out.parent.mkdir(parents=True, exist_ok=True)

@@ -26,7 +26,7 @@ NOMINAL_KEYS = ("nom_voltage", "nom_temperature", "nom_process")
 CONDITION_KEYS = ("voltage", "process", "temperature")
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
-MODELS_FORMAT = 1
+MODELS_FORMAT = 2
 DIRECTIONS = ("input", "output", "inout", "internal")
 STATE_KEYS = {
     "ff": ("clocked_on", "next_state"),
@@ -379,6 +379,8 @@ def _model(cell: Group, where: str) -> dict:
             "state_function": _optional(pin, "state_function", inner),
             "three_state": _optional(pin, "three_state", inner),
             "clock": _choice(pin, "clock", inner, ("true", "false"), default="false") == "true",
+            "related_power_pin": _optional(pin, "related_power_pin", inner),
+            "related_ground_pin": _optional(pin, "related_ground_pin", inner),
         }
         for name in names:
             if name in pins:

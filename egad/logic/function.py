@@ -220,8 +220,9 @@ class CellCheck:
         return self.error is None and bool(self.outputs) and all(o.agrees for o in self.outputs)
 
 
-def rails_of(cell: str, pg_pins: dict) -> Rails:
-    """Rails of a cell from its pg_pin groups, pg_pin name to pg_type."""
+def rails_of(cell: str, pg_pins: dict, pins: dict | None = None) -> Rails:
+    """Rails of a cell from its pg_pin groups, pg_pin name to pg_type; pins, where given, tell
+    which of two primary rails the outputs relate to."""
     from egad.kit.library import supplies
 
     by_type = supplies({"pg_pins": pg_pins})
@@ -230,16 +231,26 @@ def rails_of(cell: str, pg_pins: dict) -> Rails:
              if kind not in ("primary_power", "primary_ground", "nwell", "pwell")}
     if len(power) > 1 or len(ground) > 1 or extra:
         named = [f"{name} ({kind})" for kind, names in extra.items() for name in names]
-        if len(power) > 1:
-            named.append(f"{', '.join(power[1:])} (a second primary_power)")
-        if len(ground) > 1:
-            named.append(f"{', '.join(ground[1:])} (a second primary_ground)")
+        for kind, rails, key in (("primary_power", power, "related_power_pin"),
+                                 ("primary_ground", ground, "related_ground_pin")):
+            if len(rails) > 1:
+                named.append(_second_rail(kind, rails, key, pins))
         raise RefusedCell(f"{cell}: draws from a second supply, pin {'; '.join(named)}; "
                           "cell refused in this release")
     if not power or not ground:
         raise RefusedCell(f"{cell}: no primary_power or primary_ground pg_pin in the kit")
     bodies = (by_type.get("nwell", ["VPB"])[0], by_type.get("pwell", ["VNB"])[0])
     return Rails(power[0], ground[0], bodies)
+
+
+def _second_rail(kind: str, rails: list, key: str, pins: dict | None) -> str:
+    """The rails of one pg_type beyond the one the outputs relate to, by the kit's pg_type."""
+    outputs = {data.get(key) for data in (pins or {}).values() if data["direction"] == "output"}
+    if len(outputs) == 1 and outputs <= set(rails):
+        main = outputs.pop()
+        return (f"{', '.join(rail for rail in rails if rail != main)} ({kind}, beside {main} "
+                "of the outputs)")
+    return f"{' and '.join(rails)} (each {kind})"
 
 
 def _compare(check: OutputCheck, ours, kit, variables: list, vectors: list):
@@ -373,14 +384,15 @@ def _three_state_checks(graph, levels: list, shipped: dict, three_state: dict) -
 
 
 def check_cell(cell: Subckt, shipped: dict | None, state: dict | None = None,
-               pg_pins: dict | None = None, three_state: dict | None = None) -> CellCheck:
+               pg_pins: dict | None = None, three_state: dict | None = None,
+               pins: dict | None = None) -> CellCheck:
     """Our function of one cell against the kit's: output functions, and the ff or latch
     group and three_state conditions where the kit gives them."""
     from egad.logic.sequential import recognise_cell
 
     result = CellCheck(cell.name)
     try:
-        rails = rails_of(cell.name, pg_pins) if pg_pins is not None else None
+        rails = rails_of(cell.name, pg_pins, pins) if pg_pins is not None else None
         graph = analyse(cell, rails)
         if not graph.outputs:
             raise FunctionError(f"{cell.name}: no output port reaches a transistor channel")
@@ -549,7 +561,8 @@ def run_function(cells, shipped: dict, report_path, liberty: str | None = None,
                        if data.get("three_state")} if entry else {}
         results.append(check_cell(cell, shipped.get(cell.name),
                                   entry["state"] if entry else None,
-                                  entry["pg_pins"] if entry else None, three_state or None))
+                                  entry["pg_pins"] if entry else None, three_state or None,
+                                  entry["pins"] if entry else None))
     if problems is not None:
         problems += complaints(results)
     spice = cells[0].path if cells and cells[0].path else None

@@ -45,7 +45,8 @@ def check_kit_cell(subckt, name: str, entry: dict) -> KitCell:
                if data.get("function") is not None and data["direction"] != "internal"}
     three_state = {pin: data["three_state"] for pin, data in entry["pins"].items()
                    if data.get("three_state")}
-    check = check_cell(subckt, shipped, state, entry["pg_pins"], three_state or None)
+    check = check_cell(subckt, shipped, state, entry["pg_pins"], three_state or None,
+                       entry["pins"])
     if check.agrees:
         return KitCell(name, kind, AGREE, "", check)
     if check.refused:

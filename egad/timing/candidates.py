@@ -40,15 +40,18 @@ def changed(recorded: dict) -> list:
             if not flow.from_record(name).is_file() or sha256(flow.from_record(name)) != digest]
 
 
-def check_current(entry: dict, what: str, remedy: str | None = None):
-    """Refuse a part whose inputs changed after it was made."""
+def check_current(entry: dict, what: str, remedy=None):
+    """Refuse a part whose inputs changed after it was made; remedy is the command to run, or a
+    function of the changed inputs that gives it."""
     remedy = remedy or flow.command("characterise")
     if not entry.get("inputs"):
-        raise CandidateError(f"{what} records no inputs; run {remedy}")
+        raise CandidateError(f"{what} records no inputs; run "
+                             f"{remedy(list(entry.get('inputs') or [])) if callable(remedy) else remedy}")
     moved = changed(entry["inputs"])
     if moved:
         raise CandidateError(f"{what} was made from inputs that are gone or have changed "
-                             f"since: {', '.join(moved)}; run {remedy}")
+                             f"since: {', '.join(moved)}; run "
+                             f"{remedy(moved) if callable(remedy) else remedy}")
 
 
 # INDEX
@@ -78,7 +81,8 @@ def write_index(build: Path, index: dict):
     path.write_text(json.dumps(index, indent=1) + "\n")
 
 
-def list_entry(index: dict, variant: str, corner: str, cells: list, build: Path) -> dict:
+def list_entry(index: dict, variant: str, corner: str, cells: list, build: Path,
+               remedy=None) -> dict:
     """The candidate library of the cell list at one corner, checked against its inputs."""
     what = f"the {variant} candidate for {corner}"
     entry = index.get(f"{variant}/{corner}")
@@ -95,7 +99,7 @@ def list_entry(index: dict, variant: str, corner: str, cells: list, build: Path)
     if entry["cells"] != list(cells):
         raise CandidateError(f"{what} holds {', '.join(entry['cells'])}, not the cells of the "
                              "cell list")
-    check_current(entry, what)
+    check_current(entry, what, remedy)
     return entry
 
 

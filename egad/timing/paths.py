@@ -10,6 +10,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from string import Template
 
+from liberty.parser import parse_liberty
+
 from egad import ROOT, flow
 from egad.spice import measure
 from egad.spice.characterise import pooled
@@ -39,6 +41,17 @@ class PathError(Exception):
 
 # MAPPING
 
+# Found by experiment with the Yosys and ABC installed here: without an inverter or a buffer ABC
+# reports no current library or crashes, and without a two-input AND, NAND, OR or NOR (either input
+# may be inverted) it cannot cover the AND nodes of its graph.
+NEEDS = ("an inverter", "a buffer", "a two-input AND, NAND, OR or NOR cell")
+GATES = {"$_BUF_", "$_NOT_", "$_AND_", "$_NAND_", "$_OR_", "$_NOR_", "$_XOR_", "$_XNOR_", "$_ANDNOT_",
+         "$_ORNOT_", "$_MUX_", "$_NMUX_", "$_AOI3_", "$_OAI3_", "$_AOI4_", "$_OAI4_"}
+ESCAPED = re.compile(r"\\(\S+)")
+PLAIN = re.compile(r"[A-Za-z_][\w$]*")
+NOT_CODE = re.compile(r'//[^\n]*|/\*.*?\*/|"(?:\\.|[^"\\])*"', re.DOTALL)
+
+
 def library_cells(liberty: Path) -> list:
     text = Path(liberty).read_text()
     cells = re.findall(r"^\s*cell\s*\(\s*\"?([\w$]+)\"?\s*\)", text, flags=re.MULTILINE)
@@ -47,17 +60,128 @@ def library_cells(liberty: Path) -> list:
     return cells
 
 
+def mapping_gaps(liberty: Path) -> list:
+    """What ABC needs of a library and the library lacks, in the order of NEEDS."""
+    from egad.logic.function import FunctionError, FunctionSyntaxError, parse_function
+
+    library_cells(liberty)
+    try:
+        library = parse_liberty(Path(liberty).read_text())
+    except Exception as error:  # the parser raises assorted types on bad input
+        raise PathError(f"{liberty}: unreadable Liberty: {str(error).splitlines()[0]}") from None
+    found = set()
+    for cell in library.get_groups("cell"):
+        if any(cell.get_groups(kind) for kind in ("ff", "latch", "statetable")) \
+                or str(cell["dont_use"]).strip('"') == "true":
+            continue
+        pins = cell.get_groups("pin")
+        direction = {str(pin.args[0]).strip('"'): str(pin["direction"]).strip('"') for pin in pins}
+        inputs = [name for name, way in direction.items() if way == "input"]
+        outputs = [pin for pin in pins if str(pin["direction"]).strip('"') == "output"]
+        if len(outputs) != 1 or outputs[0]["function"] is None or outputs[0]["three_state"] is not None:
+            continue
+        try:
+            table = parse_function(str(outputs[0]["function"]).strip('"')).table(inputs)
+        except (FunctionSyntaxError, FunctionError):
+            continue
+        if table == [1, 0]:
+            found.add(NEEDS[0])
+        elif table == [0, 1]:
+            found.add(NEEDS[1])
+        elif len(inputs) == 2 and sum(table) in (1, 3):
+            found.add(NEEDS[2])
+    return [need for need in NEEDS if need not in found]
+
+
+def check_design(design: Path):
+    """Refuses, before any tool reads it, a design with names that OpenSTA's Tcl cannot take."""
+    try:
+        text = Path(design).read_text()
+    except FileNotFoundError:
+        raise PathError(f"{design}: no such design file") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise PathError(f"{design}: unreadable design file: {error}") from None
+    escaped = sorted({match.group(0) for match in ESCAPED.finditer(NOT_CODE.sub(" ", text))
+                      if not PLAIN.fullmatch(match.group(1))})
+    if escaped:
+        noun = "identifiers" if len(escaped) > 1 else "identifier"
+        raise PathError(f"{design}: escaped {noun} {', '.join(escaped)} cannot be passed to "
+                        "OpenSTA's Tcl, so rename them to plain Verilog names")
+
+
+def find_loop(module: dict) -> list:
+    """(instance, net it drives) around one combinational loop of the netlist, or []."""
+    loads = {}
+    for instance, cell in module["cells"].items():
+        for pin, bits in cell["connections"].items():
+            if cell["port_directions"].get(pin) == "input":
+                for bit in bits:
+                    loads.setdefault(bit, []).append(instance)
+
+    def fanout(instance):
+        cell = module["cells"][instance]
+        return iter(sorted(((load, bit) for pin, bits in cell["connections"].items()
+                            if cell["port_directions"].get(pin) == "output"
+                            for bit in bits for load in loads.get(bit, [])), key=str))
+
+    # depth first, with the nets taken from each instance on the stack to the next
+    state = {}
+    for root in sorted(module["cells"]):
+        if root in state:
+            continue
+        state[root] = "open"
+        stack, nets = [(root, fanout(root))], []
+        while stack:
+            instance, edges = stack[-1]
+            step = next(edges, None)
+            if step is None:
+                state[instance] = "done"
+                stack.pop()
+                if nets:
+                    nets.pop()
+                continue
+            load, bit = step
+            if state.get(load) == "open":
+                names = [name for name, _ in stack]
+                loop = list(zip(names[names.index(load):], nets[names.index(load):] + [bit]))
+                first = loop.index(min(loop))
+                return loop[first:] + loop[:first]
+            if load not in state:
+                state[load] = "open"
+                stack.append((load, fanout(load)))
+                nets.append(bit)
+    return []
+
+
+def net_name(module: dict, bit) -> str:
+    public_first = sorted(module.get("netnames", {}).items(),
+                          key=lambda item: (item[1]["hide_name"], item[0]))
+    for name, net in public_first:
+        if bit in net["bits"]:
+            return f"{name}[{net['bits'].index(bit)}]" if len(net["bits"]) > 1 else name
+    return f"bit {bit}"
+
+
+def _listed(items: list) -> str:
+    return items[0] if len(items) == 1 else f"{', '.join(items[:-1])} and {items[-1]}"
+
+
 def map_design(liberty: Path, folder: Path, design: Path = DESIGN, top: str = TOP) -> dict:
     """Yosys and ABC map the design onto the library; the module of write_json."""
+    check_design(design)
     if shutil.which("yosys") is None:
         raise PathError("yosys not found on PATH")
+    gaps = mapping_gaps(liberty)
     folder.mkdir(parents=True, exist_ok=True)
     for stale in ("mapped.v", "mapped.json", "yosys.log"):
         (folder / stale).unlink(missing_ok=True)
     script = folder / "map.ys"
+    liberty = Path(liberty)
+    # ABC is left out on a list that lacks what it needs; cells placed by name still map
+    abc = f"# no ABC, the list lacks {_listed(gaps)}" if gaps else f"abc -liberty {liberty.resolve()}"
     script.write_text(Template(MAP_SCRIPT.read_text()).substitute(
-        design=Path(design).resolve(), top=top, liberty=Path(liberty).resolve(),
-        out=folder.resolve()))
+        design=Path(design).resolve(), top=top, liberty=liberty.resolve(), out=folder.resolve(),
+        abc=abc))
     # ABC can hang on a long TMPDIR
     env = {**os.environ, "TMPDIR": "/tmp"}
     run = subprocess.run(["yosys", "-q", "-l", str(folder / "yosys.log"), "-s", str(script)],
@@ -71,18 +195,31 @@ def map_design(liberty: Path, folder: Path, design: Path = DESIGN, top: str = TO
     if missing:
         raise PathError(f"{design} instantiates {', '.join(missing)}, not a cell of {liberty}; "
                         "the study maps only onto the cells of the cell list")
+    if any(re.search(rf"Module `\\?{re.escape(top)}' not found", line) for line in errors):
+        raise PathError(f"{design} holds no module {top}")
     if run.returncode != 0 or errors:
-        raise PathError(f"yosys on {liberty}: exit {run.returncode}: "
+        raise PathError(f"yosys on {design} with {liberty}: exit {run.returncode}: "
                         f"{errors[0] if errors else run.stderr.strip()[-300:]}")
     try:
         module = json.loads((folder / "mapped.json").read_text())["modules"][top]
     except (OSError, KeyError, json.JSONDecodeError) as error:
-        raise PathError(f"yosys wrote no mapped netlist of {top}: {error}") from None
-    known = set(library_cells(liberty))
-    strangers = sorted({cell["type"] for cell in module["cells"].values()} - known)
+        raise PathError(f"yosys wrote no mapped netlist of {top} in {design}: {error}") from None
+
+    types = [cell["type"] for cell in module["cells"].values()]
+    gates = sum(kind in GATES for kind in types)
+    if gates and gaps:
+        raise PathError(f"{design} needs ABC to map {gates} gates onto {liberty}, which lacks "
+                        f"{_listed(gaps)}")
+    strangers = sorted(set(types) - set(library_cells(liberty)))
     if strangers:
         raise PathError(f"mapped netlist of {design} holds cells outside {liberty}: "
                         f"{', '.join(strangers)}")
+    loop = find_loop(module)
+    if loop:
+        raise PathError(f"{design}: combinational loop through {', '.join(name for name, _ in loop)} "
+                        f"on nets {', '.join(net_name(module, bit) for _, bit in loop)}")
+    if not any(port["direction"] == "output" for port in module["ports"].values()):
+        raise PathError(f"{design}: module {top} has no output")
     return module
 
 
@@ -195,6 +332,9 @@ def run_sta(liberty: Path, folder: Path, top: str = TOP) -> list:
     text = run.stdout + run.stderr
     (folder / "sta.log").write_text(text)
     check_sta_log(text, run.returncode, sdf)
+    # no path at all is judged by the caller, which knows the outputs
+    if "Startpoint:" not in text and "No paths found." in text:
+        return []
     return parse_report(text)
 
 
@@ -589,6 +729,7 @@ class PathRun:
     mapped: dict = field(default_factory=dict)        # library -> cell counts
     unreached: dict = field(default_factory=dict)     # library -> timing groups no same-path run uses
     problems: list = field(default_factory=list)
+    left_out: dict = field(default_factory=dict)      # library -> (port, direction, reason)
     design: Path = DESIGN
     top: str = TOP
 
@@ -596,6 +737,47 @@ class PathRun:
     def own_design(self) -> bool:
         """The project's path design, which must exercise every figure."""
         return Path(self.design).resolve() == DESIGN.resolve()
+
+
+def study_folder(build: Path, design: Path, top: str) -> Path:
+    """Work folder of the study: build/paths for the project's design, build/paths/TOP for a user's."""
+    return build / "paths" if Path(design).resolve() == DESIGN.resolve() else build / "paths" / top
+
+
+def left_out(design: Design, paths: list) -> list:
+    """(port, direction, reason) of each output no path through a cell ends at, then of each input
+    no such path starts from."""
+    ends = {path.end for path in paths if path.stages}
+    starts = {path.start for path in paths if path.stages}
+    input_of = {bit: label for label, bit in design.inputs}
+    driven = {bit for cell in design.module["cells"].values()
+              for pin, bits in cell["connections"].items()
+              if cell["port_directions"].get(pin) == "output" for bit in bits}
+    found = []
+    for label, bit in design.outputs:
+        if label in ends:
+            continue
+        if isinstance(bit, str):
+            reason = f"constant {bit}"
+        elif bit in input_of:
+            reason = f"wired to input {input_of[bit]} with no cell"
+        elif bit not in driven:
+            reason = "driven by no cell"
+        else:
+            reason = "no path from an input"
+        found.append((label, "output", reason))
+    for label, bit in design.inputs:
+        if label in starts:
+            continue
+        wired = [output for output, out_bit in design.outputs if out_bit == bit]
+        if bit in design.loads:
+            reason = "on no worst path to an output"
+        elif wired:
+            reason = f"wired to output {', '.join(wired)} with no cell"
+        else:
+            reason = "drives no cell"
+        found.append((label, "input", reason))
+    return found
 
 
 def study_libraries(manifest: dict) -> list:
@@ -630,15 +812,26 @@ def run_paths(manifest: dict, corners: list, kit_netlist, build: Path, report: P
     run = PathRun(design=Path(design), top=top)
     by_name = {corner.name: corner for corner in corners}
     tasks, meta, studied = [], {}, {}
-    home = build / "paths" if run.own_design else build / "paths" / top
+    home = study_folder(build, design, top)
     for corner_name, variant, library, label in study_libraries(manifest):
         corner = by_name[corner_name]
         folder = home / f"{variant}_{corner_name}"
         module = map_design(library, folder, design, top)
-        paths = run_sta(library, folder, top)
+        mapped = Design(module, top)
+        try:
+            paths = run_sta(library, folder, top)
+        except PathError as error:
+            raise PathError(f"{design} with {library}: {error}") from None
+        # a wired output comes back from OpenSTA as a path with no cell, which is left out
+        paths = [path for path in paths if path.stages]
+        run.left_out[str(library)] = left_out(mapped, paths)
+        if not paths:
+            untimed = [f"{port} {reason}" for port, direction, reason in run.left_out[str(library)]
+                       if direction == "output"]
+            raise PathError(f"{design}: no output of {top} is reached from an input through a cell "
+                            f"({', '.join(untimed)})")
         types = sorted({cell["type"] for cell in module["cells"].values()})
         run.mapped[str(library)] = {t: sum(c["type"] == t for c in module["cells"].values()) for t in types}
-        mapped = Design(module, top)
         arcs_of = {(t, arc.pin, arc.output): arc for t in types for arc in find_arcs(kit_netlist.cell(t))}
         studied[str(library)] = (mapped, folder, arcs_of, types)
         on_paths = {stage.cell for path in paths for stage in path.stages}
@@ -816,6 +1009,21 @@ def paths_report(run: PathRun, manifest: str = "build/manifest.json") -> str:
         text = ", ".join(f"{_short(cell)} {pin}->{output}" + (f" {when}" if when else "")
                          for cell, pin, output, when in groups) or "none"
         lines += [f"- `{flow.shown(library)}`: {len(groups)} groups: {text}"]
+    lines.append("")
+
+    lines += ["## Ports on no timed path", "",
+              "An output that no path from an input reaches through a cell is left out of the study. "
+              "An input from which no reported path starts is listed too, because OpenSTA reports "
+              "only the worst path to each output.", ""]
+    rows = []
+    for library, ports in run.left_out.items():
+        grouped = {}
+        for port, direction, reason in ports:
+            grouped.setdefault((direction, reason), []).append(port)
+        rows += [f"| `{flow.shown(library)}` | {direction} | {reason} | {', '.join(names)} |"
+                 for (direction, reason), names in grouped.items()]
+    lines += (["| library | direction | reason | ports |", "|---|---|---|---|"] + rows if rows
+              else ["Every port is on a timed path of every library."])
     lines.append("")
     return "\n".join(lines)
 

@@ -440,7 +440,8 @@ class ReleaseRun:
     configurations: Configurations | None = None
 
 
-def run_release(netlist, config, build: Path, report: Path, pictures: Path) -> ReleaseRun:
+def run_release(netlist, config, build: Path, report: Path, pictures: Path,
+                remedy=None) -> ReleaseRun:
     from egad.timing import candidates
 
     run = ReleaseRun()
@@ -448,7 +449,7 @@ def run_release(netlist, config, build: Path, report: Path, pictures: Path) -> R
     try:
         index = candidates.read_index(build)
         entries = {(variant, corner.name): candidates.list_entry(index, variant, corner.name,
-                                                                 config.cells, build)
+                                                                 config.cells, build, remedy)
                    for corner in every for variant in ("fresh", "aged")}
     except candidates.CandidateError as error:
         raise ReleaseError(str(error)) from None
@@ -542,8 +543,10 @@ def judge_hint(chosen: Configurations, build: Path) -> str:
             f"released libraries with {commands[0]} and {commands[1]}")
 
 
-def read_manifest(build: Path) -> dict:
-    """The manifest of the last release, every part of it still current."""
+def read_manifest(build: Path, remedy=None) -> dict:
+    """The manifest of the last release, every part of it still current; remedy names the stages
+    that remake a part whose inputs changed, as in candidates.check_current (default
+    characterise and release)."""
     from egad.timing import candidates
 
     path = build / "manifest.json"
@@ -563,8 +566,8 @@ def read_manifest(build: Path) -> dict:
         try:
             candidates.check_current(part, f"the {part.get('variant')} library for "
                                            f"{part.get('corner')} in {flow.shown(path)}",
-                                     f"{flow.command('characterise')} and "
-                                     f"{flow.command('release')}")
+                                     remedy or f"{flow.command('characterise')} and "
+                                               f"{flow.command('release')}")
         except candidates.CandidateError as error:
             raise ReleaseError(str(error)) from None
     return manifest

@@ -1,0 +1,3 @@
+// A module with no port.
+module empty;
+endmodule

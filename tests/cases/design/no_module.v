@@ -1,0 +1,1 @@
+// A design file that holds no module.

@@ -17,7 +17,7 @@ Both create `.venv` and install the package into it. The machine must provide ng
 
 `EGAD_JOBS` sets the number of worker processes, each running one ngspice at a time; the default is every core. `EGAD_BUILD` moves the build folder (default `build/`). Only one egad command runs at a time in one build folder, and a second is refused at once. `egad --help` and `egad COMMAND --help` describe each command and option. While tables run, `egad characterise` shows tables done out of the total on a terminal, and otherwise prints one line per finished cell.
 
-A command run with `--cells` on other than the default cells writes its report under `build/reports/`; the committed reports under `reports/` come only from runs over the default cells. Such a run adds to the build and never removes another cell's products: tables are kept per cell, the shift and stress tables are merged per cell, and the candidate library of the cell list is rewritten only from the tables of its own cells. Cells outside the list get a library of their own under `build/candidates/VARIANT/CORNER/cells/`.
+The committed reports under `reports/` come only from runs over the whole default cell list in the default build folder. A command run with `--cells` on part of the list, on another cell list, or with `EGAD_BUILD` set to another folder writes its report under `EGAD_BUILD/reports/` (`build/reports/` by default). Such a run adds to the build and never removes another cell's products: tables are kept per cell, the shift and stress tables are merged per cell, and the candidate library of the cell list is rewritten only from the tables of its own cells. Cells outside the list get a library of their own under `build/candidates/VARIANT/CORNER/cells/`.
 
 Every product records what it was made from, and the stage that reads it refuses one made from other inputs than the current ones, naming the file:
 
@@ -30,6 +30,10 @@ Every product records what it was made from, and the stage that reads it refuses
 
 A message that names a command to run gives it with the `EGAD_BUILD` and `--cells-file` of the run that printed it.
 
+Before a command does any work, each report it would rewrite gets a line at its top that starts `> **Stale:**`. A run that ends normally rewrites the report without it. A run that is refused, fails or is interrupted leaves the line, which then gives the refusal, so a report never shows the figures of an earlier run as current. `egad paths --design` also empties its work folder `build/paths/NAME/` first. A command line that does not parse (an unknown option, a bad `--jobs` or `--top`) is refused before any report is touched.
+
+Every stage after `arcs` refuses a cell list that holds a cell with a second supply (a `backup_power` pin such as KAPWR, or a second `primary_power` such as VPWRIN or LOWLVPWR), by the rule of the function and arcs stages and with the pin named, before any work.
+
 ## A cell list of your own
 
 A cell list of your own is a file in the form of `config/cells.toml`, with two optional keys: `grids`, the folder of its grid files (default `config/grids`), and `mission`, its mission profile (default `config/mission.toml`). It runs in a build folder of its own, so the committed defaults are never touched:
@@ -41,6 +45,8 @@ signoff run build/own/signoff/config/egad_aged.toml --out build/own/signoff/user
 ```
 
 `make libs CELLS=...` runs `egad --cells-file FILE libs`: every stage up to the derates, whose proof needs sky130_fd_sc_hd__a21oi_1 in the list. The path design times the project's own list only; a design of yours runs on any list with `egad paths --design FILE --top NAME` (below). Grids for new cells come from `egad --cells-file FILE refine`, which extracts the cells it needs and merges their grids into the list's grid folder; `characterise` names every cell and corner without a grid in one message. `egad hci` extracts the calibration cell of the HCI set into the list's build folder when the list does not hold it. An `egad extract` on part of a list merges its cells into the list's extract report, which keeps every row whose netlist is still in the build folder, the calibration cell's among them. `egad release` writes the signoff configurations of the list into `EGAD_BUILD/signoff/config/`, made from the committed ones with the list's cells, corners and paths (named `user_*`, without the planted faults and the committed samples, and without a held-back corner). The build folder must lie inside the project, because signoff records only the inputs it finds there; `egad libs` and `egad release` refuse one outside it before the first stage. `tests/cases/own/` holds such a list of two cells at one corner, aged by all three mechanisms without the HCI calibration cell in the list, which `tests/test_own_list.py` takes through both release configurations to `SIGNOFF PASS` and through `egad paths --design` on `bias_enable.v`, a design that instantiates its two cells directly.
+
+A design of yours that instantiates only cells of the list maps onto any list, because Yosys then leaves nothing for ABC. A design with logic of its own (an `assign` or an `always` block) needs ABC, and ABC maps onto a list only when it holds an inverter, a buffer and a two-input AND, NAND, OR or NOR cell (an inverted input, as in nand2b, will do). This was found by experiment with the Yosys and ABC on this machine. Where the list lacks one of them, `egad paths --design` names what it lacks before ABC runs. The design must use plain Verilog names, since an escaped identifier (`\a/b`) cannot reach OpenSTA's Tcl, and `--top` must be a plain identifier. A combinational loop is refused with its cells and nets. An output wired straight to an input, a constant output and an input on no timed path are left out of the study and named in the report.
 
 ## Layout
 
@@ -80,7 +86,7 @@ signoff run build/own/signoff/config/egad_aged.toml --out build/own/signoff/user
 | `egad characterise [--corner C] [--cells ...]` | tables per cell under `build/char/`, and the candidate libraries `build/candidates/VARIANT/CORNER/egad.lib` of the cell list, fresh on the extracted netlists and aged on the aged ones; every input of every table is checked before the first table runs |
 | `egad release` | runs `signoff/candidates.toml` with `--only reference,arcs` and `signoff/candidates_aged.toml` with `--only arcs`, accepts them only when their failures are exactly the held-back corners' medians, then writes `build/manifest.json`, `build/lib/fresh/CORNER/egad.lib` and `build/lib/aged/CORNER/egad.lib` for the released corners, and `reports/corners.md` |
 | `egad paths` | `reports/paths.md`: the path design mapped by Yosys onto every written library and held-back candidate, timed by OpenSTA (worst path to every output, both edges, SDF written and read back), and each path timed again with only its own timing groups (cell copies cut from the library); both figures, and a walk of the written tables, against transistor-level runs (10 %, 20 % graph-based on a path with a stage timed at a merged slew, its graph-based input slew more than 5 % above the same-path one) |
-| `egad paths --design FILE --top NAME` | `EGAD_BUILD/reports/paths_NAME.md`: the same study on a design of yours, mapped onto the written libraries of the cell list (own lists too); a design that places a kit cell outside the list, or maps to a cell outside it (a register), is refused with the cell named |
+| `egad paths --design FILE --top NAME` | `EGAD_BUILD/reports/paths_NAME.md`: the same study on a design of yours, mapped onto the written libraries of the cell list (own lists too); a design that places a kit cell outside the list, or maps to a cell outside it (a register), is refused with the cell named, and so are escaped names, a combinational loop and a list that ABC cannot map onto |
 | `egad derates` | `reports/derates.md` and `build/derates/CORNER.csv`: aged minus fresh per point and the ratio where it means something, per timing group and edge, the per-mechanism study of a21oi_1 (each mechanism alone against all of them) and the derate proof of a21oi_1 against direct ngspice runs |
 | `egad refine [--corner C] [--cells ...]` | the cells' grids merged into `config/grids/CORNER.toml` (or the list's own grid folder) on the extracted netlists, extracting the cells the build lacks; every other entry is kept (run by `make refine`, not by CI) |
 | `egad libs` | function, the kit coverage check, arcs, stress, extract, hci (where the mission lists it), shift, Id-Vg, characterise, release, derates and paths for the default cells and both corners (paths only for the project's own list) |

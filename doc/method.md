@@ -43,7 +43,7 @@ A cell list other than `config/cells.toml` (`egad --cells-file FILE`), or a buil
 
 ## Switch level and arcs
 
-Devices are grouped into channel-connected components with the rails left out of the join. The rails are the cell's `pg_pin` groups in the kit's Liberty (primary_power, primary_ground, nwell, pwell); a cell with a second supply (KAPWR, VPWRIN, LOWLVPWR) is refused with the pin named, because with one rail clkinvkapwr_1 would read Z where the kit says `!A`.
+Devices are grouped into channel-connected components with the rails left out of the join. The rails are the cell's `pg_pin` groups in the kit's Liberty (primary_power, primary_ground, nwell, pwell); a cell with a second supply (KAPWR, VPWRIN, LOWLVPWR) is refused with the pin named, because with one rail clkinvkapwr_1 would read Z where the kit says `!A`. The refusal names the extra rail by its pg_type: a `backup_power` pin as such, and of two `primary_power` pins the one the outputs do not relate to (LOWLVPWR beside VPWR in lsbuf_lh_isowell_tap_1), or both where the outputs do not tell. Every stage after arcs refuses a cell list holding such a cell by the same rule before any work, so no later stage takes the extra rail for an ordinary net.
 
 The evaluator is a relaxation. Every net holds a value (0, 1 or X) and a strength: strong from a rail through devices of the right kind, weak through one of the wrong kind, and charge where no conducting path reaches a rail. A net that drives a gate or a port holds more charge than a node inside a stack and wins a charge share against it. Each component is solved from its gate values and its nets' charges: a net takes a value where its surest path to that value is stronger than every path that could give the other value, else X. Each vector is applied to the state the previous one left, and the components are solved in passes, in gate order with the loops after the gates that feed them, until no net changes. A pass solves each waiting component once, so a clock's buffers have switched before the storage loops see the clock. The limit is 200 passes by count; passing it fails with the cell, the vector and the nets still moving. From an all-X start, a cell whose outputs are S0 or S1 in every vector is combinational, and every output must then be S0 or S1. The pass-gate xor3_1 and xnor3_1 come out combinational this way and agree with the kit. An arc from input p to output o is sensitised by a side state s where o(p=0, s) differs from o(p=1, s). An arc with one sensitising state is written as one timing group without a `when`. An arc with several states, unate or not, gets one group per state with its `when` and `sdf_cond`, so that no table mixes states. A single group taking the slowest state at each point put a step into its slew table wherever two states' delays crossed (maj3_1's rise tables at tt switched state 8 to 14 times per table). With the groups per state and the grids refined again on them (run R3), the kit median moved from 4.37 to 4.71 % at tt and from 16.77 to 15.67 % at ss (run E against run G, `reports/corners.md`), and every arcs item of signoff passes.
 
@@ -72,7 +72,7 @@ The stress stage works on the kit's schematic netlist, where devices and nets ca
 - Where `config/mission.toml` gives several profiles, each device takes its largest α over them.
 - A probability outside 0 to 1, an unknown cell or pin, a corner without a stress supply, a stress supply at or below 0 or above 1.95 V (the highest supply among the kit's corners of the library, ff_100C_1v95, beyond which no corner is shipped), an unknown key and a file that does not parse are refused with `MissionError`.
 
-The operating-point check runs `decks/op.sp` once per cell and corner and sets the inputs of each vector with `alter`. A stressed PMOS must show Vgs within 50 mV of -VDD, with Vgs taken against the higher channel end, and a stressed NMOS within 50 mV of +VDD against the lower end. An unstressed device whose gate and source are both strong must not. Every other device is listed in the report with the Vgs that ngspice finds, because leakage sets its voltage.
+The operating-point check runs `decks/op.sp` once per cell and corner and sets the inputs of each vector with `alter`. The deck holds VPWR, VPB, VGND and VNB at their rails, and every other supply pin of the cell at the rail of its pg_type in the kit's Liberty (power and nwell at VDD, ground and pwell at 0). A stressed PMOS must show Vgs within 50 mV of -VDD, with Vgs taken against the higher channel end, and a stressed NMOS within 50 mV of +VDD against the lower end. Every other device is a mismatch when ngspice puts its Vgs within that band or past the rail, whatever its gate and source read at switch level, because its α would leave out stress that ngspice shows. Short of the band, an unstressed device whose gate and source are both strong agrees, and the others are listed in the report with the Vgs that ngspice finds, because a threshold drop or leakage sets their voltage. α counts none of the partial stress of a listed device. The default cells show the same counts under this rule as under the earlier one, which left every weak or floating source unjudged (`reports/stress.md`, run G7): the unstressed device nearest the band is a weak source at -0.50 V (maj3_1 X6, PMOS, tt). `sky130_fd_sc_hd__lpflow_clkinvkapwr_1`, run through the check directly, fails it: the switch level takes KAPWR as an ordinary net, so its PMOS X0 and X2 read a floating source at A = 0, while ngspice with KAPWR at its rail gives Vgs = -1.80 V (`tests/test_stress.py::test_kapwr_pull_up_fails`).
 
 ## Threshold shift and aged netlists
 
@@ -107,7 +107,7 @@ For every device group and corner, `reports/hci.md` gives:
 - the share of the age that comes from coupling edges, under the profile that gives the age;
 - the largest |Vds| among the samples that carry the age (integrand above 0, on an edge whose count is above 0), and how far it lies above the corner's stress supply.
 
-`build/hci/CORNER.json` holds the same figures per entry as `coupling_share`, `vds_max_v` and `no_isub`.
+`build/hci/CORNER.json` holds the same figures per entry as `coupling_share`, `vds_max_v` and `no_isub`. A run on part of a cell list (`egad hci --cells`) writes the list's report with its own cells and every other listed cell whose entry at every corner was made from the same mission profile, HCI set and extracted netlist. A note at the top names the cells taken from earlier runs and any listed cell left out, with its reason and the command that adds it.
 
 In run G5 (`make libs` of this change) the largest age from coupling edges of the default cells is that of xnor2_1 X5, with 20.4 % of its age from coupling edges and |Vds| up to 2.0225 V at tt (223 mV above the stress supply), and 3.9 % and 1.4782 V at ss (198 mV above). a21oi_1 X5 (20.7 %) and nand2_1 X3 (20.4 %) have the same stack. maj3_1 X10, X1 and X2, o2bb2a_2 X4 and mux2i_1 X9 take 4.0 to 11.2 % at tt, and every other group less than a millionth. At ss every group but xnor2_1 X5 takes less than a millionth. `test_coupling_edge_by_its_nets` finds the node and the device from the connectivity of the extracted netlist, runs every edge of xnor2_1 again from decks of its own, and requires the node below ground, and the age, share and |Vds| within 5, 5 and 1 % of the stage's. They agree within 0.02 %.
 
@@ -123,7 +123,7 @@ The stage's figures for the devices with coupling shares are low by that much un
 
 ### Devices without substrate current
 
-At ss the model bin of the 0.42 um NMOS gives Isub = 0 exactly, so Eq. (3.10) gives those devices no age. A group whose Isub is exactly 0 on every sample of every edge is marked `no Isub` in the report, and the summary line of the corner counts such groups. Its shift is unknown rather than 0, so the report leaves its age and shift blank and does not take it as unstressed. In run G5 this holds for 11 groups at ss (o2bb2a_2 X2, X4, X5, X7 and X13, and maj3_1 X1, X2, X4, X5, X9 and X10) and none at tt, where the same groups reach 0.67 to 18.65 mV. Their aged netlists at ss carry no HCI shift. `test_model_bin_without_substrate_current_at_ss` runs one edge of maj3_1 at both corners and requires Isub = 0 exactly on every sample for the 0.42 um NMOS at ss only.
+At ss the model bin of the 0.42 um NMOS gives Isub = 0 exactly, so Eq. (3.10) gives those devices no age. A group whose Isub is exactly 0 on every sample of every edge is marked `no Isub` in the report, and the summary line of the corner counts such groups. Its shift is unknown rather than 0, so the report leaves its age and shift blank and does not take it as unstressed. In run G5 this holds for 11 groups at ss (o2bb2a_2 X2, X4, X5, X7 and X13, and maj3_1 X1, X2, X4, X5, X9 and X10) and none at tt, where the same groups reach 0.67 to 18.65 mV. Their aged netlists at ss carry no HCI shift. The shift report gives such a group's HCI part as `no Isub (model bin)` and its sum as the other mechanisms plus `HCI unknown`, never as 0.000, and the header of the aged netlist names the groups and corner whose offset source holds the other mechanisms alone. `test_model_bin_without_substrate_current_at_ss` runs one edge of maj3_1 at both corners and requires Isub = 0 exactly on every sample for the 0.42 um NMOS at ss only.
 
 ## Decks and points
 
@@ -171,6 +171,8 @@ The class used to be the paths through two or more non-unate cells. That count m
 For the path design, the stage also checks on every library that some path runs through three or more non-unate cells and that some path through a single non-unate cell has a stage timed at a merged slew, so that the class is exercised on every run.
 
 `egad paths --design FILE --top NAME` runs the same study on a design of the user's, mapped onto the written libraries of the cell list (own lists too), with the same figures and bounds. Its report goes to `EGAD_BUILD/reports/paths_NAME.md` and its work to `build/paths/NAME/`. A design that places a kit cell the list does not hold is refused with the cell named, and so is one that maps to a cell outside the library (a register, as `$_DFF_P_`). `tests/test_cli.py::test_paths_on_a_design_of_the_user` runs it on `tests/cases/design/trim_select.v` with the committed tt sample.
+
+A user's design is checked before any tool runs. An escaped identifier (`\a/b`) is refused by name, because it cannot be passed to OpenSTA's Tcl as written, and `--top` must be a plain identifier. Yosys's `synth` runs first. Where gates are then left for ABC and the library lacks an inverter, a buffer, or a two-input AND, NAND, OR or NOR cell, the stage names what it lacks and ABC is not started, because ABC fails on such a library ("Current library is not available", or an abort with more cells). We found this by experiment with the Yosys 0.69 and ABC on this machine. A combinational loop in the mapped netlist is refused with its cells and nets. A missing top or a module with no output is refused naming the design file. An output that OpenSTA reaches with no cell (`assign w = a;`) is left out of the study, and the report names every output without a timed path (constant, wired to an input, or not reached from an input) and every input that starts none.
 
 The table walk gives the same-path figure to within 0.01 % on every path of run G2, so the pruned copies time the path as its own tables do. `reports/paths.md` gives every path with all four figures, the worst of each per corner and variant, the stages of every path in the class with their slews and loads, and each timing group of a mapped cell that no same-path run reaches. The first xnor2_1 of the chain is 7.5 % slow in STA at ss against its simulated stage (1,140 against 1,060 ps, fresh, run G2), while the second is 0.8 to 3.1 % fast and the third 4.2 to 6.0 % fast; the linear pin capacitance of the xnor2_1 input (4.04 fF) charges more slowly to 50 % than the real input does, and the capacitance is measured as it was.
 

@@ -237,13 +237,13 @@ Every cell of the kit's Liberty with a function or a state group is derived from
 | sky130_fd_sc_hd__lpflow_isobufsrc_4 | combinational | agree |  |
 | sky130_fd_sc_hd__lpflow_isobufsrc_8 | combinational | agree |  |
 | sky130_fd_sc_hd__lpflow_isobufsrckapwr_16 | combinational | refused | draws from a second supply, pin KAPWR (backup_power); cell refused in this release |
-| sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | combinational | refused | draws from a second supply, pin VPWRIN (a second primary_power); cell refused in this release |
-| sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | combinational | refused | draws from a second supply, pin VPWRIN (a second primary_power); cell refused in this release |
-| sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | combinational | refused | draws from a second supply, pin VPWRIN (a second primary_power); cell refused in this release |
-| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | combinational | refused | draws from a second supply, pin VPWR (a second primary_power); cell refused in this release |
-| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 | combinational | refused | draws from a second supply, pin VPWR (a second primary_power); cell refused in this release |
-| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_2 | combinational | refused | draws from a second supply, pin VPWR (a second primary_power); cell refused in this release |
-| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_4 | combinational | refused | draws from a second supply, pin VPWR (a second primary_power); cell refused in this release |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 | combinational | refused | draws from a second supply, pin VPWRIN (primary_power, beside VPWR of the outputs); cell refused in this release |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 | combinational | refused | draws from a second supply, pin VPWRIN (primary_power, beside VPWR of the outputs); cell refused in this release |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_4 | combinational | refused | draws from a second supply, pin VPWRIN (primary_power, beside VPWR of the outputs); cell refused in this release |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 | combinational | refused | draws from a second supply, pin LOWLVPWR (primary_power, beside VPWR of the outputs); cell refused in this release |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 | combinational | refused | draws from a second supply, pin LOWLVPWR (primary_power, beside VPWR of the outputs); cell refused in this release |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_2 | combinational | refused | draws from a second supply, pin LOWLVPWR (primary_power, beside VPWR of the outputs); cell refused in this release |
+| sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_4 | combinational | refused | draws from a second supply, pin LOWLVPWR (primary_power, beside VPWR of the outputs); cell refused in this release |
 | sky130_fd_sc_hd__macro_sparecell | combinational | refused | device Xsky130_fd_sc_hd__nand2_2_1 (sky130_fd_sc_hd__nand2_2) is not a transistor, cell refused |
 | sky130_fd_sc_hd__maj3_1 | combinational | agree |  |
 | sky130_fd_sc_hd__maj3_2 | combinational | agree |  |

@@ -238,3 +238,14 @@ Groups of the mapped cells that lie on no reported path in the state of its slow
 - `build/lib/aged/tt_025C_1v80/egad.lib`: 9 groups: a21oi_1 B1->Y !A1&!A2, a21oi_1 B1->Y !A1&A2, maj3_1 A->X !B&C, maj3_1 A->X B&!C, maj3_1 B->X A&!C, mux2i_1 A0->Y !A1&!S, mux2i_1 A0->Y A1&!S, mux2i_1 S->Y !A0&A1, nand2_1 A->Y
 - `build/candidates/fresh/ss_n40C_1v28/egad.lib`: 12 groups: a21oi_1 A1->Y, a21oi_1 B1->Y !A1&!A2, a21oi_1 B1->Y !A1&A2, maj3_1 A->X !B&C, maj3_1 A->X B&!C, maj3_1 B->X !A&C, maj3_1 B->X A&!C, maj3_1 C->X A&!B, mux2i_1 A0->Y !A1&!S, mux2i_1 A0->Y A1&!S, mux2i_1 S->Y !A0&A1, nand2_1 A->Y
 - `build/candidates/aged/ss_n40C_1v28/egad.lib`: 12 groups: a21oi_1 A1->Y, a21oi_1 B1->Y !A1&!A2, a21oi_1 B1->Y !A1&A2, maj3_1 A->X !B&C, maj3_1 A->X B&!C, maj3_1 B->X !A&C, maj3_1 B->X A&!C, maj3_1 C->X A&!B, mux2i_1 A0->Y !A1&!S, mux2i_1 A0->Y A1&!S, mux2i_1 S->Y !A0&A1, nand2_1 A->Y
+
+## Ports on no timed path
+
+An output that no path from an input reaches through a cell is left out of the study. An input from which no reported path starts is listed too, because OpenSTA reports only the worst path to each output.
+
+| library | direction | reason | ports |
+|---|---|---|---|
+| `build/lib/fresh/tt_025C_1v80/egad.lib` | input | on no worst path to an output | a[2], a[3], b[0], b[1], b[3], sel, c, d, e[0], e[1], e[3], e[4], e[5], e[7], m[1], m[2], f[0], f[1], f[2], f[3], g[0], g[2], g[3], h[0], h[1] |
+| `build/lib/aged/tt_025C_1v80/egad.lib` | input | on no worst path to an output | a[2], a[3], b[1], b[3], sel, c, d, e[0], e[1], e[3], e[4], e[5], e[7], m[1], m[2], f[0], f[1], f[2], f[3], g[0], g[2], g[3], h[0], h[1] |
+| `build/candidates/fresh/ss_n40C_1v28/egad.lib` | input | on no worst path to an output | a[2], a[3], b[0], b[1], b[2], b[3], sel, c, d, e[0], e[1], e[2], e[3], e[4], e[5], e[7], m[1], m[2], f[0], f[1], f[2], f[3], g[0], g[2], g[3], h[0], h[1] |
+| `build/candidates/aged/ss_n40C_1v28/egad.lib` | input | on no worst path to an output | a[2], a[3], b[0], b[1], b[2], b[3], sel, c, d, e[0], e[1], e[2], e[3], e[4], e[5], e[7], m[1], m[2], f[0], f[1], f[2], f[3], g[0], g[2], g[3], h[0], h[1] |

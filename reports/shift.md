@@ -26,6 +26,8 @@ Sources and assumptions of each value are in the parameter set files.
 
 Each row is one finger group of the device map: the schematic devices that share kind, gate, channel, W and L, and the extracted transistors matched to them, which carry the offset sources in the aged netlist. A group is named after its first schematic device, here and in the aged netlists and the Id-Vg report. Shifts are in mV, per mechanism and summed.
 
+A group marked no Isub (model bin) gets a substrate current of exactly 0 from its model bin on every sample of every edge at that corner (`egad hci`), so its HCI shift is unknown, not 0. Its sum, marked + HCI unknown, holds the other mechanisms alone, and the offset source of its aged netlist carries that sum because there is no model figure for the HCI part. The header of the aged netlist names these groups too.
+
 | cell | group | kind | fingers | extracted | gate | α | profile | NBTI tt_025C_1v80 | PBTI tt_025C_1v80 | HCI tt_025C_1v80 | NBTI ss_n40C_1v28 | PBTI ss_n40C_1v28 | HCI ss_n40C_1v28 | sum tt_025C_1v80 | sum ss_n40C_1v28 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | sky130_fd_sc_hd__a21oi_1 | X0 | NMOS | X0 | X5 | A2 | PBTI 0.5 | uniform | - | 8.909 | 1.299 | - | 4.455 | 0.005 | 10.208 | 4.459 |
@@ -36,16 +38,16 @@ Each row is one finger group of the device map: the schematic devices that share
 | sky130_fd_sc_hd__a21oi_1 | X5 | NMOS | X5 | X0 | A1 | PBTI 0.375 | uniform | - | 8.492 | 8.814 | - | 4.246 | 0.095 | 17.306 | 4.341 |
 | sky130_fd_sc_hd__o2bb2a_2 | X0 | PMOS | X0 | X12 | A1_N | NBTI 0.5 | uniform | 44.545 | - | - | 22.273 | - | - | 44.545 | 22.273 |
 | sky130_fd_sc_hd__o2bb2a_2 | X1 | PMOS | X1 | X1 | A2_N | NBTI 0.5 | uniform | 44.545 | - | - | 22.273 | - | - | 44.545 | 22.273 |
-| sky130_fd_sc_hd__o2bb2a_2 | X2 | NMOS | X2 | X8 | B2 | PBTI 0.5 | uniform | - | 8.909 | 0.743 | - | 4.455 | 0.000 | 9.652 | 4.455 |
+| sky130_fd_sc_hd__o2bb2a_2 | X2 | NMOS | X2 | X8 | B2 | PBTI 0.5 | uniform | - | 8.909 | 0.743 | - | 4.455 | no Isub (model bin) | 9.652 | 4.455 + HCI unknown |
 | sky130_fd_sc_hd__o2bb2a_2 | X3 | NMOS | X3 X8 | X3 X4 | a_84_21# | PBTI 0.4375 | uniform | - | 8.713 | 24.967 | - | 4.356 | 0.512 | 33.680 | 4.869 |
-| sky130_fd_sc_hd__o2bb2a_2 | X4 | NMOS | X4 | X9 | A2_N | PBTI 0.25 | uniform | - | 7.937 | 14.389 | - | 3.969 | 0.000 | 22.326 | 3.969 |
-| sky130_fd_sc_hd__o2bb2a_2 | X5 | NMOS | X5 | X0 | A1_N | PBTI 0.5 | uniform | - | 8.909 | 1.476 | - | 4.455 | 0.000 | 10.385 | 4.455 |
+| sky130_fd_sc_hd__o2bb2a_2 | X4 | NMOS | X4 | X9 | A2_N | PBTI 0.25 | uniform | - | 7.937 | 14.389 | - | 3.969 | no Isub (model bin) | 22.326 | 3.969 + HCI unknown |
+| sky130_fd_sc_hd__o2bb2a_2 | X5 | NMOS | X5 | X0 | A1_N | PBTI 0.5 | uniform | - | 8.909 | 1.476 | - | 4.455 | no Isub (model bin) | 10.385 | 4.455 + HCI unknown |
 | sky130_fd_sc_hd__o2bb2a_2 | X6 | PMOS | X6 X10 | X6 X10 | a_84_21# | NBTI 0.5625 | uniform | 45.428 | - | - | 22.714 | - | - | 45.428 | 22.714 |
-| sky130_fd_sc_hd__o2bb2a_2 | X7 | NMOS | X7 | X5 | a_295_369# | PBTI 0.5625 | uniform | - | 9.086 | 14.825 | - | 4.543 | 0.000 | 23.911 | 4.543 |
+| sky130_fd_sc_hd__o2bb2a_2 | X7 | NMOS | X7 | X5 | a_295_369# | PBTI 0.5625 | uniform | - | 9.086 | 14.825 | - | 4.543 | no Isub (model bin) | 23.911 | 4.543 + HCI unknown |
 | sky130_fd_sc_hd__o2bb2a_2 | X9 | PMOS | X9 | X11 | a_295_369# | NBTI 0.25 | uniform | 39.685 | - | - | 19.843 | - | - | 39.685 | 19.843 |
 | sky130_fd_sc_hd__o2bb2a_2 | X11 | PMOS | X11 | X2 | B1 | NBTI 0.5 | uniform | 44.545 | - | - | 22.273 | - | - | 44.545 | 22.273 |
 | sky130_fd_sc_hd__o2bb2a_2 | X12 | PMOS | X12 | X7 | B2 | NBTI 0.3125 | uniform | 41.189 | - | - | 20.594 | - | - | 41.189 | 20.594 |
-| sky130_fd_sc_hd__o2bb2a_2 | X13 | NMOS | X13 | X13 | B1 | PBTI 0.5 | uniform | - | 8.909 | 0.670 | - | 4.455 | 0.000 | 9.579 | 4.455 |
+| sky130_fd_sc_hd__o2bb2a_2 | X13 | NMOS | X13 | X13 | B1 | PBTI 0.5 | uniform | - | 8.909 | 0.670 | - | 4.455 | no Isub (model bin) | 9.579 | 4.455 + HCI unknown |
 | sky130_fd_sc_hd__mux2i_1 | X0 | PMOS | X0 | X6 | S | NBTI 0.5 | uniform | 44.545 | - | - | 22.273 | - | - | 44.545 | 22.273 |
 | sky130_fd_sc_hd__mux2i_1 | X1 | PMOS | X1 | X0 | S | NBTI 0.5 | uniform | 44.545 | - | - | 22.273 | - | - | 44.545 | 22.273 |
 | sky130_fd_sc_hd__mux2i_1 | X2 | PMOS | X2 | X4 | A0 | NBTI 0.375 | uniform | 42.460 | - | - | 21.230 | - | - | 42.460 | 21.230 |
@@ -67,16 +69,16 @@ Each row is one finger group of the device map: the schematic devices that share
 | sky130_fd_sc_hd__xnor2_1 | X8 | NMOS | X8 | X9 | A | PBTI 0.5 | uniform | - | 8.909 | 0.813 | - | 4.455 | 0.001 | 9.722 | 4.456 |
 | sky130_fd_sc_hd__xnor2_1 | X9 | NMOS | X9 | X4 | a_47_47# | PBTI 0.5 | uniform | - | 8.909 | 12.214 | - | 4.455 | 0.220 | 21.123 | 4.674 |
 | sky130_fd_sc_hd__maj3_1 | X0 | PMOS | X0 | X6 | A | NBTI 0.5 | uniform | 44.545 | - | - | 22.273 | - | - | 44.545 | 22.273 |
-| sky130_fd_sc_hd__maj3_1 | X1 | NMOS | X1 | X10 | B | PBTI 0.375 | uniform | - | 8.492 | 16.962 | - | 4.246 | 0.000 | 25.454 | 4.246 |
-| sky130_fd_sc_hd__maj3_1 | X2 | NMOS | X2 | X7 | B | PBTI 0.375 | uniform | - | 8.492 | 18.648 | - | 4.246 | 0.000 | 27.140 | 4.246 |
+| sky130_fd_sc_hd__maj3_1 | X1 | NMOS | X1 | X10 | B | PBTI 0.375 | uniform | - | 8.492 | 16.962 | - | 4.246 | no Isub (model bin) | 25.454 | 4.246 + HCI unknown |
+| sky130_fd_sc_hd__maj3_1 | X2 | NMOS | X2 | X7 | B | PBTI 0.375 | uniform | - | 8.492 | 18.648 | - | 4.246 | no Isub (model bin) | 27.140 | 4.246 + HCI unknown |
 | sky130_fd_sc_hd__maj3_1 | X3 | NMOS | X3 | X0 | a_27_47# | PBTI 0.5 | uniform | - | 8.909 | 27.194 | - | 4.455 | 0.440 | 36.103 | 4.895 |
-| sky130_fd_sc_hd__maj3_1 | X4 | NMOS | X4 | X8 | A | PBTI 0.5 | uniform | - | 8.909 | 1.266 | - | 4.455 | 0.000 | 10.175 | 4.455 |
-| sky130_fd_sc_hd__maj3_1 | X5 | NMOS | X5 | X4 | A | PBTI 0.5 | uniform | - | 8.909 | 1.265 | - | 4.455 | 0.000 | 10.175 | 4.455 |
+| sky130_fd_sc_hd__maj3_1 | X4 | NMOS | X4 | X8 | A | PBTI 0.5 | uniform | - | 8.909 | 1.266 | - | 4.455 | no Isub (model bin) | 10.175 | 4.455 + HCI unknown |
+| sky130_fd_sc_hd__maj3_1 | X5 | NMOS | X5 | X4 | A | PBTI 0.5 | uniform | - | 8.909 | 1.265 | - | 4.455 | no Isub (model bin) | 10.175 | 4.455 + HCI unknown |
 | sky130_fd_sc_hd__maj3_1 | X6 | PMOS | X6 | X12 | B | NBTI 0.375 | uniform | 42.460 | - | - | 21.230 | - | - | 42.460 | 21.230 |
 | sky130_fd_sc_hd__maj3_1 | X7 | PMOS | X7 | X11 | C | NBTI 0.5 | uniform | 44.545 | - | - | 22.273 | - | - | 44.545 | 22.273 |
 | sky130_fd_sc_hd__maj3_1 | X8 | PMOS | X8 | X1 | a_27_47# | NBTI 0.5 | uniform | 44.545 | - | - | 22.273 | - | - | 44.545 | 22.273 |
-| sky130_fd_sc_hd__maj3_1 | X9 | NMOS | X9 | X9 | C | PBTI 0.5 | uniform | - | 8.909 | 1.277 | - | 4.455 | 0.000 | 10.186 | 4.455 |
-| sky130_fd_sc_hd__maj3_1 | X10 | NMOS | X10 | X13 | C | PBTI 0.375 | uniform | - | 8.492 | 13.903 | - | 4.246 | 0.000 | 22.395 | 4.246 |
+| sky130_fd_sc_hd__maj3_1 | X9 | NMOS | X9 | X9 | C | PBTI 0.5 | uniform | - | 8.909 | 1.277 | - | 4.455 | no Isub (model bin) | 10.186 | 4.455 + HCI unknown |
+| sky130_fd_sc_hd__maj3_1 | X10 | NMOS | X10 | X13 | C | PBTI 0.375 | uniform | - | 8.492 | 13.903 | - | 4.246 | no Isub (model bin) | 22.395 | 4.246 + HCI unknown |
 | sky130_fd_sc_hd__maj3_1 | X11 | PMOS | X11 | X2 | C | NBTI 0.375 | uniform | 42.460 | - | - | 21.230 | - | - | 42.460 | 21.230 |
 | sky130_fd_sc_hd__maj3_1 | X12 | PMOS | X12 | X5 | A | NBTI 0.5 | uniform | 44.545 | - | - | 22.273 | - | - | 44.545 | 22.273 |
 | sky130_fd_sc_hd__maj3_1 | X13 | PMOS | X13 | X3 | B | NBTI 0.375 | uniform | 42.460 | - | - | 21.230 | - | - | 42.460 | 21.230 |
@@ -97,3 +99,4 @@ At tt_025C_1v80, HCI shifts 31 groups by 0.540 to 27.194 mV.
 At ss_n40C_1v28, NBTI shifts 31 groups by 19.843 to 22.714 mV.
 At ss_n40C_1v28, PBTI shifts 31 groups by 3.969 to 4.543 mV.
 At ss_n40C_1v28, HCI shifts 20 groups by 0.001 to 0.765 mV.
+At ss_n40C_1v28, the HCI shift is unknown for 11 of the 31 NMOS groups, whose model bin gives no substrate current; their sums hold the other mechanisms alone.

@@ -30,7 +30,7 @@ NMOS marks:
 
 ## Operating-point check
 
-An ngspice operating point of every static vector, on the kit netlist with the combined models. A stressed device must show Vgs within 50 mV of -VDD (PMOS) or +VDD (NMOS), and an unstressed device with strong gate and source must not. The others are listed with the Vgs that ngspice finds.
+An ngspice operating point of every static vector, on the kit netlist with the combined models. A stressed device must show Vgs within 50 mV of -VDD (PMOS) or +VDD (NMOS). Every other device is a mismatch when ngspice puts its Vgs within that band or past the rail, whatever its gate and source read at switch level, because its α would leave out stress that ngspice shows. Short of the band, a device with strong gate and source agrees, and the others are listed with the Vgs that ngspice finds, since a threshold drop or leakage sets their voltage. α counts none of the partial stress of a listed device.
 
 | corner | VDD (V) | kind | vectors | device states | agree | listed | mismatches |
 |---|---|---|---|---|---|---|---|
