@@ -72,7 +72,7 @@ The stress stage works on the kit's schematic netlist, where devices and nets ca
 - Where `config/mission.toml` gives several profiles, each device takes its largest α over them.
 - A probability outside 0 to 1, an unknown cell or pin, a corner without a stress supply, a stress supply at or below 0 or above 1.95 V (the highest supply among the kit's corners of the library, ff_100C_1v95, beyond which no corner is shipped), an unknown key and a file that does not parse are refused with `MissionError`.
 
-The operating-point check runs `decks/op.sp` once per cell and corner and sets the inputs of each vector with `alter`. The deck holds VPWR, VPB, VGND and VNB at their rails, and every other supply pin of the cell at the rail of its pg_type in the kit's Liberty (power and nwell at VDD, ground and pwell at 0). A stressed PMOS must show Vgs within 50 mV of -VDD, with Vgs taken against the higher channel end, and a stressed NMOS within 50 mV of +VDD against the lower end. Every other device is a mismatch when ngspice puts its Vgs within that band or past the rail, whatever its gate and source read at switch level, because its α would leave out stress that ngspice shows. Short of the band, an unstressed device whose gate and source are both strong agrees, and the others are listed in the report with the Vgs that ngspice finds, because a threshold drop or leakage sets their voltage. α counts none of the partial stress of a listed device. The default cells show the same counts under this rule as under the earlier one, which left every weak or floating source unjudged (`reports/stress.md`, run G7): the unstressed device nearest the band is a weak source at -0.50 V (maj3_1 X6, PMOS, tt). `sky130_fd_sc_hd__lpflow_clkinvkapwr_1`, run through the check directly, fails it: the switch level takes KAPWR as an ordinary net, so its PMOS X0 and X2 read a floating source at A = 0, while ngspice with KAPWR at its rail gives Vgs = -1.80 V (`tests/test_stress.py::test_kapwr_pull_up_fails`).
+The operating-point check runs `decks/op.sp` once per cell and corner and sets the inputs of each vector with `alter`. The deck holds VPWR, VPB, VGND and VNB at their rails, and every other supply pin of the cell at the rail of its pg_type in the kit's Liberty (power and nwell at VDD, ground and pwell at 0). A stressed PMOS must show Vgs within 50 mV of -VDD, with Vgs taken against the higher channel end, and a stressed NMOS within 50 mV of +VDD against the lower end. Every other device is a mismatch when ngspice puts its Vgs within that band or past the rail, whatever its gate and source read at switch level, because its α would leave out stress that ngspice shows. Short of the band, an unstressed device whose gate and source are both strong agrees, and the others are listed in the report with the Vgs that ngspice finds, because a threshold drop or leakage sets their voltage. α counts none of the partial stress of a listed device. The default cells show the same counts under this rule as under the earlier one, which left every weak or floating source unjudged (`reports/stress.md`, run G7). In a one-off run of the stage while building this change (not committed), the unstressed device nearest the band was a weak source at -0.50 V (maj3_1 X6, PMOS, tt), and no unstressed device read past its rail. `sky130_fd_sc_hd__lpflow_clkinvkapwr_1`, run through the check directly, fails it: the switch level takes KAPWR as an ordinary net, so its PMOS X0 and X2 read a floating source at A = 0, while ngspice with KAPWR at its rail gives Vgs = -1.80 V (`tests/test_stress.py::test_kapwr_pull_up_fails`).
 
 ## Threshold shift and aged netlists
 
