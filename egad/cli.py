@@ -802,7 +802,7 @@ def main(argv=None) -> int:
         return 2
     flow.INVOCATION = flow.Invocation(config.path, BUILD)
     args.own_list = own_list(args, config)
-    planned, outcome = [], "ended"
+    planned, outcome = [], "stopped on an unexpected error"
     try:
         with build_lock(BUILD):
             planned = stale_products(args, config)

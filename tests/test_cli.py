@@ -213,6 +213,20 @@ def test_mark_states_an_interrupted_or_failed_run(tmp_path):
     assert report.read_text() == "# Stress map, new\n"
 
 
+def test_mark_states_a_crash(build, monkeypatch):
+    def broken(args, config, netlist):
+        raise RuntimeError("planted")
+
+    monkeypatch.setitem(cli.COMMANDS, "arcs", (broken, "", ("cells",)))
+    report = build / "reports" / "arcs.md"
+    report.parent.mkdir()
+    report.write_text("# Timing arcs\n")
+    with pytest.raises(RuntimeError):
+        cli.main(["arcs", "--cells", NAND2])
+    assert report.read_text() == (f"{MARK}egad arcs stopped on an unexpected error,{EARLIER}"
+                                  "\n\n# Timing arcs\n")
+
+
 # SECOND SUPPLIES
 
 @pytest.mark.parametrize("argv", [
