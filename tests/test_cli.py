@@ -28,6 +28,12 @@ def no_work(monkeypatch):
     monkeypatch.setattr(flow, "load_netlist", refuse)
 
 
+# The session's parse of the kit netlist, in place of a new parse per command.
+@pytest.fixture
+def parsed(monkeypatch, kit):
+    monkeypatch.setattr(flow, "load_netlist", lambda: kit)
+
+
 # REFUSED BEFORE ANY WORK
 
 def test_empty_cells_refused(build, no_work, capsys):
@@ -131,7 +137,7 @@ def one_corner_list(path: Path, cells: list) -> Path:
     return path
 
 
-def test_refused_arcs_mark_the_earlier_report(build, tmp_path, capsys):
+def test_refused_arcs_mark_the_earlier_report(build, parsed, tmp_path, capsys):
     cells = one_corner_list(tmp_path / "cells.toml", [NAND2])
     argv = ["--cells-file", str(cells), "arcs"]
     assert cli.main(argv) == 0
@@ -154,7 +160,7 @@ def test_refused_arcs_mark_the_earlier_report(build, tmp_path, capsys):
     assert report.read_text() == earlier
 
 
-def test_refused_design_run_marks_its_report_and_clears_its_work(build, capsys):
+def test_refused_design_run_marks_its_report_and_clears_its_work(build, parsed, capsys):
     report = build / "reports" / "paths_trim_select.md"
     report.parent.mkdir()
     report.write_text("# Timed paths\n\n| tt_025C_1v80 | fresh | en rise to trim rise | yes |\n")
@@ -182,7 +188,7 @@ def test_refused_design_run_marks_its_report_and_clears_its_work(build, capsys):
     assert report.read_text().count(MARK) == 1
 
 
-def test_every_report_of_libs_marked_when_it_stops_early(project_build, tmp_path, capsys):
+def test_every_report_of_libs_marked_when_it_stops_early(project_build, parsed, tmp_path, capsys):
     build = project_build
     cells = one_corner_list(tmp_path / "cells.toml", [KAPWR, NAND2])
     (build / "reports").mkdir()
@@ -213,7 +219,7 @@ def test_mark_states_an_interrupted_or_failed_run(tmp_path):
     assert report.read_text() == "# Stress map, new\n"
 
 
-def test_mark_states_a_crash(build, monkeypatch):
+def test_mark_states_a_crash(build, parsed, monkeypatch):
     def broken(args, config, netlist):
         raise RuntimeError("planted")
 
@@ -234,7 +240,7 @@ def test_mark_states_a_crash(build, monkeypatch):
     ["release"], ["derates"], ["libs"],
     ["paths", "--design", str(DESIGNS / "trim_select.v"), "--top", "trim_select"],
 ])
-def test_second_supply_refused_by_every_stage_after_arcs(project_build, tmp_path, capsys, argv):
+def test_second_supply_refused_by_every_stage_after_arcs(project_build, parsed, tmp_path, capsys, argv):
     # KAPWR would be taken as an ordinary net, its PMOS as floating sources
     cells = one_corner_list(tmp_path / "cells.toml", [KAPWR, NAND2])
     assert cli.main(["--cells-file", str(cells), *argv]) == 1
@@ -247,7 +253,7 @@ def test_second_supply_refused_by_every_stage_after_arcs(project_build, tmp_path
 
 # REPORTS OF OTHER BUILD FOLDERS
 
-def test_committed_reports_only_from_the_default_build(build, monkeypatch, capsys):
+def test_committed_reports_only_from_the_default_build(build, parsed, monkeypatch, capsys):
     # the project's own list run in another build folder keeps its report there
     assert cli.main(["arcs"]) == 0
     assert (build / "reports" / "arcs.md").is_file()
@@ -258,13 +264,13 @@ def test_committed_reports_only_from_the_default_build(build, monkeypatch, capsy
     assert (cli.REPORTS / "arcs.md").is_file()
 
 
-def test_path_design_refused_on_an_own_list(build, capsys):
+def test_path_design_refused_on_an_own_list(build, parsed, capsys):
     assert cli.main(["--cells-file", str(OWN), "paths"]) == 2
     assert "give a design of yours with --design FILE --top NAME" in capsys.readouterr().err
 
 
 @pytest.mark.ngspice
-def test_paths_on_a_design_of_the_user(build, extracted, monkeypatch, tmp_path, capsys):
+def test_paths_on_a_design_of_the_user(build, parsed, extracted, monkeypatch, tmp_path, capsys):
     from egad.timing import release
 
     shutil.copytree(extracted, build / "extracted")
@@ -308,7 +314,7 @@ def test_paths_on_a_design_of_the_user(build, extracted, monkeypatch, tmp_path, 
 # HINTS AND MESSAGES
 
 
-def test_hints_carry_the_build_and_the_cell_list(project_build, capsys):
+def test_hints_carry_the_build_and_the_cell_list(project_build, parsed, capsys):
     assert cli.main(["--cells-file", str(OWN), "shift"]) == 1
     err = capsys.readouterr().err
     assert (f"run EGAD_BUILD={flow.shown(project_build)} egad --cells-file "
@@ -316,7 +322,7 @@ def test_hints_carry_the_build_and_the_cell_list(project_build, capsys):
 
 
 @pytest.mark.ngspice
-def test_hci_extracts_its_calibration_cell(project_build, extracted, tmp_path, capsys):
+def test_hci_extracts_its_calibration_cell(project_build, parsed, extracted, tmp_path, capsys):
     # a list without inv_1, the calibration cell, under a mission with HCI
     build = project_build
     (build / "extracted").mkdir()
@@ -344,7 +350,7 @@ def copying_extract(source: Path, calls: list):
     return run
 
 
-def test_refine_extracts_what_it_needs(build, extracted, monkeypatch, tmp_path, capsys):
+def test_refine_extracts_what_it_needs(build, parsed, extracted, monkeypatch, tmp_path, capsys):
     from egad.kit import extract
     from egad.timing import refine
 
@@ -363,7 +369,7 @@ def test_refine_extracts_what_it_needs(build, extracted, monkeypatch, tmp_path, 
     assert "refine: extracted sky130_fd_sc_hd__inv_1" in capsys.readouterr().out
 
 
-def test_extract_of_part_of_a_list_merges_its_report(build, extracted, monkeypatch, tmp_path,
+def test_extract_of_part_of_a_list_merges_its_report(build, parsed, extracted, monkeypatch, tmp_path,
                                                     capsys):
     from egad.kit import extract
 
@@ -391,7 +397,7 @@ def test_extract_of_part_of_a_list_merges_its_report(build, extracted, monkeypat
     assert report.read_text() == whole
 
 
-def test_refused_cells_give_their_reason_on_screen(build, capsys):
+def test_refused_cells_give_their_reason_on_screen(build, parsed, capsys):
     kapwr = "sky130_fd_sc_hd__lpflow_clkinvkapwr_1"
     assert cli.main(["function", "--cells", kapwr]) == 1
     err = capsys.readouterr().err
@@ -409,7 +415,7 @@ def test_refused_cells_give_their_reason_on_screen(build, capsys):
 DFXTP = "sky130_fd_sc_hd__dfxtp_1"
 
 
-def test_characterise_names_a_flip_flop_and_goes_on(build, capsys):
+def test_characterise_names_a_flip_flop_and_goes_on(build, parsed, capsys):
     # a21oi_1 passes its grid check and is then refused for want of its own netlist alone
     assert cli.main(["characterise", "--cells", DFXTP, A21OI]) == 1
     out, err = capsys.readouterr()
@@ -418,7 +424,7 @@ def test_characterise_names_a_flip_flop_and_goes_on(build, capsys):
                    f"egad extract --cells {A21OI}\n")
 
 
-def test_extract_leaves_a_flip_flop_out(build, extracted, monkeypatch, capsys):
+def test_extract_leaves_a_flip_flop_out(build, parsed, extracted, monkeypatch, capsys):
     from egad.kit import extract
 
     calls = []
@@ -443,7 +449,7 @@ def test_extract_leaves_a_flip_flop_out(build, extracted, monkeypatch, capsys):
     (["paths", "--design", str(DESIGNS / "trim_select.v"), "--top", "trim_select"],
      "paths: not yet timed"),
 ])
-def test_a_list_of_flip_flops_only_builds_nothing(project_build, tmp_path, capsys, argv, line):
+def test_a_list_of_flip_flops_only_builds_nothing(project_build, parsed, tmp_path, capsys, argv, line):
     cells = tmp_path / "cells.toml"
     cells.write_text(f'cells = ["{DFXTP}"]\n\n'
                      '[corners.tt_025C_1v80]\nprocess = "tt"\nvdd = 1.80\ntemp = 25.0\n')
@@ -457,13 +463,13 @@ def test_a_list_of_flip_flops_only_builds_nothing(project_build, tmp_path, capsy
 
 # REPORTS AND STAGE ERRORS
 
-def test_subset_reports_go_to_build(build, capsys):
+def test_subset_reports_go_to_build(build, parsed, capsys):
     assert cli.main(["arcs", "--cells", A21OI]) == 0
     assert (build / "reports" / "arcs.md").is_file()
     assert not (cli.REPORTS / "arcs.md").exists()
 
 
-def test_three_state_cells_compared_then_refused_by_arcs(build, capsys):
+def test_three_state_cells_compared_then_refused_by_arcs(build, parsed, capsys):
     # einvp_1 and ebufn_1 as the kit holds them: the function stage compares their function
     # and three_state with the kit's, and arcs refuses them by name while a21oi_1 goes on
     assert cli.main(["function", "--cells", *THREE_STATE, A21OI]) == 0
@@ -478,7 +484,7 @@ def test_three_state_cells_compared_then_refused_by_arcs(build, capsys):
         assert f"`{cell}: output not strong 0 or 1: Z=Z" in text
 
 
-def test_kit_coverage_command(build, monkeypatch, capsys):
+def test_kit_coverage_command(build, parsed, monkeypatch, capsys):
     monkeypatch.setattr(cli, "DEFAULT_BUILD", build)
     assert cli.main(["function", "--kit"]) == 0
     out = capsys.readouterr().out
@@ -488,7 +494,7 @@ def test_kit_coverage_command(build, monkeypatch, capsys):
     assert "--kit runs every cell of the kit; leave --cells out" in capsys.readouterr().err
 
 
-def test_kit_coverage_command_fails_on_a_planted_disagreement(build, monkeypatch, capsys):
+def test_kit_coverage_command_fails_on_a_planted_disagreement(build, parsed, monkeypatch, capsys):
     from egad.kit.library import scan_kit_models
 
     planted = scan_kit_models(Path(__file__).parent / "cases" / "kit_function_planted.lib")
@@ -500,7 +506,7 @@ def test_kit_coverage_command_fails_on_a_planted_disagreement(build, monkeypatch
         in captured.err
 
 
-def test_raw_error_is_one_line(build, monkeypatch, capsys):
+def test_raw_error_is_one_line(build, parsed, monkeypatch, capsys):
     def broken(args, config, netlist):
         raise RawFileError("build/runs/w1/point.raw", "plot 1: time is not finite at point 0")
 
