@@ -17,5 +17,6 @@ ${input_sources}
 * LOADS
 ${loads}
 
-.option method=gear reltol=1e-4 abstol=1e-12 vntol=1e-7 chgtol=1e-16
+* reltol and trtol tight enough for the integrand at a 10 ps step
+.option method=gear reltol=1e-6 trtol=1 abstol=1e-12 vntol=1e-7 chgtol=1e-16
 .end

@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The first review of the plan found R1 to R8. A second review of the plan added the cases C1 to C3, the review of the change to extracted netlists found E1 to E5, the review of the path and slew changes found P1 to P4, the review of the PBTI and HCI section found H1 to H5, and the review of the sequential cells and the merged-slew class found S1 to S5 and P5. P5 stands below with the path findings, and S1 to S5 have their own table at the end. Each row gives the case that fails, its severity, the fix, and the test or run that covers it. Where the stage is not built yet, the row names the stage that will carry the fix and the row of ``signoff/pending`` that stands for it.
+The first review of the plan found R1 to R8. A second review of the plan added the cases C1 to C3, the review of the change to extracted netlists found E1 to E5, the review of the path and slew changes found P1 to P4, the review of the PBTI and HCI section found H1 to H5, the review of the HCI window found H6 to H10, and the review of the sequential cells and the merged-slew class found S1 to S5 and P5. P5 stands below with the path findings, and S1 to S5 have their own table at the end. Each row gives the case that fails, its severity, the fix, and the test or run that covers it. Where the stage is not built yet, the row names the stage that will carry the fix and the row of ``signoff/pending`` that stands for it.
 
 Figures below come from these runs on the development machine (8 cores), on 2026-12-19:
 
@@ -25,6 +25,8 @@ Runs A, R, B and C were made on the kit's schematic netlists, before extraction;
 - **run G5** (2026-12-20): ``make test`` on a clean clone of the change that decides the class by the measured merged slew, adds ``egad paths --design`` and the HCI coupling marks.
 - **run G6** (2026-12-20): ``make test`` on a clean clone of the change that adds the switch level with state, the recognised ff and latch models, the kit coverage check and the sequential arcs.
 - **run G7** (2026-12-20): ``make test`` on a clean clone of the repairs from the fourth bad-input probe (stale report marks, second supplies refused after arcs, the unknown HCI part, user designs in the path study).
+- **run T** (2026-12-20): ``doc/trials/hci_step.py`` after ``make libs`` of the HCI window change: every edge of the eight default cells at both corners with the stage's settings, a step ten and forty times finer, and the floor-only window.
+- **run G8** (2026-12-20): ``make test`` on a clean clone of the change that runs each HCI edge until every device settles.
 
 Findings of the first review
 ----------------------------
@@ -221,6 +223,46 @@ Findings of the review of the PBTI and HCI section
      - minor
      - Fixed arcs and corners (A1 to Y rise and fall at the table centre, both corners), bound 20 % of the sum of magnitudes, floor 0.5 ps.
      - The per-mechanism study of ``egad derates`` (``egad/timing/derate_stage.py``, ``StudyResult``), which fails the stage when the bound is missed; ``tests/test_derate.py::test_study_bound_edges`` (just inside and just past the bound on either side, a sum through zero and the 0.5 ps floor). Run G3: the table in ``reports/derates.md``.
+
+Findings of the review of the HCI window
+----------------------------------------
+
+The listed miss on xnor2_1 X5 showed the HCI age of coupling edges cut short by a window that closed 1 ns after the ramp. A review of the first fix, which integrated over the whole clock cycle, found H6 to H10 on the kit's schematic netlists; the stage now carries every fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - H6
+     - Window and subtracted value both followed the clock: at 100 MHz the xnor2_1 X5 tail runs past the 10 ns cycle, the subtraction removes 24 % of the edge's age at tt, and doubling the clock from 50 to 100 MHz multiplies the age by 1.57.
+     - serious
+     - Each edge's window runs until every NMOS's integrand is back at its after-edge value or below the floor, doubled up to six times, then fails by name; the after-edge value comes from a DC operating point; a clock period shorter than the longest window is refused.
+     - ``egad/ageing/hci.py`` (``run_edges``, ``after_values``, ``unsettled``, ``settle_time``, ``runs_of``, ``longest_window``, ``clock_fault``), ``egad/ageing/runner.py`` (``run_hci``). ``tests/test_hci.py::test_coupling_age_within_the_clock_cycle`` (the former listed miss, off ``signoff/pending``), ``::test_clock_against_the_longest_window_of_the_stage`` (a21oi_1 at clock periods 0.1 % either side of its longest window: refused and accepted, and every age scales with the clock exactly), ``::test_clock_just_past_the_longest_window``, ``::test_longest_window_either_order``, ``::test_calibration_clock_shorter_than_its_window_refused``, ``::test_unsettled_edge_fails_by_name``, ``::test_back_just_past_each_limit``, ``::test_settle_time_after_the_last_sample_not_back``. Run G8: longest window WTT ns at tt (xnor2_1 X5, A fall with B = 0), WSS ns at ss (``reports/hci.md``).
+   * - H7
+     - 156 HCI transients per corner over 101 ns at the 10 ps step the finer-step proof needs cost 12.3 CPU-minutes for both corners.
+     - serious
+     - The settle window of H6, every edge of a cell and corner in one ngspice session, and a step of at most 10 ps with reltol 1e-6 and trtol 1, chosen by run T.
+     - ``decks/hci.sp``, ``egad/ageing/hci.py`` (``MAX_STEP_S``); ``tests/test_hci.py::test_finer_step_and_another_rule`` (the xnor2_1 X5 coupling edge at tt against a step ten times finer, by Simpson's rule, within 5 %). Run T: STEPT. ``egad hci`` over both corners: CPUB CPU-s before, CPUA after (``doc/method.md``).
+   * - H8
+     - At a 32.768 kHz clock a whole-cycle window costs about 40 CPU-hours per corner.
+     - serious
+     - The window of H6 does not grow with the cycle.
+     - ``tests/test_hci.py::test_clock_against_the_longest_window_of_the_stage`` (the same windows at 10 MHz and at the fastest clock allowed). The window is bounded by six doublings of the ramp plus 1 ns, whatever the clock.
+   * - H9
+     - The nets-based rebuild sat on the a21oi_1 B1 NMOS, whose age the change leaves unchanged; a window cut back to 1 ns would have passed it.
+     - moderate
+     - A second nets-based rebuild on a21oi_1 X5, each edge integrated until the device settles, within 1 %.
+     - ``tests/test_hci.py::test_a1_nmos_age_until_it_settles`` (the A1 NMOS found by its gate and its channel end on Y; every edge from a deck of its own, its window doubled from 2 ns until the device's current ends below 1 nA; both orders of the unequal profile).
+   * - H10
+     - No default NMOS has a settled integrand above 0 at 125 C, so the subtraction was never exercised, and a negative excess was not defined.
+     - minor
+     - A negative excess counts 0; the subtraction and the clip are tested on a synthetic pulse; the report names every group with an after-edge integrand above 0.
+     - ``tests/test_hci.py::test_excess_over_the_after_edge_value_by_hand``, ``::test_edge_run_counts_the_excess_up_to_the_window``; section "Edge windows" of ``reports/hci.md`` (run G8: no group at either corner).
 
 Findings of the review of the sequential cells
 ----------------------------------------------

@@ -223,7 +223,7 @@ WITHOUT_ISUB = ["X1", "X2", "X4", "X5", "X9", "X10"]
 def maj3_hci_tables(kit, build: Path, mission_file: Path, params) -> dict:
     """maj3_1's HCI tables as egad hci leaves them: every NMOS group 1 mV at tt, and at ss the
     groups of 0.42 um without substrate current and the others 0.5 mV."""
-    from egad.ageing.runner import hci_inputs, hci_path
+    from egad.ageing.runner import HCI_FORMAT, hci_inputs, hci_path
 
     dmap = device_map(kit.cell(MAJ3), read_extracted(build / "extracted", MAJ3))
     made = {MAJ3: hci_inputs(mission_file, params, extracted_path(build / "extracted", MAJ3))}
@@ -238,12 +238,15 @@ def maj3_hci_tables(kit, build: Path, mission_file: Path, params) -> dict:
             entry = {"group": dmap.label(names), "instances": list(instances), "age": shift_v ** 2,
                      "profile": "uniform", "shift_v": shift_v, "edge": "none" if blank else "A rise",
                      "coupling_share": None if blank else 0.0,
-                     "vds_max_v": None if blank else 1.2, "no_isub": blank}
+                     "vds_max_v": None if blank else 1.2, "no_isub": blank,
+                     "settle_s": 0.5e-9, "settle_edge": "A rise (B=0 C=0)", "after": 0.0,
+                     "after_edge": None}
             entries.update({name: dict(entry) for name in names})
         paths[corner] = hci_path(build, corner)
         paths[corner].parent.mkdir(parents=True, exist_ok=True)
-        paths[corner].write_text(json.dumps({"corner": corner, "cells": {MAJ3: entries},
-                                             "inputs": made}, indent=1) + "\n")
+        paths[corner].write_text(json.dumps({"format": HCI_FORMAT, "corner": corner,
+                                             "cells": {MAJ3: entries}, "inputs": made},
+                                            indent=1) + "\n")
     return paths
 
 

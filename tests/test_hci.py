@@ -45,6 +45,95 @@ def test_age_of_a_pulse_by_hand():
     assert hci.shift(age, 0.5) == pytest.approx(16.2540e-3, rel=1e-3)
 
 
+def test_excess_over_the_after_edge_value_by_hand():
+    # W = 1 um, Ids 1 uA throughout, m = 2.846153846; Isub / Ids = 1e-3 settled, 2e-3 at the peak:
+    #   after-edge integrand 1e-6 (1e-3)^m = 2.894266e-15
+    #   peak 2^m = 7.190808 times that, excess 6.190808 * 2.894266e-15 = 1.791785e-14
+    #   trapezoids over 0.1 ns either side of the peak: 0.1 ns * 1.791785e-14 = 1.791785e-24
+    time = [0.0, 0.1e-9, 0.2e-9, 0.3e-9]
+    ids = [1e-6] * 4
+    after = 1e-6 * 1e-3 ** M
+    assert after == pytest.approx(2.894266e-15, rel=1e-6)
+    assert hci.edge_integral(time, ids, [1e-9, 2e-9, 1e-9, 1e-9], 1.0, M, after) == pytest.approx(
+        1.791785e-24, rel=1e-5)
+    # without the subtraction the settled part would count: 0.3 ns * 2.894266e-15 more
+    assert hci.edge_integral(time, ids, [1e-9, 2e-9, 1e-9, 1e-9], 1.0, M) == pytest.approx(
+        1.791785e-24 + 0.3e-9 * 2.894266e-15, rel=1e-5)
+    # a dip to half the ratio gives a negative excess, clipped at 0
+    assert hci.edge_integral(time, ids, [1e-9, 0.5e-9, 1e-9, 1e-9], 1.0, M, after) == 0.0
+    with pytest.raises(hci.HciError, match="after-edge integrand -1e-20 is not 0 or above"):
+        hci.edge_integral(time, ids, [1e-9] * 4, 1.0, M, -1e-20)
+
+
+def test_edge_run_counts_the_excess_up_to_the_window():
+    # the same pulse; the window ends at 0.2 ns, where the integrand is back
+    time = [0.0, 0.1e-9, 0.2e-9, 0.3e-9]
+    after = 1e-6 * 1e-3 ** M
+    run = hci.edge_run(time, [1e-6] * 4, [1e-9, 2e-9, 1e-9, 1e-9], [1.8, 2.1, 1.8, 1.8],
+                       [0.0] * 4, 1.0, M, 1.8, "B", after, 0.2e-9)
+    assert run.integral == pytest.approx(1.791785e-24, rel=1e-5)
+    assert run.after == after and run.settle_s == 0.2e-9 and run.vds_max == 2.1
+    # still 2 % above its after-edge value at the last sample
+    with pytest.raises(hci.HciError, match="not back within 1 % of its after-edge value"):
+        hci.edge_run(time, [1e-6] * 4, [1e-9, 2e-9, 1e-9, 1.007e-9], [1.8] * 4, [0.0] * 4, 1.0,
+                     M, 1.8, "B", after)
+
+
+def test_back_just_past_each_limit():
+    # within 1 % of a settled value, or within 1e-30 A/um of it, or 0 below the floor
+    assert hci.back([1.0099e-20, 0.9901e-20], 1e-20).all()
+    assert not hci.back([1.0101e-20], 1e-20).any() and not hci.back([0.9899e-20], 1e-20).any()
+    assert hci.back([0.0, 0.99e-30], 0.0).all() and not hci.back([1.01e-30], 0.0).any()
+    assert hci.back([1e-31 + 1.5e-30], 1.5e-30).all() and hci.back([0.0], 1e-20).all()
+
+
+def test_settle_time_after_the_last_sample_not_back():
+    time = [0.0, 1e-9, 2e-9, 3e-9, 4e-9]
+    assert hci.settle_time(time, [0.0, 5e-20, 0.0, 3e-20, 0.0], 0.0) == 4e-9
+    assert hci.settle_time(time, [0.0, 3e-20, 0.0, 0.0, 0.0], 0.0) == 2e-9
+    assert hci.settle_time(time, [0.0] * 5, 0.0) == 0.0
+    assert hci.settle_time(time, [0.0, 0.0, 0.0, 0.0, 5e-20], 0.0) is None
+
+
+def test_clock_just_past_the_longest_window():
+    windows = [(24.4e-9, "xnor2_1 X5 at A fall (B=0), tt"), (16.3e-9, "maj3_1 X7 at B fall, tt")]
+    for order in (windows, windows[::-1]):
+        assert hci.clock_fault(24.41e-9, order) is None
+        assert hci.clock_fault(24.39e-9, order) == (
+            "the 24.39 ns clock period is shorter than the 24.4 ns window of xnor2_1 X5 at A fall "
+            "(B=0), tt, so the next edge would start inside its tail")
+    with pytest.raises(hci.HciError, match="no edge window"):
+        hci.clock_fault(1e-7, [])
+
+
+def test_longest_window_either_order():
+    rise, fall = hci.Edge("A", "rise", ()), hci.Edge("A", "fall", ())
+    runs = {rise: {"X0": hci.EdgeRun(1e-25, 1.8, True, False, 0.0, 2e-9),
+                   "X1": hci.EdgeRun(0.0, 0.0, True, True, 0.0, 0.0)},
+            fall: {"X0": hci.EdgeRun(1e-25, 1.8, True, False, 0.0, 1e-9),
+                   "X1": hci.EdgeRun(2e-26, 2.0, True, True, 0.0, 7e-9)}}
+    assert hci.longest_window(runs) == (7e-9, fall, "X1")
+    assert hci.longest_window(dict(reversed(list(runs.items())))) == (7e-9, fall, "X1")
+
+
+def test_calibration_clock_shorter_than_its_window_refused(monkeypatch):
+    # a calibration edge whose devices settle 50 ns after its start
+    edge = hci.Edge("A", "fall", ())
+    monkeypatch.setattr(hci, "run_edges", lambda bench, edges, m, folder: {
+        edge: {"X0": hci.EdgeRun(1e-25, 1.8, True, False, 0.0, 50e-9)}})
+    for clock, refused in (("20.01", True), ("19.99", False)):
+        params = set_with("clock_mhz = 10.0\n", f"clock_mhz = {clock}\n")
+        bench = hci.Bench(INV, Path("inv.spice"), [], ["A"], ["Y"], [], "tt", 1.8, 125.0, 0.1, 5.0,
+                          {})
+        if refused:
+            with pytest.raises(hci.HciError, match="set.toml: calibration.clock_mhz 20.01: the "
+                                                   "49.98 ns clock period is shorter than the 50 "
+                                                   f"ns window of {INV} X0 at A fall"):
+                hci.calibration_age_times_h(params, bench, Path("unused"))
+        else:
+            assert hci.calibration_age_times_h(params, bench, Path("unused")) > 0
+
+
 def test_integrand_floor_and_refusals():
     assert hci.integrand([0.999e-9, 1.001e-9], [1e-12, 1e-12], 1.0, M)[0] == 0.0
     assert hci.integrand([0.999e-9, 1.001e-9], [1e-12, 1e-12], 1.0, M)[1] > 0.0
@@ -60,7 +149,7 @@ def test_integrand_floor_and_refusals():
 
 # ONE DEVICE OVER ONE EDGE
 
-def run_of(gate, ids=(2e-4, 2e-4, 2e-4), isub=(4e-8, 4e-8, 4e-8), vds=(1.8, 1.8, 1.8)):
+def run_of(gate, ids=(2e-4, 2e-4, 0.5e-9), isub=(4e-8, 4e-8, 4e-8), vds=(1.8, 1.8, 1.8)):
     return hci.edge_run([0.0, 1e-10, 2e-10], ids, isub, vds, gate, 0.5, M, 1.8, "A1")
 
 
@@ -82,7 +171,7 @@ def test_largest_vds_of_the_samples_that_carry_the_age():
     for vds, largest in (((2.1, 1.9, 2.5), 2.1), ((1.9, 2.1, 2.5), 2.1), ((-2.1, 1.9, -2.5), 2.1)):
         assert run_of([0.0, 0.0, 0.0], ids, vds=vds).vds_max == largest
     assert run_of([0.0, 0.0, 0.0], (0.999e-9,) * 3, vds=(2.5,) * 3).vds_max == 0.0
-    with pytest.raises(hci.HciError, match="for \\(2,\\) Vds"):
+    with pytest.raises(hci.HciError, match="\\(2,\\) Vds"):
         run_of([0.0, 0.0, 0.0], vds=(1.8, 1.8))
 
 
@@ -135,9 +224,12 @@ def test_no_substrate_current_on_any_edge_of_any_finger():
 
 # REPORT FIGURES
 
-def group_entry(shift_mv: float, share=None, vds=None, no_isub=False) -> dict:
+def group_entry(shift_mv: float, share=None, vds=None, no_isub=False, settle=0.3e-9,
+                after=0.0) -> dict:
     return {"age": (shift_mv * 1e-3) ** 2, "shift_v": shift_mv * 1e-3, "coupling_share": share,
-            "vds_max_v": vds, "no_isub": no_isub, "edge": "A rise (B=0)" if shift_mv else "none"}
+            "vds_max_v": vds, "no_isub": no_isub, "edge": "A rise (B=0)" if shift_mv else "none",
+            "settle_s": settle, "settle_edge": "A fall (B=0)", "after": after,
+            "after_edge": "A fall (B=0)" if after else None}
 
 
 def test_corner_summary_counts_the_groups_without_substrate_current():
@@ -168,6 +260,20 @@ def test_corner_summary_takes_the_largest_coupling_age_either_order():
         assert hci.corner_summary(TT, order).endswith(
             "The largest age from coupling edges is that of c X0, 50.0 % of the age behind its "
             "20 mV, with |Vds| up to 2.0000 V.")
+
+
+def test_window_section_takes_the_longest_and_names_after_edge_groups():
+    mission = mission_of('[[profile]]\nname = "p"\n')
+    rows = [("c", "X0", {TT: group_entry(2.0, settle=24.4e-9)}),
+            ("c", "X1", {TT: group_entry(1.0, settle=24.5e-9, after=3e-21)}),
+            ("d", "X0", {TT: group_entry(0.5, settle=1e-9)})]
+    for order in (rows, rows[::-1]):
+        text = "\n".join(hci.window_section(order, [TT], mission))
+        assert f"| {TT} | 24.500 | c | X1 | A fall (B=0) | 100 |" in text
+        assert "| c | X1 | 3e-21 | A fall (B=0) |" in text and "| c | X0 | " not in text
+    quiet = "\n".join(hci.window_section(rows[:1], [TT], mission))
+    assert (f"At {TT} no group has an integrand above 0 at the operating point after any edge, "
+            "so nothing is taken off.") in quiet and f"| {TT} | 24.400 | c | X0 |" in quiet
 
 
 def test_corner_summary_without_coupling_age_says_so():
@@ -211,7 +317,7 @@ def stored_entries(kit, extracted, cell: str, shift_mv: float) -> dict:
 def partial_build(kit, extracted, tmp_path):
     """A build whose HCI table at tt holds a21oi_1 from the current inputs, nand2_1 from another
     mission and xnor2_1 not at all, after a run on inv_1 alone; maj3_1 is not extracted."""
-    from egad.ageing.runner import hci_inputs
+    from egad.ageing.runner import HCI_FORMAT, hci_inputs
 
     build = tmp_path / "build"
     (build / "extracted").mkdir(parents=True)
@@ -225,13 +331,30 @@ def partial_build(kit, extracted, tmp_path):
     made = {cell: hci_inputs(mission_file, params, build / "extracted" / f"{cell}.spice")
             for cell in (A21OI, INV)}
     made[NAND2] = hci_inputs(other, params, build / "extracted" / f"{NAND2}.spice")
-    table = {"corner": TT, "inputs": made,
+    table = {"format": HCI_FORMAT, "corner": TT, "inputs": made,
              "cells": {cell: stored_entries(kit, extracted, cell, shift_mv)
                        for cell, shift_mv in ((A21OI, 3.0), (INV, 2.0), (NAND2, 4.0))}}
     hci_path(build, TT).parent.mkdir()
     hci_path(build, TT).write_text(json.dumps(table, indent=1) + "\n")
     fresh = {TT: {INV: table["cells"][INV]}}
     return build, mission_file, params, fresh
+
+
+def test_table_of_an_earlier_format_refused(tmp_path):
+    from egad.ageing.runner import HCI_FORMAT, stored_format
+
+    path = tmp_path / f"{TT}.json"
+    table = {"corner": TT, "cells": {}, "inputs": {}}
+    path.write_text(json.dumps(table))
+    with pytest.raises(hci.HciError, match=f"written in format None, not {HCI_FORMAT} "
+                                           "\\(edge windows that run until every device "
+                                           "settles\\); run egad hci again"):
+        read_hci_json(path)
+    assert stored_format(path) is None
+    path.write_text(json.dumps({**table, "format": HCI_FORMAT}))
+    assert read_hci_json(path)["format"] == HCI_FORMAT == stored_format(path)
+    path.write_text("{")
+    assert stored_format(path) is None
 
 
 def test_partial_run_report_keeps_the_current_listed_cells(partial_build):
@@ -362,19 +485,19 @@ class FakePlot(dict):
             raise KeyError(f"no vector {name!r}") from None
 
 
-def inv_bench(extracted, thresholds: dict, period_s: float = 100e-9) -> tuple:
+def inv_bench(extracted, thresholds: dict) -> tuple:
     """inv_1 under the calibration conditions, and its NMOS."""
     subckt = read_extracted(extracted, INV)
     nmos = [device for device in subckt.devices if device.kind == "nmos"]
     return hci.Bench(INV, (extracted / f"{INV}.spice").resolve(), subckt.ports, ["A"], ["Y"],
-                     nmos, "tt", 1.8, 125.0, 0.1, 5.0, thresholds, period_s), nmos
+                     nmos, "tt", 1.8, 125.0, 0.1, 5.0, thresholds), nmos
 
 
 def inv_plot(nmos, without: str | None = None) -> FakePlot:
     """Every vector the inv_1 bench reads over a 0.1 ns edge, less one."""
     device = nmos[0]
     vectors = {"time": [0.0, 1e-10], "v(a)": [0.0, 1.8],
-               f"i({hci.vector_name(device.name, device.model, 'id')})": [1e-4, 1e-4],
+               f"i({hci.vector_name(device.name, device.model, 'id')})": [1e-4, 0.5e-9],
                f"i({hci.vector_name(device.name, device.model, 'isub')})": [1e-8, 1e-8],
                f"v({hci.vector_name(device.name, device.model, 'vds')})": [1.8, 0.1]}
     assert without is None or without in vectors
@@ -415,16 +538,44 @@ def simpson(time, ids, isub, width_um, m):
     return float(rule(hci.integrand(ids, isub, width_um, m), x=np.asarray(time, dtype=float)))
 
 
+def xnor2_bench(extracted, thresholds: dict) -> tuple:
+    """xnor2_1 at tt under the mission's stress edge, its NMOS, and the coupling edge of the
+    upper NMOS of its stack: the lower gate falls with its own gate at 0."""
+    subckt = read_extracted(extracted, XNOR2)
+    nmos = [device for device in subckt.devices if device.kind == "nmos"]
+    _, upper, lower = stacked_nmos(subckt)
+    bench = hci.Bench(XNOR2, (extracted / f"{XNOR2}.spice").resolve(), subckt.ports, ["A", "B"],
+                      ["Y"], nmos, "tt", 1.8, 125.0, 0.1, 5.0, thresholds)
+    return bench, upper, hci.Edge(lower.gate, "fall", ((upper.gate, 0),))
+
+
 @pytest.mark.ngspice
 def test_finer_step_and_another_rule(extracted, tt, monkeypatch, tmp_path):
-    # inv_1's NMOS over its rising input at tt: again with a step ten times finer, by Simpson
-    bench, nmos = inv_bench(extracted, tt["thresholds"])
-    edge = hci.Edge("A", "rise", ())
-    coarse = hci.run_edges(bench, [edge], M, tmp_path / "coarse")[edge][nmos[0].name].integral
-    monkeypatch.setattr(hci, "STEPS_PER_WINDOW", hci.STEPS_PER_WINDOW * 10)
-    monkeypatch.setattr(hci, "edge_integral", simpson)
-    fine = hci.run_edges(bench, [edge], M, tmp_path / "fine")[edge][nmos[0].name].integral
-    assert coarse > 0 and fine == pytest.approx(coarse, rel=0.05)
+    # xnor2_1 X5 over its coupling edge at tt, the longest tail of the default cells: again
+    # with a step ten times finer, by Simpson's rule
+    bench, device, edge = xnor2_bench(extracted, tt["thresholds"])
+    coarse = hci.run_edges(bench, [edge], M, tmp_path / "coarse")[edge][device.name]
+    assert coarse.settle_s > 10e-9
+    monkeypatch.setattr(hci, "MAX_STEP_S", hci.MAX_STEP_S / 10)
+    monkeypatch.setattr(hci, "edge_integral", simpson_excess)
+    fine = hci.run_edges(bench, [edge], M, tmp_path / "fine")[edge][device.name].integral
+    assert coarse.integral > 0 and fine == pytest.approx(coarse.integral, rel=0.05)
+
+
+def simpson_excess(time, ids, isub, width_um, m, after=0.0):
+    return simpson(time, ids, isub, width_um, m) - after * (time[-1] - time[0])
+
+
+@pytest.mark.ngspice
+def test_unsettled_edge_fails_by_name(extracted, tt, monkeypatch, tmp_path):
+    # two doublings take the first window of 1.2 ns to 4.8 ns; the tail runs for about 24 ns
+    bench, device, edge = xnor2_bench(extracted, tt["thresholds"])
+    monkeypatch.setattr(hci, "DOUBLINGS", 2)
+    with pytest.raises(hci.HciError) as error:
+        hci.run_edges(bench, [edge], M, tmp_path)
+    text = str(error.value)
+    assert text.startswith(f"{XNOR2} {edge.text()}: ") and f"{device.name} at an integrand of " in text
+    assert text.endswith("after 2 doublings of the window, at 4.813 ns")
 
 
 # THE STAGE ON A21OI_1
@@ -468,7 +619,7 @@ def test_b1_nmos_age_by_hand(stage, kit, extracted, tt, tmp_path):
     device = b1_nmos(subckt)
     inputs = list(analyse(kit.cell(A21OI)).inputs)
     bench = hci.Bench(A21OI, (extracted / f"{A21OI}.spice").resolve(), subckt.ports, inputs, ["Y"],
-                      [device], "tt", 1.8, 125.0, 0.1, 5.0, tt["thresholds"], 100e-9)
+                      [device], "tt", 1.8, 125.0, 0.1, 5.0, tt["thresholds"])
     params = hci.load_set("default")
     integrals = hci.run_edges(bench, hci.edges_of(inputs), params.m, tmp_path)
     for (first, second), build in stage.items():
@@ -503,6 +654,96 @@ def test_calibration_device_and_report(stage):
         assert entry["vds_max_v"] > 1.0
 
 
+def a1_nmos(subckt):
+    """The NMOS with gate A1 and a channel end on Y, above the A2 NMOS, found by its nets."""
+    device, = [d for d in subckt.devices if d.kind == "nmos" and d.gate == "A1"
+               and "Y" in (d.drain, d.source)]
+    return device
+
+
+def settled_edge(subckt, netlist: Path, inputs: list, device, pin: str, edge: str, side: dict,
+                 thresholds: dict, folder: Path) -> float:
+    """One edge of a21oi_1 at tt from a deck of its own, with the simulator settings of the
+    stage's deck, its window doubled from 2 ns until the device's |Ids| ends below 1 nA; the
+    integral of the device over the whole window by the trapezoid rule."""
+    current = [f"@m.xdut.{device.name.lower()}.m{device.model.lower()}[{quantity}]"
+               for quantity in ("id", "isub")]
+    text, _ = edge_deck(subckt, netlist, inputs, ["Y"], pin, edge, side, thresholds,
+                        "method=gear reltol=1e-6 trtol=1 abstol=1e-12 vntol=1e-7 chgtol=1e-16")
+    run = prepare_run_folder(folder)
+    (run / "edge.sp").write_text(text)
+    window = 2e-9
+    with Session(run / "edge.sp", run) as session:
+        session.run(["save " + " ".join(current)])
+        for _ in range(7):
+            session.run(["destroy all", f"tran 10p {window:.6e} 0 10p", "write edge.raw"])
+            plot = read_raw(run / "edge.raw")[0]
+            ids, isub = np.abs(plot[f"i({current[0]})"]), np.abs(plot[f"i({current[1]})"])
+            if ids[-1] < 1e-9:
+                break
+            window *= 2
+        else:
+            pytest.fail(f"{pin} {edge} {side}: {ids[-1]:.4g} A after {window / 2:.4g} s")
+    values = np.where(ids >= 1e-9, ids / device.w * (isub / np.maximum(ids, 1e-30)) ** M, 0.0)
+    return float(np.sum(np.diff(plot["time"]) * (values[1:] + values[:-1]) / 2))
+
+
+@pytest.mark.ngspice
+def test_a1_nmos_age_until_it_settles(stage, kit, extracted, tt, tmp_path):
+    # a21oi_1 X5 (gate A1, above the A2 NMOS) has the largest coupling tail of the default
+    # cells: every edge again from decks of its own, each until the device settles
+    subckt = read_extracted(extracted, A21OI)
+    device = a1_nmos(subckt)
+    inputs = list(analyse(kit.cell(A21OI)).inputs)
+    netlist = (extracted / f"{A21OI}.spice").resolve()
+    params = hci.load_set("default")
+    integrals = {}
+    for pin in inputs:
+        others = [other for other in inputs if other != pin]
+        for bits in itertools.product((0, 1), repeat=len(others)):
+            for edge in ("rise", "fall"):
+                side = dict(zip(others, bits))
+                integrals[(pin, edge, bits)] = settled_edge(
+                    subckt, netlist, inputs, device, pin, edge, side, tt["thresholds"],
+                    tmp_path / f"{pin}_{edge}_{''.join(map(str, bits))}")
+    # the A2 NMOS turning off under it with A1 = 0 carries a tail of its own
+    assert integrals[("A2", "fall", (0, 0))] > 0
+    for (first, second), build in stage.items():
+        p = {"A1": first, "A2": 0.5, "B1": second}
+        age = 0.0
+        for (pin, edge, bits), integral in integrals.items():
+            others = [other for other in inputs if other != pin]
+            share = np.prod([p[o] if b else 1 - p[o] for o, b in zip(others, bits)])
+            toggles = 10e6 * 2 * p[pin] * (1 - p[pin])
+            age += toggles * share * TEN_YEARS / 2 * integral / params.h
+        entry, = [item for item in read_hci_json(hci_path(build, TT))["cells"][A21OI].values()
+                  if item["instances"] == [device.name]]
+        assert entry["group"] == "X5"
+        assert entry["age"] == pytest.approx(age, rel=0.01), (first, second)
+
+
+@pytest.mark.ngspice
+def test_clock_against_the_longest_window_of_the_stage(stage, kit, extracted, kit_cache, tmp_path):
+    # a21oi_1 at clocks whose periods lie a thousandth either side of its longest window
+    order = (0.2, 0.7)
+    base = read_hci_json(hci_path(stage[order], TT))["cells"][A21OI]
+    longest = max(entry["settle_s"] for entry in base.values())
+    assert longest > 10e-9
+    group, = {entry["group"] for entry in base.values() if entry["settle_s"] == longest}
+    short, long = 1e-6 / (longest * 0.999), 1e-6 / (longest * 1.001)
+    with pytest.raises(hci.HciError, match=f"clock_mhz {short:g}: the .* ns clock period is "
+                                           f"shorter than the .* ns window of {A21OI} {group} at "):
+        run_stage(kit, extracted, kit_cache, tmp_path / "short", A21OI,
+                  HEAD.format(clock=repr(short)) + profile_text(*order))
+    build = run_stage(kit, extracted, kit_cache, tmp_path / "long", A21OI,
+                      HEAD.format(clock=repr(long)) + profile_text(*order))
+    # the window does not follow the clock, so every age scales with it exactly
+    faster = read_hci_json(hci_path(build, TT))["cells"][A21OI]
+    for name, entry in base.items():
+        assert faster[name]["age"] == pytest.approx(entry["age"] * long / 10.0, rel=1e-9), name
+        assert faster[name]["settle_s"] == entry["settle_s"]
+
+
 # COUPLING EDGE OF XNOR2_1
 
 def stacked_nmos(subckt) -> tuple:
@@ -528,7 +769,8 @@ def probe(net: str, ports: list) -> str:
 
 
 def edge_deck(subckt, netlist: Path, inputs: list, outputs: list, pin: str, edge: str,
-              side: dict, thresholds: dict) -> tuple:
+              side: dict, thresholds: dict,
+              options: str = "method=gear reltol=1e-4 abstol=1e-12 vntol=1e-7 chgtol=1e-16") -> tuple:
     """A deck of one edge at tt, 125 C, 1.8 V, 0.1 ns and 5 fF, and the time its ramp ends,
     after a lead of a tenth of the full ramp and 20 ps."""
     lower = thresholds[f"slew_lower_threshold_pct_{edge}"]
@@ -544,7 +786,7 @@ def edge_deck(subckt, netlist: Path, inputs: list, outputs: list, pin: str, edge
              f"vin {pin.lower()} 0 pwl(0 {first} {start:.6e} {first} {start + full:.6e} {last})",
              *(f"v{name.lower()} {name.lower()} 0 {1.8 * value}" for name, value in side.items()),
              *(f"c{out.lower()} {out.lower()} 0 5f" for out in outputs),
-             ".option method=gear reltol=1e-4 abstol=1e-12 vntol=1e-7 chgtol=1e-16", ".end"]
+             f".option {options}", ".end"]
     assert set(side) | {pin} == set(inputs)
     return "\n".join(lines) + "\n", start + full
 
@@ -618,11 +860,18 @@ def stage_entry(stage: Path, device) -> dict:
     return entry
 
 
+@pytest.fixture(scope="module")
+def over_the_cycle(kit, extracted, tt, tmp_path_factory):
+    """Every edge of xnor2_1 from decks of its own over the whole 100 ns cycle, in 2 ps steps."""
+    return coupling_by_nets(kit, extracted, tt, tmp_path_factory.mktemp("cycle"),
+                            lambda ramp_end: 100e-9, "2p")
+
+
 @pytest.mark.ngspice
-def test_coupling_edge_by_its_nets(coupling_stage, kit, extracted, tt, tmp_path):
+def test_coupling_edge_by_its_nets(coupling_stage, over_the_cycle):
     # xnor2_1 X2 (gate B) above X5 (gate A) takes the largest age from coupling edges of the
-    # default cells; every edge again from decks of its own in the stage's window, 0.25 ps steps
-    found = coupling_by_nets(kit, extracted, tt, tmp_path, lambda ramp_end: ramp_end + 1e-9, "0.25p")
+    # default cells
+    found = over_the_cycle
 
     # the lower gate falls while the device's own gate stays at 0
     below = found["lowest"][(found["lower"].gate, "fall", (0,))]
@@ -637,11 +886,10 @@ def test_coupling_edge_by_its_nets(coupling_stage, kit, extracted, tt, tmp_path)
 
 
 @pytest.mark.ngspice
-@pytest.mark.listed_miss
-def test_coupling_age_within_the_clock_cycle(coupling_stage, kit, extracted, tt, tmp_path):
+def test_coupling_age_within_the_clock_cycle(coupling_stage, over_the_cycle):
     # the same device over the whole 100 ns cycle of the mission clock: its current stays above
-    # the 1 nA floor for about 20 ns after the lower gate falls, past the stage's window
-    found = coupling_by_nets(kit, extracted, tt, tmp_path, lambda ramp_end: 100e-9, "2p")
+    # the 1 nA floor for about 20 ns after the lower gate falls
+    found = over_the_cycle
     entry = stage_entry(coupling_stage, found["device"])
     assert entry["age"] == pytest.approx(found["age"], rel=0.05), (
         f"stage {entry['age']:.4g} against {found['age']:.4g} over the cycle, "
@@ -660,7 +908,7 @@ def test_model_bin_without_substrate_current_at_ss(extracted, tt, ss, tmp_path):
     for process, vdd, header in (("tt", 1.8, tt), ("ss", 1.28, ss)):
         bench = hci.Bench(MAJ3, (extracted / f"{MAJ3}.spice").resolve(), subckt.ports,
                           ["A", "B", "C"], ["X"], nmos, process, vdd, 125.0, 0.1, 5.0,
-                          header["thresholds"], 100e-9)
+                          header["thresholds"])
         found[process] = hci.run_edges(bench, [edge], M, tmp_path / process)[edge]
     assert {name for name, run in found["ss"].items() if not run.isub} == narrow
     assert all(run.isub for run in found["tt"].values())
@@ -759,49 +1007,3 @@ def test_calibration_cell_refused(kit, tmp_path, old, new, message):
     with pytest.raises(hci.HciError) as error:
         hci.calibration_bench(params, kit, tmp_path, {})
     assert message in str(error.value)
-
-
-def test_calibration_bench_takes_its_own_clock(kit, extracted, tmp_path):
-    (tmp_path / "extracted").symlink_to(extracted)
-    params = set_with("clock_mhz = 10.0\n", "clock_mhz = 25.0\n")
-    bench = hci.calibration_bench(params, kit, tmp_path, {})
-    assert bench.cell == INV and bench.period_s == pytest.approx(40e-9, rel=1e-12)
-
-
-# WINDOW AGAINST THE CLOCK CYCLE
-
-def first_window(bench, edge) -> float:
-    return hci.edge_commands(bench, edge)[1] + hci.FIRST_TAIL_S["tt"]
-
-
-@pytest.mark.ngspice
-def test_window_just_inside_the_cycle(extracted, tt, tmp_path):
-    edge = hci.Edge("A", "rise", ())
-    bench, nmos = inv_bench(extracted, tt["thresholds"])
-    bench.period_s = first_window(bench, edge) * 1.001
-    assert hci.run_edges(bench, [edge], M, tmp_path)[edge][nmos[0].name].integral > 0
-
-
-@pytest.mark.ngspice
-def test_window_past_the_cycle_refused(extracted, tt, tmp_path):
-    # 0.1 ns over 0.6, a tenth more and 20 ps before it, then the 1 ns tail: 1.203 ns
-    edge = hci.Edge("A", "rise", ())
-    bench, _ = inv_bench(extracted, tt["thresholds"])
-    window = first_window(bench, edge)
-    assert window == pytest.approx(1.20333e-9, rel=1e-5)
-    bench.period_s = window * 0.999
-    with pytest.raises(hci.HciError, match=f"{INV} A rise \\(no side input\\): the 1.203 ns "
-                                           "transient window does not fit in the 1.202 ns clock "
-                                           "cycle"):
-        hci.run_edges(bench, [edge], M, tmp_path)
-
-
-@pytest.mark.ngspice
-def test_doubled_window_past_the_cycle_refused(extracted, tt, tmp_path, monkeypatch):
-    # the first window fits in 2 ns and is taken as unsettled; its double does not fit
-    edge = hci.Edge("A", "rise", ())
-    bench, _ = inv_bench(extracted, tt["thresholds"], 2e-9)
-    monkeypatch.setattr(hci, "settled", lambda plot, bench: False)
-    with pytest.raises(hci.HciError, match="the 2.407 ns transient window does not fit in the "
-                                           "2 ns clock cycle"):
-        hci.run_edges(bench, [edge], M, tmp_path)

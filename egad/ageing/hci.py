@@ -17,10 +17,12 @@ from egad.spice.rawfile import RawFileError, read_raw
 
 CONFIG = ROOT / "config"
 FLOOR_A = 1e-9                    # below this |Ids| the ratio is noise and the integrand 0
-STEPS_PER_WINDOW = 2000
-DOUBLINGS = 3
-FIRST_TAIL_S = {"tt": 1e-9, "ss": 4e-9}
+MAX_STEP_S = 10e-12               # with reltol 1e-6 and trtol 1 in decks/hci.sp
+DOUBLINGS = 6
+FIRST_TAIL_S = 1e-9               # first window: the ramp and this
 SETTLED = 0.10                    # share of the supply an output must end within of a rail
+BACK = 0.01                       # share of its after-edge value an integrand must be back within
+QUIET = 1e-30                     # A/um, an integrand this close to its after-edge value is back
 TARGET_TOLERANCE = 1e-3
 YEAR_S = 365.25 * 86400.0
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
@@ -134,25 +136,50 @@ def integrand(ids, isub, width_um: float, m: float) -> np.ndarray:
     return out
 
 
-def edge_integral(time, ids, isub, width_um: float, m: float) -> float:
-    """The integral of one edge by the trapezoid rule over the simulated time points."""
+def edge_integral(time, ids, isub, width_um: float, m: float, after: float = 0.0) -> float:
+    """The excess of one edge's integral over the after-edge value, by the trapezoid rule over
+    the simulated time points, and 0 where the excess is negative."""
     time = np.asarray(time, dtype=float)
     if time.ndim != 1 or len(time) < 2 or np.any(np.diff(time) <= 0):
         raise HciError("time of the edge does not increase")
     values = integrand(ids, isub, width_um, m)
     if values.shape != time.shape:
         raise HciError(f"{values.shape} current points for {time.shape} time points")
-    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(time)))
+    if not after >= 0:
+        raise HciError(f"after-edge integrand {after} is not 0 or above")
+    excess = values - after
+    return max(0.0, float(np.sum(0.5 * (excess[1:] + excess[:-1]) * np.diff(time))))
+
+
+def back(values, after: float) -> np.ndarray:
+    """Samples at which the integrand is below the floor, or back at its after-edge value:
+    within 1 % of it, or within 1e-30 A/um."""
+    values = np.asarray(values, dtype=float)
+    return (values == 0.0) | (np.abs(values - after) <= max(BACK * after, QUIET))
+
+
+def settle_time(time, values, after: float) -> float | None:
+    """Time from which the integrand stays back to the last sample, None where the last sample
+    is not back."""
+    time = np.asarray(time, dtype=float)
+    ok = back(values, after)
+    if not ok[-1]:
+        return None
+    if ok.all():
+        return float(time[0])
+    return float(time[int(np.flatnonzero(~ok)[-1]) + 1])
 
 
 # ONE DEVICE OVER ONE EDGE
 
 @dataclass(frozen=True)
 class EdgeRun:
-    integral: float
-    vds_max: float                # largest |Vds| where the integrand is above 0, else 0
+    integral: float               # excess over the after-edge value, at least 0
+    vds_max: float                # largest |Vds| where the excess is above 0, else 0
     isub: bool                    # Isub other than 0 on some sample
     gate_held: bool               # gate ends the edge at the rail it started at
+    after: float = 0.0            # integrand at the operating point after the edge
+    settle_s: float = 0.0         # time from which the integrand stays back
 
 
 def rail(voltage: float, vdd: float) -> int | None:
@@ -165,22 +192,35 @@ def rail(voltage: float, vdd: float) -> int | None:
 
 
 def edge_run(time, ids, isub, vds, gate, width_um: float, m: float, vdd: float,
-             gate_net: str = "") -> EdgeRun:
-    """Integral, largest |Vds| of the samples that carry it, Isub seen, and the gate held."""
+             gate_net: str = "", after: float = 0.0, end_s: float | None = None) -> EdgeRun:
+    """Excess integral up to the end of the edge's window (the last sample where None), largest
+    |Vds| of the samples that carry it, Isub seen, the gate held, and the settle time."""
+    time = np.asarray(time, dtype=float)
     values = integrand(ids, isub, width_um, m)
     vds = np.abs(np.asarray(vds, dtype=float))
     gate = np.asarray(gate, dtype=float)
-    if vds.shape != values.shape or gate.shape != values.shape:
-        raise HciError(f"{values.shape} current points for {vds.shape} Vds and {gate.shape} gate "
-                       "points")
+    if vds.shape != values.shape or gate.shape != values.shape or time.shape != values.shape:
+        raise HciError(f"{values.shape} current points for {time.shape} time, {vds.shape} Vds "
+                       f"and {gate.shape} gate points")
     ends = [rail(gate[0], vdd), rail(gate[-1], vdd)]
     if None in ends:
         raise HciError(f"gate {gate_net} at {gate[0]:.4g} V before and {gate[-1]:.4g} V after "
                        f"the edge, not both within {SETTLED * 100:g} % of a rail of {vdd:g} V")
-    carrying = values > 0
-    return EdgeRun(edge_integral(time, ids, isub, width_um, m),
-                   float(vds[carrying].max()) if carrying.any() else 0.0,
-                   bool(np.any(np.asarray(isub, dtype=float) != 0.0)), ends[0] == ends[1])
+    settle = settle_time(time, values, after)
+    if settle is None:
+        raise HciError(f"integrand {values[-1]:.4g} at the end of the window, not back within "
+                       f"{BACK * 100:g} % of its after-edge value {after:.4g} nor below the "
+                       f"{FLOOR_A * 1e9:g} nA floor")
+    last = len(time) if end_s is None else int(np.searchsorted(time, end_s, side="right"))
+    if last < 2:
+        raise HciError(f"window ending at {end_s} s holds fewer than two samples")
+    inside = slice(0, last)
+    carrying = values[inside] > after
+    return EdgeRun(edge_integral(time[inside], np.asarray(ids, dtype=float)[inside],
+                                 np.asarray(isub, dtype=float)[inside], width_um, m, after),
+                   float(vds[inside][carrying].max()) if carrying.any() else 0.0,
+                   bool(np.any(np.asarray(isub, dtype=float) != 0.0)), ends[0] == ends[1],
+                   after, settle)
 
 
 def integrals(runs: dict) -> dict:
@@ -302,7 +342,6 @@ class Bench:
     slew_ns: float
     load_ff: float
     thresholds: dict
-    period_s: float               # clock cycle that every edge window must fit in
 
 
 def write_deck(bench: Bench, folder: Path) -> Path:
@@ -335,6 +374,13 @@ def edge_commands(bench: Bench, edge: Edge) -> tuple:
     return commands, t0 + full
 
 
+def after_commands(bench: Bench, edge: Edge) -> list:
+    """Sources held at the levels after the edge, for the operating point."""
+    levels = [(edge.pin, 1 if edge.edge == "rise" else 0), *edge.state]
+    return [f"alter @vin_{pin.lower()}[pwl] = [ 0 {bench.vdd if value else 0.0:g} 1 "
+            f"{bench.vdd if value else 0.0:g} ]" for pin, value in levels]
+
+
 def settled(plot, bench: Bench) -> bool:
     """Every output ends within 10 % of a rail."""
     for pin in bench.outputs:
@@ -344,10 +390,12 @@ def settled(plot, bench: Bench) -> bool:
 
 
 def run_edges(bench: Bench, edges: list, m: float, folder: Path) -> dict:
-    """Every NMOS over every edge, without H: {edge: {instance: EdgeRun}}."""
-    period = bench.period_s
-    if isinstance(period, bool) or not isinstance(period, (int, float)) or not period > 0:
-        raise HciError(f"{bench.cell}: clock period {period!r} s is not above 0")
+    """Every NMOS over every edge, without H: {edge: {instance: EdgeRun}}.
+
+    Each edge's window runs until every NMOS's integrand is back at its value at the operating
+    point after the edge, or below the floor, and every output at a rail; the first ends 1 ns
+    past the ramp and each next one is twice as long, up to DOUBLINGS times.
+    """
     prepare_run_folder(folder)
     deck = write_deck(bench, folder)
     raw = folder / "hci.raw"
@@ -358,55 +406,124 @@ def run_edges(bench: Bench, edges: list, m: float, folder: Path) -> dict:
         session = Session(deck, folder)
     except SimulationError as error:
         raise HciError(f"{bench.cell}: the edge bench does not load: {error}") from None
+
+    def simulate(commands: list, edge: Edge, what: str):
+        raw.unlink(missing_ok=True)
+        try:
+            session.run(["destroy all"] + commands + ["write hci.raw"])
+            plot = read_raw(raw)[0]
+        except (SimulationError, RawFileError) as error:
+            raise HciError(f"{bench.cell} {edge.text()}, {what} of "
+                           f"{', '.join(d.name for d in bench.nmos)}: {error}") from None
+        raw.unlink(missing_ok=True)
+        return plot
+
     with session:
         outputs = [f"v({pin.lower()})" for pin in bench.outputs]
         session.run(["save " + " ".join(list(dict.fromkeys(outputs + gates)) + names)])
         for edge in edges:
+            after = after_values(simulate(after_commands(bench, edge) + ["op"], edge,
+                                          "operating point after the edge"), bench, m, edge)
             commands, ramp_end = edge_commands(bench, edge)
-            window = ramp_end + FIRST_TAIL_S.get(bench.process, FIRST_TAIL_S["ss"])
+            window = ramp_end + FIRST_TAIL_S
             for _ in range(DOUBLINGS + 1):
-                if window > period:
-                    raise HciError(f"{bench.cell} {edge.text()}: the {window * 1e9:.4g} ns "
-                                   f"transient window does not fit in the {period * 1e9:.4g} ns "
-                                   "clock cycle")
-                raw.unlink(missing_ok=True)
-                step = window / STEPS_PER_WINDOW
-                try:
-                    session.run(["destroy all"] + commands
-                                + [f"tran {step:.4e} {window:.6e} 0 {step:.4e}", "write hci.raw"])
-                    plot = read_raw(raw)[0]
-                except (SimulationError, RawFileError) as error:
-                    raise HciError(f"{bench.cell} {edge.text()}, currents of "
-                                   f"{', '.join(d.name for d in bench.nmos)}: {error}") from None
-                raw.unlink(missing_ok=True)
-                if settled(plot, bench):
+                plot = simulate(commands + [f"tran {MAX_STEP_S:.4e} {window:.6e} 0 "
+                                            f"{MAX_STEP_S:.4e}"], edge, "currents")
+                moving = unsettled(plot, bench, m, edge, after)
+                if not moving and settled(plot, bench):
                     break
                 window *= 2.0
             else:
-                raise HciError(f"{bench.cell} {edge.text()}: an output has not settled after "
-                               f"{DOUBLINGS} doublings of the window")
-            found[edge] = runs_of(plot, bench, m, edge)
+                what = ("; ".join(moving) if moving
+                        else "an output not within 10 % of the supply of a rail")
+                raise HciError(f"{bench.cell} {edge.text()}: {what} after {DOUBLINGS} doublings "
+                               f"of the window, at {window / 2.0 * 1e9:.4g} ns")
+            found[edge] = runs_of(plot, bench, m, edge, after, ramp_end)
     return found
 
 
-def runs_of(plot, bench: Bench, m: float, edge: Edge) -> dict:
+def device_vectors(plot, bench: Bench, device, edge: Edge) -> tuple:
+    """Ids, Isub and Vds of one device and its gate voltage."""
+    try:
+        # ngspice writes a saved device current as i(@...) and a voltage as v(@...)
+        return (plot[f"i({vector_name(device.name, device.model, 'id')})"],
+                plot[f"i({vector_name(device.name, device.model, 'isub')})"],
+                plot[f"v({vector_name(device.name, device.model, 'vds')})"],
+                plot[net_vector(device.gate, bench.ports)])
+    except (KeyError, RawFileError) as error:
+        raise HciError(f"{bench.cell} {device.name} at {edge.text()}: {error}") from None
+
+
+def after_values(plot, bench: Bench, m: float, edge: Edge) -> dict:
+    """Integrand of every NMOS at the operating point after the edge."""
     values = {}
     for device in bench.nmos:
-        where = f"{bench.cell} {device.name} at {edge.text()}"
-        try:
-            # ngspice writes a saved device current as i(@...) and a voltage as v(@...)
-            ids = plot[f"i({vector_name(device.name, device.model, 'id')})"]
-            isub = plot[f"i({vector_name(device.name, device.model, 'isub')})"]
-            vds = plot[f"v({vector_name(device.name, device.model, 'vds')})"]
-            gate = plot[net_vector(device.gate, bench.ports)]
-        except (KeyError, RawFileError) as error:
-            raise HciError(f"{where}: {error}") from None
-        try:
-            values[device.name] = edge_run(plot["time"], ids, isub, vds, gate, device.w, m,
-                                           bench.vdd, device.gate)
-        except HciError as error:
-            raise HciError(f"{where}: {error}") from None
+        ids, isub, _, _ = device_vectors(plot, bench, device, edge)
+        if len(ids) != 1 or len(isub) != 1:
+            raise HciError(f"{bench.cell} {device.name} at {edge.text()}: {len(ids)} points of "
+                           "the operating point after the edge, not one")
+        values[device.name] = float(integrand(ids, isub, device.w, m)[0])
     return values
+
+
+def unsettled(plot, bench: Bench, m: float, edge: Edge, after: dict) -> list:
+    """The devices whose integrand is not back at the end of the window, one text each."""
+    moving = []
+    for device in bench.nmos:
+        ids, isub, _, _ = device_vectors(plot, bench, device, edge)
+        values = integrand(ids, isub, device.w, m)
+        if not back(values[-1:], after[device.name])[0]:
+            moving.append(f"{device.name} at an integrand of {values[-1]:.4g} against "
+                          f"{after[device.name]:.4g} after the edge and Ids "
+                          f"{abs(float(ids[-1])) * 1e9:.4g} nA")
+    return moving
+
+
+def runs_of(plot, bench: Bench, m: float, edge: Edge, after: dict | None = None,
+            ramp_end: float = 0.0) -> dict:
+    """Every device over the edge's window, which ends where the last device settles, and not
+    before the ramp ends."""
+    after = after or {device.name: 0.0 for device in bench.nmos}
+    vectors = {device.name: device_vectors(plot, bench, device, edge) for device in bench.nmos}
+    time = np.asarray(plot["time"], dtype=float)
+    settles = []
+    for device in bench.nmos:
+        ids, isub, _, _ = vectors[device.name]
+        settle = settle_time(time, integrand(ids, isub, device.w, m), after[device.name])
+        settles.append(time[-1] if settle is None else settle)
+    end = max(settles + [ramp_end])
+    values = {}
+    for device in bench.nmos:
+        ids, isub, vds, gate = vectors[device.name]
+        try:
+            values[device.name] = edge_run(time, ids, isub, vds, gate, device.w, m, bench.vdd,
+                                           device.gate, after[device.name], end)
+        except HciError as error:
+            raise HciError(f"{bench.cell} {device.name} at {edge.text()}: {error}") from None
+    return values
+
+
+def longest_window(runs: dict) -> tuple:
+    """Settle time of the device that settles last over every edge: (time, edge, instance)."""
+    found = [(run.settle_s, edge, name) for edge, by_device in runs.items()
+             for name, run in by_device.items()]
+    if not found:
+        raise HciError("no edge to take the window from")
+    return max(found, key=lambda item: item[0])
+
+
+def clock_fault(period_s: float, windows: list) -> str | None:
+    """Why a clock period is too short for the edge windows, or None.
+
+    windows holds (time, text) items, text naming the cell, corner, device and edge.
+    """
+    if not windows:
+        raise HciError("no edge window to hold the clock against")
+    time, text = max(windows, key=lambda item: item[0])
+    if period_s < time:
+        return (f"the {period_s * 1e9:.4g} ns clock period is shorter than the {time * 1e9:.4g} "
+                f"ns window of {text}, so the next edge would start inside its tail")
+    return None
 
 
 # CALIBRATION
@@ -443,14 +560,18 @@ def calibration_bench(params: HciSet, netlist, build: Path, thresholds: dict,
     graph = analyse(netlist.cell(cal.cell))
     return Bench(cal.cell, (build / "extracted" / f"{cal.cell}.spice").resolve(), extracted.ports,
                  list(graph.inputs), list(graph.outputs), devices, cal.process, cal.vdd,
-                 cal.temp_c if temp_c is None else temp_c, cal.slew_ns, cal.load_ff, thresholds,
-                 cal.period_s)
+                 cal.temp_c if temp_c is None else temp_c, cal.slew_ns, cal.load_ff, thresholds)
 
 
 def calibration_age_times_h(params: HciSet, bench: Bench, folder: Path) -> float:
     """H times the age of the calibration device under its own conditions."""
     cal = params.calibration
-    found = integrals(run_edges(bench, edges_of(bench.inputs), params.m, folder))
+    runs = run_edges(bench, edges_of(bench.inputs), params.m, folder)
+    settle, edge, device = longest_window(runs)
+    fault = clock_fault(cal.period_s, [(settle, f"{cal.cell} {device} at {edge.text()}")])
+    if fault:
+        raise HciError(f"{params.path}: calibration.clock_mhz {cal.clock_mhz:g}: {fault}")
+    found = integrals(runs)
     total = 0.0
     for edge, by_device in found.items():
         count = cal.clock_mhz * 1e6 * cal.activity * cal.years * YEAR_S / 2.0
@@ -586,11 +707,10 @@ def hci_report(tables: dict, corners: list, mission, params: HciSet, calibrated_
               "the device where a neighbour in its stack turns off, injects its channel charge "
               "into the node they share and drives it below ground. The share is the part of the "
               "age that comes from coupling edges, under the profile that gives the age. The "
-              "largest |Vds| is taken over the samples that carry the age (integrand above 0, on "
-              "an edge that occurs), and is also given above the corner's stress supply "
-              f"({', '.join(f'{mission.stress_vdd[n]:g} V at {n}' for n in names)}). The "
-              "integral of an edge ends with its window, and a coupling current can outlast it "
-              "(Characterisation method, section Hot-carrier injection).", "",
+              "largest |Vds| is taken over the samples that carry the age (integrand above its "
+              "after-edge value, on an edge that occurs), and is also given above the corner's "
+              f"stress supply ({', '.join(f'{mission.stress_vdd[n]:g} V at {n}' for n in names)}"
+              "). The window of the edge runs until the coupling current has settled too.", "",
               "| cell | group | "
               + " | ".join(f"coupling share {n} (%) | largest abs(Vds) {n} (V) | above supply {n} "
                            "(mV)" for n in names)
@@ -610,10 +730,51 @@ def hci_report(tables: dict, corners: list, mission, params: HciSet, calibrated_
         lines.append(f"| {cell} | {group} | {' | '.join(values)} |")
     lines.append("")
 
+    lines += window_section(rows, names, mission)
     for corner in names:
         entries = [(cell, group, by_corner[corner]) for cell, group, by_corner in rows]
         lines += [corner_summary(corner, entries), ""]
     return "\n".join(lines)
+
+
+def window_section(rows: list, names: list, mission) -> list:
+    """The longest edge window per corner against the clock, and the groups whose integrand
+    is above 0 at the operating point after some edge."""
+    lines = ["## Edge windows", "",
+             "Each edge's window runs until the integrand of every NMOS is back at its value at "
+             "the DC operating point of the state after the edge (within "
+             f"{BACK * 100:g} % of it, or within {QUIET:g} A/um), or its |Ids| is below the "
+             f"{FLOOR_A * 1e9:g} nA floor, and every output within {SETTLED * 100:g} % of the "
+             "supply of a rail. The first window ends 1 ns after the input ramp, and each next "
+             f"is twice as long, at most {DOUBLINGS} times. The age counts the excess of the "
+             "integral over the after-edge value, and a negative excess counts as 0. The window "
+             "does not depend on the clock, and a clock period shorter than the longest window "
+             "is refused, since the next edge would start inside the last one's tail. A group's "
+             "window is the time from the start of the transient until its integrand stays "
+             "back, over its devices and every edge.", "",
+             "| corner | longest window (ns) | cell | group | edge | clock period (ns) |",
+             "|---|---|---|---|---|---|"]
+    for corner in names:
+        cell, group, entry = max(((cell, group, by_corner[corner])
+                                  for cell, group, by_corner in rows),
+                                 key=lambda item: item[2]["settle_s"])
+        lines.append(f"| {corner} | {entry['settle_s'] * 1e9:.3f} | {cell} | {group} | "
+                     f"{entry['settle_edge']} | {mission.period_s * 1e9:.4g} |")
+    lines.append("")
+    for corner in names:
+        above = [(cell, group, by_corner[corner]) for cell, group, by_corner in rows
+                 if by_corner[corner]["after"] > 0]
+        if not above:
+            lines += [f"At {corner} no group has an integrand above 0 at the operating point "
+                      "after any edge, so nothing is taken off.", ""]
+            continue
+        lines += [f"At {corner} these groups have an integrand above 0 at the operating point "
+                  "after an edge; the largest is given:", "",
+                  "| cell | group | after-edge integrand (A/um) | edge |", "|---|---|---|---|"]
+        lines += [f"| {cell} | {group} | {entry['after']:.4g} | {entry['after_edge']} |"
+                  for cell, group, entry in above]
+        lines.append("")
+    return lines
 
 
 def device_cells(entry: dict) -> str:

@@ -258,6 +258,9 @@ def run_idvg(cells: list, corners: list, build: Path, report: Path) -> list:
 
 # HOT CARRIERS
 
+HCI_FORMAT = 2                    # edge windows until every device settles
+
+
 def hci_path(build: Path, corner: str) -> Path:
     return build / "hci" / f"{corner}.json"
 
@@ -310,11 +313,20 @@ def run_hci(netlist, cells: list, mission, mission_file: Path, corners: list, bu
                               extracted.ports, list(graph.inputs), list(graph.outputs), nmos,
                               corner.process, mission.stress_vdd[corner.name],
                               mission.stress_temp_c, mission.edge["slew_ns"],
-                              mission.edge["load_ff"], thresholds[corner.name],
-                              mission.period_s)
+                              mission.edge["load_ff"], thresholds[corner.name])
             tasks.append(((cell, corner.name), bench, hci.edges_of(list(graph.inputs)), params.m,
                           str(build / "runs")))
     integrals = pooled(_hci_task, tasks, workers)
+
+    # the next edge must not start inside the last one's tail
+    windows = []
+    for (cell, corner), runs in integrals.items():
+        settle, edge, instance = hci.longest_window(runs)
+        windows.append((settle, f"{cell} {maps[cell].schematic_of[instance]} at "
+                                f"{edge.text()}, {corner}"))
+    fault = hci.clock_fault(mission.period_s, windows)
+    if fault:
+        raise hci.HciError(f"{mission.path}: clock_mhz {mission.clock_mhz:g}: {fault}")
 
     clock_hz = mission.clock_mhz * 1e6
     profile_of = {profile.name: profile for profile in mission.profiles}
@@ -345,12 +357,18 @@ def run_hci(netlist, cells: list, mission, mission_file: Path, corners: list, bu
                 counts = counts_of[source]
                 figures = hci.device_figures(runs, counts, params.h, instance)
                 top = max(found, key=lambda edge: counts[edge] * max(found[edge][i] for i in instances))
+                settle = max(((runs[edge][i].settle_s, edge) for edge in runs for i in instances),
+                             key=lambda item: item[0])
+                after = max(((runs[edge][i].after, edge) for edge in runs for i in instances),
+                            key=lambda item: item[0])
                 entry = {"group": maps[cell].label(names), "instances": list(instances),
                          "age": age, "profile": source, "shift_v": moved,
                          "edge": top.text() if age > 0 else "none",
                          "coupling_share": figures["coupling_share"],
                          "vds_max_v": figures["vds_max_v"],
-                         "no_isub": hci.without_isub(runs, instances)}
+                         "no_isub": hci.without_isub(runs, instances),
+                         "settle_s": settle[0], "settle_edge": settle[1].text(),
+                         "after": after[0], "after_edge": after[1].text() if after[0] > 0 else None}
                 for name in names:
                     entries[name] = entry
             table[cell] = entries
@@ -362,8 +380,9 @@ def run_hci(netlist, cells: list, mission, mission_file: Path, corners: list, bu
     for corner in corners:
         path = hci_path(build, corner.name)
         path.parent.mkdir(parents=True, exist_ok=True)
-        fresh = {"corner": corner.name, "cells": tables[corner.name], "inputs": made_from}
-        if path.is_file():
+        fresh = {"format": HCI_FORMAT, "corner": corner.name, "cells": tables[corner.name],
+                 "inputs": made_from}
+        if path.is_file() and stored_format(path) == HCI_FORMAT:
             kept = read_hci_json(path)
             fresh["cells"] = {**kept["cells"], **fresh["cells"]}
             fresh["inputs"] = {**kept["inputs"], **made_from}
@@ -374,6 +393,15 @@ def run_hci(netlist, cells: list, mission, mission_file: Path, corners: list, bu
     report.write_text(hci.hci_report(shown_tables, corners, mission, params, calibrated, cold,
                                      note))
     return tables
+
+
+def stored_format(path: Path):
+    """The format an HCI table was written in, None where it does not say or does not parse."""
+    try:
+        table = json.loads(path.read_text())
+    except (OSError, json.JSONDecodeError, UnicodeDecodeError):
+        return None
+    return table.get("format") if isinstance(table, dict) else None
 
 
 def read_hci_json(path: Path) -> dict:
@@ -388,6 +416,10 @@ def read_hci_json(path: Path) -> dict:
             or not isinstance(table.get("inputs"), dict)):
         raise hci.HciError(f"{flow.shown(path)}: no cells or no inputs per cell; run "
                            f"{flow.command('hci')} again")
+    if table.get("format") != HCI_FORMAT:
+        raise hci.HciError(f"{flow.shown(path)}: written in format {table.get('format')}, not "
+                           f"{HCI_FORMAT} (edge windows that run until every device settles); "
+                           f"run {flow.command('hci')} again")
     return table
 
 

@@ -80,7 +80,7 @@ A design of yours that instantiates only cells of the list maps onto any list, b
 | `egad arcs` | `reports/arcs.md`, with the sequential arcs of the flip-flops and latches compared with the kit's timing groups; exits non-zero on any difference |
 | `egad stress [--cells ...]` | `reports/stress.md` and `build/stress/alpha.json`: stressed PMOS (NBTI) and NMOS (PBTI) per static vector, α per device, and the operating-point check at every corner; exits non-zero on a mismatch |
 | `egad shift [--cells ...]` | `reports/shift.md`, `build/shift/CORNER.json` and the aged netlists `build/aged/CORNER/CELL.sp`: ΔVth per device by Eq. (2.1) for each mechanism of the mission profile, summed per device into one offset source |
-| `egad hci [--cells ...] [--solve-h]` | `reports/hci.md` and `build/hci/CORNER.json`: HCI age and shift of every NMOS from one transient per input, edge and side state, with the share of each age from coupling edges (its own gate unchanged), the largest |Vds| of the samples that carry it, and a mark on every device group whose model bin gives no substrate current, after the stored H of the HCI set is checked against its calibration target (`--solve-h` prints the H that meets it); the calibration cell is extracted first where the build lacks it |
+| `egad hci [--cells ...] [--solve-h]` | `reports/hci.md` and `build/hci/CORNER.json`: HCI age and shift of every NMOS from one transient per input, edge and side state, each run until every NMOS is back at its value after the edge (a mission clock whose period is shorter than the longest such window is refused), with the share of each age from coupling edges (its own gate unchanged), the largest |Vds| of the samples that carry it, and a mark on every device group whose model bin gives no substrate current, after the stored H of the HCI set is checked against its calibration target (`--solve-h` prints the H that meets it); the calibration cell is extracted first where the build lacks it |
 | `egad idvg [--cells ...]` | `reports/idvg.md`: Id-Vg sweep of every aged device, PMOS and NMOS, against its summed target; exits non-zero on a miss |
 | `egad extract [--cells ...]` | `build/extracted/CELL.spice` by `signoff extract` (C only), the device map, `reports/extract.md` |
 | `egad characterise [--corner C] [--cells ...]` | tables per cell under `build/char/`, and the candidate libraries `build/candidates/VARIANT/CORNER/egad.lib` of the cell list, fresh on the extracted netlists and aged on the aged ones; every input of every table is checked before the first table runs |

@@ -84,9 +84,47 @@ A parameter set is checked when it is read. A, Ea and γ must be above 0, n must
 
 ## Hot-carrier injection
 
-`egad hci` takes the HCI age of every NMOS by the AC lifetime model of Study of Oxide Breakdown, Hot Carrier and NBTI Effects on MOS Device and Circuit Reliability, section 3.2 (Eq. 3.10), and its shift as Age^n in volts (Eqs. 3.1 and 3.3). The deck template `decks/hci.sp` holds the extracted cell with a 5 fF load on each output. One ngspice session per cell and corner runs every input, both edges and every side state of the other inputs (156 transients per corner for the default cells), at the corner's process and stress supply and the mission's stress temperature, and saves `@m.xdut.INSTANCE.mMODEL[id]`, `[isub]` and `[vds]` of every NMOS and the voltage of its gate net. The model name follows the device, and the instance comes from the extracted netlist. The first window is the full input ramp, after a lead of a tenth of it and 20 ps, and then 1 ns at tt or 4 ns at ss. A window whose outputs have not settled within 10 % of a rail is doubled, at most three times, and then fails with the cell and edge named.
+`egad hci` takes the HCI age of every NMOS by the AC lifetime model of Study of Oxide Breakdown, Hot Carrier and NBTI Effects on MOS Device and Circuit Reliability, section 3.2 (Eq. 3.10), and its shift as Age^n in volts (Eqs. 3.1 and 3.3). The deck template `decks/hci.sp` holds the extracted cell with a 5 fF load on each output. One ngspice session per cell and corner runs every input, both edges and every side state of the other inputs (156 transients per corner for the default cells), at the corner's process and stress supply and the mission's stress temperature, and saves `@m.xdut.INSTANCE.mMODEL[id]`, `[isub]` and `[vds]` of every NMOS and the voltage of its gate net. The model name follows the device, and the instance comes from the extracted netlist. Before each edge's transient the session takes the DC operating point of the state after the edge and keeps each NMOS's integrand there, the after-edge value.
 
-- Per NMOS and edge the integral of (|Ids| / W) (|Isub| / |Ids|)^m over the simulated points is taken by the trapezoid rule, with W in um and the integrand 0 where |Ids| is below 1 nA.
+Each edge's window runs until every NMOS is back (design review H6):
+
+- a device is back at a sample when its |Ids| is below the 1 nA floor (integrand 0), or its integrand lies within 1 % of its after-edge value or within 1e-30 A/um of it;
+- the first window is the full input ramp, after a lead of a tenth of it and 20 ps, and then 1 ns, at both corners;
+- a window whose last sample has some device not back, or some output not within 10 % of the supply of a rail, is run again twice as long, at most six times, and then the edge fails with the cell, edge and devices named, with each device's integrand and current at the end;
+- the edge's window ends at the first sample from which every device stays back, and not before the ramp ends; each device's integral is taken up to there.
+
+The window does not depend on the clock, so doubling the clock doubles every age exactly (H8). The 1e-30 A/um is our reading of "back at its value" where that value is 0 and the current is still above the floor. With the floor alone, devices with no substrate current to speak of hold the window open: xnor2_1 X4 after A falls with B = 0 carries about 1 nA for over 60 ns with an integrand near 1e-53 A/um, and mux2i_1 X3 was still at 1.05 nA after six doublings (77 ns) at tt. Run T below gives the windows and the effect of either rule.
+
+The step is at most 10 ps, with reltol 1e-6 and trtol 1 in `decks/hci.sp`; ngspice writes every time point it takes. A 10 ps step at the deck's former reltol of 1e-4 read the switching edges of a21oi_1, nand2_1, o2bb2a_2 and xnor2_1 17 to 25 % off a 1 ps run, because the integrand is a steep power of Isub / Ids and the trapezoids miss its peak; the tighter tolerances make ngspice take short steps on the ramp and long ones in the tail (H7).
+
+Run T (`doc/trials/hci_step.py`) runs every edge of the eight default cells at both corners with the stage's settings, with a step ten times finer (1 ps) under the same deck, with a reference step forty times finer (0.25 ps) at the former reltol of 1e-4, and with the floor-only window rule (QUIET = 0, up to eight doublings). The columns give the worst difference from the reference over the edges that carry 1 % or more of the cell's largest integral and over each device's sum of integrals, the longest window of the stage and of the floor rule, the largest change the floor rule makes to any integral as a share of the cell's largest, and the CPU time of the stage's ngspice runs:
+
+| cell | corner | stage, edges | stage, device sums | tenth, edges | tenth, device sums | window (ns) | floor-rule window (ns) | floor-rule change | stage CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|
+| a21oi_1 | tt_025C_1v80 | 0.35 % | 0.35 % | 0.32 % | 0.32 % | 23.00 | 67.35 | 1.6e-16 | 2.5 |
+| a21oi_1 | ss_n40C_1v28 | 0.04 % | 0.04 % | 0.05 % | 0.05 % | 0.23 | 75.67 | 5.6e-14 | 1.6 |
+| o2bb2a_2 | tt_025C_1v80 | 0.51 % | 0.51 % | 0.40 % | 0.40 % | 6.03 | 43.54 | 2.4e-16 | 9.5 |
+| o2bb2a_2 | ss_n40C_1v28 | 0.13 % | 0.11 % | 0.03 % | 0.02 % | 0.87 | 2.39 | 9.4e-15 | 8.8 |
+| mux2i_1 | tt_025C_1v80 | 0.11 % | 0.03 % | 0.08 % | 0.04 % | 23.21 | 80.47 | 2.2e-16 | 4.8 |
+| mux2i_1 | ss_n40C_1v28 | 0.05 % | 0.05 % | 0.05 % | 0.05 % | 0.38 | 86.05 | 3.1e-14 | 2.8 |
+| xnor2_1 | tt_025C_1v80 | 0.35 % | 0.35 % | 0.31 % | 0.31 % | 24.43 | 61.92 | 1.2e-16 | 3.1 |
+| xnor2_1 | ss_n40C_1v28 | 5.33 % | 0.28 % | 3.32 % | 0.20 % | 0.47 | 68.07 | 4.8e-15 | 1.3 |
+| maj3_1 | tt_025C_1v80 | 0.16 % | 0.06 % | 0.11 % | 0.05 % | 16.42 | 42.24 | 1.5e-16 | 12.7 |
+| maj3_1 | ss_n40C_1v28 | 0.09 % | 0.08 % | 0.01 % | 0.01 % | 1.36 | 3.71 | 2.8e-14 | 4.5 |
+| buf_8 | tt_025C_1v80 | 0.03 % | 0.03 % | 0.03 % | 0.03 % | 0.24 | 0.53 | 1.2e-16 | 1.1 |
+| buf_8 | ss_n40C_1v28 | 0.06 % | 0.06 % | 0.07 % | 0.07 % | 0.39 | 0.92 | 1.2e-15 | 1.0 |
+| inv_1 | tt_025C_1v80 | 0.02 % | 0.02 % | 0.04 % | 0.04 % | 0.17 | 0.36 | 2.6e-16 | 0.6 |
+| inv_1 | ss_n40C_1v28 | 0.01 % | 0.01 % | 0.05 % | 0.05 % | 0.20 | 0.53 | 0.0e+00 | 0.6 |
+| nand2_1 | tt_025C_1v80 | 0.51 % | 0.51 % | 0.39 % | 0.39 % | 23.51 | 28.60 | 7.6e-18 | 1.4 |
+| nand2_1 | ss_n40C_1v28 | 0.02 % | 0.02 % | 0.03 % | 0.03 % | 0.22 | 32.54 | 1.2e-13 | 0.9 |
+
+- Every edge and every device sum lies within 0.51 % of the reference but one edge: xnor2_1 X2 (group X5) at ss after A falls with B = 0, 5.33 % off (3.32 % at 1 ps), where the current crosses the 1 nA floor about 0.47 ns in and the integrand drops from its value at the floor to 0 between two samples. That edge carries 4.9 % of the cell's largest integral at ss, and the device's sum stays within 0.28 %.
+- The floor rule holds windows open for 29 to 86 ns on devices that carry no age; it would change no integral by more than 1.2e-13 of its cell's largest, and mux2i_1 at tt needs seven doublings under it.
+- The stage's ngspice runs take 57.2 CPU-s over both corners.
+
+`egad hci` over both corners (eight workers, the calibration included) took 110.8 + 4.2 = 115.0 CPU-s (33.0 s wall) on 669d483 and 60.8 + 3.3 = 64.1 CPU-s (19.2 s wall) with this change, each run alone on this machine.
+
+- Per NMOS and edge the integral of (|Ids| / W) (|Isub| / |Ids|)^m less the after-edge value over the window's points is taken by the trapezoid rule, with W in um and the integrand 0 where |Ids| is below 1 nA. An edge whose excess comes out below 0 counts 0 (H10).
 - Each edge counts clock times the input's activity, times the side state's probability, times the lifetime, over 2. The activity is the profile's, in toggles per cycle, else 2 p (1 - p); an activity above 2 min(p, 1 - p) is refused with the cell and input named.
 - The age is the sum of count times integral over H. Over several profiles each device takes its largest age. Fingers of one group share one entry, named after the first schematic device.
 - The parameter set `config/hci/default.toml` holds m = 2.846 (3.7 eV over 1.3 eV, the energies given with Eq. (2.2) in section 2.2.2 of Aging Assessment and Reliability Aware Computing Platforms), n = 0.5, and H, solved once by `egad hci --solve-h` from one assumed target with its conditions as numbers: 20 mV after ten years for the inv_1 NMOS at 1.80 V, 125 C, tt models, a 0.1 ns edge, 5 fF, a 10 MHz clock and 0.5 toggles per cycle. Every `egad hci` simulates the calibration device again and fails when the stored H misses the target by more than 0.1 %. The mission profile never enters the calibration, so doubling its clock doubles every age.
@@ -94,7 +132,7 @@ A parameter set is checked when it is read. A, Ea and γ must be above 0, n must
 
 Each cell's entry in `build/hci/CORNER.json` records the digests of the mission profile, the HCI set and the cell's extracted netlist it was made from. `egad shift` computes the same digests for the run and refuses an entry that differs, naming the cell and the file, so an entry of another clock, or of an own list's mission in the same build, never passes for the current one. `egad shift` adds the HCI shift of each NMOS to its BTI shifts in its one offset source.
 
-The mission's stress edge must fit within one clock cycle (its full ramp, slew / 0.6, under the period), and each transient window, doublings included, too; the calibration's edge and clock are held to the same rule, its temperature to the kit's -40 to 125 C, its supply to above 0 and at most 1.95 V, as the mission's stress supplies, and its target below its supply.
+The mission's stress edge must fit within one clock cycle (its full ramp, slew / 0.6, under the period). After the runs, a clock period shorter than the longest window of any edge at any corner is refused, with the cell, group, edge and corner named, since the next edge would start inside the last one's tail; the calibration's clock is held against the calibration edges' windows in the same way. The calibration's edge and clock are held to the edge rule, its temperature to the kit's -40 to 125 C, its supply to above 0 and at most 1.95 V, as the mission's stress supplies, and its target below its supply.
 
 ### Coupling edges
 
@@ -109,17 +147,19 @@ For every device group and corner, `reports/hci.md` gives:
 
 `build/hci/CORNER.json` holds the same figures per entry as `coupling_share`, `vds_max_v` and `no_isub`. A run on part of a cell list (`egad hci --cells`) writes the list's report with its own cells and every other listed cell whose entry at every corner was made from the same mission profile, HCI set and extracted netlist. A note at the top names the cells taken from earlier runs and any listed cell left out, with its reason and the command that adds it.
 
-In run G5 (`make libs` of this change) the largest age from coupling edges of the default cells is that of xnor2_1 X5, with 20.4 % of its age from coupling edges and |Vds| up to 2.0225 V at tt (223 mV above the stress supply), and 3.9 % and 1.4782 V at ss (198 mV above). a21oi_1 X5 (20.7 %) and nand2_1 X3 (20.4 %) have the same stack. maj3_1 X10, X1 and X2, o2bb2a_2 X4 and mux2i_1 X9 take 4.0 to 11.2 % at tt, and every other group less than a millionth. At ss every group but xnor2_1 X5 takes less than a millionth. `test_coupling_edge_by_its_nets` finds the node and the device from the connectivity of the extracted netlist, runs every edge of xnor2_1 again from decks of its own, and requires the node below ground, and the age, share and |Vds| within 5, 5 and 1 % of the stage's. They agree within 0.02 %.
+In run G8 (`make libs` of the window change) the largest age from coupling edges of the default cells is that of xnor2_1 X5, with 67.0 % of its age from coupling edges and |Vds| up to 2.0225 V at tt (223 mV above the stress supply), and 4.4 % and 1.4782 V at ss (198 mV above). a21oi_1 X5 (71.7 %) and nand2_1 X3 (70.2 %) have the same stack. maj3_1 X10, X1 and X2, o2bb2a_2 X4 and mux2i_1 X9 take 20.1 to 36.9 % at tt, and every other group less than 0.05 %. At ss every group but xnor2_1 X5 takes less than 0.05 %. `test_coupling_edge_by_its_nets` finds the node and the device from the connectivity of the extracted netlist, runs every edge of xnor2_1 again from decks of its own over the whole 100 ns cycle in 2 ps steps, and requires the node below ground, and the age, share and |Vds| within 5, 5 and 1 % of the stage's; `test_coupling_age_within_the_clock_cycle`, once a listed miss, holds the age of the same runs to 5 %.
 
-Note that the window cuts the coupling current short. The current of xnor2_1 X2 stays above the 1 nA floor for about 20 ns after A falls, long after the output has settled. One-off ngspice runs made while building this change (not committed, so not rerun by CI), of every edge over the whole 100 ns cycle in 1 ps steps at tt, give the three stacked devices 2.4 to 2.8 times the age of the stage, with 67 to 72 % of it from coupling edges:
+Until this change the window closed 1 ns after the ramp at tt (4 ns at ss), and the coupling current of xnor2_1 X2 stays above the 1 nA floor for about 24 ns after A falls with B = 0. The shifts of the devices with coupling tails moved as follows (`egad hci` of 669d483 against run G8):
 
-| group | stage (mV) | whole cycle (mV) |
-|---|---|---|
-| xnor2_1 X5 | 16.01 | 24.84 |
-| nand2_1 X3 | 13.50 | 22.08 |
-| a21oi_1 X5 | 8.81 | 14.76 |
+| group | tt before (mV) | tt after (mV) | age ratio | ss before (mV) | ss after (mV) |
+|---|---|---|---|---|---|
+| xnor2_1 X5 | 16.0058 | 24.8487 | 2.41 | 0.4413 | 0.4428 |
+| a21oi_1 X5 | 8.8140 | 14.7644 | 2.81 | 0.0945 | 0.0946 |
+| nand2_1 X3 | 13.5031 | 22.0757 | 2.67 | 0.1834 | 0.1835 |
+| maj3_1 X10 | 13.9030 | 23.4596 | 2.85 | no Isub | no Isub |
+| o2bb2a_2 X4 | 14.3889 | 16.8248 | 1.37 | no Isub | no Isub |
 
-The stage's figures for the devices with coupling shares are low by that much until the window follows the device currents. `test_coupling_age_within_the_clock_cycle` runs the xnor2_1 device over the whole cycle in 2 ps steps and reads an age of 6.161e-4 against the stage's 2.562e-4, 2.40 times. It stands on `signoff/pending` as a listed miss. We have not moved the window to the end of the cycle, because it would then also take in the leakage of every off device above the 1 nA floor, and the rule that tells a coupling tail from leakage is not decided.
+At ss no tail outlasts 1.4 ns, because the coupling current at 1.28 V stays under the floor, so the ss figures move by less than 0.4 %.
 
 ### Devices without substrate current
 

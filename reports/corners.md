@@ -17,8 +17,8 @@ Worst error of signoff's arcs items, on a grid point and between grid points, ag
 | tt_025C_1v80 | fresh | slew | 0.84 % (0.29 ps), sky130_fd_sc_hd__o2bb2a_2 A2_N-X@A1_N&!B1&B2 rise | 1.36 % (1.08 ps), sky130_fd_sc_hd__o2bb2a_2 A2_N-X@A1_N&B1&!B2 fall |
 | ss_n40C_1v28 | fresh | delay | 0.21 % (0.31 ps), sky130_fd_sc_hd__inv_1 A-Y fall | 1.26 % (7.42 ps), sky130_fd_sc_hd__a21oi_1 A1-Y fall |
 | ss_n40C_1v28 | fresh | slew | 1.09 % (8.28 ps), sky130_fd_sc_hd__nand2_1 A-Y fall | 1.72 % (5.38 ps), sky130_fd_sc_hd__a21oi_1 B1-Y@!A1&!A2 fall |
-| tt_025C_1v80 | aged | delay | 0.21 % (2.80 ps), sky130_fd_sc_hd__o2bb2a_2 B1-X@A1_N&!A2_N&!B2 rise | 1.46 % (7.62 ps), sky130_fd_sc_hd__nand2_1 B-Y fall |
-| tt_025C_1v80 | aged | slew | 0.62 % (0.15 ps), sky130_fd_sc_hd__o2bb2a_2 A2_N-X@A1_N&B1&B2 fall | 1.42 % (1.17 ps), sky130_fd_sc_hd__o2bb2a_2 A2_N-X@A1_N&B1&!B2 fall |
+| tt_025C_1v80 | aged | delay | 0.21 % (2.80 ps), sky130_fd_sc_hd__o2bb2a_2 B1-X@A1_N&!A2_N&!B2 rise | 1.44 % (7.53 ps), sky130_fd_sc_hd__nand2_1 B-Y fall |
+| tt_025C_1v80 | aged | slew | 0.78 % (0.27 ps), sky130_fd_sc_hd__o2bb2a_2 A2_N-X@A1_N&!B1&B2 rise | 1.43 % (1.18 ps), sky130_fd_sc_hd__o2bb2a_2 A2_N-X@A1_N&B1&!B2 fall |
 | ss_n40C_1v28 | aged | delay | 0.24 % (9.99 ps), sky130_fd_sc_hd__inv_1 A-Y rise | 1.23 % (7.33 ps), sky130_fd_sc_hd__a21oi_1 A1-Y fall |
 | ss_n40C_1v28 | aged | slew | 0.85 % (0.51 ps), sky130_fd_sc_hd__mux2i_1 S-Y@A0&!A1 fall | 1.86 % (5.83 ps), sky130_fd_sc_hd__a21oi_1 B1-Y@!A1&!A2 fall |
 

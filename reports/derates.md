@@ -10,8 +10,8 @@ a21oi_1 A1 to Y (A2 = 1, B1 = 0) is simulated directly in ngspice, fresh and age
 
 | corner | edge | slew (ns) | load (pF) | fresh (ps) | aged (ps) | simulated shift (ps) | table shift (ps) | error | holds |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | rise | 0.01653 | 0.06368 | 1038.06 | 1113.90 | +75.84 | +75.85 | +0.0 % | yes |
-| tt_025C_1v80 | fall | 1.394 | 0.0008252 | 105.82 | 117.80 | +11.99 | +11.93 | -0.4 % | yes |
+| tt_025C_1v80 | rise | 0.01653 | 0.06368 | 1038.06 | 1113.84 | +75.79 | +75.79 | +0.0 % | yes |
+| tt_025C_1v80 | fall | 1.394 | 0.0008252 | 105.82 | 124.89 | +19.07 | +19.02 | -0.3 % | yes |
 | ss_n40C_1v28 | rise | 0.01909 | 0.02512 | 3528.22 | 4184.99 | +656.77 | +656.66 | -0.0 % | yes |
 | ss_n40C_1v28 | fall | 4.194 | 0.000754 | 1353.10 | 1371.42 | +18.32 | +18.33 | +0.1 % | yes |
 
@@ -21,8 +21,8 @@ a21oi_1 A1 to Y (A2 = 1, B1 = 0) at the centre of its table, simulated directly 
 
 | corner | edge | slew (ns) | load (pF) | fresh (ps) | NBTI alone (ps) | PBTI alone (ps) | HCI alone (ps) | sum (ps) | all (ps) | difference (ps) | allowed (ps) | holds |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | rise | 0.2823 | 0.01005 | 329.46 | +22.23 | +0.03 | +0.03 | +22.30 | +22.31 | +0.01 | 4.46 | yes |
-| tt_025C_1v80 | fall | 0.2823 | 0.01005 | 175.02 | -0.61 | +2.42 | +2.33 | +4.14 | +4.15 | +0.01 | 1.07 | yes |
+| tt_025C_1v80 | rise | 0.2823 | 0.01005 | 329.46 | +22.23 | +0.03 | +0.05 | +22.32 | +22.33 | +0.01 | 4.46 | yes |
+| tt_025C_1v80 | fall | 0.2823 | 0.01005 | 175.02 | -0.61 | +2.42 | +3.89 | +5.70 | +5.71 | +0.01 | 1.38 | yes |
 | ss_n40C_1v28 | rise | 0.4268 | 0.004098 | 1220.55 | +172.20 | +0.21 | +0.00 | +172.41 | +172.45 | +0.04 | 34.48 | yes |
 | ss_n40C_1v28 | fall | 0.4268 | 0.004098 | 325.77 | -1.14 | +2.80 | +0.05 | +1.72 | +1.74 | +0.02 | 0.80 | yes |
 
@@ -30,89 +30,89 @@ a21oi_1 A1 to Y (A2 = 1, B1 = 0) at the centre of its table, simulated directly 
 
 ### sky130_fd_sc_hd__a21oi_1
 
-Both kinds of device age. NBTI weakens the PMOS and slows the rise arcs; PBTI with HCI weakens the NMOS and slows the fall arcs. On a fall arc the weaker PMOS stack also lowers the gate's switching threshold, which lets the pull-down win earlier, so the fall shift is the net of the two and can change sign within a table. The per-mechanism study above separates them at the table centre. Here, at the smallest load, A1 to Y fall moves by +0.15 ps at the fastest slew (0.01 ns) and by +11.83 ps at the slowest (1.5 ns), where rise moves by +4.67 and +59.43 ps.
+Both kinds of device age. NBTI weakens the PMOS and slows the rise arcs; PBTI with HCI weakens the NMOS and slows the fall arcs. On a fall arc the weaker PMOS stack also lowers the gate's switching threshold, which lets the pull-down win earlier, so the fall shift is the net of the two and can change sign within a table. The per-mechanism study above separates them at the table centre. Here, at the smallest load, A1 to Y fall moves by +0.35 ps at the fastest slew (0.01 ns) and by +19.39 ps at the slowest (1.5 ns), where rise moves by +4.67 and +59.13 ps.
 
 | cell | arc | when | edge | shift (ps), least to greatest | least ratio | median ratio | greatest ratio | ratio at centre | points left out | sign changes |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__a21oi_1 | A1->Y | any | rise | +4.67 to +124.93 | 1.0584 | 1.0712 | 1.1500 | 1.0677 | 0 | none |
-| sky130_fd_sc_hd__a21oi_1 | A1->Y | any | fall | +0.15 to +24.10 | 1.0048 | 1.0214 | 1.0963 | 1.0237 | 6 | none |
-| sky130_fd_sc_hd__a21oi_1 | A2->Y | any | rise | +5.88 to +126.35 | 1.0597 | 1.0708 | 1.1331 | 1.0677 | 0 | none |
-| sky130_fd_sc_hd__a21oi_1 | A2->Y | any | fall | +0.10 to +17.12 | 1.0030 | 1.0182 | 1.0608 | 1.0174 | 5 | none |
+| sky130_fd_sc_hd__a21oi_1 | A1->Y | any | rise | +4.67 to +124.93 | 1.0587 | 1.0712 | 1.1493 | 1.0678 | 0 | none |
+| sky130_fd_sc_hd__a21oi_1 | A1->Y | any | fall | +0.35 to +32.34 | 1.0116 | 1.0293 | 1.1465 | 1.0326 | 6 | none |
+| sky130_fd_sc_hd__a21oi_1 | A2->Y | any | rise | +5.80 to +126.32 | 1.0591 | 1.0708 | 1.1328 | 1.0675 | 0 | none |
+| sky130_fd_sc_hd__a21oi_1 | A2->Y | any | fall | +0.26 to +18.47 | 1.0077 | 1.0215 | 1.0633 | 1.0190 | 5 | none |
 | sky130_fd_sc_hd__a21oi_1 | B1->Y | !A1&!A2 | rise | +2.60 to +84.19 | 1.0507 | 1.0663 | 1.0976 | 1.0539 | 0 | none |
 | sky130_fd_sc_hd__a21oi_1 | B1->Y | !A1&!A2 | fall | +0.42 to +41.25 | 1.0277 | 1.0491 | 1.2299 | 1.0622 | 24 | 1 |
 | sky130_fd_sc_hd__a21oi_1 | B1->Y | !A1&A2 | rise | +3.62 to +110.04 | 1.0530 | 1.0701 | 1.0910 | 1.0599 | 0 | none |
 | sky130_fd_sc_hd__a21oi_1 | B1->Y | !A1&A2 | fall | +0.42 to +41.26 | 1.0273 | 1.0490 | 1.2326 | 1.0618 | 24 | 1 |
-| sky130_fd_sc_hd__a21oi_1 | B1->Y | A1&!A2 | rise | +5.12 to +111.69 | 1.0532 | 1.0689 | 1.0889 | 1.0607 | 0 | none |
-| sky130_fd_sc_hd__a21oi_1 | B1->Y | A1&!A2 | fall | +0.42 to +41.06 | 1.0274 | 1.0499 | 1.2331 | 1.0611 | 23 | 1 |
+| sky130_fd_sc_hd__a21oi_1 | B1->Y | A1&!A2 | rise | +5.05 to +111.66 | 1.0528 | 1.0687 | 1.0885 | 1.0606 | 0 | none |
+| sky130_fd_sc_hd__a21oi_1 | B1->Y | A1&!A2 | fall | +0.42 to +40.99 | 1.0271 | 1.0499 | 1.2320 | 1.0609 | 23 | 1 |
 
 ### Other cells
 
 | cell | arc | when | edge | shift (ps), least to greatest | least ratio | median ratio | greatest ratio | ratio at centre | points left out | sign changes |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__o2bb2a_2 | A1_N->X | A2_N&!B1&B2 | rise | +9.89 to +129.47 | 1.0506 | 1.0624 | 1.0952 | 1.0548 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | A1_N->X | A2_N&!B1&B2 | fall | +9.07 to +38.10 | 1.0401 | 1.0483 | 1.0619 | 1.0459 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | A1_N->X | A2_N&B1&!B2 | rise | +9.80 to +129.33 | 1.0481 | 1.0614 | 1.0931 | 1.0529 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | A1_N->X | A2_N&B1&!B2 | fall | +9.08 to +38.40 | 1.0399 | 1.0479 | 1.0618 | 1.0455 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | A1_N->X | A2_N&B1&B2 | rise | +9.12 to +128.81 | 1.0508 | 1.0628 | 1.0965 | 1.0553 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | A1_N->X | A2_N&B1&B2 | fall | +9.07 to +38.09 | 1.0402 | 1.0483 | 1.0620 | 1.0459 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | A2_N->X | A1_N&!B1&B2 | rise | +9.54 to +126.87 | 1.0509 | 1.0626 | 1.0973 | 1.0573 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | A2_N->X | A1_N&!B1&B2 | fall | +9.23 to +49.25 | 1.0411 | 1.0538 | 1.0976 | 1.0550 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | A2_N->X | A1_N&B1&!B2 | rise | +9.45 to +126.75 | 1.0483 | 1.0620 | 1.0949 | 1.0552 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | A2_N->X | A1_N&B1&!B2 | fall | +9.24 to +49.59 | 1.0409 | 1.0535 | 1.0974 | 1.0544 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | A2_N->X | A1_N&B1&B2 | rise | +8.77 to +126.25 | 1.0511 | 1.0631 | 1.0988 | 1.0579 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | A2_N->X | A1_N&B1&B2 | fall | +9.22 to +49.25 | 1.0411 | 1.0539 | 1.0977 | 1.0551 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | B1->X | !A1_N&!A2_N&!B2 | rise | +4.74 to +86.83 | 1.0318 | 1.0427 | 1.0618 | 1.0354 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | A1_N->X | A2_N&!B1&B2 | rise | +9.86 to +129.40 | 1.0505 | 1.0623 | 1.0951 | 1.0547 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | A1_N->X | A2_N&!B1&B2 | fall | +9.16 to +38.18 | 1.0402 | 1.0485 | 1.0621 | 1.0460 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | A1_N->X | A2_N&B1&!B2 | rise | +9.77 to +129.25 | 1.0480 | 1.0613 | 1.0930 | 1.0528 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | A1_N->X | A2_N&B1&!B2 | fall | +9.18 to +38.48 | 1.0400 | 1.0482 | 1.0621 | 1.0456 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | A1_N->X | A2_N&B1&B2 | rise | +9.09 to +128.72 | 1.0507 | 1.0627 | 1.0963 | 1.0552 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | A1_N->X | A2_N&B1&B2 | fall | +9.17 to +38.17 | 1.0403 | 1.0485 | 1.0623 | 1.0461 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | A2_N->X | A1_N&!B1&B2 | rise | +9.54 to +126.54 | 1.0510 | 1.0626 | 1.0966 | 1.0573 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | A2_N->X | A1_N&!B1&B2 | fall | +9.35 to +52.39 | 1.0414 | 1.0549 | 1.1075 | 1.0573 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | A2_N->X | A1_N&B1&!B2 | rise | +9.45 to +126.38 | 1.0483 | 1.0620 | 1.0943 | 1.0551 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | A2_N->X | A1_N&B1&!B2 | fall | +9.36 to +52.68 | 1.0411 | 1.0543 | 1.1071 | 1.0566 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | A2_N->X | A1_N&B1&B2 | rise | +8.77 to +125.91 | 1.0512 | 1.0631 | 1.0981 | 1.0579 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | A2_N->X | A1_N&B1&B2 | fall | +9.33 to +52.39 | 1.0414 | 1.0549 | 1.1076 | 1.0573 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | B1->X | !A1_N&!A2_N&!B2 | rise | +4.74 to +86.82 | 1.0318 | 1.0427 | 1.0618 | 1.0354 | 0 | none |
 | sky130_fd_sc_hd__o2bb2a_2 | B1->X | !A1_N&!A2_N&!B2 | fall | +18.66 to +86.76 | 1.0485 | 1.0725 | 1.1004 | 1.0684 | 0 | none |
 | sky130_fd_sc_hd__o2bb2a_2 | B1->X | !A1_N&A2_N&!B2 | rise | +4.88 to +86.85 | 1.0322 | 1.0430 | 1.0618 | 1.0357 | 0 | none |
 | sky130_fd_sc_hd__o2bb2a_2 | B1->X | !A1_N&A2_N&!B2 | fall | +18.71 to +86.77 | 1.0485 | 1.0726 | 1.1005 | 1.0685 | 0 | none |
 | sky130_fd_sc_hd__o2bb2a_2 | B1->X | A1_N&!A2_N&!B2 | rise | +4.88 to +86.85 | 1.0322 | 1.0430 | 1.0618 | 1.0357 | 0 | none |
 | sky130_fd_sc_hd__o2bb2a_2 | B1->X | A1_N&!A2_N&!B2 | fall | +18.71 to +86.77 | 1.0485 | 1.0726 | 1.1005 | 1.0685 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | B2->X | !A1_N&!A2_N&!B1 | rise | +4.82 to +87.69 | 1.0357 | 1.0469 | 1.0622 | 1.0384 | 0 | none |
-| sky130_fd_sc_hd__o2bb2a_2 | B2->X | !A1_N&!A2_N&!B1 | fall | +18.59 to +76.54 | 1.0463 | 1.0635 | 1.0813 | 1.0608 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | B2->X | !A1_N&!A2_N&!B1 | rise | +4.82 to +87.68 | 1.0357 | 1.0469 | 1.0622 | 1.0384 | 0 | none |
+| sky130_fd_sc_hd__o2bb2a_2 | B2->X | !A1_N&!A2_N&!B1 | fall | +18.59 to +76.54 | 1.0462 | 1.0635 | 1.0813 | 1.0608 | 0 | none |
 | sky130_fd_sc_hd__o2bb2a_2 | B2->X | !A1_N&A2_N&!B1 | rise | +4.92 to +87.71 | 1.0361 | 1.0472 | 1.0622 | 1.0387 | 0 | none |
 | sky130_fd_sc_hd__o2bb2a_2 | B2->X | !A1_N&A2_N&!B1 | fall | +18.63 to +76.55 | 1.0463 | 1.0636 | 1.0813 | 1.0609 | 0 | none |
 | sky130_fd_sc_hd__o2bb2a_2 | B2->X | A1_N&!A2_N&!B1 | rise | +4.92 to +87.71 | 1.0361 | 1.0472 | 1.0622 | 1.0387 | 0 | none |
 | sky130_fd_sc_hd__o2bb2a_2 | B2->X | A1_N&!A2_N&!B1 | fall | +18.63 to +76.55 | 1.0463 | 1.0636 | 1.0813 | 1.0609 | 0 | none |
-| sky130_fd_sc_hd__mux2i_1 | A0->Y | !A1&!S | rise | +3.48 to +103.82 | 1.0510 | 1.0685 | 1.0940 | 1.0589 | 0 | none |
-| sky130_fd_sc_hd__mux2i_1 | A0->Y | !A1&!S | fall | +0.32 to +31.48 | 1.0110 | 1.0261 | 1.1415 | 1.0326 | 4 | none |
-| sky130_fd_sc_hd__mux2i_1 | A0->Y | A1&!S | rise | +5.50 to +106.29 | 1.0512 | 1.0678 | 1.0929 | 1.0604 | 0 | none |
-| sky130_fd_sc_hd__mux2i_1 | A0->Y | A1&!S | fall | +0.42 to +31.48 | 1.0188 | 1.0286 | 1.1392 | 1.0374 | 10 | none |
+| sky130_fd_sc_hd__mux2i_1 | A0->Y | !A1&!S | rise | +3.49 to +103.76 | 1.0510 | 1.0684 | 1.0919 | 1.0589 | 0 | none |
+| sky130_fd_sc_hd__mux2i_1 | A0->Y | !A1&!S | fall | +0.43 to +36.07 | 1.0147 | 1.0301 | 1.1695 | 1.0378 | 4 | none |
+| sky130_fd_sc_hd__mux2i_1 | A0->Y | A1&!S | rise | +5.49 to +106.23 | 1.0512 | 1.0678 | 1.0913 | 1.0604 | 0 | none |
+| sky130_fd_sc_hd__mux2i_1 | A0->Y | A1&!S | fall | +0.47 to +36.08 | 1.0212 | 1.0328 | 1.1645 | 1.0429 | 10 | none |
 | sky130_fd_sc_hd__mux2i_1 | A1->Y | !A0&S | rise | +3.68 to +104.03 | 1.0526 | 1.0679 | 1.0939 | 1.0589 | 0 | none |
-| sky130_fd_sc_hd__mux2i_1 | A1->Y | !A0&S | fall | +0.32 to +31.85 | 1.0100 | 1.0260 | 1.1418 | 1.0317 | 2 | none |
-| sky130_fd_sc_hd__mux2i_1 | A1->Y | A0&S | rise | +5.71 to +106.47 | 1.0518 | 1.0678 | 1.0930 | 1.0605 | 0 | none |
-| sky130_fd_sc_hd__mux2i_1 | A1->Y | A0&S | fall | +0.46 to +32.00 | 1.0196 | 1.0291 | 1.1410 | 1.0380 | 10 | none |
+| sky130_fd_sc_hd__mux2i_1 | A1->Y | !A0&S | fall | +0.32 to +31.84 | 1.0100 | 1.0260 | 1.1418 | 1.0317 | 2 | none |
+| sky130_fd_sc_hd__mux2i_1 | A1->Y | A0&S | rise | +5.65 to +106.45 | 1.0514 | 1.0675 | 1.0926 | 1.0603 | 0 | none |
+| sky130_fd_sc_hd__mux2i_1 | A1->Y | A0&S | fall | +0.46 to +31.95 | 1.0194 | 1.0291 | 1.1403 | 1.0379 | 10 | none |
 | sky130_fd_sc_hd__mux2i_1 | S->Y | !A0&A1 | rise | +5.84 to +120.28 | 1.0577 | 1.0703 | 1.1284 | 1.0670 | 0 | none |
 | sky130_fd_sc_hd__mux2i_1 | S->Y | !A0&A1 | fall | +0.25 to +17.00 | 1.0074 | 1.0203 | 1.0676 | 1.0175 | 2 | none |
-| sky130_fd_sc_hd__mux2i_1 | S->Y | A0&!A1 | rise | +7.07 to +116.99 | 1.0578 | 1.0748 | 1.2077 | 1.0787 | 0 | none |
-| sky130_fd_sc_hd__mux2i_1 | S->Y | A0&!A1 | fall | +3.46 to +54.82 | 1.0276 | 1.0447 | 1.0962 | 1.0498 | 0 | none |
+| sky130_fd_sc_hd__mux2i_1 | S->Y | A0&!A1 | rise | +7.01 to +116.97 | 1.0574 | 1.0747 | 1.2074 | 1.0785 | 0 | none |
+| sky130_fd_sc_hd__mux2i_1 | S->Y | A0&!A1 | fall | +3.52 to +56.00 | 1.0304 | 1.0457 | 1.0963 | 1.0507 | 0 | none |
 | sky130_fd_sc_hd__xnor2_1 | A->Y | !B | rise | +5.80 to +117.73 | 1.0604 | 1.0684 | 1.1241 | 1.0664 | 0 | none |
 | sky130_fd_sc_hd__xnor2_1 | A->Y | !B | fall | +0.32 to +17.18 | 1.0088 | 1.0206 | 1.0682 | 1.0187 | 2 | none |
-| sky130_fd_sc_hd__xnor2_1 | A->Y | B | rise | +3.10 to +43.23 | 1.0365 | 1.0499 | 1.0841 | 1.0452 | 0 | none |
-| sky130_fd_sc_hd__xnor2_1 | A->Y | B | fall | +4.50 to +61.94 | 1.0290 | 1.0512 | 1.1086 | 1.0505 | 0 | none |
+| sky130_fd_sc_hd__xnor2_1 | A->Y | B | rise | +3.40 to +43.51 | 1.0380 | 1.0510 | 1.0857 | 1.0458 | 0 | none |
+| sky130_fd_sc_hd__xnor2_1 | A->Y | B | fall | +4.42 to +61.64 | 1.0288 | 1.0507 | 1.1081 | 1.0501 | 0 | none |
 | sky130_fd_sc_hd__xnor2_1 | B->Y | !A | rise | +5.33 to +101.90 | 1.0493 | 1.0644 | 1.0912 | 1.0572 | 0 | none |
-| sky130_fd_sc_hd__xnor2_1 | B->Y | !A | fall | +0.35 to +17.65 | 1.0119 | 1.0217 | 1.0816 | 1.0217 | 6 | none |
-| sky130_fd_sc_hd__xnor2_1 | B->Y | A | rise | +3.27 to +55.76 | 1.0425 | 1.0591 | 1.1540 | 1.0591 | 0 | none |
-| sky130_fd_sc_hd__xnor2_1 | B->Y | A | fall | +4.29 to +59.05 | 1.0288 | 1.0532 | 1.1090 | 1.0532 | 0 | none |
-| sky130_fd_sc_hd__maj3_1 | A->X | !B&C | rise | +4.38 to +89.95 | 1.0330 | 1.0472 | 1.0610 | 1.0383 | 0 | none |
-| sky130_fd_sc_hd__maj3_1 | A->X | !B&C | fall | +24.62 to +93.56 | 1.0533 | 1.0749 | 1.0969 | 1.0724 | 0 | none |
-| sky130_fd_sc_hd__maj3_1 | A->X | B&!C | rise | +5.08 to +90.87 | 1.0373 | 1.0492 | 1.0637 | 1.0408 | 0 | none |
-| sky130_fd_sc_hd__maj3_1 | A->X | B&!C | fall | +27.17 to +94.14 | 1.0539 | 1.0739 | 1.0935 | 1.0723 | 0 | none |
-| sky130_fd_sc_hd__maj3_1 | B->X | !A&C | rise | +5.70 to +112.25 | 1.0473 | 1.0616 | 1.1375 | 1.0545 | 0 | none |
-| sky130_fd_sc_hd__maj3_1 | B->X | !A&C | fall | +25.50 to +82.91 | 1.0494 | 1.0668 | 1.0855 | 1.0668 | 0 | none |
-| sky130_fd_sc_hd__maj3_1 | B->X | A&!C | rise | +5.04 to +108.91 | 1.0419 | 1.0595 | 1.1217 | 1.0504 | 0 | none |
-| sky130_fd_sc_hd__maj3_1 | B->X | A&!C | fall | +22.77 to +82.09 | 1.0493 | 1.0663 | 1.0860 | 1.0654 | 0 | none |
-| sky130_fd_sc_hd__maj3_1 | C->X | !A&B | rise | +5.64 to +92.06 | 1.0426 | 1.0518 | 1.0726 | 1.0444 | 0 | none |
-| sky130_fd_sc_hd__maj3_1 | C->X | !A&B | fall | +28.25 to +83.83 | 1.0495 | 1.0649 | 1.0834 | 1.0658 | 0 | none |
-| sky130_fd_sc_hd__maj3_1 | C->X | A&!B | rise | +4.41 to +103.78 | 1.0361 | 1.0556 | 1.0977 | 1.0444 | 0 | none |
-| sky130_fd_sc_hd__maj3_1 | C->X | A&!B | fall | +22.43 to +92.68 | 1.0530 | 1.0774 | 1.1008 | 1.0734 | 0 | none |
+| sky130_fd_sc_hd__xnor2_1 | B->Y | !A | fall | +0.35 to +17.65 | 1.0117 | 1.0217 | 1.0816 | 1.0217 | 6 | none |
+| sky130_fd_sc_hd__xnor2_1 | B->Y | A | rise | +3.65 to +66.99 | 1.0480 | 1.0680 | 1.2160 | 1.0698 | 0 | none |
+| sky130_fd_sc_hd__xnor2_1 | B->Y | A | fall | +4.30 to +57.74 | 1.0288 | 1.0532 | 1.1057 | 1.0532 | 0 | none |
+| sky130_fd_sc_hd__maj3_1 | A->X | !B&C | rise | +5.05 to +90.49 | 1.0349 | 1.0485 | 1.0616 | 1.0398 | 0 | none |
+| sky130_fd_sc_hd__maj3_1 | A->X | !B&C | fall | +24.42 to +93.19 | 1.0530 | 1.0746 | 1.0966 | 1.0718 | 0 | none |
+| sky130_fd_sc_hd__maj3_1 | A->X | B&!C | rise | +5.64 to +91.16 | 1.0385 | 1.0508 | 1.0646 | 1.0419 | 0 | none |
+| sky130_fd_sc_hd__maj3_1 | A->X | B&!C | fall | +26.77 to +93.43 | 1.0532 | 1.0732 | 1.0930 | 1.0712 | 0 | none |
+| sky130_fd_sc_hd__maj3_1 | B->X | !A&C | rise | +6.27 to +124.55 | 1.0535 | 1.0635 | 1.1793 | 1.0629 | 0 | none |
+| sky130_fd_sc_hd__maj3_1 | B->X | !A&C | fall | +25.09 to +81.80 | 1.0491 | 1.0660 | 1.0846 | 1.0665 | 0 | none |
+| sky130_fd_sc_hd__maj3_1 | B->X | A&!C | rise | +5.72 to +121.41 | 1.0495 | 1.0621 | 1.1635 | 1.0592 | 0 | none |
+| sky130_fd_sc_hd__maj3_1 | B->X | A&!C | fall | +22.59 to +81.27 | 1.0492 | 1.0666 | 1.0859 | 1.0656 | 0 | none |
+| sky130_fd_sc_hd__maj3_1 | C->X | !A&B | rise | +6.13 to +92.30 | 1.0440 | 1.0546 | 1.0736 | 1.0452 | 0 | none |
+| sky130_fd_sc_hd__maj3_1 | C->X | !A&B | fall | +27.66 to +82.80 | 1.0488 | 1.0639 | 1.0817 | 1.0644 | 0 | none |
+| sky130_fd_sc_hd__maj3_1 | C->X | A&!B | rise | +5.19 to +116.59 | 1.0443 | 1.0615 | 1.1371 | 1.0534 | 0 | none |
+| sky130_fd_sc_hd__maj3_1 | C->X | A&!B | fall | +22.38 to +92.48 | 1.0530 | 1.0774 | 1.1005 | 1.0737 | 0 | none |
 | sky130_fd_sc_hd__buf_8 | A->X | any | rise | +2.64 to +379.60 | 1.0450 | 1.0668 | 1.2397 | 1.0905 | 29 | none |
-| sky130_fd_sc_hd__buf_8 | A->X | any | fall | +5.53 to +189.31 | 1.0345 | 1.0640 | 1.1121 | 1.0689 | 0 | none |
+| sky130_fd_sc_hd__buf_8 | A->X | any | fall | +5.53 to +189.32 | 1.0345 | 1.0640 | 1.1121 | 1.0689 | 0 | none |
 | sky130_fd_sc_hd__inv_1 | A->Y | any | rise | +1.45 to +114.74 | 1.0493 | 1.0615 | 1.1147 | 1.0532 | 0 | none |
 | sky130_fd_sc_hd__inv_1 | A->Y | any | fall | +0.38 to +39.91 | 1.0280 | 1.0371 | 1.2227 | 1.0625 | 19 | none |
-| sky130_fd_sc_hd__nand2_1 | A->Y | any | rise | +1.65 to +108.11 | 1.0488 | 1.0613 | 1.1248 | 1.0532 | 0 | none |
-| sky130_fd_sc_hd__nand2_1 | A->Y | any | fall | +0.48 to +36.48 | 1.0213 | 1.0280 | 1.1408 | 1.0376 | 13 | none |
-| sky130_fd_sc_hd__nand2_1 | B->Y | any | rise | +2.14 to +108.72 | 1.0481 | 1.0603 | 1.1249 | 1.0503 | 0 | none |
-| sky130_fd_sc_hd__nand2_1 | B->Y | any | fall | +0.41 to +28.59 | 1.0154 | 1.0231 | 1.0862 | 1.0243 | 11 | none |
+| sky130_fd_sc_hd__nand2_1 | A->Y | any | rise | +1.66 to +108.07 | 1.0492 | 1.0612 | 1.1170 | 1.0532 | 0 | none |
+| sky130_fd_sc_hd__nand2_1 | A->Y | any | fall | +0.67 to +50.36 | 1.0299 | 1.0388 | 1.2133 | 1.0524 | 13 | none |
+| sky130_fd_sc_hd__nand2_1 | B->Y | any | rise | +2.08 to +108.69 | 1.0473 | 1.0602 | 1.1242 | 1.0501 | 0 | none |
+| sky130_fd_sc_hd__nand2_1 | B->Y | any | fall | +0.54 to +34.16 | 1.0205 | 1.0290 | 1.0897 | 1.0262 | 11 | none |
 
 ## ss_n40C_1v28 (candidates, corner held back)
 
@@ -131,7 +131,7 @@ Both kinds of device age. NBTI weakens the PMOS and slows the rise arcs; PBTI wi
 | sky130_fd_sc_hd__a21oi_1 | B1->Y | !A1&A2 | rise | +67.56 to +862.15 | 1.0438 | 1.1429 | 1.1877 | 1.1414 | 0 | none |
 | sky130_fd_sc_hd__a21oi_1 | B1->Y | !A1&A2 | fall | +0.25 to +32.58 | 1.0065 | 1.0110 | 1.0244 | 1.0096 | 0 | none |
 | sky130_fd_sc_hd__a21oi_1 | B1->Y | A1&!A2 | rise | +94.88 to +891.18 | 1.0434 | 1.1485 | 1.1877 | 1.1472 | 0 | none |
-| sky130_fd_sc_hd__a21oi_1 | B1->Y | A1&!A2 | fall | +0.23 to +32.53 | 1.0065 | 1.0109 | 1.0244 | 1.0096 | 0 | none |
+| sky130_fd_sc_hd__a21oi_1 | B1->Y | A1&!A2 | fall | +0.23 to +32.54 | 1.0065 | 1.0109 | 1.0244 | 1.0096 | 0 | none |
 
 ### Other cells
 
@@ -164,14 +164,14 @@ Both kinds of device age. NBTI weakens the PMOS and slows the rise arcs; PBTI wi
 | sky130_fd_sc_hd__mux2i_1 | A0->Y | !A1&!S | rise | +67.31 to +669.32 | 1.0434 | 1.1391 | 1.1876 | 1.1231 | 0 | none |
 | sky130_fd_sc_hd__mux2i_1 | A0->Y | !A1&!S | fall | -0.15 to +29.29 | 0.9971 | 1.0087 | 1.0160 | 1.0069 | 0 | none |
 | sky130_fd_sc_hd__mux2i_1 | A0->Y | A1&!S | rise | +104.70 to +709.20 | 1.0434 | 1.1464 | 1.1877 | 1.1332 | 0 | none |
-| sky130_fd_sc_hd__mux2i_1 | A0->Y | A1&!S | fall | +0.37 to +30.85 | 1.0072 | 1.0112 | 1.0219 | 1.0100 | 0 | none |
+| sky130_fd_sc_hd__mux2i_1 | A0->Y | A1&!S | fall | +0.37 to +30.86 | 1.0072 | 1.0112 | 1.0219 | 1.0100 | 0 | none |
 | sky130_fd_sc_hd__mux2i_1 | A1->Y | !A0&S | rise | +71.09 to +672.98 | 1.0441 | 1.1399 | 1.1875 | 1.1242 | 0 | none |
 | sky130_fd_sc_hd__mux2i_1 | A1->Y | !A0&S | fall | -0.26 to +28.96 | 0.9953 | 1.0082 | 1.0147 | 1.0062 | 0 | none |
 | sky130_fd_sc_hd__mux2i_1 | A1->Y | A0&S | rise | +108.17 to +712.33 | 1.0440 | 1.1468 | 1.1876 | 1.1338 | 0 | none |
 | sky130_fd_sc_hd__mux2i_1 | A1->Y | A0&S | fall | +0.46 to +31.03 | 1.0076 | 1.0115 | 1.0221 | 1.0102 | 0 | none |
 | sky130_fd_sc_hd__mux2i_1 | S->Y | !A0&A1 | rise | +112.69 to +745.24 | 1.0461 | 1.1435 | 1.1866 | 1.1303 | 0 | none |
 | sky130_fd_sc_hd__mux2i_1 | S->Y | !A0&A1 | fall | -0.07 to +29.35 | 0.9989 | 1.0088 | 1.0141 | 1.0072 | 0 | none |
-| sky130_fd_sc_hd__mux2i_1 | S->Y | A0&!A1 | rise | +118.21 to +721.75 | 1.0623 | 1.1483 | 1.1841 | 1.1376 | 0 | none |
+| sky130_fd_sc_hd__mux2i_1 | S->Y | A0&!A1 | rise | +118.22 to +721.76 | 1.0623 | 1.1483 | 1.1841 | 1.1376 | 0 | none |
 | sky130_fd_sc_hd__mux2i_1 | S->Y | A0&!A1 | fall | +61.90 to +150.71 | 1.0339 | 1.0764 | 1.1441 | 1.0750 | 0 | none |
 | sky130_fd_sc_hd__xnor2_1 | A->Y | !B | rise | +111.25 to +685.44 | 1.0457 | 1.1312 | 1.1792 | 1.1264 | 0 | none |
 | sky130_fd_sc_hd__xnor2_1 | A->Y | !B | fall | +0.17 to +30.34 | 1.0025 | 1.0104 | 1.0152 | 1.0089 | 0 | none |
@@ -179,7 +179,7 @@ Both kinds of device age. NBTI weakens the PMOS and slows the rise arcs; PBTI wi
 | sky130_fd_sc_hd__xnor2_1 | A->Y | B | fall | +73.70 to +150.49 | 1.0353 | 1.0837 | 1.1552 | 1.0854 | 0 | none |
 | sky130_fd_sc_hd__xnor2_1 | B->Y | !A | rise | +101.14 to +646.82 | 1.0415 | 1.1319 | 1.1799 | 1.1270 | 0 | none |
 | sky130_fd_sc_hd__xnor2_1 | B->Y | !A | fall | +0.33 to +31.57 | 1.0050 | 1.0117 | 1.0188 | 1.0107 | 0 | none |
-| sky130_fd_sc_hd__xnor2_1 | B->Y | A | rise | +27.18 to +239.32 | 1.0274 | 1.0773 | 1.1439 | 1.0688 | 0 | none |
+| sky130_fd_sc_hd__xnor2_1 | B->Y | A | rise | +27.18 to +239.33 | 1.0274 | 1.0773 | 1.1439 | 1.0688 | 0 | none |
 | sky130_fd_sc_hd__xnor2_1 | B->Y | A | fall | +68.41 to +152.28 | 1.0351 | 1.0793 | 1.1507 | 1.0809 | 0 | none |
 | sky130_fd_sc_hd__maj3_1 | A->X | !B&C | rise | +31.43 to +790.08 | 1.0213 | 1.0888 | 1.1698 | 1.1005 | 0 | none |
 | sky130_fd_sc_hd__maj3_1 | A->X | !B&C | fall | +371.50 to +511.53 | 1.0777 | 1.1415 | 1.1668 | 1.1544 | 0 | none |
@@ -194,7 +194,7 @@ Both kinds of device age. NBTI weakens the PMOS and slows the rise arcs; PBTI wi
 | sky130_fd_sc_hd__maj3_1 | C->X | A&!B | rise | +31.28 to +789.36 | 1.0214 | 1.0886 | 1.1697 | 1.1003 | 0 | none |
 | sky130_fd_sc_hd__maj3_1 | C->X | A&!B | fall | +340.27 to +474.60 | 1.0740 | 1.1392 | 1.1663 | 1.1531 | 0 | none |
 | sky130_fd_sc_hd__buf_8 | A->X | any | rise | +17.58 to +5565.02 | 1.0248 | 1.0986 | 1.1798 | 1.0906 | 0 | none |
-| sky130_fd_sc_hd__buf_8 | A->X | any | fall | +83.62 to +215.95 | 1.0262 | 1.0577 | 1.1609 | 1.0935 | 0 | none |
+| sky130_fd_sc_hd__buf_8 | A->X | any | fall | +83.62 to +215.96 | 1.0262 | 1.0577 | 1.1609 | 1.0935 | 0 | none |
 | sky130_fd_sc_hd__inv_1 | A->Y | any | rise | +22.94 to +1116.78 | 1.0366 | 1.1297 | 1.1800 | 1.1299 | 0 | none |
 | sky130_fd_sc_hd__inv_1 | A->Y | any | fall | +0.24 to +32.46 | 1.0069 | 1.0111 | 1.0254 | 1.0077 | 0 | none |
 | sky130_fd_sc_hd__nand2_1 | A->Y | any | rise | +26.94 to +898.66 | 1.0362 | 1.1308 | 1.1799 | 1.1388 | 0 | none |

@@ -10,7 +10,7 @@ PMOS hot-carrier ageing is not in the default set. Eq. (3.11) of Study of Oxide 
 |---|---|---|
 | m | 2.84615 | 3.7 eV over 1.3 eV, the critical energy for an interface trap over the impact ionization threshold, given with Eq. (2.2) in section 2.2.2 of Aging Assessment and Reliability Aware Computing Platforms |
 | n | 0.5 | assumption: the time exponent of hot-carrier degradation, taken as 0.5 |
-| H | 7.04814e-07 A s/um | assumption: solved by egad hci --solve-h from the calibration target below |
+| H | 7.04787e-07 A s/um | assumption: solved by egad hci --solve-h from the calibration target below |
 
 | mission | value |
 |---|---|
@@ -27,7 +27,7 @@ H puts sky130_fd_sc_hd__inv_1 X0 at 20 mV after 10 years at 1.8 V, 125 C, tt mod
 | temperature | shift (mV) |
 |---|---|
 | 125 C | 20.0000 |
-| -40 C | 31.8399 |
+| -40 C | 31.8430 |
 
 ## Devices
 
@@ -35,76 +35,89 @@ Fingers of one group carry one entry, named after the first schematic device. Th
 
 | cell | group | instances | age tt_025C_1v80 | shift tt_025C_1v80 (mV) | edge tt_025C_1v80 | age ss_n40C_1v28 | shift ss_n40C_1v28 (mV) | edge ss_n40C_1v28 | shift ratio |
 |---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__a21oi_1 | X0 | X5 | 1.688e-06 | 1.2992 | A2 rise (A1=1 B1=0) | 2.434e-11 | 0.0049 | A2 rise (A1=1 B1=0) | 263.3 |
-| sky130_fd_sc_hd__a21oi_1 | X3 | X2 | 0.0004506 | 21.2278 | B1 rise (A1=1 A2=0) | 1.184e-07 | 0.3441 | B1 rise (A1=1 A2=0) | 61.69 |
-| sky130_fd_sc_hd__a21oi_1 | X5 | X0 | 7.769e-05 | 8.8140 | A1 rise (A2=1 B1=0) | 8.936e-09 | 0.0945 | A1 rise (A2=1 B1=0) | 93.24 |
-| sky130_fd_sc_hd__o2bb2a_2 | X2 | X8 | 5.521e-07 | 0.7430 | B2 rise (A1_N=1 A2_N=0 B1=0) | - | - | no Isub (model bin) | - |
-| sky130_fd_sc_hd__o2bb2a_2 | X3 | X3 X4 | 0.0006234 | 24.9672 | A2_N rise (A1_N=1 B1=1 B2=0) | 2.624e-07 | 0.5123 | A2_N rise (A1_N=1 B1=1 B2=0) | 48.74 |
-| sky130_fd_sc_hd__o2bb2a_2 | X4 | X9 | 0.000207 | 14.3889 | A2_N rise (A1_N=1 B1=0 B2=0) | - | - | no Isub (model bin) | - |
-| sky130_fd_sc_hd__o2bb2a_2 | X5 | X0 | 2.179e-06 | 1.4762 | A1_N rise (A2_N=1 B1=0 B2=0) | - | - | no Isub (model bin) | - |
-| sky130_fd_sc_hd__o2bb2a_2 | X7 | X5 | 0.0002198 | 14.8248 | A2_N fall (A1_N=1 B1=1 B2=1) | - | - | no Isub (model bin) | - |
-| sky130_fd_sc_hd__o2bb2a_2 | X13 | X13 | 4.483e-07 | 0.6695 | B1 rise (A1_N=1 A2_N=0 B2=0) | - | - | no Isub (model bin) | - |
-| sky130_fd_sc_hd__mux2i_1 | X3 | X8 | 4.878e-07 | 0.6984 | S rise (A0=0 A1=1) | 1.32e-12 | 0.0011 | S rise (A0=0 A1=1) | 607.9 |
-| sky130_fd_sc_hd__mux2i_1 | X5 | X7 | 2.916e-07 | 0.5400 | S fall (A0=1 A1=0) | 5.077e-13 | 0.0007 | S fall (A0=1 A1=0) | 757.9 |
-| sky130_fd_sc_hd__mux2i_1 | X6 | X1 | 0.0004586 | 21.4160 | S rise (A0=1 A1=0) | 4.064e-07 | 0.6375 | S rise (A0=1 A1=0) | 33.59 |
-| sky130_fd_sc_hd__mux2i_1 | X8 | X3 | 0.000213 | 14.5945 | A1 rise (A0=1 S=1) | 4.179e-08 | 0.2044 | A1 rise (A0=1 S=1) | 71.39 |
-| sky130_fd_sc_hd__mux2i_1 | X9 | X9 | 0.0002035 | 14.2648 | A0 rise (A1=1 S=0) | 3.412e-08 | 0.1847 | A0 rise (A1=1 S=0) | 77.23 |
-| sky130_fd_sc_hd__xnor2_1 | X3 | X5 | 4.479e-06 | 2.1163 | A rise (B=1) | 1.056e-10 | 0.0103 | A rise (B=1) | 205.9 |
-| sky130_fd_sc_hd__xnor2_1 | X4 | X3 | 9.769e-07 | 0.9884 | B rise (A=0) | 2.989e-12 | 0.0017 | B rise (A=0) | 571.7 |
-| sky130_fd_sc_hd__xnor2_1 | X5 | X2 | 0.0002562 | 16.0058 | B rise (A=1) | 1.948e-07 | 0.4413 | B rise (A=1) | 36.27 |
-| sky130_fd_sc_hd__xnor2_1 | X8 | X9 | 6.608e-07 | 0.8129 | A rise (B=0) | 1.338e-12 | 0.0012 | A rise (B=0) | 702.7 |
-| sky130_fd_sc_hd__xnor2_1 | X9 | X4 | 0.0001492 | 12.2139 | A fall (B=1) | 4.839e-08 | 0.2200 | A fall (B=1) | 55.52 |
-| sky130_fd_sc_hd__maj3_1 | X1 | X10 | 0.0002877 | 16.9616 | B rise (A=1 C=0) | - | - | no Isub (model bin) | - |
-| sky130_fd_sc_hd__maj3_1 | X2 | X7 | 0.0003478 | 18.6482 | B rise (A=0 C=1) | - | - | no Isub (model bin) | - |
-| sky130_fd_sc_hd__maj3_1 | X3 | X0 | 0.0007395 | 27.1944 | C fall (A=0 B=1) | 1.938e-07 | 0.4402 | B fall (A=1 C=0) | 61.78 |
-| sky130_fd_sc_hd__maj3_1 | X4 | X8 | 1.602e-06 | 1.2659 | A rise (B=1 C=0) | - | - | no Isub (model bin) | - |
-| sky130_fd_sc_hd__maj3_1 | X5 | X4 | 1.601e-06 | 1.2654 | A rise (B=0 C=1) | - | - | no Isub (model bin) | - |
-| sky130_fd_sc_hd__maj3_1 | X9 | X9 | 1.631e-06 | 1.2770 | C rise (A=0 B=1) | - | - | no Isub (model bin) | - |
-| sky130_fd_sc_hd__maj3_1 | X10 | X13 | 0.0001933 | 13.9030 | C rise (A=1 B=0) | - | - | no Isub (model bin) | - |
-| sky130_fd_sc_hd__buf_8 | X0 | X0 X1 X2 X5 X11 X15 X17 X18 | 0.0004307 | 20.7541 | A fall (no side input) | 5.853e-07 | 0.7651 | A fall (no side input) | 27.13 |
-| sky130_fd_sc_hd__buf_8 | X13 | X10 X14 X21 | 0.0004281 | 20.6898 | A rise (no side input) | 1.468e-07 | 0.3831 | A rise (no side input) | 54 |
-| sky130_fd_sc_hd__inv_1 | X0 | X0 | 0.0004 | 20.0000 | A rise (no side input) | 1.064e-07 | 0.3262 | A rise (no side input) | 61.31 |
-| sky130_fd_sc_hd__nand2_1 | X2 | X2 | 3.752e-06 | 1.9370 | B rise (A=1) | 6.37e-11 | 0.0080 | B rise (A=1) | 242.7 |
-| sky130_fd_sc_hd__nand2_1 | X3 | X1 | 0.0001823 | 13.5031 | A rise (B=1) | 3.362e-08 | 0.1834 | A rise (B=1) | 73.64 |
+| sky130_fd_sc_hd__a21oi_1 | X0 | X5 | 1.685e-06 | 1.2981 | A2 rise (A1=1 B1=0) | 2.46e-11 | 0.0050 | A2 rise (A1=1 B1=0) | 261.7 |
+| sky130_fd_sc_hd__a21oi_1 | X3 | X2 | 0.0004506 | 21.2269 | B1 rise (A1=1 A2=0) | 1.186e-07 | 0.3444 | B1 rise (A1=1 A2=0) | 61.63 |
+| sky130_fd_sc_hd__a21oi_1 | X5 | X0 | 0.000218 | 14.7644 | A2 fall (A1=0 B1=0) | 8.945e-09 | 0.0946 | A1 rise (A2=1 B1=0) | 156.1 |
+| sky130_fd_sc_hd__o2bb2a_2 | X2 | X8 | 5.51e-07 | 0.7423 | B2 rise (A1_N=1 A2_N=0 B1=0) | - | - | no Isub (model bin) | - |
+| sky130_fd_sc_hd__o2bb2a_2 | X3 | X3 X4 | 0.0006232 | 24.9646 | A2_N rise (A1_N=1 B1=1 B2=0) | 2.624e-07 | 0.5122 | A2_N rise (A1_N=1 B1=1 B2=0) | 48.74 |
+| sky130_fd_sc_hd__o2bb2a_2 | X4 | X9 | 0.0002831 | 16.8248 | A2_N rise (A1_N=1 B1=0 B2=0) | - | - | no Isub (model bin) | - |
+| sky130_fd_sc_hd__o2bb2a_2 | X5 | X0 | 2.172e-06 | 1.4738 | A1_N rise (A2_N=1 B1=0 B2=0) | - | - | no Isub (model bin) | - |
+| sky130_fd_sc_hd__o2bb2a_2 | X7 | X5 | 0.0002198 | 14.8254 | A2_N fall (A1_N=1 B1=1 B2=1) | - | - | no Isub (model bin) | - |
+| sky130_fd_sc_hd__o2bb2a_2 | X13 | X13 | 4.474e-07 | 0.6689 | B1 rise (A1_N=0 A2_N=1 B2=0) | - | - | no Isub (model bin) | - |
+| sky130_fd_sc_hd__mux2i_1 | X3 | X8 | 4.873e-07 | 0.6981 | S rise (A0=0 A1=1) | 1.33e-12 | 0.0012 | S rise (A0=0 A1=1) | 605.3 |
+| sky130_fd_sc_hd__mux2i_1 | X5 | X7 | 2.916e-07 | 0.5400 | S fall (A0=1 A1=0) | 5.115e-13 | 0.0007 | S fall (A0=1 A1=0) | 755.1 |
+| sky130_fd_sc_hd__mux2i_1 | X6 | X1 | 0.0004587 | 21.4170 | S rise (A0=1 A1=0) | 4.077e-07 | 0.6385 | S rise (A0=1 A1=0) | 33.54 |
+| sky130_fd_sc_hd__mux2i_1 | X8 | X3 | 0.000213 | 14.5932 | A1 rise (A0=1 S=1) | 4.185e-08 | 0.2046 | A1 rise (A0=1 S=1) | 71.33 |
+| sky130_fd_sc_hd__mux2i_1 | X9 | X9 | 0.0003095 | 17.5934 | S rise (A0=0 A1=0) | 3.416e-08 | 0.1848 | A0 rise (A1=1 S=0) | 95.19 |
+| sky130_fd_sc_hd__xnor2_1 | X3 | X5 | 4.471e-06 | 2.1145 | A rise (B=1) | 1.069e-10 | 0.0103 | A rise (B=1) | 204.5 |
+| sky130_fd_sc_hd__xnor2_1 | X4 | X3 | 9.757e-07 | 0.9878 | B rise (A=0) | 3.003e-12 | 0.0017 | B rise (A=0) | 570.1 |
+| sky130_fd_sc_hd__xnor2_1 | X5 | X2 | 0.0006175 | 24.8487 | A fall (B=0) | 1.961e-07 | 0.4428 | B rise (A=1) | 56.12 |
+| sky130_fd_sc_hd__xnor2_1 | X8 | X9 | 6.606e-07 | 0.8128 | A rise (B=0) | 1.347e-12 | 0.0012 | A rise (B=0) | 700.2 |
+| sky130_fd_sc_hd__xnor2_1 | X9 | X4 | 0.0001492 | 12.2148 | A fall (B=1) | 4.845e-08 | 0.2201 | A fall (B=1) | 55.49 |
+| sky130_fd_sc_hd__maj3_1 | X1 | X10 | 0.0006944 | 26.3522 | B fall (A=0 C=1) | - | - | no Isub (model bin) | - |
+| sky130_fd_sc_hd__maj3_1 | X2 | X7 | 0.0007918 | 28.1389 | B fall (A=1 C=0) | - | - | no Isub (model bin) | - |
+| sky130_fd_sc_hd__maj3_1 | X3 | X0 | 0.0007394 | 27.1922 | C fall (A=0 B=1) | 1.936e-07 | 0.4400 | B fall (A=1 C=0) | 61.79 |
+| sky130_fd_sc_hd__maj3_1 | X4 | X8 | 1.598e-06 | 1.2642 | A rise (B=1 C=0) | - | - | no Isub (model bin) | - |
+| sky130_fd_sc_hd__maj3_1 | X5 | X4 | 1.599e-06 | 1.2645 | A rise (B=0 C=1) | - | - | no Isub (model bin) | - |
+| sky130_fd_sc_hd__maj3_1 | X9 | X9 | 1.628e-06 | 1.2759 | C rise (A=0 B=1) | - | - | no Isub (model bin) | - |
+| sky130_fd_sc_hd__maj3_1 | X10 | X13 | 0.0005504 | 23.4596 | C fall (A=0 B=1) | - | - | no Isub (model bin) | - |
+| sky130_fd_sc_hd__buf_8 | X0 | X0 X1 X2 X5 X11 X15 X17 X18 | 0.0004309 | 20.7583 | A fall (no side input) | 5.87e-07 | 0.7662 | A fall (no side input) | 27.09 |
+| sky130_fd_sc_hd__buf_8 | X13 | X10 X14 X21 | 0.0004281 | 20.6895 | A rise (no side input) | 1.471e-07 | 0.3835 | A rise (no side input) | 53.95 |
+| sky130_fd_sc_hd__inv_1 | X0 | X0 | 0.0004 | 20.0000 | A rise (no side input) | 1.066e-07 | 0.3266 | A rise (no side input) | 61.25 |
+| sky130_fd_sc_hd__nand2_1 | X2 | X2 | 3.74e-06 | 1.9338 | B rise (A=1) | 6.431e-11 | 0.0080 | B rise (A=1) | 241.1 |
+| sky130_fd_sc_hd__nand2_1 | X3 | X1 | 0.0004873 | 22.0757 | B fall (A=0) | 3.367e-08 | 0.1835 | A rise (B=1) | 120.3 |
 
 ## Coupling edges
 
-An edge is a coupling edge of a device when it leaves the device's own gate unchanged: the simulated voltage of the gate net lies within 10 % of the supply of the same rail at the start of the transient (the operating point before the edge) and at its end. Such an edge can still age the device where a neighbour in its stack turns off, injects its channel charge into the node they share and drives it below ground. The share is the part of the age that comes from coupling edges, under the profile that gives the age. The largest |Vds| is taken over the samples that carry the age (integrand above 0, on an edge that occurs), and is also given above the corner's stress supply (1.8 V at tt_025C_1v80, 1.28 V at ss_n40C_1v28). The integral of an edge ends with its window, and a coupling current can outlast it (Characterisation method, section Hot-carrier injection).
+An edge is a coupling edge of a device when it leaves the device's own gate unchanged: the simulated voltage of the gate net lies within 10 % of the supply of the same rail at the start of the transient (the operating point before the edge) and at its end. Such an edge can still age the device where a neighbour in its stack turns off, injects its channel charge into the node they share and drives it below ground. The share is the part of the age that comes from coupling edges, under the profile that gives the age. The largest |Vds| is taken over the samples that carry the age (integrand above its after-edge value, on an edge that occurs), and is also given above the corner's stress supply (1.8 V at tt_025C_1v80, 1.28 V at ss_n40C_1v28). The window of the edge runs until the coupling current has settled too.
 
 | cell | group | coupling share tt_025C_1v80 (%) | largest abs(Vds) tt_025C_1v80 (V) | above supply tt_025C_1v80 (mV) | coupling share ss_n40C_1v28 (%) | largest abs(Vds) ss_n40C_1v28 (V) | above supply ss_n40C_1v28 (mV) |
 |---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__a21oi_1 | X0 | 0.0 | 1.6552 | -144.8 | 0.0 | 1.1492 | -130.8 |
+| sky130_fd_sc_hd__a21oi_1 | X0 | 0.0 | 1.6551 | -144.9 | 0.0 | 1.1495 | -130.5 |
 | sky130_fd_sc_hd__a21oi_1 | X3 | 0.0 | 1.8705 | +70.5 | 0.0 | 1.3576 | +77.6 |
-| sky130_fd_sc_hd__a21oi_1 | X5 | 20.7 | 1.9923 | +192.3 | 0.0 | 1.3093 | +29.3 |
-| sky130_fd_sc_hd__o2bb2a_2 | X2 | 0.0 | 1.5572 | -242.8 | no Isub | - | - |
-| sky130_fd_sc_hd__o2bb2a_2 | X3 | 0.0 | 1.8632 | +63.2 | 0.0 | 1.3500 | +70.0 |
-| sky130_fd_sc_hd__o2bb2a_2 | X4 | 10.0 | 1.9862 | +186.2 | no Isub | - | - |
-| sky130_fd_sc_hd__o2bb2a_2 | X5 | 0.0 | 1.6294 | -170.6 | no Isub | - | - |
+| sky130_fd_sc_hd__a21oi_1 | X5 | 71.7 | 1.9923 | +192.3 | 0.0 | 1.3093 | +29.3 |
+| sky130_fd_sc_hd__o2bb2a_2 | X2 | 0.0 | 1.5571 | -242.9 | no Isub | - | - |
+| sky130_fd_sc_hd__o2bb2a_2 | X3 | 0.0 | 1.8631 | +63.1 | 0.0 | 1.3500 | +70.0 |
+| sky130_fd_sc_hd__o2bb2a_2 | X4 | 34.2 | 1.9862 | +186.2 | no Isub | - | - |
+| sky130_fd_sc_hd__o2bb2a_2 | X5 | 0.0 | 1.6292 | -170.8 | no Isub | - | - |
 | sky130_fd_sc_hd__o2bb2a_2 | X7 | 0.0 | 1.8608 | +60.8 | no Isub | - | - |
-| sky130_fd_sc_hd__o2bb2a_2 | X13 | 0.0 | 1.5476 | -252.4 | no Isub | - | - |
-| sky130_fd_sc_hd__mux2i_1 | X3 | 0.0 | 1.5796 | -220.4 | 0.0 | 1.0763 | -203.7 |
-| sky130_fd_sc_hd__mux2i_1 | X5 | 0.0 | 1.5727 | -227.3 | 0.0 | 1.0577 | -222.3 |
-| sky130_fd_sc_hd__mux2i_1 | X6 | 0.0 | 1.8630 | +63.0 | 0.0 | 1.3948 | +114.8 |
+| sky130_fd_sc_hd__o2bb2a_2 | X13 | 0.0 | 1.5475 | -252.5 | no Isub | - | - |
+| sky130_fd_sc_hd__mux2i_1 | X3 | 0.0 | 1.5795 | -220.5 | 0.0 | 1.0764 | -203.6 |
+| sky130_fd_sc_hd__mux2i_1 | X5 | 0.0 | 1.5727 | -227.3 | 0.0 | 1.0579 | -222.1 |
+| sky130_fd_sc_hd__mux2i_1 | X6 | 0.0 | 1.8630 | +63.0 | 0.0 | 1.3950 | +115.0 |
 | sky130_fd_sc_hd__mux2i_1 | X8 | 0.0 | 1.8596 | +59.6 | 0.0 | 1.3436 | +63.6 |
-| sky130_fd_sc_hd__mux2i_1 | X9 | 4.0 | 1.9738 | +173.8 | 0.0 | 1.3368 | +56.8 |
-| sky130_fd_sc_hd__xnor2_1 | X3 | 0.0 | 1.6724 | -127.6 | 0.0 | 1.1702 | -109.8 |
-| sky130_fd_sc_hd__xnor2_1 | X4 | 0.0 | 1.5752 | -224.8 | 0.0 | 1.0784 | -201.6 |
-| sky130_fd_sc_hd__xnor2_1 | X5 | 20.4 | 2.0225 | +222.5 | 3.9 | 1.4782 | +198.2 |
-| sky130_fd_sc_hd__xnor2_1 | X8 | 0.0 | 1.5573 | -242.7 | 0.0 | 1.0604 | -219.6 |
+| sky130_fd_sc_hd__mux2i_1 | X9 | 36.9 | 1.9738 | +173.8 | 0.0 | 1.3368 | +56.8 |
+| sky130_fd_sc_hd__xnor2_1 | X3 | 0.0 | 1.6723 | -127.7 | 0.0 | 1.1704 | -109.6 |
+| sky130_fd_sc_hd__xnor2_1 | X4 | 0.0 | 1.5752 | -224.8 | 0.0 | 1.0786 | -201.4 |
+| sky130_fd_sc_hd__xnor2_1 | X5 | 67.0 | 2.0225 | +222.5 | 4.4 | 1.4782 | +198.2 |
+| sky130_fd_sc_hd__xnor2_1 | X8 | 0.0 | 1.5573 | -242.7 | 0.0 | 1.0606 | -219.4 |
 | sky130_fd_sc_hd__xnor2_1 | X9 | 0.0 | 1.8472 | +47.2 | 0.0 | 1.3351 | +55.1 |
-| sky130_fd_sc_hd__maj3_1 | X1 | 7.4 | 2.0283 | +228.3 | no Isub | - | - |
-| sky130_fd_sc_hd__maj3_1 | X2 | 6.1 | 2.0307 | +230.7 | no Isub | - | - |
+| sky130_fd_sc_hd__maj3_1 | X1 | 21.6 | 2.0291 | +229.1 | no Isub | - | - |
+| sky130_fd_sc_hd__maj3_1 | X2 | 20.1 | 2.0327 | +232.7 | no Isub | - | - |
 | sky130_fd_sc_hd__maj3_1 | X3 | 0.0 | 1.8301 | +30.1 | 0.0 | 1.3060 | +26.0 |
-| sky130_fd_sc_hd__maj3_1 | X4 | 0.0 | 1.6522 | -147.8 | no Isub | - | - |
-| sky130_fd_sc_hd__maj3_1 | X5 | 0.0 | 1.6522 | -147.8 | no Isub | - | - |
-| sky130_fd_sc_hd__maj3_1 | X9 | 0.0 | 1.6532 | -146.8 | no Isub | - | - |
-| sky130_fd_sc_hd__maj3_1 | X10 | 11.2 | 2.0213 | +221.3 | no Isub | - | - |
-| sky130_fd_sc_hd__buf_8 | X0 | 0.0 | 1.8851 | +85.1 | 0.0 | 1.4015 | +121.5 |
-| sky130_fd_sc_hd__buf_8 | X13 | 0.0 | 1.8493 | +49.3 | 0.0 | 1.3544 | +74.4 |
-| sky130_fd_sc_hd__inv_1 | X0 | 0.0 | 1.8439 | +43.9 | 0.0 | 1.3429 | +62.9 |
-| sky130_fd_sc_hd__nand2_1 | X2 | 0.0 | 1.6616 | -138.4 | 0.0 | 1.1564 | -123.6 |
-| sky130_fd_sc_hd__nand2_1 | X3 | 20.4 | 1.9969 | +196.9 | 0.0 | 1.3300 | +50.0 |
+| sky130_fd_sc_hd__maj3_1 | X4 | 0.0 | 1.6520 | -148.0 | no Isub | - | - |
+| sky130_fd_sc_hd__maj3_1 | X5 | 0.0 | 1.6521 | -147.9 | no Isub | - | - |
+| sky130_fd_sc_hd__maj3_1 | X9 | 0.0 | 1.6531 | -146.9 | no Isub | - | - |
+| sky130_fd_sc_hd__maj3_1 | X10 | 27.4 | 2.0215 | +221.5 | no Isub | - | - |
+| sky130_fd_sc_hd__buf_8 | X0 | 0.0 | 1.8851 | +85.1 | 0.0 | 1.4016 | +121.6 |
+| sky130_fd_sc_hd__buf_8 | X13 | 0.0 | 1.8493 | +49.3 | 0.0 | 1.3545 | +74.5 |
+| sky130_fd_sc_hd__inv_1 | X0 | 0.0 | 1.8439 | +43.9 | 0.0 | 1.3430 | +63.0 |
+| sky130_fd_sc_hd__nand2_1 | X2 | 0.0 | 1.6614 | -138.6 | 0.0 | 1.1566 | -123.4 |
+| sky130_fd_sc_hd__nand2_1 | X3 | 70.2 | 1.9969 | +196.9 | 0.0 | 1.3301 | +50.1 |
 
-At tt_025C_1v80, the HCI shifts of the 31 device groups span 0.54 to 27.19 mV, and every group gets substrate current from its model bin. The largest age from coupling edges is that of sky130_fd_sc_hd__xnor2_1 X5, 20.4 % of the age behind its 16.01 mV, with |Vds| up to 2.0225 V.
+## Edge windows
 
-At ss_n40C_1v28, the HCI shifts of the 20 device groups with substrate current span 0.0007126 to 0.7651 mV. The other 11 of the 31 groups get none from their model bin (no Isub), so their HCI shift is unknown rather than 0. The largest age from coupling edges is that of sky130_fd_sc_hd__xnor2_1 X5, 3.9 % of the age behind its 0.4413 mV, with |Vds| up to 1.4782 V.
+Each edge's window runs until the integrand of every NMOS is back at its value at the DC operating point of the state after the edge (within 1 % of it, or within 1e-30 A/um), or its |Ids| is below the 1 nA floor, and every output within 10 % of the supply of a rail. The first window ends 1 ns after the input ramp, and each next is twice as long, at most 6 times. The age counts the excess of the integral over the after-edge value, and a negative excess counts as 0. The window does not depend on the clock, and a clock period shorter than the longest window is refused, since the next edge would start inside the last one's tail. A group's window is the time from the start of the transient until its integrand stays back, over its devices and every edge.
+
+| corner | longest window (ns) | cell | group | edge | clock period (ns) |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | 24.434 | sky130_fd_sc_hd__xnor2_1 | X5 | A fall (B=0) | 100 |
+| ss_n40C_1v28 | 1.361 | sky130_fd_sc_hd__maj3_1 | X3 | C fall (A=0 B=1) | 100 |
+
+At tt_025C_1v80 no group has an integrand above 0 at the operating point after any edge, so nothing is taken off.
+
+At ss_n40C_1v28 no group has an integrand above 0 at the operating point after any edge, so nothing is taken off.
+
+At tt_025C_1v80, the HCI shifts of the 31 device groups span 0.54 to 28.14 mV, and every group gets substrate current from its model bin. The largest age from coupling edges is that of sky130_fd_sc_hd__xnor2_1 X5, 67.0 % of the age behind its 24.85 mV, with |Vds| up to 2.0225 V.
+
+At ss_n40C_1v28, the HCI shifts of the 20 device groups with substrate current span 0.0007152 to 0.7662 mV. The other 11 of the 31 groups get none from their model bin (no Isub), so their HCI shift is unknown rather than 0. The largest age from coupling edges is that of sky130_fd_sc_hd__xnor2_1 X5, 4.4 % of the age behind its 0.4428 mV, with |Vds| up to 1.4782 V.

@@ -41,26 +41,26 @@ A stage is timed at a merged slew when the input slew that OpenSTA reports for i
 | tt_025C_1v80 | fresh | a[0] fall to y fall | a21oi_1, inv_1, nand2_1 | 0 | 3 | 0.3277 | 0.3253 | 0.3253 | 0.3222 | +1.7 % (20 %) | +1.0 % | -0.00 % | _51_ a21oi_1 | +0.7 % | yes |
 | tt_025C_1v80 | fresh | a[0] fall to s[0] fall | xnor2_1 | 2 | 1 | 0.2900 | 0.2900 | 0.2900 | 0.2930 | -1.0 % (10 %) | -1.0 % | -0.00 % | none | +0.0 % | yes |
 | tt_025C_1v80 | fresh | b[2] rise to z fall | a21oi_1 | 0 | 1 | 0.0883 | 0.0883 | 0.0883 | 0.0884 | -0.1 % (10 %) | -0.1 % | -0.00 % | none | +0.0 % | yes |
-| tt_025C_1v80 | aged | cin fall to s[3] rise | maj3_1, xnor2_1 | 1 | 8 | 1.5937 | 1.5820 | 1.5820 | 1.5613 | +2.1 % (20 %) | +1.3 % | +0.00 % | _27_ maj3_1, _29_ maj3_1, _32_ xnor2_1 | +0.7 % | yes |
-| tt_025C_1v80 | aged | cin fall to s[2] rise | maj3_1, xnor2_1 | 1 | 4 | 1.1337 | 1.1256 | 1.1256 | 1.1105 | +2.1 % (20 %) | +1.4 % | -0.00 % | _27_ maj3_1, _33_ xnor2_1 | +0.7 % | yes |
-| tt_025C_1v80 | aged | b[0] rise to cout rise | maj3_1 | 0 | 16 | 0.8675 | 0.8652 | 0.8652 | 0.8837 | -1.8 % (10 %) | -2.1 % | +0.00 % | none | +0.3 % | yes |
-| tt_025C_1v80 | aged | cin fall to s[1] rise | maj3_1, xnor2_1 | 1 | 2 | 0.6737 | 0.6692 | 0.6692 | 0.6598 | +2.1 % (20 %) | +1.4 % | +0.00 % | _34_ xnor2_1 | +0.7 % | yes |
-| tt_025C_1v80 | aged | e[6] fall to p rise | xnor2_1 | 3 | 1 | 0.5319 | 0.5047 | 0.5047 | 0.4994 | +6.5 % (20 %) | +1.1 % | +0.00 % | _46_ xnor2_1 | +5.4 % | yes |
-| tt_025C_1v80 | aged | g[1] fall to w rise | a21oi_1, xnor2_1 | 1 | 1 | 0.4840 | 0.4840 | 0.4840 | 0.4862 | -0.5 % (10 %) | -0.5 % | +0.00 % | none | +0.0 % | yes |
-| tt_025C_1v80 | aged | m[0] fall to q rise | inv_1, mux2i_1 | 1 | 4 | 0.4524 | 0.4404 | 0.4404 | 0.4451 | +1.6 % (20 %) | -1.1 % | +0.00 % | _37_ inv_1, _39_ mux2i_1 | +2.7 % | yes |
-| tt_025C_1v80 | aged | a[0] fall to s[0] rise | xnor2_1 | 2 | 1 | 0.3705 | 0.3705 | 0.3705 | 0.3641 | +1.8 % (10 %) | +1.8 % | -0.00 % | none | +0.0 % | yes |
-| tt_025C_1v80 | aged | a[0] rise to y rise | a21oi_1, inv_1, nand2_1 | 0 | 3 | 0.3424 | 0.3380 | 0.3380 | 0.3374 | +1.5 % (20 %) | +0.2 % | -0.00 % | _50_ a21oi_1, _52_ inv_1 | +1.3 % | yes |
-| tt_025C_1v80 | aged | a[1] fall to z rise | a21oi_1 | 0 | 1 | 0.2136 | 0.2136 | 0.2136 | 0.2137 | -0.0 % (10 %) | -0.0 % | -0.00 % | none | +0.0 % | yes |
-| tt_025C_1v80 | aged | cin fall to cout fall | maj3_1 | 0 | 16 | 1.8168 | 1.8061 | 1.8061 | 1.7902 | +1.5 % (20 %) | +0.9 % | -0.00 % | _27_ maj3_1, _29_ maj3_1, _31_ maj3_1 | +0.6 % | yes |
-| tt_025C_1v80 | aged | cin fall to s[3] fall | maj3_1, xnor2_1 | 1 | 8 | 1.5443 | 1.5320 | 1.5320 | 1.5127 | +2.1 % (20 %) | +1.3 % | +0.00 % | _27_ maj3_1, _29_ maj3_1, _32_ xnor2_1 | +0.8 % | yes |
-| tt_025C_1v80 | aged | cin fall to s[2] fall | maj3_1, xnor2_1 | 1 | 4 | 1.0843 | 1.0756 | 1.0756 | 1.0619 | +2.1 % (20 %) | +1.3 % | -0.00 % | _27_ maj3_1, _33_ xnor2_1 | +0.8 % | yes |
-| tt_025C_1v80 | aged | cin fall to s[1] fall | maj3_1, xnor2_1 | 1 | 2 | 0.6244 | 0.6191 | 0.6191 | 0.6111 | +2.2 % (20 %) | +1.3 % | +0.00 % | _34_ xnor2_1 | +0.9 % | yes |
-| tt_025C_1v80 | aged | m[0] rise to q fall | inv_1, mux2i_1 | 1 | 4 | 0.4916 | 0.4780 | 0.4780 | 0.4644 | +5.8 % (20 %) | +2.9 % | +0.00 % | _37_ inv_1, _38_ mux2i_1, _39_ mux2i_1 | +2.9 % | yes |
-| tt_025C_1v80 | aged | e[2] fall to p fall | xnor2_1 | 3 | 1 | 0.4752 | 0.4497 | 0.4497 | 0.4468 | +6.4 % (20 %) | +0.6 % | +0.00 % | _46_ xnor2_1 | +5.7 % | yes |
-| tt_025C_1v80 | aged | g[1] fall to w fall | a21oi_1, xnor2_1 | 1 | 1 | 0.4364 | 0.4151 | 0.4151 | 0.4183 | +4.3 % (20 %) | -0.8 % | +0.00 % | gate_w a21oi_1 | +5.1 % | yes |
-| tt_025C_1v80 | aged | a[0] fall to y fall | a21oi_1, inv_1, nand2_1 | 0 | 3 | 0.3445 | 0.3423 | 0.3423 | 0.3389 | +1.6 % (20 %) | +1.0 % | -0.00 % | _51_ a21oi_1 | +0.7 % | yes |
+| tt_025C_1v80 | aged | cin fall to s[3] rise | maj3_1, xnor2_1 | 1 | 8 | 1.5915 | 1.5797 | 1.5797 | 1.5591 | +2.1 % (20 %) | +1.3 % | +0.00 % | _27_ maj3_1, _29_ maj3_1, _32_ xnor2_1 | +0.8 % | yes |
+| tt_025C_1v80 | aged | cin fall to s[2] rise | maj3_1, xnor2_1 | 1 | 4 | 1.1323 | 1.1241 | 1.1241 | 1.1091 | +2.1 % (20 %) | +1.4 % | -0.00 % | _27_ maj3_1, _33_ xnor2_1 | +0.7 % | yes |
+| tt_025C_1v80 | aged | b[0] rise to cout rise | maj3_1 | 0 | 16 | 0.8723 | 0.8700 | 0.8700 | 0.8891 | -1.9 % (10 %) | -2.2 % | +0.00 % | none | +0.3 % | yes |
+| tt_025C_1v80 | aged | cin fall to s[1] rise | maj3_1, xnor2_1 | 1 | 2 | 0.6730 | 0.6684 | 0.6684 | 0.6590 | +2.1 % (20 %) | +1.4 % | -0.00 % | _34_ xnor2_1 | +0.7 % | yes |
+| tt_025C_1v80 | aged | e[6] fall to p rise | xnor2_1 | 3 | 1 | 0.5346 | 0.5067 | 0.5067 | 0.5015 | +6.6 % (20 %) | +1.0 % | -0.00 % | _46_ xnor2_1 | +5.6 % | yes |
+| tt_025C_1v80 | aged | g[1] fall to w rise | a21oi_1, xnor2_1 | 1 | 1 | 0.4838 | 0.4838 | 0.4838 | 0.4861 | -0.5 % (10 %) | -0.5 % | +0.00 % | none | +0.0 % | yes |
+| tt_025C_1v80 | aged | m[0] fall to q rise | inv_1, mux2i_1 | 1 | 4 | 0.4525 | 0.4404 | 0.4404 | 0.4451 | +1.6 % (20 %) | -1.1 % | +0.00 % | _37_ inv_1, _39_ mux2i_1 | +2.7 % | yes |
+| tt_025C_1v80 | aged | a[0] fall to s[0] rise | xnor2_1 | 2 | 1 | 0.3719 | 0.3719 | 0.3719 | 0.3655 | +1.8 % (10 %) | +1.8 % | +0.00 % | none | +0.0 % | yes |
+| tt_025C_1v80 | aged | b[1] rise to y rise | a21oi_1, inv_1, nand2_1 | 0 | 3 | 0.3425 | 0.3404 | 0.3404 | 0.3380 | +1.3 % (20 %) | +0.7 % | -0.00 % | _52_ inv_1 | +0.6 % | yes |
+| tt_025C_1v80 | aged | a[1] fall to z rise | a21oi_1 | 0 | 1 | 0.2135 | 0.2135 | 0.2135 | 0.2136 | -0.0 % (10 %) | -0.0 % | -0.00 % | none | +0.0 % | yes |
+| tt_025C_1v80 | aged | cin fall to cout fall | maj3_1 | 0 | 16 | 1.8140 | 1.8032 | 1.8032 | 1.7873 | +1.5 % (20 %) | +0.9 % | -0.00 % | _27_ maj3_1, _29_ maj3_1, _31_ maj3_1 | +0.6 % | yes |
+| tt_025C_1v80 | aged | cin fall to s[3] fall | maj3_1, xnor2_1 | 1 | 8 | 1.5421 | 1.5296 | 1.5296 | 1.5104 | +2.1 % (20 %) | +1.3 % | +0.00 % | _27_ maj3_1, _29_ maj3_1, _32_ xnor2_1 | +0.8 % | yes |
+| tt_025C_1v80 | aged | cin fall to s[2] fall | maj3_1, xnor2_1 | 1 | 4 | 1.0828 | 1.0739 | 1.0739 | 1.0603 | +2.1 % (20 %) | +1.3 % | +0.00 % | _27_ maj3_1, _33_ xnor2_1 | +0.8 % | yes |
+| tt_025C_1v80 | aged | cin fall to s[1] fall | maj3_1, xnor2_1 | 1 | 2 | 0.6235 | 0.6183 | 0.6183 | 0.6103 | +2.2 % (20 %) | +1.3 % | +0.00 % | _34_ xnor2_1 | +0.9 % | yes |
+| tt_025C_1v80 | aged | m[0] rise to q fall | inv_1, mux2i_1 | 1 | 4 | 0.4914 | 0.4779 | 0.4779 | 0.4642 | +5.9 % (20 %) | +2.9 % | -0.00 % | _37_ inv_1, _38_ mux2i_1, _39_ mux2i_1 | +2.9 % | yes |
+| tt_025C_1v80 | aged | e[2] fall to p fall | xnor2_1 | 3 | 1 | 0.4765 | 0.4510 | 0.4510 | 0.4481 | +6.3 % (20 %) | +0.6 % | -0.00 % | _46_ xnor2_1 | +5.7 % | yes |
+| tt_025C_1v80 | aged | g[1] fall to w fall | a21oi_1, xnor2_1 | 1 | 1 | 0.4366 | 0.4154 | 0.4154 | 0.4186 | +4.3 % (20 %) | -0.8 % | -0.00 % | gate_w a21oi_1 | +5.1 % | yes |
+| tt_025C_1v80 | aged | a[0] fall to y fall | a21oi_1, inv_1, nand2_1 | 0 | 3 | 0.3445 | 0.3423 | 0.3423 | 0.3389 | +1.6 % (20 %) | +1.0 % | +0.00 % | _51_ a21oi_1 | +0.6 % | yes |
 | tt_025C_1v80 | aged | a[0] fall to s[0] fall | xnor2_1 | 2 | 1 | 0.3057 | 0.3057 | 0.3057 | 0.3083 | -0.8 % (10 %) | -0.8 % | -0.00 % | none | +0.0 % | yes |
-| tt_025C_1v80 | aged | b[2] rise to z fall | a21oi_1 | 0 | 1 | 0.0897 | 0.0897 | 0.0897 | 0.0898 | -0.1 % (10 %) | -0.1 % | +0.00 % | none | +0.0 % | yes |
+| tt_025C_1v80 | aged | b[2] rise to z fall | a21oi_1 | 0 | 1 | 0.0903 | 0.0903 | 0.0903 | 0.0904 | -0.1 % (10 %) | -0.1 % | -0.00 % | none | +0.0 % | yes |
 | ss_n40C_1v28 | fresh | cin fall to s[3] rise | maj3_1, xnor2_1 | 1 | 8 | 10.0171 | 10.0159 | 10.0159 | 9.9078 | +1.1 % (10 %) | +1.1 % | -0.00 % | none | +0.0 % | yes |
 | ss_n40C_1v28 | fresh | cin fall to s[2] rise | maj3_1, xnor2_1 | 1 | 4 | 7.1128 | 7.1120 | 7.1120 | 7.0433 | +1.0 % (10 %) | +1.0 % | +0.00 % | none | +0.0 % | yes |
 | ss_n40C_1v28 | fresh | cin fall to s[1] rise | maj3_1, xnor2_1 | 1 | 2 | 4.2085 | 4.2081 | 4.2081 | 4.1791 | +0.7 % (10 %) | +0.7 % | -0.00 % | none | +0.0 % | yes |
@@ -81,25 +81,25 @@ A stage is timed at a merged slew when the input slew that OpenSTA reports for i
 | ss_n40C_1v28 | fresh | a[0] fall to s[0] fall | xnor2_1 | 2 | 1 | 1.7610 | 1.7610 | 1.7610 | 1.7090 | +3.0 % (10 %) | +3.0 % | +0.00 % | none | +0.0 % | yes |
 | ss_n40C_1v28 | fresh | a[0] fall to y fall | a21oi_1, inv_1, nand2_1 | 0 | 3 | 1.7165 | 1.7165 | 1.7165 | 1.6763 | +2.4 % (10 %) | +2.4 % | +0.00 % | none | +0.0 % | yes |
 | ss_n40C_1v28 | fresh | a[1] rise to z fall | a21oi_1 | 0 | 1 | 0.1711 | 0.1711 | 0.1711 | 0.1713 | -0.1 % (10 %) | -0.1 % | -0.00 % | none | +0.0 % | yes |
-| ss_n40C_1v28 | aged | cin fall to s[3] rise | maj3_1, xnor2_1 | 1 | 8 | 11.6642 | 11.6642 | 11.6642 | 11.5367 | +1.1 % (10 %) | +1.1 % | +0.00 % | none | +0.0 % | yes |
+| ss_n40C_1v28 | aged | cin fall to s[3] rise | maj3_1, xnor2_1 | 1 | 8 | 11.6642 | 11.6642 | 11.6642 | 11.5367 | +1.1 % (10 %) | +1.1 % | -0.00 % | none | +0.0 % | yes |
 | ss_n40C_1v28 | aged | cin fall to s[2] rise | maj3_1, xnor2_1 | 1 | 4 | 8.2860 | 8.2860 | 8.2860 | 8.2058 | +1.0 % (10 %) | +1.0 % | -0.00 % | none | +0.0 % | yes |
-| ss_n40C_1v28 | aged | cin fall to s[1] rise | maj3_1, xnor2_1 | 1 | 2 | 4.9078 | 4.9078 | 4.9078 | 4.8749 | +0.7 % (10 %) | +0.7 % | -0.00 % | none | +0.0 % | yes |
+| ss_n40C_1v28 | aged | cin fall to s[1] rise | maj3_1, xnor2_1 | 1 | 2 | 4.9078 | 4.9078 | 4.9078 | 4.8749 | +0.7 % (10 %) | +0.7 % | +0.00 % | none | +0.0 % | yes |
 | ss_n40C_1v28 | aged | cin rise to cout rise | maj3_1 | 0 | 16 | 4.5877 | 4.5839 | 4.5839 | 4.6187 | -0.7 % (10 %) | -0.8 % | +0.00 % | none | +0.1 % | yes |
-| ss_n40C_1v28 | aged | e[6] fall to p rise | xnor2_1 | 3 | 1 | 3.6084 | 3.2686 | 3.2686 | 3.2366 | +11.5 % (20 %) | +1.0 % | -0.00 % | _46_ xnor2_1 | +10.5 % | yes |
+| ss_n40C_1v28 | aged | e[6] fall to p rise | xnor2_1 | 3 | 1 | 3.6084 | 3.2686 | 3.2686 | 3.2366 | +11.5 % (20 %) | +1.0 % | +0.00 % | _46_ xnor2_1 | +10.5 % | yes |
 | ss_n40C_1v28 | aged | g[1] fall to w rise | a21oi_1, xnor2_1 | 1 | 1 | 3.3633 | 3.3633 | 3.3633 | 3.3451 | +0.5 % (10 %) | +0.5 % | -0.00 % | none | +0.0 % | yes |
 | ss_n40C_1v28 | aged | m[0] fall to q rise | inv_1, mux2i_1 | 1 | 4 | 2.5576 | 2.5457 | 2.5457 | 2.6048 | -1.8 % (10 %) | -2.3 % | -0.00 % | none | +0.5 % | yes |
 | ss_n40C_1v28 | aged | a[0] fall to s[0] rise | xnor2_1 | 2 | 1 | 2.4969 | 2.4969 | 2.4969 | 2.4506 | +1.9 % (10 %) | +1.9 % | -0.00 % | none | +0.0 % | yes |
 | ss_n40C_1v28 | aged | a[0] rise to y rise | a21oi_1, inv_1, nand2_1 | 0 | 3 | 2.0649 | 2.0647 | 2.0647 | 2.0602 | +0.2 % (10 %) | +0.2 % | -0.00 % | none | +0.0 % | yes |
 | ss_n40C_1v28 | aged | a[1] fall to z rise | a21oi_1 | 0 | 1 | 1.4548 | 1.4548 | 1.4548 | 1.4564 | -0.1 % (10 %) | -0.1 % | +0.00 % | none | +0.0 % | yes |
-| ss_n40C_1v28 | aged | cin fall to cout fall | maj3_1 | 0 | 16 | 13.3262 | 13.3262 | 13.3262 | 13.1865 | +1.1 % (10 %) | +1.1 % | +0.00 % | none | +0.0 % | yes |
-| ss_n40C_1v28 | aged | cin fall to s[3] fall | maj3_1, xnor2_1 | 1 | 8 | 10.8880 | 10.8880 | 10.8880 | 10.7663 | +1.1 % (10 %) | +1.1 % | +0.00 % | none | +0.0 % | yes |
+| ss_n40C_1v28 | aged | cin fall to cout fall | maj3_1 | 0 | 16 | 13.3261 | 13.3261 | 13.3261 | 13.1865 | +1.1 % (10 %) | +1.1 % | -0.00 % | none | +0.0 % | yes |
+| ss_n40C_1v28 | aged | cin fall to s[3] fall | maj3_1, xnor2_1 | 1 | 8 | 10.8880 | 10.8880 | 10.8880 | 10.7663 | +1.1 % (10 %) | +1.1 % | -0.00 % | none | +0.0 % | yes |
 | ss_n40C_1v28 | aged | cin fall to s[2] fall | maj3_1, xnor2_1 | 1 | 4 | 7.5098 | 7.5098 | 7.5098 | 7.4351 | +1.0 % (10 %) | +1.0 % | -0.00 % | none | +0.0 % | yes |
 | ss_n40C_1v28 | aged | cin fall to s[1] fall | maj3_1, xnor2_1 | 1 | 2 | 4.1315 | 4.1315 | 4.1315 | 4.1045 | +0.7 % (10 %) | +0.7 % | -0.00 % | none | +0.0 % | yes |
-| ss_n40C_1v28 | aged | e[6] fall to p fall | xnor2_1 | 3 | 1 | 3.1499 | 2.8098 | 2.8098 | 2.7651 | +13.9 % (20 %) | +1.6 % | +0.00 % | _46_ xnor2_1 | +12.3 % | yes |
-| ss_n40C_1v28 | aged | m[0] rise to q fall | inv_1, mux2i_1 | 1 | 4 | 3.1203 | 3.1203 | 3.1203 | 2.9533 | +5.7 % (10 %) | +5.7 % | +0.00 % | none | +0.0 % | yes |
+| ss_n40C_1v28 | aged | e[6] fall to p fall | xnor2_1 | 3 | 1 | 3.1499 | 2.8098 | 2.8098 | 2.7651 | +13.9 % (20 %) | +1.6 % | -0.00 % | _46_ xnor2_1 | +12.3 % | yes |
+| ss_n40C_1v28 | aged | m[0] rise to q fall | inv_1, mux2i_1 | 1 | 4 | 3.1203 | 3.1203 | 3.1203 | 2.9533 | +5.7 % (10 %) | +5.7 % | -0.00 % | none | +0.0 % | yes |
 | ss_n40C_1v28 | aged | g[1] fall to w fall | a21oi_1, xnor2_1 | 1 | 1 | 2.7663 | 2.5112 | 2.5112 | 2.4875 | +11.2 % (20 %) | +1.0 % | +0.00 % | gate_w a21oi_1 | +10.3 % | yes |
 | ss_n40C_1v28 | aged | a[0] fall to s[0] fall | xnor2_1 | 2 | 1 | 2.0384 | 2.0384 | 2.0384 | 1.9704 | +3.4 % (10 %) | +3.4 % | -0.00 % | none | +0.0 % | yes |
-| ss_n40C_1v28 | aged | a[0] fall to y fall | a21oi_1, inv_1, nand2_1 | 0 | 3 | 1.9809 | 1.9809 | 1.9809 | 1.9292 | +2.7 % (10 %) | +2.7 % | -0.00 % | none | +0.0 % | yes |
+| ss_n40C_1v28 | aged | a[0] fall to y fall | a21oi_1, inv_1, nand2_1 | 0 | 3 | 1.9809 | 1.9809 | 1.9809 | 1.9292 | +2.7 % (10 %) | +2.7 % | +0.00 % | none | +0.0 % | yes |
 | ss_n40C_1v28 | aged | a[1] rise to z fall | a21oi_1 | 0 | 1 | 0.1720 | 0.1720 | 0.1720 | 0.1722 | -0.1 % (10 %) | -0.1 % | -0.00 % | none | +0.0 % | yes |
 
 ## Worst of each figure
@@ -107,7 +107,7 @@ A stage is timed at a merged slew when the input slew that OpenSTA reports for i
 | corner | variant | graph-based | same-path | walk against same-path | paths in the class | merged-slew share in the class |
 |---|---|---|---|---|---|---|
 | tt_025C_1v80 | fresh | +6.2 % (e[6] fall to p rise) | +2.7 % (m[0] rise to q fall) | -0.00 % (b[2] rise to z fall) | 14 of 20 | +0.6 to +5.6 % |
-| tt_025C_1v80 | aged | +6.5 % (e[6] fall to p rise) | +2.9 % (m[0] rise to q fall) | +0.00 % (b[2] rise to z fall) | 14 of 20 | +0.6 to +5.7 % |
+| tt_025C_1v80 | aged | +6.6 % (e[6] fall to p rise) | +2.9 % (m[0] rise to q fall) | -0.00 % (b[2] rise to z fall) | 14 of 20 | +0.6 to +5.7 % |
 | ss_n40C_1v28 | fresh | +13.3 % (e[6] fall to p fall) | +5.6 % (m[0] rise to q fall) | -0.00 % (a[1] rise to z fall) | 3 of 20 | +10.1 to +11.9 % |
 | ss_n40C_1v28 | aged | +13.9 % (e[6] fall to p fall) | +5.7 % (m[0] rise to q fall) | -0.00 % (a[1] rise to z fall) | 3 of 20 | +10.3 to +12.3 % |
 
@@ -164,53 +164,53 @@ Input slew of each stage in the graph-based and the same-path run of OpenSTA, an
 | tt_025C_1v80 | fresh | a[0] fall to y fall | _50_ a21oi_1 A2->Y fall | any | 0.0551 | 0.0551 | no | 2.565 | 60.4 | 60.4 | 57.3 | +5.5 % |
 | tt_025C_1v80 | fresh | a[0] fall to y fall | _51_ a21oi_1 B1->Y rise | A1&!A2 | 0.0479 | 0.0413 | yes | 2.425 | 112.5 | 112.5 | 113.4 | -0.8 % |
 | tt_025C_1v80 | fresh | a[0] fall to y fall | _52_ inv_1 A->Y fall | any | 0.1086 | 0.1085 | no | 5.000 | 59.9 | 59.9 | 60.0 | -0.2 % |
-| tt_025C_1v80 | aged | cin fall to s[3] rise | _25_ maj3_1 C->X fall | !A&B | 0.1000 | 0.1000 | no | 7.863 | 458.4 | 458.4 | 451.6 | +1.5 % |
-| tt_025C_1v80 | aged | cin fall to s[3] rise | _27_ maj3_1 C->X fall | !A&B | 0.1049 | 0.0939 | yes | 7.863 | 456.4 | 456.4 | 450.7 | +1.3 % |
-| tt_025C_1v80 | aged | cin fall to s[3] rise | _29_ maj3_1 C->X fall | !A&B | 0.1049 | 0.0939 | yes | 7.863 | 456.4 | 456.4 | 448.8 | +1.7 % |
-| tt_025C_1v80 | aged | cin fall to s[3] rise | _32_ xnor2_1 A->Y rise | !B | 0.1049 | 0.0939 | yes | 5.000 | 210.8 | 210.8 | 210.2 | +0.3 % |
-| tt_025C_1v80 | aged | cin fall to s[2] rise | _25_ maj3_1 C->X fall | !A&B | 0.1000 | 0.1000 | no | 7.863 | 458.4 | 458.4 | 451.6 | +1.5 % |
-| tt_025C_1v80 | aged | cin fall to s[2] rise | _27_ maj3_1 C->X fall | !A&B | 0.1049 | 0.0939 | yes | 7.863 | 456.4 | 456.4 | 448.8 | +1.7 % |
-| tt_025C_1v80 | aged | cin fall to s[2] rise | _33_ xnor2_1 A->Y rise | !B | 0.1049 | 0.0939 | yes | 5.000 | 210.8 | 210.8 | 210.1 | +0.3 % |
-| tt_025C_1v80 | aged | cin fall to s[1] rise | _25_ maj3_1 C->X fall | !A&B | 0.1000 | 0.1000 | no | 7.863 | 458.4 | 458.4 | 449.7 | +1.9 % |
-| tt_025C_1v80 | aged | cin fall to s[1] rise | _34_ xnor2_1 A->Y rise | !B | 0.1049 | 0.0939 | yes | 5.000 | 210.8 | 210.8 | 210.1 | +0.3 % |
-| tt_025C_1v80 | aged | e[6] fall to p rise | _44_ xnor2_1 A->Y rise | !B | 0.1000 | 0.1000 | no | 4.497 | 204.9 | 204.9 | 195.7 | +4.7 % |
-| tt_025C_1v80 | aged | e[6] fall to p rise | _45_ xnor2_1 B->Y rise | A | 0.1684 | 0.1684 | no | 4.497 | 161.4 | 161.4 | 158.6 | +1.8 % |
-| tt_025C_1v80 | aged | e[6] fall to p rise | _46_ xnor2_1 B->Y rise | A | 0.1684 | 0.0728 | yes | 5.000 | 138.4 | 138.4 | 145.1 | -4.7 % |
-| tt_025C_1v80 | aged | m[0] fall to q rise | _36_ mux2i_1 S->Y fall | A0&!A1 | 0.1000 | 0.1000 | no | 2.397 | 146.7 | 146.7 | 143.8 | +2.0 % |
-| tt_025C_1v80 | aged | m[0] fall to q rise | _37_ inv_1 A->Y rise | any | 0.0553 | 0.0402 | yes | 2.640 | 57.6 | 57.6 | 58.3 | -1.3 % |
+| tt_025C_1v80 | aged | cin fall to s[3] rise | _25_ maj3_1 C->X fall | !A&B | 0.1000 | 0.1000 | no | 7.860 | 457.7 | 457.7 | 450.9 | +1.5 % |
+| tt_025C_1v80 | aged | cin fall to s[3] rise | _27_ maj3_1 C->X fall | !A&B | 0.1049 | 0.0938 | yes | 7.860 | 455.7 | 455.7 | 450.0 | +1.3 % |
+| tt_025C_1v80 | aged | cin fall to s[3] rise | _29_ maj3_1 C->X fall | !A&B | 0.1049 | 0.0938 | yes | 7.860 | 455.7 | 455.7 | 448.1 | +1.7 % |
+| tt_025C_1v80 | aged | cin fall to s[3] rise | _32_ xnor2_1 A->Y rise | !B | 0.1049 | 0.0938 | yes | 5.000 | 210.7 | 210.7 | 210.1 | +0.3 % |
+| tt_025C_1v80 | aged | cin fall to s[2] rise | _25_ maj3_1 C->X fall | !A&B | 0.1000 | 0.1000 | no | 7.860 | 457.7 | 457.7 | 450.9 | +1.5 % |
+| tt_025C_1v80 | aged | cin fall to s[2] rise | _27_ maj3_1 C->X fall | !A&B | 0.1049 | 0.0938 | yes | 7.860 | 455.7 | 455.7 | 448.1 | +1.7 % |
+| tt_025C_1v80 | aged | cin fall to s[2] rise | _33_ xnor2_1 A->Y rise | !B | 0.1049 | 0.0938 | yes | 5.000 | 210.7 | 210.7 | 210.1 | +0.3 % |
+| tt_025C_1v80 | aged | cin fall to s[1] rise | _25_ maj3_1 C->X fall | !A&B | 0.1000 | 0.1000 | no | 7.860 | 457.7 | 457.7 | 449.0 | +1.9 % |
+| tt_025C_1v80 | aged | cin fall to s[1] rise | _34_ xnor2_1 A->Y rise | !B | 0.1049 | 0.0938 | yes | 5.000 | 210.7 | 210.7 | 210.1 | +0.3 % |
+| tt_025C_1v80 | aged | e[6] fall to p rise | _44_ xnor2_1 A->Y rise | !B | 0.1000 | 0.1000 | no | 4.496 | 204.9 | 204.9 | 195.5 | +4.8 % |
+| tt_025C_1v80 | aged | e[6] fall to p rise | _45_ xnor2_1 B->Y rise | A | 0.1684 | 0.1684 | no | 4.496 | 162.8 | 162.8 | 160.0 | +1.7 % |
+| tt_025C_1v80 | aged | e[6] fall to p rise | _46_ xnor2_1 B->Y rise | A | 0.1684 | 0.0728 | yes | 5.000 | 139.1 | 139.1 | 146.0 | -4.7 % |
+| tt_025C_1v80 | aged | m[0] fall to q rise | _36_ mux2i_1 S->Y fall | A0&!A1 | 0.1000 | 0.1000 | no | 2.397 | 146.8 | 146.8 | 143.9 | +2.0 % |
+| tt_025C_1v80 | aged | m[0] fall to q rise | _37_ inv_1 A->Y rise | any | 0.0553 | 0.0403 | yes | 2.640 | 57.6 | 57.6 | 58.4 | -1.3 % |
 | tt_025C_1v80 | aged | m[0] fall to q rise | _38_ mux2i_1 A1->Y fall | !A0&S | 0.0454 | 0.0451 | no | 2.645 | 58.6 | 58.6 | 59.7 | -2.0 % |
-| tt_025C_1v80 | aged | m[0] fall to q rise | _39_ mux2i_1 A1->Y rise | A0&S | 0.0566 | 0.0429 | yes | 5.000 | 177.5 | 177.5 | 183.2 | -3.1 % |
-| tt_025C_1v80 | aged | a[0] rise to y rise | _49_ nand2_1 B->Y fall | any | 0.1000 | 0.1000 | no | 2.337 | 62.1 | 62.1 | 59.6 | +4.3 % |
-| tt_025C_1v80 | aged | a[0] rise to y rise | _50_ a21oi_1 A2->Y rise | any | 0.0424 | 0.0374 | yes | 2.541 | 144.5 | 144.5 | 143.3 | +0.8 % |
-| tt_025C_1v80 | aged | a[0] rise to y rise | _51_ a21oi_1 B1->Y fall | A1&!A2 | 0.1173 | 0.1173 | no | 2.397 | 54.0 | 54.0 | 50.6 | +6.6 % |
-| tt_025C_1v80 | aged | a[0] rise to y rise | _52_ inv_1 A->Y rise | any | 0.0466 | 0.0421 | yes | 5.000 | 77.4 | 77.4 | 83.9 | -7.7 % |
-| tt_025C_1v80 | aged | cin fall to cout fall | _25_ maj3_1 C->X fall | !A&B | 0.1000 | 0.1000 | no | 7.863 | 458.4 | 458.4 | 451.6 | +1.5 % |
-| tt_025C_1v80 | aged | cin fall to cout fall | _27_ maj3_1 C->X fall | !A&B | 0.1049 | 0.0939 | yes | 7.863 | 456.4 | 456.4 | 450.7 | +1.3 % |
-| tt_025C_1v80 | aged | cin fall to cout fall | _29_ maj3_1 C->X fall | !A&B | 0.1049 | 0.0939 | yes | 7.863 | 456.4 | 456.4 | 450.8 | +1.3 % |
-| tt_025C_1v80 | aged | cin fall to cout fall | _31_ maj3_1 C->X fall | !A&B | 0.1049 | 0.0939 | yes | 5.000 | 434.9 | 434.9 | 437.1 | -0.5 % |
-| tt_025C_1v80 | aged | cin fall to s[3] fall | _25_ maj3_1 C->X fall | !A&B | 0.1000 | 0.1000 | no | 7.863 | 458.4 | 458.4 | 451.6 | +1.5 % |
-| tt_025C_1v80 | aged | cin fall to s[3] fall | _27_ maj3_1 C->X fall | !A&B | 0.1049 | 0.0939 | yes | 7.863 | 456.4 | 456.4 | 450.7 | +1.3 % |
-| tt_025C_1v80 | aged | cin fall to s[3] fall | _29_ maj3_1 C->X fall | !A&B | 0.1049 | 0.0939 | yes | 7.863 | 456.4 | 456.4 | 448.7 | +1.7 % |
-| tt_025C_1v80 | aged | cin fall to s[3] fall | _32_ xnor2_1 A->Y fall | B | 0.1049 | 0.0939 | yes | 5.000 | 160.7 | 160.7 | 161.6 | -0.5 % |
-| tt_025C_1v80 | aged | cin fall to s[2] fall | _25_ maj3_1 C->X fall | !A&B | 0.1000 | 0.1000 | no | 7.863 | 458.4 | 458.4 | 451.6 | +1.5 % |
-| tt_025C_1v80 | aged | cin fall to s[2] fall | _27_ maj3_1 C->X fall | !A&B | 0.1049 | 0.0939 | yes | 7.863 | 456.4 | 456.4 | 448.7 | +1.7 % |
-| tt_025C_1v80 | aged | cin fall to s[2] fall | _33_ xnor2_1 A->Y fall | B | 0.1049 | 0.0939 | yes | 5.000 | 160.7 | 160.7 | 161.6 | -0.5 % |
-| tt_025C_1v80 | aged | cin fall to s[1] fall | _25_ maj3_1 C->X fall | !A&B | 0.1000 | 0.1000 | no | 7.863 | 458.4 | 458.4 | 449.6 | +2.0 % |
-| tt_025C_1v80 | aged | cin fall to s[1] fall | _34_ xnor2_1 A->Y fall | B | 0.1049 | 0.0939 | yes | 5.000 | 160.7 | 160.7 | 161.5 | -0.5 % |
-| tt_025C_1v80 | aged | m[0] rise to q fall | _36_ mux2i_1 S->Y rise | A0&!A1 | 0.1000 | 0.1000 | no | 2.399 | 188.0 | 188.0 | 185.1 | +1.6 % |
-| tt_025C_1v80 | aged | m[0] rise to q fall | _37_ inv_1 A->Y fall | any | 0.1481 | 0.1213 | yes | 2.645 | 52.6 | 52.6 | 46.8 | +12.5 % |
-| tt_025C_1v80 | aged | m[0] rise to q fall | _38_ mux2i_1 A1->Y rise | A0&S | 0.0410 | 0.0365 | yes | 2.640 | 135.1 | 135.1 | 129.5 | +4.4 % |
-| tt_025C_1v80 | aged | m[0] rise to q fall | _39_ mux2i_1 A1->Y fall | !A0&S | 0.1535 | 0.1266 | yes | 5.000 | 102.3 | 102.3 | 103.1 | -0.8 % |
-| tt_025C_1v80 | aged | e[2] fall to p fall | _41_ xnor2_1 A->Y rise | !B | 0.1000 | 0.1000 | no | 4.497 | 204.9 | 204.9 | 195.7 | +4.7 % |
-| tt_025C_1v80 | aged | e[2] fall to p fall | _42_ xnor2_1 B->Y rise | A | 0.1684 | 0.1684 | no | 4.437 | 160.9 | 160.9 | 163.4 | -1.6 % |
+| tt_025C_1v80 | aged | m[0] fall to q rise | _39_ mux2i_1 A1->Y rise | A0&S | 0.0566 | 0.0429 | yes | 5.000 | 177.4 | 177.4 | 183.1 | -3.1 % |
+| tt_025C_1v80 | aged | b[1] rise to y rise | _49_ nand2_1 A->Y fall | any | 0.1000 | 0.1000 | no | 2.337 | 62.3 | 62.3 | 59.5 | +4.7 % |
+| tt_025C_1v80 | aged | b[1] rise to y rise | _50_ a21oi_1 A2->Y rise | any | 0.0424 | 0.0424 | no | 2.541 | 146.7 | 146.7 | 144.0 | +1.9 % |
+| tt_025C_1v80 | aged | b[1] rise to y rise | _51_ a21oi_1 B1->Y fall | A1&!A2 | 0.1172 | 0.1172 | no | 2.397 | 53.9 | 53.9 | 50.6 | +6.7 % |
+| tt_025C_1v80 | aged | b[1] rise to y rise | _52_ inv_1 A->Y rise | any | 0.0466 | 0.0420 | yes | 5.000 | 77.4 | 77.4 | 83.8 | -7.7 % |
+| tt_025C_1v80 | aged | cin fall to cout fall | _25_ maj3_1 C->X fall | !A&B | 0.1000 | 0.1000 | no | 7.860 | 457.7 | 457.7 | 450.9 | +1.5 % |
+| tt_025C_1v80 | aged | cin fall to cout fall | _27_ maj3_1 C->X fall | !A&B | 0.1049 | 0.0938 | yes | 7.860 | 455.7 | 455.7 | 450.0 | +1.3 % |
+| tt_025C_1v80 | aged | cin fall to cout fall | _29_ maj3_1 C->X fall | !A&B | 0.1049 | 0.0938 | yes | 7.860 | 455.7 | 455.7 | 450.0 | +1.2 % |
+| tt_025C_1v80 | aged | cin fall to cout fall | _31_ maj3_1 C->X fall | !A&B | 0.1049 | 0.0938 | yes | 5.000 | 434.2 | 434.2 | 436.4 | -0.5 % |
+| tt_025C_1v80 | aged | cin fall to s[3] fall | _25_ maj3_1 C->X fall | !A&B | 0.1000 | 0.1000 | no | 7.860 | 457.7 | 457.7 | 450.9 | +1.5 % |
+| tt_025C_1v80 | aged | cin fall to s[3] fall | _27_ maj3_1 C->X fall | !A&B | 0.1049 | 0.0938 | yes | 7.860 | 455.7 | 455.7 | 450.0 | +1.3 % |
+| tt_025C_1v80 | aged | cin fall to s[3] fall | _29_ maj3_1 C->X fall | !A&B | 0.1049 | 0.0938 | yes | 7.860 | 455.7 | 455.7 | 448.0 | +1.7 % |
+| tt_025C_1v80 | aged | cin fall to s[3] fall | _32_ xnor2_1 A->Y fall | B | 0.1049 | 0.0938 | yes | 5.000 | 160.6 | 160.6 | 161.5 | -0.6 % |
+| tt_025C_1v80 | aged | cin fall to s[2] fall | _25_ maj3_1 C->X fall | !A&B | 0.1000 | 0.1000 | no | 7.860 | 457.7 | 457.7 | 450.9 | +1.5 % |
+| tt_025C_1v80 | aged | cin fall to s[2] fall | _27_ maj3_1 C->X fall | !A&B | 0.1049 | 0.0938 | yes | 7.860 | 455.7 | 455.7 | 448.0 | +1.7 % |
+| tt_025C_1v80 | aged | cin fall to s[2] fall | _33_ xnor2_1 A->Y fall | B | 0.1049 | 0.0938 | yes | 5.000 | 160.6 | 160.6 | 161.5 | -0.5 % |
+| tt_025C_1v80 | aged | cin fall to s[1] fall | _25_ maj3_1 C->X fall | !A&B | 0.1000 | 0.1000 | no | 7.860 | 457.7 | 457.7 | 448.9 | +2.0 % |
+| tt_025C_1v80 | aged | cin fall to s[1] fall | _34_ xnor2_1 A->Y fall | B | 0.1049 | 0.0938 | yes | 5.000 | 160.6 | 160.6 | 161.4 | -0.5 % |
+| tt_025C_1v80 | aged | m[0] rise to q fall | _36_ mux2i_1 S->Y rise | A0&!A1 | 0.1000 | 0.1000 | no | 2.399 | 188.0 | 188.0 | 185.0 | +1.6 % |
+| tt_025C_1v80 | aged | m[0] rise to q fall | _37_ inv_1 A->Y fall | any | 0.1481 | 0.1212 | yes | 2.645 | 52.6 | 52.6 | 46.7 | +12.5 % |
+| tt_025C_1v80 | aged | m[0] rise to q fall | _38_ mux2i_1 A1->Y rise | A0&S | 0.0410 | 0.0365 | yes | 2.640 | 135.1 | 135.1 | 129.4 | +4.4 % |
+| tt_025C_1v80 | aged | m[0] rise to q fall | _39_ mux2i_1 A1->Y fall | !A0&S | 0.1535 | 0.1265 | yes | 5.000 | 102.2 | 102.2 | 103.1 | -0.8 % |
+| tt_025C_1v80 | aged | e[2] fall to p fall | _41_ xnor2_1 A->Y rise | !B | 0.1000 | 0.1000 | no | 4.496 | 204.9 | 204.9 | 195.5 | +4.8 % |
+| tt_025C_1v80 | aged | e[2] fall to p fall | _42_ xnor2_1 B->Y rise | A | 0.1684 | 0.1684 | no | 4.436 | 162.3 | 162.3 | 164.9 | -1.6 % |
 | tt_025C_1v80 | aged | e[2] fall to p fall | _46_ xnor2_1 A->Y fall | !B | 0.1671 | 0.0722 | yes | 5.000 | 83.9 | 83.9 | 87.7 | -4.4 % |
-| tt_025C_1v80 | aged | g[1] fall to w fall | gate_n a21oi_1 A2->Y rise | any | 0.1000 | 0.1000 | no | 4.437 | 204.3 | 204.3 | 205.0 | -0.4 % |
-| tt_025C_1v80 | aged | g[1] fall to w fall | gate_x xnor2_1 A->Y rise | B | 0.1596 | 0.1596 | no | 2.342 | 137.1 | 137.1 | 136.7 | +0.3 % |
-| tt_025C_1v80 | aged | g[1] fall to w fall | gate_w a21oi_1 A2->Y fall | any | 0.1206 | 0.0495 | yes | 5.000 | 73.7 | 73.7 | 76.6 | -3.8 % |
-| tt_025C_1v80 | aged | a[0] fall to y fall | _49_ nand2_1 B->Y rise | any | 0.1000 | 0.1000 | no | 2.342 | 96.9 | 96.9 | 95.9 | +1.1 % |
-| tt_025C_1v80 | aged | a[0] fall to y fall | _50_ a21oi_1 A2->Y fall | any | 0.0564 | 0.0564 | no | 2.541 | 61.3 | 61.3 | 58.3 | +5.1 % |
-| tt_025C_1v80 | aged | a[0] fall to y fall | _51_ a21oi_1 B1->Y rise | A1&!A2 | 0.0475 | 0.0413 | yes | 2.399 | 119.8 | 119.8 | 120.8 | -0.9 % |
-| tt_025C_1v80 | aged | a[0] fall to y fall | _52_ inv_1 A->Y fall | any | 0.1141 | 0.1141 | no | 5.000 | 64.3 | 64.3 | 64.0 | +0.5 % |
+| tt_025C_1v80 | aged | g[1] fall to w fall | gate_n a21oi_1 A2->Y rise | any | 0.1000 | 0.1000 | no | 4.436 | 204.2 | 204.2 | 205.0 | -0.4 % |
+| tt_025C_1v80 | aged | g[1] fall to w fall | gate_x xnor2_1 A->Y rise | B | 0.1594 | 0.1594 | no | 2.342 | 137.2 | 137.2 | 136.8 | +0.3 % |
+| tt_025C_1v80 | aged | g[1] fall to w fall | gate_w a21oi_1 A2->Y fall | any | 0.1206 | 0.0495 | yes | 5.000 | 74.0 | 74.0 | 76.8 | -3.7 % |
+| tt_025C_1v80 | aged | a[0] fall to y fall | _49_ nand2_1 B->Y rise | any | 0.1000 | 0.1000 | no | 2.342 | 96.9 | 96.9 | 95.8 | +1.1 % |
+| tt_025C_1v80 | aged | a[0] fall to y fall | _50_ a21oi_1 A2->Y fall | any | 0.0563 | 0.0563 | no | 2.541 | 61.5 | 61.5 | 58.5 | +5.1 % |
+| tt_025C_1v80 | aged | a[0] fall to y fall | _51_ a21oi_1 B1->Y rise | A1&!A2 | 0.0475 | 0.0415 | yes | 2.399 | 119.8 | 119.8 | 120.8 | -0.8 % |
+| tt_025C_1v80 | aged | a[0] fall to y fall | _52_ inv_1 A->Y fall | any | 0.1140 | 0.1139 | no | 5.000 | 64.2 | 64.2 | 63.9 | +0.5 % |
 | ss_n40C_1v28 | fresh | e[6] fall to p rise | _44_ xnor2_1 A->Y rise | !B | 0.1000 | 0.1000 | no | 4.039 | 1139.8 | 1139.8 | 1059.9 | +7.5 % |
 | ss_n40C_1v28 | fresh | e[6] fall to p rise | _45_ xnor2_1 B->Y rise | A | 1.0297 | 1.0297 | no | 4.039 | 971.7 | 971.7 | 979.6 | -0.8 % |
 | ss_n40C_1v28 | fresh | e[6] fall to p rise | _46_ xnor2_1 B->Y rise | A | 1.0297 | 0.4013 | yes | 5.000 | 731.8 | 731.8 | 778.7 | -6.0 % |
@@ -235,7 +235,7 @@ Input slew of each stage in the graph-based and the same-path run of OpenSTA, an
 Groups of the mapped cells that lie on no reported path in the state of its slowest run. They reach the graph-based figure only through the merged slews.
 
 - `build/lib/fresh/tt_025C_1v80/egad.lib`: 10 groups: a21oi_1 B1->Y !A1&!A2, a21oi_1 B1->Y !A1&A2, maj3_1 A->X !B&C, maj3_1 A->X B&!C, maj3_1 B->X !A&C, maj3_1 B->X A&!C, mux2i_1 A0->Y !A1&!S, mux2i_1 A0->Y A1&!S, mux2i_1 S->Y !A0&A1, nand2_1 A->Y
-- `build/lib/aged/tt_025C_1v80/egad.lib`: 9 groups: a21oi_1 B1->Y !A1&!A2, a21oi_1 B1->Y !A1&A2, maj3_1 A->X !B&C, maj3_1 A->X B&!C, maj3_1 B->X A&!C, mux2i_1 A0->Y !A1&!S, mux2i_1 A0->Y A1&!S, mux2i_1 S->Y !A0&A1, nand2_1 A->Y
+- `build/lib/aged/tt_025C_1v80/egad.lib`: 8 groups: a21oi_1 B1->Y !A1&!A2, a21oi_1 B1->Y !A1&A2, maj3_1 A->X !B&C, maj3_1 A->X B&!C, maj3_1 B->X A&!C, mux2i_1 A0->Y !A1&!S, mux2i_1 A0->Y A1&!S, mux2i_1 S->Y !A0&A1
 - `build/candidates/fresh/ss_n40C_1v28/egad.lib`: 12 groups: a21oi_1 A1->Y, a21oi_1 B1->Y !A1&!A2, a21oi_1 B1->Y !A1&A2, maj3_1 A->X !B&C, maj3_1 A->X B&!C, maj3_1 B->X !A&C, maj3_1 B->X A&!C, maj3_1 C->X A&!B, mux2i_1 A0->Y !A1&!S, mux2i_1 A0->Y A1&!S, mux2i_1 S->Y !A0&A1, nand2_1 A->Y
 - `build/candidates/aged/ss_n40C_1v28/egad.lib`: 12 groups: a21oi_1 A1->Y, a21oi_1 B1->Y !A1&!A2, a21oi_1 B1->Y !A1&A2, maj3_1 A->X !B&C, maj3_1 A->X B&!C, maj3_1 B->X !A&C, maj3_1 B->X A&!C, maj3_1 C->X A&!B, mux2i_1 A0->Y !A1&!S, mux2i_1 A0->Y A1&!S, mux2i_1 S->Y !A0&A1, nand2_1 A->Y
 
@@ -246,6 +246,6 @@ An output that no path from an input reaches through a cell is left out of the s
 | library | direction | reason | ports |
 |---|---|---|---|
 | `build/lib/fresh/tt_025C_1v80/egad.lib` | input | on no worst path to an output | a[2], a[3], b[0], b[1], b[3], sel, c, d, e[0], e[1], e[3], e[4], e[5], e[7], m[1], m[2], f[0], f[1], f[2], f[3], g[0], g[2], g[3], h[0], h[1] |
-| `build/lib/aged/tt_025C_1v80/egad.lib` | input | on no worst path to an output | a[2], a[3], b[1], b[3], sel, c, d, e[0], e[1], e[3], e[4], e[5], e[7], m[1], m[2], f[0], f[1], f[2], f[3], g[0], g[2], g[3], h[0], h[1] |
+| `build/lib/aged/tt_025C_1v80/egad.lib` | input | on no worst path to an output | a[2], a[3], b[3], sel, c, d, e[0], e[1], e[3], e[4], e[5], e[7], m[1], m[2], f[0], f[1], f[2], f[3], g[0], g[2], g[3], h[0], h[1] |
 | `build/candidates/fresh/ss_n40C_1v28/egad.lib` | input | on no worst path to an output | a[2], a[3], b[0], b[1], b[2], b[3], sel, c, d, e[0], e[1], e[2], e[3], e[4], e[5], e[7], m[1], m[2], f[0], f[1], f[2], f[3], g[0], g[2], g[3], h[0], h[1] |
 | `build/candidates/aged/ss_n40C_1v28/egad.lib` | input | on no worst path to an output | a[2], a[3], b[0], b[1], b[2], b[3], sel, c, d, e[0], e[1], e[2], e[3], e[4], e[5], e[7], m[1], m[2], f[0], f[1], f[2], f[3], g[0], g[2], g[3], h[0], h[1] |

@@ -30,73 +30,73 @@ A group marked no Isub (model bin) gets a substrate current of exactly 0 from it
 
 | cell | group | kind | fingers | extracted | gate | α | profile | NBTI tt_025C_1v80 | PBTI tt_025C_1v80 | HCI tt_025C_1v80 | NBTI ss_n40C_1v28 | PBTI ss_n40C_1v28 | HCI ss_n40C_1v28 | sum tt_025C_1v80 | sum ss_n40C_1v28 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__a21oi_1 | X0 | NMOS | X0 | X5 | A2 | PBTI 0.5 | uniform | - | 8.909 | 1.299 | - | 4.455 | 0.005 | 10.208 | 4.459 |
+| sky130_fd_sc_hd__a21oi_1 | X0 | NMOS | X0 | X5 | A2 | PBTI 0.5 | uniform | - | 8.909 | 1.298 | - | 4.455 | 0.005 | 10.207 | 4.459 |
 | sky130_fd_sc_hd__a21oi_1 | X1 | PMOS | X1 | X3 | A1 | NBTI 0.5 | uniform | 44.545 | - | - | 22.273 | - | - | 44.545 | 22.273 |
 | sky130_fd_sc_hd__a21oi_1 | X2 | PMOS | X2 | X4 | B1 | NBTI 0.375 | uniform | 42.460 | - | - | 21.230 | - | - | 42.460 | 21.230 |
-| sky130_fd_sc_hd__a21oi_1 | X3 | NMOS | X3 | X2 | B1 | PBTI 0.5 | uniform | - | 8.909 | 21.228 | - | 4.455 | 0.344 | 30.137 | 4.799 |
+| sky130_fd_sc_hd__a21oi_1 | X3 | NMOS | X3 | X2 | B1 | PBTI 0.5 | uniform | - | 8.909 | 21.227 | - | 4.455 | 0.344 | 30.136 | 4.799 |
 | sky130_fd_sc_hd__a21oi_1 | X4 | PMOS | X4 | X1 | A2 | NBTI 0.5 | uniform | 44.545 | - | - | 22.273 | - | - | 44.545 | 22.273 |
-| sky130_fd_sc_hd__a21oi_1 | X5 | NMOS | X5 | X0 | A1 | PBTI 0.375 | uniform | - | 8.492 | 8.814 | - | 4.246 | 0.095 | 17.306 | 4.341 |
+| sky130_fd_sc_hd__a21oi_1 | X5 | NMOS | X5 | X0 | A1 | PBTI 0.375 | uniform | - | 8.492 | 14.764 | - | 4.246 | 0.095 | 23.256 | 4.341 |
 | sky130_fd_sc_hd__o2bb2a_2 | X0 | PMOS | X0 | X12 | A1_N | NBTI 0.5 | uniform | 44.545 | - | - | 22.273 | - | - | 44.545 | 22.273 |
 | sky130_fd_sc_hd__o2bb2a_2 | X1 | PMOS | X1 | X1 | A2_N | NBTI 0.5 | uniform | 44.545 | - | - | 22.273 | - | - | 44.545 | 22.273 |
-| sky130_fd_sc_hd__o2bb2a_2 | X2 | NMOS | X2 | X8 | B2 | PBTI 0.5 | uniform | - | 8.909 | 0.743 | - | 4.455 | no Isub (model bin) | 9.652 | 4.455 + HCI unknown |
-| sky130_fd_sc_hd__o2bb2a_2 | X3 | NMOS | X3 X8 | X3 X4 | a_84_21# | PBTI 0.4375 | uniform | - | 8.713 | 24.967 | - | 4.356 | 0.512 | 33.680 | 4.869 |
-| sky130_fd_sc_hd__o2bb2a_2 | X4 | NMOS | X4 | X9 | A2_N | PBTI 0.25 | uniform | - | 7.937 | 14.389 | - | 3.969 | no Isub (model bin) | 22.326 | 3.969 + HCI unknown |
-| sky130_fd_sc_hd__o2bb2a_2 | X5 | NMOS | X5 | X0 | A1_N | PBTI 0.5 | uniform | - | 8.909 | 1.476 | - | 4.455 | no Isub (model bin) | 10.385 | 4.455 + HCI unknown |
+| sky130_fd_sc_hd__o2bb2a_2 | X2 | NMOS | X2 | X8 | B2 | PBTI 0.5 | uniform | - | 8.909 | 0.742 | - | 4.455 | no Isub (model bin) | 9.651 | 4.455 + HCI unknown |
+| sky130_fd_sc_hd__o2bb2a_2 | X3 | NMOS | X3 X8 | X3 X4 | a_84_21# | PBTI 0.4375 | uniform | - | 8.713 | 24.965 | - | 4.356 | 0.512 | 33.678 | 4.869 |
+| sky130_fd_sc_hd__o2bb2a_2 | X4 | NMOS | X4 | X9 | A2_N | PBTI 0.25 | uniform | - | 7.937 | 16.825 | - | 3.969 | no Isub (model bin) | 24.762 | 3.969 + HCI unknown |
+| sky130_fd_sc_hd__o2bb2a_2 | X5 | NMOS | X5 | X0 | A1_N | PBTI 0.5 | uniform | - | 8.909 | 1.474 | - | 4.455 | no Isub (model bin) | 10.383 | 4.455 + HCI unknown |
 | sky130_fd_sc_hd__o2bb2a_2 | X6 | PMOS | X6 X10 | X6 X10 | a_84_21# | NBTI 0.5625 | uniform | 45.428 | - | - | 22.714 | - | - | 45.428 | 22.714 |
 | sky130_fd_sc_hd__o2bb2a_2 | X7 | NMOS | X7 | X5 | a_295_369# | PBTI 0.5625 | uniform | - | 9.086 | 14.825 | - | 4.543 | no Isub (model bin) | 23.911 | 4.543 + HCI unknown |
 | sky130_fd_sc_hd__o2bb2a_2 | X9 | PMOS | X9 | X11 | a_295_369# | NBTI 0.25 | uniform | 39.685 | - | - | 19.843 | - | - | 39.685 | 19.843 |
 | sky130_fd_sc_hd__o2bb2a_2 | X11 | PMOS | X11 | X2 | B1 | NBTI 0.5 | uniform | 44.545 | - | - | 22.273 | - | - | 44.545 | 22.273 |
 | sky130_fd_sc_hd__o2bb2a_2 | X12 | PMOS | X12 | X7 | B2 | NBTI 0.3125 | uniform | 41.189 | - | - | 20.594 | - | - | 41.189 | 20.594 |
-| sky130_fd_sc_hd__o2bb2a_2 | X13 | NMOS | X13 | X13 | B1 | PBTI 0.5 | uniform | - | 8.909 | 0.670 | - | 4.455 | no Isub (model bin) | 9.579 | 4.455 + HCI unknown |
+| sky130_fd_sc_hd__o2bb2a_2 | X13 | NMOS | X13 | X13 | B1 | PBTI 0.5 | uniform | - | 8.909 | 0.669 | - | 4.455 | no Isub (model bin) | 9.578 | 4.455 + HCI unknown |
 | sky130_fd_sc_hd__mux2i_1 | X0 | PMOS | X0 | X6 | S | NBTI 0.5 | uniform | 44.545 | - | - | 22.273 | - | - | 44.545 | 22.273 |
 | sky130_fd_sc_hd__mux2i_1 | X1 | PMOS | X1 | X0 | S | NBTI 0.5 | uniform | 44.545 | - | - | 22.273 | - | - | 44.545 | 22.273 |
 | sky130_fd_sc_hd__mux2i_1 | X2 | PMOS | X2 | X4 | A0 | NBTI 0.375 | uniform | 42.460 | - | - | 21.230 | - | - | 42.460 | 21.230 |
 | sky130_fd_sc_hd__mux2i_1 | X3 | NMOS | X3 | X8 | S | PBTI 0.5 | uniform | - | 8.909 | 0.698 | - | 4.455 | 0.001 | 9.607 | 4.456 |
 | sky130_fd_sc_hd__mux2i_1 | X4 | PMOS | X4 | X5 | a_283_205# | NBTI 0.5 | uniform | 44.545 | - | - | 22.273 | - | - | 44.545 | 22.273 |
 | sky130_fd_sc_hd__mux2i_1 | X5 | NMOS | X5 | X7 | a_283_205# | PBTI 0.5 | uniform | - | 8.909 | 0.540 | - | 4.455 | 0.001 | 9.449 | 4.455 |
-| sky130_fd_sc_hd__mux2i_1 | X6 | NMOS | X6 | X1 | S | PBTI 0.5 | uniform | - | 8.909 | 21.416 | - | 4.455 | 0.637 | 30.325 | 5.092 |
+| sky130_fd_sc_hd__mux2i_1 | X6 | NMOS | X6 | X1 | S | PBTI 0.5 | uniform | - | 8.909 | 21.417 | - | 4.455 | 0.638 | 30.326 | 5.093 |
 | sky130_fd_sc_hd__mux2i_1 | X7 | PMOS | X7 | X2 | A1 | NBTI 0.375 | uniform | 42.460 | - | - | 21.230 | - | - | 42.460 | 21.230 |
-| sky130_fd_sc_hd__mux2i_1 | X8 | NMOS | X8 | X3 | A1 | PBTI 0.375 | uniform | - | 8.492 | 14.594 | - | 4.246 | 0.204 | 23.086 | 4.450 |
-| sky130_fd_sc_hd__mux2i_1 | X9 | NMOS | X9 | X9 | A0 | PBTI 0.375 | uniform | - | 8.492 | 14.265 | - | 4.246 | 0.185 | 22.757 | 4.431 |
+| sky130_fd_sc_hd__mux2i_1 | X8 | NMOS | X8 | X3 | A1 | PBTI 0.375 | uniform | - | 8.492 | 14.593 | - | 4.246 | 0.205 | 23.085 | 4.451 |
+| sky130_fd_sc_hd__mux2i_1 | X9 | NMOS | X9 | X9 | A0 | PBTI 0.375 | uniform | - | 8.492 | 17.593 | - | 4.246 | 0.185 | 26.085 | 4.431 |
 | sky130_fd_sc_hd__xnor2_1 | X0 | PMOS | X0 | X0 | A | NBTI 0.5 | uniform | 44.545 | - | - | 22.273 | - | - | 44.545 | 22.273 |
 | sky130_fd_sc_hd__xnor2_1 | X1 | PMOS | X1 | X8 | B | NBTI 0.25 | uniform | 39.685 | - | - | 19.843 | - | - | 39.685 | 19.843 |
 | sky130_fd_sc_hd__xnor2_1 | X2 | PMOS | X2 | X7 | a_47_47# | NBTI 0.25 | uniform | 39.685 | - | - | 19.843 | - | - | 39.685 | 19.843 |
-| sky130_fd_sc_hd__xnor2_1 | X3 | NMOS | X3 | X5 | A | PBTI 0.5 | uniform | - | 8.909 | 2.116 | - | 4.455 | 0.010 | 11.025 | 4.465 |
+| sky130_fd_sc_hd__xnor2_1 | X3 | NMOS | X3 | X5 | A | PBTI 0.5 | uniform | - | 8.909 | 2.114 | - | 4.455 | 0.010 | 11.024 | 4.465 |
 | sky130_fd_sc_hd__xnor2_1 | X4 | NMOS | X4 | X3 | B | PBTI 0.5 | uniform | - | 8.909 | 0.988 | - | 4.455 | 0.002 | 9.897 | 4.456 |
-| sky130_fd_sc_hd__xnor2_1 | X5 | NMOS | X5 | X2 | B | PBTI 0.25 | uniform | - | 7.937 | 16.006 | - | 3.969 | 0.441 | 23.943 | 4.410 |
+| sky130_fd_sc_hd__xnor2_1 | X5 | NMOS | X5 | X2 | B | PBTI 0.25 | uniform | - | 7.937 | 24.849 | - | 3.969 | 0.443 | 32.786 | 4.411 |
 | sky130_fd_sc_hd__xnor2_1 | X6 | PMOS | X6 | X1 | B | NBTI 0.5 | uniform | 44.545 | - | - | 22.273 | - | - | 44.545 | 22.273 |
 | sky130_fd_sc_hd__xnor2_1 | X7 | PMOS | X7 | X6 | A | NBTI 0.5 | uniform | 44.545 | - | - | 22.273 | - | - | 44.545 | 22.273 |
 | sky130_fd_sc_hd__xnor2_1 | X8 | NMOS | X8 | X9 | A | PBTI 0.5 | uniform | - | 8.909 | 0.813 | - | 4.455 | 0.001 | 9.722 | 4.456 |
-| sky130_fd_sc_hd__xnor2_1 | X9 | NMOS | X9 | X4 | a_47_47# | PBTI 0.5 | uniform | - | 8.909 | 12.214 | - | 4.455 | 0.220 | 21.123 | 4.674 |
+| sky130_fd_sc_hd__xnor2_1 | X9 | NMOS | X9 | X4 | a_47_47# | PBTI 0.5 | uniform | - | 8.909 | 12.215 | - | 4.455 | 0.220 | 21.124 | 4.675 |
 | sky130_fd_sc_hd__maj3_1 | X0 | PMOS | X0 | X6 | A | NBTI 0.5 | uniform | 44.545 | - | - | 22.273 | - | - | 44.545 | 22.273 |
-| sky130_fd_sc_hd__maj3_1 | X1 | NMOS | X1 | X10 | B | PBTI 0.375 | uniform | - | 8.492 | 16.962 | - | 4.246 | no Isub (model bin) | 25.454 | 4.246 + HCI unknown |
-| sky130_fd_sc_hd__maj3_1 | X2 | NMOS | X2 | X7 | B | PBTI 0.375 | uniform | - | 8.492 | 18.648 | - | 4.246 | no Isub (model bin) | 27.140 | 4.246 + HCI unknown |
-| sky130_fd_sc_hd__maj3_1 | X3 | NMOS | X3 | X0 | a_27_47# | PBTI 0.5 | uniform | - | 8.909 | 27.194 | - | 4.455 | 0.440 | 36.103 | 4.895 |
-| sky130_fd_sc_hd__maj3_1 | X4 | NMOS | X4 | X8 | A | PBTI 0.5 | uniform | - | 8.909 | 1.266 | - | 4.455 | no Isub (model bin) | 10.175 | 4.455 + HCI unknown |
-| sky130_fd_sc_hd__maj3_1 | X5 | NMOS | X5 | X4 | A | PBTI 0.5 | uniform | - | 8.909 | 1.265 | - | 4.455 | no Isub (model bin) | 10.175 | 4.455 + HCI unknown |
+| sky130_fd_sc_hd__maj3_1 | X1 | NMOS | X1 | X10 | B | PBTI 0.375 | uniform | - | 8.492 | 26.352 | - | 4.246 | no Isub (model bin) | 34.844 | 4.246 + HCI unknown |
+| sky130_fd_sc_hd__maj3_1 | X2 | NMOS | X2 | X7 | B | PBTI 0.375 | uniform | - | 8.492 | 28.139 | - | 4.246 | no Isub (model bin) | 36.631 | 4.246 + HCI unknown |
+| sky130_fd_sc_hd__maj3_1 | X3 | NMOS | X3 | X0 | a_27_47# | PBTI 0.5 | uniform | - | 8.909 | 27.192 | - | 4.455 | 0.440 | 36.101 | 4.895 |
+| sky130_fd_sc_hd__maj3_1 | X4 | NMOS | X4 | X8 | A | PBTI 0.5 | uniform | - | 8.909 | 1.264 | - | 4.455 | no Isub (model bin) | 10.173 | 4.455 + HCI unknown |
+| sky130_fd_sc_hd__maj3_1 | X5 | NMOS | X5 | X4 | A | PBTI 0.5 | uniform | - | 8.909 | 1.264 | - | 4.455 | no Isub (model bin) | 10.174 | 4.455 + HCI unknown |
 | sky130_fd_sc_hd__maj3_1 | X6 | PMOS | X6 | X12 | B | NBTI 0.375 | uniform | 42.460 | - | - | 21.230 | - | - | 42.460 | 21.230 |
 | sky130_fd_sc_hd__maj3_1 | X7 | PMOS | X7 | X11 | C | NBTI 0.5 | uniform | 44.545 | - | - | 22.273 | - | - | 44.545 | 22.273 |
 | sky130_fd_sc_hd__maj3_1 | X8 | PMOS | X8 | X1 | a_27_47# | NBTI 0.5 | uniform | 44.545 | - | - | 22.273 | - | - | 44.545 | 22.273 |
-| sky130_fd_sc_hd__maj3_1 | X9 | NMOS | X9 | X9 | C | PBTI 0.5 | uniform | - | 8.909 | 1.277 | - | 4.455 | no Isub (model bin) | 10.186 | 4.455 + HCI unknown |
-| sky130_fd_sc_hd__maj3_1 | X10 | NMOS | X10 | X13 | C | PBTI 0.375 | uniform | - | 8.492 | 13.903 | - | 4.246 | no Isub (model bin) | 22.395 | 4.246 + HCI unknown |
+| sky130_fd_sc_hd__maj3_1 | X9 | NMOS | X9 | X9 | C | PBTI 0.5 | uniform | - | 8.909 | 1.276 | - | 4.455 | no Isub (model bin) | 10.185 | 4.455 + HCI unknown |
+| sky130_fd_sc_hd__maj3_1 | X10 | NMOS | X10 | X13 | C | PBTI 0.375 | uniform | - | 8.492 | 23.460 | - | 4.246 | no Isub (model bin) | 31.952 | 4.246 + HCI unknown |
 | sky130_fd_sc_hd__maj3_1 | X11 | PMOS | X11 | X2 | C | NBTI 0.375 | uniform | 42.460 | - | - | 21.230 | - | - | 42.460 | 21.230 |
 | sky130_fd_sc_hd__maj3_1 | X12 | PMOS | X12 | X5 | A | NBTI 0.5 | uniform | 44.545 | - | - | 22.273 | - | - | 44.545 | 22.273 |
 | sky130_fd_sc_hd__maj3_1 | X13 | PMOS | X13 | X3 | B | NBTI 0.375 | uniform | 42.460 | - | - | 21.230 | - | - | 42.460 | 21.230 |
-| sky130_fd_sc_hd__buf_8 | X0 | NMOS | X0 X1 X5 X7 X10 X11 X12 X20 | X0 X1 X2 X5 X11 X15 X17 X18 | a_27_47# | PBTI 0.5 | uniform | - | 8.909 | 20.754 | - | 4.455 | 0.765 | 29.663 | 5.220 |
+| sky130_fd_sc_hd__buf_8 | X0 | NMOS | X0 X1 X5 X7 X10 X11 X12 X20 | X0 X1 X2 X5 X11 X15 X17 X18 | a_27_47# | PBTI 0.5 | uniform | - | 8.909 | 20.758 | - | 4.455 | 0.766 | 29.667 | 5.221 |
 | sky130_fd_sc_hd__buf_8 | X2 | PMOS | X2 X3 X4 X6 X8 X9 X17 X21 | X3 X4 X7 X9 X12 X13 X16 X19 | a_27_47# | NBTI 0.5 | uniform | 44.545 | - | - | 22.273 | - | - | 44.545 | 22.273 |
-| sky130_fd_sc_hd__buf_8 | X13 | NMOS | X13 X14 X16 | X10 X14 X21 | A | PBTI 0.5 | uniform | - | 8.909 | 20.690 | - | 4.455 | 0.383 | 29.599 | 4.838 |
+| sky130_fd_sc_hd__buf_8 | X13 | NMOS | X13 X14 X16 | X10 X14 X21 | A | PBTI 0.5 | uniform | - | 8.909 | 20.690 | - | 4.455 | 0.384 | 29.599 | 4.838 |
 | sky130_fd_sc_hd__buf_8 | X15 | PMOS | X15 X18 X19 | X6 X8 X20 | A | NBTI 0.5 | uniform | 44.545 | - | - | 22.273 | - | - | 44.545 | 22.273 |
-| sky130_fd_sc_hd__inv_1 | X0 | NMOS | X0 | X0 | A | PBTI 0.5 | uniform | - | 8.909 | 20.000 | - | 4.455 | 0.326 | 28.909 | 4.781 |
+| sky130_fd_sc_hd__inv_1 | X0 | NMOS | X0 | X0 | A | PBTI 0.5 | uniform | - | 8.909 | 20.000 | - | 4.455 | 0.327 | 28.909 | 4.781 |
 | sky130_fd_sc_hd__inv_1 | X1 | PMOS | X1 | X1 | A | NBTI 0.5 | uniform | 44.545 | - | - | 22.273 | - | - | 44.545 | 22.273 |
 | sky130_fd_sc_hd__nand2_1 | X0 | PMOS | X0 | X0 | A | NBTI 0.5 | uniform | 44.545 | - | - | 22.273 | - | - | 44.545 | 22.273 |
 | sky130_fd_sc_hd__nand2_1 | X1 | PMOS | X1 | X3 | B | NBTI 0.5 | uniform | 44.545 | - | - | 22.273 | - | - | 44.545 | 22.273 |
-| sky130_fd_sc_hd__nand2_1 | X2 | NMOS | X2 | X2 | B | PBTI 0.5 | uniform | - | 8.909 | 1.937 | - | 4.455 | 0.008 | 10.846 | 4.463 |
-| sky130_fd_sc_hd__nand2_1 | X3 | NMOS | X3 | X1 | A | PBTI 0.25 | uniform | - | 7.937 | 13.503 | - | 3.969 | 0.183 | 21.440 | 4.152 |
+| sky130_fd_sc_hd__nand2_1 | X2 | NMOS | X2 | X2 | B | PBTI 0.5 | uniform | - | 8.909 | 1.934 | - | 4.455 | 0.008 | 10.843 | 4.463 |
+| sky130_fd_sc_hd__nand2_1 | X3 | NMOS | X3 | X1 | A | PBTI 0.25 | uniform | - | 7.937 | 22.076 | - | 3.969 | 0.183 | 30.013 | 4.152 |
 
 At tt_025C_1v80, NBTI shifts 31 groups by 39.685 to 45.428 mV.
 At tt_025C_1v80, PBTI shifts 31 groups by 7.937 to 9.086 mV.
-At tt_025C_1v80, HCI shifts 31 groups by 0.540 to 27.194 mV.
+At tt_025C_1v80, HCI shifts 31 groups by 0.540 to 28.139 mV.
 At ss_n40C_1v28, NBTI shifts 31 groups by 19.843 to 22.714 mV.
 At ss_n40C_1v28, PBTI shifts 31 groups by 3.969 to 4.543 mV.
-At ss_n40C_1v28, HCI shifts 20 groups by 0.001 to 0.765 mV.
+At ss_n40C_1v28, HCI shifts 20 groups by 0.001 to 0.766 mV.
 At ss_n40C_1v28, the HCI shift is unknown for 11 of the 31 NMOS groups, whose model bin gives no substrate current; their sums hold the other mechanisms alone.
