@@ -242,12 +242,12 @@ The listed miss on xnor2_1 X5 showed the HCI age of coupling edges cut short by 
      - Window and subtracted value both followed the clock: at 100 MHz the xnor2_1 X5 tail runs past the 10 ns cycle, the subtraction removes 24 % of the edge's age at tt, and doubling the clock from 50 to 100 MHz multiplies the age by 1.57.
      - serious
      - Each edge's window runs until every NMOS's integrand is back at its after-edge value or below the floor, doubled up to six times, then fails by name; the after-edge value comes from a DC operating point; a clock period shorter than the longest window is refused.
-     - ``egad/ageing/hci.py`` (``run_edges``, ``after_values``, ``unsettled``, ``settle_time``, ``runs_of``, ``longest_window``, ``clock_fault``), ``egad/ageing/runner.py`` (``run_hci``). ``tests/test_hci.py::test_coupling_age_within_the_clock_cycle`` (the former listed miss, off ``signoff/pending``), ``::test_clock_against_the_longest_window_of_the_stage`` (a21oi_1 at clock periods 0.1 % either side of its longest window: refused and accepted, and every age scales with the clock exactly), ``::test_clock_just_past_the_longest_window``, ``::test_longest_window_either_order``, ``::test_calibration_clock_shorter_than_its_window_refused``, ``::test_unsettled_edge_fails_by_name``, ``::test_back_just_past_each_limit``, ``::test_settle_time_after_the_last_sample_not_back``. Run G8: longest window WTT ns at tt (xnor2_1 X5, A fall with B = 0), WSS ns at ss (``reports/hci.md``).
+     - ``egad/ageing/hci.py`` (``run_edges``, ``after_values``, ``unsettled``, ``settle_time``, ``runs_of``, ``longest_window``, ``clock_fault``), ``egad/ageing/runner.py`` (``run_hci``). ``tests/test_hci.py::test_coupling_age_within_the_clock_cycle`` (the former listed miss, off ``signoff/pending``), ``::test_clock_against_the_longest_window_of_the_stage`` (a21oi_1 at clock periods 0.1 % either side of its longest window: refused and accepted, and every age scales with the clock exactly), ``::test_clock_just_past_the_longest_window``, ``::test_longest_window_either_order``, ``::test_calibration_clock_shorter_than_its_window_refused``, ``::test_unsettled_edge_fails_by_name``, ``::test_back_just_past_each_limit``, ``::test_settle_time_after_the_last_sample_not_back``. Run G8: longest window 24.434 ns at tt (xnor2_1 X5, A fall with B = 0), 1.361 ns at ss (maj3_1 X3, C fall with A = 0 and B = 1) (``reports/hci.md``).
    * - H7
      - 156 HCI transients per corner over 101 ns at the 10 ps step the finer-step proof needs cost 12.3 CPU-minutes for both corners.
      - serious
      - The settle window of H6, every edge of a cell and corner in one ngspice session, and a step of at most 10 ps with reltol 1e-6 and trtol 1, chosen by run T.
-     - ``decks/hci.sp``, ``egad/ageing/hci.py`` (``MAX_STEP_S``); ``tests/test_hci.py::test_finer_step_and_another_rule`` (the xnor2_1 X5 coupling edge at tt against a step ten times finer, by Simpson's rule, within 5 %). Run T: STEPT. ``egad hci`` over both corners: CPUB CPU-s before, CPUA after (``doc/method.md``).
+     - ``decks/hci.sp``, ``egad/ageing/hci.py`` (``MAX_STEP_S``); ``tests/test_hci.py::test_finer_step_and_another_rule`` (the xnor2_1 X5 coupling edge at tt against a step ten times finer, by Simpson's rule, within 5 %). Run T: every edge that carries 1 % or more of its cell's largest integral, and every device's sum, within 0.51 % of a 0.25 ps reference at both corners, but one edge: xnor2_1 X5 at ss after A falls with B = 0, 5.33 % off, where its current crosses the 1 nA floor between two samples (its sum of edges 0.28 %). ``egad hci`` over both corners: 115.0 CPU-s on 669d483, 64.1 with this change (``doc/method.md``).
    * - H8
      - At a 32.768 kHz clock a whole-cycle window costs about 40 CPU-hours per corner.
      - serious

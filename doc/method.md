@@ -163,7 +163,7 @@ At ss no tail outlasts 1.4 ns, because the coupling current at 1.28 V stays unde
 
 ### Devices without substrate current
 
-At ss the model bin of the 0.42 um NMOS gives Isub = 0 exactly, so Eq. (3.10) gives those devices no age. A group whose Isub is exactly 0 on every sample of every edge is marked `no Isub` in the report, and the summary line of the corner counts such groups. Its shift is unknown rather than 0, so the report leaves its age and shift blank and does not take it as unstressed. In run G5 this holds for 11 groups at ss (o2bb2a_2 X2, X4, X5, X7 and X13, and maj3_1 X1, X2, X4, X5, X9 and X10) and none at tt, where the same groups reach 0.67 to 18.65 mV. Their aged netlists at ss carry no HCI shift. The shift report gives such a group's HCI part as `no Isub (model bin)` and its sum as the other mechanisms plus `HCI unknown`, never as 0.000, and the header of the aged netlist names the groups and corner whose offset source holds the other mechanisms alone. `test_model_bin_without_substrate_current_at_ss` runs one edge of maj3_1 at both corners and requires Isub = 0 exactly on every sample for the 0.42 um NMOS at ss only.
+At ss the model bin of the 0.42 um NMOS gives Isub = 0 exactly, so Eq. (3.10) gives those devices no age. A group whose Isub is exactly 0 on every sample of every edge is marked `no Isub` in the report, and the summary line of the corner counts such groups. Its shift is unknown rather than 0, so the report leaves its age and shift blank and does not take it as unstressed. In run G8 this holds for 11 groups at ss (o2bb2a_2 X2, X4, X5, X7 and X13, and maj3_1 X1, X2, X4, X5, X9 and X10) and none at tt, where the same groups reach 0.67 to 28.14 mV. Their aged netlists at ss carry no HCI shift. The shift report gives such a group's HCI part as `no Isub (model bin)` and its sum as the other mechanisms plus `HCI unknown`, never as 0.000, and the header of the aged netlist names the groups and corner whose offset source holds the other mechanisms alone. `test_model_bin_without_substrate_current_at_ss` runs one edge of maj3_1 at both corners and requires Isub = 0 exactly on every sample for the 0.42 um NMOS at ss only.
 
 ## Decks and points
 
