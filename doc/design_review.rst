@@ -27,6 +27,7 @@ Runs A, R, B and C were made on the kit's schematic netlists, before extraction;
 - **run G7** (2026-12-20): ``make test`` on a clean clone of the repairs from the fourth bad-input probe (stale report marks, second supplies refused after arcs, the unknown HCI part, user designs in the path study).
 - **run T** (2026-12-20): ``doc/trials/hci_step.py`` after ``make libs`` of the HCI window change: every edge of the eight default cells at both corners with the stage's settings, a step ten and forty times finer, and the floor-only window.
 - **run G8** (2026-12-20): ``make test`` on a clean clone of the change that runs each HCI edge until every device settles.
+- **run G9** (2026-12-21): ``make test`` on a clean clone of the change that ages the flip-flops and latches (stress with the stored value and the clock, BTI and HCI, aged netlists and Id-Vg).
 
 Findings of the first review
 ----------------------------

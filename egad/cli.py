@@ -17,6 +17,7 @@ from egad.ageing.bti import BtiError, load_sets
 from egad.ageing.hci import HciError
 from egad.ageing.idvg import IdVgError
 from egad.ageing.mission import MissionError, load_mission
+from egad.ageing.states import StateError
 from egad.ageing.stress import StressError
 from egad.kit import library as kitlib
 from egad.kit.extract import ExtractError
@@ -38,7 +39,7 @@ DEFAULT_BUILD = flow.ROOT / "build"
 BUILD = Path(os.environ.get("EGAD_BUILD") or DEFAULT_BUILD).resolve()
 
 STAGE_ERRORS = (PointFailure, SimulationError, kitlib.KitError, NetlistError, MissionError,
-                StressError, SwitchLevelError, BtiError, AgedNetlistError, IdVgError,
+                StressError, StateError, SwitchLevelError, BtiError, AgedNetlistError, IdVgError,
                 RawFileError, ExtractError, ReleaseError, DerateError, PathError, CandidateError,
                 HciError, flow.ConfigError, flow.GridError, flow.NothingToBuild,
                 FileNotFoundError, KeyError)
@@ -181,7 +182,7 @@ def mission_of(config):
 def command_stress(args, config, netlist) -> int:
     from egad.ageing.stress import run_stress
 
-    cells, config = combinational("stress", "mapped", args.cells, config, netlist)
+    cells = args.cells or config.cells
     mission = mission_of(config)
     path = report_path("stress.md", args)
     models = kit_models(config)["cells"]
@@ -198,7 +199,7 @@ def command_stress(args, config, netlist) -> int:
 def command_shift(args, config, netlist) -> int:
     from egad.ageing.runner import run_shift
 
-    cells, config = combinational("shift", "aged", args.cells, config, netlist)
+    cells = args.cells or config.cells
     mission = mission_of(config)
     sets = load_sets(mission)
     extracted_paths(cells, config)
@@ -243,7 +244,7 @@ def command_hci(args, config, netlist) -> int:
         raise UsageError(f"{shown(config.mission)} lists no hci among its mechanisms")
     check_calibration_cell(params, netlist)
     if not args.solve_h:
-        cells, config = combinational("hci", "aged by HCI", args.cells, config, netlist)
+        cells = args.cells or config.cells
         extracted_paths(cells, config)
     ensure_extracted([params.calibration.cell], config, netlist, "hci")
     if args.solve_h:
@@ -272,7 +273,7 @@ def command_hci(args, config, netlist) -> int:
 def command_idvg(args, config, netlist) -> int:
     from egad.ageing.runner import run_idvg
 
-    cells, config = combinational("idvg", "aged", args.cells, config, netlist)
+    cells = args.cells or config.cells
     for corner in config.corners:
         aged_paths(cells, corner.name, config)
     path = report_path("idvg.md", args)
@@ -352,7 +353,7 @@ def ensure_extracted(cells: list, config, netlist, stage: str):
 
 
 def command_extract(args, config, netlist) -> int:
-    cells, config = combinational("extract", "extracted", args.cells, config, netlist)
+    cells = args.cells or config.cells
     extracted, maps, path = extract_cells(cells, config, netlist,
                                           report_path("extract.md", args))
     capacitors = sum(len(subckt.capacitors()) for subckt in extracted.values())

@@ -52,6 +52,19 @@ def extracted(tmp_path_factory):
     return folder
 
 
+# The flip-flops and latches of the default list, extracted once for the session.
+SEQUENTIAL = [f"sky130_fd_sc_hd__{cell}" for cell in ("dfxtp_1", "dfrtp_1", "dlxtp_1")]
+
+
+@pytest.fixture(scope="session")
+def extracted_sequential(tmp_path_factory):
+    from egad.kit.extract import run_extract
+
+    folder = tmp_path_factory.mktemp("extracted_sequential")
+    run_extract(SEQUENTIAL, folder, folder / "log")
+    return folder
+
+
 def seed_kit(folder: Path, kit_cache: Path, corners=("tt_025C_1v80", "ss_n40C_1v28")) -> Path:
     """A build folder holding the session's parses of the kit's Liberty."""
     (folder / "kit").mkdir(parents=True)

@@ -424,24 +424,23 @@ def test_characterise_names_a_flip_flop_and_goes_on(build, parsed, capsys):
                    f"egad extract --cells {A21OI}\n")
 
 
-def test_extract_leaves_a_flip_flop_out(build, parsed, extracted, monkeypatch, capsys):
+def test_extract_takes_a_flip_flop(build, parsed, extracted, extracted_sequential, monkeypatch,
+                                   tmp_path, capsys):
     from egad.kit import extract
 
+    source = tmp_path / "source"
+    source.mkdir()
+    for folder, cell in ((extracted, A21OI), (extracted_sequential, DFXTP)):
+        shutil.copy(folder / f"{cell}.spice", source)
     calls = []
-    monkeypatch.setattr(extract, "run_extract", copying_extract(extracted, calls))
+    monkeypatch.setattr(extract, "run_extract", copying_extract(source, calls))
     assert cli.main(["extract", "--cells", A21OI, DFXTP]) == 0
     out = capsys.readouterr().out.splitlines()
-    assert out[0] == f"extract: not yet extracted: {DFXTP} (flip-flops and latches)"
-    assert out[1].startswith("extract: 1 cells") and calls == [[A21OI]]
-    assert DFXTP not in (build / "reports" / "extract.md").read_text()
+    assert out[0].startswith("extract: 2 cells") and calls == [[A21OI, DFXTP]]
+    assert DFXTP in (build / "reports" / "extract.md").read_text()
 
 
 @pytest.mark.parametrize("argv, line", [
-    (["stress"], "stress: not yet mapped"),
-    (["extract"], "extract: not yet extracted"),
-    (["hci"], "hci: not yet aged by HCI"),
-    (["shift"], "shift: not yet aged"),
-    (["idvg"], "idvg: not yet aged"),
     (["characterise"], "characterise: not yet characterised"),
     (["refine"], "refine: not yet refined"),
     (["release"], "release: not yet released"),

@@ -1,6 +1,8 @@
 import itertools
 import json
+import os
 import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -8,7 +10,7 @@ import pytest
 
 from egad import flow
 from egad.ageing import hci
-from egad.ageing.mission import MissionError, parse_mission
+from egad.ageing.mission import MissionError, Profile, parse_mission
 from egad.ageing.runner import hci_path, read_hci_json, run_hci
 from egad.kit.extract import read_extracted
 from egad.logic.switchlevel import analyse
@@ -22,6 +24,7 @@ MAJ3 = "sky130_fd_sc_hd__maj3_1"
 TT = "tt_025C_1v80"
 SS = "ss_n40C_1v28"
 M = 2.846153846
+CASES = Path(__file__).parent / "cases"
 TEN_YEARS = 10 * 365.25 * 86400
 
 
@@ -1007,3 +1010,207 @@ def test_calibration_cell_refused(kit, tmp_path, old, new, message):
     with pytest.raises(hci.HciError) as error:
         hci.calibration_bench(params, kit, tmp_path, {})
     assert message in str(error.value)
+
+
+# FLIP-FLOPS
+
+DFXTP = "sky130_fd_sc_hd__dfxtp_1"
+
+
+def own_clock_integral(extracted: Path, device: str, width: float, d: int, iq: int,
+                       folder: Path) -> float:
+    """The pull-down's integral over the clock's rising edge from D = d, IQ = iq, from a deck
+    of the test's own, summed here by the trapezoid rule of Eq. (3.10) without H."""
+    from string import Template
+
+    from egad.spice.ngspice import model_lines
+    from egad.spice.rawfile import read_raw
+
+    folder.mkdir(parents=True, exist_ok=True)
+    edge_ns, full_ns = 8.0, 0.1 / 0.6
+    deck = Template((CASES / "hci_dfxtp_clock.sp").read_text()).substitute(
+        models=model_lines("tt"), netlist=str(extracted / f"{DFXTP}.spice"), device=device.lower(),
+        edge_ns=f"{edge_ns:g}", ramp_end_ns=f"{edge_ns + full_ns:.6g}", iq_v=f"{1.8 * iq:g}",
+        d_v=f"{1.8 * d:g}", end_ns="16", raw="clock.raw")
+    (folder / "clock.sp").write_text(deck)
+    subprocess.run(["ngspice", "-b", "clock.sp"], cwd=folder, check=True, capture_output=True,
+                   env={**os.environ, "OMP_NUM_THREADS": "1"})
+    plot = read_raw(folder / "clock.raw")[0]
+    time = np.asarray(plot["time"])
+    ids = np.abs(np.asarray(plot[f"i(@m.xdut.{device.lower()}.msky130_fd_pr__nfet_01v8[id])"]))
+    isub = np.abs(np.asarray(plot[f"i(@m.xdut.{device.lower()}.msky130_fd_pr__nfet_01v8[isub])"]))
+    assert abs(float(plot["v(q)"][int(np.searchsorted(time, edge_ns * 1e-9)) - 1]) - 1.8 * iq) < 0.1
+    # Eq. (3.10) without H, 0 below 1 nA; from the edge on, and back at 0 by the end
+    values = np.where(ids >= 1e-9, ids / width * (isub / np.maximum(ids, 1e-30)) ** M, 0.0)
+    assert values[-1] == 0.0
+    keep = time >= (edge_ns - 0.05) * 1e-9
+    return float(np.sum(0.5 * (values[keep][1:] + values[keep][:-1]) * np.diff(time[keep])))
+
+
+def test_dfxtp_1_clock_rise_age_by_hand(kit, tt, extracted_sequential, tmp_path):
+    from egad.ageing.states import cell_states
+
+    # the output pull-down, found by its channel's nets
+    text = (extracted_sequential / f"{DFXTP}.spice").read_text().splitlines()
+    found = [line.split() for line in text if line.startswith("X") and "nfet" in line
+             and {line.split()[1], line.split()[3]} == {"Q", "VGND"}]
+    assert len(found) == 1
+    device = found[0][0]
+    width = float(next(word for word in found[0] if word.startswith("w="))[2:])
+
+    # egad's four clock rises at tt stress, 1.8 V and 125 C
+    table = cell_states(kit.cell(DFXTP))
+    sequence = hci.state_edges(table)
+    rises = [edge for edge in sequence if edge.pin == "CLK" and edge.edge == "rise"]
+    extracted = read_extracted(extracted_sequential, DFXTP)
+    graph = analyse(kit.cell(DFXTP))
+    bench = hci.Bench(DFXTP, (extracted_sequential / f"{DFXTP}.spice").resolve(), extracted.ports,
+                      list(graph.inputs), list(graph.outputs),
+                      [d for d in extracted.devices if d.kind == "nmos"], "tt", 1.8, 125.0, 0.1,
+                      5.0, tt["thresholds"], sequence)
+    runs = hci.run_edges(bench, rises, M, tmp_path / "egad")
+    profile = Profile("case", {DFXTP: {"D": 0.2}})
+    h, clock_hz, lifetime = 7.047869e-7, 10e6, TEN_YEARS
+    egad_age = sum(hci.state_edge_count(edge, table, profile, 0.5, clock_hz, lifetime)
+                   * runs[edge][device].integral / h for edge in rises)
+
+    # hand figure: each rise once a cycle, weighted by p(D) = 0.2 and pi = P(IQ = 1) = p(D)
+    hand_age = 0.0
+    for d in (0, 1):
+        for iq in (0, 1):
+            share = (0.2 if d else 0.8) * (0.2 if iq else 0.8)
+            integral = own_clock_integral(extracted_sequential, device, width, d, iq,
+                                          tmp_path / f"own{d}{iq}")
+            hand_age += clock_hz * lifetime * share * integral / h
+    assert hand_age > 0
+    assert egad_age == pytest.approx(hand_age, rel=0.01)
+
+
+# SEQUENTIAL BENCH HELPERS
+
+def seq_bench(nmos=()) -> hci.Bench:
+    return hci.Bench(DFXTP, Path("dfxtp.spice"), ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"],
+                     ["CLK", "D"], ["Q"], list(nmos), "tt", 1.8, 125.0, 0.1, 5.0, {})
+
+
+def test_gate_time_at_the_ten_percent_band():
+    time = [0.0, 1e-9, 2e-9, 3e-9]
+    # 0.181 V is just past 10 % of 1.8 V, 0.179 V just inside
+    assert hci.gate_time(time, [1.8, 0.9, 0.181, 0.179], 1.8) == 3e-9
+    assert hci.gate_time(time, [1.8, 0.9, 0.179, 0.0], 1.8) == 2e-9
+    assert hci.gate_time(time, [1.7, 1.75, 1.8, 1.79], 1.8) == 0.0
+    # a gate that ends at no rail is taken as moving to the last sample
+    assert hci.gate_time(time, [0.0, 0.0, 0.0, 0.9], 1.8) == 3e-9
+
+
+def test_output_fault_at_a_time():
+    bench = seq_bench()
+    plot = {"time": np.array([0.0, 1e-9, 2e-9]), "v(q)": np.array([0.0, 0.181, 1.8])}
+    assert hci.output_fault(plot, bench, (("Q", 0),), 0.5e-9) is None
+    assert hci.output_fault(plot, bench, (("Q", 0),), 1.5e-9) == "Q at 0.181 V, not 0"
+    assert hci.output_fault(plot, bench, (("Q", 1),), 2e-9) is None
+    with pytest.raises(KeyError):
+        hci.output_fault({"time": plot["time"]}, bench, (("Q", 0),), 0.0)
+
+
+def test_settled_wants_the_state_s_rail():
+    bench = seq_bench()
+    plot = {"time": np.array([0.0, 1e-9]), "v(q)": np.array([0.0, 1.75])}
+    assert hci.settled(plot, bench)
+    assert hci.settled(plot, bench, (("Q", 1),))
+    assert not hci.settled(plot, bench, (("Q", 0),))
+
+
+class Recorder:
+    """simulate stood in for: records each command group and returns an empty plot."""
+
+    def __init__(self):
+        self.calls = []
+
+    def __call__(self, commands, edge, what, fresh=True):
+        self.calls.append((list(commands), fresh))
+        return {"time": np.array([0.0])}
+
+
+def test_resumed_doubles_by_count_and_runs_the_write_once():
+    simulate = Recorder()
+    edge = hci.Edge("CLK", "rise", (("D", 1),), 0)
+    windows = [window for window, _ in hci.resumed(simulate, ["alter x"], 1e-11, 5e-9, 1e-9,
+                                                   edge, "currents")]
+    assert windows == pytest.approx([1e-9 * 2 ** k for k in range(hci.DOUBLINGS + 1)])
+    first, fresh = simulate.calls[0]
+    assert fresh and first[0] == "alter x" and first[1] == "stop when time > 6.000000e-09"
+    assert first[2] == f"tran 1.0000e-11 {5e-9 + 1e-9 * 2 ** hci.DOUBLINGS:.6e} 0 1.0000e-11"
+    assert all(not fresh and commands[-1] == "resume" for commands, fresh in simulate.calls[1:])
+    assert simulate.calls[1][0][1] == "stop when time > 7.000000e-09"
+    # the last resume runs to the end with no stop
+    assert simulate.calls[-1][0] == ["delete all", "resume"]
+
+
+def test_hold_that_keeps_moving_fails_by_name():
+    from egad.ageing.states import StaticState
+    from egad.kit.netlist import Device
+
+    device = Device("X0", "sky130_fd_pr__nfet_01v8", ("Q", "a_1059_315", "VGND", "VNB"),
+                    {"w": "0.65", "l": "0.15"}, 1)
+    bench = seq_bench([device])
+    state = StaticState((("CLK", 0), ("D", 0)), 0, (("CLK", 0), ("D", 0)), (), (("Q", 0),))
+    prefix = "@m.xdut.x0.msky130_fd_pr__nfet_01v8"
+
+    calls = []
+
+    def simulate(commands, edge, what, fresh=True):
+        # each call ends at the hold's next stop, 1 ns after the write and twice as far each
+        # time; the current steps up at its last sample, so it never stays back
+        calls.append(fresh)
+        end = bench.write_gap_s + 1e-9 * 2 ** (len(calls) - 1 if not fresh else 0)
+        if fresh:
+            calls[:] = [True]
+        time = np.linspace(0.0, end, 201)
+        ids = np.where(time < time[-1], 1e-4, 2e-4)
+        return {"time": time, f"i({prefix}[id])": ids, f"i({prefix}[isub])": ids * 1e-3,
+                f"v({prefix}[vds])": time * 0, "v(xdut.a_1059_315)": time * 0 + 1.8,
+                "v(q)": time * 0}
+
+    edge = hci.Edge("CLK", "rise", (("D", 0),), 0)
+    with pytest.raises(hci.HciError, match="hold of CLK=0 D=0 IQ=0: X0 still moving after 6 "
+                                           "doublings"):
+        hci.hold_values(simulate, bench, M, state, edge)
+
+    # the same current held flat is back over the last half: written one gap after the start
+    def still(commands, edge, what, fresh=True):
+        plot = simulate(commands, edge, what, fresh)
+        plot[f"i({prefix}[id])"] = plot[f"i({prefix}[id])"] * 0 + 1e-4
+        plot[f"i({prefix}[isub])"] = plot[f"i({prefix}[id])"] * 1e-3
+        return plot
+
+    values, origin = hci.hold_values(still, bench, M, state, edge)
+    assert origin == pytest.approx(bench.write_gap_s)
+    assert values["X0"] == pytest.approx(1e-4 / 0.65 * 1e-3 ** M)
+
+
+def test_written_fault_names_what_is_not_written():
+    from egad.ageing.states import StaticState
+    from egad.kit.netlist import Device
+
+    device = Device("X0", "sky130_fd_pr__nfet_01v8", ("Q", "a_1059_315", "VGND", "VNB"),
+                    {"w": "0.65", "l": "0.15"}, 1)
+    bench = seq_bench([device])
+    state = StaticState((("CLK", 0), ("D", 1)), 0, (("CLK", 0), ("D", 0)),
+                        (("CLK", 1), ("CLK", 0), ("D", 1)), (("Q", 0),))
+    prefix = "@m.xdut.x0.msky130_fd_pr__nfet_01v8"
+    time = np.array([0.0, 3e-9, 4e-9, 5e-9])
+    ids = np.array([0.0, 0.0, 2e-9, 1e-4])          # 2 nA at the edge's start: not back at 0
+    plot = {"time": time, f"i({prefix}[id])": ids, f"i({prefix}[isub])": ids * 1e-3,
+            f"v({prefix}[vds])": time * 0, "v(xdut.a_1059_315)": time * 0 + 1.8,
+            "v(q)": np.array([0.0, 0.0, 0.0, 1.8])}
+    edge = hci.Edge("CLK", "rise", (("D", 1),), 0)
+    with pytest.raises(hci.HciError, match=r"has not written CLK=0 D=1 IQ=0 when the edge starts "
+                                           r"at 4 ns: X0 at .* against 0"):
+        hci.written_fault(plot, bench, M, edge, state, {"X0": 0.0}, 4e-9)
+    # 0.9 nA is below the floor, so back; Q still at 0
+    plot[f"i({prefix}[id])"] = np.array([0.0, 0.0, 0.9e-9, 1e-4])
+    hci.written_fault(plot, bench, M, edge, state, {"X0": 0.0}, 4e-9)
+    plot["v(q)"] = np.array([0.0, 0.0, 0.181, 1.8])
+    with pytest.raises(hci.HciError, match="Q at 0.181 V, not 0"):
+        hci.written_fault(plot, bench, M, edge, state, {"X0": 0.0}, 4e-9)

@@ -310,3 +310,53 @@ def test_operating_point_without_netlist(kit, tmp_path):
     cell = kit.cell("sky130_fd_sc_hd__inv_1")
     with pytest.raises(SimulationError):
         operating_points(cell, [stress_map(cell)], tmp_path / "missing.sp", corner, tmp_path / "run")
+
+
+# FLIP-FLOPS AND LATCHES
+
+DLXTP = "sky130_fd_sc_hd__dlxtp_1"
+
+
+@pytest.mark.ngspice
+def test_written_states_of_a_latch(kit, kit_models, tmp_path):
+    from egad.ageing.states import cell_states
+    from egad.ageing.stress import sequential_map, write_op_deck, written_points
+    from egad.spice.ngspice import Session, prepare_run_folder
+    from egad.spice.rawfile import read_raw
+
+    corner = flow.load_config().corner("tt_025C_1v80")
+    cell = kit.cell(DLXTP)
+    table = cell_states(cell)
+    maps = [sequential_map(cell, kind, table) for kind in ("pmos", "nmos")]
+    path = flow.write_cell_netlist(kit, DLXTP, tmp_path / "netlists")
+    supplies = kit_models["cells"][DLXTP]["pg_pins"]
+    ops = written_points(cell, maps, path, corner, tmp_path / "run", supplies)
+    assert len(ops) == len(table.states) * len(cell.devices)
+    assert [op for op in ops if op.verdict == MISMATCH] == []
+
+    # the open latch has one stable state, so an operating point of its vector is a second
+    # simulation of it: X6, the NMOS that pulls Q's driver input low, is on
+    index = table.index({"D": 1, "GATE": 1}, 1)
+    written = next(op for op in ops if op.index == index and op.device == "X6")
+    assert written.state.stressed and written.vgs == pytest.approx(1.8, abs=VGS_BAND)
+    folder = prepare_run_folder(tmp_path / "op")
+    deck = write_op_deck(cell, path, corner, ["D", "GATE"], folder, supplies)
+    with Session(deck, folder) as session:
+        session.run(["alter vin_d dc = 1.8", "alter vin_gate dc = 1.8", "op", "write op.raw"])
+    plot = read_raw(folder / "op.raw")[0]
+    device = next(d for d in cell.devices if d.name == "X6")
+    gate, low = (float(plot[f"v(xdut.{net.lower()})" if net not in cell.ports
+                            else f"v({net.lower()})"][0]) for net in (device.gate, "VGND"))
+    assert written.vgs == pytest.approx(gate - low, abs=1e-3)
+
+
+def test_a_latch_states_in_the_report(kit):
+    from egad.ageing.stress import cell_map
+
+    mission = load_mission(CORNERS)
+    smap = cell_map(kit.cell(DLXTP), "nmos")
+    text = stress_report([smap], {(smap.cell, "nmos"): cell_alphas(smap, mission)}, [], mission,
+                         [])
+    assert "| D | GATE | IQ | P uniform |" in text
+    assert "| D=1 GATE=0 IQ=1 | D=1 GATE=1 | GATE=0 |" in text
+    assert "P(IQ = 1) = π = 0.5 under uniform" in text

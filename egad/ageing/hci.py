@@ -9,7 +9,8 @@ import numpy as np
 
 from egad import ROOT
 from egad.ageing import paramfile
-from egad.ageing.mission import KIT_TEMP_RANGE, edge_fault, supply_fault
+from egad.ageing.mission import KIT_TEMP_RANGE, edge_fault, full_ramp_ns, supply_fault
+from egad.ageing.states import WRITE_GAP_S, StateError, pwl_text, write_points
 from egad.spice import measure
 from egad.spice.ngspice import (Session, SimulationError, deck_template, model_lines,
                                 prepare_run_folder)
@@ -20,6 +21,8 @@ FLOOR_A = 1e-9                    # below this |Ids| the ratio is noise and the 
 MAX_STEP_S = 10e-12               # with reltol 1e-6 and trtol 1 in decks/hci.sp
 DOUBLINGS = 6
 FIRST_TAIL_S = 1e-9               # first window: the ramp and this
+HOLD_STEP_S = 100e-12             # step of the holds that give a written state's integrands
+WRITE_MARGIN = 1.25               # on the time a written state's integrands take to come back
 SETTLED = 0.10                    # share of the supply an output must end within of a rail
 BACK = 0.01                       # share of its after-edge value an integrand must be back within
 QUIET = 1e-30                     # A/um, an integrand this close to its after-edge value is back
@@ -259,10 +262,12 @@ class Edge:
     pin: str
     edge: str                     # the input's edge, rise or fall
     state: tuple                  # (pin, value) of the other inputs
+    stored: int | None = None     # IQ before the edge, of a flip-flop or latch
 
     def text(self) -> str:
-        side = " ".join(f"{pin}={value}" for pin, value in self.state) or "no side input"
-        return f"{self.pin} {self.edge} ({side})"
+        side = " ".join([f"{pin}={value}" for pin, value in self.state]
+                        + ([f"IQ={self.stored}"] if self.stored is not None else []))
+        return f"{self.pin} {self.edge} ({side or 'no side input'})"
 
 
 def edges_of(inputs: list) -> list:
@@ -284,6 +289,39 @@ def edge_count(edge: Edge, profile, cell: str, clock_hz: float, lifetime_s: floa
         p = profile.of(cell, pin)
         share *= p if value else 1.0 - p
     return clock_hz * profile.activity_of(cell, edge.pin) * share * lifetime_s / 2.0
+
+
+def state_edges(table) -> dict:
+    """Every edge of every input from every static state of a flip-flop or latch, with the
+    states before and after it: {Edge: (before, after)}."""
+    found = {}
+    for index, state in enumerate(table.states):
+        for pin in table.inputs:
+            bit = state.bits[pin]
+            edge = Edge(pin, "fall" if bit else "rise",
+                        tuple((other, value) for other, value in state.vector if other != pin),
+                        state.iq)
+            found[edge] = (state, table.states[table.moves[(index, pin)]])
+    return found
+
+
+def state_edge_count(edge: Edge, table, profile, duty: float, clock_hz: float,
+                     lifetime_s: float) -> float:
+    """How often an edge of a flip-flop or latch happens over the lifetime: the clock makes
+    each of its edges once a cycle, any other input at its toggle rate halved for each
+    direction; times the probability of the other inputs and of the stored value before the
+    edge."""
+    probability = table.probabilities(profile, duty)
+    before = {**dict(edge.state), edge.pin: 0 if edge.edge == "rise" else 1}
+    share = 1.0
+    for pin, value in edge.state:
+        share *= probability[pin] if value else 1.0 - probability[pin]
+    share *= table.iq_share(table.index(before, edge.stored), probability)
+    if table.role(edge.pin) == "clock":
+        rate = clock_hz
+    else:
+        rate = clock_hz * table.activity(profile, edge.pin, probability) / 2.0
+    return rate * share * lifetime_s
 
 
 def ages(integrals: dict, counts: dict, h: float) -> dict:
@@ -342,6 +380,16 @@ class Bench:
     slew_ns: float
     load_ff: float
     thresholds: dict
+    sequence: dict = field(default_factory=dict)  # Edge -> (state before, state after)
+
+    @property
+    def write_ramp_s(self) -> float:
+        return full_ramp_ns(self.slew_ns) * 1e-9
+
+    @property
+    def write_gap_s(self) -> float:
+        """1 ns between write steps, or twice the ramp where that is longer."""
+        return max(WRITE_GAP_S, 2.0 * self.write_ramp_s)
 
 
 def write_deck(bench: Bench, folder: Path) -> Path:
@@ -357,21 +405,42 @@ def write_deck(bench: Bench, folder: Path) -> Path:
     return deck
 
 
-def edge_commands(bench: Bench, edge: Edge) -> tuple:
-    """Sources of one edge, and the time the input ramp ends."""
+def written(bench: Bench, state) -> tuple:
+    """Points of every input that write a state of a flip-flop or latch, and the time it is
+    written."""
+    try:
+        return write_points(state, bench.vdd, bench.write_ramp_s, bench.write_gap_s)
+    except StateError as error:
+        raise HciError(f"{bench.cell}: {error}") from None
+
+
+def edge_commands(bench: Bench, edge: Edge, origin: float | None = None) -> tuple:
+    """Sources of one edge, the time the input ramp ends, and the time the edge's own part of
+    the transient starts: 0, or for a flip-flop or latch the time its state is written, one gap
+    after the last write step unless origin gives a later time."""
     thresholds = bench.thresholds
     lower = thresholds[f"slew_lower_threshold_pct_{edge.edge}"]
     upper = thresholds[f"slew_upper_threshold_pct_{edge.edge}"]
     derate = thresholds["slew_derate_from_library"]
     full = bench.slew_ns * 1e-9 * derate * 100.0 / (upper - lower)
     t0 = 0.1 * full + 20e-12
-    points = measure.ramp(bench.slew_ns * 1e-9, derate, lower, upper, bench.vdd, edge.edge, t0)
-    pwl = " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
-    commands = [f"alter @vin_{edge.pin.lower()}[pwl] = [ {pwl} 1 {points[-1][1]:.6g} ]"]
-    for pin, value in edge.state:
-        level = bench.vdd if value else 0.0
-        commands.append(f"alter @vin_{pin.lower()}[pwl] = [ 0 {level:g} 1 {level:g} ]")
-    return commands, t0 + full
+    if edge in bench.sequence:
+        waves, first = written(bench, bench.sequence[edge][0])
+        origin = first if origin is None else max(first, origin)
+    else:
+        origin = 0.0
+        waves = {pin: [(0.0, bench.vdd if value else 0.0)] for pin, value in edge.state}
+        waves[edge.pin] = []
+    points = measure.ramp(bench.slew_ns * 1e-9, derate, lower, upper, bench.vdd, edge.edge,
+                          origin + t0)
+    if waves[edge.pin]:
+        points = [point for point in points if point[0] > waves[edge.pin][-1][0]]
+    waves[edge.pin] = waves[edge.pin] + points
+    commands = []
+    for pin, wave in waves.items():
+        commands.append(f"alter @vin_{pin.lower()}[pwl] = [ {pwl_text(wave)} "
+                        f"{origin + 1.0:.6g} {wave[-1][1]:.6g} ]")
+    return commands, origin + t0 + full, origin
 
 
 def after_commands(bench: Bench, edge: Edge) -> list:
@@ -381,12 +450,74 @@ def after_commands(bench: Bench, edge: Edge) -> list:
             f"{bench.vdd if value else 0.0:g} ]" for pin, value in levels]
 
 
-def settled(plot, bench: Bench) -> bool:
-    """Every output ends within 10 % of a rail."""
+def settled(plot, bench: Bench, outputs: tuple = ()) -> bool:
+    """Every output ends within 10 % of a rail, of the rail given where outputs gives one, and
+    every NMOS gate within 10 % of a rail."""
+    wanted = dict(outputs)
     for pin in bench.outputs:
-        if rail(float(plot[f"v({pin.lower()})"][-1]), bench.vdd) is None:
+        level = rail(float(plot[f"v({pin.lower()})"][-1]), bench.vdd)
+        if level is None or level != wanted.get(pin, level):
             return False
-    return True
+    gates = dict.fromkeys(net_vector(device.gate, bench.ports) for device in bench.nmos)
+    return all(rail(float(plot[gate][-1]), bench.vdd) is not None for gate in gates)
+
+
+def output_fault(plot, bench: Bench, outputs: tuple, time_s: float) -> str | None:
+    """Why the outputs at a time are not at the rails given, or None where they are."""
+    time = np.asarray(plot["time"], dtype=float)
+    at = max(0, int(np.searchsorted(time, time_s, side="right")) - 1)
+    wrong = []
+    for pin, bit in outputs:
+        volts = float(plot[f"v({pin.lower()})"][at])
+        if rail(volts, bench.vdd) != bit:
+            wrong.append(f"{pin} at {volts:.4g} V, not {bit}")
+    return ", ".join(wrong) or None
+
+
+def gate_time(time, gate, vdd: float) -> float:
+    """Time from which a gate stays within 10 % of the supply of the rail it ends at, and the
+    last sample's time where it ends at no rail."""
+    time, gate = np.asarray(time, dtype=float), np.asarray(gate, dtype=float)
+    level = rail(float(gate[-1]), vdd)
+    if level is None:
+        return float(time[-1])
+    away = np.abs(gate - level * vdd) > SETTLED * vdd
+    return float(time[int(np.flatnonzero(away)[-1]) + 1]) if away.any() else float(time[0])
+
+
+def hold_values(simulate, bench: Bench, m: float, state, edge: Edge) -> tuple:
+    """Integrand of every NMOS in a state of a flip-flop or latch, where an operating point
+    could land in either stable state, and the time from which the state is written.
+
+    A transient at a 100 ps step writes the state and holds it, from 1 ns and doubled at most
+    DOUBLINGS times, until every integrand over the last half of the hold is back at its value
+    at the end, every NMOS gate within 10 % of the supply of its rail and every output at its
+    rail. The state counts as written WRITE_MARGIN times as long after the last write step as
+    the last integrand or gate takes to come back, and at least the bench's write gap. Returns
+    ({instance: integrand}, time written)."""
+    waves, origin = written(bench, state)
+    last = origin - bench.write_gap_s
+    commands = [f"alter @vin_{pin.lower()}[pwl] = [ {pwl_text(wave)} {origin + 1.0:.6g} "
+                f"{wave[-1][1]:.6g} ]" for pin, wave in waves.items()]
+    for tail, plot in resumed(simulate, commands, HOLD_STEP_S, origin, FIRST_TAIL_S, edge,
+                              f"hold of {state.text()}"):
+        time = np.asarray(plot["time"], dtype=float)
+        values, moving, ready = {}, [], last
+        for device in bench.nmos:
+            ids, isub, _, gate = device_vectors(plot, bench, device, edge)
+            found = integrand(ids, isub, device.w, m)
+            values[device.name] = float(found[-1])
+            since = max(settle_time(time, found, values[device.name]), gate_time(time, gate,
+                                                                                  bench.vdd))
+            if since > origin + tail / 2.0:
+                moving.append(device.name)
+            ready = max(ready, since)
+        if not moving and settled(plot, bench, state.outputs):
+            return values, last + max(bench.write_gap_s, WRITE_MARGIN * (ready - last))
+    what = (f"{', '.join(moving)} still moving" if moving
+            else "an output not at the rail of the state")
+    raise HciError(f"{bench.cell} hold of {state.text()}: {what} after {DOUBLINGS} doublings of "
+                   f"the hold, at {tail * 1e9:.4g} ns")
 
 
 def run_edges(bench: Bench, edges: list, m: float, folder: Path) -> dict:
@@ -407,10 +538,12 @@ def run_edges(bench: Bench, edges: list, m: float, folder: Path) -> dict:
     except SimulationError as error:
         raise HciError(f"{bench.cell}: the edge bench does not load: {error}") from None
 
-    def simulate(commands: list, edge: Edge, what: str):
+    def simulate(commands: list, edge: Edge, what: str, fresh: bool = True):
         raw.unlink(missing_ok=True)
         try:
-            session.run(["destroy all"] + commands + ["write hci.raw"])
+            # delete drops the save list with the stops, so it is given again
+            session.run((["destroy all", "delete all", saved] if fresh else []) + commands
+                        + ["write hci.raw"])
             plot = read_raw(raw)[0]
         except (SimulationError, RawFileError) as error:
             raise HciError(f"{bench.cell} {edge.text()}, {what} of "
@@ -418,28 +551,88 @@ def run_edges(bench: Bench, edges: list, m: float, folder: Path) -> dict:
         raw.unlink(missing_ok=True)
         return plot
 
+    held = {}
+
+    def state_values(state, edge: Edge) -> tuple:
+        key = (state.vector, state.iq)
+        if key not in held:
+            held[key] = hold_values(simulate, bench, m, state, edge)
+        return held[key]
+
     with session:
         outputs = [f"v({pin.lower()})" for pin in bench.outputs]
-        session.run(["save " + " ".join(list(dict.fromkeys(outputs + gates)) + names)])
+        saved = "save " + " ".join(list(dict.fromkeys(outputs + gates)) + names)
         for edge in edges:
-            after = after_values(simulate(after_commands(bench, edge) + ["op"], edge,
-                                          "operating point after the edge"), bench, m, edge)
-            commands, ramp_end = edge_commands(bench, edge)
-            window = ramp_end + FIRST_TAIL_S
-            for _ in range(DOUBLINGS + 1):
-                plot = simulate(commands + [f"tran {MAX_STEP_S:.4e} {window:.6e} 0 "
-                                            f"{MAX_STEP_S:.4e}"], edge, "currents")
+            states = bench.sequence.get(edge)
+            if states:
+                (before, origin), (after, _) = (state_values(state, edge) for state in states)
+            else:
+                before, origin = None, 0.0
+                after = after_values(simulate(after_commands(bench, edge) + ["op"], edge,
+                                              "operating point after the edge"), bench, m, edge)
+            commands, ramp_end, origin = edge_commands(bench, edge, origin)
+            first = ramp_end - origin + FIRST_TAIL_S
+            if states:
+                windows = resumed(simulate, commands, MAX_STEP_S, origin, first, edge, "currents")
+            else:
+                windows = rerun(simulate, commands, first, edge)
+            for window, plot in windows:
+                if states and window == first:
+                    written_fault(plot, bench, m, edge, states[0], before, origin)
                 moving = unsettled(plot, bench, m, edge, after)
-                if not moving and settled(plot, bench):
+                if not moving and settled(plot, bench, states[1].outputs if states else ()):
                     break
-                window *= 2.0
             else:
                 what = ("; ".join(moving) if moving
-                        else "an output not within 10 % of the supply of a rail")
+                        else "an output or an NMOS gate not within 10 % of the supply of its rail")
                 raise HciError(f"{bench.cell} {edge.text()}: {what} after {DOUBLINGS} doublings "
-                               f"of the window, at {window / 2.0 * 1e9:.4g} ns")
-            found[edge] = runs_of(plot, bench, m, edge, after, ramp_end)
+                               f"of the window, at {window * 1e9:.4g} ns")
+            found[edge] = runs_of(plot, bench, m, edge, after, ramp_end, origin)
     return found
+
+
+def rerun(simulate, commands: list, first: float, edge: Edge):
+    """The window of a combinational edge, run again from the start twice as long each time,
+    at most DOUBLINGS times: (window, plot) each time."""
+    window = first
+    for _ in range(DOUBLINGS + 1):
+        yield window, simulate(commands + [f"tran {MAX_STEP_S:.4e} {window:.6e} 0 "
+                                           f"{MAX_STEP_S:.4e}"], edge, "currents")
+        window *= 2.0
+
+
+def resumed(simulate, commands: list, step: float, origin: float, first: float, edge: Edge,
+            what: str):
+    """One transient whose part after origin stops at first and is resumed to twice as long
+    each time, at most DOUBLINGS times, so the write before origin runs once: (window, plot)
+    each time."""
+    window = first
+    last = origin + first * 2.0 ** DOUBLINGS
+    plot = simulate(commands + [f"stop when time > {origin + window:.6e}",
+                                f"tran {step:.4e} {last:.6e} 0 {step:.4e}"], edge, what)
+    yield window, plot
+    for number in range(DOUBLINGS):
+        window *= 2.0
+        stop = ([f"stop when time > {origin + window:.6e}"] if number < DOUBLINGS - 1 else [])
+        yield window, simulate(["delete all"] + stop + ["resume"], edge, what, fresh=False)
+
+
+def written_fault(plot, bench: Bench, m: float, edge: Edge, state, values: dict, origin: float):
+    """The state before a sequential edge must be written when the edge's part starts: every
+    output at its rail and every integrand back at its value in the state."""
+    fault = output_fault(plot, bench, state.outputs, origin)
+    time = np.asarray(plot["time"], dtype=float)
+    at = max(0, int(np.searchsorted(time, origin, side="right")) - 1)
+    moving = []
+    for device in bench.nmos:
+        ids, isub, _, _ = device_vectors(plot, bench, device, edge)
+        value = integrand(ids[at:at + 1], isub[at:at + 1], device.w, m)
+        if not back(value, values[device.name])[0]:
+            moving.append(f"{device.name} at {value[0]:.4g} against {values[device.name]:.4g}")
+    if fault or moving:
+        raise HciError(f"{bench.cell} {edge.text()}: the sequence {state.sequence_text()} has not "
+                       f"written {state.text()} when the edge starts at {origin * 1e9:.4g} ns: "
+                       f"{'; '.join(filter(None, [fault, ', '.join(moving)]))}")
 
 
 def device_vectors(plot, bench: Bench, device, edge: Edge) -> tuple:
@@ -480,12 +673,18 @@ def unsettled(plot, bench: Bench, m: float, edge: Edge, after: dict) -> list:
 
 
 def runs_of(plot, bench: Bench, m: float, edge: Edge, after: dict | None = None,
-            ramp_end: float = 0.0) -> dict:
+            ramp_end: float = 0.0, origin: float = 0.0) -> dict:
     """Every device over the edge's window, which ends where the last device settles, and not
-    before the ramp ends."""
+    before the ramp ends. The window and its times start at origin, where the state of a
+    flip-flop or latch is written."""
     after = after or {device.name: 0.0 for device in bench.nmos}
-    vectors = {device.name: device_vectors(plot, bench, device, edge) for device in bench.nmos}
     time = np.asarray(plot["time"], dtype=float)
+    first = max(0, int(np.searchsorted(time, origin, side="right")) - 1)
+    vectors = {device.name: tuple(np.asarray(vector, dtype=float)[first:]
+                                  for vector in device_vectors(plot, bench, device, edge))
+               for device in bench.nmos}
+    time = time[first:] - origin
+    ramp_end -= origin
     settles = []
     for device in bench.nmos:
         ids, isub, _, _ = vectors[device.name]
@@ -604,6 +803,23 @@ def check_cold(params: HciSet, bench: Bench, folder: Path) -> float:
 
 # REPORT
 
+SEQUENTIAL_NOTE = (
+    "A flip-flop or latch makes every edge of every input from each of its static states (the "
+    "input vector with the stored value IQ), so the side state includes IQ. Each transient "
+    "first writes the state with the sequence of the stress map, one input change every "
+    f"{WRITE_GAP_S * 1e9:g} ns (or two full ramps where longer) as a full ramp of the stress "
+    "edge, and the edge starts once the "
+    "state is written: a hold of the state at a 100 ps step, doubled until it stops moving, "
+    "gives the integrand of every NMOS in it and the time from which every integrand is back "
+    f"and every NMOS gate at its rail, and the edge starts {WRITE_MARGIN:g} times that long "
+    "after the last write step. The integral and the window start there. The after-edge "
+    "value is the held integrand of the state after the edge, since an operating point could "
+    "land in either stable state. The window is extended by resuming the same transient, so "
+    "the write runs once. The clock or enable makes each of its edges once a cycle, weighted "
+    "by the probability of the other inputs and of IQ before the edge; data and asynchronous "
+    "inputs follow the activity rule, with a clear or preset at its inactive level, so never "
+    "toggling, unless the profile gives it a probability.")
+
 PMOS_NOTE = (
     "PMOS hot-carrier ageing is not in the default set. Eq. (3.11) of Study of Oxide Breakdown, "
     "Hot Carrier and NBTI Effects on MOS Device and Circuit Reliability weights a gate-current "
@@ -651,6 +867,7 @@ def hci_report(tables: dict, corners: list, mission, params: HciSet, calibrated_
              "times the side state's probability times the lifetime, halved for each edge "
              "direction. Over several profiles each device takes its largest age. Toggles of two "
              "inputs at once are not modelled.", "",
+             SEQUENTIAL_NOTE, "",
              PMOS_NOTE, "",
              "| parameter | value | source |", "|---|---|---|",
              f"| m | {params.m:.6g} | {params.sources['m']} |",
@@ -661,6 +878,7 @@ def hci_report(tables: dict, corners: list, mission, params: HciSet, calibrated_
              f"| stress edge | {mission.edge['slew_ns']:g} ns, {mission.edge['load_ff']:g} fF "
              "(assumption) |",
              f"| activity | as the profiles give it, else 2 p (1 - p) toggles per cycle |",
+             f"| clock duty of a flip-flop or latch | {mission.clock_duty:g} (assumption) |",
              f"| lifetime | {mission.lifetime_years:g} years |",
              f"| stress temperature | {mission.stress_temp_c:g} C |", ""]
     lines += ["## Calibration device", "",
@@ -742,16 +960,20 @@ def window_section(rows: list, names: list, mission) -> list:
     is above 0 at the operating point after some edge."""
     lines = ["## Edge windows", "",
              "Each edge's window runs until the integrand of every NMOS is back at its value at "
-             "the DC operating point of the state after the edge (within "
+             "the DC operating point of the state after the edge, or for a flip-flop or latch "
+             "at its held value in that state (within "
              f"{BACK * 100:g} % of it, or within {QUIET:g} A/um), or its |Ids| is below the "
-             f"{FLOOR_A * 1e9:g} nA floor, and every output within {SETTLED * 100:g} % of the "
-             "supply of a rail. The first window ends 1 ns after the input ramp, and each next "
+             f"{FLOOR_A * 1e9:g} nA floor, and every output and NMOS gate within "
+             f"{SETTLED * 100:g} % of the supply of a rail, for a flip-flop or latch the "
+             "output's rail in the state after the edge. The first window ends 1 ns after the "
+             "input ramp, and each next "
              f"is twice as long, at most {DOUBLINGS} times. The age counts the excess of the "
              "integral over the after-edge value, and a negative excess counts as 0. The window "
              "does not depend on the clock, and a clock period shorter than the longest window "
              "is refused, since the next edge would start inside the last one's tail. A group's "
-             "window is the time from the start of the transient until its integrand stays "
-             "back, over its devices and every edge.", "",
+             "window is the time from the start of the transient, or of the edge's part where "
+             "a write sequence comes first, until its integrand stays back, over its devices and "
+             "every edge.", "",
              "| corner | longest window (ns) | cell | group | edge | clock period (ns) |",
              "|---|---|---|---|---|---|"]
     for corner in names:

@@ -13,6 +13,7 @@ KIT_TEMP_RANGE = (-40.0, 125.0)
 BTI = {"nbti": "pmos", "pbti": "nmos"}    # mechanism -> the device kind its static stress ages
 MECHANISMS = (*BTI, "hci")
 CLOCK_MHZ = 10.0
+CLOCK_DUTY = 0.5                          # share of the cycle a clock or enable is 1
 EDGE = {"slew_ns": 0.1, "load_ff": 5.0}   # the HCI stress edge
 SLEW_SHARE = 0.6                          # the kit's slew runs from 20 % to 80 % of the swing
 
@@ -70,6 +71,7 @@ class Mission:
     sets: dict                      # mechanism -> name of its parameter set
     clock_mhz: float = CLOCK_MHZ
     edge: dict = field(default_factory=lambda: dict(EDGE))
+    clock_duty: float = CLOCK_DUTY
 
     def stressed_kinds(self) -> list:
         """Device kinds under static stress, in the order of the mechanisms."""
@@ -91,8 +93,12 @@ class Mission:
     def period_s(self) -> float:
         return 1e-6 / self.clock_mhz
 
-    def check_cells(self, inputs_of: dict, kit_cells):
-        """One check over the run's cells; a kit cell outside the run is left for its own run."""
+    def check_cells(self, inputs_of: dict, kit_cells, states_of: dict | None = None):
+        """One check over the run's cells; a kit cell outside the run is left for its own run.
+
+        states_of holds the CellStates of the run's flip-flops and latches, whose clock takes
+        the duty and whose clear or preset sits inactive unless a profile gives it.
+        """
         for profile in self.profiles:
             named = [(cell, pins) for table in (profile.probability, profile.activity)
                      for cell, pins in table.items()]
@@ -107,6 +113,32 @@ class Mission:
                     raise MissionError(
                         f"{self.path}: profile {profile.name} names {', '.join(strangers)}, "
                         f"not an input of {cell} (inputs {', '.join(inputs_of[cell])})")
+            for cell, table in (states_of or {}).items():
+                self.check_sequential(profile, table)
+
+    def check_sequential(self, profile, table):
+        """A clock pin takes the duty and no activity; every other input's activity stays
+        within 2 min(p, 1 - p) of its probability, a clear's or preset's inactive level unless
+        given."""
+        cell = table.cell
+        given = profile.probability.get(cell, {})
+        toggles = profile.activity.get(cell, {})
+        clock = table.model.clock
+        if clock in given and given[clock] != self.clock_duty:
+            raise MissionError(f"{self.path}: profile {profile.name} gives {cell} clock pin "
+                               f"{clock} a probability of {given[clock]:g}; a clock or enable is 1 "
+                               f"for the clock duty, {self.clock_duty:g}")
+        if clock in toggles:
+            raise MissionError(f"{self.path}: profile {profile.name} gives {cell} clock pin "
+                               f"{clock} an activity; a clock or enable toggles twice a cycle")
+        probability = table.probabilities(profile, self.clock_duty)
+        for pin, value in toggles.items():
+            p = probability[pin]
+            if value > activity_limit(p):
+                raise MissionError(
+                    f"{self.path}: profile {profile.name} gives {cell} {pin} an activity of "
+                    f"{value:g} toggles per cycle, above 2 min(p, 1 - p) = "
+                    f"{activity_limit(p):g} for p = {p:g}")
 
 
 def kit_corners() -> list:
@@ -186,7 +218,7 @@ def parse_mission(text: str, path: str, corners: list) -> Mission:
     except tomllib.TOMLDecodeError as error:
         raise MissionError(f"{path}: {error}") from None
     _strangers(path, data, {"lifetime_years", "stress_temp_c", "stress_vdd", "profile",
-                            "mechanisms", "clock_mhz", "hci_edge", *MECHANISMS})
+                            "mechanisms", "clock_mhz", "clock_duty", "hci_edge", *MECHANISMS})
     for key in ("lifetime_years", "stress_temp_c", "stress_vdd", "profile", "mechanisms"):
         if key not in data:
             raise MissionError(f"{path}: no '{key}'")
@@ -217,6 +249,9 @@ def parse_mission(text: str, path: str, corners: list) -> Mission:
         sets[mechanism] = name
 
     clock = _number(f"{path}: clock_mhz", data.get("clock_mhz", CLOCK_MHZ), positive=True)
+    duty = _number(f"{path}: clock_duty", data.get("clock_duty", CLOCK_DUTY))
+    if not 0.0 < duty < 1.0:
+        raise MissionError(f"{path}: clock_duty is {duty:g}, not between 0 and 1")
     given = _table(f"{path}: hci_edge", data.get("hci_edge", {}))
     _strangers(f"{path}: hci_edge", given, set(EDGE))
     edge = {key: _number(f"{path}: hci_edge.{key}", given.get(key, value), positive=True)
@@ -278,7 +313,8 @@ def parse_mission(text: str, path: str, corners: list) -> Mission:
         if not isinstance(about, str):
             raise MissionError(f"{path}: profile {name} about is not text")
         profiles.append(Profile(name, probability, about, activity))
-    return Mission(path, lifetime, temp, stress_vdd, profiles, list(mechanisms), sets, clock, edge)
+    return Mission(path, lifetime, temp, stress_vdd, profiles, list(mechanisms), sets, clock, edge,
+                   duty)
 
 
 def load_mission(corners: list, path: Path = MISSION) -> Mission:

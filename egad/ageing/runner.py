@@ -7,7 +7,8 @@ from pathlib import Path
 from egad import flow
 from egad.ageing import agednet, bti, hci, idvg
 from egad.ageing.mission import BTI
-from egad.ageing.stress import cell_alphas, stress_map
+from egad.ageing.states import sequential_tables
+from egad.ageing.stress import cell_alphas, cell_map
 from egad.kit.extract import device_map, extracted_path, read_extracted
 from egad.kit.netlist import subckt_text
 
@@ -163,14 +164,15 @@ def merge_cells(path: Path, fresh: dict) -> dict:
 
 
 def device_shifts(subckt, mission, sets: dict, corners: list, build: Path,
-                  hci_expected: dict | None = None) -> list:
+                  hci_expected: dict | None = None, table=None) -> list:
     """Every device's shift by each mechanism of the mission, added per device.
 
-    hci_expected gives the inputs the cell's HCI entry must have been made from.
+    hci_expected gives the inputs the cell's HCI entry must have been made from; table holds
+    the states of a flip-flop or latch.
     """
     parts = []
     for mechanism, params in sets.items():
-        smap = stress_map(subckt, BTI[mechanism])
+        smap = cell_map(subckt, BTI[mechanism], table)
         _, worst = cell_alphas(smap, mission)
         parts += bti.cell_shifts(smap, worst, params, mission, corners)
     if "hci" in mission.mechanisms:
@@ -187,9 +189,12 @@ def device_shifts(subckt, mission, sets: dict, corners: list, build: Path,
 def run_shift(netlist, cells: list, mission, corners: list, build: Path, report: Path,
               sets: dict, mission_file: Path, hci_params=None) -> list:
     """Shift per finger group, and aged copies of the extracted netlists through the map."""
+    from egad.logic.switchlevel import analyse
+
     names = [corner.name for corner in corners]
-    inputs = {cell: stress_map(netlist.cell(cell)).inputs for cell in cells}
-    mission.check_cells(inputs, netlist.subckts)
+    inputs = {cell: list(analyse(netlist.cell(cell)).inputs) for cell in cells}
+    tables = sequential_tables(netlist, cells)
+    mission.check_cells(inputs, netlist.subckts, tables)
     expected = {cell: None for cell in cells}
     if hci_params is not None:
         expected = {cell: hci_inputs(mission_file, hci_params,
@@ -200,7 +205,8 @@ def run_shift(netlist, cells: list, mission, corners: list, build: Path, report:
         subckt = netlist.cell(cell)
         extracted = read_extracted(build / "extracted", cell)
         dmap = device_map(subckt, extracted)
-        own = group_shifts(device_shifts(subckt, mission, sets, names, build, expected[cell]), dmap)
+        own = group_shifts(device_shifts(subckt, mission, sets, names, build, expected[cell],
+                                         tables.get(cell)), dmap)
         shifts += own
         labels = dict(dmap.schematic_of)
         for corner in names:
@@ -291,7 +297,8 @@ def run_hci(netlist, cells: list, mission, mission_file: Path, corners: list, bu
     from egad.spice.characterise import pooled
 
     inputs = {cell: list(analyse(netlist.cell(cell)).inputs) for cell in cells}
-    mission.check_cells(inputs, netlist.subckts)
+    states = sequential_tables(netlist, cells)
+    mission.check_cells(inputs, netlist.subckts, states)
     thresholds = {corner.name: read_kit(corner.name, cells, cache_dir=build / "kit")["thresholds"]
                   for corner in corners}
 
@@ -308,14 +315,16 @@ def run_hci(netlist, cells: list, mission, mission_file: Path, corners: list, bu
         maps[cell] = device_map(netlist.cell(cell), extracted)
         graph = analyse(netlist.cell(cell))
         nmos = [device for device in extracted.devices if device.kind == "nmos"]
+        # a flip-flop's or latch's edges start from each written state
+        sequence = hci.state_edges(states[cell]) if cell in states else {}
+        edges = list(sequence) or hci.edges_of(list(graph.inputs))
         for corner in corners:
             bench = hci.Bench(cell, extracted_path(build / "extracted", cell).resolve(),
                               extracted.ports, list(graph.inputs), list(graph.outputs), nmos,
                               corner.process, mission.stress_vdd[corner.name],
                               mission.stress_temp_c, mission.edge["slew_ns"],
-                              mission.edge["load_ff"], thresholds[corner.name])
-            tasks.append(((cell, corner.name), bench, hci.edges_of(list(graph.inputs)), params.m,
-                          str(build / "runs")))
+                              mission.edge["load_ff"], thresholds[corner.name], sequence)
+            tasks.append(((cell, corner.name), bench, edges, params.m, str(build / "runs")))
     integrals = pooled(_hci_task, tasks, workers)
 
     # the next edge must not start inside the last one's tail
@@ -336,9 +345,14 @@ def run_hci(netlist, cells: list, mission, mission_file: Path, corners: list, bu
         for cell in cells:
             runs = integrals[(cell, corner.name)]
             found = hci.integrals(runs)
-            counts_of = {name: {edge: hci.edge_count(edge, profile, cell, clock_hz,
-                                                     mission.lifetime_s) for edge in found}
-                         for name, profile in profile_of.items()}
+            if cell in states:
+                counts_of = {name: {edge: hci.state_edge_count(
+                    edge, states[cell], profile, mission.clock_duty, clock_hz, mission.lifetime_s)
+                    for edge in found} for name, profile in profile_of.items()}
+            else:
+                counts_of = {name: {edge: hci.edge_count(edge, profile, cell, clock_hz,
+                                                         mission.lifetime_s) for edge in found}
+                             for name, profile in profile_of.items()}
             worst = hci.largest_age({name: hci.ages(found, counts, params.h)
                                      for name, counts in counts_of.items()})
             entries = {}

@@ -16,10 +16,12 @@ OFF = "off"
 WEAK_GATE = "weak gate"
 WEAK_SOURCE = "weak source"
 FLOATING_SOURCE = "floating source"
+LEAKED_SOURCE = "leaked source"
 LOW_SOURCE = "low source"
 HIGH_SOURCE = "high source"
 
 MARKS = {STRESSED: "S", OFF: "", WEAK_GATE: "g", WEAK_SOURCE: "w", FLOATING_SOURCE: "z",
+         LEAKED_SOURCE: "L",
          LOW_SOURCE: "0", HIGH_SOURCE: "1"}
 STRONG = (Level.S0, Level.S1)
 
@@ -64,7 +66,7 @@ class DeviceState:
 
     @property
     def stressed(self) -> bool:
-        return self.status == STRESSED
+        return self.status in (STRESSED, LEAKED_SOURCE)
 
     @property
     def strong(self) -> bool:
@@ -113,6 +115,21 @@ def device_state(device, values: dict, cell: str = "", vector: dict | None = Non
     return DeviceState(gate, source, status)
 
 
+@dataclass
+class SequentialMap(StressMap):
+    """The stress map of a flip-flop or latch: one state per input vector and stored value."""
+    table: object = None            # CellStates
+
+    def vector(self, index: int) -> dict:
+        return self.table.states[index].bits
+
+    def state_text(self, index: int) -> str:
+        return self.table.states[index].text()
+
+    def shares(self, profile, duty: float) -> list:
+        return self.table.state_probabilities(self.table.probabilities(profile, duty))
+
+
 def stress_map(cell: Subckt, kind: str = "pmos") -> StressMap:
     if kind not in ROLES:
         raise StressError(f"no stress map for devices of kind {kind}")
@@ -126,6 +143,47 @@ def stress_map(cell: Subckt, kind: str = "pmos") -> StressMap:
         states.append({device.name: device_state(device, values, cell.name, vector, role)
                        for device in devices})
     return StressMap(cell.name, list(graph.inputs), devices, states, kind)
+
+
+def sequential_map(cell: Subckt, kind: str = "pmos", table=None) -> SequentialMap:
+    """Device states of every static state of a flip-flop or latch, from the net levels after
+    the sequence that writes it."""
+    from egad.ageing.states import StateError, cell_states
+
+    if kind not in ROLES:
+        raise StressError(f"no stress map for devices of kind {kind}")
+    role = ROLES[kind]
+    try:
+        table = table or cell_states(cell)
+    except StateError as error:
+        raise StressError(str(error)) from None
+    devices = [device for device in cell.devices if device.kind == kind]
+    states = []
+    for state, levels, leaks in zip(table.states, table.levels, table.leaks):
+        try:
+            own = {device.name: device_state(device, levels, cell.name, None, role)
+                   for device in devices}
+        except StressError as error:
+            raise StressError(f"{error} in state {state.text()}") from None
+        # a floating end that leakage holds at the stress rail
+        rail = 1 if kind == "pmos" else 0
+        for device in devices:
+            found = own[device.name]
+            if found.status == FLOATING_SOURCE and any(
+                    levels[end] == Level.Z and leaks.get(end) == rail
+                    for end in (device.drain, device.source)):
+                own[device.name] = DeviceState(found.gate, found.source, LEAKED_SOURCE)
+        states.append(own)
+    return SequentialMap(cell.name, list(table.inputs), devices, states, kind, table)
+
+
+def cell_map(cell: Subckt, kind: str = "pmos", table=None) -> StressMap:
+    """The stress map of a combinational cell, or of a cell that holds state."""
+    from egad.logic.sequential import holds_state
+
+    if table is not None or holds_state(cell):
+        return sequential_map(cell, kind, table)
+    return stress_map(cell, kind)
 
 
 # DUTY CYCLE
@@ -173,8 +231,31 @@ def worst_alpha(per_profile: dict) -> dict:
     return worst
 
 
+def state_alphas(smap: StressMap, shares: list) -> dict:
+    """Alpha per device: the summed probability of the states that stress it."""
+    if len(shares) != len(smap.states):
+        raise StressError(f"{smap.cell}: {len(shares)} probabilities for {len(smap.states)} states")
+    alpha = {device.name: 0.0 for device in smap.devices}
+    for share, states in zip(shares, smap.states):
+        for name, state in states.items():
+            if state.stressed:
+                alpha[name] += share
+    return alpha
+
+
+def profile_alphas(smap: StressMap, profile, mission) -> dict:
+    if isinstance(smap, SequentialMap):
+        from egad.ageing.states import StateError
+
+        try:
+            return state_alphas(smap, smap.shares(profile, mission.clock_duty))
+        except StateError as error:
+            raise StressError(f"profile {profile.name}: {error}") from None
+    return duty_cycles(smap, profile.pins(smap.cell, smap.inputs))
+
+
 def cell_alphas(smap: StressMap, mission) -> tuple:
-    per_profile = {profile.name: duty_cycles(smap, profile.pins(smap.cell, smap.inputs))
+    per_profile = {profile.name: profile_alphas(smap, profile, mission)
                    for profile in mission.profiles}
     return per_profile, worst_alpha(per_profile)
 
@@ -283,6 +364,77 @@ def operating_points(cell: Subckt, smaps: list, netlist_path: Path, corner,
     return results
 
 
+WRITE_RAMP_S = 100e-12             # rail to rail, each write step
+WRITE_GAP_S = 2e-9                 # between write steps, and after the last; 1 ns leaves
+                                   # dfrtp_1 unsettled at ss_n40C_1v28
+WRITE_STEP_S = 10e-12
+SETTLED = 0.10                     # share of the supply an output must end within of its rail
+
+
+def write_deck(cell: Subckt, netlist_path: Path, corner, inputs: list, folder: Path,
+               supplies: dict | None = None) -> Path:
+    sources = "\n".join(f"vin_{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)" for pin in inputs)
+    text = deck_template("write.sp").substitute(
+        cell=cell.name, corner=corner.name, models=model_lines(corner.process),
+        temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}", netlist=str(netlist_path),
+        ports=" ".join(port.lower() for port in cell.ports), input_sources=sources,
+        supply_sources=supply_sources(cell, supplies, corner.vdd))
+    deck = folder / "write.sp"
+    deck.write_text(text)
+    return deck
+
+
+def written_points(cell: Subckt, smaps: list, netlist_path: Path, corner, folder: Path,
+                   supplies: dict | None = None) -> list:
+    """One transient per state of a flip-flop or latch that writes it with its sequence, every
+    device judged at its end, where an operating point could land in either stable state."""
+    from egad.ageing.states import StateError, pwl_text, write_points
+
+    prepare_run_folder(folder)
+    table = smaps[0].table
+    deck = write_deck(cell, netlist_path, corner, table.inputs, folder, supplies)
+    raw = folder / "write.raw"
+    results = []
+    with Session(deck, folder) as session:
+        for index, state in enumerate(table.states):
+            try:
+                points, written = write_points(state, corner.vdd, WRITE_RAMP_S, WRITE_GAP_S)
+            except StateError as error:
+                raise StressError(str(error)) from None
+            commands = [f"alter @vin_{pin.lower()}[pwl] = [ {pwl_text(wave)} ]"
+                        for pin, wave in points.items()]
+            raw.unlink(missing_ok=True)
+            session.run(["destroy all"] + commands + [
+                f"tran {WRITE_STEP_S:.4e} {written:.6e} 0 {WRITE_STEP_S:.4e}", "write write.raw"])
+            if not raw.exists():
+                raise StressError(f"{cell.name} at {corner.name}: no transient for "
+                                  f"{state.text()}")
+            plot = read_raw(raw)[0]
+            raw.unlink()
+
+            def end(net):
+                try:
+                    return float(plot[node_vector(net, cell.ports)][-1])
+                except KeyError as error:
+                    raise StressError(f"{cell.name} at {corner.name}: {error}") from None
+
+            for pin, bit in state.outputs:
+                volts = end(pin)
+                if abs(volts - (corner.vdd if bit else 0.0)) > SETTLED * corner.vdd:
+                    raise StressError(f"{cell.name} at {corner.name}: the sequence "
+                                      f"{state.sequence_text()} leaves {pin} at {volts:.4g} V, "
+                                      f"so it does not write {state.text()}")
+            for smap in smaps:
+                role = ROLES[smap.kind]
+                for device in smap.devices:
+                    vgs = gate_source(role, end(device.gate), end(device.drain), end(device.source))
+                    device_state = smap.states[index][device.name]
+                    results.append(OpResult(cell.name, corner.name, corner.vdd, index, device.name,
+                                            device_state, vgs,
+                                            judge(device_state, vgs, corner.vdd, role), smap.kind))
+    return results
+
+
 # REPORT
 
 ASSUMPTION = (
@@ -298,13 +450,42 @@ MECHANISM_OF = {"pmos": "NBTI", "nmos": "PBTI"}
 LEGEND = {
     "pmos": ["| mark | gate | source (higher channel end) | stressed |", "|---|---|---|---|",
              "| S | strong 0 | strong 1 | yes |", "| w | strong 0 | weak 0 or 1 | no |",
-             "| z | strong 0 | floating | no |", "| 0 | strong 0 | strong 0 | no |",
+             "| z | strong 0 | floating | no |",
+             "| L | strong 0 | floating, held at 1 by leakage (flip-flops and latches) | yes |",
+             "| 0 | strong 0 | strong 0 | no |",
              "| g | weak 0 | any | no |", "| (blank) | 1 | any | no |"],
     "nmos": ["| mark | gate | source (lower channel end) | stressed |", "|---|---|---|---|",
              "| S | strong 1 | strong 0 | yes |", "| w | strong 1 | weak 0 or 1 | no |",
-             "| z | strong 1 | floating | no |", "| 1 | strong 1 | strong 1 | no |",
+             "| z | strong 1 | floating | no |",
+             "| L | strong 1 | floating, held at 0 by leakage (flip-flops and latches) | yes |",
+             "| 1 | strong 1 | strong 1 | no |",
              "| g | weak 1 | any | no |", "| (blank) | 0 | any | no |"],
 }
+
+
+def state_label(smap: StressMap, index: int) -> str:
+    if isinstance(smap, SequentialMap):
+        return smap.state_text(index)
+    return vector_text(smap.vector(index))
+
+
+SEQUENTIAL_NOTE = (
+    "A flip-flop's or latch's static states are its input vectors with the stored value IQ. "
+    "Each state is evaluated at switch level after the shortest sequence of single input "
+    "changes that writes it from the all-X start; since X stands for either value, that "
+    "sequence writes the state from any start. A net that keeps charge with no path to a rail "
+    "counts as floating. A floating net is held at a rail by leakage where every leakage path "
+    "of its island (the nets joined by conducting channels) leads there: the off channels to "
+    "nets outside the island and the junctions of its diffusions to their well, an NMOS's to 0 "
+    "and a PMOS's to 1. A device whose source is such a net, at the stress rail, is stressed "
+    "(mark L), since no current flows to move it from the rail. Every other sequence found "
+    "that reaches the same vector and IQ gives "
+    "every net the same level, else the cell is refused. A state's probability is that of its "
+    "vector times P(IQ | vector): 1 where the vector admits one stored value (a clear or "
+    "preset asserted, a latch open), else the stationary probability π of the stored value, "
+    "π = P(next = 1 | IQ = 0) / (1 - P(next = 1 | IQ = 1) + P(next = 1 | IQ = 0)) with the data "
+    "inputs independent of IQ. The clock or enable is 1 for the clock duty; a clear or preset "
+    "sits at its inactive level unless the profile gives it a probability.")
 
 
 def stress_report(maps: list, alphas: dict, ops: list, mission, corners: list,
@@ -321,6 +502,9 @@ def stress_report(maps: list, alphas: dict, ops: list, mission, corners: list,
              "weak or floating is not stressed. Its alpha is the summed probability of the "
              "vectors that stress it. With several profiles each device takes its largest alpha. "
              f"The mission profile ages by {', '.join(m.upper() for m in mission.mechanisms)}.", ""]
+    sequential = [smap for smap in maps if isinstance(smap, SequentialMap)]
+    if sequential:
+        lines += [SEQUENTIAL_NOTE + f" Clock duty {mission.clock_duty:g} (assumption).", ""]
     for kind in kinds:
         lines += [f"{kind.upper()} marks:", ""] + LEGEND[kind] + [""]
 
@@ -333,7 +517,15 @@ def stress_report(maps: list, alphas: dict, ops: list, mission, corners: list,
               "the band, a device with strong gate and source agrees, and the others are listed "
               "with the Vgs that ngspice finds, since a threshold drop or leakage sets their "
               "voltage. α counts none of the partial stress of a listed device.", "",
-              "| corner | VDD (V) | kind | vectors | device states | agree | listed | mismatches |",
+              *([f"A state of a flip-flop or latch is checked at the end of a transient that "
+                 f"writes it with its sequence, one step every {WRITE_GAP_S * 1e9:g} ns as a "
+                 f"{WRITE_RAMP_S * 1e12:g} ps ramp, ended {WRITE_GAP_S * 1e9:g} ns after the last "
+                 "step, "
+                 "since an operating point alone could land in either stable state; every "
+                 f"output must then be within {SETTLED * 100:g} % of the supply of the rail the "
+                 "state gives it. The same rules judge its devices.", ""] if sequential else []),
+              "| corner | VDD (V) | kind | vectors and states | device states | agree | listed "
+              "| mismatches |",
               "|---|---|---|---|---|---|---|---|"]
     for corner in corners:
         for kind in kinds:
@@ -346,11 +538,11 @@ def stress_report(maps: list, alphas: dict, ops: list, mission, corners: list,
     lines.append("")
     mismatches = [op for op in ops if op.verdict == MISMATCH]
     if mismatches:
-        lines += ["Mismatches:", "", "| cell | corner | vector | device | status | Vgs (V) |",
+        lines += ["Mismatches:", "", "| cell | corner | state | device | status | Vgs (V) |",
                   "|---|---|---|---|---|---|"]
         for op in mismatches:
             smap = next(m for m in maps if m.cell == op.cell)
-            lines.append(f"| {op.cell} | {op.corner} | {vector_text(smap.vector(op.index))} "
+            lines.append(f"| {op.cell} | {op.corner} | {state_label(smap, op.index)} "
                          f"| {op.device} | {op.state.status} | {op.vgs:.4f} |")
         lines.append("")
 
@@ -359,13 +551,33 @@ def stress_report(maps: list, alphas: dict, ops: list, mission, corners: list,
         for smap in (m for m in maps if m.cell == cell):
             lines += [f"### {smap.kind.upper()} under {MECHANISM_OF[smap.kind]}", ""]
             names = [device.name for device in smap.devices]
-            header = smap.inputs + [f"{device.name} ({device.gate})" for device in smap.devices]
+            held = isinstance(smap, SequentialMap)
+            shares = {profile.name: smap.shares(profile, mission.clock_duty)
+                      for profile in mission.profiles} if held else {}
+            header = (smap.inputs + (["IQ"] + [f"P {name}" for name in profiles] if held else [])
+                      + [f"{device.name} ({device.gate})" for device in smap.devices])
             lines += ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
             for index, states in enumerate(smap.states):
                 bits = [str(bit) for bit in smap.vector(index).values()]
+                if held:
+                    bits += [str(smap.table.states[index].iq)]
+                    bits += [_alpha(shares[name][index]) for name in profiles]
                 marks = [MARKS[states[name].status] for name in names]
                 lines.append("| " + " | ".join(bits + marks) + " |")
             lines.append("")
+            if held and smap.kind == kinds[0]:
+                table = smap.table
+                lines += ["Write sequences, from the inputs held at the start, one change at a "
+                          "time:", "", "| state | start | changes |", "|---|---|---|"]
+                for state in table.states:
+                    start = " ".join(f"{pin}={bit}" for pin, bit in state.start)
+                    steps = ", ".join(f"{pin}={bit}" for pin, bit in state.steps) or "none"
+                    lines.append(f"| {state.text()} | {start} | {steps} |")
+                stored = " and ".join(
+                    f"{_alpha(table.stored(table.probabilities(profile, mission.clock_duty)))} "
+                    f"under {profile.name}" for profile in mission.profiles)
+                lines += ["", f"{table.model.kind} clocked by {table.model.clock}; next state "
+                          f"{table.model.next_state}; P(IQ = 1) = π = {stored}.", ""]
 
             per_profile, worst = alphas[(smap.cell, smap.kind)]
             lines += ["| device | gate | channel | W/L (um) | "
@@ -385,14 +597,14 @@ def stress_report(maps: list, alphas: dict, ops: list, mission, corners: list,
                     unsure.setdefault((op.index, op.device), {})[op.corner] = op
             if unsure:
                 lines += ["Devices whose gate or source is not strong, with the Vgs that ngspice "
-                          "finds:", "", "| vector | device | status | gate | source | "
+                          "finds:", "", "| state | device | status | gate | source | "
                           + " | ".join(f"Vgs {corner.name} (V)" for corner in corners) + " |",
                           "|---|---|---|---|---|" + "---|" * len(corners)]
                 for (index, name), by_corner in unsure.items():
                     state = next(iter(by_corner.values())).state
                     values = " | ".join(f"{by_corner[c.name].vgs:.4f}" if c.name in by_corner
                                         else "not run" for c in corners)
-                    lines.append(f"| {vector_text(smap.vector(index))} | {name} | {state.status} "
+                    lines.append(f"| {state_label(smap, index)} | {name} | {state.status} "
                                  f"| {state.gate} | {state.source} | {values} |")
                 lines.append("")
     return "\n".join(lines)
@@ -427,10 +639,18 @@ class StressRun:
 def run_stress(netlist, cells: list, mission, corners: list, build: Path,
                report_path: Path, write_cell_netlist, supplies: dict | None = None) -> StressRun:
     """supplies maps each cell to its pg_pins, pin to pg_type, from the kit's Liberty."""
+    from egad.ageing.states import StateError, cell_states
+    from egad.logic.sequential import holds_state
+
     subckts = [netlist.cell(cell) for cell in cells]
     kinds = mission.stressed_kinds()
-    maps = [stress_map(subckt, kind) for subckt in subckts for kind in kinds]
-    mission.check_cells({smap.cell: smap.inputs for smap in maps}, netlist.subckts)
+    try:
+        tables = {subckt.name: cell_states(subckt) for subckt in subckts if holds_state(subckt)}
+    except StateError as error:
+        raise StressError(str(error)) from None
+    maps = [cell_map(subckt, kind, tables.get(subckt.name)) for subckt in subckts
+            for kind in kinds]
+    mission.check_cells({smap.cell: smap.inputs for smap in maps}, netlist.subckts, tables)
     alphas = {(smap.cell, smap.kind): cell_alphas(smap, mission) for smap in maps}
 
     ops = []
@@ -438,9 +658,9 @@ def run_stress(netlist, cells: list, mission, corners: list, build: Path,
     for subckt in subckts:
         own = [smap for smap in maps if smap.cell == subckt.name]
         path = write_cell_netlist(netlist, subckt.name, build / "netlists" / "kit")
+        check = written_points if subckt.name in tables else operating_points
         for corner in corners:
-            ops += operating_points(subckt, own, path, corner, folder,
-                                    (supplies or {}).get(subckt.name))
+            ops += check(subckt, own, path, corner, folder, (supplies or {}).get(subckt.name))
 
     out = build / "stress" / "alpha.json"
     out.parent.mkdir(parents=True, exist_ok=True)

@@ -2,7 +2,7 @@
 
 Egad characterises sky130_fd_sc_hd cells from their transistors. It reads the kit's SPICE netlists, works out each cell's function and timing arcs by switch-level evaluation, runs ngspice on the netlists that `signoff extract` writes from the kit's layout with the kit's combined device models, and writes NLDM Liberty per corner. Later stages add libraries aged for ten years by NBTI on the PMOS and by PBTI and hot-carrier injection on the NMOS, and their derates, at the kit's lowest supply (ss_n40C_1v28, 1.28 V) as at the nominal corner.
 
-The default cell list holds eight combinational cells and three flip-flops and latches (dfxtp_1, dfrtp_1 and dlxtp_1). The flip-flops and latches run through function and arcs, and every later stage names them as not yet built and goes on with the combinational cells, so the libraries hold the eight combinational cells.
+The default cell list holds eight combinational cells and three flip-flops and latches (dfxtp_1, dfrtp_1 and dlxtp_1). The flip-flops and latches run through function, arcs, stress, extract, hci, shift and Id-Vg, with the stored value and the clock as stress inputs, so they get aged netlists; characterise and the stages after it name them as not yet built and go on with the combinational cells, so the libraries hold the eight combinational cells.
 
 ## Set-up and use
 
@@ -62,7 +62,7 @@ A design of yours that instantiates only cells of the list maps onto any list, b
 | `decks/` | SPICE deck templates |
 | `yosys/`, `sta/` | Yosys script and OpenSTA Tcl of the path study (graph-based, same-path, shared constraints) |
 | `config/cells.toml` | default cells and corners (the project's own cell list) |
-| `config/mission.toml` | mission profile: mechanisms and their parameter sets, lifetime, stress temperature, stress supply per corner, clock and stress edge of HCI, input profiles with probabilities and activities |
+| `config/mission.toml` | mission profile: mechanisms and their parameter sets, lifetime, stress temperature, stress supply per corner, clock and stress edge of HCI, the clock duty of flip-flops and latches, input profiles with probabilities and activities |
 | `config/nbti/`, `config/pbti/`, `config/hci/` | NBTI and PBTI parameter sets for Eq. (2.1) and the HCI set with its calibration target, each value with its source or stated assumption |
 | `config/grids/` | refined index grids per corner, written by `make refine` |
 | `signoff/` | `egad.toml` and `egad_aged.toml` (release), `candidates.toml` and `candidates_aged.toml` (every corner, run by `egad release`) and `pending`, the one list of unmet items |
@@ -78,9 +78,9 @@ A design of yours that instantiates only cells of the list maps onto any list, b
 | `egad function` | `reports/function.md`; derives each cell's function, or the `ff` or `latch` group of a flip-flop or latch, from its transistors and exits non-zero on any vector that disagrees with the kit |
 | `egad function --kit` | `reports/kit_function.md`; the same over every cell of the kit's Liberty with a function or a state group (416 of 428), each agreeing, disagreeing or refused by name, with counts by kind; exits non-zero on any disagreement |
 | `egad arcs` | `reports/arcs.md`, with the sequential arcs of the flip-flops and latches compared with the kit's timing groups; exits non-zero on any difference |
-| `egad stress [--cells ...]` | `reports/stress.md` and `build/stress/alpha.json`: stressed PMOS (NBTI) and NMOS (PBTI) per static vector, α per device, and the operating-point check at every corner; exits non-zero on a mismatch |
+| `egad stress [--cells ...]` | `reports/stress.md` and `build/stress/alpha.json`: stressed PMOS (NBTI) and NMOS (PBTI) per static vector, or per vector and stored value of a flip-flop or latch with its write sequence, α per device, and the operating-point check at every corner (a transient that writes each sequential state); exits non-zero on a mismatch |
 | `egad shift [--cells ...]` | `reports/shift.md`, `build/shift/CORNER.json` and the aged netlists `build/aged/CORNER/CELL.sp`: ΔVth per device by Eq. (2.1) for each mechanism of the mission profile, summed per device into one offset source |
-| `egad hci [--cells ...] [--solve-h]` | `reports/hci.md` and `build/hci/CORNER.json`: HCI age and shift of every NMOS from one transient per input, edge and side state, each run until every NMOS is back at its value after the edge (a mission clock whose period is shorter than the longest such window is refused), with the share of each age from coupling edges (its own gate unchanged), the largest |Vds| of the samples that carry it, and a mark on every device group whose model bin gives no substrate current, after the stored H of the HCI set is checked against its calibration target (`--solve-h` prints the H that meets it); the calibration cell is extracted first where the build lacks it |
+| `egad hci [--cells ...] [--solve-h]` | `reports/hci.md` and `build/hci/CORNER.json`: HCI age and shift of every NMOS from one transient per input, edge and side state (with the stored value, the state written first, for a flip-flop or latch), each run until every NMOS is back at its value after the edge (a mission clock whose period is shorter than the longest such window is refused), with the share of each age from coupling edges (its own gate unchanged), the largest |Vds| of the samples that carry it, and a mark on every device group whose model bin gives no substrate current, after the stored H of the HCI set is checked against its calibration target (`--solve-h` prints the H that meets it); the calibration cell is extracted first where the build lacks it |
 | `egad idvg [--cells ...]` | `reports/idvg.md`: Id-Vg sweep of every aged device, PMOS and NMOS, against its summed target; exits non-zero on a miss |
 | `egad extract [--cells ...]` | `build/extracted/CELL.spice` by `signoff extract` (C only), the device map, `reports/extract.md` |
 | `egad characterise [--corner C] [--cells ...]` | tables per cell under `build/char/`, and the candidate libraries `build/candidates/VARIANT/CORNER/egad.lib` of the cell list, fresh on the extracted netlists and aged on the aged ones; every input of every table is checked before the first table runs |

@@ -2,7 +2,7 @@
 
 Egad builds each library from the kit's cells and its own ngspice runs. Timing is characterised on the netlists that `signoff extract` writes from the kit's layout (C only), while function, arcs and the stress map work on the kit's schematic netlist. The kit's Liberty of the same corner supplies only the thresholds, the slew derate, the units and each cell's index grids, and the function strings that the function stage compares with. No table or value of the shipped library reaches ours.
 
-Besides its eight combinational cells, the default cell list holds three flip-flops and latches (dfxtp_1, dfrtp_1 and dlxtp_1). They run through function and arcs, and every later stage names them as not yet built and goes on with the combinational cells. Extraction leaves them out too, because no stage reads their netlists yet, although `signoff extract` takes all three in under two seconds and their device maps match.
+Besides its eight combinational cells, the default cell list holds three flip-flops and latches (dfxtp_1, dfrtp_1 and dlxtp_1). They run through function, arcs, stress, extract, hci, shift and Id-Vg, so they get their aged netlists; characterise, release, derates and paths name them as not yet built and go on with the combinational cells, so the libraries hold the eight combinational cells.
 
 ## Stages
 
@@ -27,7 +27,7 @@ Besides its eight combinational cells, the default cell list holds three flip-fl
 
 ## Extracted netlists and the device map
 
-`egad extract` runs `signoff extract signoff/egad.toml` on the combinational cells of the list and reads every netlist back with the kit grammar, which also takes the extraction's capacitors. A missing or unreadable netlist stops the stage with the cell named. The extracted netlist keeps the schematic's port order and renames internal nets (`#` dropped, `/` to `_`), and Magic numbers the transistors in its own order.
+`egad extract` runs `signoff extract signoff/egad.toml` on the cells of the list and reads every netlist back with the kit grammar, which also takes the extraction's capacitors. A missing or unreadable netlist stops the stage with the cell named. The extracted netlist keeps the schematic's port order and renames internal nets (`#` dropped, `/` to `_`), and Magic numbers the transistors in its own order.
 
 The device map normalises the schematic's net names the same way and keys every transistor on both sides by kind, gate net, the unordered pair of channel nets, W and L. Fingers that share a key form one group, and a group must hold as many extracted as schematic transistors. A group is named after its first schematic device (X6 for the o2bb2a_2 fingers X6 and X10) in the shift table and report, in the offset sources of the aged netlists and in the Id-Vg report. An extracted transistor without a partner, a schematic device without one, a group of unequal counts and a different port order each stop the stage with the names. The aged netlists, the Id-Vg check and the tests that name devices all go through the map. `reports/extract.md` lists every group.
 
@@ -73,6 +73,28 @@ The stress stage works on the kit's schematic netlist, where devices and nets ca
 - A probability outside 0 to 1, an unknown cell or pin, a corner without a stress supply, a stress supply at or below 0 or above 1.95 V (the highest supply among the kit's corners of the library, ff_100C_1v95, beyond which no corner is shipped), an unknown key and a file that does not parse are refused with `MissionError`.
 
 The operating-point check runs `decks/op.sp` once per cell and corner and sets the inputs of each vector with `alter`. The deck holds VPWR, VPB, VGND and VNB at their rails, and every other supply pin of the cell at the rail of its pg_type in the kit's Liberty (power and nwell at VDD, ground and pwell at 0). A stressed PMOS must show Vgs within 50 mV of -VDD, with Vgs taken against the higher channel end, and a stressed NMOS within 50 mV of +VDD against the lower end. Every other device is a mismatch when ngspice puts its Vgs within that band or past the rail, whatever its gate and source read at switch level, because its α would leave out stress that ngspice shows. Short of the band, an unstressed device whose gate and source are both strong agrees, and the others are listed in the report with the Vgs that ngspice finds, because a threshold drop or leakage sets their voltage. α counts none of the partial stress of a listed device. The default cells show the same counts under this rule as under the earlier one, which left every weak or floating source unjudged (`reports/stress.md`, run G7). In a one-off run of the stage while building this change (not committed), the unstressed device nearest the band was a weak source at -0.50 V (maj3_1 X6, PMOS, tt), and no unstressed device read past its rail. `sky130_fd_sc_hd__lpflow_clkinvkapwr_1`, run through the check directly, fails it: the switch level takes KAPWR as an ordinary net, so its PMOS X0 and X2 read a floating source at A = 0, while ngspice with KAPWR at its rail gives Vgs = -1.80 V (`tests/test_stress.py::test_kapwr_pull_up_fails`).
+
+### Flip-flops and latches
+
+A sequential cell's static states are its input vectors with the stored value IQ (`egad/ageing/states.py`). The state graph of the function stage gives them: every (vector, IQ) reached with every net decided, each written by the shortest sequence of single input changes from the all-X start. Since X stands for either value, that sequence writes the state from any start. A net that keeps charge with no path to a rail counts as floating, and every other sequence found that reaches the same vector and IQ must give every net the same level, else the cell is refused. dfxtp_1 has 8 states, dfrtp_1 12 (IQ = 0 only while RESET_B = 0) and dlxtp_1 6 (IQ = D while GATE = 1).
+
+- Probabilities (both assumptions, stated in `config/mission.toml`): the clock or enable is 1 for `clock_duty` (0.5), and a clear or preset sits at its inactive level unless the profile gives it a probability. A profile that gives the clock another probability, or an activity, is refused with the pin named, and so is an activity above 2 min(p, 1 - p) of a data input or of a clear at its inactive level (p = 1, so no toggle).
+- P(IQ = 1) is the stationary probability π = P(next = 1 | IQ = 0) / (1 - P(next = 1 | IQ = 1) + P(next = 1 | IQ = 0)) over one cycle, with the data inputs independent of IQ, a clear or preset forcing IQ where asserted, and `data_in` for a latch. For next_state = D it is p(D); for edfxtp_1's (D&DE) | (IQ&!DE) it is p(D) too. A next state that never moves IQ is refused.
+- A state's probability is its vector's times P(IQ | vector): 1 where the vector admits one stored value (clear asserted, latch open), else π or 1 - π. α per device is the summed probability of the states that stress it, the worst over profiles as for combinational cells.
+- A floating net is held at a rail by leakage where every leakage path of its island (nets joined by conducting channels) leads there: the off channels to nets outside it and the junctions of its diffusions to their well. A device whose floating source is held at its stress rail is stressed (mark L). This came from the operating-point check: in dfrtp_1 with RESET_B = 0 and CLK = 0, X27's channel ends float between two off NMOS, and ngspice put its Vgs at VDD within 1e-7 V at both corners, a mismatch under the floating-source rule alone.
+
+The hand figures of dfxtp_1 (`tests/test_states.py::test_dfxtp_1_alpha_by_hand`, duty 0.5, π = p(D)):
+
+| device | kind, place | stressed in | α | p = 0.5 | p = 0.2 |
+|---|---|---|---|---|---|
+| X6 | PMOS, master inverter on M | M = 0: CLK = 0 with D = 1, CLK = 1 with IQ = 1 | (1 - duty) p + duty π | 0.5 | 0.2 |
+| X15 | NMOS, master keeper, gate CLK buffered | CLK = 1 with IQ = 1 (X14 holds its lower end at 0) | duty π | 0.25 | 0.1 |
+| X0 | PMOS, slave keeper, gate CLK buffered | CLK = 0 with IQ = 1 (X22 holds its upper end at 1) | (1 - duty) π | 0.25 | 0.1 |
+| X12 | NMOS, slave keeper, gate CLK inverted | CLK = 0 with IQ = 0 (X8 holds its lower end at 0) | (1 - duty) (1 - π) | 0.25 | 0.4 |
+
+With π taken as 0.5 whatever the profile (the planted fault `stored_half`), the p = 0.2 column would read 0.35, 0.25, 0.25 and 0.25.
+
+The operating-point check of a sequential state runs `decks/write.sp`: a transient (gear) writes the state with its sequence, one change every 2 ns as a 100 ps ramp, and ends 2 ns after the last; every output must be within 10 % of the supply of its rail in the state, and every device is judged at the end by the rules above. 1 ns between changes left dfrtp_1 unwritten at ss_n40C_1v28. All states pass at both corners with no mismatch (`reports/stress.md`, run G9).
 
 ## Threshold shift and aged netlists
 
@@ -133,6 +155,19 @@ Run T (`doc/trials/hci_step.py`) runs every edge of the eight default cells at b
 Each cell's entry in `build/hci/CORNER.json` records the digests of the mission profile, the HCI set and the cell's extracted netlist it was made from. `egad shift` computes the same digests for the run and refuses an entry that differs, naming the cell and the file, so an entry of another clock, or of an own list's mission in the same build, never passes for the current one. `egad shift` adds the HCI shift of each NMOS to its BTI shifts in its one offset source.
 
 The mission's stress edge must fit within one clock cycle (its full ramp, slew / 0.6, under the period). After the runs, a clock period shorter than the longest window of any edge at any corner is refused, with the cell, group, edge and corner named, since the next edge would start inside the last one's tail; the calibration's clock is held against the calibration edges' windows in the same way. The calibration's edge and clock are held to the edge rule, its temperature to the kit's -40 to 125 C, its supply to above 0 and at most 1.95 V, as the mission's stress supplies, and its target below its supply.
+
+### Flip-flops and latches
+
+A flip-flop or latch makes every edge of every input from each of its static states (dfxtp_1 16 edges, dfrtp_1 36, dlxtp_1 12 per corner), so the side state includes IQ (`hci.state_edges`).
+
+- Each transient first writes the state with its sequence from the stress map, one change every 1 ns as a full ramp of the stress edge. The edge starts once the state is written: a hold of the state (write, then hold from 1 ns, doubled until every integrand over the last half is back at its end value and every NMOS gate and output at its rail, at a 100 ps step) gives the held integrand of every NMOS and the time from which all are back; the edge starts 1.25 times that long after the last write step, and at least the 1 ns gap. The transient checks at that time that every output is at the state's rail and every integrand back at its held value, and fails by name where not.
+- The integral, the window and its settle time start there. The after-edge value is the held integrand of the state after the edge, since an operating point could land in either stable state, and the window also waits for every NMOS gate and the outputs of that state at their rails: at ss the master node of dfxtp_1 after D falls with CLK = 0 was still at 1.14 V when the integrands were back.
+- The window is extended by resuming the same transient (`stop when time > T`, then `resume`), so the write runs once. Against rerunning from the start, dfxtp_1 at tt took 24.4 s in place of 60.8 s (one worker) with the same integrals to four digits. Combinational edges are run as before.
+- The clock or enable makes each of its edges once a cycle: count = f · T · P(other inputs) · P(IQ | vector before the edge). Data and asynchronous inputs take f · activity / 2 instead of f; a clear at its inactive level never toggles.
+
+`tests/test_hci.py::test_dfxtp_1_clock_rise_age_by_hand` rebuilds the age that the four clock rises give dfxtp_1's output pull-down at tt under p(D) = 0.2 from a deck of its own (`tests/cases/hci_dfxtp_clock.sp`) that writes each state with its own pulses, finds the device by its channel's nets and runs 8 ns past the edge, with the counts written out in the test; it agrees within 1 %.
+
+In run G9 the sequential cells reach 83.84 mV at tt (dfxtp_1 X16, the second clock inverter, which switches twice every cycle), and the longest window is 32.1 ns at tt and 5.1 ns at ss (dfrtp_1 X9 after D falls with CLK = 0 and RESET_B = 0), inside the 100 ns clock. 17 of their 35 NMOS groups, all 0.42 um wide, get no substrate current from their model bin at ss, as the 0.42 um devices of o2bb2a_2 and maj3_1 (`hci:ss_n40C_1v28/no-isub` in `signoff/pending`).
 
 ### Coupling edges
 
