@@ -28,6 +28,8 @@ Runs A, R, B and C were made on the kit's schematic netlists, before extraction;
 - **run T** (2026-12-20): ``doc/trials/hci_step.py`` after ``make libs`` of the HCI window change: every edge of the eight default cells at both corners with the stage's settings, a step ten and forty times finer, and the floor-only window.
 - **run G8** (2026-12-20): ``make test`` on a clean clone of the change that runs each HCI edge until every device settles.
 - **run G9** (2026-12-21): ``make test`` on a clean clone of the change that ages the flip-flops and latches (stress with the stored value and the clock, BTI and HCI, aged netlists and Id-Vg).
+- **run G9b** (2026-12-21): ``make test`` on a clean clone of 73fba51, the commit before that change, run right after G9 on the same machine to compare the CPU time.
+- **run G10** (2026-12-21): ``make test`` on a clean clone of the same change with its tidying commit (shared deck writer and union-find, tests of the hold and resume helpers).
 
 Findings of the first review
 ----------------------------

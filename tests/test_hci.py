@@ -1214,3 +1214,30 @@ def test_written_fault_names_what_is_not_written():
     plot["v(q)"] = np.array([0.0, 0.0, 0.181, 1.8])
     with pytest.raises(hci.HciError, match="Q at 0.181 V, not 0"):
         hci.written_fault(plot, bench, M, edge, state, {"X0": 0.0}, 4e-9)
+
+
+@pytest.mark.parametrize("current_ns, gate_ns", [(3.0, 2.0), (2.0, 3.0)])
+def test_hold_written_at_the_later_of_current_and_gate(current_ns, gate_ns):
+    from egad.ageing.states import StaticState
+    from egad.kit.netlist import Device
+
+    device = Device("X0", "sky130_fd_pr__nfet_01v8", ("Q", "a_1059_315", "VGND", "VNB"),
+                    {"w": "0.65", "l": "0.15"}, 1)
+    bench = seq_bench([device])
+    state = StaticState((("CLK", 0), ("D", 0)), 0, (("CLK", 0), ("D", 0)), (), (("Q", 0),))
+    prefix = "@m.xdut.x0.msky130_fd_pr__nfet_01v8"
+    calls = []
+
+    def simulate(commands, edge, what, fresh=True):
+        # the current drops to its held value at current_ns, the gate reaches its rail at gate_ns
+        calls.append(fresh)
+        end = bench.write_gap_s + 1e-9 * 2 ** (len(calls) - 1)
+        time = np.linspace(0.0, end, 401)
+        ids = np.where(time < current_ns * 1e-9, 2e-4, 1e-4)
+        gate = np.where(time < gate_ns * 1e-9, 0.9, 1.8)
+        return {"time": time, f"i({prefix}[id])": ids, f"i({prefix}[isub])": ids * 1e-3,
+                f"v({prefix}[vds])": time * 0, "v(xdut.a_1059_315)": gate, "v(q)": time * 0}
+
+    _, origin = hci.hold_values(simulate, bench, M, state, hci.Edge("CLK", "rise", (("D", 0),), 0))
+    # no write step, so the state counts from 0: 1.25 times the later time, on the sample grid
+    assert origin == pytest.approx(hci.WRITE_MARGIN * 3e-9, rel=0.01)

@@ -104,6 +104,9 @@ def test_stored_value_that_never_changes_is_refused():
     model.next_state = "(D&E)"
     with pytest.raises(StateError, match="names E, not a data input"):
         stored_probability(model, {"CLK": 0.5, "D": 0.3})
+    model.next_state = "D"
+    with pytest.raises(StateError, match="no probability for D"):
+        next_one(model, {"CLK": 0.5}, 0)
 
 
 def test_state_probabilities_sum_to_one(kit):

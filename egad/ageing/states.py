@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 
 from egad.logic.function import parse_function, vector_text
 from egad.logic.sequential import explore, recognise
-from egad.logic.switchlevel import Level, analyse
+from egad.logic.switchlevel import Level, analyse, find_root
 
 CLOCK, ASYNC, DATA = "clock", "async", "data"
 WRITE_GAP_S = 1e-9               # from one write step to the next, and after the last
@@ -200,10 +200,7 @@ def leak_levels(levels: dict, cell) -> dict:
     parent = {net: net for net in loose}
 
     def root(net):
-        while parent[net] != net:
-            parent[net] = parent[parent[net]]
-            net = parent[net]
-        return net
+        return find_root(parent, net)
 
     def conducts(device) -> bool:
         on = (Level.S1, Level.W1) if device.kind == "nmos" else (Level.S0, Level.W0)

@@ -315,14 +315,17 @@ def supply_sources(cell: Subckt, supplies: dict | None, vdd: float) -> str:
 
 
 def write_op_deck(cell: Subckt, netlist_path: Path, corner, inputs: list, folder: Path,
-                  supplies: dict | None = None) -> Path:
-    sources = "\n".join(f"vin_{pin.lower()} {pin.lower()} 0 0" for pin in inputs)
-    text = deck_template("op.sp").substitute(
+                  supplies: dict | None = None, template: str = "op.sp",
+                  source: str = "0") -> Path:
+    """The deck of the check, op.sp with a DC source on each input, or write.sp with a
+    piecewise-linear one."""
+    sources = "\n".join(f"vin_{pin.lower()} {pin.lower()} 0 {source}" for pin in inputs)
+    text = deck_template(template).substitute(
         cell=cell.name, corner=corner.name, models=model_lines(corner.process),
         temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}", netlist=str(netlist_path),
         ports=" ".join(port.lower() for port in cell.ports), input_sources=sources,
         supply_sources=supply_sources(cell, supplies, corner.vdd))
-    deck = folder / "op.sp"
+    deck = folder / template
     deck.write_text(text)
     return deck
 
@@ -371,19 +374,6 @@ WRITE_STEP_S = 10e-12
 SETTLED = 0.10                     # share of the supply an output must end within of its rail
 
 
-def write_deck(cell: Subckt, netlist_path: Path, corner, inputs: list, folder: Path,
-               supplies: dict | None = None) -> Path:
-    sources = "\n".join(f"vin_{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)" for pin in inputs)
-    text = deck_template("write.sp").substitute(
-        cell=cell.name, corner=corner.name, models=model_lines(corner.process),
-        temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}", netlist=str(netlist_path),
-        ports=" ".join(port.lower() for port in cell.ports), input_sources=sources,
-        supply_sources=supply_sources(cell, supplies, corner.vdd))
-    deck = folder / "write.sp"
-    deck.write_text(text)
-    return deck
-
-
 def written_points(cell: Subckt, smaps: list, netlist_path: Path, corner, folder: Path,
                    supplies: dict | None = None) -> list:
     """One transient per state of a flip-flop or latch that writes it with its sequence, every
@@ -392,7 +382,8 @@ def written_points(cell: Subckt, smaps: list, netlist_path: Path, corner, folder
 
     prepare_run_folder(folder)
     table = smaps[0].table
-    deck = write_deck(cell, netlist_path, corner, table.inputs, folder, supplies)
+    deck = write_op_deck(cell, netlist_path, corner, table.inputs, folder, supplies, "write.sp",
+                         "pwl(0 0 1 0)")
     raw = folder / "write.raw"
     results = []
     with Session(deck, folder) as session:

@@ -227,14 +227,19 @@ def analyse(cell: Subckt, rails: Rails | None = None, pass_limit: int = PASS_LIM
     return CellGraph(cell, inputs, outputs, _order(components), rails, pass_limit)
 
 
+def find_root(parent: dict, net: str) -> str:
+    """The representative of a net's set in a union-find forest, halving the path on the way."""
+    while parent[net] != net:
+        parent[net] = parent[parent[net]]
+        net = parent[net]
+    return net
+
+
 def _components(cell: Subckt, channel_nets: set) -> list:
     parent = {net: net for net in channel_nets}
 
     def root(net):
-        while parent[net] != net:
-            parent[net] = parent[parent[net]]
-            net = parent[net]
-        return net
+        return find_root(parent, net)
 
     for device in cell.devices:
         if device.drain in channel_nets and device.source in channel_nets:

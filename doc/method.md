@@ -94,7 +94,7 @@ The hand figures of dfxtp_1 (`tests/test_states.py::test_dfxtp_1_alpha_by_hand`,
 
 With π taken as 0.5 whatever the profile (the planted fault `stored_half`), the p = 0.2 column would read 0.35, 0.25, 0.25 and 0.25.
 
-The operating-point check of a sequential state runs `decks/write.sp`: a transient (gear) writes the state with its sequence, one change every 2 ns as a 100 ps ramp, and ends 2 ns after the last; every output must be within 10 % of the supply of its rail in the state, and every device is judged at the end by the rules above. 1 ns between changes left dfrtp_1 unwritten at ss_n40C_1v28. All states pass at both corners with no mismatch (`reports/stress.md`, run G9).
+The operating-point check of a sequential state runs `decks/write.sp`: a transient (gear) writes the state with its sequence, one change every 2 ns as a 100 ps ramp, and ends 2 ns after the last; every output must be within 10 % of the supply of its rail in the state, and every device is judged at the end by the rules above. With 1 ns between changes, three stressed devices of dfrtp_1 were still short of the 50 mV band at ss_n40C_1v28 at the end (a one-off run on 2026-12-21). All states pass at both corners with no mismatch (`reports/stress.md`, run G9).
 
 ## Threshold shift and aged netlists
 
@@ -162,10 +162,12 @@ A flip-flop or latch makes every edge of every input from each of its static sta
 
 - Each transient first writes the state with its sequence from the stress map, one change every 1 ns as a full ramp of the stress edge. The edge starts once the state is written: a hold of the state (write, then hold from 1 ns, doubled until every integrand over the last half is back at its end value and every NMOS gate and output at its rail, at a 100 ps step) gives the held integrand of every NMOS and the time from which all are back; the edge starts 1.25 times that long after the last write step, and at least the 1 ns gap. The transient checks at that time that every output is at the state's rail and every integrand back at its held value, and fails by name where not.
 - The integral, the window and its settle time start there. The after-edge value is the held integrand of the state after the edge, since an operating point could land in either stable state, and the window also waits for every NMOS gate and the outputs of that state at their rails: at ss the master node of dfxtp_1 after D falls with CLK = 0 was still at 1.14 V when the integrands were back.
-- The window is extended by resuming the same transient (`stop when time > T`, then `resume`), so the write runs once. Against rerunning from the start, dfxtp_1 at tt took 24.4 s in place of 60.8 s (one worker) with the same integrals to four digits. Combinational edges are run as before.
+- The window is extended by resuming the same transient (`stop when time > T`, then `resume`), so the write runs once. Against rerunning from the start, dfxtp_1 at tt took 24.4 s in place of 60.8 s (one worker) with the same integrals to four digits, in one-off runs with the 2 ns write gap of the first draft. Combinational edges are run as before.
 - The clock or enable makes each of its edges once a cycle: count = f · T · P(other inputs) · P(IQ | vector before the edge). Data and asynchronous inputs take f · activity / 2 instead of f; a clear at its inactive level never toggles.
 
 `tests/test_hci.py::test_dfxtp_1_clock_rise_age_by_hand` rebuilds the age that the four clock rises give dfxtp_1's output pull-down at tt under p(D) = 0.2 from a deck of its own (`tests/cases/hci_dfxtp_clock.sp`) that writes each state with its own pulses, finds the device by its channel's nets and runs 8 ns past the edge, with the counts written out in the test; it agrees within 1 %.
+
+`egad hci` over both corners with the three cells took 143.3 + 7.2 = 150.6 CPU-s (40.1 s wall, eight workers), run alone on this machine after run G9 on 2026-12-21; of that, the sequential edges take about 134 CPU-s (dfrtp_1 42.5 and 27.7 s at tt and ss, dfxtp_1 26.9 and 21.1 s, dlxtp_1 8.3 and 7.7 s, one worker each). In dfrtp_1 at tt the first part of each edge's transient, the write and the first window, took 30.3 of 41.6 s in a one-off timed run of the same day: a state whose integrands take long to come back moves its edges' start out with them. Halving the gap between write steps to 0.5 ns saved 4 % (134.2 to 128.4 CPU-s over the six cell and corner runs of `run_edges`, a one-off trial on 2026-12-21), so the gap stays at 1 ns.
 
 In run G9 the sequential cells reach 83.84 mV at tt (dfxtp_1 X16, the second clock inverter, which switches twice every cycle), and the longest window is 32.1 ns at tt and 5.1 ns at ss (dfrtp_1 X9 after D falls with CLK = 0 and RESET_B = 0), inside the 100 ns clock. 17 of their 35 NMOS groups, all 0.42 um wide, get no substrate current from their model bin at ss, as the 0.42 um devices of o2bb2a_2 and maj3_1 (`hci:ss_n40C_1v28/no-isub` in `signoff/pending`).
 

@@ -38,7 +38,7 @@ An ngspice operating point of every static vector, on the kit netlist with the c
 
 A state of a flip-flop or latch is checked at the end of a transient that writes it with its sequence, one step every 2 ns as a 100 ps ramp, ended 2 ns after the last step, since an operating point alone could land in either stable state; every output must then be within 10 % of the supply of the rail the state gives it. The same rules judge its devices.
 
-| corner | VDD (V) | kind | vectors | device states | agree | listed | mismatches |
+| corner | VDD (V) | kind | vectors and states | device states | agree | listed | mismatches |
 |---|---|---|---|---|---|---|---|
 | tt_025C_1v80 | 1.8 | PMOS | 78 | 602 | 555 | 47 | 0 |
 | tt_025C_1v80 | 1.8 | NMOS | 78 | 602 | 539 | 63 | 0 |
