@@ -30,6 +30,7 @@ Runs A, R, B and C were made on the kit's schematic netlists, before extraction;
 - **run G9** (2026-12-21): ``make test`` on a clean clone of the change that ages the flip-flops and latches (stress with the stored value and the clock, BTI and HCI, aged netlists and Id-Vg).
 - **run G9b** (2026-12-21): ``make test`` on a clean clone of 73fba51, the commit before that change, run right after G9 on the same machine to compare the CPU time.
 - **run G10** (2026-12-21): ``make test`` on a clean clone of the same change with its tidying commit (shared deck writer and union-find, tests of the hold and resume helpers).
+- **run G11** (2026-12-21): ``make test`` on a clean clone of the commit that adds ``reports/hci.md`` as run G10 wrote it (its text on the write gap had changed with the tidying commit) and shares the made-up plots of the hold tests.
 
 Findings of the first review
 ----------------------------

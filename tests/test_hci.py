@@ -1147,30 +1147,52 @@ def test_resumed_doubles_by_count_and_runs_the_write_once():
     assert simulate.calls[-1][0] == ["delete all", "resume"]
 
 
-def test_hold_that_keeps_moving_fails_by_name():
-    from egad.ageing.states import StaticState
+PULL_DOWN = "@m.xdut.x0.msky130_fd_pr__nfet_01v8"
+
+
+def pull_down_bench() -> hci.Bench:
+    """A bench with dfxtp_1's output pull-down alone, for plots made up in the test."""
     from egad.kit.netlist import Device
 
-    device = Device("X0", "sky130_fd_pr__nfet_01v8", ("Q", "a_1059_315", "VGND", "VNB"),
-                    {"w": "0.65", "l": "0.15"}, 1)
-    bench = seq_bench([device])
-    state = StaticState((("CLK", 0), ("D", 0)), 0, (("CLK", 0), ("D", 0)), (), (("Q", 0),))
-    prefix = "@m.xdut.x0.msky130_fd_pr__nfet_01v8"
+    return seq_bench([Device("X0", "sky130_fd_pr__nfet_01v8", ("Q", "a_1059_315", "VGND", "VNB"),
+                             {"w": "0.65", "l": "0.15"}, 1)])
 
+
+def pull_down_plot(time, ids, gate, q) -> dict:
+    """The vectors run_edges reads, with Isub a thousandth of Ids."""
+    return {"time": time, f"i({PULL_DOWN}[id])": ids, f"i({PULL_DOWN}[isub])": ids * 1e-3,
+            f"v({PULL_DOWN}[vds])": time * 0, "v(xdut.a_1059_315)": gate, "v(q)": q}
+
+
+def held_state(steps: tuple = ()):
+    from egad.ageing.states import StaticState
+
+    vector = (("CLK", 0), ("D", 1 if steps else 0))
+    return StaticState(vector, 0, (("CLK", 0), ("D", 0)), steps, (("Q", 0),))
+
+
+def hold_ends(bench: hci.Bench):
+    """simulate's end time at each call of one hold: 1 ns after the write, twice as far at
+    each resume."""
     calls = []
 
-    def simulate(commands, edge, what, fresh=True):
-        # each call ends at the hold's next stop, 1 ns after the write and twice as far each
-        # time; the current steps up at its last sample, so it never stays back
-        calls.append(fresh)
-        end = bench.write_gap_s + 1e-9 * 2 ** (len(calls) - 1 if not fresh else 0)
+    def end(fresh: bool) -> float:
         if fresh:
-            calls[:] = [True]
-        time = np.linspace(0.0, end, 201)
+            calls.clear()
+        calls.append(fresh)
+        return bench.write_gap_s + 1e-9 * 2 ** (len(calls) - 1)
+    return end
+
+
+def test_hold_that_keeps_moving_fails_by_name():
+    bench, state = pull_down_bench(), held_state()
+    end = hold_ends(bench)
+
+    def simulate(commands, edge, what, fresh=True):
+        # the current steps up at the last sample of every hold, so it never stays back
+        time = np.linspace(0.0, end(fresh), 201)
         ids = np.where(time < time[-1], 1e-4, 2e-4)
-        return {"time": time, f"i({prefix}[id])": ids, f"i({prefix}[isub])": ids * 1e-3,
-                f"v({prefix}[vds])": time * 0, "v(xdut.a_1059_315)": time * 0 + 1.8,
-                "v(q)": time * 0}
+        return pull_down_plot(time, ids, time * 0 + 1.8, time * 0)
 
     edge = hci.Edge("CLK", "rise", (("D", 0),), 0)
     with pytest.raises(hci.HciError, match="hold of CLK=0 D=0 IQ=0: X0 still moving after 6 "
@@ -1179,10 +1201,8 @@ def test_hold_that_keeps_moving_fails_by_name():
 
     # the same current held flat is back over the last half: written one gap after the start
     def still(commands, edge, what, fresh=True):
-        plot = simulate(commands, edge, what, fresh)
-        plot[f"i({prefix}[id])"] = plot[f"i({prefix}[id])"] * 0 + 1e-4
-        plot[f"i({prefix}[isub])"] = plot[f"i({prefix}[id])"] * 1e-3
-        return plot
+        time = np.linspace(0.0, end(fresh), 201)
+        return pull_down_plot(time, time * 0 + 1e-4, time * 0 + 1.8, time * 0)
 
     values, origin = hci.hold_values(still, bench, M, state, edge)
     assert origin == pytest.approx(bench.write_gap_s)
@@ -1190,26 +1210,18 @@ def test_hold_that_keeps_moving_fails_by_name():
 
 
 def test_written_fault_names_what_is_not_written():
-    from egad.ageing.states import StaticState
-    from egad.kit.netlist import Device
-
-    device = Device("X0", "sky130_fd_pr__nfet_01v8", ("Q", "a_1059_315", "VGND", "VNB"),
-                    {"w": "0.65", "l": "0.15"}, 1)
-    bench = seq_bench([device])
-    state = StaticState((("CLK", 0), ("D", 1)), 0, (("CLK", 0), ("D", 0)),
-                        (("CLK", 1), ("CLK", 0), ("D", 1)), (("Q", 0),))
-    prefix = "@m.xdut.x0.msky130_fd_pr__nfet_01v8"
+    bench = pull_down_bench()
+    state = held_state((("CLK", 1), ("CLK", 0), ("D", 1)))
     time = np.array([0.0, 3e-9, 4e-9, 5e-9])
-    ids = np.array([0.0, 0.0, 2e-9, 1e-4])          # 2 nA at the edge's start: not back at 0
-    plot = {"time": time, f"i({prefix}[id])": ids, f"i({prefix}[isub])": ids * 1e-3,
-            f"v({prefix}[vds])": time * 0, "v(xdut.a_1059_315)": time * 0 + 1.8,
-            "v(q)": np.array([0.0, 0.0, 0.0, 1.8])}
+    # 2 nA at the edge's start: not back at 0
+    plot = pull_down_plot(time, np.array([0.0, 0.0, 2e-9, 1e-4]), time * 0 + 1.8,
+                          np.array([0.0, 0.0, 0.0, 1.8]))
     edge = hci.Edge("CLK", "rise", (("D", 1),), 0)
     with pytest.raises(hci.HciError, match=r"has not written CLK=0 D=1 IQ=0 when the edge starts "
                                            r"at 4 ns: X0 at .* against 0"):
         hci.written_fault(plot, bench, M, edge, state, {"X0": 0.0}, 4e-9)
     # 0.9 nA is below the floor, so back; Q still at 0
-    plot[f"i({prefix}[id])"] = np.array([0.0, 0.0, 0.9e-9, 1e-4])
+    plot[f"i({PULL_DOWN}[id])"] = np.array([0.0, 0.0, 0.9e-9, 1e-4])
     hci.written_fault(plot, bench, M, edge, state, {"X0": 0.0}, 4e-9)
     plot["v(q)"] = np.array([0.0, 0.0, 0.181, 1.8])
     with pytest.raises(hci.HciError, match="Q at 0.181 V, not 0"):
@@ -1218,25 +1230,14 @@ def test_written_fault_names_what_is_not_written():
 
 @pytest.mark.parametrize("current_ns, gate_ns", [(3.0, 2.0), (2.0, 3.0)])
 def test_hold_written_at_the_later_of_current_and_gate(current_ns, gate_ns):
-    from egad.ageing.states import StaticState
-    from egad.kit.netlist import Device
-
-    device = Device("X0", "sky130_fd_pr__nfet_01v8", ("Q", "a_1059_315", "VGND", "VNB"),
-                    {"w": "0.65", "l": "0.15"}, 1)
-    bench = seq_bench([device])
-    state = StaticState((("CLK", 0), ("D", 0)), 0, (("CLK", 0), ("D", 0)), (), (("Q", 0),))
-    prefix = "@m.xdut.x0.msky130_fd_pr__nfet_01v8"
-    calls = []
+    bench, state = pull_down_bench(), held_state()
+    end = hold_ends(bench)
 
     def simulate(commands, edge, what, fresh=True):
         # the current drops to its held value at current_ns, the gate reaches its rail at gate_ns
-        calls.append(fresh)
-        end = bench.write_gap_s + 1e-9 * 2 ** (len(calls) - 1)
-        time = np.linspace(0.0, end, 401)
-        ids = np.where(time < current_ns * 1e-9, 2e-4, 1e-4)
-        gate = np.where(time < gate_ns * 1e-9, 0.9, 1.8)
-        return {"time": time, f"i({prefix}[id])": ids, f"i({prefix}[isub])": ids * 1e-3,
-                f"v({prefix}[vds])": time * 0, "v(xdut.a_1059_315)": gate, "v(q)": time * 0}
+        time = np.linspace(0.0, end(fresh), 401)
+        return pull_down_plot(time, np.where(time < current_ns * 1e-9, 2e-4, 1e-4),
+                              np.where(time < gate_ns * 1e-9, 0.9, 1.8), time * 0)
 
     _, origin = hci.hold_values(simulate, bench, M, state, hci.Edge("CLK", "rise", (("D", 0),), 0))
     # no write step, so the state counts from 0: 1.25 times the later time, on the sample grid
