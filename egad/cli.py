@@ -257,17 +257,26 @@ def command_hci(args, config, netlist) -> int:
               f"{params.path}")
         return 0
     path = report_path("hci.md", args)
-    tables = run_hci(netlist, cells, mission, config.mission, config.corners, BUILD, path, params,
-                     args.jobs, listed=config.cells)
-    for corner, table in tables.items():
+    run = run_hci(netlist, cells, mission, config.mission, config.corners, BUILD, path, params,
+                  args.jobs, listed=config.cells)
+    for corner, table in run.tables.items():
         entries = [entry for entries in table.values() for entry in entries.values()]
         moved = [entry["shift_v"] * 1e3 for entry in entries if not entry["no_isub"]]
         span = (f"{min(moved):.4g} to {max(moved):.4g} mV" if moved else "no shift known")
         blank = len(entries) - len(moved)
-        print(f"hci: {corner}, {len(entries)} NMOS in {len(cells)} cells, {span}"
+        if not table:
+            print(f"hci: {corner}, every cell refused")
+            continue
+        print(f"hci: {corner}, {len(entries)} NMOS in {len(table)} cells, {span}"
               + (f", {blank} without substrate current from their model bin" if blank else ""))
+    skipped = sum(len(edges) for edges in run.not_run.values())
+    if skipped:
+        print(f"hci: {skipped} edges with a count of 0 under every profile not run, named in "
+              "the report")
     print(f"hci: report in {shown(path)}")
-    return 0
+    for text in run.refused.values():
+        print(f"egad hci: {text}", file=sys.stderr)
+    return 1 if run.refused else 0
 
 
 def command_idvg(args, config, netlist) -> int:
@@ -367,12 +376,22 @@ def aged_paths(cells: list, corner: str, config) -> dict:
     from egad.ageing.runner import aged_inputs, aged_path, check_aged
 
     paths = {cell: aged_path(BUILD, corner, cell) for cell in cells}
+    mission = mission_of(config)
+    sets, params = load_sets(mission), hci_set(mission)
+    if params is not None:
+        from egad.ageing.runner import hci_inputs, hci_refusals
+
+        refused = hci_refusals(BUILD, cells, corner, {
+            cell: hci_inputs(config.mission, params, extracted_path_of(cell)) for cell in cells})
+        if refused:
+            raise AgedNetlistError(f"no current aged netlist at {corner} for "
+                                   f"{'; for '.join(refused)}: egad hci refused it with the "
+                                   "current mission profile and HCI set, which must change "
+                                   "first, or the cell list must leave it out")
     missing = [cell for cell, path in paths.items() if not path.is_file()]
     if missing:
         raise AgedNetlistError(f"no aged netlist at {corner} for {', '.join(missing)}; run "
                                f"{hint(config, 'shift', missing)}")
-    mission = mission_of(config)
-    sets, params = load_sets(mission), hci_set(mission)
     check_aged(paths, {cell: aged_inputs(BUILD, corner, cell, config.mission, sets, params)
                        for cell in cells})
     return paths

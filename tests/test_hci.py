@@ -350,8 +350,9 @@ def test_table_of_an_earlier_format_refused(tmp_path):
     table = {"corner": TT, "cells": {}, "inputs": {}}
     path.write_text(json.dumps(table))
     with pytest.raises(hci.HciError, match=f"written in format None, not {HCI_FORMAT} "
-                                           "\\(edge windows that run until every device "
-                                           "settles\\); run egad hci again"):
+                                           "\\(writes held until the cell settles, edges of "
+                                           "count 0 left out, refusals per cell and corner\\); "
+                                           "run egad hci again"):
         read_hci_json(path)
     assert stored_format(path) is None
     path.write_text(json.dumps({**table, "format": HCI_FORMAT}))
@@ -1090,17 +1091,8 @@ def test_dfxtp_1_clock_rise_age_by_hand(kit, tt, extracted_sequential, tmp_path)
 
 def seq_bench(nmos=()) -> hci.Bench:
     return hci.Bench(DFXTP, Path("dfxtp.spice"), ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"],
-                     ["CLK", "D"], ["Q"], list(nmos), "tt", 1.8, 125.0, 0.1, 5.0, {})
-
-
-def test_gate_time_at_the_ten_percent_band():
-    time = [0.0, 1e-9, 2e-9, 3e-9]
-    # 0.181 V is just past 10 % of 1.8 V, 0.179 V just inside
-    assert hci.gate_time(time, [1.8, 0.9, 0.181, 0.179], 1.8) == 3e-9
-    assert hci.gate_time(time, [1.8, 0.9, 0.179, 0.0], 1.8) == 2e-9
-    assert hci.gate_time(time, [1.7, 1.75, 1.8, 1.79], 1.8) == 0.0
-    # a gate that ends at no rail is taken as moving to the last sample
-    assert hci.gate_time(time, [0.0, 0.0, 0.0, 0.9], 1.8) == 3e-9
+                     ["CLK", "D"], ["Q"], list(nmos), "tt", 1.8, 125.0, 0.1, 5.0, {},
+                     corner="tt_025C_1v80", nets=("CLK", "D", "Q", "VGND", "a_1059_315"))
 
 
 def test_output_fault_at_a_time():
@@ -1161,84 +1153,87 @@ def pull_down_bench() -> hci.Bench:
 def pull_down_plot(time, ids, gate, q) -> dict:
     """The vectors run_edges reads, with Isub a thousandth of Ids."""
     return {"time": time, f"i({PULL_DOWN}[id])": ids, f"i({PULL_DOWN}[isub])": ids * 1e-3,
-            f"v({PULL_DOWN}[vds])": time * 0, "v(xdut.a_1059_315)": gate, "v(q)": q}
+            f"v({PULL_DOWN}[vds])": time * 0, "v(xdut.a_1059_315)": gate, "v(q)": q,
+            "v(clk)": time * 0, "v(d)": time * 0}
 
 
 def held_state(steps: tuple = ()):
     from egad.ageing.states import StaticState
 
     vector = (("CLK", 0), ("D", 1 if steps else 0))
-    return StaticState(vector, 0, (("CLK", 0), ("D", 0)), steps, (("Q", 0),))
+    strong = tuple(("CLK", "D", "Q", "a_1059_315#") for _ in range(len(steps) + 1))
+    return StaticState(vector, 0, (("CLK", 0), ("D", 0)), steps, (("Q", 0),), strong)
 
 
-def hold_ends(bench: hci.Bench):
-    """simulate's end time at each call of one hold: 1 ns after the write, twice as far at
-    each resume."""
-    calls = []
-
-    def end(fresh: bool) -> float:
-        if fresh:
-            calls.clear()
-        calls.append(fresh)
-        return bench.write_gap_s + 1e-9 * 2 ** (len(calls) - 1)
-    return end
+def stop_of(commands) -> float:
+    return float(next(command for command in commands
+                      if command.startswith("stop when")).split()[-1])
 
 
 def test_hold_that_keeps_moving_fails_by_name():
     bench, state = pull_down_bench(), held_state()
-    end = hold_ends(bench)
 
     def simulate(commands, edge, what, fresh=True):
-        # the current steps up at the last sample of every hold, so it never stays back
-        time = np.linspace(0.0, end(fresh), 201)
-        ids = np.where(time < time[-1], 1e-4, 2e-4)
-        return pull_down_plot(time, ids, time * 0 + 1.8, time * 0)
+        # Q creeps up by 2 mV a nanosecond, so it never holds still
+        time = np.arange(0.0, stop_of(commands) + 15e-12, hci.HOLD_STEP_S / 10)
+        return pull_down_plot(time, time * 0 + 1e-4, time * 0 + 1.8, 2e6 * time)
 
     edge = hci.Edge("CLK", "rise", (("D", 0),), 0)
-    with pytest.raises(hci.HciError, match="hold of CLK=0 D=0 IQ=0: X0 still moving after 6 "
-                                           "doublings"):
+    with pytest.raises(hci.HciError, match=r"dfxtp_1 at tt_025C_1v80: CLK=0 D=0 IQ=0 is not "
+                                           r"written: after the start .* v\(q\) still moves by"):
         hci.hold_values(simulate, bench, M, state, edge)
 
-    # the same current held flat is back over the last half: written one gap after the start
+    # held flat: written at the end of one 2 ns hold, with the integrand at its end
     def still(commands, edge, what, fresh=True):
-        time = np.linspace(0.0, end(fresh), 201)
+        time = np.arange(0.0, stop_of(commands) + 15e-12, hci.HOLD_STEP_S / 10)
         return pull_down_plot(time, time * 0 + 1e-4, time * 0 + 1.8, time * 0)
 
-    values, origin = hci.hold_values(still, bench, M, state, edge)
-    assert origin == pytest.approx(bench.write_gap_s)
+    values, schedule = hci.hold_values(still, bench, M, state, edge)
+    assert schedule.written_s == pytest.approx(2e-9)
     assert values["X0"] == pytest.approx(1e-4 / 0.65 * 1e-3 ** M)
+
+
+def test_hold_of_a_state_the_sequence_does_not_write():
+    bench, state = pull_down_bench(), held_state()
+
+    def simulate(commands, edge, what, fresh=True):
+        # Q held at the supply, as edfxtp_1's at ss after a 1 ns write
+        time = np.arange(0.0, stop_of(commands) + 15e-12, hci.HOLD_STEP_S / 10)
+        return pull_down_plot(time, time * 0 + 1e-4, time * 0 + 1.8, time * 0 + 1.28)
+
+    with pytest.raises(hci.HciError, match=r"dfxtp_1 at tt_025C_1v80: the sequence CLK=0 D=0 "
+                                           r"does not write CLK=0 D=0 IQ=0: it settles with Q at "
+                                           r"1.28 V, not 0"):
+        hci.hold_values(simulate, bench, M, state, hci.Edge("CLK", "rise", (("D", 0),), 0))
+
+
+def written_schedule(state, written_s: float):
+    from egad.ageing.writes import Schedule
+
+    return Schedule(state, 0.1e-9, (1e-9, 2e-9, 3e-9)[:len(state.steps)], (1e-9,) * (
+        len(state.steps) + 1), written_s)
 
 
 def test_written_fault_names_what_is_not_written():
     bench = pull_down_bench()
     state = held_state((("CLK", 1), ("CLK", 0), ("D", 1)))
-    time = np.array([0.0, 3e-9, 4e-9, 5e-9])
+    time = np.array([0.0, 3e-9, 3.4e-9, 3.7e-9, 4e-9, 5e-9])
+    schedule = written_schedule(state, 4e-9)
     # 2 nA at the edge's start: not back at 0
-    plot = pull_down_plot(time, np.array([0.0, 0.0, 2e-9, 1e-4]), time * 0 + 1.8,
-                          np.array([0.0, 0.0, 0.0, 1.8]))
+    plot = pull_down_plot(time, np.array([0.0, 0.0, 0.0, 0.0, 2e-9, 1e-4]), time * 0 + 1.8,
+                          np.array([0.0, 0.0, 0.0, 0.0, 0.0, 1.8]))
     edge = hci.Edge("CLK", "rise", (("D", 1),), 0)
-    with pytest.raises(hci.HciError, match=r"has not written CLK=0 D=1 IQ=0 when the edge starts "
-                                           r"at 4 ns: X0 at .* against 0"):
-        hci.written_fault(plot, bench, M, edge, state, {"X0": 0.0}, 4e-9)
+    with pytest.raises(hci.HciError, match=r"dfxtp_1 at tt_025C_1v80 CLK rise \(D=1 IQ=0\): "
+                                           r"the sequence .* has not written CLK=0 D=1 IQ=0 when "
+                                           r"the edge starts at 4 ns: X0 at .* against 0"):
+        hci.written_fault(plot, bench, M, edge, state, {"X0": 0.0}, schedule)
     # 0.9 nA is below the floor, so back; Q still at 0
-    plot[f"i({PULL_DOWN}[id])"] = np.array([0.0, 0.0, 0.9e-9, 1e-4])
-    hci.written_fault(plot, bench, M, edge, state, {"X0": 0.0}, 4e-9)
-    plot["v(q)"] = np.array([0.0, 0.0, 0.181, 1.8])
+    plot[f"i({PULL_DOWN}[id])"] = np.array([0.0, 0.0, 0.0, 0.0, 0.9e-9, 1e-4])
+    hci.written_fault(plot, bench, M, edge, state, {"X0": 0.0}, schedule)
+    plot["v(q)"] = np.array([0.0, 0.0, 0.0, 0.0, 0.181, 1.8])
     with pytest.raises(hci.HciError, match="Q at 0.181 V, not 0"):
-        hci.written_fault(plot, bench, M, edge, state, {"X0": 0.0}, 4e-9)
-
-
-@pytest.mark.parametrize("current_ns, gate_ns", [(3.0, 2.0), (2.0, 3.0)])
-def test_hold_written_at_the_later_of_current_and_gate(current_ns, gate_ns):
-    bench, state = pull_down_bench(), held_state()
-    end = hold_ends(bench)
-
-    def simulate(commands, edge, what, fresh=True):
-        # the current drops to its held value at current_ns, the gate reaches its rail at gate_ns
-        time = np.linspace(0.0, end(fresh), 401)
-        return pull_down_plot(time, np.where(time < current_ns * 1e-9, 2e-4, 1e-4),
-                              np.where(time < gate_ns * 1e-9, 0.9, 1.8), time * 0)
-
-    _, origin = hci.hold_values(simulate, bench, M, state, hci.Edge("CLK", "rise", (("D", 0),), 0))
-    # no write step, so the state counts from 0: 1.25 times the later time, on the sample grid
-    assert origin == pytest.approx(hci.WRITE_MARGIN * 3e-9, rel=0.01)
+        hci.written_fault(plot, bench, M, edge, state, {"X0": 0.0}, schedule)
+    # a strong net still on its way over the last half of the hold, 1 ps before it got there
+    plot["v(q)"] = np.array([0.0, 0.0, 0.0, 0.05, 0.0, 1.8])
+    with pytest.raises(hci.HciError, match=r"v\(q\) moves by 50 mV"):
+        hci.written_fault(plot, bench, M, edge, state, {"X0": 0.0}, schedule)

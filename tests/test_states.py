@@ -4,8 +4,7 @@ import pytest
 
 from egad.ageing import hci
 from egad.ageing.mission import MISSION, Mission, MissionError, Profile, load_mission
-from egad.ageing.states import (StateError, cell_states, leak_levels, next_one, stored_probability,
-                                write_points)
+from egad.ageing.states import StateError, cell_states, leak_levels, next_one, stored_probability
 from egad.ageing.stress import LEAKED_SOURCE, sequential_map, state_alphas
 from egad.kit.netlist import parse_netlist
 from egad.logic.sequential import FF, SequentialModel
@@ -41,25 +40,15 @@ def test_dfxtp_1_states_and_their_sequences(dfxtp):
     assert after.text() == "CLK=1 D=1 IQ=1"
 
 
-def test_write_points_of_a_state(dfxtp):
+def test_strong_nets_of_each_hold(dfxtp):
     state = dfxtp.states[dfxtp.index({"CLK": 0, "D": 1}, 0)]
-    points, written = write_points(state, 1.8, 0.1e-9, 1e-9)
-    assert written == pytest.approx(4e-9)
-    flat = {pin: [value for point in wave for value in point] for pin, wave in points.items()}
-    assert flat["CLK"] == pytest.approx([0, 0, 1e-9, 0, 1.1e-9, 1.8, 2e-9, 1.8, 2.1e-9, 0])
-    assert flat["D"] == pytest.approx([0, 0, 3e-9, 0, 3.1e-9, 1.8])
-
-
-def test_write_points_refuse_a_garbled_sequence(dfxtp):
-    from dataclasses import replace
-
-    state = dfxtp.states[dfxtp.index({"CLK": 0, "D": 1}, 0)]
-    with pytest.raises(StateError, match="changes nothing"):
-        write_points(replace(state, steps=(("CLK", 0),)), 1.8, 0.1e-9)
-    with pytest.raises(StateError, match="not at CLK=0 D=1 IQ=0"):
-        write_points(replace(state, steps=(("CLK", 1),)), 1.8, 0.1e-9)
-    with pytest.raises(StateError, match="does not fit"):
-        write_points(state, 1.8, 1e-9, 1e-9)
+    # the start and each of the three steps
+    assert len(state.strong) == len(state.steps) + 1 == 4
+    # the rails and the inputs are driven in every hold, Q in the written state
+    assert all({"VPWR", "VGND", "CLK", "D"} <= set(nets) for nets in state.strong)
+    assert "Q" in state.strong[-1]
+    # the start holds no stored value yet, so the output is not driven
+    assert "Q" not in state.strong[0]
 
 
 def test_a_clear_leaves_one_stored_value(kit):

@@ -10,7 +10,9 @@ import numpy as np
 from egad import ROOT
 from egad.ageing import paramfile
 from egad.ageing.mission import KIT_TEMP_RANGE, edge_fault, full_ramp_ns, supply_fault
-from egad.ageing.states import WRITE_GAP_S, StateError, pwl_text, write_points
+from egad.ageing.states import StateError, pwl_text
+from egad.ageing.writes import (FIRST_HOLD_S, HOLD_DOUBLINGS, STILL_V, Transient, settle, still,
+                                write_end)
 from egad.spice import measure
 from egad.spice.ngspice import (Session, SimulationError, deck_template, model_lines,
                                 prepare_run_folder)
@@ -21,8 +23,8 @@ FLOOR_A = 1e-9                    # below this |Ids| the ratio is noise and the 
 MAX_STEP_S = 10e-12               # with reltol 1e-6 and trtol 1 in decks/hci.sp
 DOUBLINGS = 6
 FIRST_TAIL_S = 1e-9               # first window: the ramp and this
-HOLD_STEP_S = 100e-12             # step of the holds that give a written state's integrands
-WRITE_MARGIN = 1.25               # on the time a written state's integrands take to come back
+HOLD_STEP_S = MAX_STEP_S          # the edges' own step, so both see the same settled state
+PHASE_SHARE = 0.01                # of a device's age, gathered after its edges' phases end
 SETTLED = 0.10                    # share of the supply an output must end within of a rail
 BACK = 0.01                       # share of its after-edge value an integrand must be back within
 QUIET = 1e-30                     # A/um, an integrand this close to its after-edge value is back
@@ -183,6 +185,7 @@ class EdgeRun:
     gate_held: bool               # gate ends the edge at the rail it started at
     after: float = 0.0            # integrand at the operating point after the edge
     settle_s: float = 0.0         # time from which the integrand stays back
+    late: float = 0.0             # part of the integral gathered after the phase ends
 
 
 def rail(voltage: float, vdd: float) -> int | None:
@@ -194,10 +197,28 @@ def rail(voltage: float, vdd: float) -> int | None:
     return None
 
 
+def excess_until(time, values, after: float, until: float) -> float:
+    """Integral of the excess over the after-edge value up to a time, linear between samples,
+    and 0 where it is negative."""
+    time = np.asarray(time, dtype=float)
+    excess = np.asarray(values, dtype=float) - after
+    if until <= time[0]:
+        return 0.0
+    if until < time[-1]:
+        last = int(np.searchsorted(time, until, side="right"))
+        share = (until - time[last - 1]) / (time[last] - time[last - 1])
+        edge = excess[last - 1] + share * (excess[last] - excess[last - 1])
+        time = np.append(time[:last], until)
+        excess = np.append(excess[:last], edge)
+    return max(0.0, float(np.sum(0.5 * (excess[1:] + excess[:-1]) * np.diff(time))))
+
+
 def edge_run(time, ids, isub, vds, gate, width_um: float, m: float, vdd: float,
-             gate_net: str = "", after: float = 0.0, end_s: float | None = None) -> EdgeRun:
+             gate_net: str = "", after: float = 0.0, end_s: float | None = None,
+             phase_s: float | None = None) -> EdgeRun:
     """Excess integral up to the end of the edge's window (the last sample where None), largest
-    |Vds| of the samples that carry it, Isub seen, the gate held, and the settle time."""
+    |Vds| of the samples that carry it, Isub seen, the gate held, the settle time, and the part
+    of the integral gathered after phase_s, where the next edge of the clock would start."""
     time = np.asarray(time, dtype=float)
     values = integrand(ids, isub, width_um, m)
     vds = np.abs(np.asarray(vds, dtype=float))
@@ -219,11 +240,17 @@ def edge_run(time, ids, isub, vds, gate, width_um: float, m: float, vdd: float,
         raise HciError(f"window ending at {end_s} s holds fewer than two samples")
     inside = slice(0, last)
     carrying = values[inside] > after
-    return EdgeRun(edge_integral(time[inside], np.asarray(ids, dtype=float)[inside],
-                                 np.asarray(isub, dtype=float)[inside], width_um, m, after),
-                   float(vds[inside][carrying].max()) if carrying.any() else 0.0,
+    integral = edge_integral(time[inside], np.asarray(ids, dtype=float)[inside],
+                             np.asarray(isub, dtype=float)[inside], width_um, m, after)
+    late = 0.0
+    if phase_s is not None:
+        if not phase_s > 0:
+            raise HciError(f"phase of {phase_s:g} s is not above 0")
+        late = min(integral, max(0.0, integral - excess_until(time[inside], values[inside],
+                                                                  after, phase_s)))
+    return EdgeRun(integral, float(vds[inside][carrying].max()) if carrying.any() else 0.0,
                    bool(np.any(np.asarray(isub, dtype=float) != 0.0)), ends[0] == ends[1],
-                   after, settle)
+                   after, settle, late)
 
 
 def integrals(runs: dict) -> dict:
@@ -381,15 +408,41 @@ class Bench:
     load_ff: float
     thresholds: dict
     sequence: dict = field(default_factory=dict)  # Edge -> (state before, state after)
+    corner: str = ""
+    nets: tuple = ()              # every net of the extracted devices
+    period_s: float | None = None
+    duty: float = 0.5
+    clock: str | None = None      # clock or enable of a flip-flop or latch
+
+    @property
+    def where(self) -> str:
+        return f"{self.cell} at {self.corner}" if self.corner else self.cell
 
     @property
     def write_ramp_s(self) -> float:
         return full_ramp_ns(self.slew_ns) * 1e-9
 
-    @property
-    def write_gap_s(self) -> float:
-        """1 ns between write steps, or twice the ramp where that is longer."""
-        return max(WRITE_GAP_S, 2.0 * self.write_ramp_s)
+    def phase(self, edge: Edge) -> tuple:
+        """Time from the edge to the next edge of the clock, and its name: the high phase after
+        a rising clock, the low phase after a falling one, the shorter for any other input of a
+        flip-flop or latch, the period for a combinational cell. None where no clock is given."""
+        if self.period_s is None:
+            return None, ""
+        high, low = self.duty * self.period_s, (1.0 - self.duty) * self.period_s
+        if self.clock is None:
+            return self.period_s, "clock period"
+        if edge.pin == self.clock:
+            return (high, "high phase") if edge.edge == "rise" else (low, "low phase")
+        return min(high, low), "shorter phase"
+
+    def net_vector(self, net: str) -> str | None:
+        """Vector of a schematic net, None where the extraction has no such net."""
+        from egad.kit.extract import normal_net
+
+        name = normal_net(net)
+        if name in self.ports:
+            return f"v({name.lower()})"
+        return f"v(xdut.{name.lower()})" if name in self.nets else None
 
 
 def write_deck(bench: Bench, folder: Path) -> Path:
@@ -405,28 +458,17 @@ def write_deck(bench: Bench, folder: Path) -> Path:
     return deck
 
 
-def written(bench: Bench, state) -> tuple:
-    """Points of every input that write a state of a flip-flop or latch, and the time it is
-    written."""
-    try:
-        return write_points(state, bench.vdd, bench.write_ramp_s, bench.write_gap_s)
-    except StateError as error:
-        raise HciError(f"{bench.cell}: {error}") from None
-
-
-def edge_commands(bench: Bench, edge: Edge, origin: float | None = None) -> tuple:
+def edge_commands(bench: Bench, edge: Edge, schedule=None) -> tuple:
     """Sources of one edge, the time the input ramp ends, and the time the edge's own part of
-    the transient starts: 0, or for a flip-flop or latch the time its state is written, one gap
-    after the last write step unless origin gives a later time."""
+    the transient starts: 0, or for a flip-flop or latch the time its write schedule ends."""
     thresholds = bench.thresholds
     lower = thresholds[f"slew_lower_threshold_pct_{edge.edge}"]
     upper = thresholds[f"slew_upper_threshold_pct_{edge.edge}"]
     derate = thresholds["slew_derate_from_library"]
     full = bench.slew_ns * 1e-9 * derate * 100.0 / (upper - lower)
     t0 = 0.1 * full + 20e-12
-    if edge in bench.sequence:
-        waves, first = written(bench, bench.sequence[edge][0])
-        origin = first if origin is None else max(first, origin)
+    if schedule is not None:
+        waves, origin = schedule.waves(bench.vdd), schedule.written_s
     else:
         origin = 0.0
         waves = {pin: [(0.0, bench.vdd if value else 0.0)] for pin, value in edge.state}
@@ -441,6 +483,15 @@ def edge_commands(bench: Bench, edge: Edge, origin: float | None = None) -> tupl
         commands.append(f"alter @vin_{pin.lower()}[pwl] = [ {pwl_text(wave)} "
                         f"{origin + 1.0:.6g} {wave[-1][1]:.6g} ]")
     return commands, origin + t0 + full, origin
+
+
+def ramp_start(bench: Bench, edge: Edge) -> float:
+    """Start of the edge's input ramp after the origin of its part of the transient."""
+    thresholds = bench.thresholds
+    full = (bench.slew_ns * 1e-9 * thresholds["slew_derate_from_library"] * 100.0
+            / (thresholds[f"slew_upper_threshold_pct_{edge.edge}"]
+               - thresholds[f"slew_lower_threshold_pct_{edge.edge}"]))
+    return 0.1 * full + 20e-12
 
 
 def after_commands(bench: Bench, edge: Edge) -> list:
@@ -474,50 +525,35 @@ def output_fault(plot, bench: Bench, outputs: tuple, time_s: float) -> str | Non
     return ", ".join(wrong) or None
 
 
-def gate_time(time, gate, vdd: float) -> float:
-    """Time from which a gate stays within 10 % of the supply of the rail it ends at, and the
-    last sample's time where it ends at no rail."""
-    time, gate = np.asarray(time, dtype=float), np.asarray(gate, dtype=float)
-    level = rail(float(gate[-1]), vdd)
-    if level is None:
-        return float(time[-1])
-    away = np.abs(gate - level * vdd) > SETTLED * vdd
-    return float(time[int(np.flatnonzero(away)[-1]) + 1]) if away.any() else float(time[0])
+def saved_nets(bench: Bench) -> list:
+    """Vectors of the nets that some write holds: the strong nets of every state."""
+    nets = {net for before, after in bench.sequence.values() for state in (before, after)
+            for strong in state.strong for net in strong}
+    return sorted(filter(None, (bench.net_vector(net) for net in nets)))
 
 
-def hold_values(simulate, bench: Bench, m: float, state, edge: Edge) -> tuple:
+def hold_values(simulate, bench: Bench, m: float, state, edge: Edge, saved: str = "") -> tuple:
     """Integrand of every NMOS in a state of a flip-flop or latch, where an operating point
-    could land in either stable state, and the time from which the state is written.
+    could land in either stable state, and the write schedule of the state.
 
-    A transient at a 100 ps step writes the state and holds it, from 1 ns and doubled at most
-    DOUBLINGS times, until every integrand over the last half of the hold is back at its value
-    at the end, every NMOS gate within 10 % of the supply of its rail and every output at its
-    rail. The state counts as written WRITE_MARGIN times as long after the last write step as
-    the last integrand or gate takes to come back, and at least the bench's write gap. Returns
-    ({instance: integrand}, time written)."""
-    waves, origin = written(bench, state)
-    last = origin - bench.write_gap_s
-    commands = [f"alter @vin_{pin.lower()}[pwl] = [ {pwl_text(wave)} {origin + 1.0:.6g} "
-                f"{wave[-1][1]:.6g} ]" for pin, wave in waves.items()]
-    for tail, plot in resumed(simulate, commands, HOLD_STEP_S, origin, FIRST_TAIL_S, edge,
-                              f"hold of {state.text()}"):
-        time = np.asarray(plot["time"], dtype=float)
-        values, moving, ready = {}, [], last
-        for device in bench.nmos:
-            ids, isub, _, gate = device_vectors(plot, bench, device, edge)
-            found = integrand(ids, isub, device.w, m)
-            values[device.name] = float(found[-1])
-            since = max(settle_time(time, found, values[device.name]), gate_time(time, gate,
-                                                                                  bench.vdd))
-            if since > origin + tail / 2.0:
-                moving.append(device.name)
-            ready = max(ready, since)
-        if not moving and settled(plot, bench, state.outputs):
-            return values, last + max(bench.write_gap_s, WRITE_MARGIN * (ready - last))
-    what = (f"{', '.join(moving)} still moving" if moving
-            else "an output not at the rail of the state")
-    raise HciError(f"{bench.cell} hold of {state.text()}: {what} after {DOUBLINGS} doublings of "
-                   f"the hold, at {tail * 1e9:.4g} ns")
+    One transient at the edges' step writes the state one step at a time and holds each step
+    until the cell settles (writes.settle). The integrands are those at its end. Returns
+    ({instance: integrand}, Schedule)."""
+    transient = Transient(lambda commands: simulate(commands, edge, f"write of {state.text()}",
+                                                    fresh=False),
+                          HOLD_STEP_S, write_end(state, bench.write_ramp_s, HOLD_STEP_S),
+                          (saved,) if saved else ())
+    outputs = {pin: f"v({pin.lower()})" for pin in bench.outputs}
+    try:
+        schedule, plot = settle(transient, state, bench.vdd, bench.write_ramp_s,
+                                bench.net_vector, outputs, bench.where)
+    except StateError as error:
+        raise HciError(str(error)) from None
+    values = {}
+    for device in bench.nmos:
+        ids, isub, _, _ = device_vectors(plot, bench, device, edge)
+        values[device.name] = float(integrand(ids[-1:], isub[-1:], device.w, m)[0])
+    return values, schedule
 
 
 def run_edges(bench: Bench, edges: list, m: float, folder: Path) -> dict:
@@ -536,7 +572,7 @@ def run_edges(bench: Bench, edges: list, m: float, folder: Path) -> dict:
     try:
         session = Session(deck, folder)
     except SimulationError as error:
-        raise HciError(f"{bench.cell}: the edge bench does not load: {error}") from None
+        raise HciError(f"{bench.where}: the edge bench does not load: {error}") from None
 
     def simulate(commands: list, edge: Edge, what: str, fresh: bool = True):
         raw.unlink(missing_ok=True)
@@ -546,7 +582,7 @@ def run_edges(bench: Bench, edges: list, m: float, folder: Path) -> dict:
                         + ["write hci.raw"])
             plot = read_raw(raw)[0]
         except (SimulationError, RawFileError) as error:
-            raise HciError(f"{bench.cell} {edge.text()}, {what} of "
+            raise HciError(f"{bench.where} {edge.text()}, {what} of "
                            f"{', '.join(d.name for d in bench.nmos)}: {error}") from None
         raw.unlink(missing_ok=True)
         return plot
@@ -556,21 +592,22 @@ def run_edges(bench: Bench, edges: list, m: float, folder: Path) -> dict:
     def state_values(state, edge: Edge) -> tuple:
         key = (state.vector, state.iq)
         if key not in held:
-            held[key] = hold_values(simulate, bench, m, state, edge)
+            held[key] = hold_values(simulate, bench, m, state, edge, saved)
         return held[key]
 
     with session:
         outputs = [f"v({pin.lower()})" for pin in bench.outputs]
-        saved = "save " + " ".join(list(dict.fromkeys(outputs + gates)) + names)
+        saved = "save " + " ".join(list(dict.fromkeys(outputs + gates + saved_nets(bench)))
+                                   + names)
         for edge in edges:
             states = bench.sequence.get(edge)
             if states:
-                (before, origin), (after, _) = (state_values(state, edge) for state in states)
+                (before, schedule), (after, _) = (state_values(state, edge) for state in states)
             else:
-                before, origin = None, 0.0
+                before, schedule = None, None
                 after = after_values(simulate(after_commands(bench, edge) + ["op"], edge,
                                               "operating point after the edge"), bench, m, edge)
-            commands, ramp_end, origin = edge_commands(bench, edge, origin)
+            commands, ramp_end, origin = edge_commands(bench, edge, schedule)
             first = ramp_end - origin + FIRST_TAIL_S
             if states:
                 windows = resumed(simulate, commands, MAX_STEP_S, origin, first, edge, "currents")
@@ -578,16 +615,18 @@ def run_edges(bench: Bench, edges: list, m: float, folder: Path) -> dict:
                 windows = rerun(simulate, commands, first, edge)
             for window, plot in windows:
                 if states and window == first:
-                    written_fault(plot, bench, m, edge, states[0], before, origin)
+                    written_fault(plot, bench, m, edge, states[0], before, schedule)
                 moving = unsettled(plot, bench, m, edge, after)
                 if not moving and settled(plot, bench, states[1].outputs if states else ()):
                     break
             else:
                 what = ("; ".join(moving) if moving
                         else "an output or an NMOS gate not within 10 % of the supply of its rail")
-                raise HciError(f"{bench.cell} {edge.text()}: {what} after {DOUBLINGS} doublings "
+                raise HciError(f"{bench.where} {edge.text()}: {what} after {DOUBLINGS} doublings "
                                f"of the window, at {window * 1e9:.4g} ns")
-            found[edge] = runs_of(plot, bench, m, edge, after, ramp_end, origin)
+            phase, _ = bench.phase(edge)
+            found[edge] = runs_of(plot, bench, m, edge, after, ramp_end, origin,
+                                  None if phase is None else ramp_start(bench, edge) + phase)
     return found
 
 
@@ -617,22 +656,29 @@ def resumed(simulate, commands: list, step: float, origin: float, first: float, 
         yield window, simulate(["delete all"] + stop + ["resume"], edge, what, fresh=False)
 
 
-def written_fault(plot, bench: Bench, m: float, edge: Edge, state, values: dict, origin: float):
+def written_fault(plot, bench: Bench, m: float, edge: Edge, state, values: dict, schedule):
     """The state before a sequential edge must be written when the edge's part starts: every
-    output at its rail and every integrand back at its value in the state."""
+    output at its rail, every strong net still over the last half of the last hold, and every
+    integrand back at its value in the state."""
+    origin = schedule.written_s
     fault = output_fault(plot, bench, state.outputs, origin)
     time = np.asarray(plot["time"], dtype=float)
     at = max(0, int(np.searchsorted(time, origin, side="right")) - 1)
-    moving = []
+    nets = list(filter(None, (bench.net_vector(net) for net in state.strong[-1])))
+    try:
+        moving = [f"{net} moves by {swing * 1e3:.4g} mV" for swing, net in
+                  still(plot, nets, origin - schedule.last_hold_s / 2.0, origin)]
+    except StateError as error:
+        moving = [str(error)]
     for device in bench.nmos:
         ids, isub, _, _ = device_vectors(plot, bench, device, edge)
         value = integrand(ids[at:at + 1], isub[at:at + 1], device.w, m)
         if not back(value, values[device.name])[0]:
             moving.append(f"{device.name} at {value[0]:.4g} against {values[device.name]:.4g}")
     if fault or moving:
-        raise HciError(f"{bench.cell} {edge.text()}: the sequence {state.sequence_text()} has not "
-                       f"written {state.text()} when the edge starts at {origin * 1e9:.4g} ns: "
-                       f"{'; '.join(filter(None, [fault, ', '.join(moving)]))}")
+        raise HciError(f"{bench.where} {edge.text()}: the sequence {state.sequence_text()} has "
+                       f"not written {state.text()} when the edge starts at {origin * 1e9:.4g} "
+                       f"ns: {'; '.join(filter(None, [fault, ', '.join(moving)]))}")
 
 
 def device_vectors(plot, bench: Bench, device, edge: Edge) -> tuple:
@@ -644,7 +690,7 @@ def device_vectors(plot, bench: Bench, device, edge: Edge) -> tuple:
                 plot[f"v({vector_name(device.name, device.model, 'vds')})"],
                 plot[net_vector(device.gate, bench.ports)])
     except (KeyError, RawFileError) as error:
-        raise HciError(f"{bench.cell} {device.name} at {edge.text()}: {error}") from None
+        raise HciError(f"{bench.where} {device.name} at {edge.text()}: {error}") from None
 
 
 def after_values(plot, bench: Bench, m: float, edge: Edge) -> dict:
@@ -653,7 +699,7 @@ def after_values(plot, bench: Bench, m: float, edge: Edge) -> dict:
     for device in bench.nmos:
         ids, isub, _, _ = device_vectors(plot, bench, device, edge)
         if len(ids) != 1 or len(isub) != 1:
-            raise HciError(f"{bench.cell} {device.name} at {edge.text()}: {len(ids)} points of "
+            raise HciError(f"{bench.where} {device.name} at {edge.text()}: {len(ids)} points of "
                            "the operating point after the edge, not one")
         values[device.name] = float(integrand(ids, isub, device.w, m)[0])
     return values
@@ -673,10 +719,11 @@ def unsettled(plot, bench: Bench, m: float, edge: Edge, after: dict) -> list:
 
 
 def runs_of(plot, bench: Bench, m: float, edge: Edge, after: dict | None = None,
-            ramp_end: float = 0.0, origin: float = 0.0) -> dict:
+            ramp_end: float = 0.0, origin: float = 0.0, phase_end: float | None = None) -> dict:
     """Every device over the edge's window, which ends where the last device settles, and not
     before the ramp ends. The window and its times start at origin, where the state of a
-    flip-flop or latch is written."""
+    flip-flop or latch is written; phase_end, from there, is where the next clock edge would
+    start."""
     after = after or {device.name: 0.0 for device in bench.nmos}
     time = np.asarray(plot["time"], dtype=float)
     first = max(0, int(np.searchsorted(time, origin, side="right")) - 1)
@@ -696,9 +743,9 @@ def runs_of(plot, bench: Bench, m: float, edge: Edge, after: dict | None = None,
         ids, isub, vds, gate = vectors[device.name]
         try:
             values[device.name] = edge_run(time, ids, isub, vds, gate, device.w, m, bench.vdd,
-                                           device.gate, after[device.name], end)
+                                           device.gate, after[device.name], end, phase_end)
         except HciError as error:
-            raise HciError(f"{bench.cell} {device.name} at {edge.text()}: {error}") from None
+            raise HciError(f"{bench.where} {device.name} at {edge.text()}: {error}") from None
     return values
 
 
@@ -723,6 +770,63 @@ def clock_fault(period_s: float, windows: list) -> str | None:
         return (f"the {period_s * 1e9:.4g} ns clock period is shorter than the {time * 1e9:.4g} "
                 f"ns window of {text}, so the next edge would start inside its tail")
     return None
+
+
+@dataclass(frozen=True)
+class EdgeFailure:
+    """An edge run of one cell and corner that failed, with its message."""
+    text: str
+
+
+def late_shares(runs: dict, counts_of: dict) -> dict:
+    """Per device, the largest part of its age that any profile gathers after the phases of its
+    edges end, as a share of its age (the largest over the profiles), with that profile:
+    {instance: (share, profile)}; a device without age is left out."""
+    devices = {name for by_device in runs.values() for name in by_device}
+    found = {}
+    for instance in sorted(devices):
+        age = late = 0.0
+        profile = None
+        for name, counts in counts_of.items():
+            age = max(age, sum(counts[edge] * runs[edge][instance].integral for edge in runs))
+            part = sum(counts[edge] * runs[edge][instance].late for edge in runs)
+            if profile is None or part > late:
+                late, profile = part, name
+        if age > 0.0:
+            found[instance] = (late / age, profile)
+    return found
+
+
+def phase_fault(bench: Bench, runs: dict, counts_of: dict, labels: dict) -> str | None:
+    """Why the age at stake is too large, or None: per device, the share of late_shares must
+    stay below PHASE_SHARE. The device with the largest share is named."""
+    shares = late_shares(runs, counts_of)
+    failing = [(share, instance, profile) for instance, (share, profile) in shares.items()
+               if share >= PHASE_SHARE]
+    if not failing:
+        return None
+    share, instance, profile = max(failing, key=lambda item: (item[0], item[1]))
+    counts = counts_of[profile]
+    edge = max(runs, key=lambda item: counts[item] * runs[item][instance].late)
+    phase, what = bench.phase(edge)
+    return (f"{labels.get(instance, instance)} gathers {share * 100:.3g} % of its age after the "
+            f"phases of its edges end, under profile {profile}, against less than "
+            f"{PHASE_SHARE * 100:g} % allowed; most of it after {edge.text()}, whose window of "
+            f"{runs[edge][instance].settle_s * 1e9:.4g} ns runs past the "
+            f"{phase * 1e9:.4g} ns {what} that follows it")
+
+
+def clock_rule(bench: Bench, runs: dict, counts_of: dict, labels: dict) -> str | None:
+    """Why the mission clock does not serve the cell's edges at the bench's corner, or None: a
+    flip-flop or latch by the age at stake after each edge's phase, a combinational cell by its
+    longest window against the clock period."""
+    if not runs:
+        return None
+    if bench.clock is not None:
+        return phase_fault(bench, runs, counts_of, labels)
+    settle, edge, instance = longest_window(runs)
+    return clock_fault(bench.period_s, [(settle, f"{bench.cell} {labels.get(instance, instance)} "
+                                                 f"at {edge.text()}, {bench.corner}")])
 
 
 # CALIBRATION
@@ -806,19 +910,22 @@ def check_cold(params: HciSet, bench: Bench, folder: Path) -> float:
 SEQUENTIAL_NOTE = (
     "A flip-flop or latch makes every edge of every input from each of its static states (the "
     "input vector with the stored value IQ), so the side state includes IQ. Each transient "
-    "first writes the state with the sequence of the stress map, one input change every "
-    f"{WRITE_GAP_S * 1e9:g} ns (or two full ramps where longer) as a full ramp of the stress "
-    "edge, and the edge starts once the "
-    "state is written: a hold of the state at a 100 ps step, doubled until it stops moving, "
-    "gives the integrand of every NMOS in it and the time from which every integrand is back "
-    f"and every NMOS gate at its rail, and the edge starts {WRITE_MARGIN:g} times that long "
-    "after the last write step. The integral and the window start there. The after-edge "
-    "value is the held integrand of the state after the edge, since an operating point could "
-    "land in either stable state. The window is extended by resuming the same transient, so "
-    "the write runs once. The clock or enable makes each of its edges once a cycle, weighted "
-    "by the probability of the other inputs and of IQ before the edge; data and asynchronous "
-    "inputs follow the activity rule, with a clear or preset at its inactive level, so never "
-    "toggling, unless the profile gives it a probability.")
+    "first writes the state with the sequence of the stress map, each input change a full ramp "
+    "of the stress edge. The start and every step are held until every net that the switch "
+    f"level drives strongly moves by less than {STILL_V * 1e3:g} mV over the last half of the "
+    f"hold, which starts at {FIRST_HOLD_S * 1e9:g} ns and doubles at most {HOLD_DOUBLINGS} times "
+    "(found once per state in a transient at the edges' 10 ps step, which also gives the held "
+    "integrand of every NMOS in the state), and the edge starts at the end of the last hold, "
+    "once every "
+    "output is at its rail, every strong net still and every integrand back at its held value; "
+    "a state that is not written is refused by name. The integral and the window start there. "
+    "The after-edge value is the held integrand of the state after the edge, since an operating "
+    "point could land in either stable state. The window is extended by resuming the same "
+    "transient, so the write runs once. The clock or enable makes each of its edges once a "
+    "cycle, weighted by the probability of the other inputs and of IQ before the edge; data "
+    "and asynchronous inputs follow the activity rule, with a clear or preset at its inactive "
+    "level, so never toggling, unless the profile gives it a probability. An edge whose count "
+    "is 0 under every profile is not simulated and is listed as not run.")
 
 PMOS_NOTE = (
     "PMOS hot-carrier ageing is not in the default set. Eq. (3.11) of Study of Oxide Breakdown, "
@@ -850,7 +957,8 @@ def coverage_note(cells: list, kept: list, unextracted: list, faults: list, buil
 
 
 def hci_report(tables: dict, corners: list, mission, params: HciSet, calibrated_mv: float,
-               cold_mv: float, note: str = "") -> str:
+               cold_mv: float, note: str = "", refused: dict | None = None,
+               not_run: dict | None = None, totals: dict | None = None) -> str:
     cal = params.calibration
     names = [corner.name for corner in corners]
     lines = ["# Hot-carrier injection", "",
@@ -895,9 +1003,10 @@ def hci_report(tables: dict, corners: list, mission, params: HciSet, calibrated_
     for cell in cells:
         groups = {}
         for corner in names:
-            for entry in tables[corner][cell].values():
+            for entry in tables[corner].get(cell, {}).values():
                 groups.setdefault(entry["group"], {})[corner] = entry
-        rows += [(cell, group, by_corner) for group, by_corner in groups.items()]
+        rows += [(cell, group, {name: by_corner.get(name) for name in names})
+                 for group, by_corner in groups.items()]
 
     lines += ["## Devices", "",
               "Fingers of one group carry one entry, named after the first schematic device. The "
@@ -910,10 +1019,11 @@ def hci_report(tables: dict, corners: list, mission, params: HciSet, calibrated_
               + " | ".join(f"age {n} | shift {n} (mV) | edge {n}" for n in names)
               + " | shift ratio |", "|---|---|---|" + "---|---|---|" * len(names) + "---|"]
     for cell, group, by_corner in rows:
-        first = by_corner[names[0]]
+        first = next(entry for entry in by_corner.values() if entry)
         values = " | ".join(device_cells(by_corner[n]) for n in names)
-        shifts = [by_corner[n]["shift_v"] for n in names]
-        ratio = f"{shifts[0] / shifts[-1]:.4g}" if len(shifts) > 1 and shifts[-1] > 0 else "-"
+        shifts = [by_corner[n]["shift_v"] if by_corner[n] else None for n in names]
+        ratio = (f"{shifts[0] / shifts[-1]:.4g}" if len(shifts) > 1 and None not in shifts
+                 and shifts[-1] > 0 else "-")
         lines.append(f"| {cell} | {group} | {' '.join(first['instances'])} | {values} | {ratio} |")
     lines.append("")
 
@@ -937,7 +1047,9 @@ def hci_report(tables: dict, corners: list, mission, params: HciSet, calibrated_
         values = []
         for n in names:
             entry = by_corner[n]
-            if entry["no_isub"]:
+            if entry is None:
+                values.append("refused | - | -")
+            elif entry["no_isub"]:
                 values.append("no Isub | - | -")
             elif entry["coupling_share"] is None:
                 values.append("- | - | -")
@@ -950,14 +1062,21 @@ def hci_report(tables: dict, corners: list, mission, params: HciSet, calibrated_
 
     lines += window_section(rows, names, mission)
     for corner in names:
-        entries = [(cell, group, by_corner[corner]) for cell, group, by_corner in rows]
-        lines += [corner_summary(corner, entries), ""]
+        entries = [(cell, group, by_corner[corner]) for cell, group, by_corner in rows
+                   if by_corner[corner]]
+        if entries:
+            lines += [corner_summary(corner, entries), ""]
+    lines += refusal_section(refused or {}, names)
+    lines += not_run_section(not_run or {}, totals or {})
     return "\n".join(lines)
 
 
 def window_section(rows: list, names: list, mission) -> list:
-    """The longest edge window per corner against the clock, and the groups whose integrand
-    is above 0 at the operating point after some edge."""
+    """The longest edge window per corner against the clock, the largest age share after the
+    clock phases, and the groups whose integrand is above 0 at the operating point after some
+    edge."""
+    high = mission.clock_duty * mission.period_s
+    low = mission.period_s - high
     lines = ["## Edge windows", "",
              "Each edge's window runs until the integrand of every NMOS is back at its value at "
              "the DC operating point of the state after the edge, or for a flip-flop or latch "
@@ -969,23 +1088,55 @@ def window_section(rows: list, names: list, mission) -> list:
              "input ramp, and each next "
              f"is twice as long, at most {DOUBLINGS} times. The age counts the excess of the "
              "integral over the after-edge value, and a negative excess counts as 0. The window "
-             "does not depend on the clock, and a clock period shorter than the longest window "
-             "is refused, since the next edge would start inside the last one's tail. A group's "
-             "window is the time from the start of the transient, or of the edge's part where "
-             "a write sequence comes first, until its integrand stays back, over its devices and "
-             "every edge.", "",
-             "| corner | longest window (ns) | cell | group | edge | clock period (ns) |",
-             "|---|---|---|---|---|---|"]
-    for corner in names:
-        cell, group, entry = max(((cell, group, by_corner[corner])
-                                  for cell, group, by_corner in rows),
-                                 key=lambda item: item[2]["settle_s"])
-        lines.append(f"| {corner} | {entry['settle_s'] * 1e9:.3f} | {cell} | {group} | "
-                     f"{entry['settle_edge']} | {mission.period_s * 1e9:.4g} |")
-    lines.append("")
+             "does not depend on the clock. A group's window is the time from the start of the "
+             "transient, or of the edge's part where a write sequence comes first, until its "
+             "integrand stays back, over its devices and every edge.", "",
+             "The clock is judged per cell and corner, and a cell that fails is refused at that "
+             "corner alone. For a combinational cell a clock period shorter than its longest "
+             "window is refused, since the next edge would start inside the last one's tail. A "
+             "flip-flop's or latch's edge is held against the time until the next edge of the "
+             f"clock: the high phase after a rising clock ({high * 1e9:.4g} ns), the low phase "
+             f"after a falling one ({low * 1e9:.4g} ns), and the shorter of the two for any other "
+             "input, whose place in the cycle is not modelled, each counted from the start of "
+             "the edge's ramp. What is judged is the age at stake: per device, the part of its "
+             "age that its edges gather after their phases end, under any profile, must stay "
+             f"below {PHASE_SHARE * 100:g} % of its age, so a rare edge with a long tail weighs "
+             "by its count.", ""]
+    combinational = [(cell, group, by_corner) for cell, group, by_corner in rows
+                     if any(entry and entry.get("late_share") is None
+                            for entry in by_corner.values())]
+    sequential = [(cell, group, by_corner) for cell, group, by_corner in rows
+                  if (cell, group, by_corner) not in combinational]
+    if combinational:
+        lines += ["| corner | longest window (ns) | cell | group | edge | clock period (ns) |",
+                  "|---|---|---|---|---|---|"]
+        for corner in names:
+            found = [(cell, group, by_corner[corner]) for cell, group, by_corner in combinational
+                     if by_corner[corner]]
+            if not found:
+                continue
+            cell, group, entry = max(found, key=lambda item: item[2]["settle_s"])
+            lines.append(f"| {corner} | {entry['settle_s'] * 1e9:.3f} | {cell} | {group} | "
+                         f"{entry['settle_edge']} | {mission.period_s * 1e9:.4g} |")
+        lines.append("")
+    if sequential:
+        lines += ["| corner | longest window of a flip-flop or latch (ns) | cell | group | edge "
+                  "| largest age share after the phases (%) | cell | group |",
+                  "|---|---|---|---|---|---|---|---|"]
+        for corner in names:
+            found = [(cell, group, by_corner[corner]) for cell, group, by_corner in sequential
+                     if by_corner[corner]]
+            if not found:
+                continue
+            cell, group, entry = max(found, key=lambda item: item[2]["settle_s"])
+            share_cell, share_group, share = max(found, key=lambda item: item[2]["late_share"])
+            lines.append(f"| {corner} | {entry['settle_s'] * 1e9:.3f} | {cell} | {group} | "
+                         f"{entry['settle_edge']} | {share['late_share'] * 100:.3g} | "
+                         f"{share_cell} | {share_group} |")
+        lines.append("")
     for corner in names:
         above = [(cell, group, by_corner[corner]) for cell, group, by_corner in rows
-                 if by_corner[corner]["after"] > 0]
+                 if by_corner[corner] and by_corner[corner]["after"] > 0]
         if not above:
             lines += [f"At {corner} no group has an integrand above 0 at the operating point "
                       "after any edge, so nothing is taken off.", ""]
@@ -999,8 +1150,39 @@ def window_section(rows: list, names: list, mission) -> list:
     return lines
 
 
-def device_cells(entry: dict) -> str:
+def refusal_section(refused: dict, names: list) -> list:
+    """The cells refused at a corner, with the reason."""
+    if not refused:
+        return []
+    lines = ["## Refused", "",
+             "These cells have no HCI entry at the corner named, and their aged netlists at that "
+             "corner are not made:", "", "| cell | corner | reason |", "|---|---|---|"]
+    for (cell, corner), text in sorted(refused.items(), key=lambda item: (
+            item[0][0], names.index(item[0][1]) if item[0][1] in names else len(names))):
+        lines.append(f"| {cell} | {corner} | {text.replace('|', '/')} |")
+    return lines + [""]
+
+
+def not_run_section(not_run: dict, totals: dict) -> list:
+    """The edges left out because their count is 0 under every profile."""
+    cells = [cell for cell, edges in not_run.items() if edges]
+    if not cells:
+        return []
+    lines = ["## Edges not run", "",
+             "An edge whose count is 0 under every profile (an input that never toggles, or a "
+             "state of probability 0 before it, such as a clear the profiles hold inactive) "
+             "gathers no age, so it is not simulated. The same edges are left out at every "
+             "corner.", "", "| cell | not run | of | edges |", "|---|---|---|---|"]
+    for cell in cells:
+        edges = "; ".join(edge.text() for edge in not_run[cell])
+        lines.append(f"| {cell} | {len(not_run[cell])} | {totals.get(cell, '-')} | {edges} |")
+    return lines + [""]
+
+
+def device_cells(entry: dict | None) -> str:
     """Age, shift and edge of one group at one corner, as table cells."""
+    if entry is None:
+        return "- | - | refused"
     if entry["no_isub"]:
         return "- | - | no Isub (model bin)"
     return f"{entry['age']:.4g} | {entry['shift_v'] * 1e3:.4f} | {entry['edge']}"

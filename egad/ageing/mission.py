@@ -36,6 +36,17 @@ def edge_fault(slew_key: str, slew_ns: float, clock_key: str, clock_mhz: float) 
             f"{cycle:.4g} ns cycle of {clock_key} = {clock_mhz:g}")
 
 
+def phase_fault(slew_ns: float, clock_mhz: float, duty: float) -> str | None:
+    """Why the stress edge does not fit in the shorter clock phase of a flip-flop or latch, or
+    None where it does."""
+    full, phase = full_ramp_ns(slew_ns), min(duty, 1.0 - duty) * 1e3 / clock_mhz
+    if full < phase:
+        return None
+    return (f"hci_edge.slew_ns {slew_ns:g} ns ramps fully in {full:.4g} ns, which does not fit in "
+            f"the {phase:.4g} ns shorter phase of clock_duty = {duty:g} at clock_mhz = "
+            f"{clock_mhz:g}, so a clock edge would start before the last one ends")
+
+
 def activity_limit(p: float) -> float:
     """Most toggles per cycle an input that is 1 with probability p can make."""
     return 2.0 * min(p, 1.0 - p)
@@ -99,6 +110,11 @@ class Mission:
         states_of holds the CellStates of the run's flip-flops and latches, whose clock takes
         the duty and whose clear or preset sits inactive unless a profile gives it.
         """
+        if states_of and "hci" in self.mechanisms:
+            fault = phase_fault(self.edge["slew_ns"], self.clock_mhz, self.clock_duty)
+            if fault:
+                raise MissionError(f"{self.path}: {fault}, in the flip-flops and latches "
+                                   f"{', '.join(states_of)}")
         for profile in self.profiles:
             named = [(cell, pins) for table in (profile.probability, profile.activity)
                      for cell, pins in table.items()]

@@ -2,6 +2,7 @@ from __future__ import annotations
 
 import hashlib
 import json
+from dataclasses import dataclass
 from pathlib import Path
 
 from egad import flow
@@ -264,7 +265,7 @@ def run_idvg(cells: list, corners: list, build: Path, report: Path) -> list:
 
 # HOT CARRIERS
 
-HCI_FORMAT = 2                    # edge windows until every device settles
+HCI_FORMAT = 3                    # writes held until the cell settles, refusals recorded
 
 
 def hci_path(build: Path, corner: str) -> Path:
@@ -272,10 +273,15 @@ def hci_path(build: Path, corner: str) -> Path:
 
 
 def _hci_task(args):
+    from egad.ageing.states import StateError
     from egad.spice.characterise import worker_folder
+    from egad.spice.ngspice import SimulationError
 
     key, bench, edges, m, root = args
-    return key, hci.run_edges(bench, edges, m, worker_folder(Path(root)))
+    try:
+        return key, hci.run_edges(bench, edges, m, worker_folder(Path(root)))
+    except (hci.HciError, StateError, SimulationError) as error:
+        return key, hci.EdgeFailure(str(error))
 
 
 def hci_inputs(mission_file: Path, params, netlist: Path) -> dict:
@@ -285,12 +291,87 @@ def hci_inputs(mission_file: Path, params, netlist: Path) -> dict:
     return digests([mission_file, params.file, netlist])
 
 
+def edge_counts(cell: str, edges: list, table, mission) -> dict:
+    """How often each edge happens over the lifetime under each profile: {profile: {edge: N}}."""
+    clock_hz = mission.clock_mhz * 1e6
+    found = {}
+    for profile in mission.profiles:
+        if table is not None:
+            found[profile.name] = {edge: hci.state_edge_count(
+                edge, table, profile, mission.clock_duty, clock_hz, mission.lifetime_s)
+                for edge in edges}
+        else:
+            found[profile.name] = {edge: hci.edge_count(edge, profile, cell, clock_hz,
+                                                        mission.lifetime_s) for edge in edges}
+    return found
+
+
+def edges_to_run(edges: list, counts_of: dict) -> tuple:
+    """The edges that happen under some profile, and those whose count is 0 under every one."""
+    running = [edge for edge in edges if any(counts[edge] > 0 for counts in counts_of.values())]
+    return running, [edge for edge in edges if edge not in running]
+
+
+@dataclass
+class HciRun:
+    tables: dict                  # corner -> cell -> device -> entry
+    refused: dict                 # (cell, corner) -> reason
+    not_run: dict                 # cell -> edges whose count is 0 under every profile
+
+
+def cell_entries(cell: str, runs: dict, counts_of: dict, dmap, params, mission, corner: str,
+                 nmos: list, sequential: bool = False) -> dict:
+    """The HCI entry of every NMOS finger group of a cell at one corner."""
+    found = hci.integrals(runs)
+    shares = hci.late_shares(runs, counts_of) if sequential else {}
+    worst = {device.name: (0.0, mission.profiles[0].name) for device in nmos}
+    worst.update(hci.largest_age({name: hci.ages(found, counts, params.h)
+                                  for name, counts in counts_of.items()}))
+    entries = {}
+    for names, instances, key in dmap.groups:
+        if key[0] != "nmos":
+            continue
+        instance = max(instances, key=lambda name: worst[name][0])
+        age, source = worst[instance]
+        moved = hci.shift(age, params.n)
+        if moved >= mission.stress_vdd[corner]:
+            raise hci.HciError(
+                f"{cell} {dmap.label(names)} at {corner}: HCI shift of {moved * 1e3:.4g} mV is "
+                f"not below the stress supply of {mission.stress_vdd[corner]:g} V; check "
+                f"lifetime_years, clock_mhz, hci_edge and the activities in {mission.path}")
+        counts = counts_of[source]
+        figures = hci.device_figures(runs, counts, params.h, instance)
+        if runs:
+            top = max(found, key=lambda edge: counts[edge] * max(found[edge][i] for i in instances))
+            settle = max(((runs[edge][i].settle_s, edge) for edge in runs for i in instances),
+                         key=lambda item: item[0])
+            after = max(((runs[edge][i].after, edge) for edge in runs for i in instances),
+                        key=lambda item: item[0])
+        else:
+            top, settle, after = None, (0.0, None), (0.0, None)
+        entry = {"group": dmap.label(names), "instances": list(instances),
+                 "age": age, "profile": source, "shift_v": moved,
+                 "edge": top.text() if age > 0 else "none",
+                 "coupling_share": figures["coupling_share"],
+                 "vds_max_v": figures["vds_max_v"],
+                 "no_isub": hci.without_isub(runs, instances) if runs else False,
+                 "settle_s": settle[0], "settle_edge": settle[1].text() if settle[1] else "none",
+                 "after": after[0], "after_edge": after[1].text() if after[0] > 0 else None,
+                 "late_share": (max((shares[i][0] for i in instances if i in shares), default=0.0)
+                                if sequential else None)}
+        for name in names:
+            entries[name] = entry
+    return entries
+
+
 def run_hci(netlist, cells: list, mission, mission_file: Path, corners: list, build: Path,
-            report: Path, params, workers=None, listed: list | None = None) -> dict:
+            report: Path, params, workers=None, listed: list | None = None) -> HciRun:
     """HCI age and shift of every NMOS, from one transient per input edge and side state.
 
-    listed is the cell list in its order; the report holds its cells whose entries are still
-    current besides the run's. None stands for the run's cells alone.
+    A cell whose edges fail, or whose age is not held within the clock at a corner, is refused
+    at that corner by name, and every other cell and corner is written. listed is the cell list
+    in its order; the report holds its cells whose entries are still current besides the run's.
+    None stands for the run's cells alone.
     """
     from egad.kit.library import read_kit
     from egad.logic.switchlevel import analyse
@@ -309,83 +390,51 @@ def run_hci(netlist, cells: list, mission, mission_file: Path, corners: list, bu
                                        folder)
     cold = hci.check_cold(params, hci.calibration_bench(params, netlist, build, first, -40.0), folder)
 
-    tasks, maps = [], {}
+    # edges that never happen are not simulated
+    tasks, maps, counts_of, not_run, benches, nmos_of = [], {}, {}, {}, {}, {}
     for cell in cells:
         extracted = read_extracted(build / "extracted", cell)
         maps[cell] = device_map(netlist.cell(cell), extracted)
-        graph = analyse(netlist.cell(cell))
-        nmos = [device for device in extracted.devices if device.kind == "nmos"]
-        # a flip-flop's or latch's edges start from each written state
-        sequence = hci.state_edges(states[cell]) if cell in states else {}
-        edges = list(sequence) or hci.edges_of(list(graph.inputs))
+        nmos_of[cell] = [device for device in extracted.devices if device.kind == "nmos"]
+        nets = tuple(sorted({net for device in extracted.devices
+                             for net in (device.gate, device.drain, device.source)}))
+        table = states.get(cell)
+        sequence = hci.state_edges(table) if table is not None else {}
+        edges = list(sequence) or hci.edges_of(inputs[cell])
+        counts_of[cell] = edge_counts(cell, edges, table, mission)
+        running, not_run[cell] = edges_to_run(edges, counts_of[cell])
         for corner in corners:
             bench = hci.Bench(cell, extracted_path(build / "extracted", cell).resolve(),
-                              extracted.ports, list(graph.inputs), list(graph.outputs), nmos,
-                              corner.process, mission.stress_vdd[corner.name],
+                              extracted.ports, inputs[cell], list(analyse(netlist.cell(cell)).outputs),
+                              nmos_of[cell], corner.process, mission.stress_vdd[corner.name],
                               mission.stress_temp_c, mission.edge["slew_ns"],
-                              mission.edge["load_ff"], thresholds[corner.name], sequence)
-            tasks.append(((cell, corner.name), bench, edges, params.m, str(build / "runs")))
-    integrals = pooled(_hci_task, tasks, workers)
+                              mission.edge["load_ff"], thresholds[corner.name], sequence,
+                              corner.name, nets, mission.period_s, mission.clock_duty,
+                              table.model.clock if table is not None else None)
+            benches[(cell, corner.name)] = bench
+            if running:
+                tasks.append(((cell, corner.name), bench, running, params.m, str(build / "runs")))
+    results = pooled(_hci_task, tasks, workers)
 
-    # the next edge must not start inside the last one's tail
-    windows = []
-    for (cell, corner), runs in integrals.items():
-        settle, edge, instance = hci.longest_window(runs)
-        windows.append((settle, f"{cell} {maps[cell].schematic_of[instance]} at "
-                                f"{edge.text()}, {corner}"))
-    fault = hci.clock_fault(mission.period_s, windows)
-    if fault:
-        raise hci.HciError(f"{mission.path}: clock_mhz {mission.clock_mhz:g}: {fault}")
-
-    clock_hz = mission.clock_mhz * 1e6
-    profile_of = {profile.name: profile for profile in mission.profiles}
-    tables = {}
+    tables, refused = {}, {}
     for corner in corners:
         table = {}
         for cell in cells:
-            runs = integrals[(cell, corner.name)]
-            found = hci.integrals(runs)
-            if cell in states:
-                counts_of = {name: {edge: hci.state_edge_count(
-                    edge, states[cell], profile, mission.clock_duty, clock_hz, mission.lifetime_s)
-                    for edge in found} for name, profile in profile_of.items()}
-            else:
-                counts_of = {name: {edge: hci.edge_count(edge, profile, cell, clock_hz,
-                                                         mission.lifetime_s) for edge in found}
-                             for name, profile in profile_of.items()}
-            worst = hci.largest_age({name: hci.ages(found, counts, params.h)
-                                     for name, counts in counts_of.items()})
-            entries = {}
-            for names, instances, key in maps[cell].groups:
-                if key[0] != "nmos":
-                    continue
-                instance = max(instances, key=lambda name: worst[name][0])
-                age, source = worst[instance]
-                moved = hci.shift(age, params.n)
-                if moved >= mission.stress_vdd[corner.name]:
-                    raise hci.HciError(
-                        f"{cell} {maps[cell].label(names)} at {corner.name}: HCI shift of "
-                        f"{moved * 1e3:.4g} mV is not below the stress supply of "
-                        f"{mission.stress_vdd[corner.name]:g} V; check lifetime_years, clock_mhz, "
-                        f"hci_edge and the activities in {mission.path}")
-                counts = counts_of[source]
-                figures = hci.device_figures(runs, counts, params.h, instance)
-                top = max(found, key=lambda edge: counts[edge] * max(found[edge][i] for i in instances))
-                settle = max(((runs[edge][i].settle_s, edge) for edge in runs for i in instances),
-                             key=lambda item: item[0])
-                after = max(((runs[edge][i].after, edge) for edge in runs for i in instances),
-                            key=lambda item: item[0])
-                entry = {"group": maps[cell].label(names), "instances": list(instances),
-                         "age": age, "profile": source, "shift_v": moved,
-                         "edge": top.text() if age > 0 else "none",
-                         "coupling_share": figures["coupling_share"],
-                         "vds_max_v": figures["vds_max_v"],
-                         "no_isub": hci.without_isub(runs, instances),
-                         "settle_s": settle[0], "settle_edge": settle[1].text(),
-                         "after": after[0], "after_edge": after[1].text() if after[0] > 0 else None}
-                for name in names:
-                    entries[name] = entry
-            table[cell] = entries
+            key = (cell, corner.name)
+            runs = results.get(key, {})
+            if isinstance(runs, hci.EdgeFailure):
+                refused[key] = runs.text
+                continue
+            fault = hci.clock_rule(benches[key], runs, counts_of[cell], maps[cell].schematic_of)
+            if fault:
+                refused[key] = (f"{cell} at {corner.name}: clock_mhz {mission.clock_mhz:g} and "
+                                f"clock_duty {mission.clock_duty:g} of {mission.path}: {fault}")
+                continue
+            try:
+                table[cell] = cell_entries(cell, runs, counts_of[cell], maps[cell], params,
+                                           mission, corner.name, nmos_of[cell], cell in states)
+            except hci.HciError as error:
+                refused[key] = str(error)
         tables[corner.name] = table
 
     # each cell keeps the inputs of its own run, so a merged table never passes for another's
@@ -394,19 +443,28 @@ def run_hci(netlist, cells: list, mission, mission_file: Path, corners: list, bu
     for corner in corners:
         path = hci_path(build, corner.name)
         path.parent.mkdir(parents=True, exist_ok=True)
-        fresh = {"format": HCI_FORMAT, "corner": corner.name, "cells": tables[corner.name],
-                 "inputs": made_from}
+        written = tables[corner.name]
+        turned = {cell: {"reason": text, "inputs": made_from[cell]}
+                  for (cell, name), text in refused.items() if name == corner.name}
+        fresh = {"format": HCI_FORMAT, "corner": corner.name, "cells": written,
+                 "inputs": {cell: made_from[cell] for cell in written}, "refused": turned}
         if path.is_file() and stored_format(path) == HCI_FORMAT:
             kept = read_hci_json(path)
-            fresh["cells"] = {**kept["cells"], **fresh["cells"]}
-            fresh["inputs"] = {**kept["inputs"], **made_from}
+            fresh["cells"] = {**{cell: entry for cell, entry in kept["cells"].items()
+                                 if cell not in cells}, **written}
+            fresh["inputs"] = {**{cell: entry for cell, entry in kept["inputs"].items()
+                                  if cell not in cells}, **fresh["inputs"]}
+            fresh["refused"] = {**{cell: entry for cell, entry in kept.get("refused", {}).items()
+                                   if cell not in cells}, **turned}
         path.write_text(json.dumps(fresh, indent=1) + "\n")
     shown_tables, note = report_tables(build, [corner.name for corner in corners], cells, tables,
                                        cells if listed is None else listed, mission_file, params)
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text(hci.hci_report(shown_tables, corners, mission, params, calibrated, cold,
-                                     note))
-    return tables
+                                     note, refused, {cell: not_run[cell] for cell in cells},
+                                     {cell: len(counts_of[cell][mission.profiles[0].name])
+                                      for cell in cells}))
+    return HciRun(tables, refused, not_run)
 
 
 def stored_format(path: Path):
@@ -432,13 +490,20 @@ def read_hci_json(path: Path) -> dict:
                            f"{flow.command('hci')} again")
     if table.get("format") != HCI_FORMAT:
         raise hci.HciError(f"{flow.shown(path)}: written in format {table.get('format')}, not "
-                           f"{HCI_FORMAT} (edge windows that run until every device settles); "
-                           f"run {flow.command('hci')} again")
+                           f"{HCI_FORMAT} (writes held until the cell settles, edges of count 0 "
+                           f"left out, refusals per cell and corner); run {flow.command('hci')} "
+                           "again")
     return table
+
+
+REFUSED = "were refused by egad hci with the current inputs"
 
 
 def hci_fault(table: dict, cell: str, expected: dict) -> tuple | None:
     """Why the cell's HCI entry does not serve this run, or None where it does."""
+    refusal = (table.get("refused") or {}).get(cell)
+    if isinstance(refusal, dict) and not differences(refusal.get("inputs") or {}, expected):
+        return (REFUSED, f" ({refusal.get('reason')})")
     if cell not in table["cells"]:
         return ("have no HCI ages", "")
     recorded = table["inputs"].get(cell)
@@ -451,7 +516,8 @@ def hci_fault(table: dict, cell: str, expected: dict) -> tuple | None:
 
 
 def hci_faults(build: Path, cells: list, corners: list, expected_of: dict) -> tuple:
-    """The cells whose HCI entry at some corner does not serve, and the faults, one text each."""
+    """The cells whose HCI entry at some corner does not serve, the faults, one text each, and
+    the cells that egad hci refused with the current inputs."""
     groups = {}
     for corner in corners:
         path = hci_path(build, corner)
@@ -464,17 +530,40 @@ def hci_faults(build: Path, cells: list, corners: list, expected_of: dict) -> tu
                     if item not in items:
                         items.append(item)
     stale = list(dict.fromkeys(cell for named, _ in groups.values() for cell in named))
+    refused = list(dict.fromkeys(cell for (what, _), (named, _) in groups.items()
+                                 for cell in named if what == REFUSED))
     texts = [f"{', '.join(named)} in {' and '.join(files)} {what}{detail}"
              for (what, detail), (named, files) in groups.items()]
-    return stale, texts
+    return stale, texts, refused
 
 
 def check_hci_entries(build: Path, cells: list, corners: list, expected_of: dict):
-    """Every cell's HCI entry at every corner; the stale ones named in one message."""
-    stale, texts = hci_faults(build, cells, corners, expected_of)
-    if stale:
-        raise hci.HciError(f"HCI entries of {'; of '.join(texts)}; run "
-                           f"{flow.command('hci', '--cells', *stale)}")
+    """Every cell's HCI entry at every corner; the stale ones named in one message. A cell that
+    egad hci refused with the current inputs gets no hint to run it again."""
+    stale, texts, refused = hci_faults(build, cells, corners, expected_of)
+    if not stale:
+        return
+    again = [cell for cell in stale if cell not in refused]
+    remedy = f"; run {flow.command('hci', '--cells', *again)}" if again else ""
+    if refused:
+        remedy += (f"; {', '.join(refused)} cannot be aged with the current mission profile and "
+                   "HCI set, which must change first, or the cell list must leave them out")
+    raise hci.HciError(f"HCI entries of {'; of '.join(texts)}{remedy}")
+
+
+def hci_refusals(build: Path, cells: list, corner: str, expected_of: dict) -> list:
+    """Texts of the cells that egad hci refused at the corner with the current inputs."""
+    path = hci_path(build, corner)
+    if not path.is_file():
+        return []
+    table = read_hci_json(path)
+    found = []
+    for cell in cells:
+        refusal = (table.get("refused") or {}).get(cell)
+        if isinstance(refusal, dict) and not differences(refusal.get("inputs") or {},
+                                                         expected_of[cell]):
+            found.append(f"{cell} ({refusal.get('reason')})")
+    return found
 
 
 def report_tables(build: Path, corners: list, cells: list, tables: dict, listed: list,
@@ -491,7 +580,7 @@ def report_tables(build: Path, corners: list, cells: list, tables: dict, listed:
     checked = [cell for cell in others if cell not in unextracted]
     expected = {cell: hci_inputs(mission_file, params, extracted_path(build / "extracted", cell))
                 for cell in checked}
-    stale, faults = hci_faults(build, checked, corners, expected)
+    stale, faults, _ = hci_faults(build, checked, corners, expected)
     kept = [cell for cell in checked if cell not in stale]
 
     shown_cells = [cell for cell in dict.fromkeys([*listed, *cells])
@@ -499,7 +588,7 @@ def report_tables(build: Path, corners: list, cells: list, tables: dict, listed:
     merged = {}
     for corner in corners:
         stored = read_hci_json(hci_path(build, corner))["cells"] if kept else {}
-        merged[corner] = {cell: tables[corner][cell] if cell in cells else stored[cell]
+        merged[corner] = {cell: tables[corner].get(cell, {}) if cell in cells else stored[cell]
                           for cell in shown_cells}
     left_out = [cell for cell in others if cell not in kept]
     note = hci.coverage_note(cells, kept, unextracted, faults, flow.shown(build),

@@ -8,7 +8,6 @@ from egad.logic.sequential import explore, recognise
 from egad.logic.switchlevel import Level, analyse, find_root
 
 CLOCK, ASYNC, DATA = "clock", "async", "data"
-WRITE_GAP_S = 1e-9               # from one write step to the next, and after the last
 
 
 class StateError(Exception):
@@ -24,6 +23,7 @@ class StaticState:
     start: tuple                  # (pin, bit) held from the start, in input order
     steps: tuple                  # (pin, bit) changes, one input at a time
     outputs: tuple                # (pin, bit) of every output in the state
+    strong: tuple = ()            # per hold, the start's and each step's: nets at S0 or S1
 
     @property
     def bits(self) -> dict:
@@ -255,14 +255,15 @@ def cell_states(subckt, rails=None) -> CellStates:
     adjacent = {}
     for here, pin, there in found.edges:
         adjacent.setdefault(here, []).append((pin, there))
-    paths = {node: (node, ()) for node in range(1 << count)}
+    paths = {node: (node, (), (node,)) for node in range(1 << count)}
     queue = deque(range(1 << count))
     while queue:
         here = queue.popleft()
-        start, steps = paths[here]
+        start, steps, visited = paths[here]
         for pin, there in adjacent.get(here, []):
             if there not in paths:
-                paths[there] = (start, steps + ((pin, found.vectors[there][inputs.index(pin)]),))
+                paths[there] = (start, steps + ((pin, found.vectors[there][inputs.index(pin)]),),
+                                visited + (there,))
                 queue.append(there)
 
     chosen, seen = {}, {}
@@ -287,10 +288,13 @@ def cell_states(subckt, rails=None) -> CellStates:
     states, levels = [], []
     for vector, iq in keys:
         node = chosen[(vector, iq)]
-        start, steps = paths[node]
+        start, steps, visited = paths[node]
         outs = tuple(zip(outputs, found.outputs[node]))
+        strong = tuple(tuple(sorted(net for net, level in graph.levels(found.states[step]).items()
+                                    if level in (Level.S0, Level.S1)))
+                       for step in visited)
         states.append(StaticState(tuple(zip(inputs, vector)), iq,
-                                  tuple(zip(inputs, found.vectors[start])), steps, outs))
+                                  tuple(zip(inputs, found.vectors[start])), steps, outs, strong))
         levels.append(seen[(vector, iq)])
     number = {key: position for position, key in enumerate(keys)}
 
@@ -317,26 +321,6 @@ def sequential_tables(netlist, cells: list) -> dict:
 
 
 # WRITE SEQUENCES
-
-def write_points(state: StaticState, vdd: float, ramp_s: float,
-                 gap_s: float = WRITE_GAP_S) -> tuple:
-    """Piecewise-linear points of every input that write the state, and the time at which it
-    is written: the first step a gap after the start, each next one a gap later, and the state
-    written a gap after the last. Each step is a linear ramp from rail to rail."""
-    if not 0.0 < ramp_s < gap_s:
-        raise StateError(f"write ramp of {ramp_s:g} s does not fit in the {gap_s:g} s gap")
-    levels = dict(state.start)
-    points = {pin: [(0.0, vdd if bit else 0.0)] for pin, bit in state.start}
-    for number, (pin, bit) in enumerate(state.steps):
-        if levels[pin] == bit:
-            raise StateError(f"step {pin}={bit} of {state.text()} changes nothing")
-        time = gap_s * (number + 1)
-        points[pin] += [(time, vdd if levels[pin] else 0.0), (time + ramp_s, vdd if bit else 0.0)]
-        levels[pin] = bit
-    if levels != state.bits:
-        raise StateError(f"the steps end at {vector_text(levels)}, not at {state.text()}")
-    return points, gap_s * (len(state.steps) + 1)
-
 
 def pwl_text(points: list) -> str:
     return " ".join(f"{time:.6e} {volts:.6g}" for time, volts in points)

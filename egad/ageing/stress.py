@@ -5,6 +5,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from egad import flow
+from egad.ageing.writes import FIRST_HOLD_S, HOLD_DOUBLINGS, STILL_V
+from egad.ageing.writes import SETTLED as WRITTEN
 from egad.kit.netlist import Subckt
 from egad.logic.function import vector_of, vector_text
 from egad.logic.switchlevel import Level, analyse
@@ -368,40 +370,51 @@ def operating_points(cell: Subckt, smaps: list, netlist_path: Path, corner,
 
 
 WRITE_RAMP_S = 100e-12             # rail to rail, each write step
-WRITE_GAP_S = 2e-9                 # between write steps, and after the last; 1 ns leaves
-                                   # dfrtp_1 unsettled at ss_n40C_1v28
 WRITE_STEP_S = 10e-12
-SETTLED = 0.10                     # share of the supply an output must end within of its rail
+
+
+def cell_nets(cell: Subckt) -> list:
+    """Every net of the cell's devices but the deck's rails."""
+    nets = {net for device in cell.devices for net in (device.gate, device.drain, device.source)}
+    return sorted(nets - set(DECK_RAILS))
 
 
 def written_points(cell: Subckt, smaps: list, netlist_path: Path, corner, folder: Path,
                    supplies: dict | None = None) -> list:
-    """One transient per state of a flip-flop or latch that writes it with its sequence, every
-    device judged at its end, where an operating point could land in either stable state."""
-    from egad.ageing.states import StateError, pwl_text, write_points
+    """One transient per state of a flip-flop or latch that writes it with its sequence, each step
+    held until the cell settles, every device judged at its end, where an operating point could
+    land in either stable state."""
+    from egad.ageing.states import StateError
+    from egad.ageing.writes import Transient, settle, write_end
 
     prepare_run_folder(folder)
     table = smaps[0].table
     deck = write_op_deck(cell, netlist_path, corner, table.inputs, folder, supplies, "write.sp",
                          "pwl(0 0 1 0)")
     raw = folder / "write.raw"
+    nets = set(cell_nets(cell))
+    outputs = {pin: node_vector(pin, cell.ports) for pin in table.outputs}
     results = []
     with Session(deck, folder) as session:
-        for index, state in enumerate(table.states):
-            try:
-                points, written = write_points(state, corner.vdd, WRITE_RAMP_S, WRITE_GAP_S)
-            except StateError as error:
-                raise StressError(str(error)) from None
-            commands = [f"alter @vin_{pin.lower()}[pwl] = [ {pwl_text(wave)} ]"
-                        for pin, wave in points.items()]
+
+        def simulate(commands: list):
             raw.unlink(missing_ok=True)
-            session.run(["destroy all"] + commands + [
-                f"tran {WRITE_STEP_S:.4e} {written:.6e} 0 {WRITE_STEP_S:.4e}", "write write.raw"])
+            session.run(commands + ["write write.raw"])
             if not raw.exists():
-                raise StressError(f"{cell.name} at {corner.name}: no transient for "
-                                  f"{state.text()}")
+                raise StressError(f"{cell.name} at {corner.name}: no transient")
             plot = read_raw(raw)[0]
             raw.unlink()
+            return plot
+
+        for index, state in enumerate(table.states):
+            transient = Transient(simulate, WRITE_STEP_S, write_end(state, WRITE_RAMP_S,
+                                                                    WRITE_STEP_S))
+            try:
+                _, plot = settle(transient, state, corner.vdd, WRITE_RAMP_S,
+                                 lambda net: node_vector(net, cell.ports) if net in nets else None,
+                                 outputs, f"{cell.name} at {corner.name}")
+            except StateError as error:
+                raise StressError(str(error)) from None
 
             def end(net):
                 try:
@@ -409,12 +422,6 @@ def written_points(cell: Subckt, smaps: list, netlist_path: Path, corner, folder
                 except KeyError as error:
                     raise StressError(f"{cell.name} at {corner.name}: {error}") from None
 
-            for pin, bit in state.outputs:
-                volts = end(pin)
-                if abs(volts - (corner.vdd if bit else 0.0)) > SETTLED * corner.vdd:
-                    raise StressError(f"{cell.name} at {corner.name}: the sequence "
-                                      f"{state.sequence_text()} leaves {pin} at {volts:.4g} V, "
-                                      f"so it does not write {state.text()}")
             for smap in smaps:
                 role = ROLES[smap.kind]
                 for device in smap.devices:
@@ -509,12 +516,14 @@ def stress_report(maps: list, alphas: dict, ops: list, mission, corners: list,
               "with the Vgs that ngspice finds, since a threshold drop or leakage sets their "
               "voltage. α counts none of the partial stress of a listed device.", "",
               *([f"A state of a flip-flop or latch is checked at the end of a transient that "
-                 f"writes it with its sequence, one step every {WRITE_GAP_S * 1e9:g} ns as a "
-                 f"{WRITE_RAMP_S * 1e12:g} ps ramp, ended {WRITE_GAP_S * 1e9:g} ns after the last "
-                 "step, "
-                 "since an operating point alone could land in either stable state; every "
-                 f"output must then be within {SETTLED * 100:g} % of the supply of the rail the "
-                 "state gives it. The same rules judge its devices.", ""] if sequential else []),
+                 f"writes it with its sequence, each step a {WRITE_RAMP_S * 1e12:g} ps ramp, since "
+                 "an operating point alone could land in either stable state. The start and "
+                 "each step are held until every net of the cell moves by less than "
+                 f"{STILL_V * 1e3:g} mV over the last half of the hold, which starts at "
+                 f"{FIRST_HOLD_S * 1e9:g} ns and doubles at most {HOLD_DOUBLINGS} times; a state "
+                 "that has not settled by then fails with the net named. Every output must then "
+                 f"be within {WRITTEN * 100:g} % of the supply of the rail the state gives it. "
+                 "The same rules judge its devices.", ""] if sequential else []),
               "| corner | VDD (V) | kind | vectors and states | device states | agree | listed "
               "| mismatches |",
               "|---|---|---|---|---|---|---|---|"]
