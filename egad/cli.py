@@ -381,13 +381,16 @@ def aged_paths(cells: list, corner: str, config) -> dict:
     if params is not None:
         from egad.ageing.runner import hci_inputs, hci_refusals
 
-        refused = hci_refusals(BUILD, cells, corner, {
-            cell: hci_inputs(config.mission, params, extracted_path_of(cell)) for cell in cells})
+        # egad shift makes every corner's netlist at once, so a refusal at any corner stops it
+        expected = {cell: hci_inputs(config.mission, params, extracted_path_of(cell))
+                    for cell in cells}
+        refused = [f"{text} at {other.name}" for other in config.corners
+                   for text in hci_refusals(BUILD, cells, other.name, expected)]
         if refused:
             raise AgedNetlistError(f"no current aged netlist at {corner} for "
                                    f"{'; for '.join(refused)}: egad hci refused it with the "
-                                   "current mission profile and HCI set, which must change "
-                                   "first, or the cell list must leave it out")
+                                   "current mission profile and HCI set, so egad shift cannot "
+                                   "make it until they change or the cell list leaves it out")
     missing = [cell for cell, path in paths.items() if not path.is_file()]
     if missing:
         raise AgedNetlistError(f"no aged netlist at {corner} for {', '.join(missing)}; run "

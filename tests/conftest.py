@@ -65,6 +65,19 @@ def extracted_sequential(tmp_path_factory):
     return folder
 
 
+# Scan flip-flops, extracted once for the session.
+SCAN = [f"sky130_fd_sc_hd__{cell}" for cell in ("sdfrtp_1", "sdfxtp_1")]
+
+
+@pytest.fixture(scope="session")
+def extracted_scan(tmp_path_factory):
+    from egad.kit.extract import run_extract
+
+    folder = tmp_path_factory.mktemp("extracted_scan")
+    run_extract(SCAN, folder, folder / "log")
+    return folder
+
+
 def seed_kit(folder: Path, kit_cache: Path, corners=("tt_025C_1v80", "ss_n40C_1v28")) -> Path:
     """A build folder holding the session's parses of the kit's Liberty."""
     (folder / "kit").mkdir(parents=True)

@@ -377,17 +377,21 @@ def test_hci_shift_at_the_stress_supply_refused(kit, extracted, kit_cache, tt, t
         path = hci_mission(tmp_path / f"{years:.6g}", 10.0)
         path.write_text(path.read_text().replace("lifetime_years = 10.0",
                                                  f"lifetime_years = {years!r}"))
-        run_hci(kit, [INV], load_mission([TT], path), path, corners, build, build / "hci.md",
-                params, 2)
+        found = run_hci(kit, [INV], load_mission([TT], path), path, corners, build,
+                        build / "hci.md", params, 2)
+        if found.refused:
+            return found.refused
         return max(entry["shift_v"] for entry in
                    read_hci_json(hci_path(build, TT))["cells"][INV].values())
 
     ten = run(10.0)
     assert 0 < ten < 0.1
     assert run(10.0 * (0.999 * 1.8 / ten) ** 2) == pytest.approx(0.999 * 1.8, rel=1e-6)
-    with pytest.raises(hci.HciError) as error:
-        run(10.0 * (1.001 * 1.8 / ten) ** 2)
-    assert f"{INV} X" in str(error.value) and "not below the stress supply of 1.8 V" in str(error.value)
+    # the cell is refused at the corner, with no entry written for it there
+    refused = run(10.0 * (1.001 * 1.8 / ten) ** 2)
+    message = refused[(INV, TT)]
+    assert f"{INV} X" in message and "not below the stress supply of 1.8 V" in message
+    assert INV not in read_hci_json(hci_path(build, TT))["cells"]
     # the lifetime scales every age, so the hint names it with the rates
-    assert "V; check lifetime_years, clock_mhz, hci_edge and the activities in " in str(error.value)
-    assert str(error.value).endswith("/mission.toml")
+    assert "V; check lifetime_years, clock_mhz, hci_edge and the activities in " in message
+    assert message.endswith("/mission.toml")

@@ -597,8 +597,10 @@ def run_stage(kit, extracted, kit_cache, build: Path, cell: str, text: str) -> P
     shutil.copy(kit_cache / f"{TT}.json", build / "kit" / f"{TT}.json")
     (build / "mission.toml").write_text(text)
     mission = parse_mission(text, "mission.toml", [TT])
-    run_hci(kit, [cell], mission, build / "mission.toml", [flow.load_config().corner(TT)], build,
-            build / "hci.md", hci.load_set("default"), 2)
+    found = run_hci(kit, [cell], mission, build / "mission.toml", [flow.load_config().corner(TT)],
+                    build, build / "hci.md", hci.load_set("default"), 2)
+    if found.refused:
+        raise hci.HciError("; ".join(found.refused.values()))
     return build
 
 

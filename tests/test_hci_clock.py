@@ -187,7 +187,7 @@ def stage(kit, tt, ss, extracted, extracted_sequential, tmp_path, monkeypatch):
 
     build = tmp_path / "build"
     (build / "extracted").mkdir(parents=True)
-    for cell in (DFRTP, DLXTP):
+    for cell in (DFRTP, DLXTP, DFXTP):
         shutil.copy(extracted_sequential / f"{cell}.spice", build / "extracted")
     shutil.copy(extracted / f"{INV}.spice", build / "extracted")
     thresholds = {TT: tt["thresholds"], SS: ss["thresholds"]}
@@ -263,3 +263,123 @@ def test_failing_cell_leaves_the_others_written(stage, tmp_path):
     assert found.refused == {}
     assert json.loads(hci_path(build, SS).read_text())["refused"] == {}
     check_hci_entries(build, [DFRTP, DLXTP], [TT, SS], expected)
+
+
+def test_refusal_named_by_every_later_stage(build, kit, tt, ss, extracted, extracted_sequential,
+                                            tmp_path, monkeypatch, capsys):
+    from egad import cli
+    from egad.kit import library
+
+    # the thresholds of the session's parses, not a parse of the kit for these cells
+    thresholds = {TT: tt["thresholds"], SS: ss["thresholds"]}
+    monkeypatch.setattr(library, "read_kit", lambda corner, cells, cache_dir=None:
+                        {"thresholds": thresholds[corner]})
+    (build / "extracted").mkdir()
+    for cell in (DFRTP, DLXTP):
+        shutil.copy(extracted_sequential / f"{cell}.spice", build / "extracted")
+    shutil.copy(extracted / f"{INV}.spice", build / "extracted")
+    monkeypatch.setattr(hci, "calibration_bench", lambda *args: None)
+    monkeypatch.setattr(hci, "check_calibration", lambda *args: 5.0)
+    monkeypatch.setattr(hci, "check_cold", lambda *args: 7.0)
+    fake, _ = made_up_edges(lambda edge: 5e-9, failing=[(DLXTP, SS)])
+    monkeypatch.setattr(hci, "run_edges", fake)
+    mission = tmp_path / "mission.toml"
+    mission.write_text(mission_text())
+    cells = tmp_path / "cells.toml"
+    cells.write_text(f'cells = ["{DFRTP}", "{DLXTP}"]\nmission = "{mission}"\n\n'
+                     '[corners.tt_025C_1v80]\nprocess = "tt"\nvdd = 1.80\ntemp = 25.0\n\n'
+                     '[corners.ss_n40C_1v28]\nprocess = "ss"\nvdd = 1.28\ntemp = -40.0\n')
+
+    # the stage writes every other cell and corner, names the refusal and exits non-zero
+    assert cli.main(["--cells-file", str(cells), "hci", "--jobs", "1"]) == 1
+    err = capsys.readouterr().err
+    assert f"egad hci: {DLXTP} at {SS} CLK fall" in err
+    assert set(json.loads(hci_path(build, SS).read_text())["cells"]) == {DFRTP}
+
+    # shift and idvg name it, and neither sends the user to a stage that refuses again
+    assert cli.main(["--cells-file", str(cells), "shift"]) == 1
+    err = capsys.readouterr().err
+    assert "were refused by egad hci with the current inputs" in err and DLXTP in err
+    assert "run egad" not in err
+    assert cli.main(["--cells-file", str(cells), "idvg"]) == 1
+    err = capsys.readouterr().err
+    assert f"no current aged netlist at {TT} for {DLXTP}" in err and "egad hci refused it" in err
+    assert "run egad" not in err
+
+
+# REAL EDGES
+
+SDFRTP = HD + "sdfrtp_1"
+
+
+def real_bench(kit, folder, cell: str, corner: str, thresholds: dict, clock_mhz: float = 10.0):
+    from egad.kit.extract import read_extracted
+    from egad.logic.switchlevel import analyse
+
+    table = cell_states(kit.cell(cell))
+    extracted = read_extracted(folder, cell)
+    graph = analyse(kit.cell(cell))
+    return hci.Bench(cell, (folder / f"{cell}.spice").resolve(), extracted.ports,
+                     list(graph.inputs), list(graph.outputs),
+                     [device for device in extracted.devices if device.kind == "nmos"],
+                     "ss" if corner == SS else "tt", 1.28 if corner == SS else 1.8, 125.0, 0.1,
+                     5.0, thresholds, hci.state_edges(table), corner,
+                     tuple(sorted({net for device in extracted.devices
+                                   for net in (device.gate, device.drain, device.source)})),
+                     1e-6 / clock_mhz, 0.5, table.model.clock)
+
+
+@pytest.mark.ngspice
+def test_scan_flip_flop_edge_starts_once_written_at_ss(kit, ss, extracted_scan, tmp_path):
+    # at ss a fixed write gap started this edge with Q at 1.145 V, 7 mV short of its band
+    bench = real_bench(kit, extracted_scan, SDFRTP, SS, ss["thresholds"])
+    edge = hci.Edge("CLK", "fall", (("D", 1), ("RESET_B", 1), ("SCD", 0), ("SCE", 0)), 1)
+    runs = hci.run_edges(bench, [edge], 2.846153846, tmp_path / "run")
+    assert set(runs[edge]) == {device.name for device in bench.nmos}
+    assert all(run.integral >= 0.0 for run in runs[edge].values())
+    assert any(run.integral > 0.0 for run in runs[edge].values())
+
+
+@pytest.mark.ngspice
+def test_30_mhz_refuses_tt_and_builds_ss(kit, tt, ss, extracted, extracted_sequential, tmp_path,
+                                         monkeypatch):
+    from egad.kit import library
+
+    build = tmp_path / "build"
+    (build / "extracted").mkdir(parents=True)
+    shutil.copy(extracted_sequential / f"{DLXTP}.spice", build / "extracted")
+    thresholds = {TT: tt["thresholds"], SS: ss["thresholds"]}
+    monkeypatch.setattr(library, "read_kit", lambda corner, cells, cache_dir=None:
+                        {"thresholds": thresholds[corner]})
+    monkeypatch.setattr(hci, "calibration_bench", lambda *args: None)
+    monkeypatch.setattr(hci, "check_calibration", lambda *args: 5.0)
+    monkeypatch.setattr(hci, "check_cold", lambda *args: 7.0)
+    mission_file = tmp_path / "mission.toml"
+    mission_file.write_text(mission_text(30.0))
+    mission = parse_mission(mission_file.read_text(), str(mission_file), [TT, SS])
+    found = run_hci(kit, [DLXTP], mission, mission_file, flow.load_config().corners, build,
+                    tmp_path / "hci.md", hci.load_set("default"))
+
+    # X16's tail after D rises with the latch closed runs past the 16.7 ns phase at tt alone
+    assert list(found.refused) == [(DLXTP, TT)]
+    assert "X16 gathers" in found.refused[(DLXTP, TT)]
+    assert "16.67 ns shorter phase" in found.refused[(DLXTP, TT)]
+    assert found.tables[TT] == {} and set(found.tables[SS]) == {DLXTP}
+    assert max(entry["late_share"] for entry in found.tables[SS][DLXTP].values()) < 0.01
+    assert set(json.loads(hci_path(build, SS).read_text())["cells"]) == {DLXTP}
+    assert DLXTP in json.loads(hci_path(build, TT).read_text())["refused"]
+
+
+def test_clock_rise_window_past_the_high_phase_at_40_mhz(stage):
+    # dfxtp_1's 15.7 ns window after CLK rises fits the 25 ns period, not the 12.5 ns high phase
+    build, run = stage
+    rise = hci.Edge("CLK", "rise", (("D", 1),), 0)
+
+    def windows(edge):
+        return 15.702e-9 if edge == rise else 5e-9
+    found, _, _, _ = run(mission_text(40.0), [DFXTP], windows)
+    assert set(found.refused) == {(DFXTP, TT), (DFXTP, SS)}
+    assert "after CLK rise (D=1 IQ=0), whose window of 15.7 ns runs past the 12.5 ns high " \
+           "phase" in found.refused[(DFXTP, TT)]
+    found, _, _, _ = run(mission_text(10.0), [DFXTP], windows)
+    assert found.refused == {}

@@ -360,3 +360,21 @@ def test_a_latch_states_in_the_report(kit):
     assert "| D | GATE | IQ | P uniform |" in text
     assert "| D=1 GATE=0 IQ=1 | D=1 GATE=1 | GATE=0 |" in text
     assert "P(IQ = 1) = π = 0.5 under uniform" in text
+
+
+@pytest.mark.ngspice
+def test_set_flip_flop_written_at_ss(kit, kit_models, tmp_path):
+    from egad.ageing.states import cell_states
+    from egad.ageing.stress import sequential_map, written_points
+
+    # a fixed 2 ns gap left Q at 0.6479 V after the clock rose with D = 1 at ss
+    cell_name = "sky130_fd_sc_hd__dfstp_2"
+    corner = flow.load_config().corner("ss_n40C_1v28")
+    cell = kit.cell(cell_name)
+    table = cell_states(cell)
+    maps = [sequential_map(cell, kind, table) for kind in ("pmos", "nmos")]
+    path = flow.write_cell_netlist(kit, cell_name, tmp_path / "netlists")
+    ops = written_points(cell, maps, path, corner, tmp_path / "run",
+                         kit_models["cells"][cell_name]["pg_pins"])
+    assert len(ops) == len(table.states) * len(cell.devices)
+    assert [(op.index, op.device, op.vgs) for op in ops if op.verdict == MISMATCH] == []

@@ -426,9 +426,13 @@ def run_hci(netlist, cells: list, mission, mission_file: Path, corners: list, bu
                 refused[key] = runs.text
                 continue
             fault = hci.clock_rule(benches[key], runs, counts_of[cell], maps[cell].schematic_of)
+            if fault and cell in states:
+                refused[key] = (f"{cell} at {corner.name}: {mission.path}: clock_mhz "
+                                f"{mission.clock_mhz:g} with clock_duty {mission.clock_duty:g}: "
+                                f"{fault}")
+                continue
             if fault:
-                refused[key] = (f"{cell} at {corner.name}: clock_mhz {mission.clock_mhz:g} and "
-                                f"clock_duty {mission.clock_duty:g} of {mission.path}: {fault}")
+                refused[key] = f"{mission.path}: clock_mhz {mission.clock_mhz:g}: {fault}"
                 continue
             try:
                 table[cell] = cell_entries(cell, runs, counts_of[cell], maps[cell], params,
