@@ -187,7 +187,7 @@ def command_stress(args, config, netlist) -> int:
     path = report_path("stress.md", args)
     models = kit_models(config)["cells"]
     run = run_stress(netlist, cells, mission, config.corners, BUILD, path, flow.write_cell_netlist,
-                     {cell: models[cell]["pg_pins"] for cell in cells})
+                     {cell: models[cell]["pg_pins"] for cell in cells}, models)
     print(f"stress: {len(cells)} cells, {len(run.ops)} device states at {len(config.corners)} "
           f"corners, {len(run.mismatches)} mismatches, report in {shown(path)}")
     for op in run.mismatches:
@@ -205,7 +205,7 @@ def command_shift(args, config, netlist) -> int:
     extracted_paths(cells, config)
     path = report_path("shift.md", args)
     shifts = run_shift(netlist, cells, mission, config.corners, BUILD, path, sets, config.mission,
-                       hci_set(mission))
+                       hci_set(mission), kit_models(config)["cells"])
     for corner in config.corners:
         for kind in ("pmos", "nmos"):
             moved = [item.shift_v[corner.name] * 1e3 for item in shifts
@@ -258,7 +258,7 @@ def command_hci(args, config, netlist) -> int:
         return 0
     path = report_path("hci.md", args)
     tables = run_hci(netlist, cells, mission, config.mission, config.corners, BUILD, path, params,
-                     args.jobs, listed=config.cells)
+                     args.jobs, listed=config.cells, kit_cells=kit_models(config)["cells"])
     for corner, table in tables.items():
         entries = [entry for entries in table.values() for entry in entries.values()]
         moved = [entry["shift_v"] * 1e3 for entry in entries if not entry["no_isub"]]

@@ -328,3 +328,17 @@ def test_shift_above_the_supply_refused():
     assert "sky130_fd_sc_hd__inv_1 X0: PBTI shift of 1800" in text
     assert ("at tt_025C_1v80 is not below the 1.8 V stress supply of that corner "
             "(set large.toml)") in text
+
+
+def test_scan_enable_levels_in_the_report(params):
+    from egad.kit.library import ScanEnable
+
+    cell = "sky130_fd_sc_hd__sdfxtp_1"
+    mission = parse_mission(MISSION.read_text() + f'\n[[profile]]\nname = "scan"\n'
+                            f'[profile.probability.{cell}]\nSCE = 0.3\n', "mission.toml", CORNERS)
+    enable = ScanEnable("SCE", 0, 'test_cell signal_type "test_scan_enable"')
+    lines = bti.shift_report([], {"nbti": params}, mission, CORNERS, {cell: enable}).splitlines()
+    held = (f'| {cell} | SCE | uniform | 0, inactive | kit marks: test_cell signal_type '
+            '"test_scan_enable" |')
+    given = f"| {cell} | SCE | scan | 1 with p = 0.3 | profile scan |"
+    assert lines[lines.index(held) + 1] == given

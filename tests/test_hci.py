@@ -1242,3 +1242,29 @@ def test_hold_written_at_the_later_of_current_and_gate(current_ns, gate_ns):
     _, origin = hci.hold_values(simulate, bench, M, state, hci.Edge("CLK", "rise", (("D", 0),), 0))
     # no write step, so the state counts from 0: 1.25 times the later time, on the sample grid
     assert origin == pytest.approx(hci.WRITE_MARGIN * 3e-9, rel=0.01)
+
+
+# SCAN ENABLES IN THE REPORT
+
+def test_scan_enable_levels_in_the_report():
+    from egad.kit.library import ScanEnable
+
+    cell = "sky130_fd_sc_hd__sdfxtp_1"
+    mission = parse_mission(HEAD.format(clock=10.0) + '[[profile]]\nname = "uniform"\n'
+                            f'[[profile]]\nname = "scan"\n[profile.probability.{cell}]\n'
+                            'SCE = 0.3\n', "mission.toml", [TT])
+    entry = {**group_entry(2.0, 0.0, 1.9), "group": "X12", "instances": ["X12"],
+             "profile": "scan"}
+    tables = {TT: {cell: {"X12": entry}}}
+    enable = ScanEnable("SCE", 0, 'nextstate_type "scan_enable" and test_cell signal_type '
+                                  '"test_scan_enable"')
+    corners = [flow.load_config().corner(TT)]
+    text = hci.hci_report(tables, corners, mission, hci.load_set("default"), 20.0, 31.8, "",
+                          {cell: enable})
+    lines = text.splitlines()
+    held = (f'| {cell} | SCE | uniform | 0, inactive | kit marks: nextstate_type "scan_enable" '
+            'and test_cell signal_type "test_scan_enable" |')
+    given = f"| {cell} | SCE | scan | 1 with p = 0.3 | profile scan |"
+    assert lines[lines.index(held) + 1] == given
+    assert "scan enable" not in hci.hci_report(tables, corners, mission, hci.load_set("default"),
+                                               20.0, 31.8, "", {})

@@ -8,8 +8,8 @@ from pathlib import Path
 import pytest
 
 from egad.kit import library as kitlib
-from egad.kit.library import (KitError, arc_grid, kit_liberty_path, lef_area, read_kit,
-                               read_kit_models, scan_kit_models, supplies)
+from egad.kit.library import (KitError, ScanEnable, arc_grid, kit_liberty_path, lef_area,
+                               read_kit, read_kit_models, scan_enable, scan_kit_models, supplies)
 
 CASES = Path(__file__).parent / "cases"
 CELLS = ["sky130_fd_sc_hd__a21oi_1", "sky130_fd_sc_hd__buf_8"]
@@ -373,7 +373,8 @@ def test_models_small():
     assert cells["demo_latch"]["state"]["kind"] == "latch"
     assert cells["demo_icg"]["state"]["names"] == ["CLK GATE", "M0"]
     assert cells["demo_fill"] == {"pins": {}, "pg_pins": {"VGND": "primary_ground",
-                                  "VPWR": "primary_power"}, "state": None, "timing": []}
+                                  "VPWR": "primary_power"}, "state": None, "timing": [],
+                                  "nextstate_type": {}, "test_cell": None}
 
 
 DFF = 'ff ("IQ","IQ_N") {'
@@ -465,3 +466,88 @@ def test_models_cache_renewed_for_other_content(models_kit, tmp_path, monkeypatc
     assert len(scans) == 1
     assert models["source"] == str(kit_liberty_path("models", models_kit))
     assert json.loads(cache.read_text())["format"] == kitlib.MODELS_FORMAT
+
+
+def test_models_cache_of_the_format_before_the_scan_marks_is_read_again(models_kit, tmp_path,
+                                                                        monkeypatch):
+    cache_dir = tmp_path / "cache"
+    cache = cache_dir / "models_models.json"
+    read_kit_models("models", cache_dir=cache_dir, pdk_root=models_kit)
+    old = json.loads(cache.read_text())
+    old["format"] = 2
+    for entry in old["cells"].values():
+        del entry["nextstate_type"], entry["test_cell"]
+    cache.write_text(json.dumps(old))
+
+    scans = counted_scans(monkeypatch)
+    models = read_kit_models("models", cache_dir=cache_dir, pdk_root=models_kit)
+    assert len(scans) == 1
+    assert models["cells"]["demo_dff"]["test_cell"] is None
+
+
+# SCAN ENABLES
+
+BOTH_MARKS = 'nextstate_type "scan_enable" and test_cell signal_type "test_scan_enable"'
+
+
+def test_scan_enable_of_the_kit(models):
+    cells = models["cells"]
+    assert scan_enable(HD + "sdfxtp_1", cells[HD + "sdfxtp_1"]) == ScanEnable("SCE", 0, BOTH_MARKS)
+    # sedfxtp_1 marks its scan enable in the test_cell group alone
+    assert cells[HD + "sedfxtp_1"]["nextstate_type"] == {}
+    assert scan_enable(HD + "sedfxtp_1", cells[HD + "sedfxtp_1"]) == ScanEnable(
+        "SCE", 0, 'test_cell signal_type "test_scan_enable"')
+    assert scan_enable(HD + "dfrtp_1", cells[HD + "dfrtp_1"]) is None
+
+    found = {name: scan_enable(name, entry) for name, entry in cells.items()
+             if entry["test_cell"] is not None}
+    assert len(found) == 24
+    assert {(enable.pin, enable.inactive) for enable in found.values()} == {("SCE", 0)}
+
+
+@pytest.fixture(scope="module")
+def scan_cells():
+    return scan_kit_models(CASES / "kitlib_scan.lib")["cells"]
+
+
+@pytest.mark.parametrize("cell, pin, inactive, marks", [
+    ("demo_sdff", "SCE", 0, BOTH_MARKS),
+    ("demo_sdff_low", "SCE_B", 1,
+     'nextstate_type "scan_enable" and test_cell signal_type "test_scan_enable_inverted"'),
+    ("demo_sedff", "SCE", 0, 'test_cell signal_type "test_scan_enable"'),
+])
+def test_scan_enable_found(scan_cells, cell, pin, inactive, marks):
+    assert scan_enable(cell, scan_cells[cell]) == ScanEnable(pin, inactive, marks)
+
+
+@pytest.mark.parametrize("cell, match", [
+    ("demo_sdff_swapped", "demo_sdff_swapped: pin SCD has nextstate_type scan_enable, but the "
+                          "test_cell group marks SCE as the scan enable"),
+    ("demo_sdff_scan_in", "demo_sdff_scan_in: the test_cell group marks SCE as the scan enable "
+                          r"\(test_scan_enable\), but the pin has nextstate_type scan_in"),
+    ("demo_sdff_unmarked", "demo_sdff_unmarked: its test_cell group gives no pin signal_type "
+                           "test_scan_enable or test_scan_enable_inverted"),
+    ("demo_sdff_two", "demo_sdff_two: its test_cell group gives SCD and SCE"),
+    ("demo_sdff_untested", "demo_sdff_untested: pin SCE has nextstate_type scan_enable, but the "
+                           "cell has no test_cell group"),
+])
+def test_scan_enable_refused(scan_cells, cell, match):
+    with pytest.raises(KitError, match=match):
+        scan_enable(cell, scan_cells[cell])
+
+
+def test_scan_enable_that_is_no_input_of_the_cell(scan_cells):
+    entry = scan_cells["demo_sedff"]
+    pins = {name: pin for name, pin in entry["pins"].items() if name != "SCE"}
+    with pytest.raises(KitError, match="demo_sedff: the test_cell group marks SCE as the scan "
+                                       "enable, which is not an input pin"):
+        scan_enable("demo_sedff", {**entry, "pins": pins})
+
+
+def test_scan_enable_of_a_garbled_test_cell(tmp_path):
+    text = (CASES / "kitlib_scan.lib").read_text()
+    first = text.index("test_cell () {")
+    path = tmp_path / "garbled.lib"
+    path.write_text(text[:first] + "test_cell () {\n        }\n        " + text[first:])
+    with pytest.raises(KitError, match=f"{re.escape(str(path))}: cell demo_sdff: 2 test_cell"):
+        scan_kit_models(path)

@@ -4,9 +4,11 @@ import pytest
 
 from egad.ageing import hci
 from egad.ageing.mission import MISSION, Mission, MissionError, Profile, load_mission
-from egad.ageing.states import (StateError, cell_states, leak_levels, next_one, stored_probability,
+from egad.ageing.states import (SCAN, StateError, cell_states, leak_levels, next_one,
+                                scan_enables, sequential_tables, stored_probability,
                                 write_points)
-from egad.ageing.stress import LEAKED_SOURCE, sequential_map, state_alphas
+from egad.ageing.stress import LEAKED_SOURCE, cell_alphas, sequential_map, state_alphas
+from egad.kit.library import ScanEnable
 from egad.kit.netlist import parse_netlist
 from egad.logic.sequential import FF, SequentialModel
 from egad.logic.switchlevel import Level
@@ -15,6 +17,7 @@ CASES = Path(__file__).parent / "cases"
 CORNERS = ["tt_025C_1v80", "ss_n40C_1v28"]
 HD = "sky130_fd_sc_hd__"
 DFXTP, DFRTP, DLXTP, EDFXTP = (HD + name for name in ("dfxtp_1", "dfrtp_1", "dlxtp_1", "edfxtp_1"))
+SDFXTP, SDFRTP = HD + "sdfxtp_1", HD + "sdfrtp_1"
 
 
 @pytest.fixture(scope="module")
@@ -273,3 +276,121 @@ def test_an_open_latch_holds_its_data(kit):
     count = hci.state_edge_count(edge, table, profile, 0.5, 10e6, 1.0)
     # IQ = 0 follows from D = 0 with the latch open, so only the gate's level weighs
     assert count == pytest.approx(10e6 * 0.32 / 2 * 0.5)
+
+
+# SCAN ENABLES
+
+@pytest.fixture(scope="module")
+def scan_tables(kit, kit_models):
+    return sequential_tables(kit, [SDFXTP, SDFRTP], kit_models["cells"])
+
+
+def test_a_scan_enable_sits_at_its_inactive_level(scan_tables):
+    table = scan_tables[SDFXTP]
+    assert table.scan == ScanEnable(
+        "SCE", 0, 'nextstate_type "scan_enable" and test_cell signal_type "test_scan_enable"')
+    assert [table.role(pin) for pin in ("SCE", "SCD")] == [SCAN, "data"]
+    mission = load_mission(CORNERS, MISSION)
+    assert table.probabilities(mission.profiles[0], 0.5) == {
+        "CLK": 0.5, "D": 0.5, "SCD": 0.5, "SCE": 0.0}
+    assert table.probabilities(profile_of(SDFXTP, SCE=0.3), 0.5)["SCE"] == 0.3
+
+
+def test_scan_enables_of_a_cell_list(kit, kit_models):
+    inverter = HD + "inv_1"
+    found = scan_enables(kit, [inverter, DFXTP, SDFXTP], kit_models["cells"])
+    assert list(found) == [SDFXTP] and found[SDFXTP].pin == "SCE"
+    # a cell that holds no state has no scan enable to look up
+    assert scan_enables(kit, [inverter], None) == {}
+
+
+def test_an_active_low_scan_enable_sits_at_1(kit):
+    table = cell_states(kit.cell(SDFXTP), scan=ScanEnable("SCE", 1, "made up"))
+    assert table.probabilities(profile_of(SDFXTP), 0.5)["SCE"] == 1.0
+
+
+def test_a_scan_flip_flop_needs_the_kit_marks(kit, kit_models):
+    with pytest.raises(StateError, match=f"{SDFXTP}: no model from the kit's Liberty"):
+        sequential_tables(kit, [SDFXTP], None)
+    with pytest.raises(StateError, match=f"{SDFXTP}: no model from the kit's Liberty"):
+        sequential_tables(kit, [SDFXTP], {DFXTP: kit_models["cells"][DFXTP]})
+    with pytest.raises(StateError, match="marks CLK as the scan enable, but the transistors make "
+                                         "it no data input"):
+        cell_states(kit.cell(SDFXTP), scan=ScanEnable("CLK", 0, "made up"))
+
+
+def test_an_inactive_scan_enable_cannot_toggle(kit, scan_tables):
+    def mission(value: str):
+        return sequential_mission(f'[[profile]]\nname = "p"\n[profile.activity.{SDFXTP}]\n'
+                                  f'SCE = {value}\n')
+
+    pins = {SDFXTP: ["CLK", "D", "SCD", "SCE"]}
+    mission("0").check_cells(pins, kit.subckts, {SDFXTP: scan_tables[SDFXTP]})
+    with pytest.raises(MissionError, match=r"SCE an activity of 1e-09 toggles per cycle, above "
+                                           r"2 min\(p, 1 - p\) = 0 for p = 0, the inactive level "
+                                           "at which the scan enable SCE sits"):
+        mission("1e-9").check_cells(pins, kit.subckts, {SDFXTP: scan_tables[SDFXTP]})
+
+
+# The scan mux of sdfxtp_1 and sdfrtp_1 from the kit netlist: the mux node M = !(SCE ? SCD : D)
+# is pulled up through a PMOS gated by SCE in series with one gated by D, and through one gated
+# by SCD in series with one gated by !SCE (an inverter of SCE); it is pulled down through an
+# NMOS gated by !SCE in series with one gated by D, and through one gated by SCE in series with
+# one gated by SCD. With SCE held at 0, !SCE is 1 for the whole mission.
+SCAN_MUX = {
+    SDFXTP: {
+        # SCE inverter, pull-up and pull-down: gate SCE = 0 on VPWR, always stressed
+        ("pmos", "X8"): lambda d, scd: 1.0,
+        ("nmos", "X14"): lambda d, scd: 0.0,
+        # D branch: its head (gate SCE) and foot (gate !SCE) sit on the rails and stay on
+        ("pmos", "X4"): lambda d, scd: 1.0,
+        ("nmos", "X27"): lambda d, scd: 1.0,
+        # D devices: their far end is held at the rail by the head or foot, so D alone decides
+        ("pmos", "X13"): lambda d, scd: 1.0 - d,
+        ("nmos", "X12"): lambda d, scd: d,
+        # SCD branch: the series devices gated by !SCE (PMOS) and SCE (NMOS) are off
+        ("pmos", "X23"): lambda d, scd: 0.0,
+        ("nmos", "X15"): lambda d, scd: 0.0,
+        # SCD devices sit on the rails, so the scan input still stresses them
+        ("pmos", "X10"): lambda d, scd: 1.0 - scd,
+        ("nmos", "X26"): lambda d, scd: scd,
+    },
+    # the same mux in sdfrtp_1: X23 and X32 invert SCE, X20 and X3 head and foot the D branch,
+    # X4 and X16 are gated by D, X17 and X18 are the SCD branch's series devices, X15 and X33
+    # are gated by SCD
+    SDFRTP: {
+        ("pmos", "X23"): lambda d, scd: 1.0,
+        ("nmos", "X32"): lambda d, scd: 0.0,
+        ("pmos", "X20"): lambda d, scd: 1.0,
+        ("nmos", "X3"): lambda d, scd: 1.0,
+        ("pmos", "X4"): lambda d, scd: 1.0 - d,
+        ("nmos", "X16"): lambda d, scd: d,
+        ("pmos", "X17"): lambda d, scd: 0.0,
+        ("nmos", "X18"): lambda d, scd: 0.0,
+        ("pmos", "X15"): lambda d, scd: 1.0 - scd,
+        ("nmos", "X33"): lambda d, scd: scd,
+    },
+}
+
+
+@pytest.mark.parametrize("cell", [SDFXTP, SDFRTP])
+@pytest.mark.parametrize("d, scd", [(0.5, 0.5), (0.2, 0.7)])
+def test_scan_mux_alpha_by_hand(kit, scan_tables, cell, d, scd):
+    table = scan_tables[cell]
+    probability = table.probabilities(profile_of(cell, D=d, SCD=scd), 0.5)
+    for (kind, device), figure in SCAN_MUX[cell].items():
+        smap = sequential_map(kit.cell(cell), kind, table)
+        alpha = state_alphas(smap, table.state_probabilities(probability))[device]
+        assert alpha == pytest.approx(figure(d, scd), abs=1e-12), (kind, device)
+
+
+def test_scan_mux_alpha_with_the_scan_enable_given(kit, scan_tables):
+    # SCE = 1 for 0.3 of the lifetime: the inverter and the D branch's head and foot follow it
+    table = scan_tables[SDFXTP]
+    mission = sequential_mission(f'[[profile]]\nname = "scan"\n[profile.probability.{SDFXTP}]\n'
+                                 'SCE = 0.3\n')
+    figures = {("pmos", "X8"): 0.7, ("nmos", "X14"): 0.3, ("pmos", "X4"): 0.7,
+               ("nmos", "X27"): 0.7}
+    for (kind, device), figure in figures.items():
+        _, worst = cell_alphas(sequential_map(kit.cell(SDFXTP), kind, table), mission)
+        assert worst[device] == (pytest.approx(figure, abs=1e-12), "scan")

@@ -360,3 +360,38 @@ def test_a_latch_states_in_the_report(kit):
     assert "| D | GATE | IQ | P uniform |" in text
     assert "| D=1 GATE=0 IQ=1 | D=1 GATE=1 | GATE=0 |" in text
     assert "P(IQ = 1) = π = 0.5 under uniform" in text
+
+
+SDFXTP = "sky130_fd_sc_hd__sdfxtp_1"
+SCAN_ROWS = [
+    f'| {SDFXTP} | SCE | uniform | 0, inactive | kit marks: nextstate_type "scan_enable" and '
+    'test_cell signal_type "test_scan_enable" |',
+    f"| {SDFXTP} | SCE | scan | 1 with p = 0.3 | profile scan |"]
+
+
+def scan_mission():
+    from egad.ageing.mission import MISSION, parse_mission
+
+    text = (MISSION.read_text() + f'\n[[profile]]\nname = "scan"\n'
+            f'[profile.probability.{SDFXTP}]\nSCE = 0.3\n')
+    return parse_mission(text, "mission.toml", CORNERS)
+
+
+def test_scan_enable_levels_in_the_report(kit, kit_models):
+    from egad.ageing.states import sequential_tables
+    from egad.ageing.stress import sequential_map
+
+    mission = scan_mission()
+    table = sequential_tables(kit, [SDFXTP], kit_models["cells"])[SDFXTP]
+    smap = sequential_map(kit.cell(SDFXTP), "nmos", table)
+    text = stress_report([smap], {(smap.cell, "nmos"): cell_alphas(smap, mission)}, [], mission,
+                         [])
+    lines = text.splitlines()
+    assert lines[lines.index(SCAN_ROWS[0]) + 1] == SCAN_ROWS[1]
+    assert "A scan enable sits at its inactive level for the whole mission" in text
+
+    # a flip-flop without a scan enable gets no such lines
+    dfxtp = sequential_map(kit.cell("sky130_fd_sc_hd__dfxtp_1"), "nmos")
+    text = stress_report([dfxtp], {(dfxtp.cell, "nmos"): cell_alphas(dfxtp, mission)}, [],
+                         mission, [])
+    assert "scan enable" not in text

@@ -850,7 +850,10 @@ def coverage_note(cells: list, kept: list, unextracted: list, faults: list, buil
 
 
 def hci_report(tables: dict, corners: list, mission, params: HciSet, calibrated_mv: float,
-               cold_mv: float, note: str = "") -> str:
+               cold_mv: float, note: str = "", enables: dict | None = None) -> str:
+    """enables holds the ScanEnable of each flip-flop of the tables that has one, by cell."""
+    from egad.ageing.states import scan_lines
+
     cal = params.calibration
     names = [corner.name for corner in corners]
     lines = ["# Hot-carrier injection", "",
@@ -868,6 +871,7 @@ def hci_report(tables: dict, corners: list, mission, params: HciSet, calibrated_
              "direction. Over several profiles each device takes its largest age. Toggles of two "
              "inputs at once are not modelled.", "",
              SEQUENTIAL_NOTE, "",
+             *scan_lines(enables or {}, mission),
              PMOS_NOTE, "",
              "| parameter | value | source |", "|---|---|---|",
              f"| m | {params.m:.6g} | {params.sources['m']} |",

@@ -97,7 +97,7 @@ class Mission:
         """One check over the run's cells; a kit cell outside the run is left for its own run.
 
         states_of holds the CellStates of the run's flip-flops and latches, whose clock takes
-        the duty and whose clear or preset sits inactive unless a profile gives it.
+        the duty and whose clear, preset or scan enable sits inactive unless a profile gives it.
         """
         for profile in self.profiles:
             named = [(cell, pins) for table in (profile.probability, profile.activity)
@@ -118,8 +118,8 @@ class Mission:
 
     def check_sequential(self, profile, table):
         """A clock pin takes the duty and no activity; every other input's activity stays
-        within 2 min(p, 1 - p) of its probability, a clear's or preset's inactive level unless
-        given."""
+        within 2 min(p, 1 - p) of its probability, the inactive level of a clear, preset or
+        scan enable unless given."""
         cell = table.cell
         given = profile.probability.get(cell, {})
         toggles = profile.activity.get(cell, {})
@@ -135,10 +135,13 @@ class Mission:
         for pin, value in toggles.items():
             p = probability[pin]
             if value > activity_limit(p):
+                held = (f", the inactive level at which the {table.role_name(pin)} {pin} sits "
+                        "unless the profile gives it a probability"
+                        if table.held(profile, pin) else "")
                 raise MissionError(
                     f"{self.path}: profile {profile.name} gives {cell} {pin} an activity of "
                     f"{value:g} toggles per cycle, above 2 min(p, 1 - p) = "
-                    f"{activity_limit(p):g} for p = {p:g}")
+                    f"{activity_limit(p):g} for p = {p:g}{held}")
 
 
 def kit_corners() -> list:

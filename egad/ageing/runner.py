@@ -7,7 +7,7 @@ from pathlib import Path
 from egad import flow
 from egad.ageing import agednet, bti, hci, idvg
 from egad.ageing.mission import BTI
-from egad.ageing.states import sequential_tables
+from egad.ageing.states import scan_enables, sequential_tables
 from egad.ageing.stress import cell_alphas, cell_map
 from egad.kit.extract import device_map, extracted_path, read_extracted
 from egad.kit.netlist import subckt_text
@@ -187,13 +187,17 @@ def device_shifts(subckt, mission, sets: dict, corners: list, build: Path,
 
 
 def run_shift(netlist, cells: list, mission, corners: list, build: Path, report: Path,
-              sets: dict, mission_file: Path, hci_params=None) -> list:
-    """Shift per finger group, and aged copies of the extracted netlists through the map."""
+              sets: dict, mission_file: Path, hci_params=None,
+              kit_cells: dict | None = None) -> list:
+    """Shift per finger group, and aged copies of the extracted netlists through the map.
+
+    kit_cells holds the entries of read_kit_models, which mark the scan enables.
+    """
     from egad.logic.switchlevel import analyse
 
     names = [corner.name for corner in corners]
     inputs = {cell: list(analyse(netlist.cell(cell)).inputs) for cell in cells}
-    tables = sequential_tables(netlist, cells)
+    tables = sequential_tables(netlist, cells, kit_cells)
     mission.check_cells(inputs, netlist.subckts, tables)
     expected = {cell: None for cell in cells}
     if hci_params is not None:
@@ -224,7 +228,8 @@ def run_shift(netlist, cells: list, mission, corners: list, build: Path, report:
         table = merge_cells(path, bti.shift_json(shifts, sets, mission, corner))
         path.write_text(json.dumps(table, indent=1) + "\n")
     report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text(bti.shift_report(shifts, sets, mission, names))
+    enables = {cell: table.scan for cell, table in tables.items() if table.scan is not None}
+    report.write_text(bti.shift_report(shifts, sets, mission, names, enables))
     return shifts
 
 
@@ -286,18 +291,20 @@ def hci_inputs(mission_file: Path, params, netlist: Path) -> dict:
 
 
 def run_hci(netlist, cells: list, mission, mission_file: Path, corners: list, build: Path,
-            report: Path, params, workers=None, listed: list | None = None) -> dict:
+            report: Path, params, workers=None, listed: list | None = None,
+            kit_cells: dict | None = None) -> dict:
     """HCI age and shift of every NMOS, from one transient per input edge and side state.
 
     listed is the cell list in its order; the report holds its cells whose entries are still
-    current besides the run's. None stands for the run's cells alone.
+    current besides the run's. None stands for the run's cells alone. kit_cells holds the
+    entries of read_kit_models, which mark the scan enables.
     """
     from egad.kit.library import read_kit
     from egad.logic.switchlevel import analyse
     from egad.spice.characterise import pooled
 
     inputs = {cell: list(analyse(netlist.cell(cell)).inputs) for cell in cells}
-    states = sequential_tables(netlist, cells)
+    states = sequential_tables(netlist, cells, kit_cells)
     mission.check_cells(inputs, netlist.subckts, states)
     thresholds = {corner.name: read_kit(corner.name, cells, cache_dir=build / "kit")["thresholds"]
                   for corner in corners}
@@ -403,9 +410,11 @@ def run_hci(netlist, cells: list, mission, mission_file: Path, corners: list, bu
         path.write_text(json.dumps(fresh, indent=1) + "\n")
     shown_tables, note = report_tables(build, [corner.name for corner in corners], cells, tables,
                                        cells if listed is None else listed, mission_file, params)
+    shown_cells = list(dict.fromkeys(cell for table in shown_tables.values() for cell in table))
+    enables = scan_enables(netlist, shown_cells, kit_cells)
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text(hci.hci_report(shown_tables, corners, mission, params, calibrated, cold,
-                                     note))
+                                     note, enables))
     return tables
 
 

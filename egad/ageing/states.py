@@ -7,7 +7,7 @@ from egad.logic.function import parse_function, vector_text
 from egad.logic.sequential import explore, recognise
 from egad.logic.switchlevel import Level, analyse, find_root
 
-CLOCK, ASYNC, DATA = "clock", "async", "data"
+CLOCK, ASYNC, SCAN, DATA = "clock", "async", "scan", "data"
 WRITE_GAP_S = 1e-9               # from one write step to the next, and after the last
 
 
@@ -50,6 +50,7 @@ class CellStates:
     levels: list                  # per state: net -> Level
     moves: dict = field(default_factory=dict)   # (state index, pin) -> state index
     leaks: list = field(default_factory=list)   # per state: floating net -> rail leakage holds
+    scan: object = None                         # ScanEnable from the kit's marks
 
     def index(self, vector: dict, iq: int) -> int:
         key = (tuple((pin, vector[pin]) for pin in self.inputs), iq)
@@ -65,24 +66,42 @@ class CellStates:
             return CLOCK
         if pin in self.model.asynchronous:
             return ASYNC
+        if self.scan is not None and pin == self.scan.pin:
+            return SCAN
         return DATA
+
+    def role_name(self, pin: str) -> str:
+        if self.model.clear and self.model.clear[0] == pin:
+            return "clear"
+        if self.model.preset and self.model.preset[0] == pin:
+            return "preset"
+        return {CLOCK: "clock", ASYNC: "asynchronous input", SCAN: "scan enable",
+                DATA: "data input"}[self.role(pin)]
 
     def inactive(self, pin: str) -> int:
         for entry in (self.model.clear, self.model.preset):
             if entry and entry[0] == pin:
                 return 1 - entry[1]
-        raise StateError(f"{self.cell}: {pin} is no clear or preset")
+        if self.scan is not None and pin == self.scan.pin:
+            return self.scan.inactive
+        raise StateError(f"{self.cell}: {pin} is no clear, preset or scan enable")
+
+    def held(self, profile, pin: str) -> bool:
+        """True for a clear, preset or scan enable that sits at its inactive level, since the
+        profile gives it no probability."""
+        return (self.role(pin) in (ASYNC, SCAN)
+                and pin not in profile.probability.get(self.cell, {}))
 
     def probabilities(self, profile, duty: float) -> dict:
         """Share of time each input is 1: the clock duty for the clock or enable, the inactive
-        level for a clear or preset the profile does not give, the profile's value else."""
-        given = profile.probability.get(self.cell, {})
+        level for a clear, preset or scan enable the profile does not give, the profile's value
+        else."""
         found = {}
         for pin in self.inputs:
             role = self.role(pin)
             if role == CLOCK:
                 found[pin] = duty
-            elif role == ASYNC and pin not in given:
+            elif self.held(profile, pin):
                 found[pin] = float(self.inactive(pin))
             else:
                 found[pin] = profile.of(self.cell, pin)
@@ -233,9 +252,9 @@ def _decided(levels: dict, cell) -> bool:
     return all(levels[net] != Level.X for net in nets)
 
 
-def cell_states(subckt, rails=None) -> CellStates:
+def cell_states(subckt, rails=None, scan=None) -> CellStates:
     """Every (vector, IQ) that single input changes reach from the all-X start, written by the
-    shortest such sequence.
+    shortest such sequence. scan is the cell's ScanEnable from the kit's marks, if any.
 
     A net that keeps charge with no path to a rail counts as floating. A sequence from the
     all-X start writes its state from any start, since X stands for either
@@ -249,6 +268,10 @@ def cell_states(subckt, rails=None) -> CellStates:
     inputs, outputs = list(graph.inputs), list(graph.outputs)
     if not any(text in ("IQ", "IQ_N") for text in model.output_functions.values()):
         raise StateError(f"{subckt.name}: no output shows the stored value")
+    if scan is not None and scan.pin not in model.data:
+        raise StateError(f"{subckt.name}: the kit marks {scan.pin} as the scan enable, but the "
+                         f"transistors make it no data input of the next state "
+                         f"(data {', '.join(model.data) or 'none'})")
     count = len(inputs)
 
     # shortest path from a start node to each node
@@ -305,15 +328,56 @@ def cell_states(subckt, rails=None) -> CellStates:
                                  "the stored value or a net undecided")
             moves[(position, pin)] = number[target]
     return CellStates(subckt.name, model, inputs, outputs, states, levels, moves,
-                      [leak_levels(own, subckt) for own in levels])
+                      [leak_levels(own, subckt) for own in levels], scan)
 
 
-def sequential_tables(netlist, cells: list) -> dict:
-    """The states of every cell of the list that holds state, by cell."""
+def kit_scan_enable(cell: str, kit_cells):
+    """The cell's ScanEnable, or None, from the entries of read_kit_models."""
+    from egad.kit.library import scan_enable
+
+    if kit_cells is None or cell not in kit_cells:
+        raise StateError(f"{cell}: no model from the kit's Liberty, so its scan enable is not "
+                         "known")
+    return scan_enable(cell, kit_cells[cell])
+
+
+def scan_enables(netlist, cells: list, kit_cells) -> dict:
+    """The scan enable of every cell of the list that holds state and has one, by cell."""
     from egad.logic.sequential import holds_state
 
-    return {cell: cell_states(netlist.cell(cell)) for cell in cells
-            if holds_state(netlist.cell(cell))}
+    found = {cell: kit_scan_enable(cell, kit_cells) for cell in cells
+             if holds_state(netlist.cell(cell))}
+    return {cell: enable for cell, enable in found.items() if enable is not None}
+
+
+def sequential_tables(netlist, cells: list, kit_cells) -> dict:
+    """The states of every cell of the list that holds state, by cell; kit_cells holds the
+    entries of read_kit_models that mark the scan enables."""
+    from egad.logic.sequential import holds_state
+
+    return {cell: cell_states(netlist.cell(cell), scan=kit_scan_enable(cell, kit_cells))
+            for cell in cells if holds_state(netlist.cell(cell))}
+
+
+def scan_lines(enables: dict, mission) -> list:
+    """Report lines giving the level of every scan enable under each profile, and its source."""
+    if not enables:
+        return []
+    lines = ["A scan enable sits at its inactive level for the whole mission unless a profile "
+             "gives it a probability, since the chip spends its life in mission mode. The kit's "
+             "Liberty marks it in the cell's test_cell group (signal_type) and, for most cells, "
+             "on the pin itself (nextstate_type), and the two marks must agree. The scan input "
+             "stays a data input.", "",
+             "| cell | scan enable | profile | level | from |", "|---|---|---|---|---|"]
+    for cell, enable in enables.items():
+        for profile in mission.profiles:
+            given = profile.probability.get(cell, {}).get(enable.pin)
+            if given is None:
+                level, source = f"{enable.inactive}, inactive", f"kit marks: {enable.marks}"
+            else:
+                level, source = f"1 with p = {given:g}", f"profile {profile.name}"
+            lines.append(f"| {cell} | {enable.pin} | {profile.name} | {level} | {source} |")
+    return lines + [""]
 
 
 # WRITE SEQUENCES

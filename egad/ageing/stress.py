@@ -481,6 +481,8 @@ SEQUENTIAL_NOTE = (
 
 def stress_report(maps: list, alphas: dict, ops: list, mission, corners: list,
                   spice: str | None = None) -> str:
+    from egad.ageing.states import scan_lines
+
     profiles = [profile.name for profile in mission.profiles]
     kinds = list(dict.fromkeys(smap.kind for smap in maps))
     lines = ["# Stress map", "", ASSUMPTION, "",
@@ -496,6 +498,8 @@ def stress_report(maps: list, alphas: dict, ops: list, mission, corners: list,
     sequential = [smap for smap in maps if isinstance(smap, SequentialMap)]
     if sequential:
         lines += [SEQUENTIAL_NOTE + f" Clock duty {mission.clock_duty:g} (assumption).", ""]
+        lines += scan_lines({smap.cell: smap.table.scan for smap in sequential
+                             if smap.table.scan is not None}, mission)
     for kind in kinds:
         lines += [f"{kind.upper()} marks:", ""] + LEGEND[kind] + [""]
 
@@ -628,15 +632,16 @@ class StressRun:
 
 
 def run_stress(netlist, cells: list, mission, corners: list, build: Path,
-               report_path: Path, write_cell_netlist, supplies: dict | None = None) -> StressRun:
-    """supplies maps each cell to its pg_pins, pin to pg_type, from the kit's Liberty."""
-    from egad.ageing.states import StateError, cell_states
-    from egad.logic.sequential import holds_state
+               report_path: Path, write_cell_netlist, supplies: dict | None = None,
+               kit_cells: dict | None = None) -> StressRun:
+    """supplies maps each cell to its pg_pins, pin to pg_type, and kit_cells to its entry of
+    read_kit_models, both from the kit's Liberty."""
+    from egad.ageing.states import StateError, sequential_tables
 
     subckts = [netlist.cell(cell) for cell in cells]
     kinds = mission.stressed_kinds()
     try:
-        tables = {subckt.name: cell_states(subckt) for subckt in subckts if holds_state(subckt)}
+        tables = sequential_tables(netlist, cells, kit_cells)
     except StateError as error:
         raise StressError(str(error)) from None
     maps = [cell_map(subckt, kind, tables.get(subckt.name)) for subckt in subckts

@@ -3,6 +3,7 @@ from __future__ import annotations
 import json
 import os
 import re
+from dataclasses import dataclass
 from pathlib import Path
 
 from liberty.parser import parse_liberty
@@ -26,7 +27,7 @@ NOMINAL_KEYS = ("nom_voltage", "nom_temperature", "nom_process")
 CONDITION_KEYS = ("voltage", "process", "temperature")
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
-MODELS_FORMAT = 2
+MODELS_FORMAT = 3
 DIRECTIONS = ("input", "output", "inout", "internal")
 STATE_KEYS = {
     "ff": ("clocked_on", "next_state"),
@@ -36,6 +37,7 @@ STATE_KEYS = {
 STATE_GROUPS = tuple(STATE_KEYS)
 BANK_GROUPS = ("ff_bank", "latch_bank")
 CLEAR_PRESET_VALUES = ("L", "H", "N", "T", "X")
+SCAN_SIGNALS = {"test_scan_enable": 0, "test_scan_enable_inverted": 1}  # inactive level
 
 
 class KitError(Exception):
@@ -407,7 +409,33 @@ def _model(cell: Group, where: str) -> dict:
                 raise KitError(f"{where}: pg_pin {name} given twice")
             pg_pins[name] = _text(_required(pin, "pg_type", f"{where} pg_pin {name}"))
 
-    return {"pins": pins, "pg_pins": pg_pins, "state": _state(cell, where), "timing": timing}
+    return {"pins": pins, "pg_pins": pg_pins, "state": _state(cell, where), "timing": timing,
+            "nextstate_type": _marks(cell.get_groups("pin"), "nextstate_type", where),
+            "test_cell": _test_cell(cell, where)}
+
+
+def _marks(pins: list, key: str, where: str) -> dict:
+    found = {}
+    for pin in pins:
+        names = _pin_names(pin, where)
+        value = _optional(pin, key, f"{where} pin {names[0]}")
+        if value is not None:
+            found.update(dict.fromkeys(names, value))
+    return found
+
+
+def _test_cell(cell: Group, where: str):
+    """signal_type per pin of the cell's test_cell group, None for a cell without one."""
+    groups = cell.get_groups("test_cell")
+    if not groups:
+        return None
+    if len(groups) > 1:
+        raise KitError(f"{where}: {len(groups)} test_cell groups")
+    inner = f"{where} test_cell"
+    pins = groups[0].get_groups("pin")
+    found = dict.fromkeys((name for pin in pins for name in _pin_names(pin, inner)))
+    found.update(_marks(pins, "signal_type", inner))
+    return found
 
 
 def scan_kit_models(path) -> dict:
@@ -446,6 +474,50 @@ def read_kit_models(corner: str, cache_dir="build/kit", pdk_root=None, kit: str 
     partial.write_text(json.dumps({**models, "format": MODELS_FORMAT}) + "\n")
     os.replace(partial, cache)
     return models
+
+
+@dataclass(frozen=True)
+class ScanEnable:
+    pin: str
+    inactive: int
+    marks: str                    # the kit marks it was found from
+
+
+def scan_enable(cell: str, entry: dict) -> ScanEnable | None:
+    """The scan enable of one cell entry of read_kit_models, from the signal_type of its
+    test_cell group and the nextstate_type of its own pin, which must agree."""
+    own = entry["nextstate_type"]
+    marked = [pin for pin, kind in own.items() if kind == "scan_enable"]
+    test = entry["test_cell"]
+    if test is None:
+        if marked:
+            raise KitError(f"{cell}: pin {', '.join(marked)} has nextstate_type scan_enable, but "
+                           "the cell has no test_cell group to give its active level")
+        return None
+
+    found = [pin for pin, kind in test.items() if kind in SCAN_SIGNALS]
+    if not found:
+        raise KitError(f"{cell}: its test_cell group gives no pin signal_type "
+                       f"{' or '.join(SCAN_SIGNALS)}, so its scan enable is not found")
+    if len(found) > 1:
+        raise KitError(f"{cell}: its test_cell group gives {' and '.join(found)} a scan "
+                       "enable's signal_type, where one pin is expected")
+    pin = found[0]
+    for other in marked:
+        if other != pin:
+            raise KitError(f"{cell}: pin {other} has nextstate_type scan_enable, but the "
+                           f"test_cell group marks {pin} as the scan enable ({test[pin]}) and "
+                           f"{other} as {test.get(other) or 'nothing'}")
+    if own.get(pin, "scan_enable") != "scan_enable":
+        raise KitError(f"{cell}: the test_cell group marks {pin} as the scan enable "
+                       f"({test[pin]}), but the pin has nextstate_type {own[pin]}")
+    if entry["pins"].get(pin, {}).get("direction") != "input":
+        raise KitError(f"{cell}: the test_cell group marks {pin} as the scan enable, which is "
+                       "not an input pin of the cell")
+    marks = f'test_cell signal_type "{test[pin]}"'
+    if pin in own:
+        marks = f'nextstate_type "scan_enable" and {marks}'
+    return ScanEnable(pin, SCAN_SIGNALS[test[pin]], marks)
 
 
 def supplies(entry: dict) -> dict:

@@ -79,6 +79,8 @@ The operating-point check runs `decks/op.sp` once per cell and corner and sets t
 A sequential cell's static states are its input vectors with the stored value IQ (`egad/ageing/states.py`). The state graph of the function stage gives them: every (vector, IQ) reached with every net decided, each written by the shortest sequence of single input changes from the all-X start. Since X stands for either value, that sequence writes the state from any start. A net that keeps charge with no path to a rail counts as floating, and every other sequence found that reaches the same vector and IQ must give every net the same level, else the cell is refused. dfxtp_1 has 8 states, dfrtp_1 12 (IQ = 0 only while RESET_B = 0) and dlxtp_1 6 (IQ = D while GATE = 1).
 
 - Probabilities (both assumptions, stated in `config/mission.toml`): the clock or enable is 1 for `clock_duty` (0.5), and a clear or preset sits at its inactive level unless the profile gives it a probability. A profile that gives the clock another probability, or an activity, is refused with the pin named, and so is an activity above 2 min(p, 1 - p) of a data input or of a clear at its inactive level (p = 1, so no toggle).
+- A scan enable sits at its inactive level for the whole mission unless the profile gives it a probability, because a sensor chip spends its life in mission mode. It is read from the two marks of the kit's Liberty. The cell's `test_cell` group gives the pin `signal_type : "test_scan_enable"` (inactive at 0) or `"test_scan_enable_inverted"` (inactive at 1), and in 16 of the kit's 24 scan cells the pin itself also carries `nextstate_type : "scan_enable"` (sdfbbn, sdfbbp, sedfxtp and sedfxbp carry the `test_cell` mark only). A pin that one mark names and the other calls something else, two marked pins, and a `test_cell` group without a scan enable are refused with the cell named. The scan input stays a data input. An activity on a scan enable held inactive is refused as for a clear, and the refusal names the pin's role. The stress, HCI and shift reports give each scan enable's level under every profile and where it comes from.
+- With SCE = 0 under the default profile, sdfrtp_1's X20, X23 and X3 go from α = 0.5 to 1, X32 from 0.5 to 0, X17 and X18 from 0.25 to 0, and X4 and X16 (gated by D) from 0.375 to 0.5. The same devices of sdfxtp_1 (X4, X8, X27 to 1, X14, X15, X23 to 0, X12, X13 to 0.5) move alike, and no other device of either cell changes. `tests/test_states.py::test_scan_mux_alpha_by_hand` works these figures out from the mux of each cell.
 - P(IQ = 1) is the stationary probability π = P(next = 1 | IQ = 0) / (1 - P(next = 1 | IQ = 1) + P(next = 1 | IQ = 0)) over one cycle, with the data inputs independent of IQ, a clear or preset forcing IQ where asserted, and `data_in` for a latch. For next_state = D it is p(D); for edfxtp_1's (D&DE) | (IQ&!DE) it is p(D) too. A next state that never moves IQ is refused.
 - A state's probability is its vector's times P(IQ | vector): 1 where the vector admits one stored value (clear asserted, latch open), else π or 1 - π. α per device is the summed probability of the states that stress it, the worst over profiles as for combinational cells.
 - A floating net is held at a rail by leakage where every leakage path of its island (nets joined by conducting channels) leads there: the off channels to nets outside it and the junctions of its diffusions to their well. A device whose floating source is held at its stress rail is stressed (mark L). This came from the operating-point check: in dfrtp_1 with RESET_B = 0 and CLK = 0, X27's channel ends float between two off NMOS, and ngspice put its Vgs at VDD within 1e-7 V at both corners, a mismatch under the floating-source rule alone.
