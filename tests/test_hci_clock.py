@@ -181,7 +181,7 @@ def made_up_edges(windows, failing=()):
 
 
 @pytest.fixture
-def stage(kit, tt, ss, extracted, extracted_sequential, tmp_path, monkeypatch):
+def stage(kit, tt, ss, kit_models, extracted, extracted_sequential, tmp_path, monkeypatch):
     """run_hci on extracted cells with made-up edges, the calibration left out."""
     from egad.kit import library
 
@@ -206,7 +206,7 @@ def stage(kit, tt, ss, extracted, extracted_sequential, tmp_path, monkeypatch):
         mission_file.write_text(text)
         mission = parse_mission(text, str(mission_file), [TT, SS])
         found = run_hci(kit, cells, mission, mission_file, corners, build, tmp_path / "hci.md",
-                        params, 1)
+                        params, 1, kit_cells=kit_models["cells"])
         return found, requested, mission_file, params
     return build, run
 
@@ -341,8 +341,8 @@ def test_scan_flip_flop_edge_starts_once_written_at_ss(kit, ss, extracted_scan, 
 
 
 @pytest.mark.ngspice
-def test_30_mhz_refuses_tt_and_builds_ss(kit, tt, ss, extracted, extracted_sequential, tmp_path,
-                                         monkeypatch):
+def test_30_mhz_refuses_tt_and_builds_ss(kit, tt, ss, kit_models, extracted, extracted_sequential,
+                                         tmp_path, monkeypatch):
     from egad.kit import library
 
     build = tmp_path / "build"
@@ -358,7 +358,7 @@ def test_30_mhz_refuses_tt_and_builds_ss(kit, tt, ss, extracted, extracted_seque
     mission_file.write_text(mission_text(30.0))
     mission = parse_mission(mission_file.read_text(), str(mission_file), [TT, SS])
     found = run_hci(kit, [DLXTP], mission, mission_file, flow.load_config().corners, build,
-                    tmp_path / "hci.md", hci.load_set("default"))
+                    tmp_path / "hci.md", hci.load_set("default"), kit_cells=kit_models["cells"])
 
     # X16's tail after D rises with the latch closed runs past the 16.7 ns phase at tt alone
     assert list(found.refused) == [(DLXTP, TT)]

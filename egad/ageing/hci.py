@@ -958,7 +958,11 @@ def coverage_note(cells: list, kept: list, unextracted: list, faults: list, buil
 
 def hci_report(tables: dict, corners: list, mission, params: HciSet, calibrated_mv: float,
                cold_mv: float, note: str = "", refused: dict | None = None,
-               not_run: dict | None = None, totals: dict | None = None) -> str:
+               not_run: dict | None = None, totals: dict | None = None,
+               enables: dict | None = None) -> str:
+    """enables holds the ScanEnable of each flip-flop of the tables that has one, by cell."""
+    from egad.ageing.states import scan_lines
+
     cal = params.calibration
     names = [corner.name for corner in corners]
     lines = ["# Hot-carrier injection", "",
@@ -976,6 +980,7 @@ def hci_report(tables: dict, corners: list, mission, params: HciSet, calibrated_
              "direction. Over several profiles each device takes its largest age. Toggles of two "
              "inputs at once are not modelled.", "",
              SEQUENTIAL_NOTE, "",
+             *scan_lines(enables or {}, mission),
              PMOS_NOTE, "",
              "| parameter | value | source |", "|---|---|---|",
              f"| m | {params.m:.6g} | {params.sources['m']} |",
