@@ -146,13 +146,14 @@ def command_kit_function(args, config, netlist) -> int:
 
 def recognised_models(cells: list, netlist, models: dict) -> dict:
     """Recognised ff and latch models of the cells that hold state."""
-    from egad.logic.function import rails_of
+    from egad.logic.function import check_clock_gate, rails_of
     from egad.logic.sequential import holds_state, recognise_cell
     from egad.logic.switchlevel import analyse
 
     found = {}
     for cell in cells:
         entry = models["cells"].get(cell)
+        check_clock_gate(cell, entry)
         rails = rails_of(cell, entry["pg_pins"], entry["pins"]) if entry else None
         subckt = netlist.cell(cell)
         if holds_state(subckt, rails):
@@ -180,19 +181,18 @@ def mission_of(config):
 
 
 def command_stress(args, config, netlist) -> int:
-    from egad.ageing.stress import run_stress
+    from egad.ageing.stress import mismatch_text, run_stress
 
     cells = args.cells or config.cells
     mission = mission_of(config)
     path = report_path("stress.md", args)
     models = kit_models(config)["cells"]
     run = run_stress(netlist, cells, mission, config.corners, BUILD, path, flow.write_cell_netlist,
-                     {cell: models[cell]["pg_pins"] for cell in cells})
+                     {cell: models[cell]["pg_pins"] for cell in cells}, config.cells)
     print(f"stress: {len(cells)} cells, {len(run.ops)} device states at {len(config.corners)} "
           f"corners, {len(run.mismatches)} mismatches, report in {shown(path)}")
     for op in run.mismatches:
-        print(f"egad stress: {op.cell} {op.device} at {op.corner}, vector {op.index}: "
-              f"{op.state.status} but Vgs = {op.vgs:.4f} V", file=sys.stderr)
+        print(f"egad stress: {mismatch_text(op, run.maps)}", file=sys.stderr)
     return 1 if run.mismatches else 0
 
 
@@ -205,7 +205,7 @@ def command_shift(args, config, netlist) -> int:
     extracted_paths(cells, config)
     path = report_path("shift.md", args)
     shifts = run_shift(netlist, cells, mission, config.corners, BUILD, path, sets, config.mission,
-                       hci_set(mission))
+                       hci_set(mission), config.cells)
     for corner in config.corners:
         for kind in ("pmos", "nmos"):
             moved = [item.shift_v[corner.name] * 1e3 for item in shifts
@@ -277,7 +277,7 @@ def command_idvg(args, config, netlist) -> int:
     for corner in config.corners:
         aged_paths(cells, corner.name, config)
     path = report_path("idvg.md", args)
-    results = run_idvg(cells, config.corners, BUILD, path)
+    results = run_idvg(cells, config.corners, BUILD, path, config.cells)
     misses = [r for r in results if not r.passes]
     worst = max((abs(r.error) for r in results), default=0.0)
     print(f"idvg: {len(results)} aged devices at {len(config.corners)} corners, worst error "
@@ -708,6 +708,16 @@ def check_supplies(args, config):
             rails_of(cell, models[cell]["pg_pins"], models[cell]["pins"])
 
 
+def check_clock_gates(args, config):
+    """A stage after arcs takes no integrated clock gate, by the rule of function and arcs."""
+    from egad.logic.function import check_clock_gate
+
+    models = kit_models(config)["cells"]
+    named = list(config.cells) + list(getattr(args, "cells", None) or [])
+    for cell in dict.fromkeys(named):
+        check_clock_gate(cell, models.get(cell))
+
+
 # STALE REPORTS
 
 STALE = "> **Stale:**"
@@ -812,6 +822,7 @@ def main(argv=None) -> int:
             check_cells(args, config, netlist)
             if args.command in AFTER_ARCS:
                 check_supplies(args, config)
+                check_clock_gates(args, config)
             status = handler(args, config, netlist)
             outcome = "ended" if status == 0 else f"ended with exit {status}"
             return status

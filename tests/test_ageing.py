@@ -391,3 +391,146 @@ def test_hci_shift_at_the_stress_supply_refused(kit, extracted, kit_cache, tt, t
     # the lifetime scales every age, so the hint names it with the rates
     assert "V; check lifetime_years, clock_mhz, hci_edge and the activities in " in str(error.value)
     assert str(error.value).endswith("/mission.toml")
+
+
+# PROFILE OF EACH MECHANISM
+
+SS = "ss_n40C_1v28"
+
+
+def swapped_profiles(text: str) -> str:
+    head, *profiles = text.split("[[profile]]")
+    return "[[profile]]".join([head, *profiles[::-1]])
+
+
+def inv_hci_tables(kit, build: Path, mission_file: Path, params, profiles: dict) -> dict:
+    """inv_1's HCI tables as egad hci leaves them, with the profile of each corner given."""
+    from egad.ageing.runner import HCI_FORMAT, hci_inputs, hci_path
+
+    dmap = device_map(kit.cell(INV), read_extracted(build / "extracted", INV))
+    made = {INV: hci_inputs(mission_file, params, extracted_path(build / "extracted", INV))}
+    paths = {}
+    for corner, profile in profiles.items():
+        entries = {}
+        for names, instances, key in dmap.groups:
+            if key[0] == "nmos":
+                entry = {"group": dmap.label(names), "instances": list(instances), "age": 4e-6,
+                         "profile": profile, "shift_v": 2e-3, "edge": "A rise",
+                         "coupling_share": 0.0, "vds_max_v": 1.2, "no_isub": False,
+                         "settle_s": 0.5e-9, "settle_edge": "A rise", "after": 0.0,
+                         "after_edge": None}
+                entries.update({name: dict(entry) for name in names})
+        paths[corner] = hci_path(build, corner)
+        paths[corner].parent.mkdir(parents=True, exist_ok=True)
+        paths[corner].write_text(json.dumps({"format": HCI_FORMAT, "corner": corner,
+                                             "cells": {INV: entries}, "inputs": made}) + "\n")
+    return paths
+
+
+def test_each_mechanism_names_its_own_profile(kit, extracted, tmp_path):
+    # inv_1 X0 takes PBTI from high (alpha 0.9), its HCI part from low at tt and high at ss;
+    # X1 takes NBTI from low; the same whichever profile comes first
+    from egad.ageing import hci
+
+    build = tmp_path / "build"
+    shutil.copytree(extracted, build / "extracted")
+    corners = flow.load_config().corners
+    params = hci.load_set("default")
+    text = (CASES / "mission_high_low.toml").read_text()
+    for order, mission_text in (("high_first", text), ("low_first", swapped_profiles(text))):
+        mission_file = tmp_path / order / "mission.toml"
+        mission_file.parent.mkdir()
+        mission_file.write_text(mission_text)
+        mission = load_mission([corner.name for corner in corners], mission_file)
+        paths = inv_hci_tables(kit, build, mission_file, params, {TT: "low", SS: "high"})
+        run_shift(kit, [INV], mission, corners, build, build / "shift.md", load_sets(mission),
+                  mission_file, params)
+
+        profile = {corner: {device: entry["profile"] for device, entry in
+                            read_shift_json(shift_path(build, corner))["cells"][INV].items()}
+                   for corner in (TT, SS)}
+        assert profile == {TT: {"X0": {"pbti": "high", "hci": "low"}, "X1": {"nbti": "low"}},
+                           SS: {"X0": {"pbti": "high", "hci": "high"}, "X1": {"nbti": "low"}}}
+        rows = {line.split(" | ")[1]: line.split(" | ")[7]
+                for line in (build / "shift.md").read_text().splitlines()
+                if line.startswith(f"| {INV} | ")}
+        assert rows == {"X0": f"PBTI high, HCI low at {TT}, high at {SS}", "X1": "NBTI low"}, order
+
+        # one profile at both corners is named once
+        inv_hci_tables(kit, build, mission_file, params, {TT: "low", SS: "low"})
+        run_shift(kit, [INV], mission, corners, build, build / "shift.md", load_sets(mission),
+                  mission_file, params)
+        assert "| PBTI 0.9 | PBTI high, HCI low | " in (build / "shift.md").read_text()
+
+    # an HCI entry that names no profile fails by name
+    garbled = json.loads(paths[SS].read_text())
+    del garbled["cells"][INV]["X0"]["profile"]
+    paths[SS].write_text(json.dumps(garbled))
+    with pytest.raises(hci.HciError) as error:
+        run_shift(kit, [INV], mission, corners, build, build / "shift.md", load_sets(mission),
+                  mission_file, params)
+    assert str(error.value).startswith(f"{flow.shown(paths[SS])}: {INV} X0 does not name the "
+                                       "profile of its age")
+
+
+# REPORTS OF PART OF THE LIST
+
+def shift_entry() -> dict:
+    return {"kind": "pmos", "gate": "A", "alpha": {"nbti": 0.5}, "profile": {"nbti": "uniform"},
+            "shifts": {"nbti": 0.04}, "shift_v": 0.04, "instances": ["X0"], "fingers": ["X0"],
+            "hci_unknown": False}
+
+
+def test_shift_report_of_part_of_the_list_names_the_rest(kit, extracted, tmp_path):
+    # the shift tables hold nand2_1 from an earlier run, and a21oi_1 at tt alone
+    build = tmp_path / "build"
+    shutil.copytree(extracted, build / "extracted")
+    corners = flow.load_config().corners
+    path = CASES / "mission_nbti.toml"
+    mission = load_mission([corner.name for corner in corners], path)
+    for corner in (TT, SS):
+        cells = {NAND2: {"X0": shift_entry()}, **({A21OI: {"X1": shift_entry()}} if corner == TT
+                                                  else {})}
+        shift_path(build, corner).parent.mkdir(exist_ok=True)
+        shift_path(build, corner).write_text(json.dumps({"corner": corner, "cells": cells}))
+    listed = [A21OI, NAND2, INV]
+    run_shift(kit, [INV], mission, corners, build, build / "shift.md", load_sets(mission), path,
+              listed=listed)
+    lines = (build / "shift.md").read_text().splitlines()
+    assert lines[4] == (
+        f"This run shifted {INV}. The report covers part of the cell list. The shift tables in "
+        f"`{flow.shown(build / 'shift')}` keep the shifts of {NAND2} from earlier runs, which this "
+        f"report does not show, and hold none for {A21OI}. Run `egad shift` to shift the whole "
+        "list in one report.")
+    assert not any(line.startswith(f"| {NAND2} |") for line in lines)
+    assert NAND2 in read_shift_json(shift_path(build, SS))["cells"]
+
+    # the whole list gives no note
+    run_shift(kit, listed, mission, corners, build, build / "shift.md", load_sets(mission), path,
+              listed=listed)
+    assert (build / "shift.md").read_text().splitlines()[4].startswith("Each device shifts")
+
+
+@pytest.mark.ngspice
+def test_idvg_report_of_part_of_the_list_names_the_rest(kit, extracted, tmp_path):
+    # nand2_1 has aged netlists that this run leaves alone, a21oi_1 has none
+    from egad.ageing.runner import run_idvg
+
+    build = tmp_path / "build"
+    shutil.copytree(extracted, build / "extracted")
+    corners = flow.load_config().corners
+    path = CASES / "mission_nbti.toml"
+    mission = load_mission([corner.name for corner in corners], path)
+    run_shift(kit, [INV, NAND2], mission, corners, build, build / "shift.md", load_sets(mission),
+              path)
+    listed = [A21OI, NAND2, INV]
+    results = run_idvg([INV], corners, build, build / "idvg.md", listed)
+    assert {result.cell for result in results} == {INV}
+    lines = (build / "idvg.md").read_text().splitlines()
+    aged = flow.shown(build / "aged")
+    assert lines[4] == (
+        f"This run swept the aged devices of {INV}. The report covers part of the cell list. The "
+        f"aged netlists of {NAND2} in `{aged}` were not swept by this run. {A21OI} has no aged "
+        f"netlist in `{aged}` at every corner. Run `egad idvg` to sweep the whole list in one "
+        "report.")
+    assert lines[6].startswith("Each aged device")

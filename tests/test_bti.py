@@ -328,3 +328,15 @@ def test_shift_above_the_supply_refused():
     assert "sky130_fd_sc_hd__inv_1 X0: PBTI shift of 1800" in text
     assert ("at tt_025C_1v80 is not below the 1.8 V stress supply of that corner "
             "(set large.toml)") in text
+
+
+def test_coverage_note_names_each_left_out_cell_once():
+    assert bti.coverage_note(["a"], [], [], "build/shift", "egad shift") == ""
+    assert bti.coverage_note(["a"], ["b"], ["b"], "build/shift", "egad shift") == (
+        "This run shifted a. The report covers part of the cell list. The shift tables in "
+        "`build/shift` keep the shifts of b from earlier runs, which this report does not show. "
+        "Run `egad shift` to shift the whole list in one report.")
+    assert bti.coverage_note(["a"], ["b", "c"], [], "build/shift", "egad shift") == (
+        "This run shifted a. The report covers part of the cell list. The shift tables in "
+        "`build/shift` hold no shifts for b, c. Run `egad shift` to shift the whole list in one "
+        "report.")

@@ -251,6 +251,47 @@ def test_second_supply_refused_by_every_stage_after_arcs(project_build, parsed, 
     assert sorted(path.name for path in project_build.iterdir()) == [".lock", "kit"]
 
 
+# CLOCK GATES
+
+DLCLKP = "sky130_fd_sc_hd__dlclkp_1"
+SDLCLKP = "sky130_fd_sc_hd__sdlclkp_1"
+GATE_KINDS = {DLCLKP: "latch_posedge", SDLCLKP: "latch_posedge_precontrol"}
+
+
+def clock_gate_refusal(cell: str) -> str:
+    return (f"{cell}: an integrated clock gate (clock_gating_integrated_cell "
+            f"\"{GATE_KINDS[cell]}\" in the kit's Liberty), which this release does not "
+            "support; cell refused")
+
+
+@pytest.mark.parametrize("argv", [
+    ["stress"], ["extract"], ["hci"], ["shift"], ["idvg"], ["characterise"], ["refine"],
+    ["release"], ["derates"], ["libs"],
+    ["paths", "--design", str(DESIGNS / "trim_select.v"), "--top", "trim_select"],
+])
+def test_clock_gate_refused_by_every_stage_after_arcs(project_build, parsed, tmp_path, capsys, argv):
+    # nothing extracted, the HCI calibration cell neither
+    for cell in GATE_KINDS:
+        cells = one_corner_list(tmp_path / "cells.toml", [NAND2, cell])
+        assert cli.main(["--cells-file", str(cells), *argv]) == 1
+        out, err = capsys.readouterr()
+        assert out == ""
+        assert err == f"egad {argv[0]}: {clock_gate_refusal(cell)}\n"
+        assert sorted(path.name for path in project_build.iterdir()) == [".lock", "kit"]
+
+
+def test_clock_gates_refused_by_name_in_function_and_arcs(build, parsed, capsys):
+    assert cli.main(["function", "--cells", NAND2, *GATE_KINDS]) == 1
+    err = capsys.readouterr().err
+    for cell in GATE_KINDS:
+        assert f"egad function: {clock_gate_refusal(cell)}; not compared" in err
+    assert "fits neither" not in err
+    assert f"The stage reported `{clock_gate_refusal(DLCLKP)}`." in \
+        (build / "reports" / "function.md").read_text()
+    assert cli.main(["arcs", "--cells", SDLCLKP]) == 1
+    assert capsys.readouterr().err == f"egad arcs: {clock_gate_refusal(SDLCLKP)}\n"
+
+
 # REPORTS OF OTHER BUILD FOLDERS
 
 def test_committed_reports_only_from_the_default_build(build, parsed, monkeypatch, capsys):
@@ -413,6 +454,27 @@ def test_refused_cells_give_their_reason_on_screen(build, parsed, capsys):
 # FLIP-FLOPS AND LATCHES AFTER ARCS
 
 DFXTP = "sky130_fd_sc_hd__dfxtp_1"
+
+
+def test_stress_mismatch_names_the_state(build, parsed, monkeypatch, capsys):
+    from egad.ageing import stress
+    from egad.logic.switchlevel import Level
+
+    def planted(netlist, *args, **options):
+        maps = [stress.cell_map(netlist.cell(cell), "nmos") for cell in (NAND2, DFXTP)]
+        state = stress.DeviceState(Level.S1, Level.S0, stress.STRESSED)
+        ops = [stress.OpResult(NAND2, "tt_025C_1v80", 1.8, 2, "X1", state, 1.2, stress.MISMATCH,
+                               "nmos"),
+               stress.OpResult(DFXTP, "ss_n40C_1v28", 1.28, 3, "X27", state, 1.1, stress.MISMATCH,
+                               "nmos")]
+        return stress.StressRun(maps, {}, ops)
+
+    monkeypatch.setattr(stress, "run_stress", planted)
+    assert cli.main(["stress", "--cells", NAND2, DFXTP]) == 1
+    assert capsys.readouterr().err == (
+        f"egad stress: {NAND2} X1 at tt_025C_1v80, state A=1 B=0: stressed but Vgs = 1.2000 V\n"
+        f"egad stress: {DFXTP} X27 at ss_n40C_1v28, state CLK=0 D=1 IQ=1: stressed but "
+        "Vgs = 1.1000 V\n")
 
 
 def test_characterise_names_a_flip_flop_and_goes_on(build, parsed, capsys):

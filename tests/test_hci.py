@@ -393,6 +393,38 @@ def test_partial_run_report_keeps_the_current_listed_cells(partial_build):
     assert list(tables[TT]) == [A21OI, INV] and "part of the cell list" not in note
 
 
+def test_report_names_the_profile_of_each_age():
+    # X0 ages most under low at tt and under high at ss, X1 the other way round, X2 has no
+    # substrate current at ss
+    from egad.ageing.mission import load_mission
+
+    corners = [flow.load_config().corner(name) for name in (TT, SS)]
+    mission = load_mission([TT, SS], CASES / "mission_high_low.toml")
+    params = hci.load_set("default")
+
+    def entry(group: str, profile: str, no_isub=False) -> dict:
+        return {**group_entry(0.0 if no_isub else 2.0, 0.0, 1.2, no_isub), "group": group,
+                "instances": [group], "profile": profile}
+
+    tables = {TT: {INV: {"X0": entry("X0", "low"), "X1": entry("X1", "high"),
+                         "X2": entry("X2", "high")}},
+              SS: {INV: {"X0": entry("X0", "high"), "X1": entry("X1", "low"),
+                         "X2": entry("X2", "high", no_isub=True)}}}
+    text = hci.hci_report(tables, corners, mission, params, 20.0, 31.8)
+    devices = text.split("## Devices")[1].split("## Coupling")[0]
+    assert (f"| age {TT} | shift {TT} (mV) | edge {TT} | profile {TT} | age {SS} | shift {SS} (mV) "
+            f"| edge {SS} | profile {SS} | shift ratio |") in devices
+    cells = {line.split(" | ")[1]: (line.split(" | ")[6], line.split(" | ")[10])
+             for line in devices.splitlines() if line.startswith(f"| {INV} | ")}
+    assert cells == {"X0": ("low", "high"), "X1": ("high", "low"), "X2": ("high", "-")}
+
+    # one profile needs no column
+    single = parse_mission((CASES / "mission_high_low.toml").read_text().split("[[profile]]")[0]
+                           + '[[profile]]\nname = "uniform"\n', "case.toml", [TT, SS])
+    assert "profile" not in hci.hci_report(tables, corners, single, params, 20.0, 31.8).split(
+        "## Devices")[1].split("\n\n")[2]
+
+
 # EDGES, COUNTS AND PROFILES
 
 HEAD = """
@@ -451,19 +483,26 @@ def test_activity_zero_gives_no_shift():
 
 
 def test_activity_limit_edges():
-    # p = 0.3 allows 2 * 0.3 = 0.6 toggles per cycle
+    # p = 0.3 allows 2 * 0.3 = 0.6 toggles per cycle, checked against the run's cells
+    inputs = {A21OI: ["A1", "A2", "B1"]}
     base = '[[profile]]\nname = "p"\n[profile.probability.sky130_fd_sc_hd__a21oi_1]\nB1 = 0.3\n'
     mission = mission_of(base + "[profile.activity.sky130_fd_sc_hd__a21oi_1]\nB1 = 0.6\n")
+    mission.check_cells(inputs, {A21OI})
     assert mission.profiles[0].activity_of(A21OI, "B1") == 0.6
     assert mission.profiles[0].activity_of(A21OI, "A1") == 0.5
-    with pytest.raises(MissionError, match="sky130_fd_sc_hd__a21oi_1 B1 an activity of 0.6001"):
-        mission_of(base + "[profile.activity.sky130_fd_sc_hd__a21oi_1]\nB1 = 0.6001\n")
-    with pytest.raises(MissionError, match="A1 an activity of -0.1"):
+    over = mission_of(base + "[profile.activity.sky130_fd_sc_hd__a21oi_1]\nB1 = 0.6001\n")
+    with pytest.raises(MissionError, match="sky130_fd_sc_hd__a21oi_1 B1 an activity of 0.6001 "
+                                           "toggles per cycle, above 2 min"):
+        over.check_cells(inputs, {A21OI})
+    # a cell outside the run is left for its own run
+    over.check_cells({INV: ["A"]}, {A21OI, INV})
+    with pytest.raises(MissionError, match="A1 an activity of -0.1 toggles per cycle, below 0"):
         mission_of(base + "[profile.activity.sky130_fd_sc_hd__a21oi_1]\nA1 = -0.1\n")
     # an input tied low can make no edge at all
     tied = '[[profile]]\nname = "p"\n[profile.probability.sky130_fd_sc_hd__a21oi_1]\nB1 = 0.0\n'
     with pytest.raises(MissionError, match="B1 an activity of 1e-06"):
-        mission_of(tied + "[profile.activity.sky130_fd_sc_hd__a21oi_1]\nB1 = 0.000001\n")
+        mission_of(tied + "[profile.activity.sky130_fd_sc_hd__a21oi_1]\nB1 = 0.000001\n"
+                   ).check_cells(inputs, {A21OI})
     assert mission_of(tied).profiles[0].activity_of(A21OI, "B1") == 0.0
 
 

@@ -162,3 +162,13 @@ def test_aged_netlist_differs_only_by_its_sources(kit, extracted, tmp_path):
     path.write_text("\n".join(clean) + "\n")
     with pytest.raises(IdVgError, match="extracted netlist of"):
         check_against_extracted(path, tmp_path / "none.spice", A21OI)
+
+
+def test_coverage_note_names_each_left_out_cell_once():
+    from egad.ageing.idvg import coverage_note
+
+    assert coverage_note(["a"], [], [], "build/aged", "egad idvg") == ""
+    assert coverage_note(["a"], ["b", "c"], [], "build/aged", "egad idvg") == (
+        "This run swept the aged devices of a. The report covers part of the cell list. b, c "
+        "have no aged netlist in `build/aged` at every corner. Run `egad idvg` to sweep the "
+        "whole list in one report.")

@@ -372,8 +372,10 @@ def test_models_small():
     assert cells["demo_dff"]["state"]["attributes"]["preset"] == "!SET_B"
     assert cells["demo_latch"]["state"]["kind"] == "latch"
     assert cells["demo_icg"]["state"]["names"] == ["CLK GATE", "M0"]
+    assert cells["demo_icg"]["clock_gating"] == "latch_posedge"
     assert cells["demo_fill"] == {"pins": {}, "pg_pins": {"VGND": "primary_ground",
-                                  "VPWR": "primary_power"}, "state": None, "timing": []}
+                                  "VPWR": "primary_power"}, "state": None, "timing": [],
+                                  "clock_gating": None}
 
 
 DFF = 'ff ("IQ","IQ_N") {'
@@ -401,6 +403,9 @@ LATCH = 'latch ("IQ","IQ_N") {'
     (DFF, 'latch ("IQ","IQ_N") {\n            enable : "CLK";\n            data_in : "D";\n        }\n        ' + DFF,
      r"demo_dff: 2 state groups \(latch, ff\)"),
     (DFF, 'ff_bank ("IQ","IQ_N", 2) {', r"demo_dff: ff_bank"),
+    ('        clock_gating_integrated_cell : "latch_posedge";\n',
+     '        clock_gating_integrated_cell : "latch_posedge";\n' * 2,
+     r"demo_icg: clock_gating_integrated_cell given 2 times"),
     ('                related_pin : "CLK";\n                timing_type : "setup_rising";\n',
      '                timing_type : "setup_rising";\n', r"demo_dff pin D: no related_pin"),
 ])
@@ -465,3 +470,10 @@ def test_models_cache_renewed_for_other_content(models_kit, tmp_path, monkeypatc
     assert len(scans) == 1
     assert models["source"] == str(kit_liberty_path("models", models_kit))
     assert json.loads(cache.read_text())["format"] == kitlib.MODELS_FORMAT
+
+
+def test_models_clock_gates(models):
+    gates = {name: entry["clock_gating"] for name, entry in models["cells"].items()
+             if entry["clock_gating"] is not None}
+    assert gates == {**{f"{HD}dlclkp_{size}": "latch_posedge" for size in (1, 2, 4)},
+                     **{f"{HD}sdlclkp_{size}": "latch_posedge_precontrol" for size in (1, 2, 4)}}

@@ -224,6 +224,12 @@ def test_refusal_names_six_states_and_counts_the_rest():
     with pytest.raises(RefusedCell) as error:
         sequential._refuse("cell", "why", [f"state {n}" for n in range(6)])
     assert "state 5" in str(error.value) and "more" not in str(error.value)
+    # states that read alike are named once
+    with pytest.raises(RefusedCell) as error:
+        sequential._refuse("cell", "why", [f"state {n // 2}" for n in range(14)])
+    assert str(error.value) == ("cell: state graph fits neither an ff nor a latch (why): state 0; "
+                                "state 1; state 2; state 3; state 4; state 5 and 1 more; cell "
+                                "refused")
 
 
 def test_latch_without_clock_refused(loops):
@@ -276,6 +282,9 @@ def test_kit_coverage(kit, models):
     assert counts[("other", REFUSED)] == 6
     refused = {result.cell: result.reason for result in results if result.verdict == REFUSED}
     assert sum("second supply" in reason for reason in refused.values()) == 18
+    assert sorted(cell for cell, reason in refused.items() if "integrated clock gate" in reason) \
+        == [PREFIX + name for name in ("dlclkp_1", "dlclkp_2", "dlclkp_4", "sdlclkp_1",
+                                       "sdlclkp_2", "sdlclkp_4")]
 
 
 def test_sequential_arcs_of_every_kit_flip_flop_and_latch(kit, models):
@@ -289,10 +298,16 @@ def test_sequential_arcs_of_every_kit_flip_flop_and_latch(kit, models):
     assert (checked, differences) == (63, [])
 
 
-def test_statetable_refused_by_name(kit, models):
+def test_clock_gate_refused_by_name(kit, models):
     name = PREFIX + "dlclkp_1"
     result = check_kit_cell(kit.cell(name), name, models["cells"][name])
-    assert result.verdict == REFUSED and "statetable" in result.reason
+    assert result.verdict == REFUSED and result.reason == (
+        f"{name}: an integrated clock gate (clock_gating_integrated_cell \"latch_posedge\" in the "
+        "kit's Liberty), which this release does not support; cell refused")
+    # a statetable without the mark is refused as such
+    unmarked = {**models["cells"][name], "clock_gating": None}
+    result = check_kit_cell(kit.cell(name), name, unmarked)
+    assert result.verdict == REFUSED and "modelled by a statetable" in result.reason
 
 
 def test_kit_coverage_fails_on_a_planted_disagreement(kit, tmp_path):

@@ -225,7 +225,18 @@ def test_data_activity_just_past_its_limit(kit, dfxtp):
 
     mission("0.4").check_cells({DFXTP: ["CLK", "D"]}, kit.subckts, {DFXTP: dfxtp})
     with pytest.raises(MissionError, match="D an activity of 0.4001"):
-        mission("0.4001")
+        mission("0.4001").check_cells({DFXTP: ["CLK", "D"]}, kit.subckts, {DFXTP: dfxtp})
+
+
+def test_a_clock_given_an_activity_gets_its_own_rule(kit, dfxtp):
+    # 2 toggles per cycle is past the data inputs' bound too, which must not be the one named
+    mission = sequential_mission(f'[[profile]]\nname = "p"\n[profile.activity.{DFXTP}]\n'
+                                 'CLK = 2\n')
+    with pytest.raises(MissionError) as error:
+        mission.check_cells({DFXTP: ["CLK", "D"]}, kit.subckts, {DFXTP: dfxtp})
+    assert str(error.value) == (f"case.toml: profile p gives {DFXTP} clock pin CLK an activity of "
+                                "2 toggles per cycle; a clock or enable toggles twice a cycle "
+                                "and takes no activity")
 
 
 def test_an_inactive_clear_cannot_toggle(kit):

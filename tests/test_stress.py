@@ -360,3 +360,49 @@ def test_a_latch_states_in_the_report(kit):
     assert "| D | GATE | IQ | P uniform |" in text
     assert "| D=1 GATE=0 IQ=1 | D=1 GATE=1 | GATE=0 |" in text
     assert "P(IQ = 1) = π = 0.5 under uniform" in text
+
+
+# REPORT OF PART OF THE LIST
+
+@pytest.mark.ngspice
+def test_report_of_part_of_the_list_names_the_rest(kit, tmp_path):
+    # alpha.json holds nand2_1 from an earlier run and nothing of a21oi_1
+    import json
+
+    inv, nand2, a21oi = (f"sky130_fd_sc_hd__{cell}" for cell in ("inv_1", "nand2_1", "a21oi_1"))
+    corners = flow.load_config().corners
+    mission = load_mission([corner.name for corner in corners])
+    out = tmp_path / "stress" / "alpha.json"
+    out.parent.mkdir()
+    out.write_text(json.dumps({"cells": {nand2: {"X0": {"kind": "pmos", "alpha": 0.5}}}}))
+    report = tmp_path / "stress.md"
+    listed = [a21oi, nand2, inv]
+    run_stress(kit, [inv], mission, corners, tmp_path, report, flow.write_cell_netlist,
+               listed=listed)
+    lines = report.read_text().splitlines()
+    assert lines[6] == (
+        f"This run mapped {inv}. The report covers part of the cell list. `{flow.shown(out)}` "
+        f"keeps the α of {nand2} from earlier runs, which this report does not show, and holds "
+        f"none for {a21oi}. Run `egad stress` to map the whole list in one report.")
+    assert f"## {nand2}" not in lines and f"## {inv}" in lines
+    assert set(json.loads(out.read_text())["cells"]) == {nand2, inv}
+
+    # the whole list gives no note
+    run_stress(kit, [inv], mission, corners, tmp_path, report, flow.write_cell_netlist,
+               listed=[inv])
+    assert report.read_text().splitlines()[6].startswith("A PMOS device is under NBTI stress")
+
+
+
+def test_coverage_note_names_each_left_out_cell_once():
+    from egad.ageing.stress import coverage_note
+
+    path = "build/stress/alpha.json"
+    assert coverage_note(["a"], [], [], path, "egad stress") == ""
+    assert coverage_note(["a"], ["b", "c"], ["b", "c"], path, "egad stress") == (
+        "This run mapped a. The report covers part of the cell list. `build/stress/alpha.json` "
+        "keeps the α of b, c from earlier runs, which this report does not show. Run `egad "
+        "stress` to map the whole list in one report.")
+    assert coverage_note(["a"], ["b", "c"], [], path, "egad stress") == (
+        "This run mapped a. The report covers part of the cell list. `build/stress/alpha.json` "
+        "holds no α for b, c. Run `egad stress` to map the whole list in one report.")

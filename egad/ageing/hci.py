@@ -899,19 +899,25 @@ def hci_report(tables: dict, corners: list, mission, params: HciSet, calibrated_
                 groups.setdefault(entry["group"], {})[corner] = entry
         rows += [(cell, group, by_corner) for group, by_corner in groups.items()]
 
+    several = len(mission.profiles) > 1
+    columns = ["age {0}", "shift {0} (mV)", "edge {0}", *(["profile {0}"] if several else [])]
     lines += ["## Devices", "",
               "Fingers of one group carry one entry, named after the first schematic device. The "
               "edge is the one that contributes most to the age at that corner. A group marked "
               "no Isub gets a substrate current of exactly 0 from its model bin on every sample "
               "of every edge, so Eq. (3.10) gives it no age at that corner. Its age and shift are "
               "left blank because they are unknown, not 0, although egad shift applies no HCI "
-              "shift to it.", "",
+              "shift to it."
+              + (" The profile is the one that gives the group its largest age at that corner, "
+                 "which can differ between corners." if several else ""), "",
               "| cell | group | instances | "
-              + " | ".join(f"age {n} | shift {n} (mV) | edge {n}" for n in names)
-              + " | shift ratio |", "|---|---|---|" + "---|---|---|" * len(names) + "---|"]
+              + " | ".join(column.format(n) for n in names for column in columns)
+              + " | shift ratio |", "|---|---|---|" + "---|" * len(columns) * len(names) + "---|"]
     for cell, group, by_corner in rows:
         first = by_corner[names[0]]
-        values = " | ".join(device_cells(by_corner[n]) for n in names)
+        values = " | ".join(device_cells(by_corner[n])
+                            + (f" | {profile_of(by_corner[n])}" if several else "")
+                            for n in names)
         shifts = [by_corner[n]["shift_v"] for n in names]
         ratio = f"{shifts[0] / shifts[-1]:.4g}" if len(shifts) > 1 and shifts[-1] > 0 else "-"
         lines.append(f"| {cell} | {group} | {' '.join(first['instances'])} | {values} | {ratio} |")
@@ -1004,6 +1010,11 @@ def device_cells(entry: dict) -> str:
     if entry["no_isub"]:
         return "- | - | no Isub (model bin)"
     return f"{entry['age']:.4g} | {entry['shift_v'] * 1e3:.4f} | {entry['edge']}"
+
+
+def profile_of(entry: dict) -> str:
+    """The profile behind a group's age, none where the age is unknown."""
+    return "-" if entry["no_isub"] else entry["profile"]
 
 
 def corner_summary(corner: str, entries: list) -> str:

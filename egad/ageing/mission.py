@@ -99,6 +99,7 @@ class Mission:
         states_of holds the CellStates of the run's flip-flops and latches, whose clock takes
         the duty and whose clear or preset sits inactive unless a profile gives it.
         """
+        states_of = states_of or {}
         for profile in self.profiles:
             named = [(cell, pins) for table in (profile.probability, profile.activity)
                      for cell, pins in table.items()]
@@ -113,8 +114,21 @@ class Mission:
                     raise MissionError(
                         f"{self.path}: profile {profile.name} names {', '.join(strangers)}, "
                         f"not an input of {cell} (inputs {', '.join(inputs_of[cell])})")
-            for cell, table in (states_of or {}).items():
+            for cell, table in states_of.items():
                 self.check_sequential(profile, table)
+            for cell, toggles in profile.activity.items():
+                if cell in inputs_of and cell not in states_of:
+                    self.check_activities(profile, cell, toggles, profile.pins(cell, list(toggles)))
+
+    def check_activities(self, profile, cell: str, toggles: dict, probability: dict):
+        """Each data input's activity within 2 min(p, 1 - p) of its probability."""
+        for pin, value in toggles.items():
+            p = probability[pin]
+            if value > activity_limit(p):
+                raise MissionError(
+                    f"{self.path}: profile {profile.name} gives {cell} {pin} an activity of "
+                    f"{value:g} toggles per cycle, above 2 min(p, 1 - p) = "
+                    f"{activity_limit(p):g} for p = {p:g}")
 
     def check_sequential(self, profile, table):
         """A clock pin takes the duty and no activity; every other input's activity stays
@@ -130,15 +144,10 @@ class Mission:
                                f"for the clock duty, {self.clock_duty:g}")
         if clock in toggles:
             raise MissionError(f"{self.path}: profile {profile.name} gives {cell} clock pin "
-                               f"{clock} an activity; a clock or enable toggles twice a cycle")
-        probability = table.probabilities(profile, self.clock_duty)
-        for pin, value in toggles.items():
-            p = probability[pin]
-            if value > activity_limit(p):
-                raise MissionError(
-                    f"{self.path}: profile {profile.name} gives {cell} {pin} an activity of "
-                    f"{value:g} toggles per cycle, above 2 min(p, 1 - p) = "
-                    f"{activity_limit(p):g} for p = {p:g}")
+                               f"{clock} an activity of {toggles[clock]:g} toggles per cycle; a "
+                               "clock or enable toggles twice a cycle and takes no activity")
+        self.check_activities(profile, cell, toggles,
+                              table.probabilities(profile, self.clock_duty))
 
 
 def kit_corners() -> list:
@@ -300,14 +309,12 @@ def parse_mission(text: str, path: str, corners: list) -> Mission:
                                  entry.get("activity", {})).items():
             pins = _table(f"{path}: profile {name} activity.{cell}", pins)
             activity[cell] = {}
+            # The upper bound is checked by check_cells, where the clock pins are known.
             for pin, value in pins.items():
                 toggles = _number(f"{path}: profile {name} {cell} {pin} activity", value)
-                p = probability.get(cell, {}).get(pin, DEFAULT_PROBABILITY)
-                if toggles < 0 or toggles > activity_limit(p):
-                    raise MissionError(
-                        f"{path}: profile {name} gives {cell} {pin} an activity of {toggles:g} "
-                        f"toggles per cycle, outside 0 to 2 min(p, 1 - p) = "
-                        f"{activity_limit(p):g} for p = {p:g}")
+                if toggles < 0:
+                    raise MissionError(f"{path}: profile {name} gives {cell} {pin} an activity "
+                                       f"of {toggles:g} toggles per cycle, below 0")
                 activity[cell][pin] = toggles
         about = entry.get("about", "")
         if not isinstance(about, str):

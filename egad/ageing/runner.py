@@ -149,7 +149,8 @@ def group_shifts(own: list, dmap) -> list:
         grouped.append(bti.DeviceShift(first.cell, dmap.label(names), first.kind, first.gate,
                                        dict(first.alpha), dict(first.profile),
                                        {m: dict(v) for m, v in first.shifts.items()},
-                                       list(extracted), list(names), list(first.hci_unknown)))
+                                       list(extracted), list(names), list(first.hci_unknown),
+                                       dict(first.hci_profile)))
     return grouped
 
 
@@ -179,16 +180,20 @@ def device_shifts(subckt, mission, sets: dict, corners: list, build: Path,
         if hci_expected is None:
             raise hci.HciError(f"{subckt.name}: the mission lists HCI, but no HCI set is given")
         gates = {device.name: device.gate for device in subckt.devices}
-        for name, (by_corner, unknown) in hci_shifts(build, subckt.name, corners,
-                                                      hci_expected).items():
+        for name, (by_corner, unknown, profiles) in hci_shifts(build, subckt.name, corners,
+                                                                hci_expected).items():
             parts.append(bti.DeviceShift(subckt.name, name, "nmos", gates[name],
-                                         shifts={"hci": by_corner}, hci_unknown=unknown))
+                                         shifts={"hci": by_corner}, hci_unknown=unknown,
+                                         hci_profile=profiles))
     return bti.add_shifts(parts)
 
 
 def run_shift(netlist, cells: list, mission, corners: list, build: Path, report: Path,
-              sets: dict, mission_file: Path, hci_params=None) -> list:
-    """Shift per finger group, and aged copies of the extracted netlists through the map."""
+              sets: dict, mission_file: Path, hci_params=None, listed: list | None = None) -> list:
+    """Shift per finger group, and aged copies of the extracted netlists through the map.
+
+    listed is the cell list; the report names its cells that this run leaves out.
+    """
     from egad.logic.switchlevel import analyse
 
     names = [corner.name for corner in corners]
@@ -218,13 +223,18 @@ def run_shift(netlist, cells: list, mission, corners: list, build: Path, report:
                                           comment)
             agednet.write_aged(aged_path(build, corner, cell), text)
 
+    left_out = [cell for cell in dict.fromkeys(listed or cells) if cell not in cells]
+    kept = list(left_out)
     for corner in names:
         path = shift_path(build, corner)
         path.parent.mkdir(parents=True, exist_ok=True)
         table = merge_cells(path, bti.shift_json(shifts, sets, mission, corner))
         path.write_text(json.dumps(table, indent=1) + "\n")
+        kept = [cell for cell in kept if cell in table["cells"]]
+    note = bti.coverage_note(cells, left_out, kept, flow.shown(build / "shift"),
+                             flow.command("shift"))
     report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text(bti.shift_report(shifts, sets, mission, names))
+    report.write_text(bti.shift_report(shifts, sets, mission, names, note))
     return shifts
 
 
@@ -241,7 +251,9 @@ def instance_targets(table: dict, cell: str) -> tuple:
     return targets, labels
 
 
-def run_idvg(cells: list, corners: list, build: Path, report: Path) -> list:
+def run_idvg(cells: list, corners: list, build: Path, report: Path,
+             listed: list | None = None) -> list:
+    """listed is the cell list; the report names its cells that this run leaves out."""
     results = []
     for corner in corners:
         table = bti.read_shift_json(shift_path(build, corner.name))
@@ -256,9 +268,14 @@ def run_idvg(cells: list, corners: list, build: Path, report: Path) -> list:
                                      f"{flow.command('shift', '--cells', cell)}")
             results += idvg.check_cell(cell, path, extracted_path(build / "extracted", cell),
                                        targets, corner, build / "runs" / "idvg", labels)
+    left_out = [cell for cell in dict.fromkeys(listed or cells) if cell not in cells]
+    kept = [cell for cell in left_out
+            if all(aged_path(build, corner.name, cell).is_file() for corner in corners)]
+    note = idvg.coverage_note(cells, left_out, kept, flow.shown(build / "aged"),
+                              flow.command("idvg"))
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text(idvg.idvg_report(results, [corner.name for corner in corners],
-                                       flow.shown(build / "aged")))
+                                       flow.shown(build / "aged"), note))
     return results
 
 
@@ -509,7 +526,8 @@ def report_tables(build: Path, corners: list, cells: list, tables: dict, listed:
 
 def hci_shifts(build: Path, cell: str, corners: list, expected: dict) -> dict:
     """The HCI shift of every NMOS of the cell at every corner, from the HCI tables, with the
-    corners at which its model bin gives no substrate current: {device: ({corner: V}, [corner])}.
+    corners at which its model bin gives no substrate current and the profile of each known
+    age: {device: ({corner: V}, [corner], {corner: profile})}.
 
     The cell's entry must have been made from exactly the inputs expected now.
     """
@@ -522,8 +540,14 @@ def hci_shifts(build: Path, cell: str, corners: list, expected: dict) -> dict:
                 raise hci.HciError(f"{flow.shown(path)}: {cell} {name} does not say whether its "
                                    "model bin gives substrate current (no_isub); run "
                                    f"{flow.command('hci', '--cells', cell)} again")
-            shifts, unknown = per_device.setdefault(name, ({}, []))
+            if not isinstance(entry.get("profile"), str):
+                raise hci.HciError(f"{flow.shown(path)}: {cell} {name} does not name the profile "
+                                   f"of its age; run {flow.command('hci', '--cells', cell)} "
+                                   "again")
+            shifts, unknown, profiles = per_device.setdefault(name, ({}, [], {}))
             shifts[corner] = entry["shift_v"]
             if entry["no_isub"]:
                 unknown.append(corner)
+            else:
+                profiles[corner] = entry["profile"]
     return per_device

@@ -26,7 +26,7 @@ NOMINAL_KEYS = ("nom_voltage", "nom_temperature", "nom_process")
 CONDITION_KEYS = ("voltage", "process", "temperature")
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
-MODELS_FORMAT = 2
+MODELS_FORMAT = 3
 DIRECTIONS = ("input", "output", "inout", "internal")
 STATE_KEYS = {
     "ff": ("clocked_on", "next_state"),
@@ -407,7 +407,8 @@ def _model(cell: Group, where: str) -> dict:
                 raise KitError(f"{where}: pg_pin {name} given twice")
             pg_pins[name] = _text(_required(pin, "pg_type", f"{where} pg_pin {name}"))
 
-    return {"pins": pins, "pg_pins": pg_pins, "state": _state(cell, where), "timing": timing}
+    return {"pins": pins, "pg_pins": pg_pins, "state": _state(cell, where), "timing": timing,
+            "clock_gating": _optional(cell, "clock_gating_integrated_cell", where)}
 
 
 def scan_kit_models(path) -> dict:

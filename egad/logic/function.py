@@ -243,6 +243,15 @@ def rails_of(cell: str, pg_pins: dict, pins: dict | None = None) -> Rails:
     return Rails(power[0], ground[0], bodies)
 
 
+def check_clock_gate(cell: str, entry: dict | None):
+    """Refuse an integrated clock gate by the kit's mark, before its latch is recognised."""
+    kind = (entry or {}).get("clock_gating")
+    if kind is not None:
+        raise RefusedCell(f"{cell}: an integrated clock gate (clock_gating_integrated_cell "
+                          f"\"{kind}\" in the kit's Liberty), which this release does not "
+                          "support; cell refused")
+
+
 def _second_rail(kind: str, rails: list, key: str, pins: dict | None) -> str:
     """The rails of one pg_type beyond the one the outputs relate to, by the kit's pg_type."""
     outputs = {data.get(key) for data in (pins or {}).values() if data["direction"] == "output"}
@@ -555,6 +564,12 @@ def run_function(cells, shipped: dict, report_path, liberty: str | None = None,
         if kit_cells is not None and entry is None:
             result = CellCheck(cell.name)
             result.error = f"{cell.name}: not a cell of the kit's Liberty"
+            results.append(result)
+            continue
+        try:
+            check_clock_gate(cell.name, entry)
+        except RefusedCell as error:
+            result = CellCheck(cell.name, error=str(error), refused=True)
             results.append(result)
             continue
         three_state = {pin: data["three_state"] for pin, data in entry["pins"].items()

@@ -3,7 +3,8 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
-from egad.logic.function import KINDS, CellCheck, check_cell, complaints
+from egad.logic.function import KINDS, CellCheck, check_cell, check_clock_gate, complaints
+from egad.logic.switchlevel import RefusedCell
 
 AGREE, DISAGREE, REFUSED = "agree", "disagree", "refused"
 
@@ -35,10 +36,13 @@ def kind_of(entry: dict) -> str:
 def check_kit_cell(subckt, name: str, entry: dict) -> KitCell:
     kind = kind_of(entry)
     state = entry.get("state")
+    try:
+        check_clock_gate(name, entry)
+    except RefusedCell as error:
+        return KitCell(name, kind, REFUSED, str(error))
     if state is not None and state["kind"] == "statetable":
         return KitCell(name, kind, REFUSED,
-                       f"{name}: modelled by a statetable (an integrated clock gate), "
-                       "refused in this release")
+                       f"{name}: modelled by a statetable, refused in this release")
     if subckt is None:
         return KitCell(name, kind, DISAGREE, f"{name}: no subcircuit in the kit's SPICE")
     shipped = {pin: data["function"] for pin, data in entry["pins"].items()

@@ -125,6 +125,8 @@ def _state_text(found: StateGraph, node: int, iq) -> str:
 
 
 def _refuse(cell: str, why: str, misfits: list):
+    # states of one vector and IQ that differ only inside the cell read alike
+    misfits = list(dict.fromkeys(misfits))
     shown = "; ".join(misfits[:SHOWN])
     more = f" and {len(misfits) - SHOWN} more" if len(misfits) > SHOWN else ""
     raise RefusedCell(f"{cell}: state graph fits neither an ff nor a latch ({why}): "

@@ -144,6 +144,7 @@ library ("demo_models_tt_025C_1v80") {
     }
 
     cell ("demo_icg") {
+        clock_gating_integrated_cell : "latch_posedge";
         area : 3.0000000000;
         pin ("CLK") {
             clock : "true";

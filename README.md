@@ -17,7 +17,7 @@ Both create `.venv` and install the package into it. The machine must provide ng
 
 `EGAD_JOBS` sets the number of worker processes, each running one ngspice at a time; the default is every core. `EGAD_BUILD` moves the build folder (default `build/`). Only one egad command runs at a time in one build folder, and a second is refused at once. `egad --help` and `egad COMMAND --help` describe each command and option. While tables run, `egad characterise` shows tables done out of the total on a terminal, and otherwise prints one line per finished cell.
 
-The committed reports under `reports/` come only from runs over the whole default cell list in the default build folder. A command run with `--cells` on part of the list, on another cell list, or with `EGAD_BUILD` set to another folder writes its report under `EGAD_BUILD/reports/` (`build/reports/` by default). Such a run adds to the build and never removes another cell's products: tables are kept per cell, the shift and stress tables are merged per cell, and the candidate library of the cell list is rewritten only from the tables of its own cells. Cells outside the list get a library of their own under `build/candidates/VARIANT/CORNER/cells/`.
+The committed reports under `reports/` come only from runs over the whole default cell list in the default build folder. A command run with `--cells` on part of the list, on another cell list, or with `EGAD_BUILD` set to another folder writes its report under `EGAD_BUILD/reports/` (`build/reports/` by default). Such a run adds to the build and never removes another cell's products: tables are kept per cell, the shift and stress tables are merged per cell, and the candidate library of the cell list is rewritten only from the tables of its own cells. Cells outside the list get a library of their own under `build/candidates/VARIANT/CORNER/cells/`. The stress, HCI, shift and Id-Vg reports of a run on part of the list say which cells the run covered and which cells of the list they leave out, with the reason and the command that adds them.
 
 Every product records what it was made from, and the stage that reads it refuses one made from other inputs than the current ones, naming the file:
 
@@ -32,7 +32,7 @@ A message that names a command to run gives it with the `EGAD_BUILD` and `--cell
 
 Before a command does any work, each report it would rewrite gets a line at its top that starts `> **Stale:**`. A run that ends normally rewrites the report without it. A run that is refused, fails or is interrupted leaves the line, which then gives the refusal, so a report never shows the figures of an earlier run as current. `egad paths --design` also empties its work folder `build/paths/NAME/` first. A command line that does not parse (an unknown option, a bad `--jobs` or `--top`) is refused before any report is touched.
 
-Every stage after `arcs` refuses a cell list that holds a cell with a second supply (a `backup_power` pin such as KAPWR, or a second `primary_power` such as VPWRIN or LOWLVPWR), by the rule of the function and arcs stages and with the pin named, before any work.
+Every stage after `arcs` refuses a cell list that holds a cell with a second supply (a `backup_power` pin such as KAPWR, or a second `primary_power` such as VPWRIN or LOWLVPWR), by the rule of the function and arcs stages and with the pin named, before any work. Integrated clock gates (dlclkp and sdlclkp, which the kit's Liberty marks with `clock_gating_integrated_cell`) are refused by name in the same way, by every stage, the function and arcs stages included.
 
 ## A cell list of your own
 

@@ -61,7 +61,7 @@ The sequential arcs follow from the model as the plan's table gives them: clock 
 
 ### The kit coverage check
 
-`egad function --kit` runs the function stage over every cell of the kit's tt Liberty with a function or a state group (416 of 428) and writes `reports/kit_function.md`: each cell agrees, disagrees or is refused by name, with counts by kind. Three-state cells are compared with the kit's `three_state` condition as well (Z exactly where it holds). A disagreement, or a comparison that cannot run, fails it; it runs in `make libs` and as a unit test, and took 12.0 s with the kit's models cached in `build/kit/models_CORNER.json`, and 5.3 s more for the first parse of the kit's Liberty by `read_kit_models` (both timed on the development machine on 2026-12-20, after run G6). The refused cells are the statetable clock gates (dlclkp, sdlclkp), the cells with a second supply, conb_1 (resistors), macro_sparecell (instances of cells) and fah_1, whose outputs follow its inputs in every state reached but stay X from the all-X start, a loop of pass gates that X does not settle.
+`egad function --kit` runs the function stage over every cell of the kit's tt Liberty with a function or a state group (416 of 428) and writes `reports/kit_function.md`: each cell agrees, disagrees or is refused by name, with counts by kind. Three-state cells are compared with the kit's `three_state` condition as well (Z exactly where it holds). A disagreement, or a comparison that cannot run, fails it; it runs in `make libs` and as a unit test, and took 12.0 s with the kit's models cached in `build/kit/models_CORNER.json`, and 5.3 s more for the first parse of the kit's Liberty by `read_kit_models` (both timed on the development machine on 2026-12-20, after run G6). The refused cells are the integrated clock gates (dlclkp, sdlclkp), refused by the kit's `clock_gating_integrated_cell` mark before their latch is looked for, the cells with a second supply, conb_1 (resistors), macro_sparecell (instances of cells) and fah_1, whose outputs follow its inputs in every state reached but stay X from the all-X start, a loop of pass gates that X does not settle.
 
 ## Stress map and duty cycle
 
@@ -78,7 +78,7 @@ The operating-point check runs `decks/op.sp` once per cell and corner and sets t
 
 A sequential cell's static states are its input vectors with the stored value IQ (`egad/ageing/states.py`). The state graph of the function stage gives them: every (vector, IQ) reached with every net decided, each written by the shortest sequence of single input changes from the all-X start. Since X stands for either value, that sequence writes the state from any start. A net that keeps charge with no path to a rail counts as floating, and every other sequence found that reaches the same vector and IQ must give every net the same level, else the cell is refused. dfxtp_1 has 8 states, dfrtp_1 12 (IQ = 0 only while RESET_B = 0) and dlxtp_1 6 (IQ = D while GATE = 1).
 
-- Probabilities (both assumptions, stated in `config/mission.toml`): the clock or enable is 1 for `clock_duty` (0.5), and a clear or preset sits at its inactive level unless the profile gives it a probability. A profile that gives the clock another probability, or an activity, is refused with the pin named, and so is an activity above 2 min(p, 1 - p) of a data input or of a clear at its inactive level (p = 1, so no toggle).
+- Probabilities (both assumptions, stated in `config/mission.toml`): the clock or enable is 1 for `clock_duty` (0.5), and a clear or preset sits at its inactive level unless the profile gives it a probability. A profile that gives the clock another probability, or an activity, is refused with the pin named and the clock's own rule, and so is an activity above 2 min(p, 1 - p) of a data input or of a clear at its inactive level (p = 1, so no toggle). Each stage checks the bound on the cells it runs, whose clock pins it knows, while a negative activity is refused when the mission is read.
 - P(IQ = 1) is the stationary probability π = P(next = 1 | IQ = 0) / (1 - P(next = 1 | IQ = 1) + P(next = 1 | IQ = 0)) over one cycle, with the data inputs independent of IQ, a clear or preset forcing IQ where asserted, and `data_in` for a latch. For next_state = D it is p(D); for edfxtp_1's (D&DE) | (IQ&!DE) it is p(D) too. A next state that never moves IQ is refused.
 - A state's probability is its vector's times P(IQ | vector): 1 where the vector admits one stored value (clear asserted, latch open), else π or 1 - π. α per device is the summed probability of the states that stress it, the worst over profiles as for combinational cells.
 - A floating net is held at a rail by leakage where every leakage path of its island (nets joined by conducting channels) leads there: the off channels to nets outside it and the junctions of its diffusions to their well. A device whose floating source is held at its stress rail is stressed (mark L). This came from the operating-point check: in dfrtp_1 with RESET_B = 0 and CLK = 0, X27's channel ends float between two off NMOS, and ngspice put its Vgs at VDD within 1e-7 V at both corners, a mismatch under the floating-source rule alone.
@@ -148,7 +148,7 @@ Run T (`doc/trials/hci_step.py`) runs every edge of the eight default cells at b
 
 - Per NMOS and edge the integral of (|Ids| / W) (|Isub| / |Ids|)^m less the after-edge value over the window's points is taken by the trapezoid rule, with W in um and the integrand 0 where |Ids| is below 1 nA. An edge whose excess comes out below 0 counts 0 (H10).
 - Each edge counts clock times the input's activity, times the side state's probability, times the lifetime, over 2. The activity is the profile's, in toggles per cycle, else 2 p (1 - p); an activity above 2 min(p, 1 - p) is refused with the cell and input named.
-- The age is the sum of count times integral over H. Over several profiles each device takes its largest age. Fingers of one group share one entry, named after the first schematic device.
+- The age is the sum of count times integral over H. Over several profiles each device takes its largest age, so the profile behind it can differ between groups and corners. `reports/hci.md` then names it per corner, and `reports/shift.md` names the profile of each mechanism's part (the HCI one per corner where the corners differ), as does the `profile` entry of `build/shift/CORNER.json`. Fingers of one group share one entry, named after the first schematic device.
 - The parameter set `config/hci/default.toml` holds m = 2.846 (3.7 eV over 1.3 eV, the energies given with Eq. (2.2) in section 2.2.2 of Aging Assessment and Reliability Aware Computing Platforms), n = 0.5, and H, solved once by `egad hci --solve-h` from one assumed target with its conditions as numbers: 20 mV after ten years for the inv_1 NMOS at 1.80 V, 125 C, tt models, a 0.1 ns edge, 5 fF, a 10 MHz clock and 0.5 toggles per cycle. Every `egad hci` simulates the calibration device again and fails when the stored H misses the target by more than 0.1 %. The mission profile never enters the calibration, so doubling its clock doubles every age.
 - PMOS HCI is left out; `reports/hci.md` gives the reason (no gate current in the sky130 models at these biases, a channel term under a millionth of the NMOS one, and electron trapping in a p-channel device, after section 3.1 of the dissertation).
 

@@ -159,9 +159,9 @@ Every cell of the kit's Liberty with a function or a state group is derived from
 | sky130_fd_sc_hd__dfxtp_1 | ff | agree |  |
 | sky130_fd_sc_hd__dfxtp_2 | ff | agree |  |
 | sky130_fd_sc_hd__dfxtp_4 | ff | agree |  |
-| sky130_fd_sc_hd__dlclkp_1 | other | refused | modelled by a statetable (an integrated clock gate), refused in this release |
-| sky130_fd_sc_hd__dlclkp_2 | other | refused | modelled by a statetable (an integrated clock gate), refused in this release |
-| sky130_fd_sc_hd__dlclkp_4 | other | refused | modelled by a statetable (an integrated clock gate), refused in this release |
+| sky130_fd_sc_hd__dlclkp_1 | other | refused | an integrated clock gate (clock_gating_integrated_cell "latch_posedge" in the kit's Liberty), which this release does not support; cell refused |
+| sky130_fd_sc_hd__dlclkp_2 | other | refused | an integrated clock gate (clock_gating_integrated_cell "latch_posedge" in the kit's Liberty), which this release does not support; cell refused |
+| sky130_fd_sc_hd__dlclkp_4 | other | refused | an integrated clock gate (clock_gating_integrated_cell "latch_posedge" in the kit's Liberty), which this release does not support; cell refused |
 | sky130_fd_sc_hd__dlrbn_1 | latch | agree |  |
 | sky130_fd_sc_hd__dlrbn_2 | latch | agree |  |
 | sky130_fd_sc_hd__dlrbp_1 | latch | agree |  |
@@ -413,9 +413,9 @@ Every cell of the kit's Liberty with a function or a state group is derived from
 | sky130_fd_sc_hd__sdfxtp_1 | ff | agree |  |
 | sky130_fd_sc_hd__sdfxtp_2 | ff | agree |  |
 | sky130_fd_sc_hd__sdfxtp_4 | ff | agree |  |
-| sky130_fd_sc_hd__sdlclkp_1 | other | refused | modelled by a statetable (an integrated clock gate), refused in this release |
-| sky130_fd_sc_hd__sdlclkp_2 | other | refused | modelled by a statetable (an integrated clock gate), refused in this release |
-| sky130_fd_sc_hd__sdlclkp_4 | other | refused | modelled by a statetable (an integrated clock gate), refused in this release |
+| sky130_fd_sc_hd__sdlclkp_1 | other | refused | an integrated clock gate (clock_gating_integrated_cell "latch_posedge_precontrol" in the kit's Liberty), which this release does not support; cell refused |
+| sky130_fd_sc_hd__sdlclkp_2 | other | refused | an integrated clock gate (clock_gating_integrated_cell "latch_posedge_precontrol" in the kit's Liberty), which this release does not support; cell refused |
+| sky130_fd_sc_hd__sdlclkp_4 | other | refused | an integrated clock gate (clock_gating_integrated_cell "latch_posedge_precontrol" in the kit's Liberty), which this release does not support; cell refused |
 | sky130_fd_sc_hd__sedfxbp_1 | ff | agree |  |
 | sky130_fd_sc_hd__sedfxbp_2 | ff | agree |  |
 | sky130_fd_sc_hd__sedfxtp_1 | ff | agree |  |
