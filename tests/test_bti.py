@@ -342,3 +342,15 @@ def test_scan_enable_levels_in_the_report(params):
             '"test_scan_enable" |')
     given = f"| {cell} | SCE | scan | 1 with p = 0.3 | profile scan |"
     assert lines[lines.index(held) + 1] == given
+
+
+def test_coverage_note_names_each_left_out_cell_once():
+    assert bti.coverage_note(["a"], [], [], "build/shift", "egad shift") == ""
+    assert bti.coverage_note(["a"], ["b"], ["b"], "build/shift", "egad shift") == (
+        "This run shifted a. The report covers part of the cell list. The shift tables in "
+        "`build/shift` keep the shifts of b from earlier runs, which this report does not show. "
+        "Run `egad shift` to shift the whole list in one report.")
+    assert bti.coverage_note(["a"], ["b", "c"], [], "build/shift", "egad shift") == (
+        "This run shifted a. The report covers part of the cell list. The shift tables in "
+        "`build/shift` hold no shifts for b, c. Run `egad shift` to shift the whole list in one "
+        "report.")

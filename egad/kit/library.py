@@ -411,7 +411,8 @@ def _model(cell: Group, where: str) -> dict:
 
     return {"pins": pins, "pg_pins": pg_pins, "state": _state(cell, where), "timing": timing,
             "nextstate_type": _marks(cell.get_groups("pin"), "nextstate_type", where),
-            "test_cell": _test_cell(cell, where)}
+            "test_cell": _test_cell(cell, where),
+            "clock_gating": _optional(cell, "clock_gating_integrated_cell", where)}
 
 
 def _marks(pins: list, key: str, where: str) -> dict:
