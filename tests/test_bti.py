@@ -337,7 +337,8 @@ def test_scan_enable_levels_in_the_report(params):
     mission = parse_mission(MISSION.read_text() + f'\n[[profile]]\nname = "scan"\n'
                             f'[profile.probability.{cell}]\nSCE = 0.3\n', "mission.toml", CORNERS)
     enable = ScanEnable("SCE", 0, 'test_cell signal_type "test_scan_enable"')
-    lines = bti.shift_report([], {"nbti": params}, mission, CORNERS, {cell: enable}).splitlines()
+    lines = bti.shift_report([], {"nbti": params}, mission, CORNERS,
+                             enables={cell: enable}).splitlines()
     held = (f'| {cell} | SCE | uniform | 0, inactive | kit marks: test_cell signal_type '
             '"test_scan_enable" |')
     given = f"| {cell} | SCE | scan | 1 with p = 0.3 | profile scan |"

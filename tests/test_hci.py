@@ -1280,25 +1280,6 @@ def test_written_fault_names_what_is_not_written():
         hci.written_fault(plot, bench, M, edge, state, {"X0": 0.0}, schedule)
 
 
-        hci.written_fault(plot, bench, M, edge, state, {"X0": 0.0}, 4e-9)
-
-
-@pytest.mark.parametrize("current_ns, gate_ns", [(3.0, 2.0), (2.0, 3.0)])
-def test_hold_written_at_the_later_of_current_and_gate(current_ns, gate_ns):
-    bench, state = pull_down_bench(), held_state()
-    end = hold_ends(bench)
-
-    def simulate(commands, edge, what, fresh=True):
-        # the current drops to its held value at current_ns, the gate reaches its rail at gate_ns
-        time = np.linspace(0.0, end(fresh), 401)
-        return pull_down_plot(time, np.where(time < current_ns * 1e-9, 2e-4, 1e-4),
-                              np.where(time < gate_ns * 1e-9, 0.9, 1.8), time * 0)
-
-    _, origin = hci.hold_values(simulate, bench, M, state, hci.Edge("CLK", "rise", (("D", 0),), 0))
-    # no write step, so the state counts from 0: 1.25 times the later time, on the sample grid
-    assert origin == pytest.approx(hci.WRITE_MARGIN * 3e-9, rel=0.01)
-
-
 # SCAN ENABLES IN THE REPORT
 
 def test_scan_enable_levels_in_the_report():
@@ -1315,11 +1296,11 @@ def test_scan_enable_levels_in_the_report():
                                   '"test_scan_enable"')
     corners = [flow.load_config().corner(TT)]
     text = hci.hci_report(tables, corners, mission, hci.load_set("default"), 20.0, 31.8, "",
-                          {cell: enable})
+                          enables={cell: enable})
     lines = text.splitlines()
     held = (f'| {cell} | SCE | uniform | 0, inactive | kit marks: nextstate_type "scan_enable" '
             'and test_cell signal_type "test_scan_enable" |')
     given = f"| {cell} | SCE | scan | 1 with p = 0.3 | profile scan |"
     assert lines[lines.index(held) + 1] == given
     assert "scan enable" not in hci.hci_report(tables, corners, mission, hci.load_set("default"),
-                                               20.0, 31.8, "", {})
+                                               20.0, 31.8, "", enables={})

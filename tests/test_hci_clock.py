@@ -383,3 +383,36 @@ def test_clock_rise_window_past_the_high_phase_at_40_mhz(stage):
            "phase" in found.refused[(DFXTP, TT)]
     found, _, _, _ = run(mission_text(10.0), [DFXTP], windows)
     assert found.refused == {}
+
+
+@pytest.mark.ngspice
+def test_scan_enable_held_off_still_ages_the_scan_mux(kit, tt, kit_models, extracted_scan,
+                                                      tmp_path):
+    from egad.ageing.states import sequential_tables
+    from egad.kit.extract import device_map, read_extracted
+
+    cell = HD + "sdfxtp_1"
+    table = sequential_tables(kit, [cell], kit_models["cells"])[cell]
+    edges = list(hci.state_edges(table))
+    held = edge_counts(cell, edges, table, parse_mission(mission_text(), "case.toml", [TT, SS]))
+    running, _ = edges_to_run(edges, held)
+
+    # SCE held at 0 never toggles, so no SCE edge ages X12 or any device
+    assert [edge for edge in running if edge.pin == "SCE"] == []
+    given = parse_mission(mission_text(extra=f"[profile.probability.{cell}]\nSCE = 0.5\n"),
+                          "case.toml", [TT, SS])
+    assert sum(edge.pin == "SCE" for edge in edges_to_run(edges, edge_counts(
+        cell, edges, table, given))[0]) > 0
+
+    # SCD falling with SCE = 0 still ages X15, the mux NMOS gated by SCE, through its channel;
+    # the two falls with D = 0 and IQ = 0 are run, one for each clock level
+    falls = [edge for edge in running if edge.pin == "SCD" and edge.edge == "fall"
+             and dict(edge.state)["D"] == 0 and edge.stored == 0]
+    assert len(falls) == 2 and all(dict(edge.state)["SCE"] == 0 for edge in falls)
+    bench = real_bench(kit, extracted_scan, cell, TT, tt["thresholds"])
+    runs = hci.run_edges(bench, falls, 2.846153846, tmp_path / "run")
+    dmap = device_map(kit.cell(cell), read_extracted(extracted_scan, cell))
+    h = hci.load_set("default").h
+    age = sum(held["uniform"][edge] * runs[edge][instance].integral / h
+              for edge in falls for instance in dmap.instances("X15"))
+    assert age > 0.0
