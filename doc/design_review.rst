@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The first review of the plan found R1 to R8. A second review of the plan added the cases C1 to C3, the review of the change to extracted netlists found E1 to E5, the review of the path and slew changes found P1 to P4, the review of the PBTI and HCI section found H1 to H5, the review of the HCI window found H6 to H10, and the review of the sequential cells and the merged-slew class found S1 to S5 and P5. P5 stands below with the path findings, and S1 to S5 have their own table at the end. Each row gives the case that fails, its severity, the fix, and the test or run that covers it. Where the stage is not built yet, the row names the stage that will carry the fix and the row of ``signoff/pending`` that stands for it.
+The first review of the plan found R1 to R8. A second review of the plan added the cases C1 to C3, the review of the change to extracted netlists found E1 to E5, the review of the path and slew changes found P1 to P4, the review of the PBTI and HCI section found H1 to H5, the review of the HCI window found H6 to H10, the review of the sequential cells and the merged-slew class found S1 to S5 and P5, and the review of the sequential writes, clock phases and scan enables found Q1 to Q4. P5 stands below with the path findings, and S1 to S5 and Q1 to Q4 have their own tables at the end. Each row gives the case that fails, its severity, the fix, and the test or run that covers it. Where the stage is not built yet, the row names the stage that will carry the fix and the row of ``signoff/pending`` that stands for it.
 
 Figures below come from these runs on the development machine (8 cores), on 2026-12-19:
 
@@ -31,6 +31,8 @@ Runs A, R, B and C were made on the kit's schematic netlists, before extraction;
 - **run G9b** (2026-12-21): ``make test`` on a clean clone of 73fba51, the commit before that change, run right after G9 on the same machine to compare the CPU time.
 - **run G10** (2026-12-21): ``make test`` on a clean clone of the same change with its tidying commit (shared deck writer and union-find, tests of the hold and resume helpers).
 - **run G11** (2026-12-21): ``make test`` on a clean clone of the commit that adds ``reports/hci.md`` as run G10 wrote it (its text on the write gap had changed with the tidying commit) and shares the made-up plots of the hold tests.
+- **run L1** (2026-12-21): ``make libs`` in the default build of the change that holds each write until the cell settles, judges the clock phases per cell and corner, leaves out edges of count 0 and holds scan enables at their inactive level, which wrote the committed reports.
+- **run Q** (2026-12-21): ``egad stress`` and ``egad hci`` over the default list on baf6fec and on the same change, each alone on this machine with eight workers and warm caches, for the stage times; and one-cell lists of edfxtp_1, edfxbp_1, sdfxbp_1, dfsbp_1, dfstp_2 (stress) and sdfrtp_1 (stress, hci, shift, Id-Vg) at both corners, under ``EGAD_BUILD`` folders of their own.
 
 Findings of the first review
 ----------------------------
@@ -307,3 +309,36 @@ S1 to S4 concern the benches and criteria of the sequential tables, which are no
      - moderate
      - Rails from each cell's ``pg_pin`` groups in the kit's Liberty; a cell with a second supply is refused by name with the pin named.
      - Closed. ``egad/logic/function.py`` (``rails_of``); ``tests/test_sequential.py::test_second_supply_refused_with_its_pin`` (KAPWR and VPWRIN named, no primary_power refused, rails named otherwise) and ``::test_kit_coverage`` (18 cells refused for a second supply, none disagree). Run G6: ``reports/kit_function.md``.
+
+Findings of the review of the sequential writes, clock phases and scan enables
+------------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - Q1
+     - At 30 MHz with duty 0.5 (16.7 ns phases) dlxtp_1 X16 settles 17.8 ns after D rises with GATE = 0 at tt, so a rule judged over the whole profile refuses the ss library too, although no counted ss edge lasts past 1.4 ns.
+     - serious
+     - The clock is judged per cell and corner; a failing corner is refused by name with device, edge, phase and share, and every other cell and corner is written.
+     - Closed. ``egad/ageing/runner.py`` (``run_hci``, ``HciRun``), ``egad/ageing/hci.py`` (``Bench.phase``, ``clock_rule``, ``phase_fault``). ``tests/test_hci_clock.py::test_30_mhz_refuses_tt_and_builds_ss`` (dlxtp_1 through ngspice at 30 MHz: tt refused, X16 at 1.37 % after the 16.67 ns phase, ss written), ``::test_clock_rise_window_past_the_high_phase_at_40_mhz``, ``::test_failing_cell_leaves_the_others_written``, ``::test_refusal_named_by_every_later_stage``. Run Q: dfxtp_1 at 40 MHz refused at tt (X15, 4.29 % after the 12.5 ns phase that follows D falling with CLK = 0) and written at ss.
+   * - Q2
+     - A rule that counts an edge fully or not at all refuses dfrtp_1 at 20 MHz with RESET_B = 1 at probability 0.999999 (the 32.1 ns window of the D fall with RESET_B = 0, count 7.9e8 against 1.6e15) and accepts it at probability 1.
+     - moderate
+     - Per device and corner, the age gathered after the phases end, as a share of the device's age, must stay below 1 %.
+     - Closed. ``egad/ageing/hci.py`` (``excess_until``, ``edge_run``, ``late_shares``, ``phase_fault``). ``tests/test_hci_clock.py::test_clear_held_inactive_at_35_mhz`` (probability 1 and 1 - 1e-6, the same verdict), ``::test_share_just_past_one_percent`` (both edge orders), ``::test_share_takes_the_largest_late_part_over_the_profiles`` (both profile orders), ``::test_late_part_of_a_pulse_by_hand``, ``::test_phase_of_each_edge``.
+   * - Q3
+     - The scan enable's ``signal_type : "test_scan_enable"`` stands only in each scan cell's ``test_cell`` group, which the kit reader skipped, so SCE sat at 0.5 silently; the scan input still matters in mission mode (sdfxtp_1 X15 from SCD falling with SCE = 0).
+     - moderate
+     - Both marks read and required to agree; a ``test_cell`` group without a scan enable refused by name; SCD stays a data input; every report that gives α or an HCI age names each scan enable's level and its source.
+     - Closed. ``egad/kit/library.py`` (``scan_enable``), ``egad/ageing/states.py`` (``CellStates.probabilities``, ``scan_lines``). ``tests/test_hci_clock.py::test_scan_enable_held_off_still_ages_the_scan_mux`` (sdfxtp_1 at tt: no SCE edge counts with SCE held at 0, X15 ages from SCD falling), ``tests/test_kitlib.py::test_scan_enable_of_the_kit``, ``::test_scan_enable_refused``, ``tests/test_states.py::test_scan_mux_alpha_by_hand``, ``::test_an_inactive_scan_enable_cannot_toggle``, and the report tests in ``tests/test_stress.py``, ``tests/test_hci.py`` and ``tests/test_bti.py``.
+   * - Q4
+     - The settle holds add simulated time at the 10 ps HCI step with CI over its CPU budget, while 20 of dfrtp_1's 36 edges per corner have zero count under the default profile and were still simulated.
+     - moderate
+     - Edges with zero count under every profile are not simulated and are listed as not run; the stage times are restated from a measured run.
+     - Closed. ``egad/ageing/runner.py`` (``edge_counts``, ``edges_to_run``), ``egad/ageing/hci.py`` (``not_run_section``). ``tests/test_hci_clock.py::test_edges_of_count_zero_are_not_run`` (dfrtp_1: 16 of 36 run, the 32.1 ns edge among those left out), ``::test_edges_to_run_under_any_profile``. Run Q: ``egad hci`` over the default list 171.5 CPU-s on baf6fec against 137.5 with this change, ``egad stress`` 20.6 against 23.8 (``doc/method.md``).

@@ -1234,6 +1234,21 @@ def test_hold_that_keeps_moving_fails_by_name():
     assert values["X0"] == pytest.approx(1e-4 / 0.65 * 1e-3 ** M)
 
 
+def test_hold_waits_for_a_leakage_integrand_to_settle():
+    bench, state = pull_down_bench(), held_state()
+
+    def simulate(commands, edge, what, fresh=True):
+        # Q still from the start, the current decaying below the 1 nA floor at 4.39 ns
+        time = np.arange(0.0, stop_of(commands) + 15e-12, hci.HOLD_STEP_S / 10)
+        return pull_down_plot(time, 3e-9 * np.exp(-time / 4e-9), time * 0 + 1.8, time * 0)
+
+    values, schedule = hci.hold_values(simulate, bench, M, state,
+                                       hci.Edge("CLK", "rise", (("D", 0),), 0))
+    # last halves [1, 2], [2, 4] and [4, 8] ns see it move, [8, 16] ns does not
+    assert schedule.holds == (16e-9,)
+    assert values["X0"] == 0.0
+
+
 def test_hold_of_a_state_the_sequence_does_not_write():
     bench, state = pull_down_bench(), held_state()
 

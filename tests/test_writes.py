@@ -165,3 +165,22 @@ def test_swings_need_two_samples():
     assert writes.swings(plot, ["v(m)"], 0.0, 1e-9) == [(1.0, "v(m)")]
     with pytest.raises(StateError, match="no two samples"):
         writes.swings(plot, ["v(m)"], 1.5e-9)
+
+
+def test_last_hold_also_waits_for_what_held_names():
+    calls = []
+
+    def held(plot, since_s):
+        # something moves until the last half of a hold starts 10 ns into the write or later
+        calls.append(since_s)
+        return [] if since_s >= 10e-9 else [(0.5, "the integrand of X0")]
+    _, run = transient(still_nets())
+    schedule, _ = writes.settle(run, state(), VDD, RAMP, vector, {"Q": "v(q)"}, WHERE, held)
+    # the start and the first two steps hold 2 ns; the last step, from 6.36 ns, holds 8 ns
+    assert schedule.holds == (2e-9, 2e-9, 2e-9, 8e-9)
+    assert len(calls) == 3
+    _, run = transient(still_nets())
+    with pytest.raises(StateError, match="the integrand of X0 still moves by 0.5 over the last "
+                                         "half of a 64 ns hold"):
+        writes.settle(run, state(), VDD, RAMP, vector, {"Q": "v(q)"}, WHERE,
+                      lambda plot, since_s: [(0.5, "the integrand of X0")])

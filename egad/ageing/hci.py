@@ -537,16 +537,30 @@ def hold_values(simulate, bench: Bench, m: float, state, edge: Edge, saved: str 
     could land in either stable state, and the write schedule of the state.
 
     One transient at the edges' step writes the state one step at a time and holds each step
-    until the cell settles (writes.settle). The integrands are those at its end. Returns
+    until the cell settles (writes.settle); the last hold also waits until every integrand over
+    its last half is back at its value at the end. The integrands are those at its end. Returns
     ({instance: integrand}, Schedule)."""
     transient = Transient(lambda commands: simulate(commands, edge, f"write of {state.text()}",
                                                     fresh=False),
                           HOLD_STEP_S, write_end(state, bench.write_ramp_s, HOLD_STEP_S),
                           (saved,) if saved else ())
     outputs = {pin: f"v({pin.lower()})" for pin in bench.outputs}
+
+    def integrands(plot, since_s: float) -> list:
+        # leakage through a device beside a slowly drifting weak node can hold its integrand
+        # above the floor for tens of ns, and the held value is an after-edge value
+        time = np.asarray(plot["time"], dtype=float)
+        moving = []
+        for device in bench.nmos:
+            ids, isub, _, _ = device_vectors(plot, bench, device, edge)
+            found = integrand(ids, isub, device.w, m)
+            if settle_time(time, found, float(found[-1])) > since_s:
+                moving.append((float(found[-1]), f"the integrand of {device.name}"))
+        return sorted(moving, reverse=True)
+
     try:
         schedule, plot = settle(transient, state, bench.vdd, bench.write_ramp_s,
-                                bench.net_vector, outputs, bench.where)
+                                bench.net_vector, outputs, bench.where, integrands)
     except StateError as error:
         raise HciError(str(error)) from None
     values = {}
@@ -1141,9 +1155,9 @@ def window_section(rows: list, names: list, mission) -> list:
                 continue
             cell, group, entry = max(found, key=lambda item: item[2]["settle_s"])
             share_cell, share_group, share = max(found, key=lambda item: item[2]["late_share"])
+            named = (f"{share_cell} | {share_group}" if share["late_share"] > 0 else "- | -")
             lines.append(f"| {corner} | {entry['settle_s'] * 1e9:.3f} | {cell} | {group} | "
-                         f"{entry['settle_edge']} | {share['late_share'] * 100:.3g} | "
-                         f"{share_cell} | {share_group} |")
+                         f"{entry['settle_edge']} | {share['late_share'] * 100:.3g} | {named} |")
         lines.append("")
     for corner in names:
         above = [(cell, group, by_corner[corner]) for cell, group, by_corner in rows

@@ -99,13 +99,15 @@ def write_end(state: StaticState, ramp_s: float, step_s: float) -> float:
 
 
 def settle(transient: Transient, state: StaticState, vdd: float, ramp_s: float, vector,
-           outputs: dict, where: str) -> tuple:
+           outputs: dict, where: str, held=None) -> tuple:
     """Write the state one step at a time, holding each step until every net that the switch
     level drives strongly after it moves by less than STILL_V over the last half of the hold; the
     hold starts at 2 ns after the ramp and doubles at most HOLD_DOUBLINGS times. The start is
     held in the same way. The outputs must then sit within 10 % of the supply of the state's
     rails. vector gives a net's vector name, or None for a net the deck does not hold; outputs
-    maps each output pin to its vector. Returns (Schedule, plot up to the end of the last hold).
+    maps each output pin to its vector. held, where given, judges the last hold further: it
+    takes the plot and the start of the hold's last half and returns (amount, name) of whatever
+    still moves there. Returns (Schedule, plot up to the end of the last hold).
 
     A weak or floating net is left out of the hold, because subthreshold current moves it by
     about the same amount in every doubling."""
@@ -140,16 +142,19 @@ def settle(transient: Transient, state: StaticState, vdd: float, ramp_s: float, 
             plot = transient.run(source_commands(waves, changed, end), quiet + hold)
             changed = []
             moving = still(plot, nets, quiet + hold / 2.0)
+            if held is not None and number == len(state.steps):
+                moving += held(plot, quiet + hold / 2.0)
             if not moving:
                 break
             if doubling < HOLD_DOUBLINGS:
                 hold *= 2.0
         else:
             swing, net = moving[0]
+            amount = f"{swing * 1e3:.4g} mV" if net.startswith("v(") else f"{swing:.4g}"
             raise StateError(f"{where}: {state.text()} is not written: after {what} of the "
-                             f"sequence {state.sequence_text()}, {net} still moves by "
-                             f"{swing * 1e3:.4g} mV over the last half of a {hold * 1e9:.4g} ns "
-                             f"hold, the longest of {HOLD_DOUBLINGS} doublings")
+                             f"sequence {state.sequence_text()}, {net} still moves by {amount} "
+                             f"over the last half of a {hold * 1e9:.4g} ns hold, the longest of "
+                             f"{HOLD_DOUBLINGS} doublings")
         holds.append(hold)
     if levels != state.bits:
         raise StateError(f"{where}: the steps end at "

@@ -78,9 +78,9 @@ A design of yours that instantiates only cells of the list maps onto any list, b
 | `egad function` | `reports/function.md`; derives each cell's function, or the `ff` or `latch` group of a flip-flop or latch, from its transistors and exits non-zero on any vector that disagrees with the kit |
 | `egad function --kit` | `reports/kit_function.md`; the same over every cell of the kit's Liberty with a function or a state group (416 of 428), each agreeing, disagreeing or refused by name, with counts by kind; exits non-zero on any disagreement |
 | `egad arcs` | `reports/arcs.md`, with the sequential arcs of the flip-flops and latches compared with the kit's timing groups; exits non-zero on any difference |
-| `egad stress [--cells ...]` | `reports/stress.md` and `build/stress/alpha.json`: stressed PMOS (NBTI) and NMOS (PBTI) per static vector, or per vector and stored value of a flip-flop or latch with its write sequence, α per device, and the operating-point check at every corner (a transient that writes each sequential state); exits non-zero on a mismatch |
+| `egad stress [--cells ...]` | `reports/stress.md` and `build/stress/alpha.json`: stressed PMOS (NBTI) and NMOS (PBTI) per static vector, or per vector and stored value of a flip-flop or latch with its write sequence, α per device, and the operating-point check at every corner (a transient that writes each sequential state, each step held until the cell settles); exits non-zero on a mismatch |
 | `egad shift [--cells ...]` | `reports/shift.md`, `build/shift/CORNER.json` and the aged netlists `build/aged/CORNER/CELL.sp`: ΔVth per device by Eq. (2.1) for each mechanism of the mission profile, summed per device into one offset source |
-| `egad hci [--cells ...] [--solve-h]` | `reports/hci.md` and `build/hci/CORNER.json`: HCI age and shift of every NMOS from one transient per input, edge and side state (with the stored value, the state written first, for a flip-flop or latch), each run until every NMOS is back at its value after the edge (a mission clock whose period is shorter than the longest such window is refused), with the share of each age from coupling edges (its own gate unchanged), the largest |Vds| of the samples that carry it, and a mark on every device group whose model bin gives no substrate current, after the stored H of the HCI set is checked against its calibration target (`--solve-h` prints the H that meets it); the calibration cell is extracted first where the build lacks it |
+| `egad hci [--cells ...] [--solve-h]` | `reports/hci.md` and `build/hci/CORNER.json`: HCI age and shift of every NMOS from one transient per input, edge and side state (with the stored value, the state written first and held until the cell settles, for a flip-flop or latch), each run until every NMOS is back at its value after the edge, leaving out the edges whose count is 0 under every profile, with the share of each age from coupling edges (its own gate unchanged), the largest |Vds| of the samples that carry it, and a mark on every device group whose model bin gives no substrate current, after the stored H of the HCI set is checked against its calibration target (`--solve-h` prints the H that meets it); the calibration cell is extracted first where the build lacks it. The clock is judged per cell and corner (a combinational cell's longest window against the period, a flip-flop's or latch's age gathered after its clock phases against 1 % of its age), and a cell that fails there, or whose transients fail, is refused at that corner by name while every other cell and corner is written; the stage then exits 1 |
 | `egad idvg [--cells ...]` | `reports/idvg.md`: Id-Vg sweep of every aged device, PMOS and NMOS, against its summed target; exits non-zero on a miss |
 | `egad extract [--cells ...]` | `build/extracted/CELL.spice` by `signoff extract` (C only), the device map, `reports/extract.md` |
 | `egad characterise [--corner C] [--cells ...]` | tables per cell under `build/char/`, and the candidate libraries `build/candidates/VARIANT/CORNER/egad.lib` of the cell list, fresh on the extracted netlists and aged on the aged ones; every input of every table is checked before the first table runs |

@@ -96,7 +96,14 @@ The hand figures of dfxtp_1 (`tests/test_states.py::test_dfxtp_1_alpha_by_hand`,
 
 With π taken as 0.5 whatever the profile (the planted fault `stored_half`), the p = 0.2 column would read 0.35, 0.25, 0.25 and 0.25.
 
-The operating-point check of a sequential state runs `decks/write.sp`: a transient (gear) writes the state with its sequence, one change every 2 ns as a 100 ps ramp, and ends 2 ns after the last; every output must be within 10 % of the supply of its rail in the state, and every device is judged at the end by the rules above. With 1 ns between changes, three stressed devices of dfrtp_1 were still short of the 50 mV band at ss_n40C_1v28 at the end (a one-off run on 2026-12-21). All states pass at both corners with no mismatch (`reports/stress.md`, run G9).
+The operating-point check of a sequential state runs `decks/write.sp`: a transient (gear, 10 ps step) writes the state with its sequence, each change a 100 ps ramp, and every device is judged at its end by the rules above (`egad/ageing/writes.py`).
+
+- The start and each change are held until every net that the switch level drives strongly in the state reached moves by less than 1 mV over the last half of the hold. The hold starts 2 ns after the ramp and doubles at most five times (64 ns); a state that has not settled then fails with the cell, corner, state, step and net named.
+- The transient stops at the end of each hold (`stop when time > T`) and is resumed with the next change's source altered, so each state takes one transient. A source altered while stopped gets no breakpoint, so the write ramps are sampled at the 10 ps step.
+- Every output must then be within 10 % of the supply of its rail in the state, else the sequence is reported as not writing the state.
+- A weak or floating net is left out of the hold, because subthreshold current moves it by about the same amount in every doubling. In dfstp_2 at tt after CLK rises with D = 0, a_956_413# (a weak 0 passed by a PMOS), a_1136_413# and a_586_47# still moved by 18 to 40 mV over each last half from a 2 ns to a 1,024 ns hold (a one-off run while building this change), so a rule over every net never settles there. α counts no stress on a weak or floating source, and the check still judges every device at the end.
+
+A fixed gap of 2 ns did not write every state at ss_n40C_1v28. On baf6fec it left edfxtp_1's X4 at Vgs = 1.1462 V (CLK=0 D=0 DE=1 IQ=1), edfxbp_1 and sdfxbp_1 with 2 and 9 such mismatches, and dfsbp_1 and dfstp_2 unwritten (Q at 0.6479 V after the clock rose with D = 1). With the holds all five cells pass at both corners with no mismatch, and so do the default cells (run G13 below).
 
 ## Threshold shift and aged netlists
 
@@ -156,13 +163,24 @@ Run T (`doc/trials/hci_step.py`) runs every edge of the eight default cells at b
 
 Each cell's entry in `build/hci/CORNER.json` records the digests of the mission profile, the HCI set and the cell's extracted netlist it was made from. `egad shift` computes the same digests for the run and refuses an entry that differs, naming the cell and the file, so an entry of another clock, or of an own list's mission in the same build, never passes for the current one. `egad shift` adds the HCI shift of each NMOS to its BTI shifts in its one offset source.
 
-The mission's stress edge must fit within one clock cycle (its full ramp, slew / 0.6, under the period). After the runs, a clock period shorter than the longest window of any edge at any corner is refused, with the cell, group, edge and corner named, since the next edge would start inside the last one's tail; the calibration's clock is held against the calibration edges' windows in the same way. The calibration's edge and clock are held to the edge rule, its temperature to the kit's -40 to 125 C, its supply to above 0 and at most 1.95 V, as the mission's stress supplies, and its target below its supply.
+The mission's stress edge must fit within one clock cycle (its full ramp, slew / 0.6, under the period), and where the run holds a flip-flop or latch, within the shorter clock phase (min(duty, 1 - duty) times the period); at 10 MHz a duty of 0.0001 leaves 10 ps against the 0.167 ns ramp and is refused before any run. The calibration's edge and clock are held to the edge rule, its temperature to the kit's -40 to 125 C, its supply to above 0 and at most 1.95 V, as the mission's stress supplies, and its target below its supply.
+
+After the runs the clock is judged per cell and corner, and a cell that fails is refused at that corner alone, with the reason; every other cell and corner is written, so each aged library depends only on its own corner's windows.
+
+- A combinational cell is refused where the clock period is shorter than its longest window, with the group, edge and corner named, since the next edge would start inside the last one's tail. The calibration's clock is held against the calibration edges' windows in the same way.
+- A flip-flop's or latch's edge is held against the time until the next edge of the clock, counted from the start of its ramp: the high phase (duty times the period) after a rising clock, the low phase after a falling one, and the shorter of the two for a data, asynchronous or scan input, whose place in the cycle is not modelled. The age at stake is judged, not the window alone. Per device, the part of its age that its edges gather after their phases end (the integral of the excess from the phase's end to the end of the window, times the edge's count), under any profile, must stay below 1 % of its age, the largest over the profiles. A rare edge with a long tail so weighs by its count, and a clear asserted with probability 1e-6 gives the same verdict as one never asserted. A refusal names the device, the edge that gathers most after its phase, the phase and the share.
+- A cell whose transients fail (a state not written, an edge that does not settle) or whose shift reaches the stress supply is refused at that corner in the same way.
+
+`build/hci/CORNER.json` records each refusal with the reason and the digests of the inputs it was made from. `egad shift`, and `egad idvg` and `egad characterise` through the aged netlists, name a refusal made from the current inputs without sending the user back to `egad hci`, which would refuse again, and `egad hci` exits with status 1 after writing the rest.
+
+An edge whose count is 0 under every profile is not simulated: an input that never toggles (a clear, preset or scan enable at its inactive level), or a state of probability 0 before the edge. `reports/hci.md` lists these edges as not run. In dfrtp_1 under the default profile that is 20 of its 36 edges per corner, among them the D fall with CLK = 0 and RESET_B = 0 whose 32.118 ns window at tt (5.148 ns at ss) was the longest of run G9.
 
 ### Flip-flops and latches
 
 A flip-flop or latch makes every edge of every input from each of its static states (dfxtp_1 16 edges, dfrtp_1 36, dlxtp_1 12 per corner), so the side state includes IQ (`hci.state_edges`).
 
-- Each transient first writes the state with its sequence from the stress map, one change every 1 ns as a full ramp of the stress edge. The edge starts once the state is written: a hold of the state (write, then hold from 1 ns, doubled until every integrand over the last half is back at its end value and every NMOS gate and output at its rail, at a 100 ps step) gives the held integrand of every NMOS and the time from which all are back; the edge starts 1.25 times that long after the last write step, and at least the 1 ns gap. The transient checks at that time that every output is at the state's rail and every integrand back at its held value, and fails by name where not.
+- Each transient first writes the state with its sequence from the stress map, each change a full ramp of the stress edge, held by the rule of the operating-point check above: until every strong net moves by less than 1 mV over the last half of a hold that starts at 2 ns and doubles at most five times. The schedule is found once per state in a transient at the edges' own 10 ps step, which also gives the held integrand of every NMOS in the state; each edge's transient then writes the state on that schedule, with breakpoints, and the edge starts at the end of the last hold. The transient checks there that every output is at the state's rail, every strong net still over the last half of the last hold and every integrand back at its held value, and fails with the cell, corner and state named where not. A sequence that settles with an output off the state's rail is reported as not writing the state.
+- With a hold of the state at a 100 ps step and the edge 1.25 times its settle time after the last write step, sdfrtp_1 at ss started CLK fall (D=1 RESET_B=1 SCD=0 SCE=0 IQ=1) at 2.25 ns with Q at 1.145 V, 1 ps before it passed 1.152 V, and edfxtp_1 at ss held Q at the supply after a 1 ns write (both on baf6fec). A schedule found at 100 ps and used at 10 ps still left a_1079_413 of sdfrtp_1 moving by 1.008 mV at ss while building this change, so the schedule is found at the edges' step.
 - The integral, the window and its settle time start there. The after-edge value is the held integrand of the state after the edge, since an operating point could land in either stable state, and the window also waits for every NMOS gate and the outputs of that state at their rails: at ss the master node of dfxtp_1 after D falls with CLK = 0 was still at 1.14 V when the integrands were back.
 - The window is extended by resuming the same transient (`stop when time > T`, then `resume`), so the write runs once. Against rerunning from the start, dfxtp_1 at tt took 24.4 s in place of 60.8 s (one worker) with the same integrals to four digits, in one-off runs with the 2 ns write gap of the first draft. Combinational edges are run as before.
 - The clock or enable makes each of its edges once a cycle: count = f · T · P(other inputs) · P(IQ | vector before the edge). Data and asynchronous inputs take f · activity / 2 instead of f; a clear at its inactive level never toggles.

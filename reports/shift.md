@@ -93,47 +93,47 @@ A group marked no Isub (model bin) gets a substrate current of exactly 0 from it
 | sky130_fd_sc_hd__nand2_1 | X2 | NMOS | X2 | X2 | B | PBTI 0.5 | uniform | - | 8.909 | 1.934 | - | 4.455 | 0.008 | 10.843 | 4.463 |
 | sky130_fd_sc_hd__nand2_1 | X3 | NMOS | X3 | X1 | A | PBTI 0.25 | uniform | - | 7.937 | 22.076 | - | 3.969 | 0.183 | 30.013 | 4.152 |
 | sky130_fd_sc_hd__dfxtp_1 | X0 | PMOS | X0 | X12 | a_193_47# | NBTI 0.25 | uniform | 39.685 | - | - | 19.843 | - | - | 39.685 | 19.843 |
-| sky130_fd_sc_hd__dfxtp_1 | X1 | NMOS | X1 | X21 | a_891_413# | PBTI 0.5 | uniform | - | 8.909 | 23.964 | - | 4.455 | 0.549 | 32.873 | 5.003 |
+| sky130_fd_sc_hd__dfxtp_1 | X1 | NMOS | X1 | X21 | a_891_413# | PBTI 0.5 | uniform | - | 8.909 | 23.964 | - | 4.455 | 0.548 | 32.873 | 5.003 |
 | sky130_fd_sc_hd__dfxtp_1 | X2 | PMOS | X2 | X2 | a_27_47# | NBTI 0.25 | uniform | 39.685 | - | - | 19.843 | - | - | 39.685 | 19.843 |
 | sky130_fd_sc_hd__dfxtp_1 | X3 | PMOS | X3 | X15 | a_27_47# | NBTI 0.25 | uniform | 39.685 | - | - | 19.843 | - | - | 39.685 | 19.843 |
 | sky130_fd_sc_hd__dfxtp_1 | X4 | PMOS | X4 | X8 | a_193_47# | NBTI 0.25 | uniform | 39.685 | - | - | 19.843 | - | - | 39.685 | 19.843 |
 | sky130_fd_sc_hd__dfxtp_1 | X5 | PMOS | X5 | X5 | D | NBTI 0.5 | uniform | 44.545 | - | - | 22.273 | - | - | 44.545 | 22.273 |
 | sky130_fd_sc_hd__dfxtp_1 | X6 | PMOS | X6 | X11 | a_466_413# | NBTI 0.5 | uniform | 44.545 | - | - | 22.273 | - | - | 44.545 | 22.273 |
-| sky130_fd_sc_hd__dfxtp_1 | X7 | NMOS | X7 | X10 | a_466_413# | PBTI 0.5 | uniform | - | 8.909 | 24.281 | - | 4.455 | 0.521 | 33.190 | 4.975 |
-| sky130_fd_sc_hd__dfxtp_1 | X8 | NMOS | X8 | X13 | a_1059_315# | PBTI 0.5 | uniform | - | 8.909 | 0.002 | - | 4.455 | no Isub (model bin) | 8.911 | 4.455 + HCI unknown |
+| sky130_fd_sc_hd__dfxtp_1 | X7 | NMOS | X7 | X10 | a_466_413# | PBTI 0.5 | uniform | - | 8.909 | 24.280 | - | 4.455 | 0.521 | 33.189 | 4.975 |
+| sky130_fd_sc_hd__dfxtp_1 | X8 | NMOS | X8 | X13 | a_1059_315# | PBTI 0.5 | uniform | - | 8.909 | 0.001 | - | 4.455 | no Isub (model bin) | 8.910 | 4.455 + HCI unknown |
 | sky130_fd_sc_hd__dfxtp_1 | X9 | PMOS | X9 | X7 | a_891_413# | NBTI 0.5 | uniform | 44.545 | - | - | 22.273 | - | - | 44.545 | 22.273 |
 | sky130_fd_sc_hd__dfxtp_1 | X10 | PMOS | X10 | X9 | a_634_159# | NBTI 0.5 | uniform | 44.545 | - | - | 22.273 | - | - | 44.545 | 22.273 |
 | sky130_fd_sc_hd__dfxtp_1 | X11 | PMOS | X11 | X4 | a_1059_315# | NBTI 0.5 | uniform | 44.545 | - | - | 22.273 | - | - | 44.545 | 22.273 |
-| sky130_fd_sc_hd__dfxtp_1 | X12 | NMOS | X12 | X18 | a_27_47# | PBTI 0.25 | uniform | - | 7.937 | 41.683 | - | 3.969 | 0.000 | 49.620 | 3.969 |
-| sky130_fd_sc_hd__dfxtp_1 | X13 | NMOS | X13 | X1 | a_193_47# | PBTI 0.25 | uniform | - | 7.937 | 0.179 | - | 3.969 | 0.001 | 8.117 | 3.969 |
-| sky130_fd_sc_hd__dfxtp_1 | X14 | NMOS | X14 | X6 | a_634_159# | PBTI 0.5 | uniform | - | 8.909 | 0.000 | - | 4.455 | no Isub (model bin) | 8.910 | 4.455 + HCI unknown |
-| sky130_fd_sc_hd__dfxtp_1 | X15 | NMOS | X15 | X16 | a_193_47# | PBTI 0.25 | uniform | - | 7.937 | 38.583 | - | 3.969 | 0.094 | 46.520 | 4.062 |
-| sky130_fd_sc_hd__dfxtp_1 | X16 | NMOS | X16 | X14 | a_27_47# | PBTI 0.5 | uniform | - | 8.909 | 83.845 | - | 4.455 | no Isub (model bin) | 92.754 | 4.455 + HCI unknown |
-| sky130_fd_sc_hd__dfxtp_1 | X17 | NMOS | X17 | X20 | a_27_47# | PBTI 0.25 | uniform | - | 7.937 | 31.492 | - | 3.969 | 0.215 | 39.429 | 4.183 |
-| sky130_fd_sc_hd__dfxtp_1 | X18 | NMOS | X18 | X23 | CLK | PBTI 0.5 | uniform | - | 8.909 | 45.565 | - | 4.455 | no Isub (model bin) | 54.474 | 4.455 + HCI unknown |
+| sky130_fd_sc_hd__dfxtp_1 | X12 | NMOS | X12 | X18 | a_27_47# | PBTI 0.25 | uniform | - | 7.937 | 39.233 | - | 3.969 | 0.000 | 47.171 | 3.969 |
+| sky130_fd_sc_hd__dfxtp_1 | X13 | NMOS | X13 | X1 | a_193_47# | PBTI 0.25 | uniform | - | 7.937 | 0.179 | - | 3.969 | 0.001 | 8.116 | 3.969 |
+| sky130_fd_sc_hd__dfxtp_1 | X14 | NMOS | X14 | X6 | a_634_159# | PBTI 0.5 | uniform | - | 8.909 | 0.001 | - | 4.455 | no Isub (model bin) | 8.910 | 4.455 + HCI unknown |
+| sky130_fd_sc_hd__dfxtp_1 | X15 | NMOS | X15 | X16 | a_193_47# | PBTI 0.25 | uniform | - | 7.937 | 20.956 | - | 3.969 | 0.091 | 28.893 | 4.060 |
+| sky130_fd_sc_hd__dfxtp_1 | X16 | NMOS | X16 | X14 | a_27_47# | PBTI 0.5 | uniform | - | 8.909 | 83.737 | - | 4.455 | no Isub (model bin) | 92.646 | 4.455 + HCI unknown |
+| sky130_fd_sc_hd__dfxtp_1 | X17 | NMOS | X17 | X20 | a_27_47# | PBTI 0.25 | uniform | - | 7.937 | 31.567 | - | 3.969 | 0.223 | 39.504 | 4.192 |
+| sky130_fd_sc_hd__dfxtp_1 | X18 | NMOS | X18 | X23 | CLK | PBTI 0.5 | uniform | - | 8.909 | 45.558 | - | 4.455 | no Isub (model bin) | 54.467 | 4.455 + HCI unknown |
 | sky130_fd_sc_hd__dfxtp_1 | X19 | PMOS | X19 | X3 | CLK | NBTI 0.5 | uniform | 44.545 | - | - | 22.273 | - | - | 44.545 | 22.273 |
 | sky130_fd_sc_hd__dfxtp_1 | X20 | PMOS | X20 | X19 | a_27_47# | NBTI 0.5 | uniform | 44.545 | - | - | 22.273 | - | - | 44.545 | 22.273 |
-| sky130_fd_sc_hd__dfxtp_1 | X21 | NMOS | X21 | X22 | D | PBTI 0.5 | uniform | - | 8.909 | 20.429 | - | 4.455 | no Isub (model bin) | 29.338 | 4.455 + HCI unknown |
+| sky130_fd_sc_hd__dfxtp_1 | X21 | NMOS | X21 | X22 | D | PBTI 0.5 | uniform | - | 8.909 | 20.428 | - | 4.455 | no Isub (model bin) | 29.337 | 4.455 + HCI unknown |
 | sky130_fd_sc_hd__dfxtp_1 | X22 | PMOS | X22 | X17 | a_1059_315# | NBTI 0.5 | uniform | 44.545 | - | - | 22.273 | - | - | 44.545 | 22.273 |
-| sky130_fd_sc_hd__dfxtp_1 | X23 | NMOS | X23 | X0 | a_1059_315# | PBTI 0.5 | uniform | - | 8.909 | 19.200 | - | 4.455 | 0.360 | 28.109 | 4.814 |
+| sky130_fd_sc_hd__dfxtp_1 | X23 | NMOS | X23 | X0 | a_1059_315# | PBTI 0.5 | uniform | - | 8.909 | 19.197 | - | 4.455 | 0.360 | 28.106 | 4.814 |
 | sky130_fd_sc_hd__dfrtp_1 | X0 | PMOS | X0 | X16 | a_1283_21# | NBTI 0.5 | uniform | 44.545 | - | - | 22.273 | - | - | 44.545 | 22.273 |
 | sky130_fd_sc_hd__dfrtp_1 | X1 | PMOS | X1 | X27 | a_543_47# | NBTI 0.5 | uniform | 44.545 | - | - | 22.273 | - | - | 44.545 | 22.273 |
 | sky130_fd_sc_hd__dfrtp_1 | X2 | NMOS | X2 | X9 | a_543_47# | PBTI 0.5 | uniform | - | 8.909 | 23.214 | - | 4.455 | 0.490 | 32.123 | 4.945 |
-| sky130_fd_sc_hd__dfrtp_1 | X3 | NMOS | X3 | X15 | D | PBTI 0.5 | uniform | - | 8.909 | 21.434 | - | 4.455 | no Isub (model bin) | 30.343 | 4.455 + HCI unknown |
+| sky130_fd_sc_hd__dfrtp_1 | X3 | NMOS | X3 | X15 | D | PBTI 0.5 | uniform | - | 8.909 | 21.433 | - | 4.455 | no Isub (model bin) | 30.342 | 4.455 + HCI unknown |
 | sky130_fd_sc_hd__dfrtp_1 | X4 | PMOS | X4 | X18 | a_193_47# | NBTI 0.25 | uniform | 39.685 | - | - | 19.843 | - | - | 39.685 | 19.843 |
-| sky130_fd_sc_hd__dfrtp_1 | X5 | NMOS | X5 | X22 | a_1283_21# | PBTI 0.5 | uniform | - | 8.909 | 20.749 | - | 4.455 | 0.373 | 29.658 | 4.827 |
-| sky130_fd_sc_hd__dfrtp_1 | X6 | NMOS | X6 | X24 | a_1283_21# | PBTI 0.5 | uniform | - | 8.909 | 0.001 | - | 4.455 | no Isub (model bin) | 8.911 | 4.455 + HCI unknown |
-| sky130_fd_sc_hd__dfrtp_1 | X7 | NMOS | X7 | X13 | a_27_47# | PBTI 0.25 | uniform | - | 7.937 | 26.724 | - | 3.969 | 0.150 | 34.661 | 4.119 |
+| sky130_fd_sc_hd__dfrtp_1 | X5 | NMOS | X5 | X22 | a_1283_21# | PBTI 0.5 | uniform | - | 8.909 | 20.745 | - | 4.455 | 0.373 | 29.654 | 4.827 |
+| sky130_fd_sc_hd__dfrtp_1 | X6 | NMOS | X6 | X24 | a_1283_21# | PBTI 0.5 | uniform | - | 8.909 | 0.000 | - | 4.455 | no Isub (model bin) | 8.910 | 4.455 + HCI unknown |
+| sky130_fd_sc_hd__dfrtp_1 | X7 | NMOS | X7 | X13 | a_27_47# | PBTI 0.25 | uniform | - | 7.937 | 26.717 | - | 3.969 | 0.150 | 34.654 | 4.119 |
 | sky130_fd_sc_hd__dfrtp_1 | X8 | PMOS | X8 | X14 | a_193_47# | NBTI 0.25 | uniform | 39.685 | - | - | 19.843 | - | - | 39.685 | 19.843 |
-| sky130_fd_sc_hd__dfrtp_1 | X9 | NMOS | X9 | X23 | a_193_47# | PBTI 0.25 | uniform | - | 7.937 | 31.212 | - | 3.969 | 0.125 | 39.150 | 4.093 |
-| sky130_fd_sc_hd__dfrtp_1 | X10 | NMOS | X10 | X1 | a_27_47# | PBTI 0.25 | uniform | - | 7.937 | 37.679 | - | 3.969 | 0.000 | 45.616 | 3.969 |
+| sky130_fd_sc_hd__dfrtp_1 | X9 | NMOS | X9 | X23 | a_193_47# | PBTI 0.25 | uniform | - | 7.937 | 23.374 | - | 3.969 | 0.125 | 31.311 | 4.093 |
+| sky130_fd_sc_hd__dfrtp_1 | X10 | NMOS | X10 | X1 | a_27_47# | PBTI 0.25 | uniform | - | 7.937 | 37.078 | - | 3.969 | 0.000 | 45.015 | 3.969 |
 | sky130_fd_sc_hd__dfrtp_1 | X11 | NMOS | X11 | X2 | a_1108_47# | PBTI 0.5 | uniform | - | 8.909 | 19.931 | - | 4.455 | no Isub (model bin) | 28.840 | 4.455 + HCI unknown |
 | sky130_fd_sc_hd__dfrtp_1 | X12 | PMOS | X12 | X3 | a_27_47# | NBTI 0.25 | uniform | 39.685 | - | - | 19.843 | - | - | 39.685 | 19.843 |
 | sky130_fd_sc_hd__dfrtp_1 | X13 | NMOS | X13 | X5 | RESET_B | PBTI 1 | uniform | - | 10.000 | 0.000 | - | 5.000 | no Isub (model bin) | 10.000 | 5.000 + HCI unknown |
-| sky130_fd_sc_hd__dfrtp_1 | X14 | NMOS | X14 | X4 | a_193_47# | PBTI 0.25 | uniform | - | 7.937 | 0.122 | - | 3.969 | 0.000 | 8.059 | 3.969 |
+| sky130_fd_sc_hd__dfrtp_1 | X14 | NMOS | X14 | X4 | a_193_47# | PBTI 0.25 | uniform | - | 7.937 | 0.121 | - | 3.969 | 0.000 | 8.059 | 3.969 |
 | sky130_fd_sc_hd__dfrtp_1 | X15 | PMOS | X15 | X25 | RESET_B | NBTI 0 | uniform | 0.000 | - | - | 0.000 | - | - | 0.000 | 0.000 |
-| sky130_fd_sc_hd__dfrtp_1 | X16 | NMOS | X16 | X10 | a_27_47# | PBTI 0.5 | uniform | - | 8.909 | 78.783 | - | 4.455 | no Isub (model bin) | 87.692 | 4.455 + HCI unknown |
-| sky130_fd_sc_hd__dfrtp_1 | X17 | NMOS | X17 | X26 | CLK | PBTI 0.5 | uniform | - | 8.909 | 46.092 | - | 4.455 | no Isub (model bin) | 55.001 | 4.455 + HCI unknown |
+| sky130_fd_sc_hd__dfrtp_1 | X16 | NMOS | X16 | X10 | a_27_47# | PBTI 0.5 | uniform | - | 8.909 | 78.718 | - | 4.455 | no Isub (model bin) | 87.627 | 4.455 + HCI unknown |
+| sky130_fd_sc_hd__dfrtp_1 | X17 | NMOS | X17 | X26 | CLK | PBTI 0.5 | uniform | - | 8.909 | 46.085 | - | 4.455 | no Isub (model bin) | 54.994 | 4.455 + HCI unknown |
 | sky130_fd_sc_hd__dfrtp_1 | X18 | PMOS | X18 | X7 | CLK | NBTI 0.5 | uniform | 44.545 | - | - | 22.273 | - | - | 44.545 | 22.273 |
 | sky130_fd_sc_hd__dfrtp_1 | X19 | PMOS | X19 | X6 | a_1283_21# | NBTI 0.5 | uniform | 44.545 | - | - | 22.273 | - | - | 44.545 | 22.273 |
 | sky130_fd_sc_hd__dfrtp_1 | X20 | PMOS | X20 | X19 | a_27_47# | NBTI 0.5 | uniform | 44.545 | - | - | 22.273 | - | - | 44.545 | 22.273 |
@@ -146,26 +146,26 @@ A group marked no Isub (model bin) gets a substrate current of exactly 0 from it
 | sky130_fd_sc_hd__dfrtp_1 | X27 | NMOS | X27 | X0 | a_761_289# | PBTI 0.5 | uniform | - | 8.909 | 0.051 | - | 4.455 | no Isub (model bin) | 8.960 | 4.455 + HCI unknown |
 | sky130_fd_sc_hd__dlxtp_1 | X0 | PMOS | X0 | X14 | a_193_47# | NBTI 0.25 | uniform | 39.685 | - | - | 19.843 | - | - | 39.685 | 19.843 |
 | sky130_fd_sc_hd__dlxtp_1 | X1 | PMOS | X1 | X10 | a_560_47# | NBTI 0.5 | uniform | 44.545 | - | - | 22.273 | - | - | 44.545 | 22.273 |
-| sky130_fd_sc_hd__dlxtp_1 | X2 | NMOS | X2 | X6 | a_27_47# | PBTI 0.25 | uniform | - | 7.937 | 28.254 | - | 3.969 | 0.008 | 36.191 | 3.977 |
+| sky130_fd_sc_hd__dlxtp_1 | X2 | NMOS | X2 | X6 | a_27_47# | PBTI 0.25 | uniform | - | 7.937 | 28.255 | - | 3.969 | 0.008 | 36.192 | 3.977 |
 | sky130_fd_sc_hd__dlxtp_1 | X3 | PMOS | X3 | X16 | a_27_47# | NBTI 0.25 | uniform | 39.685 | - | - | 19.843 | - | - | 39.685 | 19.843 |
 | sky130_fd_sc_hd__dlxtp_1 | X4 | PMOS | X4 | X15 | a_299_47# | NBTI 0.5 | uniform | 44.545 | - | - | 22.273 | - | - | 44.545 | 22.273 |
 | sky130_fd_sc_hd__dlxtp_1 | X5 | PMOS | X5 | X8 | a_713_21# | NBTI 0.5 | uniform | 44.545 | - | - | 22.273 | - | - | 44.545 | 22.273 |
-| sky130_fd_sc_hd__dlxtp_1 | X6 | NMOS | X6 | X7 | a_560_47# | PBTI 0.5 | uniform | - | 8.909 | 28.419 | - | 4.455 | 0.574 | 37.328 | 5.029 |
+| sky130_fd_sc_hd__dlxtp_1 | X6 | NMOS | X6 | X7 | a_560_47# | PBTI 0.5 | uniform | - | 8.909 | 28.422 | - | 4.455 | 0.574 | 37.331 | 5.029 |
 | sky130_fd_sc_hd__dlxtp_1 | X7 | PMOS | X7 | X0 | D | NBTI 0.5 | uniform | 44.545 | - | - | 22.273 | - | - | 44.545 | 22.273 |
-| sky130_fd_sc_hd__dlxtp_1 | X8 | NMOS | X8 | X3 | a_713_21# | PBTI 0.5 | uniform | - | 8.909 | 23.331 | - | 4.455 | 0.429 | 32.240 | 4.883 |
+| sky130_fd_sc_hd__dlxtp_1 | X8 | NMOS | X8 | X3 | a_713_21# | PBTI 0.5 | uniform | - | 8.909 | 23.333 | - | 4.455 | 0.429 | 32.242 | 4.883 |
 | sky130_fd_sc_hd__dlxtp_1 | X9 | NMOS | X9 | X4 | a_299_47# | PBTI 0.5 | uniform | - | 8.909 | 2.111 | - | 4.455 | no Isub (model bin) | 11.020 | 4.455 + HCI unknown |
 | sky130_fd_sc_hd__dlxtp_1 | X10 | NMOS | X10 | X2 | a_713_21# | PBTI 0.5 | uniform | - | 8.909 | 0.000 | - | 4.455 | 0.000 | 8.909 | 4.455 |
 | sky130_fd_sc_hd__dlxtp_1 | X11 | NMOS | X11 | X9 | a_27_47# | PBTI 0.5 | uniform | - | 8.909 | 66.959 | - | 4.455 | no Isub (model bin) | 75.868 | 4.455 + HCI unknown |
-| sky130_fd_sc_hd__dlxtp_1 | X12 | NMOS | X12 | X17 | GATE | PBTI 0.5 | uniform | - | 8.909 | 46.269 | - | 4.455 | no Isub (model bin) | 55.178 | 4.455 + HCI unknown |
+| sky130_fd_sc_hd__dlxtp_1 | X12 | NMOS | X12 | X17 | GATE | PBTI 0.5 | uniform | - | 8.909 | 46.260 | - | 4.455 | no Isub (model bin) | 55.169 | 4.455 + HCI unknown |
 | sky130_fd_sc_hd__dlxtp_1 | X13 | PMOS | X13 | X5 | GATE | NBTI 0.5 | uniform | 44.545 | - | - | 22.273 | - | - | 44.545 | 22.273 |
 | sky130_fd_sc_hd__dlxtp_1 | X14 | PMOS | X14 | X11 | a_27_47# | NBTI 0.5 | uniform | 44.545 | - | - | 22.273 | - | - | 44.545 | 22.273 |
 | sky130_fd_sc_hd__dlxtp_1 | X15 | NMOS | X15 | X13 | D | PBTI 0.5 | uniform | - | 8.909 | 24.116 | - | 4.455 | no Isub (model bin) | 33.025 | 4.455 + HCI unknown |
-| sky130_fd_sc_hd__dlxtp_1 | X16 | NMOS | X16 | X1 | a_193_47# | PBTI 0.25 | uniform | - | 7.937 | 23.179 | - | 3.969 | 0.054 | 31.116 | 4.022 |
+| sky130_fd_sc_hd__dlxtp_1 | X16 | NMOS | X16 | X1 | a_193_47# | PBTI 0.25 | uniform | - | 7.937 | 23.112 | - | 3.969 | 0.054 | 31.049 | 4.022 |
 | sky130_fd_sc_hd__dlxtp_1 | X17 | PMOS | X17 | X12 | a_713_21# | NBTI 0.5 | uniform | 44.545 | - | - | 22.273 | - | - | 44.545 | 22.273 |
 
 At tt_025C_1v80, NBTI shifts 64 groups by 39.685 to 45.428 mV.
 At tt_025C_1v80, PBTI shifts 66 groups by 7.937 to 10.000 mV.
-At tt_025C_1v80, HCI shifts 66 groups by 0.000 to 83.845 mV.
+At tt_025C_1v80, HCI shifts 66 groups by 0.000 to 83.737 mV.
 At ss_n40C_1v28, NBTI shifts 64 groups by 19.843 to 22.714 mV.
 At ss_n40C_1v28, PBTI shifts 66 groups by 3.969 to 5.000 mV.
 At ss_n40C_1v28, HCI shifts 38 groups by 0.000 to 0.766 mV.

@@ -36,7 +36,7 @@ NMOS marks:
 
 An ngspice operating point of every static vector, on the kit netlist with the combined models. A stressed device must show Vgs within 50 mV of -VDD (PMOS) or +VDD (NMOS). Every other device is a mismatch when ngspice puts its Vgs within that band or past the rail, whatever its gate and source read at switch level, because its α would leave out stress that ngspice shows. Short of the band, a device with strong gate and source agrees, and the others are listed with the Vgs that ngspice finds, since a threshold drop or leakage sets their voltage. α counts none of the partial stress of a listed device.
 
-A state of a flip-flop or latch is checked at the end of a transient that writes it with its sequence, one step every 2 ns as a 100 ps ramp, ended 2 ns after the last step, since an operating point alone could land in either stable state; every output must then be within 10 % of the supply of the rail the state gives it. The same rules judge its devices.
+A state of a flip-flop or latch is checked at the end of a transient that writes it with its sequence, each step a 100 ps ramp, since an operating point alone could land in either stable state. The start and each step are held until every net of the cell moves by less than 1 mV over the last half of the hold, which starts at 2 ns and doubles at most 5 times; a state that has not settled by then fails with the net named. Every output must then be within 10 % of the supply of the rail the state gives it. The same rules judge its devices.
 
 | corner | VDD (V) | kind | vectors and states | device states | agree | listed | mismatches |
 |---|---|---|---|---|---|---|---|
@@ -533,14 +533,14 @@ Devices whose gate or source is not strong, with the Vgs that ngspice finds:
 
 | state | device | status | gate | source | Vgs tt_025C_1v80 (V) | Vgs ss_n40C_1v28 (V) |
 |---|---|---|---|---|---|---|
-| CLK=0 D=0 IQ=0 | X0 | weak source | S0 | W0 | -0.7700 | -0.9471 |
-| CLK=0 D=1 IQ=0 | X0 | weak source | S0 | W0 | -0.7305 | -0.9092 |
-| CLK=0 D=1 IQ=0 | X2 | off | S1 | Z | -0.3859 | -0.3067 |
-| CLK=0 D=1 IQ=1 | X2 | off | S1 | Z | 0.7145 | 0.1582 |
-| CLK=1 D=0 IQ=0 | X0 | off | S1 | Z | -0.3793 | -0.3127 |
-| CLK=1 D=0 IQ=1 | X2 | weak source | S0 | W0 | -0.7308 | -0.9030 |
-| CLK=1 D=1 IQ=0 | X0 | off | S1 | Z | -0.3559 | -0.2882 |
-| CLK=1 D=1 IQ=1 | X2 | weak source | S0 | W0 | -0.7699 | -0.9333 |
+| CLK=0 D=0 IQ=0 | X0 | weak source | S0 | W0 | -0.7671 | -0.9442 |
+| CLK=0 D=1 IQ=0 | X0 | weak source | S0 | W0 | -0.7278 | -0.9066 |
+| CLK=0 D=1 IQ=0 | X2 | off | S1 | Z | -0.3838 | -0.3051 |
+| CLK=0 D=1 IQ=1 | X2 | off | S1 | Z | 0.7182 | 0.1609 |
+| CLK=1 D=0 IQ=0 | X0 | off | S1 | Z | -0.3771 | -0.2874 |
+| CLK=1 D=0 IQ=1 | X2 | weak source | S0 | W0 | -0.7280 | -0.9008 |
+| CLK=1 D=1 IQ=0 | X0 | off | S1 | Z | -0.3538 | -0.2749 |
+| CLK=1 D=1 IQ=1 | X2 | weak source | S0 | W0 | -0.7670 | -0.9312 |
 
 ### NMOS under PBTI
 
@@ -574,14 +574,14 @@ Devices whose gate or source is not strong, with the Vgs that ngspice finds:
 
 | state | device | status | gate | source | Vgs tt_025C_1v80 (V) | Vgs ss_n40C_1v28 (V) |
 |---|---|---|---|---|---|---|
-| CLK=0 D=0 IQ=0 | X15 | off | S0 | Z | -0.6338 | -0.2167 |
-| CLK=0 D=0 IQ=1 | X12 | weak source | S1 | W1 | 0.6038 | 0.5720 |
-| CLK=0 D=0 IQ=1 | X15 | off | S0 | Z | 0.3094 | 0.3023 |
-| CLK=0 D=1 IQ=1 | X12 | weak source | S1 | W1 | 0.6290 | 0.5720 |
-| CLK=1 D=0 IQ=0 | X15 | weak source | S1 | W1 | 0.6290 | 0.7745 |
-| CLK=1 D=0 IQ=1 | X12 | off | S0 | Z | 0.2921 | -0.3905 |
-| CLK=1 D=1 IQ=0 | X15 | weak source | S1 | W1 | 0.6047 | 0.7501 |
-| CLK=1 D=1 IQ=1 | X12 | off | S0 | Z | 0.3042 | -0.3905 |
+| CLK=0 D=0 IQ=0 | X15 | off | S0 | Z | -0.6354 | -0.2311 |
+| CLK=0 D=0 IQ=1 | X12 | weak source | S1 | W1 | 0.6021 | 0.5720 |
+| CLK=0 D=0 IQ=1 | X15 | off | S0 | Z | 0.3064 | 0.2927 |
+| CLK=0 D=1 IQ=1 | X12 | weak source | S1 | W1 | 0.6272 | 0.5720 |
+| CLK=1 D=0 IQ=0 | X15 | weak source | S1 | W1 | 0.6272 | 0.7492 |
+| CLK=1 D=0 IQ=1 | X12 | off | S0 | Z | 0.2899 | -0.3905 |
+| CLK=1 D=1 IQ=0 | X15 | weak source | S1 | W1 | 0.6029 | 0.7367 |
+| CLK=1 D=1 IQ=1 | X12 | off | S0 | Z | 0.3017 | -0.3905 |
 
 ## sky130_fd_sc_hd__dfrtp_1
 
@@ -646,14 +646,14 @@ Devices whose gate or source is not strong, with the Vgs that ngspice finds:
 | CLK=0 D=0 RESET_B=1 IQ=0 | X4 | weak source | S0 | W0 | -0.4959 | -0.6641 |
 | CLK=0 D=1 RESET_B=0 IQ=0 | X4 | weak source | S0 | W0 | -0.4959 | -0.6641 |
 | CLK=0 D=1 RESET_B=1 IQ=0 | X4 | weak source | S0 | W0 | -0.4959 | -0.6641 |
-| CLK=0 D=1 RESET_B=1 IQ=0 | X12 | off | S1 | Z | -0.3309 | -0.2919 |
-| CLK=0 D=1 RESET_B=1 IQ=1 | X12 | off | S1 | Z | 0.8002 | 0.2043 |
+| CLK=0 D=1 RESET_B=1 IQ=0 | X12 | off | S1 | Z | -0.3304 | -0.2912 |
+| CLK=0 D=1 RESET_B=1 IQ=1 | X12 | off | S1 | Z | 0.8036 | 0.2069 |
 | CLK=1 D=0 RESET_B=0 IQ=0 | X4 | off | S1 | Z | 0.0009 | 0.0000 |
-| CLK=1 D=0 RESET_B=1 IQ=0 | X4 | off | S1 | Z | 1.0097 | 0.4439 |
-| CLK=1 D=0 RESET_B=1 IQ=1 | X12 | weak source | S0 | W0 | -0.7464 | -0.9174 |
+| CLK=1 D=0 RESET_B=1 IQ=0 | X4 | off | S1 | Z | 1.0097 | 0.4438 |
+| CLK=1 D=0 RESET_B=1 IQ=1 | X12 | weak source | S0 | W0 | -0.7436 | -0.9151 |
 | CLK=1 D=1 RESET_B=0 IQ=0 | X4 | off | S1 | Z | 0.0009 | -0.0000 |
 | CLK=1 D=1 RESET_B=1 IQ=0 | X4 | off | S1 | Z | 0.0009 | -0.0000 |
-| CLK=1 D=1 RESET_B=1 IQ=1 | X12 | weak source | S0 | W0 | -0.7850 | -0.9482 |
+| CLK=1 D=1 RESET_B=1 IQ=1 | X12 | weak source | S0 | W0 | -0.7822 | -0.9460 |
 
 ### NMOS under PBTI
 
@@ -697,20 +697,20 @@ Devices whose gate or source is not strong, with the Vgs that ngspice finds:
 | CLK=0 D=0 RESET_B=0 IQ=0 | X11 | off | S0 | Z | -0.0086 | -0.0000 |
 | CLK=0 D=0 RESET_B=0 IQ=0 | X27 | off | S0 | Z | -0.0002 | 0.0000 |
 | CLK=0 D=0 RESET_B=1 IQ=0 | X9 | off | S0 | Z | -0.0107 | -0.0000 |
-| CLK=0 D=0 RESET_B=1 IQ=1 | X9 | off | S0 | Z | 0.3145 | 0.3061 |
-| CLK=0 D=0 RESET_B=1 IQ=1 | X10 | weak source | S1 | W1 | 0.6038 | 0.5720 |
+| CLK=0 D=0 RESET_B=1 IQ=1 | X9 | off | S0 | Z | 0.3149 | 0.2822 |
+| CLK=0 D=0 RESET_B=1 IQ=1 | X10 | weak source | S1 | W1 | 0.6021 | 0.5720 |
 | CLK=0 D=1 RESET_B=0 IQ=0 | X11 | off | S0 | Z | -0.0086 | -0.0000 |
-| CLK=0 D=1 RESET_B=1 IQ=1 | X10 | weak source | S1 | W1 | 0.6290 | 0.5720 |
+| CLK=0 D=1 RESET_B=1 IQ=1 | X10 | weak source | S1 | W1 | 0.6272 | 0.5720 |
 | CLK=1 D=0 RESET_B=0 IQ=0 | X9 | weak source | S1 | W1 | 0.4075 | 0.5720 |
 | CLK=1 D=0 RESET_B=0 IQ=0 | X11 | off | S0 | Z | -0.0086 | -0.0000 |
 | CLK=1 D=0 RESET_B=0 IQ=0 | X27 | off | S0 | Z | -0.0062 | -0.0000 |
-| CLK=1 D=0 RESET_B=1 IQ=0 | X9 | weak source | S1 | W1 | 0.6285 | 0.7733 |
-| CLK=1 D=0 RESET_B=1 IQ=1 | X10 | off | S0 | Z | 0.2854 | -0.3905 |
+| CLK=1 D=0 RESET_B=1 IQ=0 | X9 | weak source | S1 | W1 | 0.6267 | 0.7487 |
+| CLK=1 D=0 RESET_B=1 IQ=1 | X10 | off | S0 | Z | 0.2843 | -0.3905 |
 | CLK=1 D=1 RESET_B=0 IQ=0 | X9 | weak source | S1 | W1 | 0.4075 | 0.5720 |
 | CLK=1 D=1 RESET_B=0 IQ=0 | X11 | off | S0 | Z | -0.0086 | -0.0000 |
 | CLK=1 D=1 RESET_B=0 IQ=0 | X27 | off | S0 | Z | -0.0062 | -0.0000 |
 | CLK=1 D=1 RESET_B=1 IQ=0 | X9 | weak source | S1 | W1 | 0.4075 | 0.5720 |
-| CLK=1 D=1 RESET_B=1 IQ=1 | X10 | off | S0 | Z | 0.2946 | -0.3905 |
+| CLK=1 D=1 RESET_B=1 IQ=1 | X10 | off | S0 | Z | 0.2937 | -0.3905 |
 
 ## sky130_fd_sc_hd__dlxtp_1
 
@@ -754,11 +754,11 @@ Devices whose gate or source is not strong, with the Vgs that ngspice finds:
 
 | state | device | status | gate | source | Vgs tt_025C_1v80 (V) | Vgs ss_n40C_1v28 (V) |
 |---|---|---|---|---|---|---|
-| D=0 GATE=0 IQ=0 | X0 | weak source | S0 | W0 | -0.7692 | -0.9399 |
+| D=0 GATE=0 IQ=0 | X0 | weak source | S0 | W0 | -0.7664 | -0.9375 |
 | D=0 GATE=0 IQ=0 | X3 | off | S1 | Z | 1.0695 | 0.4788 |
 | D=0 GATE=1 IQ=0 | X0 | off | S1 | Z | 0.0009 | 0.0000 |
 | D=0 GATE=1 IQ=0 | X3 | weak source | S0 | W0 | -0.4958 | -0.6641 |
-| D=1 GATE=0 IQ=0 | X0 | weak source | S0 | W0 | -0.7304 | -0.9061 |
+| D=1 GATE=0 IQ=0 | X0 | weak source | S0 | W0 | -0.7277 | -0.9037 |
 
 ### NMOS under PBTI
 
@@ -787,8 +787,8 @@ Devices whose gate or source is not strong, with the Vgs that ngspice finds:
 
 | state | device | status | gate | source | Vgs tt_025C_1v80 (V) | Vgs ss_n40C_1v28 (V) |
 |---|---|---|---|---|---|---|
-| D=0 GATE=0 IQ=1 | X2 | weak source | S1 | W1 | 0.6021 | 0.7463 |
-| D=1 GATE=0 IQ=1 | X2 | weak source | S1 | W1 | 0.6262 | 0.7701 |
+| D=0 GATE=0 IQ=1 | X2 | weak source | S1 | W1 | 0.6004 | 0.7332 |
+| D=1 GATE=0 IQ=1 | X2 | weak source | S1 | W1 | 0.6244 | 0.7456 |
 | D=1 GATE=0 IQ=1 | X16 | off | S0 | Z | -0.8450 | -0.3905 |
 | D=1 GATE=1 IQ=1 | X2 | off | S0 | Z | -0.0106 | -0.0000 |
 | D=1 GATE=1 IQ=1 | X16 | weak source | S1 | W1 | 0.4076 | 0.5720 |
