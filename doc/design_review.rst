@@ -341,4 +341,4 @@ Findings of the review of the sequential writes, clock phases and scan enables
      - The settle holds add simulated time at the 10 ps HCI step with CI over its CPU budget, while 20 of dfrtp_1's 36 edges per corner have zero count under the default profile and were still simulated.
      - moderate
      - Edges with zero count under every profile are not simulated and are listed as not run; the stage times are restated from a measured run.
-     - Closed. ``egad/ageing/runner.py`` (``edge_counts``, ``edges_to_run``), ``egad/ageing/hci.py`` (``not_run_section``). ``tests/test_hci_clock.py::test_edges_of_count_zero_are_not_run`` (dfrtp_1: 16 of 36 run, the 32.1 ns edge among those left out), ``::test_edges_to_run_under_any_profile``. Run Q: ``egad hci`` over the default list 171.5 CPU-s on baf6fec against 137.5 with this change, ``egad stress`` 20.6 against 23.8 (``doc/method.md``).
+     - Closed. ``egad/ageing/runner.py`` (``edge_counts``, ``edges_to_run``), ``egad/ageing/hci.py`` (``not_run_section``). ``tests/test_hci_clock.py::test_edges_of_count_zero_are_not_run`` (dfrtp_1: 16 of 36 run, the 32.1 ns edge among those left out), ``::test_edges_to_run_under_any_profile``. Run Q: ``egad hci`` over the default list 171.5 CPU-s on baf6fec against 169.8 with this change, ``egad stress`` 20.6 against 19.1 (``doc/method.md``).

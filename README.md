@@ -62,7 +62,7 @@ A design of yours that instantiates only cells of the list maps onto any list, b
 | `decks/` | SPICE deck templates |
 | `yosys/`, `sta/` | Yosys script and OpenSTA Tcl of the path study (graph-based, same-path, shared constraints) |
 | `config/cells.toml` | default cells and corners (the project's own cell list) |
-| `config/mission.toml` | mission profile: mechanisms and their parameter sets, lifetime, stress temperature, stress supply per corner, clock and stress edge of HCI, the clock duty of flip-flops and latches, input profiles with probabilities and activities |
+| `config/mission.toml` | mission profile: mechanisms and their parameter sets, lifetime, stress temperature, stress supply per corner, clock and stress edge of HCI, the clock duty of flip-flops and latches (whose clears, presets and scan enables sit at their inactive level unless a profile gives them a probability), input profiles with probabilities and activities |
 | `config/nbti/`, `config/pbti/`, `config/hci/` | NBTI and PBTI parameter sets for Eq. (2.1) and the HCI set with its calibration target, each value with its source or stated assumption |
 | `config/grids/` | refined index grids per corner, written by `make refine` |
 | `signoff/` | `egad.toml` and `egad_aged.toml` (release), `candidates.toml` and `candidates_aged.toml` (every corner, run by `egad release`) and `pending`, the one list of unmet items |

@@ -103,7 +103,7 @@ The operating-point check of a sequential state runs `decks/write.sp`: a transie
 - Every output must then be within 10 % of the supply of its rail in the state, else the sequence is reported as not writing the state.
 - A weak or floating net is left out of the hold, because subthreshold current moves it by about the same amount in every doubling. In dfstp_2 at tt after CLK rises with D = 0, a_956_413# (a weak 0 passed by a PMOS), a_1136_413# and a_586_47# still moved by 18 to 40 mV over each last half from a 2 ns to a 1,024 ns hold (a one-off run while building this change), so a rule over every net never settles there. α counts no stress on a weak or floating source, and the check still judges every device at the end.
 
-A fixed gap of 2 ns did not write every state at ss_n40C_1v28. On baf6fec it left edfxtp_1's X4 at Vgs = 1.1462 V (CLK=0 D=0 DE=1 IQ=1), edfxbp_1 and sdfxbp_1 with 2 and 9 such mismatches, and dfsbp_1 and dfstp_2 unwritten (Q at 0.6479 V after the clock rose with D = 1). With the holds all five cells pass at both corners with no mismatch, and so do the default cells (run G13 below).
+A fixed gap of 2 ns did not write every state at ss_n40C_1v28. On baf6fec it left edfxtp_1's X4 at Vgs = 1.1462 V (CLK=0 D=0 DE=1 IQ=1), edfxbp_1 and sdfxbp_1 with 2 and 9 such mismatches, and dfsbp_1 and dfstp_2 unwritten (Q at 0.6479 V after the clock rose with D = 1). With the holds all five cells pass at both corners with no mismatch (run Q in the design review table), and so do the default cells (`reports/stress.md`, run L1).
 
 ## Threshold shift and aged netlists
 
@@ -187,9 +187,11 @@ A flip-flop or latch makes every edge of every input from each of its static sta
 
 `tests/test_hci.py::test_dfxtp_1_clock_rise_age_by_hand` rebuilds the age that the four clock rises give dfxtp_1's output pull-down at tt under p(D) = 0.2 from a deck of its own (`tests/cases/hci_dfxtp_clock.sp`) that writes each state with its own pulses, finds the device by its channel's nets and runs 8 ns past the edge, with the counts written out in the test; it agrees within 1 %.
 
-`egad hci` over both corners with the three cells took 143.3 + 7.2 = 150.6 CPU-s (40.1 s wall, eight workers), run alone on this machine after run G9 on 2026-12-21; of that, the sequential edges take about 134 CPU-s (dfrtp_1 42.5 and 27.7 s at tt and ss, dfxtp_1 26.9 and 21.1 s, dlxtp_1 8.3 and 7.7 s, one worker each). In dfrtp_1 at tt the first part of each edge's transient, the write and the first window, took 30.3 of 41.6 s in a one-off timed run of the same day: a state whose integrands take long to come back moves its edges' start out with them. Halving the gap between write steps to 0.5 ns saved 4 % (134.2 to 128.4 CPU-s over the six cell and corner runs of `run_edges`, a one-off trial on 2026-12-21), so the gap stays at 1 ns.
+`egad hci` over the default list at both corners (eight workers, warm caches, each run alone on this machine, run Q) took 171.5 CPU-s (42.4 s wall) on baf6fec and 169.8 CPU-s (38.1 s wall) with the held writes, the edges of count 0 left out and the clock judged per cell and corner; `egad stress` took 20.6 and 19.1 CPU-s. The holds add simulated time: each write step is held at least 2 ns after its ramp where the fixed gap was 1 ns, and the last hold of a state runs until its integrands settle (dfxtp_1's CLK=0 D=0 IQ=1 holds 32 ns at tt, where the leakage of X15 beside a drifting weak node stays above the 1 nA floor until then). Leaving out dfrtp_1's 20 edges of count 0 per corner, the longest window among them, takes about as much away again.
 
-In run G9 the sequential cells reach 83.84 mV at tt (dfxtp_1 X16, the second clock inverter, which switches twice every cycle), and the longest window is 32.1 ns at tt and 5.1 ns at ss (dfrtp_1 X9 after D falls with CLK = 0 and RESET_B = 0), inside the 100 ns clock. 17 of their 35 NMOS groups, all 0.42 um wide, get no substrate current from their model bin at ss, as the 0.42 um devices of o2bb2a_2 and maj3_1 (`hci:ss_n40C_1v28/no-isub` in `signoff/pending`).
+An edge next to a weak node depends on how long its state was held, because the node keeps drifting. dfxtp_1 X12's integral over CLK fall (D=0 IQ=1) at tt is 2.32e-25 with the edge at 36.4 ns against 3.22e-25 at 20.4 ns on baf6fec, with its current before the edge at 0.50 and 0.84 nA (one-off runs of the edge while building this change); X14 and X16 agree within 0.2 % on the same edge.
+
+In run L1 the sequential cells reach 83.86 mV at tt (dfxtp_1 X16, the second clock inverter, which switches twice every cycle). Their longest window is 17.822 ns at tt (dlxtp_1 X16 after D rises with GATE = 0 and IQ = 1) and 1.308 ns at ss (dfrtp_1 X5 after CLK rises with D = 0, RESET_B = 1 and IQ = 1), so at 10 MHz every edge ends within its 50 ns phase and no group gathers age after it. The 32.118 ns (tt) and 5.148 ns (ss) windows of dfrtp_1 X9 after D falls with CLK = 0 and RESET_B = 0, the longest of run G9, belong to an edge of count 0 and are no longer run. 17 of the 35 NMOS groups of the three cells, all 0.42 um wide, get no substrate current from their model bin at ss, as the 0.42 um devices of o2bb2a_2 and maj3_1 (`hci:ss_n40C_1v28/no-isub` in `signoff/pending`).
 
 ### Coupling edges
 

@@ -70,29 +70,29 @@ Fingers of one group carry one entry, named after the first schematic device. Th
 | sky130_fd_sc_hd__nand2_1 | X2 | X2 | 3.74e-06 | 1.9338 | B rise (A=1) | 6.431e-11 | 0.0080 | B rise (A=1) | 241.1 |
 | sky130_fd_sc_hd__nand2_1 | X3 | X1 | 0.0004873 | 22.0757 | B fall (A=0) | 3.367e-08 | 0.1835 | A rise (B=1) | 120.3 |
 | sky130_fd_sc_hd__dfxtp_1 | X1 | X21 | 0.0005743 | 23.9637 | CLK rise (D=1 IQ=0) | 3.007e-07 | 0.5483 | CLK rise (D=1 IQ=0) | 43.7 |
-| sky130_fd_sc_hd__dfxtp_1 | X7 | X10 | 0.0005895 | 24.2797 | CLK fall (D=0 IQ=1) | 2.711e-07 | 0.5207 | CLK fall (D=0 IQ=1) | 46.63 |
-| sky130_fd_sc_hd__dfxtp_1 | X8 | X13 | 3.728e-13 | 0.0006 | CLK rise (D=0 IQ=1) | - | - | no Isub (model bin) | - |
-| sky130_fd_sc_hd__dfxtp_1 | X12 | X18 | 0.001539 | 39.2335 | CLK fall (D=1 IQ=1) | 2.265e-13 | 0.0005 | CLK fall (D=0 IQ=1) | 8.244e+04 |
-| sky130_fd_sc_hd__dfxtp_1 | X13 | X1 | 3.203e-08 | 0.1790 | CLK rise (D=0 IQ=1) | 4.106e-13 | 0.0006 | CLK rise (D=0 IQ=1) | 279.3 |
+| sky130_fd_sc_hd__dfxtp_1 | X7 | X10 | 0.0005896 | 24.2807 | CLK fall (D=0 IQ=1) | 2.711e-07 | 0.5207 | CLK fall (D=0 IQ=1) | 46.63 |
+| sky130_fd_sc_hd__dfxtp_1 | X8 | X13 | 1.139e-11 | 0.0034 | CLK rise (D=0 IQ=1) | - | - | no Isub (model bin) | - |
+| sky130_fd_sc_hd__dfxtp_1 | X12 | X18 | 0.00155 | 39.3660 | CLK rise (D=1 IQ=0) | 2.265e-13 | 0.0005 | CLK fall (D=0 IQ=1) | 8.272e+04 |
+| sky130_fd_sc_hd__dfxtp_1 | X13 | X1 | 3.227e-08 | 0.1796 | CLK rise (D=0 IQ=1) | 4.106e-13 | 0.0006 | CLK rise (D=0 IQ=1) | 280.3 |
 | sky130_fd_sc_hd__dfxtp_1 | X14 | X6 | 8.253e-13 | 0.0009 | CLK fall (D=1 IQ=0) | - | - | no Isub (model bin) | - |
-| sky130_fd_sc_hd__dfxtp_1 | X15 | X16 | 0.0004392 | 20.9559 | D fall (CLK=0 IQ=0) | 8.284e-09 | 0.0910 | CLK rise (D=0 IQ=1) | 230.2 |
-| sky130_fd_sc_hd__dfxtp_1 | X16 | X14 | 0.007012 | 83.7372 | CLK fall (D=0 IQ=1) | - | - | no Isub (model bin) | - |
-| sky130_fd_sc_hd__dfxtp_1 | X17 | X20 | 0.0009965 | 31.5671 | CLK fall (D=1 IQ=0) | 4.979e-08 | 0.2231 | CLK fall (D=1 IQ=0) | 141.5 |
-| sky130_fd_sc_hd__dfxtp_1 | X18 | X23 | 0.002076 | 45.5577 | CLK rise (D=0 IQ=1) | - | - | no Isub (model bin) | - |
-| sky130_fd_sc_hd__dfxtp_1 | X21 | X22 | 0.0004173 | 20.4281 | D rise (CLK=1 IQ=1) | - | - | no Isub (model bin) | - |
-| sky130_fd_sc_hd__dfxtp_1 | X23 | X0 | 0.0003685 | 19.1967 | CLK rise (D=0 IQ=1) | 1.293e-07 | 0.3596 | CLK rise (D=0 IQ=1) | 53.38 |
-| sky130_fd_sc_hd__dfrtp_1 | X2 | X9 | 0.0005389 | 23.2141 | CLK fall (D=0 RESET_B=1 IQ=1) | 2.403e-07 | 0.4902 | CLK fall (D=0 RESET_B=1 IQ=1) | 47.36 |
-| sky130_fd_sc_hd__dfrtp_1 | X3 | X15 | 0.0004594 | 21.4332 | D rise (CLK=1 RESET_B=1 IQ=0) | - | - | no Isub (model bin) | - |
-| sky130_fd_sc_hd__dfrtp_1 | X5 | X22 | 0.0004304 | 20.7449 | CLK rise (D=0 RESET_B=1 IQ=1) | 1.391e-07 | 0.3729 | CLK rise (D=0 RESET_B=1 IQ=1) | 55.63 |
-| sky130_fd_sc_hd__dfrtp_1 | X6 | X24 | 2.279e-13 | 0.0005 | CLK rise (D=0 RESET_B=1 IQ=1) | - | - | no Isub (model bin) | - |
-| sky130_fd_sc_hd__dfrtp_1 | X7 | X13 | 0.0007138 | 26.7172 | CLK fall (D=1 RESET_B=1 IQ=0) | 2.254e-08 | 0.1501 | CLK fall (D=1 RESET_B=1 IQ=0) | 178 |
-| sky130_fd_sc_hd__dfrtp_1 | X9 | X23 | 0.0005463 | 23.3741 | CLK rise (D=0 RESET_B=1 IQ=1) | 1.551e-08 | 0.1245 | CLK rise (D=0 RESET_B=1 IQ=1) | 187.7 |
-| sky130_fd_sc_hd__dfrtp_1 | X10 | X1 | 0.001375 | 37.0777 | CLK fall (D=1 RESET_B=1 IQ=1) | 2.27e-43 | 0.0000 | CLK rise (D=0 RESET_B=1 IQ=0) | 7.783e+19 |
+| sky130_fd_sc_hd__dfxtp_1 | X15 | X16 | 0.001466 | 38.2866 | CLK fall (D=0 IQ=1) | 8.284e-09 | 0.0910 | CLK rise (D=0 IQ=1) | 420.7 |
+| sky130_fd_sc_hd__dfxtp_1 | X16 | X14 | 0.007033 | 83.8649 | CLK fall (D=0 IQ=1) | - | - | no Isub (model bin) | - |
+| sky130_fd_sc_hd__dfxtp_1 | X17 | X20 | 0.0009966 | 31.5696 | CLK fall (D=1 IQ=0) | 4.979e-08 | 0.2231 | CLK fall (D=1 IQ=0) | 141.5 |
+| sky130_fd_sc_hd__dfxtp_1 | X18 | X23 | 0.002076 | 45.5581 | CLK rise (D=0 IQ=1) | - | - | no Isub (model bin) | - |
+| sky130_fd_sc_hd__dfxtp_1 | X21 | X22 | 0.0004174 | 20.4294 | D rise (CLK=1 IQ=1) | - | - | no Isub (model bin) | - |
+| sky130_fd_sc_hd__dfxtp_1 | X23 | X0 | 0.0003687 | 19.2007 | CLK rise (D=0 IQ=1) | 1.293e-07 | 0.3596 | CLK rise (D=0 IQ=1) | 53.39 |
+| sky130_fd_sc_hd__dfrtp_1 | X2 | X9 | 0.0005389 | 23.2140 | CLK fall (D=0 RESET_B=1 IQ=1) | 2.403e-07 | 0.4902 | CLK fall (D=0 RESET_B=1 IQ=1) | 47.36 |
+| sky130_fd_sc_hd__dfrtp_1 | X3 | X15 | 0.0004594 | 21.4337 | D rise (CLK=1 RESET_B=1 IQ=0) | - | - | no Isub (model bin) | - |
+| sky130_fd_sc_hd__dfrtp_1 | X5 | X22 | 0.0004306 | 20.7514 | CLK rise (D=0 RESET_B=1 IQ=1) | 1.391e-07 | 0.3729 | CLK rise (D=0 RESET_B=1 IQ=1) | 55.65 |
+| sky130_fd_sc_hd__dfrtp_1 | X6 | X24 | 7.525e-12 | 0.0027 | CLK rise (D=0 RESET_B=1 IQ=1) | - | - | no Isub (model bin) | - |
+| sky130_fd_sc_hd__dfrtp_1 | X7 | X13 | 0.0007143 | 26.7259 | CLK fall (D=1 RESET_B=1 IQ=0) | 2.254e-08 | 0.1501 | CLK fall (D=1 RESET_B=1 IQ=0) | 178 |
+| sky130_fd_sc_hd__dfrtp_1 | X9 | X23 | 0.0008939 | 29.8979 | CLK fall (D=0 RESET_B=1 IQ=1) | 1.551e-08 | 0.1245 | CLK rise (D=0 RESET_B=1 IQ=1) | 240.1 |
+| sky130_fd_sc_hd__dfrtp_1 | X10 | X1 | 0.001163 | 34.1035 | CLK rise (D=1 RESET_B=1 IQ=0) | 2.27e-43 | 0.0000 | CLK rise (D=0 RESET_B=1 IQ=0) | 7.158e+19 |
 | sky130_fd_sc_hd__dfrtp_1 | X11 | X2 | 0.0003972 | 19.9307 | CLK rise (D=1 RESET_B=1 IQ=0) | - | - | no Isub (model bin) | - |
-| sky130_fd_sc_hd__dfrtp_1 | X13 | X5 | 2.057e-44 | 0.0000 | CLK fall (D=0 RESET_B=1 IQ=1) | - | - | no Isub (model bin) | - |
-| sky130_fd_sc_hd__dfrtp_1 | X14 | X4 | 1.475e-08 | 0.1215 | CLK rise (D=0 RESET_B=1 IQ=1) | 1.758e-13 | 0.0004 | CLK rise (D=0 RESET_B=1 IQ=1) | 289.7 |
-| sky130_fd_sc_hd__dfrtp_1 | X16 | X10 | 0.006197 | 78.7180 | CLK fall (D=0 RESET_B=1 IQ=1) | - | - | no Isub (model bin) | - |
-| sky130_fd_sc_hd__dfrtp_1 | X17 | X26 | 0.002124 | 46.0848 | CLK rise (D=0 RESET_B=1 IQ=1) | - | - | no Isub (model bin) | - |
+| sky130_fd_sc_hd__dfrtp_1 | X13 | X5 | 2.055e-44 | 0.0000 | CLK fall (D=0 RESET_B=1 IQ=1) | - | - | no Isub (model bin) | - |
+| sky130_fd_sc_hd__dfrtp_1 | X14 | X4 | 1.484e-08 | 0.1218 | CLK rise (D=0 RESET_B=1 IQ=1) | 1.758e-13 | 0.0004 | CLK rise (D=0 RESET_B=1 IQ=1) | 290.6 |
+| sky130_fd_sc_hd__dfrtp_1 | X16 | X10 | 0.006211 | 78.8129 | CLK fall (D=0 RESET_B=1 IQ=1) | - | - | no Isub (model bin) | - |
+| sky130_fd_sc_hd__dfrtp_1 | X17 | X26 | 0.002124 | 46.0855 | CLK rise (D=0 RESET_B=1 IQ=1) | - | - | no Isub (model bin) | - |
 | sky130_fd_sc_hd__dfrtp_1 | X22 | X12 | 7.796e-42 | 0.0000 | CLK rise (D=1 RESET_B=1 IQ=0) | - | - | no Isub (model bin) | - |
 | sky130_fd_sc_hd__dfrtp_1 | X27 | X0 | 2.599e-09 | 0.0510 | CLK fall (D=1 RESET_B=1 IQ=0) | - | - | no Isub (model bin) | - |
 | sky130_fd_sc_hd__dlxtp_1 | X2 | X6 | 0.0007983 | 28.2547 | GATE rise (D=1 IQ=0) | 6.784e-11 | 0.0082 | GATE fall (D=1 IQ=1) | 3430 |
@@ -144,12 +144,12 @@ An edge is a coupling edge of a device when it leaves the device's own gate unch
 | sky130_fd_sc_hd__nand2_1 | X3 | 70.2 | 1.9969 | +196.9 | 0.0 | 1.3301 | +50.1 |
 | sky130_fd_sc_hd__dfxtp_1 | X1 | 0.0 | 1.8674 | +67.4 | 0.0 | 1.3476 | +67.6 |
 | sky130_fd_sc_hd__dfxtp_1 | X7 | 0.0 | 1.8631 | +63.1 | 0.0 | 1.3268 | +46.8 |
-| sky130_fd_sc_hd__dfxtp_1 | X8 | 0.0 | 1.0788 | -721.2 | no Isub | - | - |
-| sky130_fd_sc_hd__dfxtp_1 | X12 | 0.0 | 2.0025 | +202.5 | 0.0 | 1.0986 | -181.4 |
-| sky130_fd_sc_hd__dfxtp_1 | X13 | 0.0 | 1.4799 | -320.1 | 0.0 | 1.1066 | -173.4 |
+| sky130_fd_sc_hd__dfxtp_1 | X8 | 0.0 | 1.1623 | -637.7 | no Isub | - | - |
+| sky130_fd_sc_hd__dfxtp_1 | X12 | 0.0 | 2.0081 | +208.1 | 0.0 | 1.0986 | -181.4 |
+| sky130_fd_sc_hd__dfxtp_1 | X13 | 0.0 | 1.4798 | -320.2 | 0.0 | 1.1066 | -173.4 |
 | sky130_fd_sc_hd__dfxtp_1 | X14 | 0.0 | 1.0993 | -700.7 | no Isub | - | - |
-| sky130_fd_sc_hd__dfxtp_1 | X15 | 52.6 | 2.0294 | +229.4 | 0.0 | 1.3883 | +108.3 |
-| sky130_fd_sc_hd__dfxtp_1 | X16 | 0.0 | 1.9350 | +135.0 | no Isub | - | - |
+| sky130_fd_sc_hd__dfxtp_1 | X15 | 30.7 | 2.0047 | +204.7 | 0.0 | 1.3883 | +108.3 |
+| sky130_fd_sc_hd__dfxtp_1 | X16 | 0.0 | 1.9353 | +135.3 | no Isub | - | - |
 | sky130_fd_sc_hd__dfxtp_1 | X17 | 0.0 | 1.8935 | +93.5 | 0.0 | 1.3907 | +110.7 |
 | sky130_fd_sc_hd__dfxtp_1 | X18 | 0.0 | 1.8512 | +51.2 | no Isub | - | - |
 | sky130_fd_sc_hd__dfxtp_1 | X21 | 0.0 | 1.8769 | +76.9 | no Isub | - | - |
@@ -157,14 +157,14 @@ An edge is a coupling edge of a device when it leaves the device's own gate unch
 | sky130_fd_sc_hd__dfrtp_1 | X2 | 0.0 | 1.8563 | +56.3 | 0.0 | 1.3199 | +39.9 |
 | sky130_fd_sc_hd__dfrtp_1 | X3 | 0.0 | 1.8827 | +82.7 | no Isub | - | - |
 | sky130_fd_sc_hd__dfrtp_1 | X5 | 0.0 | 1.8440 | +44.0 | 0.0 | 1.3213 | +41.3 |
-| sky130_fd_sc_hd__dfrtp_1 | X6 | 0.0 | 1.0547 | -745.3 | no Isub | - | - |
+| sky130_fd_sc_hd__dfrtp_1 | X6 | 0.0 | 1.1382 | -661.8 | no Isub | - | - |
 | sky130_fd_sc_hd__dfrtp_1 | X7 | 0.0 | 1.8685 | +68.5 | 0.0 | 1.3613 | +81.3 |
-| sky130_fd_sc_hd__dfrtp_1 | X9 | 19.8 | 2.0110 | +211.0 | 0.0 | 1.3883 | +108.3 |
-| sky130_fd_sc_hd__dfrtp_1 | X10 | 0.0 | 1.9891 | +189.1 | 0.0 | 0.0981 | -1181.9 |
+| sky130_fd_sc_hd__dfrtp_1 | X9 | 23.5 | 1.9809 | +180.9 | 0.0 | 1.3883 | +108.3 |
+| sky130_fd_sc_hd__dfrtp_1 | X10 | 0.0 | 1.9916 | +191.6 | 0.0 | 0.0981 | -1181.9 |
 | sky130_fd_sc_hd__dfrtp_1 | X11 | 0.0 | 1.8538 | +53.8 | no Isub | - | - |
 | sky130_fd_sc_hd__dfrtp_1 | X13 | 100.0 | 0.0837 | -1716.3 | no Isub | - | - |
-| sky130_fd_sc_hd__dfrtp_1 | X14 | 0.0 | 1.4560 | -344.0 | 0.0 | 1.0918 | -188.2 |
-| sky130_fd_sc_hd__dfrtp_1 | X16 | 0.0 | 1.9255 | +125.5 | no Isub | - | - |
+| sky130_fd_sc_hd__dfrtp_1 | X14 | 0.0 | 1.4579 | -342.1 | 0.0 | 1.0918 | -188.2 |
+| sky130_fd_sc_hd__dfrtp_1 | X16 | 0.0 | 1.9258 | +125.8 | no Isub | - | - |
 | sky130_fd_sc_hd__dfrtp_1 | X17 | 0.0 | 1.8519 | +51.9 | no Isub | - | - |
 | sky130_fd_sc_hd__dfrtp_1 | X22 | 100.0 | 0.1916 | -1608.4 | no Isub | - | - |
 | sky130_fd_sc_hd__dfrtp_1 | X27 | 0.0 | 1.3282 | -471.8 | no Isub | - | - |
@@ -191,8 +191,8 @@ The clock is judged per cell and corner, and a cell that fails is refused at tha
 
 | corner | longest window of a flip-flop or latch (ns) | cell | group | edge | largest age share after the phases (%) | cell | group |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | 17.822 | sky130_fd_sc_hd__dlxtp_1 | X16 | D rise (GATE=0 IQ=1) | 0 | sky130_fd_sc_hd__dfxtp_1 | X1 |
-| ss_n40C_1v28 | 1.308 | sky130_fd_sc_hd__dfrtp_1 | X5 | CLK rise (D=0 RESET_B=1 IQ=1) | 0 | sky130_fd_sc_hd__dfxtp_1 | X1 |
+| tt_025C_1v80 | 17.822 | sky130_fd_sc_hd__dlxtp_1 | X16 | D rise (GATE=0 IQ=1) | 0 | - | - |
+| ss_n40C_1v28 | 1.308 | sky130_fd_sc_hd__dfrtp_1 | X5 | CLK rise (D=0 RESET_B=1 IQ=1) | 0 | - | - |
 
 At tt_025C_1v80 these groups have an integrand above 0 at the operating point after an edge; the largest is given:
 
@@ -200,21 +200,18 @@ At tt_025C_1v80 these groups have an integrand above 0 at the operating point af
 |---|---|---|---|
 | sky130_fd_sc_hd__dfxtp_1 | X1 | 3.973e-71 | D rise (CLK=0 IQ=1) |
 | sky130_fd_sc_hd__dfxtp_1 | X7 | 3.897e-71 | CLK rise (D=0 IQ=0) |
-| sky130_fd_sc_hd__dfxtp_1 | X12 | 1.193e-16 | CLK rise (D=1 IQ=0) |
-| sky130_fd_sc_hd__dfxtp_1 | X14 | 1.591e-67 | CLK rise (D=1 IQ=0) |
-| sky130_fd_sc_hd__dfxtp_1 | X15 | 1.028e-16 | D fall (CLK=0 IQ=1) |
+| sky130_fd_sc_hd__dfxtp_1 | X12 | 3.205e-44 | D rise (CLK=0 IQ=1) |
+| sky130_fd_sc_hd__dfxtp_1 | X15 | 3.373e-44 | CLK rise (D=0 IQ=0) |
 | sky130_fd_sc_hd__dfxtp_1 | X17 | 3.063e-69 | D rise (CLK=0 IQ=0) |
-| sky130_fd_sc_hd__dfxtp_1 | X18 | 8.752e-70 | CLK rise (D=1 IQ=0) |
 | sky130_fd_sc_hd__dfxtp_1 | X21 | 2.258e-69 | D rise (CLK=0 IQ=0) |
 | sky130_fd_sc_hd__dfrtp_1 | X2 | 3.53e-70 | CLK rise (D=0 RESET_B=1 IQ=0) |
-| sky130_fd_sc_hd__dfrtp_1 | X9 | 4.613e-17 | D fall (CLK=0 RESET_B=1 IQ=1) |
-| sky130_fd_sc_hd__dfrtp_1 | X10 | 6.854e-17 | CLK rise (D=1 RESET_B=1 IQ=0) |
+| sky130_fd_sc_hd__dfrtp_1 | X9 | 3.774e-43 | CLK rise (D=0 RESET_B=1 IQ=0) |
+| sky130_fd_sc_hd__dfrtp_1 | X10 | 3.169e-44 | D rise (CLK=0 RESET_B=1 IQ=1) |
 | sky130_fd_sc_hd__dfrtp_1 | X11 | 2.035e-70 | D rise (CLK=0 RESET_B=1 IQ=1) |
-| sky130_fd_sc_hd__dfrtp_1 | X13 | 5.496e-66 | CLK rise (D=1 RESET_B=1 IQ=0) |
+| sky130_fd_sc_hd__dfrtp_1 | X13 | 2.064e-71 | CLK rise (D=1 RESET_B=1 IQ=0) |
 | sky130_fd_sc_hd__dfrtp_1 | X14 | 7.934e-71 | CLK rise (D=0 RESET_B=1 IQ=0) |
-| sky130_fd_sc_hd__dfrtp_1 | X17 | 2.877e-69 | CLK rise (D=1 RESET_B=1 IQ=0) |
 | sky130_fd_sc_hd__dfrtp_1 | X22 | 2.219e-70 | D rise (CLK=0 RESET_B=1 IQ=1) |
-| sky130_fd_sc_hd__dfrtp_1 | X27 | 5.449e-66 | CLK rise (D=1 RESET_B=1 IQ=0) |
+| sky130_fd_sc_hd__dfrtp_1 | X27 | 2.063e-71 | CLK rise (D=1 RESET_B=1 IQ=0) |
 | sky130_fd_sc_hd__dlxtp_1 | X2 | 6.667e-45 | D rise (GATE=0 IQ=1) |
 | sky130_fd_sc_hd__dlxtp_1 | X6 | 1.784e-71 | D rise (GATE=0 IQ=1) |
 | sky130_fd_sc_hd__dlxtp_1 | X10 | 1.78e-67 | GATE fall (D=0 IQ=0) |
@@ -234,7 +231,7 @@ At ss_n40C_1v28 these groups have an integrand above 0 at the operating point af
 | sky130_fd_sc_hd__dlxtp_1 | X6 | 5.058e-70 | D rise (GATE=0 IQ=1) |
 | sky130_fd_sc_hd__dlxtp_1 | X10 | 2.587e-65 | GATE fall (D=0 IQ=0) |
 
-At tt_025C_1v80, the HCI shifts of the 66 device groups span 1.434e-19 to 83.74 mV, and every group gets substrate current from its model bin. The largest age from coupling edges is that of sky130_fd_sc_hd__dlxtp_1 X16, 83.9 % of the age behind its 23.11 mV, with |Vds| up to 2.0346 V.
+At tt_025C_1v80, the HCI shifts of the 66 device groups span 1.434e-19 to 83.86 mV, and every group gets substrate current from its model bin. The largest age from coupling edges is that of sky130_fd_sc_hd__dfxtp_1 X15, 30.7 % of the age behind its 38.29 mV, with |Vds| up to 2.0047 V.
 
 At ss_n40C_1v28, the HCI shifts of the 38 device groups with substrate current span 4.764e-19 to 0.7662 mV. The other 28 of the 66 groups get none from their model bin (no Isub), so their HCI shift is unknown rather than 0. The largest age from coupling edges is that of sky130_fd_sc_hd__xnor2_1 X5, 4.4 % of the age behind its 0.4428 mV, with |Vds| up to 1.4782 V.
 

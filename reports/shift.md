@@ -99,41 +99,41 @@ A group marked no Isub (model bin) gets a substrate current of exactly 0 from it
 | sky130_fd_sc_hd__dfxtp_1 | X4 | PMOS | X4 | X8 | a_193_47# | NBTI 0.25 | uniform | 39.685 | - | - | 19.843 | - | - | 39.685 | 19.843 |
 | sky130_fd_sc_hd__dfxtp_1 | X5 | PMOS | X5 | X5 | D | NBTI 0.5 | uniform | 44.545 | - | - | 22.273 | - | - | 44.545 | 22.273 |
 | sky130_fd_sc_hd__dfxtp_1 | X6 | PMOS | X6 | X11 | a_466_413# | NBTI 0.5 | uniform | 44.545 | - | - | 22.273 | - | - | 44.545 | 22.273 |
-| sky130_fd_sc_hd__dfxtp_1 | X7 | NMOS | X7 | X10 | a_466_413# | PBTI 0.5 | uniform | - | 8.909 | 24.280 | - | 4.455 | 0.521 | 33.189 | 4.975 |
-| sky130_fd_sc_hd__dfxtp_1 | X8 | NMOS | X8 | X13 | a_1059_315# | PBTI 0.5 | uniform | - | 8.909 | 0.001 | - | 4.455 | no Isub (model bin) | 8.910 | 4.455 + HCI unknown |
+| sky130_fd_sc_hd__dfxtp_1 | X7 | NMOS | X7 | X10 | a_466_413# | PBTI 0.5 | uniform | - | 8.909 | 24.281 | - | 4.455 | 0.521 | 33.190 | 4.975 |
+| sky130_fd_sc_hd__dfxtp_1 | X8 | NMOS | X8 | X13 | a_1059_315# | PBTI 0.5 | uniform | - | 8.909 | 0.003 | - | 4.455 | no Isub (model bin) | 8.912 | 4.455 + HCI unknown |
 | sky130_fd_sc_hd__dfxtp_1 | X9 | PMOS | X9 | X7 | a_891_413# | NBTI 0.5 | uniform | 44.545 | - | - | 22.273 | - | - | 44.545 | 22.273 |
 | sky130_fd_sc_hd__dfxtp_1 | X10 | PMOS | X10 | X9 | a_634_159# | NBTI 0.5 | uniform | 44.545 | - | - | 22.273 | - | - | 44.545 | 22.273 |
 | sky130_fd_sc_hd__dfxtp_1 | X11 | PMOS | X11 | X4 | a_1059_315# | NBTI 0.5 | uniform | 44.545 | - | - | 22.273 | - | - | 44.545 | 22.273 |
-| sky130_fd_sc_hd__dfxtp_1 | X12 | NMOS | X12 | X18 | a_27_47# | PBTI 0.25 | uniform | - | 7.937 | 39.233 | - | 3.969 | 0.000 | 47.171 | 3.969 |
-| sky130_fd_sc_hd__dfxtp_1 | X13 | NMOS | X13 | X1 | a_193_47# | PBTI 0.25 | uniform | - | 7.937 | 0.179 | - | 3.969 | 0.001 | 8.116 | 3.969 |
+| sky130_fd_sc_hd__dfxtp_1 | X12 | NMOS | X12 | X18 | a_27_47# | PBTI 0.25 | uniform | - | 7.937 | 39.366 | - | 3.969 | 0.000 | 47.303 | 3.969 |
+| sky130_fd_sc_hd__dfxtp_1 | X13 | NMOS | X13 | X1 | a_193_47# | PBTI 0.25 | uniform | - | 7.937 | 0.180 | - | 3.969 | 0.001 | 8.117 | 3.969 |
 | sky130_fd_sc_hd__dfxtp_1 | X14 | NMOS | X14 | X6 | a_634_159# | PBTI 0.5 | uniform | - | 8.909 | 0.001 | - | 4.455 | no Isub (model bin) | 8.910 | 4.455 + HCI unknown |
-| sky130_fd_sc_hd__dfxtp_1 | X15 | NMOS | X15 | X16 | a_193_47# | PBTI 0.25 | uniform | - | 7.937 | 20.956 | - | 3.969 | 0.091 | 28.893 | 4.060 |
-| sky130_fd_sc_hd__dfxtp_1 | X16 | NMOS | X16 | X14 | a_27_47# | PBTI 0.5 | uniform | - | 8.909 | 83.737 | - | 4.455 | no Isub (model bin) | 92.646 | 4.455 + HCI unknown |
-| sky130_fd_sc_hd__dfxtp_1 | X17 | NMOS | X17 | X20 | a_27_47# | PBTI 0.25 | uniform | - | 7.937 | 31.567 | - | 3.969 | 0.223 | 39.504 | 4.192 |
+| sky130_fd_sc_hd__dfxtp_1 | X15 | NMOS | X15 | X16 | a_193_47# | PBTI 0.25 | uniform | - | 7.937 | 38.287 | - | 3.969 | 0.091 | 46.224 | 4.060 |
+| sky130_fd_sc_hd__dfxtp_1 | X16 | NMOS | X16 | X14 | a_27_47# | PBTI 0.5 | uniform | - | 8.909 | 83.865 | - | 4.455 | no Isub (model bin) | 92.774 | 4.455 + HCI unknown |
+| sky130_fd_sc_hd__dfxtp_1 | X17 | NMOS | X17 | X20 | a_27_47# | PBTI 0.25 | uniform | - | 7.937 | 31.570 | - | 3.969 | 0.223 | 39.507 | 4.192 |
 | sky130_fd_sc_hd__dfxtp_1 | X18 | NMOS | X18 | X23 | CLK | PBTI 0.5 | uniform | - | 8.909 | 45.558 | - | 4.455 | no Isub (model bin) | 54.467 | 4.455 + HCI unknown |
 | sky130_fd_sc_hd__dfxtp_1 | X19 | PMOS | X19 | X3 | CLK | NBTI 0.5 | uniform | 44.545 | - | - | 22.273 | - | - | 44.545 | 22.273 |
 | sky130_fd_sc_hd__dfxtp_1 | X20 | PMOS | X20 | X19 | a_27_47# | NBTI 0.5 | uniform | 44.545 | - | - | 22.273 | - | - | 44.545 | 22.273 |
-| sky130_fd_sc_hd__dfxtp_1 | X21 | NMOS | X21 | X22 | D | PBTI 0.5 | uniform | - | 8.909 | 20.428 | - | 4.455 | no Isub (model bin) | 29.337 | 4.455 + HCI unknown |
+| sky130_fd_sc_hd__dfxtp_1 | X21 | NMOS | X21 | X22 | D | PBTI 0.5 | uniform | - | 8.909 | 20.429 | - | 4.455 | no Isub (model bin) | 29.338 | 4.455 + HCI unknown |
 | sky130_fd_sc_hd__dfxtp_1 | X22 | PMOS | X22 | X17 | a_1059_315# | NBTI 0.5 | uniform | 44.545 | - | - | 22.273 | - | - | 44.545 | 22.273 |
-| sky130_fd_sc_hd__dfxtp_1 | X23 | NMOS | X23 | X0 | a_1059_315# | PBTI 0.5 | uniform | - | 8.909 | 19.197 | - | 4.455 | 0.360 | 28.106 | 4.814 |
+| sky130_fd_sc_hd__dfxtp_1 | X23 | NMOS | X23 | X0 | a_1059_315# | PBTI 0.5 | uniform | - | 8.909 | 19.201 | - | 4.455 | 0.360 | 28.110 | 4.814 |
 | sky130_fd_sc_hd__dfrtp_1 | X0 | PMOS | X0 | X16 | a_1283_21# | NBTI 0.5 | uniform | 44.545 | - | - | 22.273 | - | - | 44.545 | 22.273 |
 | sky130_fd_sc_hd__dfrtp_1 | X1 | PMOS | X1 | X27 | a_543_47# | NBTI 0.5 | uniform | 44.545 | - | - | 22.273 | - | - | 44.545 | 22.273 |
 | sky130_fd_sc_hd__dfrtp_1 | X2 | NMOS | X2 | X9 | a_543_47# | PBTI 0.5 | uniform | - | 8.909 | 23.214 | - | 4.455 | 0.490 | 32.123 | 4.945 |
-| sky130_fd_sc_hd__dfrtp_1 | X3 | NMOS | X3 | X15 | D | PBTI 0.5 | uniform | - | 8.909 | 21.433 | - | 4.455 | no Isub (model bin) | 30.342 | 4.455 + HCI unknown |
+| sky130_fd_sc_hd__dfrtp_1 | X3 | NMOS | X3 | X15 | D | PBTI 0.5 | uniform | - | 8.909 | 21.434 | - | 4.455 | no Isub (model bin) | 30.343 | 4.455 + HCI unknown |
 | sky130_fd_sc_hd__dfrtp_1 | X4 | PMOS | X4 | X18 | a_193_47# | NBTI 0.25 | uniform | 39.685 | - | - | 19.843 | - | - | 39.685 | 19.843 |
-| sky130_fd_sc_hd__dfrtp_1 | X5 | NMOS | X5 | X22 | a_1283_21# | PBTI 0.5 | uniform | - | 8.909 | 20.745 | - | 4.455 | 0.373 | 29.654 | 4.827 |
-| sky130_fd_sc_hd__dfrtp_1 | X6 | NMOS | X6 | X24 | a_1283_21# | PBTI 0.5 | uniform | - | 8.909 | 0.000 | - | 4.455 | no Isub (model bin) | 8.910 | 4.455 + HCI unknown |
-| sky130_fd_sc_hd__dfrtp_1 | X7 | NMOS | X7 | X13 | a_27_47# | PBTI 0.25 | uniform | - | 7.937 | 26.717 | - | 3.969 | 0.150 | 34.654 | 4.119 |
+| sky130_fd_sc_hd__dfrtp_1 | X5 | NMOS | X5 | X22 | a_1283_21# | PBTI 0.5 | uniform | - | 8.909 | 20.751 | - | 4.455 | 0.373 | 29.660 | 4.827 |
+| sky130_fd_sc_hd__dfrtp_1 | X6 | NMOS | X6 | X24 | a_1283_21# | PBTI 0.5 | uniform | - | 8.909 | 0.003 | - | 4.455 | no Isub (model bin) | 8.912 | 4.455 + HCI unknown |
+| sky130_fd_sc_hd__dfrtp_1 | X7 | NMOS | X7 | X13 | a_27_47# | PBTI 0.25 | uniform | - | 7.937 | 26.726 | - | 3.969 | 0.150 | 34.663 | 4.119 |
 | sky130_fd_sc_hd__dfrtp_1 | X8 | PMOS | X8 | X14 | a_193_47# | NBTI 0.25 | uniform | 39.685 | - | - | 19.843 | - | - | 39.685 | 19.843 |
-| sky130_fd_sc_hd__dfrtp_1 | X9 | NMOS | X9 | X23 | a_193_47# | PBTI 0.25 | uniform | - | 7.937 | 23.374 | - | 3.969 | 0.125 | 31.311 | 4.093 |
-| sky130_fd_sc_hd__dfrtp_1 | X10 | NMOS | X10 | X1 | a_27_47# | PBTI 0.25 | uniform | - | 7.937 | 37.078 | - | 3.969 | 0.000 | 45.015 | 3.969 |
+| sky130_fd_sc_hd__dfrtp_1 | X9 | NMOS | X9 | X23 | a_193_47# | PBTI 0.25 | uniform | - | 7.937 | 29.898 | - | 3.969 | 0.125 | 37.835 | 4.093 |
+| sky130_fd_sc_hd__dfrtp_1 | X10 | NMOS | X10 | X1 | a_27_47# | PBTI 0.25 | uniform | - | 7.937 | 34.103 | - | 3.969 | 0.000 | 42.041 | 3.969 |
 | sky130_fd_sc_hd__dfrtp_1 | X11 | NMOS | X11 | X2 | a_1108_47# | PBTI 0.5 | uniform | - | 8.909 | 19.931 | - | 4.455 | no Isub (model bin) | 28.840 | 4.455 + HCI unknown |
 | sky130_fd_sc_hd__dfrtp_1 | X12 | PMOS | X12 | X3 | a_27_47# | NBTI 0.25 | uniform | 39.685 | - | - | 19.843 | - | - | 39.685 | 19.843 |
 | sky130_fd_sc_hd__dfrtp_1 | X13 | NMOS | X13 | X5 | RESET_B | PBTI 1 | uniform | - | 10.000 | 0.000 | - | 5.000 | no Isub (model bin) | 10.000 | 5.000 + HCI unknown |
-| sky130_fd_sc_hd__dfrtp_1 | X14 | NMOS | X14 | X4 | a_193_47# | PBTI 0.25 | uniform | - | 7.937 | 0.121 | - | 3.969 | 0.000 | 8.059 | 3.969 |
+| sky130_fd_sc_hd__dfrtp_1 | X14 | NMOS | X14 | X4 | a_193_47# | PBTI 0.25 | uniform | - | 7.937 | 0.122 | - | 3.969 | 0.000 | 8.059 | 3.969 |
 | sky130_fd_sc_hd__dfrtp_1 | X15 | PMOS | X15 | X25 | RESET_B | NBTI 0 | uniform | 0.000 | - | - | 0.000 | - | - | 0.000 | 0.000 |
-| sky130_fd_sc_hd__dfrtp_1 | X16 | NMOS | X16 | X10 | a_27_47# | PBTI 0.5 | uniform | - | 8.909 | 78.718 | - | 4.455 | no Isub (model bin) | 87.627 | 4.455 + HCI unknown |
-| sky130_fd_sc_hd__dfrtp_1 | X17 | NMOS | X17 | X26 | CLK | PBTI 0.5 | uniform | - | 8.909 | 46.085 | - | 4.455 | no Isub (model bin) | 54.994 | 4.455 + HCI unknown |
+| sky130_fd_sc_hd__dfrtp_1 | X16 | NMOS | X16 | X10 | a_27_47# | PBTI 0.5 | uniform | - | 8.909 | 78.813 | - | 4.455 | no Isub (model bin) | 87.722 | 4.455 + HCI unknown |
+| sky130_fd_sc_hd__dfrtp_1 | X17 | NMOS | X17 | X26 | CLK | PBTI 0.5 | uniform | - | 8.909 | 46.085 | - | 4.455 | no Isub (model bin) | 54.995 | 4.455 + HCI unknown |
 | sky130_fd_sc_hd__dfrtp_1 | X18 | PMOS | X18 | X7 | CLK | NBTI 0.5 | uniform | 44.545 | - | - | 22.273 | - | - | 44.545 | 22.273 |
 | sky130_fd_sc_hd__dfrtp_1 | X19 | PMOS | X19 | X6 | a_1283_21# | NBTI 0.5 | uniform | 44.545 | - | - | 22.273 | - | - | 44.545 | 22.273 |
 | sky130_fd_sc_hd__dfrtp_1 | X20 | PMOS | X20 | X19 | a_27_47# | NBTI 0.5 | uniform | 44.545 | - | - | 22.273 | - | - | 44.545 | 22.273 |
@@ -165,7 +165,7 @@ A group marked no Isub (model bin) gets a substrate current of exactly 0 from it
 
 At tt_025C_1v80, NBTI shifts 64 groups by 39.685 to 45.428 mV.
 At tt_025C_1v80, PBTI shifts 66 groups by 7.937 to 10.000 mV.
-At tt_025C_1v80, HCI shifts 66 groups by 0.000 to 83.737 mV.
+At tt_025C_1v80, HCI shifts 66 groups by 0.000 to 83.865 mV.
 At ss_n40C_1v28, NBTI shifts 64 groups by 19.843 to 22.714 mV.
 At ss_n40C_1v28, PBTI shifts 66 groups by 3.969 to 5.000 mV.
 At ss_n40C_1v28, HCI shifts 38 groups by 0.000 to 0.766 mV.
