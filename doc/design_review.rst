@@ -32,7 +32,9 @@ Runs A, R, B and C were made on the kit's schematic netlists, before extraction;
 - **run G10** (2026-12-21): ``make test`` on a clean clone of the same change with its tidying commit (shared deck writer and union-find, tests of the hold and resume helpers).
 - **run G11** (2026-12-21): ``make test`` on a clean clone of the commit that adds ``reports/hci.md`` as run G10 wrote it (its text on the write gap had changed with the tidying commit) and shares the made-up plots of the hold tests.
 - **run L1** (2026-12-21): ``make libs`` in the default build of the change that holds each write until the cell settles, judges the clock phases per cell and corner, leaves out edges of count 0 and holds scan enables at their inactive level, which wrote the committed reports.
-- **run Q** (2026-12-21): ``egad stress`` and ``egad hci`` over the default list on baf6fec and on the same change, each alone on this machine with eight workers and warm caches, for the stage times; and one-cell lists of edfxtp_1, edfxbp_1, sdfxbp_1, dfsbp_1, dfstp_2 (stress) and sdfrtp_1 (stress, hci, shift, Id-Vg) at both corners, under ``EGAD_BUILD`` folders of their own.
+- **run G13** (2026-12-21): ``make test`` on a clean clone of that change (d2e674c): 4,145.9 s user and 231.9 s sys, 22 min 21 s wall.
+- **run G13b** (2026-12-21): ``make test`` on a clean clone of baf6fec, run right after G13 on the same machine to compare the CPU time: 4,067.1 s user and 223.2 s sys, 20 min 10 s wall.
+- **run Q** (2026-12-21): ``egad stress`` and ``egad hci`` over the default list on baf6fec and on the same change, each alone on this machine with eight workers and warm caches, for the stage times; and one-cell lists of edfxtp_1, edfxbp_1, sdfxbp_1, dfsbp_1, dfstp_2 (stress), sdfrtp_1 (stress, hci, shift, Id-Vg), dfxtp_1 with a 40 MHz clock and dlxtp_1 with a 30 MHz clock (hci), at both corners, under ``EGAD_BUILD`` folders of their own.
 
 Findings of the first review
 ----------------------------
@@ -326,7 +328,7 @@ Findings of the review of the sequential writes, clock phases and scan enables
      - At 30 MHz with duty 0.5 (16.7 ns phases) dlxtp_1 X16 settles 17.8 ns after D rises with GATE = 0 at tt, so a rule judged over the whole profile refuses the ss library too, although no counted ss edge lasts past 1.4 ns.
      - serious
      - The clock is judged per cell and corner; a failing corner is refused by name with device, edge, phase and share, and every other cell and corner is written.
-     - Closed. ``egad/ageing/runner.py`` (``run_hci``, ``HciRun``), ``egad/ageing/hci.py`` (``Bench.phase``, ``clock_rule``, ``phase_fault``). ``tests/test_hci_clock.py::test_30_mhz_refuses_tt_and_builds_ss`` (dlxtp_1 through ngspice at 30 MHz: tt refused, X16 at 1.37 % after the 16.67 ns phase, ss written), ``::test_clock_rise_window_past_the_high_phase_at_40_mhz``, ``::test_failing_cell_leaves_the_others_written``, ``::test_refusal_named_by_every_later_stage``. Run Q: dfxtp_1 at 40 MHz refused at tt (X15, 4.29 % after the 12.5 ns phase that follows D falling with CLK = 0) and written at ss.
+     - Closed. ``egad/ageing/runner.py`` (``run_hci``, ``HciRun``), ``egad/ageing/hci.py`` (``Bench.phase``, ``clock_rule``, ``phase_fault``). ``tests/test_hci_clock.py::test_30_mhz_refuses_tt_and_builds_ss`` (dlxtp_1 through ngspice at 30 MHz: tt refused, X16 at 1.37 % after the 16.67 ns phase, ss written), ``::test_clock_rise_window_past_the_high_phase_at_40_mhz``, ``::test_failing_cell_leaves_the_others_written``, ``::test_refusal_named_by_every_later_stage``. Run Q: dfxtp_1 at 40 MHz refused at tt (X15, 8.56 % of its age after its phases, most after CLK fall (D=0 IQ=1), whose 15.62 ns window runs past the 12.5 ns low phase) and written at ss.
    * - Q2
      - A rule that counts an edge fully or not at all refuses dfrtp_1 at 20 MHz with RESET_B = 1 at probability 0.999999 (the 32.1 ns window of the D fall with RESET_B = 0, count 7.9e8 against 1.6e15) and accepts it at probability 1.
      - moderate

@@ -180,22 +180,28 @@ def made_up_edges(windows, failing=()):
     return run_edges, requested
 
 
-@pytest.fixture
-def stage(kit, tt, ss, kit_models, extracted, extracted_sequential, tmp_path, monkeypatch):
-    """run_hci on extracted cells with made-up edges, the calibration left out."""
+def calibration_left_out(monkeypatch, tt, ss):
+    """The session's kit thresholds in place of a parse of the kit for these cells, and the
+    calibration of H left out."""
     from egad.kit import library
 
-    build = tmp_path / "build"
-    (build / "extracted").mkdir(parents=True)
-    for cell in (DFRTP, DLXTP, DFXTP):
-        shutil.copy(extracted_sequential / f"{cell}.spice", build / "extracted")
-    shutil.copy(extracted / f"{INV}.spice", build / "extracted")
     thresholds = {TT: tt["thresholds"], SS: ss["thresholds"]}
     monkeypatch.setattr(library, "read_kit", lambda corner, cells, cache_dir=None:
                         {"thresholds": thresholds[corner]})
     monkeypatch.setattr(hci, "calibration_bench", lambda *args: None)
     monkeypatch.setattr(hci, "check_calibration", lambda *args: 5.0)
     monkeypatch.setattr(hci, "check_cold", lambda *args: 7.0)
+
+
+@pytest.fixture
+def stage(kit, tt, ss, kit_models, extracted, extracted_sequential, tmp_path, monkeypatch):
+    """run_hci on extracted cells with made-up edges, the calibration left out."""
+    build = tmp_path / "build"
+    (build / "extracted").mkdir(parents=True)
+    for cell in (DFRTP, DLXTP, DFXTP):
+        shutil.copy(extracted_sequential / f"{cell}.spice", build / "extracted")
+    shutil.copy(extracted / f"{INV}.spice", build / "extracted")
+    calibration_left_out(monkeypatch, tt, ss)
     params = hci.load_set("default")
     corners = flow.load_config().corners
 
@@ -268,19 +274,12 @@ def test_failing_cell_leaves_the_others_written(stage, tmp_path):
 def test_refusal_named_by_every_later_stage(build, kit, tt, ss, extracted, extracted_sequential,
                                             tmp_path, monkeypatch, capsys):
     from egad import cli
-    from egad.kit import library
 
-    # the thresholds of the session's parses, not a parse of the kit for these cells
-    thresholds = {TT: tt["thresholds"], SS: ss["thresholds"]}
-    monkeypatch.setattr(library, "read_kit", lambda corner, cells, cache_dir=None:
-                        {"thresholds": thresholds[corner]})
     (build / "extracted").mkdir()
     for cell in (DFRTP, DLXTP):
         shutil.copy(extracted_sequential / f"{cell}.spice", build / "extracted")
     shutil.copy(extracted / f"{INV}.spice", build / "extracted")
-    monkeypatch.setattr(hci, "calibration_bench", lambda *args: None)
-    monkeypatch.setattr(hci, "check_calibration", lambda *args: 5.0)
-    monkeypatch.setattr(hci, "check_cold", lambda *args: 7.0)
+    calibration_left_out(monkeypatch, tt, ss)
     fake, _ = made_up_edges(lambda edge: 5e-9, failing=[(DLXTP, SS)])
     monkeypatch.setattr(hci, "run_edges", fake)
     mission = tmp_path / "mission.toml"
@@ -343,17 +342,10 @@ def test_scan_flip_flop_edge_starts_once_written_at_ss(kit, ss, extracted_scan, 
 @pytest.mark.ngspice
 def test_30_mhz_refuses_tt_and_builds_ss(kit, tt, ss, kit_models, extracted, extracted_sequential,
                                          tmp_path, monkeypatch):
-    from egad.kit import library
-
     build = tmp_path / "build"
     (build / "extracted").mkdir(parents=True)
     shutil.copy(extracted_sequential / f"{DLXTP}.spice", build / "extracted")
-    thresholds = {TT: tt["thresholds"], SS: ss["thresholds"]}
-    monkeypatch.setattr(library, "read_kit", lambda corner, cells, cache_dir=None:
-                        {"thresholds": thresholds[corner]})
-    monkeypatch.setattr(hci, "calibration_bench", lambda *args: None)
-    monkeypatch.setattr(hci, "check_calibration", lambda *args: 5.0)
-    monkeypatch.setattr(hci, "check_cold", lambda *args: 7.0)
+    calibration_left_out(monkeypatch, tt, ss)
     mission_file = tmp_path / "mission.toml"
     mission_file.write_text(mission_text(30.0))
     mission = parse_mission(mission_file.read_text(), str(mission_file), [TT, SS])
