@@ -31,7 +31,7 @@ from egad.spice.rawfile import RawFileError
 from egad.timing import candidates
 from egad.timing.candidates import CandidateError
 from egad.timing.derate_table import DerateError
-from egad.timing.paths import PathError
+from egad.timing.paths import STUDIES, PathError
 from egad.timing.release import ReleaseError
 
 REPORTS = flow.ROOT / "reports"
@@ -534,7 +534,7 @@ def command_derates(args, config, netlist) -> int:
 
 
 def command_paths(args, config, netlist) -> int:
-    from egad.timing.paths import DESIGN, TOP, run_paths
+    from egad.timing.paths import Study, run_paths
     from egad.timing.release import check_manifest, read_manifest
 
     design = getattr(args, "design", None)
@@ -545,22 +545,23 @@ def command_paths(args, config, netlist) -> int:
     manifest = read_manifest(BUILD, remake_hint(config))
     check_manifest(manifest, config, BUILD)
     if design is None:
-        path = report_path("paths.md", args)
-        design, top = DESIGN, TOP
+        studies = [(study, report_path(study.report, args)) for study in STUDIES]
     else:
-        top = args.top
-        path = BUILD / "reports" / f"paths_{top}.md"
-    start = time.time()
-    run = run_paths(manifest, config.corners, netlist, BUILD, path, args.jobs, design, top)
-    passed = sum(result.passes for result in run.results)
-    print(f"paths: {len(run.results)} paths over {len(run.mapped)} libraries, {passed} within the "
-          f"bound, {round(time.time() - start, 1)} s, report in {shown(path)}")
-    idle = {(port, direction) for ports in run.left_out.values() for port, direction, _ in ports}
-    if idle and not run.own_design:
-        print(f"paths: {len(idle)} ports on no timed path, named in the report")
-    for problem in run.problems:
+        studies = [(Study(Path(design), args.top), BUILD / "reports" / f"paths_{args.top}.md")]
+    problems = []
+    for study, path in studies:
+        start = time.time()
+        run = run_paths(manifest, config.corners, netlist, BUILD, path, args.jobs, study)
+        passed = sum(result.passes for result in run.results)
+        print(f"paths: {run.top}, {len(run.results)} paths over {len(run.mapped)} libraries, "
+              f"{passed} within the bound, {round(time.time() - start, 1)} s, report in {shown(path)}")
+        idle = {(port, direction) for ports in run.left_out.values() for port, direction, _ in ports}
+        if idle and not run.committed:
+            print(f"paths: {len(idle)} ports on no timed path, named in the report")
+        problems += run.problems
+    for problem in problems:
         print(f"egad paths: {problem}", file=sys.stderr)
-    return 1 if run.problems else 0
+    return 1 if problems else 0
 
 
 def command_libs(args, config, netlist) -> int:
@@ -760,11 +761,11 @@ def planned_reports(args, config) -> list:
     if args.command == "hci" and args.solve_h:
         names = []
     if args.command == "libs" and config.committed:
-        names.append("paths.md")
+        names += [study.report for study in STUDIES]
     found = [report_path(name, args) for name in names]
     if args.command == "paths":
-        found.append(report_path("paths.md", args) if args.design is None
-                     else BUILD / "reports" / f"paths_{args.top}.md")
+        found += ([report_path(study.report, args) for study in STUDIES] if args.design is None
+                  else [BUILD / "reports" / f"paths_{args.top}.md"])
     return found
 
 

@@ -7,9 +7,10 @@ from liberty.parser import parse_liberty
 
 from egad import flow
 from egad.logic.arcs import find_arcs
-from egad.timing.paths import (BOUND, DESIGN, TOP, Design, PathError, StaPath, Stage, check_sta_log,
-                               find_loop, left_out, map_design, mapping_gaps, parse_report,
-                               run_paths, run_sta, side_vectors, slowest, stage_states,
+from egad.timing.paths import (BOUND, DESIGN, SLOW_STUDY, TOP, Design, PathError, StaPath, Stage,
+                               check_sta_log, find_loop, left_out, map_design, mapping_gaps,
+                               max_transition, parse_report,
+                               Study, run_paths, run_sta, side_vectors, slowest, stage_states,
                                study_folder, within_bound)
 
 CASES = Path(__file__).parent / "cases" / "paths"
@@ -120,6 +121,39 @@ def test_sample_maps_and_times(tmp_path):
     outputs = {label for label, _ in Design(module).outputs}
     assert {(p.end, p.end_edge) for p in paths} == {(o, e) for o in outputs for e in ("rise", "fall")}
     assert (tmp_path / "paths.sdf").stat().st_size > 0
+
+
+# the sample's inv_1 tables end at 1.5 ns and its buf_8 tables at 5 ns
+@pytest.mark.parametrize("cells, top", [
+    (["inv_1"], 1.5), (["buf_8"], 5.0), (["inv_1", "buf_8"], 1.5), (["buf_8", "inv_1"], 1.5)])
+def test_max_transition_of_the_mapped_cells(cells, top):
+    assert max_transition(SAMPLE, [f"sky130_fd_sc_hd__{cell}" for cell in cells]) == top
+
+
+def test_max_transition_refuses_what_it_cannot_read(tmp_path):
+    with pytest.raises(PathError, match="no delay table of sky130_fd_sc_hd__nand3_1"):
+        max_transition(SAMPLE, ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand3_1"])
+    with pytest.raises(PathError, match="any mapped cell"):
+        max_transition(SAMPLE, [])
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text(SAMPLE.read_text().replace("cell_rise (", "cell_rise ((", 1))
+    with pytest.raises(PathError, match="does not parse"):
+        max_transition(garbled, ["sky130_fd_sc_hd__inv_1"])
+
+
+def test_slow_chain_holds_its_side_input(tmp_path):
+    module = map_design(SAMPLE, tmp_path, SLOW_STUDY.design, SLOW_STUDY.top)
+    cells = sorted({cell["type"] for cell in module["cells"].values()})
+    transition = SLOW_STUDY.transition(SAMPLE, cells)
+    assert transition == 1.5
+    paths = run_sta(SAMPLE, tmp_path, SLOW_STUDY, transition)
+    assert {(p.start, p.end, p.end_edge) for p in paths} == {
+        ("a", end, edge) for end in ("y1", "y2", "y3") for edge in ("rise", "fall")}
+    assert all(len(p.stages) == 3 for p in paths)
+    assert "set_case_analysis 1 [get_ports {s}]" in (tmp_path / "constraints.tcl").read_text()
+    # s has no edge, so it sets no slew on the nand2_1 output
+    nand = [p for p in paths if p.end == "y2"]
+    assert all(p.stages[2].in_slew_ns < 0.1 for p in nand)
 
 
 def cut_library(folder: Path, cells: list) -> Path:
@@ -253,7 +287,7 @@ def study(build, extracted, kit, top):
     shutil.copytree(extracted, build / "extracted")
     manifest = {"written": [{"corner": TT.name, "variant": "fresh", "library": flow.stored(SAMPLE)}]}
     report = build / "reports" / f"paths_{top}.md"
-    run = run_paths(manifest, [TT], kit, build, report, 2, DESIGNS / f"{top}.v", top)
+    run = run_paths(manifest, [TT], kit, build, report, 2, Study(DESIGNS / f"{top}.v", top))
     rows = [line for line in report.read_text().splitlines()
             if line.startswith(f"| `{flow.shown(SAMPLE)}` | ") and line.count(" | ") == 3]
     return run, rows
@@ -281,4 +315,5 @@ def test_design_of_constants_only_fails(tmp_path, kit):
     manifest = {"written": [{"corner": TT.name, "variant": "fresh", "library": flow.stored(SAMPLE)}]}
     with pytest.raises(PathError, match=rf"^{re.escape(str(design))}: no output of constants is "
                        "reached from an input through a cell \\(k constant 0\\)$"):
-        run_paths(manifest, [TT], kit, tmp_path / "build", tmp_path / "paths.md", 1, design, "constants")
+        run_paths(manifest, [TT], kit, tmp_path / "build", tmp_path / "paths.md", 1,
+                  Study(design, "constants"))

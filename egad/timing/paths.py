@@ -21,6 +21,7 @@ from egad.spice.rawfile import RawFileError, read_raw
 
 DESIGN = ROOT / "tests" / "cases" / "paths" / "paths.v"
 TOP = "paths"
+SLOW_DESIGN = ROOT / "tests" / "cases" / "paths" / "slow_chain.v"
 MAP_SCRIPT = ROOT / "yosys" / "map.ys"
 STA_SCRIPT = ROOT / "sta" / "paths.tcl"
 SAME_SCRIPT = ROOT / "sta" / "samepath.tcl"
@@ -37,6 +38,50 @@ NS = 1e-9
 
 class PathError(Exception):
     pass
+
+
+@dataclass(frozen=True)
+class Study:
+    """A design and the stimulus that STA and the benches give it."""
+    design: Path
+    top: str
+    transition_ns: float | None = TRANSITION_NS   # None: the top of the mapped cells' tables
+    load_pf: float = LOAD_PF
+    case: tuple = ()                              # (input, level) held by case analysis
+    report: str = ""                              # name of the committed report
+
+    def transition(self, liberty: Path, cells: list) -> float:
+        return self.transition_ns if self.transition_ns is not None else max_transition(liberty, cells)
+
+    def case_lines(self) -> str:
+        """A held input never switches, so it gets no transition of its own either."""
+        return "\n".join(f"set_case_analysis {level} [get_ports {{{port}}}]\n"
+                         f"set_input_transition 0 [get_ports {{{port}}}]" for port, level in self.case)
+
+
+PATH_STUDY = Study(DESIGN, TOP, report="paths.md")
+# every stage with a fanout of 1, fed from the slow end of the tables
+SLOW_STUDY = Study(SLOW_DESIGN, "slow_chain", None, LOAD_PF, (("s", 1),), "paths_slow_chain.md")
+STUDIES = (PATH_STUDY, SLOW_STUDY)
+
+
+def max_transition(liberty: Path, cells: list) -> float:
+    """The largest input transition that the delay tables of every one of the cells reach."""
+    from egad.timing.samepath import SamePathError, read_tables
+
+    try:
+        groups = read_tables(liberty).groups
+    except SamePathError as error:
+        raise PathError(str(error)) from None
+    tops = {}
+    for (cell, *_), tables in groups.items():
+        for name in ("cell_rise", "cell_fall"):
+            tops[cell] = max(tops.get(cell, 0.0), float(tables[name][0].max()))
+    missing = [cell for cell in cells if cell not in tops]
+    if missing or not cells:
+        raise PathError(f"{liberty}: no delay table of {', '.join(missing) or 'any mapped cell'} "
+                        "to take the largest input transition from")
+    return min(tops[cell] for cell in cells)
 
 
 # MAPPING
@@ -311,23 +356,25 @@ def parse_report(text: str) -> list:
     return paths
 
 
-def write_scripts(template: Path, folder: Path, top: str = TOP, **values) -> Path:
+def write_scripts(template: Path, folder: Path, study: Study = PATH_STUDY,
+                  transition_ns: float = TRANSITION_NS, **values) -> Path:
     """The constraints and one STA script in the folder, filled in."""
     folder.mkdir(parents=True, exist_ok=True)
-    common = {"top": top, "out": folder.resolve(), "transition": f"{TRANSITION_NS:g}",
-              "load": f"{LOAD_PF:g}"}
+    common = {"top": study.top, "out": folder.resolve(), "transition": f"{transition_ns:g}",
+              "load": f"{study.load_pf:g}", "case": study.case_lines()}
     (folder / "constraints.tcl").write_text(Template(CONSTRAINTS.read_text()).substitute(common))
     script = folder / template.name
     script.write_text(Template(template.read_text()).substitute(common, **values))
     return script
 
 
-def run_sta(liberty: Path, folder: Path, top: str = TOP) -> list:
+def run_sta(liberty: Path, folder: Path, study: Study = PATH_STUDY,
+            transition_ns: float = TRANSITION_NS) -> list:
     if shutil.which("sta") is None:
         raise PathError("sta not found on PATH")
     sdf = folder / "paths.sdf"
     sdf.unlink(missing_ok=True)
-    script = write_scripts(STA_SCRIPT, folder, top, liberty=Path(liberty).resolve())
+    script = write_scripts(STA_SCRIPT, folder, study, transition_ns, liberty=Path(liberty).resolve())
     run = subprocess.run(["sta", "-no_init", "-exit", str(script)], capture_output=True, text=True)
     text = run.stdout + run.stderr
     (folder / "sta.log").write_text(text)
@@ -422,7 +469,7 @@ def node(label: str) -> str:
 
 
 def bench_text(design: Design, path: StaPath, ports_of: dict, cell_paths: dict, corner,
-               variant: str) -> str:
+               variant: str, load_pf: float = LOAD_PF) -> str:
     """The path's cells in a chain, each side pin on its own source, and every other gate the
     mapped netlist hangs on a path net as real fanout with its other inputs grounded."""
     rails = {"VGND": "vgnd", "VNB": "vgnd", "VPB": "vpwr", "VPWR": "vpwr"}
@@ -477,7 +524,7 @@ def bench_text(design: Design, path: StaPath, ports_of: dict, cell_paths: dict, 
     outputs = {bit for _, bit in design.outputs}
     for bit in nets:
         if bit in outputs:
-            lines.append(f"cload_{node_of[bit]} {node_of[bit]} 0 {LOAD_PF * 1e-12:.6e}")
+            lines.append(f"cload_{node_of[bit]} {node_of[bit]} 0 {load_pf * 1e-12:.6e}")
     return deck_template("path.sp").substitute(
         top=design.top, path=path.name, corner=corner.name, variant=variant,
         models=model_lines(corner.process), temp=f"{corner.temp:g}", vdd=f"{corner.vdd:g}",
@@ -494,18 +541,19 @@ def stage_delays(plot, path: StaPath, vdd: float, thresholds: dict) -> list:
 
 
 def simulate_path(design: Design, path: StaPath, vectors: list, ports_of: dict, cell_paths: dict,
-                  corner, variant: str, thresholds: dict, folder: Path) -> list:
+                  corner, variant: str, thresholds: dict, folder: Path,
+                  transition_ns: float = TRANSITION_NS, load_pf: float = LOAD_PF) -> list:
     """Delay from the start port to the end of the path for each combination of side states,
     with the delay of each stage, in ns."""
     prepare_run_folder(folder)
     deck = folder / "path.sp"
-    deck.write_text(bench_text(design, path, ports_of, cell_paths, corner, variant))
+    deck.write_text(bench_text(design, path, ports_of, cell_paths, corner, variant, load_pf))
     derate = thresholds["slew_derate_from_library"]
     lower = thresholds[f"slew_lower_threshold_pct_{path.start_edge}"]
     upper = thresholds[f"slew_upper_threshold_pct_{path.start_edge}"]
-    full = TRANSITION_NS * NS * derate * 100.0 / (upper - lower)
+    full = transition_ns * NS * derate * 100.0 / (upper - lower)
     t0 = 0.1 * full + 20e-12
-    ramp = measure.ramp(TRANSITION_NS * NS, derate, lower, upper, corner.vdd, path.start_edge, t0)
+    ramp = measure.ramp(transition_ns * NS, derate, lower, upper, corner.vdd, path.start_edge, t0)
     pwl = " ".join(f"{t:.6e} {v:.6g}" for t, v in ramp)
     end = f"p{len(path.stages)}"
     raw = folder / "path.raw"
@@ -562,7 +610,7 @@ def same_path_copies(library_text: str, path: StaPath, whens: list) -> tuple:
 
 
 def run_same_path(library: Path, mapped: Path, path: StaPath, whens: list, folder: Path,
-                  top: str = TOP) -> StaPath:
+                  study: Study = PATH_STUDY, transition_ns: float = TRANSITION_NS) -> StaPath:
     """OpenSTA on the mapped design with the path's instances bound to pruned copies."""
     from egad.timing.samepath import SamePathError, library_with_copies, rebind
 
@@ -578,7 +626,8 @@ def run_same_path(library: Path, mapped: Path, path: StaPath, whens: list, folde
         raise PathError(f"{path.name} with {Path(library).name}: {error}") from None
     through = " ".join(f"-through [get_pins {{{stage.instance}/{pin}}}]"
                        for stage in path.stages for pin in (stage.in_pin, stage.out_pin))
-    script = write_scripts(SAME_SCRIPT, folder, top, liberty=(folder / "same.lib").resolve(),
+    script = write_scripts(SAME_SCRIPT, folder, study, transition_ns,
+                           liberty=(folder / "same.lib").resolve(),
                            netlist=(folder / "same.v").resolve(), start=path.start,
                            start_edge=path.start_edge, end=path.end, end_edge=path.end_edge,
                            through=through)
@@ -596,11 +645,11 @@ def run_same_path(library: Path, mapped: Path, path: StaPath, whens: list, folde
 
 
 def _same_task(args):
-    key, library, mapped, path, whens, folder, top = args
-    return key, run_same_path(library, mapped, path, whens, folder, top)
+    key, library, mapped, path, whens, folder, study, transition_ns = args
+    return key, run_same_path(library, mapped, path, whens, folder, study, transition_ns)
 
 
-def walk_stages(design: Design, path: StaPath, whens: list) -> list:
+def walk_stages(design: Design, path: StaPath, whens: list, load_pf: float = LOAD_PF) -> list:
     """The path's stages with the pins and the set load on each stage's output net."""
     from egad.timing.samepath import WalkStage
 
@@ -610,7 +659,7 @@ def walk_stages(design: Design, path: StaPath, whens: list) -> list:
         net = design.cell(stage.instance)["connections"][stage.out_pin][0]
         pins = [(design.cell(instance)["type"], pin) for instance, pin in design.loads.get(net, [])]
         stages.append(WalkStage(stage.cell, stage.in_pin, stage.out_pin, when, stage.out_edge, pins,
-                                LOAD_PF if net in outputs else 0.0))
+                                load_pf if net in outputs else 0.0))
     return stages
 
 
@@ -730,17 +779,31 @@ class PathRun:
     unreached: dict = field(default_factory=dict)     # library -> timing groups no same-path run uses
     problems: list = field(default_factory=list)
     left_out: dict = field(default_factory=dict)      # library -> (port, direction, reason)
-    design: Path = DESIGN
-    top: str = TOP
+    transitions: dict = field(default_factory=dict)   # library -> input transition, ns
+    study: Study = PATH_STUDY
+
+    @property
+    def design(self) -> Path:
+        return self.study.design
+
+    @property
+    def top(self) -> str:
+        return self.study.top
 
     @property
     def own_design(self) -> bool:
         """The project's path design, which must exercise every figure."""
         return Path(self.design).resolve() == DESIGN.resolve()
 
+    @property
+    def committed(self) -> bool:
+        """One of the project's own studies, run by egad paths without --design."""
+        return any(Path(self.design).resolve() == Path(own.design).resolve() and self.top == own.top
+                   for own in STUDIES)
+
 
 def study_folder(build: Path, design: Path, top: str) -> Path:
-    """Work folder of the study: build/paths for the project's design, build/paths/TOP for a user's."""
+    """Work folder of the study: build/paths for the project's design, build/paths/TOP for others."""
     return build / "paths" if Path(design).resolve() == DESIGN.resolve() else build / "paths" / top
 
 
@@ -796,20 +859,21 @@ def study_libraries(manifest: dict) -> list:
 def _task(args):
     from egad.spice.characterise import worker_folder
 
-    key, design, path, vectors, ports_of, cell_paths, corner, variant, thresholds, root = args
+    key, design, path, vectors, ports_of, cell_paths, corner, variant, thresholds, root, stimulus = args
     return key, simulate_path(design, path, vectors, ports_of, cell_paths, corner, variant,
-                              thresholds, worker_folder(Path(root)))
+                              thresholds, worker_folder(Path(root)), *stimulus)
 
 
 def run_paths(manifest: dict, corners: list, kit_netlist, build: Path, report: Path,
-              workers: int | None = None, design: Path = DESIGN, top: str = TOP) -> PathRun:
+              workers: int | None = None, study: Study = PATH_STUDY) -> PathRun:
     from egad.kit import library as kitlib
     from egad.ageing.runner import aged_path
     from egad.logic.arcs import find_arcs, when_string
     from egad.kit.extract import extracted_path
     from egad.timing.samepath import SamePathError, read_tables, walk
 
-    run = PathRun(design=Path(design), top=top)
+    design, top = Path(study.design), study.top
+    run = PathRun(study=study)
     by_name = {corner.name: corner for corner in corners}
     tasks, meta, studied = [], {}, {}
     home = study_folder(build, design, top)
@@ -818,8 +882,10 @@ def run_paths(manifest: dict, corners: list, kit_netlist, build: Path, report: P
         folder = home / f"{variant}_{corner_name}"
         module = map_design(library, folder, design, top)
         mapped = Design(module, top)
+        types = sorted({cell["type"] for cell in module["cells"].values()})
+        transition = run.transitions[str(library)] = study.transition(library, types)
         try:
-            paths = run_sta(library, folder, top)
+            paths = run_sta(library, folder, study, transition)
         except PathError as error:
             raise PathError(f"{design} with {library}: {error}") from None
         # a wired output comes back from OpenSTA as a path with no cell, which is left out
@@ -830,7 +896,6 @@ def run_paths(manifest: dict, corners: list, kit_netlist, build: Path, report: P
                        if direction == "output"]
             raise PathError(f"{design}: no output of {top} is reached from an input through a cell "
                             f"({', '.join(untimed)})")
-        types = sorted({cell["type"] for cell in module["cells"].values()})
         run.mapped[str(library)] = {t: sum(c["type"] == t for c in module["cells"].values()) for t in types}
         arcs_of = {(t, arc.pin, arc.output): arc for t in types for arc in find_arcs(kit_netlist.cell(t))}
         studied[str(library)] = (mapped, folder, arcs_of, types)
@@ -849,7 +914,7 @@ def run_paths(manifest: dict, corners: list, kit_netlist, build: Path, report: P
             meta[key] = (corner_name, variant, label, path, sorted({s.cell for s in path.stages}),
                          vectors, non_unate)
             tasks.append((key, mapped, path, vectors, ports_of, cell_paths, corner, variant,
-                          thresholds, str(build / "runs")))
+                          thresholds, str(build / "runs"), (transition, study.load_pf)))
     runs = pooled(_task, tasks, workers)
 
     # the path's own arcs and states, those of its slowest simulated run
@@ -865,7 +930,7 @@ def run_paths(manifest: dict, corners: list, kit_netlist, build: Path, report: P
                         for s, state in zip(path.stages, vectors[result.slowest_vector])]
         run.results.append(result)
         same_tasks.append((key, key[0], folder / "mapped.v", path, result.whens,
-                           folder / "same" / str(key[1]), top))
+                           folder / "same" / str(key[1]), study, run.transitions[key[0]]))
     same = pooled(_same_task, same_tasks, workers)
 
     tables_of = {}
@@ -875,8 +940,9 @@ def run_paths(manifest: dict, corners: list, kit_netlist, build: Path, report: P
         if result.library not in tables_of:
             tables_of[result.library] = read_tables(Path(result.library))
         try:
-            result.walk = walk(tables_of[result.library], walk_stages(mapped, result.path, result.whens),
-                               TRANSITION_NS)
+            result.walk = walk(tables_of[result.library],
+                               walk_stages(mapped, result.path, result.whens, study.load_pf),
+                               run.transitions[result.library])
         except SamePathError as error:
             raise PathError(f"{result.path.name} with {Path(result.library).name}: {error}") from None
         for miss in result.misses():
@@ -906,13 +972,14 @@ def _pct(value: float) -> str:
 
 def paths_report(run: PathRun, manifest: str = "build/manifest.json") -> str:
     design = flow.shown(run.design)
-    command = ("`egad paths` (make libs)" if run.own_design
+    command = ("`egad paths` (make libs)" if run.committed
                else f"`egad paths --design {design} --top {run.top}`")
     lines = ["# Timed paths", "",
              f"Generated by {command}. Yosys maps module `{run.top}` of `{design}` onto every "
              f"library that `{manifest}` lists, written or held-back candidate, and OpenSTA "
              "reports the worst path to every output for both output edges with an input transition "
-             f"of {TRANSITION_NS:g} ns and a load of {LOAD_PF * 1e3:g} fF on every output. Each "
+             f"{_stimulus(run)} and a load of {run.study.load_pf * 1e3:g} fF on every output"
+             f"{_held(run.study)}. Each "
              "path is then simulated at transistor level on the netlists that were characterised "
              "(extracted, or aged): its cells in a chain, driven by a ramp of the same transition, "
              "with every other gate that the mapped netlist hangs on a path net as real fanout and "
@@ -1026,6 +1093,24 @@ def paths_report(run: PathRun, manifest: str = "build/manifest.json") -> str:
               else ["Every port is on a timed path of every library."])
     lines.append("")
     return "\n".join(lines)
+
+
+def _stimulus(run: PathRun) -> str:
+    if run.study.transition_ns is not None:
+        return f"of {run.study.transition_ns:g} ns"
+    by_corner = {}
+    for result in run.results:
+        by_corner.setdefault(result.corner, set()).add(run.transitions[result.library])
+    values = ", ".join(f"{' and '.join(f'{value:g}' for value in sorted(found))} ns at {corner}"
+                       for corner, found in by_corner.items())
+    return f"at the top of the input-transition axis of the mapped cells' tables ({values})"
+
+
+def _held(study: Study) -> str:
+    if not study.case:
+        return ""
+    held = _listed([f"`{port}` at {level}" for port, level in study.case])
+    return f", {held} by case analysis"
 
 
 def _stage_name(stage: Stage) -> str:

@@ -85,7 +85,7 @@ A design of yours that instantiates only cells of the list maps onto any list, b
 | `egad extract [--cells ...]` | `build/extracted/CELL.spice` by `signoff extract` (C only), the device map, `reports/extract.md` |
 | `egad characterise [--corner C] [--cells ...]` | tables per cell under `build/char/`, and the candidate libraries `build/candidates/VARIANT/CORNER/egad.lib` of the cell list, fresh on the extracted netlists and aged on the aged ones; every input of every table is checked before the first table runs |
 | `egad release` | runs `signoff/candidates.toml` with `--only reference,arcs` and `signoff/candidates_aged.toml` with `--only arcs`, accepts them only when their failures are exactly the held-back corners' medians, then writes `build/manifest.json`, `build/lib/fresh/CORNER/egad.lib` and `build/lib/aged/CORNER/egad.lib` for the released corners, and `reports/corners.md` |
-| `egad paths` | `reports/paths.md`: the path design mapped by Yosys onto every written library and held-back candidate, timed by OpenSTA (worst path to every output, both edges, SDF written and read back), and each path timed again with only its own timing groups (cell copies cut from the library); both figures, and a walk of the written tables, against transistor-level runs (10 %, 20 % graph-based on a path with a stage timed at a merged slew, its graph-based input slew more than 5 % above the same-path one) |
+| `egad paths` | `reports/paths.md`: the path design mapped by Yosys onto every written library and held-back candidate, timed by OpenSTA (worst path to every output, both edges, SDF written and read back), and each path timed again with only its own timing groups (cell copies cut from the library); both figures, and a walk of the written tables, against transistor-level runs (10 %, 20 % graph-based on a path with a stage timed at a merged slew, its graph-based input slew more than 5 % above the same-path one); `reports/paths_slow_chain.md`: the same study of three chains of fanout 1 driven at the top of their cells' input-transition axis |
 | `egad paths --design FILE --top NAME` | `EGAD_BUILD/reports/paths_NAME.md`: the same study on a design of yours, mapped onto the written libraries of the cell list (own lists too); a design that places a kit cell outside the list, or maps to a cell outside it (a register), is refused with the cell named, and so are escaped names, a combinational loop and a list that ABC cannot map onto |
 | `egad derates` | `reports/derates.md` and `build/derates/CORNER.csv`: aged minus fresh per point and the ratio where it means something, per timing group and edge, the per-mechanism study of a21oi_1 (each mechanism alone against all of them) and the derate proof of a21oi_1 against direct ngspice runs |
 | `egad refine [--corner C] [--cells ...]` | the cells' grids merged into `config/grids/CORNER.toml` (or the list's own grid folder) on the extracted netlists, extracting the cells the build lacks; every other entry is kept (run by `make refine`, not by CI) |

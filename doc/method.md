@@ -269,6 +269,16 @@ The class used to be the paths through two or more non-unate cells. That count m
 
 For the path design, the stage also checks on every library that some path runs through three or more non-unate cells and that some path through a single non-unate cell has a stage timed at a merged slew, so that the class is exercised on every run.
 
+The path design is timed at 0.1 ns, where a first stage's delay barely depends on its load. A second design, `tests/cases/paths/slow_chain.v`, holds three chains of fanout 1 from input `a`, each stage driving the one input of the next and nothing else:
+
+| output | cells from `a` |
+|---|---|
+| y1 | inv_1, inv_1, inv_1 |
+| y2 | inv_1, nand2_1 (A; B on `s`), inv_1 |
+| y3 | nand2_1 (A; B on `s`), inv_1, inv_1 |
+
+It is timed at the top of the input-transition axis of its cells' tables (1.5 ns at tt, 5 ns at ss) with 5 fF on every output, on every library and with the same figures and bounds, and writes `reports/paths_slow_chain.md`. A stage fed by the slow ramp into a light load is very sensitive to that load, so these paths measure the input capacitance that the libraries write. The side input `s` is held at 1 by case analysis and given a transition of 0, because the installed OpenSTA still times the arc from a constant input and would otherwise set the nand2_1 output's slew from a 1.5 ns edge that never happens.
+
 `egad paths --design FILE --top NAME` runs the same study on a design of the user's, mapped onto the written libraries of the cell list (own lists too), with the same figures and bounds. Its report goes to `EGAD_BUILD/reports/paths_NAME.md` and its work to `build/paths/NAME/`. A design that places a kit cell the list does not hold is refused with the cell named, and so is one that maps to a cell outside the library (a register, as `$_DFF_P_`). `tests/test_cli.py::test_paths_on_a_design_of_the_user` runs it on `tests/cases/design/trim_select.v` with the committed tt sample.
 
 A user's design is checked before any tool runs. An escaped identifier (`\a/b`) is refused by name, because it cannot be passed to OpenSTA's Tcl as written, and `--top` must be a plain identifier. Yosys's `synth` runs first. Where gates are then left for ABC and the library lacks an inverter, a buffer, or a two-input AND, NAND, OR or NOR cell, the stage names what it lacks and ABC is not started, because ABC fails on such a library ("Current library is not available", or an abort with more cells). We found this by experiment with the Yosys 0.69 and ABC on this machine. A combinational loop in the mapped netlist is refused with its cells and nets. A missing top or a module with no output is refused naming the design file. An output that OpenSTA reaches with no cell (`assign w = a;`) is left out of the study, and the report names every output without a timed path (constant, wired to an input, or not reached from an input) and every input that starts none.
