@@ -2,6 +2,7 @@ import math
 import os
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from egad import flow
@@ -66,6 +67,100 @@ def test_one_state_gives_one_group_without_when():
     groups = cellmodel.timing_groups(arc, state_results({0: ([[1.0, 2.0], [3.0, 4.0]],
                                                         [[1.0, 2.0], [3.0, 4.0]])}))
     assert len(groups) == 1 and groups[0].when is None and groups[0].sdf_cond is None
+
+
+# PIN CAPACITANCE
+
+def pin_results(tables: list) -> list:
+    """Fake results of pin A, one per (input edge, capacitance table)."""
+    results = []
+    for edge, table in tables:
+        job = TableJob("cellx", "tt", "tt", 1.8, 25.0, "fresh", "n.sp", [], "A", "X", {}, edge,
+                       edge, [0.01, 0.1], [0.001, 0.01], {})
+        results.append(TableResult(job, [[0.0] * 2] * 2, [[0.0] * 2] * 2, table))
+    return results
+
+
+def test_pin_capacitance_is_the_greatest_over_the_tables():
+    low = [[0.0021, 0.0020], [0.0022, 0.0023]]
+    high = [[0.0030, 0.0025], [0.0026, 0.0024]]
+    fall = [[0.0018, 0.0019], [0.0020, 0.0019]]
+    for first, second in ((low, high), (high, low)):
+        results = pin_results([("rise", first), ("fall", fall), ("rise", second)])
+        assert cellmodel.pin_capacitances("A", results) == (0.0030, 0.0020)
+
+
+@pytest.mark.parametrize("tables, message", [
+    ([("rise", [[0.002, float("nan")]]), ("fall", [[0.002]])], "rise capacitance that is not"),
+    ([("rise", [[0.002]]), ("fall", [[0.0, 0.002]])], "fall capacitance that is not"),
+    ([("rise", [[0.002]])], "no fall run"),
+    ([("fall", [[0.002]])], "no rise run"),
+])
+def test_pin_capacitance_refuses_a_missing_or_bad_value(tables, message):
+    with pytest.raises(ValueError, match=message):
+        cellmodel.pin_capacitances("A", pin_results(tables))
+
+
+def pin_job(in_edge: str) -> TableJob:
+    return TableJob("pin_miller", "tt_025C_1v80", "tt", 1.8, 25.0, "fresh",
+                    str((CASES / "characterise_pin.sp").resolve()),
+                    ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], "A", "Y", {}, in_edge,
+                    "fall" if in_edge == "rise" else "rise", [0.1], [0.001], dict(THRESHOLDS))
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("in_edge, expected", [("rise", 0.003), ("fall", 0.005)])
+def test_pin_charge_stops_at_the_threshold(tmp_path, in_edge, expected):
+    # 2 fF to ground and 1 fF to an output that swings 1.8 V while the input passes 1.0 to 1.1 V.
+    # Rising, the output still sits at 1.8 V when the input crosses 0.9 V, so 2 + 1 fF. Falling,
+    # it has already risen: 0.9 V across 2 fF and 2.7 V across 1 fF over 0.9 V is 5 fF. The
+    # whole swing would read 4 fF for both edges.
+    result = characterise.run_table(pin_job(in_edge), tmp_path / "run")
+    assert result.capacitance[0][0] == pytest.approx(expected, rel=0.01)
+
+
+INV1 = "sky130_fd_sc_hd__inv_1"
+SAMPLE = Path(__file__).parent.parent / "libs" / "egad_fresh_tt_025C_1v80.lib"
+SCALES = (0.7, 0.8, 0.9, 1.0, 1.1)
+
+
+@pytest.mark.ngspice
+def test_written_pin_capacitance_loads_a_driver_as_a_real_pin(tmp_path, extracted):
+    # inv_1 fed by a 1.5 ns ramp, where its delay hangs on its load, once into an inv_1 pin and
+    # once into capacitors around the sample's written value. The written value is the greatest
+    # over the tables, so the capacitor that gives the same delay may lie below it, by no more
+    # than 15 %, and never above it by more than 2 %.
+    from string import Template
+
+    from egad.spice import measure
+    from egad.spice.ngspice import model_lines
+    from egad.spice.rawfile import read_raw
+    from egad.timing.samepath import read_tables
+
+    written = read_tables(SAMPLE).capacitance[(INV1, "A")]
+    folder = prepare_run_folder(tmp_path / "run")
+    deck = folder / "pin_load.sp"
+    deck.write_text(Template((CASES / "pin_load.sp").read_text()).substitute(
+        models=model_lines("tt"), temp="25", vdd="1.8",
+        netlist=(extracted / f"{INV1}.spice").resolve()))
+    full = 1.5e-9 / 0.6
+    with Session(deck, folder) as session:
+        for driver_edge, pin_edge in (("rise", "fall"), ("fall", "rise")):
+            start, end = (0.0, 1.8) if driver_edge == "rise" else (1.8, 0.0)
+            delays = {}
+            for scale in SCALES:
+                session.run(["destroy all",
+                             f"alter @vin[pwl] = [ 0 {start} 0.1n {start} {0.1e-9 + full:.4e} {end} 1 {end} ]",
+                             f"alter cw = {scale * written[pin_edge] * 1e-12:.6e}",
+                             f"tran 1p {full + 3e-9:.4e}", "write pin.raw v(a) v(y) v(w)"])
+                plot = read_raw(folder / "pin.raw")[0]
+                for node, key in (("y", "real"), ("w", scale)):
+                    delays[key] = measure.delay(plot["time"], plot["v(a)"], plot[f"v({node})"], 1.8,
+                                                driver_edge, pin_edge, 50, 50)
+            steps = [delays[scale] for scale in SCALES]
+            assert steps == sorted(steps) and steps[0] < delays["real"] < steps[-1]
+            equal = float(np.interp(delays["real"], steps, SCALES))
+            assert 0.85 <= equal <= 1.02, (pin_edge, written[pin_edge], equal)
 
 
 # WINDOW LIMIT

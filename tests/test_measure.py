@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from egad.spice.measure import (NoCrossing, crossing, crossings, delay, measure_point,
+                                threshold_capacitance,
                                 pin_capacitance, ramp, slew)
 from egad.spice.rawfile import read_raw
 
@@ -277,6 +278,54 @@ def test_pin_capacitance_bad_window(start, stop, vdd):
         pin_capacitance(time, np.zeros_like(time), vdd, "rise", start, stop)
 
 
+# CHARGE TO THE DELAY THRESHOLD
+
+FINE = np.linspace(0, 1 * NS, 10001)
+RISING = pwl([(0, 0), (0.2 * NS, 0), (0.3 * NS, VDD), (1 * NS, VDD)], FINE)
+FALLING = pwl([(0, VDD), (0.2 * NS, VDD), (0.3 * NS, 0), (1 * NS, 0)], FINE)
+
+
+def test_threshold_capacitance_by_hand():
+    # 18 uA over the first half of a 0.1 ns rise and 54 uA over the second: 0.9 fC to 0.9 V
+    # reads 1 fF, where the whole swing reads 3.6 fC over 1.8 V, 2 fF
+    current = pwl([(0, 0), (0.2 * NS, 0), (0.2 * NS, -18e-6), (0.25 * NS, -18e-6),
+                   (0.25 * NS, -54e-6), (0.3 * NS, -54e-6), (0.3 * NS, 0), (1 * NS, 0)], FINE)
+    assert threshold_capacitance(FINE, RISING, current, VDD, "rise", 50) == pytest.approx(1e-15, rel=1e-3)
+    assert pin_capacitance(FINE, current, VDD, "rise") == pytest.approx(2e-15, rel=1e-3)
+
+
+@pytest.mark.parametrize("edge, wave, sign", [("rise", RISING, -1), ("fall", FALLING, 1)])
+def test_threshold_capacitance_of_each_edge(edge, wave, sign):
+    # 1 fF: a 40 % threshold lies 0.72 V up from 0 V and 1.08 V down from 1.8 V
+    current = pwl([(0, 0), (0.2 * NS, 0), (0.2 * NS, sign * 18e-6), (0.3 * NS, sign * 18e-6),
+                   (0.3 * NS, 0), (1 * NS, 0)], FINE)
+    assert threshold_capacitance(FINE, wave, current, VDD, edge, 40) == pytest.approx(1e-15, rel=1e-3)
+
+
+@pytest.mark.parametrize("at, expected", [(0.2495, 2e-15), (0.2505, 1e-15)])
+def test_threshold_capacitance_just_either_side_of_the_crossing(at, expected):
+    # 1 fF, and 0.9 fC more in a 0.2 ps pulse just before or just after the 0.25 ns crossing
+    pulse = -0.9e-15 / 0.2e-12
+    current = pwl([(0, 0), (0.2 * NS, 0), (0.2 * NS, -18e-6), (at * NS, -18e-6),
+                   (at * NS, pulse - 18e-6), (at * NS + 0.2e-12, pulse - 18e-6),
+                   (at * NS + 0.2e-12, -18e-6), (0.3 * NS, -18e-6), (0.3 * NS, 0), (1 * NS, 0)],
+                  FINE)
+    assert threshold_capacitance(FINE, RISING, current, VDD, "rise", 50) == pytest.approx(expected, rel=2e-3)
+
+
+def test_threshold_capacitance_refuses_bad_input():
+    current = np.zeros_like(FINE)
+    for threshold in (0, 100, "half"):
+        with pytest.raises(ValueError):
+            threshold_capacitance(FINE, RISING, current, VDD, "rise", threshold)
+    with pytest.raises(NoCrossing):
+        threshold_capacitance(FINE, RISING, current, VDD, "fall", 50)
+    with pytest.raises(ValueError):
+        threshold_capacitance(FINE, RISING[:-1], current, VDD, "rise", 50)
+    with pytest.raises(ValueError):
+        threshold_capacitance(FINE, RISING, current, VDD, "up", 50)
+
+
 @pytest.mark.ngspice
 def test_pin_capacitance_ngspice(tmp_path):
     # 1 fF on the source; rise between 0.1 and 0.2 ns, fall between 0.4 and 0.5 ns
@@ -292,3 +341,8 @@ def test_pin_capacitance_ngspice(tmp_path):
     fall = pin_capacitance(time, current, VDD, "fall", 0.3 * NS, 0.6 * NS)
     assert rise == pytest.approx(1e-15, rel=0.01)
     assert fall == pytest.approx(1e-15, rel=0.01)
+    first = time <= 0.3 * NS
+    assert threshold_capacitance(time[first], plot["v(in)"][first], current[first], VDD, "rise",
+                                 50) == pytest.approx(1e-15, rel=0.01)
+    assert threshold_capacitance(time[~first], plot["v(in)"][~first], current[~first], VDD, "fall",
+                                 50) == pytest.approx(1e-15, rel=0.01)

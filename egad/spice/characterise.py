@@ -62,7 +62,7 @@ class TableResult:
     job: TableJob
     delay: list                   # ns, [slew][load]
     slew: list                    # ns
-    capacitance: list             # pF, charge over swing at the switching input
+    capacitance: list             # pF, charge to the delay threshold at the switching input
     windows: list = field(default_factory=list)
     seconds: float = 0.0
 
@@ -114,7 +114,9 @@ def measure_point(job: TableJob, plot, ramp_end: float):
                                         job.thresholds, job.in_edge, job.out_edge)
     level = job.vdd * settle_threshold(job) / 100.0
     settled = measure.last_crossing(time, vout, level, job.out_edge)
-    capacitance = measure.pin_capacitance(time, plot["i(vin)"], job.vdd, job.in_edge)
+    capacitance = measure.threshold_capacitance(
+        time, plot[f"v({job.pin.lower()})"], plot["i(vin)"], job.vdd, job.in_edge,
+        job.thresholds[f"input_threshold_pct_{job.in_edge}"])
     return delay, slew, capacitance, settled - ramp_end
 
 

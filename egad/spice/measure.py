@@ -194,3 +194,14 @@ def pin_capacitance(time, current, vdd, edge, start=None, stop=None) -> float:
     charge = -np.trapezoid(flow, window)
     swing = vdd if _edge(edge) == "rise" else -vdd
     return float(charge / swing)
+
+
+def threshold_capacitance(time, vin, current, vdd, edge, threshold_pct) -> float:
+    """Charge into the pin from the start of the record until the pin crosses the delay
+    threshold, over its swing to that threshold: the load that a driver's delay sees."""
+    vdd = _positive("vdd", vdd)
+    share = _percent("threshold_pct", threshold_pct) / 100.0
+    time, vin, current = _waves(time, vin, current)
+    stop = crossing(time, vin, vdd * share, _edge(edge))
+    whole = pin_capacitance(time, current, vdd, edge, time[0], stop)
+    return whole / (share if edge == "rise" else 1.0 - share)

@@ -57,13 +57,22 @@ def timing_groups(arc, results: dict) -> list:
     return groups
 
 
+def pin_capacitance(pin: str, edge: str, results: list) -> float:
+    """The greatest charge to the delay threshold over every point of the pin's tables of that
+    input edge (every side state, transition and load), so the load a driver sees at any of
+    them is never understated."""
+    points = [np.asarray(r.capacitance, dtype=float) for r in results
+              if r.job.pin == pin and r.job.in_edge == edge]
+    if not points:
+        raise ValueError(f"pin {pin}: no {edge} run to measure its capacitance")
+    values = np.concatenate([table.ravel() for table in points])
+    if not np.all(np.isfinite(values)) or np.any(values <= 0.0):
+        raise ValueError(f"pin {pin}: a {edge} capacitance that is not a positive number")
+    return float(values.max())
+
+
 def pin_capacitances(pin: str, results: list) -> tuple:
-    """Charge over swing at the fastest input and lightest load, mean over side states."""
-    rise = [r.capacitance[0][0] for r in results if r.job.pin == pin and r.job.in_edge == "rise"]
-    fall = [r.capacitance[0][0] for r in results if r.job.pin == pin and r.job.in_edge == "fall"]
-    if not rise or not fall:
-        raise ValueError(f"pin {pin}: no switching run to measure its capacitance")
-    return float(np.mean(rise)), float(np.mean(fall))
+    return pin_capacitance(pin, "rise", results), pin_capacitance(pin, "fall", results)
 
 
 def timing_models(arcs: list, results: list) -> dict:

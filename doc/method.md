@@ -233,7 +233,9 @@ The deck template `decks/transition.sp` holds the extracted cell, its rails, the
 - The maximum time step is the window over 400, with gear integration and reltol 1e-4.
 - Delay runs from the input's threshold crossing to the output's last crossing and is signed. Slew is the time between the output's slew thresholds divided by the slew derate. Crossings are interpolated linearly.
 - A point whose output does not end within 10 % of its rail is run again with the window doubled, at most three times, and then fails with the cell, arc and point named. The library is written only when every point has a value.
-- Pin capacitance is the charge through the switching source over the swing, at the fastest transition and the lightest load, averaged over the pin's side states for each edge.
+- Pin capacitance is the load that a driving stage's delay sees: the charge through the switching source from the start of the point until the pin crosses its input threshold, over the swing to that threshold. It is taken at every point of every table in which the pin switches, and each edge writes the greatest over the side states, transitions and loads, so the load is never understated at a characterised point. `capacitance` is the mean of the two edges.
+
+The charge over the whole swing is larger, because a receiver draws much of it after it has crossed its threshold, as its own output switches, and a driver's delay never sees that part. In run U2 inv_1 A at tt draws 1.852 to 1.975 fF to the threshold when falling and 1.985 to 2.628 fF when rising (more as the input slows, since the output has moved further when the input reaches the threshold), against 2.421 to 2.423 fF over the whole swing in signoff's own reading of the same pin (`signoff/candidates.toml`, run U2). `test_written_pin_capacitance_loads_a_driver_as_a_real_pin` drives an inv_1 with a 1.5 ns ramp into an inv_1 pin and into capacitors around the sample's written value; the capacitor that gives the same delay lies at 1.000 of the written fall value and 0.888 of the written rise value, and the test holds it between 0.85 and 1.02. signoff's arcs check compares the written value with its own charge over the whole swing within a factor of 1.35, and every input pin of both corners and variants passes it in run U2.
 
 ## Grids
 
@@ -279,9 +281,18 @@ The path design is timed at 0.1 ns, where a first stage's delay barely depends o
 
 It is timed at the top of the input-transition axis of its cells' tables (1.5 ns at tt, 5 ns at ss) with 5 fF on every output, on every library and with the same figures and bounds, and writes `reports/paths_slow_chain.md`. A stage fed by the slow ramp into a light load is very sensitive to that load, so these paths measure the input capacitance that the libraries write. The side input `s` is held at 1 by case analysis and given a transition of 0, because the installed OpenSTA still times the arc from a constant input and would otherwise set the nand2_1 output's slew from a 1.5 ns edge that never happens.
 
+| study | corner | graph-based, fresh and aged | same-path, fresh and aged |
+|---|---|---|---|
+| path design, 0.1 ns | tt | +9.1 and +9.6 % (in the class) | +4.1 and +4.3 % |
+| path design, 0.1 ns | ss | +11.1 and +11.2 % (in the class) | -4.9 and -5.4 % |
+| slow chain, 1.5 ns | tt | +4.0 and +3.6 % | +4.0 and +3.6 % |
+| slow chain, 5 ns | ss | +1.6 and +1.4 % | +1.2 and +0.9 % |
+
+The table gives the worst path of each library in run U2, where all 104 paths hold.
+
 `egad paths --design FILE --top NAME` runs the same study on a design of the user's, mapped onto the written libraries of the cell list (own lists too), with the same figures and bounds. Its report goes to `EGAD_BUILD/reports/paths_NAME.md` and its work to `build/paths/NAME/`. A design that places a kit cell the list does not hold is refused with the cell named, and so is one that maps to a cell outside the library (a register, as `$_DFF_P_`). `tests/test_cli.py::test_paths_on_a_design_of_the_user` runs it on `tests/cases/design/trim_select.v` with the committed tt sample.
 
 A user's design is checked before any tool runs. An escaped identifier (`\a/b`) is refused by name, because it cannot be passed to OpenSTA's Tcl as written, and `--top` must be a plain identifier. Yosys's `synth` runs first. Where gates are then left for ABC and the library lacks an inverter, a buffer, or a two-input AND, NAND, OR or NOR cell, the stage names what it lacks and ABC is not started, because ABC fails on such a library ("Current library is not available", or an abort with more cells). We found this by experiment with the Yosys 0.69 and ABC on this machine. A combinational loop in the mapped netlist is refused with its cells and nets. A missing top or a module with no output is refused naming the design file. An output that OpenSTA reaches with no cell (`assign w = a;`) is left out of the study, and the report names every output without a timed path (constant, wired to an input, or not reached from an input) and every input that starts none.
 
-The table walk gives the same-path figure to within 0.01 % on every path of run G2, so the pruned copies time the path as its own tables do. `reports/paths.md` gives every path with all four figures, the worst of each per corner and variant, the stages of every path in the class with their slews and loads, and each timing group of a mapped cell that no same-path run reaches. The first xnor2_1 of the chain is 7.5 % slow in STA at ss against its simulated stage (1,140 against 1,060 ps, fresh, run G2), while the second is 0.8 to 3.1 % fast and the third 4.2 to 6.0 % fast; the linear pin capacitance of the xnor2_1 input (4.04 fF) charges more slowly to 50 % than the real input does, and the capacitance is measured as it was.
+The table walk gives the same-path figure to within 0.01 % on every path of run G2, so the pruned copies time the path as its own tables do. `reports/paths.md` gives every path with all four figures, the worst of each per corner and variant, the stages of every path in the class with their slews and loads, and each timing group of a mapped cell that no same-path run reaches. At ss the first xnor2_1 of the parity chain is 5.5 % slow in STA against its simulated stage (1,118.7 against 1,059.9 ps, fresh, run U2), while the second is 2.9 to 5.1 % fast and the third 5.9 to 6.8 % fast. The first stage drives the B pin of the second, written at 3.868 fF, its greatest charge to the threshold with A = 0, while in the path's state (A = 1) the pin draws 3.286 to 3.432 fF; one value per edge cannot follow the pin's side state.
 

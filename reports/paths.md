@@ -21,95 +21,95 @@ A stage is timed at a merged slew when the input slew that OpenSTA reports for i
 
 | corner | variant | path | cells on the path | non-unate | vectors | graph-based (ns) | same-path (ns) | walk (ns) | simulated (ns) | graph-based error (bound) | same-path error | walk against same-path | stages at a merged slew | merged-slew share | within |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | fresh | cin fall to s[3] rise | maj3_1, xnor2_1 | 1 | 8 | 1.4855 | 1.4754 | 1.4754 | 1.4546 | +2.1 % (20 %) | +1.4 % | -0.00 % | _27_ maj3_1, _29_ maj3_1, _32_ xnor2_1 | +0.7 % | yes |
-| tt_025C_1v80 | fresh | cin fall to s[2] rise | maj3_1, xnor2_1 | 1 | 4 | 1.0571 | 1.0502 | 1.0502 | 1.0352 | +2.1 % (20 %) | +1.4 % | -0.00 % | _27_ maj3_1, _33_ xnor2_1 | +0.7 % | yes |
-| tt_025C_1v80 | fresh | cin rise to cout rise | maj3_1 | 0 | 16 | 0.8286 | 0.8251 | 0.8251 | 0.8435 | -1.8 % (10 %) | -2.2 % | -0.00 % | none | +0.4 % | yes |
-| tt_025C_1v80 | fresh | cin fall to s[1] rise | maj3_1, xnor2_1 | 1 | 2 | 0.6288 | 0.6249 | 0.6249 | 0.6157 | +2.1 % (20 %) | +1.5 % | -0.00 % | _34_ xnor2_1 | +0.6 % | yes |
-| tt_025C_1v80 | fresh | e[6] fall to p rise | xnor2_1 | 3 | 1 | 0.5008 | 0.4764 | 0.4764 | 0.4716 | +6.2 % (20 %) | +1.0 % | +0.00 % | _46_ xnor2_1 | +5.2 % | yes |
-| tt_025C_1v80 | fresh | g[1] fall to w rise | a21oi_1, xnor2_1 | 1 | 1 | 0.4573 | 0.4573 | 0.4573 | 0.4594 | -0.5 % (10 %) | -0.5 % | +0.00 % | none | +0.0 % | yes |
-| tt_025C_1v80 | fresh | m[0] fall to q rise | inv_1, mux2i_1 | 1 | 4 | 0.4312 | 0.4193 | 0.4193 | 0.4232 | +1.9 % (20 %) | -0.9 % | +0.00 % | _37_ inv_1, _39_ mux2i_1 | +2.8 % | yes |
-| tt_025C_1v80 | fresh | a[0] fall to s[0] rise | xnor2_1 | 2 | 1 | 0.3487 | 0.3487 | 0.3487 | 0.3431 | +1.6 % (10 %) | +1.6 % | +0.00 % | none | +0.0 % | yes |
-| tt_025C_1v80 | fresh | a[0] rise to y rise | a21oi_1, inv_1, nand2_1 | 0 | 3 | 0.3249 | 0.3199 | 0.3199 | 0.3191 | +1.8 % (20 %) | +0.2 % | -0.00 % | _50_ a21oi_1, _52_ inv_1 | +1.6 % | yes |
+| tt_025C_1v80 | fresh | cin fall to s[3] rise | maj3_1, xnor2_1 | 1 | 8 | 1.4594 | 1.4507 | 1.4507 | 1.4546 | +0.3 % (20 %) | -0.3 % | +0.00 % | _27_ maj3_1, _29_ maj3_1, _32_ xnor2_1 | +0.6 % | yes |
+| tt_025C_1v80 | fresh | cin fall to s[2] rise | maj3_1, xnor2_1 | 1 | 4 | 1.0396 | 1.0336 | 1.0336 | 1.0352 | +0.4 % (20 %) | -0.1 % | -0.00 % | _27_ maj3_1, _33_ xnor2_1 | +0.6 % | yes |
+| tt_025C_1v80 | fresh | cin rise to cout rise | maj3_1 | 0 | 16 | 0.8297 | 0.8262 | 0.8262 | 0.8435 | -1.6 % (10 %) | -2.0 % | -0.00 % | none | +0.4 % | yes |
+| tt_025C_1v80 | fresh | cin fall to s[1] rise | maj3_1, xnor2_1 | 1 | 2 | 0.6198 | 0.6165 | 0.6165 | 0.6157 | +0.7 % (20 %) | +0.1 % | +0.00 % | _34_ xnor2_1 | +0.5 % | yes |
+| tt_025C_1v80 | fresh | e[6] fall to p rise | xnor2_1 | 3 | 1 | 0.5146 | 0.4897 | 0.4897 | 0.4716 | +9.1 % (20 %) | +3.8 % | +0.00 % | _46_ xnor2_1 | +5.3 % | yes |
+| tt_025C_1v80 | fresh | g[1] fall to w rise | a21oi_1, xnor2_1 | 1 | 1 | 0.4588 | 0.4588 | 0.4588 | 0.4594 | -0.1 % (10 %) | -0.1 % | -0.00 % | none | +0.0 % | yes |
+| tt_025C_1v80 | fresh | m[0] fall to q rise | inv_1, mux2i_1 | 1 | 4 | 0.4237 | 0.4111 | 0.4111 | 0.4232 | +0.1 % (20 %) | -2.8 % | +0.00 % | _37_ inv_1, _39_ mux2i_1 | +3.0 % | yes |
+| tt_025C_1v80 | fresh | a[0] fall to s[0] rise | xnor2_1 | 2 | 1 | 0.3573 | 0.3573 | 0.3573 | 0.3431 | +4.1 % (10 %) | +4.1 % | -0.00 % | none | +0.0 % | yes |
+| tt_025C_1v80 | fresh | a[0] rise to y rise | a21oi_1, inv_1, nand2_1 | 0 | 3 | 0.3211 | 0.3170 | 0.3170 | 0.3191 | +0.6 % (20 %) | -0.7 % | -0.00 % | _50_ a21oi_1, _52_ inv_1 | +1.3 % | yes |
 | tt_025C_1v80 | fresh | a[1] fall to z rise | a21oi_1 | 0 | 1 | 0.2006 | 0.2006 | 0.2006 | 0.2006 | -0.0 % (10 %) | -0.0 % | +0.00 % | none | +0.0 % | yes |
-| tt_025C_1v80 | fresh | cin fall to cout fall | maj3_1 | 0 | 16 | 1.6916 | 1.6822 | 1.6822 | 1.6659 | +1.5 % (20 %) | +1.0 % | +0.00 % | _27_ maj3_1, _29_ maj3_1, _31_ maj3_1 | +0.6 % | yes |
-| tt_025C_1v80 | fresh | cin fall to s[3] fall | maj3_1, xnor2_1 | 1 | 8 | 1.4419 | 1.4311 | 1.4311 | 1.4115 | +2.2 % (20 %) | +1.4 % | +0.00 % | _27_ maj3_1, _29_ maj3_1, _32_ xnor2_1 | +0.8 % | yes |
-| tt_025C_1v80 | fresh | cin fall to s[2] fall | maj3_1, xnor2_1 | 1 | 4 | 1.0136 | 1.0059 | 1.0059 | 0.9920 | +2.2 % (20 %) | +1.4 % | +0.00 % | _27_ maj3_1, _33_ xnor2_1 | +0.8 % | yes |
-| tt_025C_1v80 | fresh | cin fall to s[1] fall | maj3_1, xnor2_1 | 1 | 2 | 0.5852 | 0.5807 | 0.5807 | 0.5725 | +2.2 % (20 %) | +1.4 % | +0.00 % | _34_ xnor2_1 | +0.8 % | yes |
-| tt_025C_1v80 | fresh | m[0] rise to q fall | inv_1, mux2i_1 | 1 | 4 | 0.4641 | 0.4503 | 0.4503 | 0.4383 | +5.9 % (20 %) | +2.7 % | -0.00 % | _37_ inv_1, _38_ mux2i_1, _39_ mux2i_1 | +3.1 % | yes |
-| tt_025C_1v80 | fresh | e[2] fall to p fall | xnor2_1 | 3 | 1 | 0.4503 | 0.4264 | 0.4264 | 0.4242 | +6.2 % (20 %) | +0.5 % | -0.00 % | _46_ xnor2_1 | +5.6 % | yes |
-| tt_025C_1v80 | fresh | g[1] fall to w fall | a21oi_1, xnor2_1 | 1 | 1 | 0.4153 | 0.3954 | 0.3954 | 0.3989 | +4.1 % (20 %) | -0.9 % | -0.00 % | gate_w a21oi_1 | +5.0 % | yes |
-| tt_025C_1v80 | fresh | a[0] fall to y fall | a21oi_1, inv_1, nand2_1 | 0 | 3 | 0.3277 | 0.3253 | 0.3253 | 0.3222 | +1.7 % (20 %) | +1.0 % | -0.00 % | _51_ a21oi_1 | +0.7 % | yes |
-| tt_025C_1v80 | fresh | a[0] fall to s[0] fall | xnor2_1 | 2 | 1 | 0.2900 | 0.2900 | 0.2900 | 0.2930 | -1.0 % (10 %) | -1.0 % | -0.00 % | none | +0.0 % | yes |
+| tt_025C_1v80 | fresh | cin fall to cout fall | maj3_1 | 0 | 16 | 1.6659 | 1.6579 | 1.6579 | 1.6659 | +0.0 % (20 %) | -0.5 % | -0.00 % | _27_ maj3_1, _29_ maj3_1, _31_ maj3_1 | +0.5 % | yes |
+| tt_025C_1v80 | fresh | cin fall to s[3] fall | maj3_1, xnor2_1 | 1 | 8 | 1.4154 | 1.4062 | 1.4062 | 1.4115 | +0.3 % (20 %) | -0.4 % | +0.00 % | _27_ maj3_1, _29_ maj3_1, _32_ xnor2_1 | +0.7 % | yes |
+| tt_025C_1v80 | fresh | cin fall to s[2] fall | maj3_1, xnor2_1 | 1 | 4 | 0.9956 | 0.9891 | 0.9891 | 0.9920 | +0.4 % (20 %) | -0.3 % | -0.00 % | _27_ maj3_1, _33_ xnor2_1 | +0.7 % | yes |
+| tt_025C_1v80 | fresh | cin fall to s[1] fall | maj3_1, xnor2_1 | 1 | 2 | 0.5759 | 0.5720 | 0.5720 | 0.5725 | +0.6 % (20 %) | -0.1 % | +0.00 % | _34_ xnor2_1 | +0.7 % | yes |
+| tt_025C_1v80 | fresh | m[0] rise to q fall | inv_1, mux2i_1 | 1 | 4 | 0.4643 | 0.4514 | 0.4514 | 0.4383 | +5.9 % (20 %) | +3.0 % | -0.00 % | _37_ inv_1, _38_ mux2i_1, _39_ mux2i_1 | +2.9 % | yes |
+| tt_025C_1v80 | fresh | e[2] fall to p fall | xnor2_1 | 3 | 1 | 0.4621 | 0.4377 | 0.4377 | 0.4242 | +8.9 % (20 %) | +3.2 % | -0.00 % | _46_ xnor2_1 | +5.8 % | yes |
+| tt_025C_1v80 | fresh | g[1] fall to w fall | a21oi_1, xnor2_1 | 1 | 1 | 0.4217 | 0.4016 | 0.4016 | 0.3989 | +5.7 % (20 %) | +0.7 % | +0.00 % | gate_w a21oi_1 | +5.0 % | yes |
+| tt_025C_1v80 | fresh | a[0] fall to y fall | a21oi_1, inv_1, nand2_1 | 0 | 3 | 0.3288 | 0.3263 | 0.3263 | 0.3222 | +2.0 % (20 %) | +1.3 % | -0.00 % | _51_ a21oi_1 | +0.8 % | yes |
+| tt_025C_1v80 | fresh | a[0] fall to s[0] fall | xnor2_1 | 2 | 1 | 0.2985 | 0.2985 | 0.2985 | 0.2930 | +1.9 % (10 %) | +1.9 % | -0.00 % | none | +0.0 % | yes |
 | tt_025C_1v80 | fresh | b[2] rise to z fall | a21oi_1 | 0 | 1 | 0.0883 | 0.0883 | 0.0883 | 0.0884 | -0.1 % (10 %) | -0.1 % | -0.00 % | none | +0.0 % | yes |
-| tt_025C_1v80 | aged | cin fall to s[3] rise | maj3_1, xnor2_1 | 1 | 8 | 1.5915 | 1.5797 | 1.5797 | 1.5591 | +2.1 % (20 %) | +1.3 % | +0.00 % | _27_ maj3_1, _29_ maj3_1, _32_ xnor2_1 | +0.8 % | yes |
-| tt_025C_1v80 | aged | cin fall to s[2] rise | maj3_1, xnor2_1 | 1 | 4 | 1.1323 | 1.1241 | 1.1241 | 1.1091 | +2.1 % (20 %) | +1.4 % | -0.00 % | _27_ maj3_1, _33_ xnor2_1 | +0.7 % | yes |
-| tt_025C_1v80 | aged | b[0] rise to cout rise | maj3_1 | 0 | 16 | 0.8723 | 0.8700 | 0.8700 | 0.8891 | -1.9 % (10 %) | -2.2 % | +0.00 % | none | +0.3 % | yes |
-| tt_025C_1v80 | aged | cin fall to s[1] rise | maj3_1, xnor2_1 | 1 | 2 | 0.6730 | 0.6684 | 0.6684 | 0.6590 | +2.1 % (20 %) | +1.4 % | -0.00 % | _34_ xnor2_1 | +0.7 % | yes |
-| tt_025C_1v80 | aged | e[6] fall to p rise | xnor2_1 | 3 | 1 | 0.5346 | 0.5067 | 0.5067 | 0.5015 | +6.6 % (20 %) | +1.0 % | -0.00 % | _46_ xnor2_1 | +5.6 % | yes |
-| tt_025C_1v80 | aged | g[1] fall to w rise | a21oi_1, xnor2_1 | 1 | 1 | 0.4838 | 0.4838 | 0.4838 | 0.4861 | -0.5 % (10 %) | -0.5 % | +0.00 % | none | +0.0 % | yes |
-| tt_025C_1v80 | aged | m[0] fall to q rise | inv_1, mux2i_1 | 1 | 4 | 0.4525 | 0.4404 | 0.4404 | 0.4451 | +1.6 % (20 %) | -1.1 % | +0.00 % | _37_ inv_1, _39_ mux2i_1 | +2.7 % | yes |
-| tt_025C_1v80 | aged | a[0] fall to s[0] rise | xnor2_1 | 2 | 1 | 0.3719 | 0.3719 | 0.3719 | 0.3655 | +1.8 % (10 %) | +1.8 % | +0.00 % | none | +0.0 % | yes |
-| tt_025C_1v80 | aged | b[1] rise to y rise | a21oi_1, inv_1, nand2_1 | 0 | 3 | 0.3425 | 0.3404 | 0.3404 | 0.3380 | +1.3 % (20 %) | +0.7 % | -0.00 % | _52_ inv_1 | +0.6 % | yes |
+| tt_025C_1v80 | aged | cin fall to s[3] rise | maj3_1, xnor2_1 | 1 | 8 | 1.5639 | 1.5537 | 1.5537 | 1.5591 | +0.3 % (20 %) | -0.4 % | +0.00 % | _27_ maj3_1, _29_ maj3_1, _32_ xnor2_1 | +0.7 % | yes |
+| tt_025C_1v80 | aged | cin fall to s[2] rise | maj3_1, xnor2_1 | 1 | 4 | 1.1136 | 1.1066 | 1.1066 | 1.1091 | +0.4 % (20 %) | -0.2 % | -0.00 % | _27_ maj3_1, _33_ xnor2_1 | +0.6 % | yes |
+| tt_025C_1v80 | aged | b[0] rise to cout rise | maj3_1 | 0 | 16 | 0.8720 | 0.8697 | 0.8697 | 0.8891 | -1.9 % (10 %) | -2.2 % | -0.00 % | none | +0.3 % | yes |
+| tt_025C_1v80 | aged | cin fall to s[1] rise | maj3_1, xnor2_1 | 1 | 2 | 0.6634 | 0.6594 | 0.6594 | 0.6590 | +0.7 % (20 %) | +0.1 % | +0.00 % | _34_ xnor2_1 | +0.6 % | yes |
+| tt_025C_1v80 | aged | e[6] fall to p rise | xnor2_1 | 3 | 1 | 0.5496 | 0.5209 | 0.5209 | 0.5015 | +9.6 % (20 %) | +3.9 % | -0.00 % | _46_ xnor2_1 | +5.7 % | yes |
+| tt_025C_1v80 | aged | g[1] fall to w rise | a21oi_1, xnor2_1 | 1 | 1 | 0.4855 | 0.4855 | 0.4855 | 0.4861 | -0.1 % (10 %) | -0.1 % | +0.00 % | none | +0.0 % | yes |
+| tt_025C_1v80 | aged | m[0] fall to q rise | inv_1, mux2i_1 | 1 | 4 | 0.4442 | 0.4316 | 0.4316 | 0.4451 | -0.2 % (20 %) | -3.0 % | -0.00 % | _37_ inv_1, _39_ mux2i_1 | +2.8 % | yes |
+| tt_025C_1v80 | aged | a[0] fall to s[0] rise | xnor2_1 | 2 | 1 | 0.3811 | 0.3811 | 0.3811 | 0.3655 | +4.3 % (10 %) | +4.3 % | +0.00 % | none | +0.0 % | yes |
+| tt_025C_1v80 | aged | a[0] rise to y rise | a21oi_1, inv_1, nand2_1 | 0 | 3 | 0.3370 | 0.3334 | 0.3334 | 0.3374 | -0.1 % (20 %) | -1.2 % | +0.00 % | _50_ a21oi_1, _52_ inv_1 | +1.1 % | yes |
 | tt_025C_1v80 | aged | a[1] fall to z rise | a21oi_1 | 0 | 1 | 0.2135 | 0.2135 | 0.2135 | 0.2136 | -0.0 % (10 %) | -0.0 % | -0.00 % | none | +0.0 % | yes |
-| tt_025C_1v80 | aged | cin fall to cout fall | maj3_1 | 0 | 16 | 1.8140 | 1.8032 | 1.8032 | 1.7873 | +1.5 % (20 %) | +0.9 % | -0.00 % | _27_ maj3_1, _29_ maj3_1, _31_ maj3_1 | +0.6 % | yes |
-| tt_025C_1v80 | aged | cin fall to s[3] fall | maj3_1, xnor2_1 | 1 | 8 | 1.5421 | 1.5296 | 1.5296 | 1.5104 | +2.1 % (20 %) | +1.3 % | +0.00 % | _27_ maj3_1, _29_ maj3_1, _32_ xnor2_1 | +0.8 % | yes |
-| tt_025C_1v80 | aged | cin fall to s[2] fall | maj3_1, xnor2_1 | 1 | 4 | 1.0828 | 1.0739 | 1.0739 | 1.0603 | +2.1 % (20 %) | +1.3 % | +0.00 % | _27_ maj3_1, _33_ xnor2_1 | +0.8 % | yes |
-| tt_025C_1v80 | aged | cin fall to s[1] fall | maj3_1, xnor2_1 | 1 | 2 | 0.6235 | 0.6183 | 0.6183 | 0.6103 | +2.2 % (20 %) | +1.3 % | +0.00 % | _34_ xnor2_1 | +0.9 % | yes |
-| tt_025C_1v80 | aged | m[0] rise to q fall | inv_1, mux2i_1 | 1 | 4 | 0.4914 | 0.4779 | 0.4779 | 0.4642 | +5.9 % (20 %) | +2.9 % | -0.00 % | _37_ inv_1, _38_ mux2i_1, _39_ mux2i_1 | +2.9 % | yes |
-| tt_025C_1v80 | aged | e[2] fall to p fall | xnor2_1 | 3 | 1 | 0.4765 | 0.4510 | 0.4510 | 0.4481 | +6.3 % (20 %) | +0.6 % | -0.00 % | _46_ xnor2_1 | +5.7 % | yes |
-| tt_025C_1v80 | aged | g[1] fall to w fall | a21oi_1, xnor2_1 | 1 | 1 | 0.4366 | 0.4154 | 0.4154 | 0.4186 | +4.3 % (20 %) | -0.8 % | -0.00 % | gate_w a21oi_1 | +5.1 % | yes |
-| tt_025C_1v80 | aged | a[0] fall to y fall | a21oi_1, inv_1, nand2_1 | 0 | 3 | 0.3445 | 0.3423 | 0.3423 | 0.3389 | +1.6 % (20 %) | +1.0 % | +0.00 % | _51_ a21oi_1 | +0.6 % | yes |
-| tt_025C_1v80 | aged | a[0] fall to s[0] fall | xnor2_1 | 2 | 1 | 0.3057 | 0.3057 | 0.3057 | 0.3083 | -0.8 % (10 %) | -0.8 % | -0.00 % | none | +0.0 % | yes |
+| tt_025C_1v80 | aged | cin fall to cout fall | maj3_1 | 0 | 16 | 1.7869 | 1.7776 | 1.7776 | 1.7873 | -0.0 % (20 %) | -0.5 % | +0.00 % | _27_ maj3_1, _29_ maj3_1, _31_ maj3_1 | +0.5 % | yes |
+| tt_025C_1v80 | aged | cin fall to s[3] fall | maj3_1, xnor2_1 | 1 | 8 | 1.5140 | 1.5033 | 1.5033 | 1.5104 | +0.2 % (20 %) | -0.5 % | +0.00 % | _27_ maj3_1, _29_ maj3_1, _32_ xnor2_1 | +0.7 % | yes |
+| tt_025C_1v80 | aged | cin fall to s[2] fall | maj3_1, xnor2_1 | 1 | 4 | 1.0638 | 1.0562 | 1.0562 | 1.0603 | +0.3 % (20 %) | -0.4 % | +0.00 % | _27_ maj3_1, _33_ xnor2_1 | +0.7 % | yes |
+| tt_025C_1v80 | aged | cin fall to s[1] fall | maj3_1, xnor2_1 | 1 | 2 | 0.6136 | 0.6090 | 0.6090 | 0.6103 | +0.5 % (20 %) | -0.2 % | +0.00 % | _34_ xnor2_1 | +0.7 % | yes |
+| tt_025C_1v80 | aged | m[0] rise to q fall | inv_1, mux2i_1 | 1 | 4 | 0.4900 | 0.4769 | 0.4769 | 0.4642 | +5.5 % (20 %) | +2.7 % | -0.00 % | _37_ inv_1, _38_ mux2i_1, _39_ mux2i_1 | +2.8 % | yes |
+| tt_025C_1v80 | aged | e[2] fall to p fall | xnor2_1 | 3 | 1 | 0.4892 | 0.4632 | 0.4632 | 0.4481 | +9.2 % (20 %) | +3.4 % | +0.00 % | _46_ xnor2_1 | +5.8 % | yes |
+| tt_025C_1v80 | aged | g[1] fall to w fall | a21oi_1, xnor2_1 | 1 | 1 | 0.4435 | 0.4220 | 0.4220 | 0.4186 | +5.9 % (20 %) | +0.8 % | -0.00 % | gate_w a21oi_1 | +5.1 % | yes |
+| tt_025C_1v80 | aged | a[0] fall to y fall | a21oi_1, inv_1, nand2_1 | 0 | 3 | 0.3446 | 0.3422 | 0.3422 | 0.3389 | +1.7 % (20 %) | +1.0 % | +0.00 % | _51_ a21oi_1 | +0.7 % | yes |
+| tt_025C_1v80 | aged | a[0] fall to s[0] fall | xnor2_1 | 2 | 1 | 0.3147 | 0.3147 | 0.3147 | 0.3083 | +2.1 % (10 %) | +2.1 % | +0.00 % | none | +0.0 % | yes |
 | tt_025C_1v80 | aged | b[2] rise to z fall | a21oi_1 | 0 | 1 | 0.0903 | 0.0903 | 0.0903 | 0.0904 | -0.1 % (10 %) | -0.1 % | -0.00 % | none | +0.0 % | yes |
-| ss_n40C_1v28 | fresh | cin fall to s[3] rise | maj3_1, xnor2_1 | 1 | 8 | 10.0171 | 10.0159 | 10.0159 | 9.9078 | +1.1 % (10 %) | +1.1 % | -0.00 % | none | +0.0 % | yes |
-| ss_n40C_1v28 | fresh | cin fall to s[2] rise | maj3_1, xnor2_1 | 1 | 4 | 7.1128 | 7.1120 | 7.1120 | 7.0433 | +1.0 % (10 %) | +1.0 % | +0.00 % | none | +0.0 % | yes |
-| ss_n40C_1v28 | fresh | cin fall to s[1] rise | maj3_1, xnor2_1 | 1 | 2 | 4.2085 | 4.2081 | 4.2081 | 4.1791 | +0.7 % (10 %) | +0.7 % | -0.00 % | none | +0.0 % | yes |
-| ss_n40C_1v28 | fresh | cin rise to cout rise | maj3_1 | 0 | 16 | 4.0711 | 4.0683 | 4.0683 | 4.0968 | -0.6 % (10 %) | -0.7 % | +0.00 % | none | +0.1 % | yes |
-| ss_n40C_1v28 | fresh | e[6] fall to p rise | xnor2_1 | 3 | 1 | 3.1311 | 2.8433 | 2.8433 | 2.8182 | +11.1 % (20 %) | +0.9 % | +0.00 % | _46_ xnor2_1 | +10.2 % | yes |
-| ss_n40C_1v28 | fresh | g[1] fall to w rise | a21oi_1, xnor2_1 | 1 | 1 | 2.8759 | 2.8759 | 2.8759 | 2.8665 | +0.3 % (10 %) | +0.3 % | -0.00 % | none | +0.0 % | yes |
-| ss_n40C_1v28 | fresh | m[0] fall to q rise | inv_1, mux2i_1 | 1 | 4 | 2.2092 | 2.1975 | 2.1975 | 2.2563 | -2.1 % (10 %) | -2.6 % | +0.00 % | none | +0.5 % | yes |
-| ss_n40C_1v28 | fresh | a[0] fall to s[0] rise | xnor2_1 | 2 | 1 | 2.1595 | 2.1595 | 2.1595 | 2.1216 | +1.8 % (10 %) | +1.8 % | +0.00 % | none | +0.0 % | yes |
-| ss_n40C_1v28 | fresh | a[0] rise to y rise | a21oi_1, inv_1, nand2_1 | 0 | 3 | 1.7872 | 1.7869 | 1.7869 | 1.7845 | +0.2 % (10 %) | +0.1 % | +0.00 % | none | +0.0 % | yes |
+| ss_n40C_1v28 | fresh | cin fall to s[3] rise | maj3_1, xnor2_1 | 1 | 8 | 9.9868 | 9.9862 | 9.9862 | 9.9077 | +0.8 % (10 %) | +0.8 % | -0.00 % | none | +0.0 % | yes |
+| ss_n40C_1v28 | fresh | cin fall to s[2] rise | maj3_1, xnor2_1 | 1 | 4 | 7.0924 | 7.0920 | 7.0920 | 7.0433 | +0.7 % (10 %) | +0.7 % | -0.00 % | none | +0.0 % | yes |
+| ss_n40C_1v28 | fresh | cin fall to s[1] rise | maj3_1, xnor2_1 | 1 | 2 | 4.1981 | 4.1979 | 4.1979 | 4.1791 | +0.5 % (10 %) | +0.4 % | -0.00 % | none | +0.0 % | yes |
+| ss_n40C_1v28 | fresh | cin rise to cout rise | maj3_1 | 0 | 16 | 3.8965 | 3.8941 | 3.8941 | 4.0968 | -4.9 % (10 %) | -4.9 % | +0.00 % | none | +0.1 % | yes |
+| ss_n40C_1v28 | fresh | e[6] fall to p rise | xnor2_1 | 3 | 1 | 3.0780 | 2.7958 | 2.7958 | 2.8182 | +9.2 % (20 %) | -0.8 % | +0.00 % | _46_ xnor2_1 | +10.0 % | yes |
+| ss_n40C_1v28 | fresh | g[1] fall to w rise | a21oi_1, xnor2_1 | 1 | 1 | 2.8315 | 2.8315 | 2.8315 | 2.8665 | -1.2 % (10 %) | -1.2 % | -0.00 % | none | +0.0 % | yes |
+| ss_n40C_1v28 | fresh | m[0] fall to q rise | inv_1, mux2i_1 | 1 | 4 | 2.1637 | 2.1523 | 2.1523 | 2.2563 | -4.1 % (10 %) | -4.6 % | +0.00 % | none | +0.5 % | yes |
+| ss_n40C_1v28 | fresh | a[0] fall to s[0] rise | xnor2_1 | 2 | 1 | 2.1266 | 2.1266 | 2.1266 | 2.1216 | +0.2 % (10 %) | +0.2 % | -0.00 % | none | +0.0 % | yes |
+| ss_n40C_1v28 | fresh | a[0] rise to y rise | a21oi_1, inv_1, nand2_1 | 0 | 3 | 1.7103 | 1.7100 | 1.7100 | 1.7845 | -4.2 % (10 %) | -4.2 % | +0.00 % | none | +0.0 % | yes |
 | ss_n40C_1v28 | fresh | a[1] fall to z rise | a21oi_1 | 0 | 1 | 1.2381 | 1.2381 | 1.2381 | 1.2396 | -0.1 % (10 %) | -0.1 % | -0.00 % | none | +0.0 % | yes |
-| ss_n40C_1v28 | fresh | cin fall to cout fall | maj3_1 | 0 | 16 | 11.4557 | 11.4546 | 11.4546 | 11.3376 | +1.0 % (10 %) | +1.0 % | +0.00 % | none | +0.0 % | yes |
-| ss_n40C_1v28 | fresh | cin fall to s[3] fall | maj3_1, xnor2_1 | 1 | 8 | 9.3731 | 9.3720 | 9.3720 | 9.2695 | +1.1 % (10 %) | +1.1 % | -0.00 % | none | +0.0 % | yes |
-| ss_n40C_1v28 | fresh | cin fall to s[2] fall | maj3_1, xnor2_1 | 1 | 4 | 6.4689 | 6.4681 | 6.4681 | 6.4050 | +1.0 % (10 %) | +1.0 % | +0.00 % | none | +0.0 % | yes |
-| ss_n40C_1v28 | fresh | cin fall to s[1] fall | maj3_1, xnor2_1 | 1 | 2 | 3.5646 | 3.5642 | 3.5642 | 3.5410 | +0.7 % (10 %) | +0.7 % | +0.00 % | none | +0.0 % | yes |
-| ss_n40C_1v28 | fresh | e[6] fall to p fall | xnor2_1 | 3 | 1 | 2.7327 | 2.4455 | 2.4455 | 2.4110 | +13.3 % (20 %) | +1.4 % | +0.00 % | _46_ xnor2_1 | +11.9 % | yes |
-| ss_n40C_1v28 | fresh | m[0] rise to q fall | inv_1, mux2i_1 | 1 | 4 | 2.6909 | 2.6909 | 2.6909 | 2.5489 | +5.6 % (10 %) | +5.6 % | +0.00 % | none | +0.0 % | yes |
-| ss_n40C_1v28 | fresh | g[1] fall to w fall | a21oi_1, xnor2_1 | 1 | 1 | 2.3999 | 2.1814 | 2.1814 | 2.1672 | +10.7 % (20 %) | +0.7 % | +0.00 % | gate_w a21oi_1 | +10.1 % | yes |
-| ss_n40C_1v28 | fresh | a[0] fall to s[0] fall | xnor2_1 | 2 | 1 | 1.7610 | 1.7610 | 1.7610 | 1.7090 | +3.0 % (10 %) | +3.0 % | +0.00 % | none | +0.0 % | yes |
-| ss_n40C_1v28 | fresh | a[0] fall to y fall | a21oi_1, inv_1, nand2_1 | 0 | 3 | 1.7165 | 1.7165 | 1.7165 | 1.6763 | +2.4 % (10 %) | +2.4 % | +0.00 % | none | +0.0 % | yes |
+| ss_n40C_1v28 | fresh | cin fall to cout fall | maj3_1 | 0 | 16 | 11.4260 | 11.4254 | 11.4254 | 11.3377 | +0.8 % (10 %) | +0.8 % | +0.00 % | none | +0.0 % | yes |
+| ss_n40C_1v28 | fresh | cin fall to s[3] fall | maj3_1, xnor2_1 | 1 | 8 | 9.3429 | 9.3422 | 9.3422 | 9.2695 | +0.8 % (10 %) | +0.8 % | +0.00 % | none | +0.0 % | yes |
+| ss_n40C_1v28 | fresh | cin fall to s[2] fall | maj3_1, xnor2_1 | 1 | 4 | 6.4485 | 6.4481 | 6.4481 | 6.4050 | +0.7 % (10 %) | +0.7 % | -0.00 % | none | +0.0 % | yes |
+| ss_n40C_1v28 | fresh | cin fall to s[1] fall | maj3_1, xnor2_1 | 1 | 2 | 3.5541 | 3.5539 | 3.5539 | 3.5410 | +0.4 % (10 %) | +0.4 % | +0.00 % | none | +0.0 % | yes |
+| ss_n40C_1v28 | fresh | e[6] fall to p fall | xnor2_1 | 3 | 1 | 2.6794 | 2.3982 | 2.3982 | 2.4111 | +11.1 % (20 %) | -0.5 % | -0.00 % | _46_ xnor2_1 | +11.7 % | yes |
+| ss_n40C_1v28 | fresh | m[0] rise to q fall | inv_1, mux2i_1 | 1 | 4 | 2.5606 | 2.5606 | 2.5606 | 2.5489 | +0.5 % (10 %) | +0.5 % | -0.00 % | none | +0.0 % | yes |
+| ss_n40C_1v28 | fresh | g[1] fall to w fall | a21oi_1, xnor2_1 | 1 | 1 | 2.3418 | 2.1288 | 2.1288 | 2.1672 | +8.1 % (20 %) | -1.8 % | -0.00 % | gate_w a21oi_1 | +9.8 % | yes |
+| ss_n40C_1v28 | fresh | a[0] fall to s[0] fall | xnor2_1 | 2 | 1 | 1.7280 | 1.7280 | 1.7280 | 1.7090 | +1.1 % (10 %) | +1.1 % | -0.00 % | none | +0.0 % | yes |
+| ss_n40C_1v28 | fresh | a[0] fall to y fall | a21oi_1, inv_1, nand2_1 | 0 | 3 | 1.6447 | 1.6447 | 1.6447 | 1.6763 | -1.9 % (10 %) | -1.9 % | +0.00 % | none | +0.0 % | yes |
 | ss_n40C_1v28 | fresh | a[1] rise to z fall | a21oi_1 | 0 | 1 | 0.1711 | 0.1711 | 0.1711 | 0.1713 | -0.1 % (10 %) | -0.1 % | -0.00 % | none | +0.0 % | yes |
-| ss_n40C_1v28 | aged | cin fall to s[3] rise | maj3_1, xnor2_1 | 1 | 8 | 11.6642 | 11.6642 | 11.6642 | 11.5367 | +1.1 % (10 %) | +1.1 % | -0.00 % | none | +0.0 % | yes |
-| ss_n40C_1v28 | aged | cin fall to s[2] rise | maj3_1, xnor2_1 | 1 | 4 | 8.2860 | 8.2860 | 8.2860 | 8.2058 | +1.0 % (10 %) | +1.0 % | -0.00 % | none | +0.0 % | yes |
-| ss_n40C_1v28 | aged | cin fall to s[1] rise | maj3_1, xnor2_1 | 1 | 2 | 4.9078 | 4.9078 | 4.9078 | 4.8749 | +0.7 % (10 %) | +0.7 % | +0.00 % | none | +0.0 % | yes |
-| ss_n40C_1v28 | aged | cin rise to cout rise | maj3_1 | 0 | 16 | 4.5877 | 4.5839 | 4.5839 | 4.6187 | -0.7 % (10 %) | -0.8 % | +0.00 % | none | +0.1 % | yes |
-| ss_n40C_1v28 | aged | e[6] fall to p rise | xnor2_1 | 3 | 1 | 3.6084 | 3.2686 | 3.2686 | 3.2366 | +11.5 % (20 %) | +1.0 % | +0.00 % | _46_ xnor2_1 | +10.5 % | yes |
-| ss_n40C_1v28 | aged | g[1] fall to w rise | a21oi_1, xnor2_1 | 1 | 1 | 3.3633 | 3.3633 | 3.3633 | 3.3451 | +0.5 % (10 %) | +0.5 % | -0.00 % | none | +0.0 % | yes |
-| ss_n40C_1v28 | aged | m[0] fall to q rise | inv_1, mux2i_1 | 1 | 4 | 2.5576 | 2.5457 | 2.5457 | 2.6048 | -1.8 % (10 %) | -2.3 % | -0.00 % | none | +0.5 % | yes |
-| ss_n40C_1v28 | aged | a[0] fall to s[0] rise | xnor2_1 | 2 | 1 | 2.4969 | 2.4969 | 2.4969 | 2.4506 | +1.9 % (10 %) | +1.9 % | -0.00 % | none | +0.0 % | yes |
-| ss_n40C_1v28 | aged | a[0] rise to y rise | a21oi_1, inv_1, nand2_1 | 0 | 3 | 2.0649 | 2.0647 | 2.0647 | 2.0602 | +0.2 % (10 %) | +0.2 % | -0.00 % | none | +0.0 % | yes |
+| ss_n40C_1v28 | aged | cin fall to s[3] rise | maj3_1, xnor2_1 | 1 | 8 | 11.6335 | 11.6335 | 11.6335 | 11.5367 | +0.8 % (10 %) | +0.8 % | +0.00 % | none | +0.0 % | yes |
+| ss_n40C_1v28 | aged | cin fall to s[2] rise | maj3_1, xnor2_1 | 1 | 4 | 8.2653 | 8.2653 | 8.2653 | 8.2058 | +0.7 % (10 %) | +0.7 % | -0.00 % | none | +0.0 % | yes |
+| ss_n40C_1v28 | aged | cin fall to s[1] rise | maj3_1, xnor2_1 | 1 | 2 | 4.8971 | 4.8971 | 4.8971 | 4.8749 | +0.5 % (10 %) | +0.5 % | -0.00 % | none | +0.0 % | yes |
+| ss_n40C_1v28 | aged | cin rise to cout rise | maj3_1 | 0 | 16 | 4.3736 | 4.3701 | 4.3701 | 4.6187 | -5.3 % (10 %) | -5.4 % | -0.00 % | none | +0.1 % | yes |
+| ss_n40C_1v28 | aged | e[6] fall to p rise | xnor2_1 | 3 | 1 | 3.5346 | 3.2030 | 3.2030 | 3.2366 | +9.2 % (20 %) | -1.0 % | +0.00 % | _46_ xnor2_1 | +10.2 % | yes |
+| ss_n40C_1v28 | aged | g[1] fall to w rise | a21oi_1, xnor2_1 | 1 | 1 | 3.3057 | 3.3057 | 3.3057 | 3.3451 | -1.2 % (10 %) | -1.2 % | +0.00 % | none | +0.0 % | yes |
+| ss_n40C_1v28 | aged | m[0] fall to q rise | inv_1, mux2i_1 | 1 | 4 | 2.5049 | 2.4937 | 2.4937 | 2.6048 | -3.8 % (10 %) | -4.3 % | -0.00 % | none | +0.4 % | yes |
+| ss_n40C_1v28 | aged | a[0] fall to s[0] rise | xnor2_1 | 2 | 1 | 2.4510 | 2.4510 | 2.4510 | 2.4507 | +0.0 % (10 %) | +0.0 % | +0.00 % | none | +0.0 % | yes |
+| ss_n40C_1v28 | aged | a[0] rise to y rise | a21oi_1, inv_1, nand2_1 | 0 | 3 | 1.9720 | 1.9718 | 1.9718 | 2.0602 | -4.3 % (10 %) | -4.3 % | +0.00 % | none | +0.0 % | yes |
 | ss_n40C_1v28 | aged | a[1] fall to z rise | a21oi_1 | 0 | 1 | 1.4548 | 1.4548 | 1.4548 | 1.4564 | -0.1 % (10 %) | -0.1 % | +0.00 % | none | +0.0 % | yes |
-| ss_n40C_1v28 | aged | cin fall to cout fall | maj3_1 | 0 | 16 | 13.3261 | 13.3261 | 13.3261 | 13.1865 | +1.1 % (10 %) | +1.1 % | -0.00 % | none | +0.0 % | yes |
-| ss_n40C_1v28 | aged | cin fall to s[3] fall | maj3_1, xnor2_1 | 1 | 8 | 10.8880 | 10.8880 | 10.8880 | 10.7663 | +1.1 % (10 %) | +1.1 % | -0.00 % | none | +0.0 % | yes |
-| ss_n40C_1v28 | aged | cin fall to s[2] fall | maj3_1, xnor2_1 | 1 | 4 | 7.5098 | 7.5098 | 7.5098 | 7.4351 | +1.0 % (10 %) | +1.0 % | -0.00 % | none | +0.0 % | yes |
-| ss_n40C_1v28 | aged | cin fall to s[1] fall | maj3_1, xnor2_1 | 1 | 2 | 4.1315 | 4.1315 | 4.1315 | 4.1045 | +0.7 % (10 %) | +0.7 % | -0.00 % | none | +0.0 % | yes |
-| ss_n40C_1v28 | aged | e[6] fall to p fall | xnor2_1 | 3 | 1 | 3.1499 | 2.8098 | 2.8098 | 2.7651 | +13.9 % (20 %) | +1.6 % | -0.00 % | _46_ xnor2_1 | +12.3 % | yes |
-| ss_n40C_1v28 | aged | m[0] rise to q fall | inv_1, mux2i_1 | 1 | 4 | 3.1203 | 3.1203 | 3.1203 | 2.9533 | +5.7 % (10 %) | +5.7 % | -0.00 % | none | +0.0 % | yes |
-| ss_n40C_1v28 | aged | g[1] fall to w fall | a21oi_1, xnor2_1 | 1 | 1 | 2.7663 | 2.5112 | 2.5112 | 2.4875 | +11.2 % (20 %) | +1.0 % | +0.00 % | gate_w a21oi_1 | +10.3 % | yes |
-| ss_n40C_1v28 | aged | a[0] fall to s[0] fall | xnor2_1 | 2 | 1 | 2.0384 | 2.0384 | 2.0384 | 1.9704 | +3.4 % (10 %) | +3.4 % | -0.00 % | none | +0.0 % | yes |
-| ss_n40C_1v28 | aged | a[0] fall to y fall | a21oi_1, inv_1, nand2_1 | 0 | 3 | 1.9809 | 1.9809 | 1.9809 | 1.9292 | +2.7 % (10 %) | +2.7 % | +0.00 % | none | +0.0 % | yes |
+| ss_n40C_1v28 | aged | cin fall to cout fall | maj3_1 | 0 | 16 | 13.2960 | 13.2960 | 13.2960 | 13.1865 | +0.8 % (10 %) | +0.8 % | +0.00 % | none | +0.0 % | yes |
+| ss_n40C_1v28 | aged | cin fall to s[3] fall | maj3_1, xnor2_1 | 1 | 8 | 10.8572 | 10.8572 | 10.8572 | 10.7662 | +0.8 % (10 %) | +0.8 % | +0.00 % | none | +0.0 % | yes |
+| ss_n40C_1v28 | aged | cin fall to s[2] fall | maj3_1, xnor2_1 | 1 | 4 | 7.4891 | 7.4891 | 7.4891 | 7.4351 | +0.7 % (10 %) | +0.7 % | +0.00 % | none | +0.0 % | yes |
+| ss_n40C_1v28 | aged | cin fall to s[1] fall | maj3_1, xnor2_1 | 1 | 2 | 4.1209 | 4.1209 | 4.1209 | 4.1045 | +0.4 % (10 %) | +0.4 % | -0.00 % | none | +0.0 % | yes |
+| ss_n40C_1v28 | aged | e[6] fall to p fall | xnor2_1 | 3 | 1 | 3.0758 | 2.7444 | 2.7444 | 2.7651 | +11.2 % (20 %) | -0.8 % | +0.00 % | _46_ xnor2_1 | +12.0 % | yes |
+| ss_n40C_1v28 | aged | m[0] rise to q fall | inv_1, mux2i_1 | 1 | 4 | 2.9614 | 2.9614 | 2.9614 | 2.9533 | +0.3 % (10 %) | +0.3 % | -0.00 % | none | +0.0 % | yes |
+| ss_n40C_1v28 | aged | g[1] fall to w fall | a21oi_1, xnor2_1 | 1 | 1 | 2.6897 | 2.4419 | 2.4419 | 2.4875 | +8.1 % (20 %) | -1.8 % | -0.00 % | gate_w a21oi_1 | +10.0 % | yes |
+| ss_n40C_1v28 | aged | a[0] fall to s[0] fall | xnor2_1 | 2 | 1 | 1.9922 | 1.9922 | 1.9922 | 1.9704 | +1.1 % (10 %) | +1.1 % | -0.00 % | none | +0.0 % | yes |
+| ss_n40C_1v28 | aged | a[0] fall to y fall | a21oi_1, inv_1, nand2_1 | 0 | 3 | 1.8929 | 1.8929 | 1.8929 | 1.9293 | -1.9 % (10 %) | -1.9 % | -0.00 % | none | +0.0 % | yes |
 | ss_n40C_1v28 | aged | a[1] rise to z fall | a21oi_1 | 0 | 1 | 0.1720 | 0.1720 | 0.1720 | 0.1722 | -0.1 % (10 %) | -0.1 % | -0.00 % | none | +0.0 % | yes |
 
 ## Worst of each figure
 
 | corner | variant | graph-based | same-path | walk against same-path | paths in the class | merged-slew share in the class |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | fresh | +6.2 % (e[6] fall to p rise) | +2.7 % (m[0] rise to q fall) | -0.00 % (b[2] rise to z fall) | 14 of 20 | +0.6 to +5.6 % |
-| tt_025C_1v80 | aged | +6.6 % (e[6] fall to p rise) | +2.9 % (m[0] rise to q fall) | -0.00 % (b[2] rise to z fall) | 14 of 20 | +0.6 to +5.7 % |
-| ss_n40C_1v28 | fresh | +13.3 % (e[6] fall to p fall) | +5.6 % (m[0] rise to q fall) | -0.00 % (a[1] rise to z fall) | 3 of 20 | +10.1 to +11.9 % |
-| ss_n40C_1v28 | aged | +13.9 % (e[6] fall to p fall) | +5.7 % (m[0] rise to q fall) | -0.00 % (a[1] rise to z fall) | 3 of 20 | +10.3 to +12.3 % |
+| tt_025C_1v80 | fresh | +9.1 % (e[6] fall to p rise) | +4.1 % (a[0] fall to s[0] rise) | -0.00 % (b[2] rise to z fall) | 14 of 20 | +0.5 to +5.8 % |
+| tt_025C_1v80 | aged | +9.6 % (e[6] fall to p rise) | +4.3 % (a[0] fall to s[0] rise) | -0.00 % (b[2] rise to z fall) | 14 of 20 | +0.5 to +5.8 % |
+| ss_n40C_1v28 | fresh | +11.1 % (e[6] fall to p fall) | -4.9 % (cin rise to cout rise) | -0.00 % (a[1] rise to z fall) | 3 of 20 | +9.8 to +11.7 % |
+| ss_n40C_1v28 | aged | +11.2 % (e[6] fall to p fall) | -5.4 % (cin rise to cout rise) | -0.00 % (a[1] rise to z fall) | 3 of 20 | +10.0 to +12.0 % |
 
 ## Stages of the paths in the class
 
@@ -117,125 +117,125 @@ Input slew of each stage in the graph-based and the same-path run of OpenSTA, an
 
 | corner | variant | path | stage | state | graph-based slew in (ns) | same-path slew in (ns) | merged | load (fF) | same-path (ps) | walk (ps) | simulated (ps) | same-path error |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | fresh | cin fall to s[3] rise | _25_ maj3_1 C->X fall | !A&B | 0.1000 | 0.1000 | no | 7.926 | 428.0 | 428.0 | 421.4 | +1.6 % |
-| tt_025C_1v80 | fresh | cin fall to s[3] rise | _27_ maj3_1 C->X fall | !A&B | 0.1012 | 0.0913 | yes | 7.926 | 425.2 | 425.2 | 419.4 | +1.4 % |
-| tt_025C_1v80 | fresh | cin fall to s[3] rise | _29_ maj3_1 C->X fall | !A&B | 0.1012 | 0.0913 | yes | 7.926 | 425.2 | 425.2 | 417.6 | +1.8 % |
-| tt_025C_1v80 | fresh | cin fall to s[3] rise | _32_ xnor2_1 A->Y rise | !B | 0.1012 | 0.0913 | yes | 5.000 | 197.0 | 197.0 | 196.3 | +0.4 % |
-| tt_025C_1v80 | fresh | cin fall to s[2] rise | _25_ maj3_1 C->X fall | !A&B | 0.1000 | 0.1000 | no | 7.926 | 428.0 | 428.0 | 421.4 | +1.6 % |
-| tt_025C_1v80 | fresh | cin fall to s[2] rise | _27_ maj3_1 C->X fall | !A&B | 0.1012 | 0.0913 | yes | 7.926 | 425.2 | 425.2 | 417.6 | +1.8 % |
-| tt_025C_1v80 | fresh | cin fall to s[2] rise | _33_ xnor2_1 A->Y rise | !B | 0.1012 | 0.0913 | yes | 5.000 | 197.0 | 197.0 | 196.2 | +0.4 % |
-| tt_025C_1v80 | fresh | cin fall to s[1] rise | _25_ maj3_1 C->X fall | !A&B | 0.1000 | 0.1000 | no | 7.926 | 428.0 | 428.0 | 419.5 | +2.0 % |
-| tt_025C_1v80 | fresh | cin fall to s[1] rise | _34_ xnor2_1 A->Y rise | !B | 0.1012 | 0.0913 | yes | 5.000 | 197.0 | 197.0 | 196.2 | +0.4 % |
-| tt_025C_1v80 | fresh | e[6] fall to p rise | _44_ xnor2_1 A->Y rise | !B | 0.1000 | 0.1000 | no | 4.525 | 193.0 | 193.0 | 184.4 | +4.6 % |
-| tt_025C_1v80 | fresh | e[6] fall to p rise | _45_ xnor2_1 B->Y rise | A | 0.1602 | 0.1602 | no | 4.525 | 152.0 | 152.0 | 149.5 | +1.7 % |
-| tt_025C_1v80 | fresh | e[6] fall to p rise | _46_ xnor2_1 B->Y rise | A | 0.1602 | 0.0697 | yes | 5.000 | 131.4 | 131.4 | 137.7 | -4.6 % |
-| tt_025C_1v80 | fresh | m[0] fall to q rise | _36_ mux2i_1 S->Y fall | A0&!A1 | 0.1000 | 0.1000 | no | 2.421 | 141.6 | 141.6 | 138.7 | +2.0 % |
-| tt_025C_1v80 | fresh | m[0] fall to q rise | _37_ inv_1 A->Y rise | any | 0.0556 | 0.0400 | yes | 2.664 | 54.6 | 54.6 | 55.0 | -0.6 % |
-| tt_025C_1v80 | fresh | m[0] fall to q rise | _38_ mux2i_1 A1->Y fall | !A0&S | 0.0436 | 0.0431 | no | 2.669 | 57.0 | 57.0 | 58.1 | -1.9 % |
-| tt_025C_1v80 | fresh | m[0] fall to q rise | _39_ mux2i_1 A1->Y rise | A0&S | 0.0568 | 0.0429 | yes | 5.000 | 166.1 | 166.1 | 171.3 | -3.1 % |
-| tt_025C_1v80 | fresh | a[0] rise to y rise | _49_ nand2_1 B->Y fall | any | 0.1000 | 0.1000 | no | 2.361 | 60.9 | 60.9 | 58.3 | +4.4 % |
-| tt_025C_1v80 | fresh | a[0] rise to y rise | _50_ a21oi_1 A2->Y rise | any | 0.0426 | 0.0374 | yes | 2.567 | 136.2 | 136.2 | 135.0 | +0.9 % |
-| tt_025C_1v80 | fresh | a[0] rise to y rise | _51_ a21oi_1 B1->Y fall | A1&!A2 | 0.1116 | 0.1116 | no | 2.421 | 50.0 | 50.0 | 47.1 | +6.1 % |
-| tt_025C_1v80 | fresh | a[0] rise to y rise | _52_ inv_1 A->Y rise | any | 0.0471 | 0.0410 | yes | 5.000 | 72.8 | 72.8 | 78.7 | -7.5 % |
-| tt_025C_1v80 | fresh | cin fall to cout fall | _25_ maj3_1 C->X fall | !A&B | 0.1000 | 0.1000 | no | 7.926 | 428.0 | 428.0 | 421.3 | +1.6 % |
-| tt_025C_1v80 | fresh | cin fall to cout fall | _27_ maj3_1 C->X fall | !A&B | 0.1012 | 0.0913 | yes | 7.926 | 425.2 | 425.2 | 419.4 | +1.4 % |
-| tt_025C_1v80 | fresh | cin fall to cout fall | _29_ maj3_1 C->X fall | !A&B | 0.1012 | 0.0913 | yes | 7.926 | 425.2 | 425.2 | 419.4 | +1.4 % |
-| tt_025C_1v80 | fresh | cin fall to cout fall | _31_ maj3_1 C->X fall | !A&B | 0.1012 | 0.0913 | yes | 5.000 | 403.8 | 403.8 | 405.7 | -0.5 % |
-| tt_025C_1v80 | fresh | cin fall to s[3] fall | _25_ maj3_1 C->X fall | !A&B | 0.1000 | 0.1000 | no | 7.926 | 428.0 | 428.0 | 421.4 | +1.6 % |
-| tt_025C_1v80 | fresh | cin fall to s[3] fall | _27_ maj3_1 C->X fall | !A&B | 0.1012 | 0.0913 | yes | 7.926 | 425.2 | 425.2 | 419.4 | +1.4 % |
-| tt_025C_1v80 | fresh | cin fall to s[3] fall | _29_ maj3_1 C->X fall | !A&B | 0.1012 | 0.0913 | yes | 7.926 | 425.2 | 425.2 | 417.4 | +1.9 % |
-| tt_025C_1v80 | fresh | cin fall to s[3] fall | _32_ xnor2_1 A->Y fall | B | 0.1012 | 0.0913 | yes | 5.000 | 152.8 | 152.8 | 153.3 | -0.3 % |
-| tt_025C_1v80 | fresh | cin fall to s[2] fall | _25_ maj3_1 C->X fall | !A&B | 0.1000 | 0.1000 | no | 7.926 | 428.0 | 428.0 | 421.4 | +1.6 % |
-| tt_025C_1v80 | fresh | cin fall to s[2] fall | _27_ maj3_1 C->X fall | !A&B | 0.1012 | 0.0913 | yes | 7.926 | 425.2 | 425.2 | 417.4 | +1.9 % |
-| tt_025C_1v80 | fresh | cin fall to s[2] fall | _33_ xnor2_1 A->Y fall | B | 0.1012 | 0.0913 | yes | 5.000 | 152.8 | 152.8 | 153.2 | -0.3 % |
-| tt_025C_1v80 | fresh | cin fall to s[1] fall | _25_ maj3_1 C->X fall | !A&B | 0.1000 | 0.1000 | no | 7.926 | 428.0 | 428.0 | 419.4 | +2.1 % |
-| tt_025C_1v80 | fresh | cin fall to s[1] fall | _34_ xnor2_1 A->Y fall | B | 0.1012 | 0.0913 | yes | 5.000 | 152.8 | 152.8 | 153.2 | -0.3 % |
-| tt_025C_1v80 | fresh | m[0] rise to q fall | _36_ mux2i_1 S->Y rise | A0&!A1 | 0.1000 | 0.1000 | no | 2.425 | 177.1 | 177.1 | 174.5 | +1.5 % |
-| tt_025C_1v80 | fresh | m[0] rise to q fall | _37_ inv_1 A->Y fall | any | 0.1447 | 0.1155 | yes | 2.669 | 48.6 | 48.6 | 43.3 | +12.1 % |
-| tt_025C_1v80 | fresh | m[0] rise to q fall | _38_ mux2i_1 A1->Y rise | A0&S | 0.0406 | 0.0356 | yes | 2.664 | 126.6 | 126.6 | 121.2 | +4.5 % |
-| tt_025C_1v80 | fresh | m[0] rise to q fall | _39_ mux2i_1 A1->Y fall | !A0&S | 0.1493 | 0.1205 | yes | 5.000 | 98.1 | 98.0 | 99.4 | -1.3 % |
-| tt_025C_1v80 | fresh | e[2] fall to p fall | _41_ xnor2_1 A->Y rise | !B | 0.1000 | 0.1000 | no | 4.525 | 193.0 | 193.0 | 184.4 | +4.6 % |
-| tt_025C_1v80 | fresh | e[2] fall to p fall | _42_ xnor2_1 B->Y rise | A | 0.1602 | 0.1602 | no | 4.481 | 151.7 | 151.7 | 154.1 | -1.6 % |
-| tt_025C_1v80 | fresh | e[2] fall to p fall | _46_ xnor2_1 A->Y fall | !B | 0.1593 | 0.0693 | yes | 5.000 | 81.8 | 81.8 | 85.6 | -4.5 % |
-| tt_025C_1v80 | fresh | g[1] fall to w fall | gate_n a21oi_1 A2->Y rise | any | 0.1000 | 0.1000 | no | 4.481 | 192.6 | 192.6 | 193.2 | -0.3 % |
-| tt_025C_1v80 | fresh | g[1] fall to w fall | gate_x xnor2_1 A->Y rise | B | 0.1517 | 0.1517 | no | 2.367 | 130.6 | 130.6 | 130.5 | +0.1 % |
-| tt_025C_1v80 | fresh | g[1] fall to w fall | gate_w a21oi_1 A2->Y fall | any | 0.1152 | 0.0476 | yes | 5.000 | 72.3 | 72.3 | 75.1 | -3.8 % |
-| tt_025C_1v80 | fresh | a[0] fall to y fall | _49_ nand2_1 B->Y rise | any | 0.1000 | 0.1000 | no | 2.367 | 92.5 | 92.5 | 91.4 | +1.2 % |
-| tt_025C_1v80 | fresh | a[0] fall to y fall | _50_ a21oi_1 A2->Y fall | any | 0.0551 | 0.0551 | no | 2.565 | 60.4 | 60.4 | 57.3 | +5.5 % |
-| tt_025C_1v80 | fresh | a[0] fall to y fall | _51_ a21oi_1 B1->Y rise | A1&!A2 | 0.0479 | 0.0413 | yes | 2.425 | 112.5 | 112.5 | 113.4 | -0.8 % |
-| tt_025C_1v80 | fresh | a[0] fall to y fall | _52_ inv_1 A->Y fall | any | 0.1086 | 0.1085 | no | 5.000 | 59.9 | 59.9 | 60.0 | -0.2 % |
-| tt_025C_1v80 | aged | cin fall to s[3] rise | _25_ maj3_1 C->X fall | !A&B | 0.1000 | 0.1000 | no | 7.860 | 457.7 | 457.7 | 450.9 | +1.5 % |
-| tt_025C_1v80 | aged | cin fall to s[3] rise | _27_ maj3_1 C->X fall | !A&B | 0.1049 | 0.0938 | yes | 7.860 | 455.7 | 455.7 | 450.0 | +1.3 % |
-| tt_025C_1v80 | aged | cin fall to s[3] rise | _29_ maj3_1 C->X fall | !A&B | 0.1049 | 0.0938 | yes | 7.860 | 455.7 | 455.7 | 448.1 | +1.7 % |
-| tt_025C_1v80 | aged | cin fall to s[3] rise | _32_ xnor2_1 A->Y rise | !B | 0.1049 | 0.0938 | yes | 5.000 | 210.7 | 210.7 | 210.1 | +0.3 % |
-| tt_025C_1v80 | aged | cin fall to s[2] rise | _25_ maj3_1 C->X fall | !A&B | 0.1000 | 0.1000 | no | 7.860 | 457.7 | 457.7 | 450.9 | +1.5 % |
-| tt_025C_1v80 | aged | cin fall to s[2] rise | _27_ maj3_1 C->X fall | !A&B | 0.1049 | 0.0938 | yes | 7.860 | 455.7 | 455.7 | 448.1 | +1.7 % |
-| tt_025C_1v80 | aged | cin fall to s[2] rise | _33_ xnor2_1 A->Y rise | !B | 0.1049 | 0.0938 | yes | 5.000 | 210.7 | 210.7 | 210.1 | +0.3 % |
-| tt_025C_1v80 | aged | cin fall to s[1] rise | _25_ maj3_1 C->X fall | !A&B | 0.1000 | 0.1000 | no | 7.860 | 457.7 | 457.7 | 449.0 | +1.9 % |
-| tt_025C_1v80 | aged | cin fall to s[1] rise | _34_ xnor2_1 A->Y rise | !B | 0.1049 | 0.0938 | yes | 5.000 | 210.7 | 210.7 | 210.1 | +0.3 % |
-| tt_025C_1v80 | aged | e[6] fall to p rise | _44_ xnor2_1 A->Y rise | !B | 0.1000 | 0.1000 | no | 4.496 | 204.9 | 204.9 | 195.5 | +4.8 % |
-| tt_025C_1v80 | aged | e[6] fall to p rise | _45_ xnor2_1 B->Y rise | A | 0.1684 | 0.1684 | no | 4.496 | 162.8 | 162.8 | 160.0 | +1.7 % |
-| tt_025C_1v80 | aged | e[6] fall to p rise | _46_ xnor2_1 B->Y rise | A | 0.1684 | 0.0728 | yes | 5.000 | 139.1 | 139.1 | 146.0 | -4.7 % |
-| tt_025C_1v80 | aged | m[0] fall to q rise | _36_ mux2i_1 S->Y fall | A0&!A1 | 0.1000 | 0.1000 | no | 2.397 | 146.8 | 146.8 | 143.9 | +2.0 % |
-| tt_025C_1v80 | aged | m[0] fall to q rise | _37_ inv_1 A->Y rise | any | 0.0553 | 0.0403 | yes | 2.640 | 57.6 | 57.6 | 58.4 | -1.3 % |
-| tt_025C_1v80 | aged | m[0] fall to q rise | _38_ mux2i_1 A1->Y fall | !A0&S | 0.0454 | 0.0451 | no | 2.645 | 58.6 | 58.6 | 59.7 | -2.0 % |
-| tt_025C_1v80 | aged | m[0] fall to q rise | _39_ mux2i_1 A1->Y rise | A0&S | 0.0566 | 0.0429 | yes | 5.000 | 177.4 | 177.4 | 183.1 | -3.1 % |
-| tt_025C_1v80 | aged | b[1] rise to y rise | _49_ nand2_1 A->Y fall | any | 0.1000 | 0.1000 | no | 2.337 | 62.3 | 62.3 | 59.5 | +4.7 % |
-| tt_025C_1v80 | aged | b[1] rise to y rise | _50_ a21oi_1 A2->Y rise | any | 0.0424 | 0.0424 | no | 2.541 | 146.7 | 146.7 | 144.0 | +1.9 % |
-| tt_025C_1v80 | aged | b[1] rise to y rise | _51_ a21oi_1 B1->Y fall | A1&!A2 | 0.1172 | 0.1172 | no | 2.397 | 53.9 | 53.9 | 50.6 | +6.7 % |
-| tt_025C_1v80 | aged | b[1] rise to y rise | _52_ inv_1 A->Y rise | any | 0.0466 | 0.0420 | yes | 5.000 | 77.4 | 77.4 | 83.8 | -7.7 % |
-| tt_025C_1v80 | aged | cin fall to cout fall | _25_ maj3_1 C->X fall | !A&B | 0.1000 | 0.1000 | no | 7.860 | 457.7 | 457.7 | 450.9 | +1.5 % |
-| tt_025C_1v80 | aged | cin fall to cout fall | _27_ maj3_1 C->X fall | !A&B | 0.1049 | 0.0938 | yes | 7.860 | 455.7 | 455.7 | 450.0 | +1.3 % |
-| tt_025C_1v80 | aged | cin fall to cout fall | _29_ maj3_1 C->X fall | !A&B | 0.1049 | 0.0938 | yes | 7.860 | 455.7 | 455.7 | 450.0 | +1.2 % |
-| tt_025C_1v80 | aged | cin fall to cout fall | _31_ maj3_1 C->X fall | !A&B | 0.1049 | 0.0938 | yes | 5.000 | 434.2 | 434.2 | 436.4 | -0.5 % |
-| tt_025C_1v80 | aged | cin fall to s[3] fall | _25_ maj3_1 C->X fall | !A&B | 0.1000 | 0.1000 | no | 7.860 | 457.7 | 457.7 | 450.9 | +1.5 % |
-| tt_025C_1v80 | aged | cin fall to s[3] fall | _27_ maj3_1 C->X fall | !A&B | 0.1049 | 0.0938 | yes | 7.860 | 455.7 | 455.7 | 450.0 | +1.3 % |
-| tt_025C_1v80 | aged | cin fall to s[3] fall | _29_ maj3_1 C->X fall | !A&B | 0.1049 | 0.0938 | yes | 7.860 | 455.7 | 455.7 | 448.0 | +1.7 % |
-| tt_025C_1v80 | aged | cin fall to s[3] fall | _32_ xnor2_1 A->Y fall | B | 0.1049 | 0.0938 | yes | 5.000 | 160.6 | 160.6 | 161.5 | -0.6 % |
-| tt_025C_1v80 | aged | cin fall to s[2] fall | _25_ maj3_1 C->X fall | !A&B | 0.1000 | 0.1000 | no | 7.860 | 457.7 | 457.7 | 450.9 | +1.5 % |
-| tt_025C_1v80 | aged | cin fall to s[2] fall | _27_ maj3_1 C->X fall | !A&B | 0.1049 | 0.0938 | yes | 7.860 | 455.7 | 455.7 | 448.0 | +1.7 % |
-| tt_025C_1v80 | aged | cin fall to s[2] fall | _33_ xnor2_1 A->Y fall | B | 0.1049 | 0.0938 | yes | 5.000 | 160.6 | 160.6 | 161.5 | -0.5 % |
-| tt_025C_1v80 | aged | cin fall to s[1] fall | _25_ maj3_1 C->X fall | !A&B | 0.1000 | 0.1000 | no | 7.860 | 457.7 | 457.7 | 448.9 | +2.0 % |
-| tt_025C_1v80 | aged | cin fall to s[1] fall | _34_ xnor2_1 A->Y fall | B | 0.1049 | 0.0938 | yes | 5.000 | 160.6 | 160.6 | 161.4 | -0.5 % |
-| tt_025C_1v80 | aged | m[0] rise to q fall | _36_ mux2i_1 S->Y rise | A0&!A1 | 0.1000 | 0.1000 | no | 2.399 | 188.0 | 188.0 | 185.0 | +1.6 % |
-| tt_025C_1v80 | aged | m[0] rise to q fall | _37_ inv_1 A->Y fall | any | 0.1481 | 0.1212 | yes | 2.645 | 52.6 | 52.6 | 46.7 | +12.5 % |
-| tt_025C_1v80 | aged | m[0] rise to q fall | _38_ mux2i_1 A1->Y rise | A0&S | 0.0410 | 0.0365 | yes | 2.640 | 135.1 | 135.1 | 129.4 | +4.4 % |
-| tt_025C_1v80 | aged | m[0] rise to q fall | _39_ mux2i_1 A1->Y fall | !A0&S | 0.1535 | 0.1265 | yes | 5.000 | 102.2 | 102.2 | 103.1 | -0.8 % |
-| tt_025C_1v80 | aged | e[2] fall to p fall | _41_ xnor2_1 A->Y rise | !B | 0.1000 | 0.1000 | no | 4.496 | 204.9 | 204.9 | 195.5 | +4.8 % |
-| tt_025C_1v80 | aged | e[2] fall to p fall | _42_ xnor2_1 B->Y rise | A | 0.1684 | 0.1684 | no | 4.436 | 162.3 | 162.3 | 164.9 | -1.6 % |
-| tt_025C_1v80 | aged | e[2] fall to p fall | _46_ xnor2_1 A->Y fall | !B | 0.1671 | 0.0722 | yes | 5.000 | 83.9 | 83.9 | 87.7 | -4.4 % |
-| tt_025C_1v80 | aged | g[1] fall to w fall | gate_n a21oi_1 A2->Y rise | any | 0.1000 | 0.1000 | no | 4.436 | 204.2 | 204.2 | 205.0 | -0.4 % |
-| tt_025C_1v80 | aged | g[1] fall to w fall | gate_x xnor2_1 A->Y rise | B | 0.1594 | 0.1594 | no | 2.342 | 137.2 | 137.2 | 136.8 | +0.3 % |
-| tt_025C_1v80 | aged | g[1] fall to w fall | gate_w a21oi_1 A2->Y fall | any | 0.1206 | 0.0495 | yes | 5.000 | 74.0 | 74.0 | 76.8 | -3.7 % |
-| tt_025C_1v80 | aged | a[0] fall to y fall | _49_ nand2_1 B->Y rise | any | 0.1000 | 0.1000 | no | 2.342 | 96.9 | 96.9 | 95.8 | +1.1 % |
-| tt_025C_1v80 | aged | a[0] fall to y fall | _50_ a21oi_1 A2->Y fall | any | 0.0563 | 0.0563 | no | 2.541 | 61.5 | 61.5 | 58.5 | +5.1 % |
-| tt_025C_1v80 | aged | a[0] fall to y fall | _51_ a21oi_1 B1->Y rise | A1&!A2 | 0.0475 | 0.0415 | yes | 2.399 | 119.8 | 119.8 | 120.8 | -0.8 % |
-| tt_025C_1v80 | aged | a[0] fall to y fall | _52_ inv_1 A->Y fall | any | 0.1140 | 0.1139 | no | 5.000 | 64.2 | 64.2 | 63.9 | +0.5 % |
-| ss_n40C_1v28 | fresh | e[6] fall to p rise | _44_ xnor2_1 A->Y rise | !B | 0.1000 | 0.1000 | no | 4.039 | 1139.8 | 1139.8 | 1059.9 | +7.5 % |
-| ss_n40C_1v28 | fresh | e[6] fall to p rise | _45_ xnor2_1 B->Y rise | A | 1.0297 | 1.0297 | no | 4.039 | 971.7 | 971.7 | 979.6 | -0.8 % |
-| ss_n40C_1v28 | fresh | e[6] fall to p rise | _46_ xnor2_1 B->Y rise | A | 1.0297 | 0.4013 | yes | 5.000 | 731.8 | 731.8 | 778.7 | -6.0 % |
-| ss_n40C_1v28 | fresh | e[6] fall to p fall | _44_ xnor2_1 A->Y rise | !B | 0.1000 | 0.1000 | no | 4.039 | 1139.8 | 1139.8 | 1060.0 | +7.5 % |
-| ss_n40C_1v28 | fresh | e[6] fall to p fall | _45_ xnor2_1 B->Y rise | A | 1.0297 | 1.0297 | no | 4.039 | 971.7 | 971.7 | 1002.5 | -3.1 % |
-| ss_n40C_1v28 | fresh | e[6] fall to p fall | _46_ xnor2_1 B->Y fall | !A | 1.0297 | 0.4013 | yes | 5.000 | 334.0 | 334.0 | 348.6 | -4.2 % |
-| ss_n40C_1v28 | fresh | g[1] fall to w fall | gate_n a21oi_1 A2->Y rise | any | 0.1000 | 0.1000 | no | 3.779 | 1087.7 | 1087.7 | 1059.9 | +2.6 % |
-| ss_n40C_1v28 | fresh | g[1] fall to w fall | gate_x xnor2_1 A->Y rise | B | 0.9501 | 0.9501 | no | 1.968 | 836.7 | 836.7 | 830.4 | +0.8 % |
-| ss_n40C_1v28 | fresh | g[1] fall to w fall | gate_w a21oi_1 A2->Y fall | any | 0.7025 | 0.2618 | yes | 5.000 | 256.9 | 256.9 | 276.9 | -7.2 % |
-| ss_n40C_1v28 | aged | e[6] fall to p rise | _44_ xnor2_1 A->Y rise | !B | 0.1000 | 0.1000 | no | 4.024 | 1329.1 | 1329.1 | 1233.6 | +7.7 % |
-| ss_n40C_1v28 | aged | e[6] fall to p rise | _45_ xnor2_1 B->Y rise | A | 1.2132 | 1.2132 | no | 4.024 | 1111.5 | 1111.5 | 1120.8 | -0.8 % |
-| ss_n40C_1v28 | aged | e[6] fall to p rise | _46_ xnor2_1 B->Y rise | A | 1.2131 | 0.4646 | yes | 5.000 | 828.1 | 828.1 | 882.2 | -6.1 % |
-| ss_n40C_1v28 | aged | e[6] fall to p fall | _44_ xnor2_1 A->Y rise | !B | 0.1000 | 0.1000 | no | 4.024 | 1329.1 | 1329.1 | 1233.7 | +7.7 % |
-| ss_n40C_1v28 | aged | e[6] fall to p fall | _45_ xnor2_1 B->Y rise | A | 1.2132 | 1.2132 | no | 4.024 | 1111.5 | 1111.5 | 1145.8 | -3.0 % |
-| ss_n40C_1v28 | aged | e[6] fall to p fall | _46_ xnor2_1 B->Y fall | !A | 1.2131 | 0.4646 | yes | 5.000 | 369.2 | 369.2 | 385.6 | -4.2 % |
-| ss_n40C_1v28 | aged | g[1] fall to w fall | gate_n a21oi_1 A2->Y rise | any | 0.1000 | 0.1000 | no | 3.753 | 1272.4 | 1272.4 | 1236.0 | +2.9 % |
-| ss_n40C_1v28 | aged | g[1] fall to w fall | gate_x xnor2_1 A->Y rise | B | 1.1248 | 1.1248 | no | 1.954 | 958.7 | 958.7 | 949.1 | +1.0 % |
-| ss_n40C_1v28 | aged | g[1] fall to w fall | gate_w a21oi_1 A2->Y fall | any | 0.8267 | 0.3026 | yes | 5.000 | 280.1 | 280.1 | 302.4 | -7.4 % |
+| tt_025C_1v80 | fresh | cin fall to s[3] rise | _25_ maj3_1 C->X fall | !A&B | 0.1000 | 0.1000 | no | 7.007 | 421.3 | 421.3 | 421.4 | -0.0 % |
+| tt_025C_1v80 | fresh | cin fall to s[3] rise | _27_ maj3_1 C->X fall | !A&B | 0.0954 | 0.0869 | yes | 7.007 | 417.1 | 417.1 | 419.4 | -0.6 % |
+| tt_025C_1v80 | fresh | cin fall to s[3] rise | _29_ maj3_1 C->X fall | !A&B | 0.0954 | 0.0869 | yes | 7.007 | 417.1 | 417.1 | 417.6 | -0.1 % |
+| tt_025C_1v80 | fresh | cin fall to s[3] rise | _32_ xnor2_1 A->Y rise | !B | 0.0954 | 0.0869 | yes | 5.000 | 195.3 | 195.3 | 196.3 | -0.5 % |
+| tt_025C_1v80 | fresh | cin fall to s[2] rise | _25_ maj3_1 C->X fall | !A&B | 0.1000 | 0.1000 | no | 7.007 | 421.3 | 421.3 | 421.4 | -0.0 % |
+| tt_025C_1v80 | fresh | cin fall to s[2] rise | _27_ maj3_1 C->X fall | !A&B | 0.0954 | 0.0869 | yes | 7.007 | 417.1 | 417.1 | 417.6 | -0.1 % |
+| tt_025C_1v80 | fresh | cin fall to s[2] rise | _33_ xnor2_1 A->Y rise | !B | 0.0954 | 0.0869 | yes | 5.000 | 195.3 | 195.3 | 196.2 | -0.5 % |
+| tt_025C_1v80 | fresh | cin fall to s[1] rise | _25_ maj3_1 C->X fall | !A&B | 0.1000 | 0.1000 | no | 7.007 | 421.3 | 421.3 | 419.5 | +0.4 % |
+| tt_025C_1v80 | fresh | cin fall to s[1] rise | _34_ xnor2_1 A->Y rise | !B | 0.0954 | 0.0869 | yes | 5.000 | 195.3 | 195.3 | 196.2 | -0.5 % |
+| tt_025C_1v80 | fresh | e[6] fall to p rise | _44_ xnor2_1 A->Y rise | !B | 0.1000 | 0.1000 | no | 4.952 | 199.6 | 199.6 | 184.4 | +8.2 % |
+| tt_025C_1v80 | fresh | e[6] fall to p rise | _45_ xnor2_1 B->Y rise | A | 0.1691 | 0.1691 | no | 4.952 | 157.3 | 157.3 | 149.5 | +5.2 % |
+| tt_025C_1v80 | fresh | e[6] fall to p rise | _46_ xnor2_1 B->Y rise | A | 0.1691 | 0.0742 | yes | 5.000 | 132.8 | 132.8 | 137.7 | -3.6 % |
+| tt_025C_1v80 | fresh | m[0] fall to q rise | _36_ mux2i_1 S->Y fall | A0&!A1 | 0.1000 | 0.1000 | no | 1.975 | 138.9 | 138.9 | 138.7 | +0.1 % |
+| tt_025C_1v80 | fresh | m[0] fall to q rise | _37_ inv_1 A->Y rise | any | 0.0533 | 0.0369 | yes | 2.727 | 53.7 | 53.7 | 55.0 | -2.2 % |
+| tt_025C_1v80 | fresh | m[0] fall to q rise | _38_ mux2i_1 A1->Y fall | !A0&S | 0.0440 | 0.0438 | no | 2.117 | 53.8 | 53.8 | 58.1 | -7.4 % |
+| tt_025C_1v80 | fresh | m[0] fall to q rise | _39_ mux2i_1 A1->Y rise | A0&S | 0.0540 | 0.0390 | yes | 5.000 | 164.7 | 164.7 | 171.3 | -3.9 % |
+| tt_025C_1v80 | fresh | a[0] rise to y rise | _49_ nand2_1 B->Y fall | any | 0.1000 | 0.1000 | no | 2.003 | 58.4 | 58.4 | 58.3 | +0.1 % |
+| tt_025C_1v80 | fresh | a[0] rise to y rise | _50_ a21oi_1 A2->Y rise | any | 0.0404 | 0.0352 | yes | 2.762 | 138.3 | 138.3 | 135.0 | +2.4 % |
+| tt_025C_1v80 | fresh | a[0] rise to y rise | _51_ a21oi_1 B1->Y fall | A1&!A2 | 0.1157 | 0.1157 | no | 1.975 | 47.7 | 47.7 | 47.1 | +1.4 % |
+| tt_025C_1v80 | fresh | a[0] rise to y rise | _52_ inv_1 A->Y rise | any | 0.0445 | 0.0404 | yes | 5.000 | 72.5 | 72.5 | 78.7 | -7.8 % |
+| tt_025C_1v80 | fresh | cin fall to cout fall | _25_ maj3_1 C->X fall | !A&B | 0.1000 | 0.1000 | no | 7.007 | 421.3 | 421.3 | 421.3 | -0.0 % |
+| tt_025C_1v80 | fresh | cin fall to cout fall | _27_ maj3_1 C->X fall | !A&B | 0.0954 | 0.0869 | yes | 7.007 | 417.1 | 417.1 | 419.4 | -0.6 % |
+| tt_025C_1v80 | fresh | cin fall to cout fall | _29_ maj3_1 C->X fall | !A&B | 0.0954 | 0.0869 | yes | 7.007 | 417.1 | 417.1 | 419.4 | -0.6 % |
+| tt_025C_1v80 | fresh | cin fall to cout fall | _31_ maj3_1 C->X fall | !A&B | 0.0954 | 0.0869 | yes | 5.000 | 402.5 | 402.5 | 405.7 | -0.8 % |
+| tt_025C_1v80 | fresh | cin fall to s[3] fall | _25_ maj3_1 C->X fall | !A&B | 0.1000 | 0.1000 | no | 7.007 | 421.3 | 421.3 | 421.4 | -0.0 % |
+| tt_025C_1v80 | fresh | cin fall to s[3] fall | _27_ maj3_1 C->X fall | !A&B | 0.0954 | 0.0869 | yes | 7.007 | 417.1 | 417.1 | 419.4 | -0.5 % |
+| tt_025C_1v80 | fresh | cin fall to s[3] fall | _29_ maj3_1 C->X fall | !A&B | 0.0954 | 0.0869 | yes | 7.007 | 417.1 | 417.1 | 417.4 | -0.1 % |
+| tt_025C_1v80 | fresh | cin fall to s[3] fall | _32_ xnor2_1 A->Y fall | B | 0.0954 | 0.0869 | yes | 5.000 | 150.7 | 150.7 | 153.3 | -1.6 % |
+| tt_025C_1v80 | fresh | cin fall to s[2] fall | _25_ maj3_1 C->X fall | !A&B | 0.1000 | 0.1000 | no | 7.007 | 421.3 | 421.3 | 421.4 | -0.0 % |
+| tt_025C_1v80 | fresh | cin fall to s[2] fall | _27_ maj3_1 C->X fall | !A&B | 0.0954 | 0.0869 | yes | 7.007 | 417.1 | 417.1 | 417.4 | -0.1 % |
+| tt_025C_1v80 | fresh | cin fall to s[2] fall | _33_ xnor2_1 A->Y fall | B | 0.0954 | 0.0869 | yes | 5.000 | 150.7 | 150.7 | 153.2 | -1.6 % |
+| tt_025C_1v80 | fresh | cin fall to s[1] fall | _25_ maj3_1 C->X fall | !A&B | 0.1000 | 0.1000 | no | 7.007 | 421.3 | 421.3 | 419.4 | +0.5 % |
+| tt_025C_1v80 | fresh | cin fall to s[1] fall | _34_ xnor2_1 A->Y fall | B | 0.0954 | 0.0869 | yes | 5.000 | 150.7 | 150.7 | 153.2 | -1.6 % |
+| tt_025C_1v80 | fresh | m[0] rise to q fall | _36_ mux2i_1 S->Y rise | A0&!A1 | 0.1000 | 0.1000 | no | 2.628 | 180.3 | 180.3 | 174.5 | +3.3 % |
+| tt_025C_1v80 | fresh | m[0] rise to q fall | _37_ inv_1 A->Y fall | any | 0.1489 | 0.1198 | yes | 2.117 | 45.5 | 45.5 | 43.3 | +5.0 % |
+| tt_025C_1v80 | fresh | m[0] rise to q fall | _38_ mux2i_1 A1->Y rise | A0&S | 0.0387 | 0.0340 | yes | 2.727 | 127.1 | 127.1 | 121.2 | +4.9 % |
+| tt_025C_1v80 | fresh | m[0] rise to q fall | _39_ mux2i_1 A1->Y fall | !A0&S | 0.1507 | 0.1219 | yes | 5.000 | 98.5 | 98.5 | 99.4 | -0.9 % |
+| tt_025C_1v80 | fresh | e[2] fall to p fall | _41_ xnor2_1 A->Y rise | !B | 0.1000 | 0.1000 | no | 4.952 | 199.6 | 199.6 | 184.4 | +8.2 % |
+| tt_025C_1v80 | fresh | e[2] fall to p fall | _42_ xnor2_1 B->Y rise | A | 0.1691 | 0.1691 | no | 4.734 | 155.6 | 155.6 | 154.1 | +0.9 % |
+| tt_025C_1v80 | fresh | e[2] fall to p fall | _46_ xnor2_1 A->Y fall | !B | 0.1646 | 0.0720 | yes | 5.000 | 82.5 | 82.5 | 85.6 | -3.6 % |
+| tt_025C_1v80 | fresh | g[1] fall to w fall | gate_n a21oi_1 A2->Y rise | any | 0.1000 | 0.1000 | no | 4.734 | 196.5 | 196.5 | 193.2 | +1.7 % |
+| tt_025C_1v80 | fresh | g[1] fall to w fall | gate_x xnor2_1 A->Y rise | B | 0.1570 | 0.1570 | no | 2.466 | 132.5 | 132.5 | 130.5 | +1.6 % |
+| tt_025C_1v80 | fresh | g[1] fall to w fall | gate_w a21oi_1 A2->Y fall | any | 0.1173 | 0.0487 | yes | 5.000 | 72.6 | 72.6 | 75.1 | -3.4 % |
+| tt_025C_1v80 | fresh | a[0] fall to y fall | _49_ nand2_1 B->Y rise | any | 0.1000 | 0.1000 | no | 2.466 | 93.3 | 93.3 | 91.4 | +2.0 % |
+| tt_025C_1v80 | fresh | a[0] fall to y fall | _50_ a21oi_1 A2->Y fall | any | 0.0560 | 0.0560 | no | 2.047 | 57.6 | 57.6 | 57.3 | +0.5 % |
+| tt_025C_1v80 | fresh | a[0] fall to y fall | _51_ a21oi_1 B1->Y rise | A1&!A2 | 0.0449 | 0.0378 | yes | 2.628 | 114.5 | 114.5 | 113.4 | +0.9 % |
+| tt_025C_1v80 | fresh | a[0] fall to y fall | _52_ inv_1 A->Y fall | any | 0.1129 | 0.1128 | no | 5.000 | 60.9 | 60.9 | 60.0 | +1.5 % |
+| tt_025C_1v80 | aged | cin fall to s[3] rise | _25_ maj3_1 C->X fall | !A&B | 0.1000 | 0.1000 | no | 6.925 | 450.7 | 450.7 | 450.9 | -0.1 % |
+| tt_025C_1v80 | aged | cin fall to s[3] rise | _27_ maj3_1 C->X fall | !A&B | 0.0987 | 0.0891 | yes | 6.925 | 447.1 | 447.1 | 450.0 | -0.6 % |
+| tt_025C_1v80 | aged | cin fall to s[3] rise | _29_ maj3_1 C->X fall | !A&B | 0.0987 | 0.0891 | yes | 6.925 | 447.1 | 447.1 | 448.1 | -0.2 % |
+| tt_025C_1v80 | aged | cin fall to s[3] rise | _32_ xnor2_1 A->Y rise | !B | 0.0987 | 0.0891 | yes | 5.000 | 208.8 | 208.8 | 210.1 | -0.6 % |
+| tt_025C_1v80 | aged | cin fall to s[2] rise | _25_ maj3_1 C->X fall | !A&B | 0.1000 | 0.1000 | no | 6.925 | 450.7 | 450.7 | 450.9 | -0.1 % |
+| tt_025C_1v80 | aged | cin fall to s[2] rise | _27_ maj3_1 C->X fall | !A&B | 0.0987 | 0.0891 | yes | 6.925 | 447.1 | 447.1 | 448.1 | -0.2 % |
+| tt_025C_1v80 | aged | cin fall to s[2] rise | _33_ xnor2_1 A->Y rise | !B | 0.0987 | 0.0891 | yes | 5.000 | 208.8 | 208.8 | 210.1 | -0.6 % |
+| tt_025C_1v80 | aged | cin fall to s[1] rise | _25_ maj3_1 C->X fall | !A&B | 0.1000 | 0.1000 | no | 6.925 | 450.7 | 450.7 | 449.0 | +0.4 % |
+| tt_025C_1v80 | aged | cin fall to s[1] rise | _34_ xnor2_1 A->Y rise | !B | 0.0987 | 0.0891 | yes | 5.000 | 208.8 | 208.8 | 210.1 | -0.6 % |
+| tt_025C_1v80 | aged | e[6] fall to p rise | _44_ xnor2_1 A->Y rise | !B | 0.1000 | 0.1000 | no | 4.911 | 211.8 | 211.8 | 195.5 | +8.3 % |
+| tt_025C_1v80 | aged | e[6] fall to p rise | _45_ xnor2_1 B->Y rise | A | 0.1776 | 0.1776 | no | 4.911 | 168.5 | 168.5 | 160.0 | +5.3 % |
+| tt_025C_1v80 | aged | e[6] fall to p rise | _46_ xnor2_1 B->Y rise | A | 0.1776 | 0.0773 | yes | 5.000 | 140.6 | 140.6 | 146.0 | -3.7 % |
+| tt_025C_1v80 | aged | m[0] fall to q rise | _36_ mux2i_1 S->Y fall | A0&!A1 | 0.1000 | 0.1000 | no | 1.951 | 144.1 | 144.1 | 143.9 | +0.1 % |
+| tt_025C_1v80 | aged | m[0] fall to q rise | _37_ inv_1 A->Y rise | any | 0.0530 | 0.0371 | yes | 2.665 | 56.3 | 56.3 | 58.4 | -3.4 % |
+| tt_025C_1v80 | aged | m[0] fall to q rise | _38_ mux2i_1 A1->Y fall | !A0&S | 0.0455 | 0.0454 | no | 2.097 | 55.2 | 55.2 | 59.7 | -7.6 % |
+| tt_025C_1v80 | aged | m[0] fall to q rise | _39_ mux2i_1 A1->Y rise | A0&S | 0.0538 | 0.0390 | yes | 5.000 | 176.0 | 176.0 | 183.1 | -3.9 % |
+| tt_025C_1v80 | aged | a[0] rise to y rise | _49_ nand2_1 B->Y fall | any | 0.1000 | 0.1000 | no | 1.975 | 59.7 | 59.7 | 59.7 | -0.0 % |
+| tt_025C_1v80 | aged | a[0] rise to y rise | _50_ a21oi_1 A2->Y rise | any | 0.0402 | 0.0353 | yes | 2.653 | 145.3 | 145.3 | 143.3 | +1.4 % |
+| tt_025C_1v80 | aged | a[0] rise to y rise | _51_ a21oi_1 B1->Y fall | A1&!A2 | 0.1197 | 0.1197 | no | 1.951 | 51.4 | 51.4 | 50.6 | +1.7 % |
+| tt_025C_1v80 | aged | a[0] rise to y rise | _52_ inv_1 A->Y rise | any | 0.0439 | 0.0410 | yes | 5.000 | 77.0 | 77.0 | 83.8 | -8.2 % |
+| tt_025C_1v80 | aged | cin fall to cout fall | _25_ maj3_1 C->X fall | !A&B | 0.1000 | 0.1000 | no | 6.925 | 450.7 | 450.7 | 450.9 | -0.1 % |
+| tt_025C_1v80 | aged | cin fall to cout fall | _27_ maj3_1 C->X fall | !A&B | 0.0987 | 0.0891 | yes | 6.925 | 447.1 | 447.1 | 450.0 | -0.6 % |
+| tt_025C_1v80 | aged | cin fall to cout fall | _29_ maj3_1 C->X fall | !A&B | 0.0987 | 0.0891 | yes | 6.925 | 447.1 | 447.1 | 450.0 | -0.6 % |
+| tt_025C_1v80 | aged | cin fall to cout fall | _31_ maj3_1 C->X fall | !A&B | 0.0987 | 0.0891 | yes | 5.000 | 432.6 | 432.6 | 436.4 | -0.9 % |
+| tt_025C_1v80 | aged | cin fall to s[3] fall | _25_ maj3_1 C->X fall | !A&B | 0.1000 | 0.1000 | no | 6.925 | 450.7 | 450.7 | 450.9 | -0.1 % |
+| tt_025C_1v80 | aged | cin fall to s[3] fall | _27_ maj3_1 C->X fall | !A&B | 0.0987 | 0.0891 | yes | 6.925 | 447.1 | 447.1 | 450.0 | -0.6 % |
+| tt_025C_1v80 | aged | cin fall to s[3] fall | _29_ maj3_1 C->X fall | !A&B | 0.0987 | 0.0891 | yes | 6.925 | 447.1 | 447.1 | 448.0 | -0.2 % |
+| tt_025C_1v80 | aged | cin fall to s[3] fall | _32_ xnor2_1 A->Y fall | B | 0.0987 | 0.0891 | yes | 5.000 | 158.4 | 158.4 | 161.5 | -1.9 % |
+| tt_025C_1v80 | aged | cin fall to s[2] fall | _25_ maj3_1 C->X fall | !A&B | 0.1000 | 0.1000 | no | 6.925 | 450.7 | 450.7 | 450.9 | -0.1 % |
+| tt_025C_1v80 | aged | cin fall to s[2] fall | _27_ maj3_1 C->X fall | !A&B | 0.0987 | 0.0891 | yes | 6.925 | 447.1 | 447.1 | 448.0 | -0.2 % |
+| tt_025C_1v80 | aged | cin fall to s[2] fall | _33_ xnor2_1 A->Y fall | B | 0.0987 | 0.0891 | yes | 5.000 | 158.4 | 158.4 | 161.5 | -1.9 % |
+| tt_025C_1v80 | aged | cin fall to s[1] fall | _25_ maj3_1 C->X fall | !A&B | 0.1000 | 0.1000 | no | 6.925 | 450.7 | 450.7 | 448.9 | +0.4 % |
+| tt_025C_1v80 | aged | cin fall to s[1] fall | _34_ xnor2_1 A->Y fall | B | 0.0987 | 0.0891 | yes | 5.000 | 158.4 | 158.4 | 161.4 | -1.9 % |
+| tt_025C_1v80 | aged | m[0] rise to q fall | _36_ mux2i_1 S->Y rise | A0&!A1 | 0.1000 | 0.1000 | no | 2.544 | 190.4 | 190.4 | 185.0 | +2.9 % |
+| tt_025C_1v80 | aged | m[0] rise to q fall | _37_ inv_1 A->Y fall | any | 0.1514 | 0.1244 | yes | 2.097 | 49.2 | 49.2 | 46.7 | +5.4 % |
+| tt_025C_1v80 | aged | m[0] rise to q fall | _38_ mux2i_1 A1->Y rise | A0&S | 0.0390 | 0.0347 | yes | 2.665 | 134.9 | 134.9 | 129.4 | +4.2 % |
+| tt_025C_1v80 | aged | m[0] rise to q fall | _39_ mux2i_1 A1->Y fall | !A0&S | 0.1541 | 0.1271 | yes | 5.000 | 102.4 | 102.4 | 103.1 | -0.6 % |
+| tt_025C_1v80 | aged | e[2] fall to p fall | _41_ xnor2_1 A->Y rise | !B | 0.1000 | 0.1000 | no | 4.911 | 211.8 | 211.8 | 195.5 | +8.3 % |
+| tt_025C_1v80 | aged | e[2] fall to p fall | _42_ xnor2_1 B->Y rise | A | 0.1776 | 0.1776 | no | 4.688 | 166.6 | 166.6 | 164.9 | +1.1 % |
+| tt_025C_1v80 | aged | e[2] fall to p fall | _46_ xnor2_1 A->Y fall | !B | 0.1727 | 0.0750 | yes | 5.000 | 84.7 | 84.7 | 87.7 | -3.4 % |
+| tt_025C_1v80 | aged | g[1] fall to w fall | gate_n a21oi_1 A2->Y rise | any | 0.1000 | 0.1000 | no | 4.688 | 208.4 | 208.4 | 205.0 | +1.7 % |
+| tt_025C_1v80 | aged | g[1] fall to w fall | gate_x xnor2_1 A->Y rise | B | 0.1651 | 0.1651 | no | 2.438 | 139.3 | 139.3 | 136.8 | +1.8 % |
+| tt_025C_1v80 | aged | g[1] fall to w fall | gate_w a21oi_1 A2->Y fall | any | 0.1227 | 0.0506 | yes | 5.000 | 74.3 | 74.3 | 76.8 | -3.3 % |
+| tt_025C_1v80 | aged | a[0] fall to y fall | _49_ nand2_1 B->Y rise | any | 0.1000 | 0.1000 | no | 2.438 | 97.7 | 97.7 | 95.8 | +1.9 % |
+| tt_025C_1v80 | aged | a[0] fall to y fall | _50_ a21oi_1 A2->Y fall | any | 0.0573 | 0.0573 | no | 2.025 | 58.6 | 58.6 | 58.5 | +0.2 % |
+| tt_025C_1v80 | aged | a[0] fall to y fall | _51_ a21oi_1 B1->Y rise | A1&!A2 | 0.0444 | 0.0379 | yes | 2.544 | 120.9 | 120.9 | 120.8 | +0.1 % |
+| tt_025C_1v80 | aged | a[0] fall to y fall | _52_ inv_1 A->Y fall | any | 0.1172 | 0.1172 | no | 5.000 | 65.1 | 65.1 | 63.9 | +1.8 % |
+| ss_n40C_1v28 | fresh | e[6] fall to p rise | _44_ xnor2_1 A->Y rise | !B | 0.1000 | 0.1000 | no | 3.868 | 1118.7 | 1118.7 | 1059.9 | +5.5 % |
+| ss_n40C_1v28 | fresh | e[6] fall to p rise | _45_ xnor2_1 B->Y rise | A | 1.0028 | 1.0028 | no | 3.868 | 951.4 | 951.4 | 979.6 | -2.9 % |
+| ss_n40C_1v28 | fresh | e[6] fall to p rise | _46_ xnor2_1 B->Y rise | A | 1.0028 | 0.3897 | yes | 5.000 | 725.7 | 725.7 | 778.7 | -6.8 % |
+| ss_n40C_1v28 | fresh | e[6] fall to p fall | _44_ xnor2_1 A->Y rise | !B | 0.1000 | 0.1000 | no | 3.868 | 1118.7 | 1118.7 | 1060.0 | +5.5 % |
+| ss_n40C_1v28 | fresh | e[6] fall to p fall | _45_ xnor2_1 B->Y rise | A | 1.0028 | 1.0028 | no | 3.868 | 951.4 | 951.4 | 1002.5 | -5.1 % |
+| ss_n40C_1v28 | fresh | e[6] fall to p fall | _46_ xnor2_1 B->Y fall | !A | 1.0028 | 0.3897 | yes | 5.000 | 328.1 | 328.1 | 348.6 | -5.9 % |
+| ss_n40C_1v28 | fresh | g[1] fall to w fall | gate_n a21oi_1 A2->Y rise | any | 0.1000 | 0.1000 | no | 3.577 | 1062.8 | 1062.8 | 1059.9 | +0.3 % |
+| ss_n40C_1v28 | fresh | g[1] fall to w fall | gate_x xnor2_1 A->Y rise | B | 0.9184 | 0.9184 | no | 1.813 | 814.6 | 814.6 | 830.4 | -1.9 % |
+| ss_n40C_1v28 | fresh | g[1] fall to w fall | gate_w a21oi_1 A2->Y fall | any | 0.6779 | 0.2514 | yes | 5.000 | 251.4 | 251.4 | 276.9 | -9.2 % |
+| ss_n40C_1v28 | aged | e[6] fall to p rise | _44_ xnor2_1 A->Y rise | !B | 0.1000 | 0.1000 | no | 3.821 | 1299.3 | 1299.3 | 1233.6 | +5.3 % |
+| ss_n40C_1v28 | aged | e[6] fall to p rise | _45_ xnor2_1 B->Y rise | A | 1.1753 | 1.1753 | no | 3.821 | 1083.6 | 1083.6 | 1120.8 | -3.3 % |
+| ss_n40C_1v28 | aged | e[6] fall to p rise | _46_ xnor2_1 B->Y rise | A | 1.1753 | 0.4487 | yes | 5.000 | 820.1 | 820.1 | 882.2 | -7.0 % |
+| ss_n40C_1v28 | aged | e[6] fall to p fall | _44_ xnor2_1 A->Y rise | !B | 0.1000 | 0.1000 | no | 3.821 | 1299.3 | 1299.3 | 1233.7 | +5.3 % |
+| ss_n40C_1v28 | aged | e[6] fall to p fall | _45_ xnor2_1 B->Y rise | A | 1.1753 | 1.1753 | no | 3.821 | 1083.6 | 1083.6 | 1145.8 | -5.4 % |
+| ss_n40C_1v28 | aged | e[6] fall to p fall | _46_ xnor2_1 B->Y fall | !A | 1.1753 | 0.4487 | yes | 5.000 | 361.4 | 361.4 | 385.6 | -6.3 % |
+| ss_n40C_1v28 | aged | g[1] fall to w fall | gate_n a21oi_1 A2->Y rise | any | 0.1000 | 0.1000 | no | 3.526 | 1239.0 | 1239.0 | 1236.0 | +0.2 % |
+| ss_n40C_1v28 | aged | g[1] fall to w fall | gate_x xnor2_1 A->Y rise | B | 1.0824 | 1.0824 | no | 1.787 | 929.7 | 929.7 | 949.1 | -2.1 % |
+| ss_n40C_1v28 | aged | g[1] fall to w fall | gate_w a21oi_1 A2->Y fall | any | 0.7954 | 0.2896 | yes | 5.000 | 273.2 | 273.2 | 302.4 | -9.7 % |
 
 ## Timing groups that no same-path run reaches
 
 Groups of the mapped cells that lie on no reported path in the state of its slowest run. They reach the graph-based figure only through the merged slews.
 
 - `build/lib/fresh/tt_025C_1v80/egad.lib`: 10 groups: a21oi_1 B1->Y !A1&!A2, a21oi_1 B1->Y !A1&A2, maj3_1 A->X !B&C, maj3_1 A->X B&!C, maj3_1 B->X !A&C, maj3_1 B->X A&!C, mux2i_1 A0->Y !A1&!S, mux2i_1 A0->Y A1&!S, mux2i_1 S->Y !A0&A1, nand2_1 A->Y
-- `build/lib/aged/tt_025C_1v80/egad.lib`: 8 groups: a21oi_1 B1->Y !A1&!A2, a21oi_1 B1->Y !A1&A2, maj3_1 A->X !B&C, maj3_1 A->X B&!C, maj3_1 B->X A&!C, mux2i_1 A0->Y !A1&!S, mux2i_1 A0->Y A1&!S, mux2i_1 S->Y !A0&A1
+- `build/lib/aged/tt_025C_1v80/egad.lib`: 9 groups: a21oi_1 B1->Y !A1&!A2, a21oi_1 B1->Y !A1&A2, maj3_1 A->X !B&C, maj3_1 A->X B&!C, maj3_1 B->X A&!C, mux2i_1 A0->Y !A1&!S, mux2i_1 A0->Y A1&!S, mux2i_1 S->Y !A0&A1, nand2_1 A->Y
 - `build/candidates/fresh/ss_n40C_1v28/egad.lib`: 12 groups: a21oi_1 A1->Y, a21oi_1 B1->Y !A1&!A2, a21oi_1 B1->Y !A1&A2, maj3_1 A->X !B&C, maj3_1 A->X B&!C, maj3_1 B->X !A&C, maj3_1 B->X A&!C, maj3_1 C->X A&!B, mux2i_1 A0->Y !A1&!S, mux2i_1 A0->Y A1&!S, mux2i_1 S->Y !A0&A1, nand2_1 A->Y
 - `build/candidates/aged/ss_n40C_1v28/egad.lib`: 12 groups: a21oi_1 A1->Y, a21oi_1 B1->Y !A1&!A2, a21oi_1 B1->Y !A1&A2, maj3_1 A->X !B&C, maj3_1 A->X B&!C, maj3_1 B->X !A&C, maj3_1 B->X A&!C, maj3_1 C->X A&!B, mux2i_1 A0->Y !A1&!S, mux2i_1 A0->Y A1&!S, mux2i_1 S->Y !A0&A1, nand2_1 A->Y
 
@@ -246,6 +246,6 @@ An output that no path from an input reaches through a cell is left out of the s
 | library | direction | reason | ports |
 |---|---|---|---|
 | `build/lib/fresh/tt_025C_1v80/egad.lib` | input | on no worst path to an output | a[2], a[3], b[0], b[1], b[3], sel, c, d, e[0], e[1], e[3], e[4], e[5], e[7], m[1], m[2], f[0], f[1], f[2], f[3], g[0], g[2], g[3], h[0], h[1] |
-| `build/lib/aged/tt_025C_1v80/egad.lib` | input | on no worst path to an output | a[2], a[3], b[3], sel, c, d, e[0], e[1], e[3], e[4], e[5], e[7], m[1], m[2], f[0], f[1], f[2], f[3], g[0], g[2], g[3], h[0], h[1] |
+| `build/lib/aged/tt_025C_1v80/egad.lib` | input | on no worst path to an output | a[2], a[3], b[1], b[3], sel, c, d, e[0], e[1], e[3], e[4], e[5], e[7], m[1], m[2], f[0], f[1], f[2], f[3], g[0], g[2], g[3], h[0], h[1] |
 | `build/candidates/fresh/ss_n40C_1v28/egad.lib` | input | on no worst path to an output | a[2], a[3], b[0], b[1], b[2], b[3], sel, c, d, e[0], e[1], e[2], e[3], e[4], e[5], e[7], m[1], m[2], f[0], f[1], f[2], f[3], g[0], g[2], g[3], h[0], h[1] |
 | `build/candidates/aged/ss_n40C_1v28/egad.lib` | input | on no worst path to an output | a[2], a[3], b[0], b[1], b[2], b[3], sel, c, d, e[0], e[1], e[2], e[3], e[4], e[5], e[7], m[1], m[2], f[0], f[1], f[2], f[3], g[0], g[2], g[3], h[0], h[1] |

@@ -21,39 +21,39 @@ A stage is timed at a merged slew when the input slew that OpenSTA reports for i
 
 | corner | variant | path | cells on the path | non-unate | vectors | graph-based (ns) | same-path (ns) | walk (ns) | simulated (ns) | graph-based error (bound) | same-path error | walk against same-path | stages at a merged slew | merged-slew share | within |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_025C_1v80 | fresh | a fall to y2 rise | inv_1, nand2_1 | 0 | 1 | 0.5405 | 0.5405 | 0.5405 | 0.5272 | +2.5 % (10 %) | +2.5 % | +0.00 % | none | +0.0 % | yes |
-| tt_025C_1v80 | fresh | a fall to y3 rise | inv_1, nand2_1 | 0 | 1 | 0.5227 | 0.5227 | 0.5227 | 0.5145 | +1.6 % (10 %) | +1.6 % | +0.00 % | none | +0.0 % | yes |
-| tt_025C_1v80 | fresh | a fall to y1 rise | inv_1 | 0 | 1 | 0.5106 | 0.5106 | 0.5106 | 0.5025 | +1.6 % (10 %) | +1.6 % | -0.00 % | none | +0.0 % | yes |
-| tt_025C_1v80 | fresh | a rise to y3 fall | inv_1, nand2_1 | 0 | 1 | 0.2568 | 0.2568 | 0.2568 | 0.2329 | +10.3 % (10 %) | +10.3 % | +0.00 % | none | +0.0 % | no |
-| tt_025C_1v80 | fresh | a rise to y2 fall | inv_1, nand2_1 | 0 | 1 | 0.2066 | 0.2066 | 0.2066 | 0.1849 | +11.8 % (10 %) | +11.8 % | +0.00 % | none | +0.0 % | no |
-| tt_025C_1v80 | fresh | a rise to y1 fall | inv_1 | 0 | 1 | 0.1994 | 0.1994 | 0.1994 | 0.1786 | +11.6 % (10 %) | +11.6 % | +0.00 % | none | +0.0 % | no |
-| tt_025C_1v80 | aged | a fall to y2 rise | inv_1, nand2_1 | 0 | 1 | 0.5951 | 0.5951 | 0.5951 | 0.5795 | +2.7 % (10 %) | +2.7 % | +0.00 % | none | +0.0 % | yes |
-| tt_025C_1v80 | aged | a fall to y3 rise | inv_1, nand2_1 | 0 | 1 | 0.5779 | 0.5779 | 0.5779 | 0.5677 | +1.8 % (10 %) | +1.8 % | +0.00 % | none | +0.0 % | yes |
-| tt_025C_1v80 | aged | a fall to y1 rise | inv_1 | 0 | 1 | 0.5637 | 0.5637 | 0.5637 | 0.5537 | +1.8 % (10 %) | +1.8 % | -0.00 % | none | +0.0 % | yes |
-| tt_025C_1v80 | aged | a rise to y3 fall | inv_1, nand2_1 | 0 | 1 | 0.2967 | 0.2967 | 0.2967 | 0.2700 | +9.9 % (10 %) | +9.9 % | -0.00 % | none | +0.0 % | yes |
-| tt_025C_1v80 | aged | a rise to y2 fall | inv_1, nand2_1 | 0 | 1 | 0.2451 | 0.2451 | 0.2451 | 0.2207 | +11.1 % (10 %) | +11.1 % | -0.00 % | none | +0.0 % | no |
-| tt_025C_1v80 | aged | a rise to y1 fall | inv_1 | 0 | 1 | 0.2374 | 0.2374 | 0.2374 | 0.2141 | +10.9 % (10 %) | +10.9 % | -0.00 % | none | +0.0 % | no |
-| ss_n40C_1v28 | fresh | a fall to y2 rise | inv_1, nand2_1 | 0 | 1 | 4.3200 | 4.3200 | 4.3200 | 4.2459 | +1.7 % (10 %) | +1.7 % | +0.00 % | none | +0.0 % | yes |
-| ss_n40C_1v28 | fresh | a fall to y3 rise | inv_1, nand2_1 | 0 | 1 | 4.3000 | 4.3000 | 4.3000 | 4.2324 | +1.6 % (10 %) | +1.6 % | -0.00 % | none | +0.0 % | yes |
-| ss_n40C_1v28 | fresh | a fall to y1 rise | inv_1 | 0 | 1 | 4.2464 | 4.2464 | 4.2464 | 4.1805 | +1.6 % (10 %) | +1.6 % | +0.00 % | none | +0.0 % | yes |
-| ss_n40C_1v28 | fresh | a rise to y3 fall | inv_1, nand2_1 | 0 | 1 | 2.3899 | 2.3899 | 2.3899 | 2.3030 | +3.8 % (10 %) | +3.8 % | -0.00 % | none | +0.0 % | yes |
-| ss_n40C_1v28 | fresh | a rise to y2 fall | inv_1, nand2_1 | 0 | 1 | 2.3049 | 2.2910 | 2.2910 | 2.2083 | +4.4 % (20 %) | +3.7 % | +0.00 % | chain2_3 inv_1 | +0.6 % | yes |
-| ss_n40C_1v28 | fresh | a rise to y1 fall | inv_1 | 0 | 1 | 2.2508 | 2.2508 | 2.2508 | 2.1698 | +3.7 % (10 %) | +3.7 % | -0.00 % | none | +0.0 % | yes |
-| ss_n40C_1v28 | aged | a fall to y2 rise | inv_1, nand2_1 | 0 | 1 | 4.5309 | 4.5309 | 4.5309 | 4.4579 | +1.6 % (10 %) | +1.6 % | +0.00 % | none | +0.0 % | yes |
-| ss_n40C_1v28 | aged | a fall to y3 rise | inv_1, nand2_1 | 0 | 1 | 4.5107 | 4.5107 | 4.5107 | 4.4434 | +1.5 % (10 %) | +1.5 % | -0.00 % | none | +0.0 % | yes |
-| ss_n40C_1v28 | aged | a fall to y1 rise | inv_1 | 0 | 1 | 4.4570 | 4.4570 | 4.4570 | 4.3914 | +1.5 % (10 %) | +1.5 % | +0.00 % | none | +0.0 % | yes |
-| ss_n40C_1v28 | aged | a rise to y3 fall | inv_1, nand2_1 | 0 | 1 | 2.4787 | 2.4787 | 2.4787 | 2.3930 | +3.6 % (10 %) | +3.6 % | +0.00 % | none | +0.0 % | yes |
-| ss_n40C_1v28 | aged | a rise to y2 fall | inv_1, nand2_1 | 0 | 1 | 2.4055 | 2.3889 | 2.3889 | 2.3063 | +4.3 % (20 %) | +3.6 % | -0.00 % | chain2_3 inv_1 | +0.7 % | yes |
-| ss_n40C_1v28 | aged | a rise to y1 fall | inv_1 | 0 | 1 | 2.3426 | 2.3426 | 2.3426 | 2.2620 | +3.6 % (10 %) | +3.6 % | +0.00 % | none | +0.0 % | yes |
+| tt_025C_1v80 | fresh | a fall to y2 rise | inv_1, nand2_1 | 0 | 1 | 0.5365 | 0.5365 | 0.5365 | 0.5272 | +1.8 % (10 %) | +1.8 % | -0.00 % | none | +0.0 % | yes |
+| tt_025C_1v80 | fresh | a fall to y3 rise | inv_1, nand2_1 | 0 | 1 | 0.5241 | 0.5241 | 0.5241 | 0.5145 | +1.9 % (10 %) | +1.9 % | -0.00 % | none | +0.0 % | yes |
+| tt_025C_1v80 | fresh | a fall to y1 rise | inv_1 | 0 | 1 | 0.5125 | 0.5125 | 0.5125 | 0.5025 | +2.0 % (10 %) | +2.0 % | +0.00 % | none | +0.0 % | yes |
+| tt_025C_1v80 | fresh | a rise to y3 fall | inv_1, nand2_1 | 0 | 1 | 0.2411 | 0.2411 | 0.2411 | 0.2329 | +3.5 % (10 %) | +3.5 % | -0.00 % | none | +0.0 % | yes |
+| tt_025C_1v80 | fresh | a rise to y2 fall | inv_1, nand2_1 | 0 | 1 | 0.1916 | 0.1916 | 0.1916 | 0.1849 | +3.7 % (10 %) | +3.7 % | -0.00 % | none | +0.0 % | yes |
+| tt_025C_1v80 | fresh | a rise to y1 fall | inv_1 | 0 | 1 | 0.1858 | 0.1858 | 0.1858 | 0.1786 | +4.0 % (10 %) | +4.0 % | -0.00 % | none | +0.0 % | yes |
+| tt_025C_1v80 | aged | a fall to y2 rise | inv_1, nand2_1 | 0 | 1 | 0.5891 | 0.5891 | 0.5891 | 0.5795 | +1.7 % (10 %) | +1.7 % | -0.00 % | none | +0.0 % | yes |
+| tt_025C_1v80 | aged | a fall to y3 rise | inv_1, nand2_1 | 0 | 1 | 0.5774 | 0.5774 | 0.5774 | 0.5677 | +1.7 % (10 %) | +1.7 % | +0.00 % | none | +0.0 % | yes |
+| tt_025C_1v80 | aged | a fall to y1 rise | inv_1 | 0 | 1 | 0.5637 | 0.5637 | 0.5637 | 0.5537 | +1.8 % (10 %) | +1.8 % | +0.00 % | none | +0.0 % | yes |
+| tt_025C_1v80 | aged | a rise to y3 fall | inv_1, nand2_1 | 0 | 1 | 0.2789 | 0.2789 | 0.2789 | 0.2700 | +3.3 % (10 %) | +3.3 % | -0.00 % | none | +0.0 % | yes |
+| tt_025C_1v80 | aged | a rise to y2 fall | inv_1, nand2_1 | 0 | 1 | 0.2279 | 0.2279 | 0.2279 | 0.2207 | +3.3 % (10 %) | +3.3 % | -0.00 % | none | +0.0 % | yes |
+| tt_025C_1v80 | aged | a rise to y1 fall | inv_1 | 0 | 1 | 0.2219 | 0.2219 | 0.2219 | 0.2141 | +3.6 % (10 %) | +3.6 % | +0.00 % | none | +0.0 % | yes |
+| ss_n40C_1v28 | fresh | a fall to y2 rise | inv_1, nand2_1 | 0 | 1 | 4.2661 | 4.2661 | 4.2661 | 4.2459 | +0.5 % (10 %) | +0.5 % | +0.00 % | none | +0.0 % | yes |
+| ss_n40C_1v28 | fresh | a fall to y3 rise | inv_1, nand2_1 | 0 | 1 | 4.2560 | 4.2560 | 4.2560 | 4.2323 | +0.6 % (10 %) | +0.6 % | -0.00 % | none | +0.0 % | yes |
+| ss_n40C_1v28 | fresh | a fall to y1 rise | inv_1 | 0 | 1 | 4.2006 | 4.2006 | 4.2006 | 4.1805 | +0.5 % (10 %) | +0.5 % | -0.00 % | none | +0.0 % | yes |
+| ss_n40C_1v28 | fresh | a rise to y3 fall | inv_1, nand2_1 | 0 | 1 | 2.3300 | 2.3300 | 2.3300 | 2.3030 | +1.2 % (10 %) | +1.2 % | +0.00 % | none | +0.0 % | yes |
+| ss_n40C_1v28 | fresh | a rise to y2 fall | inv_1, nand2_1 | 0 | 1 | 2.2427 | 2.2289 | 2.2289 | 2.2083 | +1.6 % (20 %) | +0.9 % | -0.00 % | chain2_3 inv_1 | +0.6 % | yes |
+| ss_n40C_1v28 | fresh | a rise to y1 fall | inv_1 | 0 | 1 | 2.1941 | 2.1941 | 2.1941 | 2.1699 | +1.1 % (10 %) | +1.1 % | -0.00 % | none | +0.0 % | yes |
+| ss_n40C_1v28 | aged | a fall to y2 rise | inv_1, nand2_1 | 0 | 1 | 4.4753 | 4.4753 | 4.4753 | 4.4579 | +0.4 % (10 %) | +0.4 % | +0.00 % | none | +0.0 % | yes |
+| ss_n40C_1v28 | aged | a fall to y3 rise | inv_1, nand2_1 | 0 | 1 | 4.4657 | 4.4657 | 4.4657 | 4.4434 | +0.5 % (10 %) | +0.5 % | -0.00 % | none | +0.0 % | yes |
+| ss_n40C_1v28 | aged | a fall to y1 rise | inv_1 | 0 | 1 | 4.4100 | 4.4100 | 4.4100 | 4.3914 | +0.4 % (10 %) | +0.4 % | -0.00 % | none | +0.0 % | yes |
+| ss_n40C_1v28 | aged | a rise to y3 fall | inv_1, nand2_1 | 0 | 1 | 2.4153 | 2.4153 | 2.4153 | 2.3930 | +0.9 % (10 %) | +0.9 % | +0.00 % | none | +0.0 % | yes |
+| ss_n40C_1v28 | aged | a rise to y2 fall | inv_1, nand2_1 | 0 | 1 | 2.3396 | 2.3231 | 2.3231 | 2.3063 | +1.4 % (20 %) | +0.7 % | -0.00 % | chain2_3 inv_1 | +0.7 % | yes |
+| ss_n40C_1v28 | aged | a rise to y1 fall | inv_1 | 0 | 1 | 2.2824 | 2.2824 | 2.2824 | 2.2620 | +0.9 % (10 %) | +0.9 % | +0.00 % | none | +0.0 % | yes |
 
 ## Worst of each figure
 
 | corner | variant | graph-based | same-path | walk against same-path | paths in the class | merged-slew share in the class |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80 | fresh | +11.8 % (a rise to y2 fall) | +11.8 % (a rise to y2 fall) | +0.00 % (a rise to y1 fall) | 0 of 6 | no path |
-| tt_025C_1v80 | aged | +11.1 % (a rise to y2 fall) | +11.1 % (a rise to y2 fall) | -0.00 % (a rise to y1 fall) | 0 of 6 | no path |
-| ss_n40C_1v28 | fresh | +4.4 % (a rise to y2 fall) | +3.8 % (a rise to y3 fall) | -0.00 % (a rise to y1 fall) | 1 of 6 | +0.6 to +0.6 % |
-| ss_n40C_1v28 | aged | +4.3 % (a rise to y2 fall) | +3.6 % (a rise to y2 fall) | +0.00 % (a rise to y1 fall) | 1 of 6 | +0.7 to +0.7 % |
+| tt_025C_1v80 | fresh | +4.0 % (a rise to y1 fall) | +4.0 % (a rise to y1 fall) | -0.00 % (a rise to y3 fall) | 0 of 6 | no path |
+| tt_025C_1v80 | aged | +3.6 % (a rise to y1 fall) | +3.6 % (a rise to y1 fall) | +0.00 % (a rise to y1 fall) | 0 of 6 | no path |
+| ss_n40C_1v28 | fresh | +1.6 % (a rise to y2 fall) | +1.2 % (a rise to y3 fall) | -0.00 % (a rise to y1 fall) | 1 of 6 | +0.6 to +0.6 % |
+| ss_n40C_1v28 | aged | +1.4 % (a rise to y2 fall) | +0.9 % (a rise to y3 fall) | +0.00 % (a rise to y1 fall) | 1 of 6 | +0.7 to +0.7 % |
 
 ## Stages of the paths in the class
 
@@ -61,12 +61,12 @@ Input slew of each stage in the graph-based and the same-path run of OpenSTA, an
 
 | corner | variant | path | stage | state | graph-based slew in (ns) | same-path slew in (ns) | merged | load (fF) | same-path (ps) | walk (ps) | simulated (ps) | same-path error |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_n40C_1v28 | fresh | a rise to y2 fall | chain2_1 inv_1 A->Y fall | any | 5.0000 | 5.0000 | no | 2.145 | 1472.7 | 1472.7 | 1445.3 | +1.9 % |
-| ss_n40C_1v28 | fresh | a rise to y2 fall | chain2_2 nand2_1 A->Y rise | any | 0.5740 | 0.5740 | no | 2.083 | 625.0 | 625.0 | 550.5 | +13.5 % |
-| ss_n40C_1v28 | fresh | a rise to y2 fall | chain2_3 inv_1 A->Y fall | any | 0.2898 | 0.2616 | yes | 5.000 | 193.4 | 193.4 | 212.5 | -9.0 % |
-| ss_n40C_1v28 | aged | a rise to y2 fall | chain2_1 inv_1 A->Y fall | any | 5.0000 | 5.0000 | no | 2.133 | 1503.5 | 1503.5 | 1477.4 | +1.8 % |
-| ss_n40C_1v28 | aged | a rise to y2 fall | chain2_2 nand2_1 A->Y rise | any | 0.5722 | 0.5722 | no | 2.068 | 666.9 | 666.9 | 589.5 | +13.1 % |
-| ss_n40C_1v28 | aged | a rise to y2 fall | chain2_3 inv_1 A->Y fall | any | 0.3420 | 0.3087 | yes | 5.000 | 218.5 | 218.5 | 239.4 | -8.7 % |
+| ss_n40C_1v28 | fresh | a rise to y2 fall | chain2_1 inv_1 A->Y fall | any | 5.0000 | 5.0000 | no | 1.819 | 1440.1 | 1440.1 | 1445.3 | -0.4 % |
+| ss_n40C_1v28 | fresh | a rise to y2 fall | chain2_2 nand2_1 A->Y rise | any | 0.5640 | 0.5640 | no | 1.810 | 604.4 | 604.4 | 550.5 | +9.8 % |
+| ss_n40C_1v28 | fresh | a rise to y2 fall | chain2_3 inv_1 A->Y fall | any | 0.2714 | 0.2434 | yes | 5.000 | 184.4 | 184.4 | 212.5 | -13.2 % |
+| ss_n40C_1v28 | aged | a rise to y2 fall | chain2_1 inv_1 A->Y fall | any | 5.0000 | 5.0000 | no | 1.821 | 1472.4 | 1472.4 | 1477.4 | -0.3 % |
+| ss_n40C_1v28 | aged | a rise to y2 fall | chain2_2 nand2_1 A->Y rise | any | 0.5625 | 0.5625 | no | 1.784 | 643.5 | 643.5 | 589.5 | +9.2 % |
+| ss_n40C_1v28 | aged | a rise to y2 fall | chain2_3 inv_1 A->Y fall | any | 0.3194 | 0.2863 | yes | 5.000 | 207.3 | 207.3 | 239.4 | -13.4 % |
 
 ## Timing groups that no same-path run reaches
 
