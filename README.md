@@ -66,7 +66,7 @@ A design of yours that instantiates only cells of the list maps onto any list, b
 | `config/nbti/`, `config/pbti/`, `config/hci/` | NBTI and PBTI parameter sets for Eq. (2.1) and the HCI set with its calibration target, each value with its source or stated assumption |
 | `config/grids/` | refined index grids per corner, written by `make refine` |
 | `signoff/` | `egad.toml` and `egad_aged.toml` (release), `candidates.toml` and `candidates_aged.toml` (every corner, run by `egad release`) and `pending`, the one list of unmet items |
-| `tests/` | unit tests; `cases/` written here (the path design in `cases/paths/`), `fixtures/` taken from elsewhere, `faults/` planted bugs, `misses.py` for the listed misses |
+| `tests/` | unit tests; `cases/` written here (the path design and the slow chain in `cases/paths/`), `fixtures/` taken from elsewhere, `faults/` planted bugs, `misses.py` for the listed misses |
 | `reports/` | function, arcs, stress, shift and Id-Vg reports, written by the commands below over the default cells |
 | `libs/` | small committed Liberty samples |
 | `doc/` | method notes, the note on bias temperature instability with both parameter derivations, and the design review table |

@@ -22,7 +22,7 @@ Besides its eight combinational cells, the default cell list holds three flip-fl
 | characterise | `egad.spice.characterise` | extracted netlist of the cell, arcs, committed grids | delay, slew and pin capacitance per table |
 | liberty | `egad.timing.liberty`, `egad.timing.cellmodel`, `egad.timing.candidates` | tables per cell, arcs, header | tables `build/char/VARIANT/CORNER/CELL.json`, candidates `build/candidates/VARIANT/CORNER/egad.lib`, `build/candidates/index.json` |
 | release | `egad.timing.release` | candidates, runs of `signoff/candidates.toml` and `signoff/candidates_aged.toml` | `build/manifest.json`, `build/lib/VARIANT/CORNER/egad.lib`, `reports/corners.md` |
-| paths | `egad.timing.paths`, `yosys/map.ys`, `sta/paths.tcl` | libraries of the manifest, `tests/cases/paths/paths.v` | `reports/paths.md` |
+| paths | `egad.timing.paths`, `yosys/map.ys`, `sta/paths.tcl` | libraries of the manifest, `tests/cases/paths/paths.v` and `slow_chain.v` | `reports/paths.md`, `reports/paths_slow_chain.md` |
 | derates | `egad.timing.derate_table`, `egad.timing.derate_stage` | fresh and aged libraries of the manifest | `reports/derates.md`, `build/derates/CORNER.csv`, the derate proof |
 
 ## Extracted netlists and the device map
