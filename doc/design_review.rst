@@ -36,6 +36,8 @@ Runs A, R, B and C were made on the kit's schematic netlists, before extraction;
 - **run G13b** (2026-12-21): ``make test`` on a clean clone of baf6fec, run right after G13 on the same machine to compare the CPU time: 4,067.1 s user and 223.2 s sys, 20 min 10 s wall.
 - **run U1** (2026-12-21): ``make libs`` in the default build of b3b3e4b, then ``egad paths`` with the slow-chain study added.
 - **run U2** (2026-12-21): ``make libs`` in the default build of the change that writes each input pin's capacitance as its greatest charge to the delay threshold, which wrote the committed reports and samples.
+- **run U3** (2026-12-21): ``make test`` on a clean clone of 0bf7051, the pin capacitance change with its notes: 4,509.9 s user and 241.8 s sys, 23 min 40 s wall.
+- **run U3b** (2026-12-21): ``make test`` on a clean clone of b3b3e4b, run right after U3 on the same machine to compare the CPU time: 4,302.3 s user and 228.7 s sys, 24 min 26 s wall.
 - **run Q** (2026-12-21): ``egad stress`` and ``egad hci`` over the default list on baf6fec and on the same change, each alone on this machine with eight workers and warm caches, for the stage times; and one-cell lists of edfxtp_1, edfxbp_1, sdfxbp_1, dfsbp_1, dfstp_2 (stress), sdfrtp_1 (stress, hci, shift, Id-Vg), dfxtp_1 with a 40 MHz clock and dlxtp_1 with a 30 MHz clock (hci), at both corners, under ``EGAD_BUILD`` folders of their own.
 
 Findings of the first review

@@ -279,7 +279,7 @@ The path design is timed at 0.1 ns, where a first stage's delay barely depends o
 | y2 | inv_1, nand2_1 (A; B on `s`), inv_1 |
 | y3 | nand2_1 (A; B on `s`), inv_1, inv_1 |
 
-It is timed at the top of the input-transition axis of its cells' tables (1.5 ns at tt, 5 ns at ss) with 5 fF on every output, on every library and with the same figures and bounds, and writes `reports/paths_slow_chain.md`. A stage fed by the slow ramp into a light load is very sensitive to that load, so these paths measure the input capacitance that the libraries write. The side input `s` is held at 1 by case analysis and given a transition of 0, because the installed OpenSTA still times the arc from a constant input and would otherwise set the nand2_1 output's slew from a 1.5 ns edge that never happens.
+It is timed at the top of the input-transition axis of its cells' tables (1.5 ns at tt, 5 ns at ss) with 5 fF on every output, on every library and with the same figures and bounds, and writes `reports/paths_slow_chain.md`. A stage fed by the slow ramp into a light load is very sensitive to that load, so these paths measure the input capacitance that the libraries write. The side input `s` is held at 1 by case analysis and given a transition of 0, because the installed OpenSTA still times the arc from a constant input and would otherwise set the nand2_1 output's slew from an edge of `s` that never happens.
 
 | study | corner | graph-based, fresh and aged | same-path, fresh and aged |
 |---|---|---|---|
