@@ -198,7 +198,7 @@ Findings of the review of the path and slew changes
      - The class is decided per path by the measured merged slew: a stage whose graph-based input slew exceeds the same-path one by more than 5 % puts its path in the 20 % class, which holds only while the same-path figure holds 10 %. The report gives the merged stages, both slews of every stage and the merged-slew share. The path design gains one xnor2_1 between two a21oi_1, and the stage checks on every library that a path through a single non-unate cell is in the class.
      - ``egad/timing/paths.py`` (``merged``, ``PathResult.merged_stages``, ``coverage_problems``); ``tests/test_samepath.py::test_merged_stage_just_under_and_over`` (5 % less and more by 0.0001 ns), ``::test_merged_stage_first_and_last``, ``::test_merged_stage_needs_both_runs``, ``::test_coverage_of_the_path_design``, ``::test_same_path_on_the_sample`` (the same-path slews against the table walk); ``tests/test_paths.py::test_report_read`` and ``::test_garbled_report`` (a stage without its slew). Run G5: gate_w timed at 0.7025 against 0.2618 ns at ss, +10.7 % graph-based and +0.7 % same-path fresh, +11.2 and +1.0 % aged, in the class on every library (``reports/paths.md``); the count of non-unate cells failed that path at 10 % on the same libraries.
    * - P6
-     - inv_1 fed by a 1.5 ns ramp into an inv_1: paths +11.6 % at tt, the pin written as charge over the whole swing.
+     - inv_1 fed by a 1.5 ns ramp into an inv_1: paths +11.6 % at tt (run U1), the pin written as charge over the whole swing.
      - serious
      - Greatest charge to the delay threshold over the pin's tables.
      - ``reports/paths_slow_chain.md``, ``tests/test_characterise.py::test_written_pin_capacitance_loads_a_driver_as_a_real_pin``.

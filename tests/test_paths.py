@@ -12,6 +12,7 @@ from egad.timing.paths import (BOUND, DESIGN, SLOW_STUDY, TOP, Design, PathError
                                max_transition, parse_report,
                                Study, run_paths, run_sta, side_vectors, slowest, stage_states,
                                study_folder, within_bound)
+from egad.timing.samepath import read_tables
 
 CASES = Path(__file__).parent / "cases" / "paths"
 DESIGNS = Path(__file__).parent / "cases" / "design"
@@ -127,24 +128,22 @@ def test_sample_maps_and_times(tmp_path):
 @pytest.mark.parametrize("cells, top", [
     (["inv_1"], 1.5), (["buf_8"], 5.0), (["inv_1", "buf_8"], 1.5), (["buf_8", "inv_1"], 1.5)])
 def test_max_transition_of_the_mapped_cells(cells, top):
-    assert max_transition(SAMPLE, [f"sky130_fd_sc_hd__{cell}" for cell in cells]) == top
+    tables = read_tables(SAMPLE)
+    assert max_transition(tables, [f"sky130_fd_sc_hd__{cell}" for cell in cells], SAMPLE) == top
 
 
-def test_max_transition_refuses_what_it_cannot_read(tmp_path):
+def test_max_transition_refuses_a_cell_without_tables():
+    tables = read_tables(SAMPLE)
     with pytest.raises(PathError, match="no delay table of sky130_fd_sc_hd__nand3_1"):
-        max_transition(SAMPLE, ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand3_1"])
+        max_transition(tables, ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand3_1"], SAMPLE)
     with pytest.raises(PathError, match="any mapped cell"):
-        max_transition(SAMPLE, [])
-    garbled = tmp_path / "garbled.lib"
-    garbled.write_text(SAMPLE.read_text().replace("cell_rise (", "cell_rise ((", 1))
-    with pytest.raises(PathError, match="does not parse"):
-        max_transition(garbled, ["sky130_fd_sc_hd__inv_1"])
+        max_transition(tables, [], SAMPLE)
 
 
 def test_slow_chain_holds_its_side_input(tmp_path):
     module = map_design(SAMPLE, tmp_path, SLOW_STUDY.design, SLOW_STUDY.top)
     cells = sorted({cell["type"] for cell in module["cells"].values()})
-    transition = SLOW_STUDY.transition(SAMPLE, cells)
+    transition = SLOW_STUDY.transition(read_tables(SAMPLE), cells, SAMPLE)
     assert transition == 1.5
     paths = run_sta(SAMPLE, tmp_path, SLOW_STUDY, transition)
     assert {(p.start, p.end, p.end_edge) for p in paths} == {

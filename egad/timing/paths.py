@@ -50,8 +50,10 @@ class Study:
     case: tuple = ()                              # (input, level) held by case analysis
     report: str = ""                              # name of the committed report
 
-    def transition(self, liberty: Path, cells: list) -> float:
-        return self.transition_ns if self.transition_ns is not None else max_transition(liberty, cells)
+    def transition(self, tables, cells: list, liberty: Path) -> float:
+        if self.transition_ns is not None:
+            return self.transition_ns
+        return max_transition(tables, cells, liberty)
 
     def case_lines(self) -> str:
         """A held input never switches, so it gets no transition of its own either."""
@@ -65,18 +67,13 @@ SLOW_STUDY = Study(SLOW_DESIGN, "slow_chain", None, LOAD_PF, (("s", 1),), "paths
 STUDIES = (PATH_STUDY, SLOW_STUDY)
 
 
-def max_transition(liberty: Path, cells: list) -> float:
-    """The largest input transition that the delay tables of every one of the cells reach."""
-    from egad.timing.samepath import SamePathError, read_tables
-
-    try:
-        groups = read_tables(liberty).groups
-    except SamePathError as error:
-        raise PathError(str(error)) from None
+def max_transition(tables, cells: list, liberty: Path) -> float:
+    """The largest input transition that the delay tables of every one of the cells reach, from
+    the library's tables as read_tables gives them."""
     tops = {}
-    for (cell, *_), tables in groups.items():
+    for (cell, *_), group in tables.groups.items():
         for name in ("cell_rise", "cell_fall"):
-            tops[cell] = max(tops.get(cell, 0.0), float(tables[name][0].max()))
+            tops[cell] = max(tops.get(cell, 0.0), float(group[name][0].max()))
     missing = [cell for cell in cells if cell not in tops]
     if missing or not cells:
         raise PathError(f"{liberty}: no delay table of {', '.join(missing) or 'any mapped cell'} "
@@ -875,7 +872,7 @@ def run_paths(manifest: dict, corners: list, kit_netlist, build: Path, report: P
     design, top = Path(study.design), study.top
     run = PathRun(study=study)
     by_name = {corner.name: corner for corner in corners}
-    tasks, meta, studied = [], {}, {}
+    tasks, meta, studied, tables_of = [], {}, {}, {}
     home = study_folder(build, design, top)
     for corner_name, variant, library, label in study_libraries(manifest):
         corner = by_name[corner_name]
@@ -883,7 +880,12 @@ def run_paths(manifest: dict, corners: list, kit_netlist, build: Path, report: P
         module = map_design(library, folder, design, top)
         mapped = Design(module, top)
         types = sorted({cell["type"] for cell in module["cells"].values()})
-        transition = run.transitions[str(library)] = study.transition(library, types)
+        try:
+            tables_of[str(library)] = read_tables(Path(library))
+        except SamePathError as error:
+            raise PathError(str(error)) from None
+        transition = run.transitions[str(library)] = study.transition(tables_of[str(library)],
+                                                                       types, library)
         try:
             paths = run_sta(library, folder, study, transition)
         except PathError as error:
@@ -933,12 +935,9 @@ def run_paths(manifest: dict, corners: list, kit_netlist, build: Path, report: P
                            folder / "same" / str(key[1]), study, run.transitions[key[0]]))
     same = pooled(_same_task, same_tasks, workers)
 
-    tables_of = {}
     for (key, *_), result in zip(same_tasks, run.results):
         result.same = same[key]
         mapped, _, _, _ = studied[result.library]
-        if result.library not in tables_of:
-            tables_of[result.library] = read_tables(Path(result.library))
         try:
             result.walk = walk(tables_of[result.library],
                                walk_stages(mapped, result.path, result.whens, study.load_pf),

@@ -235,7 +235,7 @@ The deck template `decks/transition.sp` holds the extracted cell, its rails, the
 - A point whose output does not end within 10 % of its rail is run again with the window doubled, at most three times, and then fails with the cell, arc and point named. The library is written only when every point has a value.
 - Pin capacitance is the load that a driving stage's delay sees: the charge through the switching source from the start of the point until the pin crosses its input threshold, over the swing to that threshold. It is taken at every point of every table in which the pin switches, and each edge writes the greatest over the side states, transitions and loads, so the load is never understated at a characterised point. `capacitance` is the mean of the two edges.
 
-The charge over the whole swing is larger, because a receiver draws much of it after it has crossed its threshold, as its own output switches, and a driver's delay never sees that part. In run U2 inv_1 A at tt draws 1.852 to 1.975 fF to the threshold when falling and 1.985 to 2.628 fF when rising (more as the input slows, since the output has moved further when the input reaches the threshold), against 2.421 to 2.423 fF over the whole swing in signoff's own reading of the same pin (`signoff/candidates.toml`, run U2). `test_written_pin_capacitance_loads_a_driver_as_a_real_pin` drives an inv_1 with a 1.5 ns ramp into an inv_1 pin and into capacitors around the sample's written value; the capacitor that gives the same delay lies at 1.000 of the written fall value and 0.888 of the written rise value, and the test holds it between 0.85 and 1.02. signoff's arcs check compares the written value with its own charge over the whole swing within a factor of 1.35, and every input pin of both corners and variants passes it in run U2.
+The charge over the whole swing is larger, because a receiver draws much of it after it has crossed its threshold, as its own output switches, and a driver's delay never sees that part. In run U2 inv_1 A at tt draws 1.852 to 1.975 fF to the threshold when falling and 1.985 to 2.628 fF when rising (more as the input slows, since the output has moved further when the input reaches the threshold), against 2.421 to 2.423 fF over the whole swing in signoff's own reading of the same pin (`signoff/candidates.toml`, run U2). `test_written_pin_capacitance_loads_a_driver_as_a_real_pin` drives an inv_1 with a 1.5 ns ramp into an inv_1 pin and into capacitors around the sample's written value; on the sample of run U2 the capacitor that gives the same delay lies at 1.000 of the written fall value and 0.888 of the written rise value, and the test holds it between 0.85 and 1.02. signoff's arcs check compares the written value with its own charge over the whole swing within a factor of 1.35, and every input pin of both corners and variants passes it in run U2.
 
 ## Grids
 
